@@ -1,0 +1,51 @@
+# Receiver lane
+
+CORNER ?= tt
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lane lane_full signoff test venv channel sampler demux clean
+
+all: lane
+
+# python environment
+$(VENV)/done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# generated channel netlist
+channel: venv
+	$(PYTHON) channel/make_ladder.py
+
+# main job: the transistor lane at one corner
+lane: venv
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+lane_full: venv
+	signoff sim signoff/lane.toml lane_full --corner $(CORNER)
+
+# block benches
+sampler: venv
+	signoff sim signoff/lane.toml sampler --corner $(CORNER)
+
+demux: venv
+	signoff sim signoff/lane.toml demux --corner $(CORNER)
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

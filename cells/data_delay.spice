@@ -1,0 +1,52 @@
+* Data delay
+.subckt data_delay d db dd vdd vss
+
+* gate multiplexer copy, ring leg on db, restart leg on d
+xgm_ap gm_pa db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input, as the oscillator tap stage
+xgm_onp gate_out vss gm_pa vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gate switch, held on
+xgm_onn gate_out vdd gm_na vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate switch, held on, low threshold as copied
+xgm_an gm_na db vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring input, low threshold as copied
+xgm_rp gm_pr d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart input, loads d as db is loaded
+xgm_offp gate_out vdd gm_pr vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart switch, held off
+xgm_offn gate_out vss gm_nr vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch, held off, low threshold
+xgm_rn gm_nr d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, low threshold
+
+* oscillator clock buffer copy
+xcb1_n osc1 gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the first clock buffer
+xcb1_p osc1 gate_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the first clock buffer
+xcb2_n osc_clock osc1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ copy of the clk_a driver
+xcb2_p osc_clock osc1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ copy of the clk_a driver
+* The gate below stands in for the 100 um clk_a wire and the count_divider input.
+xcl_osc vss osc_clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MOS load of about 20 fF
+
+* clock_mux pass gate copy
+xmon_n mux_out vdd osc_clock vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the clock_mux pass gate
+xmon_p mux_out vss osc_clock vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the clock_mux pass gate
+xmoff_n mux_out vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the idle pass gate
+xmoff_p mux_out vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the idle pass gate
+xmb1_n mux1 mux_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the restoring inverter
+xmb1_p mux1 mux_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the restoring inverter
+xmb2_n mux2 mux1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the bypass driver
+xmb2_p mux2 mux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the bypass driver
+xfl_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ load of the full-rate delay input
+xfl_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load of the full-rate delay input
+
+* full-rate bypass copy
+xbon_n bypass_out vdd mux2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate
+xbon_p bypass_out vss mux2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bypass pass gate
+xboff_n bypass_out vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the idle delay pass gate
+xboff_p bypass_out vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the idle delay pass gate
+
+* clock buffer copy to ck
+xb1_n buf1 bypass_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the clock buffer input
+xb1_p buf1 bypass_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as the clock buffer input
+xb2_n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ same as the clock buffer second stage
+xb2_p buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same as the clock buffer second stage
+xb3_n buf3 buf2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the clock buffer third stage
+xb3_p buf3 buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ same as the clock buffer third stage
+xb4_n dd buf3 vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ same as the clock buffer output
+xb4_p dd buf3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.4 l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ same as the clock buffer output
+* The gate below makes up the difference between the ck load and the dd load.
+xcl_dd vss dd vss vss sky130_fd_pr__nfet_01v8 w=14 l=1.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ MOS load, ck load less dd load
+
+.ends data_delay

@@ -1,0 +1,49 @@
+Design notes
+============
+
+Each design failure met while the lane was built is kept here with its cause and its fix. The runs named are plain ngspice runs of the block benches in benches/ at the corner given.
+
+Channel
+-------
+
+Ladder too lossy above 5 GHz and late
+   With one LC cell a section (76 sections of 25 ps) the ladder read 24 dB at 10 GHz against the model's 15 dB, and its pulse arrived 11 ps late, because the wave slows near the ladder's cutoff. Each section's L and C is now split into four cells of 10 ps with the loss branches kept once a section. The ladder reads 17 dB at 10 GHz and the pulse centre is within 1.6 ps of the FFT of S21 (tests/test_channel.py).
+
+Too few loss branches moved the loss at 625 MHz
+   Five skin and five dielectric branches a section moved the loss at 625 MHz by up to 0.14 dB and made the cursor errors worse. Six of each are kept.
+
+Front end
+---------
+
+Level-shifted complementary amplifier could not switch
+   The first diff_to_cmos took input_amp's outputs through source followers into a self-biased complementary amplifier. Body effect put the followers' outputs at 0.53 V, which left the NMOS half off, so d and db sat high together at balance and d missed edges. It was replaced by an NMOS pair with PMOS diode loads and mirrored output stages, which accept the 1.1 to 1.5 V common mode that input_amp delivers.
+
+Run-length dependent delay in diff_to_cmos
+   With the pair fully switched, the off PMOS diode crept toward vdd during long runs, so the edge after seven identical bits came up to 30 ps late (43.5 ps peak-to-peak jitter on d at slow). A 20 uA bleed on each diode cut the jitter to 18.8 ps.
+
+Skew under mismatch
+   Weak cross-coupled inverters (0.42/0.84 um) between the two output paths gave up to 13.7 ps of d to db skew in mismatch samples at tt, over the 10 ps budget. Twice the strength brought the worst sample to 4.3 ps at tt and 7.5 ps at slow, for 18 ps more delay.
+
+Termination length
+   The combined kit model of res_generic_po carries no head resistance, although the kit's notes suggest it does. Each 50 ohm leg is sized on its body alone (w = 4 um, l = 4.09 um).
+
+Bias and count divider
+----------------------
+
+NMOS binary DAC into one PMOS mirror
+   The first bias_dac spread its four outputs by up to 7 % under mismatch and lost monotonicity at the MSB step. Part of it came from grouping devices with m, which the kit's mismatch model does not see (only mult scales the mismatch), and the rest from low-overdrive output mirrors. Every output now has its own PMOS unit DAC on a fixed gate line, and grouped devices carry m and mult together. The worst output mismatch over 10 samples at tt is 0.68 %.
+
+Switched-off DAC branches disturbed the gate line
+   Branches switched off for a code dropped into triode and moved charge on the 60 pF gate line, so a code step left a 5 to 7 % error that decayed over about 1.5 us. Every branch is now steered to the output or to a dump, so the gate line never sees a step and the outputs settle to 0.05 % within 4.4 ns.
+
+DAC gain error
+   The 1 Mohm across the bench reference source and the mirror's drain-voltage gain made the outputs 2 to 5 % high. The reference mirror ratio is 76 units instead of 80.
+
+Sampling side
+-------------
+
+Clock buffer skew
+   The first clock_buffer had 9 ps of ck to ckb skew at tt because the last stages had a p/n ratio of 2 and the transmission gate and the inverter of the two paths tracked differently. A p/n ratio of 2.4 in the last two stages, a transmission gate sized for the rising edge and two cross-coupled pairs bring it to 3.8 ps at tt and 2.0 ps at slow.
+
+Scaled copy in data_delay ran fast
+   A copy of the clock buffer scaled to the dd load was about 70 ps faster than the real buffer, whose cross-coupled pairs and heavier load slow it. data_delay now holds an exact copy of the buffer's ck path with a MOS load at dd.

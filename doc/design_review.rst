@@ -1,0 +1,110 @@
+Design review
+=============
+
+The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. A covering test that is not built yet is marked so, and its part stands on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - With the replica 0.85 % slow, oscillator A 3 % slow from mismatch and 5 % slow from extraction, A needs +9.45 % of trim, but a symmetric 8 % trim reaches only -1.3 %, so the trim loop times out.
+     - Serious
+     - The fine trim spans at least 5 % down and 11 % up from the replica's code in steps of at most 0.35 %, and the replica's own trim is tied a third of the way up (code 21).
+     - Trim span of A and B printed by the lane bench at each corner. The trim bench with mismatch samples and the extracted pair are not built yet.
+   * - R2
+     - A one-code move of the coarse DAC during idle tracking moves A and B by about 1.5 %, which undoes their trims and costs 0.04 UI after seven bits.
+     - Serious
+     - The coarse code is frozen after calibration and only the trims follow the replica's count change, with hysteresis and a range flag.
+     - Logic bench cases for replica drift and for a burst inside a count window. Not built yet.
+   * - R3
+     - A word clock that changes on one phase's shift edge samples that demultiplexer's output register only a buffer delay after its data changes, so half the nibbles come from the wrong word.
+     - Serious
+     - word_divider gives each phase its own word clock, launched half a ck period after that phase's shift edge, and the bits are read on the falling edge of wck_odd.
+     - Demultiplexer bench (capture margin of both phases at tt, slow and fast) and the lane's PRBS rows.
+   * - R4
+     - A stopped fdiv leaves the last count in the counter, so a dead oscillator reads 0.2 % slow and calibration ends with cal_done.
+     - Serious
+     - Start, clear and done handshake between the reference and fdiv domains. A count whose done does not return within 8 reference cycles reads as zero and ends in a time-out.
+     - Logic bench cases with fdiv held still and with a clock 2 % fast. Not built yet.
+   * - R5
+     - In full-rate mode with the T/2 tap, the running oscillator has a falling edge at every nominal data edge, so a late edge lets clock_mux pass a runt.
+     - Serious
+     - Both modes take the T/4 taps, and full-rate mode adds a T/4 delay after clock_mux, a copy of one ring segment, with its bypass copied into data_delay.
+     - Bench lane_full (row prbs_full_rate) at every corner.
+   * - R6
+     - The stopped oscillator copies the last edge T/8 plus three multiplexer delays late, which leaves almost no hand-over window at the slow corner.
+     - Serious
+     - The whole tracking path, multiplexers included, is T/8 of the same starved stages, and the clock_mux select is delayed to the middle of the window.
+     - Smallest hand-over and restart windows printed by the lane bench.
+   * - R7
+     - After an idle gap the first data edge can open a ring with a tracking edge still inside it, which puts extra edges on ck.
+     - Serious
+     - freeze holds both restart phases constant through a burst gap, and a latch in gated_osc_pair releases them T/8 after the first data edge.
+     - Lane bench runs with two idle lengths half an oscillator period apart, each error-free after the preamble.
+   * - R8
+     - A static master-slave flip-flop captures early (setup well above hold), so with the clock at the bit centre the setup side keeps only 0.06 UI.
+     - Serious
+     - A clock-only delay of about half the setup less hold after clock_mux centres the aperture, and setup and hold are budgeted for each data polarity.
+     - Sampler bench for each data polarity at tt, slow and fast, and the margin rows.
+   * - R9
+     - Duty-cycle error moves the data edge as well as the clock edge, and the d to db and ck to ckb skews were not in the budget.
+     - Minor
+     - 48 ps and 15 ps added to the timing budget.
+     - Margin rows of the lane bench.
+   * - R10
+     - ckb named both oscillator B's output and the buffered complementary clock.
+     - Minor
+     - Nets renamed to clk_a, clk_b, clk_rep and ck_rec.
+     - The lane netlist.
+   * - R11
+     - count_divider could be stopped (sel = 3) while idle tracking needs the replica's count.
+     - Minor
+     - sel = 3 only while tracking is off.
+     - Logic bench tracking case. Not built yet.
+   * - R12
+     - The PRBS7 error count crossed from the word clock to the register clock unprotected.
+     - Minor
+     - Snapshot handshake into the register domain.
+     - Logic bench case reading the count while errors are injected. Not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R13
+     - Calibrated at 1.89 V, the oscillators slow by up to 7.6 % when the supply falls to 1.71 V. With the coarse code frozen and up to 8.85 % of the upward trim already spent, they end 1.6 % to 5.4 % slow, which is 0.10 to 0.35 UI of drift over 6.5 UI. Every bench calibrates and measures at one supply and temperature, so no row shows it.
+     - Serious
+     - Open. Either idle tracking also steps the coarse code in gaps and re-derives both trims, or the trim span takes the whole supply and temperature drift.
+     - A run that calibrates at one extreme and measures at the other. Not built yet, listed on signoff/pending.
+   * - R14
+     - idle is synchronised to refclk, so freeze can rise two or three reference cycles late, inside the next burst after a 32-bit gap. The next edge then restarts at the constant phase, ck gains an edge and the rest of the burst slips one bit.
+     - Serious
+     - The freeze latch must be set straight from the rising edge of idle, unsynchronised, and cleared only by the first data edge. The minimum gap and idle's timing to the data must be stated and the shortest gap simulated.
+     - Logic and lane runs with the shortest gap. Not built yet, listed on signoff/pending.
+   * - R15
+     - The margin was defined on seven ones alone, where only oscillator A runs, and PRBS7 has no run of seven zeros. A data duty-cycle error of 24 ps reads 0.22 UI after seven ones but 0.16 UI after seven zeros.
+     - Serious
+     - The lane bench also sends the inverted pattern with a preamble one bit longer, so runs of seven ones and seven zeros are each sampled on both clock edges, and the smallest setup and hold margins are reported.
+     - Lane bench cases idle_short, idle_long, idle_short_inverted and idle_long_inverted.
+   * - R16
+     - Open-loop idle tracking converts the replica's count change into trim steps of an assumed size. Step sizes between 0.25 % and 0.35 % turn a 4 % drift into an error of up to 0.7 %, which the trim rows never see.
+     - Serious
+     - Open. Calibration stores each oscillator's signed residual and its measured counts per trim step, and tracking picks the code with the smallest predicted error.
+     - A drift case in the trim bench held to 0.5 %. Not built yet, listed on signoff/pending.

@@ -1,0 +1,114 @@
+"""Channel model and ladder tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from channel import make_ladder, rlgc, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ladder against the FFT of S21, pulse of 1 UI with 80 ps edges
+PEAK_TOLERANCE = 0.03
+CURSOR_TOLERANCE = 0.02
+CENTRE_TOLERANCE = 25e-12
+
+
+@pytest.fixture(scope="module")
+def description():
+    return rlgc.load_description()
+
+
+def test_model_loss_and_trace_length(description):
+    print("checking the RLGC loss of trace and package at 625 MHz")
+    loss = rlgc.loss_db([625e6], description, pad=False)[0]
+    assert loss == pytest.approx(2.0, abs=0.005)
+    assert rlgc.solve_trace_length(description) == pytest.approx(description.trace.length, abs=1e-4)
+
+
+def test_netlist_matches_description(description):
+    # Compare values to 1e-4 rather than text, as fits may differ in the last digit between library versions
+    print("checking that channel.spice is the generator's output")
+    stale = "channel/channel.spice is stale: rerun python -m channel.make_ladder"
+    written = make_ladder.NETLIST.read_text().splitlines()
+    expected = make_ladder.netlist_text(description).splitlines()
+    assert len(written) == len(expected), stale
+    for line, reference in zip(written, expected):
+        if line and line[0] in "rlc":
+            assert line.split()[:-1] == reference.split()[:-1], stale
+            assert float(line.split()[-1]) == pytest.approx(float(reference.split()[-1]), rel=1e-4), stale
+        else:
+            assert line == reference, stale
+
+
+def test_ladder_ac_loss():
+    # Differential S21 in 50 ohm a side: 50 ohm sources, 50 ohm loads, pads included
+    print("running ngspice .ac of the ladder at 625 MHz")
+    f, transfer = simulate.ac("lin 1 625meg 625meg", folder=simulate.BUILD / "test_ac")
+    loss = -20 * np.log10(np.abs(transfer[0]))
+    print(f"ladder loss at 625 MHz {loss:.3f} dB")
+    assert loss == pytest.approx(2.0, abs=0.1)
+
+
+def test_ladder_pulse_matches_fft(description):
+    print("running the ladder pulse response in ngspice")
+    t_ladder, ladder = simulate.pulse(start=1e-9, folder=simulate.BUILD / "test_pulse")
+    t_model, model = rlgc.pulse_response(description, start=1e-9)
+    centre_ladder, cursors_ladder = rlgc.cursors(t_ladder, ladder)
+    centre_model, cursors_model = rlgc.cursors(t_model, model)
+    peak_ladder, peak_model = ladder.max(), model.max()
+    print(f"peak {peak_ladder:.4f} against {peak_model:.4f}, "
+          f"centre {centre_ladder * 1e12:.1f} ps against {centre_model * 1e12:.1f} ps")
+    assert peak_ladder == pytest.approx(peak_model, rel=PEAK_TOLERANCE)
+    assert centre_ladder == pytest.approx(centre_model, abs=CENTRE_TOLERANCE)
+    error = np.abs(cursors_ladder - cursors_model) / peak_model
+    print("cursor error / peak " + " ".join(f"{value:.4f}" for value in error))
+    assert np.all(error < CURSOR_TOLERANCE)
+
+
+def test_vector_fit_pulse(description):
+    print("checking the vector fit against the FFT of S21")
+    fit = rlgc.fit_channel(description)
+    t, model = rlgc.pulse_response(description)
+    _, fitted = rlgc.pulse_response(description, response=fit.response)
+    assert fit.fit.get_rms_error() < 1e-3
+    assert np.max(np.abs(fitted - model)) < 1e-3 * model.max()
+
+
+GOOD = rlgc.DESCRIPTION.read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[trace\nlength = 1", "not valid TOML"),
+    (GOOD.replace("r_skin = 61.8", ""), "has no r_skin"),
+    (GOOD.replace("r_skin = 61.8", "r_skin = \"61.8\""), "is not a number"),
+    (GOOD.replace("r_skin = 61.8", "r_skin = -61.8"), "must be finite"),
+    (GOOD.replace("r_skin = 61.8", "r_skin = nan"), "must be finite"),
+    (GOOD.replace("r_skin = 61.8", "r_skin = 61.8\nr_skn = 1"), "unknown keys"),
+    (GOOD.replace("[pad]", "[pads]"), "unknown sections"),
+    (GOOD.replace("length = 0.3164", "length = 0"), "must be > 0"),
+])
+def test_garbled_description_fails(text, message):
+    with pytest.raises(rlgc.ChannelError, match=message):
+        rlgc.parse_description(text)
+
+
+def test_missing_description_fails():
+    folder = simulate.BUILD / "missing"
+    folder.mkdir(parents=True, exist_ok=True)
+    with pytest.raises(rlgc.ChannelError, match="not found"):
+        rlgc.load_description(folder / "missing.toml")
+
+    # the generator stops without writing
+    output = folder / "channel.spice"
+    output.unlink(missing_ok=True)
+    result = subprocess.run([sys.executable, "-m", "channel.make_ladder",
+                             "--description", str(folder / "missing.toml"),
+                             "--output", str(output)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert not output.exists()

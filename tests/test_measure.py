@@ -1,0 +1,506 @@
+"""Tests of the lane measurements"""
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasureError, compare_bits, crossings, edge_gaps, energy_per_bit,
+                           frequency, frequency_error_pct, lane_bits, prbs7, run_margins,
+                           sample_bits)
+
+VDD = 1.8
+MID = VDD / 2
+UI = 800e-12
+TARGET = 625e6
+
+
+def trapezoid_clock(frequency_hz, edge_s, duty, stop_s, step_s, seed=1, delay_s=0.1e-9):
+    """Clock with linear edges, sampled at jittered time steps."""
+    period = 1.0 / frequency_hz
+    corners_t, corners_v = [0.0], [0.0]
+    start = delay_s
+    while start < stop_s + period:
+        high = start + duty * period
+        corners_t += [start, start + edge_s, high, high + edge_s]
+        corners_v += [0.0, VDD, VDD, 0.0]
+        start += period
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(step_s * rng.uniform(0.5, 1.5, int(stop_s / step_s * 1.2)))
+    time = time[time < stop_s]
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def bit_waveform(time, bits, start_s, ui, edge_s):
+    """NRZ data with linear edges centred on the bit boundaries."""
+    corners_t, corners_v = [], []
+    level = bits[0] * VDD
+    corners_t.append(start_s - ui)
+    corners_v.append(level)
+    for index in range(1, len(bits)):
+        boundary = start_s + index * ui
+        corners_t += [boundary - edge_s / 2, boundary + edge_s / 2]
+        corners_v += [level, bits[index] * VDD]
+        level = bits[index] * VDD
+    return np.interp(time, corners_t, corners_v)
+
+
+# crossings
+
+def test_crossings_known_times():
+    print("crossings: triangle wave, rise, fall and both")
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.8, 0.0, 1.8, 0.0])
+    assert np.allclose(crossings(time, value, 0.45, "rise"), [0.25, 2.25])
+    assert np.allclose(crossings(time, value, 0.45, "fall"), [1.75, 3.75])
+    assert np.allclose(crossings(time, value, 0.45, "both"), [0.25, 1.75, 2.25, 3.75])
+
+
+def test_crossings_sample_on_level():
+    print("crossings: a sample exactly at the level gives one crossing")
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, MID, VDD])
+    assert np.allclose(crossings(time, value, MID, "both"), [1.0])
+
+
+def test_crossings_none_found():
+    print("crossings: no crossing raises unless required=0")
+    time = np.linspace(0, 1, 5)
+    value = np.full(5, 0.1)
+    with pytest.raises(MeasureError):
+        crossings(time, value, MID, "rise")
+    assert crossings(time, value, MID, "rise", required=0).size == 0
+
+
+@pytest.mark.parametrize("time, value, level, edge", [
+    (None, [0.0, 1.8], MID, "rise"),
+    ([], [], MID, "rise"),
+    ([0.0], [0.0], MID, "rise"),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.8], MID, "rise"),
+    ([0.0, 2.0, 1.0], [0.0, 1.8, 0.0], MID, "rise"),
+    ([0.0, 1.0, 1.0], [0.0, 1.8, 0.0], MID, "rise"),
+    ([0.0, 1.0, 2.0], [0.0, 1.8], MID, "rise"),
+    ([0.0, 1.0], ["a", "b"], MID, "rise"),
+    ([[0.0, 1.0]], [[0.0, 1.8]], MID, "rise"),
+    ([0.0, 1.0], [0.0, 1.8], float("nan"), "rise"),
+    ([0.0, 1.0], [0.0, 1.8], MID, "up"),
+])
+def test_crossings_garbled(time, value, level, edge):
+    print(f"crossings: garbled input raises ({edge}, {level})")
+    with pytest.raises(MeasureError):
+        crossings(time, value, level, edge)
+
+
+# frequency
+
+def test_frequency_sine_two_percent_fast():
+    print("frequency: sine 2 % fast reads +2.0 %")
+    actual = 1.02 * TARGET
+    time = np.arange(0, 200e-9, 5e-12)
+    value = MID + MID * np.sin(2 * np.pi * actual * time + 0.3)
+    assert frequency(time, value, MID) == pytest.approx(actual, rel=1e-6)
+    assert frequency_error_pct(time, value, MID, TARGET) == pytest.approx(2.0, abs=0.002)
+
+
+def test_frequency_square_fast_and_slow():
+    print("frequency: square wave with 50 ps edges, 2 % fast and 2 % slow")
+    time, value = trapezoid_clock(1.02 * TARGET, 50e-12, 0.47, 200e-9, 5e-12)
+    assert frequency_error_pct(time, value, MID, TARGET) == pytest.approx(2.0, abs=0.002)
+    time, value = trapezoid_clock(0.98 * TARGET, 50e-12, 0.53, 200e-9, 5e-12, seed=2)
+    assert frequency_error_pct(time, value, MID, TARGET) == pytest.approx(-2.0, abs=0.002)
+
+
+def test_frequency_skips_start_up():
+    print("frequency: a slow first period is skipped when asked")
+    time, value = trapezoid_clock(TARGET, 50e-12, 0.5, 100e-9, 5e-12, delay_s=1e-9)
+    start_up = (time > 0.1e-9) & (time < 0.4e-9)
+    value = np.where(start_up, VDD, value)
+    assert abs(frequency_error_pct(time, value, MID, TARGET)) > 0.1
+    assert frequency_error_pct(time, value, MID, TARGET, skip=1) == pytest.approx(0.0, abs=0.002)
+
+
+def test_frequency_too_few_edges():
+    print("frequency: one rising edge, or edges skipped away, raise")
+    time = np.linspace(0, 2e-9, 401)
+    value = np.where(time > 1e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        frequency(time, value, MID)
+    time, value = trapezoid_clock(TARGET, 50e-12, 0.5, 10e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        frequency(time, value, MID, skip=6, min_periods=2)
+    for target in (0.0, -TARGET, float("nan"), None):
+        with pytest.raises(MeasureError):
+            frequency_error_pct(time, value, MID, target)
+
+
+# prbs7
+
+def test_prbs7_period_and_weight():
+    print("prbs7: period 127 with 64 ones")
+    bits = prbs7(3 * 127)
+    assert bits[:127].sum() == 64
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert np.array_equal(bits[:127], bits[254:])
+    for period in range(1, 127):
+        assert not np.array_equal(bits[:127], bits[period:period + 127])
+
+
+def test_prbs7_recurrence_and_seed():
+    print("prbs7: recurrence, first bits from seed 0x7F, seeds as shifts")
+    bits = prbs7(300)
+    assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
+    assert "".join(map(str, bits[:16])) == "0000001000001100"
+    assert np.array_equal(prbs7(16, seed=0x7F), bits[:16])
+    other = prbs7(127, seed=0x15)
+    assert not np.array_equal(other, bits[:127])
+    assert any(np.array_equal(other, bits[shift:shift + 127]) for shift in range(127))
+
+
+@pytest.mark.parametrize("count, seed", [(0, 1), (-1, 1), (10, 0), (10, 128), (10, 1.5), (2.0, 1)])
+def test_prbs7_bad_arguments(count, seed):
+    print(f"prbs7: bad count {count} or seed {seed} raises")
+    with pytest.raises(MeasureError):
+        prbs7(count, seed)
+
+
+# sample_bits
+
+def test_sample_bits_rise_and_fall():
+    print("sample_bits: two data lines on rising and falling clock edges")
+    time = np.arange(0, 20e-9, 2e-12)
+    first = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1]
+    second = [1 - bit for bit in first]
+
+    # put clock edges at bit centres, rising on even bits
+    data = [bit_waveform(time, bits, 1e-9, UI, 60e-12) for bits in (first, second)]
+    clock = bit_waveform(time, [0, 1] * 6, 1e-9 + UI / 2, UI, 60e-12)
+    rise = sample_bits(time, clock, data, MID, "rise")
+    fall = sample_bits(time, clock, data, MID, "fall")
+    both = sample_bits(time, clock, data, MID, "both")
+
+    assert rise.shape == (6, 2)
+    assert np.array_equal(rise[:, 0], first[1:12:2])
+    assert np.array_equal(fall[:, 0], first[2:12:2])
+    assert np.array_equal(both[:, 0], first[1:12])
+    assert np.array_equal(both[:, 1], second[1:12])
+
+
+def test_sample_bits_garbled():
+    print("sample_bits: undecided, short, missing or single data raise")
+    time = np.linspace(0, 4e-9, 2001)
+    clock = np.where((time > 1e-9) & (time < 3e-9), VDD, 0.0)
+    data = np.where(time > 2e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        sample_bits(time, clock, [np.full(time.size, MID)], MID, "rise")
+    with pytest.raises(MeasureError):
+        sample_bits(time, clock, [np.full(time.size, MID + 0.05)], MID, "rise", band=0.1)
+    with pytest.raises(MeasureError):
+        sample_bits(time, clock, [data[:-1]], MID, "rise")
+    with pytest.raises(MeasureError):
+        sample_bits(time, clock, [], MID, "rise")
+    with pytest.raises(MeasureError):
+        sample_bits(time, clock, None, MID, "rise")
+    with pytest.raises(MeasureError):
+        sample_bits(time, clock, data, MID, "rise")
+    with pytest.raises(MeasureError):
+        sample_bits(time, np.zeros(time.size), [data], MID, "rise")
+
+
+# lane_bits
+
+def words_from_stream(stream, odd_first):
+    """Demultiplexer words (q0..q7) that carry stream in time order."""
+    pairs = np.asarray(stream).reshape(-1, 4, 2)
+    even, odd = (pairs[:, :, 1], pairs[:, :, 0]) if odd_first else (pairs[:, :, 0], pairs[:, :, 1])
+    return np.hstack([even, odd])
+
+
+def test_lane_bits_interleave():
+    print("lane_bits: even-first and odd-first words give the stream back")
+    stream = prbs7(64)
+    even_words = words_from_stream(stream, odd_first=False)
+    odd_words = words_from_stream(stream, odd_first=True)
+
+    assert np.array_equal(even_words[0], [stream[0], stream[2], stream[4], stream[6],
+                                          stream[1], stream[3], stream[5], stream[7]])
+    assert np.array_equal(lane_bits(even_words, "even_first"), stream)
+    assert np.array_equal(lane_bits(odd_words, "odd_first"), stream)
+    assert not np.array_equal(lane_bits(odd_words, "even_first"), stream)
+    both = lane_bits(odd_words)
+    assert set(both) == {"even_first", "odd_first"}
+    assert np.array_equal(both["odd_first"], stream)
+
+
+def test_lane_bits_full_rate():
+    print("lane_bits: even_only takes q0..q3")
+    words = np.zeros((2, 8), dtype=int)
+    words[:, :4] = [[1, 0, 0, 1], [0, 1, 1, 1]]
+    words[:, 4:] = 1
+    assert np.array_equal(lane_bits(words, "even_only"), [1, 0, 0, 1, 0, 1, 1, 1])
+
+
+@pytest.mark.parametrize("words, order", [
+    (None, "even_first"),
+    (np.zeros((0, 8)), "even_first"),
+    (np.zeros((3, 7)), "even_first"),
+    (np.zeros(8), "even_first"),
+    (np.full((2, 8), 2), "even_first"),
+    (np.full((2, 8), np.nan), "even_first"),
+    (np.zeros((2, 8)), "odd"),
+])
+def test_lane_bits_garbled(words, order):
+    print(f"lane_bits: garbled words or order {order} raise")
+    with pytest.raises(MeasureError):
+        lane_bits(words, order)
+
+
+# compare_bits
+
+def test_compare_bits_offsets():
+    print("compare_bits: positive and negative offsets, errors counted")
+    sent = prbs7(400)
+    match = compare_bits(sent[37:237], sent, 127)
+    assert match == (0, 200, 37, None)
+
+    # leave junk ahead of a random stream outside the overlap
+    random_bits = np.random.default_rng(4).integers(0, 2, 400)
+    received = np.concatenate([np.ones(10, dtype=int), random_bits[:150]])
+    match = compare_bits(received, random_bits, 127)
+    assert (match.errors, match.bits, match.offset) == (0, 150, -10)
+
+    received = sent[5:305].copy()
+    received[[20, 100, 250]] ^= 1
+    match = compare_bits(received, sent, 127)
+    assert (match.errors, match.bits, match.offset) == (3, 300, 5)
+
+    # a later period of the pattern must not hide the errors
+    received = sent[5:305].copy()
+    received[[20, 130, 140, 150, 250]] ^= 1
+    match = compare_bits(received, sent, 127)
+    assert (match.errors, match.bits, match.offset) == (5, 300, 5)
+
+
+def test_compare_bits_picks_interleaving():
+    print("compare_bits: the right interleaving wins in both arrangements")
+    sent = prbs7(600)
+    for odd_first, expected in ((True, "odd_first"), (False, "even_first")):
+        words = words_from_stream(sent[40:40 + 8 * 40], odd_first)
+        match = compare_bits(lane_bits(words), sent, 127)
+        assert (match.errors, match.bits, match.offset, match.which) == (0, 320, 40, expected)
+
+
+def test_compare_bits_inverted_fails():
+    print("compare_bits: an inverted stream is a failure, not a match")
+    sent = prbs7(400)
+    match = compare_bits(1 - sent[10:300], sent, 127)
+    assert match.errors > 0.4 * match.bits
+
+
+def test_compare_bits_refuses_short_overlap():
+    print("compare_bits: overlap shorter than min_bits raises")
+    sent = prbs7(200)
+    with pytest.raises(MeasureError):
+        compare_bits(sent[:100], sent, 127)
+    with pytest.raises(MeasureError):
+        compare_bits(sent, sent[:100], 127)
+    with pytest.raises(MeasureError):
+        compare_bits({}, sent, 127)
+    with pytest.raises(MeasureError):
+        compare_bits([], sent, 1)
+    with pytest.raises(MeasureError):
+        compare_bits(sent + 1, sent, 127)
+    with pytest.raises(MeasureError):
+        compare_bits(sent, sent, 0)
+
+
+# run_margins
+
+def margin_case(bits, clock_shift=None, edge_shift=None, start=10e-9):
+    """Crossings and clock edges for bits, with shifts (s) keyed by bit index."""
+    bits = np.asarray(bits)
+    bit_times = start + UI * np.arange(bits.size)
+    boundaries = np.nonzero(np.diff(bits))[0] + 1
+    data = np.array([bit_times[index] + (edge_shift or {}).get(index, 0.0)
+                     for index in boundaries])
+    clock = np.array([bit_times[index] + UI / 2 + (clock_shift or {}).get(index, 0.0)
+                      for index in range(bits.size)])
+    return data, clock, bits, bit_times
+
+
+EQUAL = {"one": 0.0, "zero": 0.0}
+
+
+def test_run_margins_known_answer():
+    print("run_margins: one run of seven ones with a known answer")
+    bits = [0, 1, 0] + [1] * 7 + [0, 1]
+    data, clock, bits, bit_times = margin_case(bits)
+    result = run_margins(data, clock, bits, bit_times, UI, {"one": 100e-12, "zero": 0.0},
+                         {"one": -50e-12, "zero": 0.0})
+    assert result.setup_ui == pytest.approx(300 / 800)
+    assert result.hold_ui == pytest.approx(450 / 800)
+    assert result.setup_run.bit == 9 and result.setup_run.polarity == "one"
+    assert len(result.runs) == 1
+
+    # move the run-ending edge 40 ps early at the D pin
+    data, clock, bits, bit_times = margin_case(bits, edge_shift={10: -40e-12})
+    result = run_margins(data, clock, bits, bit_times, UI, {"one": 100e-12, "zero": 0.0},
+                         {"one": -50e-12, "zero": 0.0})
+    assert result.setup_ui == pytest.approx(340 / 800)
+    assert result.hold_ui == pytest.approx(410 / 800)
+
+
+def test_run_margins_swaps_change_answer():
+    print("run_margins: swapping setup and hold, or the clock offset, changes the answer")
+    bits = [1, 0] + [1] * 7 + [0] * 7 + [1, 0]
+    data, clock, bits, bit_times = margin_case(bits)
+    setup = {"one": 150e-12, "zero": 100e-12}
+    hold = {"one": 20e-12, "zero": -30e-12}
+    result = run_margins(data, clock, bits, bit_times, UI, setup, hold)
+    swapped = run_margins(data, clock, bits, bit_times, UI, hold, setup)
+    assert result.setup_ui == pytest.approx(250 / 800)
+    assert result.hold_ui == pytest.approx(380 / 800)
+    assert swapped.setup_ui == pytest.approx(380 / 800)
+    assert swapped.hold_ui == pytest.approx(250 / 800)
+    assert result.setup_run.polarity == "one" and result.hold_run.polarity == "one"
+
+    # move the clock late, then early, on both runs
+    late = run_margins(*margin_case(bits, clock_shift={8: 60e-12, 15: 60e-12}), UI, EQUAL, EQUAL)
+    early = run_margins(*margin_case(bits, clock_shift={8: -60e-12, 15: -60e-12}), UI, EQUAL,
+                        EQUAL)
+    assert (late.setup_ui, late.hold_ui) == pytest.approx((460 / 800, 340 / 800))
+    assert (early.setup_ui, early.hold_ui) == pytest.approx((340 / 800, 460 / 800))
+
+
+def test_run_margins_worst_in_both_orders():
+    print("run_margins: the worst run is picked whichever comes first")
+    ones_first = [0] + [1] * 7 + [0] * 7 + [1, 0]
+    zeros_first = [1 - bit for bit in ones_first]
+    for bits in (ones_first, zeros_first):
+        ones_last = [index for index in range(1, len(bits) - 1)
+                     if bits[index] == 1 and bits[index + 1] == 0 and bits[index - 6] == 1][0]
+        zeros_last = [index for index in range(1, len(bits) - 1)
+                      if bits[index] == 0 and bits[index + 1] == 1 and bits[index - 6] == 0][0]
+
+        # give the ones run a late clock and the zeros run an early one
+        shifts = {ones_last: 70e-12, zeros_last: -30e-12}
+        result = run_margins(*margin_case(bits, clock_shift=shifts), UI, EQUAL, EQUAL)
+        assert len(result.runs) == 2
+        assert result.hold_ui == pytest.approx(330 / 800)
+        assert result.hold_run.polarity == "one" and result.hold_run.bit == ones_last
+        assert result.setup_ui == pytest.approx(370 / 800)
+        assert result.setup_run.polarity == "zero" and result.setup_run.bit == zeros_last
+
+
+def test_run_margins_counts_only_bounded_runs_of_seven():
+    print("run_margins: runs of eight and an unbounded leading run are ignored")
+    bits = [1] * 7 + [0] + [1] * 8 + [0] + [1] * 7 + [0, 1]
+    result = run_margins(*margin_case(bits, clock_shift={15: -200e-12}), UI, EQUAL, EQUAL)
+    assert [run.bit for run in result.runs] == [23]
+    assert result.setup_ui == pytest.approx(0.5)
+
+
+def test_run_margins_garbled():
+    print("run_margins: missing runs, edges, keys and lengths raise")
+    bits = [0] + [1] * 7 + [0, 1]
+    data, clock, bits, bit_times = margin_case(bits)
+    with pytest.raises(MeasureError):
+        run_margins(data, clock, [0, 1] * 5, bit_times, UI, EQUAL, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins([], clock, bits, bit_times, UI, EQUAL, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins(data[:1], clock, bits, bit_times, UI, EQUAL, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins(data, clock[:2], bits, bit_times, UI, EQUAL, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins(data, clock, bits, bit_times[:-1], UI, EQUAL, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins(data, clock, bits, bit_times, UI, {"one": 0.0}, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins(data, clock, bits, bit_times, UI, EQUAL, {"one": 0.0, "zero": np.nan})
+    with pytest.raises(MeasureError):
+        run_margins(data, clock, bits, bit_times, -UI, EQUAL, EQUAL)
+    with pytest.raises(MeasureError):
+        run_margins(data[::-1], clock, bits, bit_times, UI, EQUAL, EQUAL)
+
+
+# energy_per_bit
+
+def test_energy_constant_current():
+    print("energy_per_bit: 10 mA at 1.8 V over 100 bits at 1.25 Gb/s is 14.4 pJ/bit")
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(1e-12, 9e-12, 40000))
+    current = np.full(time.size, 10e-3)
+    bit_time = 1 / 1.25e9
+    energy = energy_per_bit(time, current, 1.8, 13.3e-9, 13.3e-9 + 100 * bit_time, 100)
+    assert energy == pytest.approx(14.4e-12, rel=1e-9)
+
+
+def test_energy_ramp_window_edges():
+    print("energy_per_bit: a ramp cut between samples integrates exactly")
+    time = np.linspace(0, 200e-9, 1001)
+    current = 20e-3 * time / 200e-9
+    energy = energy_per_bit(time, current, 1.8, 50.1e-9, 130.1e-9, 100)
+    assert energy == pytest.approx(1.8 * 9.01e-3 * 80e-9 / 100, rel=1e-9)
+
+
+def test_energy_garbled():
+    print("energy_per_bit: a source current, a bad window or bit count raise")
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full(time.size, 10e-3)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, -current, 1.8, 10e-9, 90e-9, 100)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current, 1.8, 90e-9, 10e-9, 100)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current, 1.8, 10e-9, 110e-9, 100)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current, 1.8, 10e-9, 90e-9, 0)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current, 1.8, 10e-9, 90e-9, 100.0)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current, -1.8, 10e-9, 90e-9, 100)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, current[:-1], 1.8, 10e-9, 90e-9, 100)
+    with pytest.raises(MeasureError):
+        energy_per_bit(time, np.where(time > 50e-9, np.nan, current), 1.8, 10e-9, 90e-9, 100)
+
+
+# edge_gaps
+
+def test_edge_gaps_known_answer():
+    print("edge_gaps: hand-over windows around two switches")
+    clk_a = [1.0e-9, 1.8e-9, 2.6e-9]
+    clk_b = [2.8e-9, 3.5e-9, 4.3e-9, 5.1e-9]
+    clk_a_after = [5.35e-9, 6.1e-9]
+    result = edge_gaps([2.69e-9, 5.25e-9], clk_a + clk_a_after, clk_b)
+    assert result.before_s == pytest.approx(0.09e-9)
+    assert result.before_event == 0
+    assert result.after_s == pytest.approx(0.1e-9)
+    assert result.after_event == 1
+    assert result.gaps[1] == pytest.approx([0.15e-9, 0.1e-9])
+
+    # count an edge on the event itself as no window at all
+    assert edge_gaps([1.8e-9], clk_a).gaps[0] == pytest.approx([0.0, 0.0])
+
+
+def test_edge_gaps_worst_in_both_orders():
+    print("edge_gaps: the smallest gap is picked whichever event comes first")
+    edges = [0.0, 1.0, 2.0, 3.0, 4.0]
+    early = edge_gaps([0.2, 2.6], edges)
+    late = edge_gaps([0.6, 2.2], edges)
+    assert (early.before_s, early.before_event) == (pytest.approx(0.2), 0)
+    assert (early.after_s, early.after_event) == (pytest.approx(0.4), 1)
+    assert (late.before_s, late.before_event) == (pytest.approx(0.2), 1)
+    assert (late.after_s, late.after_event) == (pytest.approx(0.4), 0)
+
+
+def test_edge_gaps_garbled():
+    print("edge_gaps: events outside the edges, or missing lists, raise")
+    with pytest.raises(MeasureError):
+        edge_gaps([0.5], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        edge_gaps([2.5], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        edge_gaps([1.5])
+    with pytest.raises(MeasureError):
+        edge_gaps([], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        edge_gaps([1.5], [2.0, 1.0])
