@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import far_end, ngspice  # noqa: E402
+from model import measure  # noqa: E402
 
 CHANNEL = ROOT / "channel" / "channel.spice"
 IDLE = 2e-9
@@ -110,11 +111,8 @@ def transitions(bits, ui):
 
 
 def crossings(time, signal, level):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    moments = time[index] + fraction * (time[index + 1] - time[index])
-    return moments, above[index + 1]
+    moments, signs = measure.signed_crossings(time, signal, level, required=0)
+    return moments, signs > 0
 
 
 def nearest(reference, moments):

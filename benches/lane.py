@@ -76,7 +76,7 @@ LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
               "sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd vss")
 
 SAVED = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "wck", "ck", "ckb", "dd", "d",
-         "clk_a", "clk_b", "supply"]
+         "clk_a", "clk_b", "select", "ring_a", "ring_b", "supply"]
 
 
 def lane_deck(mode, case, found, vdd, burst):
@@ -98,7 +98,7 @@ def lane_deck(mode, case, found, vdd, burst):
         burst.sources,
         "xchannel far_p far_n inp inn 0 channel",
         f"xlane {LANE_PORTS.replace('vss', '0')} rx_lane",
-        f".tran 20p {burst.stop_s:.4e} 0 20p",
+        f".tran 10p {burst.stop_s:.4e} 0 10p",
     ])
 
 
@@ -106,7 +106,8 @@ def probe_names():
     return {"q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)", "q4": "v(q4)",
             "q5": "v(q5)", "q6": "v(q6)", "q7": "v(q7)", "wck": "v(wck)",
             "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)", "dd": "v(xlane.dd)", "d": "v(xlane.d)",
-            "clk_a": "v(xlane.clk_a)", "clk_b": "v(xlane.clk_b)", "supply": "i(v_supply)"}
+            "clk_a": "v(xlane.clk_a)", "clk_b": "v(xlane.clk_b)", "select": "v(xlane.xmux.sa2)",
+            "ring_a": "v(xlane.xosc.g1_a)", "ring_b": "v(xlane.xosc.g1_b)", "supply": "i(v_supply)"}
 
 
 @dataclass(frozen=True)
@@ -177,20 +178,16 @@ def evaluate(mode, case, table, bits, burst, vdd):
     result["errors"] = match.errors
     result["bits"] = match.bits
 
-    # bits to lock, from the whole burst
+    # bits to lock, counted from the first bit of the burst
     whole = measure.compare_bits(received, bits, MIN_BITS)
-    stream = received[whole.which] if whole.which is not None else received
-    start = max(0, -whole.offset)
-    wrong = [index for index in range(start, min(stream.size, bits.size - whole.offset))
-             if stream[index] != bits[index + whole.offset]]
-    result["bits_to_lock"] = (wrong[-1] + whole.offset + 1) if wrong else max(0, whole.offset + start)
+    result["bits_to_lock"] = measure.bits_to_lock(received, bits, whole)
 
     # margins on runs of seven at the sampler pins
     data_crossings = measure.crossings(time, table["dd"], level, "both")
     clock_edges = measure.crossings(time, table["ck"], level, "rise")
     if mode.half:
         clock_edges = np.sort(np.concatenate([clock_edges, measure.crossings(time, table["ckb"], level, "rise")]))
-    delay = path_delay(data_crossings, burst.edge_times_s)
+    delay = measure.path_delay(data_crossings, burst.edge_times_s)
     bit_times = burst.bit_times_s + delay
     try:
         margins = measure.run_margins(data_crossings, clock_edges, bits, bit_times, ui,
@@ -199,6 +196,25 @@ def evaluate(mode, case, table, bits, burst, vdd):
         result["hold_ui"] = margins.hold_ui
     except measure.MeasureError as error:
         log(f"  no margin in {case.name}: {error}")
+
+    # clock edges against bits over the burst at the sampler pins
+    start = burst.bit_times_s[0] + delay
+    stop = start + bits.size * ui
+    edges = measure.crossings(time, table["ck"], level, "both" if mode.half else "rise")
+    result["extra_edges"] = int(np.count_nonzero((edges > start) & (edges <= stop))) - bits.size
+
+    # hand-over and restart windows, skipping the burst's first edges
+    skip = burst.bit_times_s[0] + delay + 3 * ui
+    if mode.half:
+        selects = measure.crossings(time, table["select"], level, "both")
+        selects = selects[(selects > skip) & (selects < stop)]
+        clock_edges_ab = [measure.crossings(time, table[name], level, "both") for name in ("clk_a", "clk_b")]
+        result["handover"] = measure.edge_gaps(selects, *clock_edges_ab)
+        d_edges = {edge: measure.crossings(time, table["d"], level, edge) for edge in ("rise", "fall")}
+        restart = [measure.edge_gaps(d_edges[edge][(d_edges[edge] > skip) & (d_edges[edge] < stop)],
+                                     measure.crossings(time, table[ring], level, "both")).before_s
+                   for edge, ring in (("rise", "ring_a"), ("fall", "ring_b"))]
+        result["restart"] = min(restart)
 
     # energy over the compared bits
     first = burst.bit_times_s[case.preamble]
@@ -211,20 +227,6 @@ def evaluate(mode, case, table, bits, burst, vdd):
     return result
 
 
-def path_delay(crossings, edge_times):
-    """Median delay from the far-end edges to their crossings at the sampler's data pin.
-
-    The path is longer than a UI, so the first edge after the idle gap, which
-    has no earlier crossing to be confused with, sets the first guess.
-    """
-    later = crossings[crossings > edge_times[0]]
-    if later.size == 0:
-        raise measure.MeasureError("no data crossing follows the first far-end edge")
-    guess = later[0] - edge_times[0]
-    gaps = [crossings[np.argmin(np.abs(crossings - edge - guess))] - edge for edge in edge_times]
-    return float(np.median(gaps))
-
-
 SETUP_HOLD = {}
 
 
@@ -235,38 +237,51 @@ def main():
     mode = MODES[args.mode]
     vdd = ngspice.corner_vdd()
 
-    # sampler aperture at this corner
-    log("sampler setup and hold")
-    SETUP_HOLD.update(sampler_setup_hold.setup_hold())
-
-    # codes, a transistor stand-in for the calibration logic
-    found = codes.find_codes(mode.osc_hz, log)
+    # sampler aperture and codes side by side, the codes a transistor stand-in for the logic
+    log("sampler setup and hold, and oscillator codes")
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        aperture = pool.submit(sampler_setup_hold.setup_hold)
+        searched = pool.submit(codes.find_codes, mode.osc_hz, log)
+        SETUP_HOLD.update(aperture.result())
+        found = searched.result()
     log(f"codes: coarse {found['coarse']}, trim_a {found['trim_a']}, trim_b {found['trim_b']}")
 
     # burst runs in parallel, one ngspice thread each
-    with futures.ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda case: run_case(mode, case, found, vdd), cases(mode)))
+    chosen = cases(mode) if mode.half else cases(mode)[1:3]
+    with futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        results = list(pool.map(lambda case: run_case(mode, case, found, vdd), chosen))
+    report(mode, found, results)
 
-    # figures
-    errors = sum(result["errors"] for result in results)
-    compared = min(result["bits"] for result in results)
-    print(f"prbs_errors = {errors}")
-    print(f"prbs_bits = {compared}")
-    if mode.name == "half":
-        setups = [result["setup_ui"] for result in results if "setup_ui" in result]
-        holds = [result["hold_ui"] for result in results if "hold_ui" in result]
-        if setups and holds:
-            print(f"margin_setup_ui = {min(setups):.4f}")
-            print(f"margin_hold_ui = {min(holds):.4f}")
-        print(f"energy_pj_per_bit = {max(result['energy'] for result in results) * 1e12:.3f}")
-        print(f"bits_to_lock = {max(result['bits_to_lock'] for result in results)}")
-        print(f"coarse_code = {found['coarse']}")
-        print(f"trim_a_code = {found['trim_a']}")
-        print(f"trim_b_code = {found['trim_b']}")
-        print(f"replica_error_pct = {100 * (found['replica_hz'] / mode.osc_hz - 1):.3f}")
-        print(f"osc_a_error_pct = {100 * (found['osc_a_hz'] / mode.osc_hz - 1):.3f}")
-        print(f"osc_b_error_pct = {100 * (found['osc_b_hz'] / mode.osc_hz - 1):.3f}")
+
+def report(mode, found, results):
+    print(f"prbs_errors = {sum(result['errors'] for result in results)}")
+    print(f"prbs_bits = {min(result['bits'] for result in results)}")
+    print(f"extra_clock_edges = {max(abs(result['extra_edges']) for result in results)}")
+    print(f"bits_to_lock = {max(result['bits_to_lock'] for result in results)}")
+    setups = [result["setup_ui"] for result in results if "setup_ui" in result]
+    holds = [result["hold_ui"] for result in results if "hold_ui" in result]
+    if len(setups) == len(results) and len(holds) == len(results):
+        print(f"margin_setup_ui = {min(setups):.4f}")
+        print(f"margin_hold_ui = {min(holds):.4f}")
+    if mode.half:
+        print(f"handover_before_ps = {min(result['handover'].before_s for result in results) * 1e12:.1f}")
+        print(f"handover_after_ps = {min(result['handover'].after_s for result in results) * 1e12:.1f}")
+        print(f"restart_window_ps = {min(result['restart'] for result in results) * 1e12:.1f}")
+    print(f"energy_pj_per_bit = {max(result['energy'] for result in results) * 1e12:.3f}")
+    print(f"coarse_code = {found['coarse']}")
+    print(f"trim_a_code = {found['trim_a']}")
+    print(f"trim_b_code = {found['trim_b']}")
+    for name in ("replica", "osc_a", "osc_b", "osc_a_untrimmed", "osc_b_untrimmed"):
+        print(f"{name}_error_pct = {100 * (found[name + '_hz'] / mode.osc_hz - 1):.3f}")
+    for side in ("a", "b"):
+        down, up = found[f"span_{side}_pct"]
+        print(f"trim_{side}_span_down_pct = {down:.2f}")
+        print(f"trim_{side}_span_up_pct = {up:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

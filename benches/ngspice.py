@@ -35,15 +35,19 @@ def deck_text(title, body, header, netlist):
 
 
 def run(name, body, folder=None, title=None):
-    """Write one deck into its own folder, run ngspice on it and return the log."""
+    """Write one deck with the corner's header and cells into its own folder, run it and return the log."""
     header, netlist, root = corner_files()
     folder = Path(folder) if folder else root / name
-    folder.mkdir(parents=True, exist_ok=True)
+    return run_text(folder, name, deck_text(title or name, body, header, netlist))
 
-    # one thread a run
+
+def run_text(folder, name, text):
+    """Run one complete deck in folder on one thread and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(title or name, body, header, netlist))
+    deck.write_text(text)
 
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import ngspice  # noqa: E402
+from model import measure  # noqa: E402
 
 CURRENTS_UA = (25, 50, 75)
 REPLICA_CODE = 21
@@ -38,13 +40,8 @@ def current_source(node, microamps):
 
 def frequency(time, wave, vdd):
     """Mean frequency from the rising crossings after SKIP_S."""
-    half = vdd / 2
-    index = np.where((wave[:-1] < half) & (wave[1:] >= half))[0]
-    cross = time[index] + (half - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
-    cross = cross[cross > SKIP_S]
-    if len(cross) < 4:
-        return float("nan")
-    return (len(cross) - 1) / (cross[-1] - cross[0])
+    keep = time > SKIP_S
+    return measure.frequency(time[keep], wave[keep], vdd / 2, min_periods=3)
 
 
 def run_deck(name, lines, probes, vdd):

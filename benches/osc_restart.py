@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import ngspice  # noqa: E402
+from model import measure  # noqa: E402
 
 EDGE_S = 50e-12
 # tracking copies land up to about T/8 after a data edge, the restart edge near T/4 + 190 ps
@@ -95,10 +97,7 @@ def deck(case, current_ua, vdd):
 
 
 def crossings(time, wave, level):
-    above = wave >= level
-    index = np.where(above[:-1] != above[1:])[0]
-    cross = time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
-    return cross, np.where(wave[index + 1] > wave[index], 1, -1)
+    return measure.signed_crossings(time, wave, level, required=0)
 
 
 def analyse(case, table, vdd, log, current_ua):

@@ -4,12 +4,12 @@
 * gate multiplexer copy, ring leg on db, restart leg on d
 xgm_ap gm_pa db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input, as the oscillator tap stage
 xgm_onp gate_out vss gm_pa vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gate switch, held on
-xgm_onn gate_out vdd gm_na vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate switch, held on, low threshold as copied
-xgm_an gm_na db vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring input, low threshold as copied
+xgm_onn gate_out vdd gm_na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate switch, held on, standard threshold outside the ring
+xgm_an gm_na db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring input, standard threshold outside the ring
 xgm_rp gm_pr d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart input, loads d as db is loaded
 xgm_offp gate_out vdd gm_pr vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart switch, held off
-xgm_offn gate_out vss gm_nr vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch, held off, low threshold
-xgm_rn gm_nr d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, low threshold
+xgm_offn gate_out vss gm_nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch, held off, standard threshold outside the ring
+xgm_rn gm_nr d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, standard threshold outside the ring
 
 * oscillator clock buffer copy
 xcb1_n osc1 gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the first clock buffer
@@ -31,9 +31,17 @@ xmb2_p mux2 mux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 xfl_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ load of the full-rate delay input
 xfl_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load of the full-rate delay input
 
+* centring trim
+* One inverter pair moves the data 52 ps later at tt, which centres the
+* clock between the setup and hold margins of the lane at typical.
+xtrim1_n trim1 mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit inverter, sets the trim step
+xtrim1_p trim1 mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit inverter, sets the trim step
+xtrim2_n trim2 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the bypass gate copy
+xtrim2_p trim2 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the bypass gate copy
+
 * full-rate bypass copy
-xbon_n bypass_out vdd mux2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate
-xbon_p bypass_out vss mux2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bypass pass gate
+xbon_n bypass_out vdd trim2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate
+xbon_p bypass_out vss trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bypass pass gate
 xboff_n bypass_out vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the idle delay pass gate
 xboff_p bypass_out vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the idle delay pass gate
 

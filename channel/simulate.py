@@ -1,45 +1,24 @@
 """ngspice runs of the channel ladder"""
 
-import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
 
+from benches import ngspice
+from benches.ngspice import SimulationError
 from channel import rlgc
 from channel.make_ladder import NETLIST
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "channel"
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def run(name, body, folder=None, netlist=NETLIST):
-    """Run one deck around the ladder in its own folder and return the log."""
+    """Run one deck around the ladder in its own folder and return the folder."""
     folder = Path(folder) if folder else BUILD / name
-    folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SimulationError(f"missing netlist {netlist}")
-
-    # keep one thread a run
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* Channel {name}\n.include {netlist.resolve()}\n{body}\n.end\n")
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit {result.returncode} in {deck}")
-    for line in log.splitlines():
-        lower = line.lower()
-        if lower.startswith("error") or "fatal" in lower or "timestep too small" in lower:
-            raise SimulationError(f"{deck}: {line.strip()}")
-    print(f"{name}: ngspice took {time.monotonic() - start:.1f} s")
+    ngspice.run_text(folder, name, f"* Channel {name}\n.include {netlist.resolve()}\n{body}\n.end\n")
     return folder
 
 

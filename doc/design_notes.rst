@@ -27,6 +27,39 @@ Skew under mismatch
 Termination length
    The combined kit model of res_generic_po carries no head resistance, although the kit's notes suggest it does. Each 50 ohm leg is sized on its body alone (w = 4 um, l = 4.09 um).
 
+Oscillators and clock multiplexer
+---------------------------------
+
+A and B differed by 8 %
+   The d and hold switches sat in parallel in each gate multiplexer, so the gate stage doubled in strength when both were on and a held oscillator ran at another frequency than in use. One compound select gate (run = hold or d, less idle) now drives a single switch, so trimming with hold gives the frequency that data will see.
+
+Frequency hardly followed the bias current
+   Wide starving devices had enough internal capacitance to share charge with the stage output, and the frequency moved only 1.35 times over a threefold current range. Narrow, short starving devices (0.42/0.3 um NMOS units) at higher current density fixed it.
+
+Erratic restart with one stage a segment
+   With one starved stage a T/4 segment, its output ramps lasted about 700 ps and never settled within T/4. Two stages a segment, the last with four times the current of the first, settle in time. Three stages left 0.87 ns of fixed delay a period, so the slow corner could not reach its range.
+
+Restart edges differed by 60 ps between polarities
+   The gate multiplexer's PMOS was weak and the PMOS and NMOS starving sides were unbalanced. The multiplexer PMOS, the PMOS starving unit and the clock tap were resized.
+
+Select of clock_mux switched early
+   With one starved stage in the select path the multiplexer switched 109 ps after the stopped oscillator's last copy. Three starved stages put the switch in the middle of the hand-over window.
+
+Tracking path longer than T/8
+   The first tracking path took about 255 ps instead of 200 ps at tt. Ten starving units in the tracking NAND bring it to T/8 with the gate multiplexer included.
+
+Second edge of a burst met an unsettled ring
+   Releasing freeze took four gate delays, so at slow the second data edge of a burst met a ring still settling and ck_rec lost an edge. The tracking enable now uses the comparison of d with the held level directly, so tracking starts on the first data edge.
+
+First hand-over of a burst shortened a ck phase
+   The ring left running during idle had an arbitrary phase, so the first hand-over cut a ck_rec phase to 340 to 550 ps. While frozen, the ring that the idle level would run is now held closed, so ck_rec is static through the gap and the first data edge opens a settled ring.
+
+Low-threshold devices outside the gate stages
+   The first clock tap, the clock_mux copies and data_delay's copy of the gate multiplexer used low-threshold NMOS. They now use standard devices, so low-threshold NMOS stays in the oscillators' gate-stage multiplexers alone.
+
+Clock slightly late in the eye
+   The first lane at tt (bench lane, case idle_short) had 0.55 UI of setup margin and 0.39 UI of hold margin, so the sampling edge sat about 65 ps late. One inverter pair in data_delay moves the data 52 ps later.
+
 Bias and count divider
 ----------------------
 

@@ -381,3 +381,51 @@ def edge_gaps(event_times, *edge_lists):
     gaps = np.column_stack([before, after])
     return EdgeGaps(before.min(), after.min(), int(np.argmin(before)), int(np.argmin(after)),
                     gaps)
+
+
+def path_delay(crossings_s, edge_times_s):
+    """Median delay (s) from source edges to their crossings further down the path.
+
+    The path may be longer than one UI, so the first source edge after an idle
+    gap, which has no earlier crossing to be confused with, gives the first
+    guess, and every edge then takes the crossing nearest that guess.
+    """
+    found = _times(crossings_s, "crossings_s")
+    edges = _times(edge_times_s, "edge_times_s")
+    later = found[found > edges[0]]
+    if later.size == 0:
+        raise MeasureError("no crossing follows the first source edge")
+    guess = later[0] - edges[0]
+    nearest = found[np.argmin(np.abs(found[None, :] - (edges[:, None] + guess)), axis=1)]
+    return float(np.median(nearest - edges))
+
+
+def bits_to_lock(received, sent, match):
+    """Sent bits, counted from the first, before the received stream is right to its end.
+
+    match is the alignment from compare_bits over the whole sent sequence.
+    """
+    sent = _bits(sent, "sent")
+    if isinstance(received, dict):
+        if match.which not in received:
+            raise MeasureError(f"no received stream named {match.which!r}")
+        received = received[match.which]
+    stream = _bits(received, "received")
+    index = np.arange(stream.size) + match.offset
+    inside = (index >= 0) & (index < sent.size)
+    if not np.any(inside):
+        raise MeasureError("the alignment leaves no overlap")
+    wrong = index[inside][stream[inside] != sent[index[inside]]]
+    return int(wrong.max() + 1) if wrong.size else int(index[inside].min())
+
+
+def signed_crossings(time, value, level, required=1):
+    """Crossing times (s) in order, with +1 for a rising and -1 for a falling crossing."""
+    rises = crossings(time, value, level, "rise", required=0)
+    falls = crossings(time, value, level, "fall", required=0)
+    times = np.concatenate([rises, falls])
+    signs = np.concatenate([np.ones(rises.size, dtype=int), -np.ones(falls.size, dtype=int)])
+    order = np.argsort(times, kind="stable")
+    if times.size < _count(required, "required", minimum=0):
+        raise MeasureError(f"found {times.size} crossings of {level} V, need {required}")
+    return times[order], signs[order]

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, compare_bits, crossings, edge_gaps, energy_per_bit,
-                           frequency, frequency_error_pct, lane_bits, prbs7, run_margins,
+from model.measure import (MeasureError, bits_to_lock, compare_bits, crossings, edge_gaps, energy_per_bit,
+                           frequency, frequency_error_pct, lane_bits, path_delay, prbs7, run_margins,
+                           signed_crossings,
                            sample_bits)
 
 VDD = 1.8
@@ -504,3 +505,76 @@ def test_edge_gaps_garbled():
         edge_gaps([], [1.0, 2.0])
     with pytest.raises(MeasureError):
         edge_gaps([1.5], [2.0, 1.0])
+
+
+# path delay and bits to lock
+
+def test_path_delay_longer_than_a_ui():
+    print("path delay of 2.3 UI")
+    edges = np.array([10e-9, 10.8e-9, 12.4e-9, 13.2e-9, 16.4e-9])
+    delay = 2.3 * UI
+    found = edges + delay + np.array([1e-12, -1e-12, 2e-12, 0.0, -2e-12])
+    assert path_delay(found, edges) == pytest.approx(delay, abs=1.5e-12)
+
+
+def test_path_delay_ignores_earlier_crossings():
+    print("path delay with a crossing before the burst")
+    edges = np.array([10e-9, 11.6e-9, 12.4e-9])
+    found = np.concatenate([[2e-9], edges + 0.6e-9])
+    assert path_delay(found, edges) == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_path_delay_rejects_bad_input():
+    print("path delay with nothing after the first edge")
+    with pytest.raises(MeasureError):
+        path_delay(np.array([1e-9, 2e-9]), np.array([5e-9]))
+    with pytest.raises(MeasureError):
+        path_delay(np.array([]), np.array([5e-9]))
+    with pytest.raises(MeasureError):
+        path_delay(np.array([6e-9, np.nan]), np.array([5e-9]))
+
+
+def test_bits_to_lock_counts_from_the_first_sent_bit():
+    print("bits to lock after two wrong bits and a late start")
+    sent = prbs7(160)
+    received = sent[3:].copy()
+    received[4] ^= 1
+    received[6] ^= 1
+    match = compare_bits(received, sent, 127)
+    assert match.offset == 3
+    assert bits_to_lock(received, sent, match) == 10
+
+
+def test_bits_to_lock_clean_stream():
+    print("bits to lock with leading idle bits and no error")
+    sent = prbs7(160)
+    received = np.concatenate([[0, 0, 0], sent])
+    match = compare_bits(received, sent, 127)
+    assert bits_to_lock(received, sent, match) == 0
+    late = sent[5:]
+    assert bits_to_lock(late, sent, compare_bits(late, sent, 127)) == 5
+
+
+def test_bits_to_lock_rejects_bad_input():
+    print("bits to lock with a missing stream")
+    sent = prbs7(160)
+    match = compare_bits({"even_first": sent}, sent, 127)
+    with pytest.raises(MeasureError):
+        bits_to_lock({"odd_first": sent}, sent, match)
+    with pytest.raises(MeasureError):
+        bits_to_lock(np.array([0, 2, 1]), sent, match)
+
+
+def test_signed_crossings_order_and_sign():
+    print("signed crossings of a rise, a fall and a rise")
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-10
+    value = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8])
+    times, signs = signed_crossings(time, value, MID)
+    assert times == pytest.approx([0.5e-10, 2.5e-10, 4.5e-10])
+    assert list(signs) == [1, -1, 1]
+    inverted_times, inverted_signs = signed_crossings(time, VDD - value, MID)
+    assert list(inverted_signs) == [-1, 1, -1]
+    with pytest.raises(MeasureError):
+        signed_crossings(time, np.zeros(6), MID)
+    with pytest.raises(MeasureError):
+        signed_crossings(time[::-1], value, MID)
