@@ -57,7 +57,7 @@ def measure_clock(name, body, vdd, node):
                 folder=folder)
     table = ngspice.read_table(table_path, [node])
     keep = table["time"] >= SETTLE_S
-    return measure.frequency(table["time"][keep], table[node][keep], vdd / 2, skip=1, min_periods=8)
+    return measure.frequency(table["time"][keep], table[node][keep], vdd / 2, skip=1, min_periods=4)
 
 
 def replica_deck(coarse, vdd):

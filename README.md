@@ -16,7 +16,27 @@ Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistors (schematic netlists with junction areas and estimated wire loads), simulated in ngspice by the bench named in the last column with `signoff sim signoff/lane.toml BENCH --corner CORNER`. No layout is drawn yet, so no figure comes from an extracted layout, and the statistical model is not built yet. The lane picks its oscillator codes by a transistor search in place of the calibration logic, which is not built yet.
+
+| Figure (row) | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors at 1.25 Gb/s, four bursts (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bits compared in each burst (prbs_bits) | at least 127 | 150 | 150 | 150 | lane |
+| Setup margin after seven identical bits (margin_setup) | at least 0.2 UI | 0.477 UI | 0.434 UI | 0.473 UI | lane |
+| Hold margin after seven identical bits (margin_hold) | at least 0.2 UI | 0.464 UI | 0.455 UI | 0.437 UI | lane |
+| Energy at 1.25 Gb/s (energy) | at most 40 pJ/bit | 5.74 pJ/bit | 5.97 pJ/bit | 6.13 pJ/bit | lane |
+| PRBS7 errors at 625 Mb/s full rate, two bursts (prbs_full_rate) | 0 | 0 | FULL_SLOW_ERRORS | FULL_FAST_ERRORS | lane_full |
+| PRBS7 bits compared at 625 Mb/s (prbs_full_rate_bits) | at least 127 | 150 | FULL_SLOW_BITS | FULL_FAST_BITS | lane_full |
+| Smallest hand-over window, before and after the switch | none | 195 / 351 ps | 76 / 346 ps | 229 / 334 ps | lane |
+| Smallest restart window | none | 434 ps | 300 ps | 527 ps | lane |
+| Bits before lock, extra ck edges | none | 0, 0 | 0, 0 | 0, 0 | lane |
+| Coarse code, trims of A and B | none | 29, 21, 21 | 102, 20, 20 | 11, 21, 21 | lane |
+| Replica, A and B frequency error at those codes | none | -0.11, +0.01, +0.01 % | +0.04, +0.04, +0.04 % | -0.13, -0.03, -0.03 % | lane |
+| Trim span of A and B from the replica's code | at least -5 / +11 % | -7.2 / +11.8 % | -3.7 / +4.2 % | -8.8 / +15.4 % | lane |
+
+Each lane run sends an idle gap, a 1010 preamble and 150 bits of PRBS7 through the channel, in four bursts: two idle lengths half an oscillator period apart, each with the pattern and its inverse (the inverse behind a preamble one bit longer, so runs of seven ones and seven zeros are each sampled on both clock edges). The counts of bits are simulated bits, so they prove no low error rate. The oscillator codes and margins come from a single corner run each, with no mismatch samples. The trim span at slow misses the architecture's range, and the trim rows themselves wait for the trim bench (see `signoff/pending`).
+
+The eye at the samplers' data pin at tt is in `doc/eye_tt.png`, and the channel's loss in `doc/channel_loss.png`.
 
 ## Using the project
 
