@@ -51,8 +51,7 @@ def measure_clock(name, body, vdd, node):
     _, _, root = ngspice.corner_files()
     folder = root / "codes" / name
     table_path = folder / "clock.txt"
-    control = (".control\nrun\n" + ngspice.save_command(table_path.name, [f"v({node})"])
-               + "quit\n.endc")
+    control = ngspice.control_block(table_path.name, [f"v({node})"])
     ngspice.run(name, body + "\n" + f".tran 5p {SETTLE_S + WINDOW_S:.3e}\n" + control,
                 folder=folder)
     table = ngspice.read_table(table_path, [node])

@@ -147,8 +147,7 @@ def run_case(mode, case, found, vdd):
     burst = make_burst(mode, case, bits)
     table_path = folder / "lane.txt"
     probes = probe_names()
-    control = (".control\nrun\n" + ngspice.save_command(table_path.name, [probes[name] for name in SAVED])
-               + "quit\n.endc")
+    control = ngspice.control_block(table_path.name, [probes[name] for name in SAVED])
     log(f"{mode.name} {case.name}: {bits.size} bits after {case.idle_s * 1e9:.2f} ns of idle")
     ngspice.run("lane", lane_deck(mode, found, vdd, burst) + "\n" + control, folder=folder)
     table = ngspice.read_table(table_path, SAVED)
@@ -246,10 +245,10 @@ def main():
         found = searched.result()
     log(f"codes: coarse {found['coarse']}, trim_a {found['trim_a']}, trim_b {found['trim_b']}")
 
-    # burst runs in parallel, one ngspice thread each
+    # burst runs two at a time, one ngspice thread each, because a lane run holds about 1.2 GB
     # full rate samples on one clock edge, so one case of each idle length and polarity serves
     chosen = cases(mode) if mode.half else cases(mode)[1:3]
-    with futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda case: run_case(mode, case, found, vdd), chosen))
     report(mode, found, results)
 

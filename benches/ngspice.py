@@ -68,6 +68,12 @@ def save_command(path, vectors):
             f"wrdata {path} " + " ".join(vectors) + "\n")
 
 
+def control_block(path, vectors):
+    """Run the deck keeping only vectors, which bounds the memory of a long run, and write them to path."""
+    return (".control\nsave " + " ".join(vectors) + "\nrun\n" + save_command(path, vectors)
+            + "quit\n.endc")
+
+
 def read_table(path, names):
     """Read a table written by save_command, returning time and each vector by name."""
     path = Path(path)

@@ -80,3 +80,12 @@ Clock buffer skew
 
 Scaled copy in data_delay ran fast
    A copy of the clock buffer scaled to the dd load was about 70 ps faster than the real buffer, whose cross-coupled pairs and heavier load slow it. data_delay now holds an exact copy of the buffer's ck path with a MOS load at dd.
+
+Benches
+-------
+
+Lane runs killed for memory
+   A full-rate lane run that kept every vector grew past 2 GB, and sixteen such runs at once were killed by the kernel. The lane and code-search decks now save only the vectors that they measure, which leaves about 1.2 GB a run for the circuit itself, and the lane bench runs its bursts two at a time.
+
+Coarse search failed at slow and fast
+   The code search asked for eight whole periods in a 16 ns window, which an oscillator below 560 MHz cannot give, so the first trial at slow ended the bench. Four periods are now enough, since the runs are noise-free.

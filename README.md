@@ -25,8 +25,8 @@ Every figure below is from transistors (schematic netlists with junction areas a
 | Setup margin after seven identical bits (margin_setup) | at least 0.2 UI | 0.477 UI | 0.434 UI | 0.473 UI | lane |
 | Hold margin after seven identical bits (margin_hold) | at least 0.2 UI | 0.464 UI | 0.455 UI | 0.437 UI | lane |
 | Energy at 1.25 Gb/s (energy) | at most 40 pJ/bit | 5.74 pJ/bit | 5.97 pJ/bit | 6.13 pJ/bit | lane |
-| PRBS7 errors at 625 Mb/s full rate, two bursts (prbs_full_rate) | 0 | 0 | FULL_SLOW_ERRORS | FULL_FAST_ERRORS | lane_full |
-| PRBS7 bits compared at 625 Mb/s (prbs_full_rate_bits) | at least 127 | 150 | FULL_SLOW_BITS | FULL_FAST_BITS | lane_full |
+| PRBS7 errors at 625 Mb/s full rate, two bursts (prbs_full_rate) | 0 | 0 | 0 | 0 | lane_full |
+| PRBS7 bits compared at 625 Mb/s (prbs_full_rate_bits) | at least 127 | 150 | 150 | 150 | lane_full |
 | Smallest hand-over window, before and after the switch | none | 195 / 351 ps | 76 / 346 ps | 229 / 334 ps | lane |
 | Smallest restart window | none | 434 ps | 300 ps | 527 ps | lane |
 | Bits before lock, extra ck edges | none | 0, 0 | 0, 0 | 0, 0 | lane |
