@@ -49,7 +49,7 @@ You need the machine's `ngspice`, the SKY130 PDK under `$PDK_ROOT` and the `sign
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`.
 
-Other targets run one bench at one corner while you work: `make lane_full`, `make sampler`, `make demux`, all with `CORNER=...`, and `make channel`, which writes the channel netlist again from its description.
+Other targets run one bench at one corner while you work: `make lane_full`, `make sampler`, `make demux`, all with `CORNER=...`, and `make channel`, which writes the channel netlist again from its description. The sampler and demux benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side.
 
 ## Files
 
