@@ -60,13 +60,13 @@ def measure_clock(name, body, vdd, node):
 
 
 def replica_deck(coarse, vdd):
-    levels = {**bus("code", COARSE_BITS, coarse), "sel0": 0, "sel1": 0}
+    levels = {**bus("code", COARSE_BITS, coarse), **bus("trim_r", TRIM_BITS, REPLICA_TRIM), "sel0": 0, "sel1": 0}
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
         reference_sources(vdd),
         level_sources(levels, vdd),
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
-        "xrep ic_rep clk_rep vdd 0 replica_osc",
+        "xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 clk_rep vdd 0 replica_osc",
         "xcount clk_rep 0 0 sel0 sel1 fdiv vdd 0 count_divider",
         diode_loads(("ic_a", "ic_b", "ic_mux")),
         "cw_clk_rep clk_rep 0 20f",

@@ -70,6 +70,7 @@ def sent_bits(case):
 
 LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
               "code0 code1 code2 code3 code4 code5 code6 "
+              "trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 "
               "trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 "
               "trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 "
               "sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd vss")
@@ -80,6 +81,7 @@ SAVED = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "wck", "ck", "ckb", "dd
 
 def lane_deck(mode, found, vdd, burst):
     levels = {**codes.bus("code", codes.COARSE_BITS, found["coarse"]),
+              **codes.bus("trim_r", codes.TRIM_BITS, codes.REPLICA_TRIM),
               **codes.bus("trim_a", codes.TRIM_BITS, found["trim_a"]),
               **codes.bus("trim_b", codes.TRIM_BITS, found["trim_b"]),
               "half": mode.half, "hold_a": 0, "hold_b": 0, "sel0": 0, "sel1": 0}

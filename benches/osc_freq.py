@@ -66,7 +66,7 @@ def current_deck(vdd):
         for pin in ("a", "b", "r"):
             lines.append(current_source(f"ic{pin}_{tag}", microamps))
         lines.append(pair_line(tag, f"ica_{tag}", f"icb_{tag}", REPLICA_CODE, REPLICA_CODE))
-        lines.append(f"xrep_{tag} icr_{tag} clkr_{tag} vdd 0 replica_osc\nclr_{tag} clkr_{tag} 0 {CLOCK_LOAD}")
+        lines.append(f"xrep_{tag} icr_{tag} {trim_ports(REPLICA_CODE)} clkr_{tag} vdd 0 replica_osc\nclr_{tag} clkr_{tag} 0 {CLOCK_LOAD}")
         probes += [f"clka_{tag}", f"clkb_{tag}", f"clkr_{tag}"]
     return run_deck("osc_freq_current", lines, probes, vdd)
 
