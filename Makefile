@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic clean
 
 all: lane
 
@@ -35,6 +35,9 @@ sampler: venv
 
 demux: venv
 	signoff sim signoff/lane.toml demux --corner $(CORNER)
+
+logic: venv
+	signoff sim signoff/lane.toml logic --corner tt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

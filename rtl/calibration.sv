@@ -1,0 +1,487 @@
+// Calibration sequencer and frequency-locked loop
+
+module calibration (
+  input  logic        refclk,
+  input  logic        reset_n,
+
+  input  logic        start,
+  input  logic        track_enable,
+  input  logic        idle_seen,
+
+  input  logic        write_coarse,
+  input  logic        write_trim_r,
+  input  logic        write_trim_a,
+  input  logic        write_trim_b,
+  input  logic [6:0]  write_value,
+
+  input  logic        measure_ready,
+  output logic        measure_request,
+  output logic        measure_long,
+  input  logic        measure_done,
+  input  logic [15:0] measure_count,
+  input  logic        measure_timed_out,
+
+  output logic [1:0]  sel,
+  output logic        hold_a,
+  output logic        hold_b,
+  output logic [6:0]  coarse,
+  output logic [5:0]  trim_r,
+  output logic [5:0]  trim_a,
+  output logic [5:0]  trim_b,
+
+  output logic        busy,
+  output logic        tracking,
+  output logic        cal_done,
+  output logic        cal_timeout,
+  output logic        trim_limit,
+  output logic        track_wait,
+  output logic [3:0]  loop_timeout,
+  output logic        sequence_timeout,
+  output logic        count_timeout,
+  output logic [15:0] target,
+  output logic [6:0]  offset_a,
+  output logic [6:0]  offset_b,
+  output logic [5:0]  band_centre,
+  output logic [3:0]  coarse_equivalent,
+  output logic [7:0]  step_coarse,
+  output logic [7:0]  step_trim_r,
+  output logic [7:0]  step_trim_a,
+  output logic [7:0]  step_trim_b
+);
+
+  localparam logic [15:0] SINGLE_TARGET = 16'd1024;
+  localparam logic [15:0] SUM_TARGET = 16'd4096;
+  localparam logic [15:0] COARSE_TOLERANCE = 16'd40;
+  localparam logic [15:0] TRIM_TOLERANCE = 16'd20;
+  localparam logic [4:0]  DECISION_LIMIT = 5'd16;
+  localparam logic [6:0]  REPLICA_START = 7'd21;
+  localparam logic [6:0]  COARSE_RESET = 7'd64;
+  localparam logic [5:0]  BAND = 6'd3;
+  localparam logic [3:0]  WAIT_LIMIT = 4'd8;
+  localparam logic [3:0]  EQUIVALENT_LIMIT = 4'd15;
+  localparam int          WATCHDOG_BITS = 18;
+
+  typedef enum logic [1:0] {LOOP_COARSE, LOOP_TRIM_R, LOOP_TRIM_A, LOOP_TRIM_B} loop_t;
+
+  typedef enum logic [3:0] {
+    IDLE, SEARCH, SEARCH_REQUEST, SEARCH_WAIT, CHECK_REQUEST, CHECK_WAIT,
+    NEIGHBOUR, NEIGHBOUR_REQUEST, NEIGHBOUR_WAIT, LOOP_END,
+    FINAL_REQUEST, FINAL_WAIT, DIVIDE, FINISH, TRACK_REQUEST, TRACK_WAIT
+  } state_t;
+
+  state_t      state;
+  loop_t       loop;
+  logic [3:0][6:0] codes;
+  logic [2:0]  bit_index;
+  logic [4:0]  decisions;
+  logic [6:0]  first_code;
+  logic [15:0] first_sum;
+  logic        fallback;
+  logic [6:0]  best_code;
+  logic [WATCHDOG_BITS-1:0] watchdog;
+  logic [9:0]  remainder;
+  logic        pending;
+  logic        pending_up;
+  logic [3:0]  waited_sums;
+
+  assign coarse = codes[LOOP_COARSE];
+  assign trim_r = codes[LOOP_TRIM_R][5:0];
+  assign trim_a = codes[LOOP_TRIM_A][5:0];
+  assign trim_b = codes[LOOP_TRIM_B][5:0];
+
+  assign busy = state != IDLE && state != TRACK_REQUEST && state != TRACK_WAIT;
+  assign tracking = state == TRACK_REQUEST || state == TRACK_WAIT;
+  assign measure_long = state != SEARCH_REQUEST;
+  assign measure_request = measure_ready && (state == SEARCH_REQUEST || state == CHECK_REQUEST ||
+      state == NEIGHBOUR_REQUEST || state == FINAL_REQUEST || state == TRACK_REQUEST);
+
+  // code under calibration and its range
+  wire [6:0] active_code = codes[loop];
+  wire [6:0] code_top = loop == LOOP_COARSE ? 7'd127 : 7'd63;
+  wire [6:0] bit_mask = 7'd1 << bit_index;
+  wire loop_t next_loop = loop_t'(loop + 2'd1);
+
+  // neighbour towards the target, or the far side at a range end
+  wire first_slow = first_sum < SUM_TARGET;
+  logic [6:0] neighbour;
+  logic       neighbour_fallback;
+  always_comb begin
+    neighbour_fallback = 1'b0;
+    if (first_slow) begin
+      neighbour_fallback = first_code == code_top;
+      neighbour = neighbour_fallback ? first_code - 7'd1 : first_code + 7'd1;
+    end else begin
+      neighbour_fallback = first_code == 7'd0;
+      neighbour = neighbour_fallback ? 7'd1 : first_code - 7'd1;
+    end
+  end
+
+  // compare the pair of four-window sums
+  function automatic logic [15:0] distance(input logic [15:0] a, input logic [15:0] b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  wire        next_slow = measure_count < SUM_TARGET;
+  wire        straddle = first_slow != next_slow;
+  wire [15:0] first_error = distance(first_sum, SUM_TARGET);
+  wire [15:0] next_error = distance(measure_count, SUM_TARGET);
+  wire [15:0] pair_step = distance(first_sum, measure_count);
+  wire [7:0]  pair_step_byte = pair_step > 16'd255 ? 8'd255 : pair_step[7:0];
+  wire        keep_next = next_error < first_error;
+  wire [15:0] kept_error = keep_next ? next_error : first_error;
+  wire [15:0] tolerance = loop == LOOP_COARSE ? COARSE_TOLERANCE : TRIM_TOLERANCE;
+  wire        keep_moving = !straddle && !fallback && decisions + 5'd1 < DECISION_LIMIT;
+
+  // tracking error against the lock target
+  wire signed [16:0] track_error = $signed({1'b0, measure_count}) - $signed({1'b0, target});
+  wire        [16:0] track_magnitude = track_error < 0 ? -track_error : track_error;
+  wire               track_move = {track_magnitude, 1'b0} > {10'd0, step_trim_r};
+  wire               track_up = track_error < 0;
+  wire signed [7:0]  band_offset_up = $signed({2'b00, trim_r}) + 8'sd1 - $signed({2'b00, band_centre});
+  wire signed [7:0]  band_offset_down = $signed({2'b00, trim_r}) - 8'sd1 - $signed({2'b00, band_centre});
+  wire               room_up = trim_r != 6'd63 && band_offset_up <= $signed({2'b00, BAND});
+  wire               room_down = trim_r != 6'd0 && band_offset_down >= -$signed({2'b00, BAND});
+
+  // trim code after a coarse step, moved back by the equivalent and kept in the band
+  function automatic logic [5:0] into_band(input logic signed [8:0] value, input logic [5:0] centre);
+    logic signed [8:0] low;
+    logic signed [8:0] high;
+    low = $signed({3'b000, centre}) - $signed({3'b000, BAND});
+    high = $signed({3'b000, centre}) + $signed({3'b000, BAND});
+    if (low < 0)
+      low = 0;
+    if (high > 63)
+      high = 63;
+    if (value < low)
+      return low[5:0];
+    if (value > high)
+      return high[5:0];
+    return value[5:0];
+  endfunction
+
+  wire signed [8:0] stepped_up = $signed({3'b000, trim_r}) + 9'sd1 - $signed({5'b00000, coarse_equivalent});
+  wire signed [8:0] stepped_down = $signed({3'b000, trim_r}) - 9'sd1 + $signed({5'b00000, coarse_equivalent});
+  wire        [5:0] after_coarse_step = into_band(pending_up ? stepped_up : stepped_down, band_centre);
+
+  // follower trim at its stored offset
+  function automatic logic [5:0] follow(input logic [5:0] replica, input logic [6:0] offset);
+    logic signed [8:0] value;
+    value = $signed({3'b000, replica}) + $signed({{2{offset[6]}}, offset});
+    if (value < 0)
+      return 6'd0;
+    if (value > 63)
+      return 6'd63;
+    return value[5:0];
+  endfunction
+
+  // offset of a follower from the replica
+  function automatic logic [6:0] offset_of(input logic [5:0] follower, input logic [5:0] replica);
+    return {1'b0, follower} - {1'b0, replica};
+  endfunction
+
+  // margin of three codes and one coarse step from either end
+  wire [5:0] limit_margin = BAND + {2'b00, coarse_equivalent};
+  function automatic logic near_end(input logic [5:0] value, input logic [5:0] margin);
+    return value <= margin || value >= 6'd63 - margin;
+  endfunction
+
+  wire coarse_step_due = tracking && pending && idle_seen && !(state == TRACK_WAIT && measure_done);
+  wire coarse_at_end = pending_up ? coarse == 7'd127 : coarse == 7'd0;
+
+  always_ff @(posedge refclk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= IDLE;
+      loop <= LOOP_COARSE;
+      codes <= {REPLICA_START, REPLICA_START, REPLICA_START, COARSE_RESET};
+      sel <= 2'd3;
+      hold_a <= 1'b0;
+      hold_b <= 1'b0;
+      bit_index <= 3'd0;
+      decisions <= 5'd0;
+      first_code <= 7'd0;
+      first_sum <= 16'd0;
+      fallback <= 1'b0;
+      best_code <= 7'd0;
+      watchdog <= '0;
+      remainder <= 10'd0;
+      pending <= 1'b0;
+      pending_up <= 1'b0;
+      waited_sums <= 4'd0;
+      cal_done <= 1'b0;
+      cal_timeout <= 1'b0;
+      trim_limit <= 1'b0;
+      track_wait <= 1'b0;
+      loop_timeout <= 4'd0;
+      sequence_timeout <= 1'b0;
+      count_timeout <= 1'b0;
+      target <= 16'd0;
+      offset_a <= 7'd0;
+      offset_b <= 7'd0;
+      band_centre <= REPLICA_START[5:0];
+      coarse_equivalent <= 4'd2;
+      step_coarse <= 8'd0;
+      step_trim_r <= 8'd0;
+      step_trim_a <= 8'd0;
+      step_trim_b <= 8'd0;
+    end else begin
+      if (measure_done && measure_timed_out)
+        count_timeout <= 1'b1;
+
+      // sequence time-out, above the longest legal calibration
+      if (busy)
+        watchdog <= watchdog + 1'b1;
+      else
+        watchdog <= '0;
+
+      case (state)
+        IDLE: begin
+          sel <= cal_done && track_enable ? 2'd0 : 2'd3;
+          if (cal_done && track_enable)
+            state <= TRACK_REQUEST;
+        end
+
+        // successive approximation on single windows
+        SEARCH: begin
+          codes[loop] <= active_code | bit_mask;
+          state <= SEARCH_REQUEST;
+        end
+
+        SEARCH_REQUEST: begin
+          if (measure_ready)
+            state <= SEARCH_WAIT;
+        end
+
+        SEARCH_WAIT: begin
+          if (measure_done) begin
+            decisions <= decisions + 5'd1;
+            if (measure_count > SINGLE_TARGET)
+              codes[loop] <= active_code & ~bit_mask;
+            if (bit_index == 3'd0) begin
+              state <= CHECK_REQUEST;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              state <= SEARCH;
+            end
+          end
+        end
+
+        // neighbour check on four-window sums
+        CHECK_REQUEST: begin
+          first_code <= active_code;
+          if (measure_ready)
+            state <= CHECK_WAIT;
+        end
+
+        CHECK_WAIT: begin
+          if (measure_done) begin
+            decisions <= decisions + 5'd1;
+            first_sum <= measure_count;
+            state <= NEIGHBOUR;
+          end
+        end
+
+        NEIGHBOUR: begin
+          codes[loop] <= neighbour;
+          fallback <= neighbour_fallback;
+          state <= NEIGHBOUR_REQUEST;
+        end
+
+        NEIGHBOUR_REQUEST: begin
+          if (measure_ready)
+            state <= NEIGHBOUR_WAIT;
+        end
+
+        NEIGHBOUR_WAIT: begin
+          if (measure_done) begin
+            decisions <= decisions + 5'd1;
+            if (keep_moving) begin
+              first_code <= active_code;
+              first_sum <= measure_count;
+              state <= NEIGHBOUR;
+            end else begin
+              best_code <= keep_next ? active_code : first_code;
+              case (loop)
+                LOOP_COARSE: step_coarse <= pair_step_byte;
+                LOOP_TRIM_R: step_trim_r <= pair_step_byte;
+                LOOP_TRIM_A: step_trim_a <= pair_step_byte;
+                default:     step_trim_b <= pair_step_byte;
+              endcase
+              if (kept_error > tolerance || !straddle && !fallback)
+                loop_timeout[loop] <= 1'b1;
+              state <= LOOP_END;
+            end
+          end
+        end
+
+        // keep the better code and set up the next loop
+        LOOP_END: begin
+          codes[loop] <= best_code;
+          decisions <= 5'd0;
+          if (loop == LOOP_TRIM_B) begin
+            sel <= 2'd0;
+            hold_b <= 1'b0;
+            state <= FINAL_REQUEST;
+          end else begin
+            loop <= next_loop;
+            codes[next_loop] <= 7'd0;
+            bit_index <= 3'd5;
+            sel <= loop == LOOP_TRIM_R ? 2'd1 : loop == LOOP_TRIM_A ? 2'd2 : 2'd0;
+            hold_a <= loop == LOOP_TRIM_R;
+            hold_b <= loop == LOOP_TRIM_A;
+            state <= SEARCH;
+          end
+        end
+
+        // lock target from the replica at its final codes
+        FINAL_REQUEST: begin
+          if (measure_ready)
+            state <= FINAL_WAIT;
+        end
+
+        FINAL_WAIT: begin
+          if (measure_done) begin
+            target <= measure_count;
+            remainder <= {1'b0, step_coarse, 1'b0} + {2'b00, step_trim_r};
+            coarse_equivalent <= 4'd0;
+            state <= DIVIDE;
+          end
+        end
+
+        // coarse step in trim steps, rounded, by repeated subtraction
+        DIVIDE: begin
+          if (step_trim_r != 8'd0 && remainder >= {1'b0, step_trim_r, 1'b0} &&
+              coarse_equivalent != EQUIVALENT_LIMIT) begin
+            remainder <= remainder - {1'b0, step_trim_r, 1'b0};
+            coarse_equivalent <= coarse_equivalent + 4'd1;
+          end else begin
+            if (step_trim_r == 8'd0)
+              coarse_equivalent <= EQUIVALENT_LIMIT;
+            else if (coarse_equivalent == 4'd0)
+              coarse_equivalent <= 4'd1;
+            state <= FINISH;
+          end
+        end
+
+        FINISH: begin
+          offset_a <= offset_of(trim_a, trim_r);
+          offset_b <= offset_of(trim_b, trim_r);
+          band_centre <= trim_r;
+          trim_limit <= near_end(trim_a, limit_margin) || near_end(trim_b, limit_margin);
+          cal_done <= loop_timeout == 4'd0;
+          cal_timeout <= loop_timeout != 4'd0;
+          state <= IDLE;
+        end
+
+        // frequency-locked loop on the replica
+        TRACK_REQUEST: begin
+          if (!track_enable) begin
+            pending <= 1'b0;
+            state <= IDLE;
+          end else if (measure_ready) begin
+            state <= TRACK_WAIT;
+          end
+        end
+
+        TRACK_WAIT: begin
+          if (!track_enable) begin
+            pending <= 1'b0;
+            state <= IDLE;
+          end else if (measure_done) begin
+            state <= TRACK_REQUEST;
+            if (!measure_timed_out) begin
+              if (!track_move) begin
+                pending <= 1'b0;
+                waited_sums <= 4'd0;
+              end else if (track_up ? room_up : room_down) begin
+                codes[LOOP_TRIM_R] <= {1'b0, track_up ? trim_r + 6'd1 : trim_r - 6'd1};
+                codes[LOOP_TRIM_A] <= {1'b0, follow(track_up ? trim_r + 6'd1 : trim_r - 6'd1, offset_a)};
+                codes[LOOP_TRIM_B] <= {1'b0, follow(track_up ? trim_r + 6'd1 : trim_r - 6'd1, offset_b)};
+                pending <= 1'b0;
+                waited_sums <= 4'd0;
+              end else begin
+                // trim_r is at its band edge, so the coarse code must step
+                if (pending && pending_up == track_up) begin
+                  if (waited_sums != 4'hf)
+                    waited_sums <= waited_sums + 4'd1;
+                  if (waited_sums >= WAIT_LIMIT)
+                    track_wait <= 1'b1;
+                end else begin
+                  waited_sums <= 4'd0;
+                end
+                pending <= 1'b1;
+                pending_up <= track_up;
+              end
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+
+      // coarse step once idle has been seen
+      if (coarse_step_due) begin
+        pending <= 1'b0;
+        waited_sums <= 4'd0;
+        if (coarse_at_end) begin
+          trim_limit <= 1'b1;
+        end else begin
+          codes[LOOP_COARSE] <= pending_up ? coarse + 7'd1 : coarse - 7'd1;
+          codes[LOOP_TRIM_R] <= {1'b0, after_coarse_step};
+          codes[LOOP_TRIM_A] <= {1'b0, follow(after_coarse_step, offset_a)};
+          codes[LOOP_TRIM_B] <= {1'b0, follow(after_coarse_step, offset_b)};
+          if (pending_up ? coarse == 7'd126 : coarse == 7'd1)
+            trim_limit <= 1'b1;
+        end
+      end
+
+      // code overrides from the register port, outside calibration
+      if (!busy) begin
+        if (write_coarse)
+          codes[LOOP_COARSE] <= write_value;
+        if (write_trim_r) begin
+          codes[LOOP_TRIM_R] <= {1'b0, write_value[5:0]};
+          band_centre <= write_value[5:0];
+          offset_a <= offset_of(trim_a, write_value[5:0]);
+          offset_b <= offset_of(trim_b, write_value[5:0]);
+        end
+        if (write_trim_a) begin
+          codes[LOOP_TRIM_A] <= {1'b0, write_value[5:0]};
+          offset_a <= offset_of(write_value[5:0], trim_r);
+        end
+        if (write_trim_b) begin
+          codes[LOOP_TRIM_B] <= {1'b0, write_value[5:0]};
+          offset_b <= offset_of(write_value[5:0], trim_r);
+        end
+      end
+
+      // start a calibration, or give up when it overruns
+      if (start && !busy) begin
+        state <= SEARCH;
+        loop <= LOOP_COARSE;
+        codes <= {REPLICA_START, REPLICA_START, REPLICA_START, 7'd0};
+        bit_index <= 3'd6;
+        decisions <= 5'd0;
+        sel <= 2'd0;
+        hold_a <= 1'b0;
+        hold_b <= 1'b0;
+        pending <= 1'b0;
+        waited_sums <= 4'd0;
+        cal_done <= 1'b0;
+        cal_timeout <= 1'b0;
+        trim_limit <= 1'b0;
+        track_wait <= 1'b0;
+        loop_timeout <= 4'd0;
+        sequence_timeout <= 1'b0;
+        count_timeout <= 1'b0;
+      end else if (busy && &watchdog) begin
+        state <= IDLE;
+        sel <= 2'd3;
+        hold_a <= 1'b0;
+        hold_b <= 1'b0;
+        cal_timeout <= 1'b1;
+        sequence_timeout <= 1'b1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,941 @@
+// Logic bench around the oscillator model
+
+`timescale 1ns/1fs
+
+module logic_bench;
+
+  localparam real REFERENCE_NS = 12.8;
+  localparam real NOMINAL_MHZ = 625.0;
+  localparam real SLOT_NS = 0.8;
+
+  localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] STATUS = 4'h1;
+  localparam logic [3:0] COARSE = 4'h2;
+  localparam logic [3:0] TRIM_R = 4'h3;
+  localparam logic [3:0] TRIM_A = 4'h4;
+  localparam logic [3:0] TRIM_B = 4'h5;
+  localparam logic [3:0] COUNT = 4'h6;
+  localparam logic [3:0] SUM = 4'h7;
+  localparam logic [3:0] TARGET = 4'h8;
+  localparam logic [3:0] OFFSETS = 4'h9;
+  localparam logic [3:0] STEPS_REPLICA = 4'ha;
+  localparam logic [3:0] BAND = 4'hc;
+  localparam logic [3:0] PRBS_ERRORS = 4'hd;
+
+  localparam logic [15:0] HALF = 16'h0001;
+  localparam logic [15:0] START = 16'h0002;
+  localparam logic [15:0] TRACK = 16'h0004;
+  localparam logic [15:0] PRBS_CLEAR = 16'h0008;
+
+  logic        refclk;
+  logic        rst_n;
+  logic        idle;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_write;
+  logic        fdiv;
+  logic        wck;
+  logic [7:0]  q;
+  wire  [15:0] reg_rdata;
+  wire         half;
+  wire         freeze;
+  wire         hold_a;
+  wire         hold_b;
+  wire  [1:0]  sel;
+  wire  [6:0]  code;
+  wire  [5:0]  trim_r;
+  wire  [5:0]  trim_a;
+  wire  [5:0]  trim_b;
+  wire  [15:0] word;
+  wire         word_valid;
+  wire         word_clk;
+  wire         cal_done;
+  wire         cal_timeout;
+  wire         trim_limit;
+  wire         track_wait;
+  wire         prbs_out;
+
+  rx_logic dut (
+    .refclk, .rst_n, .fdiv, .wck, .q, .idle,
+    .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+    .half, .freeze, .hold_a, .hold_b, .sel, .code, .trim_r, .trim_a, .trim_b,
+    .word, .word_valid, .word_clk,
+    .cal_done, .cal_timeout, .trim_limit, .track_wait, .prbs_out
+  );
+
+  oscillator_model oscillators (
+    .sel, .hold_a, .hold_b, .coarse(code), .trim_r, .trim_a, .trim_b, .fdiv
+  );
+
+  lane_data_model lane (.half, .freeze, .q, .wck);
+
+  initial begin
+    refclk = 1'b0;
+    forever #(REFERENCE_NS / 2.0) refclk = ~refclk;
+  end
+
+  // case bookkeeping
+
+  string case_name;
+  int    checks;
+  int    failed;
+
+  task automatic check(input bit condition, input string description);
+    checks = checks + 1;
+    if (!condition)
+      failed = failed + 1;
+    $display("check %s: %s", condition ? "ok" : "FAIL", description);
+  endtask
+
+  task automatic finish_case(input string figures);
+    $display("case %s %s checks=%0d failed=%0d %s", case_name, failed == 0 ? "PASS" : "FAIL",
+             checks, failed, figures);
+  endtask
+
+  function automatic real plusarg_real(string name, real fallback);
+    real value;
+    if ($value$plusargs({name, "=%f"}, value))
+      return value;
+    return fallback;
+  endfunction
+
+  function automatic real now_us();
+    return $realtime / 1000.0;
+  endfunction
+
+  // register port
+
+  task automatic reg_write_word(input logic [3:0] address, input logic [15:0] data);
+    @(negedge refclk);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge refclk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic reg_read_word(input logic [3:0] address, output logic [15:0] data);
+    @(negedge refclk);
+    reg_addr = address;
+    @(posedge refclk);
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // reset with a release between reference edges
+  task automatic reset_dut();
+    rst_n = 1'b0;
+    repeat (4) @(posedge refclk);
+    #3.1;
+    rst_n = 1'b1;
+    repeat (4) @(posedge refclk);
+  endtask
+
+  // frequency error of one oscillator at the present codes, in %
+  function automatic real error_pct(int index);
+    return (oscillators.present_mhz(index) / NOMINAL_MHZ - 1.0) * 100.0;
+  endfunction
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // settling and discard monitor
+
+  real last_change_ns;
+  real gate_rise_ns;
+  int  settle_violations;
+  int  discard_violations;
+  bit  trace_on;
+
+  initial begin
+    last_change_ns = 0.0;
+    gate_rise_ns = 0.0;
+    settle_violations = 0;
+    discard_violations = 0;
+    trace_on = 1'b0;
+  end
+
+  // a change that is undone in the same time step is no change
+  logic [28:0] codes_seen;
+
+  always @(sel or hold_a or hold_b or code or trim_r or trim_a or trim_b) begin
+    if ({sel, hold_a, hold_b, code, trim_r, trim_a, trim_b} !== codes_seen)
+      last_change_ns = $realtime;
+    codes_seen = {sel, hold_a, hold_b, code, trim_r, trim_a, trim_b};
+  end
+
+  always @(posedge dut.counter.gate)
+    gate_rise_ns = $realtime;
+
+  // every result must come from a window opened 64 cycles after the last change
+  always @(posedge refclk) begin
+    if (dut.counter.done) begin
+      if (last_change_ns >= gate_rise_ns)
+        discard_violations = discard_violations + 1;
+      else if (gate_rise_ns - last_change_ns < 64.0 * REFERENCE_NS - 0.01)
+        settle_violations = settle_violations + 1;
+      if (trace_on)
+        $display("trace time_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d count=%0d windows=%0d sel=%0d",
+                 now_us(), code, trim_r, trim_a, trim_b, dut.counter.count,
+                 dut.counter.long_held ? 4 : 1, sel);
+    end
+  end
+
+  // calibration from reset
+
+  task automatic calibrate(input bit track_after, input real limit_us);
+    logic [15:0] value;
+    reset_dut();
+    reg_write_word(CONTROL, HALF | START | (track_after ? TRACK : 16'd0));
+    while (!cal_done && !cal_timeout && now_us() < limit_us)
+      @(posedge refclk);
+    if (!cal_done && !cal_timeout)
+      $display("error: calibration did not finish by %.1f us", limit_us);
+    $display("result time_us=%.3f cal_done=%0d cal_timeout=%0d trim_limit=%0d coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d target_count=%0d",
+             now_us(), cal_done, cal_timeout, trim_limit, code, trim_r, trim_a, trim_b,
+             dut.sequencer.target);
+    reg_read_word(STATUS, value);
+    $display("status register=0x%04x loop_timeout=%b sequence_timeout=%0d count_timeout=%0d equivalent=%0d step_coarse=%0d step_trim_r=%0d step_trim_a=%0d step_trim_b=%0d",
+             value, dut.sequencer.loop_timeout, dut.sequencer.sequence_timeout, dut.sequencer.count_timeout,
+             dut.sequencer.coarse_equivalent, dut.sequencer.step_coarse, dut.sequencer.step_trim_r,
+             dut.sequencer.step_trim_a, dut.sequencer.step_trim_b);
+    $display("frequency rep_mhz=%.4f a_mhz=%.4f b_mhz=%.4f rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
+             oscillators.present_mhz(0), oscillators.present_mhz(1), oscillators.present_mhz(2),
+             error_pct(0), error_pct(1), error_pct(2));
+  endtask
+
+  task automatic expect_flag(input string name, input int actual);
+    real wanted;
+    wanted = plusarg_real({"expect_", name}, -1.0);
+    if (wanted >= 0.0)
+      check(actual == int'(wanted), $sformatf("%s is %0d, expected %0d", name, actual, int'(wanted)));
+  endtask
+
+  task automatic check_monitors();
+    check(settle_violations == 0,
+          $sformatf("%0d windows opened less than 64 reference cycles after a code change", settle_violations));
+    check(discard_violations == 0,
+          $sformatf("%0d results came from a window in which a code changed", discard_violations));
+  endtask
+
+  task automatic run_calibrate();
+    real limit;
+    trace_on = 1'b1;
+    oscillators.require();
+    calibrate(1'b0, plusarg_real("limit_us", 4000.0));
+    trace_on = 1'b0;
+    expect_flag("cal_done", cal_done);
+    expect_flag("cal_timeout", cal_timeout);
+    expect_flag("count_timeout", dut.sequencer.count_timeout);
+    expect_flag("trim_limit", trim_limit);
+    limit = plusarg_real("limit_rep_pct", -1.0);
+    if (limit >= 0.0)
+      check(magnitude(error_pct(0)) <= limit,
+            $sformatf("replica %.3f %% within %.2f %%", error_pct(0), limit));
+    limit = plusarg_real("limit_ab_pct", -1.0);
+    if (limit >= 0.0) begin
+      check(magnitude(error_pct(1)) <= limit, $sformatf("A %.3f %% within %.2f %%", error_pct(1), limit));
+      check(magnitude(error_pct(2)) <= limit, $sformatf("B %.3f %% within %.2f %%", error_pct(2), limit));
+    end
+    check_monitors();
+    finish_case($sformatf("timeout_flagged=%0d cal_done=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f time_us=%.1f",
+                          cal_timeout, cal_done, error_pct(0), error_pct(1), error_pct(2), now_us()));
+  endtask
+
+  // the count register read as a frequency offset
+
+  task automatic run_offset();
+    logic [15:0] count_value;
+    logic [15:0] sum_value;
+    real count_pct;
+    real sum_pct;
+    real expected;
+    real tolerance;
+    oscillators.require();
+
+    // read both count registers once the first four-window sum is in
+    reset_dut();
+    reg_write_word(CONTROL, HALF | START);
+    while (!(dut.counter.done && dut.counter.long_held) && now_us() < 1000.0)
+      @(posedge refclk);
+    repeat (2) @(posedge refclk);
+    reg_read_word(COUNT, count_value);
+    reg_read_word(SUM, sum_value);
+    count_pct = (count_value / 1024.0 - 1.0) * 100.0;
+    sum_pct = (sum_value / 4096.0 - 1.0) * 100.0;
+    expected = plusarg_real("offset_pct", 2.0);
+    tolerance = plusarg_real("offset_tolerance_pct", 0.15);
+    $display("offset count=%0d sum=%0d count_pct=%.4f sum_pct=%.4f model_pct=%.4f",
+             count_value, sum_value, count_pct, sum_pct, error_pct(0));
+    check(magnitude(count_pct - expected) <= tolerance,
+          $sformatf("count register reads %.3f %%, expected %.2f %%", count_pct, expected));
+    check(magnitude(sum_pct - expected) <= tolerance,
+          $sformatf("sum register reads %.3f %%, expected %.2f %%", sum_pct, expected));
+    check_monitors();
+    finish_case($sformatf("offset_reading_pct=%.4f offset_sum_pct=%.4f", count_pct, sum_pct));
+  endtask
+
+  // frequency-locked loop with drift and traffic
+
+  real stops_us [$];
+  real worst_ab_pct;
+  real worst_rep_pct;
+  int  sums_checked;
+  int  band_violations;
+  int  stopped_while_tracking;
+  int  coarse_steps;
+  int  coarse_steps_outside_idle;
+  int  trim_steps;
+  bit  watch_loop;
+
+  bit  verbose;
+
+  initial begin
+    watch_loop = 1'b0;
+    verbose = plusarg_real("verbose", 0.0) != 0.0;
+  end
+
+  always @(posedge refclk) begin
+    if (watch_loop && dut.sequencer.tracking) begin
+      if (sel == 2'd3)
+        stopped_while_tracking = stopped_while_tracking + 1;
+      if (magnitude($signed({1'b0, trim_r}) - $signed({1'b0, dut.sequencer.band_centre})) > 3)
+        band_violations = band_violations + 1;
+      if (dut.counter.done && dut.counter.long_held) begin
+        sums_checked = sums_checked + 1;
+        if (verbose)
+          $display("sum time_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d count=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
+                   now_us(), code, trim_r, trim_a, trim_b, dut.counter.count,
+                   error_pct(0), error_pct(1), error_pct(2));
+        if (magnitude(error_pct(1)) > worst_ab_pct)
+          worst_ab_pct = magnitude(error_pct(1));
+        if (magnitude(error_pct(2)) > worst_ab_pct)
+          worst_ab_pct = magnitude(error_pct(2));
+        if (magnitude(error_pct(0)) > worst_rep_pct)
+          worst_rep_pct = magnitude(error_pct(0));
+      end
+    end
+  end
+
+  always @(code) begin
+    if (watch_loop && dut.sequencer.tracking) begin
+      coarse_steps = coarse_steps + 1;
+      if (!idle)
+        coarse_steps_outside_idle = coarse_steps_outside_idle + 1;
+    end
+  end
+
+  always @(trim_r) begin
+    if (watch_loop && dut.sequencer.tracking)
+      trim_steps = trim_steps + 1;
+  end
+
+  task automatic read_stops();
+    string path;
+    int    handle;
+    real   value;
+    stops_us.delete();
+    if ($value$plusargs("stops_file=%s", path)) begin
+      handle = $fopen(path, "r");
+      if (handle == 0)
+        $fatal(1, "cannot open stops file %s", path);
+      while ($fscanf(handle, "%f", value) == 1)
+        stops_us.push_back(value);
+      $fclose(handle);
+    end
+  endtask
+
+  // minimum-gap traffic: idle high from 14 bits after a burst to 4 bits before the next
+  task automatic traffic(input real until_us);
+    real burst_ns;
+    burst_ns = plusarg_real("burst_bits", 2000.0) * SLOT_NS;
+    while (now_us() < until_us) begin
+      idle = 1'b0;
+      #(burst_ns + 14.0 * SLOT_NS);
+      idle = 1'b1;
+      #(14.0 * SLOT_NS);
+    end
+    idle = 1'b1;
+  endtask
+
+  task automatic report_stop();
+    $display("stop time_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d track_wait=%0d trim_limit=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
+             now_us(), code, trim_r, trim_a, trim_b, track_wait, trim_limit,
+             error_pct(0), error_pct(1), error_pct(2));
+  endtask
+
+  task automatic run_track();
+    int  waited;
+    real until_us;
+    real limit;
+    real calibrated_rep_pct;
+    real calibrated_a_pct;
+    real minimum;
+    int  start_coarse;
+    string traffic_kind;
+    oscillators.require();
+    read_stops();
+    until_us = plusarg_real("track_until_us", stops_us.size() > 0 ? stops_us[stops_us.size() - 1] : 0.0);
+    if (!$value$plusargs("traffic=%s", traffic_kind))
+      traffic_kind = "none";
+    worst_ab_pct = 0.0;
+    worst_rep_pct = 0.0;
+    sums_checked = 0;
+    band_violations = 0;
+    stopped_while_tracking = 0;
+    coarse_steps = 0;
+    coarse_steps_outside_idle = 0;
+    trim_steps = 0;
+    idle = 1'b1;
+    trace_on = plusarg_real("trace", 0.0) != 0.0;
+
+    calibrate(1'b1, plusarg_real("limit_us", 4000.0));
+    calibrated_rep_pct = error_pct(0);
+    calibrated_a_pct = error_pct(1);
+    start_coarse = code;
+    expect_flag("cal_done", cal_done);
+    watch_loop = 1'b1;
+
+    fork
+      if (traffic_kind == "min_gap")
+        traffic(until_us);
+      else if (traffic_kind != "none")
+        $fatal(1, "unknown traffic %s", traffic_kind);
+    join_none
+
+    foreach (stops_us[index]) begin
+      if (stops_us[index] * 1000.0 > $realtime)
+        #(stops_us[index] * 1000.0 - $realtime);
+      report_stop();
+    end
+    if (until_us * 1000.0 > $realtime)
+      #(until_us * 1000.0 - $realtime);
+    watch_loop = 1'b0;
+
+    // tracking off stops the count divider, and back on restarts the loop
+    if (plusarg_real("toggle_tracking", 0.0) != 0.0) begin
+      reg_write_word(CONTROL, HALF);
+      repeat (4) @(posedge refclk);
+      check(sel == 2'd3 && !dut.sequencer.tracking, $sformatf("tracking off stops the divider, sel %0d", sel));
+      reg_write_word(CONTROL, HALF | TRACK);
+      repeat (4) @(posedge refclk);
+      check(sel == 2'd0 && dut.sequencer.tracking, $sformatf("tracking on selects the replica, sel %0d", sel));
+      waited = 0;
+      do begin
+        @(posedge refclk);
+        waited = waited + 1;
+      end while (!(dut.counter.done && dut.counter.long_held) && waited < 10000);
+      check(waited < 10000 && !dut.counter.timed_out, "a sum completes after tracking resumes");
+    end
+
+    // checks named by the case
+    check(sums_checked >= int'(plusarg_real("min_sums", 1.0)),
+          $sformatf("%0d sums compared after calibration", sums_checked));
+    check(stopped_while_tracking == 0,
+          $sformatf("count divider stopped in %0d cycles of tracking", stopped_while_tracking));
+    check(band_violations == 0,
+          $sformatf("trim_r left its 3-code band in %0d cycles", band_violations));
+    check(coarse_steps_outside_idle == 0,
+          $sformatf("%0d coarse steps landed while idle was low", coarse_steps_outside_idle));
+    limit = plusarg_real("limit_ab_pct", -1.0);
+    if (limit >= 0.0)
+      check(worst_ab_pct <= limit, $sformatf("A and B within %.3f %% at every sum, limit %.2f %%", worst_ab_pct, limit));
+    limit = plusarg_real("limit_rep_pct", -1.0);
+    if (limit >= 0.0)
+      check(worst_rep_pct <= limit, $sformatf("replica within %.3f %% at every sum, limit %.2f %%", worst_rep_pct, limit));
+    if (plusarg_real("expect_opposite", 0.0) != 0.0)
+      check(calibrated_rep_pct * calibrated_a_pct < 0.0,
+            $sformatf("calibration residuals opposite: replica %.3f %%, A %.3f %%", calibrated_rep_pct, calibrated_a_pct));
+    minimum = plusarg_real("min_coarse_steps", -1.0);
+    if (minimum >= 0.0)
+      check(coarse_steps >= int'(minimum), $sformatf("%0d coarse steps, at least %0d", coarse_steps, int'(minimum)));
+    minimum = plusarg_real("max_coarse_steps", -1.0);
+    if (minimum >= 0.0)
+      check(coarse_steps <= int'(minimum), $sformatf("%0d coarse steps, at most %0d", coarse_steps, int'(minimum)));
+    expect_flag("track_wait", track_wait);
+    expect_flag("trim_limit", trim_limit);
+    check_monitors();
+    finish_case($sformatf("worst_ab_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d",
+                          worst_ab_pct, worst_rep_pct, coarse_steps, trim_steps, sums_checked,
+                          track_wait, start_coarse, code));
+  endtask
+
+  // received words, earliest bit first
+
+  logic received [0:65535];
+  real  received_ns [0:65535];
+  int   received_count;
+  int   valid_cycles;
+  int   invalid_cycles;
+  int   valid_pattern_errors;
+  logic last_valid;
+
+  initial begin
+    received_count = 0;
+    valid_cycles = 0;
+    invalid_cycles = 0;
+    valid_pattern_errors = 0;
+    last_valid = 1'b0;
+  end
+
+  always @(posedge word_clk) begin
+    if (word_valid) begin
+      for (int bit_index = 0; bit_index < 16; bit_index++) begin
+        received[received_count] = word[bit_index];
+        received_ns[received_count] = $realtime;
+        received_count = received_count + 1;
+      end
+      valid_cycles = valid_cycles + 1;
+    end else begin
+      invalid_cycles = invalid_cycles + 1;
+    end
+    if (!half && valid_cycles + invalid_cycles > 8 && word_valid == last_valid)
+      valid_pattern_errors = valid_pattern_errors + 1;
+    last_valid = word_valid;
+  end
+
+  // bits as the 1:2 stage takes them, on the falling edge of wck
+  logic captured [0:65535];
+  real  captured_ns [0:65535];
+  int   captured_count;
+
+  initial
+    captured_count = 0;
+
+  always @(negedge wck) begin
+    for (int index = 0; index < 4; index++) begin
+      if (half) begin
+        captured[captured_count] = q[index];
+        captured[captured_count + 1] = q[4 + index];
+        captured_ns[captured_count] = $realtime;
+        captured_ns[captured_count + 1] = $realtime;
+        captured_count = captured_count + 2;
+      end else begin
+        captured[captured_count] = q[index];
+        captured_ns[captured_count] = $realtime;
+        captured_count = captured_count + 1;
+      end
+    end
+  end
+
+  task automatic clear_received();
+    captured_count = 0;
+    received_count = 0;
+    valid_cycles = 0;
+    invalid_cycles = 0;
+    valid_pattern_errors = 0;
+    last_valid = 1'b0;
+  endtask
+
+  // bits sent, and where they turn up among those received
+
+  logic sent [0:16383];
+  int   sent_count;
+
+  function automatic int find_sent(int first, int count, int from);
+    bit same;
+    for (int offset = from; offset + count <= received_count; offset++) begin
+      same = 1'b1;
+      for (int index = 0; index < count && same; index++)
+        same = received[offset + index] === sent[first + index];
+      if (same)
+        return offset;
+    end
+    return -1;
+  endfunction
+
+  function automatic int find_captured(int first, int count);
+    bit same;
+    for (int offset = 0; offset + count <= captured_count; offset++) begin
+      same = 1'b1;
+      for (int index = 0; index < count && same; index++)
+        same = captured[offset + index] === sent[first + index];
+      if (same)
+        return offset;
+    end
+    return -1;
+  endfunction
+
+  // PRBS7 from the generator, checked against its own recurrence
+  task automatic collect_prbs(input int count, output int recurrence_errors);
+    @(posedge refclk);
+    recurrence_errors = 0;
+    for (int index = 0; index < count; index++) begin
+      @(negedge refclk);
+      sent[index] = prbs_out;
+      if (index >= 7 && sent[index] !== (sent[index - 6] ^ sent[index - 7]))
+        recurrence_errors = recurrence_errors + 1;
+    end
+    sent_count = count;
+  endtask
+
+  // PRBS errors through the snapshot while they are injected
+
+  task automatic run_prbs();
+    int ones;
+    int base;
+    int compared;
+    int recurrence_errors;
+    int injected;
+    int sent_errors;
+    int reads;
+    int bad_reads;
+    int position;
+    int found;
+    int mismatches;
+    int first_error;
+    int spacing;
+    int error_total;
+    logic [15:0] value;
+    logic [15:0] previous;
+    logic flipped [0:16383];
+    real  flipped_ns [0:16383];
+    real  start_ns;
+    bit   streaming;
+
+    idle = 1'b0;
+    reset_dut();
+    lane.clear();
+    clear_received();
+    collect_prbs(6000, recurrence_errors);
+    check(recurrence_errors == 0, $sformatf("generator follows x^7 + x^6 + 1, %0d misses", recurrence_errors));
+    ones = 0;
+    for (int index = 0; index < 127; index++)
+      ones = ones + sent[index];
+    check(ones == 64, $sformatf("one period of the generator holds %0d ones, 64 expected", ones));
+
+    // flip bits at known places, after the checker has locked
+    first_error = int'(plusarg_real("first_error_bit", 600.0));
+    spacing = int'(plusarg_real("error_spacing_bits", 61.0));
+    error_total = int'(plusarg_real("errors", 40.0));
+    for (int index = 0; index < sent_count; index++)
+      flipped[index] = 1'b0;
+    injected = 0;
+    for (int index = 0; index < error_total; index++) begin
+      position = first_error + index * spacing;
+      flipped[position] = 1'b1;
+      injected = injected + 1;
+    end
+
+    // idle line, then the stream on one clock
+    reg_write_word(CONTROL, HALF | TRACK);
+    lane.append(1'b0, 1'b1);
+    for (int index = 0; index < sent_count; index++)
+      lane.append(sent[index] ^ flipped[index], 1'b1);
+    start_ns = $realtime + SLOT_NS;
+    for (int index = 0; index < sent_count; index++)
+      flipped_ns[index] = start_ns + index * SLOT_NS;
+
+    streaming = 1'b1;
+    reads = 0;
+    bad_reads = 0;
+    previous = 16'd0;
+    fork
+      begin
+        lane.play();
+        streaming = 1'b0;
+      end
+      begin
+        while (streaming) begin
+          #(100.0);
+          reg_read_word(PRBS_ERRORS, value);
+          sent_errors = 0;
+          for (int index = 0; index < sent_count; index++)
+            if (flipped[index] && flipped_ns[index] < $realtime)
+              sent_errors = sent_errors + 1;
+          reads = reads + 1;
+          if (value < previous || value > sent_errors)
+            bad_reads = bad_reads + 1;
+          previous = value;
+        end
+      end
+    join
+
+    reg_read_word(PRBS_ERRORS, value);
+    check(reads >= 20, $sformatf("%0d reads while errors were injected", reads));
+    check(bad_reads == 0, $sformatf("%0d reads above the errors sent or below the read before", bad_reads));
+    check(value == injected, $sformatf("final count %0d for %0d flipped bits", value, injected));
+
+    // the word path returns the stream in order, placed by its flipped bits
+    for (int index = 0; index < sent_count; index++)
+      sent[8192 + index] = sent[index] ^ flipped[index];
+    found = find_sent(8192 + first_error - 50, 300, 0);
+    base = found - (first_error - 50);
+    mismatches = 0;
+    compared = 0;
+    if (found >= 0)
+      for (int index = 0; index < sent_count; index++)
+        if (base + index >= 0 && base + index < received_count) begin
+          compared = compared + 1;
+          if (received[base + index] !== sent[8192 + index])
+            mismatches = mismatches + 1;
+        end
+    check(found >= 0 && mismatches == 0,
+          $sformatf("word path returns the stream in order: %0d bits compared, %0d mismatches", compared, mismatches));
+    check(found >= 0 && base + 100 >= 0 && base + sent_count - 40 <= received_count,
+          $sformatf("word path delivered every bit from 100 to %0d bits before the end", 40));
+    finish_case($sformatf("prbs_errors_read=%0d prbs_errors_injected=%0d reads=%0d", value, injected, reads));
+  endtask
+
+  // full-rate words: valid on every other word clock
+
+  task automatic run_full_rate();
+    int recurrence_errors;
+    int found;
+    int mismatches;
+    logic [15:0] value;
+    idle = 1'b0;
+    reset_dut();
+    lane.clear();
+    clear_received();
+    reg_write_word(CONTROL, TRACK);
+    collect_prbs(1500, recurrence_errors);
+    lane.append(1'b0, 1'b0);
+    for (int index = 0; index < sent_count; index++)
+      lane.append(sent[index], 1'b0);
+    lane.play();
+    found = find_sent(0, 64, 0);
+    mismatches = 0;
+    if (found >= 0)
+      for (int index = 0; index < sent_count && found + index < received_count; index++)
+        if (received[found + index] !== sent[index])
+          mismatches = mismatches + 1;
+    reg_read_word(PRBS_ERRORS, value);
+    check(half === 1'b0, "half is low in full-rate mode");
+    check(valid_pattern_errors == 0 && valid_cycles > 10 && valid_cycles - invalid_cycles <= 1 && invalid_cycles - valid_cycles <= 1,
+          $sformatf("word_valid alternates: %0d valid, %0d empty, %0d breaks", valid_cycles, invalid_cycles, valid_pattern_errors));
+    check(found >= 0 && mismatches == 0,
+          $sformatf("bits in order: found at %0d, %0d mismatches", found, mismatches));
+    check(value == 0, $sformatf("PRBS checker counts %0d errors at 625 Mb/s", value));
+    finish_case($sformatf("valid_words=%0d empty_words=%0d", valid_cycles, invalid_cycles));
+  endtask
+
+  // idle around a 32-bit gap, at one edge of its window, for every word alignment
+
+  task automatic drive_idle(input real rise_ns, input real fall_ns, input real first_fall_ns);
+    fork
+      begin
+        #(first_fall_ns);
+        idle = 1'b0;
+        #(rise_ns - first_fall_ns);
+        idle = 1'b1;
+        #(fall_ns - rise_ns);
+        idle = 1'b0;
+      end
+    join_none
+  endtask
+
+  int freeze_late;
+  real freeze_worst_ns;
+  real idle_edge_ns;
+
+  always @(idle) begin
+    idle_edge_ns = $realtime;
+    fork
+      begin
+        #1.0;
+        if (freeze !== idle)
+          freeze_late = freeze_late + 1;
+      end
+    join_none
+  end
+
+  always @(freeze)
+    if ($realtime - idle_edge_ns > freeze_worst_ns)
+      freeze_worst_ns = $realtime - idle_edge_ns;
+
+  task automatic run_idle_window();
+    int   rise_bits;
+    int   fall_bits;
+    int   gap_bits;
+    int   preamble_bits;
+    int   payload_bits;
+    int   burst_bits;
+    int   second_start;
+    int   alignments;
+    int   recurrence_errors;
+    int   found;
+    int   found_second;
+    int   taken;
+    int   in_order;
+    int   taken_in_time;
+    int   words_in_time;
+    real  stop_ns;
+    real  capture_margin_ns;
+    real  word_margin_ns;
+    real  worst_capture_ns;
+    real  worst_word_ns;
+    real  base_ns;
+    real  last_bit_ns;
+    real  worst_latency_ns;
+
+    rise_bits = int'(plusarg_real("idle_rise_bits", 14.0));
+    fall_bits = int'(plusarg_real("idle_fall_bits", 4.0));
+    gap_bits = int'(plusarg_real("gap_bits", 32.0));
+    alignments = int'(plusarg_real("alignments", 16.0));
+    preamble_bits = 16;
+    freeze_late = 0;
+    freeze_worst_ns = 0.0;
+    in_order = 0;
+    taken_in_time = 0;
+    words_in_time = 0;
+    worst_capture_ns = 1.0e9;
+    worst_word_ns = 1.0e9;
+    worst_latency_ns = 0.0;
+
+    for (int alignment = 0; alignment < alignments; alignment++) begin
+      payload_bits = 128 + alignment;
+      burst_bits = preamble_bits + payload_bits;
+
+      // both bursts: a 1010 preamble and PRBS7, the second inverted
+      idle = 1'b1;
+      reset_dut();
+      lane.clear();
+      clear_received();
+      if (alignment == 0)
+        collect_prbs(1024, recurrence_errors);
+      for (int index = 0; index < preamble_bits; index++)
+        sent[4096 + index] = index % 2 == 0;
+      for (int index = 0; index < payload_bits; index++)
+        sent[4096 + preamble_bits + index] = sent[index];
+      for (int index = 0; index < burst_bits; index++)
+        sent[8192 + index] = sent[4096 + index] ^ (index >= preamble_bits);
+
+      // line: 8 idle bits, burst, gap, burst, 40 idle bits
+      for (int index = 0; index < 8; index++)
+        lane.append(1'b0, 1'b1);
+      for (int index = 0; index < burst_bits; index++)
+        lane.append(sent[4096 + index], 1'b1);
+      for (int index = 0; index < gap_bits; index++)
+        lane.append(1'b0, 1'b1);
+      second_start = 8 + burst_bits + gap_bits;
+      for (int index = 0; index < burst_bits; index++)
+        lane.append(sent[8192 + index], 1'b1);
+      for (int index = 0; index < 40; index++)
+        lane.append(1'b0, 1'b1);
+
+      // idle falls 4 bits before each burst and rises after the first
+      drive_idle((8 + burst_bits - 1 + rise_bits) * SLOT_NS + 0.1,
+                 (second_start - fall_bits) * SLOT_NS + 0.1,
+                 (8 - fall_bits) * SLOT_NS + 0.1);
+      #0.1;
+      base_ns = $realtime;
+      lane.play();
+      stop_ns = lane.stop_ns.size() > 0 ? lane.stop_ns[0] : 1.0e12;
+
+      // first payload taken in by the 1:2 stage before the clock stopped
+      taken = find_captured(4096 + preamble_bits, payload_bits);
+      capture_margin_ns = taken >= 0 ? stop_ns - captured_ns[taken + payload_bits - 1] : -1.0e9;
+      if (capture_margin_ns > 0.0)
+        taken_in_time = taken_in_time + 1;
+      if (capture_margin_ns < worst_capture_ns)
+        worst_capture_ns = capture_margin_ns;
+
+      // both payloads out of the word path, the first ahead of the second
+      found = find_sent(4096 + preamble_bits, payload_bits, 0);
+      found_second = find_sent(8192 + preamble_bits, payload_bits, found >= 0 ? found + payload_bits : 0);
+      if (found >= 0 && found_second >= 0)
+        in_order = in_order + 1;
+      word_margin_ns = found >= 0 ? stop_ns - received_ns[found + payload_bits - 1] : -1.0e9;
+      last_bit_ns = base_ns + (8 + burst_bits - 1) * SLOT_NS;
+      if (found >= 0 && received_ns[found + payload_bits - 1] - last_bit_ns > worst_latency_ns)
+        worst_latency_ns = received_ns[found + payload_bits - 1] - last_bit_ns;
+      if (word_margin_ns > 0.0)
+        words_in_time = words_in_time + 1;
+      if (word_margin_ns < worst_word_ns)
+        worst_word_ns = word_margin_ns;
+      $display("alignment %0d: payload %0d bits, last bit taken %.2f ns and clocked out in a word %.2f ns before the clock stopped, payloads at word bits %0d and %0d",
+               alignment, payload_bits, capture_margin_ns, word_margin_ns, found, found_second);
+    end
+
+    check(freeze_late == 0 && freeze_worst_ns <= 1.0,
+          $sformatf("freeze follows idle within %.3f ns, %0d late", freeze_worst_ns, freeze_late));
+    check(in_order == alignments,
+          $sformatf("every bit of both payloads out of the word path, the first ahead of the second, in %0d of %0d alignments",
+                    in_order, alignments));
+
+    // The word that holds the last bits is clocked out up to 26 bits after them, longer
+    // than a 14-bit idle edge keeps the clock running, so these figures are reported only.
+    $display("note not gated: first payload taken by the 1:2 stage before the clock stopped in %0d of %0d alignments, worst %.2f ns",
+             taken_in_time, alignments, worst_capture_ns);
+    $display("note not gated: word with the last bit of the first payload clocked out before the clock stopped in %0d of %0d alignments, worst %.2f ns",
+             words_in_time, alignments, worst_word_ns);
+    finish_case($sformatf("alignments=%0d taken_in_time=%0d worst_take_margin_ns=%.2f words_before_stop=%0d worst_word_margin_ns=%.2f worst_word_latency_bits=%.1f freeze_ns=%.3f",
+                          alignments, taken_in_time, worst_capture_ns, words_in_time, worst_word_ns,
+                          worst_latency_ns / SLOT_NS, freeze_worst_ns));
+  endtask
+
+  // registers: reset values and overrides
+
+  task automatic run_registers();
+    logic [15:0] value;
+    reset_dut();
+    reg_read_word(CONTROL, value);
+    check(value == 16'h0005, $sformatf("CONTROL resets to 0x%04x", value));
+    reg_read_word(STATUS, value);
+    check(value == 16'h0000, $sformatf("STATUS resets to 0x%04x", value));
+    reg_read_word(COARSE, value);
+    check(value == 16'd64 && code == 7'd64, $sformatf("coarse code resets to %0d", value));
+    reg_read_word(TRIM_A, value);
+    check(value == 16'd21 && trim_a == 6'd21, $sformatf("trim_a resets to %0d", value));
+    check(sel == 2'd3, $sformatf("count divider stopped after reset, sel %0d", sel));
+
+    reg_write_word(COARSE, 16'd100);
+    reg_write_word(TRIM_R, 16'd30);
+    reg_write_word(TRIM_A, 16'd40);
+    reg_write_word(TRIM_B, 16'd9);
+    reg_read_word(COARSE, value);
+    check(value == 16'd100 && code == 7'd100, $sformatf("coarse override reads %0d", value));
+    reg_read_word(TRIM_R, value);
+    check(value == 16'd30 && trim_r == 6'd30, $sformatf("trim_r override reads %0d", value));
+    reg_read_word(OFFSETS, value);
+    check(value[6:0] == 7'd10 && value[14:8] == 7'h6b,
+          $sformatf("offsets follow the overrides: 0x%04x", value));
+    reg_read_word(BAND, value);
+    check(value[13:8] == 6'd30, $sformatf("band centre follows trim_r: %0d", value[13:8]));
+
+    reg_write_word(CONTROL, 16'd0);
+    check(half === 1'b0, "mode bit drives half low");
+    reg_write_word(CONTROL, HALF | TRACK);
+    check(half === 1'b1, "mode bit drives half high");
+    finish_case("");
+  endtask
+
+  // scenario from the case file
+
+  initial begin
+    string scenario;
+    rst_n = 1'b0;
+    idle = 1'b1;
+    reg_addr = 4'd0;
+    reg_wdata = 16'd0;
+    reg_write = 1'b0;
+    checks = 0;
+    failed = 0;
+    if (!$value$plusargs("case=%s", case_name))
+      case_name = "unnamed";
+    if (!$value$plusargs("scenario=%s", scenario))
+      $fatal(1, "no +scenario given");
+    $display("bench case %s scenario %s", case_name, scenario);
+    if (scenario == "calibrate")
+      run_calibrate();
+    else if (scenario == "offset")
+      run_offset();
+    else if (scenario == "track")
+      run_track();
+    else if (scenario == "prbs")
+      run_prbs();
+    else if (scenario == "full_rate_words")
+      run_full_rate();
+    else if (scenario == "idle_window")
+      run_idle_window();
+    else if (scenario == "registers")
+      run_registers();
+    else
+      $fatal(1, "unknown scenario %s", scenario);
+    $display("bench end");
+    $finish;
+  end
+
+endmodule

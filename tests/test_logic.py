@@ -1,0 +1,280 @@
+"""Tests of the logic runner and the logic bench's parsing"""
+
+import csv
+
+import pytest
+
+from benches import logic as logic_bench
+from tb import logic
+
+CASES = logic.ROOT / "tests" / "cases" / "logic"
+
+NOMINAL = {"rep_t0_ns": 0.61, "rep_k_ns": 0.93, "rep_beta": 0.78, "rep_m": 144,
+           "a_t0_ns": 0.62, "a_k_ns": 0.95, "a_beta": 0.78, "a_m": 144,
+           "b_t0_ns": 0.60, "b_k_ns": 0.94, "b_beta": 0.78, "b_m": 144}
+
+
+def fixed_clock(offset_pct):
+    """Every oscillator at one frequency whatever its codes."""
+    period = 1.6 / (1 + offset_pct / 100)
+    params = {}
+    for oscillator in logic.OSCILLATORS:
+        params.update({f"{oscillator}_t0_ns": period, f"{oscillator}_k_ns": 0.0,
+                       f"{oscillator}_beta": 0.78, f"{oscillator}_m": 144})
+    return params
+
+
+# parameters and case files
+
+def test_plusargs_known_answer():
+    arguments = logic.plusargs(dict(NOMINAL, a_stuck=1, drift_start_us=600))
+    assert "+rep_t0_ns=0.61" in arguments
+    assert "+a_stuck=1" in arguments
+    assert "+drift_start_us=600" in arguments
+    assert len(arguments) == len(NOMINAL) + 2
+
+
+@pytest.mark.parametrize("change", [
+    {"rep_t0": 0.61},                 # unknown name
+    {"a_k_ns": "0.9"},                # not a number
+    {"a_k_ns": float("nan")},
+    {"b_stuck": True},
+])
+def test_plusargs_refuse_bad_values(change):
+    with pytest.raises(logic.LogicError):
+        logic.plusargs(dict(NOMINAL, **change))
+
+
+def test_plusargs_refuse_missing_parameter():
+    params = dict(NOMINAL)
+    del params["b_m"]
+    with pytest.raises(logic.LogicError, match="b_m"):
+        logic.plusargs(params)
+
+
+def test_read_case_skips_comments_and_refuses_garbage(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# a comment\n+case=good\n\n+rep_m=144\n")
+    assert logic.read_case(good) == ["+case=good", "+rep_m=144"]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("+case=bad\nrep_m 144\n")
+    with pytest.raises(logic.LogicError):
+        logic.read_case(bad)
+    with pytest.raises(logic.LogicError):
+        logic.read_case(tmp_path / "missing.txt")
+
+
+def test_every_case_file_reads():
+    files = sorted(CASES.glob("*.txt"))
+    assert len(files) >= 5
+    for path in files:
+        arguments = logic.read_case(path)
+        assert f"+case={path.stem}" in arguments
+
+
+# bench output
+
+RESULT = ("result time_us=829.408 cal_done=1 cal_timeout=0 trim_limit=0 coarse=54 trim_r=21 "
+          "trim_a=28 trim_b=21 target_count=4093")
+TRACE = ["trace time_us=14.138 coarse=64 trim_r=21 trim_a=21 trim_b=21 count=1064 windows=1 sel=0",
+         "trace time_us=151.661 coarse=54 trim_r=21 trim_a=21 trim_b=21 count=4094 windows=4 sel=0"]
+CASE = "case try PASS checks=6 failed=0 timeout_flagged=0 a_pct=0.0030"
+
+
+def test_check_lines_keeps_bench_lines():
+    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", "bench end"]
+    assert logic.check_lines(lines) == ["bench case x", RESULT, "bench end"]
+
+
+@pytest.mark.parametrize("lines", [
+    ["bench case x", "VVP ERROR: something", "bench end"],
+    ["bench case x", "error: calibration did not finish", "bench end"],
+    ["bench case x", RESULT],                                   # no end line
+])
+def test_check_lines_refuses_unknown_or_cut_output(lines):
+    with pytest.raises(logic.LogicError):
+        logic.check_lines(lines)
+
+
+def test_parse_result_known_answer():
+    result = logic.parse_result([RESULT])
+    assert (result["coarse"], result["trim_r"], result["trim_a"], result["trim_b"]) == (54, 21, 28, 21)
+    assert result["cal_done"] is True and result["cal_timeout"] is False
+    assert result["target_count"] == 4093
+
+
+@pytest.mark.parametrize("line", [
+    RESULT.replace("coarse=54", "coarse=128"),
+    RESULT.replace("cal_done=1", "cal_done=2"),
+    RESULT.replace("trim_a=28", "trim_a=2x"),
+    RESULT.replace(" target_count=4093", ""),
+    RESULT.replace("trim_b=21", "trim_b"),
+])
+def test_parse_result_refuses_garbled_line(line):
+    with pytest.raises(logic.LogicError):
+        logic.parse_result([line])
+
+
+def test_parse_result_needs_exactly_one_line():
+    with pytest.raises(logic.LogicError):
+        logic.parse_result([])
+    with pytest.raises(logic.LogicError):
+        logic.parse_result([RESULT, RESULT])
+
+
+def test_parse_trace_scales_four_window_sums():
+    rows = logic.parse_trace(TRACE)
+    assert rows[0] == (14.138, 64, 21, 21, 21, 1064.0)
+    assert rows[1][5] == pytest.approx(1023.5)
+
+
+def test_parse_trace_refuses_bad_windows_and_time_order():
+    with pytest.raises(logic.LogicError):
+        logic.parse_trace([TRACE[0].replace("windows=1", "windows=2")])
+    with pytest.raises(logic.LogicError):
+        logic.parse_trace([TRACE[1], TRACE[0]])
+
+
+def test_parse_case_known_answer_and_consistency():
+    case = logic.parse_case([CASE])
+    assert case["passed"] and case["checks"] == 6 and case["figures"]["a_pct"] == "0.0030"
+    with pytest.raises(logic.LogicError):
+        logic.parse_case([CASE.replace("failed=0", "failed=1")])     # PASS with a failure
+    with pytest.raises(logic.LogicError):
+        logic.parse_case([CASE.replace("PASS", "MAYBE")])
+
+
+def test_parse_stops_checks_count_and_times():
+    line = ("stop time_us=900.000 coarse=54 trim_r=21 trim_a=28 trim_b=21 track_wait=0 trim_limit=1 "
+            "rep_pct=-0.05 a_pct=0.00 b_pct=-0.09")
+    stops = logic.parse_stops([line], [900.0])
+    assert stops == [{"time_us": 900.0, "coarse": 54, "trim_r": 21, "trim_a": 28, "trim_b": 21,
+                      "track_wait": False, "trim_limit": True}]
+    with pytest.raises(logic.LogicError):
+        logic.parse_stops([line], [900.0, 1000.0])
+    with pytest.raises(logic.LogicError):
+        logic.parse_stops([line], [500.0])
+
+
+def test_parse_reset_adds_up():
+    lines = ["reset stage=a unknown=2", "reset stage=b unknown=0",
+             "reset unknown_outputs=2 stages=2 release_errors=0"]
+    assert logic.parse_reset(lines) == {"unknown_outputs": 2, "stages": 2, "release_errors": 0}
+    with pytest.raises(logic.LogicError):
+        logic.parse_reset(lines[:1] + lines[2:])
+    with pytest.raises(logic.LogicError):
+        logic.parse_reset(lines[:2])
+
+
+# logic bench glue
+
+def test_synthesis_cells_known_answer():
+    log = "=== rx_logic ===\n     3913 cells\n  77   $_DFFE_NN0P_\n"
+    assert logic_bench.synthesis_cells(log + "\n     3896 cells\n") == 3896
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.synthesis_cells("no statistics here")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.synthesis_cells(log + "   2   $_DLATCH_P_\n")
+
+
+def test_trace_csv_known_answer(tmp_path):
+    rows = logic_bench.trace_rows(TRACE)
+    assert rows[1]["count_per_1024"] == pytest.approx(1023.5)
+    assert rows[1]["windows"] == 4 and rows[0]["oscillator"] == "replica"
+    path = tmp_path / "trace.csv"
+    logic_bench.write_trace(path, rows)
+    with open(path) as handle:
+        read = list(csv.DictReader(handle))
+    assert read[0]["coarse"] == "64" and float(read[1]["count_per_1024"]) == pytest.approx(1023.5)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.trace_rows([])
+
+
+def test_figure_refuses_missing_number():
+    case = logic.parse_case([CASE])
+    assert logic_bench.figure(case, "a_pct") == pytest.approx(0.003)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.figure(case, "offset_reading_pct")
+
+
+# Icarus runs, which fail when Icarus is missing
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic_bench")
+    return logic.compile_bench(folder)
+
+
+def run_scenario(program, params, *extra):
+    arguments = logic.plusargs(params) + list(extra)
+    lines = logic.run_vvp(program.parent, program, arguments, "test.log")
+    return lines, logic.parse_case(lines)
+
+
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_counter_reads_a_known_offset(program, offset):
+    _, case = run_scenario(program, fixed_clock(offset), "+scenario=offset", "+case=offset",
+                           f"+offset_pct={offset}")
+    assert case["passed"]
+    assert float(case["figures"]["offset_reading_pct"]) == pytest.approx(offset, abs=0.1)
+
+
+@pytest.mark.parametrize("wrong", [4.0, -2.0])
+def test_offset_case_catches_factor_and_sign(program, wrong):
+    _, case = run_scenario(program, fixed_clock(2.0), "+scenario=offset", "+case=offset",
+                           f"+offset_pct={wrong}")
+    assert not case["passed"]
+
+
+def test_calibrate_from_reset(tmp_path):
+    result = logic.calibrate(NOMINAL, tmp_path)
+    assert result["cal_done"] and not result["cal_timeout"]
+    assert 0 <= result["coarse"] <= 127
+    assert abs(result["target_count"] - 4096) < 41
+    final = result["trace"][-1]
+    assert final[1:5] == (result["coarse"], result["trim_r"], result["trim_a"], result["trim_b"])
+    assert (tmp_path / "calibrate.log").is_file()
+
+
+def test_calibrate_reports_a_dead_oscillator(tmp_path):
+    result = logic.calibrate(dict(NOMINAL, a_stuck=1), tmp_path)
+    assert result["cal_timeout"] and not result["cal_done"]
+
+
+def test_worst_tracking_error_in_both_orders(program):
+    swapped = dict(NOMINAL)
+    for name in ("t0_ns", "k_ns"):
+        swapped[f"a_{name}"], swapped[f"b_{name}"] = NOMINAL[f"b_{name}"], NOMINAL[f"a_{name}"]
+    worst = []
+    for params in (NOMINAL, swapped):
+        lines, case = run_scenario(program, params, "+scenario=track", "+case=track",
+                                   "+track_until_us=1100")
+        values = logic.fields(logic.one_line(lines, "frequency"))
+        larger = max(abs(float(values["a_pct"])), abs(float(values["b_pct"])))
+        assert case["passed"]
+        assert float(case["figures"]["worst_ab_pct"]) == pytest.approx(larger, abs=0.002)
+        worst.append(larger)
+    assert worst[0] == pytest.approx(worst[1], abs=0.002)
+
+
+def test_track_returns_each_stop(tmp_path):
+    stops = logic.track(dict(NOMINAL, rep_drift_pct=-1, a_drift_pct=-1, b_drift_pct=-1,
+                             drift_start_us=900, drift_stop_us=1100), tmp_path, [950, 1200])
+    assert [stop["time_us"] for stop in stops] == [950.0, 1200.0]
+    assert all(set(stop) == {"time_us", "coarse", "trim_r", "trim_a", "trim_b", "track_wait",
+                             "trim_limit"} for stop in stops)
+
+
+def test_track_refuses_a_stop_inside_calibration(tmp_path):
+    with pytest.raises(logic.LogicError, match="before the calibration had ended"):
+        logic.track(NOMINAL, tmp_path, [100.0])
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    result = logic.reset_test(tmp_path)
+    assert result["unknown_outputs"] == 0 and result["release_errors"] == 0
+
+
+def test_a_missing_program_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.run_vvp(tmp_path, tmp_path / "missing.vvp", [], "missing.log")

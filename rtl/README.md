@@ -1,0 +1,95 @@
+# Lane logic
+
+The logic calibrates the replica and the two gated oscillators by counting, holds them on frequency while the lane runs, builds the received 16-bit words and checks PRBS7. It is synthesisable SystemVerilog on three clocks: the 78.125 MHz reference (refclk), the divided oscillator clock from count_divider (fdiv) and the word clock of the odd demultiplexer (wck). rst_n resets every register at once and is released on the second edge of each clock. The top module is `rx_logic`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| refclk, rst_n | in | Reference clock and asynchronous reset, low active |
+| fdiv | in | Divided oscillator clock, f/8 of the oscillator that sel picks |
+| wck, q[7:0] | in | Word clock and demultiplexer bits, q[3:0] even phase and q[7:4] odd phase, q0 and q4 the earliest |
+| idle | in | Burst gap from the MAC, asynchronous |
+| reg_addr[3:0], reg_wdata[15:0], reg_write | in | Register port on refclk |
+| reg_rdata[15:0] | out | Read data, one reference cycle after the address |
+| half | out | Mode: 1 for 1.25 Gb/s half rate, 0 for 625 Mb/s full rate |
+| freeze | out | idle passed through, with no register in its path |
+| hold_a, hold_b | out | Gate of oscillator A or B held open for its trim |
+| sel[1:0] | out | count_divider input: 0 replica, 1 A, 2 B, 3 stopped |
+| code[6:0], trim_r[5:0], trim_a[5:0], trim_b[5:0] | out | Coarse code of the bias DAC and the fine trims |
+| word[15:0], word_valid, word_clk | out | Received word, word[0] the earliest bit |
+| cal_done, cal_timeout, trim_limit, track_wait | out | Status flags, also in the STATUS register |
+| prbs_out | out | PRBS7 test pattern, one bit a reference cycle |
+
+## Calibration
+
+Writing 1 to CONTROL bit 1 starts a calibration. The sequencer runs four loops in this order: the coarse code on the replica with trim_r at 21, then trim_r, then trim_a with A held open, then trim_b with B held open. Each loop is a successive approximation on single windows of 1024 reference cycles, in which a trial bit is kept while the count is at most 1024. The loop then compares the code it found and its neighbour towards 625 MHz on four-window counts (one 4096-cycle window), steps on while both lie on the same side of 4096, and keeps the code with the smaller error. The difference of the last pair is stored as the counts per step of that loop.
+
+A count of 1024 in 1024 reference cycles is exactly 625 MHz, so one count is 0.098 % in a single window and 0.024 % in four. Every measurement starts 64 reference cycles after the last change of sel, hold_a, hold_b or any code, and a window in which one of them changes is thrown away and measured again. The counter runs on fdiv and is started, cleared and read through a handshake. A count whose done toggle has not come back within 8 reference cycles of the window's end reads as zero and sets the count time-out.
+
+When the four loops are done, the replica is counted once more over 4096 cycles. That count becomes the lock target of the loop below, and the offsets trim_a - trim_r and trim_b - trim_r are stored. The coarse step's equivalent in trim codes is the coarse loop's counts per step over trim_r's, rounded, and at least 1. trim_limit is set when trim_a or trim_b lies within 3 codes plus that equivalent of either end. A calibration takes 61 windows, about 0.83 ms.
+
+Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The sequence is abandoned with cal_timeout after 2^18 reference cycles (3.4 ms), which is above the longest legal sequence of 181 windows.
+
+## Frequency-locked loop
+
+After a successful calibration, while CONTROL bit 2 is set, count_divider stays on the replica and every four-window count is compared with the lock target. When the error exceeds half of trim_r's counts per step, trim_r moves by one code, and trim_a and trim_b follow at their stored offsets. trim_r stays within 3 codes of its calibrated value. When it would leave that band, the coarse code steps by one and trim_r moves back by the equivalent, and the following counts settle it.
+
+Trim steps may land at any time. A coarse step waits until idle has been sampled high on two reference edges in a row, which a 32-bit minimum gap never allows. track_wait is set when a coarse step has waited more than 8 counts, and trim_limit when the coarse code reaches 0 or 127. Both stay set until the next start. Clearing CONTROL bit 2 stops the loop and the count divider (sel 3).
+
+Code writes through the register port are taken only while no calibration runs. While the loop runs, a written trim_r also moves the band centre, and a written trim_a or trim_b also moves its stored offset.
+
+## Word path
+
+The demultiplexers launch q on the rising edge of wck, so the logic takes q on the falling edge. In half-rate mode each capture is a byte, earliest bit first, in the order q0 q4 q1 q5 q2 q6 q3 q7, and two captures make a word that is valid on every cycle of word_clk. In full-rate mode each capture is the nibble q0 to q3, four make a word, and word_valid is set on every other cycle of word_clk. word_clk runs at 78.125 MHz and rises half a wck period after the word changes, so you can sample word and word_valid on its rising edge.
+
+The last bits of a burst leave the word path only with the wck edges that follow them. On the lane model of the bench, the 1:2 stage takes the last bit up to 16 bit times after the sampler does, and word_clk clocks it out up to 26 bit times after. With idle raised 14 bits after the burst and the clock stopped 1.5 ns after freeze, the word that holds the last bit therefore comes out at the start of the next burst in most word alignments. The logic bench reports these figures for both edges of the idle window and does not gate them.
+
+## PRBS7
+
+The generator runs x^7 + x^6 + 1 from seed 0x7f on refclk and drives prbs_out. The checker runs on the words. It locks on a word that follows the recurrence from the previous word and is not all zeros, then counts each bit that differs from its own sequence, and drops the lock when one word holds 8 or more errors. The count saturates at 65535, is copied into the reference domain through a request and acknowledge handshake, and is cleared by CONTROL bit 3.
+
+## Registers
+
+Every register is 16 bits wide. Unlisted bits and addresses read as zero.
+
+| Address | Name | Access | Content | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | read, write | bit 0 half, bit 1 start (write 1, reads as busy), bit 2 tracking enable, bit 3 PRBS clear (write 1) | 0x0005 |
+| 0x1 | STATUS | read | bit 0 cal_done, 1 cal_timeout, 2 trim_limit, 3 track_wait, 4 busy, 5 tracking, 6 coarse loop time-out, 7 trim_r time-out, 8 trim_a time-out, 9 trim_b time-out, 10 sequence time-out, 11 count time-out, 12 PRBS lock | 0x0000 |
+| 0x2 | COARSE | read, write | coarse code [6:0] | 64 |
+| 0x3 | TRIM_R | read, write | trim_r [5:0] | 21 |
+| 0x4 | TRIM_A | read, write | trim_a [5:0] | 21 |
+| 0x5 | TRIM_B | read, write | trim_b [5:0] | 21 |
+| 0x6 | COUNT | read | last 1024-cycle count | 0 |
+| 0x7 | SUM | read | last 4096-cycle count | 0 |
+| 0x8 | TARGET | read | lock target, the replica's 4096-cycle count | 0 |
+| 0x9 | OFFSETS | read | [6:0] trim_a - trim_r, [14:8] trim_b - trim_r, two's complement | 0 |
+| 0xa | STEPS_REPLICA | read | [7:0] counts per trim_r step, [15:8] counts per coarse step | 0 |
+| 0xb | STEPS_PAIR | read | [7:0] counts per trim_a step, [15:8] counts per trim_b step | 0 |
+| 0xc | BAND | read | [3:0] coarse step in trim codes, [13:8] band centre of trim_r | 0x1502 |
+| 0xd | PRBS_ERRORS | read | PRBS7 error count | 0 |
+
+A frequency offset in % is (COUNT / 1024 - 1) x 100, or (SUM / 4096 - 1) x 100.
+
+## Verification
+
+The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys, runs every case in tests/cases/logic/ on the Icarus bench tb/logic_bench.sv, and runs the reset test tb/reset_test.sv. The bench closes the loops around tb/oscillator_model.sv, which gives fdiv from the oscillator equation of the model with the parameters of the case file, and feeds the word path from tb/lane_data_model.sv, a model of the samplers, demultiplexers and word divider whose clock stops 1.5 ns after freeze rises. It writes the calibration trace of the case calibration_from_reset to logic_calibration_trace.csv in the run folder.
+
+| Case | What it checks |
+|---|---|
+| calibration_from_reset | cal_done, replica within 1 % and A and B within 0.5 % of 625 MHz, no window counted early or across a change |
+| offset_2pct | A clock 2 % fast reads 2 % in COUNT and SUM (offset_reading_pct) |
+| beyond_trim_range | A 20 % slow ends in cal_timeout (timeout_flagged) |
+| fdiv_stuck | fdiv held still while B is selected ends in cal_timeout and the count time-out |
+| residuals_ramp | Replica and A left on opposite sides by calibration, then 0.5 % faster: A and B within 0.5 % at every count, and the loop stops and restarts with its enable |
+| drift_down, drift_up | A 30 codes above the replica, about -7.6 % and +7.6 % of frequency over 5 ms: A and B within 0.5 % at every count, coarse steps only while idle, trim_r in its band |
+| min_gap_traffic | 2000-bit bursts at the 32-bit minimum gap during a 3 % drift: no coarse step, track_wait set |
+| prbs_snapshot | 40 flipped bits counted exactly, and no read of the count above the errors sent or below the previous read |
+| full_rate_words | Words in order at 625 Mb/s, word_valid on every other cycle, no PRBS error |
+| idle_window_early, idle_window_late | idle 14 or 20 bits after a burst and 4 bits before the next, 16 word alignments: freeze follows idle at once, both payloads come out in order, and the timing of the last word is reported |
+| registers | Reset values, code overrides and the mode bit |
+
+The reset test asserts rst_n before any clock edge and again between edges, releases it between edges, and counts the output bits that are unknown at 23 points (unknown_outputs).
+
+tb/logic.py runs the same bench for the other benches: `calibrate(params, folder)` returns the codes, flags, lock target and trace of a calibration from reset, and `track(params, folder, stops_us)` returns the codes at each stop while the model drifts. Place the stops after the calibration, which ends near 0.83 ms. Both raise LogicError when a tool is missing, the run fails or it prints anything unexpected.
