@@ -52,7 +52,8 @@ def measure_clock(name, body, vdd, node):
     folder = root / "codes" / name
     table_path = folder / "clock.txt"
     control = ngspice.control_block(table_path.name, [f"v({node})"])
-    ngspice.run(name, body + "\n" + f".tran 5p {SETTLE_S + WINDOW_S:.3e}\n" + control,
+    # same maximum step as the lane, so that the codes hold where the lane runs
+    ngspice.run(name, body + "\n" + f".tran 10p {SETTLE_S + WINDOW_S:.3e} 0 10p\n" + control,
                 folder=folder)
     table = ngspice.read_table(table_path, [node])
     keep = table["time"] >= SETTLE_S

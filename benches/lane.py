@@ -2,6 +2,8 @@
 
 import argparse
 import concurrent.futures as futures
+import functools
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,14 +14,35 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import codes, far_end, ngspice  # noqa: E402
+from benches import far_end, ngspice  # noqa: E402
 from benches import sampler_setup_hold  # noqa: E402
 from model import measure  # noqa: E402
 
-PREAMBLE = 16
-PRBS_BITS = 150
-MIN_BITS = 127
+CHANNEL_NETLIST = ROOT / "channel" / "channel_fit.spice"
+LANE_NETLIST = ROOT / "lane" / "rx_lane.spice"
+
+COARSE_BITS = 7
+TRIM_BITS = 6
 OSC_HZ = 625e6
+
+# burst gap and idle window of the MAC, in bits at the receiver's pins
+GAP_BITS = 32
+IDLE_LEAD_BITS = 4
+PRBS_BITS = 128
+MIN_PRBS_BITS = 127
+
+# The logic drives freeze from idle through gates alone, about 1 ns later.
+FREEZE_DELAY_S = 1e-9
+FREEZE_EDGE_S = 100e-12
+FREEZE_RESISTANCE = 1e3
+FREEZE_WIRE = "60f"
+
+# Static start before idle falls, and run-out after the last bit at the pins.
+# A burst's last bit reaches wck up to 12.4 ns after the pins (slow, last bit
+# opening a word).
+START_S = 1e-9
+TAIL_S = 16e-9
+STEP_S = 10e-12
 
 
 @dataclass(frozen=True)
@@ -27,46 +50,126 @@ class Mode:
     name: str
     bit_rate: float
     half: int
-    osc_hz: float
 
 
 MODES = {
-    "half": Mode("half", 1.25e9, 1, OSC_HZ),
-    "full": Mode("full", 625e6, 0, OSC_HZ),
+    "half": Mode("half", 1.25e9, 1),
+    "full": Mode("full", 625e6, 0),
+}
+
+# Deck plans: name, idle rise after the first burst (bits), and each burst's
+# preamble length and polarity. With PRBS7 seed 0x7F a 16-bit preamble puts
+# the pattern's runs of seven zeros and ones on odd and even burst bits and
+# the inverse's seven zeros on even bits, and a 17-bit preamble the reverse,
+# so the four half-rate bursts sample each run on both clock edges. Full rate
+# samples on one edge, and each of its bursts carries both runs.
+PLANS = {
+    "half": (("gap14", 14, ((16, False), (16, True))),
+             ("gap20", 20, ((17, True), (17, False)))),
+    "full": (("gap14", 14, ((16, False), (17, True))),),
 }
 
 
 @dataclass(frozen=True)
-class Case:
+class Burst:
     name: str
-    idle_s: float
     preamble: int
     inverted: bool
+    bits: np.ndarray          # preamble then PRBS7, as sent
+    first_index: int          # index of the first bit in the deck's line sequence
+    bit_times_s: np.ndarray   # nominal start of each bit at the far end
+
+    @property
+    def prbs_bits(self):
+        return self.bits.size - self.preamble
 
 
-def cases(mode):
-    """Two idle lengths half an oscillator period apart, each with the pattern and its inverse."""
-    idle = 20e-9
-    half_period = 0.5 / mode.osc_hz
-    return [
-        Case("idle_short", idle, PREAMBLE, False),
-        Case("idle_long", idle + half_period, PREAMBLE, False),
-        Case("idle_short_inverted", idle, PREAMBLE + 1, True),
-        Case("idle_long_inverted", idle + half_period, PREAMBLE + 1, True),
-    ]
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    mode: str
+    bit_rate: float
+    gap_bits: int
+    idle_rise_bits: int
+    idle_lead_bits: int
+    bursts: tuple
+    line_bits: np.ndarray     # every bit on the line, gaps as logic 0
+    channel_delay_s: float
+    idle_s: tuple             # (rise, fall) of idle at the pins; the deck starts with idle high
+    stop_s: float
+
+    @property
+    def ui_s(self):
+        return 1.0 / self.bit_rate
 
 
 def log(text):
     print(text, flush=True)
 
 
-def sent_bits(case):
-    preamble = np.array([(index + 1) % 2 for index in range(case.preamble)], dtype=np.int8)
-    prbs = measure.prbs7(PRBS_BITS)
-    if case.inverted:
-        prbs = 1 - prbs
-    return preamble, prbs
+# deck plans
 
+@functools.cache
+def channel_delay():
+    """Delay (s) of a pulse through the channel, centre to centre."""
+    from channel import rlgc
+    return float(rlgc.pulse_delay())
+
+
+def burst_bits(preamble, inverted):
+    header = np.array([(index + 1) % 2 for index in range(preamble)], dtype=np.int8)
+    prbs = measure.prbs7(PRBS_BITS)
+    return np.concatenate([header, 1 - prbs if inverted else prbs])
+
+
+def make_deck(mode, name, idle_rise_bits, plan):
+    ui = 1.0 / mode.bit_rate
+    delay = channel_delay()
+
+    # line bits, gaps as logic 0
+    pieces, firsts = [], []
+    length = 0
+    for index, (preamble, inverted) in enumerate(plan):
+        if index:
+            pieces.append(np.zeros(GAP_BITS, dtype=np.int8))
+            length += GAP_BITS
+        bits = burst_bits(preamble, inverted)
+        firsts.append(length)
+        pieces.append(bits)
+        length += bits.size
+    line = np.concatenate(pieces)
+
+    # nominal times at the far end, idle and freeze timing at the pins
+    first_pin = START_S + IDLE_LEAD_BITS * ui
+    first_far = first_pin - delay
+    if first_far <= ui:
+        raise ValueError(f"start of {START_S} s leaves no idle ahead of the first bit")
+    times = first_far + ui * np.arange(line.size)
+    bursts = []
+    for index, ((preamble, inverted), first) in enumerate(zip(plan, firsts)):
+        bits = line[first:first + PRBS_BITS + preamble]
+        bursts.append(Burst(f"{name}.{index + 1}", preamble, inverted, bits, first,
+                            times[first:first + bits.size]))
+    idle = []
+    fall = bursts[0].bit_times_s[0] + delay - IDLE_LEAD_BITS * ui
+    idle.append((0.0, fall))
+    for previous, burst in zip(bursts, bursts[1:]):
+        rise = previous.bit_times_s[-1] + ui + delay + idle_rise_bits * ui
+        fall = burst.bit_times_s[0] + delay - IDLE_LEAD_BITS * ui
+        idle.append((rise, fall))
+    stop = bursts[-1].bit_times_s[-1] + ui + delay + TAIL_S
+    return Deck(name, mode.name, mode.bit_rate, GAP_BITS, idle_rise_bits, IDLE_LEAD_BITS,
+                tuple(bursts), line, delay, tuple(idle), stop)
+
+
+def decks(mode):
+    """The decks of a mode, each with its bursts, gap and idle timing."""
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {sorted(MODES)}, not {mode!r}")
+    return [make_deck(MODES[mode], name, rise, plan) for name, rise, plan in PLANS[mode]]
+
+
+# deck text
 
 LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
               "code0 code1 code2 code3 code4 code5 code6 "
@@ -75,210 +178,368 @@ LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
               "trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 "
               "sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd vss")
 
-SAVED = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "wck", "ck", "ckb", "dd", "d",
-         "clk_a", "clk_b", "select", "ring_a", "ring_b", "supply"]
+PROBES = {"q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)", "q4": "v(q4)",
+          "q5": "v(q5)", "q6": "v(q6)", "q7": "v(q7)", "wck": "v(wck)",
+          "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)", "dd": "v(xlane.dd)", "d": "v(xlane.d)",
+          "clk_a": "v(xlane.clk_a)", "clk_b": "v(xlane.clk_b)", "select": "v(xlane.xmux.sa2)",
+          "ring_a": "v(xlane.xosc.g1_a)", "ring_b": "v(xlane.xosc.g1_b)", "supply": "i(v_supply)"}
+SAVED = list(PROBES)
 
 
-def lane_deck(mode, found, vdd, burst):
-    levels = {**codes.bus("code", codes.COARSE_BITS, found["coarse"]),
-              **codes.bus("trim_r", codes.TRIM_BITS, codes.REPLICA_TRIM),
-              **codes.bus("trim_a", codes.TRIM_BITS, found["trim_a"]),
-              **codes.bus("trim_b", codes.TRIM_BITS, found["trim_b"]),
-              "half": mode.half, "hold_a": 0, "hold_b": 0, "sel0": 0, "sel1": 0}
-    ui = 1.0 / mode.bit_rate
-    release = burst.first_edge_s - 4 * ui
+def bus(prefix, width, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < (1 << width):
+        raise ValueError(f"{prefix} code {value!r} does not fit in {width} bits")
+    return {f"{prefix}{bit}": (int(value) >> bit) & 1 for bit in range(width)}
+
+
+def code_levels(mode, codes):
+    missing = {"coarse", "trim_r", "trim_a", "trim_b"} - set(codes)
+    if missing:
+        raise ValueError("codes missing: " + ", ".join(sorted(missing)))
+    return {**bus("code", COARSE_BITS, codes["coarse"]),
+            **bus("trim_r", TRIM_BITS, codes["trim_r"]),
+            **bus("trim_a", TRIM_BITS, codes["trim_a"]),
+            **bus("trim_b", TRIM_BITS, codes["trim_b"]),
+            "half": mode.half, "hold_a": 0, "hold_b": 0, "sel0": 0, "sel1": 0}
+
+
+def reference_sources():
+    """Bench reference currents, each with 1 Mohm and 0.5 pF across its source."""
+    lines = []
+    for name in ("iref_dac", "iref_amp"):
+        lines += [f"i_{name} vdd {name} 20u",
+                  f"r_{name} vdd {name} 1meg",
+                  f"c_{name} vdd {name} 0.5p"]
+    return "\n".join(lines)
+
+
+def level_sources(levels, vdd):
+    """Static control levels, one source a pin."""
+    return "\n".join(f"v_{pin} {pin} 0 {vdd if value else 0}" for pin, value in levels.items())
+
+
+def freeze_source(deck, vdd):
+    """freeze as the logic drives it, FREEZE_DELAY_S after idle, behind a driver's resistance."""
+    ramp = FREEZE_EDGE_S / 0.6
+    points = [(0.0, vdd)]
+    for index, (rise, fall) in enumerate(deck.idle_s):
+        if index:
+            start = rise + FREEZE_DELAY_S
+            points += [(start, 0.0), (start + ramp, vdd)]
+        start = fall + FREEZE_DELAY_S
+        points += [(start, vdd), (start + ramp, 0.0)]
+    text = " ".join(f"{time * 1e12:.1f}p {level:.4g}" for time, level in points)
+    return "\n".join([f"v_freeze freeze_source 0 pwl({text})",
+                      f"r_freeze freeze_source freeze {FREEZE_RESISTANCE:g}",
+                      f"cw_freeze freeze 0 {FREEZE_WIRE} $ 300 um from the logic"])
+
+
+def line_sources(deck):
+    """Far-end sources behind 50 ohm a side."""
+    first = deck.bursts[0].bit_times_s[0]
+    text, timed = far_end.pwl(deck.bit_rate, [int(bit) for bit in deck.line_bits], first)
+    starts = np.array([time for time, _ in timed])
+    for burst in deck.bursts:
+        if not np.allclose(starts[burst.first_index:burst.first_index + burst.bits.size], burst.bit_times_s):
+            raise ValueError(f"far-end bit times of {burst.name} disagree with the deck plan")
     return "\n".join([
-        f".include {ROOT / 'lane' / 'rx_lane.spice'}",
-        f".include {ROOT / 'channel' / 'channel.spice'}",
-        f"v_vdd vdd_source 0 {vdd}",
-        "v_supply vdd_source vdd 0",
-        codes.reference_sources(vdd),
-        codes.level_sources(levels, vdd),
-        "* freeze through the gap, released before the burst as the logic would",
-        f"v_freeze freeze 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)",
-        burst.sources,
-        "xchannel far_p far_n inp inn 0 channel",
-        f"xlane {LANE_PORTS.replace('vss', '0')} rx_lane",
-        "* A 20 ps step moved the margins at tt by 13 ps against a 5 ps step, so 10 ps is taken.",
-        f".tran 10p {burst.stop_s:.4e} 0 10p",
-    ])
-
-
-def probe_names():
-    return {"q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)", "q4": "v(q4)",
-            "q5": "v(q5)", "q6": "v(q6)", "q7": "v(q7)", "wck": "v(wck)",
-            "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)", "dd": "v(xlane.dd)", "d": "v(xlane.d)",
-            "clk_a": "v(xlane.clk_a)", "clk_b": "v(xlane.clk_b)", "select": "v(xlane.xmux.sa2)",
-            "ring_a": "v(xlane.xosc.g1_a)", "ring_b": "v(xlane.xosc.g1_b)", "supply": "i(v_supply)"}
-
-
-@dataclass(frozen=True)
-class Burst:
-    sources: str
-    first_edge_s: float
-    bit_times_s: np.ndarray
-    edge_times_s: np.ndarray
-    stop_s: float
-
-
-CHANNEL_DELAY_S = 2e-9
-TAIL_BITS = 24
-
-
-def make_burst(mode, case, bits):
-    """Far-end sources behind 50 ohm a side, and the nominal times of the burst."""
-    ui = 1.0 / mode.bit_rate
-    text, timed = far_end.pwl(mode.bit_rate, [int(bit) for bit in bits], case.idle_s)
-    bit_times = np.array([time for time, _ in timed])
-    changes = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
-    sources = "\n".join([
         f"v_far_p source_p 0 {text.positive}",
         f"v_far_n source_n 0 {text.negative}",
-        f"r_far_p source_p far_p {far_end.SOURCE_RESISTANCE}",
-        f"r_far_n source_n far_n {far_end.SOURCE_RESISTANCE}",
+        f"r_far_p source_p far_p {far_end.SOURCE_RESISTANCE:g}",
+        f"r_far_n source_n far_n {far_end.SOURCE_RESISTANCE:g}",
     ])
-    stop = bit_times[-1] + (TAIL_BITS + 1) * ui + CHANNEL_DELAY_S
-    return Burst(sources, float(bit_times[0]), bit_times, bit_times[changes], float(stop))
 
 
-def run_case(mode, case, found, vdd):
-    _, _, root = ngspice.corner_files()
-    folder = root / f"{mode.name}_{case.name}"
-    preamble, prbs = sent_bits(case)
-    bits = np.concatenate([preamble, prbs])
-    burst = make_burst(mode, case, bits)
-    table_path = folder / "lane.txt"
-    probes = probe_names()
-    control = ngspice.control_block(table_path.name, [probes[name] for name in SAVED])
-    log(f"{mode.name} {case.name}: {bits.size} bits after {case.idle_s * 1e9:.2f} ns of idle")
-    ngspice.run("lane", lane_deck(mode, found, vdd, burst) + "\n" + control, folder=folder)
-    table = ngspice.read_table(table_path, SAVED)
-    return evaluate(mode, case, table, bits, burst, vdd)
+def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST):
+    mode = MODES[deck.mode]
+    return "\n".join([
+        f".include {LANE_NETLIST}",
+        f".include {channel}",
+        f"v_vdd vdd_source 0 {vdd}",
+        "v_supply vdd_source vdd 0",
+        reference_sources(),
+        level_sources(code_levels(mode, codes), vdd),
+        freeze_source(deck, vdd),
+        line_sources(deck),
+        "xchannel far_p far_n inp inn 0 channel",
+        f"xlane {LANE_PORTS.replace('vss', '0')} rx_lane",
+        f".tran {step_s:.3g} {deck.stop_s:.4e} 0 {step_s:.3g}",
+    ])
 
 
-def received_stream(mode, table, vdd, after_s):
+# measurement
+
+def received_words(table, vdd):
+    """Demultiplexer words at each falling edge of wck, with their times."""
     time = table["time"]
     words = measure.sample_bits(time, table["wck"], [table[f"q{index}"] for index in range(8)],
                                 vdd / 2, "fall", band=0.05 * vdd)
-    falls = measure.crossings(time, table["wck"], vdd / 2, "fall")
-    words = words[falls > after_s]
+    return words, measure.crossings(time, table["wck"], vdd / 2, "fall")
+
+
+def compare_burst(mode, words, burst):
+    """Every sent bit against the received stream; missing bits count as errors."""
     if mode.half:
-        return measure.lane_bits(words)
-    return {"even_only": measure.lane_bits(words, "even_only")}
+        received = measure.lane_bits(words)
+    else:
+        received = {"even_only": measure.lane_bits(words, "even_only")}
+    match = measure.compare_bits(received, burst.bits, MIN_PRBS_BITS)
+    missing = burst.bits.size - match.bits
+    stream = received[match.which]
+    index = np.arange(stream.size) + match.offset
+    inside = (index >= burst.preamble) & (index < burst.bits.size)
+    return {
+        "errors": match.errors + missing,
+        "bits": match.bits,
+        "prbs_bits": int(np.count_nonzero(inside)),
+        "missing": missing,
+        "bits_to_lock": measure.bits_to_lock(received, burst.bits, match),
+        "order": match.which,
+    }
 
 
-def evaluate(mode, case, table, bits, burst, vdd):
+def run_record(run):
+    return {"bit": run.bit, "polarity": run.polarity, "edge": run.edge,
+            "clock_s": run.clock, "window_end_s": run.window_end,
+            "setup_ui": run.setup_ui, "hold_ui": run.hold_ui}
+
+
+def evaluate_burst(mode, table, words, word_times, burst, window, delay, aperture, vdd):
     ui = 1.0 / mode.bit_rate
     time = table["time"]
     level = vdd / 2
-    result = {}
+    start, stop = window
+    result = {"name": burst.name, "preamble": burst.preamble, "inverted": burst.inverted,
+              "sent_bits": burst.bits.tolist(), "bit_times_s": burst.bit_times_s.tolist()}
 
-    # bit comparison after the preamble
-    received = received_stream(mode, table, vdd, burst.first_edge_s)
-    match = measure.compare_bits(received, bits[case.preamble:], MIN_BITS)
-    result["errors"] = match.errors
-    result["bits"] = match.bits
-
-    # bits to lock, counted from the first bit of the burst
-    whole = measure.compare_bits(received, bits, MIN_BITS)
-    result["bits_to_lock"] = measure.bits_to_lock(received, bits, whole)
+    # bits, from the words that this burst's window holds
+    inside = (word_times > start) & (word_times <= stop)
+    if not np.any(inside):
+        raise measure.MeasureError(f"{burst.name}: no word between {start:.4g} and {stop:.4g} s")
+    result.update(compare_burst(mode, words[inside], burst))
 
     # margins on runs of seven at the sampler pins
-    data_crossings = measure.crossings(time, table["dd"], level, "both")
-    clock_edges = measure.crossings(time, table["ck"], level, "rise")
+    data = measure.crossings(time, table["dd"], level, "both")
+    clocks = {"ck": measure.crossings(time, table["ck"], level, "rise")}
     if mode.half:
-        clock_edges = np.sort(np.concatenate([clock_edges, measure.crossings(time, table["ckb"], level, "rise")]))
-    delay = measure.path_delay(data_crossings, burst.edge_times_s)
+        clocks["ckb"] = measure.crossings(time, table["ckb"], level, "rise")
     bit_times = burst.bit_times_s + delay
-    try:
-        margins = measure.run_margins(data_crossings, clock_edges, bits, bit_times, ui,
-                                      SETUP_HOLD["setup"], SETUP_HOLD["hold"])
-        result["setup_ui"] = margins.setup_ui
-        result["hold_ui"] = margins.hold_ui
-    except measure.MeasureError as error:
-        log(f"  no margin in {case.name}: {error}")
+    margins = measure.run_margins(data, clocks, burst.bits, bit_times, ui,
+                                  aperture["setup"], aperture["hold"])
+    result["setup_ui"] = margins.setup_ui
+    result["hold_ui"] = margins.hold_ui
+    result["setup_run"] = run_record(margins.setup_run)
+    result["hold_run"] = run_record(margins.hold_run)
+    result["runs"] = [run_record(run) for run in margins.runs]
 
     # clock edges against bits over the burst at the sampler pins
-    start = burst.bit_times_s[0] + delay
-    stop = start + bits.size * ui
+    first, last = bit_times[0], bit_times[-1] + ui
     edges = measure.crossings(time, table["ck"], level, "both" if mode.half else "rise")
-    result["extra_edges"] = int(np.count_nonzero((edges > start) & (edges <= stop))) - bits.size
+    result["extra_edges"] = int(np.count_nonzero((edges > first) & (edges <= last))) - burst.bits.size
 
     # hand-over and restart windows, skipping the burst's first edges
-    skip = burst.bit_times_s[0] + delay + 3 * ui
-    if mode.half:
-        selects = measure.crossings(time, table["select"], level, "both")
-        selects = selects[(selects > skip) & (selects < stop)]
-        clock_edges_ab = [measure.crossings(time, table[name], level, "both") for name in ("clk_a", "clk_b")]
-        result["handover"] = measure.edge_gaps(selects, *clock_edges_ab)
-        d_edges = {edge: measure.crossings(time, table["d"], level, edge) for edge in ("rise", "fall")}
-        restart = [measure.edge_gaps(d_edges[edge][(d_edges[edge] > skip) & (d_edges[edge] < stop)],
-                                     measure.crossings(time, table[ring], level, "both")).before_s
-                   for edge, ring in (("rise", "ring_a"), ("fall", "ring_b"))]
-        result["restart"] = min(restart)
+    skip = first + 3 * ui
+    selects = measure.crossings(time, table["select"], level, "both")
+    selects = selects[(selects > skip) & (selects < last)]
+    handover = measure.edge_gaps(selects, *(measure.crossings(time, table[name], level, "both")
+                                            for name in ("clk_a", "clk_b")))
+    result["handover_before_s"] = handover.before_s
+    result["handover_after_s"] = handover.after_s
+    restart = []
+    for edge, ring in (("rise", "ring_a"), ("fall", "ring_b")):
+        opens = measure.crossings(time, table["d"], level, edge)
+        opens = opens[(opens > skip) & (opens < last)]
+        restart.append(measure.edge_gaps(opens, measure.crossings(time, table[ring], level, "both")).before_s)
+    result["restart_s"] = min(restart)
 
-    # energy over the compared bits
-    first = burst.bit_times_s[case.preamble]
-    last = burst.bit_times_s[-1]
-    count = bits.size - case.preamble - 1
-    result["energy"] = measure.energy_per_bit(time, table["supply"], vdd, first, last, count)
-    log(f"  {case.name}: {match.errors} errors in {match.bits} bits, lock after "
-        f"{result['bits_to_lock']} bits, margins {result.get('setup_ui', float('nan')):.3f} / "
-        f"{result.get('hold_ui', float('nan')):.3f} UI, {result['energy'] * 1e12:.2f} pJ/bit")
+    # energy over the burst
+    result["energy_j_per_bit"] = measure.energy_per_bit(time, table["supply"], vdd, first, last,
+                                                        burst.bits.size)
     return result
 
 
-SETUP_HOLD = {}
+def burst_windows(deck, delay):
+    """Word windows: each burst from its first bit at the sampler pins to the next burst's."""
+    starts = [burst.bit_times_s[0] + delay for burst in deck.bursts]
+    return list(zip(starts, starts[1:] + [np.inf]))
+
+
+def evaluate_deck(deck, table, aperture, vdd):
+    mode = MODES[deck.mode]
+    time = table["time"]
+    data = measure.crossings(time, table["dd"], vdd / 2, "both")
+    line = deck.line_bits
+    times = deck.bursts[0].bit_times_s[0] + deck.ui_s * np.arange(line.size)
+    changes = np.nonzero(np.diff(np.concatenate([[0], line])))[0]
+    delay = measure.path_delay(data, times[changes])
+    words, word_times = received_words(table, vdd)
+    bursts = [evaluate_burst(mode, table, words, word_times, burst, window, delay, aperture, vdd)
+              for burst, window in zip(deck.bursts, burst_windows(deck, delay))]
+    return {"name": deck.name, "delay_s": delay, "idle_s": [list(pair) for pair in deck.idle_s],
+            "bursts": bursts}
+
+
+def simulate_deck(deck, codes, vdd, root, step_s=STEP_S, channel=CHANNEL_NETLIST, say=log):
+    """Run one deck and return its table and the run's usage."""
+    folder = root / f"{deck.mode}_{deck.name}"
+    table_path = folder / "lane.txt"
+    control = ngspice.control_block(table_path.name, [PROBES[name] for name in SAVED])
+    bits = sum(burst.bits.size for burst in deck.bursts)
+    say(f"{deck.mode} {deck.name}: {len(deck.bursts)} bursts, {bits} bits, idle rising "
+        f"{deck.idle_rise_bits} bits after the first, {deck.stop_s * 1e9:.1f} ns")
+    usage = {}
+    ngspice.run("lane", deck_body(deck, codes, vdd, step_s, channel) + "\n" + control,
+                folder=folder, size_gb=ngspice.LANE_GB, usage=usage)
+    say(f"{deck.mode} {deck.name}: ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s, "
+        f"{usage['peak_gb']:.2f} GB")
+    return ngspice.read_table(table_path, SAVED), usage
+
+
+def burst_line(burst):
+    setup, hold = burst["setup_run"], burst["hold_run"]
+    return (f"  {burst['name']}: {burst['errors']} errors in {burst['bits']} bits "
+            f"({burst['prbs_bits']} PRBS7), lock after {burst['bits_to_lock']}, "
+            f"{burst['extra_edges']:+d} ck edges, "
+            f"setup {burst['setup_ui']:.3f} UI (bit {setup['bit']} {setup['polarity']} {setup['edge']}), "
+            f"hold {burst['hold_ui']:.3f} UI (bit {hold['bit']} {hold['polarity']} {hold['edge']}), "
+            f"hand-over {burst['handover_before_s'] * 1e12:.0f} / {burst['handover_after_s'] * 1e12:.0f} ps, "
+            f"restart {burst['restart_s'] * 1e12:.0f} ps, {burst['energy_j_per_bit'] * 1e12:.2f} pJ/bit")
+
+
+# runner
+
+def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=None, only=None):
+    """Run every deck of mode (or those named in only) at the signoff corner and return the lane figures."""
+    plans = [deck for deck in decks(mode) if only is None or deck.name in only]
+    if not plans:
+        raise ValueError(f"no {mode} deck named {only}")
+    vdd = ngspice.corner_vdd()
+    _, _, root = ngspice.corner_files()
+    log(f"lane {mode}: codes coarse {codes.get('coarse')}, trim_r {codes.get('trim_r')}, "
+        f"trim_a {codes.get('trim_a')}, trim_b {codes.get('trim_b')}")
+    code_levels(MODES[mode], codes)
+
+    # sampler aperture beside the decks, at most LANE_JOBS runs at a time
+    jobs = int(os.environ.get("LANE_JOBS", len(plans) + 1))
+    with futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        aperture_job = pool.submit(sampler_setup_hold.setup_hold) if aperture is None else None
+        deck_jobs = [pool.submit(simulate_deck, deck, codes, vdd, root, step_s, channel, log)
+                     for deck in plans]
+        if aperture_job:
+            aperture = aperture_job.result()
+        runs = [job.result() for job in deck_jobs]
+
+    # measure each deck
+    results = []
+    for deck, (table, usage) in zip(plans, runs):
+        result = evaluate_deck(deck, table, aperture, vdd)
+        result.update(cpu_s=usage["cpu_s"], wall_s=usage["wall_s"], peak_gb=usage["peak_gb"])
+        for burst in result["bursts"]:
+            log(burst_line(burst))
+        results.append(result)
+    return summarise(mode, results, aperture)
+
+
+def summarise(mode, results, aperture):
+    bursts = [burst for deck in results for burst in deck["bursts"]]
+    setup = min(bursts, key=lambda burst: burst["setup_ui"])
+    hold = min(bursts, key=lambda burst: burst["hold_ui"])
+    covered = sorted({(run["polarity"], run["edge"]) for burst in bursts for run in burst["runs"]})
+    return {
+        "mode": mode,
+        "prbs_errors": sum(burst["errors"] for burst in bursts),
+        "prbs_bits": min(burst["prbs_bits"] for burst in bursts),
+        "bits_compared": sum(burst["bits"] for burst in bursts),
+        "bits_to_lock": max(burst["bits_to_lock"] for burst in bursts),
+        "extra_clock_edges": max(abs(burst["extra_edges"]) for burst in bursts),
+        "margin_setup_ui": setup["setup_ui"],
+        "margin_hold_ui": hold["hold_ui"],
+        "margin_setup_run": {"burst": setup["name"], **setup["setup_run"]},
+        "margin_hold_run": {"burst": hold["name"], **hold["hold_run"]},
+        "runs_covered": covered,
+        "handover_before_ps": 1e12 * min(burst["handover_before_s"] for burst in bursts),
+        "handover_after_ps": 1e12 * min(burst["handover_after_s"] for burst in bursts),
+        "restart_window_ps": 1e12 * min(burst["restart_s"] for burst in bursts),
+        "energy_pj_per_bit": 1e12 * max(burst["energy_j_per_bit"] for burst in bursts),
+        "cpu_s": sum(deck["cpu_s"] for deck in results),
+        "aperture": aperture,
+        "decks": results,
+    }
+
+
+def figures(result):
+    """Figures of a lane result as (name, value) pairs, in print order."""
+    rows = [(name, result[name]) for name in (
+        "prbs_errors", "prbs_bits", "bits_compared", "bits_to_lock", "extra_clock_edges",
+        "margin_setup_ui", "margin_hold_ui", "handover_before_ps", "handover_after_ps",
+        "restart_window_ps", "energy_pj_per_bit")]
+    rows.append(("margin_runs_covered", len(result["runs_covered"])))
+    for deck in result["decks"]:
+        rows.append((f"{deck['name']}_cpu_s", deck["cpu_s"]))
+        for burst in deck["bursts"]:
+            tag = burst["name"].replace(".", "_")
+            rows += [(f"{tag}_errors", burst["errors"]), (f"{tag}_bits", burst["bits"]),
+                     (f"{tag}_bits_to_lock", burst["bits_to_lock"]),
+                     (f"{tag}_extra_clock_edges", burst["extra_edges"]),
+                     (f"{tag}_setup_ui", burst["setup_ui"]), (f"{tag}_hold_ui", burst["hold_ui"]),
+                     (f"{tag}_handover_ps", 1e12 * min(burst["handover_before_s"], burst["handover_after_s"])),
+                     (f"{tag}_restart_ps", 1e12 * burst["restart_s"]),
+                     (f"{tag}_energy_pj_per_bit", 1e12 * burst["energy_j_per_bit"])]
+    return rows
+
+
+def report(result, say=print):
+    for name, value in figures(result):
+        say(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for side in ("setup", "hold"):
+        run = result[f"margin_{side}_run"]
+        say(f"{side} margin set by {run['burst']}, bit {run['bit']}, run of {run['polarity']}s, "
+            f"sampled by {run['edge']} at {run['clock_s'] * 1e9:.3f} ns")
+    say("runs of seven sampled: " + ", ".join(f"{polarity}s on {edge}"
+                                             for polarity, edge in result["runs_covered"]))
+
+
+# development entry
+
+def parse_codes(text):
+    try:
+        coarse, trim_r, trim_a, trim_b = (int(part) for part in text.split(","))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError("codes are COARSE,TRIM_R,TRIM_A,TRIM_B") from error
+    return {"coarse": coarse, "trim_r": trim_r, "trim_a": trim_a, "trim_b": trim_b}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--codes", type=parse_codes, help="COARSE,TRIM_R,TRIM_A,TRIM_B")
+    parser.add_argument("--deck", action="append", help="run only this deck (repeatable)")
+    parser.add_argument("--step-ps", type=float, default=STEP_S * 1e12, help="maximum time step (ps)")
+    parser.add_argument("--ladder", action="store_true", help="use the RLGC ladder channel")
     args = parser.parse_args()
-    mode = MODES[args.mode]
-    vdd = ngspice.corner_vdd()
 
-    # sampler aperture and codes side by side, the codes a transistor stand-in for the logic
-    log("sampler setup and hold, and oscillator codes")
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        aperture = pool.submit(sampler_setup_hold.setup_hold)
-        searched = pool.submit(codes.find_codes, mode.osc_hz, log)
-        SETUP_HOLD.update(aperture.result())
-        found = searched.result()
-    log(f"codes: coarse {found['coarse']}, trim_a {found['trim_a']}, trim_b {found['trim_b']}")
+    found = None
+    codes = args.codes
+    if codes is None:
+        # transistor search in place of the logic
+        from benches import codes as search
+        log("oscillator codes by the transistor search")
+        found = search.find_codes(OSC_HZ, log)
+        codes = {"coarse": found["coarse"], "trim_r": search.REPLICA_TRIM,
+                 "trim_a": found["trim_a"], "trim_b": found["trim_b"]}
 
-    # burst runs two at a time, one ngspice thread each, because a lane run holds about 1.2 GB
-    # full rate samples on one clock edge, so one case of each idle length and polarity serves
-    chosen = cases(mode) if mode.half else cases(mode)[1:3]
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda case: run_case(mode, case, found, vdd), chosen))
-    report(mode, found, results)
-
-
-def report(mode, found, results):
-    print(f"prbs_errors = {sum(result['errors'] for result in results)}")
-    print(f"prbs_bits = {min(result['bits'] for result in results)}")
-    print(f"extra_clock_edges = {max(abs(result['extra_edges']) for result in results)}")
-    print(f"bits_to_lock = {max(result['bits_to_lock'] for result in results)}")
-    setups = [result["setup_ui"] for result in results if "setup_ui" in result]
-    holds = [result["hold_ui"] for result in results if "hold_ui" in result]
-    if len(setups) == len(results) and len(holds) == len(results):
-        print(f"margin_setup_ui = {min(setups):.4f}")
-        print(f"margin_hold_ui = {min(holds):.4f}")
-    if mode.half:
-        print(f"handover_before_ps = {min(result['handover'].before_s for result in results) * 1e12:.1f}")
-        print(f"handover_after_ps = {min(result['handover'].after_s for result in results) * 1e12:.1f}")
-        print(f"restart_window_ps = {min(result['restart'] for result in results) * 1e12:.1f}")
-    print(f"energy_pj_per_bit = {max(result['energy'] for result in results) * 1e12:.3f}")
-    print(f"coarse_code = {found['coarse']}")
-    print(f"trim_a_code = {found['trim_a']}")
-    print(f"trim_b_code = {found['trim_b']}")
-    for name in ("replica", "osc_a", "osc_b", "osc_a_untrimmed", "osc_b_untrimmed"):
-        print(f"{name}_error_pct = {100 * (found[name + '_hz'] / mode.osc_hz - 1):.3f}")
-    for side in ("a", "b"):
-        down, up = found[f"span_{side}_pct"]
-        print(f"trim_{side}_span_down_pct = {down:.2f}")
-        print(f"trim_{side}_span_up_pct = {up:.2f}")
+    channel = ROOT / "channel" / "channel.spice" if args.ladder else CHANNEL_NETLIST
+    result = run(args.mode, codes, step_s=args.step_ps * 1e-12, channel=channel, only=args.deck)
+    report(result)
+    for name in ("coarse", "trim_r", "trim_a", "trim_b"):
+        print(f"{name}_code = {codes[name]}")
+    if found:
+        for name in ("replica", "osc_a", "osc_b", "osc_a_untrimmed", "osc_b_untrimmed"):
+            print(f"{name}_error_pct = {100 * (found[name + '_hz'] / OSC_HZ - 1):.3f}")
+        for side in ("a", "b"):
+            down, up = found[f"span_{side}_pct"]
+            print(f"trim_{side}_span_down_pct = {down:.2f}")
+            print(f"trim_{side}_span_up_pct = {up:.2f}")
 
 
 if __name__ == "__main__":

@@ -23,10 +23,15 @@ def main():
     parser.add_argument("table", help="lane.txt written by a lane bench run")
     parser.add_argument("output")
     parser.add_argument("--title", required=True, help="names the run that made the table")
+    parser.add_argument("--mode", choices=sorted(lane.MODES), default="half")
+    parser.add_argument("--deck", required=True, help="name of the deck that wrote the table")
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--ui", type=float, default=800e-12)
-    parser.add_argument("--skip", type=float, default=30e-9, help="start of the plotted burst (s)")
     args = parser.parse_args()
+    decks = {deck.name: deck for deck in lane.decks(args.mode)}
+    if args.deck not in decks:
+        parser.error(f"no {args.mode} deck named {args.deck}")
+    deck = decks[args.deck]
+    ui = deck.ui_s
 
     # read the run
     print(f"reading {args.table}", flush=True)
@@ -34,11 +39,19 @@ def main():
     time = table["time"]
     level = args.vdd / 2
 
-    # fold dd around every sampling edge of both phases
-    clocks = np.sort(np.concatenate([measure.crossings(time, table[name], level, "rise")
-                                     for name in ("ck", "ckb")]))
-    clocks = clocks[(clocks > args.skip) & (clocks < time[-1] - args.ui)]
-    span = np.linspace(-args.ui, args.ui, 321)
+    # keep the sampling edges inside each burst at the sampler pins
+    line_times = deck.bursts[0].bit_times_s[0] + ui * np.arange(deck.line_bits.size)
+    changes = np.nonzero(np.diff(np.concatenate([[0], deck.line_bits])))[0]
+    delay = measure.path_delay(measure.crossings(time, table["dd"], level, "both"), line_times[changes])
+    names = ("ck", "ckb") if args.mode == "half" else ("ck",)
+    clocks = np.sort(np.concatenate([measure.crossings(time, table[name], level, "rise") for name in names]))
+    inside = np.zeros(clocks.size, dtype=bool)
+    for burst in deck.bursts:
+        inside |= (clocks > burst.bit_times_s[0] + delay) & (clocks < burst.bit_times_s[-1] + delay + ui)
+    clocks = clocks[inside]
+
+    # fold dd around every sampling edge
+    span = np.linspace(-ui, ui, 321)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for edge in clocks:
         axis.plot(span * 1e12, np.interp(edge + span, time, table["dd"]), color="tab:blue",

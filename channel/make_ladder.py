@@ -2,13 +2,17 @@
 
 import argparse
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import nnls
 
-from channel import rlgc
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from channel import rlgc  # noqa: E402
 
 NETLIST = Path(__file__).with_name("channel.spice")
 

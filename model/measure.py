@@ -15,7 +15,7 @@ ORDERS = ("even_first", "odd_first", "even_only")
 POLARITIES = ("one", "zero")
 
 BitMatch = namedtuple("BitMatch", "errors bits offset which")
-RunMargin = namedtuple("RunMargin", "bit polarity window_end clock setup_ui hold_ui")
+RunMargin = namedtuple("RunMargin", "bit polarity window_end clock setup_ui hold_ui edge", defaults=(None,))
 RunMargins = namedtuple("RunMargins", "setup_ui hold_ui setup_run hold_run runs")
 EdgeGaps = namedtuple("EdgeGaps", "before_s after_s before_event after_event gaps")
 
@@ -268,6 +268,26 @@ def _polarity_times(values, name):
     return {key: _number(values[key], f"{name}[{key!r}]") for key in POLARITIES}
 
 
+def _named_edges(clock_edges):
+    """Sorted edge times and the name of the clock that gave each (None for a plain array)."""
+    if not isinstance(clock_edges, dict):
+        times = _times(clock_edges, "clock_edges")
+        return times, [None] * times.size
+    if not clock_edges:
+        raise MeasureError("clock_edges holds no clocks")
+    times, names = [], []
+    for name, edges in clock_edges.items():
+        edges = _times(edges, f"clock_edges[{name!r}]")
+        times.append(edges)
+        names += [name] * edges.size
+    times = np.concatenate(times)
+    order = np.argsort(times, kind="stable")
+    times = times[order]
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("two clock edges fall at the same time")
+    return times, [names[index] for index in order]
+
+
 def run_margins(data_crossings, clock_edges, bits, bit_times, ui, setup_s, hold_s, run_length=7):
     """Smallest setup and hold margins (UI) on the last bit of every run of run_length bits.
 
@@ -278,10 +298,12 @@ def run_margins(data_crossings, clock_edges, bits, bit_times, ui, setup_s, hold_
     sides inside bits. Its last bit's window is the UI that ends at the
     measured crossing nearest the nominal end of the run, and it is sampled
     by the clock edge nearest the window centre. setup_s and hold_s (s) are
-    keyed "one" and "zero" by the polarity of the captured bit.
+    keyed "one" and "zero" by the polarity of the captured bit. clock_edges
+    may be a dict of edge arrays keyed by clock name, and each run then
+    names the clock whose edge sampled it.
     """
     data_crossings = _times(data_crossings, "data_crossings")
-    clock_edges = _times(clock_edges, "clock_edges")
+    clock_edges, clock_names = _named_edges(clock_edges)
     bits = _bits(bits, "bits")
     bit_times = _times(bit_times, "bit_times")
     if bit_times.size != bits.size:
@@ -311,7 +333,8 @@ def run_margins(data_crossings, clock_edges, bits, bit_times, ui, setup_s, hold_
 
         # take the clock edge nearest the window centre
         centre = window_end - ui / 2
-        clock = clock_edges[np.argmin(np.abs(clock_edges - centre))]
+        nearest_clock = int(np.argmin(np.abs(clock_edges - centre)))
+        clock = clock_edges[nearest_clock]
         if abs(clock - centre) >= ui:
             raise MeasureError(f"no clock edge within one UI of {centre:.6g} s, "
                                f"the centre of bit {last}")
@@ -319,7 +342,8 @@ def run_margins(data_crossings, clock_edges, bits, bit_times, ui, setup_s, hold_
         polarity = "one" if bits[last] else "zero"
         setup = (clock - (window_end - ui) - setup_s[polarity]) / ui
         hold = (window_end - clock - hold_s[polarity]) / ui
-        runs.append(RunMargin(int(last), polarity, window_end, clock, setup, hold))
+        runs.append(RunMargin(int(last), polarity, window_end, clock, setup, hold,
+                              clock_names[nearest_clock]))
 
     setup_run = min(runs, key=lambda run: run.setup_ui)
     hold_run = min(runs, key=lambda run: run.hold_ui)

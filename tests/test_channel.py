@@ -2,12 +2,13 @@
 
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from channel import make_ladder, rlgc, simulate
+from channel import make_fit, make_ladder, rlgc, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,33 +30,87 @@ def test_model_loss_and_trace_length(description):
     assert rlgc.solve_trace_length(description) == pytest.approx(description.trace.length, abs=1e-4)
 
 
-def test_netlist_matches_description(description):
-    # Compare values to 1e-4 rather than text, as fits may differ in the last digit between library versions
-    print("checking that channel.spice is the generator's output")
-    stale = "channel/channel.spice is stale: rerun python -m channel.make_ladder"
-    written = make_ladder.NETLIST.read_text().splitlines()
-    expected = make_ladder.netlist_text(description).splitlines()
+def assert_same_netlist(written, expected, stale):
+    written = written.splitlines()
+    expected = expected.splitlines()
     assert len(written) == len(expected), stale
     for line, reference in zip(written, expected):
-        if line and line[0] in "rlc":
+        if line and line[0] in "rlcgft":
             assert line.split()[:-1] == reference.split()[:-1], stale
-            assert float(line.split()[-1]) == pytest.approx(float(reference.split()[-1]), rel=1e-4), stale
-        else:
+            assert float(line.split()[-1].split("=")[-1]) == pytest.approx(
+                float(reference.split()[-1].split("=")[-1]), rel=1e-4, abs=1e-12), stale
+        elif not line.startswith("* Lines:"):
             assert line == reference, stale
 
 
-def test_ladder_ac_loss():
+def test_netlist_matches_description(description):
+    # Compare values to 1e-4 rather than text, as fits may differ in the last digit between library versions
+    print("checking that channel.spice is the generator's output")
+    assert_same_netlist(make_ladder.NETLIST.read_text(), make_ladder.netlist_text(description),
+                        "channel/channel.spice is stale: rerun python -m channel.make_ladder")
+
+
+@pytest.fixture(scope="module")
+def fitted(description):
+    print("fitting the lines' S21 and S22")
+    return make_fit.fit_lines(description)
+
+
+def test_fit_netlist_matches_description(description, fitted):
+    print("checking that channel_fit.spice is the generator's output")
+    assert_same_netlist(make_fit.NETLIST.read_text(), make_fit.netlist_text(fitted, description),
+                        "channel/channel_fit.spice is stale: rerun python -m channel.make_fit")
+
+
+def test_fit_model_matches_s21(description, fitted):
+    print("checking the fitted channel, bond wire and pad against S21 from DC to 20 GHz")
+    f = np.concatenate([[0.0], np.logspace(4, np.log10(rlgc.F_MAX), 300)])
+    error = np.abs(make_fit.model_s21(f, fitted, description) - rlgc.s21(f, description))
+    print(f"largest S21 error {error.max():.2e}")
+    assert error.max() < 1e-3
+    assert fitted.delay == pytest.approx(rlgc.front_delay(description))
+
+
+def test_fit_model_catches_a_missing_delay(description, fitted):
+    # the fit without its delay, or with twice the pad, must be far off
+    f = np.linspace(100e6, 5e9, 50)
+    exact = rlgc.s21(f, description)
+    early = make_fit.Model(0.0, fitted.s21, fitted.s22)
+    assert np.max(np.abs(make_fit.model_s21(f, early, description) - exact)) > 0.5
+    padded = replace(description, pad_capacitance=2 * description.pad_capacitance)
+    assert np.max(np.abs(make_fit.model_s21(f, fitted, padded) - exact)) > 0.01
+
+
+def test_rational_response_known_answer():
+    print("checking a rational function with one real pole and one pair")
+    pole, pair = -2e9, complex(-1e9, 5e9)
+    rational = make_fit.Rational(np.array([pole, pair]), np.array([3e9, complex(1e9, 2e9)]), 0.25, 0.0)
+    f = np.array([0.0, 1e8, 1e9])
+    s = 2j * np.pi * f
+    expected = (0.25 + 3e9 / (s - pole) + complex(1e9, 2e9) / (s - pair)
+                + complex(1e9, -2e9) / (s - np.conj(pair)))
+    assert np.allclose(rational.response(f), expected)
+
+
+NETLISTS = {"ladder": make_ladder.NETLIST, "fit": make_fit.NETLIST}
+
+
+@pytest.mark.parametrize("kind", sorted(NETLISTS))
+def test_channel_ac_loss(kind):
     # Differential S21 in 50 ohm a side: 50 ohm sources, 50 ohm loads, pads included
-    print("running ngspice .ac of the ladder at 625 MHz")
-    f, transfer = simulate.ac("lin 1 625meg 625meg", folder=simulate.BUILD / "test_ac")
+    print(f"running ngspice .ac of the {kind} channel at 625 MHz")
+    f, transfer = simulate.ac("lin 1 625meg 625meg", folder=simulate.BUILD / f"test_ac_{kind}",
+                              netlist=NETLISTS[kind])
     loss = -20 * np.log10(np.abs(transfer[0]))
-    print(f"ladder loss at 625 MHz {loss:.3f} dB")
+    print(f"{kind} loss at 625 MHz {loss:.3f} dB")
     assert loss == pytest.approx(2.0, abs=0.1)
 
 
-def test_ladder_pulse_matches_fft(description):
-    print("running the ladder pulse response in ngspice")
-    t_ladder, ladder = simulate.pulse(start=1e-9, folder=simulate.BUILD / "test_pulse")
+@pytest.mark.parametrize("kind", sorted(NETLISTS))
+def test_channel_pulse_matches_fft(description, kind):
+    print(f"running the {kind} channel's pulse response in ngspice")
+    t_ladder, ladder = simulate.pulse(start=1e-9, folder=simulate.BUILD / f"test_pulse_{kind}",
+                                      netlist=NETLISTS[kind])
     t_model, model = rlgc.pulse_response(description, start=1e-9)
     centre_ladder, cursors_ladder = rlgc.cursors(t_ladder, ladder)
     centre_model, cursors_model = rlgc.cursors(t_model, model)
@@ -106,6 +161,20 @@ def test_missing_description_fails():
     output = folder / "channel.spice"
     output.unlink(missing_ok=True)
     result = subprocess.run([sys.executable, "-m", "channel.make_ladder",
+                             "--description", str(folder / "missing.toml"),
+                             "--output", str(output)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert not output.exists()
+
+
+def test_fit_generator_refuses_a_missing_description():
+    folder = simulate.BUILD / "missing"
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "channel_fit.spice"
+    output.unlink(missing_ok=True)
+    result = subprocess.run([sys.executable, "-m", "channel.make_fit",
                              "--description", str(folder / "missing.toml"),
                              "--output", str(output)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)

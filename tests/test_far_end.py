@@ -160,3 +160,141 @@ wrdata load.txt v(pad_p) v(pad_n)
     expected = np.where([bit for _, bit in burst.bits], 0.2, -0.2)
     assert np.allclose(np.interp(centres, t, positive - negative), expected, atol=1e-4)
     assert np.allclose(np.interp(centres, t, (positive + negative) / 2), 1.3, atol=1e-4)
+
+
+# lane deck plans
+
+from benches import lane  # noqa: E402
+from model import measure  # noqa: E402
+
+
+def runs_of_seven(bits):
+    """(polarity, parity of the last bit) of every bounded run of exactly seven."""
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    found = set()
+    for start, end in zip(changes[:-1], changes[1:]):
+        if end - start == 7:
+            found.add(("one" if bits[start] else "zero", (end - 1) % 2))
+    return found
+
+
+@pytest.mark.parametrize("mode", ["half", "full"])
+def test_deck_bursts_and_gaps(mode):
+    print(f"checking the {mode}-rate decks: preambles, PRBS7 and the 32-bit gap")
+    for deck in lane.decks(mode):
+        ui = deck.ui_s
+        assert len(deck.bursts) == 2
+        first, second = deck.bursts
+        for burst in deck.bursts:
+            assert burst.preamble in (16, 17)
+            assert list(burst.bits[:burst.preamble]) == [1 - index % 2 for index in range(burst.preamble)]
+            prbs = measure.prbs7(burst.prbs_bits)
+            assert np.array_equal(burst.bits[burst.preamble:], 1 - prbs if burst.inverted else prbs)
+            assert burst.prbs_bits >= 127
+            assert np.allclose(np.diff(burst.bit_times_s), ui)
+            assert np.array_equal(deck.line_bits[burst.first_index:burst.first_index + burst.bits.size],
+                                  burst.bits)
+
+        # the gap is 32 bits of logic 0 from the end of the last bit
+        gap = second.bit_times_s[0] - (first.bit_times_s[-1] + ui)
+        assert gap == pytest.approx(32 * ui)
+        assert not deck.line_bits[first.first_index + first.bits.size:second.first_index].any()
+
+
+@pytest.mark.parametrize("mode", ["half", "full"])
+def test_idle_window(mode):
+    print(f"checking idle against the {mode}-rate bursts at the pins")
+    rises = set()
+    for deck in lane.decks(mode):
+        ui, delay = deck.ui_s, deck.channel_delay_s
+        first, second = deck.bursts
+        (start, fall), (rise, second_fall) = deck.idle_s
+        assert start == 0
+        assert first.bit_times_s[0] + delay - fall == pytest.approx(4 * ui)
+        assert second.bit_times_s[0] + delay - second_fall == pytest.approx(4 * ui)
+        after = (rise - (first.bit_times_s[-1] + ui + delay)) / ui
+        assert 14 - 1e-9 <= after <= 20 + 1e-9
+        rises.add(round(after))
+        assert deck.stop_s > second.bit_times_s[-1] + delay + 12e-9
+    assert rises == ({14, 20} if mode == "half" else {14})
+
+
+def test_half_rate_decks_cover_both_edges():
+    print("checking that runs of seven ones and zeros land on both bit parities")
+    found = set()
+    for deck in lane.decks("half"):
+        polarities = {burst.inverted for burst in deck.bursts}
+        assert polarities == {False, True}
+        for burst in deck.bursts:
+            found |= runs_of_seven(burst.bits)
+    assert found == {("one", 0), ("one", 1), ("zero", 0), ("zero", 1)}
+
+    # both first bursts differ by more than a shift of time
+    firsts = [deck.bursts[0].bits for deck in lane.decks("half")]
+    assert firsts[0].size != firsts[1].size or not np.array_equal(firsts[0], firsts[1])
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError):
+        lane.decks("quarter")
+
+
+def freeze_points(text):
+    body = text.split("pwl(")[1].split(")")[0].split()
+    return (np.array([float(token[:-1]) * 1e-12 for token in body[0::2]]),
+            np.array([float(token) for token in body[1::2]]))
+
+
+def test_freeze_follows_idle():
+    print("checking freeze: 1 ns after idle, real edges, behind a resistance")
+    deck = lane.decks("half")[0]
+    text = lane.freeze_source(deck, 1.8)
+    assert "r_freeze freeze_source freeze 1000" in text
+    times, levels = freeze_points(text.splitlines()[0])
+    assert np.all(np.diff(times) > 0)
+    (_, fall), (rise, second_fall) = deck.idle_s
+    for edge, before, after in ((fall, 1.8, 0.0), (rise, 0.0, 1.8), (second_fall, 1.8, 0.0)):
+        start = edge + 1e-9
+        assert np.interp(start - 1e-12, times, levels) == pytest.approx(before)
+        assert np.interp(start + 200e-12, times, levels) == pytest.approx(after)
+        # 20 to 80 % in 100 ps
+        ramp = [np.interp(start + fraction * 100e-12 / 0.6, times, levels) for fraction in (0.2, 0.8)]
+        assert abs(ramp[1] - ramp[0]) == pytest.approx(0.6 * 1.8, rel=1e-3)
+
+
+def words_from(stream):
+    """Demultiplexer words for a half-rate stream, even phase first."""
+    stream = list(stream) + [0] * (-len(stream) % 8)
+    rows = np.array(stream).reshape(-1, 8)
+    words = np.zeros_like(rows)
+    words[:, [0, 4, 1, 5, 2, 6, 3, 7]] = rows
+    return words
+
+
+def test_compare_burst_counts_missing_bits():
+    print("checking the burst comparison: clean, one flipped bit, a lost tail")
+    burst = lane.decks("half")[0].bursts[0]
+    mode = lane.MODES["half"]
+    stream = [0] * 5 + list(burst.bits) + [0] * 11
+    clean = lane.compare_burst(mode, words_from(stream), burst)
+    assert (clean["errors"], clean["bits"], clean["prbs_bits"]) == (0, burst.bits.size, burst.prbs_bits)
+
+    flipped = list(stream)
+    flipped[5 + 100] ^= 1
+    assert lane.compare_burst(mode, words_from(flipped), burst)["errors"] == 1
+
+    # the last two words never leave the demultiplexers, so the burst's last five bits are lost
+    lost = lane.compare_burst(mode, words_from(stream)[:-2], burst)
+    assert lost["missing"] == 5 and lost["errors"] >= 5
+    assert lost["prbs_bits"] == burst.prbs_bits - 5
+
+
+@pytest.mark.parametrize("codes", [
+    {"coarse": 128, "trim_r": 21, "trim_a": 21, "trim_b": 21},
+    {"coarse": 29, "trim_r": -1, "trim_a": 21, "trim_b": 21},
+    {"coarse": 29, "trim_r": 21, "trim_a": 21.0, "trim_b": 21},
+    {"coarse": 29, "trim_r": 21, "trim_a": 21},
+])
+def test_bad_codes_fail(codes):
+    with pytest.raises(ValueError):
+        lane.code_levels(lane.MODES["half"], codes)

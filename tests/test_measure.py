@@ -398,6 +398,35 @@ def test_run_margins_counts_only_bounded_runs_of_seven():
     assert result.setup_ui == pytest.approx(0.5)
 
 
+def test_run_margins_names_the_sampling_clock():
+    print("run_margins: each run names the clock whose edge sampled it")
+    bits = [1, 0] + [1] * 7 + [0] * 7 + [1, 0]
+    data, clock, bits, bit_times = margin_case(bits, clock_shift={8: 60e-12, 15: -20e-12})
+    even, odd = clock[0::2], clock[1::2]
+    result = run_margins(data, {"ck": even, "ckb": odd}, bits, bit_times, UI, EQUAL, EQUAL)
+    plain = run_margins(data, clock, bits, bit_times, UI, EQUAL, EQUAL)
+    assert [(run.bit, run.polarity, run.edge) for run in result.runs] == [(8, "one", "ck"),
+                                                                          (15, "zero", "ckb")]
+    assert (result.setup_ui, result.hold_ui) == pytest.approx((plain.setup_ui, plain.hold_ui))
+    assert result.hold_run.edge == "ck" and result.setup_run.edge == "ckb"
+    assert all(run.edge is None for run in plain.runs)
+
+    # swapping the names swaps the answer, not the margins
+    swapped = run_margins(data, {"ck": odd, "ckb": even}, bits, bit_times, UI, EQUAL, EQUAL)
+    assert [run.edge for run in swapped.runs] == ["ckb", "ck"]
+    assert (swapped.setup_ui, swapped.hold_ui) == pytest.approx((result.setup_ui, result.hold_ui))
+
+
+def test_run_margins_named_clocks_garbled():
+    print("run_margins: empty, garbled or coincident named clocks raise")
+    bits = [0] + [1] * 7 + [0, 1]
+    data, clock, bits, bit_times = margin_case(bits)
+    for clocks in ({}, {"ck": clock, "ckb": []}, {"ck": clock, "ckb": [np.nan]},
+                   {"ck": clock, "ckb": clock[:1]}, {"ck": clock[::-1]}):
+        with pytest.raises(MeasureError):
+            run_margins(data, clocks, bits, bit_times, UI, EQUAL, EQUAL)
+
+
 def test_run_margins_garbled():
     print("run_margins: missing runs, edges, keys and lengths raise")
     bits = [0] + [1] * 7 + [0, 1]
