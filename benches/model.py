@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+"""Lane model bench"""
+
+import argparse
+import concurrent.futures as futures
+import json
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import model_blocks, ngspice  # noqa: E402
+from model import clocking, eye, isi, measure, oscillator, pulse  # noqa: E402
+
+BER = 1e-12
+SWING_PPD = 0.4
+TRIM_LIMIT = 0.005
+RIPPLE_AMPLITUDE_V = 0.03
+RIPPLE_HZ = 78.125e6
+PRBS_PERIODS = 2
+UI = {"half": 800e-12, "full": 1.6e-9}
+LANE_MODES = {"lane": "half", "lane_full": "full"}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def log(text):
+    # one write a line, so that lines from the bench threads do not interleave
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
+def say(name, value, digits=4):
+    """One figure line for signoff."""
+    if isinstance(value, (bool, np.bool_)):
+        value = int(value)
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {int(value)}", flush=True)
+    else:
+        print(f"{name} = {float(value):.{digits}f}", flush=True)
+
+
+# blocks and codes
+
+@dataclass
+class Blocks:
+    sweep: model_blocks.Sweep
+    aperture: dict
+    codes: dict
+    calibration: dict
+    frequencies: dict
+    clock_paths: dict
+    sensitivity: float = None
+    sigma_period: float = None
+
+
+def calibrate(sweep, folder):
+    """Codes that the logic finds in Icarus on the fitted oscillators."""
+    from tb import logic
+
+    params = oscillator.logic_parameters(sweep.fits)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_params.txt").write_text(oscillator.plusarg_text(params))
+    log("calibration by the logic on the fitted oscillators")
+    result = logic.calibrate(params, folder)
+    codes = {name: int(result[name]) for name in ("coarse", "trim_r", "trim_a", "trim_b")}
+    log(f"  codes: coarse {codes['coarse']}, trim_r {codes['trim_r']}, trim_a {codes['trim_a']}, "
+        f"trim_b {codes['trim_b']}; cal_done {int(result['cal_done'])}, "
+        f"cal_timeout {int(result['cal_timeout'])}, trim_limit {int(result['trim_limit'])}")
+    return codes, result
+
+
+def predicted_frequencies(fits, codes):
+    """Frequency (Hz) of each oscillator at the codes, by its fit."""
+    trims = {"rep": codes["trim_r"], "a": codes["trim_a"], "b": codes["trim_b"]}
+    return {name: float(oscillator.frequency_hz(fits[name], codes["coarse"], trims[name]))
+            for name in oscillator.OSCILLATORS}
+
+
+def run_blocks(modes, vdd, for_estimates, log=log):
+    """Block benches, the fit and the calibration, at most two ngspice runs at a time."""
+    _, _, root = ngspice.corner_files()
+    with futures.ThreadPoolExecutor(max_workers=model_blocks.PARALLEL) as pool:
+        aperture_job = pool.submit(model_blocks.sampler_aperture, log)
+        sweep = model_blocks.oscillator_sweep(vdd, log, pool)
+
+        # measure supply and noise at the coarse code near 625 MHz
+        supply_job = noise_job = None
+        if for_estimates:
+            period = 1 / oscillator.NOMINAL_HZ
+            supply_job = pool.submit(model_blocks.supply_sensitivity, sweep.trim_coarse, vdd, log)
+            noise_job = pool.submit(model_blocks.period_jitter, sweep.trim_coarse,
+                                    oscillator.REPLICA_TRIM, vdd, period, log)
+
+        # find the codes by the logic, then time the clock path at them
+        folder = root / "logic"
+        codes, calibration = calibrate(sweep, folder)
+        path_jobs = {mode: pool.submit(model_blocks.clock_path, mode, codes, vdd, log) for mode in modes}
+        blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
+                        predicted_frequencies(sweep.fits, codes),
+                        {mode: job.result() for mode, job in path_jobs.items()})
+        if for_estimates:
+            blocks.sensitivity = supply_job.result()
+            blocks.sigma_period = noise_job.result()
+    return blocks
+
+
+# eye
+
+def received_pulse(mode):
+    """Pulse response of the channel for the mode's UI."""
+    return pulse.pulse_response(UI[mode])
+
+
+def prbs_patterns():
+    """PRBS7 and its inverse, two periods each, so that runs of seven ones and zeros both occur."""
+    bits = measure.prbs7(127 * PRBS_PERIODS)
+    return [bits, 1 - bits]
+
+
+def channel_eye(mode, received):
+    """Cursors of the channel and the smallest received one at the pads (V), from the ISI density."""
+    t_pulse, wave = received
+    _, values = pulse.cursors(t_pulse, wave, UI[mode], before=1, after=6)
+    voltages, _ = isi.voltage_density(values, 1, amplitude=SWING_PPD / 2)
+    return values, float(voltages.min())
+
+
+def pattern_edges(mode, blocks, received):
+    """PRBS7 patterns and their data edges at the sampler pins."""
+    clock = blocks.clock_paths[mode].clock
+    t_pulse, wave = received
+    return [(eye.data_edges(t_pulse, wave, bits, UI[mode], clock), bits) for bits in prbs_patterns()]
+
+
+def estimate(mode, blocks, sets):
+    """Margin and jitter at 1e-12 for a mode."""
+    isi_s = max(eye.isi_jitter(edges) for edges, _ in sets)
+    return eye.estimate(sets, UI[mode], blocks.clock_paths[mode].clock, 1 / oscillator.NOMINAL_HZ,
+                        blocks.aperture["setup"], blocks.aperture["hold"], blocks.sigma_period,
+                        blocks.sensitivity, RIPPLE_AMPLITUDE_V, RIPPLE_HZ, TRIM_LIMIT, BER, isi_s)
+
+
+def eye_record(mode, result, blocks, sets):
+    """What the bathtub plot needs, kept in the run folder beside the logs."""
+    offsets = np.concatenate([edges.channel_offsets for edges, _ in sets])
+    times, probabilities = isi.crossing_density(offsets)
+    return {"ui_s": UI[mode], "sigma_s": result.sigma_s, "ber": BER,
+            "setup_s": blocks.aperture["setup"], "hold_s": blocks.aperture["hold"],
+            "early": result.early, "late": result.late,
+            "margin_ui": result.margin_ui, "jitter_ui": result.jitter_ui,
+            "crossing_s": times.tolist(), "crossing_probability": probabilities.tolist()}
+
+
+def report_estimate(mode, result, ui):
+    prefix = "half_rate" if mode == "half" else "full_rate"
+    say(f"{prefix}_margin_ui", result.margin_ui)
+    say(f"{prefix}_jitter_ui", result.jitter_ui)
+    say(f"{prefix}_setup_margin_ui", result.setup_ui)
+    say(f"{prefix}_hold_margin_ui", result.hold_ui)
+    say(f"{prefix}_rj_sigma_ps", 1e12 * result.sigma_s, 3)
+    say(f"{prefix}_dj_ui", result.deterministic_s / ui)
+    say(f"{prefix}_drift_ui", result.drift_s / ui)
+    say(f"{prefix}_supply_shift_ui", result.supply_s / ui)
+    say(f"{prefix}_channel_isi_ps", 1e12 * result.isi_s, 2)
+
+
+def report_blocks(blocks):
+    for name in oscillator.OSCILLATORS:
+        say(f"fit_residual_{name}_pct", blocks.sweep.residual_pct[name], 3)
+    say("fit_residual_pct", max(blocks.sweep.residual_pct.values()), 3)
+    for name, value in blocks.codes.items():
+        say(f"{name}_code", value)
+    for flag in ("cal_done", "cal_timeout", "trim_limit"):
+        say(flag, bool(blocks.calibration[flag]))
+    labels = {"rep": "replica", "a": "osc_a", "b": "osc_b"}
+    for name, hz in blocks.frequencies.items():
+        say(f"{labels[name]}_error_pct", float(oscillator.error_pct(hz)), 3)
+    for side in ("setup", "hold"):
+        for polarity in clocking.POLARITIES:
+            say(f"sampler_{side}_{polarity}_ps", 1e12 * blocks.aperture[side][polarity], 1)
+    for mode, result in blocks.clock_paths.items():
+        for name, value in result.figures.items():
+            say(f"{mode}_{name}", value, 2)
+    if "half" in blocks.clock_paths and "full" in blocks.clock_paths:
+        delay = (np.mean(list(blocks.clock_paths["full"].clock.first_s.values()))
+                 - np.mean(list(blocks.clock_paths["half"].clock.first_s.values())))
+        say("full_rate_delay_ps", 1e12 * delay, 1)
+    if blocks.sensitivity is not None:
+        say("supply_sensitivity_pct_per_v", 100 * blocks.sensitivity, 2)
+        say("period_jitter_ps", 1e12 * blocks.sigma_period, 3)
+
+
+# lane comparison
+
+def model_margins(mode, blocks, received, bursts):
+    """Smallest setup and hold margins (UI) of the model over the lane's bursts, at the codes found."""
+    ui = UI[mode]
+    clock = blocks.clock_paths[mode].clock
+    periods = eye.periods_at(blocks.frequencies)
+    t_pulse, wave = received
+    setups, holds = [], []
+    for burst in bursts:
+        bits = np.asarray(burst.bits, dtype=int)
+        edges = eye.data_edges(t_pulse, wave, bits, ui, clock)
+        setup, hold = eye.worst_margins(edges, bits, ui, clock, periods, blocks.aperture["setup"],
+                                        blocks.aperture["hold"])
+        log(f"  model {burst.name}: setup {setup:.3f} UI, hold {hold:.3f} UI")
+        setups.append(setup)
+        holds.append(hold)
+    return min(setups), min(holds)
+
+
+def side_agreement_pct(model, transistor):
+    """Model against transistors on one side, in % of the transistor margin."""
+    if not transistor > 0:
+        raise ModelError(f"the transistor margin is {transistor:.4f} UI, so no agreement can be taken")
+    return 100 * abs(model - transistor) / transistor
+
+
+def run_lane(mode, blocks, received):
+    from benches import lane
+
+    log(f"model margins on the lane's {mode}-rate decks")
+    bursts = [burst for deck in lane.decks(mode) for burst in deck.bursts]
+    setup, hold = model_margins(mode, blocks, received, bursts)
+    say("model_margin_setup_ui", setup)
+    say("model_margin_hold_ui", hold)
+
+    # run the transistor lane at the codes found
+    result = lane.run(mode, blocks.codes, log=log, aperture=blocks.aperture)
+    lane.report(result, say=lambda text: print(text, flush=True))
+    transistors = {"setup": result["margin_setup_ui"], "hold": result["margin_hold_ui"]}
+    agreements = {"setup": side_agreement_pct(setup, transistors["setup"]),
+                  "hold": side_agreement_pct(hold, transistors["hold"])}
+    worse = min(transistors, key=transistors.get)
+    log(f"agreement taken on the {worse} side, the transistors' worse one")
+    say("setup_agreement_pct", agreements["setup"], 2)
+    say("hold_agreement_pct", agreements["hold"], 2)
+    say("margin_agreement_pct", agreements[worse], 2)
+
+
+# main
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def report_cpu():
+    """CPU seconds of the bench so far, and of each block's ngspice runs."""
+    total = cpu_seconds()
+    say("model_cpu_s", total, 1)
+    for block, seconds in sorted(model_blocks.CPU_S.items()):
+        say(f"cpu_{block}_s", seconds, 1)
+    # the sampler bench runs ngspice by itself, so its share is what is left
+    say("cpu_sampler_and_python_s", total - sum(model_blocks.CPU_S.values()), 1)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("target", choices=["model", "lane", "lane_full"])
+    args = parser.parse_args()
+    vdd = ngspice.corner_vdd()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    started = time.time()
+    log(f"model bench {args.target} at {corner}, {vdd} V")
+
+    modes = ("half", "full") if args.target == "model" else (LANE_MODES[args.target],)
+    blocks = run_blocks(modes, vdd, for_estimates=args.target == "model")
+    report_blocks(blocks)
+    received = {mode: received_pulse(mode) for mode in modes}
+
+    if args.target == "model":
+        record = {"corner": corner}
+        for mode in modes:
+            values, smallest = channel_eye(mode, received[mode])
+            prefix = "half_rate" if mode == "half" else "full_rate"
+            say(f"{prefix}_main_cursor", values[1])
+            say(f"{prefix}_eye_height_mv", 2000 * smallest, 1)
+            sets = pattern_edges(mode, blocks, received[mode])
+            result = estimate(mode, blocks, sets)
+            report_estimate(mode, result, UI[mode])
+            record[mode] = eye_record(mode, result, blocks, sets)
+        (ngspice.corner_files()[2] / "eye.json").write_text(json.dumps(record, indent=1))
+        report_cpu()
+    else:
+        report_cpu()
+        run_lane(modes[0], blocks, received[modes[0]])
+    log(f"model bench {args.target} done in {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench with a non-zero exit
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

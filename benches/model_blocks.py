@@ -1,0 +1,531 @@
+"""Block benches of the lane model"""
+
+import concurrent.futures as futures
+import sys
+import threading
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import far_end, ngspice, sampler_setup_hold  # noqa: E402
+from model import block_measure, clocking, jitter, measure, oscillator  # noqa: E402
+
+STEP_S = 10e-12
+COARSE_BITS = 7
+TRIM_BITS = 6
+PARALLEL = 2
+
+# oscillator sweep
+SWEEP_COARSE = (0, 40, 80, 127)
+SWEEP_TRIMS = (0, 42, 63)
+HOLD_OPEN_S = 0.2e-9
+# The ring's last four periods are measured and checked against each other, and
+# the first period after start-up must fall before them down to 400 MHz.
+OSC_SETTLE_S = 1e-9
+OSC_STOP_S = 14e-9
+
+# supply sensitivity, half the 60 mVpp ripple either way
+SUPPLY_STEP_V = 0.03
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ngspice CPU seconds by block, from the runs of this process
+CPU_S = Counter()
+CPU_LOCK = threading.Lock()
+
+
+def simulate(block, name, body, folder):
+    """Run one deck and add its CPU time to its block's tally."""
+    usage = {}
+    output = ngspice.run(name, body, folder=folder, usage=usage)
+    with CPU_LOCK:
+        CPU_S[block] += usage["cpu_s"]
+    return output
+
+
+def log(text):
+    # one write a line, so that lines from the bench threads do not interleave
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
+# sources
+
+def bus(prefix, width, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < (1 << width):
+        raise BlockError(f"{prefix} code {value!r} does not fit in {width} bits")
+    return {f"{prefix}{bit}": (int(value) >> bit) & 1 for bit in range(width)}
+
+
+def code_levels(coarse, trims):
+    return {**bus("code", COARSE_BITS, coarse), **bus("trim_r", TRIM_BITS, trims["rep"]),
+            **bus("trim_a", TRIM_BITS, trims["a"]), **bus("trim_b", TRIM_BITS, trims["b"])}
+
+
+def level_sources(levels, vdd):
+    """Static control levels from the logic, one source a pin."""
+    return "\n".join(f"v_{pin} {pin} 0 {vdd if value else 0}" for pin, value in levels.items())
+
+
+def reference_sources(names=("iref_dac",)):
+    """Bench reference currents, each with 1 Mohm and 0.5 pF across its source."""
+    lines = []
+    for name in names:
+        lines += [f"i_{name} vdd {name} 20u", f"r_{name} vdd {name} 1meg",
+                  f"c_{name} vdd {name} 0.5p"]
+    return "\n".join(lines)
+
+
+def step_source(pin, at, vdd, rising=True, edge=50e-12, resistance=1e3, wire="20f"):
+    """A control pin that switches once, driven through a resistance with a real edge."""
+    low, high = (0, vdd) if rising else (vdd, 0)
+    ramp = edge / 0.6
+    return "\n".join([
+        f"v_{pin} {pin}_source 0 pwl(0 {low} {at * 1e12:.1f}p {low} {(at + ramp) * 1e12:.1f}p {high})",
+        f"r_{pin} {pin}_source {pin} {resistance:g}",
+        f"cw_{pin} {pin} 0 {wire}"])
+
+
+def bias_load(pin):
+    """Diode NMOS in place of a bias receiver that a deck leaves out."""
+    return (f"x_load_{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about the input diode of a bias receiver")
+
+
+TRIMS_A = " ".join(f"trim_a{bit}" for bit in range(TRIM_BITS))
+TRIMS_B = " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS))
+TRIMS_R = " ".join(f"trim_r{bit}" for bit in range(TRIM_BITS))
+CODES = " ".join(f"code{bit}" for bit in range(COARSE_BITS))
+
+
+def run_tables(block, name, body, probes, stop_s, settings=({},)):
+    """Run a transient at the 10 ps step once for each setting of the static sources.
+
+    A setting maps source names to new DC values. The deck is read once and
+    every transient starts from its own operating point, so a new code is
+    settled from the start.
+    """
+    _, _, root = ngspice.corner_files()
+    folder = root / name
+    vectors = [f"v({probe})" for probe in probes]
+    lines = [".control", "save " + " ".join(vectors)]
+    for index, setting in enumerate(settings):
+        lines += [f"alter @{source}[dc] = {value:.6g}" for source, value in setting.items()]
+        lines.append(f"tran {STEP_S:.3g} {stop_s:.4e} 0 {STEP_S:.3g}")
+        lines.append(ngspice.save_command(f"table{index}.txt", vectors).rstrip())
+    lines += ["quit", ".endc"]
+    simulate(block, name, body + "\n" + "\n".join(lines), folder)
+    return [ngspice.read_table(folder / f"table{index}.txt", probes) for index in range(len(settings))]
+
+
+# oscillator frequency
+
+def oscillator_deck(coarse, trims, vdd):
+    """Replica, A and B on one bias DAC, each clock into the count divider and its wire.
+
+    A and B are held open together from HOLD_OPEN_S, so each restarts cleanly.
+    The replica has no gate and starts from its operating point.
+    """
+    levels = {**code_levels(coarse, trims), "half": 1, "d": 1, "db": 0, "sel0": 0, "sel1": 0}
+    return "\n".join([
+        f"v_vdd vdd 0 {vdd}",
+        reference_sources(),
+        level_sources(levels, vdd),
+        f"v_freeze freeze 0 {vdd}",
+        step_source("hold_a", HOLD_OPEN_S, vdd),
+        step_source("hold_b", HOLD_OPEN_S, vdd),
+        f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
+        f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
+        f"xosc d db half freeze hold_a hold_b ic_a ic_b {TRIMS_A} {TRIMS_B} clk_a clk_b vdd 0 gated_osc_pair",
+        "xcount clk_rep clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
+        bias_load("ic_mux"),
+        "cw_ic_rep ic_rep 0 40f $ 200 um",
+        "cw_ic_a ic_a 0 40f $ 200 um",
+        "cw_ic_b ic_b 0 40f $ 200 um",
+        "cw_clk_rep clk_rep 0 20f $ 100 um",
+        "cw_clk_a clk_a 0 20f $ 100 um",
+        "cw_clk_b clk_b 0 20f $ 100 um",
+        "cw_fdiv fdiv 0 60f $ 300 um",
+    ])
+
+
+def code_setting(coarse, trims, vdd):
+    return {f"v_{pin}": vdd if value else 0.0 for pin, value in code_levels(coarse, trims).items()}
+
+
+def run_oscillators(name, configs, vdd):
+    """Frequencies (Hz) of the replica, A and B for each (coarse, trims) config, in one ngspice run."""
+    probes = ["clk_rep", "clk_a", "clk_b"]
+    coarse, trims = configs[0]
+    settings = [code_setting(*config, vdd) for config in configs]
+    tables = run_tables("oscillators", name, oscillator_deck(coarse, trims, vdd), probes, OSC_STOP_S,
+                        settings)
+    found = []
+    for table in tables:
+        keep = table["time"] >= OSC_SETTLE_S
+        found.append({key: block_measure.settled_frequency(table["time"][keep], table[probe][keep], vdd / 2)
+                      for key, probe in zip(oscillator.OSCILLATORS, probes)})
+    return found
+
+
+def sweep_points(groups, vdd, log=log, pool=None):
+    """(coarse, trim, hz) points of each oscillator; each group of configs is one ngspice run."""
+    points = {name: [] for name in oscillator.OSCILLATORS}
+    names = [f"osc_{'_'.join(str(coarse) for coarse, _ in group)}" for group in groups]
+    with futures.ThreadPoolExecutor(max_workers=PARALLEL) as own:
+        jobs = [(pool or own).submit(run_oscillators, name, group, vdd) for name, group in zip(names, groups)]
+        for group, job in zip(groups, jobs):
+            found_list = job.result()
+            for (coarse, trims), found in zip(group, found_list):
+                log(f"  coarse {coarse:3d}, trims {trims['rep']}/{trims['a']}/{trims['b']}: "
+                    + ", ".join(f"{name} {found[name] / 1e6:.2f} MHz" for name in oscillator.OSCILLATORS))
+                for name in oscillator.OSCILLATORS:
+                    points[name].append((coarse, trims[name], found[name]))
+    return points
+
+
+@dataclass(frozen=True)
+class Sweep:
+    fits: dict
+    residual_pct: dict
+    points: dict
+    trim_coarse: int
+
+
+def oscillator_sweep(vdd, log=log, pool=None):
+    """Coarse codes at trim 21, then trims at the code nearest 625 MHz, and the fit of each oscillator.
+
+    Each trim deck gives the three oscillators different trims, so three decks
+    cover trims 0, 42 and 63 for all of them.
+    """
+    log("oscillator sweep: coarse codes " + ", ".join(map(str, SWEEP_COARSE)) + " at trim 21")
+    middle = oscillator.REPLICA_TRIM
+    flat = {name: middle for name in oscillator.OSCILLATORS}
+    configs = [(coarse, flat) for coarse in SWEEP_COARSE]
+    half = len(configs) // 2
+    points = sweep_points([configs[:half], configs[half:]], vdd, log, pool)
+
+    # place the trim decks near 625 MHz by the replica's coarse curve
+    rep_hz = np.array([hz for _, _, hz in points["rep"]])
+    chosen = int(np.interp(oscillator.NOMINAL_HZ, rep_hz, SWEEP_COARSE)) if np.all(np.diff(rep_hz) > 0) \
+        else SWEEP_COARSE[int(np.argmin(np.abs(rep_hz - oscillator.NOMINAL_HZ)))]
+    rotations = [dict(zip(oscillator.OSCILLATORS, np.roll(SWEEP_TRIMS, shift).tolist()))
+                 for shift in range(len(SWEEP_TRIMS))]
+    log(f"oscillator sweep: trims {', '.join(map(str, SWEEP_TRIMS))} at coarse code {chosen}")
+    extra = sweep_points([[(chosen, trims) for trims in rotations]], vdd, log, pool)
+    for name in oscillator.OSCILLATORS:
+        points[name] += extra[name]
+
+    fits, residual = {}, {}
+    for name in oscillator.OSCILLATORS:
+        fits[name], residual[name] = oscillator.fit(points[name])
+        fit = fits[name]
+        log(f"  fit {name}: t0 {fit.t0_ns:.4f} ns, k {fit.k_ns:.4f} ns, beta {fit.beta:.4f}, "
+            f"m {fit.m:.1f}, largest residual {residual[name]:.3f} %")
+    return Sweep(fits, residual, points, chosen)
+
+
+# front end and clock path
+
+BIT_RATES = {"half": 1.25e9, "full": 625e6}
+PAD_CAPACITANCE = "200f"
+IDLE_LEAD_BITS = 4
+FREEZE_DELAY_S = 1e-9
+START_S = 1e-9
+TAIL_S = 2e-9
+
+# Runs of seven ones and zeros, each starting on an even and an odd bit at
+# half rate, behind a short 1010 preamble. Full rate samples on one edge.
+PATTERNS = {
+    "half": "1010" "1111111" "0000000" "11" "0000000" "1111111" "01",
+    "full": "10" "1111111" "0000000" "1",
+}
+
+
+def pattern_bits(mode):
+    return np.array([int(bit) for bit in PATTERNS[mode]], dtype=np.int8)
+
+
+def clock_path_deck(mode, codes, bits, vdd):
+    """Far end, front end, oscillators, clock path and samplers as the lane connects them.
+
+    The far end drives the pads through 50 ohm a side and the pad
+    capacitance, with no channel: the model adds the channel from S21.
+    """
+    ui = 1.0 / BIT_RATES[mode]
+    first = START_S + IDLE_LEAD_BITS * ui
+    pwl, timed = far_end.pwl(BIT_RATES[mode], [int(bit) for bit in bits], first)
+    trims = {"rep": codes["trim_r"], "a": codes["trim_a"], "b": codes["trim_b"]}
+    levels = {**code_levels(codes["coarse"], trims), "half": 1 if mode == "half" else 0,
+              "hold_a": 0, "hold_b": 0}
+    stop = timed[-1][0] + ui + TAIL_S
+    body = "\n".join([
+        f"v_vdd vdd 0 {vdd}",
+        reference_sources(("iref_dac", "iref_amp")),
+        level_sources(levels, vdd),
+        step_source("freeze", START_S + FREEZE_DELAY_S, vdd, rising=False, edge=100e-12,
+                    resistance=1e3, wire="60f"),
+        f"v_far_p source_p 0 {pwl.positive}",
+        f"v_far_n source_n 0 {pwl.negative}",
+        f"r_far_p source_p inp {far_end.SOURCE_RESISTANCE:g}",
+        f"r_far_n source_n inn {far_end.SOURCE_RESISTANCE:g}",
+        f"c_pad_p inp 0 {PAD_CAPACITANCE} $ pad and ESD, part of the bench channel model",
+        f"c_pad_n inn 0 {PAD_CAPACITANCE} $ pad and ESD, part of the bench channel model",
+        "xterm inp inn 0 termination",
+        "xamp inp inn amp_p amp_n iref_amp vdd 0 input_amp",
+        "xconv amp_p amp_n d db vdd 0 diff_to_cmos",
+        "xdelay d db dd vdd 0 data_delay",
+        f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
+        bias_load("ic_rep"),
+        f"xosc d db half freeze hold_a hold_b ic_a ic_b {TRIMS_A} {TRIMS_B} clk_a clk_b vdd 0 gated_osc_pair",
+        "xmux clk_a clk_b d db half ic_mux ck_rec vdd 0 clock_mux",
+        "xbuf ck_rec ck ckb vdd 0 clock_buffer",
+        "xsample_even dd ck ckb q_even vdd 0 sampler",
+        "xsample_odd dd ckb ck q_odd vdd 0 sampler",
+        "xdemux_even q_even ck ckb wck_even q0 q1 q2 q3 vdd 0 demux_1to4",
+        "xdemux_odd q_odd ckb ck wck q4 q5 q6 q7 vdd 0 demux_1to4",
+        "xword ck ckb wck_even wck vdd 0 word_divider",
+        "* The two gates below stand for the count_divider inputs on clk_a and clk_b.",
+        "x_count_a_n 0 clk_a 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
+        "x_count_a_p vdd clk_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "x_count_b_n 0 clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
+        "x_count_b_p vdd clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cw_amp_p amp_p 0 4f $ 20 um",
+        "cw_amp_n amp_n 0 4f $ 20 um",
+        "cw_d d 0 30f $ 150 um",
+        "cw_db db 0 30f $ 150 um",
+        "cw_dd dd 0 20f $ 100 um",
+        "cw_ic_a ic_a 0 40f $ 200 um",
+        "cw_ic_b ic_b 0 40f $ 200 um",
+        "cw_ic_mux ic_mux 0 40f $ 200 um",
+        "cw_clk_a clk_a 0 20f $ 100 um",
+        "cw_clk_b clk_b 0 20f $ 100 um",
+        "cw_ck_rec ck_rec 0 6f $ 30 um",
+        "cw_ck ck 0 40f $ 200 um",
+        "cw_ckb ckb 0 40f $ 200 um",
+        "cw_q_even q_even 0 10f $ 50 um",
+        "cw_q_odd q_odd 0 10f $ 50 um",
+        "cw_wck_even wck_even 0 20f $ 100 um",
+        "cw_wck wck 0 60f $ 300 um",
+    ] + [f"cw_q{index} q{index} 0 60f $ 300 um" for index in range(8)])
+    return body, np.array([time for time, _ in timed]), stop
+
+
+@dataclass(frozen=True)
+class ClockPathResult:
+    clock: clocking.ClockPath
+    figures: dict
+
+
+def clock_path(mode, codes, vdd, log=log):
+    """Front-end delays and the sampling clock against the data at the sampler pins."""
+    ui = 1.0 / BIT_RATES[mode]
+    bits = pattern_bits(mode)
+    body, bit_times, stop = clock_path_deck(mode, codes, bits, vdd)
+    probes = ["inp", "inn", "d", "dd", "ck", "ckb"]
+    log(f"clock path, {mode} rate: {bits.size} bits, {stop * 1e9:.1f} ns")
+    table = run_tables(f"clock_path_{mode}", f"clock_path_{mode}", body, probes, stop)[0]
+    time = table["time"]
+    level = vdd / 2
+
+    # find the crossings at the pads, at d and at the sampler's D pin
+    pads = measure.signed_crossings(time, table["inp"] - table["inn"], 0.0)
+    d_pin = measure.signed_crossings(time, table["d"], level)
+    dd_pin = measure.signed_crossings(time, table["dd"], level)
+    front_end = block_measure.matched_delays(*pads, *dd_pin)
+    to_d = block_measure.matched_delays(*pads, *d_pin)
+
+    # fit the sampling edges of each run of seven
+    clocks = {"ck": measure.crossings(time, table["ck"], level, "rise")}
+    if mode == "half":
+        clocks["ckb"] = measure.crossings(time, table["ckb"], level, "rise")
+    changes = np.nonzero(np.diff(np.concatenate([[0], bits])))[0]
+    delay = measure.path_delay(dd_pin[0], bit_times[changes])
+    first, odd, steps = {}, {}, {}
+    for start_bit, count in runs_of(bits, 7):
+        polarity = "one" if bits[start_bit] else "zero"
+        nominal = bit_times[start_bit] + delay
+        start = dd_pin[0][np.argmin(np.abs(dd_pin[0] - nominal))]
+        name, intercept, step, odd_offset = block_measure.run_clock(start, count, clocks, ui)
+        key = (polarity, 0 if name == "ck" else 1)
+        first[key], odd[key], steps[key] = intercept, odd_offset, step
+        log(f"  run of {polarity}s from bit {start_bit}: first edge on {name} {intercept * 1e12:.1f} ps "
+            f"after the data, step {step * 1e12:.1f} ps, odd edges {odd_offset * 1e12:+.1f} ps")
+    clock = clocking.ClockPath(mode, first, odd, front_end)
+
+    figures = {
+        "front_end_delay_ps": 1e12 * (front_end["one"] + front_end["zero"]) / 2,
+        "d_dcd_ps": 1e12 * (to_d["one"] - to_d["zero"]),
+        "dd_dcd_ps": 1e12 * (front_end["one"] - front_end["zero"]),
+        "data_delay_ps": 1e12 * ((front_end["one"] - to_d["one"]) + (front_end["zero"] - to_d["zero"])) / 2,
+        "skew_ps": 1e12 * (np.mean(list(first.values())) - ui / 2),
+        "clock_dcd_ps": 1e12 * max(abs(value) for value in odd.values()),
+        "step_one_ps": 1e12 * np.mean([value for key, value in steps.items() if key[0] == "one"]),
+        "step_zero_ps": 1e12 * np.mean([value for key, value in steps.items() if key[0] == "zero"]),
+    }
+    return ClockPathResult(clock, figures)
+
+
+def runs_of(bits, length):
+    """(first bit, length) of every run of exactly length bits with a transition on both sides."""
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    return [(int(start), length) for start, end in zip(changes[:-1], changes[1:]) if end - start == length]
+
+
+# sampler aperture
+
+# Source offsets (s) of the sampler bench, whose clock reaches the pins about
+# 200 ps after its data. Each bracket spans -100 to +400 ps of setup or
+# -300 to +200 ps of hold at the pins, and is halved 7 times to 4 ps.
+APERTURE_BRACKETS = {"setup_one": (-325e-12, 175e-12), "setup_zero": (-325e-12, 175e-12),
+                     "hold_one": (-100e-12, 400e-12), "hold_zero": (-100e-12, 400e-12)}
+APERTURE_STEPS = 7
+
+
+def sampler_aperture(log=log):
+    """Setup and hold (s) at the sampler pins for each captured polarity, by the sampler bench."""
+    log(f"sampler setup and hold, {APERTURE_STEPS} bisection steps")
+    bench = sampler_setup_hold.Bench()
+    bench.reference()
+    cases = sampler_setup_hold.CASES
+    sampler_setup_hold.bisect_many(bench.probe, [APERTURE_BRACKETS[case] for case in cases],
+                                   APERTURE_STEPS)
+    passing = bench.passing
+    return {"setup": {"one": passing["setup_one"], "zero": passing["setup_zero"]},
+            "hold": {"one": passing["hold_one"], "zero": passing["hold_zero"]}}
+
+
+# supply sensitivity
+
+def replica_deck(coarse, vdd):
+    """Replica on the bias DAC at trim 21, into the count divider."""
+    trims = {name: oscillator.REPLICA_TRIM for name in oscillator.OSCILLATORS}
+    levels = {**code_levels(coarse, trims), "sel0": 0, "sel1": 0}
+    return "\n".join([
+        f"v_vdd vdd 0 {vdd}",
+        reference_sources(),
+        level_sources(levels, vdd),
+        f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
+        f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
+        "xcount clk_rep 0 0 sel0 sel1 fdiv vdd 0 count_divider",
+        bias_load("ic_a"), bias_load("ic_b"), bias_load("ic_mux"),
+        "cw_ic_rep ic_rep 0 40f $ 200 um",
+        "cw_clk_rep clk_rep 0 20f $ 100 um",
+        "cw_fdiv fdiv 0 60f $ 300 um",
+    ])
+
+
+def supply_sensitivity(coarse, vdd, log=log):
+    """Relative period change per volt of the replica's supply, positive when the period falls as vdd rises."""
+    supplies = (vdd - SUPPLY_STEP_V, vdd + SUPPLY_STEP_V)
+    tables = run_tables("supply", "supply", replica_deck(coarse, supplies[0]), ["clk_rep"], OSC_STOP_S,
+                        [{"v_vdd": supply} for supply in supplies])
+    found = []
+    for table in tables:
+        keep = table["time"] >= OSC_SETTLE_S
+        found.append(block_measure.settled_frequency(table["time"][keep], table["clk_rep"][keep],
+                                                     vdd / 2))
+    low, high = found
+    sensitivity = block_measure.period_sensitivity(1 / low, 1 / high, supplies[1] - supplies[0])
+    log(f"supply: replica {low / 1e6:.2f} MHz at {supplies[0]:.3f} V, {high / 1e6:.2f} MHz at "
+        f"{supplies[1]:.3f} V, {100 * sensitivity:.1f} % of period per volt")
+    return sensitivity
+
+
+# random jitter
+
+NOISE_BAND_HZ = (1e8, 1e10)
+
+
+def stage_lines(netlist_text):
+    """Devices of the replica's first one-unit starved stage, taken from the corner's netlist."""
+    inside, lines = False, []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "replica_osc"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].lower().startswith("xs1a_r_"):
+            lines.append(line)
+    if len(lines) != 4:
+        raise BlockError(f"replica_osc in the netlist has {len(lines)} devices of stage s1a_r, not 4")
+    return lines
+
+
+def stage_copy(lines):
+    """The stage's devices with its bias nets tied to the replica's own, its input and output brought out."""
+    names = {"s1a_r": "stage_out", "g1_r": "stage_in", "s1a_r_tp": "stage_tp",
+             "s1a_r_tn": "stage_tn", "vbp_r": "xrep.vbp_r", "vbn_r": "xrep.vbn_r",
+             "vdd": "vdd", "vss": "0"}
+    copied = []
+    for line in lines:
+        words = line.split()
+        nodes = words[1:5]
+        if any(node not in names for node in nodes):
+            raise BlockError(f"unexpected net in the replica's stage: {line}")
+        copied.append(" ".join(["x_copy_" + words[0][1:]] + [names[node] for node in nodes] + words[5:]))
+    return copied
+
+
+def noise_deck(coarse, trim, vdd, lines, state):
+    """One starved stage on the replica's bias, its output held at mid-supply through an ammeter.
+
+    state "fall" drives the input high, so the NMOS side discharges the
+    output; "rise" drives it low. The sense node reads the output current at
+    1 V/A through a noiseless controlled source.
+    """
+    trims = {name: trim for name in oscillator.OSCILLATORS}
+    levels = {**code_levels(coarse, trims), "sel0": 0, "sel1": 0}
+    level = vdd if state == "fall" else 0.0
+    return "\n".join([
+        f"v_vdd vdd 0 {vdd}",
+        reference_sources(),
+        level_sources(levels, vdd),
+        f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
+        f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
+        bias_load("ic_a"), bias_load("ic_b"), bias_load("ic_mux"),
+        "cw_clk_rep clk_rep 0 20f",
+        f"v_in stage_in 0 dc {level} ac 1",
+        *stage_copy(lines),
+        f"v_mid mid 0 {vdd / 2}",
+        "v_meter stage_out mid 0",
+        "h_sense sense 0 v_meter 1",
+        ".control",
+        "op",
+        "print i(v_meter)",
+        f"noise v(sense) v_in dec 20 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}",
+        "setplot noise1",
+        ngspice.save_command("noise.txt", ["onoise_spectrum"]).rstrip(),
+        "quit",
+        ".endc",
+    ])
+
+
+def period_jitter(coarse, trim, vdd, period, log=log):
+    """Period jitter (s rms) of the ring from .noise runs of one stage in both switching states."""
+    _, netlist, root = ngspice.corner_files()
+    lines = stage_lines(Path(netlist).read_text())
+    squares = []
+    for state in ("fall", "rise"):
+        folder = root / f"noise_{state}"
+        output = simulate("noise", f"noise_{state}", noise_deck(coarse, trim, vdd, lines, state), folder)
+        current = block_measure.printed_value(output, "i(v_meter)")
+        table = ngspice.read_table(folder / "noise.txt", ["onoise_spectrum"])
+        density = block_measure.band_density(table["time"], table["onoise_spectrum"], *NOISE_BAND_HZ)
+        squares.append(jitter.period_jitter(density, abs(current), period) ** 2)
+        log(f"  stage {state} edge: {abs(current) * 1e6:.1f} uA, current noise "
+            f"{np.sqrt(density) * 1e12:.2f} pA/rtHz")
+    # rising and falling edges alternate in every stage
+    sigma = float(np.sqrt(np.mean(squares)))
+    log(f"random jitter: {sigma * 1e15:.0f} fs rms a period")
+    return sigma
