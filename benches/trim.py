@@ -1,0 +1,539 @@
+#!/usr/bin/env python3
+"""Oscillator trim bench"""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import codes, ngspice  # noqa: E402
+from model import measure, oscillator  # noqa: E402
+
+STEP_S = 10e-12
+COARSE_BITS = 7
+TRIM_BITS = 6
+NAMES = oscillator.OSCILLATORS
+PROBES = {"rep": "clk_rep", "a": "clk_a", "b": "clk_b"}
+LABELS = {"rep": "replica", "a": "osc_a", "b": "osc_b"}
+MIDDLE = oscillator.REPLICA_TRIM
+TARGET_HZ = oscillator.NOMINAL_HZ
+
+# hold_a and hold_b open the gates with a 50 ps edge
+HOLD_OPEN_S = 0.2e-9
+HOLD_RAMP_S = 50e-12 / 0.6
+
+# Frequency from the last PERIODS periods, after the first rise is dropped,
+# which must agree within SPREAD.
+PERIODS = 2
+SPREAD = 1e-3
+
+# Locating codes at trim 21, each with a floor under its slowest clock at
+# every corner and sample, which sets the length of its run.
+LOCATE = {48: 480e6, 112: 580e6}
+
+# Trims at the coarse code near 625 MHz, one Latin rotation over the three
+# oscillators, so four runs give each of them every trim.
+SPAN_TRIMS = (0, 1, MIDDLE, 63)
+
+# lowest frequency of a run against its prediction at trim 21 or by the fit
+SPAN_FLOOR = 0.88
+CHECK_FLOOR = 0.95
+
+STATE = "trim_state.json"
+REPLICA_START_NODE = "g1_r"
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def say(name, value, digits=4):
+    """One figure line for signoff."""
+    if isinstance(value, (bool, np.bool_)):
+        value = int(value)
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {int(value)}", flush=True)
+    else:
+        print(f"{name} = {float(value):.{digits}f}", flush=True)
+
+
+# runs
+
+@dataclass
+class Run:
+    """One transient: a coarse code, a trim for each oscillator, and its conditions."""
+    name: str
+    coarse: int
+    trims: dict
+    stop_s: float
+    vdd: float
+    temp: float = None
+
+
+def run_length(lowest_hz):
+    """Stop time (s) that leaves PERIODS + 1 whole periods after the first rise of the slowest clock."""
+    if not lowest_hz > 0:
+        raise TrimError(f"lowest frequency must be positive, not {lowest_hz!r}")
+    period = 1.0 / lowest_hz
+    return HOLD_OPEN_S + (PERIODS + 1.8) * period
+
+
+def latin(trims, index):
+    """Trims of rep, a and b for run index of a rotation over trims."""
+    count = len(trims)
+    if count < len(NAMES):
+        raise TrimError(f"a rotation needs at least {len(NAMES)} trims, got {count}")
+    return {name: int(trims[(index + shift) % count]) for shift, name in enumerate(NAMES)}
+
+
+# circuit
+
+def bus(prefix, width, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < (1 << width):
+        raise TrimError(f"{prefix} code {value!r} does not fit in {width} bits")
+    return codes.bus(prefix, width, int(value))
+
+
+def control_levels(coarse, trims):
+    """Logic levels of every static control pin for a coarse code and three trims."""
+    return {**bus("code", COARSE_BITS, coarse), **bus("trim_r", TRIM_BITS, trims["rep"]),
+            **bus("trim_a", TRIM_BITS, trims["a"]), **bus("trim_b", TRIM_BITS, trims["b"]),
+            "half": 1, "freeze": 1, "d": 1, "db": 0, "sel0": 0, "sel1": 0}
+
+
+def hold_wave(vdd):
+    return f"0 0 {HOLD_OPEN_S:.4e} 0 {HOLD_OPEN_S + HOLD_RAMP_S:.4e} {vdd:.6g}"
+
+
+TRIMS_R = " ".join(f"trim_r{bit}" for bit in range(TRIM_BITS))
+TRIMS_A = " ".join(f"trim_a{bit}" for bit in range(TRIM_BITS))
+TRIMS_B = " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS))
+CODES = " ".join(f"code{bit}" for bit in range(COARSE_BITS))
+
+
+def circuit(vdd):
+    """bias_dac, replica_osc, gated_osc_pair and count_divider as the lane connects them.
+
+    A and B are held open from HOLD_OPEN_S, so each restarts cleanly. Every
+    control pin is a source named v_PIN, which the runs alter.
+    """
+    levels = control_levels(0, {name: MIDDLE for name in NAMES})
+    holds = []
+    for pin in ("hold_a", "hold_b"):
+        holds += [f"v_{pin} {pin}_source 0 pwl({hold_wave(vdd)})",
+                  f"r_{pin} {pin}_source {pin} 1k",
+                  f"cw_{pin} {pin} 0 20f $ 100 um"]
+    return "\n".join([
+        f"v_vdd vdd 0 {vdd:.6g}",
+        "i_iref_dac vdd iref_dac 20u",
+        "r_iref_dac vdd iref_dac 1meg",
+        "c_iref_dac vdd iref_dac 0.5p",
+        codes.level_sources(levels, vdd),
+        *holds,
+        f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
+        f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
+        f"xosc d db half freeze hold_a hold_b ic_a ic_b {TRIMS_A} {TRIMS_B} clk_a clk_b vdd 0 gated_osc_pair",
+        "xcount clk_rep clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
+        "",
+        "* clock_mux inputs, copied from the cell",
+        "* The whole clock_mux would cost a third more time a run, and nothing of it",
+        "* but these devices reaches the oscillators.",
+        "x_mux_diode ic_mux ic_mux 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=56 mult=56 $ input diode",
+        "x_pass_a_n mux vdd clk_a 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, on while d is high",
+        "x_pass_a_p mux 0 clk_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, on while d is high",
+        "x_pass_b_n mux 0 clk_b 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, off",
+        "x_pass_b_p mux vdd clk_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, off",
+        "c_mux mux 0 10f $ multiplexer node and its buffer input",
+        "",
+        "* logic input on fdiv",
+        "x_logic_n 0 fdiv 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ counter clock input",
+        "x_logic_p vdd fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ counter clock input",
+        "",
+        "* wire loads",
+        "cw_ic_rep ic_rep 0 40f $ 200 um",
+        "cw_ic_a ic_a 0 40f $ 200 um",
+        "cw_ic_b ic_b 0 40f $ 200 um",
+        "cw_ic_mux ic_mux 0 40f $ 200 um",
+        "cw_clk_rep clk_rep 0 20f $ 100 um",
+        "cw_clk_a clk_a 0 20f $ 100 um",
+        "cw_clk_b clk_b 0 20f $ 100 um",
+        "cw_fdiv fdiv 0 60f $ 300 um",
+        "",
+        "* Start the replica from a low first gate node. Its own operating point is the",
+        "* ring's unstable balance, which takes 20 times the iterations and lets the",
+        "* ring start up to 2 ns late.",
+        f".ic v(xrep.{REPLICA_START_NODE})=0",
+    ])
+
+
+def run_commands(run):
+    """Control lines that set one run's conditions and codes, simulate it and write its clocks."""
+    lines = []
+    if run.temp is not None:
+        lines.append(f"option temp={run.temp:g}")
+    lines.append(f"alter @v_vdd[dc] = {run.vdd:.6g}")
+    for pin, level in control_levels(run.coarse, run.trims).items():
+        lines.append(f"alter @v_{pin}[dc] = {run.vdd if level else 0:.6g}")
+    for pin in ("hold_a", "hold_b"):
+        lines.append(f"alter @v_{pin}[pwl] = [ {hold_wave(run.vdd)} ]")
+    vectors = " ".join(f"v({probe})" for probe in PROBES.values())
+    lines += [f"tran {STEP_S:.3g} {run.stop_s:.4e} 0 {STEP_S:.3g}",
+              f"wrdata {run.name}.txt {vectors}",
+              "destroy all"]
+    return lines
+
+
+def control_start():
+    vectors = " ".join(f"v({probe})" for probe in PROBES.values())
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {vectors}"]
+
+
+def script_text(lines):
+    """A file that ngspice sources as commands on the circuit already loaded."""
+    return "*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def stage_call(stage, folder):
+    """Control lines that run one stage of this script and source the runs it writes."""
+    command = f"{sys.executable} {Path(__file__).resolve()} stage {stage} {folder}"
+    return [f"shell {command}", f"source {folder / (stage + '.cmd')}"]
+
+
+# measurement
+
+def clock_frequency(time, wave, level):
+    """Frequency (Hz) over the last PERIODS periods, the first rise dropped as the restart."""
+    rises = measure.crossings(time, wave, level, "rise", required=0)
+    if rises.size < PERIODS + 2:
+        raise TrimError(f"{rises.size} rising edges, need {PERIODS + 2}: the run is too short "
+                        "or the oscillator is stopped")
+    last = rises[1:][-(PERIODS + 1):]
+    lengths = np.diff(last)
+    spread = (lengths.max() - lengths.min()) / lengths.mean()
+    if spread > SPREAD:
+        raise TrimError(f"the last {PERIODS} periods spread by {100 * spread:.3f} %, "
+                        f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
+    return PERIODS / (last[-1] - last[0])
+
+
+def read_run(folder, run):
+    """Frequency (Hz) of rep, a and b in one run's table."""
+    probes = list(PROBES.values())
+    table = ngspice.read_table(Path(folder) / f"{run.name}.txt", probes)
+    level = run.vdd / 2
+    return {name: clock_frequency(table["time"], table[probe], level) for name, probe in PROBES.items()}
+
+
+def error_pct(hz):
+    return float(oscillator.error_pct(hz))
+
+
+def span_pct(by_trim):
+    """Span down and up (%) of trims 0 and 63 against trim 21 at one coarse code."""
+    missing = [code for code in (0, MIDDLE, 63) if code not in by_trim]
+    if missing:
+        raise TrimError(f"span needs trims 0, {MIDDLE} and 63, missing {missing}")
+    middle = by_trim[MIDDLE]
+    return 100 * (by_trim[0] / middle - 1), 100 * (by_trim[63] / middle - 1)
+
+
+def largest_step_pct(by_trim):
+    """Largest frequency step (%) between neighbouring trims among those seen, and its lower code."""
+    pairs = [(code, by_trim[code + 1] / by_trim[code] - 1) for code in sorted(by_trim) if code + 1 in by_trim]
+    if not pairs:
+        raise TrimError("no two neighbouring trims were run")
+    code, step = max(pairs, key=lambda pair: abs(pair[1]))
+    return 100 * step, code
+
+
+def power_law(points, target_hz=TARGET_HZ):
+    """Frequency against coarse code as a power of the DAC current, through the two points nearest target_hz.
+
+    points are (coarse, hz) at one trim, and the DAC current goes as 64 + code.
+    """
+    points = sorted((int(code), float(hz)) for code, hz in points)
+    if len(points) < 2 or len({code for code, _ in points}) != len(points):
+        raise TrimError(f"need two distinct coarse codes, got {points}")
+    if any(not hz > 0 for _, hz in points):
+        raise TrimError(f"frequencies must be positive, got {points}")
+    nearest = sorted(points, key=lambda point: abs(np.log(point[1] / target_hz)))[:2]
+    (code_low, hz_low), (code_high, hz_high) = sorted(nearest)
+    exponent = np.log(hz_high / hz_low) / np.log((64 + code_high) / (64 + code_low))
+    if not exponent > 0:
+        raise TrimError(f"frequency does not rise with the coarse code: {points}")
+    return lambda code: hz_low * ((64 + code) / (64 + code_low)) ** exponent, (code_low, hz_low, exponent)
+
+
+def locate_coarse(points, target_hz=TARGET_HZ):
+    """Coarse code whose frequency lies nearest target_hz by the power law."""
+    _, (code_low, hz_low, exponent) = power_law(points, target_hz)
+    current = (64 + code_low) * (target_hz / hz_low) ** (1 / exponent)
+    return int(np.clip(round(current - 64), 0, oscillator.COARSE_TOP))
+
+
+def points_of(runs, found):
+    """(coarse, trim, hz) points of each oscillator over runs."""
+    return {name: [(run.coarse, run.trims[name], found[run.name][name]) for run in runs] for name in NAMES}
+
+
+# state shared by the stages of one ngspice process
+
+def save_state(folder, state):
+    path = Path(folder) / STATE
+    scratch = path.with_suffix(".tmp")
+    scratch.write_text(json.dumps(state, indent=1))
+    os.replace(scratch, path)
+
+
+def load_state(folder):
+    path = Path(folder) / STATE
+    if not path.is_file():
+        raise TrimError(f"missing {path}")
+    state = json.loads(path.read_text())
+    state["runs"] = [Run(**run) for run in state["runs"]]
+    return state
+
+
+def stored(state):
+    return {**state, "runs": [asdict(run) for run in state["runs"]]}
+
+
+def runs_of(state, stage):
+    return [run for run in state["runs"] if run.name.startswith(stage + "_")]
+
+
+def locate_runs(vdd, temp=None):
+    return [Run(f"locate_{code}", code, {name: MIDDLE for name in NAMES}, run_length(floor), vdd, temp)
+            for code, floor in LOCATE.items()]
+
+
+def plan_span(state, folder):
+    """Trim rotation at the coarse code nearest 625 MHz on the replica at trim 21."""
+    found = {run.name: read_run(folder, run) for run in runs_of(state, "locate")}
+    points = [(run.coarse, found[run.name]["rep"]) for run in runs_of(state, "locate")]
+    center = locate_coarse(points)
+
+    # keep three coarse codes for the fit
+    while center in LOCATE:
+        center = center + 1 if center < oscillator.COARSE_TOP else center - 1
+    log(f"trim stage plan: replica at trim {MIDDLE} "
+        + ", ".join(f"{code} -> {hz / 1e6:.2f} MHz" for code, hz in points)
+        + f"; trims {', '.join(map(str, SPAN_TRIMS))} at coarse code {center}")
+    first = runs_of(state, "locate")[0]
+    lowest = min(power_law([(run.coarse, found[run.name][name]) for run in runs_of(state, "locate")])[0](center)
+                 for name in NAMES)
+    stop = run_length(SPAN_FLOOR * lowest)
+    spans = [Run(f"span_{index}", center, latin(SPAN_TRIMS, index), stop, first.vdd, first.temp)
+             for index in range(len(SPAN_TRIMS))]
+    state["runs"] += spans
+    state["center"] = center
+    return spans
+
+
+def fit_all(state, folder):
+    """Fit of each oscillator to every locate and span run, and the largest residual (%)."""
+    runs = runs_of(state, "locate") + runs_of(state, "span")
+    found = {run.name: read_run(folder, run) for run in runs}
+    points = points_of(runs, found)
+    fits, residuals = {}, {}
+    for name in NAMES:
+        fits[name], residuals[name] = oscillator.fit(points[name])
+        fit = fits[name]
+        log(f"  fit {name}: t0 {fit.t0_ns:.4f} ns, k {fit.k_ns:.4f} ns, beta {fit.beta:.4f}, "
+            f"m {fit.m:.1f}, largest residual {residuals[name]:.3f} %")
+    return fits, residuals, found
+
+
+def plan_check(state, folder):
+    """Fit, calibration by the logic, and the runs at the codes found."""
+    from tb import logic
+
+    fits, residuals, _ = fit_all(state, folder)
+    params = oscillator.logic_parameters(fits)
+    (Path(folder) / "model_params.txt").write_text(oscillator.plusarg_text(params))
+    log("trim stage calibrate: the logic on the fitted oscillators")
+    result = logic.calibrate(params, Path(folder) / "logic")
+    found = {name: int(result[name]) for name in ("coarse", "trim_r", "trim_a", "trim_b")}
+    log(f"  codes: coarse {found['coarse']}, trim_r {found['trim_r']}, trim_a {found['trim_a']}, "
+        f"trim_b {found['trim_b']}; cal_done {int(result['cal_done'])}, "
+        f"cal_timeout {int(result['cal_timeout'])}, trim_limit {int(result['trim_limit'])}")
+
+    coarse = found["coarse"]
+    trimmed = {"rep": found["trim_r"], "a": found["trim_a"], "b": found["trim_b"]}
+    untrimmed = {name: found["trim_r"] for name in NAMES}
+    predicted = [oscillator.frequency_hz(fits[name], coarse, trims[name])
+                 for trims in (trimmed, untrimmed) for name in NAMES]
+    stop = run_length(CHECK_FLOOR * min(predicted))
+    first = runs_of(state, "locate")[0]
+    checks = [Run("check_trimmed", coarse, trimmed, stop, first.vdd, first.temp),
+              Run("check_untrimmed", coarse, untrimmed, stop, first.vdd, first.temp)]
+    state["runs"] += checks
+    state["codes"] = found
+    state["flags"] = {name: bool(result[name]) for name in ("cal_done", "cal_timeout", "trim_limit")}
+    state["fits"] = {name: asdict(fit) for name, fit in fits.items()}
+    state["residual_pct"] = residuals
+    return checks
+
+
+STAGES = {"plan": plan_span, "calibrate": plan_check}
+
+
+def stage(name, folder):
+    """One stage, called by ngspice through shell: plan the next runs and write them as a script.
+
+    On any failure the script written only quits, so that ngspice stops, and
+    the error line fails the run.
+    """
+    folder = Path(folder)
+    script = folder / f"{name}.cmd"
+    script.unlink(missing_ok=True)
+    try:
+        state = load_state(folder)
+        runs = STAGES[name](state, folder)
+        state["done"] = state.get("done", []) + [name]
+        save_state(folder, stored(state))
+        script.write_text(script_text([line for run in runs for line in run_commands(run)]))
+    except Exception as error:  # ngspice cannot see an exit code, so the script must stop it
+        script.write_text(script_text(["quit"]))
+        print(f"error: trim stage {name}: {type(error).__name__}: {error}", flush=True)
+        return 1
+    return 0
+
+
+# bench
+
+def deck_text(title, header, netlist, body, commands):
+    return (f"* {title}\n.include {header}\n.include {netlist}\n{body}\n"
+            ".control\n" + "\n".join(commands) + "\n.endc\n.end\n")
+
+
+def run_deck(folder, name, header, netlist, body, commands):
+    usage = {}
+    output = ngspice.run_text(folder, name, deck_text(name, header, netlist, body, commands), usage=usage)
+    if "non-existent node" in output:
+        raise TrimError(f"replica_osc has no net {REPLICA_START_NODE} to start from, see {folder / name}.log")
+    log(f"{name}: ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s")
+    return usage
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def trim_run(folder, header, netlist, vdd):
+    """Sweep, fit, calibration and check in one ngspice process, so that one mismatch sample serves all."""
+    folder.mkdir(parents=True, exist_ok=True)
+    state = {"runs": locate_runs(vdd), "done": []}
+    save_state(folder, stored(state))
+    commands = control_start()
+    for run in state["runs"]:
+        commands += run_commands(run)
+    for name in STAGES:
+        commands += stage_call(name, folder)
+    commands.append("quit")
+    run_deck(folder, "trim", header, netlist, circuit(vdd), commands)
+
+    # repeat what the stages said inside ngspice
+    # Progress lines of ngspice may run into them, so each is cut at its start.
+    for line in (folder / "trim.log").read_text(errors="replace").splitlines():
+        starts = [line.find(mark) for mark in ("trim stage", "  fit ", "  codes:") if mark in line]
+        if starts:
+            log(line[min(starts):])
+
+    state = load_state(folder)
+    if state["done"] != list(STAGES):
+        raise TrimError(f"stages done: {state['done']}, expected {list(STAGES)}")
+    return state
+
+
+def report(state, folder):
+    fits = {name: oscillator.Oscillator(**values) for name, values in state["fits"].items()}
+    found_codes = state["codes"]
+    runs = {run.name: run for run in state["runs"]}
+    trimmed = read_run(folder, runs["check_trimmed"])
+    untrimmed = read_run(folder, runs["check_untrimmed"])
+
+    # report errors at the codes found
+    for name in NAMES:
+        signed = error_pct(trimmed[name])
+        say(f"{LABELS[name]}_error_pct", abs(signed), 3)
+        say(f"{LABELS[name]}_signed_pct", signed, 3)
+    for name in ("a", "b"):
+        say(f"{LABELS[name]}_untrimmed_pct", error_pct(untrimmed[name]), 3)
+    say("replica_repeat_pct", 100 * (untrimmed["rep"] / trimmed["rep"] - 1), 4)
+
+    # report codes and flags
+    for name, value in found_codes.items():
+        say(f"{name}_code", value)
+    for name, value in state["flags"].items():
+        say(name, value)
+
+    # compare the fit with the transistors
+    say("fit_residual_pct", max(state["residual_pct"].values()), 3)
+    trims = {"rep": found_codes["trim_r"], "a": found_codes["trim_a"], "b": found_codes["trim_b"]}
+    gaps = [abs(error_pct(oscillator.frequency_hz(fits[name], found_codes["coarse"], trims[name]))
+                - error_pct(trimmed[name])) for name in NAMES]
+    say("fit_gap_pct", max(gaps), 3)
+
+    # report span and steps at the rotation's coarse code
+    spans = runs_of(state, "span")
+    found = {run.name: read_run(folder, run) for run in spans}
+    say("span_coarse_code", state["center"])
+    for name in NAMES:
+        by_trim = {run.trims[name]: found[run.name][name] for run in spans}
+        down, up = span_pct(by_trim)
+        step, code = largest_step_pct(by_trim)
+        say(f"{LABELS[name]}_span_down_pct", down, 2)
+        say(f"{LABELS[name]}_span_up_pct", up, 2)
+        say(f"{LABELS[name]}_step_max_pct", step, 3)
+        log(f"  {LABELS[name]}: largest step seen from trim {code} to {code + 1}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="command")
+    staged = sub.add_parser("stage")
+    staged.add_argument("name", choices=list(STAGES))
+    staged.add_argument("folder")
+    args = parser.parse_args()
+    if args.command == "stage":
+        return stage(args.name, args.folder)
+
+    started = time.time()
+    header, netlist, root = ngspice.corner_files()
+    vdd = ngspice.corner_vdd()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    log(f"trim bench at {corner}, {vdd} V, mismatch seed {seed}")
+    folder = root / "trim"
+
+    # sweep, calibrate and check in one ngspice process
+    state = trim_run(folder, header, netlist, vdd)
+    report(state, folder)
+    say("trim_cpu_s", cpu_seconds(), 1)
+    log(f"trim bench done in {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # every failure must end the bench with a non-zero exit
+        print(f"trim bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,323 @@
+"""Measurements of the trim and drift benches"""
+
+import numpy as np
+import pytest
+
+from benches import drift, ngspice, trim
+from model import oscillator
+
+NOMINAL = 625e6
+
+
+def square(frequency, stop, first_period=None, step=10e-12, vdd=1.8, duty=0.5):
+    """A clock with edges of a few tens of ps, its first period stretched to first_period when given."""
+    time = np.arange(0.0, stop, step)
+    phase = time * frequency
+    if first_period is not None:
+        # the first cycle lasts first_period, every later one 1/frequency
+        phase = np.where(time >= first_period, 1.0 + (time - first_period) * frequency, time / first_period)
+    # duty is the share of each cycle spent low
+    bias = np.cos(np.pi * (1.0 - duty))
+    wave = vdd / 2 * (1 + np.tanh(4.0 * (np.cos(2 * np.pi * phase - np.pi) - bias)))
+    return time, wave
+
+
+# frequency of one clock
+
+def test_frequency_of_a_known_clock():
+    print("clock frequency: 625 MHz square wave")
+    time, wave = square(NOMINAL, 8e-9)
+    assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(NOMINAL, rel=2e-4)
+
+
+def test_frequency_drops_a_long_restart_period():
+    time, wave = square(NOMINAL, 8e-9, first_period=2.4e-9)
+    assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(NOMINAL, rel=2e-4)
+
+
+def test_frequency_does_not_depend_on_duty_cycle():
+    time, wave = square(NOMINAL, 8e-9, duty=0.3)
+    assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(NOMINAL, rel=2e-4)
+
+
+def test_frequency_refuses_an_unsettled_clock():
+    time = np.arange(0.0, 10e-9, 10e-12)
+    rises = np.cumsum([1.0e-9, 1.5e-9, 1.6e-9, 1.7e-9, 1.8e-9])
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave[(time >= start) & (time < start + 0.5e-9)] = 1.8
+    with pytest.raises(trim.TrimError, match="not settled"):
+        trim.clock_frequency(time, wave, 0.9)
+
+
+def test_frequency_refuses_a_short_run():
+    time, wave = square(NOMINAL, 4e-9)
+    with pytest.raises(trim.TrimError, match="rising edges"):
+        trim.clock_frequency(time, wave, 0.9)
+
+
+def test_frequency_refuses_a_stopped_clock():
+    time = np.arange(0.0, 8e-9, 10e-12)
+    with pytest.raises(trim.TrimError):
+        trim.clock_frequency(time, np.zeros_like(time), 0.9)
+
+
+# errors, spans and steps
+
+def test_error_of_a_two_percent_offset():
+    print("error: a clock 2 % fast reads +2 %, 2 % slow reads -2 %")
+    assert trim.error_pct(NOMINAL * 1.02) == pytest.approx(2.0, abs=1e-9)
+    assert trim.error_pct(NOMINAL * 0.98) == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_span_against_trim_21():
+    down, up = trim.span_pct({0: 0.95 * NOMINAL, 21: NOMINAL, 63: 1.11 * NOMINAL})
+    assert down == pytest.approx(-5.0, abs=1e-9)
+    assert up == pytest.approx(11.0, abs=1e-9)
+
+
+def test_span_refuses_a_missing_trim():
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.span_pct({0: NOMINAL, 63: NOMINAL})
+
+
+@pytest.mark.parametrize("order", [(0, 1, 31, 32), (32, 31, 1, 0)])
+def test_largest_step_in_both_orders(order):
+    values = {0: 600e6, 1: 601.8e6, 31: 640e6, 32: 643.2e6}
+    step, code = trim.largest_step_pct({code: values[code] for code in order})
+    assert step == pytest.approx(0.5, abs=1e-9)
+    assert code == 31
+
+
+def test_largest_step_keeps_the_sign_of_a_falling_step():
+    step, code = trim.largest_step_pct({0: 600e6, 1: 601.2e6, 31: 640e6, 32: 636.8e6})
+    assert step == pytest.approx(-0.5, abs=1e-9)
+    assert code == 31
+
+
+def test_largest_step_needs_neighbours():
+    with pytest.raises(trim.TrimError, match="neighbouring"):
+        trim.largest_step_pct({0: 600e6, 21: 640e6, 63: 700e6})
+
+
+# planning
+
+def power(code, exponent=0.7):
+    return 500e6 * ((64 + code) / 64) ** exponent
+
+
+@pytest.mark.parametrize("codes", [(48, 112), (112, 48), (0, 48, 112)])
+def test_locate_a_power_law_exactly(codes):
+    expected = 64 * (NOMINAL / 500e6) ** (1 / 0.7) - 64
+    found = trim.locate_coarse([(code, power(code)) for code in codes])
+    assert found == round(expected)
+
+
+def test_locate_refuses_a_falling_curve():
+    with pytest.raises(trim.TrimError, match="does not rise"):
+        trim.locate_coarse([(48, 700e6), (112, 600e6)])
+
+
+def test_locate_refuses_one_code():
+    with pytest.raises(trim.TrimError):
+        trim.locate_coarse([(48, 700e6), (48, 710e6)])
+
+
+def test_rotation_gives_every_oscillator_every_trim():
+    runs = [trim.latin(trim.SPAN_TRIMS, index) for index in range(len(trim.SPAN_TRIMS))]
+    for name in trim.NAMES:
+        assert sorted(run[name] for run in runs) == sorted(trim.SPAN_TRIMS)
+    for run in runs:
+        assert len(set(run.values())) == len(trim.NAMES)
+
+
+def test_run_length_leaves_the_periods():
+    stop = trim.run_length(NOMINAL)
+    assert stop == pytest.approx(trim.HOLD_OPEN_S + (trim.PERIODS + 1.8) / NOMINAL)
+    with pytest.raises(trim.TrimError):
+        trim.run_length(0.0)
+
+
+def test_run_commands_set_every_pin_and_the_step():
+    run = trim.Run("check_trimmed", 5, {"rep": 21, "a": 32, "b": 1}, 7e-9, 1.71, 85.0)
+    lines = trim.run_commands(run)
+    assert "option temp=85" in lines
+    assert "alter @v_vdd[dc] = 1.71" in lines
+    assert "alter @v_code0[dc] = 1.71" in lines and "alter @v_code1[dc] = 0" in lines
+    assert "alter @v_trim_a5[dc] = 1.71" in lines and "alter @v_trim_a4[dc] = 0" in lines
+    assert "alter @v_trim_b0[dc] = 1.71" in lines
+    assert any(line.startswith("tran 1e-11 7.0000e-09 0 1e-11") for line in lines)
+
+
+def test_codes_must_fit_their_bits():
+    with pytest.raises(trim.TrimError):
+        trim.control_levels(128, {"rep": 21, "a": 21, "b": 21})
+    with pytest.raises(trim.TrimError):
+        trim.control_levels(10, {"rep": 64, "a": 21, "b": 21})
+
+
+def test_circuit_includes_no_cell_file():
+    text = trim.circuit(1.8)
+    assert ".include" not in text.lower() and "cells/" not in text
+
+
+# tables and stages
+
+def write_table(path, rows, names=("v(clk_rep)", "v(clk_a)", "v(clk_b)")):
+    path.write_text(" ".join(["time"] + list(names)) + "\n"
+                    + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def test_read_run_measures_each_clock(tmp_path):
+    time, fast = square(1.01 * NOMINAL, 8e-9)
+    _, slow = square(0.98 * NOMINAL, 8e-9)
+    _, middle = square(NOMINAL, 8e-9)
+    write_table(tmp_path / "check.txt", np.column_stack([time, middle, fast, slow]))
+    run = trim.Run("check", 10, {"rep": 21, "a": 21, "b": 21}, 8e-9, 1.8)
+    found = trim.read_run(tmp_path, run)
+    assert trim.error_pct(found["rep"]) == pytest.approx(0.0, abs=0.03)
+    assert trim.error_pct(found["a"]) == pytest.approx(1.0, abs=0.03)
+    assert trim.error_pct(found["b"]) == pytest.approx(-2.0, abs=0.03)
+
+
+def test_read_run_refuses_a_garbled_table(tmp_path):
+    print("tables: a missing column, a bad number and a missing file must fail")
+    run = trim.Run("check", 10, {"rep": 21, "a": 21, "b": 21}, 8e-9, 1.8)
+    time, wave = square(NOMINAL, 8e-9)
+    write_table(tmp_path / "check.txt", np.column_stack([time, wave, wave]), names=("v(clk_rep)", "v(clk_a)"))
+    with pytest.raises(ngspice.SimulationError):
+        trim.read_run(tmp_path, run)
+    rows = np.column_stack([time, wave, wave, wave])
+    rows[5, 2] = np.nan
+    write_table(tmp_path / "check.txt", rows)
+    with pytest.raises(ngspice.SimulationError):
+        trim.read_run(tmp_path, run)
+    (tmp_path / "check.txt").unlink()
+    with pytest.raises(ngspice.SimulationError):
+        trim.read_run(tmp_path, run)
+
+
+def test_failed_stage_writes_a_script_that_quits(tmp_path, capsys):
+    assert trim.stage("plan", tmp_path) == 1
+    assert "quit" in (tmp_path / "plan.cmd").read_text()
+    assert capsys.readouterr().out.startswith("error: trim stage plan")
+
+
+def test_plan_stage_places_the_rotation(tmp_path):
+    # locate runs whose replica follows the power law, A 3 % slow and B 2 % fast
+    state = {"runs": trim.locate_runs(1.8), "done": []}
+    for run in state["runs"]:
+        time, rep = square(power(run.coarse), 10e-9)
+        _, osc_a = square(0.97 * power(run.coarse), 10e-9)
+        _, osc_b = square(1.02 * power(run.coarse), 10e-9)
+        write_table(tmp_path / f"{run.name}.txt", np.column_stack([time, rep, osc_a, osc_b]))
+    trim.save_state(tmp_path, trim.stored(state))
+    assert trim.stage("plan", tmp_path) == 0
+    saved = trim.load_state(tmp_path)
+    assert saved["done"] == ["plan"]
+    assert saved["center"] == trim.locate_coarse([(48, power(48)), (112, power(112))])
+    spans = trim.runs_of(saved, "span")
+    assert len(spans) == len(trim.SPAN_TRIMS) and all(run.coarse == saved["center"] for run in spans)
+    script = (tmp_path / "plan.cmd").read_text()
+    assert script.startswith("*ng_script") and script.count("tran ") == len(spans)
+
+
+# drift
+
+@pytest.mark.parametrize("direction", ["down", "up"])
+def test_legs_stop_at_fitted_conditions(direction):
+    first, middle, last = drift.DIRECTIONS[direction]
+    (end_one, ramp_one, times_one), (end_two, ramp_two, times_two) = drift.legs(direction)
+    assert (end_one, end_two) == (middle, last)
+    assert times_one[0] < drift.DRIFT_START_US < ramp_one
+    assert times_one[1:] == [ramp_one, ramp_one + drift.SETTLE_US]
+    assert times_two == [ramp_two, ramp_two + drift.SETTLE_US]
+    # the middle is reached at the same pace as the far end
+    assert ramp_two - drift.DRIFT_START_US == pytest.approx(2 * (ramp_one - drift.DRIFT_START_US))
+
+
+def test_middle_condition_lies_halfway():
+    assert drift.CONDITIONS["middle"] == pytest.approx(
+        drift.conditions(drift.CONDITIONS["cold"], drift.CONDITIONS["hot"], 0.5))
+
+
+def test_conditions_between_the_extremes():
+    vdd, temp = drift.conditions((1.89, -40.0), (1.71, 85.0), 0.5)
+    assert vdd == pytest.approx(1.80)
+    assert temp == pytest.approx(22.5)
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.45, 0.1], [0.1, -0.45, 0.3], [-0.45, 0.3, 0.1]])
+def test_worst_over_stops_in_any_order(values):
+    print("worst: the value of largest magnitude keeps its sign")
+    assert drift.worst(values) == -0.45
+
+
+def test_worst_refuses_no_values():
+    with pytest.raises(drift.DriftError):
+        drift.worst([])
+    with pytest.raises(drift.DriftError):
+        drift.worst([0.1, float("nan")])
+
+
+def test_coarse_steps_count_every_move():
+    stops = [{"coarse": code} for code in (40, 42, 45, 44, 44)]
+    assert drift.coarse_steps(stops) == 6
+
+
+def test_track_parameters_hold_both_sets():
+    start = {name: oscillator.Oscillator(0.6, 0.9, 0.8, 144.0) for name in oscillator.OSCILLATORS}
+    end = {name: oscillator.Oscillator(0.65, 1.0, 0.8, 150.0) for name in oscillator.OSCILLATORS}
+    params = drift.track_parameters(start, end, 11000.0)
+    assert params["a_t0_ns"] == 0.6 and params["a_t0_end_ns"] == 0.65
+    assert params["rep_m_end"] == 150.0
+    assert params["drift_start_us"] == drift.DRIFT_START_US and params["drift_stop_us"] == 11000.0
+
+
+NETLIST = """* cells
+.subckt replica_osc ic clk_rep vdd vss
+xs1a_r s1a_r g1_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends replica_osc
+.subckt gated_osc_pair d clk_a vdd vss
+xg1 g1_a d s1a_a vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xs1 s1_a s1a_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends gated_osc_pair
+"""
+
+
+def test_load_ring_adds_capacitors_inside_the_pair():
+    text = drift.load_ring(NETLIST, nodes=("g1_a", "s1a_a", "s1_a"), load="1f")
+    lines = text.splitlines()
+    end = lines.index(".ends gated_osc_pair")
+    assert lines[end - 1] == "cext_s1_a s1_a vss 1f"
+    assert lines[end - 3] == "cext_g1_a g1_a vss 1f"
+    assert text.count("cext_") == 3
+    assert lines.index(".ends replica_osc") < lines.index("cext_g1_a g1_a vss 1f")
+
+
+def test_load_ring_refuses_a_missing_node():
+    with pytest.raises(drift.DriftError, match="end_a"):
+        drift.load_ring(NETLIST, ("g1_a", "end_a"), "1f")
+
+
+def test_load_ring_refuses_a_missing_cell():
+    with pytest.raises(drift.DriftError):
+        drift.load_ring(NETLIST.replace("gated_osc_pair", "other_pair"), ("g1_a",), "1f")
+
+
+def test_stop_runs_take_the_condition_and_codes_of_each_stop():
+    stops = [{"time_us": 900.0, "condition": "cold", "coarse": 44, "trim_r": 21, "trim_a": 39, "trim_b": 22},
+             {"time_us": 11000.0, "condition": "middle", "coarse": 35, "trim_r": 18, "trim_a": 36, "trim_b": 19}]
+    runs = drift.stop_runs("down", stops)
+    assert (runs[0].vdd, runs[0].temp) == drift.CONDITIONS["cold"]
+    assert (runs[1].vdd, runs[1].temp) == drift.CONDITIONS["middle"]
+    assert runs[1].coarse == 35 and runs[1].trims == {"rep": 18, "a": 36, "b": 19}
+    assert runs[0].name != runs[1].name
+
+
+def test_equal_stops_share_a_setting():
+    one = trim.Run("stop_down_1", 35, {"rep": 18, "a": 36, "b": 19}, 7e-9, 1.8, 22.5)
+    two = trim.Run("stop_down_2", 35, {"b": 19, "a": 36, "rep": 18}, 7e-9, 1.8, 22.5)
+    other = trim.Run("stop_down_3", 35, {"rep": 18, "a": 37, "b": 19}, 7e-9, 1.8, 22.5)
+    assert drift.setting(one) == drift.setting(two)
+    assert drift.setting(one) != drift.setting(other)
