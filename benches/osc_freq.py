@@ -21,7 +21,7 @@ STOP_S = 16e-9
 SKIP_S = 6e-9
 CLOCK_LOAD = "20f"
 # trim sweep current, near 625 MHz at tt
-TRIM_CURRENT_UA = 37
+TRIM_CURRENT_UA = 37.5
 
 
 def trim_ports(code, vdd_node="hi"):
@@ -47,7 +47,7 @@ def frequency(time, wave, vdd):
 def run_deck(name, lines, probes, vdd):
     body = "\n".join([f"vdd vdd 0 {vdd}", f"vhi hi 0 {vdd}"] + lines + [
         ".option method=gear",
-        f".tran 5p {STOP_S}",
+        f".tran 10p {STOP_S} 0 10p",
         ".control",
         "run",
         ngspice.save_command("waves.txt", [f"v({probe})" for probe in probes]).rstrip(),
@@ -85,7 +85,7 @@ def trim_deck(vdd):
 def main():
     global TRIM_CURRENT_UA
     parser = argparse.ArgumentParser()
-    parser.add_argument("--trim-current", type=int, default=TRIM_CURRENT_UA,
+    parser.add_argument("--trim-current", type=float, default=TRIM_CURRENT_UA,
                         help="ic in uA for the trim sweep, near 625 MHz at the corner")
     TRIM_CURRENT_UA = parser.parse_args().trim_current
     vdd = ngspice.corner_vdd()
@@ -103,7 +103,7 @@ def main():
         fa, fb, fr = (by_current[f"clk{x}_{tag}"] / 1e6 for x in "abr")
         print(f"{microamps:>8} {fa:8.1f} {fb:8.1f} {fr:8.1f} {100 * (fa / fr - 1):+6.2f}% {100 * (fb / fr - 1):+6.2f}%")
 
-    # trim codes at 50 uA, code 21 taken from the current deck
+    # trim codes at the trim current, code 21 taken from the current deck
     code21 = {"a": by_current[f"clka_i{TRIM_CURRENT_UA}"], "b": by_current[f"clkb_i{TRIM_CURRENT_UA}"]}
     codes = {"a": {21: code21["a"]}, "b": {21: code21["b"]}}
     for code_a, code_b in TRIM_PAIRS:

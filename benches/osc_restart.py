@@ -87,7 +87,7 @@ def deck(case, current_ua, vdd):
     lines += inverter("ckload", "ck_rec", "ck_load", 2, 4)
     probes = ["d", "clk_a", "clk_b", "ck_rec", "xosc.g1_a", "xosc.g1_b", "xmux.sa2"]
     lines += [".option method=gear",
-              f".tran 2p {stop:.4e} 0 5p",
+              f".tran 10p {stop:.4e} 0 10p",
               ".control", "run",
               ngspice.save_command("waves.txt", [f"v({probe})" for probe in probes]).rstrip(),
               f"meas tran idd_osc avg i(vmeter_osc) from={idle + 2e-9:.4e} to={stop:.4e}",
@@ -196,7 +196,7 @@ def run_case(case, current_ua, vdd):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", default=list(CASES))
-    parser.add_argument("--current", type=float, default=36.5, help="ic_a, ic_b and ic_mux in uA")
+    parser.add_argument("--current", type=float, default=37.5, help="ic_a, ic_b and ic_mux in uA, near 625 MHz at tt")
     options = parser.parse_args()
     vdd = ngspice.corner_vdd()
     print(f"osc_restart: {', '.join(options.cases)} at {vdd} V, ic {options.current} uA", flush=True)

@@ -2,74 +2,107 @@
 .subckt clock_mux clk_a clk_b d db half ic_mux ck_rec vdd vss
 
 * bias, trim tied to code 21
-* input diode and mirrors
-xind_m ic_mux ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 $ diode for the bias_dac current, 25 units
-xmain_m pa_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 $ 48 units against 25, sets 625 MHz at tt near 38 uA
-xtsrc_m pq_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ trim reference, 3 units
-xpad_m pa_m pa_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ main diode, 8 units
-xpam_m vbn_m pa_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ main copy into the bias diode
-xpqd_m pq_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 $ trim diode, 9 trim units
+* input diode and pmos reference
+xind_m ic_mux ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=56 mult=56 $ input diode, 56 units, so one unit carries ic/56
+xpsrc_m pref_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ 32 units into the pmos reference
+xpref_m pref_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ pmos reference diode, long for a low drain sensitivity
+cw_pref_m pref_m vss 12f $ 60 um
+
+* nmos bias diode and its main source
+xnbd_m vbn_m vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4 $ nmos bias diode, 4 starving units at the density of the ring
+xnmain_m nmain_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=148 mult=148 $ 148 units, so trim code t gives 148 + t
+xnmains_m vbn_m vss nmain_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=18 mult=18 $ always on, same drop as a trim switch
+
+* pmos bias diode and its main sink
+* The pmos diode takes its current from a low-overdrive nmos sink on ic, not from a
+* copy of vbn, so the stack keeps its headroom at code 127 and trim 63 at 1.71 V.
+xpbd_m vbp_m vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=4 mult=4 $ pmos bias diode, 4 starving units at the density of the ring
+xpmain_m pmain_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=148 mult=148 $ 148 units, so trim code t gives 148 + t
+xpmains_m vbp_m vdd pmain_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=18 mult=18 $ always on, same drop as a trim switch
 
 * trim branches
-xtr0_m tr0_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ binary weight, 1 trim unit
-xtrs0_m vbn_m vss tr0_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim switch
-xtr1_m tr1_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ binary weight, 2 trim units
-xtrs1_m vbn_m vdd tr1_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim switch
-xtr2_m tr2_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ binary weight, 4 trim units
-xtrs2_m vbn_m vss tr2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim switch
-xtr3_m tr3_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ binary weight, 8 trim units
-xtrs3_m vbn_m vdd tr3_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim switch
-xtr4_m tr4_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ binary weight, 16 trim units
-xtrs4_m vbn_m vss tr4_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim switch
-xtr5_m tr5_m pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ binary weight, 32 trim units
-xtrs5_m vbn_m vdd tr5_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim switch
-
-* starving biases
-xnbd_m vbn_m vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ nmos bias diode, 4 bias units
-xnbm_m vbp_m vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ copy for the pmos bias
-xpbd_m vbp_m vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ pmos bias diode, 4 bias units
+* Each branch runs at all codes and is steered to its diode or to a dump, so a
+* code step moves no charge on pref, ic or the bias lines.
+xtn0_m tn0_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ into the nmos diode, 1 unit
+xtn0on_m vbn_m vss tn0_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the nmos diode
+xtn0off_m vss vdd tn0_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtp0_m tp0_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ from the pmos diode, 1 unit
+xtp0on_m vbp_m vdd tp0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the pmos diode
+xtp0off_m vdd vss tp0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtn1_m tn1_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ into the nmos diode, 2 units
+xtn1on_m vbn_m vdd tn1_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the nmos diode
+xtn1off_m vss vss tn1_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtp1_m tp1_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ from the pmos diode, 2 units
+xtp1on_m vbp_m vss tp1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the pmos diode
+xtp1off_m vdd vdd tp1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtn2_m tn2_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ into the nmos diode, 4 units
+xtn2on_m vbn_m vss tn2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the nmos diode
+xtn2off_m vss vdd tn2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtp2_m tp2_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ from the pmos diode, 4 units
+xtp2on_m vbp_m vdd tp2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the pmos diode
+xtp2off_m vdd vss tp2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtn3_m tn3_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ into the nmos diode, 8 units
+xtn3on_m vbn_m vdd tn3_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the nmos diode
+xtn3off_m vss vss tn3_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtp3_m tp3_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ from the pmos diode, 8 units
+xtp3on_m vbp_m vss tp3_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the pmos diode
+xtp3off_m vdd vdd tp3_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ steers to the dump
+xtn4_m tn4_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ into the nmos diode, 16 units
+xtn4on_m vbn_m vss tn4_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ steers to the nmos diode
+xtn4off_m vss vdd tn4_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ steers to the dump
+xtp4_m tp4_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ from the pmos diode, 16 units
+xtp4on_m vbp_m vdd tp4_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ steers to the pmos diode
+xtp4off_m vdd vss tp4_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ steers to the dump
+xtn5_m tn5_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ into the nmos diode, 32 units
+xtn5on_m vbn_m vdd tn5_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ steers to the nmos diode
+xtn5off_m vss vss tn5_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ steers to the dump
+xtp5_m tp5_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ from the pmos diode, 32 units
+xtp5on_m vbp_m vss tp5_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ steers to the pmos diode
+xtp5off_m vdd vdd tp5_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ steers to the dump
 
 * decoupling
-xdcn_m vss vbn_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ about 1.7 pF on vbn
-xdcp_m vdd vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ about 1.7 pF on vbp
-xdcq_m vdd pq_m vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quiet trim reference
+xdcn_m vss vbn_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ about 1.7 pF on vbn
+xdcp_m vdd vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ about 1.7 pF on vbp
+xdcr_m vdd pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quiet pmos reference
 cw_vbn_m vbn_m vss 12f $ 60 um
 cw_vbp_m vbp_m vss 12f $ 60 um
 
 * delayed select
-* d and db take equal paths so that the pass gates switch together.
+* d and db take equal paths so that the pass gates switch together. One
+* stage of the three has half the current, which puts the switch in the middle
+* of the hand-over window.
 xsa0_n sa0 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the data
 xsa0_p sa0 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the data
-xsad0_ps sad0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
+xsad0_ps sad0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starving source, 1 starving unit
 xsad0_p sad0 sa0 sad0_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsad0_n sad0 sa0 sad0_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
-xsad0_ns sad0_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
-xsad1_ps sad1_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
+xsad0_ns sad0_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ starving sink, 1 starving unit
+xsad1_ps sad1_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=2 mult=2 $ starving source, 2 starving units
 xsad1_p sad1 sad0 sad1_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsad1_n sad1 sad0 sad1_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
-xsad1_ns sad1_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
-xsad2_ps sad2_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
+xsad1_ns sad1_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2 $ starving sink, 2 starving units
+xsad2_ps sad2_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=2 mult=2 $ starving source, 2 starving units
 xsad2_p sad2 sad1 sad2_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsad2_n sad2 sad1 sad2_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
-xsad2_ns sad2_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
+xsad2_ns sad2_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2 $ starving sink, 2 starving units
 xsa1_n sa1 sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the select edge
 xsa1_p sa1 sad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the select edge
 xsa2_n sa2 sa1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gates
 xsa2_p sa2 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gates
 xsb0_n sb0 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the data
 xsb0_p sb0 db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the data
-xsbd0_ps sbd0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
+xsbd0_ps sbd0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starving source, 1 starving unit
 xsbd0_p sbd0 sb0 sbd0_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsbd0_n sbd0 sb0 sbd0_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
-xsbd0_ns sbd0_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
-xsbd1_ps sbd1_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
+xsbd0_ns sbd0_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ starving sink, 1 starving unit
+xsbd1_ps sbd1_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=2 mult=2 $ starving source, 2 starving units
 xsbd1_p sbd1 sbd0 sbd1_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsbd1_n sbd1 sbd0 sbd1_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
-xsbd1_ns sbd1_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
-xsbd2_ps sbd2_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
+xsbd1_ns sbd1_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2 $ starving sink, 2 starving units
+xsbd2_ps sbd2_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=2 mult=2 $ starving source, 2 starving units
 xsbd2_p sbd2 sbd1 sbd2_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsbd2_n sbd2 sbd1 sbd2_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
-xsbd2_ns sbd2_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
+xsbd2_ns sbd2_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2 $ starving sink, 2 starving units
 xsb1_n sb1 sbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores the select edge
 xsb1_p sb1 sbd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the select edge
 xsb2_n sb2 sb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gates
@@ -87,24 +120,24 @@ xmb2_p mb2 mb1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962
 
 * full-rate delay, one ring segment
 * Standard devices stand in for the low-threshold ones of the ring copy.
-xfd_m_ap fd_m_pa mb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ ring input
-xfd_m_onp0 fd_m vss fd_m_pa vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ gate switch
-xfd_m_onn0 fd_m vdd fd_m_na vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gate switch, tied on
-xfd_m_an fd_m_na mb2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ring input copy
+xfd_m_ap fd_m_pa mb2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ ring input
+xfd_m_onp0 fd_m vss fd_m_pa vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ gate switch
+xfd_m_onn0 fd_m vdd fd_m_na vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gate switch, tied on
+xfd_m_an fd_m_na mb2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input copy
 xfd_m_rp fd_m_pr0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ restart input
 xfd_m_offp0 fd_m vdd fd_m_pr0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ restart switch
 xfd_m_offn0 fd_m vss fd_m_nr0 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ restart switch, tied off
 xfd_m_rn fd_m_nr0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ restart input copy
-xfd_a_ps fd_a_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ starving source, 1 bias unit
-xfd_a_p fd_a fd_m fd_a_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring stage
-xfd_a_n fd_a fd_m fd_a_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring stage
-xfd_a_ns fd_a_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starving sink, 1 bias unit
-xfd_b_ps fd_b_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=4 $ starving source, 4 bias units
-xfd_b_p fd_s fd_a fd_b_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring stage, drives the gate stage
-xfd_b_n fd_s fd_a fd_b_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring stage, drives the gate stage
-xfd_b_ns fd_b_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ starving sink, 4 bias units
-xfd_e_n fd_c fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring end inverter copy
-xfd_e_p fd_c fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ring end inverter copy
+xfd_a_ps fd_a_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=2 mult=2 $ starving source, 2 starving units
+xfd_a_p fd_a fd_m fd_a_tp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ring stage
+xfd_a_n fd_a fd_m fd_a_tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring stage
+xfd_a_ns fd_a_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2 $ starving sink, 2 starving units
+xfd_b_ps fd_b_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=5 mult=5 $ starving source, 5 starving units
+xfd_b_p fd_s fd_a fd_b_tp vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ring stage, drives the gate stage copy
+xfd_b_n fd_s fd_a fd_b_tn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ring stage, drives the gate stage copy
+xfd_b_ns fd_b_tn vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=5 mult=5 $ starving sink, 5 starving units
+xfd_e_n fd_c fd_s vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring end inverter copy
+xfd_e_p fd_c fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ ring end inverter copy
 xfd_ld_n vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load as a ring segment end
 xfd_ld_p vdd fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ same load as a ring segment end
 

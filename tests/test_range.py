@@ -1,0 +1,250 @@
+"""Tests of the range bench measurements"""
+
+import numpy as np
+import pytest
+
+from benches import range as range_bench
+from benches.range import RangeError
+
+VDD = 1.8
+MID = VDD / 2
+
+
+def clock(frequency_hz, stop_s=40e-9, step_s=10e-12, edge_s=50e-12, delay_s=0.13e-9, seed=3):
+    """Clock with linear edges, sampled at jittered steps of at most step_s as ngspice would."""
+    period = 1.0 / frequency_hz
+    corners_t, corners_v = [0.0], [0.0]
+    start = delay_s
+    while start < stop_s + period:
+        corners_t += [start, start + edge_s, start + period / 2, start + period / 2 + edge_s]
+        corners_v += [0.0, VDD, VDD, 0.0]
+        start += period
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(step_s * rng.uniform(0.3, 1.0, int(2 * stop_s / step_s)))
+    time = time[time < stop_s]
+    return time, np.interp(time, corners_t, corners_v)
+
+
+# clock frequency
+
+def test_frequency_known_answer():
+    print("clock of 625 MHz")
+    time, wave = clock(625e6)
+    found = range_bench.clock_frequency(time, wave, MID, 3e-9, 10)
+    assert found == pytest.approx(625e6, rel=2e-5)
+
+
+def test_frequency_not_doubled_or_halved():
+    print("clock of 1250 MHz read against one of 625 MHz")
+    fast = range_bench.clock_frequency(*clock(1250e6), MID, 3e-9, 10)
+    slow = range_bench.clock_frequency(*clock(625e6), MID, 3e-9, 10)
+    assert fast / slow == pytest.approx(2.0, rel=1e-4)
+
+
+def test_frequency_resolves_five_hundredths_of_a_percent():
+    print("two clocks 0.05 % apart, sampled on different time grids")
+    low = range_bench.clock_frequency(*clock(625e6, seed=5), MID, 3e-9, 10)
+    high = range_bench.clock_frequency(*clock(625e6 * 1.0005, seed=6, delay_s=0.41e-9), MID, 3e-9, 10)
+    assert 100 * (high / low - 1) == pytest.approx(0.05, abs=0.005)
+
+
+def test_frequency_counts_only_after_settling():
+    print("clock that changes from 500 to 625 MHz at 10 ns")
+    time, early = clock(500e6)
+    _, late = clock(625e6)
+    wave = np.where(time < 10e-9, early, late)
+    assert range_bench.clock_frequency(time, wave, MID, 12e-9, 10) == pytest.approx(625e6, rel=1e-4)
+
+
+def test_frequency_needs_enough_periods():
+    print("too short a run fails")
+    time, wave = clock(625e6, stop_s=12e-9)
+    with pytest.raises(RangeError):
+        range_bench.clock_frequency(time, wave, MID, 3e-9, 10)
+
+
+def test_frequency_refuses_garbled_input():
+    print("garbled waveforms fail")
+    time, wave = clock(625e6)
+    with pytest.raises(RangeError):
+        range_bench.clock_frequency(time, wave[:-3], MID, 3e-9, 10)
+    with pytest.raises(RangeError):
+        range_bench.clock_frequency(time, np.zeros_like(wave), MID, 3e-9, 10)
+    with pytest.raises(Exception):
+        range_bench.clock_frequency(time, np.where(time > 20e-9, np.nan, wave), MID, 3e-9, 10)
+
+
+# coarse ends
+
+def test_coarse_ends_pick_the_worse_oscillator_in_both_orders():
+    print("coarse ends: the highest low end and the lowest high end")
+    first = {"rep": 540e6, "a": 560e6, "b": 550e6}
+    second = {"rep": 560e6, "a": 540e6, "b": 550e6}
+    assert range_bench.coarse_low(first) == range_bench.coarse_low(second) == 560e6
+    assert range_bench.coarse_high(first) == range_bench.coarse_high(second) == 540e6
+
+
+def test_coarse_ends_refuse_missing_values():
+    print("missing or zero frequencies fail")
+    with pytest.raises(RangeError):
+        range_bench.coarse_low({})
+    with pytest.raises(RangeError):
+        range_bench.coarse_high({"rep": 700e6, "a": 0.0})
+    with pytest.raises(RangeError):
+        range_bench.coarse_high({"rep": 700e6, "a": float("nan")})
+
+
+# trim spans
+
+def codes(middle, down, up):
+    return {0: middle * (1 - down / 100), 21: middle, 63: middle * (1 + up / 100)}
+
+
+def test_spans_known_answer_and_sign():
+    print("spans of -7 % and +12 % against code 21")
+    spans = range_bench.trim_spans({"a": codes(625e6, 7.0, 12.0)})
+    assert spans["a"] == pytest.approx((7.0, 12.0))
+    print("a trim that falls with the code shows negative spans")
+    flipped = range_bench.trim_spans({"a": {0: 660e6, 21: 625e6, 63: 580e6}})
+    assert flipped["a"][0] < 0 and flipped["a"][1] < 0
+
+
+def test_worst_spans_in_both_orders():
+    print("the smallest span on each side wins, whichever oscillator holds it")
+    first = range_bench.trim_spans({"rep": codes(625e6, 5.2, 13.0), "a": codes(625e6, 6.0, 11.1)})
+    second = range_bench.trim_spans({"rep": codes(625e6, 6.0, 11.1), "a": codes(625e6, 5.2, 13.0)})
+    assert range_bench.worst_spans(first) == pytest.approx((5.2, 11.1))
+    assert range_bench.worst_spans(second) == pytest.approx((5.2, 11.1))
+
+
+def test_spans_need_all_three_codes():
+    print("a missing code fails")
+    with pytest.raises(RangeError):
+        range_bench.trim_spans({"a": {0: 580e6, 21: 625e6}})
+
+
+# trim steps
+
+def linear_trim(middle, step_pct, codes_wanted=(0, 1, 15, 16, 31, 32, 47, 48, 62, 63)):
+    return {code: middle * (1 + step_pct / 100) ** (code - 21) for code in codes_wanted}
+
+
+def test_step_known_answer():
+    print("steps of 0.3 % everywhere read 0.3 %")
+    step, _, _, _ = range_bench.largest_step({"a": linear_trim(625e6, 0.3)})
+    assert step == pytest.approx(0.3, rel=1e-9)
+
+
+def test_step_picks_the_largest_pair_in_both_orders():
+    print("a large step at 31 to 32 on one oscillator wins, in either order")
+    slipped = linear_trim(625e6, 0.3)
+    slipped[32] = slipped[31] * 1.008
+    for order in (("rep", "a"), ("a", "rep")):
+        values = {order[0]: linear_trim(625e6, 0.3), order[1]: dict(slipped)}
+        step, name, low, high = range_bench.largest_step(values)
+        assert step == pytest.approx(0.8)
+        assert (name, low, high) == (order[1], 31, 32)
+
+
+def test_falling_step_counts_by_size():
+    print("a step that falls by 4 % beats one that rises by 0.4 %")
+    values = linear_trim(625e6, 0.4)
+    values[32] = values[31] * 0.96
+    step, _, low, high = range_bench.largest_step({"a": values})
+    assert step == pytest.approx(4.0)
+    assert (low, high) == (31, 32)
+
+
+def test_step_needs_every_pair():
+    print("a missing code of a pair fails")
+    values = linear_trim(625e6, 0.3)
+    del values[48]
+    with pytest.raises(RangeError):
+        range_bench.largest_step({"a": values})
+
+
+# coarse code
+
+def test_nearest_code_in_ratio():
+    print("the code nearest 625 MHz")
+    assert range_bench.nearest_code({30: 620e6, 31: 624e6, 32: 627e6}, 625e6) == 31
+    assert range_bench.nearest_code({31: 624e6, 30: 620e6, 32: 625.9e6}, 625e6) == 32
+
+
+def test_code_estimate_recovers_a_power_law():
+    print("a power law in (64 + code) gives back the code")
+    law = {code: 1e6 * (64 + code) ** 0.55 for code in (0, 127)}
+    target = 1e6 * (64 + 40) ** 0.55
+    assert range_bench.code_estimate(law, target) == pytest.approx(40, abs=1e-6)
+
+
+def test_code_estimate_refuses_a_falling_curve():
+    print("a frequency that falls with the code fails")
+    with pytest.raises(RangeError):
+        range_bench.code_estimate({0: 700e6, 127: 500e6}, 625e6)
+
+
+# headroom
+
+def test_headroom_known_answer_in_both_orders():
+    print("the device with the least vds above vdsat wins")
+    rows = {"x1": (0.50, 0.20), "x2": (0.40, 0.25)}
+    assert range_bench.headroom(rows) == pytest.approx((0.15, "x2"))
+    rows = {"x2": (0.40, 0.25), "x1": (0.50, 0.20)}
+    assert range_bench.headroom(rows) == pytest.approx((0.15, "x2"))
+    print("pmos magnitudes count as nmos ones")
+    assert range_bench.headroom({"p": (-0.30, -0.10)})[0] == pytest.approx(0.20)
+
+
+def test_headroom_can_be_negative():
+    print("a device in triode shows a negative margin")
+    assert range_bench.headroom({"x": (0.10, 0.25)})[0] == pytest.approx(-0.15)
+
+
+def test_headroom_parsing():
+    print("headroom lines are read, garbled or missing ones fail")
+    log = "noise\nxosc.xpmain_a vds 0.5 vdsat 0.2\nxrep.xpsrc_r vds 0.9 vdsat 0.1\n"
+    rows = range_bench.parse_headroom(log, ["xosc.xpmain_a", "xrep.xpsrc_r"])
+    assert rows["xosc.xpmain_a"] == (0.5, 0.2)
+    with pytest.raises(RangeError):
+        range_bench.parse_headroom(log, ["xosc.xpmain_a", "xosc.xpmain_b"])
+    with pytest.raises(RangeError):
+        range_bench.parse_headroom("xosc.xpmain_a vds 0.5 vdsat nanx\n", ["xosc.xpmain_a"])
+    with pytest.raises(RangeError):
+        range_bench.headroom({"x": (float("nan"), 0.2)})
+
+
+# edge shift of the trim step burst
+
+from benches.trim_step_burst import BurstError, edge_shift  # noqa: E402
+
+
+def test_edge_shift_known_answer_and_window():
+    print("edges moved by 3 ps after 10 ns read 3 ps, and 0 before")
+    reference = np.arange(1, 30) * 0.8e-9
+    other = reference + np.where(reference > 10e-9, 3e-12, 0.0)
+    assert edge_shift(reference, other, 10e-9) == pytest.approx(3e-12)
+    assert edge_shift(reference, other, 0.0, 10e-9) == pytest.approx(0.0)
+
+
+def test_edge_shift_counts_both_signs_in_both_orders():
+    print("an early edge counts as a late one, whichever run is the reference")
+    reference = np.arange(1, 30) * 0.8e-9
+    other = reference.copy()
+    other[20] -= 7e-12
+    other[25] += 2e-12
+    assert edge_shift(reference, other, 10e-9) == pytest.approx(7e-12)
+    assert edge_shift(other, reference, 10e-9) == pytest.approx(7e-12)
+
+
+def test_edge_shift_refuses_lost_edges_and_garbage():
+    print("a lost edge, an empty window or a NaN fails")
+    reference = np.arange(1, 30) * 0.8e-9
+    with pytest.raises(BurstError):
+        edge_shift(reference, reference[:-1], 10e-9)
+    with pytest.raises(BurstError):
+        edge_shift(reference, reference, 50e-9)
+    broken = reference.copy()
+    broken[3] = np.nan
+    with pytest.raises(BurstError):
+        edge_shift(reference, broken, 10e-9)
