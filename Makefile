@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst clean
 
 all: lane
 
@@ -20,7 +20,8 @@ venv: $(VENV)/done
 
 # generated channel netlist
 channel: venv
-	$(PYTHON) channel/make_ladder.py
+	$(PYTHON) -m channel.make_ladder
+	$(PYTHON) -m channel.make_fit
 
 # main job: the transistor lane at one corner
 lane: venv
@@ -35,6 +36,24 @@ sampler: venv
 
 demux: venv
 	signoff sim signoff/lane.toml demux --corner $(CORNER)
+
+model: venv
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+range: venv
+	signoff sim signoff/lane.toml range --corner $(CORNER)
+
+trim: venv
+	signoff sim signoff/lane.toml trim --corner $(CORNER) --samples 5
+
+drift: venv
+	signoff sim signoff/lane.toml drift --corner $(CORNER)
+
+ripple: venv
+	signoff sim signoff/lane.toml ripple --corner $(CORNER)
+
+trim_step_burst: venv
+	signoff sim signoff/lane.toml trim_step_burst --corner $(CORNER)
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt

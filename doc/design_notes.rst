@@ -12,6 +12,12 @@ Ladder too lossy above 5 GHz and late
 Too few loss branches moved the loss at 625 MHz
    Five skin and five dielectric branches a section moved the loss at 625 MHz by up to 0.14 dB and made the cursor errors worse. Six of each are kept.
 
+Ladder channel ran late and cost time in every lane run
+   The 48-section ladder's pulse centre sat 1.6 ps late against the FFT of S21, the lane's crossings about 5 ps late against a vector fit, and the ladder took about 15 % of a lane deck's transient. The lane now uses channel/channel_fit.spice, written by channel/make_fit.py: the lines' S21 fitted with the 1846 ps front delay taken out, behind a matched lossless T line, with the bond wire and pad as real elements. Its pulse centre is within 0.02 ps of the FFT and its largest S21 error to 20 GHz is 2.2e-4. The ladder stays as a cross-check in tests/test_channel.py.
+
+Vector fit off near 100 kHz
+   A fit grid that started at 1 MHz left the fitted S21 0.4 % off near 100 kHz, which shows as a slow tail in the pulse response. The grid now reaches down to 10 kHz.
+
 Front end
 ---------
 
@@ -60,6 +66,30 @@ Low-threshold devices outside the gate stages
 Clock slightly late in the eye
    The first lane at tt (bench lane, case idle_short) had 0.55 UI of setup margin and 0.39 UI of hold margin, so the sampling edge sat about 65 ps late. One inverter pair in data_delay moves the data 52 ps later.
 
+Starved ring gave no linear trim at slow
+   Narrow 0.42/0.3 um starving units ran near triode at 625 MHz, so d ln f / d ln I was 0.27 at slow and 0.65 at fast, and no main trim weight met +11 % of span with 0.35 % steps. Wide short units (1.68/0.15 NMOS, 5.04/0.15 PMOS), stage switches sized to their current and larger gate multiplexers bring it to 0.48 to 0.60. The largest step is still 0.36 to 0.43 % (bench range), listed on signoff/pending.
+
+PMOS starving bias out of headroom at slow
+   The PMOS bias diode sat on an NMOS copy of vbn, which fell into triode at slow with 60 to 70 uA, so the PMOS side rose by only 11 to 15 % where the NMOS side rose 19 to 22 % over the trim (design review R17). The PMOS bias now has its own low-overdrive NMOS sink on ic, both sides carry the same main weight of 148 units and binary trims of 1 to 32 units, and the smallest headroom at code 127 and trim 63 is 140 mV (slow cold).
+
+Switched trim branches kicked the bias lines
+   A trim step from 31 to 32 inside a burst moved ck_rec by 151 ps at tt, because the switched branches dropped into triode and moved charge on vbn and vbp (design review R24). Every trim branch now runs at all codes and is steered to its diode or to a dump, and the same step moves the clock by 3.9 ps (bench trim_step_burst).
+
+Starving devices at the stage outputs rejected
+   Placing the starving devices next to the stage outputs made the ring two to three times slower because of their drain capacitance, so they stay at the rails.
+
+Tracking path too slow after the resize
+   After the ring was widened the tracking path took 245 ps at tt and 355 ps at slow against T/8 of 200 ps. A 2.52/0.84 um restart leg and 2.52 um NAND inputs with 8 starving units bring it to 198, 225 and 175 ps at tt, slow and fast.
+
+Clock duty cycle at fast
+   The weak PMOS at fast and cold left a duty cycle of 0.457. A 4.2 um stage-b PMOS and a 6.3 um multiplexer PMOS give 0.48 to 0.52 at every corner.
+
+Select of clock_mux early again
+   With two starving units in each select delay stage the switch came 47 to 87 ps early. Stages of 1, 2 and 2 units centre it in the hand-over window.
+
+Coarse range too narrow at the crossed corners
+   Slow and cold needs 1.7 to 1.8 times the current of fast and hot at 1.71 V, and after the first resize code 127 reached only 699 to 722 MHz at slow cold. Larger ring switches and a 56-unit input diode give 738 MHz at slow cold (code 127) and 545 MHz at fast hot (code 0).
+
 Bias and count divider
 ----------------------
 
@@ -89,3 +119,75 @@ Lane runs killed for memory
 
 Coarse search failed at slow and fast
    The code search asked for eight whole periods in a 16 ns window, which an oscillator below 560 MHz cannot give, so the first trial at slow ended the bench. Four periods are now enough, since the runs are noise-free.
+
+Lane decks never crossed a burst gap
+   Every lane case started from a DC operating point with freeze high, so two idle lengths differed only by a shift of time (design review R18). Each deck now carries two bursts at the 32-bit gap with idle timed as the MAC's window and freeze driven 1 ns after idle through 1 kohm, and the static-start cases are gone.
+
+Third bit of each burst lost at slow
+   On one intermediate version of the oscillator cells, ck missed an edge in the third bit of every burst at slow (3 errors a burst). Moving the freeze release changed nothing, and the next version of the cells gives one ck edge a bit with a clean slow lane.
+
+Burst tail against the idle window
+   A burst's last bit reaches wck up to (bits left to fill its word) x UI plus 6.2 to 6.8 ns after it. With idle raised 14 bits after the burst, ck stops 13.2 to 14.1 ns after the last bit, which leaves at least 1.4 ns when the last bit opens a word. The tail of the lane deck was lengthened from 12 to 16 ns to carry that word.
+
+Stand-in code search and lane on different time steps
+   The transistor code search ran at 5 ps and the lane at 10 ps (design review R19). Both run at 10 ps now. Against 5 ps, a lane deck at tt moved its crossings by 1.5 to 2.0 ps on average (6.7 ps at most), its margins by 2 ps and its windows by 2 ps, and kept 0 errors, for 55 % of the CPU time.
+
+make channel failed
+   The ladder generator, run by path, could not import the channel package. Both generators now run by path or with -m.
+
+Sampler brackets failed at the high end
+   The sampler bench's clock reaches the pins about 200 ps after its data, so source offsets of +150 ps gave -56 ps of hold and the bracket check stopped the model bench. Brackets are now set as ranges at the pins: setup -100 to +400 ps, hold -300 to +200 ps.
+
+Oscillator start-up at slow
+   An 11.5 ns record held only four periods at 479 MHz, and its first period, still starting, was 1.4 % short. Records are now 14 ns, and the last four periods must agree within 0.2 %. The trim bench also sets the replica's first gate node to 0 at the start, which cut its operating point from about 1100 iterations to 50 and its start from 1.9 ns to 0.5 ns.
+
+Channel delay taken for ISI
+   Matching each data crossing of the model to its nearest bit start picked the wrong bit once the channel delay exceeded half a UI, and showed 813 ps of ISI. The pulse's own delay is taken out first.
+
+Pulse cursors read high
+   Sampling the model's pulse at its peak read 0.7 % high because of the FFT's ripple. Cursors are taken at the centre between the 50 % points.
+
+Duty-cycle error of the data hidden in the ISI
+   At slow the falling edge at the sampler's D pin arrives 38 ps after the rising one, which made the model's ISI read 48 ps. Channel ISI and the D-pin duty-cycle error are printed apart.
+
+Drift stops on a straight line between the extremes
+   The ring's period moves far from linearly along the line from 1.89 V and -40 C to 1.71 V and 85 C, so mid-ramp stops of the drift bench read up to +1.9 % with the loop innocent (the replica read +1.37 % there). The bench fits the oscillators at both extremes and at 1.80 V and 22.5 C, and takes every stop at a fitted condition reached by its own tracked ramp.
+
+Drift ramp too fast for the loop
+   A 4 ms ramp for a 15 to 24 % frequency change left the loop 0.2 to 0.4 % behind. The drift bench uses 20 ms for the full swing.
+
+Fit against trim steps
+   With grouped devices that had m but no mult, the fitted oscillator curve missed the transistors by 0.33 % at B's code. With m and mult together it misses by at most 0.10 %.
+
+Ripple bench droops too close together
+   The bias lines need about 20 ns to recover from a 90 mV droop, so droops 14 UI apart disturbed each other's reference. Droops are 28 UI apart now, with the quiet references taken before them.
+
+Ripple bench zeros reference disturbed
+   A droop at the start of a run of ones also lands on the previous run of zeros' ending edge through the 1.1 UI data path, which moved the zeros reference by 0.035 UI. The zeros reference is taken from the first period.
+
+Ripple start-up
+   At slow the first pattern period after the ripple starts had not settled (0.016 to 0.019 UI off), because the bias lines were still moving. That period is run and not measured.
+
+Logic
+-----
+
+Count register held only four-window counts
+   The COUNT register took the window length from the sequencer's request state instead of the counter's, so it never held a single-window count. The counter now exports the window length of each result.
+
+Code-change watcher too narrow
+   The watcher that restarts the 64-cycle settling was 27 bits wide for a 29-bit vector of codes and selects, so a change of sel alone did not restart settling (found by Verilator's lint). It is 29 bits wide, and the residuals_ramp case checks a tracking on and off.
+
+Select assigned twice in one cycle
+   sel was assigned twice in one clock cycle, which Icarus shows as a zero-width glitch that the bench's settle monitor counted. It has one assignment, and the monitor ignores changes undone within the same time step.
+
+Seventeen decisions in a loop
+   A loop could make 17 measurements, because the limit of 16 ignored the decision being made. The limit counts it.
+
+Reset test fed by a clock edge at time zero
+   The reset test started its clocks at time zero, so an edge at time zero could fill a register that has no reset and hide it. The clocks stay unknown until 0.5 ns, and a register left without reset on purpose now shows as unknown outputs.
+
+Bench hung under a planted fault
+   The tracking-restart check waited without a bound and hung when the trim loop's comparison was inverted. It is bounded at 10000 reference cycles.
+
+Oscillator model slow
+   Calling the power function on every fdiv edge made the behavioural oscillators about four times slower. Periods are recomputed on code changes and every 0.5 us of drift.

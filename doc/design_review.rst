@@ -108,3 +108,63 @@ Second review
      - Serious
      - Open. Calibration stores each oscillator's signed residual and its measured counts per trim step, and tracking picks the code with the smallest predicted error.
      - A drift case in the trim bench held to 0.5 %. Not built yet, listed on signoff/pending.
+
+Review of the first lane and of the calibration change
+-------------------------------------------------------
+
+R17 to R24 come from a reading of the first transistor lane and of the changed calibration (the replica's own trim, the frequency-locked loop and the burst-gap timing). R25 was found when the logic bench ran the idle window against the 1:2 word stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R17
+     - At slow with 60 to 70 uA, the PMOS bias diode stacked on an NMOS copy of vbn needs more than 1.71 V, so the copy falls into triode, the trim span at slow is -3.7 / +4.2 % and an oscillator 8 % slow from mismatch and extraction stays 4.8 % slow.
+     - Serious
+     - The PMOS bias has its own low-overdrive mirror, both sides are trimmed, and the headroom at code 127 and trim 63 is checked at slow hot and cold.
+     - Bench range at every corner (rows range_low, range_high, trim_down, trim_up, trim_step, bias_headroom) and the trim rows. The largest trim step still misses 0.35 %, listed on signoff/pending.
+   * - R18
+     - Every lane case started from a DC operating point with freeze high, so the two idle lengths differed only by a time shift, and a burst that follows a running oscillator was never simulated.
+     - Serious
+     - Each lane deck carries two bursts at the shortest gap with idle driven as the MAC would, and the time-shifted cases are dropped.
+     - Benches lane and lane_full, every bit of both bursts compared.
+   * - R19
+     - The lane ran on codes from an exact noise-free transistor search at 5 ps while the lane itself ran at 10 ps, a point the chip will not be at.
+     - Serious
+     - The lane runs on the codes that the logic finds on the model fitted at the same corner, and the oscillator runs and the lane use one 10 ps step, checked once against 5 ps.
+     - Benches lane and lane_full (codes from benches/model.py), row model_agreement. The 5 ps check is in doc/design_notes.rst.
+   * - R20
+     - The loop held the replica at 625 MHz rather than where A and B were trimmed, and single windows repeat the same one-count error, so A could sit up to 1.0 % off.
+     - Serious
+     - The replica is locked to its own four-window count at the end of calibration, the loop steps at half a trim step, and its decisions use four contiguous windows.
+     - Logic bench case residuals_ramp, and bench drift.
+   * - R21
+     - A fixed code offset over many trim codes is not a fixed frequency ratio, so walking trim_r from 21 to 9 leaves A at +0.53 %.
+     - Serious
+     - trim_r stays within 3 codes of its calibrated value and the coarse code carries the drift.
+     - Logic bench cases drift_down and drift_up, and bench drift (rows drift_a and drift_b).
+   * - R22
+     - The coarse step watched trim_r alone, so with A 8 % slow and the supply falling, trim_a saturated while trim_r never left its band.
+     - Serious
+     - The 3-code band bounds every trim's excursion, the coarse code takes the rest, and calibration sets trim_limit near either end.
+     - Logic bench cases drift_down and drift_up (offset +30, -7.6 % and +7.6 %).
+   * - R23
+     - With idle allowed to rise 1 bit after the last bit, freeze stopped the clock while the last bits still sat in the demultiplexers.
+     - Serious
+     - idle rises between 14 and 20 bits after the last bit and falls at least 4 bits before the next burst.
+     - Lane deck with idle at 14 bits, every bit of the first burst compared, and logic bench cases idle_window_early and idle_window_late. See R25.
+   * - R24
+     - Requiring idle for every code step starves the loop, and switched trim branches kick vbn by about 16 mV on a step from 31 to 32, about 0.15 UI over seven bits.
+     - Serious
+     - Every trim branch is steered to the ring or a dump, trim steps may land anywhere, and only coarse steps wait for idle, with track_wait after 8 sums.
+     - Bench trim_step_burst (row trim_step_shift) and logic bench case min_gap_traffic.
+   * - R25
+     - The 1:2 word stage pairs two bytes, so the word holding a burst's last bit leaves word_clk up to 26 bit times after it. With idle raised 14 bits after the burst that word is delivered only after the next burst starts (logic bench: 3 of 16 alignments in time at 14 bits, 10 of 16 at 20 bits).
+     - Serious
+     - Open. A later idle edge, a longer minimum gap, or a clock that runs on for three word periods after freeze would each fix it.
+     - Logic bench cases idle_window_early and idle_window_late print the alignments. Listed on signoff/pending as word_path_tail.
