@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply bathtub training lane_sweep crossed clean
 
 all: lane
 
@@ -55,8 +55,26 @@ ripple: venv
 trim_step_burst: venv
 	signoff sim signoff/lane.toml trim_step_burst --corner $(CORNER)
 
+osc_supply: venv
+	signoff sim signoff/lane.toml osc_supply --corner $(CORNER)
+
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt
+
+# recorded sweeps, outside CI
+bathtub: venv
+	signoff sim signoff/lane.toml model --corner tt --out build/sim/bathtub
+	$(PYTHON) model/plot_bathtub.py build/sim/bathtub/spec/model/tt/eye.json --out doc/model_bathtub.png
+
+training: venv
+	signoff sim signoff/lane.toml logic --corner tt --out build/sim/training
+	$(PYTHON) tb/plot_training.py build/sim/training/spec/logic/tt/logic_calibration_trace.csv --out doc/training_trace.png
+
+lane_sweep: venv
+	$(PYTHON) benches/lane_sweep.py
+
+crossed: venv
+	$(PYTHON) crossed/run.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests

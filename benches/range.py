@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Oscillator coarse range, trim span, trim step and bias headroom"""
 
-import concurrent.futures as futures
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,18 +22,24 @@ CLOCKS = {"rep": "clk_rep", "a": "clk_a", "b": "clk_b"}
 COARSE_TOP = 127
 TRIM_MID = 21
 TRIM_TOP = 63
-STEP_PAIRS = ((0, 1), (15, 16), (31, 32), (47, 48), (62, 63))
+# code 0 to 1 is the largest share of a linear trim, 31 to 32 the carry that switches every branch
+STEP_PAIRS = ((0, 1), (31, 32))
+# trim codes run at the coarse code nearest 625 MHz, besides code 21 of the search
+TRIM_CODES = (0, 1, 31, 32, 63)
 TARGET_HZ = 625e6
-SETTLE_S = 3e-9
-PERIODS = 10
+GATE_OPEN_S = 0.25e-9
+STEP_S = 10e-12
+# rises left out while the ring and its bias mirror settle, then whole periods measured
+SKIP = 2
+PERIODS = 2
 SEARCH_ROUNDS = 6
-# slowest clock that each run must carry PERIODS of, at the coarse ends and at the trim codes
-END_LOWEST_HZ = {0: 340e6, COARSE_TOP: 450e6}
-TRIM_LOWEST_HZ = 540e6
-WORKERS = 3
-
-
-CPU_SECONDS = []
+# second derivative of ln f against ln(64 + code), read off the range runs at every corner
+CURVATURE = -0.08
+# slowest clock that each run must carry its periods of, at the coarse ends, in the search and at the trim codes
+END_LOWEST_HZ = {0: 340e6, COARSE_TOP: 600e6}
+SEARCH_LOWEST_HZ = 540e6
+TRIM_LOWEST_HZ = 550e6
+SESSION_GB = 0.8
 
 
 class RangeError(ValueError):
@@ -41,21 +48,18 @@ class RangeError(ValueError):
 
 # measurements
 
-def clock_frequency(time, wave, level, settle_s, periods):
-    """Frequency (Hz) over exactly periods whole periods, starting at the first rise after settle_s."""
-    if periods < 1:
-        raise RangeError(f"periods must be at least 1, got {periods}")
+def clock_frequency(time, wave, level, skip, periods):
+    """Frequency (Hz) over exactly periods whole periods, starting at rise number skip (counted from 0)."""
+    if periods < 1 or skip < 0:
+        raise RangeError(f"need skip >= 0 and periods >= 1, got {skip} and {periods}")
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.ndim != 1:
-        raise RangeError("time and wave must be one-dimensional and of equal length")
-    keep = time >= settle_s
-    if np.count_nonzero(keep) < 2:
-        raise RangeError(f"no samples after {settle_s:.3g} s")
-    rises = measure.crossings(time[keep], wave[keep], level, "rise", required=0)
-    if rises.size < periods + 1:
-        raise RangeError(f"{max(rises.size - 1, 0)} whole periods after {settle_s:.3g} s, need {periods}")
-    return periods / (rises[periods] - rises[0])
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise RangeError("time and wave must be one-dimensional, of equal length and at least two samples")
+    rises = measure.crossings(time, wave, level, "rise", required=0)
+    if rises.size < skip + periods + 1:
+        raise RangeError(f"{rises.size} rises, need {skip + periods + 1}")
+    return periods / (rises[skip + periods] - rises[skip])
 
 
 def coarse_low(by_oscillator):
@@ -114,17 +118,31 @@ def nearest_code(frequencies, target_hz):
     return min(values, key=lambda code: abs(math.log(values[code] / target_hz)))
 
 
-def code_estimate(frequencies, target_hz, offset=64):
-    """Coarse code, not rounded, expected to give target_hz from a power law in (offset + code) through the two nearest codes."""
+def code_estimate(frequencies, target_hz, offset=64, curvature=CURVATURE):
+    """Coarse code, not rounded, expected to give target_hz, between the two codes nearest it.
+
+    ln f is taken as a quadratic in ln(offset + code) with the given
+    second derivative, laid through both codes.
+    """
     values = _frequencies(frequencies)
     if len(values) < 2:
         raise RangeError("a code estimate needs two codes")
     pair = sorted(values, key=lambda code: abs(math.log(values[code] / target_hz)))[:2]
     low, high = sorted(pair)
-    slope = math.log(values[high] / values[low]) / math.log((offset + high) / (offset + low))
-    if slope <= 0:
+    x_low, x_high = math.log(offset + low), math.log(offset + high)
+    y_low, y_high = math.log(values[low]), math.log(values[high])
+    slope = (y_high - y_low) / (x_high - x_low) - curvature * (x_low + x_high)
+    if min(slope + 2 * curvature * x for x in (x_low, x_high)) <= 0:
         raise RangeError(f"frequency does not rise with the code between {low} and {high}")
-    return (offset + low) * (target_hz / values[low]) ** (1 / slope) - offset
+
+    # solve curvature x^2 + slope x + constant = 0, taking the root on the rising side
+    constant = y_low - slope * x_low - curvature * x_low ** 2 - math.log(target_hz)
+    if curvature == 0:
+        x = -constant / slope
+    else:
+        root = math.sqrt(max(slope ** 2 - 4 * curvature * constant, 0.0))
+        x = (-slope + root) / (2 * curvature)
+    return math.exp(x) - offset
 
 
 def headroom(rows):
@@ -174,11 +192,10 @@ def mos(name, drain, gate, source, body, kind, width, length, count=1):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}{group}")
 
 
-def chain(coarse, trim, vdd):
-    """The lane's oscillator chain with the holds set, so A, B and the replica all run."""
-    levels = {**bus("code", 7, coarse), **bus("trim_r", 6, trim), **bus("trim_a", 6, trim),
-              **bus("trim_b", 6, trim), "sel0": 1, "sel1": 0, "half": 0, "freeze": 1, "d": 1, "db": 0}
-    trims = " ".join(f"trim_{x}{bit}" for x in "ab" for bit in range(6))
+def chain(coarse, trims, vdd):
+    """The lane's oscillator chain with the holds set, so the replica, A and B all run at their own trim codes."""
+    levels = {**code_levels(coarse, trims), "sel0": 1, "sel1": 0, "half": 0, "freeze": 1, "d": 1, "db": 0}
+    trim_pins = " ".join(f"trim_{x}{bit}" for x in "ab" for bit in range(6))
     lines = [
         f"v_vdd vdd 0 {vdd}",
         "i_iref_dac vdd iref_dac 20u",
@@ -186,11 +203,11 @@ def chain(coarse, trim, vdd):
         "c_iref_dac vdd iref_dac 0.5p",
         *level_sources(levels, vdd),
         # gates open after the operating point, so both rings start from rest
-        f"v_hold_a hold_a 0 pwl(0 0 0.2n 0 0.25n {vdd})",
-        f"v_hold_b hold_b 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+        f"v_hold_a hold_a 0 pwl(0 0 0.2n 0 {GATE_OPEN_S:.3g} {vdd})",
+        f"v_hold_b hold_b 0 pwl(0 0 0.2n 0 {GATE_OPEN_S:.3g} {vdd})",
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         "xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 clk_rep vdd 0 replica_osc",
-        f"xosc d db half freeze hold_a hold_b ic_a ic_b {trims} clk_a clk_b vdd 0 gated_osc_pair",
+        f"xosc d db half freeze hold_a hold_b ic_a ic_b {trim_pins} clk_a clk_b vdd 0 gated_osc_pair",
         "xcount clk_rep clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
         "* clock_mux input diode on ic_mux, and its pass gates on clk_a and clk_b",
         mos("x_mux_in", "ic_mux", "ic_mux", "0", "0", "n", 1, 2, 56),
@@ -204,29 +221,129 @@ def chain(coarse, trim, vdd):
         "cw_clk_rep clk_rep 0 20f", "cw_clk_a clk_a 0 20f", "cw_clk_b clk_b 0 20f", "cw_fdiv fdiv 0 60f",
         # the replica cannot be stopped, so one node is pinned at the operating point to start it
         ".ic v(xrep.g1_r)=0",
+        ".option method=gear klu",
     ]
     return lines
 
 
+def code_levels(coarse, trims):
+    """Level (0 or 1) of every code and trim pin."""
+    return {**bus("code", 7, coarse), **bus("trim_r", 6, trims["rep"]),
+            **bus("trim_a", 6, trims["a"]), **bus("trim_b", 6, trims["b"])}
+
+
 def stop_time(lowest_hz):
-    return SETTLE_S + (PERIODS + 1.5) / lowest_hz
+    """Run length, in whole steps, that holds rise SKIP + PERIODS of a clock no slower than lowest_hz."""
+    return STEP_S * math.ceil((GATE_OPEN_S + (SKIP + PERIODS + 0.5) / lowest_hz) / STEP_S)
 
 
-def frequencies(coarse, trim, lowest_hz, vdd):
-    """Frequencies of the replica, A and B at one coarse code and one trim code for all three."""
-    name = f"range_c{coarse}_t{trim}"
-    _, _, root = ngspice.corner_files()
-    folder = root / name
+def rotations(codes):
+    """Trim codes of the replica, A and B in each run, so that every oscillator meets every code once."""
+    count = len(codes)
+    return [{x: codes[(index + shift) % count] for shift, x in enumerate(OSCILLATORS)}
+            for index in range(count)]
+
+
+# one ngspice process for the whole bench
+
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+MARK = "range_command_done"
+FAILURES = ("fatal", "timestep too small", "no such", "not available")
+
+
+class Session:
+    """ngspice in pipe mode, fed one command at a time.
+
+    The kit's models take about 20 s to read, longer than one short
+    transient, so every run of the bench shares one process and changes
+    its codes with alter.
+    """
+
+    def __init__(self, name, body, folder):
+        header, netlist, _ = ngspice.corner_files()
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(ngspice.deck_text(name, body, header, netlist))
+        self.log_file = open(self.folder / f"{name}.log", "w")
+        self.levels = {}
+        self.cpu_s = 0.0
+        self.slot = ngspice.SLOTS.acquire(SESSION_GB, name)
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, pass_fds=(self.slot.fileno(),))
+        self.slot.started(self.process.pid)
+        try:
+            self.command("echo loaded")
+        except ngspice.SimulationError:
+            self.close(failed=True)
+            raise
+
+    def command(self, text):
+        """Send one or more command lines and return the output up to the mark, failing on any error."""
+        self.process.stdin.write(f"{text}\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise ngspice.SimulationError(f"ngspice ended during: {text.splitlines()[0]}")
+            self.log_file.write(line)
+            line = PROMPT.sub("", line.strip())
+            if line == MARK:
+                break
+            lower = line.lower()
+            if lower.startswith("error") or any(text in lower for text in FAILURES):
+                raise ngspice.SimulationError(f"{text.splitlines()[0]}: {line}")
+            lines.append(line)
+        self.log_file.flush()
+        return lines
+
+    def set_codes(self, levels, vdd):
+        changes = [f"alter v_{pin} dc={vdd if level else 0}" for pin, level in levels.items()
+                   if self.levels.get(pin) != level]
+        if changes:
+            self.command("\n".join(changes))
+        self.levels.update(levels)
+
+    def close(self, failed=False):
+        """Stop ngspice, free its slot and keep its CPU time."""
+        try:
+            if failed:
+                self.process.kill()
+            else:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        self.process.stdout.close()
+        self.log_file.close()
+        self.slot.release()
+        if not failed and self.process.returncode != 0:
+            raise ngspice.SimulationError(f"ngspice exit {self.process.returncode} in {self.folder}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(failed=kind is not None)
+
+
+def frequencies(session, coarse, trims, lowest_hz, vdd):
+    """Frequencies of the replica, A and B at one coarse code, each oscillator at its own trim code."""
+    session.set_codes(code_levels(coarse, trims), vdd)
+    session.command(f"tran {STEP_S:.3g} {stop_time(lowest_hz):.4e} 0 {STEP_S:.3g}")
+    name = "clocks_c{}_{}.txt".format(coarse, "_".join(f"{x}{trims[x]}" for x in OSCILLATORS))
     probes = [CLOCKS[x] for x in OSCILLATORS]
-    body = "\n".join(chain(coarse, trim, vdd) + [
-        ".option method=gear klu",
-        f".tran 10p {stop_time(lowest_hz):.3e} 0 10p",
-        ngspice.control_block("clocks.txt", [f"v({probe})" for probe in probes])])
-    usage = {}
-    ngspice.run(name, body, folder=folder, usage=usage)
-    CPU_SECONDS.append(usage.get("cpu_s", 0.0))
-    table = ngspice.read_table(folder / "clocks.txt", probes)
-    return {x: clock_frequency(table["time"], table[CLOCKS[x]], vdd / 2, SETTLE_S, PERIODS)
+    session.command(ngspice.save_command(name, [f"v({probe})" for probe in probes]).strip())
+    session.command("destroy all")
+    table = ngspice.read_table(session.folder / name, probes)
+    return {x: clock_frequency(table["time"], table[CLOCKS[x]], vdd / 2, SKIP, PERIODS)
             for x in OSCILLATORS}
 
 
@@ -255,9 +372,10 @@ def headroom_deck(vdd):
 
     Each copy sits in the bench on voltage-controlled sources that repeat
     the original's terminal voltages, so its vdsat is the original's
-    without naming the devices inside the cells.
+    without naming the devices inside the cells, whose names an extracted
+    netlist does not keep.
     """
-    lines = chain(COARSE_TOP, TRIM_TOP, vdd)
+    lines = chain(COARSE_TOP, {x: TRIM_TOP for x in OSCILLATORS}, vdd)
     prints = []
     for index, (name, drain, gate, source, kind, width, length) in enumerate(bias_devices()):
         tag = f"h{index}"
@@ -277,6 +395,14 @@ def headroom_deck(vdd):
         lines.append(f"echo {name} vds $&{vds} vdsat $&{vdsat}")
     lines += ["quit", ".endc"]
     return "\n".join(lines), [name for name, _, _ in prints]
+
+
+def headroom_run(vdd):
+    """Headroom rows and the CPU seconds of their own ngspice run."""
+    body, names = headroom_deck(vdd)
+    usage = {}
+    text = ngspice.run("range_headroom", body, usage=usage)
+    return parse_headroom(text, names), usage.get("cpu_s", 0.0)
 
 
 HEADROOM_LINE = re.compile(r"^(\S+) vds (\S+) vdsat (\S+)$")
@@ -303,28 +429,19 @@ def log(text):
     print(text, flush=True)
 
 
-def main():
-    vdd = ngspice.corner_vdd()
-    log(f"range: corner at {vdd} V, three oscillators, {WORKERS} runs at a time")
-    pool = futures.ThreadPoolExecutor(max_workers=WORKERS)
+def show(coarse, trims, values):
+    log(f"coarse {coarse:3d}: " + ", ".join(
+        f"{x} trim {trims[x]} {values[x] / 1e6:.3f} MHz" for x in OSCILLATORS))
 
-    # coarse ends and headroom
-    body, names = headroom_deck(vdd)
-    headroom_job = pool.submit(ngspice.run, "range_headroom", body)
-    ends = dict(zip((0, COARSE_TOP), pool.map(
-        lambda code: frequencies(code, TRIM_MID, END_LOWEST_HZ[code], vdd), (0, COARSE_TOP))))
-    for code in ends:
-        log(f"coarse {code:3d}, trim {TRIM_MID}: " + ", ".join(
-            f"{x} {ends[code][x] / 1e6:.2f} MHz" for x in OSCILLATORS))
-    print(f"coarse_low_mhz = {coarse_low(ends[0]) / 1e6:.2f}", flush=True)
-    print(f"coarse_high_mhz = {coarse_high(ends[COARSE_TOP]) / 1e6:.2f}", flush=True)
 
-    # coarse code nearest 625 MHz on the replica
+def search(session, ends, vdd):
+    """Coarse code whose replica lies nearest 625 MHz at trim 21, with every run made on the way."""
     replica = {code: ends[code]["rep"] for code in ends}
-    at_code = {}
-    if not replica[0] < TARGET_HZ < replica[COARSE_TOP]:
+    runs = dict(ends)
+    if not min(replica.values()) < TARGET_HZ < max(replica.values()):
         raise RangeError(f"625 MHz lies outside the coarse range of the replica "
-                         f"({replica[0] / 1e6:.1f} to {replica[COARSE_TOP] / 1e6:.1f} MHz)")
+                         f"({min(replica.values()) / 1e6:.1f} to {max(replica.values()) / 1e6:.1f} MHz)")
+    middle = {x: TRIM_MID for x in OSCILLATORS}
     for _ in range(SEARCH_ROUNDS):
         below = max(code for code in replica if replica[code] < TARGET_HZ)
         above = min(code for code in replica if replica[code] >= TARGET_HZ)
@@ -332,44 +449,61 @@ def main():
             break
         guess = code_estimate({below: replica[below], above: replica[above]}, TARGET_HZ)
         code = min(max(round(guess), below + 1), above - 1)
-        at_code[code] = frequencies(code, TRIM_MID, TRIM_LOWEST_HZ, vdd)
-        replica[code] = at_code[code]["rep"]
-        log(f"coarse {code:3d}, trim {TRIM_MID}: replica {replica[code] / 1e6:.2f} MHz")
+        runs[code] = frequencies(session, code, middle, SEARCH_LOWEST_HZ, vdd)
+        replica[code] = runs[code]["rep"]
+        show(code, middle, runs[code])
     else:
         raise RangeError(f"no code pair brackets 625 MHz after {SEARCH_ROUNDS} rounds")
-    coarse = nearest_code(replica, TARGET_HZ)
-    log(f"coarse code nearest 625 MHz: {coarse} ({replica[coarse] / 1e6:.2f} MHz)")
+    return nearest_code(replica, TARGET_HZ), runs
 
-    # trim codes at that coarse code
-    codes = sorted({0, TRIM_TOP} | {code for pair in STEP_PAIRS for code in pair})
-    if coarse not in at_code:
-        # the ends were run for the range alone, so code 21 is run again at full length
-        codes.append(TRIM_MID)
-    by_trim = dict(zip(codes, pool.map(lambda trim: frequencies(coarse, trim, TRIM_LOWEST_HZ, vdd), codes)))
-    if coarse in at_code:
-        by_trim[TRIM_MID] = at_code[coarse]
-    by_code = {x: {trim: by_trim[trim][x] for trim in by_trim} for x in OSCILLATORS}
+
+def main():
+    vdd = ngspice.corner_vdd()
+    _, _, root = ngspice.corner_files()
+    log(f"range: corner at {vdd} V, replica, A and B in one ngspice process")
+    middle = {x: TRIM_MID for x in OSCILLATORS}
+    session = Session("range", "\n".join(chain(0, middle, vdd)), root / "range")
+    with session:
+        # coarse ends
+        ends = {}
+        for code in (0, COARSE_TOP):
+            ends[code] = frequencies(session, code, middle, END_LOWEST_HZ[code], vdd)
+            show(code, middle, ends[code])
+        print(f"coarse_low_mhz = {coarse_low(ends[0]) / 1e6:.2f}", flush=True)
+        print(f"coarse_high_mhz = {coarse_high(ends[COARSE_TOP]) / 1e6:.2f}", flush=True)
+
+        # coarse code nearest 625 MHz on the replica
+        coarse, runs = search(session, ends, vdd)
+        log(f"coarse code nearest 625 MHz: {coarse} ({runs[coarse]['rep'] / 1e6:.2f} MHz)")
+
+        # trim codes at that coarse code, three oscillators at three codes a run
+        by_code = {x: {TRIM_MID: runs[coarse][x]} for x in OSCILLATORS}
+        for trims in rotations(TRIM_CODES):
+            values = frequencies(session, coarse, trims, TRIM_LOWEST_HZ, vdd)
+            show(coarse, trims, values)
+            for x in OSCILLATORS:
+                by_code[x][trims[x]] = values[x]
+
+    # the headroom copies would slow every transient, so they get their own operating point
+    rows, headroom_cpu_s = headroom_run(vdd)
+
     for x in OSCILLATORS:
         log(f"trim of {x}: " + ", ".join(f"{trim}: {by_code[x][trim] / 1e6:.3f}" for trim in sorted(by_code[x])))
-
     spans = trim_spans(by_code)
     down, up = worst_spans(spans)
     step, step_osc, step_low, step_high = largest_step(by_code)
     for x in OSCILLATORS:
         log(f"span of {x}: -{spans[x][0]:.2f} % / +{spans[x][1]:.2f} %")
     log(f"largest step: {step:.3f} % on {step_osc}, codes {step_low} to {step_high}")
-
-    rows = parse_headroom(headroom_job.result(), names)
     margin, device = headroom(rows)
     log(f"least headroom: {device}, vds {rows[device][0]:.3f} V, vdsat {rows[device][1]:.3f} V")
-    pool.shutdown()
 
     print(f"coarse_code = {coarse}")
     print(f"trim_down_pct = {down:.2f}")
     print(f"trim_up_pct = {up:.2f}")
     print(f"trim_step_pct = {step:.3f}")
     print(f"headroom_mv = {1000 * margin:.1f}")
-    print(f"range_cpu_s = {sum(CPU_SECONDS):.0f}")
+    print(f"range_cpu_s = {session.cpu_s + headroom_cpu_s:.0f}")
     return 0
 
 

@@ -1,5 +1,7 @@
 """Tests of the range bench measurements"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -30,48 +32,49 @@ def clock(frequency_hz, stop_s=40e-9, step_s=10e-12, edge_s=50e-12, delay_s=0.13
 def test_frequency_known_answer():
     print("clock of 625 MHz")
     time, wave = clock(625e6)
-    found = range_bench.clock_frequency(time, wave, MID, 3e-9, 10)
+    found = range_bench.clock_frequency(time, wave, MID, 2, 3)
     assert found == pytest.approx(625e6, rel=2e-5)
 
 
 def test_frequency_not_doubled_or_halved():
     print("clock of 1250 MHz read against one of 625 MHz")
-    fast = range_bench.clock_frequency(*clock(1250e6), MID, 3e-9, 10)
-    slow = range_bench.clock_frequency(*clock(625e6), MID, 3e-9, 10)
+    fast = range_bench.clock_frequency(*clock(1250e6), MID, 2, 3)
+    slow = range_bench.clock_frequency(*clock(625e6), MID, 2, 3)
     assert fast / slow == pytest.approx(2.0, rel=1e-4)
 
 
 def test_frequency_resolves_five_hundredths_of_a_percent():
     print("two clocks 0.05 % apart, sampled on different time grids")
-    low = range_bench.clock_frequency(*clock(625e6, seed=5), MID, 3e-9, 10)
-    high = range_bench.clock_frequency(*clock(625e6 * 1.0005, seed=6, delay_s=0.41e-9), MID, 3e-9, 10)
+    low = range_bench.clock_frequency(*clock(625e6, seed=5), MID, 2, 3)
+    high = range_bench.clock_frequency(*clock(625e6 * 1.0005, seed=6, delay_s=0.41e-9), MID, 2, 3)
     assert 100 * (high / low - 1) == pytest.approx(0.05, abs=0.005)
 
 
-def test_frequency_counts_only_after_settling():
-    print("clock that changes from 500 to 625 MHz at 10 ns")
+def test_frequency_counts_only_after_the_skipped_rises():
+    print("clock that changes from 500 to 625 MHz at 10 ns, after six rises")
     time, early = clock(500e6)
     _, late = clock(625e6)
     wave = np.where(time < 10e-9, early, late)
-    assert range_bench.clock_frequency(time, wave, MID, 12e-9, 10) == pytest.approx(625e6, rel=1e-4)
+    assert range_bench.clock_frequency(time, wave, MID, 6, 10) == pytest.approx(625e6, rel=1e-4)
+    assert range_bench.clock_frequency(time, wave, MID, 0, 4) == pytest.approx(500e6, rel=1e-4)
 
 
 def test_frequency_needs_enough_periods():
     print("too short a run fails")
-    time, wave = clock(625e6, stop_s=12e-9)
+    time, wave = clock(625e6, stop_s=5e-9)
     with pytest.raises(RangeError):
-        range_bench.clock_frequency(time, wave, MID, 3e-9, 10)
+        range_bench.clock_frequency(time, wave, MID, 2, 3)
 
 
 def test_frequency_refuses_garbled_input():
     print("garbled waveforms fail")
     time, wave = clock(625e6)
     with pytest.raises(RangeError):
-        range_bench.clock_frequency(time, wave[:-3], MID, 3e-9, 10)
+        range_bench.clock_frequency(time, wave[:-3], MID, 2, 3)
     with pytest.raises(RangeError):
-        range_bench.clock_frequency(time, np.zeros_like(wave), MID, 3e-9, 10)
+        range_bench.clock_frequency(time, np.zeros_like(wave), MID, 2, 3)
     with pytest.raises(Exception):
-        range_bench.clock_frequency(time, np.where(time > 20e-9, np.nan, wave), MID, 3e-9, 10)
+        range_bench.clock_frequency(time, np.where(time > 3e-9, np.nan, wave), MID, 2, 3)
 
 
 # coarse ends
@@ -125,7 +128,7 @@ def test_spans_need_all_three_codes():
 
 # trim steps
 
-def linear_trim(middle, step_pct, codes_wanted=(0, 1, 15, 16, 31, 32, 47, 48, 62, 63)):
+def linear_trim(middle, step_pct, codes_wanted=(0, 1, 21, 31, 32, 63)):
     return {code: middle * (1 + step_pct / 100) ** (code - 21) for code in codes_wanted}
 
 
@@ -158,7 +161,7 @@ def test_falling_step_counts_by_size():
 def test_step_needs_every_pair():
     print("a missing code of a pair fails")
     values = linear_trim(625e6, 0.3)
-    del values[48]
+    del values[32]
     with pytest.raises(RangeError):
         range_bench.largest_step({"a": values})
 
@@ -175,13 +178,127 @@ def test_code_estimate_recovers_a_power_law():
     print("a power law in (64 + code) gives back the code")
     law = {code: 1e6 * (64 + code) ** 0.55 for code in (0, 127)}
     target = 1e6 * (64 + 40) ** 0.55
-    assert range_bench.code_estimate(law, target) == pytest.approx(40, abs=1e-6)
+    assert range_bench.code_estimate(law, target, curvature=0) == pytest.approx(40, abs=1e-6)
+
+
+def test_code_estimate_recovers_a_curved_law():
+    print("a law whose slope falls with the code gives back the code, and the straight law misses it")
+
+    def law(code):
+        x = math.log(64 + code)
+        return math.exp(1.0 + 1.2 * x - 0.08 * x * x)
+
+    ends = {0: law(0), 127: law(127)}
+    assert range_bench.code_estimate(ends, law(40), curvature=-0.08) == pytest.approx(40, abs=1e-6)
+    assert range_bench.code_estimate(ends, law(40), curvature=0) > 43
+    print("the two codes nearest the target are used, whatever else is known")
+    known = {0: law(0), 39: law(39), 45: law(45), 127: law(127)}
+    assert range_bench.code_estimate(known, law(41)) == pytest.approx(41, abs=1e-6)
 
 
 def test_code_estimate_refuses_a_falling_curve():
     print("a frequency that falls with the code fails")
     with pytest.raises(RangeError):
         range_bench.code_estimate({0: 700e6, 127: 500e6}, 625e6)
+
+
+# runs
+
+def test_rotations_meet_every_code_once():
+    print("five runs give each oscillator each trim code once, three codes a run")
+    codes = (0, 1, 31, 32, 63)
+    runs = range_bench.rotations(codes)
+    assert len(runs) == len(codes)
+    for x in range_bench.OSCILLATORS:
+        assert sorted(run[x] for run in runs) == list(codes)
+    for run in runs:
+        assert len(set(run.values())) == 3
+
+
+def test_stop_time_holds_the_measured_rises():
+    print("a run at the lowest frequency holds rise SKIP + PERIODS with half a period to spare")
+    stop = range_bench.stop_time(560e6)
+    rises = range_bench.GATE_OPEN_S + (range_bench.SKIP + range_bench.PERIODS) / 560e6
+    assert rises + 0.5 / 560e6 <= stop < rises + 0.5 / 560e6 + range_bench.STEP_S
+    print("and ends on a whole step")
+    assert stop / range_bench.STEP_S == pytest.approx(round(stop / range_bench.STEP_S), abs=1e-6)
+
+
+def session(tmp_path, monkeypatch, body):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return range_bench.Session("divider", body, tmp_path / "session")
+
+
+def test_session_runs_and_alters(tmp_path, monkeypatch):
+    print("a divider reads half its source, then a quarter after alter")
+    with session(tmp_path, monkeypatch, "v_top top 0 2\nr1 top mid 1k\nr2 mid 0 1k") as run:
+        run.command("op")
+        assert "v(mid) = 1.000000e+00" in run.command("print v(mid)")
+        run.set_codes({"top": 0}, 1.8)
+        run.command("op")
+        assert "v(mid) = 0.000000e+00" in run.command("print v(mid)")
+    assert run.cpu_s > 0
+
+
+def test_session_fails_on_errors(tmp_path, monkeypatch):
+    print("a missing device, an unknown command or a missing vector fails")
+    with pytest.raises(range_bench.ngspice.SimulationError):
+        with session(tmp_path, monkeypatch, "v_top top 0 2\nr1 top 0 1k") as run:
+            run.command("alter v_nothere dc=1")
+    print("a deck that does not load fails at once")
+    with pytest.raises(range_bench.ngspice.SimulationError):
+        session(tmp_path, monkeypatch, "x1 top 0 no_such_cell")
+    for command in ("no_such_command", "print v(nothere)"):
+        with pytest.raises(range_bench.ngspice.SimulationError):
+            with session(tmp_path, monkeypatch, "v_top top 0 2\nr1 top 0 1k") as run:
+                run.command("op")
+                run.command(command)
+
+
+def fake_runs(monkeypatch, law):
+    """Stand in for the transistor runs with a frequency law of the coarse code, and count them."""
+    calls = []
+
+    def frequencies(session, coarse, trims, lowest_hz, vdd):
+        calls.append(coarse)
+        return {x: law(coarse) for x in range_bench.OSCILLATORS}
+
+    monkeypatch.setattr(range_bench, "frequencies", frequencies)
+    return calls
+
+
+def curved(code):
+    x = math.log(64 + code)
+    return 1e6 * math.exp(1.0 + 1.5 * x - 0.09 * x * x)
+
+
+def test_search_finds_the_nearest_code_in_few_runs(monkeypatch):
+    print("the search brackets 625 MHz with neighbouring codes and keeps the nearer")
+    target = range_bench.TARGET_HZ
+    for scale in (0.97, 1.0, 1.04):
+        law = lambda code, scale=scale: scale * curved(code) * target / curved(40.3)
+        calls = fake_runs(monkeypatch, law)
+        ends = {code: {x: law(code) for x in range_bench.OSCILLATORS} for code in (0, 127)}
+        coarse, runs = range_bench.search(None, ends, 1.8)
+        best = min(range(128), key=lambda code: abs(math.log(law(code) / target)))
+        assert coarse == best
+        assert law(coarse - 1) < target <= law(coarse + 1)
+        assert coarse in runs and len(calls) <= 3
+        print(f"  scale {scale}: code {coarse} in {len(calls)} runs")
+
+
+def test_search_refuses_a_range_that_misses_the_target(monkeypatch):
+    print("a coarse range wholly above 625 MHz fails")
+    fake_runs(monkeypatch, lambda code: 700e6 + code * 1e6)
+    ends = {code: {x: 700e6 + code * 1e6 for x in range_bench.OSCILLATORS} for code in (0, 127)}
+    with pytest.raises(RangeError):
+        range_bench.search(None, ends, 1.8)
 
 
 # headroom
@@ -248,3 +365,66 @@ def test_edge_shift_refuses_lost_edges_and_garbage():
     broken[3] = np.nan
     with pytest.raises(BurstError):
         edge_shift(reference, broken, 10e-9)
+
+
+# supply step
+
+from benches import osc_supply  # noqa: E402
+from benches.osc_supply import SupplyError  # noqa: E402
+
+
+def stepped_rises(before_s=1.6e-9, change=0.0, step_at_s=12e-9, stop_s=60e-9):
+    """Rise times of a clock whose period moves by the fraction change at step_at_s."""
+    rises, time = [], 0.3e-9
+    while time < stop_s:
+        rises.append(time)
+        time += before_s * (1 + change) if time >= step_at_s else before_s
+    return np.array(rises)
+
+
+def test_mean_period_known_answer():
+    print("a 1.6 ns clock reads 1.6 ns in any window")
+    rises = stepped_rises()
+    assert osc_supply.mean_period(rises, 5e-9, 12e-9) == pytest.approx(1.6e-9)
+    assert osc_supply.mean_period(rises, 40e-9, 58e-9) == pytest.approx(1.6e-9)
+
+
+def test_sensitivity_known_answer_and_sign():
+    print("a period 1.7 % shorter after a 1 % step reads -1.7 %/%, a longer one reads plus")
+    rises = stepped_rises(change=-0.017)
+    before = osc_supply.mean_period(rises, 5e-9, 12e-9)
+    after = osc_supply.mean_period(rises, 12.2e-9, 18.2e-9)
+    assert osc_supply.sensitivity(before, after, 0.01) == pytest.approx(-1.7, rel=1e-6)
+    rises = stepped_rises(change=0.008)
+    after = osc_supply.mean_period(rises, 42e-9, 58e-9)
+    assert osc_supply.sensitivity(before, after, 0.01) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_worst_supply_figure_in_both_orders():
+    print("the largest magnitude wins, whichever oscillator has it and whatever its sign")
+    assert osc_supply.worst({"rep": -1.2, "a": 0.9, "b": -1.5}) == (-1.5, "b")
+    assert osc_supply.worst({"b": -1.5, "a": 0.9, "rep": -1.2}) == (-1.5, "b")
+    assert osc_supply.worst({"rep": 0.4, "a": -0.3}) == (0.4, "rep")
+
+
+def test_supply_measures_refuse_garbage():
+    print("too few rises, a NaN, a zero period or no figures fail")
+    rises = stepped_rises()
+    with pytest.raises(SupplyError):
+        osc_supply.mean_period(rises, 5e-9, 6e-9)
+    broken = rises.copy()
+    broken[4] = np.nan
+    with pytest.raises(SupplyError):
+        osc_supply.mean_period(broken, 5e-9, 12e-9)
+    with pytest.raises(SupplyError):
+        osc_supply.sensitivity(0.0, 1.6e-9, 0.01)
+    with pytest.raises(SupplyError):
+        osc_supply.worst({})
+
+
+def test_supply_deck_steps_only_the_supply():
+    print("the deck keeps the range chain and replaces its supply with the step")
+    text = osc_supply.deck(32, 1.8)
+    supply = [line for line in text.splitlines() if line.startswith("v_vdd ")]
+    assert len(supply) == 1 and "pwl(" in supply[0] and "1.818" in supply[0]
+    assert "xrep ic_rep" in text and "xosc d db" in text and ".tran 10p" in text
