@@ -71,7 +71,14 @@ training: venv
 	$(PYTHON) tb/plot_training.py build/sim/training/spec/logic/tt/logic_calibration_trace.csv --out doc/training_trace.png
 
 lane_sweep: venv
-	$(PYTHON) benches/lane_sweep.py
+	$(PYTHON) benches/lane_sweep.py config signoff/lane.toml build/sim/lane_sweep/lane_sweep.toml
+	for corner in tt slow fast; do \
+	  for bench in lane_sweep_half lane_sweep_full; do \
+	    signoff sim build/sim/lane_sweep/lane_sweep.toml $$bench --corner $$corner \
+	      --out build/sim/lane_sweep/$$bench/$$corner; \
+	  done; \
+	done
+	$(PYTHON) benches/lane_sweep.py record build/sim/lane_sweep doc/lane_sweep.rst
 
 crossed: venv
 	$(PYTHON) crossed/run.py

@@ -126,18 +126,7 @@ def sweep(name, root, header, netlist):
     """Fit of each oscillator at one condition, and the slowing of A against B at equal codes."""
     vdd, temp = CONDITIONS[name]
     folder = root / f"sweep_{name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    state = {"runs": trim.locate_runs(vdd, temp), "done": []}
-    trim.save_state(folder, trim.stored(state))
-    commands = trim.control_start()
-    for run in state["runs"]:
-        commands += trim.run_commands(run)
-    commands += trim.stage_call("plan", folder) + ["quit"]
-    trim.run_deck(folder, f"sweep_{name}", header, netlist, trim.circuit(vdd), commands)
-
-    state = trim.load_state(folder)
-    if state["done"] != ["plan"]:
-        raise DriftError(f"sweep at {name}: stages done {state['done']}")
+    state, _ = trim.staged_run(folder, f"sweep_{name}", header, netlist, vdd, ["plan"], temp)
     log(f"fit at {name} ({vdd} V, {temp:g} C)")
     fits, residuals, found = trim.fit_all(state, folder)
     locate = trim.runs_of(state, "locate")
@@ -172,19 +161,20 @@ def stop_runs(direction, stops):
     return runs
 
 
-def measure_stops(direction, runs, root, header, netlist):
-    """Frequencies at every stop; stops with equal codes and conditions share one run."""
-    folder = root / f"stops_{direction}"
+def measure_stops(runs, root, header, netlist):
+    """Frequencies at every stop of both directions in one ngspice process; stops with equal codes and conditions share one run."""
+    folder = root / "stops"
     folder.mkdir(parents=True, exist_ok=True)
     first = {}
     for run in runs:
         first.setdefault(setting(run), run)
     unique = list(first.values())
+    log(f"stops: {len(runs)} in both directions, {len(unique)} runs")
     commands = trim.control_start()
     for run in unique:
         commands += trim.run_commands(run)
     commands.append("quit")
-    trim.run_deck(folder, f"stops_{direction}", header, netlist, trim.circuit(unique[0].vdd), commands)
+    trim.run_deck(folder, "stops", header, netlist, trim.circuit(unique[0].vdd), commands)
     found = {setting(run): trim.read_run(folder, run) for run in unique}
     return [found[setting(run)] for run in runs]
 
@@ -217,11 +207,11 @@ def main():
         jobs = {direction: pool.submit(track, direction, fits, folder) for direction in DIRECTIONS}
         tracks = {direction: job.result() for direction, job in jobs.items()}
 
-        # measure every stop on transistors
-        runs = {direction: stop_runs(direction, stops) for direction, stops in tracks.items()}
-        jobs = {direction: pool.submit(measure_stops, direction, runs[direction], folder, header, loaded)
-                for direction in DIRECTIONS}
-        found = {direction: job.result() for direction, job in jobs.items()}
+    # measure every stop on transistors
+    runs = {direction: stop_runs(direction, stops) for direction, stops in tracks.items()}
+    every = [run for direction in DIRECTIONS for run in runs[direction]]
+    measured = iter(measure_stops(every, folder, header, loaded))
+    found = {direction: [next(measured) for _ in runs[direction]] for direction in DIRECTIONS}
 
     errors = {name: [] for name in trim.NAMES}
     for direction in DIRECTIONS:

@@ -28,7 +28,6 @@ OSC_HZ = 625e6
 # burst gap and idle window of the MAC, in bits at the receiver's pins
 GAP_BITS = 32
 IDLE_LEAD_BITS = 4
-PRBS_BITS = 128
 MIN_PRBS_BITS = 127
 
 # The logic drives freeze from idle through gates alone, about 1 ns later.
@@ -44,6 +43,14 @@ START_S = 1e-9
 TAIL_S = 16e-9
 STEP_S = 10e-12
 
+# KLU takes about 14 % off the transient of a lane-size deck against the
+# default sparse solver, with edge times equal within 0.05 ps. Small decks
+# gain nothing, and .noise must keep the default solver. KLU can fail an
+# operating point that the default solver finds (the ripple deck), and
+# ngspice then falls back to a transient ramp that runs for hours, so each
+# deck that uses it must be seen to converge at every corner.
+SOLVER = ".option klu"
+
 
 @dataclass(frozen=True)
 class Mode:
@@ -57,17 +64,28 @@ MODES = {
     "full": Mode("full", 625e6, 0),
 }
 
-# Deck plans: name, idle rise after the first burst (bits), and each burst's
-# preamble length and polarity. With PRBS7 seed 0x7F a 16-bit preamble puts
-# the pattern's runs of seven zeros and ones on odd and even burst bits and
-# the inverse's seven zeros on even bits, and a 17-bit preamble the reverse,
-# so the four half-rate bursts sample each run on both clock edges. Full rate
-# samples on one edge, and each of its bursts carries both runs.
+# Deck plans: idle rise after the first burst (bits), and each burst's
+# preamble length, polarity and PRBS7 length. The PRBS7 sequence starts with
+# its seed, seven ones, and repeats them from bit 127. Behind a preamble that
+# ends in 0 the pattern holds a run of seven ones that ends on an even burst
+# bit and one that ends on an odd bit, and behind a preamble that ends in 1
+# the inverse does the same for zeros, so a half-rate deck of the pattern
+# and its inverse, 135 PRBS7 bits each, samples both runs on both clock
+# edges. Full rate samples on one edge, so its second burst only needs the
+# inverse's first run of zeros and the bit that ends it.
 PLANS = {
-    "half": (("gap14", 14, ((16, False), (16, True))),
-             ("gap20", 20, ((17, True), (17, False)))),
-    "full": (("gap14", 14, ((16, False), (17, True))),),
+    "half": {"gap14": (14, ((16, False, 135), (17, True, 135))),
+             "gap20": (20, ((16, False, 135), (17, True, 135)))},
+    "full": {"gap20": (20, ((16, False, 127), (17, True, 8))),
+             "gap14": (14, ((16, False, 127), (17, True, 8)))},
 }
+
+# Idle rises at the early edge of its window in the half-rate deck, which
+# leaves the burst's tail the least time to leave the demultiplexers, and at
+# the late edge in the full-rate deck, which leaves freeze the least time
+# before the next burst. The other deck of each mode is kept for the recorded
+# sweep.
+SIGNOFF_DECKS = {"half": ("gap14",), "full": ("gap20",)}
 
 
 @dataclass(frozen=True)
@@ -116,9 +134,16 @@ def channel_delay():
     return float(rlgc.pulse_delay())
 
 
-def burst_bits(preamble, inverted):
+def prbs_bits(count):
+    """PRBS7 with seed 0x7F, the seed's seven ones first."""
+    if count <= 7:
+        raise ValueError(f"a PRBS7 burst needs more than its 7 seed bits, not {count}")
+    return np.concatenate([np.ones(7, dtype=np.int8), measure.prbs7(count - 7)])
+
+
+def burst_bits(preamble, inverted, count):
     header = np.array([(index + 1) % 2 for index in range(preamble)], dtype=np.int8)
-    prbs = measure.prbs7(PRBS_BITS)
+    prbs = prbs_bits(count)
     return np.concatenate([header, 1 - prbs if inverted else prbs])
 
 
@@ -129,11 +154,11 @@ def make_deck(mode, name, idle_rise_bits, plan):
     # line bits, gaps as logic 0
     pieces, firsts = [], []
     length = 0
-    for index, (preamble, inverted) in enumerate(plan):
+    for index, (preamble, inverted, count) in enumerate(plan):
         if index:
             pieces.append(np.zeros(GAP_BITS, dtype=np.int8))
             length += GAP_BITS
-        bits = burst_bits(preamble, inverted)
+        bits = burst_bits(preamble, inverted, count)
         firsts.append(length)
         pieces.append(bits)
         length += bits.size
@@ -146,8 +171,8 @@ def make_deck(mode, name, idle_rise_bits, plan):
         raise ValueError(f"start of {START_S} s leaves no idle ahead of the first bit")
     times = first_far + ui * np.arange(line.size)
     bursts = []
-    for index, ((preamble, inverted), first) in enumerate(zip(plan, firsts)):
-        bits = line[first:first + PRBS_BITS + preamble]
+    for index, ((preamble, inverted, count), first) in enumerate(zip(plan, firsts)):
+        bits = line[first:first + preamble + count]
         bursts.append(Burst(f"{name}.{index + 1}", preamble, inverted, bits, first,
                             times[first:first + bits.size]))
     idle = []
@@ -162,11 +187,16 @@ def make_deck(mode, name, idle_rise_bits, plan):
                 tuple(bursts), line, delay, tuple(idle), stop)
 
 
-def decks(mode):
-    """The decks of a mode, each with its bursts, gap and idle timing."""
+def decks(mode, names=None):
+    """Decks of a mode, each with its bursts, gap and idle timing: the signoff decks, or those named."""
     if mode not in MODES:
         raise ValueError(f"mode must be one of {sorted(MODES)}, not {mode!r}")
-    return [make_deck(MODES[mode], name, rise, plan) for name, rise, plan in PLANS[mode]]
+    names = SIGNOFF_DECKS[mode] if names is None else names
+    unknown = [name for name in names if name not in PLANS[mode]]
+    if unknown or not names:
+        raise ValueError(f"no {mode} deck named {', '.join(unknown) or 'at all'}; "
+                         f"there are {', '.join(PLANS[mode])}")
+    return [make_deck(MODES[mode], name, *PLANS[mode][name]) for name in names]
 
 
 # deck text
@@ -253,6 +283,7 @@ def line_sources(deck):
 def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST):
     mode = MODES[deck.mode]
     return "\n".join([
+        SOLVER,
         f".include {LANE_NETLIST}",
         f".include {channel}",
         f"v_vdd vdd_source 0 {vdd}",
@@ -283,7 +314,8 @@ def compare_burst(mode, words, burst):
         received = measure.lane_bits(words)
     else:
         received = {"even_only": measure.lane_bits(words, "even_only")}
-    match = measure.compare_bits(received, burst.bits, MIN_PRBS_BITS)
+    # a burst shorter than 127 PRBS7 bits must overlap by its PRBS7 bits
+    match = measure.compare_bits(received, burst.bits, min(MIN_PRBS_BITS, burst.prbs_bits))
     missing = burst.bits.size - match.bits
     stream = received[match.which]
     index = np.arange(stream.size) + match.offset
@@ -409,10 +441,12 @@ def burst_line(burst):
 # runner
 
 def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=None, only=None):
-    """Run every deck of mode (or those named in only) at the signoff corner and return the lane figures."""
-    plans = [deck for deck in decks(mode) if only is None or deck.name in only]
-    if not plans:
-        raise ValueError(f"no {mode} deck named {only}")
+    """Run the signoff decks of mode (or those named in only) at the signoff corner and return the lane figures.
+
+    aperture is the sampler's setup and hold, or a function that returns
+    them once the decks have run, or None to run the sampler bench here.
+    """
+    plans = decks(mode, only)
     vdd = ngspice.corner_vdd()
     _, _, root = ngspice.corner_files()
     log(f"lane {mode}: codes coarse {codes.get('coarse')}, trim_r {codes.get('trim_r')}, "
@@ -422,12 +456,13 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
     # sampler aperture beside the decks, at most LANE_JOBS runs at a time
     jobs = int(os.environ.get("LANE_JOBS", len(plans) + 1))
     with futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        aperture_job = pool.submit(sampler_setup_hold.setup_hold) if aperture is None else None
         deck_jobs = [pool.submit(simulate_deck, deck, codes, vdd, root, step_s, channel, log)
                      for deck in plans]
-        if aperture_job:
-            aperture = aperture_job.result()
+        if aperture is None:
+            aperture = pool.submit(sampler_setup_hold.setup_hold, say=log).result
         runs = [job.result() for job in deck_jobs]
+    if callable(aperture):
+        aperture = aperture()
 
     # measure each deck
     results = []
@@ -440,6 +475,16 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
     return summarise(mode, results, aperture)
 
 
+def prbs_count(mode, bursts):
+    """PRBS7 bits compared: the smallest count in one burst at half rate, the sum over the bursts at full rate.
+
+    A full-rate deck carries a short second burst for its run of seven
+    zeros, so its count is taken over the deck.
+    """
+    counts = [burst["prbs_bits"] for burst in bursts]
+    return sum(counts) if mode == "full" else min(counts)
+
+
 def summarise(mode, results, aperture):
     bursts = [burst for deck in results for burst in deck["bursts"]]
     setup = min(bursts, key=lambda burst: burst["setup_ui"])
@@ -448,7 +493,7 @@ def summarise(mode, results, aperture):
     return {
         "mode": mode,
         "prbs_errors": sum(burst["errors"] for burst in bursts),
-        "prbs_bits": min(burst["prbs_bits"] for burst in bursts),
+        "prbs_bits": prbs_count(mode, bursts),
         "bits_compared": sum(burst["bits"] for burst in bursts),
         "bits_to_lock": max(burst["bits_to_lock"] for burst in bursts),
         "extra_clock_edges": max(abs(burst["extra_edges"]) for burst in bursts),
@@ -479,6 +524,7 @@ def figures(result):
         for burst in deck["bursts"]:
             tag = burst["name"].replace(".", "_")
             rows += [(f"{tag}_errors", burst["errors"]), (f"{tag}_bits", burst["bits"]),
+                     (f"{tag}_prbs_bits", burst["prbs_bits"]),
                      (f"{tag}_bits_to_lock", burst["bits_to_lock"]),
                      (f"{tag}_extra_clock_edges", burst["extra_edges"]),
                      (f"{tag}_setup_ui", burst["setup_ui"]), (f"{tag}_hold_ui", burst["hold_ui"]),

@@ -87,31 +87,26 @@ def predicted_frequencies(fits, codes):
             for name in oscillator.OSCILLATORS}
 
 
-def run_blocks(modes, vdd, for_estimates, log=log):
-    """Block benches, the fit and the calibration, at most two ngspice runs at a time."""
-    _, _, root = ngspice.corner_files()
+def run_blocks(vdd, log=log):
+    """Block benches, the fit and the calibration of both modes, with the supply and noise benches."""
     with futures.ThreadPoolExecutor(max_workers=model_blocks.PARALLEL) as pool:
         aperture_job = pool.submit(model_blocks.sampler_aperture, log)
-        sweep = model_blocks.oscillator_sweep(vdd, log, pool)
+        sweep = model_blocks.oscillator_sweep(vdd, log)
 
         # measure supply and noise at the coarse code near 625 MHz
-        supply_job = noise_job = None
-        if for_estimates:
-            period = 1 / oscillator.NOMINAL_HZ
-            supply_job = pool.submit(model_blocks.supply_sensitivity, sweep.trim_coarse, vdd, log)
-            noise_job = pool.submit(model_blocks.period_jitter, sweep.trim_coarse,
-                                    oscillator.REPLICA_TRIM, vdd, period, log)
+        period = 1 / oscillator.NOMINAL_HZ
+        supply_job = pool.submit(model_blocks.supply_sensitivity, sweep.trim_coarse, vdd, log)
+        noise_job = pool.submit(model_blocks.period_jitter, sweep.trim_coarse,
+                                oscillator.REPLICA_TRIM, vdd, period, log)
 
         # find the codes by the logic, then time the clock path at them
-        folder = root / "logic"
-        codes, calibration = calibrate(sweep, folder)
-        path_jobs = {mode: pool.submit(model_blocks.clock_path, mode, codes, vdd, log) for mode in modes}
+        codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
+        path_jobs = {mode: pool.submit(model_blocks.clock_path, mode, codes, vdd, log) for mode in UI}
         blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
                         predicted_frequencies(sweep.fits, codes),
                         {mode: job.result() for mode, job in path_jobs.items()})
-        if for_estimates:
-            blocks.sensitivity = supply_job.result()
-            blocks.sigma_period = noise_job.result()
+        blocks.sensitivity = supply_job.result()
+        blocks.sigma_period = noise_job.result()
     return blocks
 
 
@@ -228,17 +223,33 @@ def side_agreement_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
-def run_lane(mode, blocks, received):
+def lane_bench(mode, vdd, only=None):
+    """Codes by the model stage, the transistor lane at them, and the model's margins on its decks.
+
+    The lane deck starts as soon as the logic has found the codes, since it
+    is the longest run of the bench, and the clock path and sampler benches
+    that the comparison needs run beside it.
+    """
     from benches import lane
 
-    log(f"model margins on the lane's {mode}-rate decks")
-    bursts = [burst for deck in lane.decks(mode) for burst in deck.bursts]
-    setup, hold = model_margins(mode, blocks, received, bursts)
-    say("model_margin_setup_ui", setup)
-    say("model_margin_hold_ui", hold)
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        aperture_job = pool.submit(model_blocks.sampler_aperture, log)
+        sweep = model_blocks.oscillator_sweep(vdd, log)
+        codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
+        lane_job = pool.submit(lane.run, mode, codes, log=log, aperture=aperture_job.result, only=only)
+        path = model_blocks.clock_path(mode, codes, vdd, log)
+        blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
+                        predicted_frequencies(sweep.fits, codes), {mode: path})
+        report_blocks(blocks)
 
-    # run the transistor lane at the codes found
-    result = lane.run(mode, blocks.codes, log=log, aperture=blocks.aperture)
+        # model margins on the lane's decks at the codes found
+        log(f"model margins on the lane's {mode}-rate decks")
+        bursts = [burst for deck in lane.decks(mode, only) for burst in deck.bursts]
+        setup, hold = model_margins(mode, blocks, received_pulse(mode), bursts)
+        say("model_margin_setup_ui", setup)
+        say("model_margin_hold_ui", hold)
+        result = lane_job.result()
+
     lane.report(result, say=lambda text: print(text, flush=True))
     transistors = {"setup": result["margin_setup_ui"], "hold": result["margin_hold_ui"]}
     agreements = {"setup": side_agreement_pct(setup, transistors["setup"]),
@@ -248,6 +259,25 @@ def run_lane(mode, blocks, received):
     say("setup_agreement_pct", agreements["setup"], 2)
     say("hold_agreement_pct", agreements["hold"], 2)
     say("margin_agreement_pct", agreements[worse], 2)
+    return result
+
+
+def model_bench(vdd, corner):
+    """Block benches of both modes and the estimates at 1e-12."""
+    blocks = run_blocks(vdd)
+    report_blocks(blocks)
+    record = {"corner": corner}
+    for mode in UI:
+        received = received_pulse(mode)
+        values, smallest = channel_eye(mode, received)
+        prefix = "half_rate" if mode == "half" else "full_rate"
+        say(f"{prefix}_main_cursor", values[1])
+        say(f"{prefix}_eye_height_mv", 2000 * smallest, 1)
+        sets = pattern_edges(mode, blocks, received)
+        result = estimate(mode, blocks, sets)
+        report_estimate(mode, result, UI[mode])
+        record[mode] = eye_record(mode, result, blocks, sets)
+    (ngspice.corner_files()[2] / "eye.json").write_text(json.dumps(record, indent=1))
 
 
 # main
@@ -258,46 +288,36 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def report_cpu():
-    """CPU seconds of the bench so far, and of each block's ngspice runs."""
+def report_cpu(lane_result=None):
+    """CPU seconds of the bench, of each block's ngspice runs and of the lane decks."""
     total = cpu_seconds()
     say("model_cpu_s", total, 1)
     for block, seconds in sorted(model_blocks.CPU_S.items()):
         say(f"cpu_{block}_s", seconds, 1)
-    # the sampler bench runs ngspice by itself, so its share is what is left
-    say("cpu_sampler_and_python_s", total - sum(model_blocks.CPU_S.values()), 1)
+    decks = lane_result["cpu_s"] if lane_result else 0.0
+    if lane_result:
+        say("cpu_lane_decks_s", decks, 1)
+    # Python and Icarus run in this process and its children beside ngspice
+    say("cpu_python_and_logic_s", total - sum(model_blocks.CPU_S.values()) - decks, 1)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("target", choices=["model", "lane", "lane_full"])
+    parser.add_argument("--deck", action="append", help="lane deck in place of the signoff deck (repeatable)")
     args = parser.parse_args()
+    if args.deck and args.target == "model":
+        parser.error("--deck needs a lane target")
     vdd = ngspice.corner_vdd()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     started = time.time()
     log(f"model bench {args.target} at {corner}, {vdd} V")
 
-    modes = ("half", "full") if args.target == "model" else (LANE_MODES[args.target],)
-    blocks = run_blocks(modes, vdd, for_estimates=args.target == "model")
-    report_blocks(blocks)
-    received = {mode: received_pulse(mode) for mode in modes}
-
     if args.target == "model":
-        record = {"corner": corner}
-        for mode in modes:
-            values, smallest = channel_eye(mode, received[mode])
-            prefix = "half_rate" if mode == "half" else "full_rate"
-            say(f"{prefix}_main_cursor", values[1])
-            say(f"{prefix}_eye_height_mv", 2000 * smallest, 1)
-            sets = pattern_edges(mode, blocks, received[mode])
-            result = estimate(mode, blocks, sets)
-            report_estimate(mode, result, UI[mode])
-            record[mode] = eye_record(mode, result, blocks, sets)
-        (ngspice.corner_files()[2] / "eye.json").write_text(json.dumps(record, indent=1))
+        model_bench(vdd, corner)
         report_cpu()
     else:
-        report_cpu()
-        run_lane(modes[0], blocks, received[modes[0]])
+        report_cpu(lane_bench(LANE_MODES[args.target], vdd, args.deck))
     log(f"model bench {args.target} done in {time.time() - started:.0f} s")
 
 

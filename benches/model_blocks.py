@@ -1,6 +1,5 @@
 """Block benches of the lane model"""
 
-import concurrent.futures as futures
 import sys
 import threading
 from collections import Counter
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import far_end, ngspice, sampler_setup_hold  # noqa: E402
+from benches import far_end, lane, ngspice, sampler_setup_hold, trim  # noqa: E402
 from model import block_measure, clocking, jitter, measure, oscillator  # noqa: E402
 
 STEP_S = 10e-12
@@ -21,12 +20,9 @@ COARSE_BITS = 7
 TRIM_BITS = 6
 PARALLEL = 2
 
-# oscillator sweep
-SWEEP_COARSE = (0, 40, 80, 127)
-SWEEP_TRIMS = (0, 42, 63)
-HOLD_OPEN_S = 0.2e-9
-# The ring's last four periods are measured and checked against each other, and
-# the first period after start-up must fall before them down to 400 MHz.
+# replica record for the supply sensitivity: the ring's last four periods
+# are measured and checked against each other, and the first period after
+# start-up must fall before them down to 400 MHz
 OSC_SETTLE_S = 1e-9
 OSC_STOP_S = 14e-9
 
@@ -129,70 +125,6 @@ def run_tables(block, name, body, probes, stop_s, settings=({},)):
 
 # oscillator frequency
 
-def oscillator_deck(coarse, trims, vdd):
-    """Replica, A and B on one bias DAC, each clock into the count divider and its wire.
-
-    A and B are held open together from HOLD_OPEN_S, so each restarts cleanly.
-    The replica has no gate and starts from its operating point.
-    """
-    levels = {**code_levels(coarse, trims), "half": 1, "d": 1, "db": 0, "sel0": 0, "sel1": 0}
-    return "\n".join([
-        f"v_vdd vdd 0 {vdd}",
-        reference_sources(),
-        level_sources(levels, vdd),
-        f"v_freeze freeze 0 {vdd}",
-        step_source("hold_a", HOLD_OPEN_S, vdd),
-        step_source("hold_b", HOLD_OPEN_S, vdd),
-        f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
-        f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
-        f"xosc d db half freeze hold_a hold_b ic_a ic_b {TRIMS_A} {TRIMS_B} clk_a clk_b vdd 0 gated_osc_pair",
-        "xcount clk_rep clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
-        bias_load("ic_mux"),
-        "cw_ic_rep ic_rep 0 40f $ 200 um",
-        "cw_ic_a ic_a 0 40f $ 200 um",
-        "cw_ic_b ic_b 0 40f $ 200 um",
-        "cw_clk_rep clk_rep 0 20f $ 100 um",
-        "cw_clk_a clk_a 0 20f $ 100 um",
-        "cw_clk_b clk_b 0 20f $ 100 um",
-        "cw_fdiv fdiv 0 60f $ 300 um",
-    ])
-
-
-def code_setting(coarse, trims, vdd):
-    return {f"v_{pin}": vdd if value else 0.0 for pin, value in code_levels(coarse, trims).items()}
-
-
-def run_oscillators(name, configs, vdd):
-    """Frequencies (Hz) of the replica, A and B for each (coarse, trims) config, in one ngspice run."""
-    probes = ["clk_rep", "clk_a", "clk_b"]
-    coarse, trims = configs[0]
-    settings = [code_setting(*config, vdd) for config in configs]
-    tables = run_tables("oscillators", name, oscillator_deck(coarse, trims, vdd), probes, OSC_STOP_S,
-                        settings)
-    found = []
-    for table in tables:
-        keep = table["time"] >= OSC_SETTLE_S
-        found.append({key: block_measure.settled_frequency(table["time"][keep], table[probe][keep], vdd / 2)
-                      for key, probe in zip(oscillator.OSCILLATORS, probes)})
-    return found
-
-
-def sweep_points(groups, vdd, log=log, pool=None):
-    """(coarse, trim, hz) points of each oscillator; each group of configs is one ngspice run."""
-    points = {name: [] for name in oscillator.OSCILLATORS}
-    names = [f"osc_{'_'.join(str(coarse) for coarse, _ in group)}" for group in groups]
-    with futures.ThreadPoolExecutor(max_workers=PARALLEL) as own:
-        jobs = [(pool or own).submit(run_oscillators, name, group, vdd) for name, group in zip(names, groups)]
-        for group, job in zip(groups, jobs):
-            found_list = job.result()
-            for (coarse, trims), found in zip(group, found_list):
-                log(f"  coarse {coarse:3d}, trims {trims['rep']}/{trims['a']}/{trims['b']}: "
-                    + ", ".join(f"{name} {found[name] / 1e6:.2f} MHz" for name in oscillator.OSCILLATORS))
-                for name in oscillator.OSCILLATORS:
-                    points[name].append((coarse, trims[name], found[name]))
-    return points
-
-
 @dataclass(frozen=True)
 class Sweep:
     fits: dict
@@ -201,37 +133,28 @@ class Sweep:
     trim_coarse: int
 
 
-def oscillator_sweep(vdd, log=log, pool=None):
-    """Coarse codes at trim 21, then trims at the code nearest 625 MHz, and the fit of each oscillator.
+def oscillator_sweep(vdd, log=log):
+    """Fit of each oscillator to the trim bench's sweep, in one ngspice process.
 
-    Each trim deck gives the three oscillators different trims, so three decks
-    cover trims 0, 42 and 63 for all of them.
+    Two locating coarse codes at trim 21 place the code nearest 625 MHz,
+    where three runs give every oscillator trims 0, 21 and 63, with the
+    same circuit, loads and record lengths as each trim sample.
     """
-    log("oscillator sweep: coarse codes " + ", ".join(map(str, SWEEP_COARSE)) + " at trim 21")
-    middle = oscillator.REPLICA_TRIM
-    flat = {name: middle for name in oscillator.OSCILLATORS}
-    configs = [(coarse, flat) for coarse in SWEEP_COARSE]
-    half = len(configs) // 2
-    points = sweep_points([configs[:half], configs[half:]], vdd, log, pool)
+    header, netlist, root = ngspice.corner_files()
+    folder = root / "oscillators"
+    log("oscillator sweep: coarse codes " + ", ".join(map(str, trim.LOCATE)) + " at trim 21, "
+        "then trims " + ", ".join(map(str, trim.SPAN_TRIMS)) + " near 625 MHz")
+    state, usage = trim.staged_run(folder, "oscillators", header, netlist, vdd, ["plan"])
+    with CPU_LOCK:
+        CPU_S["oscillators"] += usage["cpu_s"]
 
-    # place the trim decks near 625 MHz by the replica's coarse curve
-    rep_hz = np.array([hz for _, _, hz in points["rep"]])
-    chosen = int(np.interp(oscillator.NOMINAL_HZ, rep_hz, SWEEP_COARSE)) if np.all(np.diff(rep_hz) > 0) \
-        else SWEEP_COARSE[int(np.argmin(np.abs(rep_hz - oscillator.NOMINAL_HZ)))]
-    rotations = [dict(zip(oscillator.OSCILLATORS, np.roll(SWEEP_TRIMS, shift).tolist()))
-                 for shift in range(len(SWEEP_TRIMS))]
-    log(f"oscillator sweep: trims {', '.join(map(str, SWEEP_TRIMS))} at coarse code {chosen}")
-    extra = sweep_points([[(chosen, trims) for trims in rotations]], vdd, log, pool)
-    for name in oscillator.OSCILLATORS:
-        points[name] += extra[name]
-
-    fits, residual = {}, {}
-    for name in oscillator.OSCILLATORS:
-        fits[name], residual[name] = oscillator.fit(points[name])
-        fit = fits[name]
-        log(f"  fit {name}: t0 {fit.t0_ns:.4f} ns, k {fit.k_ns:.4f} ns, beta {fit.beta:.4f}, "
-            f"m {fit.m:.1f}, largest residual {residual[name]:.3f} %")
-    return Sweep(fits, residual, points, chosen)
+    runs = trim.runs_of(state, "locate") + trim.runs_of(state, "span")
+    found = {run.name: trim.read_run(folder, run) for run in runs}
+    for run in runs:
+        log(f"  coarse {run.coarse:3d}, trims {run.trims['rep']}/{run.trims['a']}/{run.trims['b']}: "
+            + ", ".join(f"{name} {found[run.name][name] / 1e6:.2f} MHz" for name in oscillator.OSCILLATORS))
+    fits, residual, _ = trim.fit_all(state, folder)
+    return Sweep(fits, residual, trim.points_of(runs, found), state["center"])
 
 
 # front end and clock path
@@ -269,6 +192,7 @@ def clock_path_deck(mode, codes, bits, vdd):
               "hold_a": 0, "hold_b": 0}
     stop = timed[-1][0] + ui + TAIL_S
     body = "\n".join([
+        lane.SOLVER,
         f"v_vdd vdd 0 {vdd}",
         reference_sources(("iref_dac", "iref_amp")),
         level_sources(levels, vdd),
@@ -393,15 +317,12 @@ APERTURE_STEPS = 7
 
 def sampler_aperture(log=log):
     """Setup and hold (s) at the sampler pins for each captured polarity, by the sampler bench."""
-    log(f"sampler setup and hold, {APERTURE_STEPS} bisection steps")
-    bench = sampler_setup_hold.Bench()
-    bench.reference()
-    cases = sampler_setup_hold.CASES
-    sampler_setup_hold.bisect_many(bench.probe, [APERTURE_BRACKETS[case] for case in cases],
-                                   APERTURE_STEPS)
-    passing = bench.passing
-    return {"setup": {"one": passing["setup_one"], "zero": passing["setup_zero"]},
-            "hold": {"one": passing["hold_one"], "zero": passing["hold_zero"]}}
+    log(f"sampler setup and hold, {APERTURE_STEPS} bisection steps in one run")
+    bench = sampler_setup_hold.Bench(log)
+    passing = bench.run(APERTURE_BRACKETS, APERTURE_STEPS)
+    with CPU_LOCK:
+        CPU_S["sampler"] += bench.cpu_s
+    return sampler_setup_hold.aperture(passing)
 
 
 # supply sensitivity

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import codes, far_end, ngspice  # noqa: E402
+from benches import far_end, lane, ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
 BIT_RATE = 1.25e9
@@ -87,7 +87,9 @@ def log(text):
 
 
 def child_cpu_s():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 # stimulus
@@ -148,18 +150,17 @@ def rail_levels(levels):
 
 
 def lane_deck(found, vdd, supply, bits):
-    levels = {**codes.bus("code", codes.COARSE_BITS, found["coarse"]),
-              **codes.bus("trim_r", codes.TRIM_BITS, found.get("trim_r", codes.REPLICA_TRIM)),
-              **codes.bus("trim_a", codes.TRIM_BITS, found["trim_a"]),
-              **codes.bus("trim_b", codes.TRIM_BITS, found["trim_b"]),
-              "half": 1, "hold_a": 0, "hold_b": 0, "sel0": 0, "sel1": 0}
+    levels = lane.code_levels(lane.MODES["half"], found)
     text, timed = far_end.pwl(BIT_RATE, bits, first_bit_s())
     release = first_bit_s() - FREEZE_LEAD_BITS * UI
     stop = timed[-1][0] + UI + TAIL_S
+    # Keep the default solver. With KLU the operating point of this deck fails
+    # every stepping method at tt and falls back to a transient ramp that runs
+    # for hours, while the default solver converges in one gmin stepping.
     return "\n".join([
         f".include {ROOT / 'lane' / 'rx_lane.spice'}",
         f"v_vdd vdd 0 {supply}",
-        codes.reference_sources(vdd),
+        lane.reference_sources(),
         rail_levels(levels),
         f"v_freeze freeze 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)",
         f"v_far_p source_p 0 {text.positive}",
@@ -322,9 +323,13 @@ def write_csv(path, rows):
 
 # bench
 
-def get_codes(log=log):
-    """Oscillator codes near 625 MHz at the corner, from the transistor search stand-in."""
-    return codes.find_codes(OSC_HZ, log)
+def get_codes(vdd, folder, log=log):
+    """Oscillator codes that the logic finds on the oscillators fitted at the corner, as the lane gets them."""
+    from benches import model, model_blocks
+
+    sweep = model_blocks.oscillator_sweep(vdd, log)
+    found, _ = model.calibrate(sweep, folder)
+    return found
 
 
 def simulate(name, found, vdd, supply, bits):
@@ -333,43 +338,35 @@ def simulate(name, found, vdd, supply, bits):
     table_path = folder / "waves.txt"
     control = ngspice.control_block(table_path.name, list(SAVED.values()))
     log(f"{name}: {len(bits)} bits")
-    ngspice.run(name, lane_deck(found, vdd, supply, bits) + "\n" + control, folder=folder)
-    return read_waves(table_path)
-
-
-def given_codes(text):
-    """Codes typed as coarse,trim_a,trim_b, to rerun a corner without the search."""
-    try:
-        coarse, trim_a, trim_b = (int(part) for part in text.split(","))
-    except ValueError as error:
-        raise argparse.ArgumentTypeError(f"codes must be coarse,trim_a,trim_b, not {text!r}") from error
-    if not 0 <= coarse < 1 << codes.COARSE_BITS or not all(
-            0 <= trim < 1 << codes.TRIM_BITS for trim in (trim_a, trim_b)):
-        raise argparse.ArgumentTypeError(f"codes out of range: {text}")
-    return {"coarse": coarse, "trim_a": trim_a, "trim_b": trim_b}
+    usage = {}
+    ngspice.run(name, lane_deck(found, vdd, supply, bits) + "\n" + control, folder=folder,
+                size_gb=ngspice.LANE_GB, usage=usage)
+    log(f"{name}: ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s")
+    return read_waves(table_path), usage["cpu_s"]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--codes", type=given_codes,
-                        help="coarse,trim_a,trim_b in place of the code search")
+    parser.add_argument("--codes", type=lane.parse_codes,
+                        help="coarse,trim_r,trim_a,trim_b in place of the model stage")
     args = parser.parse_args()
     vdd = ngspice.corner_vdd()
     _, _, root = ngspice.corner_files()
 
-    log("oscillator codes")
-    found = args.codes or get_codes()
-    log(f"codes: coarse {found['coarse']}, trim_a {found['trim_a']}, trim_b {found['trim_b']}, "
-        f"{child_cpu_s():.0f} CPU s")
+    log("oscillator codes by the logic on the fitted oscillators")
+    found = args.codes or get_codes(vdd, root / "logic")
+    lane.code_levels(lane.MODES["half"], found)
+    codes_cpu = child_cpu_s()
+    log(f"codes: coarse {found['coarse']}, trim_r {found['trim_r']}, trim_a {found['trim_a']}, "
+        f"trim_b {found['trim_b']}, {codes_cpu:.0f} CPU s")
 
     # quiet run with droops, and rippled run, one ngspice thread each
     starts = droop_starts()
     jobs = {"quiet": (step_supply(vdd, starts), pattern(len(STEP_PLAN))),
             "ripple": (ripple_supply(vdd), pattern(RIPPLE_WARM_PERIODS + RIPPLE_PERIODS))}
     with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        tables = dict(zip(jobs, pool.map(lambda name: simulate(name, found, vdd, *jobs[name]),
-                                         jobs)))
-
+        runs = dict(zip(jobs, pool.map(lambda name: simulate(name, found, vdd, *jobs[name]), jobs)))
+    tables = {name: table for name, (table, _) in runs.items()}
     log(f"lane runs done, {child_cpu_s():.0f} CPU s in all")
 
     level = vdd / 2
@@ -401,8 +398,13 @@ def main():
         timing = reference_for(len(STEP_PLAN), polarity, quiet).timing_s
         print(f"reference_{polarity}_ps = {timing * 1e12:.2f}")
     print(f"coarse_code = {found['coarse']}")
+    print(f"trim_r_code = {found['trim_r']}")
     print(f"trim_a_code = {found['trim_a']}")
     print(f"trim_b_code = {found['trim_b']}")
+    print(f"cpu_codes_s = {codes_cpu:.1f}")
+    for name, (_, seconds) in runs.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"ripple_cpu_s = {child_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

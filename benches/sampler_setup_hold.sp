@@ -2,10 +2,7 @@
 
 .option method=gear
 .param period=1.6n
-.param half_vdd={vdd/2}
 .param edge=60p
-.param test_edge={0.4n+2*period}
-.param stop_time={test_edge+1.3n}
 
 vdd_drive vdrive 0 {vdd}
 vdd_lane vlane 0 {vdd}
@@ -30,12 +27,6 @@ cw_wck wck 0 60f
 vq_even q_dummy_even 0 0
 vq_odd q_dummy_odd 0 0
 
-* data sources: setup one, setup zero, hold one, hold zero
-vsrc1 src1 0 pwl(0 0 {test_edge-setup_one_src} 0 {test_edge-setup_one_src+edge} {vdd})
-vsrc2 src2 0 pwl(0 {vdd} {test_edge-setup_zero_src} {vdd} {test_edge-setup_zero_src+edge} 0)
-vsrc3 src3 0 pwl(0 0 {test_edge-800p} 0 {test_edge-800p+edge} {vdd} {test_edge+hold_one_src} {vdd} {test_edge+hold_one_src+edge} 0)
-vsrc4 src4 0 pwl(0 {vdd} {test_edge-800p} {vdd} {test_edge-800p+edge} 0 {test_edge+hold_zero_src} 0 {test_edge+hold_zero_src+edge} {vdd})
-
 * CMOS data drivers, 100 um of wire at each d
 .subckt data_driver in out vdd vss
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -52,6 +43,7 @@ xp qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 cw q vss 10f
 .ends q_load
 
+* one sampler for each case: setup one, setup zero, hold one, hold zero
 xdrv1 src1 d1 vdrive 0 data_driver
 xdrv2 src2 d2 vdrive 0 data_driver
 xdrv3 src3 d3 vdrive 0 data_driver
@@ -64,5 +56,3 @@ xload1 q1 vlane 0 q_load
 xload2 q2 vlane 0 q_load
 xload3 q3 vlane 0 q_load
 xload4 q4 vlane 0 q_load
-
-.tran 2p {stop_time} 0 4p

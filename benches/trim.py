@@ -37,13 +37,25 @@ HOLD_RAMP_S = 50e-12 / 0.6
 PERIODS = 2
 SPREAD = 1e-3
 
+# Longest run, 2000 steps. A fit that predicts a clock far below the range
+# would otherwise plan a run of microseconds at a 10 ps step, which takes
+# hours, so the plan fails instead.
+MAX_STOP_S = 20e-9
+
 # Locating codes at trim 21, each with a floor under its slowest clock at
 # every corner and sample, which sets the length of its run.
 LOCATE = {48: 480e6, 112: 580e6}
 
 # Trims at the coarse code near 625 MHz, one Latin rotation over the three
-# oscillators, so four runs give each of them every trim.
-SPAN_TRIMS = (0, 1, MIDDLE, 63)
+# oscillators, so three runs give each of them every trim. With the two
+# locating codes each fit has five points, and a fourth trim (code 1) moved
+# the fit's gap at the codes found by at most 0.015 % in 15 samples.
+SPAN_TRIMS = (0, MIDDLE, 63)
+
+# Every code of a fit handed to the logic must give a clock in this range
+# (Hz). The logic's oscillator model toggles once a half period, so a fit
+# whose period nears zero at some code would stall Icarus for hours.
+FIT_RANGE_HZ = (100e6, 5e9)
 
 # lowest frequency of a run against its prediction at trim 21 or by the fit
 SPAN_FLOOR = 0.88
@@ -89,7 +101,11 @@ def run_length(lowest_hz):
     if not lowest_hz > 0:
         raise TrimError(f"lowest frequency must be positive, not {lowest_hz!r}")
     period = 1.0 / lowest_hz
-    return HOLD_OPEN_S + (PERIODS + 1.8) * period
+    stop = HOLD_OPEN_S + (PERIODS + 1.8) * period
+    if stop > MAX_STOP_S:
+        raise TrimError(f"a clock of {lowest_hz / 1e6:.1f} MHz needs a run of {stop * 1e9:.1f} ns, "
+                        f"longer than the limit of {MAX_STOP_S * 1e9:.0f} ns")
+    return stop
 
 
 def latin(trims, index):
@@ -251,15 +267,6 @@ def span_pct(by_trim):
     return 100 * (by_trim[0] / middle - 1), 100 * (by_trim[63] / middle - 1)
 
 
-def largest_step_pct(by_trim):
-    """Largest frequency step (%) between neighbouring trims among those seen, and its lower code."""
-    pairs = [(code, by_trim[code + 1] / by_trim[code] - 1) for code in sorted(by_trim) if code + 1 in by_trim]
-    if not pairs:
-        raise TrimError("no two neighbouring trims were run")
-    code, step = max(pairs, key=lambda pair: abs(pair[1]))
-    return 100 * step, code
-
-
 def power_law(points, target_hz=TARGET_HZ):
     """Frequency against coarse code as a power of the DAC current, through the two points nearest target_hz.
 
@@ -358,11 +365,24 @@ def fit_all(state, folder):
     return fits, residuals, found
 
 
+def check_fit_range(fits, limits=FIT_RANGE_HZ):
+    """Refuse a fit that gives a clock outside limits (Hz) at any coarse code and trim."""
+    coarse, trims = np.meshgrid(np.arange(oscillator.COARSE_TOP + 1), np.arange(oscillator.TRIM_TOP + 1))
+    low, high = limits
+    for name, fit in fits.items():
+        with np.errstate(all="ignore"):
+            hz = oscillator.frequency_hz(fit, coarse, trims)
+        if not np.all(np.isfinite(hz)) or hz.min() < low or hz.max() > high:
+            raise TrimError(f"the fit of {name} gives {np.nanmin(hz) / 1e6:.1f} to {np.nanmax(hz) / 1e6:.1f} MHz "
+                            f"over the codes, outside {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
+
+
 def plan_check(state, folder):
     """Fit, calibration by the logic, and the runs at the codes found."""
     from tb import logic
 
     fits, residuals, _ = fit_all(state, folder)
+    check_fit_range(fits)
     params = oscillator.logic_parameters(fits)
     (Path(folder) / "model_params.txt").write_text(oscillator.plusarg_text(params))
     log("trim stage calibrate: the logic on the fitted oscillators")
@@ -436,29 +456,35 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def trim_run(folder, header, netlist, vdd):
-    """Sweep, fit, calibration and check in one ngspice process, so that one mismatch sample serves all."""
+def staged_run(folder, name, header, netlist, vdd, stages, temp=None):
+    """Locating runs and then each named stage in one ngspice process; the state they leave."""
     folder.mkdir(parents=True, exist_ok=True)
-    state = {"runs": locate_runs(vdd), "done": []}
+    state = {"runs": locate_runs(vdd, temp), "done": []}
     save_state(folder, stored(state))
     commands = control_start()
     for run in state["runs"]:
         commands += run_commands(run)
-    for name in STAGES:
-        commands += stage_call(name, folder)
+    for stage_name in stages:
+        commands += stage_call(stage_name, folder)
     commands.append("quit")
-    run_deck(folder, "trim", header, netlist, circuit(vdd), commands)
+    usage = run_deck(folder, name, header, netlist, circuit(vdd), commands)
 
     # repeat what the stages said inside ngspice
     # Progress lines of ngspice may run into them, so each is cut at its start.
-    for line in (folder / "trim.log").read_text(errors="replace").splitlines():
+    for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
         starts = [line.find(mark) for mark in ("trim stage", "  fit ", "  codes:") if mark in line]
         if starts:
             log(line[min(starts):])
 
     state = load_state(folder)
-    if state["done"] != list(STAGES):
-        raise TrimError(f"stages done: {state['done']}, expected {list(STAGES)}")
+    if state["done"] != list(stages):
+        raise TrimError(f"stages done: {state['done']}, expected {list(stages)}")
+    return state, usage
+
+
+def trim_run(folder, header, netlist, vdd):
+    """Sweep, fit, calibration and check in one ngspice process, so that one mismatch sample serves all."""
+    state, _ = staged_run(folder, "trim", header, netlist, vdd, list(STAGES))
     return state
 
 
@@ -491,18 +517,15 @@ def report(state, folder):
                 - error_pct(trimmed[name])) for name in NAMES]
     say("fit_gap_pct", max(gaps), 3)
 
-    # report span and steps at the rotation's coarse code
+    # report the span at the rotation's coarse code
     spans = runs_of(state, "span")
     found = {run.name: read_run(folder, run) for run in spans}
     say("span_coarse_code", state["center"])
     for name in NAMES:
         by_trim = {run.trims[name]: found[run.name][name] for run in spans}
         down, up = span_pct(by_trim)
-        step, code = largest_step_pct(by_trim)
         say(f"{LABELS[name]}_span_down_pct", down, 2)
         say(f"{LABELS[name]}_span_up_pct", up, 2)
-        say(f"{LABELS[name]}_step_max_pct", step, 3)
-        log(f"  {LABELS[name]}: largest step seen from trim {code} to {code + 1}")
 
 
 def main():

@@ -178,22 +178,42 @@ def runs_of_seven(bits):
     return found
 
 
+def all_decks(mode):
+    return lane.decks(mode, list(lane.PLANS[mode]))
+
+
+def test_prbs_starts_with_its_seed():
+    print("PRBS7 of the lane: the seed's seven ones, then x^7 + x^6 + 1, period 127")
+    bits = lane.prbs_bits(140)
+    assert list(bits[:14]) == [1] * 7 + [0] * 6 + [1]
+    assert np.array_equal(bits[7:], measure.prbs7(133))
+    assert np.array_equal(bits[127:134], np.ones(7))
+    assert np.array_equal(bits[:13], far_end.prbs7(13))
+
+
 @pytest.mark.parametrize("mode", ["half", "full"])
 def test_deck_bursts_and_gaps(mode):
     print(f"checking the {mode}-rate decks: preambles, PRBS7 and the 32-bit gap")
-    for deck in lane.decks(mode):
+    for deck in all_decks(mode):
         ui = deck.ui_s
         assert len(deck.bursts) == 2
         first, second = deck.bursts
         for burst in deck.bursts:
             assert burst.preamble in (16, 17)
             assert list(burst.bits[:burst.preamble]) == [1 - index % 2 for index in range(burst.preamble)]
-            prbs = measure.prbs7(burst.prbs_bits)
+            prbs = lane.prbs_bits(burst.prbs_bits)
             assert np.array_equal(burst.bits[burst.preamble:], 1 - prbs if burst.inverted else prbs)
-            assert burst.prbs_bits >= 127
             assert np.allclose(np.diff(burst.bit_times_s), ui)
             assert np.array_equal(deck.line_bits[burst.first_index:burst.first_index + burst.bits.size],
                                   burst.bits)
+        assert (first.inverted, second.inverted) == (False, True)
+
+        # half rate: 127 in every burst; full rate: 127 in the first and over the deck
+        assert first.prbs_bits >= 127
+        if mode == "half":
+            assert second.prbs_bits >= 127
+        else:
+            assert first.prbs_bits + second.prbs_bits >= 127
 
         # the gap is 32 bits of logic 0 from the end of the last bit
         gap = second.bit_times_s[0] - (first.bit_times_s[-1] + ui)
@@ -201,11 +221,13 @@ def test_deck_bursts_and_gaps(mode):
         assert not deck.line_bits[first.first_index + first.bits.size:second.first_index].any()
 
 
-@pytest.mark.parametrize("mode", ["half", "full"])
-def test_idle_window(mode):
+@pytest.mark.parametrize("mode, names, expected", [
+    ("half", None, {14}), ("full", None, {20}), ("half", ["gap14", "gap20"], {14, 20}),
+    ("full", ["gap20", "gap14"], {14, 20})])
+def test_idle_window(mode, names, expected):
     print(f"checking idle against the {mode}-rate bursts at the pins")
     rises = set()
-    for deck in lane.decks(mode):
+    for deck in lane.decks(mode, names):
         ui, delay = deck.ui_s, deck.channel_delay_s
         first, second = deck.bursts
         (start, fall), (rise, second_fall) = deck.idle_s
@@ -216,22 +238,34 @@ def test_idle_window(mode):
         assert 14 - 1e-9 <= after <= 20 + 1e-9
         rises.add(round(after))
         assert deck.stop_s > second.bit_times_s[-1] + delay + 12e-9
-    assert rises == ({14, 20} if mode == "half" else {14})
+    assert rises == expected
 
 
-def test_half_rate_decks_cover_both_edges():
-    print("checking that runs of seven ones and zeros land on both bit parities")
+def test_signoff_half_rate_deck_covers_both_edges():
+    print("checking that the one half-rate deck puts runs of seven ones and zeros on both bit parities")
+    (deck,) = lane.decks("half")
     found = set()
-    for deck in lane.decks("half"):
-        polarities = {burst.inverted for burst in deck.bursts}
-        assert polarities == {False, True}
-        for burst in deck.bursts:
-            found |= runs_of_seven(burst.bits)
+    for burst in deck.bursts:
+        found |= runs_of_seven(burst.bits)
     assert found == {("one", 0), ("one", 1), ("zero", 0), ("zero", 1)}
 
-    # both first bursts differ by more than a shift of time
-    firsts = [deck.bursts[0].bits for deck in lane.decks("half")]
-    assert firsts[0].size != firsts[1].size or not np.array_equal(firsts[0], firsts[1])
+    # each burst covers both parities of its own polarity
+    pattern, inverse = deck.bursts
+    assert runs_of_seven(pattern.bits) == {("one", 0), ("one", 1)}
+    assert runs_of_seven(inverse.bits) == {("zero", 0), ("zero", 1)}
+
+
+def test_full_rate_decks_hold_both_runs():
+    for deck in all_decks("full"):
+        pattern, inverse = deck.bursts
+        assert {polarity for polarity, _ in runs_of_seven(pattern.bits)} == {"one"}
+        assert {polarity for polarity, _ in runs_of_seven(inverse.bits)} == {"zero"}
+
+
+@pytest.mark.parametrize("names", [["gap15"], [], ["gap14", "nope"]])
+def test_unknown_deck_fails(names):
+    with pytest.raises(ValueError):
+        lane.decks("half", names)
 
 
 def test_unknown_mode_fails():
@@ -283,10 +317,13 @@ def test_compare_burst_counts_missing_bits():
     flipped[5 + 100] ^= 1
     assert lane.compare_burst(mode, words_from(flipped), burst)["errors"] == 1
 
-    # the last two words never leave the demultiplexers, so the burst's last five bits are lost
-    lost = lane.compare_burst(mode, words_from(stream)[:-2], burst)
-    assert lost["missing"] == 5 and lost["errors"] >= 5
-    assert lost["prbs_bits"] == burst.prbs_bits - 5
+    # the last two words never leave the demultiplexers, so the burst's tail is lost
+    words = words_from(stream)
+    missing = 5 + burst.bits.size - 8 * (len(words) - 2)
+    assert missing > 0
+    lost = lane.compare_burst(mode, words[:-2], burst)
+    assert lost["missing"] == missing and lost["errors"] >= missing
+    assert lost["prbs_bits"] == burst.prbs_bits - missing
 
 
 @pytest.mark.parametrize("codes", [
@@ -298,3 +335,30 @@ def test_compare_burst_counts_missing_bits():
 def test_bad_codes_fail(codes):
     with pytest.raises(ValueError):
         lane.code_levels(lane.MODES["half"], codes)
+
+
+def even_words_from(stream):
+    """Demultiplexer words for a full-rate stream, on the even phase alone."""
+    stream = list(stream) + [0] * (-len(stream) % 4)
+    rows = np.array(stream).reshape(-1, 4)
+    return np.concatenate([rows, np.zeros_like(rows)], axis=1)
+
+
+def test_compare_short_full_rate_burst():
+    print("checking the full-rate comparison of a burst shorter than 127 PRBS7 bits")
+    burst = lane.decks("full")[0].bursts[1]
+    assert burst.prbs_bits < 127
+    mode = lane.MODES["full"]
+    stream = [0] * 3 + list(burst.bits) + [0] * 9
+    clean = lane.compare_burst(mode, even_words_from(stream), burst)
+    assert (clean["errors"], clean["bits"], clean["prbs_bits"]) == (0, burst.bits.size, burst.prbs_bits)
+    flipped = list(stream)
+    flipped[3 + burst.preamble + 2] ^= 1
+    assert lane.compare_burst(mode, even_words_from(flipped), burst)["errors"] == 1
+
+
+@pytest.mark.parametrize("counts", [(135, 136), (136, 135)])
+def test_prbs_count_by_mode(counts):
+    bursts = [{"prbs_bits": count} for count in counts]
+    assert lane.prbs_count("half", bursts) == 135
+    assert lane.prbs_count("full", bursts) == 271

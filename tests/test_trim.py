@@ -62,7 +62,7 @@ def test_frequency_refuses_a_stopped_clock():
         trim.clock_frequency(time, np.zeros_like(time), 0.9)
 
 
-# errors, spans and steps
+# errors and spans
 
 def test_error_of_a_two_percent_offset():
     print("error: a clock 2 % fast reads +2 %, 2 % slow reads -2 %")
@@ -79,25 +79,6 @@ def test_span_against_trim_21():
 def test_span_refuses_a_missing_trim():
     with pytest.raises(trim.TrimError, match="missing"):
         trim.span_pct({0: NOMINAL, 63: NOMINAL})
-
-
-@pytest.mark.parametrize("order", [(0, 1, 31, 32), (32, 31, 1, 0)])
-def test_largest_step_in_both_orders(order):
-    values = {0: 600e6, 1: 601.8e6, 31: 640e6, 32: 643.2e6}
-    step, code = trim.largest_step_pct({code: values[code] for code in order})
-    assert step == pytest.approx(0.5, abs=1e-9)
-    assert code == 31
-
-
-def test_largest_step_keeps_the_sign_of_a_falling_step():
-    step, code = trim.largest_step_pct({0: 600e6, 1: 601.2e6, 31: 640e6, 32: 636.8e6})
-    assert step == pytest.approx(-0.5, abs=1e-9)
-    assert code == 31
-
-
-def test_largest_step_needs_neighbours():
-    with pytest.raises(trim.TrimError, match="neighbouring"):
-        trim.largest_step_pct({0: 600e6, 21: 640e6, 63: 700e6})
 
 
 # planning
@@ -136,6 +117,13 @@ def test_run_length_leaves_the_periods():
     assert stop == pytest.approx(trim.HOLD_OPEN_S + (trim.PERIODS + 1.8) / NOMINAL)
     with pytest.raises(trim.TrimError):
         trim.run_length(0.0)
+
+
+def test_run_length_refuses_a_clock_far_below_the_range():
+    print("run length: a fit that predicts 100 MHz must not plan a run of 38 ns")
+    assert trim.run_length(300e6) <= trim.MAX_STOP_S
+    with pytest.raises(trim.TrimError, match="longer than the limit"):
+        trim.run_length(100e6)
 
 
 def test_run_commands_set_every_pin_and_the_step():
@@ -321,3 +309,15 @@ def test_equal_stops_share_a_setting():
     other = trim.Run("stop_down_3", 35, {"rep": 18, "a": 37, "b": 19}, 7e-9, 1.8, 22.5)
     assert drift.setting(one) == drift.setting(two)
     assert drift.setting(one) != drift.setting(other)
+
+
+def test_fit_range_passes_a_usual_fit_and_refuses_a_runaway_one():
+    print("fit range: a fit whose period reaches zero at the top codes is refused")
+    usual = oscillator.Oscillator(0.43, 0.93, 0.79, 144.0)
+    trim.check_fit_range({"rep": usual, "a": usual, "b": usual})
+    runaway = oscillator.Oscillator(-0.9, 1.0, 0.8, 144.0)
+    with pytest.raises(trim.TrimError, match="fit of b"):
+        trim.check_fit_range({"rep": usual, "a": usual, "b": runaway})
+    slow = oscillator.Oscillator(9.0, 1.0, 0.8, 144.0)
+    with pytest.raises(trim.TrimError, match="fit of a"):
+        trim.check_fit_range({"rep": usual, "a": slow})
