@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply bathtub training lane_sweep crossed clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply eye bathtub training lane_sweep crossed clean
 
 all: lane
 
@@ -62,6 +62,10 @@ logic: venv
 	signoff sim signoff/lane.toml logic --corner tt
 
 # recorded sweeps, outside CI
+eye: venv
+	signoff sim signoff/lane.toml lane --corner tt --out build/sim/eye
+	$(PYTHON) benches/plot_eye.py build/sim/eye/spec/lane/tt/half_gap14/lane.txt doc/eye_tt.png --deck gap14 --title "Lane bench at tt, deck gap14, build/sim/eye"
+
 bathtub: venv
 	signoff sim signoff/lane.toml model --corner tt --out build/sim/bathtub
 	$(PYTHON) model/plot_bathtub.py build/sim/bathtub/spec/model/tt/eye.json --out doc/model_bathtub.png

@@ -90,6 +90,12 @@ Select of clock_mux early again
 Coarse range too narrow at the crossed corners
    Slow and cold needs 1.7 to 1.8 times the current of fast and hot at 1.71 V, and after the first resize code 127 reached only 699 to 722 MHz at slow cold. Larger ring switches and a 56-unit input diode give 738 MHz at slow cold (code 127) and 545 MHz at fast hot (code 0).
 
+Oscillator mismatch beyond the trim span
+   Over five fixed-seed samples at tt, A and B at equal codes differ by -5.6 to +5.2 %, and at slow sample 1 A's untrimmed error against the replica is +7.4 %, past the 6.1 % that trim 0 reaches, so calibration ends in trim_limit and A stays 0.76 % off (bench trim, build/sim/ci_time/trim_slow). The netlists of A and B match device by device, so the spread is mismatch. An estimate with a 10 mV gate offset on each device puts one oscillator's sigma at about 3.4 %, mostly from the 0.15 um nmos bias diode and the starving sinks at low overdrive. Longer or stacked starving units halve it but spread the frequency across corners by 15 %, which costs the coarse range at slow cold. Not fixed yet, see doc/attempts/.
+
+Ring supply sensitivity over budget
+   A 1 % supply step moves the ring period by -1.26, -1.19 and -1.59 % at tt, slow and fast (bench osc_supply), against the 0.8 %/% of the supply budget, so 60 mVpp of ripple shifts the clock 0.14 UI after seven bits. The pmos bias line follows vdd within 2.7 mV of an 18 mV step, so decoupling does not help. The rest comes from the starving units' drain sensitivity and about 0.4 %/% from the unstarved stages. Not fixed yet, see doc/attempts/.
+
 Bias and count divider
 ----------------------
 
@@ -167,6 +173,24 @@ Ripple bench zeros reference disturbed
 
 Ripple start-up
    At slow the first pattern period after the ripple starts had not settled (0.016 to 0.019 UI off), because the bias lines were still moving. That period is run and not measured.
+
+Range bench too slow for CI
+   The range bench started about 19 ngspice runs a corner, each reading the kit's models again (about 20 s) and recording 10 periods, for 13 to 17 CPU minutes. It now runs every transient in one ngspice process in pipe mode with alter, puts the replica, A and B at rotated trims in each transient, records 2 periods after 2 skipped rises and finds the coarse code in 2 or 3 runs, for about 2.2 to 2.5 CPU minutes.
+
+Errors ignored in ngspice pipe mode
+   Fed commands on stdin, ngspice keeps running after an error. Every command is followed by an echoed mark, and the output up to the mark is checked for error messages and "timestep too small".
+
+Headroom copies failed in a transient
+   Device copies driven by controlled sources failed with "timestep too small" when a run ended partway through a step. They stay in their own operating-point run, and run lengths are whole steps.
+
+Operating point of the ripple deck with KLU
+   With KLU the ripple deck's operating point failed gmin and source stepping at tt, and the fallback transient operating point ran for more than 17 minutes. The ripple deck keeps the default solver, with which it converges in one dynamic gmin stepping. The lane and clock-path decks converge with KLU at tt and slow.
+
+Trim sample over its minutes in CI
+   In a CI run one trim sample at slow had not finished after 15 minutes, while the same sample alone took 113 s. Its seven short runs waited in the project's ngspice slot queue behind lane decks, and signoff's timer counts the wait. The trim bench's minutes are now 30, every run is bounded to 20 ns, and a fit that gives a clock outside 100 MHz to 5 GHz at any code fails at once.
+
+Two lane decks a mode where one covers every case
+   The PRBS7 seed 0x7F puts a run of seven ones at bit 0 and again at bit 127, which is odd, so a 135-bit burst and its inverse sample both run polarities on both half-rate clock edges. One half-rate deck of the pattern and then its inverse replaces two, and the full-rate deck's inverse burst carries only its first run of zeros (8 PRBS7 bits). The other idle edge of each mode is run by make lane_sweep.
 
 Logic
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. A covering test that is not built yet is marked so, and its part stands on signoff/pending.
+The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - With the replica 0.85 % slow, oscillator A 3 % slow from mismatch and 5 % slow from extraction, A needs +9.45 % of trim, but a symmetric 8 % trim reaches only -1.3 %, so the trim loop times out.
      - Serious
      - The fine trim spans at least 5 % down and 11 % up from the replica's code in steps of at most 0.35 %, and the replica's own trim is tied a third of the way up (code 21).
-     - Trim span of A and B printed by the lane bench at each corner. The trim bench with mismatch samples and the extracted pair are not built yet.
+     - Bench range (rows trim_down, trim_up, trim_step) and bench trim (rows osc_a_trimmed, osc_b_trimmed over five mismatch samples) at every corner. The extracted pair waits for the layout.
    * - R2
      - A one-code move of the coarse DAC during idle tracking moves A and B by about 1.5 %, which undoes their trims and costs 0.04 UI after seven bits.
      - Serious
-     - The coarse code is frozen after calibration and only the trims follow the replica's count change, with hysteresis and a range flag.
-     - Logic bench cases for replica drift and for a burst inside a count window. Not built yet.
+     - Replaced by the frequency-locked loop of R20 to R22: coarse steps wait for idle or track_wait, and the trims stay within their band.
+     - Logic bench cases drift_down, drift_up and min_gap_traffic, and bench drift.
    * - R3
      - A word clock that changes on one phase's shift edge samples that demultiplexer's output register only a buffer delay after its data changes, so half the nibbles come from the wrong word.
      - Serious
@@ -34,7 +34,7 @@ First review
      - A stopped fdiv leaves the last count in the counter, so a dead oscillator reads 0.2 % slow and calibration ends with cal_done.
      - Serious
      - Start, clear and done handshake between the reference and fdiv domains. A count whose done does not return within 8 reference cycles reads as zero and ends in a time-out.
-     - Logic bench cases with fdiv held still and with a clock 2 % fast. Not built yet.
+     - Logic bench cases fdiv_stuck (row timeout_flagged) and offset_2pct (row offset_reading).
    * - R5
      - In full-rate mode with the T/2 tap, the running oscillator has a falling edge at every nominal data edge, so a late edge lets clock_mux pass a runt.
      - Serious
@@ -49,7 +49,7 @@ First review
      - After an idle gap the first data edge can open a ring with a tracking edge still inside it, which puts extra edges on ck.
      - Serious
      - freeze holds both restart phases constant through a burst gap, and a latch in gated_osc_pair releases them T/8 after the first data edge.
-     - Lane bench runs with two idle lengths half an oscillator period apart, each error-free after the preamble.
+     - Benches lane and lane_full, whose second burst follows a gap in which the oscillators ran and were frozen (see R18).
    * - R8
      - A static master-slave flip-flop captures early (setup well above hold), so with the clock at the bit centre the setup side keeps only 0.06 UI.
      - Serious
@@ -69,12 +69,12 @@ First review
      - count_divider could be stopped (sel = 3) while idle tracking needs the replica's count.
      - Minor
      - sel = 3 only while tracking is off.
-     - Logic bench tracking case. Not built yet.
+     - Logic bench cases drift_down and drift_up, which track with the counter on the replica.
    * - R12
      - The PRBS7 error count crossed from the word clock to the register clock unprotected.
      - Minor
      - Snapshot handshake into the register domain.
-     - Logic bench case reading the count while errors are injected. Not built yet.
+     - Logic bench case prbs_snapshot.
 
 Second review
 -------------
@@ -91,23 +91,23 @@ Second review
    * - R13
      - Calibrated at 1.89 V, the oscillators slow by up to 7.6 % when the supply falls to 1.71 V. With the coarse code frozen and up to 8.85 % of the upward trim already spent, they end 1.6 % to 5.4 % slow, which is 0.10 to 0.35 UI of drift over 6.5 UI. Every bench calibrates and measures at one supply and temperature, so no row shows it.
      - Serious
-     - Open. Either idle tracking also steps the coarse code in gaps and re-derives both trims, or the trim span takes the whole supply and temperature drift.
-     - A run that calibrates at one extreme and measures at the other. Not built yet, listed on signoff/pending.
+     - The frequency-locked loop of R20 to R22 tracks the replica after calibration and lets the coarse code carry the drift.
+     - Bench drift (rows drift_a and drift_b), which calibrates at one extreme and tracks to the other both ways, and logic bench cases drift_down and drift_up. drift_a misses 0.5 % at slow and fast and stands on signoff/pending.
    * - R14
      - idle is synchronised to refclk, so freeze can rise two or three reference cycles late, inside the next burst after a 32-bit gap. The next edge then restarts at the constant phase, ck gains an edge and the rest of the burst slips one bit.
      - Serious
      - The freeze latch must be set straight from the rising edge of idle, unsynchronised, and cleared only by the first data edge. The minimum gap and idle's timing to the data must be stated and the shortest gap simulated.
-     - Logic and lane runs with the shortest gap. Not built yet, listed on signoff/pending.
+     - Logic bench cases idle_window_early and idle_window_late, and bench lane_full, whose deck raises idle at the late edge of its window before a 32-bit gap.
    * - R15
      - The margin was defined on seven ones alone, where only oscillator A runs, and PRBS7 has no run of seven zeros. A data duty-cycle error of 24 ps reads 0.22 UI after seven ones but 0.16 UI after seven zeros.
      - Serious
      - The lane bench also sends the inverted pattern with a preamble one bit longer, so runs of seven ones and seven zeros are each sampled on both clock edges, and the smallest setup and hold margins are reported.
-     - Lane bench cases idle_short, idle_long, idle_short_inverted and idle_long_inverted.
+     - Bench lane: one deck of the pattern and then its inverse, 135 PRBS7 bits each, so runs of seven ones and seven zeros are sampled on both clock edges.
    * - R16
      - Open-loop idle tracking converts the replica's count change into trim steps of an assumed size. Step sizes between 0.25 % and 0.35 % turn a 4 % drift into an error of up to 0.7 %, which the trim rows never see.
      - Serious
-     - Open. Calibration stores each oscillator's signed residual and its measured counts per trim step, and tracking picks the code with the smallest predicted error.
-     - A drift case in the trim bench held to 0.5 %. Not built yet, listed on signoff/pending.
+     - Replaced by the frequency-locked loop of R20 to R22, which measures the replica's count and steps by four-window sums rather than by an assumed step size.
+     - Bench drift (rows drift_a and drift_b) and logic bench case residuals_ramp.
 
 Review of the first lane and of the calibration change
 -------------------------------------------------------

@@ -1,0 +1,56 @@
+"""Tests of the README results table"""
+
+from pathlib import Path
+
+import pytest
+
+from doc import results
+
+CASES = Path(__file__).parent / "cases" / "results"
+ROWS = [
+    {"name": "prbs_corners", "figure": "lane.prbs_errors", "max": 0, "unit": "errors"},
+    {"name": "margin_setup", "figure": "lane.margin_setup_ui", "min": 0.2, "unit": "UI"},
+    {"name": "osc_a_trimmed", "figure": "trim.osc_a_error_pct", "min": -0.35, "max": 0.35, "unit": "%"},
+    {"name": "full_rate_margin", "figure": "model.full_rate_margin_ui", "min": 0.3, "unit": "UI"},
+]
+
+
+def rows_of(text):
+    return {line.split(" | ")[0].lstrip("| "): line for line in text.splitlines()[2:]}
+
+
+def test_known_table():
+    text = results.table(ROWS, results.read_values(CASES / "values.csv"))
+    lines = rows_of(text)
+    assert lines["prbs_corners"] == "| prbs_corners | at most 0 errors | 0 | **2 missed** | 0 | transistors | lane |"
+    assert lines["margin_setup"] == "| margin_setup | at least 0.2 UI | 0.45 | 0.31 | **0.18 missed** | transistors | lane |"
+    assert "**-0.45 (3 samples) missed**" in lines["osc_a_trimmed"]
+    assert lines["full_rate_margin"].endswith("| not measured | not measured | not measured | model | model |")
+
+
+def test_worst_in_both_orders():
+    two_sided = ROWS[2]
+    assert results.worst(two_sided, [0.3, -0.45]) == -0.45
+    assert results.worst(two_sided, [-0.45, 0.3]) == -0.45
+    assert results.worst(ROWS[1], [0.45, 0.18]) == 0.18
+    assert results.worst(ROWS[1], [0.18, 0.45]) == 0.18
+    assert results.worst(ROWS[0], [0, 2]) == 2
+    assert results.worst(ROWS[0], [2, 0]) == 2
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(ValueError):
+        results.read_values(CASES / "garbled.csv")
+    with pytest.raises(FileNotFoundError):
+        results.read_values(tmp_path / "values.csv")
+    empty = tmp_path / "empty.csv"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        results.read_values(empty)
+
+
+def test_section_markers():
+    text = f"# Title\n{results.BEGIN}\nold\n{results.END}\nrest\n"
+    assert results.replace_section(text, "new") == f"# Title\n{results.BEGIN}\nnew\n{results.END}\nrest\n"
+    with pytest.raises(ValueError):
+        results.replace_section("no markers", "new")
