@@ -96,6 +96,12 @@ Oscillator mismatch beyond the trim span
 Ring supply sensitivity over budget
    A 1 % supply step moves the ring period by -1.26, -1.19 and -1.59 % at tt, slow and fast (bench osc_supply), against the 0.8 %/% of the supply budget, so 60 mVpp of ripple shifts the clock 0.14 UI after seven bits. The pmos bias line follows vdd within 2.7 mV of an 18 mV step, so decoupling does not help. The rest comes from the starving units' drain sensitivity and about 0.4 %/% from the unstarved stages. Not fixed yet, see doc/attempts/.
 
+Width-scaled mirror outputs broke the ratio
+   In a trial copy, bias sources of 4 um width gated from 1 um reference diodes gave the wrong mirror ratio, and the ring ran 24 % slow at code 0 and 10 % slow at code 127. Mirrors are scaled by more units of the same device, never by width (doc/attempts/osc_a_trimmed_3.rst).
+
+A drifts against the replica under its extraction load
+   A fixed capacitance on A's starved nodes slows it by a share that follows those nodes' own device capacitance, which moves with supply and temperature, so A's ratio to the replica moves 0.82 % between the extremes at fast (bench drift). The unstarved nodes give only 0.035 %. A dominant linear capacitance on the starved nodes of all three oscillators, with the ring current raised to match, brought drift_a from 0.956 to 0.234 % at fast in a trial copy with ideal capacitors, not yet checked at the other corners or on range (doc/attempts/drift_a_1.rst).
+
 Bias and count divider
 ----------------------
 
