@@ -133,7 +133,7 @@ def eye_height(time, signal, first, last, lag, ui):
     return 2 * np.abs(np.interp(centres, time, signal)).min()
 
 
-def measure(table, boundaries, ui, vdd, start, last):
+def eye_figures(table, boundaries, ui, vdd, start, last):
     time = table["time"]
     window = (time >= start) & (time <= last)
     pad = table["pad_p"] - table["pad_n"]
@@ -214,7 +214,7 @@ def main():
         ngspice.run(f"eye_{tag}", eye_deck(burst.pwl, vdd, stop))
         _, _, root = ngspice.corner_files()
         table = ngspice.read_table(root / f"eye_{tag}" / "eye.txt", COLUMNS)
-        results = measure(table, boundaries, ui, vdd, start, last)
+        results = eye_figures(table, boundaries, ui, vdd, start, last)
 
         # input impedance at 625 MHz
         print("running the input impedance at 625 MHz")

@@ -332,13 +332,16 @@ def run_text(folder, name, text, size_gb=BLOCK_GB, usage=None):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log_path = folder / f"{name}.log"
+    error_path = folder / f"{name}.err"
 
     with SLOTS.slot(size_gb, name) as held:
         # hand the slot's lock to ngspice too, so that it stays taken while ngspice lives
+        # Warnings on stderr are unbuffered and would land inside buffered printed
+        # lines, so they go to their own file and are appended after the output.
         start = time.monotonic()
-        with open(log_path, "w") as output:
+        with open(log_path, "w") as output, open(error_path, "w") as errors:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                       stderr=subprocess.STDOUT, pass_fds=(held.fileno(),))
+                                       stderr=errors, pass_fds=(held.fileno(),))
         held.started(process.pid)
         _, status, resources = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -347,7 +350,7 @@ def run_text(folder, name, text, size_gb=BLOCK_GB, usage=None):
     if usage is not None:
         usage.update(cpu_s=resources.ru_utime + resources.ru_stime, wall_s=wall,
                      peak_gb=resources.ru_maxrss / 2**20)
-    log = log_path.read_text(errors="replace")
+    log = log_path.read_text(errors="replace") + "\n" + error_path.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"ngspice exit {process.returncode} in {deck}")
     for line in log.splitlines():

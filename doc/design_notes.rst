@@ -198,6 +198,15 @@ Trim sample over its minutes in CI
 Two lane decks a mode where one covers every case
    The PRBS7 seed 0x7F puts a run of seven ones at bit 0 and again at bit 127, which is odd, so a 135-bit burst and its inverse sample both run polarities on both half-rate clock edges. One half-rate deck of the pattern and then its inverse replaces two, and the full-rate deck's inverse burst carries only its first run of zeros (8 PRBS7 bits). The other idle edge of each mode is run by make lane_sweep.
 
+Restart bench at a fixed bias
+   benches/osc_restart.py feeds the oscillators 37.5 uA, which gives 625 MHz only at tt. At the crossed corners the rings ran 15 to 25 % off frequency, and the bench counted wrong edge numbers (23 bad runs at slow and cold). For the crossed corners, crossed/osc_restart_625.py first finds the current that runs A at 625 MHz at trim 21 and runs the bench there, with no bad runs at any crossed corner and every hand-over and restart window at least 214 ps.
+
+ngspice warnings inside printed values
+   ngspice's stderr went into the same log as its buffered stdout, so a model warning after an alter landed inside a printed line and the bias DAC bench lost a value at fast with high passives. stderr now goes to its own file, appended after the output and scanned for errors.
+
+Name clash in the front-end bench
+   benches/frontend_eye.py defined a function measure that hid the imported measure module, so the bench failed before printing a figure. The function is now eye_figures.
+
 Logic
 -----
 
