@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# Put the root first even when PYTHONPATH holds it, because benches/model.py
+# would otherwise hide the model package.
+sys.path.insert(0, str(ROOT))
 
 from benches import far_end, ngspice  # noqa: E402
 from model import measure  # noqa: E402

@@ -10,8 +10,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# Put the root first even when PYTHONPATH holds it, because benches/model.py
+# would otherwise hide the model package.
+sys.path.insert(0, str(ROOT))
 
 from tb import logic  # noqa: E402
 

@@ -11,8 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# Put the root first even when PYTHONPATH holds it, because benches/model.py
+# would otherwise hide the model package.
+sys.path.insert(0, str(ROOT))
 
 from benches import lane, ngspice  # noqa: E402
 from model import measure  # noqa: E402

@@ -207,6 +207,9 @@ ngspice warnings inside printed values
 Name clash in the front-end bench
    benches/frontend_eye.py defined a function measure that hid the imported measure module, so the bench failed before printing a figure. The function is now eye_figures.
 
+Faults ran the wrong model package
+   signoff runs a fault in a copy of the project with the root on PYTHONPATH, behind the script's own folder. The bench scripts put the root ahead of it only when it was missing from the path, so in the copy benches/model.py hid the model package, and the model and range benches failed to import before the faults full_rate_delay_slip and trim_weight_slip could be judged. Every script now puts the root first, and tests/test_bench_imports.py imports each bench with the root on PYTHONPATH.
+
 Logic
 -----
 

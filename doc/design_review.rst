@@ -19,7 +19,7 @@ First review
      - With the replica 0.85 % slow, oscillator A 3 % slow from mismatch and 5 % slow from extraction, A needs +9.45 % of trim, but a symmetric 8 % trim reaches only -1.3 %, so the trim loop times out.
      - Serious
      - The fine trim spans at least 5 % down and 11 % up from the replica's code in steps of at most 0.35 %, and the replica's own trim is tied a third of the way up (code 21).
-     - Bench range (rows trim_down, trim_up, trim_step) and bench trim (rows osc_a_trimmed, osc_b_trimmed over five mismatch samples) at every corner. The extracted pair waits for the layout.
+     - Bench range (rows trim_down, trim_up, trim_step) and bench trim (rows osc_a_trimmed, osc_b_trimmed over five mismatch samples) at every corner. A misses in some samples, because the oscillators' mismatch is larger than the 3 % at 3 sigma assumed here, and stands on signoff/pending. The extracted pair waits for the layout.
    * - R2
      - A one-code move of the coarse DAC during idle tracking moves A and B by about 1.5 %, which undoes their trims and costs 0.04 UI after seven bits.
      - Serious

@@ -13,8 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# Put the root first even when PYTHONPATH holds it, because benches/model.py
+# would otherwise hide the model package.
+sys.path.insert(0, str(ROOT))
 
 from model import eye  # noqa: E402
 
