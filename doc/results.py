@@ -21,14 +21,17 @@ SOURCES = {
 }
 
 
-def read_rows(config):
-    """Every [[spec]] row of the configuration and its included files, in order."""
+def read_config(config):
+    """Every [[spec]] row of the configuration and its included files, in order, and its benches."""
     data = tomllib.loads(config.read_text())
-    rows = []
+    rows, benches = [], {}
     include = data.get("include")
     for name in [include] if isinstance(include, str) else include or []:
-        rows += read_rows(ROOT / name)
-    return rows + data.get("spec", [])
+        included_rows, included_benches = read_config(ROOT / name)
+        rows += included_rows
+        benches.update(included_benches)
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    return rows + data.get("spec", []), benches
 
 
 def read_values(path):
@@ -78,8 +81,10 @@ def met(row, value):
 
 
 def cell(row, by_corner, corner, corners):
+    if corners is None:
+        return "no corner" if corner != "tt" else cell(row, by_corner, corner, ("tt",))
     if corner not in corners:
-        return "not run"
+        return "tt only" if list(corners) == ["tt"] else "not run"
     if corner not in by_corner:
         return "no value"
     value = worst(row, by_corner[corner])
@@ -91,11 +96,14 @@ def cell(row, by_corner, corner, corners):
     return text
 
 
-def table(rows, values):
+def table(rows, values, benches=None):
+    benches = benches or {}
     lines = ["| Row | Limit | tt | slow | fast | From | Bench |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         bench = row["figure"].split(".")[0]
         corners = row.get("corners", CORNERS)
+        if "no_corners" in benches.get(bench, {}):
+            corners = None
         by_corner = values.get(row["name"], {})
         if not by_corner:
             cells = ["not measured"] * 3
@@ -103,6 +111,8 @@ def table(rows, values):
             cells = [cell(row, by_corner, corner, corners) for corner in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         source = SOURCES.get(bench, "transistors")
+        if row["figure"].endswith("agreement_pct"):
+            source = "model against transistors"
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
     return "\n".join(lines)
 
@@ -123,7 +133,8 @@ def main():
     args = parser.parse_args()
 
     print(f"reading {args.values} and {args.config}")
-    body = table(read_rows(args.config), read_values(args.values))
+    rows, benches = read_config(args.config)
+    body = table(rows, read_values(args.values), benches)
     args.readme.write_text(replace_section(args.readme.read_text(), body))
     print(f"wrote the results table into {args.readme}")
     return 0

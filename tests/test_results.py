@@ -54,3 +54,12 @@ def test_section_markers():
     assert results.replace_section(text, "new") == f"# Title\n{results.BEGIN}\nnew\n{results.END}\nrest\n"
     with pytest.raises(ValueError):
         results.replace_section("no markers", "new")
+
+
+def test_no_corner_bench_and_agreement():
+    rows = [{"name": "logic_bench", "figure": "logic.failures", "max": 0, "unit": "failures"},
+            {"name": "model_agreement", "figure": "lane.margin_agreement_pct", "max": 20, "unit": "%"}]
+    values = {"logic_bench": {"tt": [0.0]}, "model_agreement": {"tt": [3.0], "slow": [25.0], "fast": [1.0]}}
+    lines = rows_of(results.table(rows, values, {"logic": {"no_corners": "no transistor"}}))
+    assert lines["logic_bench"] == "| logic_bench | at most 0 failures | 0 | no corner | no corner | RTL (Icarus) | logic |"
+    assert "| 3 | **25 missed** | 1 | model against transistors |" in lines["model_agreement"]
