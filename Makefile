@@ -1,12 +1,13 @@
 # Receiver lane
 
 CORNER ?= tt
+SEGMENTS ?= 1
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply eye bathtub training lane_sweep crossed clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf eye bathtub training lane_sweep crossed clean
 
 all: lane
 
@@ -25,10 +26,10 @@ channel: venv
 
 # main job: the transistor lane at one corner
 lane: venv
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	LANE_SEGMENTS=$(SEGMENTS) signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 lane_full: venv
-	signoff sim signoff/lane.toml lane_full --corner $(CORNER)
+	LANE_SEGMENTS=$(SEGMENTS) signoff sim signoff/lane.toml lane_full --corner $(CORNER)
 
 # block benches
 sampler: venv
@@ -57,6 +58,9 @@ trim_step_burst: venv
 
 osc_supply: venv
 	signoff sim signoff/lane.toml osc_supply --corner $(CORNER)
+
+clockbuf: venv
+	signoff sim signoff/lane.toml clockbuf_skew --corner $(CORNER)
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt

@@ -62,6 +62,8 @@ cq7 q7 0 60f
 .meas tran buffer_delay_fall trig v(ck_rec) val=half_vdd fall=6 targ v(ck) val=half_vdd fall=6
 .meas tran skew_rise trig v(ck) val=half_vdd rise=6 targ v(ckb) val=half_vdd fall=6
 .meas tran skew_fall trig v(ck) val=half_vdd fall=6 targ v(ckb) val=half_vdd rise=6
+.meas tran skew_rise_ps param='skew_rise*1e12'
+.meas tran skew_fall_ps param='skew_fall*1e12'
 .meas tran ck_slew_rise trig v(ck) val={0.2*vdd} rise=6 targ v(ck) val={0.8*vdd} rise=6
 .meas tran ckb_slew_rise trig v(ckb) val={0.2*vdd} rise=6 targ v(ckb) val={0.8*vdd} rise=6
 

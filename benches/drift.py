@@ -33,10 +33,17 @@ DRIFT_START_US = 1000.0
 FULL_RAMP_US = 20000.0
 SETTLE_US = 1000.0
 
-# Extraction allowance on A: equal capacitors on the nodes of its ring, sized
-# to slow it by about 5 % at tt. The bench prints the slowing that it gives.
+# Extraction allowance on A: equal capacitors on the nodes of its ring. A short
+# search at the middle condition sizes them so that A runs ALLOWANCE_PCT slower
+# than B at equal codes, whatever the ring's own node capacitance. The bench
+# prints the slowing that the load gives at every condition.
 A_RING_NODES = ("g1_a", "s1a_a", "s1_a", "g2_a", "s2a_a", "s2_a", "end_a")
-A_RING_LOAD = "0.54f"
+ALLOWANCE_PCT = 5.0
+ALLOWANCE_TOLERANCE_PCT = 0.25
+ALLOWANCE_ROUNDS = 5
+FIRST_LOAD_F = 0.54e-15
+LARGEST_LOAD_F = 50e-15
+SIZING_CONDITION = "middle"
 
 STOP_FLOOR = 0.93
 PARALLEL = 2
@@ -73,6 +80,92 @@ def load_ring(netlist_text, nodes, load, cell="gated_osc_pair"):
     added = ["* extraction allowance on oscillator A, added by the drift bench"]
     added += [f"cext_{node} {node} vss {load}" for node in nodes]
     return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
+# allowance
+
+def slowing_pct(found):
+    """Mean slowing (%) of A against B over runs at equal codes, from dicts name -> Hz."""
+    if not found:
+        raise DriftError("no runs to take the slowing of A from")
+    ratios = []
+    for hz in found:
+        a, b = float(hz["a"]), float(hz["b"])
+        if not (np.isfinite(a) and np.isfinite(b) and a > 0 and b > 0):
+            raise DriftError(f"frequencies of A and B must be positive, got {a!r} and {b!r}")
+        ratios.append(a / b)
+    return float(100 * (1 - np.mean(ratios)))
+
+
+def next_load(history, target_pct=ALLOWANCE_PCT):
+    """Next load (F) to try, from the (load, slowing) pairs measured so far.
+
+    The first step scales the load in proportion, later steps take the
+    secant through the last two pairs.
+    """
+    if not history:
+        raise DriftError("no measured load to step from")
+    load, slowing = history[-1]
+    if not slowing > 0:
+        raise DriftError(f"a load of {load * 1e15:.3g} fF slows A by {slowing:.3f} %, so no larger load "
+                         f"is expected to reach {target_pct:g} %")
+    if len(history) == 1:
+        return load * target_pct / slowing
+    earlier, earlier_slowing = history[-2]
+    if slowing == earlier_slowing:
+        raise DriftError(f"loads of {earlier * 1e15:.3g} and {load * 1e15:.3g} fF slow A alike")
+    return load + (target_pct - slowing) * (load - earlier) / (slowing - earlier_slowing)
+
+
+def size_allowance(slowing_of, first_f=FIRST_LOAD_F, target_pct=ALLOWANCE_PCT,
+                   tolerance_pct=ALLOWANCE_TOLERANCE_PCT, rounds=ALLOWANCE_ROUNDS, largest_f=LARGEST_LOAD_F):
+    """Load (F) on each of A's ring nodes that slows A by target_pct, and the (load, slowing) pairs tried.
+
+    slowing_of maps a load in F to the measured slowing in %. The search
+    stops after rounds measurements and fails when none lands within
+    tolerance_pct of the target.
+    """
+    history = []
+    load = first_f
+    for _ in range(rounds):
+        if not 0 < load <= largest_f:
+            raise DriftError(f"the allowance search asks for {load * 1e15:.3g} fF a node, outside 0 to "
+                             f"{largest_f * 1e15:.3g} fF; tried " + _pairs(history))
+        slowing = float(slowing_of(load))
+        if not np.isfinite(slowing):
+            raise DriftError(f"a load of {load * 1e15:.3g} fF gave a slowing of {slowing!r}")
+        history.append((load, slowing))
+        if abs(slowing - target_pct) <= tolerance_pct:
+            return load, history
+        load = next_load(history, target_pct)
+    raise DriftError(f"no load within {tolerance_pct:g} % of a {target_pct:g} % slowing after {rounds} runs; "
+                     "tried " + _pairs(history))
+
+
+def _pairs(history):
+    return ", ".join(f"{load * 1e15:.3g} fF: {slowing:.3f} %" for load, slowing in history) or "nothing"
+
+
+def load_text(load_f):
+    return f"{load_f * 1e15:.4g}f"
+
+
+def allowance_slowing(load_f, root, header, netlist, index):
+    """Slowing (%) of A against B at the sizing condition with load_f on each of A's ring nodes."""
+    vdd, temp = CONDITIONS[SIZING_CONDITION]
+    folder = root / f"allowance_{index}"
+    folder.mkdir(parents=True, exist_ok=True)
+    loaded = folder / "cells_loaded.spice"
+    loaded.write_text(load_ring(Path(netlist).read_text(), A_RING_NODES, load_text(load_f)))
+    runs = trim.locate_runs(vdd, temp)
+    commands = trim.control_start()
+    for run in runs:
+        commands += trim.run_commands(run)
+    commands.append("quit")
+    trim.run_deck(folder, "allowance", header, loaded, trim.circuit(vdd), commands)
+    slowing = slowing_pct([trim.read_run(folder, run) for run in runs])
+    log(f"allowance: {load_f * 1e15:.3f} fF a node slows A by {slowing:.3f} % at {SIZING_CONDITION}")
+    return slowing
 
 
 # drift plan
@@ -193,10 +286,12 @@ def main():
     log(f"drift bench at the {corner} process: " + ", ".join(
         f"{name} {vdd} V {temp:g} C" for name, (vdd, temp) in CONDITIONS.items()))
 
-    # copy the netlist with A loaded
+    # size the allowance on this ring, then copy the netlist with A loaded
+    count = iter(range(ALLOWANCE_ROUNDS))
+    load_f, tried = size_allowance(lambda load: allowance_slowing(load, folder, header, netlist, next(count)))
     loaded = folder / "cells_loaded.spice"
-    loaded.write_text(load_ring(Path(netlist).read_text(), A_RING_NODES, A_RING_LOAD))
-    log(f"oscillator A loaded with {A_RING_LOAD} on each of " + ", ".join(A_RING_NODES))
+    loaded.write_text(load_ring(Path(netlist).read_text(), A_RING_NODES, load_text(load_f)))
+    log(f"oscillator A loaded with {load_text(load_f)} on each of " + ", ".join(A_RING_NODES))
 
     with futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         # fit at every condition
@@ -234,6 +329,8 @@ def main():
         say(f"coarse_steps_{direction}", coarse_steps(stops))
         say(f"track_wait_{direction}", any(stop["track_wait"] for stop in stops))
         say(f"trim_limit_{direction}", any(stop["trim_limit"] for stop in stops))
+    say("a_load_ff", load_f * 1e15, 3)
+    say("a_load_search_runs", len(tried))
     for name, (_, residual, load_pct) in sweeps.items():
         say(f"a_load_{name}_pct", load_pct, 2)
         say(f"fit_residual_{name}_pct", residual, 3)

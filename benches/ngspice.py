@@ -360,6 +360,30 @@ def run_text(folder, name, text, size_gb=BLOCK_GB, usage=None):
     return log
 
 
+# state files of staged runs
+
+def save_state(path, state):
+    """Write a JSON state file whole, through a scratch file, so a reader never sees half of it."""
+    path = Path(path)
+    scratch = path.with_name(path.name + ".tmp")
+    scratch.write_text(json.dumps(state, indent=1))
+    os.replace(scratch, path)
+
+
+def load_state(path):
+    """Read a state file written by save_state; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing state file {path}")
+    try:
+        state = json.loads(path.read_text())
+    except ValueError as error:
+        raise SimulationError(f"garbled state file {path}: {error}") from error
+    if not isinstance(state, dict):
+        raise SimulationError(f"state file {path} holds no table")
+    return state
+
+
 # tables and measures
 
 def save_command(path, vectors):

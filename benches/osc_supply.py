@@ -79,17 +79,38 @@ def log(text):
     print(text, flush=True)
 
 
+def nearest_coarse(vdd, root):
+    """Coarse code whose replica lies nearest 625 MHz at trim 21, found as the range bench finds it, and its CPU seconds."""
+    middle = {x: TRIM for x in range_bench.OSCILLATORS}
+    session = range_bench.Session("coarse", "\n".join(range_bench.chain(0, middle, vdd)), root / "coarse")
+    with session:
+        ends = {}
+        for code in (0, range_bench.COARSE_TOP):
+            ends[code] = range_bench.frequencies(session, code, middle, range_bench.END_LOWEST_HZ[code], vdd)
+            range_bench.show(code, middle, ends[code])
+        coarse, _ = range_bench.search(session, ends, vdd)
+    return coarse, session.cpu_s
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--coarse", type=int, default=32, help="coarse code, near 625 MHz at the corner")
+    parser.add_argument("--coarse", type=int, default=None,
+                        help="coarse code; by default the code nearest 625 MHz at the corner is searched")
     args = parser.parse_args()
     vdd = ngspice.corner_vdd()
     _, _, root = ngspice.corner_files()
-    log(f"supply step: {100 * STEP_FRACTION:g} % on {vdd} V at {STEP_AT_S * 1e9:g} ns, coarse {args.coarse}, trim {TRIM}")
+
+    # coarse code nearest 625 MHz unless one is given
+    search_cpu_s = 0.0
+    coarse = args.coarse
+    if coarse is None:
+        log("supply step: searching the coarse code nearest 625 MHz")
+        coarse, search_cpu_s = nearest_coarse(vdd, root)
+    log(f"supply step: {100 * STEP_FRACTION:g} % on {vdd} V at {STEP_AT_S * 1e9:g} ns, coarse {coarse}, trim {TRIM}")
 
     usage = {}
     folder = root / "supply_step"
-    ngspice.run("supply_step", deck(args.coarse, vdd), folder=folder, usage=usage)
+    ngspice.run("supply_step", deck(coarse, vdd), folder=folder, usage=usage)
     probes = [range_bench.CLOCKS[x] for x in range_bench.OSCILLATORS]
     table = ngspice.read_table(folder / "clocks.txt", probes)
 
@@ -106,13 +127,14 @@ def main():
     log(f"largest: {fast_value:+.3f} %/% fast on {fast_name}, {settled_value:+.3f} %/% settled on {settled_name}")
     print(f"supply_fast_pct_per_pct = {abs(fast_value):.3f}")
     print(f"supply_settled_pct_per_pct = {abs(settled_value):.3f}")
-    print(f"supply_cpu_s = {usage.get('cpu_s', 0.0):.0f}")
+    print(f"supply_coarse_code = {coarse}")
+    print(f"supply_cpu_s = {usage.get('cpu_s', 0.0) + search_cpu_s:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, SupplyError, measure.MeasureError) as error:
+    except (ngspice.SimulationError, SupplyError, range_bench.RangeError, measure.MeasureError) as error:
         print(f"supply step failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -326,9 +326,9 @@ def write_csv(path, rows):
 
 def get_codes(vdd, folder, log=log):
     """Oscillator codes that the logic finds on the oscillators fitted at the corner, as the lane gets them."""
-    from benches import model, model_blocks
+    from benches import model
 
-    sweep = model_blocks.oscillator_sweep(vdd, log)
+    sweep = model.oscillator_sweep(vdd, log)
     found, _ = model.calibrate(sweep, folder)
     return found
 

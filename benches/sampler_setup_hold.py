@@ -2,7 +2,6 @@
 """Sampler setup and hold"""
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -282,17 +281,14 @@ def data_edges(table, vdd):
 # stages inside ngspice
 
 def save_state(folder, state):
-    path = Path(folder) / STATE
-    scratch = path.with_suffix(".tmp")
-    scratch.write_text(json.dumps(state, indent=1))
-    os.replace(scratch, path)
+    ngspice.save_state(Path(folder) / STATE, state)
 
 
 def load_state(folder):
-    path = Path(folder) / STATE
-    if not path.is_file():
-        raise BracketError(f"missing {path}")
-    return json.loads(path.read_text())
+    try:
+        return ngspice.load_state(Path(folder) / STATE)
+    except ngspice.SimulationError as error:
+        raise BracketError(str(error)) from error
 
 
 def script_text(lines):

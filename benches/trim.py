@@ -2,7 +2,6 @@
 """Oscillator trim bench"""
 
 import argparse
-import json
 import os
 import resource
 import sys
@@ -301,18 +300,15 @@ def points_of(runs, found):
 # state shared by the stages of one ngspice process
 
 def save_state(folder, state):
-    path = Path(folder) / STATE
-    scratch = path.with_suffix(".tmp")
-    scratch.write_text(json.dumps(state, indent=1))
-    os.replace(scratch, path)
+    ngspice.save_state(Path(folder) / STATE, state)
 
 
 def load_state(folder):
-    path = Path(folder) / STATE
-    if not path.is_file():
-        raise TrimError(f"missing {path}")
-    state = json.loads(path.read_text())
-    state["runs"] = [Run(**run) for run in state["runs"]]
+    try:
+        state = ngspice.load_state(Path(folder) / STATE)
+        state["runs"] = [Run(**run) for run in state["runs"]]
+    except (ngspice.SimulationError, KeyError, TypeError) as error:
+        raise TrimError(f"trim state in {folder}: {error}") from error
     return state
 
 

@@ -105,7 +105,7 @@ def common(coarse, vdd):
     lines += ["v_sel0 sel0 0 0", "v_sel1 sel1 0 0",
               "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
               "* replica input diode on ic_rep",
-              "x_rep_in ic_rep ic_rep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=56 mult=56",
+              "x_rep_in ic_rep ic_rep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=62 mult=62",
               "xosc d db half freeze hold_a hold_b ic_a ic_b "
               + " ".join(f"trim_a{bit}" for bit in range(6)) + " "
               + " ".join(f"trim_b{bit}" for bit in range(6)) + " clk_a clk_b vdd 0 gated_osc_pair",

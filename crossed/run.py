@@ -34,7 +34,8 @@ SLOT_FOLDER = OUT / "slots"
 BENCH_NOTES = {
     "osc_restart": "The bench first finds the ic current that runs oscillator A at 625 MHz at trim 21 at the corner "
                    "(restart_ic_ua), then runs the restart and hand-over cases with ic_a, ic_b and ic_mux at it.",
-    "clockbuf_skew": "Plain ngspice deck, so its figures are in seconds and amperes as the deck measures them.",
+    "clockbuf_skew": "Plain ngspice deck, so its figures are in seconds and amperes as the deck measures them, "
+                     "except the two skews in ps that the rows read.",
 }
 
 ROW_NOTES = {

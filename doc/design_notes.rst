@@ -91,7 +91,19 @@ Coarse range too narrow at the crossed corners
    Slow and cold needs 1.7 to 1.8 times the current of fast and hot at 1.71 V, and after the first resize code 127 reached only 699 to 722 MHz at slow cold. Larger ring switches and a 56-unit input diode give 738 MHz at slow cold (code 127) and 545 MHz at fast hot (code 0).
 
 Oscillator mismatch beyond the trim span
-   Over five fixed-seed samples at tt, A and B at equal codes differ by -5.6 to +5.2 %, and at slow sample 1 A's untrimmed error against the replica is +7.4 %, past the 6.1 % that trim 0 reaches, so calibration ends in trim_limit and A stays 0.76 % off (bench trim, build/sim/ci_time/trim_slow). The netlists of A and B match device by device, so the spread is mismatch. An estimate with a 10 mV gate offset on each device puts one oscillator's sigma at about 3.4 %, mostly from the 0.15 um nmos bias diode and the starving sinks at low overdrive. Longer or stacked starving units halve it but spread the frequency across corners by 15 %, which costs the coarse range at slow cold. Not fixed yet, see doc/attempts/.
+   Over five fixed-seed samples at tt, A and B at equal codes differed by -5.6 to +5.2 %, and at fast sample 1 A ran 14.6 % fast against the replica, past the 7.3 % that trim 0 reaches, so calibration ended in trim_limit and A stayed 6.7 % off (bench trim). The netlists of A and B match device by device, so the spread is mismatch, mostly from the 0.15 um bias diodes and the starving units at low overdrive. Because the kit scales mismatch by mult, the ring, its bias and the pair's gate logic are now four equal units in parallel at four times the current, and the bias diodes eight, which keeps every voltage and share of the period and cuts A's error at fast sample 1 to 6.6 % untrimmed and 0.134 % trimmed (doc/attempts/osc_a_trimmed_4.rst). The supply current rises by about 10 pJ/bit at 1.25 Gb/s.
+
+Four rings in parallel behind one tap
+   With the ring four times over and the clock tap, its buffer and the wire loads single, the ring ran 7 % faster at equal input current. The input diode has 62 units instead of 56, so 625 MHz stays on the same coarse code.
+
+Four-unit gate logic loaded the data
+   With d and db driving gate logic four times over, d's duty-cycle error rose from 4.8 to 30.5 ps and the setup margin at slow fell to 0.343 UI. d and db now reach the gate logic through one crossed inverter each, which keeps their load that of the single ring, but adds about 25 ps that data_delay and the delayed select of clock_mux do not copy (listed as data_input_inverter).
+
+Mirror units at a lower density kicked the bias lines
+   A variant with the mirror units at a quarter of the ring's density made each trim step kick the bias lines about eight times harder (trim_step_shift 0.119 UI, ripple 0.287 UI). Every mirror unit stays at the single ring's density, and the bias scale stays an integer so that the trim stays binary.
+
+MIM capacitance set by m
+   The kit's sky130_fd_pr__cap_mim_m3_1 scales with m and not with mult (6.125 fF for 1.6 um by 1.6 um, 24.5 fF with m=4).
 
 Ring supply sensitivity over budget
    A 1 % supply step moves the ring period by -1.26, -1.19 and -1.59 % at tt, slow and fast (bench osc_supply), against the 0.8 %/% of the supply budget, so 60 mVpp of ripple shifts the clock 0.14 UI after seven bits. The pmos bias line follows vdd within 2.7 mV of an 18 mV step, so decoupling does not help. The rest comes from the starving units' drain sensitivity and about 0.4 %/% from the unstarved stages. Not fixed yet, see doc/attempts/.
@@ -100,7 +112,10 @@ Width-scaled mirror outputs broke the ratio
    In a trial copy, bias sources of 4 um width gated from 1 um reference diodes gave the wrong mirror ratio, and the ring ran 24 % slow at code 0 and 10 % slow at code 127. Mirrors are scaled by more units of the same device, never by width (doc/attempts/osc_a_trimmed_3.rst).
 
 A drifts against the replica under its extraction load
-   A fixed capacitance on A's starved nodes slows it by a share that follows those nodes' own device capacitance, which moves with supply and temperature, so A's ratio to the replica moves 0.82 % between the extremes at fast (bench drift). The unstarved nodes give only 0.035 %. A dominant linear capacitance on the starved nodes of all three oscillators, with the ring current raised to match, brought drift_a from 0.956 to 0.234 % at fast in a trial copy with ideal capacitors, not yet checked at the other corners or on range (doc/attempts/drift_a_1.rst).
+   A fixed capacitance on A's starved nodes slows it by a share that follows those nodes' own device capacitance, which moves with supply and temperature, so A's ratio to the replica moves 0.82 % between the extremes at fast (bench drift). The unstarved nodes give only 0.035 %. A MIM load of 6.1 fF a unit on the starved nodes of all three oscillators brought drift_a to 0.234 % at fast, but the current that 625 MHz then needs leaves the ring at slow near its speed limit, so range_high fell to 702.9 MHz and trim_up to 8.52 %, and the load was dropped (doc/attempts/drift_a_2.rst). The same holds for the trim step and the supply sensitivity (trim_step_2.rst, ripple_shift_2.rst). Wider starving units lower d ln f / d ln I through the charge of their tail nodes, and a starving unit next to the output put its drain junction on the output (222 to 412 MHz), so both were dropped.
+
+Fixed drift allowance on a larger ring
+   The drift bench loaded A with 0.54 fF a node, sized for the single ring, which slowed the four-unit ring by only 1.3 %. The bench now sizes the load on the ring it is given by a search at the middle condition (at most five runs, within 0.25 % of a 5 % slowing).
 
 Bias and count divider
 ----------------------
@@ -118,7 +133,7 @@ Sampling side
 -------------
 
 Clock buffer skew
-   The first clock_buffer had 9 ps of ck to ckb skew at tt because the last stages had a p/n ratio of 2 and the transmission gate and the inverter of the two paths tracked differently. A p/n ratio of 2.4 in the last two stages, a transmission gate sized for the rising edge and two cross-coupled pairs bring it to 3.8 ps at tt and 2.0 ps at slow.
+   The first clock_buffer had 9 ps of ck to ckb skew at tt because the last stages had a p/n ratio of 2 and the transmission gate and the inverter of the two paths tracked differently. A p/n ratio of 2.4, a transmission gate sized for the rising edge and two cross-coupled pairs brought it to 3.8 ps at tt and 2.0 ps at slow, but the crossed corners gave 14.7 ps at slow process cold and the locked fast corner 7.4 ps. ck rises through a pmos while ckb falls through an nmos, so each output's rise-to-fall difference follows the corner's p/n strength ratio, which neither a pass gate nor cross-coupled inverters track. Doubling the output pair made it worse (20 ps). The complement path is now two inverters after the input stage, sized so that the sums and the alternating sums of the stage delays of both paths agree, which gives at most 3.2 ps at tt, slow, fast and the four crossed corners with 0.05 mA less current (bench clockbuf_skew, runs in build/sim/clockbuf). The clock reaches the samplers 28 to 50 ps earlier than before, and with five mismatch samples at tt the skew reaches 6.6 ps (6.4 ps with the old cell), because the small comp2 nmos now sets most of its spread.
 
 Scaled copy in data_delay ran fast
    A copy of the clock buffer scaled to the dd load was about 70 ps faster than the real buffer, whose cross-coupled pairs and heavier load slow it. data_delay now holds an exact copy of the buffer's ck path with a MOS load at dd.
@@ -209,6 +224,15 @@ Name clash in the front-end bench
 
 Faults ran the wrong model package
    signoff runs a fault in a copy of the project with the root on PYTHONPATH, behind the script's own folder. The bench scripts put the root ahead of it only when it was missing from the path, so in the copy benches/model.py hid the model package, and the model and range benches failed to import before the faults full_rate_delay_slip and trim_weight_slip could be judged. Every script now puts the root first, and tests/test_bench_imports.py imports each bench with the root on PYTHONPATH.
+
+Split lane deck joined on a disturbed front end
+   Running a deck's second burst as its own ngspice run, started 32 bits before the join, moved the half-rate setup margin near the join by 2.2 ps, because the front end carries a slow state from the line's history (data edges about 1 ps off 30 ns after the start). A warm-up of 80 bits at half rate and 48 at full rate brings the join within 0.5 ps. The split is kept for runs at one corner (make lane SEGMENTS=2) and is off in CI, where the machine is CPU-bound and the warm-up adds about 580 CPU seconds a corner.
+
+BSIM bypass moved the clock
+   .option bypass=1 saved 17.5 % of the clock-path deck's CPU and kept the data edges within 0.08 ps, but moved ck edges by up to 7.8 ps within runs of seven, because the small error of each free-running period adds up. It is not used.
+
+Shared model stage rekeyed by unrelated edits
+   The model stage is computed once a corner and kept in build/stage_cache for the model, lane, lane_full and ripple benches. Keyed first on every file under benches/, it was computed again whenever another bench changed. The key now covers the corner's header, the subcircuits each stage simulates and the modules that the stages import, and a test checks that list against the imports.
 
 Logic
 -----

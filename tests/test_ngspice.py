@@ -207,3 +207,23 @@ def test_slot_record_names_the_child(tmp_path):
         held.started(os.getpid())
         record = json.loads(slots.info_path(held.ticket).read_text())
         assert record == {"pid": os.getpid(), "size_gb": 0.5, "child": os.getpid()}
+
+
+# state files
+
+def test_state_round_trip(tmp_path):
+    state = {"runs": [1, 2], "done": ["plan"], "center": 31}
+    ngspice.save_state(tmp_path / "state.json", state)
+    assert ngspice.load_state(tmp_path / "state.json") == state
+    assert not list(tmp_path.glob("*.tmp"))
+
+
+def test_state_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        ngspice.load_state(tmp_path / "state.json")
+    (tmp_path / "state.json").write_text('{"runs": [1, ')
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        ngspice.load_state(tmp_path / "state.json")
+    (tmp_path / "state.json").write_text("[1, 2]")
+    with pytest.raises(ngspice.SimulationError, match="no table"):
+        ngspice.load_state(tmp_path / "state.json")

@@ -73,7 +73,7 @@ The figures are from `signoff run signoff/lane.toml`, run whole by `bash .ci/run
 
 The half-rate lane deck sends two bursts through the channel at the shortest gap of 32 bits: a 1010 preamble and 135 bits of PRBS7, then the inverse behind a preamble one bit longer, so that runs of seven ones and seven zeros are each sampled on both clock edges. idle rises 14 bits after the first burst (the early edge of its window) and falls 4 bits before the second, so the second burst starts after the oscillators ran and were frozen. The full-rate deck sends 127 bits of PRBS7 and a short inverse burst, with idle at the late edge of its window (20 bits). Every bit of both bursts is compared. The counts of bits are simulated bits, so they prove no low error rate. The model's margins at 1e-12 stand for that. `make lane_sweep` runs the decks with idle at the other edge of its window and records them in `doc/lane_sweep.rst`.
 
-The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `benches/plot_eye.py` from a lane bench run at tt on these cells, deck gap14, whose folder its title names, and made again in `build/sim/eye` by `make eye`), the channel's loss in `doc/channel_loss.png`, the model's bathtub at tt in `doc/model_bathtub.png` (made by `make bathtub`, from the model bench's run at tt in `build/sim/bathtub`), and the calibration's training trace on the oscillator model in `doc/training_trace.png` (made by `make training`, from the logic bench's case calibration_from_reset in `build/sim/training`). The crossed corners (slow process cold, fast process hot at 1.71 V, passives against transistors) are run outside CI by `make crossed` and recorded in `doc/crossed_corners.rst`.
+The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `benches/plot_eye.py` from a lane bench run at tt, deck gap14, whose folder its title names, on the single ring and the earlier clock buffer of commit 0d23f48, and made again on the present cells in `build/sim/eye` by `make eye`), the channel's loss in `doc/channel_loss.png`, the model's bathtub at tt in `doc/model_bathtub.png` (made by `make bathtub`, from the model bench's run at tt in `build/sim/bathtub`, also on the cells of commit 0d23f48), and the calibration's training trace on the oscillator model in `doc/training_trace.png` (made by `make training`, from the logic bench's case calibration_from_reset in `build/sim/training`). The crossed corners (slow process cold, fast process hot at 1.71 V, passives against transistors) are run outside CI by `make crossed` and recorded in `doc/crossed_corners.rst`.
 
 ## Using the project
 
@@ -86,7 +86,7 @@ You need the machine's `ngspice`, `iverilog`, `vvp` and `yosys`, the SKY130 PDK 
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`. A clean-clone run of `bash .ci/run` took 52 minutes on 8 cores on 21 December 2026 (3103 s: the specification's rows 2573 s, the three faults 446 s, and the Python install and tests the rest), against an aim of 30 minutes. Each lane deck runs about 17 to 19 minutes on one core at every corner, and the benches add up to about 300 CPU minutes.
 
-Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make sampler` and `make demux`. `make osc_supply` steps the supply by 1 % under the three oscillators at coarse code 32 (the code that calibration finds at tt) and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make channel` writes the channel netlists again from their description. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler and demux benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side.
+Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make clockbuf` (the clock buffer's ck to ckb skew), `make sampler` and `make demux`. `make osc_supply` steps the supply by 1 % under the three oscillators at the coarse code nearest 625 MHz, which it finds itself, and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make channel` writes the channel netlists again from their description. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler and demux benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side.
 
 The lane's channel is `channel/channel_fit.spice`, a vector fit of the lines' S21 behind a matched lossless T line, written by `channel/make_fit.py`. The 48-section ladder of `channel/channel.spice` passes the same pulse test and is kept as a cross-check, because it costs more time in every lane run.
 
