@@ -114,6 +114,9 @@ Width-scaled mirror outputs broke the ratio
 A drifts against the replica under its extraction load
    A fixed capacitance on A's starved nodes slows it by a share that follows those nodes' own device capacitance, which moves with supply and temperature, so A's ratio to the replica moves 0.82 % between the extremes at fast (bench drift). The unstarved nodes give only 0.035 %. A MIM load of 6.1 fF a unit on the starved nodes of all three oscillators brought drift_a to 0.234 % at fast, but the current that 625 MHz then needs leaves the ring at slow near its speed limit, so range_high fell to 702.9 MHz and trim_up to 8.52 %, and the load was dropped (doc/attempts/drift_a_2.rst). The same holds for the trim step and the supply sensitivity (trim_step_2.rst, ripple_shift_2.rst). Wider starving units lower d ln f / d ln I through the charge of their tail nodes, and a starving unit next to the output put its drain junction on the output (222 to 412 MHz), so both were dropped.
 
+Low-threshold ring devices for speed at slow
+   Low-threshold nmos stage switches add 6 to 7 % speed at slow and let a light MIM load keep the range there, but they do not narrow the spread of d ln f / d ln I across corners, and unloaded they put range_low at fast over 562.5 MHz (573.4 MHz). The kit's low-threshold pmos has no model below l = 0.35 um, and at that length it loads the stage before it, so trim_up at slow fell to 10 %. None was adopted (doc/attempts/drift_a_3.rst, trim_step_3.rst, ripple_shift_3.rst).
+
 Fixed drift allowance on a larger ring
    The drift bench loaded A with 0.54 fF a node, sized for the single ring, which slowed the four-unit ring by only 1.3 %. The bench now sizes the load on the ring it is given by a search at the middle condition (at most five runs, within 0.25 % of a 5 % slowing).
 
