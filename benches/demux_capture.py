@@ -154,8 +154,11 @@ def main(argv):
     gaps = measure.edge_gaps(read, changes)
     print(f"read_before_ps = {gaps.before_s * 1e12:.1f}")
     print(f"read_after_ps = {gaps.after_s * 1e12:.1f}")
-    words = measure.sample_bits(time, table["wck"], outputs, half, "fall", band=0.2 * vdd)
-    all_reads = measure.crossings(time, table["wck"], half, "fall")
+    # judge only reads after start-up, where the first wck edges may meet outputs mid-swing
+    begin = time >= settled + 1.5 * WORD_PERIOD
+    words = measure.sample_bits(time[begin], table["wck"][begin],
+                                [output[begin] for output in outputs], half, "fall", band=0.2 * vdd)
+    all_reads = measure.crossings(time[begin], table["wck"][begin], half, "fall")
     words = words[all_reads > settled + 2 * WORD_PERIOD]
     match = measure.compare_bits(measure.lane_bits(words), sent, MIN_BITS)
     print(f"bits read in {match.which} order, offset {match.offset}")

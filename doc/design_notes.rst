@@ -222,6 +222,9 @@ Restart bench at a fixed bias
 ngspice warnings inside printed values
    ngspice's stderr went into the same log as its buffered stdout, so a model warning after an alter landed inside a printed line and the bias DAC bench lost a value at fast with high passives. stderr now goes to its own file, appended after the output and scanned for errors.
 
+Demultiplexer bench judged start-up reads
+   At slow process cold with the new clock buffer, the demux bench failed on an output at 0.79 V at the first wck edge, 1.1 ns into the run, before the bench's own settling time. It sampled every wck edge and dropped the early words only afterwards, so an undecided start-up read failed the run. It now samples only after start-up (make crossed, build/sim/crossed/demux_slow_cold).
+
 Name clash in the front-end bench
    benches/frontend_eye.py defined a function measure that hid the imported measure module, so the bench failed before printing a figure. The function is now eye_figures.
 
