@@ -228,15 +228,7 @@ def netlist_text(model, description=None):
     ]
     for side, start, end in (("p", "far_p", "pad_p"), ("n", "far_n", "pad_n")):
         text += ["", f"* {side} side"] + side_lines(side, start, end, model, description)
-    text += [
-        "",
-        "* Receiver pad and ESD capacitance",
-        "* They belong to the receiver pad and are part of the bench channel model.",
-        f"cpad_p pad_p vss {_value(description.pad_capacitance)}",
-        f"cpad_n pad_n vss {_value(description.pad_capacitance)}",
-        ".ends channel",
-        "",
-    ]
+    text += make_ladder.pad_lines(_value(description.pad_capacitance))
     return "\n".join(text)
 
 

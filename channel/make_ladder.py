@@ -180,6 +180,19 @@ def _value(number):
     return f"{number:.6g}"
 
 
+def pad_lines(capacitance):
+    """Pad capacitance of both sides and the end of the channel subcircuit."""
+    return [
+        "",
+        "* Receiver pad and ESD capacitance",
+        "* They belong to the receiver pad and are part of the bench channel model.",
+        f"cpad_p pad_p vss {capacitance}",
+        f"cpad_n pad_n vss {capacitance}",
+        ".ends channel",
+        "",
+    ]
+
+
 def side_lines(side, start, end, description):
     links, shunts = chain(description)
     nodes = [start] + [f"{side}{index}" for index in range(1, len(shunts) - 1)] + [end]
@@ -233,15 +246,7 @@ def netlist_text(description=None):
     for side, start, end in (("p", "far_p", "pad_p"), ("n", "far_n", "pad_n")):
         text += side_lines(side, start, end, description)
 
-    text += [
-        "",
-        "* Receiver pad and ESD capacitance",
-        "* They belong to the receiver pad and are part of the bench channel model.",
-        f"cpad_p pad_p vss {_value(description.pad_capacitance)}",
-        f"cpad_n pad_n vss {_value(description.pad_capacitance)}",
-        ".ends channel",
-        "",
-    ]
+    text += pad_lines(_value(description.pad_capacitance))
     return "\n".join(text)
 
 
