@@ -1,7 +1,6 @@
 # Receiver lane
 
 CORNER ?= tt
-SEGMENTS ?= 1
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -26,10 +25,10 @@ channel: venv
 
 # main job: the transistor lane at one corner
 lane: venv
-	LANE_SEGMENTS=$(SEGMENTS) signoff sim signoff/lane.toml lane --corner $(CORNER)
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 lane_full: venv
-	LANE_SEGMENTS=$(SEGMENTS) signoff sim signoff/lane.toml lane_full --corner $(CORNER)
+	signoff sim signoff/lane.toml lane_full --corner $(CORNER)
 
 # block benches
 sampler: venv

@@ -126,20 +126,33 @@ def size_allowance(slowing_of, first_f=FIRST_LOAD_F, target_pct=ALLOWANCE_PCT,
     tolerance_pct of the target.
     """
     history = []
-    load = first_f
-    for _ in range(rounds):
-        if not 0 < load <= largest_f:
-            raise DriftError(f"the allowance search asks for {load * 1e15:.3g} fF a node, outside 0 to "
-                             f"{largest_f * 1e15:.3g} fF; tried " + _pairs(history))
-        slowing = float(slowing_of(load))
-        if not np.isfinite(slowing):
-            raise DriftError(f"a load of {load * 1e15:.3g} fF gave a slowing of {slowing!r}")
-        history.append((load, slowing))
-        if abs(slowing - target_pct) <= tolerance_pct:
-            return load, history
-        load = next_load(history, target_pct)
-    raise DriftError(f"no load within {tolerance_pct:g} % of a {target_pct:g} % slowing after {rounds} runs; "
-                     "tried " + _pairs(history))
+    load = check_load(first_f, history, largest_f)
+    while True:
+        history.append((load, float(slowing_of(load))))
+        load = allowance_step(history, target_pct, tolerance_pct, rounds, largest_f)
+        if load is None:
+            return history[-1][0], history
+
+
+def allowance_step(history, target_pct=ALLOWANCE_PCT, tolerance_pct=ALLOWANCE_TOLERANCE_PCT,
+                   rounds=ALLOWANCE_ROUNDS, largest_f=LARGEST_LOAD_F):
+    """None when the last (load, slowing) pair of history lands on the target, else the next load (F) to try."""
+    load, slowing = history[-1]
+    if not np.isfinite(slowing):
+        raise DriftError(f"a load of {load * 1e15:.3g} fF gave a slowing of {slowing!r}")
+    if abs(slowing - target_pct) <= tolerance_pct:
+        return None
+    if len(history) >= rounds:
+        raise DriftError(f"no load within {tolerance_pct:g} % of a {target_pct:g} % slowing after {rounds} runs; "
+                         "tried " + _pairs(history))
+    return check_load(next_load(history, target_pct), history, largest_f)
+
+
+def check_load(load, history, largest_f=LARGEST_LOAD_F):
+    if not 0 < load <= largest_f:
+        raise DriftError(f"the allowance search asks for {load * 1e15:.3g} fF a node, outside 0 to "
+                         f"{largest_f * 1e15:.3g} fF; tried " + _pairs(history))
+    return load
 
 
 def _pairs(history):
@@ -150,22 +163,40 @@ def load_text(load_f):
     return f"{load_f * 1e15:.4g}f"
 
 
-def allowance_slowing(load_f, root, header, netlist, index):
-    """Slowing (%) of A against B at the sizing condition with load_f on each of A's ring nodes."""
-    vdd, temp = CONDITIONS[SIZING_CONDITION]
-    folder = root / f"allowance_{index}"
-    folder.mkdir(parents=True, exist_ok=True)
-    loaded = folder / "cells_loaded.spice"
-    loaded.write_text(load_ring(Path(netlist).read_text(), A_RING_NODES, load_text(load_f)))
-    runs = trim.locate_runs(vdd, temp)
-    commands = trim.control_start()
-    for run in runs:
-        commands += trim.run_commands(run)
-    commands.append("quit")
-    trim.run_deck(folder, "allowance", header, loaded, trim.circuit(vdd), commands)
-    slowing = slowing_pct([trim.read_run(folder, run) for run in runs])
-    log(f"allowance: {load_f * 1e15:.3f} fF a node slows A by {slowing:.3f} % at {SIZING_CONDITION}")
-    return slowing
+def load_commands(load_f, nodes=A_RING_NODES):
+    """Control lines that set every allowance capacitor to load_f, rounded as load_text writes it."""
+    value = f"{load_f * 1e15:.4g}e-15"
+    return [f"alter @c.xosc.cext_{node}[capacitance] = {value}" for node in nodes]
+
+
+def allowance_stage(state, folder):
+    """Take the slowing of the last locating runs; plan the next load's runs, or the span runs once it lands.
+
+    The accepted round's locating runs are the middle sweep's own, so the
+    sweep goes on from them in the same ngspice process. Later calls plan
+    nothing.
+    """
+    if state.get("accepted"):
+        return []
+    locate = trim.runs_of(state, "locate")
+    for run in locate:
+        source = Path(folder) / f"{run.name}.txt"
+        copy = Path(folder) / f"allowance_{len(state['allowance'])}_{run.name}.txt"
+        copy.write_bytes(source.read_bytes())
+    slowing = slowing_pct([trim.read_run(folder, run) for run in locate])
+    history = [tuple(pair) for pair in state["allowance"]] + [(state["load_f"], slowing)]
+    state["allowance"] = history
+    print(f"allowance: {state['load_f'] * 1e15:.3f} fF a node slows A by {slowing:.3f} % "
+          f"at {SIZING_CONDITION}", flush=True)
+    load = allowance_step(history)
+    if load is None:
+        state["accepted"] = True
+        return [line for run in trim.plan_span(state, folder) for line in trim.run_commands(run)]
+    state["load_f"] = load
+    return load_commands(load) + [line for run in locate for line in trim.run_commands(run)]
+
+
+STAGE_MARKS = ("allowance:", "trim stage", "error: ")
 
 
 # drift plan
@@ -216,11 +247,57 @@ def track_parameters(start_fits, end_fits, drift_stop_us):
 
 # runs
 
+def sized_sweep(root, header, netlist):
+    """Allowance search and the sweep at its condition in one ngspice process: the load (F), its search and the sweep.
+
+    Each round alters the capacitors and runs the locating runs again, and
+    the round that lands goes on into the span runs.
+    """
+    vdd, temp = CONDITIONS[SIZING_CONDITION]
+    name = f"sweep_{SIZING_CONDITION}"
+    folder = root / name
+    folder.mkdir(parents=True, exist_ok=True)
+    loaded = folder / "cells_first_load.spice"
+    loaded.write_text(load_ring(Path(netlist).read_text(), A_RING_NODES, load_text(FIRST_LOAD_F)))
+    state = {"runs": trim.locate_runs(vdd, temp), "done": [], "load_f": FIRST_LOAD_F, "allowance": []}
+    trim.save_state(folder, trim.stored(state))
+
+    # one stage call a round, each sourcing what the last planned
+    commands = trim.control_start()
+    for run in state["runs"]:
+        commands += trim.run_commands(run)
+    for _ in range(ALLOWANCE_ROUNDS):
+        commands += trim.stage_call("allowance", folder, Path(__file__))
+    commands.append("quit")
+    trim.run_deck(folder, name, header, loaded, trim.circuit(vdd), commands)
+
+    # repeat what the stages said inside ngspice
+    # Progress lines of ngspice may run into them, so each is cut at its start.
+    errors = []
+    for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
+        starts = [line.find(mark) for mark in STAGE_MARKS if mark in line]
+        if starts:
+            log(line[min(starts):])
+            if "error: " in line:
+                errors.append(line[line.find("error: "):])
+    state = trim.load_state(folder)
+    if errors or not state.get("accepted") or not trim.runs_of(state, "span"):
+        raise DriftError("the allowance search ended without a landed load: "
+                         + ("; ".join(errors) or f"tried {_pairs(state.get('allowance', []))}"))
+    history = [tuple(pair) for pair in state["allowance"]]
+    return history[-1][0], history, fit_sweep(SIZING_CONDITION, state, folder)
+
+
 def sweep(name, root, header, netlist):
     """Fit of each oscillator at one condition, and the slowing of A against B at equal codes."""
     vdd, temp = CONDITIONS[name]
     folder = root / f"sweep_{name}"
     state, _ = trim.staged_run(folder, f"sweep_{name}", header, netlist, vdd, ["plan"], temp)
+    return fit_sweep(name, state, folder)
+
+
+def fit_sweep(name, state, folder):
+    vdd, temp = CONDITIONS[name]
     log(f"fit at {name} ({vdd} V, {temp:g} C)")
     fits, residuals, found = trim.fit_all(state, folder)
     locate = trim.runs_of(state, "locate")
@@ -278,6 +355,11 @@ def setting(run):
 
 
 def main():
+    if sys.argv[1:2] == ["stage"]:
+        if len(sys.argv) != 4 or sys.argv[2] != "allowance":
+            raise DriftError(f"usage: drift.py stage allowance FOLDER, not {sys.argv[1:]}")
+        return trim.run_stage("allowance", sys.argv[3], allowance_stage)
+
     started = time.time()
     header, netlist, root = ngspice.corner_files()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
@@ -286,17 +368,18 @@ def main():
     log(f"drift bench at the {corner} process: " + ", ".join(
         f"{name} {vdd} V {temp:g} C" for name, (vdd, temp) in CONDITIONS.items()))
 
-    # size the allowance on this ring, then copy the netlist with A loaded
-    count = iter(range(ALLOWANCE_ROUNDS))
-    load_f, tried = size_allowance(lambda load: allowance_slowing(load, folder, header, netlist, next(count)))
+    # size the allowance on this ring and sweep its condition, then copy the netlist with A loaded
+    load_f, tried, sized = sized_sweep(folder, header, netlist)
     loaded = folder / "cells_loaded.spice"
     loaded.write_text(load_ring(Path(netlist).read_text(), A_RING_NODES, load_text(load_f)))
     log(f"oscillator A loaded with {load_text(load_f)} on each of " + ", ".join(A_RING_NODES))
 
     with futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        # fit at every condition
-        jobs = {name: pool.submit(sweep, name, folder, header, loaded) for name in CONDITIONS}
-        sweeps = {name: job.result() for name, job in jobs.items()}
+        # fit at the other conditions
+        others = [name for name in CONDITIONS if name != SIZING_CONDITION]
+        jobs = {name: pool.submit(sweep, name, folder, header, loaded) for name in others}
+        found = {SIZING_CONDITION: sized, **{name: job.result() for name, job in jobs.items()}}
+        sweeps = {name: found[name] for name in CONDITIONS}
         fits = {name: result[0] for name, result in sweeps.items()}
 
         # track on the model in both directions

@@ -3,8 +3,6 @@
 import argparse
 import concurrent.futures as futures
 import functools
-import itertools
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -39,16 +37,20 @@ FREEZE_RESISTANCE = 1e3
 FREEZE_WIRE = "60f"
 
 # Static start before idle falls, and run-out after the last bit at the pins.
-# A burst's last bit reaches wck up to 12.4 ns after the pins (slow, last bit
-# opening a word).
+# The word that holds a deck's last bit left wck at most 8.4 ns (half rate)
+# and 12.0 ns (full rate) after the end of that bit at the pins, in the
+# signoff decks at tt, slow and fast, and 9.7 ns in the half-rate sweep deck
+# on the earlier cells. Each run-out keeps about 2 ns more than the longest.
+# A shorter run-out loses the last word, which the comparison counts as errors.
 START_S = 1e-9
-TAIL_S = 16e-9
+TAIL_S = {"half": 12e-9, "full": 14e-9}
 STEP_S = 10e-12
 
 # KLU takes about 14 % off the transient of a lane-size deck against the
 # default sparse solver, with edge times equal within 0.05 ps. Small decks
 # gain nothing, and .noise must keep the default solver. KLU can fail an
-# operating point that the default solver finds (the ripple deck), and
+# operating point that the default solver finds (a deck whose static pins
+# are tied through 0 V sources), and
 # ngspice then falls back to a transient ramp that runs for hours, so each
 # deck that uses it must be seen to converge at every corner.
 SOLVER = ".option klu"
@@ -81,38 +83,6 @@ PLANS = {
     "full": {"gap20": (20, ((16, False, 127), (17, True, 8))),
              "gap14": (14, ((16, False, 127), (17, True, 8)))},
 }
-
-# A deck may run as segments side by side, joined inside its first burst. A
-# later segment sends the line from its warm-up bit on, starting from idle as
-# the deck does, on a one that lies a whole number of words from the deck's
-# first bit, so that the word divider counts the same phase. The front end
-# holds a slow state from the line's history, so edges of a segment that
-# starts from idle come within 1 ps of the whole deck's only about 50 ns
-# after its start (tt), and the warm-up is set in time for both modes. The
-# segments must agree on every clock, data and word edge over the check bits
-# before the join, or the run fails. Each segment adds its warm-up to the CPU
-# time of the deck, so a deck runs whole unless LANE_SEGMENTS asks for more.
-SEGMENTS = {"half": 1, "full": 1}
-WORD_BITS = 8
-WARM_BITS = {"half": 80, "full": 48}
-CHECK_BITS = {"half": 16, "full": 8}
-JOIN_OVERLAP_S = 2e-9
-JOIN_TOLERANCE_S = 1e-12
-
-
-def segment_count(mode):
-    """Segments a deck of mode runs in: LANE_SEGMENTS when set, else SEGMENTS."""
-    text = os.environ.get("LANE_SEGMENTS")
-    if text is None:
-        return SEGMENTS[mode]
-    try:
-        count = int(text)
-    except ValueError:
-        count = 0
-    if count < 1:
-        raise ValueError(f"LANE_SEGMENTS must be a whole number of at least 1, not {text!r}")
-    return count
-
 
 # Idle rises at the early edge of its window in the half-rate deck, which
 # leaves the burst's tail the least time to leave the demultiplexers, and at
@@ -216,74 +186,9 @@ def make_deck(mode, name, idle_rise_bits, plan):
         rise = previous.bit_times_s[-1] + ui + delay + idle_rise_bits * ui
         fall = burst.bit_times_s[0] + delay - IDLE_LEAD_BITS * ui
         idle.append((rise, fall))
-    stop = bursts[-1].bit_times_s[-1] + ui + delay + TAIL_S
+    stop = bursts[-1].bit_times_s[-1] + ui + delay + TAIL_S[mode.name]
     return Deck(name, mode.name, mode.bit_rate, GAP_BITS, idle_rise_bits, IDLE_LEAD_BITS,
                 tuple(bursts), line, delay, tuple(idle), stop)
-
-
-@dataclass(frozen=True)
-class Segment:
-    index: int
-    first_bit: int      # first line bit that the segment sends
-    shift_s: float      # deck time less segment time
-    start_s: float      # deck time from which its rows are used
-    stop_s: float       # deck time at which it stops
-    check_s: float      # deck time from which it must agree with the segment before
-
-    @property
-    def length_s(self):
-        return self.stop_s - self.shift_s
-
-
-def line_times(deck):
-    """Far-end start (s) of every line bit of a deck."""
-    return deck.bursts[0].bit_times_s[0] + deck.ui_s * np.arange(deck.line_bits.size)
-
-
-def join_candidates(deck):
-    """Line bits at which a segment may take over: whole words, its warm-up starting on a one in the first burst."""
-    first = deck.bursts[0]
-    warm = WARM_BITS[deck.mode]
-    found = []
-    for join in range(warm + WORD_BITS, first.bits.size + WORD_BITS, WORD_BITS):
-        if deck.line_bits[join - warm] == 1:
-            found.append(join)
-    return found
-
-
-def segment_at(deck, index, start_bit, join, next_join):
-    """Segment from start_bit, used from line bit join up to next_join (None for the deck's end)."""
-    times = line_times(deck)
-    pins = times + deck.channel_delay_s
-    shift = float(times[start_bit] - times[0])
-    start = float(pins[join]) if index else 0.0
-    check = float(pins[join - CHECK_BITS[deck.mode]]) if index else 0.0
-    stop = deck.stop_s if next_join is None else float(pins[next_join]) + JOIN_OVERLAP_S
-    return Segment(index, start_bit, shift, start, stop, check)
-
-
-def plan_segments(deck, count):
-    """Segments of a deck whose longest simulated time is the shortest."""
-    if count == 1:
-        return [segment_at(deck, 0, 0, 0, None)]
-    candidates = join_candidates(deck)
-    if len(candidates) < count - 1:
-        raise ValueError(f"{deck.name}: {len(candidates)} join points for {count} segments")
-    best = None
-    warm = WARM_BITS[deck.mode]
-    for joins in itertools.combinations(candidates, count - 1):
-        if any(later - earlier < warm for earlier, later in zip(joins, joins[1:])):
-            continue
-        ends = list(joins) + [None]
-        starts = [0] + list(joins)
-        plan = [segment_at(deck, index, start - warm if index else 0, start, end)
-                for index, (start, end) in enumerate(zip(starts, ends))]
-        longest = max(segment.length_s for segment in plan)
-        if best is None or longest < best[0]:
-            best = (longest, plan)
-    if best is None:
-        raise ValueError(f"{deck.name}: no join points fit {count} segments")
-    return best[1]
 
 
 def decks(mode, names=None):
@@ -347,21 +252,11 @@ def level_sources(levels, vdd):
     return "\n".join(f"v_{pin} {pin} 0 {vdd if value else 0}" for pin, value in levels.items())
 
 
-def segment_idle(deck, segment):
-    """Idle (rise, fall) pairs of a segment in its own time: the deck's start, then every later pair."""
-    if segment is None or segment.index == 0:
-        return deck.idle_s
-    begin = line_times(deck)[segment.first_bit]
-    later = [(rise - segment.shift_s, fall - segment.shift_s) for rise, fall in deck.idle_s[1:]
-             if rise > begin]
-    return (deck.idle_s[0], *later)
-
-
-def freeze_source(deck, vdd, segment=None):
+def freeze_source(deck, vdd):
     """freeze as the logic drives it, FREEZE_DELAY_S after idle, behind a driver's resistance."""
     ramp = FREEZE_EDGE_S / 0.6
     points = [(0.0, vdd)]
-    for index, (rise, fall) in enumerate(segment_idle(deck, segment)):
+    for index, (rise, fall) in enumerate(deck.idle_s):
         if index:
             start = rise + FREEZE_DELAY_S
             points += [(start, 0.0), (start + ramp, vdd)]
@@ -373,17 +268,14 @@ def freeze_source(deck, vdd, segment=None):
                       f"cw_freeze freeze 0 {FREEZE_WIRE} $ 300 um from the logic"])
 
 
-def line_sources(deck, segment=None):
-    """Far-end sources behind 50 ohm a side, from the segment's first bit on."""
+def line_sources(deck):
+    """Far-end sources behind 50 ohm a side."""
     first = deck.bursts[0].bit_times_s[0]
-    skip = segment.first_bit if segment else 0
-    shift = segment.shift_s if segment else 0.0
-    text, timed = far_end.pwl(deck.bit_rate, [int(bit) for bit in deck.line_bits[skip:]], first)
-    starts = np.concatenate([np.full(skip, np.nan), np.array([time for time, _ in timed]) + shift])
+    text, timed = far_end.pwl(deck.bit_rate, [int(bit) for bit in deck.line_bits], first)
+    starts = np.array([time for time, _ in timed])
     for burst in deck.bursts:
         sent = starts[burst.first_index:burst.first_index + burst.bits.size]
-        kept = ~np.isnan(sent)
-        if not np.allclose(sent[kept], burst.bit_times_s[kept]):
+        if not np.allclose(sent, burst.bit_times_s):
             raise ValueError(f"far-end bit times of {burst.name} disagree with the deck plan")
     return "\n".join([
         f"v_far_p source_p 0 {text.positive}",
@@ -393,9 +285,8 @@ def line_sources(deck, segment=None):
     ])
 
 
-def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST, segment=None):
+def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST):
     mode = MODES[deck.mode]
-    stop = segment.length_s if segment else deck.stop_s
     return "\n".join([
         SOLVER,
         f".include {LANE_NETLIST}",
@@ -404,11 +295,11 @@ def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST, segment=
         "v_supply vdd_source vdd 0",
         reference_sources(),
         level_sources(code_levels(mode, codes), vdd),
-        freeze_source(deck, vdd, segment),
-        line_sources(deck, segment),
+        freeze_source(deck, vdd),
+        line_sources(deck),
         "xchannel far_p far_n inp inn 0 channel",
         f"xlane {LANE_PORTS.replace('vss', '0')} rx_lane",
-        f".tran {step_s:.3g} {stop:.4e} 0 {step_s:.3g}",
+        f".tran {step_s:.3g} {deck.stop_s:.4e} 0 {step_s:.3g}",
     ])
 
 
@@ -525,112 +416,20 @@ def evaluate_deck(deck, table, aperture, vdd):
             "bursts": bursts}
 
 
-def simulate_segment(deck, segment, codes, vdd, root, step_s=STEP_S, channel=CHANNEL_NETLIST, say=log,
-                     whole=False):
-    """Run one segment of a deck and return its table in deck time and the run's usage."""
+def simulate_deck(deck, codes, vdd, root, step_s=STEP_S, channel=CHANNEL_NETLIST, say=log):
+    """Run one deck and return its table and the run's usage."""
     folder = root / f"{deck.mode}_{deck.name}"
     label = f"{deck.mode} {deck.name}"
-    if not whole:
-        folder = folder / f"segment{segment.index + 1}"
-        label += f" segment {segment.index + 1}"
-        say(f"{label}: line bits from {segment.first_bit}, {segment.start_s * 1e9:.1f} to "
-            f"{segment.stop_s * 1e9:.1f} ns of the deck, {segment.length_s * 1e9:.1f} ns simulated")
+    bits = sum(burst.bits.size for burst in deck.bursts)
+    say(f"{label}: {len(deck.bursts)} bursts, {bits} bits, idle rising {deck.idle_rise_bits} bits "
+        f"after the first, {deck.stop_s * 1e9:.1f} ns")
     table_path = folder / "lane.txt"
     control = ngspice.control_block(table_path.name, [PROBES[name] for name in SAVED])
     usage = {}
-    ngspice.run("lane", deck_body(deck, codes, vdd, step_s, channel, segment) + "\n" + control,
+    ngspice.run("lane", deck_body(deck, codes, vdd, step_s, channel) + "\n" + control,
                 folder=folder, size_gb=ngspice.LANE_GB, usage=usage)
     say(f"{label}: ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s, {usage['peak_gb']:.2f} GB")
-    table = ngspice.read_table(table_path, SAVED)
-    table["time"] = table["time"] + segment.shift_s
-    return table, usage
-
-
-def window_edges(table, vdd, start, stop):
-    """Clock, data and word edges and the words sampled, inside a window of deck time."""
-    time = table["time"]
-    level = vdd / 2
-    found = {}
-    for name, edge in (("ck", "rise"), ("ckb", "rise"), ("dd", "both"), ("wck", "fall")):
-        times = measure.crossings(time, table[name], level, edge, required=0)
-        found[name] = times[(times > start) & (times <= stop)]
-    words, word_times = received_words(table, vdd)
-    found["words"] = words[(word_times > start) & (word_times <= stop)]
-    return found
-
-
-def join_error(earlier, later, segment, vdd):
-    """Largest edge difference (s) of two segments before the later one's join; a mismatch fails."""
-    first = window_edges(earlier, vdd, segment.check_s, segment.start_s)
-    second = window_edges(later, vdd, segment.check_s, segment.start_s)
-    largest = 0.0
-    for name in ("ck", "ckb", "dd", "wck"):
-        if first[name].size != second[name].size:
-            raise ngspice.SimulationError(
-                f"segment {segment.index + 1}: {second[name].size} {name} edges before its join "
-                f"against {first[name].size} in the segment before")
-        if first[name].size:
-            largest = max(largest, float(np.max(np.abs(first[name] - second[name]))))
-    if first["ck"].size == 0 or first["dd"].size == 0:
-        raise ngspice.SimulationError(f"segment {segment.index + 1}: no edges to compare before its join")
-    if first["words"].shape != second["words"].shape or np.any(first["words"] != second["words"]):
-        raise ngspice.SimulationError(f"segment {segment.index + 1}: words differ before its join")
-    if largest > JOIN_TOLERANCE_S:
-        raise ngspice.SimulationError(
-            f"segment {segment.index + 1}: edges differ by {largest * 1e12:.3f} ps before its join, "
-            f"more than {JOIN_TOLERANCE_S * 1e12:.1f} ps")
-    return largest
-
-
-def join_tables(segments, tables):
-    """One table of the deck: each segment's rows from its own start to the next one's."""
-    pieces = []
-    for index, (segment, table) in enumerate(zip(segments, tables)):
-        end = segments[index + 1].start_s if index + 1 < len(segments) else np.inf
-        keep = (table["time"] >= segment.start_s) & (table["time"] < end)
-        pieces.append({name: values[keep] for name, values in table.items()})
-    joined = {name: np.concatenate([piece[name] for piece in pieces]) for name in tables[0]}
-    if np.any(np.diff(joined["time"]) <= 0):
-        raise ngspice.SimulationError("joined lane table does not run forward in time")
-    return joined
-
-
-def write_table(path, table):
-    """The joined table in the layout that ngspice's wrdata gives, for the plots that read it."""
-    names = ["time"] + SAVED
-    data = np.column_stack([table[name] for name in names])
-    np.savetxt(path, data, fmt="%.9e", header=" ".join(names), comments="")
-
-
-def simulate_deck(deck, codes, vdd, root, step_s=STEP_S, channel=CHANNEL_NETLIST, say=log, pool=None):
-    """Run a deck's segments side by side and return the joined table and the runs' usage."""
-    segments = plan_segments(deck, segment_count(deck.mode))
-    bits = sum(burst.bits.size for burst in deck.bursts)
-    split = f" in {len(segments)} segments" if len(segments) > 1 else ""
-    say(f"{deck.mode} {deck.name}: {len(deck.bursts)} bursts, {bits} bits, idle rising "
-        f"{deck.idle_rise_bits} bits after the first, {deck.stop_s * 1e9:.1f} ns{split}")
-    if len(segments) == 1:
-        runs = [simulate_segment(deck, segments[0], codes, vdd, root, step_s, channel, say, whole=True)]
-    elif pool is None:
-        runs = [simulate_segment(deck, segment, codes, vdd, root, step_s, channel, say)
-                for segment in segments]
-    else:
-        jobs = [pool.submit(simulate_segment, deck, segment, codes, vdd, root, step_s, channel, say)
-                for segment in segments]
-        runs = [job.result() for job in jobs]
-    tables = [table for table, _ in runs]
-    errors = [join_error(earlier, later, segment, vdd)
-              for earlier, later, segment in zip(tables, tables[1:], segments[1:])]
-    for segment, error in zip(segments[1:], errors):
-        say(f"{deck.mode} {deck.name} segment {segment.index + 1}: joined at "
-            f"{segment.start_s * 1e9:.2f} ns, edges within {error * 1e12:.3f} ps of the segment before")
-    table = join_tables(segments, tables)
-    if len(segments) > 1:
-        write_table(root / f"{deck.mode}_{deck.name}" / "lane.txt", table)
-    usage = {"cpu_s": sum(run[1]["cpu_s"] for run in runs), "wall_s": max(run[1]["wall_s"] for run in runs),
-             "peak_gb": max(run[1]["peak_gb"] for run in runs), "segments": len(segments),
-             "join_error_s": max(errors, default=0.0)}
-    return table, usage
+    return ngspice.read_table(table_path, SAVED), usage
 
 
 def burst_line(burst):
@@ -659,12 +458,9 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
         f"trim_a {codes.get('trim_a')}, trim_b {codes.get('trim_b')}")
     code_levels(MODES[mode], codes)
 
-    # segments of every deck and the sampler aperture side by side, at most LANE_JOBS runs at a time
-    segments = sum(segment_count(mode) for _ in plans)
-    jobs = int(os.environ.get("LANE_JOBS", segments + 1))
-    with futures.ThreadPoolExecutor(max_workers=jobs) as pool, \
-            futures.ThreadPoolExecutor(max_workers=len(plans)) as decks_pool:
-        deck_jobs = [decks_pool.submit(simulate_deck, deck, codes, vdd, root, step_s, channel, log, pool)
+    # run every deck and the sampler aperture side by side
+    with futures.ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
+        deck_jobs = [pool.submit(simulate_deck, deck, codes, vdd, root, step_s, channel, log)
                      for deck in plans]
         if aperture is None:
             aperture = pool.submit(sampler_setup_hold.setup_hold, say=log).result
@@ -676,8 +472,7 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
     results = []
     for deck, (table, usage) in zip(plans, runs):
         result = evaluate_deck(deck, table, aperture, vdd)
-        result.update(cpu_s=usage["cpu_s"], wall_s=usage["wall_s"], peak_gb=usage["peak_gb"],
-                      segments=usage["segments"], join_error_s=usage["join_error_s"])
+        result.update(cpu_s=usage["cpu_s"], wall_s=usage["wall_s"], peak_gb=usage["peak_gb"])
         for burst in result["bursts"]:
             log(burst_line(burst))
         results.append(result)
@@ -731,8 +526,6 @@ def figures(result):
     for deck in result["decks"]:
         rows.append((f"{deck['name']}_cpu_s", deck["cpu_s"]))
         rows.append((f"{deck['name']}_wall_s", deck["wall_s"]))
-        rows.append((f"{deck['name']}_segments", deck["segments"]))
-        rows.append((f"{deck['name']}_join_ps", 1e12 * deck["join_error_s"]))
         for burst in deck["bursts"]:
             tag = burst["name"].replace(".", "_")
             rows += [(f"{tag}_errors", burst["errors"]), (f"{tag}_bits", burst["bits"]),

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import model_blocks, ngspice, stage_cache  # noqa: E402
+from benches import model_blocks, ngspice  # noqa: E402
 from model import clocking, eye, isi, measure, oscillator, pulse  # noqa: E402
 
 BER = 1e-12
@@ -72,12 +72,8 @@ def calibrate(sweep, folder):
     params = oscillator.logic_parameters(sweep.fits)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_params.txt").write_text(oscillator.plusarg_text(params))
-
-    def compute():
-        log("calibration by the logic on the fitted oscillators")
-        return logic.calibrate(params, folder)
-
-    result = stage_cache.fetch("codes", (), {"params": params}, STAGE_SOURCES, compute)
+    log("calibration by the logic on the fitted oscillators")
+    result = logic.calibrate(params, folder)
     codes = {name: int(result[name]) for name in ("coarse", "trim_r", "trim_a", "trim_b")}
     log(f"  codes: coarse {codes['coarse']}, trim_r {codes['trim_r']}, trim_a {codes['trim_a']}, "
         f"trim_b {codes['trim_b']}; cal_done {int(result['cal_done'])}, "
@@ -85,50 +81,8 @@ def calibrate(sweep, folder):
     return codes, result
 
 
-# shared stages
-
-# Project sources that compute the stages. A test checks that every project
-# module which benches.model and tb.logic import is among them.
-STAGE_SOURCES = ("benches/model.py", "benches/model_blocks.py", "benches/ngspice.py",
-                 "benches/stage_cache.py", "benches/far_end.py", "benches/lane.py", "benches/trim.py",
-                 "benches/codes.py", "benches/sampler_setup_hold.py", "benches/sampler_setup_hold.sp",
-                 "benches/__init__.py", "model", "channel", "tb", "rtl")
-
-# Cells that each stage's decks instantiate, which key its cached result
-OSCILLATOR_CELLS = ("bias_dac", "replica_osc", "gated_osc_pair", "count_divider")
-SAMPLER_CELLS = ("sampler", "clock_buffer", "demux_1to4", "word_divider")
-CLOCK_PATH_CELLS = ("termination", "input_amp", "diff_to_cmos", "data_delay", "bias_dac",
-                    "gated_osc_pair", "clock_mux", "clock_buffer", "sampler", "demux_1to4",
-                    "word_divider")
-SUPPLY_CELLS = ("bias_dac", "replica_osc", "count_divider")
-NOISE_CELLS = ("bias_dac", "replica_osc")
-
-
 def oscillator_sweep(vdd, log=log):
-    return stage_cache.fetch("oscillators", OSCILLATOR_CELLS, {"vdd": vdd}, STAGE_SOURCES,
-                             lambda: model_blocks.oscillator_sweep(vdd, log))
-
-
-def sampler_aperture(log=log):
-    return stage_cache.fetch("sampler", SAMPLER_CELLS, {"vdd": ngspice.corner_vdd()}, STAGE_SOURCES,
-                             lambda: model_blocks.sampler_aperture(log))
-
-
-def clock_path(mode, codes, vdd, log=log):
-    inputs = {"mode": mode, "codes": dict(codes), "vdd": vdd}
-    return stage_cache.fetch(f"clock_path_{mode}", CLOCK_PATH_CELLS, inputs, STAGE_SOURCES,
-                             lambda: model_blocks.clock_path(mode, codes, vdd, log))
-
-
-def supply_sensitivity(coarse, vdd, log=log):
-    return stage_cache.fetch("supply", SUPPLY_CELLS, {"coarse": coarse, "vdd": vdd}, STAGE_SOURCES,
-                             lambda: model_blocks.supply_sensitivity(coarse, vdd, log))
-
-
-def period_jitter(coarse, trim, vdd, period, log=log):
-    inputs = {"coarse": coarse, "trim": trim, "vdd": vdd, "period": period}
-    return stage_cache.fetch("noise", NOISE_CELLS, inputs, STAGE_SOURCES,
-                             lambda: model_blocks.period_jitter(coarse, trim, vdd, period, log))
+    return model_blocks.oscillator_sweep(vdd, log)
 
 
 def predicted_frequencies(fits, codes):
@@ -141,21 +95,21 @@ def predicted_frequencies(fits, codes):
 def run_blocks(vdd, log=log):
     """Block benches, the fit and the calibration of both modes, with the supply and noise benches."""
     with futures.ThreadPoolExecutor(max_workers=model_blocks.PARALLEL) as pool:
-        aperture_job = pool.submit(sampler_aperture, log)
+        aperture_job = pool.submit(model_blocks.sampler_aperture, log)
         sweep = oscillator_sweep(vdd, log)
+
+        # find the codes by the logic, then time both clock paths at them
+        codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
+        paths_job = pool.submit(model_blocks.clock_paths, tuple(UI), codes, vdd, log)
 
         # measure supply and noise at the coarse code near 625 MHz
         period = 1 / oscillator.NOMINAL_HZ
-        supply_job = pool.submit(supply_sensitivity, sweep.trim_coarse, vdd, log)
-        noise_job = pool.submit(period_jitter, sweep.trim_coarse, oscillator.REPLICA_TRIM, vdd,
-                                period, log)
+        supply_job = pool.submit(model_blocks.supply_sensitivity, sweep.trim_coarse, vdd, log)
+        noise_job = pool.submit(model_blocks.period_jitter, sweep.trim_coarse, oscillator.REPLICA_TRIM,
+                                vdd, period, log)
 
-        # find the codes by the logic, then time the clock path at them
-        codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
-        path_jobs = {mode: pool.submit(clock_path, mode, codes, vdd, log) for mode in UI}
         blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
-                        predicted_frequencies(sweep.fits, codes),
-                        {mode: job.result() for mode, job in path_jobs.items()})
+                        predicted_frequencies(sweep.fits, codes), paths_job.result())
         blocks.sensitivity = supply_job.result()
         blocks.sigma_period = noise_job.result()
     return blocks
@@ -277,20 +231,28 @@ def side_agreement_pct(model, transistor):
 def lane_bench(mode, vdd, only=None):
     """Codes by the model stage, the transistor lane at them, and the model's margins on its decks.
 
-    The lane deck starts as soon as the logic has found the codes, since it
-    is the longest run of the bench, and the clock path and sampler benches
-    that the comparison needs run beside it.
+    The lane deck is the longest run of the bench and needs only the codes,
+    so it asks for its run slot before the clock path and sampler benches,
+    which only the comparison needs and which run beside it.
     """
     from benches import lane
 
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        aperture_job = pool.submit(sampler_aperture, log)
-        sweep = oscillator_sweep(vdd, log)
-        codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
-        lane_job = pool.submit(lane.run, mode, codes, log=log, aperture=aperture_job.result, only=only)
-        path = clock_path(mode, codes, vdd, log)
+    sweep = oscillator_sweep(vdd, log)
+    codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
+    runs = len(lane.decks(mode, only))
+    with futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # the lane reads the aperture only after its decks have run
+        lane_job = pool.submit(lane.run, mode, codes, log=log, aperture=lambda: aperture_job.result(),
+                               only=only)
+        lane_job.add_done_callback(lambda _: ngspice.SLOTS.wake())
+
+        # queue the other benches behind every run of the lane's decks
+        if not ngspice.SLOTS.wait_asked("lane", runs, lane_job.done):
+            lane_job.result()
+        path_job = pool.submit(model_blocks.clock_path, mode, codes, vdd, log)
+        aperture_job = pool.submit(model_blocks.sampler_aperture, log)
         blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
-                        predicted_frequencies(sweep.fits, codes), {mode: path})
+                        predicted_frequencies(sweep.fits, codes), {mode: path_job.result()})
         report_blocks(blocks)
 
         # model margins on the lane's decks at the codes found

@@ -98,6 +98,28 @@ def bias_load(pin):
             "ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about the input diode of a bias receiver")
 
 
+# The count_divider's select gates on clk_a and clk_b at its own sizes, with
+# the selects that the lane ties (sel0 = sel1 = 0), stand in for the block
+# where a deck leaves it out. Single gates with source and drain at the rails
+# moved the sampling clock 1.4 ps against the data at tt.
+NFET = "sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98"
+PFET = "sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+COUNT_DIVIDER_GATES = (
+    f"x_count_a_na count_gated_a clk_a count_a_x1 0 {NFET}",
+    f"x_count_a_nb count_a_x1 0 count_a_x2 0 {NFET}",
+    f"x_count_a_nc count_a_x2 vdd 0 0 {NFET}",
+    f"x_count_a_pa count_gated_a clk_a vdd vdd {PFET}",
+    f"x_count_a_pb count_gated_a 0 vdd vdd {PFET}",
+    f"x_count_a_pc count_gated_a vdd vdd vdd {PFET}",
+    f"x_count_b_na count_gated_b clk_b count_b_x1 0 {NFET}",
+    f"x_count_b_nb count_b_x1 vdd count_b_x2 0 {NFET}",
+    f"x_count_b_nc count_b_x2 0 0 0 {NFET}",
+    f"x_count_b_pa count_gated_b clk_b vdd vdd {PFET}",
+    f"x_count_b_pb count_gated_b vdd vdd vdd {PFET}",
+    f"x_count_b_pc count_gated_b 0 vdd vdd {PFET}",
+)
+
+
 TRIMS_A = " ".join(f"trim_a{bit}" for bit in range(TRIM_BITS))
 TRIMS_B = " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS))
 TRIMS_R = " ".join(f"trim_r{bit}" for bit in range(TRIM_BITS))
@@ -179,19 +201,55 @@ def pattern_bits(mode):
     return np.array([int(bit) for bit in PATTERNS[mode]], dtype=np.int8)
 
 
+def far_end_line(mode, bits):
+    """Far-end PWL of the pattern, the start of each bit and the deck's stop time (s)."""
+    ui = 1.0 / BIT_RATES[mode]
+    first = START_S + IDLE_LEAD_BITS * ui
+    pwl, timed = far_end.pwl(BIT_RATES[mode], [int(bit) for bit in bits], first)
+    return pwl, timed, timed[-1][0] + ui + TAIL_S
+
+
+def pwl_points(text):
+    """(time, level) pairs of a pwl(...) source text, times in ps as far_end writes them."""
+    inner = text.strip()
+    if not inner.startswith("pwl(") or not inner.endswith(")"):
+        raise BlockError(f"not a pwl source: {text[:40]!r}")
+    words = inner[4:-1].replace("+", " ").split()
+    if not words or len(words) % 2:
+        raise BlockError(f"pwl source with {len(words)} numbers")
+    points = []
+    for time, level in zip(words[::2], words[1::2]):
+        if not time.endswith("p"):
+            raise BlockError(f"pwl time {time!r} is not in ps")
+        try:
+            points.append((float(time[:-1]) * 1e-12, float(level)))
+        except ValueError as error:
+            raise BlockError(f"unreadable pwl point {time} {level}") from error
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BlockError("pwl times do not rise")
+    return points
+
+
+def mode_alters(mode, bits, vdd):
+    """Control lines that turn a clock path deck of another mode into this mode's."""
+    pwl, _, _ = far_end_line(mode, bits)
+    lines = [f"alter @v_half[dc] = {vdd if mode == 'half' else 0}"]
+    for source, text in (("v_far_p", pwl.positive), ("v_far_n", pwl.negative)):
+        values = " ".join(f"{time:.6e} {level:.6g}" for time, level in pwl_points(text))
+        lines.append(f"alter @{source}[pwl] = [ {values} ]")
+    return lines
+
+
 def clock_path_deck(mode, codes, bits, vdd):
     """Far end, front end, oscillators, clock path and samplers as the lane connects them.
 
     The far end drives the pads through 50 ohm a side and the pad
     capacitance, with no channel: the model adds the channel from S21.
     """
-    ui = 1.0 / BIT_RATES[mode]
-    first = START_S + IDLE_LEAD_BITS * ui
-    pwl, timed = far_end.pwl(BIT_RATES[mode], [int(bit) for bit in bits], first)
+    pwl, timed, stop = far_end_line(mode, bits)
     trims = {"rep": codes["trim_r"], "a": codes["trim_a"], "b": codes["trim_b"]}
     levels = {**code_levels(codes["coarse"], trims), "half": 1 if mode == "half" else 0,
               "hold_a": 0, "hold_b": 0}
-    stop = timed[-1][0] + ui + TAIL_S
     body = "\n".join([
         lane.SOLVER,
         f"v_vdd vdd 0 {vdd}",
@@ -219,11 +277,7 @@ def clock_path_deck(mode, codes, bits, vdd):
         "xdemux_even q_even ck ckb wck_even q0 q1 q2 q3 vdd 0 demux_1to4",
         "xdemux_odd q_odd ckb ck wck q4 q5 q6 q7 vdd 0 demux_1to4",
         "xword ck ckb wck_even wck vdd 0 word_divider",
-        "* The two gates below stand for the count_divider inputs on clk_a and clk_b.",
-        "x_count_a_n 0 clk_a 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
-        "x_count_a_p vdd clk_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "x_count_b_n 0 clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
-        "x_count_b_p vdd clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        *COUNT_DIVIDER_GATES,
         "cw_amp_p amp_p 0 4f $ 20 um",
         "cw_amp_n amp_n 0 4f $ 20 um",
         "cw_d d 0 30f $ 150 um",
@@ -251,14 +305,59 @@ class ClockPathResult:
     figures: dict
 
 
+CLOCK_PROBES = ("inp", "inn", "d", "dd", "ck", "ckb")
+
+
+def clock_paths(modes, codes, vdd, log=log):
+    """Clock path of each mode, one transient after another in one ngspice process.
+
+    The decks of the two modes differ only in the half pin and the far-end
+    sources, so the first mode's deck is read once and each later mode
+    alters them, which saves reading the kit's models again (about 15 CPU
+    seconds). The altered PWL times are rounded to six digits, which moved
+    the full-rate clock edges by at most 0.005 ps against a run of its own.
+    """
+    modes = tuple(modes)
+    if not modes or len(set(modes)) != len(modes) or any(mode not in BIT_RATES for mode in modes):
+        raise BlockError(f"modes must be distinct ones of {sorted(BIT_RATES)}, not {modes!r}")
+    name = f"clock_path_{modes[0]}" if len(modes) == 1 else "clock_paths"
+    _, _, root = ngspice.corner_files()
+    folder = root / name
+    vectors = [f"v({probe})" for probe in CLOCK_PROBES]
+    # run each mode in turn, later ones altered from the first
+    body = None
+    runs = {}
+    lines = [".control", "save " + " ".join(vectors)]
+    for index, mode in enumerate(modes):
+        bits = pattern_bits(mode)
+        text, bit_times, stop = clock_path_deck(mode, codes, bits, vdd)
+        if body is None:
+            body = text
+        else:
+            lines += mode_alters(mode, bits, vdd)
+        log(f"clock path, {mode} rate: {bits.size} bits, {stop * 1e9:.1f} ns")
+        lines.append(f"tran {STEP_S:.3g} {stop:.4e} 0 {STEP_S:.3g}")
+        lines.append(ngspice.save_command(f"table{index}.txt", vectors).rstrip())
+        runs[mode] = (bits, bit_times)
+    lines += ["quit", ".endc"]
+    simulate(name, name, body + "\n" + "\n".join(lines), folder)
+
+    # measure each mode's table
+    results = {}
+    for index, (mode, (bits, bit_times)) in enumerate(runs.items()):
+        table = ngspice.read_table(folder / f"table{index}.txt", list(CLOCK_PROBES))
+        results[mode] = clock_path_result(mode, table, bits, bit_times, vdd, log)
+    return results
+
+
 def clock_path(mode, codes, vdd, log=log):
     """Front-end delays and the sampling clock against the data at the sampler pins."""
+    return clock_paths((mode,), codes, vdd, log)[mode]
+
+
+def clock_path_result(mode, table, bits, bit_times, vdd, log=log):
+    """Delays and the sampling clock of one mode from its clock path table."""
     ui = 1.0 / BIT_RATES[mode]
-    bits = pattern_bits(mode)
-    body, bit_times, stop = clock_path_deck(mode, codes, bits, vdd)
-    probes = ["inp", "inn", "d", "dd", "ck", "ckb"]
-    log(f"clock path, {mode} rate: {bits.size} bits, {stop * 1e9:.1f} ns")
-    table = run_tables(f"clock_path_{mode}", f"clock_path_{mode}", body, probes, stop)[0]
     time = table["time"]
     level = vdd / 2
 

@@ -21,6 +21,12 @@ BLOCK_GB = 0.2
 SLOT_FOLDER = Path(os.environ.get("RX_LANE_SLOTS", "/tmp/rx_lane_ngspice_slots"))
 RESERVE_GB = 1.5
 
+# skywaterpdk lets ngspice skip checks while it copies the kit's binned
+# models into every transistor, which took reading a clock path deck from
+# about 39 to 27 CPU seconds. The tables of every model-stage deck and of
+# the lane deck at tt came out identical to the last digit with it.
+SPICEINIT = "set num_threads=1\nset skywaterpdk\n"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -140,6 +146,8 @@ class Slots:
         self.memory_gb = memory_gb
         self.reserve_gb = reserve_gb
         self.log = log or (lambda text: print(text, file=sys.stderr, flush=True))
+        self.asked = {}
+        self.asked_change = threading.Condition()
 
     def queue_path(self, ticket):
         return self.folder / f"queue_{ticket:012d}.lock"
@@ -247,6 +255,9 @@ class Slots:
         with self.ledger() as ledger:
             ticket = self._new_ticket(ledger)
             queued = self._lock_new(self.queue_path(ticket))
+        with self.asked_change:
+            self.asked[name] = self.asked.get(name, 0) + 1
+            self.asked_change.notify_all()
 
         try:
             # wait behind the run ahead until this one heads the queue
@@ -274,6 +285,20 @@ class Slots:
         finally:
             queued.close()
         return Slot(self, ticket, held)
+
+    def wait_asked(self, name, count=1, given_up=lambda: False):
+        """Block until runs named name in this process have taken count tickets, or given_up() holds.
+
+        Call wake after anything that given_up reads has changed. Returns
+        True when the tickets were taken.
+        """
+        with self.asked_change:
+            self.asked_change.wait_for(lambda: self.asked.get(name, 0) >= count or given_up())
+            return self.asked.get(name, 0) >= count
+
+    def wake(self):
+        with self.asked_change:
+            self.asked_change.notify_all()
 
     @contextmanager
     def slot(self, size_gb, name="ngspice"):
@@ -328,7 +353,7 @@ def run_text(folder, name, text, size_gb=BLOCK_GB, usage=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log_path = folder / f"{name}.log"

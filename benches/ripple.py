@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import far_end, lane, ngspice  # noqa: E402
+from benches import far_end, lane, model_blocks, ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
 BIT_RATE = 1.25e9
@@ -32,7 +32,10 @@ PREAMBLE_BITS = 4
 # and the ripple period is 16 bits, so every run of zeros starts 22.5 degrees later.
 IDLE_BITS = 6
 FREEZE_LEAD_BITS = 4
-TAIL_S = 2.5e-9
+# The front end delays the data by about 1.14 ns at slow, so the last run-ending
+# transition reaches the samplers within the 1.8 ns that the run keeps after
+# the start of the closing bit.
+TAIL_S = 1.0e-9
 
 RIPPLE_HZ = 78.125e6
 RIPPLE_VPP = 0.06
@@ -61,14 +64,17 @@ STEP_PLAN = (None, None, 0.5, None, 7.5)
 REFERENCE_PERIODS = {"one": 1, "zero": 0}
 CHECK_RUN = (3, "zero")
 
-SAVED = {"dd": "v(xlane.dd)", "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)"}
+SAVED = {"dd": "v(dd)", "ck": "v(ck)", "ckb": "v(ckb)"}
 
-LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
-              "code0 code1 code2 code3 code4 code5 code6 "
-              "trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 "
-              "trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 "
-              "trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 "
-              "sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd 0")
+LANE = ROOT / "lane" / "rx_lane.spice"
+
+# The replica oscillator and count_divider carry no part of the clock or data
+# path, so they leave the deck. The lane's wire loads on ic_rep, clk_a and
+# clk_b stay, a diode stands in for the replica's input, and the
+# count_divider's own select gates stay on clk_a and clk_b with the selects
+# that the lane ties (sel0 = sel1 = 0).
+LEFT_OUT = ("xrep", "xcount")
+STAND_INS = (model_blocks.bias_load("ic_rep"), *model_blocks.COUNT_DIVIDER_GATES)
 
 
 class RippleError(ValueError):
@@ -142,33 +148,94 @@ def ripple_supply(vdd):
     return f"sin({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} 0 0 0)"
 
 
-def rail_levels(levels):
-    """Static inputs tied to the lane's own rails, so a high input rides the supply."""
+def lane_lines(path=LANE):
+    """Ports and body lines of the rx_lane subcircuit, continuations joined, comments dropped."""
     lines = []
-    for pin, value in levels.items():
-        lines.append(f"v_{pin} {pin} {'vdd' if value else '0'} 0")
-    return "\n".join(lines)
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RippleError(f"{path}: continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    # find the one rx_lane subcircuit
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[:2] == [".subckt", "rx_lane"]]
+    if len(heads) != 1:
+        raise RippleError(f"{path}: {len(heads)} rx_lane subcircuits, not one")
+    head = heads[0]
+    ends = [index for index in range(head + 1, len(lines)) if lines[index].split()[0] == ".ends"]
+    if not ends:
+        raise RippleError(f"{path}: rx_lane has no .ends")
+    return lines[head].split()[2:], lines[head + 1:ends[0]]
+
+
+def measured_path(ports, body, ties):
+    """Lane instances and wire loads without the left-out blocks, as top-level lines.
+
+    ties maps a port to the net that it joins in the deck. A wire load whose
+    net no kept instance touches goes with its block.
+    """
+    unknown = sorted(set(ties) - set(ports))
+    if unknown:
+        raise RippleError("no such lane ports: " + ", ".join(unknown))
+    names = {line.split()[0] for line in body}
+    missing = [name for name in LEFT_OUT if name not in names]
+    if missing:
+        raise RippleError("the lane has no instance " + ", ".join(missing))
+
+    # tie the ports and drop the left-out blocks
+    kept = []
+    for line in body:
+        text, mark, comment = line.partition("$")
+        tokens = text.split()
+        if tokens[0] in LEFT_OUT:
+            continue
+        tokens = tokens[:1] + [ties.get(token, token) for token in tokens[1:]]
+        kept.append((tokens, mark + comment))
+
+    # drop wire loads on nets that only the left-out blocks used
+    used = set()
+    for tokens, _ in kept:
+        if tokens[0].startswith("x"):
+            used.update(tokens[1:-1])
+    lines = []
+    for tokens, comment in kept:
+        if tokens[0].startswith("c") and not {tokens[1], tokens[2]} - {"0"} <= used:
+            continue
+        lines.append(" ".join(tokens) + (" " + comment if comment else ""))
+    return lines
 
 
 def lane_deck(found, vdd, supply, bits):
+    """The lane's clock and data path on supply, static pins tied to its rails so that a high input rides it."""
     levels = lane.code_levels(lane.MODES["half"], found)
+    ties = {"vss": "0", **{pin: "vdd" if value else "0" for pin, value in levels.items()}}
+    ports, body = lane_lines()
     text, timed = far_end.pwl(BIT_RATE, bits, first_bit_s())
     release = first_bit_s() - FREEZE_LEAD_BITS * UI
     stop = timed[-1][0] + UI + TAIL_S
-    # Keep the default solver. With KLU the operating point of this deck fails
-    # every stepping method at tt and falls back to a transient ramp that runs
-    # for hours, while the default solver converges in one gmin stepping.
+    # Tie the static pins in the instance lines, not through 0 V sources to the
+    # rails. With those sources KLU failed every stepping method of the operating
+    # point and fell back to a slow transient ramp. Tied, it converges in one
+    # dynamic gmin stepping at tt, slow and fast.
     return "\n".join([
-        f".include {ROOT / 'lane' / 'rx_lane.spice'}",
+        ".option klu",
         f"v_vdd vdd 0 {supply}",
         lane.reference_sources(),
-        rail_levels(levels),
-        f"v_freeze freeze 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)",
+        f"v_freeze freeze_source 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)",
+        f"r_freeze freeze_source freeze {lane.FREEZE_RESISTANCE:g}",
+        f"cw_freeze freeze 0 {lane.FREEZE_WIRE} $ from the logic",
         f"v_far_p source_p 0 {text.positive}",
         f"v_far_n source_n 0 {text.negative}",
         f"r_far_p source_p inp {far_end.SOURCE_RESISTANCE}",
         f"r_far_n source_n inn {far_end.SOURCE_RESISTANCE}",
-        f"xlane {LANE_PORTS} rx_lane",
+        *measured_path(ports, body, ties),
+        *STAND_INS,
         f".tran 10p {stop:.4e} 0 10p",
     ])
 

@@ -223,9 +223,10 @@ def script_text(lines):
     return "*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n"
 
 
-def stage_call(stage, folder):
-    """Control lines that run one stage of this script and source the runs it writes."""
-    command = f"{sys.executable} {Path(__file__).resolve()} stage {stage} {folder}"
+def stage_call(stage, folder, script=None):
+    """Control lines that run one stage of a bench script (this one by default) and source the runs it writes."""
+    script = Path(script or __file__).resolve()
+    command = f"{sys.executable} {script} stage {stage} {folder}"
     return [f"shell {command}", f"source {folder / (stage + '.cmd')}"]
 
 
@@ -410,7 +411,15 @@ STAGES = {"plan": plan_span, "calibrate": plan_check}
 
 
 def stage(name, folder):
-    """One stage, called by ngspice through shell: plan the next runs and write them as a script.
+    """One stage, called by ngspice through shell: plan the next runs and write them as a script."""
+    def planner(state, folder):
+        runs = STAGES[name](state, folder)
+        return [line for run in runs for line in run_commands(run)]
+    return run_stage(name, folder, planner)
+
+
+def run_stage(name, folder, planner):
+    """Load the state, let planner return the next control lines, and write them where stage_call sources them.
 
     On any failure the script written only quits, so that ngspice stops, and
     the error line fails the run.
@@ -420,10 +429,10 @@ def stage(name, folder):
     script.unlink(missing_ok=True)
     try:
         state = load_state(folder)
-        runs = STAGES[name](state, folder)
+        lines = planner(state, folder)
         state["done"] = state.get("done", []) + [name]
         save_state(folder, stored(state))
-        script.write_text(script_text([line for run in runs for line in run_commands(run)]))
+        script.write_text(script_text(lines))
     except Exception as error:  # ngspice cannot see an exit code, so the script must stop it
         script.write_text(script_text(["quit"]))
         print(f"error: trim stage {name}: {type(error).__name__}: {error}", flush=True)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim step of oscillator A inside a burst"""
 
-import concurrent.futures as futures
 import math
 import sys
 from pathlib import Path
@@ -27,11 +26,22 @@ STEP_INTO_RUN_UI = 1.4
 TRIM_BEFORE = 31
 TRIM_AFTER = 32
 CALIBRATION_CODE = 40
-CALIBRATION_STOP_S = 20e-9
+# Rises before 3 ns, while A starts, are left out. Four periods place the
+# code to far better than its 0.4 to 0.6 % step, and 14 ns holds them down to
+# about 460 MHz, below the 531.7 MHz that A runs at code 40 at the slow process
+# and -40 C.
+CALIBRATION_SETTLE_S = 3e-9
+CALIBRATION_PERIODS = 4
+CALIBRATION_STOP_S = 14e-9
 TARGET_HZ = 625e6
 # frequency against the code near 625 MHz, d ln f / d ln (64 + code), only to place the coarse code
 CODE_SLOPE = 0.55
-WORKERS = 3
+CALIBRATION_TABLE = "calibration.txt"
+BURST_SCRIPT = "bursts.cmd"
+STATE = "burst_state.json"
+CASES = {"held": (TRIM_BEFORE, TRIM_BEFORE), "stepped": (TRIM_BEFORE, TRIM_AFTER), "settled": (TRIM_AFTER, TRIM_AFTER)}
+NAMES = ["d", "clk_a", "ck_rec", "vbn_a", "vbp_a"]
+VECTORS = [f"v({name})" for name in NAMES[:3]] + [f"v(xosc.{name})" for name in NAMES[3:]]
 
 
 class BurstError(ValueError):
@@ -79,10 +89,6 @@ def step_time():
     return IDLE_S + sum(RUNS[:STEP_RUN]) * UI_S + STEP_INTO_RUN_UI * UI_S
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
-
-
 def inverter(name, a, y, wn, wp):
     lines = []
     for suffix, kind, rail, width in (("n", "nfet", "0", wn), ("p", "pfet", "vdd", wp)):
@@ -118,40 +124,114 @@ def common(coarse, vdd):
     return lines
 
 
-def trim_sources(before, after, at_s, vdd):
-    """trim_a bits through inverters, each source stepping with EDGE_S ramps at at_s."""
-    lines = []
-    for bit, (old, new) in enumerate(zip(bits(before), bits(after))):
+def trim_waves(before, after, at_s, vdd):
+    """PWL points of each trim_a source, stepping with EDGE_S ramps at at_s."""
+    waves = []
+    for old, new in zip(bits(before), bits(after)):
         # the inverter turns the source around, so the source carries the inverse bit
         start, end = (0.0 if old else vdd), (0.0 if new else vdd)
-        lines.append(f"v_trim_src{bit} trim_src{bit} 0 pwl(0 {start} {at_s:.5e} {start} {at_s + EDGE_S:.5e} {end})")
+        waves.append(f"0 {start} {at_s:.5e} {start} {at_s + EDGE_S:.5e} {end}")
+    return waves
+
+
+def trim_sources(before, after, at_s, vdd):
+    """trim_a bits through inverters, each from its own stepping source."""
+    lines = []
+    for bit, wave in enumerate(trim_waves(before, after, at_s, vdd)):
+        lines.append(f"v_trim_src{bit} trim_src{bit} 0 pwl({wave})")
         lines += inverter(f"trim_drv{bit}", f"trim_src{bit}", f"trim_a{bit}", 0.42, 0.84)
     return lines
 
 
-def calibration_deck(vdd):
-    """A held open at one coarse code, to place the burst near 625 MHz."""
-    lines = common(CALIBRATION_CODE, vdd) + trim_sources(TRIM_BEFORE, TRIM_BEFORE, 1.0, vdd)
-    lines += [f"v_d d 0 {vdd}", "v_db db 0 0", f"v_half half 0 {vdd}", f"v_freeze freeze 0 {vdd}",
-              f"v_hold_a hold_a 0 pwl(0 0 0.2n 0 0.25n {vdd})", "v_hold_b hold_b 0 0",
-              ".option method=gear klu", f".tran 10p {CALIBRATION_STOP_S:.3e} 0 10p",
-              ngspice.control_block("clock.txt", ["v(clk_a)"])]
-    return "\n".join(lines)
-
-
-def burst_deck(coarse, before, after, vdd):
-    points, end = runs_pwl(RUNS, vdd)
+def source_waves(vdd):
+    """PWL points of the data, hold and freeze sources in the burst."""
+    points, _ = runs_pwl(RUNS, vdd)
     points_b, _ = runs_pwl(RUNS, vdd, invert=True)
-    lines = common(coarse, vdd) + trim_sources(before, after, step_time(), vdd)
-    lines += [f"v_src src 0 {pwl(points)}", f"v_srcb srcb 0 {pwl(points_b)}",
-              f"v_half half 0 {vdd}", "v_hold_a hold_a 0 0", "v_hold_b hold_b 0 0",
-              f"v_freeze freeze 0 pwl(0 {vdd} {FREEZE_RELEASE_S:.4e} {vdd} {FREEZE_RELEASE_S + EDGE_S:.4e} 0)"]
+    return {"src": points, "srcb": points_b, "hold_a": [(0.0, 0.0), (1e-9, 0.0)],
+            "freeze": [(0.0, vdd), (FREEZE_RELEASE_S, vdd), (FREEZE_RELEASE_S + EDGE_S, 0.0)]}
+
+
+def calibration_waves(vdd):
+    """PWL points of the same sources while A runs held open with the data high."""
+    return {"src": [(0.0, vdd), (1e-9, vdd)], "srcb": [(0.0, 0.0), (1e-9, 0.0)],
+            "hold_a": [(0.0, 0.0), (0.2e-9, 0.0), (0.25e-9, vdd)], "freeze": [(0.0, vdd), (1e-9, vdd)]}
+
+
+def points_text(points):
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def deck(vdd, folder):
+    """A held open at CALIBRATION_CODE, then the stage that places the coarse code and plans the bursts.
+
+    The calibration runs on the burst's own circuit, so the bursts follow in
+    the same ngspice process and one reading of the models.
+    """
+    lines = common(CALIBRATION_CODE, vdd) + trim_sources(TRIM_BEFORE, TRIM_BEFORE, step_time(), vdd)
+    lines += [f"v_{name} {name} 0 pwl({points_text(points)})" for name, points in calibration_waves(vdd).items()]
+    lines += [f"v_half half 0 {vdd}", "v_hold_b hold_b 0 0"]
     # data through a CMOS driver with real edges
     lines += inverter("da1", "src", "d1", 0.84, 1.68) + inverter("da2", "d1", "d", 2.52, 5.04)
     lines += inverter("db1", "srcb", "db1", 0.84, 1.68) + inverter("db2", "db1", "db", 2.52, 5.04)
-    lines += [".option method=gear klu", f".tran 10p {end + 1.5e-9:.4e} 0 10p",
-              ngspice.control_block("waves.txt", ["v(d)", "v(clk_a)", "v(ck_rec)", "v(xosc.vbn_a)", "v(xosc.vbp_a)"])]
+    command = f"{sys.executable} {Path(__file__).resolve()} stage {folder} {vdd}"
+    lines += [".option method=gear klu", ".control", "save " + " ".join(VECTORS),
+              f"tran 10p {CALIBRATION_STOP_S:.3e} 0 10p",
+              ngspice.save_command(CALIBRATION_TABLE, ["v(clk_a)"]).strip(), "destroy all",
+              f"shell {command}", f"source {Path(folder) / BURST_SCRIPT}", "quit", ".endc"]
     return "\n".join(lines)
+
+
+def burst_commands(coarse, cases, vdd):
+    """Control lines that set the burst at one coarse code and run it once for each case (name -> trim before and after the step)."""
+    lines = [f"alter @v_code{bit}[dc] = {vdd if value else 0}"
+             for bit, value in enumerate(bits(coarse) + [coarse >> 6])]
+    lines += [f"alter @v_{name}[pwl] = [ {points_text(points)} ]" for name, points in source_waves(vdd).items()]
+    _, end = runs_pwl(RUNS, vdd)
+
+    # one run a case, its trim sources set first
+    for name, (before, after) in cases.items():
+        for bit, wave in enumerate(trim_waves(before, after, step_time(), vdd)):
+            lines.append(f"alter @v_trim_src{bit}[pwl] = [ {wave} ]")
+        lines += [f"tran 10p {end + 1.5e-9:.4e} 0 10p",
+                  ngspice.save_command(f"{name}.txt", VECTORS).strip(), "destroy all"]
+    return lines
+
+
+def coarse_of(frequency_hz):
+    """Coarse code expected to run A nearest 625 MHz, from its frequency at CALIBRATION_CODE."""
+    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise BurstError(f"frequency at code {CALIBRATION_CODE} must be positive, not {frequency_hz!r}")
+    guess = (64 + CALIBRATION_CODE) * (TARGET_HZ / frequency_hz) ** (1 / CODE_SLOPE) - 64
+    return int(min(127, max(0, round(guess))))
+
+
+def calibration_frequency(table, vdd):
+    keep = table["time"] > CALIBRATION_SETTLE_S
+    return measure.frequency(table["time"][keep], table["clk_a"][keep], vdd / 2, min_periods=CALIBRATION_PERIODS)
+
+
+def stage(folder, vdd):
+    """Called by ngspice through shell: place the coarse code and write the burst runs where the deck sources them.
+
+    On any failure the script written only quits, so that ngspice stops, and
+    the error line fails the bench.
+    """
+    folder = Path(folder)
+    script = folder / BURST_SCRIPT
+    script.unlink(missing_ok=True)
+    try:
+        table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
+        found = calibration_frequency(table, vdd)
+        coarse = coarse_of(found)
+        print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {coarse}",
+              flush=True)
+        ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
+        lines = burst_commands(coarse, CASES, vdd)
+    except Exception as error:  # ngspice cannot see an exit code, so the script must stop it
+        lines = ["quit"]
+        print(f"error: trim_step_burst stage: {type(error).__name__}: {error}", flush=True)
+    script.write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
+    return 1 if lines == ["quit"] else 0
 
 
 # bench
@@ -160,37 +240,48 @@ def log(text):
     print(text, flush=True)
 
 
-def coarse_code(vdd):
+def bursts(vdd):
+    """Coarse code and the waves and clock edges of every case, from one ngspice process."""
     _, _, root = ngspice.corner_files()
-    folder = root / "burst_calibration"
-    ngspice.run("burst_calibration", calibration_deck(vdd), folder=folder)
-    table = ngspice.read_table(folder / "clock.txt", ["clk_a"])
-    keep = table["time"] > 3e-9
-    found = measure.frequency(table["time"][keep], table["clk_a"][keep], vdd / 2, min_periods=8)
-    guess = (64 + CALIBRATION_CODE) * (TARGET_HZ / found) ** (1 / CODE_SLOPE) - 64
-    code = int(min(127, max(0, round(guess))))
-    log(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {code}")
-    return code
+    folder = root / "burst"
 
+    # clear an earlier run's results, which a stage that never ran would leave behind
+    for name in [STATE, CALIBRATION_TABLE, BURST_SCRIPT] + [f"{case}.txt" for case in CASES]:
+        (folder / name).unlink(missing_ok=True)
+    usage = {}
+    output = ngspice.run("burst", deck(vdd, folder), folder=folder, usage=usage)
 
-def burst(name, coarse, before, after, vdd):
-    _, _, root = ngspice.corner_files()
-    folder = root / name
-    ngspice.run(name, burst_deck(coarse, before, after, vdd), folder=folder)
-    names = ["d", "clk_a", "ck_rec", "vbn_a", "vbp_a"]
-    table = ngspice.read_table(folder / "waves.txt", names)
-    edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0] for clock in ("clk_a", "ck_rec")}
-    return table, edges
+    # repeat what the stage said inside ngspice
+    errors = []
+    for line in output.splitlines():
+        for mark in ("A at coarse code", "error: "):
+            if mark in line:
+                log(line[line.find(mark):])
+                if mark == "error: ":
+                    errors.append(line[line.find(mark):])
+    if errors:
+        raise BurstError("; ".join(errors))
+    log(f"burst: calibration and {len(CASES)} runs, ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s")
+    state = ngspice.load_state(folder / STATE)
+
+    results = {}
+    for name in CASES:
+        table = ngspice.read_table(folder / f"{name}.txt", NAMES)
+        edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0]
+                 for clock in ("clk_a", "ck_rec")}
+        results[name] = (table, edges)
+    return int(state["coarse"]), results
 
 
 def main():
+    if sys.argv[1:2] == ["stage"]:
+        if len(sys.argv) != 4:
+            raise BurstError(f"usage: trim_step_burst.py stage FOLDER VDD, not {sys.argv[1:]}")
+        return stage(sys.argv[2], float(sys.argv[3]))
+
     vdd = ngspice.corner_vdd()
     log(f"trim_step_burst: trim_a {TRIM_BEFORE} to {TRIM_AFTER} at {step_time() * 1e9:.2f} ns, {sum(RUNS)} bits at 1.25 Gb/s")
-    coarse = coarse_code(vdd)
-    cases = {"held": (TRIM_BEFORE, TRIM_BEFORE), "stepped": (TRIM_BEFORE, TRIM_AFTER), "settled": (TRIM_AFTER, TRIM_AFTER)}
-    with futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {case: pool.submit(burst, f"burst_{case}", coarse, *codes, vdd) for case, codes in cases.items()}
-        results = {case: job.result() for case, job in jobs.items()}
+    coarse, results = bursts(vdd)
 
     at = step_time()
     figures = {}

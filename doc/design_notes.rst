@@ -162,6 +162,21 @@ Burst tail against the idle window
 Stand-in code search and lane on different time steps
    The transistor code search ran at 5 ps and the lane at 10 ps (design review R19). Both run at 10 ps now. Against 5 ps, a lane deck at tt moved its crossings by 1.5 to 2.0 ps on average (6.7 ps at most), its margins by 2 ps and its windows by 2 ps, and kept 0 errors, for 55 % of the CPU time.
 
+Larger time steps for the lane and the code search
+   At 15 and 20 ps the lane decks took 32 % and 48 % fewer time points, but against 5 ps the margins at slow moved by up to 11.8 and 9.4 ps, and at 20 ps the code search stopped at tt because the ring's last two periods spread by 0.108 % against the 0.1 % the sweep accepts. The step stays at 10 ps, which on equal codes is within 2 ps of 5 ps at tt and slow. The codes themselves depend on the step: at slow the 5 ps search gives trim_b 20 and the 10 ps search 21, which moves the hold margin by 14 ps, the size of one code.
+
+Lane run-out longer than needed
+   The decks ran 16 ns after the last bit at the pins, on a stated 12.4 ns for the last word to leave wck. Cutting the saved decks of the last CI run at every corner showed that the wck fall carrying the last bit comes at most 8.41 ns (half rate) and 11.97 ns (full rate) after the end of that bit, both at slow. The run-out is now 12 ns at half rate and 14 ns at full rate, and the figures at tt are bit-identical.
+
+Drift allowance search repeated by the middle sweep
+   Each round of the allowance search ran in its own ngspice process, and the middle sweep then ran the landed round's two locating runs again, 6 processes and 25 runs a corner. The search now runs inside the middle sweep's process, a stage alters the allowance capacitors between rounds, and the round that lands goes on into the span runs (4 processes, 23 runs, ngspice CPU 448 to 393 s at tt, figures unchanged at tt and slow).
+
+Trim step burst read the models four times
+   The calibration and the three bursts each had their own ngspice process, and the calibration ran 20 ns for 8 periods to place a code whose step is 0.4 to 0.6 %. The calibration now runs on the burst's own circuit in the same process, over 14 ns and 4 periods, and a stage places the code (CPU 304 to 263 s at tt, figures unchanged at all three corners).
+
+KLU in the range chain
+   Under KLU most operating points of the range bench fall back to gmin stepping. The default sparse solver avoids that but did not lower the bench's CPU (176 against 174 s at tt), so KLU stays.
+
 make channel failed
    The ladder generator, run by path, could not import the channel package. Both generators now run by path or with -m.
 
@@ -208,7 +223,10 @@ Headroom copies failed in a transient
    Device copies driven by controlled sources failed with "timestep too small" when a run ended partway through a step. They stay in their own operating-point run, and run lengths are whole steps.
 
 Operating point of the ripple deck with KLU
-   With KLU the ripple deck's operating point failed gmin and source stepping at tt, and the fallback transient operating point ran for more than 17 minutes. The ripple deck keeps the default solver, with which it converges in one dynamic gmin stepping. The lane and clock-path decks converge with KLU at tt and slow.
+   The ripple deck tied its static pins to the rails through 0 V sources, and with KLU its operating point failed dynamic gmin, true gmin and source stepping and fell back to a slow transient ramp. With the pins tied in the instance lines, KLU converges in one dynamic gmin stepping at tt, slow and fast. KLU cannot take .nodeset ("KLU mode cannot create a new element"), so an operating point found by the default solver cannot be handed to it.
+
+Ripple deck carried blocks off the measured path
+   The ripple deck simulated the whole lane, replica oscillator and count_divider included, which carry no part of the clock or data path. They now leave the deck, with a diode on ic_rep and the count_divider's own select gates (sel0 = sel1 = 0) on clk_a and clk_b in their place. Single gates with source and drain at the rails moved both ripple references by -1.4 and -1.5 ps at tt, while the select gates put them back within 0.05 ps, so the clock-path deck of the model now uses the same select gates. With KLU and a 1.8 ns run-out after the closing bit (the front end delays the data by about 1.14 ns at slow), the bench's ngspice CPU fell from 788 to 544 s at tt with every figure within 0.0002 UI at tt and fast.
 
 Trim sample over its minutes in CI
    In a CI run one trim sample at slow had not finished after 15 minutes, while the same sample alone took 113 s. Its seven short runs waited in the project's ngspice slot queue behind lane decks, and signoff's timer counts the wait. The trim bench's minutes are now 30, every run is bounded to 20 ns, and a fit that gives a clock outside 100 MHz to 5 GHz at any code fails at once.
@@ -232,13 +250,19 @@ Faults ran the wrong model package
    signoff runs a fault in a copy of the project with the root on PYTHONPATH, behind the script's own folder. The bench scripts put the root ahead of it only when it was missing from the path, so in the copy benches/model.py hid the model package, and the model and range benches failed to import before the faults full_rate_delay_slip and trim_weight_slip could be judged. Every script now puts the root first, and tests/test_bench_imports.py imports each bench with the root on PYTHONPATH.
 
 Split lane deck joined on a disturbed front end
-   Running a deck's second burst as its own ngspice run, started 32 bits before the join, moved the half-rate setup margin near the join by 2.2 ps, because the front end carries a slow state from the line's history (data edges about 1 ps off 30 ns after the start). A warm-up of 80 bits at half rate and 48 at full rate brings the join within 0.5 ps. The split is kept for runs at one corner (make lane SEGMENTS=2) and is off in CI, where the machine is CPU-bound and the warm-up adds about 580 CPU seconds a corner.
+   Running a deck's second burst as its own ngspice run, started 32 bits before the join, moved the half-rate setup margin near the join by 2.2 ps, because the front end carries a slow state from the line's history (data edges about 1 ps off 30 ns after the start). A warm-up of 80 bits at half rate and 48 at full rate brings the join within 0.5 ps. On the present cells at tt the split joined within 0.53 ps and matched the whole deck within 0.3 ps, but its warm-up added 24 % to the time points for 26 % less wall time at one corner, and CI never used it, so it was removed.
 
 BSIM bypass moved the clock
    .option bypass=1 saved 17.5 % of the clock-path deck's CPU and kept the data edges within 0.08 ps, but moved ck edges by up to 7.8 ps within runs of seven, because the small error of each free-running period adds up. It is not used.
 
-Shared model stage rekeyed by unrelated edits
-   The model stage is computed once a corner and kept in build/stage_cache for the model, lane, lane_full and ripple benches. Keyed first on every file under benches/, it was computed again whenever another bench changed. The key now covers the corner's header, the subcircuits each stage simulates and the modules that the stages import, and a test checks that list against the imports.
+Model stage shared through a cache
+   The model stage was kept in build/stage_cache so that the model, lane, lane_full and ripple benches read one another's results. Benches must share no results, so the cache is gone and each of these benches computes the stages it needs at its own corner. A fault run of the model bench now computes every stage again (about 420 CPU s at tt).
+
+Clock path CPU spent reading the models
+   The clock path deck cost about 128 CPU s at tt for 3586 time points. Its operating point took about 4 s and KLU was already the faster solver, but about 29 s went into copying the kit's binned models into each transistor, and 51 s in the lane deck. set skywaterpdk in .spiceinit halves that, with every table identical to the last digit. The model bench also runs both clock paths in one ngspice process, which took them from 271 to 207 CPU s. Full-rate clock edges moved by at most 0.005 ps.
+
+Lane deck queued behind its own clock path
+   The clock path and sampler runs were submitted just after the lane deck, and the clock path took its queue ticket first because the deck's text takes longer to build. The lane bench now submits them only once every deck run holds a ticket.
 
 Logic
 -----

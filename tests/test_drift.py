@@ -2,9 +2,10 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from benches import drift
+from benches import drift, trim
 from benches.drift import DriftError
 
 FF = 1e-15
@@ -93,3 +94,66 @@ def test_search_refuses_a_load_out_of_range():
 def test_search_refuses_a_nan_slowing():
     with pytest.raises(DriftError):
         drift.size_allowance(lambda load: math.nan)
+
+
+# staged search inside one ngspice process
+
+def locate_tables(folder, slowing_pct):
+    """Locating runs whose A runs slowing_pct below B, and the state that lists them."""
+    from tests.test_trim import power, square, write_table
+
+    state = {"runs": trim.locate_runs(1.8, 22.5), "done": [], "load_f": drift.FIRST_LOAD_F, "allowance": []}
+    for run in state["runs"]:
+        time, rep = square(power(run.coarse), 10e-9)
+        _, osc_a = square((1 - slowing_pct / 100) * power(run.coarse), 10e-9)
+        _, osc_b = square(power(run.coarse), 10e-9)
+        write_table(folder / f"{run.name}.txt", np.column_stack([time, rep, osc_a, osc_b]))
+    trim.save_state(folder, trim.stored(state))
+
+
+def test_step_accepts_a_landed_load_and_steps_otherwise():
+    assert drift.allowance_step([(2 * FF, 5.1)]) is None
+    assert drift.allowance_step([(1 * FF, 2.5)]) == pytest.approx(2 * FF)
+    with pytest.raises(DriftError, match="after 2 runs"):
+        drift.allowance_step([(1 * FF, 2.5), (2 * FF, 4.0)], rounds=2)
+
+
+def test_load_commands_alter_every_ring_capacitor():
+    lines = drift.load_commands(2.08449e-15)
+    assert len(lines) == len(drift.A_RING_NODES)
+    assert lines[0] == "alter @c.xosc.cext_g1_a[capacitance] = 2.084e-15"
+    assert drift.load_text(2.08449e-15) == "2.084f"
+
+
+def test_stage_plans_the_next_load_then_the_span(tmp_path):
+    print("a 1.25 % slowing at 0.54 fF asks for four times the load, a 5 % slowing plans the span runs")
+    locate_tables(tmp_path, 1.25)
+    assert trim.run_stage("allowance", tmp_path, drift.allowance_stage) == 0
+    state = trim.load_state(tmp_path)
+    assert state["load_f"] == pytest.approx(4 * drift.FIRST_LOAD_F, rel=1e-3)
+    script = (tmp_path / "allowance.cmd").read_text()
+    assert script.count("alter @c.xosc.cext_") == len(drift.A_RING_NODES)
+    assert script.count("tran ") == len(drift.trim.LOCATE)
+    assert (tmp_path / "allowance_0_locate_48.txt").is_file()
+
+    # the second round lands, so the span runs follow
+    locate_tables(tmp_path, 5.0)
+    state["allowance"] = [(drift.FIRST_LOAD_F, 1.25)]
+    state["load_f"] = 4 * drift.FIRST_LOAD_F
+    trim.save_state(tmp_path, trim.stored(state))
+    assert trim.run_stage("allowance", tmp_path, drift.allowance_stage) == 0
+    state = trim.load_state(tmp_path)
+    assert state["accepted"] and len(trim.runs_of(state, "span")) == len(trim.SPAN_TRIMS)
+    assert "alter @c.xosc" not in (tmp_path / "allowance.cmd").read_text()
+
+    # a later call plans nothing
+    assert trim.run_stage("allowance", tmp_path, drift.allowance_stage) == 0
+    assert "tran " not in (tmp_path / "allowance.cmd").read_text()
+
+
+def test_stage_quits_on_a_missing_table(tmp_path, capsys):
+    locate_tables(tmp_path, 1.25)
+    (tmp_path / "locate_112.txt").unlink()
+    assert trim.run_stage("allowance", tmp_path, drift.allowance_stage) == 1
+    assert "quit" in (tmp_path / "allowance.cmd").read_text()
+    assert "error: trim stage allowance" in capsys.readouterr().out

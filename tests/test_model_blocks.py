@@ -160,3 +160,52 @@ def test_side_agreement_known_values():
     assert model.side_agreement_pct(0.25, 0.50) == pytest.approx(50.0)
     with pytest.raises(model.ModelError):
         model.side_agreement_pct(0.3, -0.1)
+
+
+# clock paths of both modes in one run
+
+CODES = {"coarse": 31, "trim_r": 20, "trim_a": 20, "trim_b": 20}
+
+
+def test_pwl_points_read_far_end_text():
+    print("clock paths: pwl text read back into points")
+    text = "pwl(\n+ 0.000p 1.1 1200.000p 1.1\n+ 1283.333p 1.5 )"
+    points = model_blocks.pwl_points(text)
+    assert [time for time, _ in points] == pytest.approx([0.0, 1.2e-9, 1.283333e-9], abs=1e-18)
+    assert [level for _, level in points] == [1.1, 1.1, 1.5]
+
+
+@pytest.mark.parametrize("text", ["", "pulse(0 1.8 0 1p)", "pwl(0.000p 1.1 1200.000p)", "pwl(0.000 1.1 1.2n 1.5)",
+                                  "pwl(0.000p 1.1 1200.000p high)", "pwl(1200.000p 1.1 0.000p 1.5)"])
+def test_pwl_points_refuse_garbled_text(text):
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.pwl_points(text)
+
+
+def test_full_rate_alters_give_the_full_rate_sources():
+    print("clock paths: the half-rate deck altered to full rate carries the full-rate sources")
+    half, _, _ = model_blocks.clock_path_deck("half", CODES, model_blocks.pattern_bits("half"), 1.8)
+    full, _, _ = model_blocks.clock_path_deck("full", CODES, model_blocks.pattern_bits("full"), 1.8)
+
+    # the decks differ in the half pin and the far-end sources alone
+    def lines(body):
+        return body.replace("\n+", " ").splitlines()
+
+    changed = {line.split()[0] for line in set(lines(half)) ^ set(lines(full))}
+    assert changed == {"v_half", "v_far_p", "v_far_n"}
+
+    alters = model_blocks.mode_alters("full", model_blocks.pattern_bits("full"), 1.8)
+    assert alters[0] == "alter @v_half[dc] = 0"
+    for source, line in zip(("v_far_p", "v_far_n"), alters[1:]):
+        deck_line = next(line for line in lines(full) if line.startswith(source + " "))
+        expected = model_blocks.pwl_points(deck_line.split(" ", 3)[3])
+        numbers = [float(word) for word in line.split("= [")[1].rstrip("] ").split()]
+        assert line.startswith(f"alter @{source}[pwl] = [")
+        assert numbers == pytest.approx([value for point in expected for value in point], rel=1e-6)
+    assert "1.8" in model_blocks.mode_alters("half", model_blocks.pattern_bits("half"), 1.8)[0]
+
+
+@pytest.mark.parametrize("modes", [(), ("half", "half"), ("quarter",)])
+def test_clock_paths_refuse_bad_modes(modes):
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.clock_paths(modes, CODES, 1.8)

@@ -5,6 +5,7 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -207,6 +208,35 @@ def test_slot_record_names_the_child(tmp_path):
         held.started(os.getpid())
         record = json.loads(slots.info_path(held.ticket).read_text())
         assert record == {"pid": os.getpid(), "size_gb": 0.5, "child": os.getpid()}
+
+
+def test_wait_asked_returns_once_the_named_runs_have_tickets(tmp_path):
+    print("run order: a waiter goes on once the named runs have taken their tickets")
+    slots = ngspice.Slots(tmp_path, core_count=3)
+    results = []
+    waiter = threading.Thread(target=lambda: results.append(slots.wait_asked("lane", 2)))
+    waiter.start()
+    first = slots.acquire(0.2, "clock_path_half")
+    second = slots.acquire(0.2, "lane")
+    assert results == []
+    third = slots.acquire(0.2, "lane")
+    waiter.join(timeout=10)
+    assert results == [True]
+    for held in (first, second, third):
+        held.release()
+
+
+def test_wait_asked_gives_up_when_told(tmp_path):
+    slots = ngspice.Slots(tmp_path, core_count=1)
+    assert slots.wait_asked("lane", 1, given_up=lambda: True) is False
+    done = threading.Event()
+    results = []
+    waiter = threading.Thread(target=lambda: results.append(slots.wait_asked("lane", 1, done.is_set)))
+    waiter.start()
+    done.set()
+    slots.wake()
+    waiter.join(timeout=10)
+    assert results == [False]
 
 
 # state files

@@ -367,6 +367,51 @@ def test_edge_shift_refuses_lost_edges_and_garbage():
         edge_shift(reference, broken, 10e-9)
 
 
+def test_coarse_code_placed_from_the_calibration_frequency():
+    print("A at 681.5 MHz at code 40 places code 25, a slower A a higher code")
+    from benches import trim_step_burst
+
+    assert trim_step_burst.coarse_of(681.5e6) == 25
+    assert trim_step_burst.coarse_of(646.7e6) == 34
+    assert trim_step_burst.coarse_of(625e6) == trim_step_burst.CALIBRATION_CODE
+    for bad in (0.0, -1e6, float("nan")):
+        with pytest.raises(BurstError):
+            trim_step_burst.coarse_of(bad)
+
+
+def test_calibration_frequency_of_a_known_clock():
+    print("a 625 MHz clock after a slow first period reads 625 MHz; a short record fails")
+    from benches import trim_step_burst
+    from model.measure import MeasureError
+
+    time = np.arange(0.0, trim_step_burst.CALIBRATION_STOP_S, 10e-12)
+    phase = np.where(time < 2e-9, time / 4e-9, 0.5 + (time - 2e-9) * 625e6)
+    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))
+    table = {"time": time, "clk_a": wave}
+    assert trim_step_burst.calibration_frequency(table, 1.8) == pytest.approx(625e6, rel=1e-4)
+    short = time < 7e-9
+    with pytest.raises(MeasureError):
+        trim_step_burst.calibration_frequency({"time": time[short], "clk_a": wave[short]}, 1.8)
+
+
+def test_burst_stage_quits_without_a_calibration_table(tmp_path, capsys):
+    from benches import trim_step_burst
+
+    assert trim_step_burst.stage(tmp_path, 1.8) == 1
+    assert "quit" in (tmp_path / trim_step_burst.BURST_SCRIPT).read_text()
+    assert "error: trim_step_burst stage" in capsys.readouterr().out
+
+
+def test_burst_commands_run_every_case_at_the_placed_code():
+    from benches import trim_step_burst
+
+    lines = trim_step_burst.burst_commands(25, trim_step_burst.CASES, 1.8)
+    assert [line for line in lines if line.startswith("alter @v_code")][:2] == [
+        "alter @v_code0[dc] = 1.8", "alter @v_code1[dc] = 0"]
+    assert sum(line.startswith("tran ") for line in lines) == len(trim_step_burst.CASES)
+    assert sum(line.startswith("alter @v_trim_src") for line in lines) == 6 * len(trim_step_burst.CASES)
+
+
 # supply step
 
 from benches import osc_supply  # noqa: E402

@@ -330,3 +330,96 @@ def test_largest_step_on_a_clean_run_fails():
         ripple.largest_step(rows)
     with pytest.raises(ripple.RippleError):
         ripple.largest_step([])
+
+
+# deck
+
+SMALL_LANE = """* small lane
+.subckt rx_lane a b sel vdd vss
+xone a n1
++ sel vdd vss blk
+xrep n1 clk_rep vdd vss replica_osc
+xcount clk_rep n1 sel fdiv vdd vss count_divider
+cw_n1 n1 vss 20f $ 100 um
+cw_clk_rep clk_rep vss 20f $ 100 um
+cw_fdiv fdiv vss 60f
+.ends rx_lane
+"""
+
+
+def small_lane(tmp_path, text=SMALL_LANE):
+    path = tmp_path / "rx_lane.spice"
+    path.write_text(text)
+    return ripple.lane_lines(path)
+
+
+def test_measured_path_ties_ports_and_drops_left_out_blocks(tmp_path):
+    print("measured path: pins tied, replica and counter gone with their own wire loads")
+    ports, body = small_lane(tmp_path)
+    assert ports == ["a", "b", "sel", "vdd", "vss"]
+    lines = ripple.measured_path(ports, body, {"vss": "0", "sel": "vdd"})
+    assert lines == ["xone a n1 vdd vdd 0 blk", "cw_n1 n1 0 20f $ 100 um"]
+
+
+def test_measured_path_of_the_lane():
+    print("measured path: every lane block but the replica and counter, with the lane's loads")
+    ports, body = ripple.lane_lines()
+    lines = ripple.measured_path(ports, body, {"vss": "0"})
+    names = [line.split()[0] for line in lines]
+    instances = [line.split()[0] for line in body if line.startswith("x")]
+    assert [name for name in names if name.startswith("x")] == [
+        name for name in instances if name not in ("xrep", "xcount")]
+    assert "cw_clk_rep" not in names and "cw_fdiv" not in names
+    for name in ("cw_ic_rep", "cw_clk_a", "cw_clk_b", "cw_ck", "cw_ckb", "cw_dd"):
+        assert name in names
+    for node in ripple.SAVED:
+        assert any(node in line.split() for line in lines), node
+
+
+@pytest.mark.parametrize("text", [
+    SMALL_LANE.replace(".subckt rx_lane", ".subckt other_lane"),
+    SMALL_LANE + SMALL_LANE,
+    SMALL_LANE.replace(".ends rx_lane\n", ""),
+    "+ a b\n" + SMALL_LANE,
+])
+def test_garbled_lane_fails(tmp_path, text):
+    with pytest.raises(ripple.RippleError):
+        small_lane(tmp_path, text)
+
+
+def test_missing_left_out_block_fails(tmp_path):
+    ports, body = small_lane(tmp_path, SMALL_LANE.replace("xcount", "xcounter"))
+    with pytest.raises(ripple.RippleError):
+        ripple.measured_path(ports, body, {"vss": "0"})
+
+
+def test_unknown_tie_fails(tmp_path):
+    ports, body = small_lane(tmp_path)
+    with pytest.raises(ripple.RippleError):
+        ripple.measured_path(ports, body, {"vss": "0", "nokit": "vdd"})
+
+
+def test_deck_ties_codes_bit_by_bit():
+    print("deck: coarse 31 ties code0 to code4 high and code5, code6 low, with no tie sources")
+    found = {"coarse": 31, "trim_r": 20, "trim_a": 1, "trim_b": 32}
+    deck = ripple.lane_deck(found, VDD, ripple.ripple_supply(VDD), ripple.pattern(1))
+    lines = deck.splitlines()
+    dac = next(line.split() for line in lines if line.startswith("xdac "))
+    assert dac[2:9] == ["vdd"] * 5 + ["0"] * 2
+    osc = next(line.split() for line in lines if line.startswith("xosc "))
+    assert osc[3] == "vdd" and osc[5:7] == ["0", "0"]
+    assert osc[9:15] == ["vdd"] + ["0"] * 5
+    assert osc[15:21] == ["0"] * 5 + ["vdd"]
+    assert not any(line.startswith(("v_code", "v_trim", "v_half", "xlane", "xrep", "xcount"))
+                   for line in lines)
+    for stand_in in ripple.STAND_INS:
+        assert stand_in in lines
+
+
+def test_deck_runs_past_the_last_run_end():
+    print("deck: the run lasts 1.5 ns past the start of the closing bit at the far end")
+    bits = ripple.pattern(2)
+    deck = ripple.lane_deck({"coarse": 31, "trim_r": 20, "trim_a": 20, "trim_b": 20}, VDD,
+                            ripple.ripple_supply(VDD), bits)
+    stop = float(deck.splitlines()[-1].split()[2])
+    assert stop >= ripple.first_bit_s() + (len(bits) - 1) * UI + 1.5e-9

@@ -86,7 +86,7 @@ You need the machine's `ngspice`, `iverilog`, `vvp` and `yosys`, the SKY130 PDK 
 | `make lane` | Runs the lane bench at `CORNER=tt` (or `slow`, `fast`): the model stage finds the codes, then the transistor lane runs on them |
 | `make signoff` | Installs the Python packages, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`. A clean-clone run of `bash .ci/run` took 38 minutes on 8 cores on 21 December 2026 (2294 s: the specification's rows 1873 s, the four faults 304 s, and the Python install and tests the rest), against an aim of 30. The model stage (oscillator sweep and fit, the logic's codes, clock paths, sampler, supply sensitivity and noise) is computed once a corner and kept in `build/stage_cache/`, keyed by the corner, the subcircuits that each stage simulates and the sources that compute it, so the model, lane, lane_full and ripple benches share it and a fault reruns only the stages that its patch touches. Each lane deck still runs about 17 to 20 minutes on one core at every corner, and `make lane SEGMENTS=2` (or lane_full) splits a deck into two runs side by side for a faster run at one corner.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`. A clean-clone run of `bash .ci/run` took 38 minutes on 8 cores on 21 December 2026 (2294 s: the specification's rows 1873 s, the four faults 304 s, and the Python install and tests the rest), against an aim of 30. The model stage (oscillator sweep and fit, the logic's codes, clock paths, sampler, supply sensitivity and noise) is computed by each bench that needs it (model, lane, lane_full and ripple) at its own corner in its own run folder, and no result is kept between benches. Each lane deck still runs about 17 to 20 minutes on one core at every corner.
 
 Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make clockbuf` (the clock buffer's ck to ckb skew), `make sampler` and `make demux`. `make osc_supply` steps the supply by 1 % under the three oscillators at the coarse code nearest 625 MHz, which it finds itself, and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make channel` writes the channel netlists again from their description. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler and demux benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side.
 
