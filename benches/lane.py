@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures as futures
 import functools
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,6 +55,19 @@ STEP_S = 10e-12
 # ngspice then falls back to a transient ramp that runs for hours, so each
 # deck that uses it must be seen to converge at every corner.
 SOLVER = ".option klu"
+
+# The replica oscillator and count_divider carry no part of the clock or data
+# path and cost about a fifth of each time point, so they leave the decks. A
+# diode stands in for the replica's input on ic_rep, and the count_divider's
+# own select gates stay on clk_a and clk_b with the selects that the lane ties
+# (sel0 = sel1 = 0). Their energy comes from a run of their own.
+LEFT_OUT = ("xrep", "xcount")
+DIVIDE = 8
+
+# The replica's power is averaged over whole fdiv periods from the first rising
+# edge of fdiv after 2 ns. At tt the first three periods agreed within 0.001 %.
+REPLICA_SETTLE_S = 2e-9
+REPLICA_PERIODS = 2
 
 
 @dataclass(frozen=True)
@@ -214,10 +228,96 @@ LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
 
 PROBES = {"q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)", "q4": "v(q4)",
           "q5": "v(q5)", "q6": "v(q6)", "q7": "v(q7)", "wck": "v(wck)",
-          "ck": "v(xlane.ck)", "ckb": "v(xlane.ckb)", "dd": "v(xlane.dd)", "d": "v(xlane.d)",
-          "clk_a": "v(xlane.clk_a)", "clk_b": "v(xlane.clk_b)", "select": "v(xlane.xmux.sa2)",
-          "ring_a": "v(xlane.xosc.g1_a)", "ring_b": "v(xlane.xosc.g1_b)", "supply": "i(v_supply)"}
+          "ck": "v(ck)", "ckb": "v(ckb)", "dd": "v(dd)", "d": "v(d)",
+          "clk_a": "v(clk_a)", "clk_b": "v(clk_b)", "select": "v(xmux.sa2)",
+          "ring_a": "v(xosc.g1_a)", "ring_b": "v(xosc.g1_b)", "supply": "i(v_supply)"}
 SAVED = list(PROBES)
+REPLICA_PROBES = {"fdiv": "v(fdiv)", "supply": "i(v_replica_supply)"}
+
+
+class PathError(ValueError):
+    pass
+
+
+def lane_lines(path=LANE_NETLIST):
+    """Ports and body lines of the rx_lane subcircuit, continuations joined, comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise PathError(f"{path}: continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    # find the one rx_lane subcircuit
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[:2] == [".subckt", "rx_lane"]]
+    if len(heads) != 1:
+        raise PathError(f"{path}: {len(heads)} rx_lane subcircuits, not one")
+    head = heads[0]
+    ends = [index for index in range(head + 1, len(lines)) if lines[index].split()[0] == ".ends"]
+    if not ends:
+        raise PathError(f"{path}: rx_lane has no .ends")
+    return lines[head].split()[2:], lines[head + 1:ends[0]]
+
+
+def split_path(ports, body, ties):
+    """Lane lines as (tokens, comment), ports tied, split into the measured path and the left-out blocks.
+
+    A wire load whose net no kept instance touches goes with the left-out blocks.
+    """
+    unknown = sorted(set(ties) - set(ports))
+    if unknown:
+        raise PathError("no such lane ports: " + ", ".join(unknown))
+    names = {line.split()[0] for line in body}
+    missing = [name for name in LEFT_OUT if name not in names]
+    if missing:
+        raise PathError("the lane has no instance " + ", ".join(missing))
+
+    # tie the ports and set the left-out blocks apart
+    kept, left = [], []
+    for line in body:
+        text, mark, comment = line.partition("$")
+        tokens = text.split()
+        tokens = tokens[:1] + [ties.get(token, token) for token in tokens[1:]]
+        (left if tokens[0] in LEFT_OUT else kept).append((tokens, mark + comment))
+
+    # move wire loads on nets that only the left-out blocks use
+    used = set()
+    for tokens, _ in kept:
+        if tokens[0].startswith("x"):
+            used.update(tokens[1:-1])
+    path = []
+    for entry in kept:
+        tokens = entry[0]
+        if tokens[0].startswith("c") and not {tokens[1], tokens[2]} - {"0"} <= used:
+            left.append(entry)
+        else:
+            path.append(entry)
+    return path, left
+
+
+def joined(entries):
+    return [" ".join(tokens) + (" " + comment if comment else "") for tokens, comment in entries]
+
+
+def measured_path(ports, body, ties):
+    """Lane instances and wire loads without the left-out blocks, as top-level lines.
+
+    ties maps a port to the net that it joins in the deck.
+    """
+    return joined(split_path(ports, body, ties)[0])
+
+
+def stand_ins():
+    """Diode on ic_rep and the count_divider's select gates, in place of the left-out blocks."""
+    # model_blocks imports this module, so it is read at the call
+    from benches import model_blocks
+    return (model_blocks.bias_load("ic_rep"), *model_blocks.COUNT_DIVIDER_GATES)
 
 
 def bus(prefix, width, value):
@@ -237,10 +337,10 @@ def code_levels(mode, codes):
             "half": mode.half, "hold_a": 0, "hold_b": 0, "sel0": 0, "sel1": 0}
 
 
-def reference_sources():
+def reference_sources(names=("iref_dac", "iref_amp")):
     """Bench reference currents, each with 1 Mohm and 0.5 pF across its source."""
     lines = []
-    for name in ("iref_dac", "iref_amp"):
+    for name in names:
         lines += [f"i_{name} vdd {name} 20u",
                   f"r_{name} vdd {name} 1meg",
                   f"c_{name} vdd {name} 0.5p"]
@@ -285,11 +385,19 @@ def line_sources(deck):
     ])
 
 
-def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST):
+def lane_path(lane=LANE_NETLIST):
+    """The lane's lines at top level, ground for vss, split into the measured path and the left-out blocks."""
+    ports, body = lane_lines(lane)
+    if ports != LANE_PORTS.split():
+        raise PathError(f"{lane}: rx_lane ports differ from the lane's interface")
+    return split_path(ports, body, {"vss": "0"})
+
+
+def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST, lane=LANE_NETLIST):
     mode = MODES[deck.mode]
+    path, _ = lane_path(lane)
     return "\n".join([
         SOLVER,
-        f".include {LANE_NETLIST}",
         f".include {channel}",
         f"v_vdd vdd_source 0 {vdd}",
         "v_supply vdd_source vdd 0",
@@ -298,9 +406,98 @@ def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST):
         freeze_source(deck, vdd),
         line_sources(deck),
         "xchannel far_p far_n inp inn 0 channel",
-        f"xlane {LANE_PORTS.replace('vss', '0')} rx_lane",
+        *joined(path),
+        *stand_ins(),
         f".tran {step_s:.3g} {deck.stop_s:.4e} 0 {step_s:.3g}",
     ])
+
+
+def replica_stop_s(osc_hz=OSC_HZ):
+    return REPLICA_SETTLE_S + (REPLICA_PERIODS + 1.5) * DIVIDE / osc_hz
+
+
+def replica_body(codes, vdd, step_s=STEP_S, lane=LANE_NETLIST):
+    """Bias DAC on the main supply, replica and count_divider on their own, loaded as in the lane.
+
+    The DAC's other outputs get the diodes of the bias stand-in, and clk_a
+    and clk_b rest low, as their select gates draw from the main supply in
+    the deck.
+    """
+    path, left = lane_path(lane)
+    dac = [entry for entry in path if entry[0][0] == "xdac"]
+    if len(dac) != 1:
+        raise PathError("the lane has no single bias DAC xdac")
+    outputs = dac[0][0][9:13]
+    loads = [entry for entry in path
+             if entry[0][0].startswith("c") and entry[0][1] in outputs]
+
+    # move the left-out blocks to their own supply, clocks of the pair at rest
+    moved = {"vdd": "vdd_replica", "clk_a": "0", "clk_b": "0"}
+    blocks = []
+    for tokens, comment in left:
+        if tokens[0] in LEFT_OUT:
+            tokens = tokens[:1] + [moved.get(token, token) for token in tokens[1:]]
+        blocks.append((tokens, comment))
+
+    levels = {**bus("code", COARSE_BITS, codes["coarse"]),
+              **bus("trim_r", TRIM_BITS, codes["trim_r"]), "sel0": 0, "sel1": 0}
+    from benches import model_blocks
+    return "\n".join([
+        f"v_vdd vdd 0 {vdd}",
+        "v_replica_supply vdd vdd_replica 0",
+        reference_sources(("iref_dac",)),
+        level_sources(levels, vdd),
+        *joined(dac + loads),
+        *(model_blocks.bias_load(net) for net in outputs if net != "ic_rep"),
+        *joined(blocks),
+        f".tran {step_s:.3g} {replica_stop_s():.4e} 0 {step_s:.3g}",
+    ])
+
+
+def replica_power(table, vdd, settle_s=REPLICA_SETTLE_S, periods=REPLICA_PERIODS):
+    """Mean power (W) of the replica and count_divider over whole fdiv periods after settle_s."""
+    for name in ("time", "fdiv", "supply"):
+        if name not in table:
+            raise measure.MeasureError(f"replica table has no {name}")
+    time = table["time"]
+    edges = measure.crossings(time, table["fdiv"], vdd / 2, "rise")
+    edges = edges[edges >= settle_s]
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"replica run holds {max(edges.size - 1, 0)} whole fdiv periods "
+                                   f"after {settle_s:.3g} s, not {periods}")
+    start, stop = edges[0], edges[periods]
+    energy = measure.energy_per_bit(time, table["supply"], vdd, start, stop, 1)
+    return energy / (stop - start), (stop - start) / periods
+
+
+def read_replica(path, vdd):
+    """Power (W) and fdiv period (s) from a replica run's table."""
+    return replica_power(ngspice.read_table(path, list(REPLICA_PROBES)), vdd)
+
+
+def simulate_replica(codes, vdd, root, step_s=STEP_S, say=log):
+    """Run the replica and count_divider on their own supply and return their power (W)."""
+    folder = root / "replica_count"
+    table_path = folder / "replica.txt"
+    control = ngspice.control_block(table_path.name, list(REPLICA_PROBES.values()))
+    usage = {}
+    ngspice.run("lane_replica", replica_body(codes, vdd, step_s) + "\n" + control,
+                folder=folder, usage=usage)
+    power, period = read_replica(table_path, vdd)
+    say(f"replica and count_divider: {power * 1e6:.1f} uW over {REPLICA_PERIODS} fdiv periods "
+        f"of {period * 1e9:.3f} ns, ngspice {usage['cpu_s']:.0f} CPU s")
+    return {"power_w": power, "fdiv_period_s": period, "cpu_s": usage["cpu_s"],
+            "wall_s": usage["wall_s"]}
+
+
+def burst_energy(deck_j_per_bit, replica_w, duration_s, bits):
+    """Energy per bit of the whole lane: the deck's, plus the replica and count_divider over the burst."""
+    if not (math.isfinite(replica_w) and replica_w >= 0):
+        raise measure.MeasureError(f"replica power {replica_w!r} W is not a power")
+    if not duration_s > 0 or bits < 1:
+        raise measure.MeasureError(f"burst of {duration_s!r} s and {bits!r} bits")
+    extra = replica_w * duration_s / bits
+    return deck_j_per_bit + extra, extra
 
 
 # measurement
@@ -390,8 +587,8 @@ def evaluate_burst(mode, table, words, word_times, burst, window, delay, apertur
     result["restart_s"] = min(restart)
 
     # energy over the burst
-    result["energy_j_per_bit"] = measure.energy_per_bit(time, table["supply"], vdd, first, last,
-                                                        burst.bits.size)
+    result["deck_energy_j_per_bit"] = measure.energy_per_bit(time, table["supply"], vdd, first, last,
+                                                             burst.bits.size)
     return result
 
 
@@ -399,6 +596,16 @@ def burst_windows(deck, delay):
     """Word windows: each burst from its first bit at the sampler pins to the next burst's."""
     starts = [burst.bit_times_s[0] + delay for burst in deck.bursts]
     return list(zip(starts, starts[1:] + [np.inf]))
+
+
+def add_replica_energy(result, replica_w, ui):
+    """Whole-lane energy of each burst of an evaluated deck."""
+    for burst in result["bursts"]:
+        bits = len(burst["sent_bits"])
+        total, extra = burst_energy(burst["deck_energy_j_per_bit"], replica_w, bits * ui, bits)
+        burst["energy_j_per_bit"] = total
+        burst["replica_energy_j_per_bit"] = extra
+    return result
 
 
 def evaluate_deck(deck, table, aperture, vdd):
@@ -458,13 +665,15 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
         f"trim_a {codes.get('trim_a')}, trim_b {codes.get('trim_b')}")
     code_levels(MODES[mode], codes)
 
-    # run every deck and the sampler aperture side by side
-    with futures.ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
+    # run every deck, the replica and the sampler aperture side by side
+    with futures.ThreadPoolExecutor(max_workers=len(plans) + 2) as pool:
         deck_jobs = [pool.submit(simulate_deck, deck, codes, vdd, root, step_s, channel, log)
                      for deck in plans]
+        replica_job = pool.submit(simulate_replica, codes, vdd, root, step_s, log)
         if aperture is None:
             aperture = pool.submit(sampler_setup_hold.setup_hold, say=log).result
         runs = [job.result() for job in deck_jobs]
+        replica = replica_job.result()
     if callable(aperture):
         aperture = aperture()
 
@@ -472,11 +681,12 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
     results = []
     for deck, (table, usage) in zip(plans, runs):
         result = evaluate_deck(deck, table, aperture, vdd)
+        add_replica_energy(result, replica["power_w"], deck.ui_s)
         result.update(cpu_s=usage["cpu_s"], wall_s=usage["wall_s"], peak_gb=usage["peak_gb"])
         for burst in result["bursts"]:
             log(burst_line(burst))
         results.append(result)
-    return summarise(mode, results, aperture)
+    return summarise(mode, results, aperture, replica)
 
 
 def prbs_count(mode, bursts):
@@ -489,10 +699,11 @@ def prbs_count(mode, bursts):
     return sum(counts) if mode == "full" else min(counts)
 
 
-def summarise(mode, results, aperture):
+def summarise(mode, results, aperture, replica):
     bursts = [burst for deck in results for burst in deck["bursts"]]
     setup = min(bursts, key=lambda burst: burst["setup_ui"])
     hold = min(bursts, key=lambda burst: burst["hold_ui"])
+    energy = max(bursts, key=lambda burst: burst["energy_j_per_bit"])
     covered = sorted({(run["polarity"], run["edge"]) for burst in bursts for run in burst["runs"]})
     return {
         "mode": mode,
@@ -509,8 +720,12 @@ def summarise(mode, results, aperture):
         "handover_before_ps": 1e12 * min(burst["handover_before_s"] for burst in bursts),
         "handover_after_ps": 1e12 * min(burst["handover_after_s"] for burst in bursts),
         "restart_window_ps": 1e12 * min(burst["restart_s"] for burst in bursts),
-        "energy_pj_per_bit": 1e12 * max(burst["energy_j_per_bit"] for burst in bursts),
-        "cpu_s": sum(deck["cpu_s"] for deck in results),
+        "energy_pj_per_bit": 1e12 * energy["energy_j_per_bit"],
+        "lane_energy_deck_pj_per_bit": 1e12 * energy["deck_energy_j_per_bit"],
+        "replica_count_energy_pj_per_bit": 1e12 * energy["replica_energy_j_per_bit"],
+        "replica_count_power_uw": 1e6 * replica["power_w"],
+        "replica_cpu_s": replica["cpu_s"],
+        "cpu_s": sum(deck["cpu_s"] for deck in results) + replica["cpu_s"],
         "aperture": aperture,
         "decks": results,
     }
@@ -521,7 +736,8 @@ def figures(result):
     rows = [(name, result[name]) for name in (
         "prbs_errors", "prbs_bits", "bits_compared", "bits_to_lock", "extra_clock_edges",
         "margin_setup_ui", "margin_hold_ui", "handover_before_ps", "handover_after_ps",
-        "restart_window_ps", "energy_pj_per_bit")]
+        "restart_window_ps", "energy_pj_per_bit", "lane_energy_deck_pj_per_bit",
+        "replica_count_energy_pj_per_bit", "replica_count_power_uw", "replica_cpu_s")]
     rows.append(("margin_runs_covered", len(result["runs_covered"])))
     for deck in result["decks"]:
         rows.append((f"{deck['name']}_cpu_s", deck["cpu_s"]))
@@ -535,7 +751,8 @@ def figures(result):
                      (f"{tag}_setup_ui", burst["setup_ui"]), (f"{tag}_hold_ui", burst["hold_ui"]),
                      (f"{tag}_handover_ps", 1e12 * min(burst["handover_before_s"], burst["handover_after_s"])),
                      (f"{tag}_restart_ps", 1e12 * burst["restart_s"]),
-                     (f"{tag}_energy_pj_per_bit", 1e12 * burst["energy_j_per_bit"])]
+                     (f"{tag}_energy_pj_per_bit", 1e12 * burst["energy_j_per_bit"]),
+                     (f"{tag}_deck_energy_pj_per_bit", 1e12 * burst["deck_energy_j_per_bit"])]
     return rows
 
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import far_end, lane, model_blocks, ngspice  # noqa: E402
+from benches import far_end, lane, ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
 BIT_RATE = 1.25e9
@@ -66,15 +66,9 @@ CHECK_RUN = (3, "zero")
 
 SAVED = {"dd": "v(dd)", "ck": "v(ck)", "ckb": "v(ckb)"}
 
-LANE = ROOT / "lane" / "rx_lane.spice"
-
-# The replica oscillator and count_divider carry no part of the clock or data
-# path, so they leave the deck. The lane's wire loads on ic_rep, clk_a and
-# clk_b stay, a diode stands in for the replica's input, and the
-# count_divider's own select gates stay on clk_a and clk_b with the selects
-# that the lane ties (sel0 = sel1 = 0).
-LEFT_OUT = ("xrep", "xcount")
-STAND_INS = (model_blocks.bias_load("ic_rep"), *model_blocks.COUNT_DIVIDER_GATES)
+# The replica oscillator and count_divider leave the deck as they leave the
+# lane decks, with the same stand-ins.
+STAND_INS = lane.stand_ins()
 
 
 class RippleError(ValueError):
@@ -148,74 +142,11 @@ def ripple_supply(vdd):
     return f"sin({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} 0 0 0)"
 
 
-def lane_lines(path=LANE):
-    """Ports and body lines of the rx_lane subcircuit, continuations joined, comments dropped."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise RippleError(f"{path}: continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
-    # find the one rx_lane subcircuit
-    heads = [index for index, line in enumerate(lines)
-             if line.split()[:2] == [".subckt", "rx_lane"]]
-    if len(heads) != 1:
-        raise RippleError(f"{path}: {len(heads)} rx_lane subcircuits, not one")
-    head = heads[0]
-    ends = [index for index in range(head + 1, len(lines)) if lines[index].split()[0] == ".ends"]
-    if not ends:
-        raise RippleError(f"{path}: rx_lane has no .ends")
-    return lines[head].split()[2:], lines[head + 1:ends[0]]
-
-
-def measured_path(ports, body, ties):
-    """Lane instances and wire loads without the left-out blocks, as top-level lines.
-
-    ties maps a port to the net that it joins in the deck. A wire load whose
-    net no kept instance touches goes with its block.
-    """
-    unknown = sorted(set(ties) - set(ports))
-    if unknown:
-        raise RippleError("no such lane ports: " + ", ".join(unknown))
-    names = {line.split()[0] for line in body}
-    missing = [name for name in LEFT_OUT if name not in names]
-    if missing:
-        raise RippleError("the lane has no instance " + ", ".join(missing))
-
-    # tie the ports and drop the left-out blocks
-    kept = []
-    for line in body:
-        text, mark, comment = line.partition("$")
-        tokens = text.split()
-        if tokens[0] in LEFT_OUT:
-            continue
-        tokens = tokens[:1] + [ties.get(token, token) for token in tokens[1:]]
-        kept.append((tokens, mark + comment))
-
-    # drop wire loads on nets that only the left-out blocks used
-    used = set()
-    for tokens, _ in kept:
-        if tokens[0].startswith("x"):
-            used.update(tokens[1:-1])
-    lines = []
-    for tokens, comment in kept:
-        if tokens[0].startswith("c") and not {tokens[1], tokens[2]} - {"0"} <= used:
-            continue
-        lines.append(" ".join(tokens) + (" " + comment if comment else ""))
-    return lines
-
-
 def lane_deck(found, vdd, supply, bits):
     """The lane's clock and data path on supply, static pins tied to its rails so that a high input rides it."""
     levels = lane.code_levels(lane.MODES["half"], found)
     ties = {"vss": "0", **{pin: "vdd" if value else "0" for pin, value in levels.items()}}
-    ports, body = lane_lines()
+    ports, body = lane.lane_lines()
     text, timed = far_end.pwl(BIT_RATE, bits, first_bit_s())
     release = first_bit_s() - FREEZE_LEAD_BITS * UI
     stop = timed[-1][0] + UI + TAIL_S
@@ -234,7 +165,7 @@ def lane_deck(found, vdd, supply, bits):
         f"v_far_n source_n 0 {text.negative}",
         f"r_far_p source_p inp {far_end.SOURCE_RESISTANCE}",
         f"r_far_n source_n inn {far_end.SOURCE_RESISTANCE}",
-        *measured_path(ports, body, ties),
+        *lane.measured_path(ports, body, ties),
         *STAND_INS,
         f".tran 10p {stop:.4e} 0 10p",
     ])

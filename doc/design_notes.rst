@@ -165,6 +165,9 @@ Stand-in code search and lane on different time steps
 Larger time steps for the lane and the code search
    At 15 and 20 ps the lane decks took 32 % and 48 % fewer time points, but against 5 ps the margins at slow moved by up to 11.8 and 9.4 ps, and at 20 ps the code search stopped at tt because the ring's last two periods spread by 0.108 % against the 0.1 % the sweep accepts. The step stays at 10 ps, which on equal codes is within 2 ps of 5 ps at tt and slow. The codes themselves depend on the step: at slow the 5 ps search gives trim_b 20 and the 10 ps search 21, which moves the hold margin by 14 ps, the size of one code.
 
+Lane decks carried the replica oscillator
+   The replica oscillator and count_divider carry no part of the clock or data path, but the replica ring runs through the whole deck and cost about a fifth of each time point. The lane decks now simulate the data path alone (the lane's instances and wire loads without xrep and xcount, with a diode on ic_rep and the count_divider's select gates on clk_a and clk_b), and the replica and count_divider run beside them at the same codes on a supply of their own, whose power is added to the deck's energy over each burst. At tt the margins, windows and received words stayed the same, energy moved by 0.008 % (half rate) and 0.007 % (full rate), and the decks' CPU fell by 15 % and 21 %. The gated oscillators run about 25 ppm fast without the replica's own input on ic_rep, so clk_a moves by up to 0.08 ps at the end of half-rate runs and 0.17 ps at full rate; a stand-in with the replica's input diode and gate load would remove that.
+
 Lane run-out longer than needed
    The decks ran 16 ns after the last bit at the pins, on a stated 12.4 ns for the last word to leave wck. Cutting the saved decks of the last CI run at every corner showed that the wck fall carrying the last bit comes at most 8.41 ns (half rate) and 11.97 ns (full rate) after the end of that bit, both at slow. The run-out is now 12 ns at half rate and 14 ns at full rate, and the figures at tt are bit-identical.
 
