@@ -711,20 +711,15 @@ module logic_bench;
     finish_case($sformatf("valid_words=%0d empty_words=%0d", valid_cycles, invalid_cycles));
   endtask
 
-  // idle around a 32-bit gap, at one edge of its window, for every word alignment
+  // bursts at the shortest gap, with idle driven as the MAC would
 
-  task automatic drive_idle(input real rise_ns, input real fall_ns, input real first_fall_ns);
-    fork
-      begin
-        #(first_fall_ns);
-        idle = 1'b0;
-        #(rise_ns - first_fall_ns);
-        idle = 1'b1;
-        #(fall_ns - rise_ns);
-        idle = 1'b0;
-      end
-    join_none
-  endtask
+  // Bit boundaries lie 0.2 ns after a reference edge and idle edges 0.4 ns ahead of a
+  // bit boundary, so no idle edge meets an edge of refclk, ck, wck or q. A coincidence
+  // would be a race in Icarus.
+  localparam real BIT_OFFSET_NS = 0.2;
+  localparam real IDLE_EARLY_NS = 0.4;
+  localparam int  LEAD_IN_BITS = 8;
+  localparam int  PREAMBLE_BITS = 16;
 
   int freeze_late;
   real freeze_worst_ns;
@@ -745,125 +740,211 @@ module logic_bench;
     if ($realtime - idle_edge_ns > freeze_worst_ns)
       freeze_worst_ns = $realtime - idle_edge_ns;
 
+  function automatic real bit_time_ns(input bit half_rate);
+    return half_rate ? SLOT_NS : 2.0 * SLOT_NS;
+  endfunction
+
+  // line of bursts and gaps, positions in bits from the start of the line
+  int   line_bits;
+  int   burst_starts [$];
+  int   burst_ends [$];
+  int   idle_bits [$];
+  logic idle_levels [$];
+  bit   line_half;
+
+  task automatic start_line(input bit half_rate);
+    lane.clear();
+    clear_received();
+    burst_starts.delete();
+    burst_ends.delete();
+    idle_bits.delete();
+    idle_levels.delete();
+    line_half = half_rate;
+    line_bits = 0;
+    add_zeros(LEAD_IN_BITS);
+  endtask
+
+  task automatic add_zeros(input int count);
+    for (int index = 0; index < count; index++)
+      lane.append(1'b0, line_half);
+    line_bits = line_bits + count;
+  endtask
+
+  // a burst of sent[first] onwards, with idle falling lead bits before its first bit
+  task automatic add_burst(input int first, input int count, input int lead_bits);
+    idle_bits.push_back(line_bits - lead_bits);
+    idle_levels.push_back(1'b0);
+    burst_starts.push_back(line_bits);
+    for (int index = 0; index < count; index++)
+      lane.append(sent[first + index], line_half);
+    line_bits = line_bits + count;
+    burst_ends.push_back(line_bits);
+  endtask
+
+  // a gap with idle rising rise bits after the end of the last bit
+  task automatic add_gap(input int count, input int rise_bits);
+    idle_bits.push_back(line_bits + rise_bits);
+    idle_levels.push_back(1'b1);
+    add_zeros(count);
+  endtask
+
+  // play the line from 0.2 ns after a reference edge, idle high until its first fall
+  task automatic play_line(output real base_ns);
+    real bit_ns;
+    bit_ns = bit_time_ns(line_half);
+    @(posedge refclk);
+    #(BIT_OFFSET_NS);
+    base_ns = $realtime;
+    fork
+      begin
+        for (int index = 0; index < idle_bits.size(); index++) begin
+          #(base_ns + idle_bits[index] * bit_ns - IDLE_EARLY_NS - $realtime);
+          idle = idle_levels[index];
+        end
+      end
+    join_none
+    lane.play();
+  endtask
+
+  // reset with the lane cleared first, so that every run starts from the same word phase
+  task automatic reset_for_line(input bit half_rate);
+    idle = 1'b1;
+    lane.clear();
+    reset_dut();
+    reg_write_word(CONTROL, (half_rate ? HALF : 16'd0) | TRACK);
+  endtask
+
+  // preamble of 1010, then count bits of the generator's stream from phase
+  task automatic fill_burst(input int first, input int phase, input int count, input bit inverted);
+    for (int index = 0; index < PREAMBLE_BITS; index++)
+      sent[first + index] = index % 2 == 0;
+    for (int index = 0; index < count; index++)
+      sent[first + PREAMBLE_BITS + index] = sent[phase + index] ^ inverted;
+  endtask
+
+  // idle at one edge of its window around the shortest gap, for every word alignment
+
+  // The clock starts on the first bit of the first burst in every run, and the payload
+  // grows by one bit from one alignment to the next, so 16 alignments put the burst's
+  // last bit at each of the 16 positions of a word, and so of a wck cycle (8 bits at
+  // 1.25 Gb/s, 4 at 625 Mb/s). The case checks that coverage on the bits received.
   task automatic run_idle_window();
     int   rise_bits;
-    int   fall_bits;
+    int   lead_bits;
     int   gap_bits;
-    int   preamble_bits;
+    int   alignments;
     int   payload_bits;
     int   burst_bits;
-    int   second_start;
-    int   alignments;
+    int   capture_bits;
     int   recurrence_errors;
     int   found;
     int   found_second;
     int   taken;
-    int   in_order;
     int   taken_in_time;
     int   words_in_time;
+    int   word_positions;
+    int   capture_positions;
+    bit   half_rate;
+    bit   stopped;
+    bit   word_seen [16];
+    bit   capture_seen [8];
+    real  bit_ns;
+    real  base_ns;
     real  stop_ns;
+    real  last_bit_end_ns;
     real  capture_margin_ns;
     real  word_margin_ns;
+    real  latency_ns;
     real  worst_capture_ns;
     real  worst_word_ns;
-    real  base_ns;
-    real  last_bit_ns;
     real  worst_latency_ns;
 
-    rise_bits = int'(plusarg_real("idle_rise_bits", 14.0));
-    fall_bits = int'(plusarg_real("idle_fall_bits", 4.0));
-    gap_bits = int'(plusarg_real("gap_bits", 32.0));
+    rise_bits = int'(plusarg_real("idle_rise_bits", 28.0));
+    lead_bits = int'(plusarg_real("idle_lead_bits", 4.0));
+    gap_bits = int'(plusarg_real("gap_bits", 48.0));
     alignments = int'(plusarg_real("alignments", 16.0));
-    preamble_bits = 16;
+    half_rate = plusarg_real("half", 1.0) != 0.0;
+    bit_ns = bit_time_ns(half_rate);
+    capture_bits = half_rate ? 8 : 4;
     freeze_late = 0;
     freeze_worst_ns = 0.0;
-    in_order = 0;
     taken_in_time = 0;
     words_in_time = 0;
     worst_capture_ns = 1.0e9;
     worst_word_ns = 1.0e9;
     worst_latency_ns = 0.0;
+    foreach (word_seen[index])
+      word_seen[index] = 1'b0;
+    foreach (capture_seen[index])
+      capture_seen[index] = 1'b0;
 
     for (int alignment = 0; alignment < alignments; alignment++) begin
       payload_bits = 128 + alignment;
-      burst_bits = preamble_bits + payload_bits;
+      burst_bits = PREAMBLE_BITS + payload_bits;
 
-      // both bursts: a 1010 preamble and PRBS7, the second inverted
-      idle = 1'b1;
-      reset_dut();
-      lane.clear();
-      clear_received();
+      // both bursts: a 1010 preamble and PRBS7, the second payload inverted
+      reset_for_line(half_rate);
       if (alignment == 0)
         collect_prbs(1024, recurrence_errors);
-      for (int index = 0; index < preamble_bits; index++)
-        sent[4096 + index] = index % 2 == 0;
-      for (int index = 0; index < payload_bits; index++)
-        sent[4096 + preamble_bits + index] = sent[index];
-      for (int index = 0; index < burst_bits; index++)
-        sent[8192 + index] = sent[4096 + index] ^ (index >= preamble_bits);
+      fill_burst(4096, 0, payload_bits, 1'b0);
+      fill_burst(8192, 0, payload_bits, 1'b1);
 
-      // line: 8 idle bits, burst, gap, burst, 40 idle bits
-      for (int index = 0; index < 8; index++)
-        lane.append(1'b0, 1'b1);
-      for (int index = 0; index < burst_bits; index++)
-        lane.append(sent[4096 + index], 1'b1);
-      for (int index = 0; index < gap_bits; index++)
-        lane.append(1'b0, 1'b1);
-      second_start = 8 + burst_bits + gap_bits;
-      for (int index = 0; index < burst_bits; index++)
-        lane.append(sent[8192 + index], 1'b1);
-      for (int index = 0; index < 40; index++)
-        lane.append(1'b0, 1'b1);
-
-      // idle falls 4 bits before each burst and rises after the first
-      drive_idle((8 + burst_bits - 1 + rise_bits) * SLOT_NS + 0.1,
-                 (second_start - fall_bits) * SLOT_NS + 0.1,
-                 (8 - fall_bits) * SLOT_NS + 0.1);
-      #0.1;
-      base_ns = $realtime;
-      lane.play();
+      // line: lead-in, burst, gap, burst, 40 bits with idle low
+      start_line(half_rate);
+      add_burst(4096, burst_bits, lead_bits);
+      add_gap(gap_bits, rise_bits);
+      add_burst(8192, burst_bits, lead_bits);
+      add_zeros(40);
+      play_line(base_ns);
+      stopped = lane.stop_ns.size() == 1 && lane.start_ns.size() == 2;
       stop_ns = lane.stop_ns.size() > 0 ? lane.stop_ns[0] : 1.0e12;
+      last_bit_end_ns = base_ns + burst_ends[0] * bit_ns;
 
       // first payload taken in by the 1:2 stage before the clock stopped
-      taken = find_captured(4096 + preamble_bits, payload_bits);
+      taken = find_captured(4096 + PREAMBLE_BITS, payload_bits);
       capture_margin_ns = taken >= 0 ? stop_ns - captured_ns[taken + payload_bits - 1] : -1.0e9;
       if (capture_margin_ns > 0.0)
         taken_in_time = taken_in_time + 1;
       if (capture_margin_ns < worst_capture_ns)
         worst_capture_ns = capture_margin_ns;
+      if (taken >= 0)
+        capture_seen[(taken + payload_bits - 1) % capture_bits] = 1'b1;
 
-      // both payloads out of the word path, the first ahead of the second
-      found = find_sent(4096 + preamble_bits, payload_bits, 0);
-      found_second = find_sent(8192 + preamble_bits, payload_bits, found >= 0 ? found + payload_bits : 0);
-      if (found >= 0 && found_second >= 0)
-        in_order = in_order + 1;
+      // word with the last bit out before the clock stopped, and the next payload after it
+      found = find_sent(4096 + PREAMBLE_BITS, payload_bits, 0);
+      found_second = found >= 0 ? find_sent(8192 + PREAMBLE_BITS, payload_bits, found + payload_bits) : -1;
       word_margin_ns = found >= 0 ? stop_ns - received_ns[found + payload_bits - 1] : -1.0e9;
-      last_bit_ns = base_ns + (8 + burst_bits - 1) * SLOT_NS;
-      if (found >= 0 && received_ns[found + payload_bits - 1] - last_bit_ns > worst_latency_ns)
-        worst_latency_ns = received_ns[found + payload_bits - 1] - last_bit_ns;
-      if (word_margin_ns > 0.0)
+      latency_ns = found >= 0 ? received_ns[found + payload_bits - 1] - last_bit_end_ns : 1.0e9;
+      if (word_margin_ns > 0.0 && stopped)
         words_in_time = words_in_time + 1;
       if (word_margin_ns < worst_word_ns)
         worst_word_ns = word_margin_ns;
-      $display("alignment %0d: payload %0d bits, last bit taken %.2f ns and clocked out in a word %.2f ns before the clock stopped, payloads at word bits %0d and %0d",
-               alignment, payload_bits, capture_margin_ns, word_margin_ns, found, found_second);
+      if (latency_ns > worst_latency_ns)
+        worst_latency_ns = latency_ns;
+      if (found >= 0)
+        word_seen[(found + payload_bits - 1) % 16] = 1'b1;
+      $display("alignment %0d: payload %0d bits, last bit taken %.2f ns and clocked out in a word %.2f ns before the clock stopped, %.1f bits after the burst, payloads at word bits %0d and %0d",
+               alignment, payload_bits, capture_margin_ns, word_margin_ns, latency_ns / bit_ns,
+               found, found_second);
+      check(stopped && word_margin_ns > 0.0 && found_second >= 0,
+            $sformatf("alignment %0d: last word out %.2f ns before the clock stopped, next payload %s",
+                      alignment, word_margin_ns, found_second >= 0 ? "in order" : "missing or out of order"));
     end
 
+    word_positions = 0;
+    foreach (word_seen[index])
+      word_positions = word_positions + word_seen[index];
+    capture_positions = 0;
+    for (int index = 0; index < capture_bits; index++)
+      capture_positions = capture_positions + capture_seen[index];
+    check(word_positions == 16 && capture_positions == capture_bits,
+          $sformatf("last bit at %0d of 16 word positions and %0d of %0d wck cycle positions",
+                    word_positions, capture_positions, capture_bits));
     check(freeze_late == 0 && freeze_worst_ns <= 1.0,
           $sformatf("freeze follows idle within %.3f ns, %0d late", freeze_worst_ns, freeze_late));
-    check(in_order == alignments,
-          $sformatf("every bit of both payloads out of the word path, the first ahead of the second, in %0d of %0d alignments",
-                    in_order, alignments));
-
-    // The word that holds the last bits is clocked out up to 26 bits after them, longer
-    // than a 14-bit idle edge keeps the clock running, so these figures are reported only.
-    $display("note not gated: first payload taken by the 1:2 stage before the clock stopped in %0d of %0d alignments, worst %.2f ns",
-             taken_in_time, alignments, worst_capture_ns);
-    $display("note not gated: word with the last bit of the first payload clocked out before the clock stopped in %0d of %0d alignments, worst %.2f ns",
-             words_in_time, alignments, worst_word_ns);
-    finish_case($sformatf("alignments=%0d taken_in_time=%0d worst_take_margin_ns=%.2f words_before_stop=%0d worst_word_margin_ns=%.2f worst_word_latency_bits=%.1f freeze_ns=%.3f",
-                          alignments, taken_in_time, worst_capture_ns, words_in_time, worst_word_ns,
-                          worst_latency_ns / SLOT_NS, freeze_worst_ns));
+    finish_case($sformatf("alignments=%0d words_before_stop=%0d worst_word_margin_ns=%.2f worst_word_latency_bits=%.1f taken_in_time=%0d worst_take_margin_ns=%.2f word_positions=%0d freeze_ns=%.3f",
+                          alignments, words_in_time, worst_word_ns, worst_latency_ns / bit_ns,
+                          taken_in_time, worst_capture_ns, word_positions, freeze_worst_ns));
   endtask
 
   // registers: reset values and overrides

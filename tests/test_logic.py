@@ -278,3 +278,38 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 def test_a_missing_program_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.run_vvp(tmp_path, tmp_path / "missing.vvp", [], "missing.log")
+
+
+# idle window around the shortest gap
+
+def idle_window(program, *extra):
+    return run_scenario(program, NOMINAL, "+scenario=idle_window", "+case=idle_window",
+                        "+idle_lead_bits=4", *extra)
+
+
+@pytest.mark.parametrize("half", [1, 0])
+def test_idle_window_holds_at_the_early_edge(program, half):
+    _, case = idle_window(program, f"+half={half}", "+idle_rise_bits=28", "+gap_bits=48",
+                          "+alignments=16")
+    assert case["passed"], case
+    assert case["figures"]["words_before_stop"] == "16"
+    assert case["figures"]["word_positions"] == "16"
+    assert float(case["figures"]["worst_word_margin_ns"]) > 0
+
+
+def test_idle_window_catches_a_word_left_behind(program):
+    # the old 14-bit idle edge stops the clock before the last word leaves in most alignments
+    lines, case = idle_window(program, "+half=1", "+idle_rise_bits=14", "+gap_bits=32",
+                              "+alignments=16")
+    assert not case["passed"]
+    late = [line for line in logic.lines_of(lines, "check") if "FAIL: alignment" in line]
+    assert len(late) == 16 - int(case["figures"]["words_before_stop"]) >= 6
+    assert float(case["figures"]["worst_word_margin_ns"]) < 0
+
+
+def test_idle_window_catches_missing_alignments(program):
+    lines, case = idle_window(program, "+half=1", "+idle_rise_bits=28", "+gap_bits=48",
+                              "+alignments=8")
+    assert not case["passed"] and case["failed"] == 1
+    assert case["figures"]["word_positions"] == "8"
+    assert any("FAIL: last bit at 8 of 16 word positions" in line for line in lines)
