@@ -83,7 +83,10 @@ module rx_logic (
   // freeze is idle itself: a synchroniser here would raise it inside the next burst
   assign freeze = idle;
 
-  // idle seen high on two reference samples, longer than a minimum gap allows
+  // idle seen high on two reference samples in a row
+  // A coarse step lands on the edge after idle_seen, up to 25.6 ns after idle was last
+  // sampled high. A shortest gap never allows one at 1.25 Gb/s, but does at 625 Mb/s,
+  // and the step then lands inside the next burst.
   always_ff @(posedge refclk or negedge ref_reset_n) begin
     if (!ref_reset_n)
       idle_sync <= 3'd0;

@@ -21,7 +21,7 @@ PARAMETERS = frozenset(REQUIRED + tuple(
 
 # every line that a bench run may print, by its first word
 KNOWN_LINES = ("bench", "trace", "result", "status", "frequency", "check", "case", "stop", "note",
-               "offset", "alignment", "sum", "reset")
+               "offset", "alignment", "sum", "reset", "step")
 
 CALIBRATION_LIMIT_US = 4000.0
 

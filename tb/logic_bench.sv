@@ -8,6 +8,18 @@ module logic_bench;
   localparam real NOMINAL_MHZ = 625.0;
   localparam real SLOT_NS = 0.8;
 
+  // Bit boundaries lie 0.2 ns after a reference edge and idle edges 0.4 ns ahead of a
+  // bit boundary, so no idle edge meets an edge of refclk, ck, wck or q. A coincidence
+  // would be a race in Icarus.
+  localparam real BIT_OFFSET_NS = 0.2;
+  localparam real IDLE_EARLY_NS = 0.4;
+  localparam int  LEAD_IN_BITS = 8;
+  localparam int  PREAMBLE_BITS = 16;
+
+  // A coarse step lands on the reference edge after idle_seen, so two reference periods
+  // after idle was last sampled high. The tolerance covers rounding only.
+  localparam real STEP_TOLERANCE_NS = 0.1;
+
   localparam logic [3:0] CONTROL = 4'h0;
   localparam logic [3:0] STATUS = 4'h1;
   localparam logic [3:0] COARSE = 4'h2;
@@ -103,6 +115,10 @@ module logic_bench;
     return $realtime / 1000.0;
   endfunction
 
+  function automatic real bit_time_ns(input bit half_rate);
+    return half_rate ? SLOT_NS : 2.0 * SLOT_NS;
+  endfunction
+
   // register port
 
   task automatic reg_write_word(input logic [3:0] address, input logic [15:0] data);
@@ -184,10 +200,15 @@ module logic_bench;
 
   // calibration from reset
 
+  logic [15:0] mode_bit;
+
+  initial
+    mode_bit = HALF;
+
   task automatic calibrate(input bit track_after, input real limit_us);
     logic [15:0] value;
     reset_dut();
-    reg_write_word(CONTROL, HALF | START | (track_after ? TRACK : 16'd0));
+    reg_write_word(CONTROL, mode_bit | START | (track_after ? TRACK : 16'd0));
     while (!cal_done && !cal_timeout && now_us() < limit_us)
       @(posedge refclk);
     if (!cal_done && !cal_timeout)
@@ -285,7 +306,10 @@ module logic_bench;
   int  band_violations;
   int  stopped_while_tracking;
   int  coarse_steps;
-  int  coarse_steps_outside_idle;
+  int  coarse_steps_idle_low;
+  int  coarse_steps_not_allowed;
+  real idle_sampled_high_ns;
+  real latest_step_bits;
   int  trim_steps;
   bit  watch_loop;
 
@@ -318,11 +342,38 @@ module logic_bench;
     end
   end
 
+  // traffic state, set by the traffic task
+  bit  traffic_on;
+  real traffic_bit_ns;
+  real next_burst_ns;
+
+  initial
+    traffic_on = 1'b0;
+
+  // last reference edge that saw idle high, as the logic samples it
+  initial
+    idle_sampled_high_ns = -1.0e12;
+
+  always @(posedge refclk)
+    if (idle === 1'b1)
+      idle_sampled_high_ns = $realtime;
+
+  // every coarse step must come within two reference periods of idle seen high
   always @(code) begin
+    real after_idle_ns;
+    real into_burst_bits;
     if (watch_loop && dut.sequencer.tracking) begin
       coarse_steps = coarse_steps + 1;
       if (!idle)
-        coarse_steps_outside_idle = coarse_steps_outside_idle + 1;
+        coarse_steps_idle_low = coarse_steps_idle_low + 1;
+      after_idle_ns = $realtime - idle_sampled_high_ns;
+      if (after_idle_ns > 2.0 * REFERENCE_NS + STEP_TOLERANCE_NS)
+        coarse_steps_not_allowed = coarse_steps_not_allowed + 1;
+      into_burst_bits = traffic_on ? ($realtime - next_burst_ns) / traffic_bit_ns : 0.0;
+      if (traffic_on && into_burst_bits > latest_step_bits)
+        latest_step_bits = into_burst_bits;
+      $display("step time_us=%.4f coarse=%0d idle=%0d after_idle_ns=%.2f into_burst_bits=%.2f",
+               now_us(), code, idle, after_idle_ns, into_burst_bits);
     end
   end
 
@@ -346,15 +397,38 @@ module logic_bench;
     end
   endtask
 
-  // minimum-gap traffic: idle high from 14 bits after a burst to 4 bits before the next
-  task automatic traffic(input real until_us);
-    real burst_ns;
-    burst_ns = plusarg_real("burst_bits", 2000.0) * SLOT_NS;
-    while (now_us() < until_us) begin
+  // traffic at the shortest gap, with the timing and mode of the case
+
+  // Idle rises rise bits after the end of a burst's last bit and falls lead bits before
+  // the next burst. Bursts start 0.2 ns after a reference edge and idle edges lie 0.4 ns
+  // ahead of a bit boundary, so every idle edge stays 0.2 ns or more off the reference
+  // edges. With 2001-bit bursts the idle phase walks against the reference clock.
+  task automatic traffic(input real until_us, input bit half_rate);
+    int  burst_bits;
+    int  gap_bits;
+    int  rise_bits;
+    int  lead_bits;
+    real first_ns;
+    real start_ns;
+    burst_bits = int'(plusarg_real("burst_bits", 2001.0));
+    gap_bits = int'(plusarg_real("gap_bits", 48.0));
+    rise_bits = int'(plusarg_real("idle_rise_bits", 28.0));
+    lead_bits = int'(plusarg_real("idle_lead_bits", 4.0));
+    if (burst_bits < 1 || rise_bits < 1 || lead_bits < 1 || rise_bits + lead_bits > gap_bits)
+      $fatal(1, "traffic timing out of order: burst %0d, gap %0d, rise %0d, lead %0d",
+             burst_bits, gap_bits, rise_bits, lead_bits);
+    traffic_bit_ns = bit_time_ns(half_rate);
+    @(posedge refclk);
+    first_ns = $realtime + BIT_OFFSET_NS + (lead_bits + 1) * traffic_bit_ns;
+    next_burst_ns = first_ns;
+    traffic_on = 1'b1;
+    for (int burst = 0; first_ns + burst * (burst_bits + gap_bits) * traffic_bit_ns < until_us * 1000.0; burst++) begin
+      start_ns = first_ns + burst * (burst_bits + gap_bits) * traffic_bit_ns;
+      #(start_ns - lead_bits * traffic_bit_ns - IDLE_EARLY_NS - $realtime);
       idle = 1'b0;
-      #(burst_ns + 14.0 * SLOT_NS);
+      #(start_ns + (burst_bits + rise_bits) * traffic_bit_ns - IDLE_EARLY_NS - $realtime);
       idle = 1'b1;
-      #(14.0 * SLOT_NS);
+      next_burst_ns = start_ns + (burst_bits + gap_bits) * traffic_bit_ns;
     end
     idle = 1'b1;
   endtask
@@ -374,6 +448,7 @@ module logic_bench;
     real minimum;
     int  start_coarse;
     string traffic_kind;
+    string latest;
     oscillators.require();
     read_stops();
     until_us = plusarg_real("track_until_us", stops_us.size() > 0 ? stops_us[stops_us.size() - 1] : 0.0);
@@ -385,9 +460,12 @@ module logic_bench;
     band_violations = 0;
     stopped_while_tracking = 0;
     coarse_steps = 0;
-    coarse_steps_outside_idle = 0;
+    coarse_steps_idle_low = 0;
+    coarse_steps_not_allowed = 0;
+    latest_step_bits = -1.0e9;
     trim_steps = 0;
     idle = 1'b1;
+    mode_bit = plusarg_real("half", 1.0) != 0.0 ? HALF : 16'd0;
     trace_on = plusarg_real("trace", 0.0) != 0.0;
 
     calibrate(1'b1, plusarg_real("limit_us", 4000.0));
@@ -399,7 +477,7 @@ module logic_bench;
 
     fork
       if (traffic_kind == "min_gap")
-        traffic(until_us);
+        traffic(until_us, mode_bit == HALF);
       else if (traffic_kind != "none")
         $fatal(1, "unknown traffic %s", traffic_kind);
     join_none
@@ -415,10 +493,10 @@ module logic_bench;
 
     // tracking off stops the count divider, and back on restarts the loop
     if (plusarg_real("toggle_tracking", 0.0) != 0.0) begin
-      reg_write_word(CONTROL, HALF);
+      reg_write_word(CONTROL, mode_bit);
       repeat (4) @(posedge refclk);
       check(sel == 2'd3 && !dut.sequencer.tracking, $sformatf("tracking off stops the divider, sel %0d", sel));
-      reg_write_word(CONTROL, HALF | TRACK);
+      reg_write_word(CONTROL, mode_bit | TRACK);
       repeat (4) @(posedge refclk);
       check(sel == 2'd0 && dut.sequencer.tracking, $sformatf("tracking on selects the replica, sel %0d", sel));
       waited = 0;
@@ -436,8 +514,9 @@ module logic_bench;
           $sformatf("count divider stopped in %0d cycles of tracking", stopped_while_tracking));
     check(band_violations == 0,
           $sformatf("trim_r left its 3-code band in %0d cycles", band_violations));
-    check(coarse_steps_outside_idle == 0,
-          $sformatf("%0d coarse steps landed while idle was low", coarse_steps_outside_idle));
+    check(coarse_steps_not_allowed == 0,
+          $sformatf("%0d of %0d coarse steps landed more than %.1f ns after idle was last sampled high",
+                    coarse_steps_not_allowed, coarse_steps, 2.0 * REFERENCE_NS + STEP_TOLERANCE_NS));
     limit = plusarg_real("limit_ab_pct", -1.0);
     if (limit >= 0.0)
       check(worst_ab_pct <= limit, $sformatf("A and B within %.3f %% at every sum, limit %.2f %%", worst_ab_pct, limit));
@@ -456,9 +535,12 @@ module logic_bench;
     expect_flag("track_wait", track_wait);
     expect_flag("trim_limit", trim_limit);
     check_monitors();
-    finish_case($sformatf("worst_ab_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d",
-                          worst_ab_pct, worst_rep_pct, coarse_steps, trim_steps, sums_checked,
-                          track_wait, start_coarse, code));
+    latest = "none";
+    if (traffic_on && coarse_steps > 0)
+      latest = $sformatf("%.1f", latest_step_bits);
+    finish_case($sformatf("worst_ab_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d coarse_steps_idle_low=%0d latest_step_bits=%s trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d",
+                          worst_ab_pct, worst_rep_pct, coarse_steps, coarse_steps_idle_low, latest,
+                          trim_steps, sums_checked, track_wait, start_coarse, code));
   endtask
 
   // received words, earliest bit first
@@ -713,14 +795,6 @@ module logic_bench;
 
   // bursts at the shortest gap, with idle driven as the MAC would
 
-  // Bit boundaries lie 0.2 ns after a reference edge and idle edges 0.4 ns ahead of a
-  // bit boundary, so no idle edge meets an edge of refclk, ck, wck or q. A coincidence
-  // would be a race in Icarus.
-  localparam real BIT_OFFSET_NS = 0.2;
-  localparam real IDLE_EARLY_NS = 0.4;
-  localparam int  LEAD_IN_BITS = 8;
-  localparam int  PREAMBLE_BITS = 16;
-
   int freeze_late;
   real freeze_worst_ns;
   real idle_edge_ns;
@@ -739,10 +813,6 @@ module logic_bench;
   always @(freeze)
     if ($realtime - idle_edge_ns > freeze_worst_ns)
       freeze_worst_ns = $realtime - idle_edge_ns;
-
-  function automatic real bit_time_ns(input bit half_rate);
-    return half_rate ? SLOT_NS : 2.0 * SLOT_NS;
-  endfunction
 
   // line of bursts and gaps, positions in bits from the start of the line
   int   line_bits;

@@ -1,6 +1,8 @@
 """Tests of the logic runner and the logic bench's parsing"""
 
 import csv
+import shutil
+import subprocess
 
 import pytest
 
@@ -81,9 +83,13 @@ TRACE = ["trace time_us=14.138 coarse=64 trim_r=21 trim_a=21 trim_b=21 count=106
 CASE = "case try PASS checks=6 failed=0 timeout_flagged=0 a_pct=0.0030"
 
 
+STEP = "step time_us=1409.7344 coarse=55 idle=0 after_idle_ns=25.60 into_burst_bits=9.88"
+
+
 def test_check_lines_keeps_bench_lines():
-    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", "bench end"]
-    assert logic.check_lines(lines) == ["bench case x", RESULT, "bench end"]
+    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", STEP,
+             "bench end"]
+    assert logic.check_lines(lines) == ["bench case x", RESULT, STEP, "bench end"]
 
 
 @pytest.mark.parametrize("lines", [
@@ -313,3 +319,44 @@ def test_idle_window_catches_missing_alignments(program):
     assert not case["passed"] and case["failed"] == 1
     assert case["figures"]["word_positions"] == "8"
     assert any("FAIL: last bit at 8 of 16 word positions" in line for line in lines)
+
+
+# coarse steps at the shortest gap
+
+FAULTS = logic.ROOT / "tests" / "cases" / "logic_faults"
+TRAFFIC_FULL = ["+scenario=track", "+case=traffic", "+half=0", "+traffic=min_gap", "+burst_bits=2001",
+                "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4", "+track_until_us=1300"]
+SLOWING = dict(NOMINAL, rep_drift_pct=-3, a_drift_pct=-3, b_drift_pct=-3, drift_start_us=900,
+               drift_stop_us=1100)
+
+
+def steps_of(lines):
+    return [logic.fields(line) for line in logic.lines_of(lines, "step")]
+
+
+def test_coarse_step_lands_two_reference_periods_after_idle(program):
+    lines, case = run_scenario(program, SLOWING, *TRAFFIC_FULL)
+    steps = steps_of(lines)
+    assert case["passed"] and len(steps) >= 2
+    # idle is high for exactly two reference periods, so the step comes 25.6 ns after the second
+    # sample, which the 0.4 ns early idle edges put 3.9 to 10.9 bits into the next burst
+    assert all(float(step["after_idle_ns"]) == pytest.approx(25.6, abs=0.01) for step in steps)
+    assert all(3.8 < float(step["into_burst_bits"]) < 11.0 for step in steps)
+    assert float(case["figures"]["latest_step_bits"]) == pytest.approx(
+        max(float(step["into_burst_bits"]) for step in steps), abs=0.06)
+
+
+def test_a_late_coarse_step_fails(tmp_path, monkeypatch):
+    copy = tmp_path / "copy"
+    shutil.copytree(logic.RTL_FOLDER, copy / "rtl")
+    with open(FAULTS / "coarse_step_late.patch") as patch:
+        subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=patch, check=True,
+                       capture_output=True)
+    monkeypatch.setattr(logic, "RTL_FOLDER", copy / "rtl")
+    late = logic.compile_bench(tmp_path / "bench")
+    lines, case = run_scenario(late, SLOWING, *TRAFFIC_FULL)
+    steps = steps_of(lines)
+    assert steps and all(float(step["after_idle_ns"]) == pytest.approx(38.4, abs=0.01) for step in steps)
+    assert not case["passed"]
+    assert any("FAIL" in line and "after idle was last sampled high" in line
+               for line in logic.lines_of(lines, "check"))

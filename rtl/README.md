@@ -35,7 +35,7 @@ Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept
 
 After a successful calibration, while CONTROL bit 2 is set, count_divider stays on the replica and every four-window count is compared with the lock target. When the error exceeds half of trim_r's counts per step, trim_r moves by one code, and trim_a and trim_b follow at their stored offsets. trim_r stays within 3 codes of its calibrated value. When it would leave that band, the coarse code steps by one and trim_r moves back by the equivalent, and the following counts settle it.
 
-Trim steps may land at any time. A coarse step waits until idle has been sampled high on two reference edges in a row, which a 32-bit minimum gap never allows. track_wait is set when a coarse step has waited more than 8 counts, and trim_limit when the coarse code reaches 0 or 127. Both stay set until the next start. Clearing CONTROL bit 2 stops the loop and the count divider (sel 3).
+Trim steps may land at any time. A coarse step waits until idle has been sampled high on two reference edges in a row, and lands on the next edge, so up to 25.6 ns after idle was last sampled high. At 1.25 Gb/s a shortest gap holds idle high for at most 16 bits (12.8 ns, one reference period) and never allows a step. At 625 Mb/s it holds idle high for at least 25.6 ns and does allow one, which then lands inside the next burst. track_wait is set when a coarse step has waited more than 8 counts, and trim_limit when the coarse code reaches 0 or 127. Both stay set until the next start. Clearing CONTROL bit 2 stops the loop and the count divider (sel 3).
 
 Code writes through the register port are taken only while no calibration runs. While the loop runs, a written trim_r also moves the band centre, and a written trim_a or trim_b also moves its stored offset.
 
