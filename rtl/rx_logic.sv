@@ -158,7 +158,7 @@ module rx_logic (
 
   prbs7_checker prbs_checker (
     .wck, .reset_n(word_reset_n), .word_strobe, .word,
-    .clear_toggle(prbs_clear_toggle), .errors(word_errors), .locked(prbs_locked)
+    .clear_toggle(prbs_clear_toggle), .freeze, .errors(word_errors), .locked(prbs_locked)
   );
 
   error_snapshot error_crossing (

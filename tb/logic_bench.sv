@@ -1017,6 +1017,133 @@ module logic_bench;
                           taken_in_time, worst_capture_ns, word_positions, freeze_worst_ns));
   endtask
 
+  // PRBS7 bursts at the shortest gap, idle at each edge of its window, every word alignment
+
+  // Both bursts carry true PRBS7 from different phases of the generator's stream. A short
+  // third burst of preamble restarts the word clock, so the snapshot carries every error
+  // counted at the end of the second burst before PRBS_ERRORS is read.
+  task automatic run_prbs_bursts();
+    int   rise_bits [2];
+    int   lead_bits;
+    int   gap_bits;
+    int   alignments;
+    int   payload_bits;
+    int   recurrence_errors;
+    int   runs;
+    int   error_runs;
+    int   relock_runs;
+    int   worst_errors;
+    int   first_lock;
+    int   drop;
+    int   relock;
+    int   flipped;
+    bit   half_rate;
+    bit   streaming;
+    real  bit_ns;
+    real  base_ns;
+    real  second_ns;
+    real  third_ns;
+    real  read_ns [$];
+    logic read_lock [$];
+    logic [15:0] value;
+
+    rise_bits[0] = int'(plusarg_real("idle_rise_bits", 28.0));
+    rise_bits[1] = int'(plusarg_real("idle_rise_late_bits", 34.0));
+    lead_bits = int'(plusarg_real("idle_lead_bits", 4.0));
+    gap_bits = int'(plusarg_real("gap_bits", 48.0));
+    alignments = int'(plusarg_real("alignments", 16.0));
+    half_rate = plusarg_real("half", 1.0) != 0.0;
+    flipped = int'(plusarg_real("flip_from_end_bits", 0.0));
+    bit_ns = bit_time_ns(half_rate);
+    runs = 0;
+    error_runs = 0;
+    relock_runs = 0;
+    worst_errors = 0;
+
+    for (int alignment = 0; alignment < alignments; alignment++) begin
+      foreach (rise_bits[side]) begin
+        payload_bits = 128 + alignment;
+        reset_for_line(half_rate);
+        if (runs == 0)
+          collect_prbs(1024, recurrence_errors);
+        fill_burst(4096, 0, payload_bits, 1'b0);
+        fill_burst(8192, 300, payload_bits, 1'b0);
+        fill_burst(12288, 0, 80, 1'b0);
+
+        // one error in the second payload, counted from its last bit, when the case asks
+        if (flipped > 0)
+          sent[8192 + PREAMBLE_BITS + payload_bits - flipped] = !sent[8192 + PREAMBLE_BITS + payload_bits - flipped];
+
+        // line: lead-in, burst, gap, burst, gap, preamble burst, 64 bits with idle low
+        start_line(half_rate);
+        add_burst(4096, PREAMBLE_BITS + payload_bits, lead_bits);
+        add_gap(gap_bits, rise_bits[side]);
+        add_burst(8192, PREAMBLE_BITS + payload_bits, lead_bits);
+        add_gap(gap_bits, rise_bits[side]);
+        add_burst(12288, 96, lead_bits);
+        add_zeros(64);
+
+        // STATUS on every reference cycle while the line plays
+        read_ns.delete();
+        read_lock.delete();
+        streaming = 1'b1;
+        fork
+          begin
+            play_line(base_ns);
+            streaming = 1'b0;
+          end
+          begin
+            while (streaming) begin
+              reg_read_word(STATUS, value);
+              read_ns.push_back($realtime);
+              read_lock.push_back(value[12]);
+            end
+          end
+        join
+        repeat (4) @(posedge refclk);
+        reg_read_word(PRBS_ERRORS, value);
+
+        // lock in the first burst, lost at its end, and regained in the second
+        second_ns = base_ns + burst_starts[1] * bit_ns;
+        third_ns = base_ns + burst_starts[2] * bit_ns;
+        first_lock = -1;
+        drop = -1;
+        relock = -1;
+        foreach (read_lock[index]) begin
+          if (first_lock < 0 && read_lock[index] === 1'b1)
+            first_lock = index;
+          else if (first_lock >= 0 && drop < 0 && read_lock[index] === 1'b0)
+            drop = index;
+          else if (drop >= 0 && relock < 0 && read_lock[index] === 1'b1)
+            relock = index;
+        end
+        runs = runs + 1;
+        if (value != 0)
+          error_runs = error_runs + 1;
+        if (value > worst_errors)
+          worst_errors = value;
+        if (first_lock >= 0 && read_ns[first_lock] < second_ns && drop >= 0 && relock >= 0 &&
+            read_ns[relock] > second_ns && read_ns[relock] < third_ns)
+          relock_runs = relock_runs + 1;
+        $display("alignment %0d: idle %0d bits after each burst, PRBS_ERRORS %0d, lock at %.1f ns, lost at %.1f ns, regained at %.1f ns, second burst %.1f to %.1f ns",
+                 alignment, rise_bits[side], value,
+                 first_lock >= 0 ? read_ns[first_lock] - base_ns : -1.0,
+                 drop >= 0 ? read_ns[drop] - base_ns : -1.0,
+                 relock >= 0 ? read_ns[relock] - base_ns : -1.0,
+                 second_ns - base_ns, third_ns - base_ns);
+        check(value == 0, $sformatf("alignment %0d, idle at %0d bits: PRBS_ERRORS reads %0d",
+                                    alignment, rise_bits[side], value));
+      end
+    end
+
+    check(relock_runs == runs,
+          $sformatf("checker locked in the first burst, lost the lock at its end and locked again in the second in %0d of %0d runs",
+                    relock_runs, runs));
+    check(recurrence_errors == 0, $sformatf("generator follows x^7 + x^6 + 1, %0d misses", recurrence_errors));
+    finish_case($sformatf("runs=%0d runs_with_errors=%0d worst_prbs_errors=%0d relocked=%0d",
+                          runs, error_runs, worst_errors, relock_runs));
+  endtask
+
   // registers: reset values and overrides
 
   task automatic run_registers();
@@ -1081,6 +1208,8 @@ module logic_bench;
       run_full_rate();
     else if (scenario == "idle_window")
       run_idle_window();
+    else if (scenario == "prbs_bursts")
+      run_prbs_bursts();
     else if (scenario == "registers")
       run_registers();
     else

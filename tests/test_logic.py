@@ -347,16 +347,49 @@ def test_coarse_step_lands_two_reference_periods_after_idle(program):
 
 
 def test_a_late_coarse_step_fails(tmp_path, monkeypatch):
-    copy = tmp_path / "copy"
-    shutil.copytree(logic.RTL_FOLDER, copy / "rtl")
-    with open(FAULTS / "coarse_step_late.patch") as patch:
-        subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=patch, check=True,
-                       capture_output=True)
-    monkeypatch.setattr(logic, "RTL_FOLDER", copy / "rtl")
-    late = logic.compile_bench(tmp_path / "bench")
+    late = patched_program(tmp_path, monkeypatch, "coarse_step_late.patch")
     lines, case = run_scenario(late, SLOWING, *TRAFFIC_FULL)
     steps = steps_of(lines)
     assert steps and all(float(step["after_idle_ns"]) == pytest.approx(38.4, abs=0.01) for step in steps)
     assert not case["passed"]
     assert any("FAIL" in line and "after idle was last sampled high" in line
                for line in logic.lines_of(lines, "check"))
+
+
+# PRBS7 across burst ends
+
+def patched_program(tmp_path, monkeypatch, patch_name):
+    """The bench compiled on a copy of the logic with a deliberate test bug."""
+    copy = tmp_path / "copy"
+    shutil.copytree(logic.RTL_FOLDER, copy / "rtl")
+    with open(FAULTS / patch_name) as patch:
+        subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=patch, check=True,
+                       capture_output=True)
+    monkeypatch.setattr(logic, "RTL_FOLDER", copy / "rtl")
+    return logic.compile_bench(tmp_path / "bench")
+
+
+def prbs_bursts(program, half, *extra):
+    lines, case = run_scenario(program, NOMINAL, "+scenario=prbs_bursts", "+case=prbs_bursts",
+                               f"+half={half}", "+idle_rise_bits=28", "+idle_rise_late_bits=34",
+                               "+idle_lead_bits=4", "+gap_bits=48", "+alignments=16", *extra)
+    reads = [int(line.split("PRBS_ERRORS ")[1].split(",")[0])
+             for line in logic.lines_of(lines, "alignment")]
+    return lines, case, reads
+
+
+@pytest.mark.parametrize("half", [1, 0])
+def test_prbs_bursts_count_one_flipped_bit_exactly(program, half):
+    _, case, reads = prbs_bursts(program, half)
+    assert case["passed"] and reads == [0] * 32
+    _, case, reads = prbs_bursts(program, half, "+flip_from_end_bits=48")
+    assert reads == [1] * 32
+    assert not case["passed"] and case["failed"] == 32
+    assert case["figures"]["worst_prbs_errors"] == "1"
+
+
+def test_prbs_bursts_catch_a_checker_blind_to_freeze(tmp_path, monkeypatch):
+    blind = patched_program(tmp_path, monkeypatch, "prbs_gap_ignored.patch")
+    _, case, reads = prbs_bursts(blind, 1)
+    assert not case["passed"]
+    assert len(reads) == 32 and min(reads) > 0
