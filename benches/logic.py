@@ -104,6 +104,12 @@ def write_trace(path, rows):
         writer.writerows(rows)
 
 
+def case_figures(case):
+    """The figures of a case line as text, without its check counts."""
+    return " ".join(f"{name}={value}" for name, value in case["figures"].items()
+                    if name not in ("checks", "failed"))
+
+
 def figure(case, name):
     try:
         return float(case["figures"][name])
@@ -134,7 +140,7 @@ def main():
             results[path.stem] = (case, lines)
             verdict = "PASS" if case["passed"] else "FAIL"
             log(f"case {path.stem}: {verdict}, {case['checks'] - case['failed']} of {case['checks']} "
-                f"checks, {seconds:.1f} s")
+                f"checks, {seconds:.1f} s, {case_figures(case)}")
             for line in lines:
                 if line.startswith("check FAIL") or line.startswith("note"):
                     log(f"  {line}")

@@ -196,6 +196,13 @@ def test_trace_csv_known_answer(tmp_path):
         logic_bench.trace_rows([])
 
 
+def test_case_figures_leave_out_the_check_counts():
+    case = logic.parse_case(["case idle PASS checks=18 failed=0 worst_word_margin_ns=3.90 "
+                             "worst_word_latency_bits=25.1"])
+    assert logic_bench.case_figures(case) == "worst_word_margin_ns=3.90 worst_word_latency_bits=25.1"
+    assert logic_bench.case_figures(logic.parse_case(["case r PASS checks=1 failed=0"])) == ""
+
+
 def test_figure_refuses_missing_number():
     case = logic.parse_case([CASE])
     assert logic_bench.figure(case, "a_pct") == pytest.approx(0.003)

@@ -9,11 +9,11 @@ The logic calibrates the replica and the two gated oscillators by counting, hold
 | refclk, rst_n | in | Reference clock and asynchronous reset, low active |
 | fdiv | in | Divided oscillator clock, f/8 of the oscillator that sel picks |
 | wck, q[7:0] | in | Word clock and demultiplexer bits, q[3:0] even phase and q[7:4] odd phase, q0 and q4 the earliest |
-| idle | in | Burst gap from the MAC, asynchronous |
+| idle | in | Burst gap from the MAC, asynchronous, high from 28 to 34 bits after a burst's last bit until at least 4 bits before the next burst |
 | reg_addr[3:0], reg_wdata[15:0], reg_write | in | Register port on refclk |
 | reg_rdata[15:0] | out | Read data, one reference cycle after the address |
 | half | out | Mode: 1 for 1.25 Gb/s half rate, 0 for 625 Mb/s full rate |
-| freeze | out | idle passed through, with no register in its path |
+| freeze | out | idle passed through, with no register in its path. It also sets the PRBS7 checker's gap flag |
 | hold_a, hold_b | out | Gate of oscillator A or B held open for its trim |
 | sel[1:0] | out | count_divider input: 0 replica, 1 A, 2 B, 3 stopped |
 | code[6:0], trim_r[5:0], trim_a[5:0], trim_b[5:0] | out | Coarse code of the bias DAC and the fine trims |
@@ -43,11 +43,13 @@ Code writes through the register port are taken only while no calibration runs. 
 
 The demultiplexers launch q on the rising edge of wck, so the logic takes q on the falling edge. In half-rate mode each capture is a byte, earliest bit first, in the order q0 q4 q1 q5 q2 q6 q3 q7, and two captures make a word that is valid on every cycle of word_clk. In full-rate mode each capture is the nibble q0 to q3, four make a word, and word_valid is set on every other cycle of word_clk. word_clk runs at 78.125 MHz and rises half a wck period after the word changes, so you can sample word and word_valid on its rising edge.
 
-The last bits of a burst leave the word path only with the wck edges that follow them. On the lane model of the bench, the 1:2 stage takes the last bit up to 16 bit times after the sampler does, and word_clk clocks it out up to 26 bit times after. With idle raised 14 bits after the burst and the clock stopped 1.5 ns after freeze, the word that holds the last bit therefore comes out at the start of the next burst in most word alignments. The logic bench reports these figures for both edges of the idle window and does not gate them.
+Bursts are at least 48 bits apart. The MAC raises idle between 28 and 34 bits after the end of a burst's last bit and lowers it at least 4 bits before the first bit of the next burst, and freeze follows idle at once. The last bits of a burst leave the word path only with the wck edges that follow them, and the clock stops a little after freeze rises (1.5 ns on the bench's lane model, within about 2 ns on the lane). On the lane model, the word that holds a burst's last bit leaves word_clk at most 25.1 bits after the end of that bit at 1.25 Gb/s and 20.1 bits after at 625 Mb/s. With idle at the early edge of its window it therefore leaves at least 3.9 ns (1.25 Gb/s) or 14.3 ns (625 Mb/s) before the clock stops, in every word alignment (logic bench, cases idle_window_28_half and idle_window_28_full).
 
 ## PRBS7
 
-The generator runs x^7 + x^6 + 1 from seed 0x7f on refclk and drives prbs_out. The checker runs on the words. It locks on a word that follows the recurrence from the previous word and is not all zeros, then counts each bit that differs from its own sequence, and drops the lock when one word holds 8 or more errors. The count saturates at 65535, is copied into the reference domain through a request and acknowledge handshake, and is cleared by CONTROL bit 3.
+The generator runs x^7 + x^6 + 1 from seed 0x7f on refclk and drives prbs_out. The checker runs on the words. It locks on a word that follows the recurrence from the previous word and is not all zeros, then counts each bit that differs from its own sequence, and drops the lock when one word holds 8 or more errors. An inverted PRBS7 does not follow the recurrence, so the checker never locks on it. The count saturates at 65535, is copied into the reference domain through a request and acknowledge handshake, and is cleared by CONTROL bit 3.
+
+At the end of a burst the word path still carries gap zeros to the checker, and wck stops while freeze is high. freeze therefore sets a gap flag in the word domain through an asynchronous set, and the checker acts on a registered copy of it at the next word. It drops its lock, counts nothing for that word, and throws away the counts of the three words before it, which it holds back for this purpose before adding them. The gap and the words around it add no errors, and the checker locks again on the PRBS7 of the next burst. In exchange, errors reach the count three words late, and an error near the end of a burst can go uncounted. With one bit of the second burst flipped (cases prbs_bursts_half and prbs_bursts_full with +flip_from_end_bits), a flip 44 to 80 bits before the burst's end at 1.25 Gb/s, and 40 to 80 bits at 625 Mb/s, was counted once in every run, while flips at 42 and 36 bits were missed in some word alignments. A flip 96 bits before the end, early in the 128 to 143-bit payload, was also missed in some alignments, because the checker needs two whole words of PRBS7 before it locks again.
 
 ## Registers
 
@@ -83,11 +85,12 @@ The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys
 | beyond_trim_range | A 20 % slow ends in cal_timeout (timeout_flagged) |
 | fdiv_stuck | fdiv held still while B is selected ends in cal_timeout and the count time-out |
 | residuals_ramp | Replica and A left on opposite sides by calibration, then 0.5 % faster: A and B within 0.5 % at every count, and the loop stops and restarts with its enable |
-| drift_down, drift_up | A 30 codes above the replica, about -7.6 % and +7.6 % of frequency over 5 ms: A and B within 0.5 % at every count, coarse steps only while idle, trim_r in its band |
-| min_gap_traffic | 2000-bit bursts at the 32-bit minimum gap during a 3 % drift: no coarse step, track_wait set |
+| drift_down, drift_up | A 30 codes above the replica, about -7.6 % and +7.6 % of frequency over 5 ms: A and B within 0.5 % at every count, coarse steps only while idle is seen high, trim_r in its band |
+| min_gap_traffic_half, min_gap_traffic_full | 2001-bit bursts at the 48-bit gap, idle from 28 bits after a burst to 4 bits before the next, so that its phase walks against refclk, during a 3 % drift. At 1.25 Gb/s no coarse step and track_wait set, at 625 Mb/s coarse steps, track_wait clear and A and B within 0.5 % at every count. In both, every coarse step lands within 25.6 ns of idle last sampled high, and the latest landing is printed in bits after the next burst's first bit (latest_step_bits) |
 | prbs_snapshot | 40 flipped bits counted exactly, and no read of the count above the errors sent or below the previous read |
 | full_rate_words | Words in order at 625 Mb/s, word_valid on every other cycle, no PRBS error |
-| idle_window_early, idle_window_late | idle 14 or 20 bits after a burst and 4 bits before the next, 16 word alignments: freeze follows idle at once, both payloads come out in order, and the timing of the last word is reported |
+| idle_window_28_half, idle_window_34_half, idle_window_28_full, idle_window_34_full | idle 28 or 34 bits after a burst and 4 bits before the next at the 48-bit gap, 16 alignments that put the last bit at every position of a word and of a wck cycle: in every alignment the word with the last bit leaves word_clk before the clock stops and the next payload follows in order (worst_word_margin_ns, worst_word_latency_bits), and freeze follows idle at once |
+| prbs_bursts_half, prbs_bursts_full | two PRBS7 bursts at the 48-bit gap, idle 28 and 34 bits after each burst and 4 bits before the next, 16 word alignments: PRBS_ERRORS reads 0 after both bursts, and STATUS shows the lock in the first burst, its loss at the end and the lock again in the second |
 | registers | Reset values, code overrides and the mode bit |
 
 The reset test asserts rst_n before any clock edge and again between edges, releases it between edges, and counts the output bits that are unknown at 23 points (unknown_outputs).
