@@ -400,9 +400,8 @@ module logic_bench;
   // traffic at the shortest gap, with the timing and mode of the case
 
   // Idle rises rise bits after the end of a burst's last bit and falls lead bits before
-  // the next burst. Bursts start 0.2 ns after a reference edge and idle edges lie 0.4 ns
-  // ahead of a bit boundary, so every idle edge stays 0.2 ns or more off the reference
-  // edges. With 2001-bit bursts the idle phase walks against the reference clock.
+  // the next burst, its edges placed off the clock edges as above. A 2001-bit burst and a
+  // 48-bit gap last 128.0625 reference periods at 1.25 Gb/s, so the idle phase walks.
   task automatic traffic(input real until_us, input bit half_rate);
     int  burst_bits;
     int  gap_bits;
