@@ -139,8 +139,9 @@ def main():
             case, lines, seconds = future.result()
             results[path.stem] = (case, lines)
             verdict = "PASS" if case["passed"] else "FAIL"
+            figures = case_figures(case)
             log(f"case {path.stem}: {verdict}, {case['checks'] - case['failed']} of {case['checks']} "
-                f"checks, {seconds:.1f} s, {case_figures(case)}")
+                f"checks, {seconds:.1f} s" + (f", {figures}" if figures else ""))
             for line in lines:
                 if line.startswith("check FAIL") or line.startswith("note"):
                     log(f"  {line}")
