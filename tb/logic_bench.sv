@@ -8,6 +8,18 @@ module logic_bench;
   localparam real NOMINAL_MHZ = 625.0;
   localparam real SLOT_NS = 0.8;
 
+  // Bit boundaries lie 0.2 ns after a reference edge and idle edges 0.4 ns ahead of a
+  // bit boundary, so no idle edge meets an edge of refclk, ck, wck or q. A coincidence
+  // would be a race in Icarus.
+  localparam real BIT_OFFSET_NS = 0.2;
+  localparam real IDLE_EARLY_NS = 0.4;
+  localparam int  LEAD_IN_BITS = 8;
+  localparam int  PREAMBLE_BITS = 16;
+
+  // A coarse step lands on the reference edge after idle_seen, so two reference periods
+  // after idle was last sampled high. The tolerance covers rounding only.
+  localparam real STEP_TOLERANCE_NS = 0.1;
+
   localparam logic [3:0] CONTROL = 4'h0;
   localparam logic [3:0] STATUS = 4'h1;
   localparam logic [3:0] COARSE = 4'h2;
@@ -103,6 +115,10 @@ module logic_bench;
     return $realtime / 1000.0;
   endfunction
 
+  function automatic real bit_time_ns(input bit half_rate);
+    return half_rate ? SLOT_NS : 2.0 * SLOT_NS;
+  endfunction
+
   // register port
 
   task automatic reg_write_word(input logic [3:0] address, input logic [15:0] data);
@@ -184,10 +200,15 @@ module logic_bench;
 
   // calibration from reset
 
+  logic [15:0] mode_bit;
+
+  initial
+    mode_bit = HALF;
+
   task automatic calibrate(input bit track_after, input real limit_us);
     logic [15:0] value;
     reset_dut();
-    reg_write_word(CONTROL, HALF | START | (track_after ? TRACK : 16'd0));
+    reg_write_word(CONTROL, mode_bit | START | (track_after ? TRACK : 16'd0));
     while (!cal_done && !cal_timeout && now_us() < limit_us)
       @(posedge refclk);
     if (!cal_done && !cal_timeout)
@@ -285,7 +306,10 @@ module logic_bench;
   int  band_violations;
   int  stopped_while_tracking;
   int  coarse_steps;
-  int  coarse_steps_outside_idle;
+  int  coarse_steps_idle_low;
+  int  coarse_steps_not_allowed;
+  real idle_sampled_high_ns;
+  real latest_step_bits;
   int  trim_steps;
   bit  watch_loop;
 
@@ -318,11 +342,38 @@ module logic_bench;
     end
   end
 
+  // traffic state, set by the traffic task
+  bit  traffic_on;
+  real traffic_bit_ns;
+  real next_burst_ns;
+
+  initial
+    traffic_on = 1'b0;
+
+  // last reference edge that saw idle high, as the logic samples it
+  initial
+    idle_sampled_high_ns = -1.0e12;
+
+  always @(posedge refclk)
+    if (idle === 1'b1)
+      idle_sampled_high_ns = $realtime;
+
+  // every coarse step must come within two reference periods of idle seen high
   always @(code) begin
+    real after_idle_ns;
+    real into_burst_bits;
     if (watch_loop && dut.sequencer.tracking) begin
       coarse_steps = coarse_steps + 1;
       if (!idle)
-        coarse_steps_outside_idle = coarse_steps_outside_idle + 1;
+        coarse_steps_idle_low = coarse_steps_idle_low + 1;
+      after_idle_ns = $realtime - idle_sampled_high_ns;
+      if (after_idle_ns > 2.0 * REFERENCE_NS + STEP_TOLERANCE_NS)
+        coarse_steps_not_allowed = coarse_steps_not_allowed + 1;
+      into_burst_bits = traffic_on ? ($realtime - next_burst_ns) / traffic_bit_ns : 0.0;
+      if (traffic_on && into_burst_bits > latest_step_bits)
+        latest_step_bits = into_burst_bits;
+      $display("step time_us=%.4f coarse=%0d idle=%0d after_idle_ns=%.2f into_burst_bits=%.2f",
+               now_us(), code, idle, after_idle_ns, into_burst_bits);
     end
   end
 
@@ -346,15 +397,37 @@ module logic_bench;
     end
   endtask
 
-  // minimum-gap traffic: idle high from 14 bits after a burst to 4 bits before the next
-  task automatic traffic(input real until_us);
-    real burst_ns;
-    burst_ns = plusarg_real("burst_bits", 2000.0) * SLOT_NS;
-    while (now_us() < until_us) begin
+  // traffic at the shortest gap, with the timing and mode of the case
+
+  // Idle rises rise bits after the end of a burst's last bit and falls lead bits before
+  // the next burst, its edges placed off the clock edges as above. A 2001-bit burst and a
+  // 48-bit gap last 128.0625 reference periods at 1.25 Gb/s, so the idle phase walks.
+  task automatic traffic(input real until_us, input bit half_rate);
+    int  burst_bits;
+    int  gap_bits;
+    int  rise_bits;
+    int  lead_bits;
+    real first_ns;
+    real start_ns;
+    burst_bits = int'(plusarg_real("burst_bits", 2001.0));
+    gap_bits = int'(plusarg_real("gap_bits", 48.0));
+    rise_bits = int'(plusarg_real("idle_rise_bits", 28.0));
+    lead_bits = int'(plusarg_real("idle_lead_bits", 4.0));
+    if (burst_bits < 1 || rise_bits < 1 || lead_bits < 1 || rise_bits + lead_bits > gap_bits)
+      $fatal(1, "traffic timing out of order: burst %0d, gap %0d, rise %0d, lead %0d",
+             burst_bits, gap_bits, rise_bits, lead_bits);
+    traffic_bit_ns = bit_time_ns(half_rate);
+    @(posedge refclk);
+    first_ns = $realtime + BIT_OFFSET_NS + (lead_bits + 1) * traffic_bit_ns;
+    next_burst_ns = first_ns;
+    traffic_on = 1'b1;
+    for (int burst = 0; first_ns + burst * (burst_bits + gap_bits) * traffic_bit_ns < until_us * 1000.0; burst++) begin
+      start_ns = first_ns + burst * (burst_bits + gap_bits) * traffic_bit_ns;
+      #(start_ns - lead_bits * traffic_bit_ns - IDLE_EARLY_NS - $realtime);
       idle = 1'b0;
-      #(burst_ns + 14.0 * SLOT_NS);
+      #(start_ns + (burst_bits + rise_bits) * traffic_bit_ns - IDLE_EARLY_NS - $realtime);
       idle = 1'b1;
-      #(14.0 * SLOT_NS);
+      next_burst_ns = start_ns + (burst_bits + gap_bits) * traffic_bit_ns;
     end
     idle = 1'b1;
   endtask
@@ -374,6 +447,7 @@ module logic_bench;
     real minimum;
     int  start_coarse;
     string traffic_kind;
+    string latest;
     oscillators.require();
     read_stops();
     until_us = plusarg_real("track_until_us", stops_us.size() > 0 ? stops_us[stops_us.size() - 1] : 0.0);
@@ -385,9 +459,12 @@ module logic_bench;
     band_violations = 0;
     stopped_while_tracking = 0;
     coarse_steps = 0;
-    coarse_steps_outside_idle = 0;
+    coarse_steps_idle_low = 0;
+    coarse_steps_not_allowed = 0;
+    latest_step_bits = -1.0e9;
     trim_steps = 0;
     idle = 1'b1;
+    mode_bit = plusarg_real("half", 1.0) != 0.0 ? HALF : 16'd0;
     trace_on = plusarg_real("trace", 0.0) != 0.0;
 
     calibrate(1'b1, plusarg_real("limit_us", 4000.0));
@@ -399,7 +476,7 @@ module logic_bench;
 
     fork
       if (traffic_kind == "min_gap")
-        traffic(until_us);
+        traffic(until_us, mode_bit == HALF);
       else if (traffic_kind != "none")
         $fatal(1, "unknown traffic %s", traffic_kind);
     join_none
@@ -415,10 +492,10 @@ module logic_bench;
 
     // tracking off stops the count divider, and back on restarts the loop
     if (plusarg_real("toggle_tracking", 0.0) != 0.0) begin
-      reg_write_word(CONTROL, HALF);
+      reg_write_word(CONTROL, mode_bit);
       repeat (4) @(posedge refclk);
       check(sel == 2'd3 && !dut.sequencer.tracking, $sformatf("tracking off stops the divider, sel %0d", sel));
-      reg_write_word(CONTROL, HALF | TRACK);
+      reg_write_word(CONTROL, mode_bit | TRACK);
       repeat (4) @(posedge refclk);
       check(sel == 2'd0 && dut.sequencer.tracking, $sformatf("tracking on selects the replica, sel %0d", sel));
       waited = 0;
@@ -436,8 +513,9 @@ module logic_bench;
           $sformatf("count divider stopped in %0d cycles of tracking", stopped_while_tracking));
     check(band_violations == 0,
           $sformatf("trim_r left its 3-code band in %0d cycles", band_violations));
-    check(coarse_steps_outside_idle == 0,
-          $sformatf("%0d coarse steps landed while idle was low", coarse_steps_outside_idle));
+    check(coarse_steps_not_allowed == 0,
+          $sformatf("%0d of %0d coarse steps landed more than %.1f ns after idle was last sampled high",
+                    coarse_steps_not_allowed, coarse_steps, 2.0 * REFERENCE_NS + STEP_TOLERANCE_NS));
     limit = plusarg_real("limit_ab_pct", -1.0);
     if (limit >= 0.0)
       check(worst_ab_pct <= limit, $sformatf("A and B within %.3f %% at every sum, limit %.2f %%", worst_ab_pct, limit));
@@ -456,9 +534,12 @@ module logic_bench;
     expect_flag("track_wait", track_wait);
     expect_flag("trim_limit", trim_limit);
     check_monitors();
-    finish_case($sformatf("worst_ab_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d",
-                          worst_ab_pct, worst_rep_pct, coarse_steps, trim_steps, sums_checked,
-                          track_wait, start_coarse, code));
+    latest = "none";
+    if (traffic_on && coarse_steps > 0)
+      latest = $sformatf("%.1f", latest_step_bits);
+    finish_case($sformatf("worst_ab_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d coarse_steps_idle_low=%0d latest_step_bits=%s trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d",
+                          worst_ab_pct, worst_rep_pct, coarse_steps, coarse_steps_idle_low, latest,
+                          trim_steps, sums_checked, track_wait, start_coarse, code));
   endtask
 
   // received words, earliest bit first
@@ -711,20 +792,7 @@ module logic_bench;
     finish_case($sformatf("valid_words=%0d empty_words=%0d", valid_cycles, invalid_cycles));
   endtask
 
-  // idle around a 32-bit gap, at one edge of its window, for every word alignment
-
-  task automatic drive_idle(input real rise_ns, input real fall_ns, input real first_fall_ns);
-    fork
-      begin
-        #(first_fall_ns);
-        idle = 1'b0;
-        #(rise_ns - first_fall_ns);
-        idle = 1'b1;
-        #(fall_ns - rise_ns);
-        idle = 1'b0;
-      end
-    join_none
-  endtask
+  // bursts at the shortest gap, with idle driven as the MAC would
 
   int freeze_late;
   real freeze_worst_ns;
@@ -745,125 +813,334 @@ module logic_bench;
     if ($realtime - idle_edge_ns > freeze_worst_ns)
       freeze_worst_ns = $realtime - idle_edge_ns;
 
+  // line of bursts and gaps, positions in bits from the start of the line
+  int   line_bits;
+  int   burst_starts [$];
+  int   burst_ends [$];
+  int   idle_bits [$];
+  logic idle_levels [$];
+  bit   line_half;
+
+  task automatic start_line(input bit half_rate);
+    lane.clear();
+    clear_received();
+    burst_starts.delete();
+    burst_ends.delete();
+    idle_bits.delete();
+    idle_levels.delete();
+    line_half = half_rate;
+    line_bits = 0;
+    add_zeros(LEAD_IN_BITS);
+  endtask
+
+  task automatic add_zeros(input int count);
+    for (int index = 0; index < count; index++)
+      lane.append(1'b0, line_half);
+    line_bits = line_bits + count;
+  endtask
+
+  // a burst of sent[first] onwards, with idle falling lead bits before its first bit
+  task automatic add_burst(input int first, input int count, input int lead_bits);
+    idle_bits.push_back(line_bits - lead_bits);
+    idle_levels.push_back(1'b0);
+    burst_starts.push_back(line_bits);
+    for (int index = 0; index < count; index++)
+      lane.append(sent[first + index], line_half);
+    line_bits = line_bits + count;
+    burst_ends.push_back(line_bits);
+  endtask
+
+  // a gap with idle rising rise bits after the end of the last bit
+  task automatic add_gap(input int count, input int rise_bits);
+    idle_bits.push_back(line_bits + rise_bits);
+    idle_levels.push_back(1'b1);
+    add_zeros(count);
+  endtask
+
+  // play the line from 0.2 ns after a reference edge, idle high until its first fall
+  task automatic play_line(output real base_ns);
+    real bit_ns;
+    bit_ns = bit_time_ns(line_half);
+    @(posedge refclk);
+    #(BIT_OFFSET_NS);
+    base_ns = $realtime;
+    fork
+      begin
+        for (int index = 0; index < idle_bits.size(); index++) begin
+          #(base_ns + idle_bits[index] * bit_ns - IDLE_EARLY_NS - $realtime);
+          idle = idle_levels[index];
+        end
+      end
+    join_none
+    lane.play();
+  endtask
+
+  // reset with the lane cleared first, so that every run starts from the same word phase
+  task automatic reset_for_line(input bit half_rate);
+    idle = 1'b1;
+    lane.clear();
+    reset_dut();
+    reg_write_word(CONTROL, (half_rate ? HALF : 16'd0) | TRACK);
+  endtask
+
+  // preamble of 1010, then count bits of the generator's stream from phase
+  task automatic fill_burst(input int first, input int phase, input int count, input bit inverted);
+    for (int index = 0; index < PREAMBLE_BITS; index++)
+      sent[first + index] = index % 2 == 0;
+    for (int index = 0; index < count; index++)
+      sent[first + PREAMBLE_BITS + index] = sent[phase + index] ^ inverted;
+  endtask
+
+  // idle at one edge of its window around the shortest gap, for every word alignment
+
+  // The clock starts on the first bit of the first burst in every run, and the payload
+  // grows by one bit from one alignment to the next, so 16 alignments put the burst's
+  // last bit at each of the 16 positions of a word, and so of a wck cycle (8 bits at
+  // 1.25 Gb/s, 4 at 625 Mb/s). The case checks that coverage on the bits received.
   task automatic run_idle_window();
     int   rise_bits;
-    int   fall_bits;
+    int   lead_bits;
     int   gap_bits;
-    int   preamble_bits;
+    int   alignments;
     int   payload_bits;
     int   burst_bits;
-    int   second_start;
-    int   alignments;
+    int   capture_bits;
     int   recurrence_errors;
     int   found;
     int   found_second;
     int   taken;
-    int   in_order;
     int   taken_in_time;
     int   words_in_time;
+    int   word_positions;
+    int   capture_positions;
+    bit   half_rate;
+    bit   stopped;
+    bit   word_seen [16];
+    bit   capture_seen [8];
+    real  bit_ns;
+    real  base_ns;
     real  stop_ns;
+    real  last_bit_end_ns;
     real  capture_margin_ns;
     real  word_margin_ns;
+    real  latency_ns;
     real  worst_capture_ns;
     real  worst_word_ns;
-    real  base_ns;
-    real  last_bit_ns;
     real  worst_latency_ns;
 
-    rise_bits = int'(plusarg_real("idle_rise_bits", 14.0));
-    fall_bits = int'(plusarg_real("idle_fall_bits", 4.0));
-    gap_bits = int'(plusarg_real("gap_bits", 32.0));
+    rise_bits = int'(plusarg_real("idle_rise_bits", 28.0));
+    lead_bits = int'(plusarg_real("idle_lead_bits", 4.0));
+    gap_bits = int'(plusarg_real("gap_bits", 48.0));
     alignments = int'(plusarg_real("alignments", 16.0));
-    preamble_bits = 16;
+    half_rate = plusarg_real("half", 1.0) != 0.0;
+    bit_ns = bit_time_ns(half_rate);
+    capture_bits = half_rate ? 8 : 4;
     freeze_late = 0;
     freeze_worst_ns = 0.0;
-    in_order = 0;
     taken_in_time = 0;
     words_in_time = 0;
     worst_capture_ns = 1.0e9;
     worst_word_ns = 1.0e9;
     worst_latency_ns = 0.0;
+    foreach (word_seen[index])
+      word_seen[index] = 1'b0;
+    foreach (capture_seen[index])
+      capture_seen[index] = 1'b0;
 
     for (int alignment = 0; alignment < alignments; alignment++) begin
       payload_bits = 128 + alignment;
-      burst_bits = preamble_bits + payload_bits;
+      burst_bits = PREAMBLE_BITS + payload_bits;
 
-      // both bursts: a 1010 preamble and PRBS7, the second inverted
-      idle = 1'b1;
-      reset_dut();
-      lane.clear();
-      clear_received();
+      // both bursts: a 1010 preamble and PRBS7, the second payload inverted
+      reset_for_line(half_rate);
       if (alignment == 0)
         collect_prbs(1024, recurrence_errors);
-      for (int index = 0; index < preamble_bits; index++)
-        sent[4096 + index] = index % 2 == 0;
-      for (int index = 0; index < payload_bits; index++)
-        sent[4096 + preamble_bits + index] = sent[index];
-      for (int index = 0; index < burst_bits; index++)
-        sent[8192 + index] = sent[4096 + index] ^ (index >= preamble_bits);
+      fill_burst(4096, 0, payload_bits, 1'b0);
+      fill_burst(8192, 0, payload_bits, 1'b1);
 
-      // line: 8 idle bits, burst, gap, burst, 40 idle bits
-      for (int index = 0; index < 8; index++)
-        lane.append(1'b0, 1'b1);
-      for (int index = 0; index < burst_bits; index++)
-        lane.append(sent[4096 + index], 1'b1);
-      for (int index = 0; index < gap_bits; index++)
-        lane.append(1'b0, 1'b1);
-      second_start = 8 + burst_bits + gap_bits;
-      for (int index = 0; index < burst_bits; index++)
-        lane.append(sent[8192 + index], 1'b1);
-      for (int index = 0; index < 40; index++)
-        lane.append(1'b0, 1'b1);
-
-      // idle falls 4 bits before each burst and rises after the first
-      drive_idle((8 + burst_bits - 1 + rise_bits) * SLOT_NS + 0.1,
-                 (second_start - fall_bits) * SLOT_NS + 0.1,
-                 (8 - fall_bits) * SLOT_NS + 0.1);
-      #0.1;
-      base_ns = $realtime;
-      lane.play();
+      // line: lead-in, burst, gap, burst, 40 bits with idle low
+      start_line(half_rate);
+      add_burst(4096, burst_bits, lead_bits);
+      add_gap(gap_bits, rise_bits);
+      add_burst(8192, burst_bits, lead_bits);
+      add_zeros(40);
+      play_line(base_ns);
+      stopped = lane.stop_ns.size() == 1 && lane.start_ns.size() == 2;
       stop_ns = lane.stop_ns.size() > 0 ? lane.stop_ns[0] : 1.0e12;
+      last_bit_end_ns = base_ns + burst_ends[0] * bit_ns;
 
       // first payload taken in by the 1:2 stage before the clock stopped
-      taken = find_captured(4096 + preamble_bits, payload_bits);
+      taken = find_captured(4096 + PREAMBLE_BITS, payload_bits);
       capture_margin_ns = taken >= 0 ? stop_ns - captured_ns[taken + payload_bits - 1] : -1.0e9;
       if (capture_margin_ns > 0.0)
         taken_in_time = taken_in_time + 1;
       if (capture_margin_ns < worst_capture_ns)
         worst_capture_ns = capture_margin_ns;
+      if (taken >= 0)
+        capture_seen[(taken + payload_bits - 1) % capture_bits] = 1'b1;
 
-      // both payloads out of the word path, the first ahead of the second
-      found = find_sent(4096 + preamble_bits, payload_bits, 0);
-      found_second = find_sent(8192 + preamble_bits, payload_bits, found >= 0 ? found + payload_bits : 0);
-      if (found >= 0 && found_second >= 0)
-        in_order = in_order + 1;
+      // word with the last bit out before the clock stopped, and the next payload after it
+      found = find_sent(4096 + PREAMBLE_BITS, payload_bits, 0);
+      found_second = found >= 0 ? find_sent(8192 + PREAMBLE_BITS, payload_bits, found + payload_bits) : -1;
       word_margin_ns = found >= 0 ? stop_ns - received_ns[found + payload_bits - 1] : -1.0e9;
-      last_bit_ns = base_ns + (8 + burst_bits - 1) * SLOT_NS;
-      if (found >= 0 && received_ns[found + payload_bits - 1] - last_bit_ns > worst_latency_ns)
-        worst_latency_ns = received_ns[found + payload_bits - 1] - last_bit_ns;
-      if (word_margin_ns > 0.0)
+      latency_ns = found >= 0 ? received_ns[found + payload_bits - 1] - last_bit_end_ns : 1.0e9;
+      if (word_margin_ns > 0.0 && stopped)
         words_in_time = words_in_time + 1;
       if (word_margin_ns < worst_word_ns)
         worst_word_ns = word_margin_ns;
-      $display("alignment %0d: payload %0d bits, last bit taken %.2f ns and clocked out in a word %.2f ns before the clock stopped, payloads at word bits %0d and %0d",
-               alignment, payload_bits, capture_margin_ns, word_margin_ns, found, found_second);
+      if (latency_ns > worst_latency_ns)
+        worst_latency_ns = latency_ns;
+      if (found >= 0)
+        word_seen[(found + payload_bits - 1) % 16] = 1'b1;
+      $display("alignment %0d: payload %0d bits, last bit taken %.2f ns and clocked out in a word %.2f ns before the clock stopped, %.1f bits after the burst, payloads at word bits %0d and %0d",
+               alignment, payload_bits, capture_margin_ns, word_margin_ns, latency_ns / bit_ns,
+               found, found_second);
+      check(stopped && word_margin_ns > 0.0 && found_second >= 0,
+            $sformatf("alignment %0d: last word out %.2f ns before the clock stopped, next payload %s",
+                      alignment, word_margin_ns, found_second >= 0 ? "in order" : "missing or out of order"));
     end
 
+    word_positions = 0;
+    foreach (word_seen[index])
+      word_positions = word_positions + word_seen[index];
+    capture_positions = 0;
+    for (int index = 0; index < capture_bits; index++)
+      capture_positions = capture_positions + capture_seen[index];
+    check(word_positions == 16 && capture_positions == capture_bits,
+          $sformatf("last bit at %0d of 16 word positions and %0d of %0d wck cycle positions",
+                    word_positions, capture_positions, capture_bits));
     check(freeze_late == 0 && freeze_worst_ns <= 1.0,
           $sformatf("freeze follows idle within %.3f ns, %0d late", freeze_worst_ns, freeze_late));
-    check(in_order == alignments,
-          $sformatf("every bit of both payloads out of the word path, the first ahead of the second, in %0d of %0d alignments",
-                    in_order, alignments));
+    finish_case($sformatf("alignments=%0d words_before_stop=%0d worst_word_margin_ns=%.2f worst_word_latency_bits=%.1f taken_in_time=%0d worst_take_margin_ns=%.2f word_positions=%0d freeze_ns=%.3f",
+                          alignments, words_in_time, worst_word_ns, worst_latency_ns / bit_ns,
+                          taken_in_time, worst_capture_ns, word_positions, freeze_worst_ns));
+  endtask
 
-    // The word that holds the last bits is clocked out up to 26 bits after them, longer
-    // than a 14-bit idle edge keeps the clock running, so these figures are reported only.
-    $display("note not gated: first payload taken by the 1:2 stage before the clock stopped in %0d of %0d alignments, worst %.2f ns",
-             taken_in_time, alignments, worst_capture_ns);
-    $display("note not gated: word with the last bit of the first payload clocked out before the clock stopped in %0d of %0d alignments, worst %.2f ns",
-             words_in_time, alignments, worst_word_ns);
-    finish_case($sformatf("alignments=%0d taken_in_time=%0d worst_take_margin_ns=%.2f words_before_stop=%0d worst_word_margin_ns=%.2f worst_word_latency_bits=%.1f freeze_ns=%.3f",
-                          alignments, taken_in_time, worst_capture_ns, words_in_time, worst_word_ns,
-                          worst_latency_ns / SLOT_NS, freeze_worst_ns));
+  // PRBS7 bursts at the shortest gap, idle at each edge of its window, every word alignment
+
+  // Both bursts carry true PRBS7 from different phases of the generator's stream. A short
+  // third burst of preamble restarts the word clock, so the snapshot carries every error
+  // counted at the end of the second burst before PRBS_ERRORS is read.
+  task automatic run_prbs_bursts();
+    int   rise_bits [2];
+    int   lead_bits;
+    int   gap_bits;
+    int   alignments;
+    int   payload_bits;
+    int   recurrence_errors;
+    int   runs;
+    int   error_runs;
+    int   relock_runs;
+    int   worst_errors;
+    int   first_lock;
+    int   drop;
+    int   relock;
+    int   flipped;
+    bit   half_rate;
+    bit   streaming;
+    real  bit_ns;
+    real  base_ns;
+    real  second_ns;
+    real  third_ns;
+    real  read_ns [$];
+    logic read_lock [$];
+    logic [15:0] value;
+
+    rise_bits[0] = int'(plusarg_real("idle_rise_bits", 28.0));
+    rise_bits[1] = int'(plusarg_real("idle_rise_late_bits", 34.0));
+    lead_bits = int'(plusarg_real("idle_lead_bits", 4.0));
+    gap_bits = int'(plusarg_real("gap_bits", 48.0));
+    alignments = int'(plusarg_real("alignments", 16.0));
+    half_rate = plusarg_real("half", 1.0) != 0.0;
+    flipped = int'(plusarg_real("flip_from_end_bits", 0.0));
+    bit_ns = bit_time_ns(half_rate);
+    runs = 0;
+    error_runs = 0;
+    relock_runs = 0;
+    worst_errors = 0;
+
+    for (int alignment = 0; alignment < alignments; alignment++) begin
+      foreach (rise_bits[side]) begin
+        payload_bits = 128 + alignment;
+        reset_for_line(half_rate);
+        if (runs == 0)
+          collect_prbs(1024, recurrence_errors);
+        fill_burst(4096, 0, payload_bits, 1'b0);
+        fill_burst(8192, 300, payload_bits, 1'b0);
+        fill_burst(12288, 0, 80, 1'b0);
+
+        // one error in the second payload, counted from its last bit, when the case asks
+        if (flipped > 0)
+          sent[8192 + PREAMBLE_BITS + payload_bits - flipped] = !sent[8192 + PREAMBLE_BITS + payload_bits - flipped];
+
+        // line: lead-in, burst, gap, burst, gap, preamble burst, 64 bits with idle low
+        start_line(half_rate);
+        add_burst(4096, PREAMBLE_BITS + payload_bits, lead_bits);
+        add_gap(gap_bits, rise_bits[side]);
+        add_burst(8192, PREAMBLE_BITS + payload_bits, lead_bits);
+        add_gap(gap_bits, rise_bits[side]);
+        add_burst(12288, 96, lead_bits);
+        add_zeros(64);
+
+        // STATUS on every reference cycle while the line plays
+        read_ns.delete();
+        read_lock.delete();
+        streaming = 1'b1;
+        fork
+          begin
+            play_line(base_ns);
+            streaming = 1'b0;
+          end
+          begin
+            while (streaming) begin
+              reg_read_word(STATUS, value);
+              read_ns.push_back($realtime);
+              read_lock.push_back(value[12]);
+            end
+          end
+        join
+        repeat (4) @(posedge refclk);
+        reg_read_word(PRBS_ERRORS, value);
+
+        // lock in the first burst, lost at its end, and regained in the second
+        second_ns = base_ns + burst_starts[1] * bit_ns;
+        third_ns = base_ns + burst_starts[2] * bit_ns;
+        first_lock = -1;
+        drop = -1;
+        relock = -1;
+        foreach (read_lock[index]) begin
+          if (first_lock < 0 && read_lock[index] === 1'b1)
+            first_lock = index;
+          else if (first_lock >= 0 && drop < 0 && read_lock[index] === 1'b0)
+            drop = index;
+          else if (drop >= 0 && relock < 0 && read_lock[index] === 1'b1)
+            relock = index;
+        end
+        runs = runs + 1;
+        if (value != 0)
+          error_runs = error_runs + 1;
+        if (value > worst_errors)
+          worst_errors = value;
+        if (first_lock >= 0 && read_ns[first_lock] < second_ns && drop >= 0 && relock >= 0 &&
+            read_ns[relock] > second_ns && read_ns[relock] < third_ns)
+          relock_runs = relock_runs + 1;
+        $display("alignment %0d: idle %0d bits after each burst, PRBS_ERRORS %0d, lock at %.1f ns, lost at %.1f ns, regained at %.1f ns, second burst %.1f to %.1f ns",
+                 alignment, rise_bits[side], value,
+                 first_lock >= 0 ? read_ns[first_lock] - base_ns : -1.0,
+                 drop >= 0 ? read_ns[drop] - base_ns : -1.0,
+                 relock >= 0 ? read_ns[relock] - base_ns : -1.0,
+                 second_ns - base_ns, third_ns - base_ns);
+        check(value == 0, $sformatf("alignment %0d, idle at %0d bits: PRBS_ERRORS reads %0d",
+                                    alignment, rise_bits[side], value));
+      end
+    end
+
+    check(relock_runs == runs,
+          $sformatf("checker locked in the first burst, lost the lock at its end and locked again in the second in %0d of %0d runs",
+                    relock_runs, runs));
+    check(recurrence_errors == 0, $sformatf("generator follows x^7 + x^6 + 1, %0d misses", recurrence_errors));
+    finish_case($sformatf("runs=%0d runs_with_errors=%0d worst_prbs_errors=%0d relocked=%0d",
+                          runs, error_runs, worst_errors, relock_runs));
   endtask
 
   // registers: reset values and overrides
@@ -930,6 +1207,8 @@ module logic_bench;
       run_full_rate();
     else if (scenario == "idle_window")
       run_idle_window();
+    else if (scenario == "prbs_bursts")
+      run_prbs_bursts();
     else if (scenario == "registers")
       run_registers();
     else

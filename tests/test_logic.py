@@ -1,6 +1,8 @@
 """Tests of the logic runner and the logic bench's parsing"""
 
 import csv
+import shutil
+import subprocess
 
 import pytest
 
@@ -81,9 +83,13 @@ TRACE = ["trace time_us=14.138 coarse=64 trim_r=21 trim_a=21 trim_b=21 count=106
 CASE = "case try PASS checks=6 failed=0 timeout_flagged=0 a_pct=0.0030"
 
 
+STEP = "step time_us=1409.7344 coarse=55 idle=0 after_idle_ns=25.60 into_burst_bits=9.88"
+
+
 def test_check_lines_keeps_bench_lines():
-    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", "bench end"]
-    assert logic.check_lines(lines) == ["bench case x", RESULT, "bench end"]
+    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", STEP,
+             "bench end"]
+    assert logic.check_lines(lines) == ["bench case x", RESULT, STEP, "bench end"]
 
 
 @pytest.mark.parametrize("lines", [
@@ -190,6 +196,13 @@ def test_trace_csv_known_answer(tmp_path):
         logic_bench.trace_rows([])
 
 
+def test_case_figures_leave_out_the_check_counts():
+    case = logic.parse_case(["case idle PASS checks=18 failed=0 worst_word_margin_ns=3.90 "
+                             "worst_word_latency_bits=25.1"])
+    assert logic_bench.case_figures(case) == "worst_word_margin_ns=3.90 worst_word_latency_bits=25.1"
+    assert logic_bench.case_figures(logic.parse_case(["case r PASS checks=1 failed=0"])) == ""
+
+
 def test_figure_refuses_missing_number():
     case = logic.parse_case([CASE])
     assert logic_bench.figure(case, "a_pct") == pytest.approx(0.003)
@@ -278,3 +291,112 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 def test_a_missing_program_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.run_vvp(tmp_path, tmp_path / "missing.vvp", [], "missing.log")
+
+
+# idle window around the shortest gap
+
+def idle_window(program, *extra):
+    return run_scenario(program, NOMINAL, "+scenario=idle_window", "+case=idle_window",
+                        "+idle_lead_bits=4", *extra)
+
+
+@pytest.mark.parametrize("half", [1, 0])
+def test_idle_window_holds_at_the_early_edge(program, half):
+    _, case = idle_window(program, f"+half={half}", "+idle_rise_bits=28", "+gap_bits=48",
+                          "+alignments=16")
+    assert case["passed"], case
+    assert case["figures"]["words_before_stop"] == "16"
+    assert case["figures"]["word_positions"] == "16"
+    assert float(case["figures"]["worst_word_margin_ns"]) > 0
+
+
+def test_idle_window_catches_a_word_left_behind(program):
+    # the old 14-bit idle edge stops the clock before the last word leaves in most alignments
+    lines, case = idle_window(program, "+half=1", "+idle_rise_bits=14", "+gap_bits=32",
+                              "+alignments=16")
+    assert not case["passed"]
+    late = [line for line in logic.lines_of(lines, "check") if "FAIL: alignment" in line]
+    assert len(late) == 16 - int(case["figures"]["words_before_stop"]) >= 6
+    assert float(case["figures"]["worst_word_margin_ns"]) < 0
+
+
+def test_idle_window_catches_missing_alignments(program):
+    lines, case = idle_window(program, "+half=1", "+idle_rise_bits=28", "+gap_bits=48",
+                              "+alignments=8")
+    assert not case["passed"] and case["failed"] == 1
+    assert case["figures"]["word_positions"] == "8"
+    assert any("FAIL: last bit at 8 of 16 word positions" in line for line in lines)
+
+
+# coarse steps at the shortest gap
+
+FAULTS = logic.ROOT / "tests" / "cases" / "logic_faults"
+TRAFFIC_FULL = ["+scenario=track", "+case=traffic", "+half=0", "+traffic=min_gap", "+burst_bits=2001",
+                "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4", "+track_until_us=1300"]
+SLOWING = dict(NOMINAL, rep_drift_pct=-3, a_drift_pct=-3, b_drift_pct=-3, drift_start_us=900,
+               drift_stop_us=1100)
+
+
+def steps_of(lines):
+    return [logic.fields(line) for line in logic.lines_of(lines, "step")]
+
+
+def test_coarse_step_lands_two_reference_periods_after_idle(program):
+    lines, case = run_scenario(program, SLOWING, *TRAFFIC_FULL)
+    steps = steps_of(lines)
+    assert case["passed"] and len(steps) >= 2
+    # idle is high for exactly two reference periods, so the step comes 25.6 ns after the second
+    # sample, which the 0.4 ns early idle edges put 3.9 to 10.9 bits into the next burst
+    assert all(float(step["after_idle_ns"]) == pytest.approx(25.6, abs=0.01) for step in steps)
+    assert all(3.8 < float(step["into_burst_bits"]) < 11.0 for step in steps)
+    assert float(case["figures"]["latest_step_bits"]) == pytest.approx(
+        max(float(step["into_burst_bits"]) for step in steps), abs=0.06)
+
+
+def test_a_late_coarse_step_fails(tmp_path, monkeypatch):
+    late = patched_program(tmp_path, monkeypatch, "coarse_step_late.patch")
+    lines, case = run_scenario(late, SLOWING, *TRAFFIC_FULL)
+    steps = steps_of(lines)
+    assert steps and all(float(step["after_idle_ns"]) == pytest.approx(38.4, abs=0.01) for step in steps)
+    assert not case["passed"]
+    assert any("FAIL" in line and "after idle was last sampled high" in line
+               for line in logic.lines_of(lines, "check"))
+
+
+# PRBS7 across burst ends
+
+def patched_program(tmp_path, monkeypatch, patch_name):
+    """The bench compiled on a copy of the logic with a deliberate test bug."""
+    copy = tmp_path / "copy"
+    shutil.copytree(logic.RTL_FOLDER, copy / "rtl")
+    with open(FAULTS / patch_name) as patch:
+        subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=patch, check=True,
+                       capture_output=True)
+    monkeypatch.setattr(logic, "RTL_FOLDER", copy / "rtl")
+    return logic.compile_bench(tmp_path / "bench")
+
+
+def prbs_bursts(program, half, *extra):
+    lines, case = run_scenario(program, NOMINAL, "+scenario=prbs_bursts", "+case=prbs_bursts",
+                               f"+half={half}", "+idle_rise_bits=28", "+idle_rise_late_bits=34",
+                               "+idle_lead_bits=4", "+gap_bits=48", "+alignments=16", *extra)
+    reads = [int(line.split("PRBS_ERRORS ")[1].split(",")[0])
+             for line in logic.lines_of(lines, "alignment")]
+    return lines, case, reads
+
+
+@pytest.mark.parametrize("half", [1, 0])
+def test_prbs_bursts_count_one_flipped_bit_exactly(program, half):
+    _, case, reads = prbs_bursts(program, half)
+    assert case["passed"] and reads == [0] * 32
+    _, case, reads = prbs_bursts(program, half, "+flip_from_end_bits=48")
+    assert reads == [1] * 32
+    assert not case["passed"] and case["failed"] == 32
+    assert case["figures"]["worst_prbs_errors"] == "1"
+
+
+def test_prbs_bursts_catch_a_checker_blind_to_freeze(tmp_path, monkeypatch):
+    blind = patched_program(tmp_path, monkeypatch, "prbs_gap_ignored.patch")
+    _, case, reads = prbs_bursts(blind, 1)
+    assert not case["passed"]
+    assert len(reads) == 32 and min(reads) > 0
