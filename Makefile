@@ -67,7 +67,7 @@ logic: venv
 # recorded sweeps, outside CI
 eye: venv
 	signoff sim signoff/lane.toml lane --corner tt --out build/sim/eye
-	$(PYTHON) benches/plot_eye.py build/sim/eye/spec/lane/tt/half_gap14/lane.txt doc/eye_tt.png --deck gap14 --title "Lane bench at tt, deck gap14, build/sim/eye"
+	$(PYTHON) benches/plot_eye.py build/sim/eye/spec/lane/tt/half_idle28/lane.txt doc/eye_tt.png --deck idle28 --title "Lane bench at tt, deck idle28, build/sim/eye"
 
 bathtub: venv
 	signoff sim signoff/lane.toml model --corner tt --out build/sim/bathtub

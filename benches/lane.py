@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures as futures
 import functools
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,18 +22,21 @@ from model import measure  # noqa: E402
 
 CHANNEL_NETLIST = ROOT / "channel" / "channel_fit.spice"
 LANE_NETLIST = ROOT / "lane" / "rx_lane.spice"
+LOGIC_LANE_MODEL = ROOT / "tb" / "lane_data_model.sv"
 
 COARSE_BITS = 7
 TRIM_BITS = 6
 OSC_HZ = 625e6
 
 # burst gap and idle window of the MAC, in bits at the receiver's pins
-GAP_BITS = 32
+GAP_BITS = 48
+IDLE_RISE_BITS = (28, 34)
 IDLE_LEAD_BITS = 4
 MIN_PRBS_BITS = 127
 
 # The logic drives freeze from idle through gates alone, about 1 ns later.
 FREEZE_DELAY_S = 1e-9
+FREEZE_FOUND_S = 0.5e-9
 FREEZE_EDGE_S = 100e-12
 FREEZE_RESISTANCE = 1e3
 FREEZE_WIRE = "60f"
@@ -91,11 +95,13 @@ MODES = {
 # and its inverse, 135 PRBS7 bits each, samples both runs on both clock
 # edges. Full rate samples on one edge, so its second burst only needs the
 # inverse's first run of zeros and the bit that ends it.
+# Each deck is named by its idle edge, counted in bits from the end of the
+# first burst's last bit at the pins, as the MAC's window is.
 PLANS = {
-    "half": {"gap14": (14, ((16, False, 135), (17, True, 135))),
-             "gap20": (20, ((16, False, 135), (17, True, 135)))},
-    "full": {"gap20": (20, ((16, False, 127), (17, True, 8))),
-             "gap14": (14, ((16, False, 127), (17, True, 8)))},
+    "half": {"idle28": (28, ((16, False, 135), (17, True, 135))),
+             "idle34": (34, ((16, False, 135), (17, True, 135)))},
+    "full": {"idle34": (34, ((16, False, 127), (17, True, 8))),
+             "idle28": (28, ((16, False, 127), (17, True, 8)))},
 }
 
 # Idle rises at the early edge of its window in the half-rate deck, which
@@ -103,7 +109,7 @@ PLANS = {
 # the late edge in the full-rate deck, which leaves freeze the least time
 # before the next burst. The other deck of each mode is kept for the recorded
 # sweep.
-SIGNOFF_DECKS = {"half": ("gap14",), "full": ("gap20",)}
+SIGNOFF_DECKS = {"half": ("idle28",), "full": ("idle34",)}
 
 
 @dataclass(frozen=True)
@@ -168,6 +174,10 @@ def burst_bits(preamble, inverted, count):
 def make_deck(mode, name, idle_rise_bits, plan):
     ui = 1.0 / mode.bit_rate
     delay = channel_delay()
+    low, high = IDLE_RISE_BITS
+    if not low <= idle_rise_bits <= high or idle_rise_bits + IDLE_LEAD_BITS >= GAP_BITS:
+        raise ValueError(f"idle rising {idle_rise_bits} bits after a burst is outside the MAC's "
+                         f"window of {low} to {high} bits in a {GAP_BITS}-bit gap")
 
     # line bits, gaps as logic 0
     pieces, firsts = [], []
@@ -230,7 +240,8 @@ PROBES = {"q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)", "q4": "v(q
           "q5": "v(q5)", "q6": "v(q6)", "q7": "v(q7)", "wck": "v(wck)",
           "ck": "v(ck)", "ckb": "v(ckb)", "dd": "v(dd)", "d": "v(d)",
           "clk_a": "v(clk_a)", "clk_b": "v(clk_b)", "select": "v(xmux.sa2)",
-          "ring_a": "v(xosc.g1_a)", "ring_b": "v(xosc.g1_b)", "supply": "i(v_supply)"}
+          "ring_a": "v(xosc.g1_a)", "ring_b": "v(xosc.g1_b)", "freeze": "v(freeze)",
+          "supply": "i(v_supply)"}
 SAVED = list(PROBES)
 REPLICA_PROBES = {"fdiv": "v(fdiv)", "supply": "i(v_replica_supply)"}
 
@@ -500,6 +511,32 @@ def burst_energy(deck_j_per_bit, replica_w, duration_s, bits):
     return deck_j_per_bit + extra, extra
 
 
+# logic model
+
+def logic_stop_delay(path=None):
+    """STOP_DELAY_NS of the logic bench's lane model, in seconds."""
+    path = LOGIC_LANE_MODEL if path is None else path
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the logic's lane model: {error}") from error
+
+    # drop comments so that a commented-out declaration is not read
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    found = re.findall(r"\bparameter\s+real\s+STOP_DELAY_NS\s*=\s*([^,;)]*?)\s*[,;)]", text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path}: {len(found)} declarations 'parameter real STOP_DELAY_NS = "
+                                   "value', not one")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: STOP_DELAY_NS is {found[0]!r}, not a number") from error
+    if not (math.isfinite(value) and value > 0):
+        raise measure.MeasureError(f"{path}: STOP_DELAY_NS is {value!r}, not a positive delay")
+    return value / 1e9
+
+
 # measurement
 
 def received_words(table, vdd):
@@ -529,6 +566,7 @@ def compare_burst(mode, words, burst):
         "missing": missing,
         "bits_to_lock": measure.bits_to_lock(received, burst.bits, match),
         "order": match.which,
+        "offset": match.offset,
     }
 
 
@@ -551,6 +589,7 @@ def evaluate_burst(mode, table, words, word_times, burst, window, delay, apertur
     if not np.any(inside):
         raise measure.MeasureError(f"{burst.name}: no word between {start:.4g} and {stop:.4g} s")
     result.update(compare_burst(mode, words[inside], burst))
+    result["last_word_s"] = last_word_time(mode, word_times, inside, result["offset"], burst)
 
     # margins on runs of seven at the sampler pins
     data = measure.crossings(time, table["dd"], level, "both")
@@ -565,6 +604,9 @@ def evaluate_burst(mode, table, words, word_times, burst, window, delay, apertur
     result["setup_run"] = run_record(margins.setup_run)
     result["hold_run"] = run_record(margins.hold_run)
     result["runs"] = [run_record(run) for run in margins.runs]
+
+    # sampling phase of every bit, and ckb against the middle of each ck period
+    result.update(clock_phases(time, table, clocks, bit_times, ui, level))
 
     # clock edges against bits over the burst at the sampler pins
     first, last = bit_times[0], bit_times[-1] + ui
@@ -590,6 +632,40 @@ def evaluate_burst(mode, table, words, word_times, burst, window, delay, apertur
     result["deck_energy_j_per_bit"] = measure.energy_per_bit(time, table["supply"], vdd, first, last,
                                                              burst.bits.size)
     return result
+
+
+def last_word_time(mode, word_times, inside, offset, burst):
+    """Time of the wck fall that takes in the word holding the burst's last bit.
+
+    inside marks the words of the burst's window, and offset is the
+    alignment of their bit stream against the sent bits. The word may lie
+    past the window when the burst's tail came out late.
+    """
+    per_word = 8 if mode.half else 4
+    position = burst.bits.size - 1 - offset
+    if position < 0:
+        raise measure.MeasureError(f"{burst.name}: the alignment puts the last bit before the first word")
+    index = int(np.argmax(inside)) + position // per_word
+    if index >= word_times.size:
+        raise measure.MeasureError(f"{burst.name}: the word holding the last bit never reaches wck")
+    return float(word_times[index])
+
+
+def clock_phases(time, table, clocks, bit_times, ui, level):
+    """Sampling phase range on each clock over the burst, and the worst ck to ckb phase error."""
+    phases = measure.sampling_phases(clocks, bit_times, ui)
+    for name, values in phases.items():
+        if values.size == 0:
+            raise measure.MeasureError(f"{name} samples no bit of the burst")
+    ranges = {name: (float(values.min()), float(values.max())) for name, values in phases.items()}
+
+    # ck periods inside the burst at the sampler pins
+    first, last = bit_times[0], bit_times[-1] + ui
+    rises = measure.crossings(time, table["ck"], level, "rise")
+    rises = rises[(rises > first) & (rises <= last)]
+    errors, unpaired = measure.half_period_error(rises, measure.crossings(time, table["ckb"], level, "rise"))
+    return {"phase_range_s": ranges, "ckb_phase_error_s": float(errors[np.argmax(np.abs(errors))]),
+            "ckb_unpaired": unpaired}
 
 
 def burst_windows(deck, delay):
@@ -619,8 +695,38 @@ def evaluate_deck(deck, table, aperture, vdd):
     words, word_times = received_words(table, vdd)
     bursts = [evaluate_burst(mode, table, words, word_times, burst, window, delay, aperture, vdd)
               for burst, window in zip(deck.bursts, burst_windows(deck, delay))]
+    for sent, burst in zip(deck.bursts, bursts):
+        burst["last_word_after_end_s"] = burst["last_word_s"] - burst_end(deck, sent)
+    gaps = [gap_clock_stop(deck, table, previous, result, vdd)
+            for previous, result in zip(deck.bursts, bursts[:-1])]
     return {"name": deck.name, "delay_s": delay, "idle_s": [list(pair) for pair in deck.idle_s],
-            "bursts": bursts}
+            "bursts": bursts, "gaps": gaps}
+
+
+def burst_end(deck, burst):
+    """End of the burst's last bit at the pins."""
+    return burst.bit_times_s[-1] + deck.ui_s + deck.channel_delay_s
+
+
+def gap_clock_stop(deck, table, burst, result, vdd):
+    """Clock stop in the gap after a burst, against freeze and the burst's last word."""
+    index = deck.bursts.index(burst)
+    following = deck.bursts[index + 1]
+    stop = measure.clock_stop(table["time"], table["ck"], table["freeze"], table["d"], vdd / 2,
+                              burst_end(deck, burst))
+
+    # freeze must be the planned one, and the data edge the next burst's first
+    planned = deck.idle_s[index + 1][0] + FREEZE_DELAY_S
+    if abs(stop.freeze_s - planned) > FREEZE_FOUND_S:
+        raise measure.MeasureError(f"{deck.name}: freeze rises at {stop.freeze_s:.6g} s, "
+                                   f"not near {planned:.6g} s")
+    pins = following.bit_times_s[0] + deck.channel_delay_s
+    if not pins - deck.ui_s / 2 < stop.data_s < pins + deck.ui_s + 2e-9:
+        raise measure.MeasureError(f"{deck.name}: the first data edge after freeze is at {stop.data_s:.6g} s, "
+                                   f"not at the start of {following.name}")
+    return {"after": burst.name, "freeze_s": stop.freeze_s, "stop_s": stop.stop_s, "data_s": stop.data_s,
+            "clock_stop_s": stop.stop_s - stop.freeze_s,
+            "last_word_margin_s": stop.stop_s - result["last_word_s"]}
 
 
 def simulate_deck(deck, codes, vdd, root, step_s=STEP_S, channel=CHANNEL_NETLIST, say=log):
@@ -647,7 +753,18 @@ def burst_line(burst):
             f"setup {burst['setup_ui']:.3f} UI (bit {setup['bit']} {setup['polarity']} {setup['edge']}), "
             f"hold {burst['hold_ui']:.3f} UI (bit {hold['bit']} {hold['polarity']} {hold['edge']}), "
             f"hand-over {burst['handover_before_s'] * 1e12:.0f} / {burst['handover_after_s'] * 1e12:.0f} ps, "
-            f"restart {burst['restart_s'] * 1e12:.0f} ps, {burst['energy_j_per_bit'] * 1e12:.2f} pJ/bit")
+            f"restart {burst['restart_s'] * 1e12:.0f} ps, {burst['energy_j_per_bit'] * 1e12:.2f} pJ/bit, "
+            + ", ".join(f"{name} samples {low * 1e12:.0f} to {high * 1e12:.0f} ps into the bit"
+                        for name, (low, high) in burst["phase_range_s"].items())
+            + f", ckb {burst['ckb_phase_error_s'] * 1e12:+.1f} ps off the middle of ck's period, "
+            f"last word {burst['last_word_after_end_s'] * 1e9:.2f} ns after the last bit")
+
+
+def gap_line(deck, gap):
+    return (f"  {deck['name']} after {gap['after']}: freeze at {gap['freeze_s'] * 1e9:.3f} ns, "
+            f"last ck edge {gap['clock_stop_s'] * 1e9:.3f} ns later and "
+            f"{gap['last_word_margin_s'] * 1e9:.3f} ns after the last word's wck fall, "
+            f"next data edge at {gap['data_s'] * 1e9:.3f} ns")
 
 
 # runner
@@ -659,6 +776,7 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
     them once the decks have run, or None to run the sampler bench here.
     """
     plans = decks(mode, only)
+    stop_delay = logic_stop_delay()
     vdd = ngspice.corner_vdd()
     _, _, root = ngspice.corner_files()
     log(f"lane {mode}: codes coarse {codes.get('coarse')}, trim_r {codes.get('trim_r')}, "
@@ -685,8 +803,10 @@ def run(mode, codes, log=log, step_s=STEP_S, channel=CHANNEL_NETLIST, aperture=N
         result.update(cpu_s=usage["cpu_s"], wall_s=usage["wall_s"], peak_gb=usage["peak_gb"])
         for burst in result["bursts"]:
             log(burst_line(burst))
+        for gap in result["gaps"]:
+            log(gap_line(result, gap))
         results.append(result)
-    return summarise(mode, results, aperture, replica)
+    return summarise(mode, results, aperture, replica, stop_delay)
 
 
 def prbs_count(mode, bursts):
@@ -699,12 +819,26 @@ def prbs_count(mode, bursts):
     return sum(counts) if mode == "full" else min(counts)
 
 
-def summarise(mode, results, aperture, replica):
+def phase_spreads(bursts):
+    """Largest peak-to-peak sampling phase of each clock over the bursts (s)."""
+    spreads = {}
+    for burst in bursts:
+        for name, (low, high) in burst["phase_range_s"].items():
+            spreads[name] = max(spreads.get(name, 0.0), high - low)
+    return spreads
+
+
+def summarise(mode, results, aperture, replica, stop_delay_s):
     bursts = [burst for deck in results for burst in deck["bursts"]]
     setup = min(bursts, key=lambda burst: burst["setup_ui"])
     hold = min(bursts, key=lambda burst: burst["hold_ui"])
     energy = max(bursts, key=lambda burst: burst["energy_j_per_bit"])
     covered = sorted({(run["polarity"], run["edge"]) for burst in bursts for run in burst["runs"]})
+    gaps = [gap for deck in results for gap in deck["gaps"]]
+    if not gaps:
+        raise measure.MeasureError("no deck holds a burst gap, so the clock stop is not measured")
+    stop = min(gap["clock_stop_s"] for gap in gaps)
+    phase_error = max((burst["ckb_phase_error_s"] for burst in bursts), key=abs)
     return {
         "mode": mode,
         "prbs_errors": sum(burst["errors"] for burst in bursts),
@@ -720,6 +854,13 @@ def summarise(mode, results, aperture, replica):
         "handover_before_ps": 1e12 * min(burst["handover_before_s"] for burst in bursts),
         "handover_after_ps": 1e12 * min(burst["handover_after_s"] for burst in bursts),
         "restart_window_ps": 1e12 * min(burst["restart_s"] for burst in bursts),
+        "clock_stop_after_freeze_ns": 1e9 * stop,
+        "logic_model_clock_stop_ns": 1e9 * stop_delay_s,
+        "clock_stop_margin_ns": 1e9 * (stop - stop_delay_s),
+        "last_word_margin_ns": 1e9 * min(gap["last_word_margin_s"] for gap in gaps),
+        "sampling_phase_spread_ps": {name: 1e12 * value for name, value in phase_spreads(bursts).items()},
+        "ck_ckb_phase_error_ps": 1e12 * phase_error,
+        "ck_ckb_unpaired_periods": sum(burst["ckb_unpaired"] for burst in bursts),
         "energy_pj_per_bit": 1e12 * energy["energy_j_per_bit"],
         "lane_energy_deck_pj_per_bit": 1e12 * energy["deck_energy_j_per_bit"],
         "replica_count_energy_pj_per_bit": 1e12 * energy["replica_energy_j_per_bit"],
@@ -736,12 +877,23 @@ def figures(result):
     rows = [(name, result[name]) for name in (
         "prbs_errors", "prbs_bits", "bits_compared", "bits_to_lock", "extra_clock_edges",
         "margin_setup_ui", "margin_hold_ui", "handover_before_ps", "handover_after_ps",
-        "restart_window_ps", "energy_pj_per_bit", "lane_energy_deck_pj_per_bit",
-        "replica_count_energy_pj_per_bit", "replica_count_power_uw", "replica_cpu_s")]
+        "restart_window_ps", "clock_stop_after_freeze_ns", "logic_model_clock_stop_ns",
+        "clock_stop_margin_ns", "last_word_margin_ns")]
+    rows += [(f"sampling_phase_spread_{name}_ps", value)
+             for name, value in result["sampling_phase_spread_ps"].items()]
+    rows += [(name, result[name]) for name in (
+        "ck_ckb_phase_error_ps", "ck_ckb_unpaired_periods", "energy_pj_per_bit",
+        "lane_energy_deck_pj_per_bit", "replica_count_energy_pj_per_bit", "replica_count_power_uw",
+        "replica_cpu_s")]
     rows.append(("margin_runs_covered", len(result["runs_covered"])))
     for deck in result["decks"]:
         rows.append((f"{deck['name']}_cpu_s", deck["cpu_s"]))
         rows.append((f"{deck['name']}_wall_s", deck["wall_s"]))
+        rows.append((f"{deck['name']}_last_word_ns", 1e9 * deck["bursts"][-1]["last_word_after_end_s"]))
+        for gap in deck["gaps"]:
+            tag = gap["after"].replace(".", "_")
+            rows += [(f"{tag}_clock_stop_ns", 1e9 * gap["clock_stop_s"]),
+                     (f"{tag}_last_word_margin_ns", 1e9 * gap["last_word_margin_s"])]
         for burst in deck["bursts"]:
             tag = burst["name"].replace(".", "_")
             rows += [(f"{tag}_errors", burst["errors"]), (f"{tag}_bits", burst["bits"]),
@@ -753,6 +905,9 @@ def figures(result):
                      (f"{tag}_restart_ps", 1e12 * burst["restart_s"]),
                      (f"{tag}_energy_pj_per_bit", 1e12 * burst["energy_j_per_bit"]),
                      (f"{tag}_deck_energy_pj_per_bit", 1e12 * burst["deck_energy_j_per_bit"])]
+            rows += [(f"{tag}_phase_spread_{name}_ps", 1e12 * (high - low))
+                     for name, (low, high) in burst["phase_range_s"].items()]
+            rows.append((f"{tag}_ck_ckb_phase_error_ps", 1e12 * burst["ckb_phase_error_s"]))
     return rows
 
 

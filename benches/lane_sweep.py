@@ -11,7 +11,7 @@ CORNERS = ("tt", "slow", "fast")
 BENCHES = {"lane_sweep_half": "half", "lane_sweep_full": "full"}
 
 # each bench runs the other idle edge of its mode on the lane bench's command
-DECKS = {"lane_sweep_half": ("lane", "gap20"), "lane_sweep_full": ("lane_full", "gap14")}
+DECKS = {"lane_sweep_half": ("lane", "idle34"), "lane_sweep_full": ("lane_full", "idle28")}
 MINUTES = 60
 
 # figure, column heading, format
@@ -24,6 +24,8 @@ COLUMNS = (
     ("handover_after_ps", "Hand-over after (ps)", "{:.0f}"),
     ("restart_window_ps", "Restart window (ps)", "{:.0f}"),
     ("extra_clock_edges", "Extra ck edges", "{:.0f}"),
+    ("clock_stop_margin_ns", "Clock stop margin (ns)", "{:.2f}"),
+    ("last_word_margin_ns", "Last word margin (ns)", "{:.2f}"),
     ("margin_agreement_pct", "Model agreement (%)", "{:.1f}"),
 )
 REQUIRED = tuple(name for name, _, _ in COLUMNS)
@@ -89,11 +91,12 @@ def document(root, runs):
         "This file is written by ``benches/lane_sweep.py`` from the runs of ``make lane_sweep``,",
         "and is committed with its generator. Do not edit it by hand.",
         "",
-        "Each signoff lane deck holds idle at one edge of the window that the MAC may use,",
-        "14 bits after a burst at half rate and 20 bits at full rate. The sweep runs the",
-        "other edge of each mode on the same transistor lane, at the codes that the logic",
-        "finds on the oscillators fitted at the same corner. Each deck carries the pattern and",
-        "its inverse at the shortest gap, and every bit of both bursts is compared. The bit",
+        "Each signoff lane deck raises idle at one edge of the window that the MAC may use,",
+        "28 bits after the end of a burst's last bit at half rate and 34 bits at full rate.",
+        "The sweep runs the other edge of each mode (34 bits at half rate, 28 bits at full",
+        "rate) on the same transistor lane, at the codes that the logic finds on the",
+        "oscillators fitted at the same corner. Each deck carries the pattern and its inverse",
+        "at the shortest gap of 48 bits, and every bit of both bursts is compared. The bit",
         "counts are simulated bits, so they prove no low error rate.",
         "",
     ]

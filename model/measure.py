@@ -453,3 +453,92 @@ def signed_crossings(time, value, level, required=1):
     if times.size < _count(required, "required", minimum=0):
         raise MeasureError(f"found {times.size} crossings of {level} V, need {required}")
     return times[order], signs[order]
+
+
+ClockStop = namedtuple("ClockStop", "freeze_s stop_s data_s")
+
+
+def clock_stop(time, clock, freeze, data, level, after_s):
+    """When the clock stops in a burst gap, as ClockStop(freeze_s, stop_s, data_s).
+
+    freeze_s is the first rising crossing of freeze after after_s (the end of
+    a burst), data_s the first data crossing after freeze_s (the next burst's
+    first edge), and stop_s the last clock crossing, either way, before data_s.
+    """
+    time, clock = _waveform(time, clock, "clock")
+    freeze = _waveform(time, freeze, "freeze")[1]
+    data = _waveform(time, data, "data")[1]
+    after_s = _number(after_s, "after_s")
+
+    # find freeze rising after the burst, then the next data edge
+    rises = crossings(time, freeze, level, "rise", required=0)
+    rises = rises[rises > after_s]
+    if rises.size == 0:
+        raise MeasureError(f"freeze does not rise after {after_s:.6g} s")
+    freeze_s = rises[0]
+    edges = crossings(time, data, level, "both", required=0)
+    edges = edges[edges > freeze_s]
+    if edges.size == 0:
+        raise MeasureError(f"no data edge after freeze rises at {freeze_s:.6g} s")
+    data_s = edges[0]
+
+    # take the last clock edge before that data edge
+    ticks = crossings(time, clock, level, "both", required=0)
+    ticks = ticks[ticks < data_s]
+    if ticks.size == 0:
+        raise MeasureError(f"no clock edge before the data edge at {data_s:.6g} s")
+    return ClockStop(freeze_s, ticks[-1], data_s)
+
+
+def sampling_phases(clock_edges, bit_times, ui):
+    """Sampling instant of each bit less its start (s), keyed by the clock that samples it.
+
+    Each bit is taken by the edge nearest its centre among clock_edges, a
+    dict of edge arrays keyed by clock name. A clock that samples no bit
+    gets an empty array.
+    """
+    if not isinstance(clock_edges, dict):
+        raise MeasureError("clock_edges must be a dict keyed by clock name")
+    edges, names = _named_edges(clock_edges)
+    bit_times = _times(bit_times, "bit_times")
+    ui = _number(ui, "ui", positive=True)
+
+    # pick the edge nearest each bit centre
+    centres = bit_times + ui / 2
+    index = np.searchsorted(edges, centres)
+    lower = np.clip(index - 1, 0, edges.size - 1)
+    upper = np.clip(index, 0, edges.size - 1)
+    nearest = np.where(np.abs(edges[lower] - centres) <= np.abs(edges[upper] - centres), lower, upper)
+    distance = np.abs(edges[nearest] - centres)
+    if np.any(distance >= ui / 2):
+        bit = int(np.argmax(distance >= ui / 2))
+        raise MeasureError(f"no clock edge within half a UI of the centre of bit {bit} "
+                           f"at {centres[bit]:.6g} s")
+
+    phases = {name: [] for name in clock_edges}
+    for bit, index in enumerate(nearest):
+        phases[names[index]].append(edges[index] - bit_times[bit])
+    return {name: np.array(values) for name, values in phases.items()}
+
+
+def half_period_error(rises, other_rises):
+    """Each other rising edge against the midpoint of the two rises around it (s).
+
+    rises are one clock's rising edges and other_rises its complement's. A
+    pair of consecutive rises with other than exactly one other edge between
+    them gives no error and is counted. Returns (errors, unpaired).
+    """
+    rises = _times(rises, "rises")
+    others = _times(other_rises, "other_rises")
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges give no clock period")
+
+    # match each period of the clock with the other edges inside it
+    left = np.searchsorted(others, rises[:-1], side="right")
+    right = np.searchsorted(others, rises[1:], side="left")
+    single = (right - left) == 1
+    if not np.any(single):
+        raise MeasureError("no clock period holds exactly one edge of the other clock")
+    middle = (rises[:-1] + rises[1:]) / 2
+    errors = others[left[single]] - middle[single]
+    return errors, int(np.count_nonzero(~single))

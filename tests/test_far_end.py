@@ -193,7 +193,7 @@ def test_prbs_starts_with_its_seed():
 
 @pytest.mark.parametrize("mode", ["half", "full"])
 def test_deck_bursts_and_gaps(mode):
-    print(f"checking the {mode}-rate decks: preambles, PRBS7 and the 32-bit gap")
+    print(f"checking the {mode}-rate decks: preambles, PRBS7 and the 48-bit gap")
     for deck in all_decks(mode):
         ui = deck.ui_s
         assert len(deck.bursts) == 2
@@ -215,15 +215,15 @@ def test_deck_bursts_and_gaps(mode):
         else:
             assert first.prbs_bits + second.prbs_bits >= 127
 
-        # the gap is 32 bits of logic 0 from the end of the last bit
+        # the gap is 48 bits of logic 0 from the end of the last bit
         gap = second.bit_times_s[0] - (first.bit_times_s[-1] + ui)
-        assert gap == pytest.approx(32 * ui)
+        assert gap == pytest.approx(48 * ui)
         assert not deck.line_bits[first.first_index + first.bits.size:second.first_index].any()
 
 
 @pytest.mark.parametrize("mode, names, expected", [
-    ("half", None, {14}), ("full", None, {20}), ("half", ["gap14", "gap20"], {14, 20}),
-    ("full", ["gap20", "gap14"], {14, 20})])
+    ("half", None, {28}), ("full", None, {34}), ("half", ["idle28", "idle34"], {28, 34}),
+    ("full", ["idle34", "idle28"], {28, 34})])
 def test_idle_window(mode, names, expected):
     print(f"checking idle against the {mode}-rate bursts at the pins")
     rises = set()
@@ -235,10 +235,19 @@ def test_idle_window(mode, names, expected):
         assert first.bit_times_s[0] + delay - fall == pytest.approx(4 * ui)
         assert second.bit_times_s[0] + delay - second_fall == pytest.approx(4 * ui)
         after = (rise - (first.bit_times_s[-1] + ui + delay)) / ui
-        assert 14 - 1e-9 <= after <= 20 + 1e-9
+        assert 28 - 1e-9 <= after <= 34 + 1e-9
+        # idle stays high for at least 10 bits of the gap
+        assert (second_fall - rise) / ui >= 10 - 1e-9
         rises.add(round(after))
         assert deck.stop_s > second.bit_times_s[-1] + delay + 12e-9
     assert rises == expected
+
+
+@pytest.mark.parametrize("rise", [14, 27, 35])
+def test_idle_outside_the_window_fails(rise):
+    plan = lane.PLANS["half"]["idle28"][1]
+    with pytest.raises(ValueError, match="window"):
+        lane.make_deck(lane.MODES["half"], f"idle{rise}", rise, plan)
 
 
 def test_signoff_half_rate_deck_covers_both_edges():
@@ -262,7 +271,7 @@ def test_full_rate_decks_hold_both_runs():
         assert {polarity for polarity, _ in runs_of_seven(inverse.bits)} == {"zero"}
 
 
-@pytest.mark.parametrize("names", [["gap15"], [], ["gap14", "nope"]])
+@pytest.mark.parametrize("names", [["idle15"], [], ["idle28", "nope"], ["gap14"]])
 def test_unknown_deck_fails(names):
     with pytest.raises(ValueError):
         lane.decks("half", names)

@@ -275,16 +275,25 @@ def fake_burst(name, energy, deck_energy, setup=0.4, hold=0.4):
             "extra_edges": 0, "setup_ui": setup, "hold_ui": hold, "setup_run": run, "hold_run": run,
             "runs": [run], "handover_before_s": 300e-12, "handover_after_s": 300e-12,
             "restart_s": 2e-9, "energy_j_per_bit": energy, "deck_energy_j_per_bit": deck_energy,
-            "replica_energy_j_per_bit": energy - deck_energy}
+            "replica_energy_j_per_bit": energy - deck_energy,
+            "phase_range_s": {"ck": (480e-12, 520e-12), "ckb": (440e-12, 470e-12)},
+            "ckb_phase_error_s": -20e-12, "ckb_unpaired": 0, "last_word_s": 200e-9,
+            "last_word_after_end_s": 8e-9}
+
+
+def fake_gap(after, clock_stop_s=1.9e-9, last_word_margin_s=5e-9):
+    return {"after": after, "freeze_s": 100e-9, "stop_s": 100e-9 + clock_stop_s, "data_s": 130e-9,
+            "clock_stop_s": clock_stop_s, "last_word_margin_s": last_word_margin_s}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_energy_is_the_worst_burst_with_its_parts(order):
     print("energy row: the worst burst's sum and its two parts, in both orders")
-    bursts = [fake_burst("gap14.1", 33e-12, 29e-12), fake_burst("gap14.2", 35e-12, 31e-12)][::order]
-    deck = {"name": "gap14", "bursts": bursts, "cpu_s": 800.0, "wall_s": 820.0}
+    bursts = [fake_burst("idle28.1", 33e-12, 29e-12), fake_burst("idle28.2", 35e-12, 31e-12)][::order]
+    deck = {"name": "idle28", "bursts": bursts, "gaps": [fake_gap("idle28.1")], "cpu_s": 800.0,
+            "wall_s": 820.0}
     replica = {"power_w": 5e-3, "cpu_s": 40.0}
-    summary = lane.summarise("half", [deck], {}, replica)
+    summary = lane.summarise("half", [deck], {}, replica, 1.5e-9)
     assert summary["energy_pj_per_bit"] == pytest.approx(35.0)
     assert summary["lane_energy_deck_pj_per_bit"] == pytest.approx(31.0)
     assert summary["replica_count_energy_pj_per_bit"] == pytest.approx(4.0)
@@ -293,4 +302,4 @@ def test_summary_energy_is_the_worst_burst_with_its_parts(order):
     printed = dict(lane.figures(summary))
     assert printed["energy_pj_per_bit"] == pytest.approx(35.0)
     assert printed["replica_count_energy_pj_per_bit"] == pytest.approx(4.0)
-    assert printed["gap14_1_deck_energy_pj_per_bit"] == pytest.approx(29.0)
+    assert printed["idle28_1_deck_energy_pj_per_bit"] == pytest.approx(29.0)

@@ -15,6 +15,8 @@ handover_before_ps = 194.7988
 handover_after_ps = 350.5489
 restart_window_ps = 433.6922
 extra_clock_edges = 0
+clock_stop_margin_ns = 0.8123
+last_word_margin_ns = 3.4567
 margin_agreement_pct = 1.81
 """
 
@@ -62,6 +64,7 @@ def test_document_names_every_run_and_failure(tmp_path, monkeypatch):
     assert text.count("error-free") == 3 and text.count("no run") == 3
     assert "``out/lane_sweep_half/tt/spec/lane_sweep_half/tt``" in text
     assert "0.455" in text and "benches/lane_sweep.py" in text
+    assert "0.81" in text and "3.46" in text
 
 
 def test_config_runs_the_other_deck_of_each_mode(tmp_path):
@@ -72,8 +75,8 @@ def test_config_runs_the_other_deck_of_each_mode(tmp_path):
     assert settings["include"] == "signoff/lane.limits.toml"
     assert settings["library"]["cells"] == ["sampler", "clock_buffer"]
     commands = {bench["name"]: bench["command"] for bench in settings["bench"]}
-    assert commands == {"lane_sweep_half": ".venv/bin/python benches/model.py lane --deck gap20",
-                        "lane_sweep_full": ".venv/bin/python benches/model.py lane_full --deck gap14"}
+    assert commands == {"lane_sweep_half": ".venv/bin/python benches/model.py lane --deck idle34",
+                        "lane_sweep_full": ".venv/bin/python benches/model.py lane_full --deck idle28"}
 
 
 def test_config_refuses_a_configuration_without_library(tmp_path):

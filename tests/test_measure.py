@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, bits_to_lock, compare_bits, crossings, edge_gaps, energy_per_bit,
-                           frequency, frequency_error_pct, lane_bits, path_delay, prbs7, run_margins,
-                           signed_crossings,
+from model.measure import (MeasureError, bits_to_lock, clock_stop, compare_bits, crossings, edge_gaps,
+                           energy_per_bit, frequency, frequency_error_pct, half_period_error, lane_bits,
+                           path_delay, prbs7, run_margins, sampling_phases, signed_crossings,
                            sample_bits)
 
 VDD = 1.8
@@ -607,3 +607,157 @@ def test_signed_crossings_order_and_sign():
         signed_crossings(time, np.zeros(6), MID)
     with pytest.raises(MeasureError):
         signed_crossings(time[::-1], value, MID)
+
+
+# clock stop in a burst gap
+
+def toggles(time, edges, start_level, edge_s=40e-12):
+    """A logic waveform that toggles at each edge time with a linear ramp centred on it."""
+    corners_t, corners_v = [time[0]], [start_level * VDD]
+    level = start_level
+    for edge in edges:
+        corners_t += [edge - edge_s / 2, edge + edge_s / 2]
+        corners_v += [level * VDD, (1 - level) * VDD]
+        level = 1 - level
+    corners_t.append(time[-1])
+    corners_v.append(level * VDD)
+    return np.interp(time, corners_t, corners_v)
+
+
+GAP_TIME = np.arange(0.0, 60e-9, 5e-12)
+
+
+def gap_waveforms(freeze_rise=30e-9, last_tick=31.9e-9, data_edge=50e-9):
+    """Clock running from 2 ns to last_tick and again after data_edge, freeze falling at 1 ns and rising
+    at freeze_rise, data ending its burst with a fall at 10 ns and starting the next at data_edge."""
+    ticks = np.arange(2e-9, last_tick + 1e-15, 0.8e-9)
+    restart = np.arange(data_edge + 0.4e-9, 58e-9, 0.8e-9)
+    clock = toggles(GAP_TIME, np.concatenate([ticks, restart]), 0)
+    freeze = toggles(GAP_TIME, [1e-9, freeze_rise], 1)
+    data = toggles(GAP_TIME, [1.5e-9, 10e-9, data_edge, data_edge + 0.8e-9], 0)
+    return clock, freeze, data, ticks
+
+
+def test_clock_stop_known_answer():
+    print("clock stop: freeze rises at 30 ns, the last tick before the next burst is at 31.9 ns")
+    clock, freeze, data, ticks = gap_waveforms()
+    stop = clock_stop(GAP_TIME, clock, freeze, data, MID, 12e-9)
+    assert stop.freeze_s == pytest.approx(30e-9, abs=0.1e-12)
+    assert stop.stop_s == pytest.approx(31.6e-9, abs=0.1e-12) and stop.stop_s == pytest.approx(ticks[-1])
+    assert stop.data_s == pytest.approx(50e-9, abs=0.1e-12)
+    assert stop.stop_s - stop.freeze_s == pytest.approx(1.6e-9, abs=0.1e-12)
+
+    # a clock that runs twice as long after freeze gives twice the time
+    longer = gap_waveforms(last_tick=33.3e-9)
+    assert (clock_stop(GAP_TIME, longer[0], longer[1], longer[2], MID, 12e-9).stop_s - 30e-9
+            == pytest.approx(3.2e-9, abs=0.1e-12))
+
+
+def test_clock_stop_takes_freeze_rising_not_falling():
+    print("clock stop: freeze's fall before the burst and the burst's own data edges do not count")
+    clock, freeze, data, _ = gap_waveforms()
+    with pytest.raises(MeasureError, match="freeze does not rise"):
+        clock_stop(GAP_TIME, clock, VDD - freeze, data, MID, 12e-9)
+    early = clock_stop(GAP_TIME, clock, freeze, data, MID, 5e-9)
+    assert early.freeze_s == pytest.approx(30e-9, abs=0.1e-12)
+    assert early.data_s == pytest.approx(50e-9, abs=0.1e-12)
+
+
+def test_clock_stop_refuses_missing_edges():
+    print("clock stop: no freeze rise, no data edge after it, no clock edge, garbled input")
+    clock, freeze, data, _ = gap_waveforms()
+    with pytest.raises(MeasureError, match="freeze"):
+        clock_stop(GAP_TIME, clock, freeze, data, MID, 40e-9)
+    with pytest.raises(MeasureError, match="data edge"):
+        clock_stop(GAP_TIME, clock, freeze, np.where(GAP_TIME > 20e-9, 0.0, data), MID, 12e-9)
+    with pytest.raises(MeasureError, match="clock edge"):
+        clock_stop(GAP_TIME, np.zeros_like(GAP_TIME), freeze, data, MID, 12e-9)
+    with pytest.raises(MeasureError):
+        clock_stop(GAP_TIME, clock, freeze[:-1], data, MID, 12e-9)
+    with pytest.raises(MeasureError):
+        clock_stop(GAP_TIME, clock, freeze, np.where(GAP_TIME > 45e-9, np.nan, data), MID, 12e-9)
+    with pytest.raises(MeasureError):
+        clock_stop(GAP_TIME, clock, freeze, data, MID, None)
+
+
+# sampling phase and ck to ckb phase error
+
+def test_sampling_phases_known_answer():
+    print("sampling phases: ck 500 ps into even bits, ckb 440 ps into odd bits, one bit 30 ps late")
+    starts = 10e-9 + UI * np.arange(12)
+    ck = starts[0::2] + 500e-12
+    ckb = starts[1::2] + 440e-12
+    ck[3] += 30e-12
+    phases = sampling_phases({"ck": ck, "ckb": ckb}, starts, UI)
+    assert phases["ck"] == pytest.approx([500e-12] * 3 + [530e-12] + [500e-12] * 2, abs=1e-16)
+    assert phases["ckb"] == pytest.approx([440e-12] * 6, abs=1e-16)
+
+    # names follow the edges, so swapped clocks swap the answers
+    swapped = sampling_phases({"ck": ckb, "ckb": ck}, starts, UI)
+    assert swapped["ck"] == pytest.approx(phases["ckb"]) and swapped["ckb"] == pytest.approx(phases["ck"])
+
+
+def test_sampling_phases_early_and_late_edges():
+    print("sampling phases: an edge 300 ps before the centre and one 300 ps after it")
+    starts = 5e-9 + UI * np.arange(4)
+    edges = starts + UI / 2 + np.array([-300e-12, 300e-12, 0.0, 0.0])
+    phases = sampling_phases({"ck": edges}, starts, UI)
+    assert phases["ck"] == pytest.approx([100e-12, 700e-12, 400e-12, 400e-12], abs=1e-16)
+
+
+def test_sampling_phases_one_clock_samples_nothing():
+    starts = 5e-9 + UI * np.arange(4)
+    phases = sampling_phases({"ck": starts + 400e-12, "ckb": [1e-9, 2e-9]}, starts, UI)
+    assert phases["ckb"].size == 0 and phases["ck"].size == 4
+
+
+def test_sampling_phases_refuse_a_missing_edge():
+    print("sampling phases: a bit without an edge within half a UI, and garbled input")
+    starts = 5e-9 + UI * np.arange(6)
+    edges = np.delete(starts + 400e-12, 3)
+    with pytest.raises(MeasureError, match="bit 3"):
+        sampling_phases({"ck": edges}, starts, UI)
+    with pytest.raises(MeasureError):
+        sampling_phases(starts + 400e-12, starts, UI)
+    with pytest.raises(MeasureError):
+        sampling_phases({}, starts, UI)
+    with pytest.raises(MeasureError):
+        sampling_phases({"ck": starts + 400e-12}, starts[::-1], UI)
+    with pytest.raises(MeasureError):
+        sampling_phases({"ck": starts + 400e-12}, starts, 0.0)
+
+
+def test_half_period_error_known_answer_and_sign():
+    print("ck to ckb: ckb 40 ps early, then 25 ps late, against the middle of each ck period")
+    period = 1.6e-9
+    rises = 3e-9 + period * np.arange(6)
+    early = rises[:-1] + period / 2 - 40e-12
+    errors, unpaired = half_period_error(rises, early)
+    assert errors == pytest.approx([-40e-12] * 5, abs=1e-16) and unpaired == 0
+    late = rises[:-1] + period / 2 + 25e-12
+    assert half_period_error(rises, late)[0] == pytest.approx([25e-12] * 5, abs=1e-16)
+
+    # an uneven period moves the middle
+    stretched = rises.copy()
+    stretched[3:] += 100e-12
+    errors, _ = half_period_error(stretched, rises[:-1] + period / 2)
+    assert errors == pytest.approx([0.0, 0.0, -50e-12, -100e-12, -100e-12], abs=1e-16)
+
+
+def test_half_period_error_counts_unpaired_periods():
+    print("ck to ckb: a period without a ckb edge and one with two are counted, not measured")
+    period = 1.6e-9
+    rises = 3e-9 + period * np.arange(6)
+    others = list(rises[:-1] + period / 2)
+    del others[1]
+    others.append(rises[3] + period / 4)
+    errors, unpaired = half_period_error(rises, sorted(others))
+    assert unpaired == 2 and errors.size == 3
+    with pytest.raises(MeasureError, match="exactly one"):
+        half_period_error(rises, [rises[0] - 1e-9])
+    with pytest.raises(MeasureError):
+        half_period_error(rises[:1], others)
+    with pytest.raises(MeasureError):
+        half_period_error(rises, [])
+    with pytest.raises(MeasureError):
+        half_period_error(rises[::-1], others)
