@@ -35,6 +35,7 @@ IDLE_LEAD_BITS = 4
 MIN_PRBS_BITS = 127
 
 # The logic drives freeze from idle through gates alone, about 1 ns later.
+# The freeze found on the lane's pin must lie within FREEZE_FOUND_S of that.
 FREEZE_DELAY_S = 1e-9
 FREEZE_FOUND_S = 0.5e-9
 FREEZE_EDGE_S = 100e-12
@@ -42,13 +43,21 @@ FREEZE_RESISTANCE = 1e3
 FREEZE_WIRE = "60f"
 
 # Static start before idle falls, and run-out after the last bit at the pins.
-# The word that holds a deck's last bit left wck at most 8.4 ns (half rate)
-# and 12.0 ns (full rate) after the end of that bit at the pins, in the
-# signoff decks at tt, slow and fast, and 9.7 ns in the half-rate sweep deck
-# on the earlier cells. Each run-out keeps about 2 ns more than the longest.
-# A shorter run-out loses the last word, which the comparison counts as errors.
+# The wck fall that takes in the word holding a burst's last bit comes the
+# bits left to fill that word times the UI, plus a latency, after the end of
+# the bit at the pins. On the 48-bit decks the latency was 6.48 and 6.83 ns
+# at half rate (lane bench at tt and slow, runs build/sim/lane_tt and
+# build/sim/lane_slow) and 6.85 and 6.66 ns at full rate (lane_full at tt and
+# fast, build/sim/lane_full_tt and build/sim/lane_full_fast), and the decks'
+# last words came at most 10.02 ns (half rate, 4 bits left) and 8.46 ns
+# (full rate, 1 bit left) after their bits. The full-rate deck at slow was
+# run on the 32-bit decks only, where its last word came 11.97 ns after the
+# bit with 3 bits left. A ck edge more or less in the gap moves the second
+# burst's word alignment, so each run-out holds the worst alignment (7 bits
+# left at half rate, 3 at full rate) with 1.5 ns to spare. A shorter
+# run-out loses the last word, which the comparison counts as errors.
 START_S = 1e-9
-TAIL_S = {"half": 12e-9, "full": 14e-9}
+TAIL_S = {"half": 14e-9, "full": 14e-9}
 STEP_S = 10e-12
 
 # KLU takes about 14 % off the transient of a lane-size deck against the
@@ -94,9 +103,9 @@ MODES = {
 # the inverse does the same for zeros, so a half-rate deck of the pattern
 # and its inverse, 135 PRBS7 bits each, samples both runs on both clock
 # edges. Full rate samples on one edge, so its second burst only needs the
-# inverse's first run of zeros and the bit that ends it.
-# Each deck is named by its idle edge, counted in bits from the end of the
-# first burst's last bit at the pins, as the MAC's window is.
+# inverse's first run of zeros and the bit that ends it. Each deck is named
+# by its idle edge, counted in bits from the end of the first burst's last
+# bit at the pins, as the MAC's window is.
 PLANS = {
     "half": {"idle28": (28, ((16, False, 135), (17, True, 135))),
              "idle34": (34, ((16, False, 135), (17, True, 135)))},

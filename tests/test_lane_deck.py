@@ -9,8 +9,12 @@ from benches import lane
 VDD = 1.8
 CODES = {"coarse": 31, "trim_r": 20, "trim_a": 20, "trim_b": 20}
 
-# longest wait from the end of a deck's last bit at the pins to the wck fall that carries it
-LAST_WORD_S = {"half": 9.7e-9, "full": 12.0e-9}
+# Latency from the end of a burst's last bit at the pins to the wck fall that
+# carries it, less the bits left to fill the word: the largest of the lane
+# runs at tt and slow (half rate) and of the full-rate runs at tt, fast and,
+# on the 32-bit decks, slow.
+LATENCY_S = {"half": 6.83e-9, "full": 7.17e-9}
+WORD_BITS = {"half": 8, "full": 4}
 
 
 @pytest.mark.parametrize("mode", ["half", "full"])
@@ -28,7 +32,8 @@ def test_run_out_covers_the_last_word(mode):
     for deck in lane.decks(mode, list(lane.PLANS[mode])):
         end = deck.bursts[-1].bit_times_s[-1] + deck.ui_s + deck.channel_delay_s
         assert deck.stop_s - end == pytest.approx(lane.TAIL_S[mode], abs=1e-15)
-        assert deck.stop_s - end >= LAST_WORD_S[mode] + 1.5e-9
+        longest = (WORD_BITS[mode] - 1) * deck.ui_s + LATENCY_S[mode]
+        assert deck.stop_s - end >= longest + 1.5e-9
 
 
 def test_freeze_follows_every_idle_edge():
