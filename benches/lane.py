@@ -541,8 +541,8 @@ def logic_stop_delay(path=None):
         value = float(found[0])
     except ValueError as error:
         raise measure.MeasureError(f"{path}: STOP_DELAY_NS is {found[0]!r}, not a number") from error
-    if not (math.isfinite(value) and value > 0):
-        raise measure.MeasureError(f"{path}: STOP_DELAY_NS is {value!r}, not a positive delay")
+    if not (math.isfinite(value) and value >= 0):
+        raise measure.MeasureError(f"{path}: STOP_DELAY_NS is {value!r}, not a delay of 0 or more")
     return value / 1e9
 
 

@@ -5,7 +5,7 @@
 module lane_data_model #(
   parameter int  SLOTS = 16384,
   parameter real SLOT_NS = 0.8,
-  parameter real STOP_DELAY_NS = 1.5,
+  parameter real STOP_DELAY_NS = 0.0,
   parameter real CLOCK_TO_Q_NS = 0.15,
   parameter real WCK_DELAY_NS = 0.1
 ) (
@@ -102,7 +102,10 @@ module lane_data_model #(
   endtask
 
   // Play the line. The clock starts on a data edge while freeze is low and stops
-  // a little after freeze rises, low in full-rate mode so that it restarts rising.
+  // at the first slot after freeze rises, low in full-rate mode so that it restarts
+  // rising. The transistor lane's last ck edge came 0.34 to 1.46 ns after freeze in
+  // its decks, and can come up to one ck edge earlier at another phase of freeze
+  // against the ring, so the model takes no edge after freeze at all.
   task automatic play();
     for (int slot = 0; slot < length; slot++) begin
       if (running && freeze && freeze_rise_ns >= 0.0 &&

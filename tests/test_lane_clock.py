@@ -45,12 +45,12 @@ def write_model(tmp_path, text):
 
 
 def test_stop_delay_of_the_logic_model_is_read():
-    print("stop delay: the logic bench's own lane model gives a positive delay")
+    print("stop delay: the logic bench's own lane model gives a delay of 0 to 10 ns")
     delay = lane.logic_stop_delay()
-    assert 0 < delay < 10e-9
+    assert 0 <= delay < 10e-9
 
 
-@pytest.mark.parametrize("value, expected", [("2.25", 2.25e-9), ("1.5", 1.5e-9), ("3", 3e-9)])
+@pytest.mark.parametrize("value, expected", [("2.25", 2.25e-9), ("1.5", 1.5e-9), ("3", 3e-9), ("0.0", 0.0)])
 def test_stop_delay_known_answer(tmp_path, value, expected):
     print(f"stop delay: STOP_DELAY_NS = {value} reads as {expected} s")
     path = write_model(tmp_path, MODEL.format(value=value))
@@ -70,7 +70,7 @@ def test_stop_delay_last_parameter_and_comments(tmp_path):
     MODEL.format(value="1.5 ns"),
     MODEL.format(value=""),
     MODEL.format(value="-1.0"),
-    MODEL.format(value="0"),
+    MODEL.format(value="-0.1"),
     MODEL.format(value="nan"),
     MODEL.replace("STOP_DELAY_NS", "STOP_NS"),
     MODEL.format(value="1.5").replace("  parameter real SLOT_NS", "  parameter real STOP_DELAY_NS = 2.0,\n"

@@ -43,7 +43,7 @@ Code writes through the register port are taken only while no calibration runs. 
 
 The demultiplexers launch q on the rising edge of wck, so the logic takes q on the falling edge. In half-rate mode each capture is a byte, earliest bit first, in the order q0 q4 q1 q5 q2 q6 q3 q7, and two captures make a word that is valid on every cycle of word_clk. In full-rate mode each capture is the nibble q0 to q3, four make a word, and word_valid is set on every other cycle of word_clk. word_clk runs at 78.125 MHz and rises half a wck period after the word changes, so you can sample word and word_valid on its rising edge.
 
-Bursts are at least 48 bits apart. The MAC raises idle between 28 and 34 bits after the end of a burst's last bit and lowers it at least 4 bits before the first bit of the next burst, and freeze follows idle at once. The last bits of a burst leave the word path only with the wck edges that follow them, and the clock stops a little after freeze rises (1.5 ns on the bench's lane model, within about 2 ns on the lane). On the lane model, the word that holds a burst's last bit leaves word_clk at most 25.1 bits after the end of that bit at 1.25 Gb/s and 20.1 bits after at 625 Mb/s. With idle at the early edge of its window it therefore leaves at least 3.9 ns (1.25 Gb/s) or 14.3 ns (625 Mb/s) before the clock stops, in every word alignment (logic bench, cases idle_window_28_half and idle_window_28_full).
+Bursts are at least 48 bits apart. The MAC raises idle between 28 and 34 bits after the end of a burst's last bit and lowers it at least 4 bits before the first bit of the next burst, and freeze follows idle at once. The last bits of a burst leave the word path only with the wck edges that follow them, and the clock stops when freeze rises. On the transistor lane the last ck edge came 0.34 to 1.46 ns after freeze (lane bench, clock_stop_after_freeze_ns), and it can come up to one ck edge earlier at another phase of freeze against the ring, so the bench's lane model takes no ck edge after freeze. On the lane model, the word that holds a burst's last bit leaves word_clk at most 25.1 bits after the end of that bit at 1.25 Gb/s and 20.1 bits after at 625 Mb/s. With idle at the early edge of its window it therefore leaves at least 2.3 ns (1.25 Gb/s) or 12.7 ns (625 Mb/s) before the clock stops, more than the 0.8 ns between ck edges, in every word alignment (logic bench, cases idle_window_28_half and idle_window_28_full).
 
 ## PRBS7
 
@@ -76,7 +76,7 @@ A frequency offset in % is (COUNT / 1024 - 1) x 100, or (SUM / 4096 - 1) x 100.
 
 ## Verification
 
-The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys, runs every case in tests/cases/logic/ on the Icarus bench tb/logic_bench.sv, and runs the reset test tb/reset_test.sv. The bench closes the loops around tb/oscillator_model.sv, which gives fdiv from the oscillator equation of the model with the parameters of the case file, and feeds the word path from tb/lane_data_model.sv, a model of the samplers, demultiplexers and word divider whose clock stops 1.5 ns after freeze rises. It writes the calibration trace of the case calibration_from_reset to logic_calibration_trace.csv in the run folder.
+The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys, runs every case in tests/cases/logic/ on the Icarus bench tb/logic_bench.sv, and runs the reset test tb/reset_test.sv. The bench closes the loops around tb/oscillator_model.sv, which gives fdiv from the oscillator equation of the model with the parameters of the case file, and feeds the word path from tb/lane_data_model.sv, a model of the samplers, demultiplexers and word divider whose clock stops at the first bit slot after freeze rises (STOP_DELAY_NS, which the lane bench reads and compares with the transistor lane). It writes the calibration trace of the case calibration_from_reset to logic_calibration_trace.csv in the run folder.
 
 | Case | What it checks |
 |---|---|
