@@ -24,7 +24,7 @@ First review
      - A one-code move of the coarse DAC during idle tracking moves A and B by about 1.5 %, which undoes their trims and costs 0.04 UI after seven bits.
      - Serious
      - Replaced by the frequency-locked loop of R20 to R22: coarse steps wait for idle or track_wait, and the trims stay within their band.
-     - Logic bench cases drift_down, drift_up and min_gap_traffic, and bench drift.
+     - Logic bench cases drift_down, drift_up, min_gap_traffic_half and min_gap_traffic_full, and bench drift.
    * - R3
      - A word clock that changes on one phase's shift edge samples that demultiplexer's output register only a buffer delay after its data changes, so half the nibbles come from the wrong word.
      - Serious
@@ -97,7 +97,7 @@ Second review
      - idle is synchronised to refclk, so freeze can rise two or three reference cycles late, inside the next burst after a 32-bit gap. The next edge then restarts at the constant phase, ck gains an edge and the rest of the burst slips one bit.
      - Serious
      - The freeze latch must be set straight from the rising edge of idle, unsynchronised, and cleared only by the first data edge. The minimum gap and idle's timing to the data must be stated and the shortest gap simulated.
-     - Logic bench cases idle_window_early and idle_window_late, and bench lane_full, whose deck raises idle at the late edge of its window before a 32-bit gap.
+     - Logic bench cases idle_window_28_half, idle_window_34_half, idle_window_28_full and idle_window_34_full, and bench lane_full, whose deck raises idle at the late edge of its window (34 bits) before a 48-bit gap.
    * - R15
      - The margin was defined on seven ones alone, where only oscillator A runs, and PRBS7 has no run of seven zeros. A data duty-cycle error of 24 ps reads 0.22 UI after seven ones but 0.16 UI after seven zeros.
      - Serious
@@ -156,18 +156,18 @@ R17 to R24 come from a reading of the first transistor lane and of the changed c
    * - R23
      - With idle allowed to rise 1 bit after the last bit, freeze stopped the clock while the last bits still sat in the demultiplexers.
      - Serious
-     - idle rises between 14 and 20 bits after the last bit and falls at least 4 bits before the next burst.
-     - Lane deck with idle at 14 bits, every bit of the first burst compared, and logic bench cases idle_window_early and idle_window_late. See R25.
+     - idle rises some bits after the last bit and falls at least 4 bits before the next burst. The window was first 14 to 20 bits in a 32-bit gap, and R25 moved it to 28 to 34 bits in a 48-bit gap.
+     - Bench lane, whose deck raises idle at the early edge of its window (28 bits), every bit of both bursts compared, and the logic bench's idle window cases. See R25.
    * - R24
      - Requiring idle for every code step starves the loop, and switched trim branches kick vbn by about 16 mV on a step from 31 to 32, about 0.15 UI over seven bits.
      - Serious
      - Every trim branch is steered to the ring or a dump, trim steps may land anywhere, and only coarse steps wait for idle, with track_wait after 8 sums.
-     - Bench trim_step_burst (row trim_step_shift) and logic bench case min_gap_traffic.
+     - Bench trim_step_burst (row trim_step_shift) and logic bench cases min_gap_traffic_half and min_gap_traffic_full.
    * - R25
      - The 1:2 word stage pairs two bytes, so the word holding a burst's last bit leaves word_clk up to 26 bit times after it. With idle raised 14 bits after the burst that word is delivered only after the next burst starts (logic bench: 3 of 16 alignments in time at 14 bits, 10 of 16 at 20 bits).
      - Serious
-     - Open. A later idle edge, a longer minimum gap, or a clock that runs on for three word periods after freeze would each fix it.
-     - Logic bench cases idle_window_early and idle_window_late print the alignments. Listed on signoff/pending as word_path_tail.
+     - Bursts are at least 48 bits apart, and idle rises between 28 and 34 bits after the end of the last bit and falls at least 4 bits before the next burst. Both the logic bench and the lane decks count the edge from the end of the last bit (R30). The logic bench's lane model takes no ck edge after freeze, because the transistor lane's last ck edge came 0.34 to 1.46 ns after freeze and can come one edge earlier at another phase.
+     - Logic bench cases idle_window_28_half, idle_window_34_half, idle_window_28_full and idle_window_34_full, gated on every one of 16 word alignments (worst margin of the last word before the clock stops 2.3 ns at 28 bits and 1.25 Gb/s). Benches lane and lane_full print the transistor clock stop after freeze against the model (rows clock_stop_margin and clock_stop_margin_full).
    * - R26
      - The plan's budget of about one CPU second a bit (about 4 CPU minutes a corner for a lane run, signoff in about 20 minutes on 8 cores) is several times low. At the 10 ps step that R19 requires, a lane deck takes a time point every 10 ps, 80 a bit at half rate and 160 at full rate, at 24 to 27 ms a point, so the half-rate deck costs about 800 CPU s and the full-rate deck about 840 CPU s a corner even with the replica out of the deck. With the model stage in every bench that needs it, five mismatch samples of trim and the faults at every corner, the run needs more CPU than 8 cores give in 30 minutes.
      - Moderate
