@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim step of oscillator A inside a burst"""
+"""Trim and coarse steps inside a burst"""
 
 import math
 import sys
@@ -37,11 +37,41 @@ TARGET_HZ = 625e6
 # frequency against the code near 625 MHz, d ln f / d ln (64 + code), only to place the coarse code
 CODE_SLOPE = 0.55
 CALIBRATION_TABLE = "calibration.txt"
+STEP_SCRIPT = "steps.cmd"
 BURST_SCRIPT = "bursts.cmd"
 STATE = "burst_state.json"
 CASES = {"held": (TRIM_BEFORE, TRIM_BEFORE), "stepped": (TRIM_BEFORE, TRIM_AFTER), "settled": (TRIM_AFTER, TRIM_AFTER)}
-NAMES = ["d", "clk_a", "ck_rec", "vbn_a", "vbp_a"]
-VECTORS = [f"v({name})" for name in NAMES[:3]] + [f"v(xosc.{name})" for name in NAMES[3:]]
+
+# coarse step at 625 Mb/s, full rate
+FULL_UI_S = 1.6e-9
+REFERENCE_PERIOD_S = 12.8e-9
+IDLE_FALL_S = 2e-9
+IDLE_LEAD_BITS = 4
+# freeze follows idle through the logic's gates, as in the lane decks
+FREEZE_DELAY_S = 1e-9
+# The logic steps the code on the second reference edge after the last one
+# that saw idle high, so the latest step lands two periods after idle fell,
+# at bit 12 of a burst that starts 4 bits after idle fell.
+COARSE_STEP_DELAY_S = 2 * REFERENCE_PERIOD_S
+# 12 bits, so that a run of seven ones starts as the step lands
+LEAD_RUNS = (1, 1, 1, 1, 1, 1, 2, 2, 1, 1)
+# The bias lines settle to 0.2 % of a coarse step within 300 ns at tt, so the
+# runs of seven after the step cover the whole transient and its end value.
+SETTLE_S = 300e-9
+COARSE_TRIM = 31
+COARSE_CASES = {"coarse_held": 0, "coarse_up": 1, "coarse_down": -1}
+# A held open at the placed code, one code up and one trim code up, for the
+# move-back equivalent. Eight periods measure a 0.3 % step to about 1 %.
+STEP_CASES = ("step_base", "step_coarse", "step_trim")
+STEP_STOP_S = 18.5e-9
+STEP_PERIODS = 8
+EQUIVALENT_LIMIT = 15
+
+NAMES = ["d", "clk_a", "ck_rec", "ic_a", "vbn_a", "vbp_a", "pref_a"]
+VECTORS = ["v(d)", "v(clk_a)", "v(ck_rec)", "v(ic_a)", "v(xosc.vbn_a)", "v(xosc.vbp_a)", "v(xosc.pref_a)"]
+BIAS_LINES = ("ic_a", "pref_a", "vbn_a", "vbp_a")
+CLOCKS = ("clk_a", "ck_rec")
+PROFILE_BIN_S = 50e-9
 
 
 class BurstError(ValueError):
@@ -70,23 +100,93 @@ def edge_shift(reference, other, after_s, until_s=math.inf):
     return float(np.max(np.abs(other[later] - reference[later])))
 
 
+def edges_before(reference, other, until_s):
+    """Both edge lists cut halfway between the reference's last edge before until_s and its next one.
+
+    A clock that runs on after the data ends fits one edge more or less into
+    a record when it is faster or slower, so the comparison stops at the end
+    of the data, where the runs are still matched edge for edge.
+    """
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    earlier, later = reference[reference < until_s], reference[reference >= until_s]
+    if earlier.size == 0:
+        raise BurstError(f"no reference edge before {until_s:.4g} s")
+    cut = (earlier[-1] + later[0]) / 2 if later.size else until_s
+    return reference[reference < cut], other[other < cut]
+
+
+def shift_profile(reference, other, after_s, bin_s, count):
+    """edge_shift over count windows of bin_s from after_s, one figure a window."""
+    if not (math.isfinite(bin_s) and bin_s > 0) or count < 1:
+        raise BurstError(f"windows of {bin_s!r} s, {count!r} of them")
+    return [edge_shift(reference, other, after_s + index * bin_s, after_s + (index + 1) * bin_s)
+            for index in range(count)]
+
+
+def move_back_equivalent(coarse_step_hz, trim_step_hz):
+    """Trim codes that make up one coarse step, as the logic divides them: rounded half up, 1 to EQUIVALENT_LIMIT."""
+    for name, value in (("coarse step", coarse_step_hz), ("trim step", trim_step_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise BurstError(f"{name} must be a positive frequency, not {value!r}")
+    return int(min(EQUIVALENT_LIMIT, max(1, math.floor(coarse_step_hz / trim_step_hz + 0.5))))
+
+
+def coarse_codes(coarse, equivalent, direction):
+    """Coarse code and trim code after a step in direction (+1, -1 or 0 for none), the trim moved back as the logic does."""
+    if direction not in (-1, 0, 1):
+        raise BurstError(f"direction must be -1, 0 or 1, not {direction!r}")
+    code = coarse + direction
+    trim = COARSE_TRIM + direction * (1 - equivalent)
+    if not (0 <= code <= 127 and 0 <= trim <= 63):
+        raise BurstError(f"a step {direction:+d} from code {coarse} gives code {code} and trim {trim}, outside the DAC")
+    return code, trim
+
+
+def bias_excursion(time, value, at_s, span_s):
+    """Peak to peak after at_s, the same over span_s before it, and the mean of the last span_s against that before it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or not np.all(np.isfinite(value)):
+        raise BurstError("bias line and time must be finite and of one length")
+    before = (time > at_s - span_s) & (time < at_s)
+    after = time >= at_s
+    last = time > time[-1] - span_s
+    if time[0] > at_s - span_s or time[-1] - span_s < at_s or not np.any(before):
+        raise BurstError(f"the record does not hold {span_s:.3g} s on both sides of {at_s:.4g} s")
+    return float(np.ptp(value[after])), float(np.ptp(value[before])), float(np.mean(value[last]) - np.mean(value[before]))
+
+
 # decks
 
-def runs_pwl(runs, vdd, invert=False):
+def runs_pwl(runs, vdd, invert=False, start_s=IDLE_S, ui_s=UI_S):
     """Data from idle low through the runs, with EDGE_S ramps, and the end time."""
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
     points = [(0.0, low)]
-    level, time = 0, IDLE_S
+    level, time = 0, start_s
     for run in runs:
         level ^= 1
         old, new = (low, high) if level else (high, low)
         points += [(time, old), (time + EDGE_S, new)]
-        time += run * UI_S
+        time += run * ui_s
     return points, time
 
 
 def step_time():
     return IDLE_S + sum(RUNS[:STEP_RUN]) * UI_S + STEP_INTO_RUN_UI * UI_S
+
+
+def coarse_runs():
+    """Runs of the coarse burst: the lead-in, runs of seven over SETTLE_S, one closing bit."""
+    return LEAD_RUNS + (7,) * math.ceil(SETTLE_S / (7 * FULL_UI_S) - 1e-9) + (1,)
+
+
+def burst_start():
+    return IDLE_FALL_S + IDLE_LEAD_BITS * FULL_UI_S
+
+
+def coarse_step_time():
+    return IDLE_FALL_S + COARSE_STEP_DELAY_S
 
 
 def inverter(name, a, y, wn, wp):
@@ -98,16 +198,56 @@ def inverter(name, a, y, wn, wp):
     return lines
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(6)]
+def bits(code, width=6):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+# register outputs of the logic, each through its own inverter
+PORTS = {"code": ("code_src", 7), "trim_a": ("trim_src", 6), "trim_b": ("trim_b_src", 6)}
+
+
+def step_waves(before, after, width, at_s, vdd):
+    """PWL points of each source of a register, stepping with EDGE_S ramps at at_s."""
+    waves = []
+    for old, new in zip(bits(before, width), bits(after, width)):
+        # the inverter turns the source around, so the source carries the inverse bit
+        start, end = (0.0 if old else vdd), (0.0 if new else vdd)
+        waves.append(f"0 {start} {at_s:.5e} {start} {at_s + EDGE_S:.5e} {end}")
+    return waves
+
+
+def trim_waves(before, after, at_s, vdd):
+    return step_waves(before, after, 6, at_s, vdd)
+
+
+def register_sources(port, before, after, at_s, vdd):
+    """Bits of one register through inverters, each from its own stepping source."""
+    source, width = PORTS[port]
+    lines = []
+    for bit, wave in enumerate(step_waves(before, after, width, at_s, vdd)):
+        lines.append(f"v_{source}{bit} {source}{bit} 0 pwl({wave})")
+        lines += inverter(f"{source}_drv{bit}", f"{source}{bit}", f"{port}{bit}", 0.42, 0.84)
+    return lines
+
+
+def register_alters(port, before, after, at_s, vdd):
+    source, width = PORTS[port]
+    return [f"alter @v_{source}{bit}[pwl] = [ {wave} ]"
+            for bit, wave in enumerate(step_waves(before, after, width, at_s, vdd))]
+
+
+def trim_sources(before, after, at_s, vdd):
+    return register_sources("trim_a", before, after, at_s, vdd)
 
 
 def common(coarse, vdd):
-    """Bias DAC, the pair, clock_mux and their loads, with B's trim at 31."""
+    """Bias DAC, the pair, clock_mux and their loads, with the code and B's trim at rest."""
     lines = [f"v_vdd vdd 0 {vdd}",
              "i_iref_dac vdd iref_dac 20u", "r_iref_dac vdd iref_dac 1meg", "c_iref_dac vdd iref_dac 0.5p"]
-    lines += [f"v_code{bit} code{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits(coarse) + [coarse >> 6])]
-    lines += [f"v_trim_b{bit} trim_b{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits(TRIM_BEFORE))]
+    lines += register_sources("code", coarse, coarse, 1e-9, vdd)
+    lines += register_sources("trim_b", TRIM_BEFORE, TRIM_BEFORE, 1e-9, vdd)
+    # freeze from the logic's driver, its source carrying the inverse
+    lines += inverter("freeze_drv", "freeze_src", "freeze", 0.84, 1.68) + ["cw_freeze freeze 0 60f"]
     lines += ["v_sel0 sel0 0 0", "v_sel1 sel1 0 0",
               "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
               "* replica input diode on ic_rep",
@@ -124,23 +264,9 @@ def common(coarse, vdd):
     return lines
 
 
-def trim_waves(before, after, at_s, vdd):
-    """PWL points of each trim_a source, stepping with EDGE_S ramps at at_s."""
-    waves = []
-    for old, new in zip(bits(before), bits(after)):
-        # the inverter turns the source around, so the source carries the inverse bit
-        start, end = (0.0 if old else vdd), (0.0 if new else vdd)
-        waves.append(f"0 {start} {at_s:.5e} {start} {at_s + EDGE_S:.5e} {end}")
-    return waves
-
-
-def trim_sources(before, after, at_s, vdd):
-    """trim_a bits through inverters, each from its own stepping source."""
-    lines = []
-    for bit, wave in enumerate(trim_waves(before, after, at_s, vdd)):
-        lines.append(f"v_trim_src{bit} trim_src{bit} 0 pwl({wave})")
-        lines += inverter(f"trim_drv{bit}", f"trim_src{bit}", f"trim_a{bit}", 0.42, 0.84)
-    return lines
+def freeze_wave(release_s, vdd):
+    """PWL points of freeze's source, high freeze until release_s."""
+    return [(0.0, 0.0), (release_s, 0.0), (release_s + EDGE_S, vdd)]
 
 
 def source_waves(vdd):
@@ -148,21 +274,34 @@ def source_waves(vdd):
     points, _ = runs_pwl(RUNS, vdd)
     points_b, _ = runs_pwl(RUNS, vdd, invert=True)
     return {"src": points, "srcb": points_b, "hold_a": [(0.0, 0.0), (1e-9, 0.0)],
-            "freeze": [(0.0, vdd), (FREEZE_RELEASE_S, vdd), (FREEZE_RELEASE_S + EDGE_S, 0.0)]}
+            "freeze_src": freeze_wave(FREEZE_RELEASE_S, vdd)}
+
+
+def coarse_source_waves(vdd):
+    """PWL points of the data, hold and freeze sources in the coarse burst at 625 Mb/s."""
+    runs = coarse_runs()
+    points, _ = runs_pwl(runs, vdd, start_s=burst_start(), ui_s=FULL_UI_S)
+    points_b, _ = runs_pwl(runs, vdd, invert=True, start_s=burst_start(), ui_s=FULL_UI_S)
+    return {"src": points, "srcb": points_b, "hold_a": [(0.0, 0.0), (1e-9, 0.0)],
+            "freeze_src": freeze_wave(IDLE_FALL_S + FREEZE_DELAY_S, vdd)}
 
 
 def calibration_waves(vdd):
     """PWL points of the same sources while A runs held open with the data high."""
     return {"src": [(0.0, vdd), (1e-9, vdd)], "srcb": [(0.0, 0.0), (1e-9, 0.0)],
-            "hold_a": [(0.0, 0.0), (0.2e-9, 0.0), (0.25e-9, vdd)], "freeze": [(0.0, vdd), (1e-9, vdd)]}
+            "hold_a": [(0.0, 0.0), (0.2e-9, 0.0), (0.25e-9, vdd)], "freeze_src": [(0.0, 0.0), (1e-9, 0.0)]}
 
 
 def points_text(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
+def stage_command(step, folder, vdd):
+    return f"shell {sys.executable} {Path(__file__).resolve()} stage {step} {folder} {vdd}"
+
+
 def deck(vdd, folder):
-    """A held open at CALIBRATION_CODE, then the stage that places the coarse code and plans the bursts.
+    """A held open at CALIBRATION_CODE, then the stages that place the coarse code, measure its steps and plan the bursts.
 
     The calibration runs on the burst's own circuit, so the bursts follow in
     the same ngspice process and one reading of the models.
@@ -173,25 +312,58 @@ def deck(vdd, folder):
     # data through a CMOS driver with real edges
     lines += inverter("da1", "src", "d1", 0.84, 1.68) + inverter("da2", "d1", "d", 2.52, 5.04)
     lines += inverter("db1", "srcb", "db1", 0.84, 1.68) + inverter("db2", "db1", "db", 2.52, 5.04)
-    command = f"{sys.executable} {Path(__file__).resolve()} stage {folder} {vdd}"
     lines += [".option method=gear klu", ".control", "save " + " ".join(VECTORS),
               f"tran 10p {CALIBRATION_STOP_S:.3e} 0 10p",
               ngspice.save_command(CALIBRATION_TABLE, ["v(clk_a)"]).strip(), "destroy all",
-              f"shell {command}", f"source {Path(folder) / BURST_SCRIPT}", "quit", ".endc"]
+              stage_command("place", folder, vdd), f"source {Path(folder) / STEP_SCRIPT}",
+              stage_command("equivalent", folder, vdd), f"source {Path(folder) / BURST_SCRIPT}", "quit", ".endc"]
     return "\n".join(lines)
 
 
-def burst_commands(coarse, cases, vdd):
-    """Control lines that set the burst at one coarse code and run it once for each case (name -> trim before and after the step)."""
-    lines = [f"alter @v_code{bit}[dc] = {vdd if value else 0}"
-             for bit, value in enumerate(bits(coarse) + [coarse >> 6])]
+def step_settings(coarse):
+    """Codes (coarse, trim) of A for each STEP_CASES run: the coarse pair ends at code 127 at the latest."""
+    low = min(coarse, 126)
+    return {"step_base": (low, COARSE_TRIM), "step_coarse": (low + 1, COARSE_TRIM), "step_trim": (low, COARSE_TRIM + 1)}
+
+
+def step_commands(coarse, vdd):
+    """Control lines that run A held open at each STEP_CASES setting, from its own operating point."""
+    lines = []
+    for name, (code, trim) in step_settings(coarse).items():
+        lines += register_alters("code", code, code, 1e-9, vdd) + register_alters("trim_a", trim, trim, 1e-9, vdd)
+        lines += [f"tran 10p {STEP_STOP_S:.3e} 0 10p", ngspice.save_command(f"{name}.txt", ["v(clk_a)"]).strip(),
+                  "destroy all"]
+    return lines
+
+
+def burst_commands(coarse, cases, vdd, equivalent=None, coarse_cases=None):
+    """Control lines that run the trim burst at one coarse code once for each case (name -> trim before and after the step),
+    then, with an equivalent, the coarse burst once for each coarse case (name -> direction of the step)."""
+    lines = register_alters("code", coarse, coarse, 1e-9, vdd)
+    lines += register_alters("trim_b", TRIM_BEFORE, TRIM_BEFORE, 1e-9, vdd)
     lines += [f"alter @v_{name}[pwl] = [ {points_text(points)} ]" for name, points in source_waves(vdd).items()]
     _, end = runs_pwl(RUNS, vdd)
 
     # one run a case, its trim sources set first
     for name, (before, after) in cases.items():
-        for bit, wave in enumerate(trim_waves(before, after, step_time(), vdd)):
-            lines.append(f"alter @v_trim_src{bit}[pwl] = [ {wave} ]")
+        lines += register_alters("trim_a", before, after, step_time(), vdd)
+        lines += [f"tran 10p {end + 1.5e-9:.4e} 0 10p",
+                  ngspice.save_command(f"{name}.txt", VECTORS).strip(), "destroy all"]
+    if not coarse_cases:
+        return lines
+
+    # coarse bursts at full rate, code and both trims stepping on one edge
+    if equivalent is None:
+        raise BurstError("coarse cases need the move-back equivalent")
+    lines.append("alter @v_half[dc] = 0")
+    lines += [f"alter @v_{name}[pwl] = [ {points_text(points)} ]" for name, points in coarse_source_waves(vdd).items()]
+    _, end = runs_pwl(coarse_runs(), vdd, start_s=burst_start(), ui_s=FULL_UI_S)
+    at = coarse_step_time()
+    for name, direction in coarse_cases.items():
+        code, trim = coarse_codes(coarse, equivalent, direction)
+        lines += register_alters("code", coarse, code, at, vdd)
+        lines += register_alters("trim_a", COARSE_TRIM, trim, at, vdd)
+        lines += register_alters("trim_b", COARSE_TRIM, trim, at, vdd)
         lines += [f"tran 10p {end + 1.5e-9:.4e} 0 10p",
                   ngspice.save_command(f"{name}.txt", VECTORS).strip(), "destroy all"]
     return lines
@@ -205,32 +377,53 @@ def coarse_of(frequency_hz):
     return int(min(127, max(0, round(guess))))
 
 
-def calibration_frequency(table, vdd):
+def calibration_frequency(table, vdd, periods=CALIBRATION_PERIODS):
     keep = table["time"] > CALIBRATION_SETTLE_S
-    return measure.frequency(table["time"][keep], table["clk_a"][keep], vdd / 2, min_periods=CALIBRATION_PERIODS)
+    return measure.frequency(table["time"][keep], table["clk_a"][keep], vdd / 2, min_periods=periods)
 
 
-def stage(folder, vdd):
-    """Called by ngspice through shell: place the coarse code and write the burst runs where the deck sources them.
+def write_script(path, lines):
+    path.write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
 
-    On any failure the script written only quits, so that ngspice stops, and
-    the error line fails the bench.
+
+def stage(step, folder, vdd):
+    """Called by ngspice through shell: place the coarse code (place), or take the move-back equivalent and plan the bursts (equivalent).
+
+    Each writes the script that the deck sources next. On any failure the
+    script written only quits, so that ngspice stops, and the error line
+    fails the bench.
     """
     folder = Path(folder)
-    script = folder / BURST_SCRIPT
+    script = folder / (STEP_SCRIPT if step == "place" else BURST_SCRIPT)
     script.unlink(missing_ok=True)
     try:
-        table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
-        found = calibration_frequency(table, vdd)
-        coarse = coarse_of(found)
-        print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {coarse}",
-              flush=True)
-        ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
-        lines = burst_commands(coarse, CASES, vdd)
+        if step == "place":
+            table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
+            found = calibration_frequency(table, vdd)
+            coarse = coarse_of(found)
+            print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {coarse}",
+                  flush=True)
+            ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
+            lines = step_commands(coarse, vdd)
+        elif step == "equivalent":
+            state = ngspice.load_state(folder / STATE)
+            coarse = int(state["coarse"])
+            found = {name: calibration_frequency(ngspice.read_table(folder / f"{name}.txt", ["clk_a"]), vdd,
+                                                 STEP_PERIODS) for name in STEP_CASES}
+            coarse_step = found["step_coarse"] - found["step_base"]
+            trim_step = found["step_trim"] - found["step_base"]
+            equivalent = move_back_equivalent(coarse_step, trim_step)
+            print(f"A at coarse step {coarse_step / 1e6:.3f} MHz and trim step {trim_step / 1e6:.3f} MHz, "
+                  f"so the move-back is {equivalent} codes", flush=True)
+            state.update(equivalent=equivalent, step_hz=found)
+            ngspice.save_state(folder / STATE, state)
+            lines = burst_commands(coarse, CASES, vdd, equivalent, COARSE_CASES)
+        else:
+            raise BurstError(f"unknown stage {step!r}")
     except Exception as error:  # ngspice cannot see an exit code, so the script must stop it
         lines = ["quit"]
-        print(f"error: trim_step_burst stage: {type(error).__name__}: {error}", flush=True)
-    script.write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
+        print(f"error: trim_step_burst stage {step}: {type(error).__name__}: {error}", flush=True)
+    write_script(script, lines)
     return 1 if lines == ["quit"] else 0
 
 
@@ -241,51 +434,43 @@ def log(text):
 
 
 def bursts(vdd):
-    """Coarse code and the waves and clock edges of every case, from one ngspice process."""
+    """State of the stages and the waves and clock edges of every case, from one ngspice process."""
     _, _, root = ngspice.corner_files()
     folder = root / "burst"
 
     # clear an earlier run's results, which a stage that never ran would leave behind
-    for name in [STATE, CALIBRATION_TABLE, BURST_SCRIPT] + [f"{case}.txt" for case in CASES]:
-        (folder / name).unlink(missing_ok=True)
+    outputs = [STATE, CALIBRATION_TABLE, STEP_SCRIPT, BURST_SCRIPT] + list(STEP_CASES) + list(CASES) + list(COARSE_CASES)
+    for name in outputs:
+        (folder / (name if "." in name else f"{name}.txt")).unlink(missing_ok=True)
     usage = {}
-    output = ngspice.run("burst", deck(vdd, folder), folder=folder, usage=usage)
+    output = ngspice.run("burst", deck(vdd, folder), folder=folder, size_gb=1.0, usage=usage)
 
-    # repeat what the stage said inside ngspice
+    # repeat what the stages said inside ngspice
     errors = []
     for line in output.splitlines():
-        for mark in ("A at coarse code", "error: "):
+        for mark in ("A at coarse", "error: "):
             if mark in line:
                 log(line[line.find(mark):])
                 if mark == "error: ":
                     errors.append(line[line.find(mark):])
     if errors:
         raise BurstError("; ".join(errors))
-    log(f"burst: calibration and {len(CASES)} runs, ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s")
+    runs = len(STEP_CASES) + len(CASES) + len(COARSE_CASES)
+    log(f"burst: calibration and {runs} runs, ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s")
     state = ngspice.load_state(folder / STATE)
 
     results = {}
-    for name in CASES:
+    for name in list(CASES) + list(COARSE_CASES):
         table = ngspice.read_table(folder / f"{name}.txt", NAMES)
-        edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0]
-                 for clock in ("clk_a", "ck_rec")}
+        edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0] for clock in CLOCKS}
         results[name] = (table, edges)
-    return int(state["coarse"]), results
+    return state, results
 
 
-def main():
-    if sys.argv[1:2] == ["stage"]:
-        if len(sys.argv) != 4:
-            raise BurstError(f"usage: trim_step_burst.py stage FOLDER VDD, not {sys.argv[1:]}")
-        return stage(sys.argv[2], float(sys.argv[3]))
-
-    vdd = ngspice.corner_vdd()
-    log(f"trim_step_burst: trim_a {TRIM_BEFORE} to {TRIM_AFTER} at {step_time() * 1e9:.2f} ns, {sum(RUNS)} bits at 1.25 Gb/s")
-    coarse, results = bursts(vdd)
-
+def trim_figures(results):
     at = step_time()
     figures = {}
-    for clock in ("clk_a", "ck_rec"):
+    for clock in CLOCKS:
         held, stepped, settled = (results[case][1][clock] for case in ("held", "stepped", "settled"))
         before = edge_shift(held, stepped, 0.0, at)
         figures[clock] = (edge_shift(held, stepped, at), edge_shift(settled, stepped, at), before)
@@ -299,15 +484,67 @@ def main():
         quiet = table[line][(table["time"] > at - 3e-9) & (table["time"] < at - 0.5e-9)]
         log(f"{line}: {1000 * np.ptp(table[line][window]):.2f} mV peak to peak around the step, "
             f"{1000 * np.ptp(quiet):.2f} mV just before it")
+    return max(figures[clock][0] for clock in figures), max(figures[clock][1] for clock in figures)
 
-    shift = max(figures[clock][0] for clock in figures)
-    lag = max(figures[clock][1] for clock in figures)
+
+def coarse_figures(state, results):
+    at = coarse_step_time()
+    coarse, equivalent = int(state["coarse"]), int(state["equivalent"])
+    step_hz = state["step_hz"]
+    base = step_hz["step_base"]
+    log(f"coarse step: A at {base / 1e6:.2f} MHz, one coarse code {100 * (step_hz['step_coarse'] / base - 1):+.3f} %, "
+        f"one trim code {100 * (step_hz['step_trim'] / base - 1):+.3f} %, move-back {equivalent} trim codes")
+    log(f"coarse step at {at * 1e9:.2f} ns, bit {(at - burst_start()) / FULL_UI_S:.1f} of the burst at 625 Mb/s, "
+        f"{sum(coarse_runs())} bits")
+
+    shifts = {}
+    held = results["coarse_held"]
+    _, end = runs_pwl(coarse_runs(), 0.0, start_s=burst_start(), ui_s=FULL_UI_S)
+    bins = int(SETTLE_S // PROFILE_BIN_S)
+    for name, direction in COARSE_CASES.items():
+        if not direction:
+            continue
+        code, trim = coarse_codes(coarse, equivalent, direction)
+        for clock in CLOCKS:
+            reference, stepped = edges_before(held[1][clock], results[name][1][clock], end)
+            before = edge_shift(reference, stepped, 0.0, at)
+            shifts[name, clock] = edge_shift(reference, stepped, at)
+            profile = shift_profile(reference, stepped, at, PROFILE_BIN_S, bins)
+            log(f"{name} (code {coarse} to {code}, trims {COARSE_TRIM} to {trim}) {clock}: {reference.size} edges, "
+                f"shift after the step {shifts[name, clock] * 1e12:.1f} ps, {before * 1e12:.2f} ps before it; "
+                f"by {PROFILE_BIN_S * 1e9:.0f} ns windows " + " ".join(f"{value * 1e12:.1f}" for value in profile) + " ps")
+
+        # bias lines over the settling
+        table = results[name][0]
+        for line in BIAS_LINES:
+            after, before, change = bias_excursion(table["time"], table[line], at, 20e-9)
+            log(f"{name} {line}: {1000 * after:.2f} mV peak to peak after the step, {1000 * before:.2f} mV before it, "
+                f"settled {1000 * change:+.3f} mV")
+    return max(shifts.values())
+
+
+def main():
+    if sys.argv[1:2] == ["stage"]:
+        if len(sys.argv) != 5:
+            raise BurstError(f"usage: trim_step_burst.py stage place|equivalent FOLDER VDD, not {sys.argv[1:]}")
+        return stage(sys.argv[2], sys.argv[3], float(sys.argv[4]))
+
+    vdd = ngspice.corner_vdd()
+    log(f"trim_step_burst: trim_a {TRIM_BEFORE} to {TRIM_AFTER} at {step_time() * 1e9:.2f} ns, {sum(RUNS)} bits at 1.25 Gb/s; "
+        f"coarse step {COARSE_STEP_DELAY_S * 1e9:.1f} ns after idle fell, {sum(coarse_runs())} bits at 625 Mb/s")
+    state, results = bursts(vdd)
+
+    shift, lag = trim_figures(results)
+    coarse_shift = coarse_figures(state, results)
     print(f"trim_step_shift_ps = {shift * 1e12:.2f}")
     print(f"trim_step_shift_ui = {shift / UI_S:.4f}")
     # how far the stepped burst still is from one run at trim 32 throughout, as the bias settles
     print(f"trim_step_lag_ps = {lag * 1e12:.2f}")
-    print(f"trim_step_coarse_code = {coarse}")
-    if not math.isfinite(shift):
+    print(f"trim_step_coarse_code = {int(state['coarse'])}")
+    print(f"coarse_step_shift_ps = {coarse_shift * 1e12:.2f}")
+    print(f"coarse_step_shift_ui = {coarse_shift / FULL_UI_S:.4f}")
+    print(f"coarse_step_equivalent = {int(state['equivalent'])}")
+    if not (math.isfinite(shift) and math.isfinite(coarse_shift)):
         raise BurstError("no shift measured")
     return 0
 

@@ -1,0 +1,281 @@
+"""Tests of the trim and coarse step burst measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import trim_step_burst
+from benches.trim_step_burst import (BurstError, bias_excursion, coarse_codes, edge_shift, move_back_equivalent,
+                                     shift_profile)
+from model.measure import MeasureError
+
+
+# edge shift
+
+def test_edge_shift_known_answer_and_window():
+    print("edges moved by 3 ps after 10 ns read 3 ps, and 0 before")
+    reference = np.arange(1, 30) * 0.8e-9
+    other = reference + np.where(reference > 10e-9, 3e-12, 0.0)
+    assert edge_shift(reference, other, 10e-9) == pytest.approx(3e-12)
+    assert edge_shift(reference, other, 0.0, 10e-9) == pytest.approx(0.0)
+
+
+def test_edge_shift_counts_both_signs_in_both_orders():
+    print("an early edge counts as a late one, whichever run is the reference")
+    reference = np.arange(1, 30) * 0.8e-9
+    other = reference.copy()
+    other[20] -= 7e-12
+    other[25] += 2e-12
+    assert edge_shift(reference, other, 10e-9) == pytest.approx(7e-12)
+    assert edge_shift(other, reference, 10e-9) == pytest.approx(7e-12)
+
+
+def test_edge_shift_refuses_lost_edges_and_garbage():
+    print("a lost edge, an empty window or a NaN fails")
+    reference = np.arange(1, 30) * 0.8e-9
+    with pytest.raises(BurstError):
+        edge_shift(reference, reference[:-1], 10e-9)
+    with pytest.raises(BurstError):
+        edge_shift(reference, reference, 50e-9)
+    broken = reference.copy()
+    broken[3] = np.nan
+    with pytest.raises(BurstError):
+        edge_shift(reference, broken, 10e-9)
+
+
+def test_shift_profile_reads_each_window():
+    print("a shift that dips to -4 ps and settles at +2 ps reads 4 ps, then 2 ps, window by window")
+    reference = np.arange(1, 200) * 1.6e-9
+    other = reference + np.where(reference < 100e-9, -4e-12, 2e-12)
+    other[reference < 20e-9] = reference[reference < 20e-9]
+    profile = shift_profile(reference, other, 20e-9, 50e-9, 5)
+    assert profile[0] == pytest.approx(4e-12)
+    assert profile[1] == pytest.approx(4e-12)
+    assert profile[2:] == pytest.approx([2e-12] * 3)
+    assert shift_profile(other, reference, 20e-9, 50e-9, 5) == pytest.approx(profile)
+
+
+def test_shift_profile_refuses_empty_windows_and_bad_sizes():
+    print("a window past the last edge, a zero window or no window fails")
+    reference = np.arange(1, 100) * 1.6e-9
+    with pytest.raises(BurstError):
+        shift_profile(reference, reference, 20e-9, 50e-9, 4)
+    for size, count in ((0.0, 2), (math.nan, 2), (50e-9, 0)):
+        with pytest.raises(BurstError):
+            shift_profile(reference, reference, 20e-9, size, count)
+
+
+# move-back equivalent
+
+def logic_division(coarse_counts, trim_counts):
+    """The calibration logic's repeated subtraction on counts, written out again on integers."""
+    remainder, equivalent = 2 * coarse_counts + trim_counts, 0
+    while remainder >= 2 * trim_counts and equivalent != trim_step_burst.EQUIVALENT_LIMIT:
+        remainder -= 2 * trim_counts
+        equivalent += 1
+    return max(equivalent, 1)
+
+
+def test_move_back_equivalent_known_answers():
+    print("a coarse step of 1.8 trim steps moves back 2 codes, 1.4 moves 1, 2.5 rounds up to 3")
+    assert move_back_equivalent(3.6e6, 2.0e6) == 2
+    assert move_back_equivalent(2.8e6, 2.0e6) == 1
+    assert move_back_equivalent(5.0e6, 2.0e6) == 3
+    assert move_back_equivalent(0.4e6, 2.0e6) == 1
+    assert move_back_equivalent(80e6, 2.0e6) == trim_step_burst.EQUIVALENT_LIMIT
+
+
+def test_move_back_equivalent_takes_coarse_over_trim():
+    print("swapping the two steps changes the answer")
+    assert move_back_equivalent(6.0e6, 2.0e6) == 3
+    assert move_back_equivalent(2.0e6, 6.0e6) == 1
+
+
+def test_move_back_equivalent_matches_the_logic_division():
+    print("the rounding matches the logic's division on counts")
+    for coarse in range(1, 80):
+        for trim in range(1, 30):
+            assert move_back_equivalent(float(coarse), float(trim)) == logic_division(coarse, trim), (coarse, trim)
+
+
+def test_move_back_equivalent_refuses_bad_steps():
+    print("a zero, negative or missing step fails")
+    for coarse, trim in ((0.0, 2e6), (4e6, 0.0), (-4e6, 2e6), (4e6, -2e6), (math.nan, 2e6), (4e6, math.inf)):
+        with pytest.raises(BurstError):
+            move_back_equivalent(coarse, trim)
+
+
+def test_coarse_codes_move_the_trim_back():
+    print("a step up with a 2-code equivalent leaves trim 30, a step down trim 32")
+    assert coarse_codes(25, 2, 1) == (26, 30)
+    assert coarse_codes(25, 2, -1) == (24, 32)
+    assert coarse_codes(25, 2, 0) == (25, 31)
+    assert coarse_codes(25, 3, 1) == (26, 29)
+    assert coarse_codes(25, 1, -1) == (24, 31)
+
+
+def test_coarse_codes_refuse_the_ends():
+    print("no step past code 127 or 0, and no other direction")
+    with pytest.raises(BurstError):
+        coarse_codes(127, 2, 1)
+    with pytest.raises(BurstError):
+        coarse_codes(0, 2, -1)
+    with pytest.raises(BurstError):
+        coarse_codes(25, 2, 2)
+
+
+# bias lines
+
+def test_bias_excursion_of_a_settling_step():
+    print("a line that rises 1 mV with 0.2 mV of ripple reads 1 mV settled and 1.2 mV peak to peak")
+    time = np.arange(0.0, 400e-9, 10e-12)
+    ripple = 0.1e-3 * np.sin(2 * np.pi * 625e6 * time)
+    value = 0.8 + ripple + np.where(time > 30e-9, 1e-3 * (1 - np.exp(-(time - 30e-9) / 40e-9)), 0.0)
+    after, before, change = bias_excursion(time, value, 30e-9, 20e-9)
+    assert change == pytest.approx(1e-3, rel=0.01)
+    assert before == pytest.approx(0.2e-3, rel=0.01)
+    assert after == pytest.approx(1.2e-3, rel=0.02)
+    _, _, down = bias_excursion(time, 1.6 - value, 30e-9, 20e-9)
+    assert down == pytest.approx(-change)
+
+
+def test_bias_excursion_refuses_short_or_broken_records():
+    print("a record without time before or after the step, or with a NaN, fails")
+    time = np.arange(0.0, 100e-9, 10e-12)
+    value = np.full(time.size, 0.8)
+    with pytest.raises(BurstError):
+        bias_excursion(time, value, 10e-9, 20e-9)
+    with pytest.raises(BurstError):
+        bias_excursion(time, value, 90e-9, 20e-9)
+    broken = value.copy()
+    broken[5000] = np.nan
+    with pytest.raises(BurstError):
+        bias_excursion(time, broken, 30e-9, 20e-9)
+    with pytest.raises(BurstError):
+        bias_excursion(time, value[:-1], 30e-9, 20e-9)
+
+
+# timing and decks
+
+def test_coarse_step_lands_at_bit_12_as_a_run_of_seven_ones_starts():
+    print("the step lands 25.6 ns after idle fell, at bit 12, where a run of seven ones starts")
+    at = trim_step_burst.coarse_step_time()
+    assert at - trim_step_burst.IDLE_FALL_S == pytest.approx(25.6e-9)
+    assert (at - trim_step_burst.burst_start()) / trim_step_burst.FULL_UI_S == pytest.approx(12.0)
+    runs = trim_step_burst.coarse_runs()
+    lead = len(trim_step_burst.LEAD_RUNS)
+    assert sum(runs[:lead]) == 12 and lead % 2 == 0
+    assert runs[lead] == 7
+    points, end = trim_step_burst.runs_pwl(runs, 1.8, start_s=trim_step_burst.burst_start(),
+                                           ui_s=trim_step_burst.FULL_UI_S)
+    rising = [time for (time, level), (_, after) in zip(points[1::2], points[2::2]) if after > level]
+    assert min(rising, key=lambda time: abs(time - at)) == pytest.approx(at)
+    assert end - at > trim_step_burst.SETTLE_S
+
+
+def test_freeze_is_released_before_the_first_bit():
+    print("freeze's source turns freeze off before the coarse burst's first bit")
+    waves = trim_step_burst.coarse_source_waves(1.8)
+    release = [time for time, level in waves["freeze_src"] if level > 0.9]
+    assert release and max(release) < trim_step_burst.burst_start() - 4e-9
+
+
+def test_coarse_code_placed_from_the_calibration_frequency():
+    print("A at 681.5 MHz at code 40 places code 25, a slower A a higher code")
+    assert trim_step_burst.coarse_of(681.5e6) == 25
+    assert trim_step_burst.coarse_of(646.7e6) == 34
+    assert trim_step_burst.coarse_of(625e6) == trim_step_burst.CALIBRATION_CODE
+    for bad in (0.0, -1e6, float("nan")):
+        with pytest.raises(BurstError):
+            trim_step_burst.coarse_of(bad)
+
+
+def test_calibration_frequency_of_a_known_clock():
+    print("a 625 MHz clock after a slow first period reads 625 MHz; a short record fails")
+    time = np.arange(0.0, trim_step_burst.STEP_STOP_S, 10e-12)
+    phase = np.where(time < 2e-9, time / 4e-9, 0.5 + (time - 2e-9) * 625e6)
+    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))
+    table = {"time": time, "clk_a": wave}
+    assert trim_step_burst.calibration_frequency(table, 1.8) == pytest.approx(625e6, rel=1e-4)
+    assert trim_step_burst.calibration_frequency(table, 1.8, trim_step_burst.STEP_PERIODS) == pytest.approx(
+        625e6, rel=1e-4)
+    short = time < 7e-9
+    with pytest.raises(MeasureError):
+        trim_step_burst.calibration_frequency({"time": time[short], "clk_a": wave[short]}, 1.8)
+
+
+def test_step_record_holds_enough_periods_at_590_mhz():
+    print("the step runs hold eight whole periods of a clock 5.6 % under 625 MHz")
+    time = np.arange(0.0, trim_step_burst.STEP_STOP_S, 10e-12)
+    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * 590e6 * time)))
+    found = trim_step_burst.calibration_frequency({"time": time, "clk_a": wave}, 1.8, trim_step_burst.STEP_PERIODS)
+    assert found == pytest.approx(590e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("step", ["place", "equivalent", "nostep"])
+def test_burst_stages_quit_without_their_inputs(tmp_path, capsys, step):
+    print(f"stage {step} in an empty folder writes a script that only quits")
+    assert trim_step_burst.stage(step, tmp_path, 1.8) == 1
+    script = trim_step_burst.STEP_SCRIPT if step == "place" else trim_step_burst.BURST_SCRIPT
+    assert (tmp_path / script).read_text().split("\n")[2] == "quit"
+    assert f"error: trim_step_burst stage {step}" in capsys.readouterr().out
+
+
+def test_equivalent_stage_quits_on_a_garbled_step_table(tmp_path, capsys):
+    print("a step table with text in it stops the bench")
+    trim_step_burst.ngspice.save_state(tmp_path / trim_step_burst.STATE, {"coarse": 25, "calibration_hz": 681e6})
+    for name in trim_step_burst.STEP_CASES:
+        (tmp_path / f"{name}.txt").write_text("time v(clk_a)\n0 0\n1e-9 nan\n")
+    assert trim_step_burst.stage("equivalent", tmp_path, 1.8) == 1
+    assert "error: trim_step_burst stage equivalent" in capsys.readouterr().out
+
+
+def test_step_commands_run_a_at_three_settings():
+    print("the step runs hold A at the placed code, one code up and one trim code up")
+    settings = trim_step_burst.step_settings(25)
+    assert settings == {"step_base": (25, 31), "step_coarse": (26, 31), "step_trim": (25, 32)}
+    assert trim_step_burst.step_settings(127)["step_coarse"] == (127, 31)
+    lines = trim_step_burst.step_commands(25, 1.8)
+    assert sum(line.startswith("tran ") for line in lines) == len(trim_step_burst.STEP_CASES)
+    assert "alter @v_code_src1[pwl] = [ 0 1.8 1.00000e-09 1.8 1.05000e-09 1.8 ]" in lines
+
+
+def test_burst_commands_run_every_case_at_the_placed_code():
+    print("the trim cases run at the placed code, then the coarse cases at full rate with the step on one edge")
+    lines = trim_step_burst.burst_commands(25, trim_step_burst.CASES, 1.8, 2, trim_step_burst.COARSE_CASES)
+    assert [line for line in lines if line.startswith("alter @v_code_src")][:2] == [
+        "alter @v_code_src0[pwl] = [ 0 0.0 1.00000e-09 0.0 1.05000e-09 0.0 ]",
+        "alter @v_code_src1[pwl] = [ 0 1.8 1.00000e-09 1.8 1.05000e-09 1.8 ]"]
+    runs = len(trim_step_burst.CASES) + len(trim_step_burst.COARSE_CASES)
+    assert sum(line.startswith("tran ") for line in lines) == runs
+    assert sum(line.startswith("alter @v_trim_src") for line in lines) == 6 * runs
+    assert sum(line.startswith("alter @v_trim_b_src") for line in lines) == 6 * (1 + len(trim_step_burst.COARSE_CASES))
+    half = lines.index("alter @v_half[dc] = 0")
+    assert half > max(index for index, line in enumerate(lines) if "wrdata settled.txt" in line)
+
+    # code 25 to 26 and trims 31 to 30, all on the step's edge
+    up = lines[lines.index(next(line for line in lines if "wrdata coarse_held.txt" in line)):]
+    step = f"{trim_step_burst.coarse_step_time():.5e}"
+    assert f"alter @v_code_src0[pwl] = [ 0 0.0 {step} 0.0 {float(step) + 50e-12:.5e} 1.8 ]" in up
+    assert f"alter @v_code_src1[pwl] = [ 0 1.8 {step} 1.8 {float(step) + 50e-12:.5e} 0.0 ]" in up
+    assert f"alter @v_trim_b_src0[pwl] = [ 0 0.0 {step} 0.0 {float(step) + 50e-12:.5e} 1.8 ]" in up
+    with pytest.raises(BurstError):
+        trim_step_burst.burst_commands(25, trim_step_burst.CASES, 1.8, None, trim_step_burst.COARSE_CASES)
+
+
+def test_edges_before_drop_the_run_on_after_the_data():
+    print("an edge that a faster clock fits in after the data is dropped, a lost one inside still fails")
+    reference = np.arange(1, 40) * 0.8e-9
+    faster = reference * 0.99
+    faster = np.append(faster, faster[-1] + 0.79e-9)
+    cut_reference, cut_faster = trim_step_burst.edges_before(reference, faster, 20.1e-9)
+    assert cut_reference.size == cut_faster.size == 25
+    assert edge_shift(cut_reference, cut_faster, 0.0) == pytest.approx(0.01 * 20e-9)
+    swapped_faster, swapped_reference = trim_step_burst.edges_before(faster, reference, 20.1e-9)
+    assert swapped_faster.size == swapped_reference.size == 25
+    lost = np.delete(faster, 10)
+    with pytest.raises(BurstError):
+        edge_shift(*trim_step_burst.edges_before(reference, lost, 20.1e-9), 0.0)
+    with pytest.raises(BurstError):
+        trim_step_burst.edges_before(reference, faster, 0.5e-9)
