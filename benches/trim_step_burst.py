@@ -55,13 +55,16 @@ FREEZE_DELAY_S = 1e-9
 COARSE_STEP_DELAY_S = 2 * REFERENCE_PERIOD_S
 # 12 bits, so that a run of seven ones starts as the step lands
 LEAD_RUNS = (1, 1, 1, 1, 1, 1, 2, 2, 1, 1)
-# The bias lines settle to 0.2 % of a coarse step within 300 ns at tt, so the
-# runs of seven after the step cover the whole transient and its end value.
+# The bias lines settle to 0.2 % of a coarse step within 300 ns at tt, and
+# the shift grows by 0.2 ps or less over the last 50 ns at every corner, so
+# the runs of seven after the step cover the whole transient and its end value.
 SETTLE_S = 300e-9
 COARSE_TRIM = 31
+# Both directions run, because which of them shifts the clock more changes with the corner.
 COARSE_CASES = {"coarse_held": 0, "coarse_up": 1, "coarse_down": -1}
-# A held open at the placed code, one code up and one trim code up, for the
-# move-back equivalent. Eight periods measure a 0.3 % step to about 1 %.
+# A held open at the placed code, one code up and one trim code up, each from
+# its own operating point, for the move-back equivalent. Eight periods read a
+# step of 0.3 % to far better than the rounding needs.
 STEP_CASES = ("step_base", "step_coarse", "step_trim")
 STEP_STOP_S = 18.5e-9
 STEP_PERIODS = 8
@@ -216,10 +219,6 @@ def step_waves(before, after, width, at_s, vdd):
     return waves
 
 
-def trim_waves(before, after, at_s, vdd):
-    return step_waves(before, after, 6, at_s, vdd)
-
-
 def register_sources(port, before, after, at_s, vdd):
     """Bits of one register through inverters, each from its own stepping source."""
     source, width = PORTS[port]
@@ -234,10 +233,6 @@ def register_alters(port, before, after, at_s, vdd):
     source, width = PORTS[port]
     return [f"alter @v_{source}{bit}[pwl] = [ {wave} ]"
             for bit, wave in enumerate(step_waves(before, after, width, at_s, vdd))]
-
-
-def trim_sources(before, after, at_s, vdd):
-    return register_sources("trim_a", before, after, at_s, vdd)
 
 
 def common(coarse, vdd):
@@ -306,7 +301,7 @@ def deck(vdd, folder):
     The calibration runs on the burst's own circuit, so the bursts follow in
     the same ngspice process and one reading of the models.
     """
-    lines = common(CALIBRATION_CODE, vdd) + trim_sources(TRIM_BEFORE, TRIM_BEFORE, step_time(), vdd)
+    lines = common(CALIBRATION_CODE, vdd) + register_sources("trim_a", TRIM_BEFORE, TRIM_BEFORE, step_time(), vdd)
     lines += [f"v_{name} {name} 0 pwl({points_text(points)})" for name, points in calibration_waves(vdd).items()]
     lines += [f"v_half half 0 {vdd}", "v_hold_b hold_b 0 0"]
     # data through a CMOS driver with real edges
@@ -359,6 +354,7 @@ def burst_commands(coarse, cases, vdd, equivalent=None, coarse_cases=None):
     lines += [f"alter @v_{name}[pwl] = [ {points_text(points)} ]" for name, points in coarse_source_waves(vdd).items()]
     _, end = runs_pwl(coarse_runs(), vdd, start_s=burst_start(), ui_s=FULL_UI_S)
     at = coarse_step_time()
+    # Keep the 10 ps step: at 25 ps the shift read 7.6 ps larger at tt, and noisy.
     for name, direction in coarse_cases.items():
         code, trim = coarse_codes(coarse, equivalent, direction)
         lines += register_alters("code", coarse, code, at, vdd)
