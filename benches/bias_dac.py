@@ -9,10 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import ngspice  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 OUTPUTS = ("rep", "a", "b", "mux")
 TABLE_CODES = (0, 1, 63, 64, 127)

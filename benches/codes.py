@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 COARSE_BITS = 7
 TRIM_BITS = 6

@@ -6,11 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 INPUTS = ("clk_rep", "clk_a", "clk_b")
 FREQUENCIES = (625e6, 750e6, 900e6)

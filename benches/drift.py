@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice, trim  # noqa: E402
+from benches import trim  # noqa: E402
 from model import oscillator  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 # Supply (V) and temperature (C) of the extremes and of the point halfway.
 # Every stop is taken at one of these, where a fit holds. The period of a

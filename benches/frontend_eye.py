@@ -12,8 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import far_end, ngspice  # noqa: E402
+from benches import far_end  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 CHANNEL = ROOT / "channel" / "channel.spice"
 IDLE = 2e-9

@@ -16,9 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import far_end, ngspice  # noqa: E402
-from benches import sampler_setup_hold  # noqa: E402
+from benches import far_end, sampler_setup_hold  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
+from spice.deck import (COUNT_DIVIDER_GATES, SOLVER, bias_load, level_sources,  # noqa: E402
+                        reference_sources)
 
 CHANNEL_NETLIST = ROOT / "channel" / "channel_fit.spice"
 LANE_NETLIST = ROOT / "lane" / "rx_lane.spice"
@@ -59,15 +61,6 @@ FREEZE_WIRE = "60f"
 START_S = 1e-9
 TAIL_S = {"half": 14e-9, "full": 14e-9}
 STEP_S = 10e-12
-
-# KLU takes about 14 % off the transient of a lane-size deck against the
-# default sparse solver, with edge times equal within 0.05 ps. Small decks
-# gain nothing, and .noise must keep the default solver. KLU can fail an
-# operating point that the default solver finds (a deck whose static pins
-# are tied through 0 V sources), and
-# ngspice then falls back to a transient ramp that runs for hours, so each
-# deck that uses it must be seen to converge at every corner.
-SOLVER = ".option klu"
 
 # The replica oscillator and count_divider carry no part of the clock or data
 # path and cost about a fifth of each time point, so they leave the decks. A
@@ -335,9 +328,7 @@ def measured_path(ports, body, ties):
 
 def stand_ins():
     """Diode on ic_rep and the count_divider's select gates, in place of the left-out blocks."""
-    # model_blocks imports this module, so it is read at the call
-    from benches import model_blocks
-    return (model_blocks.bias_load("ic_rep"), *model_blocks.COUNT_DIVIDER_GATES)
+    return (bias_load("ic_rep"), *COUNT_DIVIDER_GATES)
 
 
 def bus(prefix, width, value):
@@ -355,21 +346,6 @@ def code_levels(mode, codes):
             **bus("trim_a", TRIM_BITS, codes["trim_a"]),
             **bus("trim_b", TRIM_BITS, codes["trim_b"]),
             "half": mode.half, "hold_a": 0, "hold_b": 0, "sel0": 0, "sel1": 0}
-
-
-def reference_sources(names=("iref_dac", "iref_amp")):
-    """Bench reference currents, each with 1 Mohm and 0.5 pF across its source."""
-    lines = []
-    for name in names:
-        lines += [f"i_{name} vdd {name} 20u",
-                  f"r_{name} vdd {name} 1meg",
-                  f"c_{name} vdd {name} 0.5p"]
-    return "\n".join(lines)
-
-
-def level_sources(levels, vdd):
-    """Static control levels, one source a pin."""
-    return "\n".join(f"v_{pin} {pin} 0 {vdd if value else 0}" for pin, value in levels.items())
 
 
 def freeze_source(deck, vdd):
@@ -421,7 +397,7 @@ def deck_body(deck, codes, vdd, step_s=STEP_S, channel=CHANNEL_NETLIST, lane=LAN
         f".include {channel}",
         f"v_vdd vdd_source 0 {vdd}",
         "v_supply vdd_source vdd 0",
-        reference_sources(),
+        reference_sources(("iref_dac", "iref_amp")),
         level_sources(code_levels(mode, codes), vdd),
         freeze_source(deck, vdd),
         line_sources(deck),
@@ -461,14 +437,13 @@ def replica_body(codes, vdd, step_s=STEP_S, lane=LANE_NETLIST):
 
     levels = {**bus("code", COARSE_BITS, codes["coarse"]),
               **bus("trim_r", TRIM_BITS, codes["trim_r"]), "sel0": 0, "sel1": 0}
-    from benches import model_blocks
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
         "v_replica_supply vdd vdd_replica 0",
         reference_sources(("iref_dac",)),
         level_sources(levels, vdd),
         *joined(dac + loads),
-        *(model_blocks.bias_load(net) for net in outputs if net != "ic_rep"),
+        *(bias_load(net) for net in outputs if net != "ic_rep"),
         *joined(blocks),
         f".tran {step_s:.3g} {replica_stop_s():.4e} 0 {step_s:.3g}",
     ])

@@ -18,8 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import model_blocks, ngspice  # noqa: E402
+from benches import lane, model_blocks  # noqa: E402
 from model import clocking, eye, isi, measure, oscillator, pulse  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 BER = 1e-12
 SWING_PPD = 0.4
@@ -235,8 +236,6 @@ def lane_bench(mode, vdd, only=None):
     so it asks for its run slot before the clock path and sampler benches,
     which only the comparison needs and which run beside it.
     """
-    from benches import lane
-
     sweep = oscillator_sweep(vdd, log)
     codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
     runs = len(lane.decks(mode, only))

@@ -13,8 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import far_end, lane, ngspice, sampler_setup_hold, trim  # noqa: E402
+from benches import far_end, sampler_setup_hold, trim  # noqa: E402
 from model import block_measure, clocking, jitter, measure, oscillator  # noqa: E402
+from spice import ngspice  # noqa: E402
+from spice.deck import (COUNT_DIVIDER_GATES, SOLVER, bias_load, level_sources,  # noqa: E402
+                        reference_sources)
 
 STEP_S = 10e-12
 COARSE_BITS = 7
@@ -68,20 +71,6 @@ def code_levels(coarse, trims):
             **bus("trim_a", TRIM_BITS, trims["a"]), **bus("trim_b", TRIM_BITS, trims["b"])}
 
 
-def level_sources(levels, vdd):
-    """Static control levels from the logic, one source a pin."""
-    return "\n".join(f"v_{pin} {pin} 0 {vdd if value else 0}" for pin, value in levels.items())
-
-
-def reference_sources(names=("iref_dac",)):
-    """Bench reference currents, each with 1 Mohm and 0.5 pF across its source."""
-    lines = []
-    for name in names:
-        lines += [f"i_{name} vdd {name} 20u", f"r_{name} vdd {name} 1meg",
-                  f"c_{name} vdd {name} 0.5p"]
-    return "\n".join(lines)
-
-
 def step_source(pin, at, vdd, rising=True, edge=50e-12, resistance=1e3, wire="20f"):
     """A control pin that switches once, driven through a resistance with a real edge."""
     low, high = (0, vdd) if rising else (vdd, 0)
@@ -90,34 +79,6 @@ def step_source(pin, at, vdd, rising=True, edge=50e-12, resistance=1e3, wire="20
         f"v_{pin} {pin}_source 0 pwl(0 {low} {at * 1e12:.1f}p {low} {(at + ramp) * 1e12:.1f}p {high})",
         f"r_{pin} {pin}_source {pin} {resistance:g}",
         f"cw_{pin} {pin} 0 {wire}"])
-
-
-def bias_load(pin):
-    """Diode NMOS in place of a bias receiver that a deck leaves out."""
-    return (f"x_load_{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
-            "ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about the input diode of a bias receiver")
-
-
-# The count_divider's select gates on clk_a and clk_b at its own sizes, with
-# the selects that the lane ties (sel0 = sel1 = 0), stand in for the block
-# where a deck leaves it out. Single gates with source and drain at the rails
-# moved the sampling clock 1.4 ps against the data at tt.
-NFET = "sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98"
-PFET = "sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-COUNT_DIVIDER_GATES = (
-    f"x_count_a_na count_gated_a clk_a count_a_x1 0 {NFET}",
-    f"x_count_a_nb count_a_x1 0 count_a_x2 0 {NFET}",
-    f"x_count_a_nc count_a_x2 vdd 0 0 {NFET}",
-    f"x_count_a_pa count_gated_a clk_a vdd vdd {PFET}",
-    f"x_count_a_pb count_gated_a 0 vdd vdd {PFET}",
-    f"x_count_a_pc count_gated_a vdd vdd vdd {PFET}",
-    f"x_count_b_na count_gated_b clk_b count_b_x1 0 {NFET}",
-    f"x_count_b_nb count_b_x1 vdd count_b_x2 0 {NFET}",
-    f"x_count_b_nc count_b_x2 0 0 0 {NFET}",
-    f"x_count_b_pa count_gated_b clk_b vdd vdd {PFET}",
-    f"x_count_b_pb count_gated_b vdd vdd vdd {PFET}",
-    f"x_count_b_pc count_gated_b 0 vdd vdd {PFET}",
-)
 
 
 TRIMS_A = " ".join(f"trim_a{bit}" for bit in range(TRIM_BITS))
@@ -251,7 +212,7 @@ def clock_path_deck(mode, codes, bits, vdd):
     levels = {**code_levels(codes["coarse"], trims), "half": 1 if mode == "half" else 0,
               "hold_a": 0, "hold_b": 0}
     body = "\n".join([
-        lane.SOLVER,
+        SOLVER,
         f"v_vdd vdd 0 {vdd}",
         reference_sources(("iref_dac", "iref_amp")),
         level_sources(levels, vdd),
@@ -433,7 +394,7 @@ def replica_deck(coarse, vdd):
     levels = {**code_levels(coarse, trims), "sel0": 0, "sel1": 0}
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
-        reference_sources(),
+        reference_sources(("iref_dac",)),
         level_sources(levels, vdd),
         f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
@@ -510,7 +471,7 @@ def noise_deck(coarse, trim, vdd, lines, state):
     level = vdd if state == "fall" else 0.0
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
-        reference_sources(),
+        reference_sources(("iref_dac",)),
         level_sources(levels, vdd),
         f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",

@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice  # noqa: E402
 from benches import range as range_bench  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 STEP_FRACTION = 0.01
 STEP_AT_S = 12e-9

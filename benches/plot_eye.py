@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, ngspice  # noqa: E402
+from benches import lane  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 
 def main():

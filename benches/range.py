@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 OSCILLATORS = ("rep", "a", "b")
 CLOCKS = {"rep": "clk_rep", "a": "clk_a", "b": "clk_b"}

@@ -17,8 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import far_end, lane, ngspice  # noqa: E402
+from benches import far_end, lane  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
+from spice.deck import SOLVER, reference_sources  # noqa: E402
 
 BIT_RATE = 1.25e9
 UI = 1.0 / BIT_RATE
@@ -155,9 +157,9 @@ def lane_deck(found, vdd, supply, bits):
     # point and fell back to a slow transient ramp. Tied, it converges in one
     # dynamic gmin stepping at tt, slow and fast.
     return "\n".join([
-        ".option klu",
+        SOLVER,
         f"v_vdd vdd 0 {supply}",
-        lane.reference_sources(),
+        reference_sources(("iref_dac", "iref_amp")),
         f"v_freeze freeze_source 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)",
         f"r_freeze freeze_source freeze {lane.FREEZE_RESISTANCE:g}",
         f"cw_freeze freeze 0 {lane.FREEZE_WIRE} $ from the logic",

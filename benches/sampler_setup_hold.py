@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 CASES = ("setup_one", "setup_zero", "hold_one", "hold_zero")

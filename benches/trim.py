@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import codes, ngspice  # noqa: E402
+from benches import codes  # noqa: E402
 from model import measure, oscillator  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 STEP_S = 10e-12
 COARSE_BITS = 7

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ngspice
-from benches.ngspice import SimulationError
 from channel import rlgc
 from channel.make_ladder import NETLIST
+from spice import ngspice
+from spice.ngspice import SimulationError
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "channel"
 

@@ -8,8 +8,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = ["range", "model", "ripple", "trim", "drift", "lane", "sampler_setup_hold",
-           "trim_step_burst", "model_blocks", "osc_supply", "frontend_eye"]
+SCRIPTS = sorted(path.stem for path in (ROOT / "benches").glob("*.py") if path.stem != "__init__")
+
+
+def test_every_signoff_bench_is_listed():
+    print(f"bench imports: {len(SCRIPTS)} bench modules")
+    for script in ("range", "model", "ripple", "trim", "drift", "lane", "sampler_setup_hold",
+                   "trim_step_burst", "model_blocks", "osc_supply", "frontend_eye", "demux_capture"):
+        assert script in SCRIPTS
 
 
 @pytest.mark.parametrize("script", SCRIPTS)

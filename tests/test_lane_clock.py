@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from benches import lane, ngspice
+from benches import lane
 from model.measure import MeasureError
+from spice import ngspice
 
 VDD = 1.8
 MID = VDD / 2

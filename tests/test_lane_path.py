@@ -3,8 +3,10 @@
 import numpy as np
 import pytest
 
-from benches import lane, model_blocks, ngspice
+from benches import lane
 from model.measure import MeasureError
+from spice import ngspice
+from spice.deck import bias_load
 
 VDD = 1.8
 CODES = {"coarse": 31, "trim_r": 20, "trim_a": 20, "trim_b": 20}
@@ -92,7 +94,7 @@ def test_deck_has_the_measured_path_and_stand_ins(mode):
     assert not any("rx_lane" in line for line in lines)
     for stand_in in lane.stand_ins():
         assert stand_in in lines
-    assert model_blocks.bias_load("ic_rep") in lines
+    assert bias_load("ic_rep") in lines
     for name in ("cw_ic_rep", "cw_clk_a", "cw_clk_b", "cw_ck", "cw_ckb", "cw_dd", "cw_wck",
                  "cw_q0", "cw_q7", "xdac", "xosc", "xmux", "xbuf", "xword"):
         assert name in names

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import ngspice
+from spice import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 HOLDER = """
 import sys
 sys.path.insert(0, sys.argv[1])
-from benches import ngspice
+from spice import ngspice
 folder, core_count, memory, size = sys.argv[2], int(sys.argv[3]), float(sys.argv[4]), float(sys.argv[5])
 slots = ngspice.Slots(folder, core_count=core_count, memory_gb=lambda: memory, reserve_gb=0.0,
                       log=lambda text: print("wait", text, flush=True))

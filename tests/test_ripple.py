@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from benches import ngspice, ripple
+from benches import ripple
 from model.measure import MeasureError
+from spice import ngspice
 
 VDD = 1.8
 MID = VDD / 2

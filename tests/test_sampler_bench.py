@@ -5,10 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from benches import ngspice
 from benches import sampler_setup_hold as bench
 from benches.sampler_setup_hold import CQ_GROWTH, BracketError, bisect_many, captured_right
 from model.measure import MeasureError
+from spice import ngspice
 
 VDD = 1.8
 PERIOD = bench.PERIOD

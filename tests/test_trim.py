@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from benches import drift, ngspice, trim
+from benches import drift, trim
 from model import oscillator
+from spice import ngspice
 
 NOMINAL = 625e6
 

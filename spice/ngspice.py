@@ -1,4 +1,4 @@
-"""ngspice runner for the lane benches"""
+"""ngspice runner and run-slot queue"""
 
 import fcntl
 import json

@@ -1,0 +1,1 @@
+"""ngspice runs and shared deck lines"""
