@@ -43,6 +43,11 @@ def clock_buffer_check():
     return values
 
 
+def pattern():
+    """PRBS7 bits after seed 0x7F."""
+    return measure.prbs7(BITS, seed_first=False)
+
+
 def data_source(bits, first_edge, vdd):
     """PWL source for the pattern, one bit a UI, starting low."""
     points = [(0.0, 0.0)]
@@ -91,7 +96,7 @@ def main(argv):
     # pattern centred on the ck edges at the pins
     print(f"demux capture at {corner}: {BITS} PRBS7 bits at 1.25 Gb/s"
           + (f", word divider started in state {state}" if state is not None else ""), flush=True)
-    sent = measure.prbs7(BITS)
+    sent = pattern()
     first_edge = CLOCK_START + START_EDGES * PERIOD + buffer_delay - UI / 2
     stop = first_edge + BITS * UI + FLUSH
     names = vectors()

@@ -1,7 +1,16 @@
 """Far-end burst source"""
 
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+# Put the root first even when PYTHONPATH holds it, because benches/model.py
+# would otherwise hide the model package.
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
 
 # Levels are open-circuit values behind 50 ohm a side, so a 100 ohm
 # differential load sees half the open-circuit swing.
@@ -10,7 +19,6 @@ COMMON_MODE = 1.3
 EDGE_20_80 = 80e-12
 SOURCE_RESISTANCE = 50.0
 
-PRBS7_SEED = (1, 1, 1, 1, 1, 1, 1)
 PRBS7_PERIOD = 127
 PREAMBLE_LENGTH = 16
 
@@ -30,19 +38,6 @@ class Burst:
     pwl: Pwl
     bits: list          # (nominal start time, bit)
     prbs_start: int     # index of the first PRBS7 bit in bits
-
-
-def prbs7(count, seed=PRBS7_SEED):
-    """PRBS7 of x^7 + x^6 + 1: b[n] = b[n-6] xor b[n-7], the seed gives b[0..6]."""
-    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
-        raise ValueError(f"PRBS7 length must be a whole number >= 0, not {count!r}")
-    seed = [int(bit) for bit in seed]
-    if len(seed) != 7 or any(bit not in (0, 1) for bit in seed) or not any(seed):
-        raise ValueError("PRBS7 seed must be seven bits, not all zero")
-    bits = list(seed)
-    while len(bits) < count:
-        bits.append(bits[-6] ^ bits[-7])
-    return bits[:count]
 
 
 def preamble(length=PREAMBLE_LENGTH):
@@ -126,6 +121,6 @@ def burst(bit_rate, idle, start=0.0, periods=1, margin=8, **options):
     if isinstance(margin, bool) or not isinstance(margin, int) or margin < 0:
         raise ValueError(f"margin must be a whole number >= 0, not {margin!r}")
     header = preamble()
-    sequence = header + prbs7(periods * PRBS7_PERIOD + margin)
+    sequence = header + measure.prbs7(periods * PRBS7_PERIOD + margin, seed_first=True).tolist()
     text, bits = pwl(bit_rate, sequence, idle, start, **options)
     return Burst(text, bits, len(header))

@@ -164,7 +164,7 @@ def prbs_bits(count):
     """PRBS7 with seed 0x7F, the seed's seven ones first."""
     if count <= 7:
         raise ValueError(f"a PRBS7 burst needs more than its 7 seed bits, not {count}")
-    return np.concatenate([np.ones(7, dtype=np.int8), measure.prbs7(count - 7)])
+    return measure.prbs7(count, seed_first=True)
 
 
 def burst_bits(preamble, inverted, count):

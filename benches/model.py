@@ -125,7 +125,7 @@ def received_pulse(mode):
 
 def prbs_patterns():
     """PRBS7 and its inverse, two periods each, so that runs of seven ones and zeros both occur."""
-    bits = measure.prbs7(127 * PRBS_PERIODS)
+    bits = measure.prbs7(127 * PRBS_PERIODS, seed_first=False)
     return [bits, 1 - bits]
 
 

@@ -140,20 +140,27 @@ def frequency_error_pct(time, value, level, target_hz, skip=0, min_periods=1):
     return 100.0 * (measured / target_hz - 1.0)
 
 
-def prbs7(count, seed=0x7F):
+def prbs7(count, *, seed_first, seed=0x7F):
     """PRBS7 (x^7 + x^6 + 1) bits as an int8 array.
 
-    Every bit obeys b[n] = b[n-6] xor b[n-7]. seed (1..127) holds the seven
-    bits before the first output, bit 6 the oldest, so seed 0x7F starts
-    0000001000001100.
+    Every bit obeys b[n] = b[n-6] xor b[n-7]. seed (1..127) holds seven bits,
+    bit 6 the oldest. With seed_first the sequence starts with those seven
+    bits, as the far-end source and the lane's bursts send it, so seed 0x7F
+    starts 1111111000000100. Without, it starts with the first bit after
+    them, 0000001000001100 for seed 0x7F.
     """
     count = _count(count, "count")
     if isinstance(seed, bool) or not isinstance(seed, Integral) or not 1 <= seed <= 127:
         raise MeasureError(f"seed must be an integer in 1..127, got {seed!r}")
+    if not isinstance(seed_first, bool):
+        raise MeasureError(f"seed_first must be True or False, got {seed_first!r}")
 
+    # the seed's bits, oldest first, then the register's new bits
     state = int(seed)
+    head = [(state >> shift) & 1 for shift in range(6, -1, -1)][:count] if seed_first else []
     bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
+    bits[:len(head)] = head
+    for index in range(len(head), count):
         new = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | new) & 0x7F
         bits[index] = new

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import far_end
+from model import measure
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "channel" / "far_end"
 RATE = 1.25e9
@@ -51,18 +52,6 @@ def crossing(t, wave, level, rising):
     return t[index - 1] + (t[index] - t[index - 1]) * (level - wave[index - 1]) / (wave[index] - wave[index - 1])
 
 
-def test_prbs7_period_and_balance():
-    print("checking PRBS7 period and weight")
-    sequence = far_end.prbs7(3 * 127)
-    assert sequence[:127] == sequence[127:254] == sequence[254:]
-    assert sum(sequence[:127]) == 64
-    for shift in range(1, 127):
-        assert sequence[:127] != sequence[shift:shift + 127]
-    for index in range(7, len(sequence)):
-        assert sequence[index] == sequence[index - 6] ^ sequence[index - 7]
-    assert sequence[:7] == list(far_end.PRBS7_SEED)
-
-
 def test_preamble():
     assert far_end.preamble() == [1, 0] * 8
 
@@ -73,7 +62,7 @@ def test_burst_sequence():
     bits = [bit for _, bit in burst.bits]
     assert burst.prbs_start == 16
     assert bits[:16] == far_end.preamble()
-    assert bits[16:] == far_end.prbs7(127 + 8)
+    assert bits[16:] == measure.prbs7(127 + 8, seed_first=True).tolist()
     times = np.array([time for time, _ in burst.bits])
     assert times[0] == pytest.approx(12e-9)
     assert np.allclose(np.diff(times), UI)
@@ -165,7 +154,6 @@ wrdata load.txt v(pad_p) v(pad_n)
 # lane deck plans
 
 from benches import lane  # noqa: E402
-from model import measure  # noqa: E402
 
 
 def runs_of_seven(bits):
@@ -186,9 +174,9 @@ def test_prbs_starts_with_its_seed():
     print("PRBS7 of the lane: the seed's seven ones, then x^7 + x^6 + 1, period 127")
     bits = lane.prbs_bits(140)
     assert list(bits[:14]) == [1] * 7 + [0] * 6 + [1]
-    assert np.array_equal(bits[7:], measure.prbs7(133))
+    assert np.array_equal(bits[7:], measure.prbs7(133, seed_first=False))
     assert np.array_equal(bits[127:134], np.ones(7))
-    assert np.array_equal(bits[:13], far_end.prbs7(13))
+    assert np.array_equal(bits, measure.prbs7(140, seed_first=True))
 
 
 @pytest.mark.parametrize("mode", ["half", "full"])

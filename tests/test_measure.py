@@ -134,9 +134,11 @@ def test_frequency_too_few_edges():
 
 # prbs7
 
-def test_prbs7_period_and_weight():
-    print("prbs7: period 127 with 64 ones")
-    bits = prbs7(3 * 127)
+@pytest.mark.parametrize("seed_first", [False, True])
+def test_prbs7_period_and_weight(seed_first):
+    print(f"prbs7: period 127 with 64 ones, seed first {seed_first}")
+    bits = prbs7(3 * 127, seed_first=seed_first)
+    assert bits.dtype == np.int8
     assert bits[:127].sum() == 64
     assert np.array_equal(bits[:127], bits[127:254])
     assert np.array_equal(bits[:127], bits[254:])
@@ -144,22 +146,59 @@ def test_prbs7_period_and_weight():
         assert not np.array_equal(bits[:127], bits[period:period + 127])
 
 
-def test_prbs7_recurrence_and_seed():
-    print("prbs7: recurrence, first bits from seed 0x7F, seeds as shifts")
-    bits = prbs7(300)
+@pytest.mark.parametrize("seed_first", [False, True])
+def test_prbs7_recurrence(seed_first):
+    print(f"prbs7: every bit is b[n-6] xor b[n-7], seed first {seed_first}")
+    bits = prbs7(300, seed_first=seed_first)
     assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
-    assert "".join(map(str, bits[:16])) == "0000001000001100"
-    assert np.array_equal(prbs7(16, seed=0x7F), bits[:16])
-    other = prbs7(127, seed=0x15)
+
+
+def test_prbs7_first_bits_of_both_conventions():
+    print("prbs7: seed 0x7F gives 0000001000001100 after the seed and its seven ones first")
+    assert "".join(map(str, prbs7(16, seed_first=False))) == "0000001000001100"
+    assert "".join(map(str, prbs7(16, seed_first=True))) == "1111111000000100"
+    assert np.array_equal(prbs7(16, seed_first=False, seed=0x7F), prbs7(16, seed_first=False))
+    assert "".join(map(str, prbs7(3, seed_first=True))) == "111"
+
+
+@pytest.mark.parametrize("seed", [0x7F, 0x15, 0x01, 0x40])
+def test_prbs7_seed_first_is_the_seed_then_the_sequence_after_it(seed):
+    print(f"prbs7: seed {seed:#04x} first, oldest bit first, then the bits after it")
+    first = prbs7(140, seed_first=True, seed=seed)
+    assert "".join(map(str, first[:7])) == format(seed, "07b")
+    assert np.array_equal(first[7:], prbs7(133, seed_first=False, seed=seed))
+
+
+def test_prbs7_seeds_are_shifts():
+    print("prbs7: another seed gives a shift of the same sequence")
+    bits = prbs7(300, seed_first=False)
+    other = prbs7(127, seed_first=False, seed=0x15)
     assert not np.array_equal(other, bits[:127])
     assert any(np.array_equal(other, bits[shift:shift + 127]) for shift in range(127))
 
 
-@pytest.mark.parametrize("count, seed", [(0, 1), (-1, 1), (10, 0), (10, 128), (10, 1.5), (2.0, 1)])
-def test_prbs7_bad_arguments(count, seed):
+@pytest.mark.parametrize("count, seed", [(0, 1), (-1, 1), (10, 0), (10, 128), (10, 1.5), (2.0, 1), (True, 1),
+                                         (10, True)])
+@pytest.mark.parametrize("seed_first", [False, True])
+def test_prbs7_bad_arguments(count, seed, seed_first):
     print(f"prbs7: bad count {count} or seed {seed} raises")
     with pytest.raises(MeasureError):
-        prbs7(count, seed)
+        prbs7(count, seed_first=seed_first, seed=seed)
+
+
+def test_prbs7_seed_convention_must_be_given():
+    print("prbs7: a call without seed_first raises")
+    with pytest.raises(TypeError):
+        prbs7(10)
+    with pytest.raises(TypeError):
+        prbs7(10, 0x7F)
+
+
+@pytest.mark.parametrize("seed_first", [None, 1, "yes"])
+def test_prbs7_seed_convention_must_be_a_flag(seed_first):
+    print(f"prbs7: seed_first {seed_first!r} raises")
+    with pytest.raises(MeasureError):
+        prbs7(10, seed_first=seed_first)
 
 
 # sample_bits
@@ -216,7 +255,7 @@ def words_from_stream(stream, odd_first):
 
 def test_lane_bits_interleave():
     print("lane_bits: even-first and odd-first words give the stream back")
-    stream = prbs7(64)
+    stream = prbs7(64, seed_first=False)
     even_words = words_from_stream(stream, odd_first=False)
     odd_words = words_from_stream(stream, odd_first=True)
 
@@ -257,7 +296,7 @@ def test_lane_bits_garbled(words, order):
 
 def test_compare_bits_offsets():
     print("compare_bits: positive and negative offsets, errors counted")
-    sent = prbs7(400)
+    sent = prbs7(400, seed_first=False)
     match = compare_bits(sent[37:237], sent, 127)
     assert match == (0, 200, 37, None)
 
@@ -281,7 +320,7 @@ def test_compare_bits_offsets():
 
 def test_compare_bits_picks_interleaving():
     print("compare_bits: the right interleaving wins in both arrangements")
-    sent = prbs7(600)
+    sent = prbs7(600, seed_first=False)
     for odd_first, expected in ((True, "odd_first"), (False, "even_first")):
         words = words_from_stream(sent[40:40 + 8 * 40], odd_first)
         match = compare_bits(lane_bits(words), sent, 127)
@@ -290,14 +329,14 @@ def test_compare_bits_picks_interleaving():
 
 def test_compare_bits_inverted_fails():
     print("compare_bits: an inverted stream is a failure, not a match")
-    sent = prbs7(400)
+    sent = prbs7(400, seed_first=False)
     match = compare_bits(1 - sent[10:300], sent, 127)
     assert match.errors > 0.4 * match.bits
 
 
 def test_compare_bits_refuses_short_overlap():
     print("compare_bits: overlap shorter than min_bits raises")
-    sent = prbs7(200)
+    sent = prbs7(200, seed_first=False)
     with pytest.raises(MeasureError):
         compare_bits(sent[:100], sent, 127)
     with pytest.raises(MeasureError):
@@ -565,7 +604,7 @@ def test_path_delay_rejects_bad_input():
 
 def test_bits_to_lock_counts_from_the_first_sent_bit():
     print("bits to lock after two wrong bits and a late start")
-    sent = prbs7(160)
+    sent = prbs7(160, seed_first=False)
     received = sent[3:].copy()
     received[4] ^= 1
     received[6] ^= 1
@@ -576,7 +615,7 @@ def test_bits_to_lock_counts_from_the_first_sent_bit():
 
 def test_bits_to_lock_clean_stream():
     print("bits to lock with leading idle bits and no error")
-    sent = prbs7(160)
+    sent = prbs7(160, seed_first=False)
     received = np.concatenate([[0, 0, 0], sent])
     match = compare_bits(received, sent, 127)
     assert bits_to_lock(received, sent, match) == 0
@@ -586,7 +625,7 @@ def test_bits_to_lock_clean_stream():
 
 def test_bits_to_lock_rejects_bad_input():
     print("bits to lock with a missing stream")
-    sent = prbs7(160)
+    sent = prbs7(160, seed_first=False)
     match = compare_bits({"even_first": sent}, sent, 127)
     with pytest.raises(MeasureError):
         bits_to_lock({"odd_first": sent}, sent, match)

@@ -7,7 +7,6 @@ import pytest
 
 from benches import demux_capture, far_end, lane
 from benches import model as model_bench
-from model import measure
 
 # First bits of each sequence as the benches send them, and a digest of the
 # whole sequence, so that a change of seed, seed position, length or
@@ -27,7 +26,7 @@ def digest(bits):
 
 def test_demux_capture_pattern():
     print("PRBS7 users: demux capture sends 96 bits after seed 0x7F")
-    sent = measure.prbs7(demux_capture.BITS)
+    sent = demux_capture.pattern()
     assert demux_capture.BITS == 96
     assert text(sent) == SEED_AFTER
     assert digest(sent) == "932e57cbe623690d"
