@@ -368,22 +368,13 @@ def runs_of(bits, length):
 
 # sampler aperture
 
-# Source offsets (s) of the sampler bench, whose clock reaches the pins about
-# 200 ps after its data. Each bracket spans -100 to +400 ps of setup or
-# -300 to +200 ps of hold at the pins, and is halved 7 times to 4 ps.
-APERTURE_BRACKETS = {"setup_one": (-325e-12, 175e-12), "setup_zero": (-325e-12, 175e-12),
-                     "hold_one": (-100e-12, 400e-12), "hold_zero": (-100e-12, 400e-12)}
-APERTURE_STEPS = 7
-
-
 def sampler_aperture(log=log):
     """Setup and hold (s) at the sampler pins for each captured polarity, by the sampler bench."""
-    log(f"sampler setup and hold, {APERTURE_STEPS} bisection steps in one run")
-    bench = sampler_setup_hold.Bench(log)
-    passing = bench.run(APERTURE_BRACKETS, APERTURE_STEPS)
+    usage = {}
+    found = sampler_setup_hold.setup_hold(log, usage)
     with CPU_LOCK:
-        CPU_S["sampler"] += bench.cpu_s
-    return sampler_setup_hold.aperture(passing)
+        CPU_S["sampler"] += usage["cpu_s"]
+    return found
 
 
 # supply sensitivity

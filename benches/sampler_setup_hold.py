@@ -48,6 +48,13 @@ BRACKET = {"setup_one": (-700e-12, 700e-12), "setup_zero": (-700e-12, 700e-12),
 REFERENCE = {case: high for case, (_, high) in BRACKET.items()}
 STEPS = 11
 
+# The lane benches judge their margins against a narrower search. Each
+# bracket spans -100 to +400 ps of setup or -300 to +200 ps of hold at the
+# pins, and is halved 7 times to 4 ps.
+APERTURE_BRACKETS = {"setup_one": (-325e-12, 175e-12), "setup_zero": (-325e-12, 175e-12),
+                     "hold_one": (-100e-12, 400e-12), "hold_zero": (-100e-12, 400e-12)}
+APERTURE_STEPS = 7
+
 APERTURE_LIMIT_PS = 120.0
 CQ_GROWTH = 0.10
 
@@ -422,9 +429,17 @@ def aperture(passing):
             "hold": {"one": passing["hold_one"], "zero": passing["hold_zero"]}}
 
 
-def setup_hold(brackets=BRACKET, steps=STEPS, say=print):
-    say(f"sampler setup and hold, {steps} bisection steps in one run")
-    return aperture(Bench(say).run(brackets, steps))
+def setup_hold(say=print, usage=None):
+    """Setup and hold (s) at the pins keyed by polarity, by the search that every lane margin is judged against.
+
+    usage, a dict, receives the run's CPU seconds.
+    """
+    say(f"sampler setup and hold, {APERTURE_STEPS} bisection steps in one run")
+    bench = Bench(say)
+    passing = bench.run(APERTURE_BRACKETS, APERTURE_STEPS)
+    if usage is not None:
+        usage["cpu_s"] = bench.cpu_s
+    return aperture(passing)
 
 
 def main():

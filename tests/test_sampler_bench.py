@@ -157,8 +157,9 @@ def test_offset_outside_a_slot_fails(case, offset):
         bench.data_points(case, [offset], VDD)
 
 
-def test_brackets_fit_the_slots():
-    for case, (low, high) in bench.BRACKET.items():
+@pytest.mark.parametrize("brackets", ["BRACKET", "APERTURE_BRACKETS"])
+def test_brackets_fit_the_slots(brackets):
+    for case, (low, high) in getattr(bench, brackets).items():
         bench.data_points(case, [low, high], VDD)
 
 
@@ -327,3 +328,65 @@ def test_failed_stage_writes_a_script_that_quits(tmp_path, capsys):
     assert bench.stage(tmp_path) == 1
     assert "quit" in (tmp_path / bench.COMMANDS).read_text()
     assert capsys.readouterr().out.startswith("error: sampler stage")
+
+
+# one search for every lane margin
+
+# passing offsets at the pins, unequal so that a swapped case shows
+PASSING = {"setup_one": 31e-12, "setup_zero": 37e-12, "hold_one": 11e-12, "hold_zero": 17e-12}
+APERTURE = {"setup": {"one": 31e-12, "zero": 37e-12}, "hold": {"one": 11e-12, "zero": 17e-12}}
+
+
+class RecordingBench:
+    """Sampler bench that records each search and answers PASSING without a simulation."""
+
+    searches = []
+
+    def __init__(self, say=print, name="sampler_setup_hold"):
+        self.cpu_s = 0.0
+
+    def run(self, brackets, steps=bench.STEPS):
+        RecordingBench.searches.append(({case: tuple(brackets[case]) for case in bench.CASES}, steps))
+        self.cpu_s += 42.0
+        return dict(PASSING)
+
+
+@pytest.fixture
+def recording(monkeypatch):
+    RecordingBench.searches = []
+    monkeypatch.setattr(bench, "Bench", RecordingBench)
+    return RecordingBench.searches
+
+
+def test_search_of_the_lane_margins(recording):
+    print("sampler search: the lane margins' search runs the aperture brackets and steps once")
+    usage = {}
+    assert bench.setup_hold(lambda text: None, usage) == APERTURE
+    assert recording == [(bench.APERTURE_BRACKETS, bench.APERTURE_STEPS)]
+    assert usage == {"cpu_s": 42.0}
+    assert bench.APERTURE_STEPS == 7
+    assert bench.APERTURE_BRACKETS["setup_one"] == (-325e-12, 175e-12)
+    assert bench.APERTURE_BRACKETS["hold_zero"] == (-100e-12, 400e-12)
+
+
+def test_model_bench_and_lane_entry_run_the_same_search(recording, monkeypatch, tmp_path):
+    print("sampler search: the model bench and the lane's own entry point take the same search")
+    from benches import lane, model_blocks
+
+    # model bench, with its CPU tally
+    before = model_blocks.CPU_S["sampler"]
+    assert model_blocks.sampler_aperture(lambda text: None) == APERTURE
+    assert model_blocks.CPU_S["sampler"] - before == 42.0
+
+    # lane entry point without decks, returning the aperture it was given
+    monkeypatch.setattr(lane, "decks", lambda mode, only=None: [])
+    monkeypatch.setattr(lane, "logic_stop_delay", lambda: 0.0)
+    monkeypatch.setattr(lane, "simulate_replica", lambda *args: {"power_w": 0.0, "cpu_s": 0.0})
+    monkeypatch.setattr(lane, "summarise", lambda mode, results, aperture, replica, stop: aperture)
+    monkeypatch.setattr(ngspice, "corner_vdd", lambda: VDD)
+    monkeypatch.setattr(ngspice, "corner_files", lambda: (None, None, tmp_path))
+    codes = {"coarse": 31, "trim_r": 21, "trim_a": 21, "trim_b": 21}
+    assert lane.run("half", codes, log=lambda text: None) == APERTURE
+
+    assert len(recording) == 2
+    assert recording[0] == recording[1] == (bench.APERTURE_BRACKETS, bench.APERTURE_STEPS)
