@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 PERIOD = 1.6e-9
@@ -42,6 +41,11 @@ def clock_buffer_check():
             print(f"{name}_ps = {values[name] * 1e12:.1f}")
     print(f"skew_max_ps = {max(abs(values['skew_rise']), abs(values['skew_fall'])) * 1e12:.1f}")
     return values
+
+
+def pattern():
+    """PRBS7 bits after seed 0x7F."""
+    return measure.prbs7(BITS, seed_first=False)
 
 
 def data_source(bits, first_edge, vdd):
@@ -92,7 +96,7 @@ def main(argv):
     # pattern centred on the ck edges at the pins
     print(f"demux capture at {corner}: {BITS} PRBS7 bits at 1.25 Gb/s"
           + (f", word divider started in state {state}" if state is not None else ""), flush=True)
-    sent = measure.prbs7(BITS)
+    sent = pattern()
     first_edge = CLOCK_START + START_EDGES * PERIOD + buffer_delay - UI / 2
     stop = first_edge + BITS * UI + FLUSH
     names = vectors()

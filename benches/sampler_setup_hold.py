@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from benches import ngspice  # noqa: E402
 from model import measure  # noqa: E402
+from spice import ngspice  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 CASES = ("setup_one", "setup_zero", "hold_one", "hold_zero")
@@ -47,6 +47,13 @@ BRACKET = {"setup_one": (-700e-12, 700e-12), "setup_zero": (-700e-12, 700e-12),
            "hold_one": (-500e-12, 900e-12), "hold_zero": (-500e-12, 900e-12)}
 REFERENCE = {case: high for case, (_, high) in BRACKET.items()}
 STEPS = 11
+
+# The lane benches judge their margins against a narrower search. Each
+# bracket spans -100 to +400 ps of setup or -300 to +200 ps of hold at the
+# pins, and is halved 7 times to 4 ps.
+APERTURE_BRACKETS = {"setup_one": (-325e-12, 175e-12), "setup_zero": (-325e-12, 175e-12),
+                     "hold_one": (-100e-12, 400e-12), "hold_zero": (-100e-12, 400e-12)}
+APERTURE_STEPS = 7
 
 APERTURE_LIMIT_PS = 120.0
 CQ_GROWTH = 0.10
@@ -422,9 +429,17 @@ def aperture(passing):
             "hold": {"one": passing["hold_one"], "zero": passing["hold_zero"]}}
 
 
-def setup_hold(brackets=BRACKET, steps=STEPS, say=print):
-    say(f"sampler setup and hold, {steps} bisection steps in one run")
-    return aperture(Bench(say).run(brackets, steps))
+def setup_hold(say=print, usage=None):
+    """Setup and hold (s) at the pins keyed by polarity, by the search that every lane margin is judged against.
+
+    usage, a dict, receives the run's CPU seconds.
+    """
+    say(f"sampler setup and hold, {APERTURE_STEPS} bisection steps in one run")
+    bench = Bench(say)
+    passing = bench.run(APERTURE_BRACKETS, APERTURE_STEPS)
+    if usage is not None:
+        usage["cpu_s"] = bench.cpu_s
+    return aperture(passing)
 
 
 def main():
