@@ -267,6 +267,24 @@ Clock path CPU spent reading the models
 Lane deck queued behind its own clock path
    The clock path and sampler runs were submitted just after the lane deck, and the clock path took its queue ticket first because the deck's text takes longer to build. The lane bench now submits them only once every deck run holds a ticket.
 
+Half-rate run-out short of the worst word alignment
+   The word that holds a deck's last bit leaves wck (bits left to fill its word) x UI plus 6.5 to 6.9 ns after that bit on the 48-bit decks (7.2 ns at full rate and slow on the 32-bit decks). At slow with 7 bits left that is 12.4 ns, against the half-rate run-out of 12 ns, and one ck edge more or less in the gap moves the second burst's alignment. Both run-outs are now 14 ns, and the lane at tt gave identical figures (bench lane, build/sim/lane_tt_tail14).
+
+Clock run-on broke the coarse-step edge match
+   The first coarse-step run at tt stopped with 404 ck_rec edges against 405, because the stepped clock, about one trim step fast once settled, fitted one more edge into the 1.5 ns after the last bit. The comparison now ends halfway between the reference run's last edge before the end of the data and its next one, so an edge lost inside the burst still fails (bench trim_step_burst).
+
+Larger time step for the coarse-step runs
+   A 25 ps step halved the CPU of the 333 ns coarse-step runs but read 46.1 ps of shift against 38.4 ps at tt, with a noisy profile, and 50 ps read 57.3 ps. A 5 ps step read 38.5 ps, so the 10 ps step stays (bench trim_step_burst at tt).
+
+Benches and model imported each other
+   benches/lane.py read benches/model_blocks.py inside functions because model_blocks imported lane, and channel/simulate.py imported the ngspice runner from benches. The runner and the deck lines that both sides share now sit in spice/, below benches, model and channel, and tests/test_import_layers.py scans the lower packages for imports from above. The lane, clock-path, replica, ripple and code-search decks came out byte-identical, and the range and trim_step_burst benches at tt printed the same figures.
+
+Two PRBS7 seed conventions
+   benches/far_end.py sent the seed's seven ones first, model/measure.py started after the seed, and the lane added the ones by hand. One generator, measure.prbs7, now takes the seed's position as a required argument, and tests/test_prbs7_users.py pins every bench's sequence, which stayed bit for bit the same.
+
+Lane margins from two sampler searches
+   The lane bench's own entry point took setup and hold from the sampler bench's 11-step search over 700 ps, while the signoff lane benches used the 7-step brackets of the model stage. Both now run the one search defined in benches/sampler_setup_hold.py.
+
 Logic
 -----
 
@@ -290,3 +308,15 @@ Bench hung under a planted fault
 
 Oscillator model slow
    Calling the power function on every fdiv edge made the behavioural oscillators about four times slower. Periods are recomputed on code changes and every 0.5 us of drift.
+
+PRBS7 checker counted the burst gap
+   Dropping the lock at the first word after freeze still counted errors in every one of 32 two-burst runs at both rates (up to 44), because the word that holds the last bit and up to two gap words reach the checker before it acts on freeze. The checker now holds each word's count for three words and discards the held counts at the end of a burst. Two held words were enough on the bench's lane model but failed with a clock that stops 1 ns later, and three held up to a 10 ns stop. Errors in the last three words of a burst (up to 43 bits at 1.25 Gb/s) go uncounted (logic bench, cases prbs_bursts_half and prbs_bursts_full).
+
+Idle window alignments did not walk
+   Clearing the lane model after the reset gave a wck falling edge whenever the previous run had stopped with wck high, which moved the word domain's reset release by one byte, so the payload started at word bit 10 or 18 depending on the run before. The lane model is now cleared before the reset, and the idle window cases check on the received bits that the last bit met all 16 word positions and every position of the wck cycle.
+
+Idle edges raced wck
+   Idle edges 0.1 ns after a bit boundary coincided with the lane model's wck edges, which is a race in Icarus. Bit boundaries now sit 0.2 ns after a reference edge and idle edges 0.4 ns ahead of a bit boundary, so no idle edge meets a refclk, ck, wck or q edge.
+
+Lane model's clock ran on after freeze
+   The bench's lane model stopped ck 1.5 ns after freeze rose, but on the transistor lane the last ck edge came 0.34 ns (tt) and 0.60 ns (slow) after freeze at half rate and 1.46 ns (tt) and 1.23 ns (fast) at full rate, and at another phase of freeze against the ring it can come up to one ck edge earlier (benches lane and lane_full, clock_stop_after_freeze_ns). The model now takes no ck edge after freeze, which cut the worst margin of the last word at 28 bits and 1.25 Gb/s from 3.9 to 2.3 ns, still more than the 0.8 ns between ck edges.
