@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf eye bathtub training lane_sweep crossed clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed clean
 
 all: lane
 
@@ -60,6 +60,9 @@ osc_supply: venv
 
 clockbuf: venv
 	signoff sim signoff/lane.toml clockbuf_skew --corner $(CORNER)
+
+input_copy: venv
+	signoff sim signoff/lane.toml input_copy --corner $(CORNER)
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt

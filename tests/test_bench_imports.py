@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ["range", "model", "ripple", "trim", "drift", "lane", "sampler_setup_hold",
-           "trim_step_burst", "model_blocks", "osc_supply", "frontend_eye"]
+           "trim_step_burst", "model_blocks", "osc_supply", "frontend_eye", "input_copy"]
 
 
 @pytest.mark.parametrize("script", SCRIPTS)
