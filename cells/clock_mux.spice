@@ -67,12 +67,31 @@ xdcr_m vdd pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.
 cw_vbn_m vbn_m vss 12f $ 60 um
 cw_vbp_m vbp_m vss 12f $ 60 um
 
+* input inverter copies
+* The pair takes d and db through one inverter each into four units of gate
+* logic. Each copy is a quarter of that inverter driving one unit of the
+* logic's load, so the select starts from the edge that the oscillators see.
+* The plain gates below stand in for the logic's stacked gates, which load
+* less, so they are a tenth lighter, and the nmos is one model bin wider than
+* a quarter. Both keep the copy within 3 ps of the pair's inverter at every
+* corner (bench input_copy).
+xdin_n d_in db vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ quarter of the pair's, one bin wider
+xdin_p d_in db vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
+xdbin_n db_in d vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ quarter of the pair's, one bin wider
+xdbin_p db_in d vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
+xdl_n vss d_in vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.1455 as=1.1455 pd=8.48 ps=8.48 $ a unit of the pair's nmos gates less a tenth, less the select input
+xdl_p vdd d_in vdd vdd sky130_fd_pr__pfet_01v8 w=12.01 l=0.15 ad=3.4829 as=3.4829 pd=24.6 ps=24.6 $ a unit of the pair's pmos gates less a tenth, less the select input
+xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.1455 as=1.1455 pd=8.48 ps=8.48 $ a unit of the pair's nmos gates less a tenth, less the select input
+xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=12.01 l=0.15 ad=3.4829 as=3.4829 pd=24.6 ps=24.6 $ a unit of the pair's pmos gates less a tenth, less the select input
+xdj_n vss vss d_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the freeze latch's pass gate, off
+xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit of the freeze latch's pass gate, off
+
 * delayed select
-* d and db take equal paths so that the pass gates switch together. One
+* d_in and db_in take equal paths so that the pass gates switch together. One
 * stage of the three has half the current, which puts the switch in the middle
 * of the hand-over window.
-xsa0_n sa0 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the data
-xsa0_p sa0 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the data
+xsa0_n sa0 d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the input copy
+xsa0_p sa0 d_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the input copy
 xsad0_ps sad0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starving source, 1 starving unit
 xsad0_p sad0 sa0 sad0_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsad0_n sad0 sa0 sad0_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
@@ -89,8 +108,8 @@ xsa1_n sa1 sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsa1_p sa1 sad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the select edge
 xsa2_n sa2 sa1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gates
 xsa2_p sa2 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gates
-xsb0_n sb0 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the data
-xsb0_p sb0 db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the data
+xsb0_n sb0 db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the input copy
+xsb0_p sb0 db_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the input copy
 xsbd0_ps sbd0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starving source, 1 starving unit
 xsbd0_p sbd0 sb0 sbd0_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsbd0_n sbd0 sb0 sbd0_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay

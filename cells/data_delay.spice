@@ -1,15 +1,34 @@
 * Data delay
 .subckt data_delay d db dd vdd vss
 
-* gate multiplexer copy, ring leg on db, restart leg on d
-xgm_ap gm_pa db vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input, as the oscillator tap stage
+* input inverter copies
+* The pair takes d and db through one inverter each into four units of gate
+* logic. Each copy is a quarter of that inverter driving one unit of the
+* logic's load, so it has the pair's fanout and delay at a quarter of the load
+* on d and db. The plain gates below stand in for the logic's stacked gates,
+* which load less, so they are a tenth lighter, and the nmos is one model bin
+* wider than a quarter. Both keep the copy within 3 ps of the pair's inverter
+* at every corner (bench input_copy).
+xdin_n d_in db vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ quarter of the pair's, one bin wider
+xdin_p d_in db vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
+xdbin_n db_in d vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ quarter of the pair's, one bin wider
+xdbin_p db_in d vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
+xdl_n vss d_in vss vss sky130_fd_pr__nfet_01v8 w=3.53 l=0.15 ad=1.0237 as=1.0237 pd=7.64 ps=7.64 $ a unit of the pair's nmos gates less a tenth, less the multiplexer leg
+xdl_p vdd d_in vdd vdd sky130_fd_pr__pfet_01v8 w=10.33 l=0.15 ad=2.9957 as=2.9957 pd=21.24 ps=21.24 $ a unit of the pair's pmos gates less a tenth, less the multiplexer leg
+xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=3.53 l=0.15 ad=1.0237 as=1.0237 pd=7.64 ps=7.64 $ a unit of the pair's nmos gates less a tenth, less the multiplexer leg
+xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=10.33 l=0.15 ad=2.9957 as=2.9957 pd=21.24 ps=21.24 $ a unit of the pair's pmos gates less a tenth, less the multiplexer leg
+xdj_n vss vss d_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the freeze latch's pass gate, off
+xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit of the freeze latch's pass gate, off
+
+* gate multiplexer copy, ring leg on db_in, restart leg on d_in
+xgm_ap gm_pa db_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input, as the oscillator tap stage
 xgm_onp gate_out vss gm_pa vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gate switch, held on
 xgm_onn gate_out vdd gm_na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate switch, held on, standard threshold outside the ring
-xgm_an gm_na db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring input, standard threshold outside the ring
-xgm_rp gm_pr d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart input, loads d as db is loaded
+xgm_an gm_na db_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring input, standard threshold outside the ring
+xgm_rp gm_pr d_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart input, loads d_in as db_in is loaded
 xgm_offp gate_out vdd gm_pr vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart switch, held off
 xgm_offn gate_out vss gm_nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch, held off, standard threshold outside the ring
-xgm_rn gm_nr d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, standard threshold outside the ring
+xgm_rn gm_nr d_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, standard threshold outside the ring
 
 * oscillator clock buffer copy
 xcb1_n osc1 gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the first clock buffer
@@ -31,17 +50,15 @@ xmb2_p mux2 mux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 xfl_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ load of the full-rate delay input
 xfl_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load of the full-rate delay input
 
-* centring trim
-* One inverter pair moves the data 52 ps later at tt, which centres the
-* clock between the setup and hold margins of the lane at typical.
-xtrim1_n trim1 mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit inverter, sets the trim step
-xtrim1_p trim1 mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unit inverter, sets the trim step
-xtrim2_n trim2 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the bypass gate copy
-xtrim2_p trim2 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the bypass gate copy
+* centring load
+* The gate load below moves the data about 40 ps later at tt, which centres
+* the clock between the setup and hold margins of the lane at typical.
+xcl_centre_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three times the bypass driver's input, sets the centring
+xcl_centre_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ three times the bypass driver's input, sets the centring
 
 * full-rate bypass copy
-xbon_n bypass_out vdd trim2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate
-xbon_p bypass_out vss trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bypass pass gate
+xbon_n bypass_out vdd mux2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate
+xbon_p bypass_out vss mux2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bypass pass gate
 xboff_n bypass_out vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the idle delay pass gate
 xboff_p bypass_out vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the idle delay pass gate
 
