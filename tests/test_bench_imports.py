@@ -14,7 +14,8 @@ SCRIPTS = sorted(path.stem for path in (ROOT / "benches").glob("*.py") if path.s
 def test_every_signoff_bench_is_listed():
     print(f"bench imports: {len(SCRIPTS)} bench modules")
     for script in ("range", "model", "ripple", "trim", "drift", "lane", "sampler_setup_hold",
-                   "trim_step_burst", "model_blocks", "osc_supply", "frontend_eye", "demux_capture"):
+                   "trim_step_burst", "model_blocks", "osc_supply", "frontend_eye", "demux_capture",
+                   "input_copy"):
         assert script in SCRIPTS
 
 
