@@ -64,7 +64,7 @@ Low-threshold devices outside the gate stages
    The first clock tap, the clock_mux copies and data_delay's copy of the gate multiplexer used low-threshold NMOS. They now use standard devices, so low-threshold NMOS stays in the oscillators' gate-stage multiplexers alone.
 
 Clock slightly late in the eye
-   The first lane at tt (bench lane, case idle_short) had 0.55 UI of setup margin and 0.39 UI of hold margin, so the sampling edge sat about 65 ps late. One inverter pair in data_delay moves the data 52 ps later.
+   The first lane at tt (bench lane, case idle_short) had 0.55 UI of setup margin and 0.39 UI of hold margin, so the sampling edge sat about 65 ps late. One inverter pair in data_delay moves the data 52 ps later. The pair was later replaced by a gate load (see Centring inverter pair overshot).
 
 Starved ring gave no linear trim at slow
    Narrow 0.42/0.3 um starving units ran near triode at 625 MHz, so d ln f / d ln I was 0.27 at slow and 0.65 at fast, and no main trim weight met +11 % of span with 0.35 % steps. Wide short units (1.68/0.15 NMOS, 5.04/0.15 PMOS), stage switches sized to their current and larger gate multiplexers bring it to 0.48 to 0.60. The largest step is still 0.36 to 0.43 % (bench range), listed on signoff/pending.
@@ -119,6 +119,15 @@ Low-threshold ring devices for speed at slow
 
 Fixed drift allowance on a larger ring
    The drift bench loaded A with 0.54 fF a node, sized for the single ring, which slowed the four-unit ring by only 1.3 %. The bench now sizes the load on the ring it is given by a search at the middle condition (at most five runs, within 0.25 % of a 5 % slowing).
+
+Data and select ahead of the oscillators
+   The pair takes d and db through one 6.3/12.6 um inverter each into its four-unit gate logic, 61 to 74 ps from d at tt, 78 to 92 ps at slow and 41 to 62 ps at fast (bench input_copy). data_delay and the delayed select of clock_mux did not copy it, so the data and the select ran ahead of the oscillators by that inverter (design review R27). Both blocks now start with a quarter-size copy of the crossed inverters that drives one unit of the gate logic's load, which keeps the load on d and db small. In a lane run at slow the hold margin went from 0.379 to 0.454 UI and the hand-over window before the select from 138 to 218 ps.
+
+Input copies late against the pair
+   The first quarter-size copies, with plain gates equal to one unit of the gate logic as their load, ran 2 to 5 ps late at tt and up to 9 ps late at slow (bench input_copy), because plain gates load more than the logic's stacked gates and the narrow nmos falls in a slower model bin at slow and fast. A dummy load a tenth lighter, one off unit of the freeze latch's pass gate on d_in as in the pair, and a 1.72 um nmos bring the copies within 3.0, 1.1 and 2.1 ps of the pair at tt, slow and fast.
+
+Centring inverter pair overshot
+   With the input copy in data_delay the data came about 66 ps later at tt, and the 52 ps centring pair then put the clock early (setup 0.427 UI, hold 0.480 UI at tt). The pair was replaced by a gate load on the bypass driver copy, worth about 40 ps at tt. In lane runs on the 32-bit decks setup and hold are now 0.460 and 0.447 UI at tt, 0.453 and 0.454 UI at slow and 0.440 and 0.413 UI at fast.
 
 Bias and count divider
 ----------------------

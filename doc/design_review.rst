@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
+The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
 
 First review
 ------------
@@ -173,3 +173,58 @@ R17 to R24 come from a reading of the first transistor lane and of the changed c
      - Moderate
      - Open. Every repeat inside a bench was cut (one deck a mode, one ngspice process for the range, drift and trim-step runs, both clock paths in one run, the ripple and lane decks on the measured path, measured run-outs, models read with skywaterpdk), and steps of 15 and 20 ps were tried and rejected (the margins at slow moved by up to 12 ps). What is left is the rows' own coverage.
      - The clean-clone CI run timed at every landing (README). Listed on signoff/pending as ci_time, with attempts under doc/attempts/.
+
+Review of the calibrated lane
+-----------------------------
+
+R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, the pending list and the recorded attempts) and from a second reader's check of the burst-gap change that answers R25. R32 and R33 are open and name the test that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R27
+     - gated_osc_pair takes d and db through one inverter each (61 to 74 ps from d at tt, 78 to 92 ps at slow, with its load), which data_delay and the delayed select of clock_mux did not copy, so the hold margin at slow fell from 0.417 to 0.379 UI and the hand-over window before the select from 200 to 138 ps.
+     - Moderate
+     - A quarter-size copy of the pair's crossed inverters, driving one unit of the gate logic's load, at the inputs of data_delay and of clock_mux's delayed select. The copies track the pair within 3.0, 1.1 and 2.1 ps at tt, slow and fast. data_delay's centring inverter pair, which overshot once the data moved later, became a gate load on the bypass driver copy.
+     - Bench input_copy (copy against the pair at each corner) and the lane's margin rows and hand-over window: hold at slow 0.454 UI and the window before the select 218 ps in a lane run at slow on the 32-bit deck.
+   * - R28
+     - idle is sampled on the reference clock, so a coarse step can land 25.6 ns after idle was last seen high, inside the next burst (bits 4 to 12 at 625 Mb/s), while the trim move-back acts at once and the bias DAC's outputs settle over a few hundred nanoseconds.
+     - Serious
+     - Budgeted at 0.05 UI over a run of seven bits and shown on transistors. No circuit change was needed: the oscillators end about one trim step off once the code step less its 2-code move-back has settled, and ic_a and pref_a settle to 97 % in 200 ns.
+     - Bench trim_step_burst, one code up and one code down at bit 12 of a 625 Mb/s burst after a shortest gap, against the same burst without the step (row coarse_step_shift: 0.0240, 0.0171 and 0.0251 UI at tt, slow and fast in the bench's own runs).
+   * - R29
+     - min_gap_traffic hard-coded idle high for 14 half-rate bits, and its 2000-bit bursts at the new gap repeated every 128 reference periods, so it tested one idle phase and both its checks failed at the new timing.
+     - Moderate
+     - The case takes its gap, idle edges, mode and burst length from the case file and runs in both modes with 2001-bit bursts, so that the idle phase walks. A coarse step fails only when it lands more than 25.6 ns after idle was last sampled high.
+     - Logic bench cases min_gap_traffic_half (no coarse step, track_wait set) and min_gap_traffic_full (6 coarse steps, the latest 9.9 bits into the next burst, track_wait clear, A and B within 0.457 %).
+   * - R30
+     - The logic bench counted idle's rise from the start of the last bit and the lane decks from its end, one bit apart.
+     - Minor
+     - Both count from the end of the last bit.
+     - The logic bench's idle window cases and the lane decks.
+   * - R31
+     - The PRBS7 checker stayed locked through the words that hold gap zeros and counted them, 8 to 50 errors in each two-burst alignment.
+     - Serious
+     - freeze sets a word-domain flag through an asynchronous set, and at the next word the checker drops its lock without counting. That alone still counted up to 44 errors, because the word with the last bit and up to two gap words reach the checker first, so the checker also holds each word's count for three words and discards the held counts at the end of a burst. Errors in the last three words of a burst go uncounted.
+     - Logic bench cases prbs_bursts_half and prbs_bursts_full: PRBS_ERRORS reads 0 after two bursts in all 32 runs of each (16 word alignments, idle at 28 and 34 bits), with the lock lost at the burst end and found again in the second burst.
+   * - R32
+     - The starved-inverter ring moves its period by 1.0 to 1.5 % per 1 % of vdd against the 0.8 % budget, so ripple_shift misses at every corner (0.116 to 0.180 UI) after three attempts within the topology.
+     - Serious
+     - Open. Supply rejection for the three oscillators, for example a regulated local supply or a supply-compensated starving bias, with the range rows kept at slow.
+     - Planned: bench ripple at every corner. ripple_shift stands on signoff/pending.
+   * - R33
+     - The replica stays schematic while A and B are extracted. The calibration absorbs the static difference, but a ring with more fixed wire capacitance moves differently with supply and temperature, which is the mechanism of drift_a (0.68 and 1.17 % at slow and fast with the 5 % allowance load).
+     - Serious
+     - Open, with the layout: the drift bench runs on the extracted pair in place of the allowance load, and the replica's ring carries the extracted pair's own node loads.
+     - Planned: bench drift at every corner on the extracted pair. drift_a stands on signoff/pending.
+   * - R34
+     - The recovered clock's two phases are unequal at fast: the first bit after a data edge is sampled 486 to 511 ps into the bit on ck but 428 to 470 ps on ckb, and the sampling phase spreads 63, 98 and 126 ps peak to peak over a burst at tt, slow and fast. It is inside the 48 ps duty-cycle budget on each side, so no row misses.
+     - Minor
+     - Open. Matched rise and fall in the ring's tap and clock_mux, or a duty-cycle correction on ck_rec.
+     - Benches lane and lane_full print the spread of the sampling phase on ck and on ckb and the ck to ckb phase error (sampling_phase_spread_ck_ps, sampling_phase_spread_ckb_ps, ck_ckb_phase_error_ps).
