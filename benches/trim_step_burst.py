@@ -3,6 +3,8 @@
 
 import math
 import sys
+import time
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +40,9 @@ TARGET_HZ = 625e6
 CODE_SLOPE = 0.55
 CALIBRATION_TABLE = "calibration.txt"
 STEP_SCRIPT = "steps.cmd"
-BURST_SCRIPT = "bursts.cmd"
 STATE = "burst_state.json"
+# declared size of each ngspice run
+RUN_GB = 1.0
 CASES = {"held": (TRIM_BEFORE, TRIM_BEFORE), "stepped": (TRIM_BEFORE, TRIM_AFTER), "settled": (TRIM_AFTER, TRIM_AFTER)}
 
 # coarse step at 625 Mb/s, full rate
@@ -235,12 +238,13 @@ def register_alters(port, before, after, at_s, vdd):
             for bit, wave in enumerate(step_waves(before, after, width, at_s, vdd))]
 
 
-def common(coarse, vdd):
-    """Bias DAC, the pair, clock_mux and their loads, with the code and B's trim at rest."""
+def circuit(vdd, code, trim_a, trim_b, waves, half):
+    """Bias DAC, the pair, clock_mux, their loads and sources: each register as (before, after, time of the step),
+    the PWL sources by name, and half rate or full rate."""
     lines = [f"v_vdd vdd 0 {vdd}",
              "i_iref_dac vdd iref_dac 20u", "r_iref_dac vdd iref_dac 1meg", "c_iref_dac vdd iref_dac 0.5p"]
-    lines += register_sources("code", coarse, coarse, 1e-9, vdd)
-    lines += register_sources("trim_b", TRIM_BEFORE, TRIM_BEFORE, 1e-9, vdd)
+    lines += register_sources("code", *code, vdd)
+    lines += register_sources("trim_b", *trim_b, vdd)
     # freeze from the logic's driver, its source carrying the inverse
     lines += inverter("freeze_drv", "freeze_src", "freeze", 0.84, 1.68) + ["cw_freeze freeze 0 60f"]
     lines += ["v_sel0 sel0 0 0", "v_sel1 sel1 0 0",
@@ -256,7 +260,14 @@ def common(coarse, vdd):
               "cw_ic_rep ic_rep 0 40f", "cw_ic_a ic_a 0 40f", "cw_ic_b ic_b 0 40f", "cw_ic_mux ic_mux 0 40f",
               "cw_d d 0 30f", "cw_db db 0 30f", "cw_ck_rec ck_rec 0 6f"]
     lines += inverter("ckload", "ck_rec", "ck_load", 2, 4)
-    return lines
+    lines += register_sources("trim_a", *trim_a, vdd)
+    lines += [f"v_{name} {name} 0 pwl({points_text(points)})" for name, points in waves.items()]
+    lines += [f"v_half half 0 {vdd if half else 0}", "v_hold_b hold_b 0 0"]
+
+    # data through a CMOS driver with real edges
+    lines += inverter("da1", "src", "d1", 0.84, 1.68) + inverter("da2", "d1", "d", 2.52, 5.04)
+    lines += inverter("db1", "srcb", "db1", 0.84, 1.68) + inverter("db2", "db1", "db", 2.52, 5.04)
+    return lines + [".option method=gear klu"]
 
 
 def freeze_wave(release_s, vdd):
@@ -291,27 +302,27 @@ def points_text(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def stage_command(step, folder, vdd):
-    return f"shell {sys.executable} {Path(__file__).resolve()} stage {step} {folder} {vdd}"
+def place_command(folder, vdd):
+    return f"shell {sys.executable} {Path(__file__).resolve()} place {folder} {vdd}"
 
 
-def deck(vdd, folder):
-    """A held open at CALIBRATION_CODE, then the stages that place the coarse code, measure its steps and plan the bursts.
+def run_lines(name, stop_s, vectors):
+    """Control lines of one transient to stop_s that writes vectors to name.txt."""
+    return [f"tran 10p {stop_s:.4e} 0 10p", ngspice.save_command(f"{name}.txt", vectors).strip(), "destroy all"]
 
-    The calibration runs on the burst's own circuit, so the bursts follow in
-    the same ngspice process and one reading of the models.
+
+def stage_deck(vdd, folder):
+    """A held open at CALIBRATION_CODE, then the place stage and the runs that measure the coarse and trim steps.
+
+    The step runs follow the calibration in the same ngspice process, which
+    saves one reading of the models on the way to the coarse bursts.
     """
-    lines = common(CALIBRATION_CODE, vdd) + register_sources("trim_a", TRIM_BEFORE, TRIM_BEFORE, step_time(), vdd)
-    lines += [f"v_{name} {name} 0 pwl({points_text(points)})" for name, points in calibration_waves(vdd).items()]
-    lines += [f"v_half half 0 {vdd}", "v_hold_b hold_b 0 0"]
-    # data through a CMOS driver with real edges
-    lines += inverter("da1", "src", "d1", 0.84, 1.68) + inverter("da2", "d1", "d", 2.52, 5.04)
-    lines += inverter("db1", "srcb", "db1", 0.84, 1.68) + inverter("db2", "db1", "db", 2.52, 5.04)
-    lines += [".option method=gear klu", ".control", "save " + " ".join(VECTORS),
+    lines = circuit(vdd, (CALIBRATION_CODE, CALIBRATION_CODE, 1e-9), (TRIM_BEFORE, TRIM_BEFORE, step_time()),
+                    (TRIM_BEFORE, TRIM_BEFORE, 1e-9), calibration_waves(vdd), half=True)
+    lines += [".control", "save v(clk_a)",
               f"tran 10p {CALIBRATION_STOP_S:.3e} 0 10p",
               ngspice.save_command(CALIBRATION_TABLE, ["v(clk_a)"]).strip(), "destroy all",
-              stage_command("place", folder, vdd), f"source {Path(folder) / STEP_SCRIPT}",
-              stage_command("equivalent", folder, vdd), f"source {Path(folder) / BURST_SCRIPT}", "quit", ".endc"]
+              place_command(folder, vdd), f"source {Path(folder) / STEP_SCRIPT}", "quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -326,43 +337,35 @@ def step_commands(coarse, vdd):
     lines = []
     for name, (code, trim) in step_settings(coarse).items():
         lines += register_alters("code", code, code, 1e-9, vdd) + register_alters("trim_a", trim, trim, 1e-9, vdd)
-        lines += [f"tran 10p {STEP_STOP_S:.3e} 0 10p", ngspice.save_command(f"{name}.txt", ["v(clk_a)"]).strip(),
-                  "destroy all"]
+        lines += run_lines(name, STEP_STOP_S, ["v(clk_a)"])
     return lines
 
 
-def burst_commands(coarse, cases, vdd, equivalent=None, coarse_cases=None):
-    """Control lines that run the trim burst at one coarse code once for each case (name -> trim before and after the step),
-    then, with an equivalent, the coarse burst once for each coarse case (name -> direction of the step)."""
-    lines = register_alters("code", coarse, coarse, 1e-9, vdd)
-    lines += register_alters("trim_b", TRIM_BEFORE, TRIM_BEFORE, 1e-9, vdd)
-    lines += [f"alter @v_{name}[pwl] = [ {points_text(points)} ]" for name, points in source_waves(vdd).items()]
+def trim_deck(coarse, vdd):
+    """The trim burst at the placed code once for each of CASES (name -> trim before and after the step)."""
+    held = next(iter(CASES.values()))
+    lines = circuit(vdd, (coarse, coarse, 1e-9), (*held, step_time()), (TRIM_BEFORE, TRIM_BEFORE, 1e-9),
+                    source_waves(vdd), half=True)
     _, end = runs_pwl(RUNS, vdd)
+    lines += [".control", "save " + " ".join(VECTORS)]
 
     # one run a case, its trim sources set first
-    for name, (before, after) in cases.items():
+    for name, (before, after) in CASES.items():
         lines += register_alters("trim_a", before, after, step_time(), vdd)
-        lines += [f"tran 10p {end + 1.5e-9:.4e} 0 10p",
-                  ngspice.save_command(f"{name}.txt", VECTORS).strip(), "destroy all"]
-    if not coarse_cases:
-        return lines
+        lines += run_lines(name, end + 1.5e-9, VECTORS)
+    return "\n".join(lines + ["quit", ".endc"])
 
-    # coarse bursts at full rate, code and both trims stepping on one edge
-    if equivalent is None:
-        raise BurstError("coarse cases need the move-back equivalent")
-    lines.append("alter @v_half[dc] = 0")
-    lines += [f"alter @v_{name}[pwl] = [ {points_text(points)} ]" for name, points in coarse_source_waves(vdd).items()]
-    _, end = runs_pwl(coarse_runs(), vdd, start_s=burst_start(), ui_s=FULL_UI_S)
+
+def coarse_deck(coarse, equivalent, name, vdd):
+    """The coarse burst at full rate for one of COARSE_CASES, the code and both trims stepping on one edge."""
+    code, trim = coarse_codes(coarse, equivalent, COARSE_CASES[name])
     at = coarse_step_time()
     # Keep the 10 ps step: at 25 ps the shift read 7.6 ps larger at tt, and noisy.
-    for name, direction in coarse_cases.items():
-        code, trim = coarse_codes(coarse, equivalent, direction)
-        lines += register_alters("code", coarse, code, at, vdd)
-        lines += register_alters("trim_a", COARSE_TRIM, trim, at, vdd)
-        lines += register_alters("trim_b", COARSE_TRIM, trim, at, vdd)
-        lines += [f"tran 10p {end + 1.5e-9:.4e} 0 10p",
-                  ngspice.save_command(f"{name}.txt", VECTORS).strip(), "destroy all"]
-    return lines
+    lines = circuit(vdd, (coarse, code, at), (COARSE_TRIM, trim, at), (COARSE_TRIM, trim, at),
+                    coarse_source_waves(vdd), half=False)
+    _, end = runs_pwl(coarse_runs(), vdd, start_s=burst_start(), ui_s=FULL_UI_S)
+    lines += [".control", "save " + " ".join(VECTORS)] + run_lines(name, end + 1.5e-9, VECTORS)
+    return "\n".join(lines + ["quit", ".endc"])
 
 
 def coarse_of(frequency_hz):
@@ -382,45 +385,40 @@ def write_script(path, lines):
     path.write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
 
 
-def stage(step, folder, vdd):
-    """Called by ngspice through shell: place the coarse code (place), or take the move-back equivalent and plan the bursts (equivalent).
+def place(folder, vdd):
+    """Called by ngspice through shell: place the coarse code and write the step runs that the deck sources next.
 
-    Each writes the script that the deck sources next. On any failure the
-    script written only quits, so that ngspice stops, and the error line
-    fails the bench.
+    On any failure the script written only quits, so that ngspice stops, and
+    the error line fails the bench.
     """
     folder = Path(folder)
-    script = folder / (STEP_SCRIPT if step == "place" else BURST_SCRIPT)
+    script = folder / STEP_SCRIPT
     script.unlink(missing_ok=True)
     try:
-        if step == "place":
-            table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
-            found = calibration_frequency(table, vdd)
-            coarse = coarse_of(found)
-            print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {coarse}",
-                  flush=True)
-            ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
-            lines = step_commands(coarse, vdd)
-        elif step == "equivalent":
-            state = ngspice.load_state(folder / STATE)
-            coarse = int(state["coarse"])
-            found = {name: calibration_frequency(ngspice.read_table(folder / f"{name}.txt", ["clk_a"]), vdd,
-                                                 STEP_PERIODS) for name in STEP_CASES}
-            coarse_step = found["step_coarse"] - found["step_base"]
-            trim_step = found["step_trim"] - found["step_base"]
-            equivalent = move_back_equivalent(coarse_step, trim_step)
-            print(f"A at coarse step {coarse_step / 1e6:.3f} MHz and trim step {trim_step / 1e6:.3f} MHz, "
-                  f"so the move-back is {equivalent} codes", flush=True)
-            state.update(equivalent=equivalent, step_hz=found)
-            ngspice.save_state(folder / STATE, state)
-            lines = burst_commands(coarse, CASES, vdd, equivalent, COARSE_CASES)
-        else:
-            raise BurstError(f"unknown stage {step!r}")
+        table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
+        found = calibration_frequency(table, vdd)
+        coarse = coarse_of(found)
+        print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {coarse}",
+              flush=True)
+        ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
+        lines = step_commands(coarse, vdd)
     except Exception as error:  # ngspice cannot see an exit code, so the script must stop it
         lines = ["quit"]
-        print(f"error: trim_step_burst stage {step}: {type(error).__name__}: {error}", flush=True)
+        print(f"error: trim_step_burst stage place: {type(error).__name__}: {error}", flush=True)
     write_script(script, lines)
     return 1 if lines == ["quit"] else 0
+
+
+def step_equivalent(folder, vdd):
+    """Frequency of A at each STEP_CASES setting, and the move-back equivalent that they give."""
+    found = {name: calibration_frequency(ngspice.read_table(Path(folder) / f"{name}.txt", ["clk_a"]), vdd,
+                                         STEP_PERIODS) for name in STEP_CASES}
+    coarse_step = found["step_coarse"] - found["step_base"]
+    trim_step = found["step_trim"] - found["step_base"]
+    equivalent = move_back_equivalent(coarse_step, trim_step)
+    log(f"A at coarse step {coarse_step / 1e6:.3f} MHz and trim step {trim_step / 1e6:.3f} MHz, "
+        f"so the move-back is {equivalent} codes")
+    return found, equivalent
 
 
 # bench
@@ -429,19 +427,40 @@ def log(text):
     print(text, flush=True)
 
 
-def bursts(vdd):
-    """State of the stages and the waves and clock edges of every case, from one ngspice process."""
-    _, _, root = ngspice.corner_files()
-    folder = root / "burst"
-
-    # clear an earlier run's results, which a stage that never ran would leave behind
-    outputs = [STATE, CALIBRATION_TABLE, STEP_SCRIPT, BURST_SCRIPT] + list(STEP_CASES) + list(CASES) + list(COARSE_CASES)
-    for name in outputs:
-        (folder / (name if "." in name else f"{name}.txt")).unlink(missing_ok=True)
+def simulate(name, body, folder, outputs):
+    """Run one deck in its own folder, its earlier outputs cleared first, and return its usage."""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     usage = {}
-    output = ngspice.run("burst", deck(vdd, folder), folder=folder, size_gb=1.0, usage=usage)
+    text = ngspice.run(name, body, folder=folder, size_gb=RUN_GB, usage=usage)
+    log(f"{name}: ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s, {usage['peak_gb']:.2f} GB")
+    return text, usage
 
-    # repeat what the stages said inside ngspice
+
+def side_by_side(runs):
+    """Run decks (name -> body, folder, outputs) at once through the run slots and return each one's usage.
+
+    Every run goes on to its end, and then any that failed fails them all.
+    """
+    with futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {name: pool.submit(simulate, name, *run) for name, run in runs.items()}
+    usages, errors = {}, []
+    for name, job in jobs.items():
+        try:
+            usages[name] = job.result()[1]
+        except Exception as error:  # each failed run is named before the bench stops
+            errors.append(f"{name}: {type(error).__name__}: {error}")
+    if errors:
+        raise BurstError("; ".join(errors))
+    return usages
+
+
+def stage(vdd, folder):
+    """Coarse code, step frequencies and move-back equivalent from the calibration and step runs."""
+    outputs = [STATE, CALIBRATION_TABLE, STEP_SCRIPT] + [f"{name}.txt" for name in STEP_CASES]
+    output, usage = simulate("burst", stage_deck(vdd, folder), folder, outputs)
+
+    # repeat what the place stage said inside ngspice
     errors = []
     for line in output.splitlines():
         for mark in ("A at coarse", "error: "):
@@ -451,16 +470,32 @@ def bursts(vdd):
                     errors.append(line[line.find(mark):])
     if errors:
         raise BurstError("; ".join(errors))
-    runs = len(STEP_CASES) + len(CASES) + len(COARSE_CASES)
-    log(f"burst: calibration and {runs} runs, ngspice {usage['cpu_s']:.0f} CPU s, {usage['wall_s']:.0f} s")
     state = ngspice.load_state(folder / STATE)
+    found, equivalent = step_equivalent(folder, vdd)
+    state.update(equivalent=equivalent, step_hz=found)
+    ngspice.save_state(folder / STATE, state)
+    return state, usage
+
+
+def bursts(vdd):
+    """State of the stage, the waves and clock edges of every case, and the ngspice usage of each run."""
+    _, _, root = ngspice.corner_files()
+    state, usage = stage(vdd, root / "burst")
+    coarse, equivalent = int(state["coarse"]), int(state["equivalent"])
+
+    # every burst at once, the longest first, each from its own reading of the models
+    runs = {name: (coarse_deck(coarse, equivalent, name, vdd), root / f"burst_{name}", [f"{name}.txt"])
+            for name in COARSE_CASES}
+    runs["trim"] = (trim_deck(coarse, vdd), root / "burst_trim", [f"{name}.txt" for name in CASES])
+    usages = {"burst": usage, **side_by_side(runs)}
 
     results = {}
-    for name in list(CASES) + list(COARSE_CASES):
-        table = ngspice.read_table(folder / f"{name}.txt", NAMES)
-        edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0] for clock in CLOCKS}
-        results[name] = (table, edges)
-    return state, results
+    for run, names in [("trim", list(CASES))] + [(name, [name]) for name in COARSE_CASES]:
+        for name in names:
+            table = ngspice.read_table(root / f"burst_{run}" / f"{name}.txt", NAMES)
+            edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0] for clock in CLOCKS}
+            results[name] = (table, edges)
+    return state, results, usages
 
 
 def trim_figures(results):
@@ -520,15 +555,16 @@ def coarse_figures(state, results):
 
 
 def main():
-    if sys.argv[1:2] == ["stage"]:
-        if len(sys.argv) != 5:
-            raise BurstError(f"usage: trim_step_burst.py stage place|equivalent FOLDER VDD, not {sys.argv[1:]}")
-        return stage(sys.argv[2], sys.argv[3], float(sys.argv[4]))
+    if sys.argv[1:2] == ["place"]:
+        if len(sys.argv) != 4:
+            raise BurstError(f"usage: trim_step_burst.py place FOLDER VDD, not {sys.argv[1:]}")
+        return place(sys.argv[2], float(sys.argv[3]))
 
+    started = time.monotonic()
     vdd = ngspice.corner_vdd()
     log(f"trim_step_burst: trim_a {TRIM_BEFORE} to {TRIM_AFTER} at {step_time() * 1e9:.2f} ns, {sum(RUNS)} bits at 1.25 Gb/s; "
         f"coarse step {COARSE_STEP_DELAY_S * 1e9:.1f} ns after idle fell, {sum(coarse_runs())} bits at 625 Mb/s")
-    state, results = bursts(vdd)
+    state, results, usages = bursts(vdd)
 
     shift, lag = trim_figures(results)
     coarse_shift = coarse_figures(state, results)
@@ -540,6 +576,8 @@ def main():
     print(f"coarse_step_shift_ps = {coarse_shift * 1e12:.2f}")
     print(f"coarse_step_shift_ui = {coarse_shift / FULL_UI_S:.4f}")
     print(f"coarse_step_equivalent = {int(state['equivalent'])}")
+    print(f"ngspice_cpu_s = {sum(usage['cpu_s'] for usage in usages.values()):.0f}")
+    print(f"bench_seconds = {time.monotonic() - started:.0f}")
     if not (math.isfinite(shift) and math.isfinite(coarse_shift)):
         raise BurstError("no shift measured")
     return 0

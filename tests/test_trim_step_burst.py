@@ -213,22 +213,41 @@ def test_step_record_holds_enough_periods_at_590_mhz():
     assert found == pytest.approx(590e6, rel=1e-4)
 
 
-@pytest.mark.parametrize("step", ["place", "equivalent", "nostep"])
-def test_burst_stages_quit_without_their_inputs(tmp_path, capsys, step):
-    print(f"stage {step} in an empty folder writes a script that only quits")
-    assert trim_step_burst.stage(step, tmp_path, 1.8) == 1
-    script = trim_step_burst.STEP_SCRIPT if step == "place" else trim_step_burst.BURST_SCRIPT
-    assert (tmp_path / script).read_text().split("\n")[2] == "quit"
-    assert f"error: trim_step_burst stage {step}" in capsys.readouterr().out
+def test_place_stage_quits_without_its_table(tmp_path, capsys):
+    print("the place stage in an empty folder writes a script that only quits")
+    assert trim_step_burst.place(tmp_path, 1.8) == 1
+    assert (tmp_path / trim_step_burst.STEP_SCRIPT).read_text().split("\n")[2] == "quit"
+    assert "error: trim_step_burst stage place" in capsys.readouterr().out
 
 
-def test_equivalent_stage_quits_on_a_garbled_step_table(tmp_path, capsys):
-    print("a step table with text in it stops the bench")
-    trim_step_burst.ngspice.save_state(tmp_path / trim_step_burst.STATE, {"coarse": 25, "calibration_hz": 681e6})
-    for name in trim_step_burst.STEP_CASES:
-        (tmp_path / f"{name}.txt").write_text("time v(clk_a)\n0 0\n1e-9 nan\n")
-    assert trim_step_burst.stage("equivalent", tmp_path, 1.8) == 1
-    assert "error: trim_step_burst stage equivalent" in capsys.readouterr().out
+def test_place_stage_writes_the_step_runs(tmp_path):
+    print("A at 681.5 MHz at code 40 places code 25 and writes its three step runs")
+    time = np.arange(0.0, trim_step_burst.CALIBRATION_STOP_S, 10e-12)
+    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * 681.5e6 * time)))
+    np.savetxt(tmp_path / trim_step_burst.CALIBRATION_TABLE, np.column_stack([time, wave]),
+               header="time v(clk_a)", comments="")
+    assert trim_step_burst.place(tmp_path, 1.8) == 0
+    assert trim_step_burst.ngspice.load_state(tmp_path / trim_step_burst.STATE)["coarse"] == 25
+    script = (tmp_path / trim_step_burst.STEP_SCRIPT).read_text()
+    assert script.count("\ntran ") == len(trim_step_burst.STEP_CASES)
+    assert "wrdata step_trim.txt v(clk_a)" in script
+
+
+def test_step_equivalent_of_known_steps_and_a_garbled_table(tmp_path):
+    print("A 0.5 % up one coarse code and 0.25 % up one trim code moves back 2 codes; a table with text in it fails")
+    time = np.arange(0.0, trim_step_burst.STEP_STOP_S, 10e-12)
+    for name, frequency in (("step_base", 625e6), ("step_coarse", 628.125e6), ("step_trim", 626.5625e6)):
+        wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * frequency * time)))
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([time, wave]), header="time v(clk_a)", comments="")
+    found, equivalent = trim_step_burst.step_equivalent(tmp_path, 1.8)
+    assert equivalent == 2
+    assert found["step_coarse"] - found["step_base"] == pytest.approx(3.125e6, rel=1e-2)
+    (tmp_path / "step_trim.txt").write_text("time v(clk_a)\n0 0\n1e-9 nan\n")
+    with pytest.raises(trim_step_burst.ngspice.SimulationError):
+        trim_step_burst.step_equivalent(tmp_path, 1.8)
+    (tmp_path / "step_trim.txt").unlink()
+    with pytest.raises(trim_step_burst.ngspice.SimulationError):
+        trim_step_burst.step_equivalent(tmp_path, 1.8)
 
 
 def test_step_commands_run_a_at_three_settings():
@@ -241,27 +260,60 @@ def test_step_commands_run_a_at_three_settings():
     assert "alter @v_code_src1[pwl] = [ 0 1.8 1.00000e-09 1.8 1.05000e-09 1.8 ]" in lines
 
 
-def test_burst_commands_run_every_case_at_the_placed_code():
-    print("the trim cases run at the placed code, then the coarse cases at full rate with the step on one edge")
-    lines = trim_step_burst.burst_commands(25, trim_step_burst.CASES, 1.8, 2, trim_step_burst.COARSE_CASES)
-    assert [line for line in lines if line.startswith("alter @v_code_src")][:2] == [
-        "alter @v_code_src0[pwl] = [ 0 0.0 1.00000e-09 0.0 1.05000e-09 0.0 ]",
-        "alter @v_code_src1[pwl] = [ 0 1.8 1.00000e-09 1.8 1.05000e-09 1.8 ]"]
-    runs = len(trim_step_burst.CASES) + len(trim_step_burst.COARSE_CASES)
-    assert sum(line.startswith("tran ") for line in lines) == runs
-    assert sum(line.startswith("alter @v_trim_src") for line in lines) == 6 * runs
-    assert sum(line.startswith("alter @v_trim_b_src") for line in lines) == 6 * (1 + len(trim_step_burst.COARSE_CASES))
-    half = lines.index("alter @v_half[dc] = 0")
-    assert half > max(index for index, line in enumerate(lines) if "wrdata settled.txt" in line)
+def test_trim_deck_runs_every_case_at_the_placed_code():
+    print("the trim deck runs held, stepped and settled at the placed code and half rate, trim_a stepping at the step")
+    lines = trim_step_burst.trim_deck(25, 1.8).splitlines()
+    assert "v_code_src0 code_src0 0 pwl(0 0.0 1.00000e-09 0.0 1.05000e-09 0.0)" in lines
+    assert "v_code_src1 code_src1 0 pwl(0 1.8 1.00000e-09 1.8 1.05000e-09 1.8)" in lines
+    assert "v_half half 0 1.8" in lines
+    assert sum(line.startswith("tran ") for line in lines) == len(trim_step_burst.CASES)
+    assert sum(line.startswith("alter @v_trim_src") for line in lines) == 6 * len(trim_step_burst.CASES)
+    assert not any(line.startswith(("alter @v_code_src", "alter @v_trim_b_src")) for line in lines)
+    step = f"{trim_step_burst.step_time():.5e}"
+    stepped = lines[lines.index(next(line for line in lines if "wrdata held.txt" in line)):]
+    assert f"alter @v_trim_src0[pwl] = [ 0 0.0 {step} 0.0 {float(step) + 50e-12:.5e} 1.8 ]" in stepped
+    written = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    assert written == [f"{name}.txt" for name in trim_step_burst.CASES]
 
-    # code 25 to 26 and trims 31 to 30, all on the step's edge
-    up = lines[lines.index(next(line for line in lines if "wrdata coarse_held.txt" in line)):]
+
+@pytest.mark.parametrize("name, code, trim", [("coarse_held", 25, 31), ("coarse_up", 26, 30), ("coarse_down", 24, 32)])
+def test_coarse_deck_steps_code_and_both_trims_on_one_edge(name, code, trim):
+    print(f"{name}: code 25 to {code} and both trims 31 to {trim} on the step's edge, at full rate, one run")
+    lines = trim_step_burst.coarse_deck(25, 2, name, 1.8).splitlines()
     step = f"{trim_step_burst.coarse_step_time():.5e}"
-    assert f"alter @v_code_src0[pwl] = [ 0 0.0 {step} 0.0 {float(step) + 50e-12:.5e} 1.8 ]" in up
-    assert f"alter @v_code_src1[pwl] = [ 0 1.8 {step} 1.8 {float(step) + 50e-12:.5e} 0.0 ]" in up
-    assert f"alter @v_trim_b_src0[pwl] = [ 0 0.0 {step} 0.0 {float(step) + 50e-12:.5e} 1.8 ]" in up
+    after = f"{float(step) + 50e-12:.5e}"
+    for source, before_code, after_code in (("code_src", 25, code), ("trim_src", 31, trim), ("trim_b_src", 31, trim)):
+        for bit in range(2):
+            old, new = ("0.0" if (value >> bit) & 1 else "1.8" for value in (before_code, after_code))
+            assert f"v_{source}{bit} {source}{bit} 0 pwl(0 {old} {step} {old} {after} {new})" in lines
+    assert "v_half half 0 0" in lines
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert not any(line.startswith("alter") for line in lines)
+    assert any(line.startswith(f"wrdata {name}.txt ") for line in lines)
     with pytest.raises(BurstError):
-        trim_step_burst.burst_commands(25, trim_step_burst.CASES, 1.8, None, trim_step_burst.COARSE_CASES)
+        trim_step_burst.coarse_deck(127, 2, "coarse_up", 1.8)
+    with pytest.raises(KeyError):
+        trim_step_burst.coarse_deck(25, 2, "coarse_sideways", 1.8)
+
+
+def test_side_by_side_runs_every_deck_and_fails_on_any(tmp_path, monkeypatch):
+    print("every run goes to its end, and one failed run fails the bench with its name")
+    ran = []
+
+    def fake_run(name, body, folder=None, size_gb=None, usage=None):
+        ran.append(name)
+        usage.update(cpu_s=1.0, wall_s=1.0, peak_gb=0.1)
+        if name == "coarse_down":
+            raise trim_step_burst.ngspice.SimulationError("timestep too small")
+        return ""
+
+    monkeypatch.setattr(trim_step_burst.ngspice, "run", fake_run)
+    runs = {name: ("", tmp_path / name, []) for name in ("coarse_up", "coarse_down", "trim")}
+    with pytest.raises(BurstError, match="coarse_down"):
+        trim_step_burst.side_by_side(runs)
+    assert sorted(ran) == sorted(runs)
+    del runs["coarse_down"]
+    assert set(trim_step_burst.side_by_side(runs)) == set(runs)
 
 
 def test_edges_before_drop_the_run_on_after_the_data():
