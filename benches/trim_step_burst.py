@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
 from spice import ngspice  # noqa: E402
+from spice.deck import COUNT_DIVIDER_GATES  # noqa: E402
 
 UI_S = 800e-12
 EDGE_S = 50e-12
@@ -240,23 +241,26 @@ def register_alters(port, before, after, at_s, vdd):
 
 def circuit(vdd, code, trim_a, trim_b, waves, half):
     """Bias DAC, the pair, clock_mux, their loads and sources: each register as (before, after, time of the step),
-    the PWL sources by name, and half rate or full rate."""
+    the PWL sources by name, and half rate or full rate.
+
+    The count_divider's select gates stand in for the block, which only
+    loads clk_a and clk_b with them while the selects pick the replica.
+    """
     lines = [f"v_vdd vdd 0 {vdd}",
              "i_iref_dac vdd iref_dac 20u", "r_iref_dac vdd iref_dac 1meg", "c_iref_dac vdd iref_dac 0.5p"]
     lines += register_sources("code", *code, vdd)
     lines += register_sources("trim_b", *trim_b, vdd)
     # freeze from the logic's driver, its source carrying the inverse
     lines += inverter("freeze_drv", "freeze_src", "freeze", 0.84, 1.68) + ["cw_freeze freeze 0 60f"]
-    lines += ["v_sel0 sel0 0 0", "v_sel1 sel1 0 0",
-              "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
+    lines += ["xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
               "* replica input diode on ic_rep",
               "x_rep_in ic_rep ic_rep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=62 mult=62",
               "xosc d db half freeze hold_a hold_b ic_a ic_b "
               + " ".join(f"trim_a{bit}" for bit in range(6)) + " "
               + " ".join(f"trim_b{bit}" for bit in range(6)) + " clk_a clk_b vdd 0 gated_osc_pair",
               "xmux clk_a clk_b d db half ic_mux ck_rec vdd 0 clock_mux",
-              "xcount 0 clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
-              "cw_clk_a clk_a 0 20f", "cw_clk_b clk_b 0 20f", "cw_fdiv fdiv 0 60f",
+              *COUNT_DIVIDER_GATES,
+              "cw_clk_a clk_a 0 20f", "cw_clk_b clk_b 0 20f",
               "cw_ic_rep ic_rep 0 40f", "cw_ic_a ic_a 0 40f", "cw_ic_b ic_b 0 40f", "cw_ic_mux ic_mux 0 40f",
               "cw_d d 0 30f", "cw_db db 0 30f", "cw_ck_rec ck_rec 0 6f"]
     lines += inverter("ckload", "ck_rec", "ck_load", 2, 4)

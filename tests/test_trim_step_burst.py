@@ -1,6 +1,8 @@
 """Tests of the trim and coarse step burst measurements"""
 
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -294,6 +296,27 @@ def test_coarse_deck_steps_code_and_both_trims_on_one_edge(name, code, trim):
         trim_step_burst.coarse_deck(127, 2, "coarse_up", 1.8)
     with pytest.raises(KeyError):
         trim_step_burst.coarse_deck(25, 2, "coarse_sideways", 1.8)
+
+
+def instances(deck):
+    """Subcircuits that a deck instantiates, by name."""
+    return {line.split()[-1] for line in deck.splitlines()
+            if line.startswith("x") and "=" not in line.split()[-1] and not line.split()[-1].startswith("sky130_")}
+
+
+def test_decks_simulate_exactly_the_cells_that_the_benches_list():
+    print("every deck instantiates bias_dac, gated_osc_pair and clock_mux, and the select gates in place of count_divider")
+    root = Path(__file__).resolve().parents[1]
+    decks = [trim_step_burst.stage_deck(1.8, "/tmp"), trim_step_burst.trim_deck(25, 1.8),
+             trim_step_burst.coarse_deck(25, 2, "coarse_up", 1.8)]
+    for configuration in ("signoff/lane.toml", "crossed/crossed.toml"):
+        benches = tomllib.loads((root / configuration).read_text())["bench"]
+        listed = next(bench["cell"] for bench in benches if bench["name"] == "trim_step_burst")
+        for deck in decks:
+            assert instances(deck) == set(listed), configuration
+    for deck in decks:
+        lines = deck.splitlines()
+        assert all(gate in lines for gate in trim_step_burst.COUNT_DIVIDER_GATES)
 
 
 def test_side_by_side_runs_every_deck_and_fails_on_any(tmp_path, monkeypatch):
