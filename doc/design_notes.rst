@@ -285,6 +285,9 @@ Clock run-on broke the coarse-step edge match
 Larger time step for the coarse-step runs
    A 25 ps step halved the CPU of the 333 ns coarse-step runs but read 46.1 ps of shift against 38.4 ps at tt, with a noisy profile, and 50 ps read 57.3 ps. A 5 ps step read 38.5 ps, so the 10 ps step stays (bench trim_step_burst at tt).
 
+trim_step_burst longer than a lane deck
+   With the coarse step added, the bench ran its calibration, three step runs, three trim bursts and three 333 ns coarse bursts one after another in one ngspice process, 2010 CPU s and 34 minutes at tt (bench trim_step_burst), longer than any lane deck, so it could set the wall time of CI. The first process now ends once the coarse code and the move-back equivalent are known, and the trim bursts and each coarse burst run as their own ngspice runs side by side through the run-slot queue, each reading the models again (about 10 CPU s). The count_divider, which only loads clk_a and clk_b with its select gates, is replaced by those gates as in the lane decks. At tt the bench takes 1821 CPU s and 10.6 minutes, and every printed figure is within 0.01 ps.
+
 Benches and model imported each other
    benches/lane.py read benches/model_blocks.py inside functions because model_blocks imported lane, and channel/simulate.py imported the ngspice runner from benches. The runner and the deck lines that both sides share now sit in spice/, below benches, model and channel, and tests/test_import_layers.py scans the lower packages for imports from above. The lane, clock-path, replica, ripple and code-search decks came out byte-identical, and the range and trim_step_burst benches at tt printed the same figures.
 

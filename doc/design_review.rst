@@ -171,7 +171,7 @@ R17 to R24 come from a reading of the first transistor lane and of the changed c
    * - R26
      - The plan's budget of about one CPU second a bit (about 4 CPU minutes a corner for a lane run, signoff in about 20 minutes on 8 cores) is several times low. At the 10 ps step that R19 requires, a lane deck takes a time point every 10 ps, 80 a bit at half rate and 160 at full rate, at 24 to 27 ms a point, so the half-rate deck costs about 800 CPU s and the full-rate deck about 840 CPU s a corner even with the replica out of the deck. With the model stage in every bench that needs it, five mismatch samples of trim and the faults at every corner, the run needs more CPU than 8 cores give in 30 minutes.
      - Moderate
-     - Open. Every repeat inside a bench was cut (one deck a mode, one ngspice process for the range, drift and trim-step runs, both clock paths in one run, the ripple and lane decks on the measured path, measured run-outs, models read with skywaterpdk), and steps of 15 and 20 ps were tried and rejected (the margins at slow moved by up to 12 ps). What is left is the rows' own coverage.
+     - Open. Every repeat inside a bench was cut (one deck a mode, one ngspice process for the range and drift runs, the trim-step bench's long bursts side by side after one stage process, both clock paths in one run, the ripple and lane decks on the measured path, measured run-outs, models read with skywaterpdk), and steps of 15 and 20 ps were tried and rejected (the margins at slow moved by up to 12 ps). What is left is the rows' own coverage.
      - The clean-clone CI run timed at every landing (README). Listed on signoff/pending as ci_time, with attempts under doc/attempts/.
 
 Review of the calibrated lane
