@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
-from spice import ngspice  # noqa: E402
+from spice import deck, ngspice  # noqa: E402
 
 COARSE_BITS = 7
 TRIM_BITS = 6
@@ -22,25 +22,9 @@ REPLICA_TRIM = 21
 TRIM_TOP = 63
 
 
-def reference_sources(vdd):
-    """Bench reference currents, each with 1 Mohm and 0.5 pF across its source."""
-    lines = []
-    for name in ("iref_dac", "iref_amp"):
-        lines += [f"i_{name} vdd {name} 20u",
-                  f"r_{name} vdd {name} 1meg",
-                  f"c_{name} vdd {name} 0.5p"]
-    return "\n".join(lines)
-
-
-def level_sources(levels, vdd):
-    """Static control levels, one source a pin."""
-    return "\n".join(f"v_{pin} {pin} 0 {vdd if value else 0}" for pin, value in levels.items())
-
-
 def diode_loads(pins):
     """Diode NMOS loads in place of the bias receivers that a deck leaves out."""
-    return "\n".join(f"x_load_{pin} {pin} {pin} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
-                      "ad=1.16 as=1.16 pd=8.58 ps=8.58" for pin in pins)
+    return "\n".join(deck.bias_load(pin) for pin in pins)
 
 
 def bus(prefix, width, value):
@@ -65,8 +49,8 @@ def replica_deck(coarse, vdd):
     levels = {**bus("code", COARSE_BITS, coarse), **bus("trim_r", TRIM_BITS, REPLICA_TRIM), "sel0": 0, "sel1": 0}
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
-        reference_sources(vdd),
-        level_sources(levels, vdd),
+        deck.reference_sources(("iref_dac", "iref_amp")),
+        deck.level_sources(levels, vdd),
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         "xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 clk_rep vdd 0 replica_osc",
         "xcount clk_rep 0 0 sel0 sel1 fdiv vdd 0 count_divider",
@@ -88,8 +72,8 @@ def gated_deck(coarse, side, trim, vdd):
     trims_b = " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS))
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
-        reference_sources(vdd),
-        level_sources(levels, vdd),
+        deck.reference_sources(("iref_dac", "iref_amp")),
+        deck.level_sources(levels, vdd),
         data,
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         diode_loads(("ic_rep", "ic_mux")),

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import codes  # noqa: E402
 from model import measure, oscillator  # noqa: E402
-from spice import ngspice  # noqa: E402
+from spice import deck, ngspice  # noqa: E402
 
 STEP_S = 10e-12
 COARSE_BITS = 7
@@ -159,7 +159,7 @@ def circuit(vdd):
         "i_iref_dac vdd iref_dac 20u",
         "r_iref_dac vdd iref_dac 1meg",
         "c_iref_dac vdd iref_dac 0.5p",
-        codes.level_sources(levels, vdd),
+        deck.level_sources(levels, vdd),
         *holds,
         f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",

@@ -7,6 +7,7 @@ from model.measure import (MeasureError, bits_to_lock, clock_stop, compare_bits,
                            energy_per_bit, frequency, frequency_error_pct, half_period_error, lane_bits,
                            path_delay, prbs7, run_margins, sampling_phases, signed_crossings,
                            sample_bits)
+from waveforms import toggles
 
 VDD = 1.8
 MID = VDD / 2
@@ -649,19 +650,6 @@ def test_signed_crossings_order_and_sign():
 
 
 # clock stop in a burst gap
-
-def toggles(time, edges, start_level, edge_s=40e-12):
-    """A logic waveform that toggles at each edge time with a linear ramp centred on it."""
-    corners_t, corners_v = [time[0]], [start_level * VDD]
-    level = start_level
-    for edge in edges:
-        corners_t += [edge - edge_s / 2, edge + edge_s / 2]
-        corners_v += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    corners_t.append(time[-1])
-    corners_v.append(level * VDD)
-    return np.interp(time, corners_t, corners_v)
-
 
 GAP_TIME = np.arange(0.0, 60e-9, 5e-12)
 
