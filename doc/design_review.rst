@@ -192,7 +192,7 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
      - gated_osc_pair takes d and db through one inverter each (61 to 74 ps from d at tt, 78 to 92 ps at slow, with its load), which data_delay and the delayed select of clock_mux did not copy, so the hold margin at slow fell from 0.417 to 0.379 UI and the hand-over window before the select from 200 to 138 ps.
      - Moderate
      - A quarter-size copy of the pair's crossed inverters, driving one unit of the gate logic's load, at the inputs of data_delay and of clock_mux's delayed select. The copies track the pair within 3.0, 1.1 and 2.1 ps at tt, slow and fast. data_delay's centring inverter pair, which overshot once the data moved later, became a gate load on the bypass driver copy.
-     - Bench input_copy (copy against the pair at each corner) and the lane's margin rows and hand-over window: hold at slow 0.454 UI and the window before the select 218 ps in a lane run at slow on the 32-bit deck.
+     - Bench input_copy (copy against the pair at each corner) and the lane's margin rows and hand-over window: hold at slow 0.454 UI and the window before the select 218 ps at slow on the 48-bit decks (signoff run in a clean clone at commit 77829a8).
    * - R28
      - idle is sampled on the reference clock, so a coarse step can land 25.6 ns after idle was last seen high, inside the next burst (bits 4 to 12 at 625 Mb/s), while the trim move-back acts at once and the bias DAC's outputs settle over a few hundred nanoseconds.
      - Serious
@@ -214,7 +214,7 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
      - freeze sets a word-domain flag through an asynchronous set, and at the next word the checker drops its lock without counting. That alone still counted up to 44 errors, because the word with the last bit and up to two gap words reach the checker first, so the checker also holds each word's count for three words and discards the held counts at the end of a burst. Errors in the last three words of a burst go uncounted.
      - Logic bench cases prbs_bursts_half and prbs_bursts_full: PRBS_ERRORS reads 0 after two bursts in all 32 runs of each (16 word alignments, idle at 28 and 34 bits), with the lock lost at the burst end and found again in the second burst.
    * - R32
-     - The starved-inverter ring moves its period by 1.0 to 1.5 % per 1 % of vdd against the 0.8 % budget, so ripple_shift misses at every corner (0.116 to 0.180 UI) after three attempts within the topology.
+     - The starved-inverter ring moves its period by 1.0 to 1.5 % per 1 % of vdd against the 0.8 % budget, so ripple_shift misses at every corner (0.117 to 0.176 UI in the signoff run at commit 77829a8) after three attempts within the topology.
      - Serious
      - Open. Supply rejection for the three oscillators, for example a regulated local supply or a supply-compensated starving bias, with the range rows kept at slow.
      - Planned: bench ripple at every corner. ripple_shift stands on signoff/pending.
