@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout clean
 
 all: lane
 
@@ -66,6 +66,10 @@ input_copy: venv
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt
+
+# gated_osc_pair layout
+layout: venv
+	$(PYTHON) layout/gated_osc_pair.py
 
 # recorded sweeps, outside CI
 eye: venv
