@@ -4,9 +4,10 @@ CORNER ?= tt
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png pair pair_shift clean
 
 all: lane
 
@@ -67,9 +68,21 @@ input_copy: venv
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt
 
-# gated_osc_pair layout
+# gated_osc_pair layout, its picture and its block bench
 layout: venv
 	$(PYTHON) layout/gated_osc_pair.py
+
+layout_png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/gated_osc_pair.gds doc/layout.png
+
+pair: venv layout
+	signoff sim signoff/gated_osc_pair.toml pair --corner $(CORNER)
+
+# frequency shift that extraction adds, at every corner
+pair_shift: venv layout
+	signoff sim signoff/gated_osc_pair.toml pair --corner tt,slow,fast -j 2 --out build/sim/pair_shift/extracted
+	signoff sim signoff/gated_osc_pair.toml pair --corner tt,slow,fast -j 2 --schematic --out build/sim/pair_shift/schematic
+	$(PYTHON) benches/pair.py shift build/sim/pair_shift/extracted build/sim/pair_shift/schematic
 
 # recorded sweeps, outside CI
 eye: venv
