@@ -43,37 +43,40 @@ def top_cell(layout, name):
     return tops[0]
 
 
-def add_text(layout, cell, text_layer, text, left, bottom, height):
-    """Draw text as polygons, its lower left corner at (left, bottom), in um."""
+def text_region(layout, text, height):
+    """Text as polygons of the given height (um), its lower left corner at the origin."""
     generator = db.TextGenerator.default_generator()
-    region = generator.text(text, layout.dbu, height / generator.dheight())
-    region.move(db.Vector(int(left / layout.dbu), int(bottom / layout.dbu)))
-    cell.shapes(text_layer).insert(region)
-    return region.bbox().width() * layout.dbu
+    return generator.text(text, layout.dbu, height / generator.dheight())
+
+
+def place(layout, cell, layer, region, left, bottom):
+    region.move(db.Vector(round(left / layout.dbu), round(bottom / layout.dbu)))
+    cell.shapes(layer).insert(region)
 
 
 def annotate(layout, cell, title):
-    """Title above the cell and a legend of the drawn layers below it."""
+    """Title above the cell and a legend of the drawn layers below it, wrapped at the cell's width."""
     box = cell.dbbox()
     if box.empty():
         raise PlotError(f"cell {cell.name} is empty")
     text_layer = layout.layer(*TEXT_LAYER)
-    size = max(box.width(), box.height())
-    height = 0.05 * size
-    add_text(layout, cell, text_layer, title, box.left, box.top + 0.6 * height, height)
+    height = 0.05 * max(box.width(), box.height())
+    place(layout, cell, text_layer, text_region(layout, title, height), box.left, box.top + 0.6 * height)
 
     # one swatch and name for each layer the cell holds
-    x = box.left
-    y = box.bottom - 2.2 * height
+    x, y = box.left, box.bottom - 2.2 * height
     shown = []
     for layer, datatype, name, colour in LAYERS:
         index = layout.find_layer(layer, datatype)
         if index is None or cell.bbox_per_layer(index).empty():
             continue
-        swatch = db.DBox(x, y, x + 0.8 * height, y + 0.8 * height)
-        cell.shapes(index).insert(swatch)
-        x += height
-        x += add_text(layout, cell, text_layer, name, x, y, 0.8 * height) + 0.8 * height
+        label = text_region(layout, name, 0.8 * height)
+        width = height + label.bbox().width() * layout.dbu
+        if shown and x + width > box.right:
+            x, y = box.left, y - 1.6 * height
+        cell.shapes(index).insert(db.DBox(x, y, x + 0.8 * height, y + 0.8 * height))
+        place(layout, cell, text_layer, label, x + height, y)
+        x += width + 0.8 * height
         shown.append(name)
     if not shown:
         raise PlotError(f"cell {cell.name} holds none of the plotted layers")
