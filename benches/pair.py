@@ -35,7 +35,8 @@ STEP_S = 10e-12
 # rises left out while the rings start from the operating point, then whole periods measured
 SKIP = 4
 PERIODS = 16
-LOWEST_HZ = 400e6
+# extraction may slow the rings by a quarter or more
+LOWEST_HZ = 300e6
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("freq_a_mhz", "freq_b_mhz", "ab_mismatch_pct", "ab_signed_pct")
 LOG_NAME = "command.log"
