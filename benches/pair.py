@@ -108,17 +108,18 @@ def deck_lines(vdd):
                     + [f"trim_{side}{bit}" for side in "ab" for bit in range(6)])
     lines = [f"v_vdd vdd 0 {vdd}", f"v_high high 0 {vdd}"]
 
-    # static inputs through a logic driver's resistance
+    # drive the static inputs through a logic output's resistance
     for pin, level in levels.items():
         lines.append(f"r_{pin} {'high' if level else '0'} {pin} {DRIVER_OHMS:g}")
     lines += [f"cw_d d 0 {DATA_WIRE}", f"cw_db db 0 {DATA_WIRE}"]
 
-    # bias currents
+    # feed each bias pin from its own Norton source
     for pin in ("ic_a", "ic_b"):
         lines += [f"i_{pin} vdd {pin} {BIAS_UA:g}u",
                   f"r_{pin} vdd {pin} {SOURCE_OHMS:g}",
                   f"cw_{pin} {pin} 0 {IC_WIRE}"]
 
+    # load both clocks alike
     lines.append(f"xpair {pins} clk_a clk_b vdd 0 gated_osc_pair")
     for clock in ("clk_a", "clk_b"):
         lines += clock_load(clock)

@@ -63,7 +63,7 @@ def annotate(layout, cell, title):
     height = 0.05 * max(box.width(), box.height())
     place(layout, cell, text_layer, text_region(layout, title, height), box.left, box.top + 0.6 * height)
 
-    # one swatch and name for each layer the cell holds
+    # draw a swatch and name for each layer that the cell holds
     x, y = box.left, box.bottom - 2.2 * height
     shown = []
     for layer, datatype, name, colour in LAYERS:
@@ -109,7 +109,7 @@ def plot(gds, png, cell_name=None, title=None):
     view.select_cell(cell.cell_index(), index)
     shown = annotate(layout, cell, title or cell.name)
 
-    # layers, bottom up, hatched so that overlaps stay visible
+    # add the layers, hatched so that overlaps stay visible
     view.clear_layers()
     for number, (layer, datatype, name, colour) in enumerate(LAYERS):
         dither = {64: 1, 65: 2}.get(layer, 5 + number % 4)
@@ -118,7 +118,7 @@ def plot(gds, png, cell_name=None, title=None):
     view.max_hier()
     view.zoom_fit()
 
-    # image size from the marked-up cell's shape
+    # size the image from the marked-up cell's shape
     box = cell.dbbox()
     height = min(MAX_HEIGHT_PX, max(120, round(WIDTH_PX * box.height() / box.width() * 1.06)))
     png = Path(png)
