@@ -113,7 +113,7 @@ crossed: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv test
+signoff: venv test layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -36,13 +36,13 @@ xt5_r_p t5_r tb5_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * The bias diodes, their main and trim sources and the decoupling have eight
 * times the single ring's units, because the diodes set most of the remaining
 * mismatch. Mirror units stay at the single ring's density, so a trim step
-* kicks the bias lines no harder than before. The input diode's 62 units take
-* back most of the 7 %, so 625 MHz stays near the same coarse code.
+* kicks the bias lines no harder than before. The input diode's 33 units take
+* back the 7 % and the slowing of the extracted layout's wiring, which needs
+* 1.9 times the current per unit, so 625 MHz stays near the same coarse code.
 * input diode and pmos reference
-xind_r ic ic vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=62 mult=62 $ input diode, 62 units, so one unit carries ic/62
+xind_r ic ic vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=33 mult=33 $ input diode, 33 units, so one unit carries ic/33
 xpsrc_r pref_r ic vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128 $ 128 units into the pmos reference
 xpref_r pref_r pref_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128 $ pmos reference diode, 128 units, long for a low drain sensitivity
-cw_pref_r pref_r vss 12f $ 60 um
 
 * nmos bias diode and its main source
 xnbd_r vbn_r vbn_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=32 mult=32 $ nmos bias diode, 32 starving units at the density of the ring
@@ -100,8 +100,6 @@ xtp5off_r vdd tb5_r tp5_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xdcn_r vss vbn_r vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ about 13.6 pF on vbn, eight times the single ring's
 xdcp_r vdd vbp_r vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16 $ about 13.6 pF on vbp, eight times the single ring's
 xdcr_r vdd pref_r vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ quiet pmos reference, 8 units
-cw_vbn_r vbn_r vss 12f $ 60 um
-cw_vbp_r vbp_r vss 12f $ 60 um
 
 * ring, gate tied open
 * Starving units are wide and short so that they stay saturated near 625 MHz at
@@ -167,5 +165,67 @@ xtap_r_offn0 tap_r vss tap_r_nr0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 xtap_r_rn tap_r_nr0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input copy
 xcb_r_n clk_rep tap_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 100 um, clock_mux and count_divider
 xcb_r_p clk_rep tap_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives 100 um, clock_mux and count_divider
+
+* extracted loads
+* Written by layout/replica_loads.py from the extraction of signoff run signoff/gated_osc_pair.toml --only drc,lvs,pex.
+cx_clk_rep clk_rep vss 8.88f
+cx_end_r end_r vss 17.58f
+cx_g1_r g1_r vss 38.08f
+cx_g1_r_na g1_r_na vss 6.48f
+cx_g1_r_nr0 g1_r_nr0 vss 4.20f
+cx_g1_r_pa g1_r_pa vss 12.78f
+cx_g1_r_pr0 g1_r_pr0 vss 8.20f
+cx_g2_r g2_r vss 27.18f
+cx_g2_r_na g2_r_na vss 5.88f
+cx_g2_r_nr0 g2_r_nr0 vss 4.31f
+cx_g2_r_pa g2_r_pa vss 12.64f
+cx_g2_r_pr0 g2_r_pr0 vss 6.24f
+cx_nmain_r nmain_r vss 197.15f
+cx_pmain_r pmain_r vss 175.40f
+cx_pref_r pref_r vss 350.76f
+cx_s1_r s1_r vss 26.56f
+cx_s1a_r s1a_r vss 14.64f
+cx_s1a_r_tn s1a_r_tn vss 7.09f
+cx_s1a_r_tp s1a_r_tp vss 12.37f
+cx_s1b_r_tn s1b_r_tn vss 14.01f
+cx_s1b_r_tp s1b_r_tp vss 29.03f
+cx_s2_r s2_r vss 23.55f
+cx_s2a_r s2a_r vss 16.10f
+cx_s2a_r_tn s2a_r_tn vss 6.49f
+cx_s2a_r_tp s2a_r_tp vss 11.52f
+cx_s2b_r_tn s2b_r_tn vss 13.92f
+cx_s2b_r_tp s2b_r_tp vss 28.68f
+cx_t0_r t0_r vss 7.96f
+cx_t1_r t1_r vss 7.74f
+cx_t2_r t2_r vss 8.20f
+cx_t3_r t3_r vss 8.17f
+cx_t4_r t4_r vss 7.90f
+cx_t5_r t5_r vss 8.14f
+cx_tap_r tap_r vss 14.41f
+cx_tap_r_na tap_r_na vss 4.27f
+cx_tap_r_nr0 tap_r_nr0 vss 4.63f
+cx_tap_r_pa tap_r_pa vss 3.90f
+cx_tap_r_pr0 tap_r_pr0 vss 3.76f
+cx_tb0_r tb0_r vss 9.25f
+cx_tb1_r tb1_r vss 9.03f
+cx_tb2_r tb2_r vss 9.47f
+cx_tb3_r tb3_r vss 10.36f
+cx_tb4_r tb4_r vss 9.28f
+cx_tb5_r tb5_r vss 9.69f
+cx_tn0_r tn0_r vss 6.81f
+cx_tn1_r tn1_r vss 8.44f
+cx_tn2_r tn2_r vss 12.13f
+cx_tn3_r tn3_r vss 18.30f
+cx_tn4_r tn4_r vss 23.29f
+cx_tn5_r tn5_r vss 43.57f
+cx_tp0_r tp0_r vss 7.01f
+cx_tp1_r tp1_r vss 7.97f
+cx_tp2_r tp2_r vss 11.33f
+cx_tp3_r tp3_r vss 16.89f
+cx_tp4_r tp4_r vss 20.93f
+cx_tp5_r tp5_r vss 39.00f
+cx_vbn_r vbn_r vss 151.36f
+cx_vbp_r vbp_r vss 191.67f
+* end of extracted loads
 
 .ends replica_osc

@@ -1,0 +1,612 @@
+#!/usr/bin/env python3
+"""gated_osc_pair layout"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "gated_osc_pair.spice"
+CELL = "gated_osc_pair"
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met4_label": (71, 5), "met4_pin": (71, 16), "boundary": (235, 4),
+}
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__nfet_01v8_lvt": "nlvt",
+    "sky130_fd_pr__pfet_01v8": "p",
+}
+
+# Tallest finger in each row. The ring row keeps its nodes short, and the bias
+# rows fold their long mirrors into few wide fingers, because every drawn
+# finger is one device in every bench that simulates the extraction.
+# Tallest finger in each pair of rows. The ring rows keep their nodes short,
+# and the bias rows fold their long mirrors into few wide fingers, because
+# every drawn finger is one device in every bench that simulates the
+# extraction. Devices on a bias line may be taller than the ring's own.
+FINGER = {"bias": 80.0, "ring": 27.0}
+BIAS_FINGER = 40.0
+BIAS_GATES = re.compile(r"^(vbn|vbp|pref|ic)_[ab]$")
+
+
+def stage(prefix, parts):
+    return [f"x{prefix}_{part}" for part in parts]
+
+
+# Floorplan of oscillator A's half in groups, from the axis outward. Each
+# group's NMOS go in the lower row and its PMOS in the upper row of the pair,
+# both starting at the same x. B is the mirror image of A about the axis, and
+# the shared logic sits on the axis in the ring rows.
+GATE_STAGE = ("ap", "onp0", "rp", "offp0", "onn0", "an", "offn0", "rn")
+HALF = {
+    "bias": ([["xind_a", "xpsrc_a", "xpref_a"],
+              ["xpmain_a", "xpmains_a", "xnmain_a", "xnmains_a"]]
+             + [[f"xtp{bit}_a", f"xtp{bit}on_a", f"xtp{bit}off_a", f"xtn{bit}_a", f"xtn{bit}on_a", f"xtn{bit}off_a",
+                 f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(6)]
+             + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
+    "ring": [["xdin_n", "xdin_p"],
+             stage("trb", ("ps", "pa", "pe", "na", "ne", "ns")),
+             ["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
+             stage("sna", ("p1", "p2", "p3", "n1", "n2", "n3")) + stage("sra", ("p1", "p2", "p3", "n1", "n2", "n3")),
+             stage("g1_a", GATE_STAGE),
+             stage("s1a_a", ("ps", "p", "n", "ns")),
+             ["xend_a_p", "xend_a_n", "xs2ld_a_p", "xs2ld_a_n"],
+             stage("s1b_a", ("ps", "p", "n", "ns")),
+             stage("tap_a", GATE_STAGE) + ["xcb_a_p", "xcb_a_n"],
+             stage("s2b_a", ("ps", "p", "n", "ns")),
+             stage("g2_a", GATE_STAGE) + ["xg2ld_a_p", "xg2ld_a_n", "xr2_a_p", "xr2_a_n"],
+             stage("s2a_a", ("ps", "p", "n", "ns")),
+             ["xnbd_a", "xpbd_a"]],
+}
+CENTER = (["xhfb_n", "xhfb_p", "xfrb_n", "xfrb_p"]
+          + stage("fl", ("tn", "tp", "i_n", "i_p", "kp", "kpe", "kne", "kn"))
+          + stage("sx", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"))
+          + stage("fz", ("p1", "p2", "p3", "n1", "n2", "n3", "i_n", "i_p"))
+          + stage("tk", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")))
+
+# Drawing rules in um, from the kit's rules.
+LICON = 0.17
+LICON_GATE = 0.055
+COLUMN_HALF = 0.145           # licon plus 0.06 of diffusion each side
+TAP_HALF = 0.205              # licon plus 0.12 of tap each side
+CHUNK = 12.0                  # widest diffusion island
+TAP_REACH = 13.0              # farthest diffusion from its row's last tap
+STUB_PITCH = 0.43             # met2 stubs 0.28 wide, 0.15 apart
+STRAP_LOW = 0.2               # poly strap beyond the diffusion
+STRAP_HIGH = 0.53
+TRACK_WIDTH = 0.34
+TRACK_PITCH = 0.7
+SPINE_WIDTH = 0.34
+SPINE_PITCH = 0.7
+CHANNEL_FLOOR = 0.9           # first track beyond the diffusion edge
+ROW_GAP = 1.5                 # between a channel and the next pair of rows
+AXIS_GAP = 2.0                # between the shared logic and each half
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# ---------------------------------------------------------------- netlist
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+    fingers: int = 1
+
+    @property
+    def finger_width(self):
+        return snap(self.width / self.fingers)
+
+
+def read_schematic(path):
+    """Devices and ports of the subcircuit, with m folded into the width."""
+    text = path.read_text().replace("\n+", " ")
+    ports, devices = None, []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "xX":
+            model = words[5]
+            if model not in MODELS:
+                raise SystemExit(f"{words[0]}: unknown model {model}")
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            count = int(values.get("m", 1))
+            if int(values.get("mult", count)) != count:
+                raise SystemExit(f"{words[0]}: m and mult differ")
+            devices.append(Device(words[0], MODELS[model], words[1], words[2], words[3], words[4],
+                                  float(values["w"]) * count, float(values["l"])))
+        elif words[0][0] in "cCrR":
+            raise SystemExit(f"{words[0]}: the drawn block carries no wire loads or ideal elements")
+    if ports is None:
+        raise SystemExit(f"{path}: no .subckt line")
+    return ports, {device.name: device for device in devices}
+
+
+MIRROR_PREFIX = {"sna": "snb", "sra": "srb", "ida": "idb", "trb": "tra", "din": "dbin", "hba": "hbb"}
+MIRROR_NET = {"d_in": "db_in", "held": "heldb", "d": "db"}
+
+
+def mirror_name(name):
+    """The name of B's copy of an A object, and the other way round."""
+    for table in (MIRROR_NET,):
+        for a, b in table.items():
+            if name == a:
+                return b
+            if name == b:
+                return a
+    prefix = "x" if name.startswith("x") else ""
+    body = name[len(prefix):]
+    for a, b in MIRROR_PREFIX.items():
+        if body.startswith(a + "_"):
+            return prefix + b + body[len(a):]
+        if body.startswith(b + "_"):
+            return prefix + a + body[len(b):]
+    return re.sub(r"_([ab])(?=$|_|\d)", lambda match: "_b" if match.group(1) == "a" else "_a", name)
+
+
+def check_mirror(devices, names):
+    """Every A device has a B copy on the mirrored nets."""
+    for name in names:
+        a, b = devices[name], devices.get(mirror_name(name))
+        if b is None:
+            raise SystemExit(f"{name}: no mirror device {mirror_name(name)}")
+        for pin in ("drain", "gate", "source", "body"):
+            if mirror_name(getattr(a, pin)) != getattr(b, pin) or a.kind != b.kind \
+                    or a.width != b.width or a.length != b.length:
+                raise SystemExit(f"{name} and {b.name} are not mirror images ({pin})")
+
+
+# ---------------------------------------------------------------- geometry
+
+class Drawing:
+    def __init__(self):
+        self.shapes = []          # (layer, x0, y0, x1, y1)
+        self.labels = []          # (text, x, y)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID or y1 - y0 < GRID:
+            raise ValueError(f"empty {layer} box at {x0}, {y0}")
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def cut_column(self, layer, x, y0, y1, size, space, enclosure):
+        """Cuts of one size centred in a column, kept enclosure inside its ends."""
+        room = y1 - y0 - 2 * enclosure
+        count = max(1, int(math.floor((room - size) / (size + space) + 1e-6)) + 1)
+        span = size + (count - 1) * (size + space)
+        start = snap((y0 + y1 - span) / 2)
+        for index in range(count):
+            bottom = start + round(index * (size + space), 4)
+            self.box(layer, x - size / 2, bottom, x + size / 2, bottom + size)
+        return start, start + span
+
+    def moved(self, dx=0.0, dy=0.0, flip_x=False, flip_y=False):
+        """A copy mirrored about x = 0 and y = 0 as asked, then moved."""
+        copy = Drawing()
+        for layer, x0, y0, x1, y1 in self.shapes:
+            if flip_x:
+                x0, x1 = -x1, -x0
+            if flip_y:
+                y0, y1 = -y1, -y0
+            copy.shapes.append((layer, snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)))
+        return copy
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float          # where the met2 stub leaves the device
+
+
+def contact_column(drawing, x, bottom, top):
+    """Licons on diffusion or tap, li, mcons and met1 up to one via1; returns the stub start."""
+    licon_low, licon_high = drawing.cut_column("licon", x, bottom, top, LICON, 0.17, 0.06)
+    li_low, li_high = licon_low - 0.08, licon_high + 0.08
+    drawing.box("li", x - 0.085, li_low, x + 0.085, li_high)
+    mcon_low, mcon_high = drawing.cut_column("mcon", x, li_low, li_high, 0.17, 0.19, 0.0)
+    metal_low = mcon_low - 0.06
+    metal_high = max(mcon_high + 0.06, metal_low + 0.32)
+    drawing.box("met1", x - 0.13, metal_low, x + 0.13, metal_high)
+    via_top = metal_high - 0.085
+    drawing.box("via1", x - 0.075, via_top - 0.15, x + 0.075, via_top)
+    return via_top - 0.15 - 0.085
+
+
+def draw_tap(drawing, net, x, bottom, top, layer, implant):
+    drawing.box(layer, x - TAP_HALF, bottom, x + TAP_HALF, top)
+    drawing.box(implant, x - TAP_HALF - 0.125, bottom - 0.125, x + TAP_HALF + 0.125, top + 0.125)
+    return Pin(net, x, contact_column(drawing, x, bottom, top))
+
+
+def draw_island(drawing, device, fingers, gate_x, bridge):
+    """Fingers of a device beside its gate stub at gate_x, diffusion top at 0.
+
+    bridge is the left end of the implant and threshold layers, which join
+    those of the island before.
+    """
+    n_type = device.kind in ("n", "nlvt")
+    implant = "nsdm" if n_type else "psdm"
+    width, length = device.finger_width, device.length
+    bottom, top = -width, 0.0
+    pitch = LICON + 2 * LICON_GATE + length
+    pins = []
+
+    # columns and gates
+    columns = [gate_x + STUB_PITCH + index * pitch for index in range(fingers + 1)]
+    diff_left, diff_right = columns[0] - COLUMN_HALF, columns[-1] + COLUMN_HALF
+    drawing.box("diff", diff_left, bottom, diff_right, top)
+    drawing.box(implant, min(bridge, diff_left - 0.125), bottom - 0.125, diff_right + 0.125, top + 0.125)
+    if device.kind == "nlvt":
+        drawing.box("lvtn", min(bridge, diff_left - 0.18), bottom - 0.18, diff_right + 0.18, top + 0.18)
+    for index, x in enumerate(columns):
+        net = device.source if index % 2 == 0 else device.drain
+        pins.append(Pin(net, x, contact_column(drawing, x, bottom, top)))
+
+    # gate strap, poly contacts and the gate stub's landing
+    centres = []
+    for x in columns[:-1]:
+        poly_left = x + COLUMN_HALF - 0.06 + LICON_GATE
+        drawing.box("poly", poly_left, bottom - 0.13, poly_left + length, top + STRAP_HIGH)
+        centres.append(poly_left + length / 2)
+    licon_low, licon_high = top + STRAP_LOW + 0.08, top + STRAP_LOW + 0.25
+    for x in centres:
+        drawing.box("licon", x - 0.085, licon_low, x + 0.085, licon_high)
+    strap_left = min(centres[0] - 0.165, columns[0] + COLUMN_HALF - 0.06 + LICON_GATE)
+    strap_right = max(centres[-1] + 0.165, columns[-1] - COLUMN_HALF + 0.06 - LICON_GATE)
+    drawing.box("poly", strap_left, top + STRAP_LOW, strap_right, top + STRAP_HIGH)
+    drawing.box("npc", centres[0] - 0.185, licon_low - 0.1, centres[-1] + 0.185, licon_high + 0.1)
+    drawing.box("li", gate_x - 0.085, licon_low, centres[-1] + 0.165, licon_high)
+    drawing.box("mcon", gate_x - 0.085, licon_low, gate_x + 0.085, licon_high)
+    middle = (licon_low + licon_high) / 2
+    drawing.box("met1", gate_x - 0.13, middle - 0.16, gate_x + 0.13, middle + 0.16)
+    drawing.box("via1", gate_x - 0.075, middle - 0.075, gate_x + 0.075, middle + 0.075)
+    pins.append(Pin(device.gate, gate_x, middle - 0.075 - 0.085))
+    return pins, diff_right
+
+
+def fold(device, tallest):
+    """Fewest fingers under tallest, with the total width on grid within 0.5 %."""
+    fingers = max(1, math.ceil(device.width / tallest - 1e-9))
+    while abs(snap(device.width / fingers) * fingers - device.width) > 0.005 * device.width:
+        fingers += 1
+    device.fingers = fingers
+
+
+def islands(device):
+    """Finger counts of the device's diffusion islands, none wider than CHUNK."""
+    pitch = LICON + 2 * LICON_GATE + device.length
+    most = max(1, int(CHUNK // pitch))
+    count = math.ceil(device.fingers / most)
+    share, extra = divmod(device.fingers, count)
+    return [share + (1 if index < extra else 0) for index in range(count)]
+
+
+# ---------------------------------------------------------------- rows
+
+class Row:
+    """One row of one device type, diffusion tops at 0, filled from x = 0 to the right."""
+
+    def __init__(self, n_type, height):
+        self.n_type = n_type
+        self.height = height
+        self.drawing = Drawing()
+        self.pins = []
+        self.right = None         # last diffusion edge
+        self.tap = None           # last tap centre
+
+    def add(self, device, start=0.0):
+        tap_layer = "tap"
+        tap_implant = "psdm" if self.n_type else "nsdm"
+        body = device.body
+        for fingers in islands(device):
+            pitch = LICON + 2 * LICON_GATE + device.length
+            span = 2 * STUB_PITCH + fingers * pitch + COLUMN_HALF
+            if self.right is None:
+                gate_x = max(start, 0.0) + TAP_HALF + STUB_PITCH
+                needs_tap = True
+            else:
+                gate_x = max(start + TAP_HALF + STUB_PITCH, self.right + COLUMN_HALF + 0.14)
+                needs_tap = gate_x + span - self.tap > TAP_REACH
+                if needs_tap:
+                    gate_x = max(gate_x, self.right + 0.27 + 2 * TAP_HALF + STUB_PITCH - 0.06)
+            bridge = gate_x + STUB_PITCH - COLUMN_HALF - 0.125
+            if needs_tap:
+                tap_x = gate_x - STUB_PITCH
+                self.pins.append(draw_tap(self.drawing, body, tap_x, -self.height, 0.0, tap_layer, tap_implant))
+                self.tap = tap_x
+            elif self.right is not None:
+                bridge = self.right - 0.01
+            pins, self.right = draw_island(self.drawing, device, fingers, gate_x, bridge)
+            self.pins += pins
+
+    def well(self):
+        if not self.n_type and self.right is not None:
+            xs = [shape[1] for shape in self.drawing.shapes] + [shape[3] for shape in self.drawing.shapes]
+            self.drawing.box("nwell", min(xs) - 0.2, -self.height - 0.18, self.right + 0.18, 0.53)
+
+
+def place_pair(devices, groups, start=0.0):
+    """Groups side by side, NMOS in the lower row and PMOS in the upper, each group starting level."""
+    members = [name for group in groups for name in group]
+    height = {kind: max([devices[name].finger_width for name in members if (devices[name].kind != "p") == kind]
+                        + [1.0]) for kind in (True, False)}
+    rows = {kind: Row(kind, height[kind]) for kind in (True, False)}
+    cursor = start
+    for group in groups:
+        for row in rows.values():
+            if row.right is not None:
+                cursor = max(cursor, row.right + 1.0)
+        for name in group:
+            device = devices[name]
+            rows[device.kind != "p"].add(device, cursor)
+    for row in rows.values():
+        row.well()
+    return rows[True], rows[False]
+
+
+# ---------------------------------------------------------------- routing
+
+@dataclass
+class Channel:
+    direction: int                                 # +1 above its row, -1 below
+    pins: list
+    start: float = 0.0
+    tracks: dict = field(default_factory=dict)     # net -> (index, x0, x1)
+
+    def track_y(self, index):
+        return self.start + self.direction * (TRACK_WIDTH / 2 + index * TRACK_PITCH)
+
+    @property
+    def depth(self):
+        return (1 + max((index for index, _, _ in self.tracks.values()), default=0)) * TRACK_PITCH
+
+
+def assign_tracks(channel, spans):
+    """Lowest free track for each net, B's copy on A's track where the two do not overlap."""
+    used = []
+
+    def free(index, x0, x1):
+        return index >= len(used) or all(x1 + 0.4 < a or x0 - 0.4 > b for a, b in used[index])
+
+    def take(net, index):
+        while len(used) <= index:
+            used.append([])
+        used[index].append(spans[net])
+        channel.tracks[net] = (index, *spans[net])
+
+    def key(net):
+        x0, x1 = spans[net]
+        return (net not in ("vdd", "vss"), -(x1 - x0), net)
+
+    done = set()
+    for net in sorted(spans, key=key):
+        if net in done:
+            continue
+        twin = mirror_name(net)
+        pair = [net] + ([twin] if twin in spans and twin != net else [])
+        apart = len(pair) == 2 and (spans[pair[0]][1] + 0.4 < spans[pair[1]][0]
+                                    or spans[pair[1]][1] + 0.4 < spans[pair[0]][0])
+        if apart:
+            index = 0
+            while not (free(index, *spans[pair[0]]) and free(index, *spans[pair[1]])):
+                index += 1
+            for item in pair:
+                take(item, index)
+        else:
+            for item in pair:
+                index = 0
+                while not free(index, *spans[item]):
+                    index += 1
+                take(item, index)
+        done.update(pair)
+
+
+def plan_spines(channels, ports):
+    """Met4 spines for nets in more than one channel and for ports, B's at the mirror of A's."""
+    where = {}
+    for index, channel in enumerate(channels):
+        for pin in channel.pins:
+            where.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
+    spines, taken = [], []
+
+    def clear(x, low, high):
+        return all(abs(x - other) >= SPINE_PITCH or high < a or low > b for other, a, b in taken)
+
+    def claim(net, x, low, high):
+        taken.append((x, low, high))
+        spines.append((net, x, low, high))
+
+    # supplies beyond both ends of every row
+    edge = max(abs(pin.x) for channel in channels for pin in channel.pins) + 2.0
+    for net, x in (("vss", -edge), ("vdd", -edge - SPINE_PITCH), ("vss", edge), ("vdd", edge + SPINE_PITCH)):
+        claim(net, snap(x), 0, len(channels))
+
+    for net in sorted(where):
+        levels = sorted(where[net])
+        if net in ("vdd", "vss") or (len(levels) < 2 and net not in ports):
+            continue
+        twin = mirror_name(net)
+        paired = twin != net and twin in where
+        if paired and net > twin:
+            continue
+        low, high = levels[0], (len(channels) if net in ports else levels[-1])
+        xs = sorted(x for level in levels for x in where[net][level])
+        wanted = xs[len(xs) // 2]
+        for step in range(40000):
+            x = snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
+            if clear(x, low, high) and (not paired or (clear(-x, low, high) and abs(2 * x) >= SPINE_PITCH)):
+                break
+        else:
+            raise SystemExit(f"no room for a spine of {net}")
+        claim(net, x, low, high)
+        if paired:
+            claim(twin, -x, low, high)
+    return spines
+
+
+def plan_tracks(channels, spines):
+    for index, channel in enumerate(channels):
+        spans = {}
+        for pin in channel.pins:
+            x0, x1 = spans.get(pin.net, (pin.x, pin.x))
+            spans[pin.net] = (min(x0, pin.x), max(x1, pin.x))
+        for net, x, low, high in spines:
+            if net in spans and low <= index <= high:
+                x0, x1 = spans[net]
+                spans[net] = (min(x0, x), max(x1, x))
+        spans = {net: (snap(min(x0 - 0.2, (x0 + x1) / 2 - 0.5)), snap(max(x1 + 0.2, (x0 + x1) / 2 + 0.5)))
+                 for net, (x0, x1) in spans.items()}
+        assign_tracks(channel, spans)
+
+
+def draw_channel(drawing, channel):
+    for net, (track, x0, x1) in channel.tracks.items():
+        y = channel.track_y(track)
+        drawing.box("met3", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+    for pin in channel.pins:
+        y = channel.track_y(channel.tracks[pin.net][0])
+        drawing.box("met2", pin.x - 0.14, pin.y, pin.x + 0.14, y + channel.direction * 0.185)
+        drawing.box("via2", pin.x - 0.1, y - 0.1, pin.x + 0.1, y + 0.1)
+
+
+def draw_spines(drawing, channels, spines, block_top, ports):
+    for net, x, low, high in spines:
+        ys = [channels[index].track_y(channels[index].tracks[net][0])
+              for index in range(len(channels)) if low <= index <= high and net in channels[index].tracks]
+        if not ys:
+            raise SystemExit(f"spine of {net} meets no track")
+        y_high = block_top if high == len(channels) else max(ys) + 0.165
+        drawing.box("met4", x - SPINE_WIDTH / 2, min(ys) - 0.165, x + SPINE_WIDTH / 2, y_high)
+        for y in ys:
+            drawing.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        if high == len(channels) and net in ports and net not in {text for text, _, _ in drawing.labels}:
+            drawing.box("met4_pin", x - SPINE_WIDTH / 2, block_top - 1.0, x + SPINE_WIDTH / 2, block_top)
+            drawing.labels.append((net, x, block_top - 0.5))
+
+
+# ---------------------------------------------------------------- block
+
+def build(schematic):
+    ports, devices = read_schematic(schematic)
+    a_names = [name for groups in HALF.values() for group in groups for name in group]
+    check_mirror(devices, a_names)
+    missing = set(devices) - set(a_names) - {mirror_name(name) for name in a_names} - set(CENTER)
+    if missing:
+        raise SystemExit(f"devices with no place: {sorted(missing)}")
+
+    # fold every device into the fingers of its rows
+    for pair, groups in HALF.items():
+        for name in (name for group in groups for name in group):
+            tallest = FINGER[pair]
+            if pair == "ring" and BIAS_GATES.match(devices[name].gate):
+                tallest = BIAS_FINGER
+            fold(devices[name], tallest)
+            devices[mirror_name(name)].fingers = devices[name].fingers
+    for name in CENTER:
+        fold(devices[name], FINGER["ring"])
+
+    # shared logic on the axis, A to its left, B the mirror image of A
+    center_n, center_p = place_pair(devices, [CENTER])
+    center_width = max(center_n.right, center_p.right)
+    half_start = center_width / 2 + AXIS_GAP
+    rows = []
+    for pair in ("bias", "ring"):
+        a_n, a_p = place_pair(devices, list(reversed(HALF[pair])))
+        dx = -half_start - max(a_n.right, a_p.right)
+        for a_row, center in ((a_n, center_n), (a_p, center_p)):
+            drawing = a_row.drawing.moved(dx)
+            drawing.shapes += drawing.moved(flip_x=True).shapes
+            pins = [Pin(pin.net, snap(pin.x + dx), pin.y) for pin in a_row.pins]
+            pins += [Pin(mirror_name(pin.net), -pin.x, pin.y) for pin in pins]
+            height = a_row.height
+            if pair == "ring":
+                drawing.shapes += center.drawing.moved(-center_width / 2).shapes
+                pins += [Pin(pin.net, snap(pin.x - center_width / 2), pin.y) for pin in center.pins]
+                height = max(height, center.height)
+            rows.append((drawing, pins, height, a_row.n_type))
+
+    # plan the routing in x
+    channels = [Channel(+1 if n_type else -1, pins) for _, pins, _, n_type in rows]
+    spines = plan_spines(channels, set(ports))
+    plan_tracks(channels, spines)
+
+    # stack each NMOS row, its channel, the PMOS row's channel and the PMOS row
+    drawing = Drawing()
+    cursor = 0.0
+    for (row_drawing, pins, height, n_type), channel in zip(rows, channels):
+        if n_type:
+            top = snap(cursor + ROW_GAP + height + 0.2)
+            drawing.shapes += row_drawing.moved(dy=top).shapes
+            for pin in pins:
+                pin.y = snap(pin.y + top)
+            channel.start = snap(top + CHANNEL_FLOOR)
+            cursor = channel.start + channel.depth
+        else:
+            channel.start = snap(cursor + TRACK_PITCH + channel.depth)
+            bottom = snap(channel.start + CHANNEL_FLOOR)
+            drawing.shapes += row_drawing.moved(dy=bottom, flip_y=True).shapes
+            for pin in pins:
+                pin.y = snap(bottom - pin.y)
+            cursor = bottom + height + 0.2
+        draw_channel(drawing, channel)
+    block_top = snap(cursor + 2.0)
+    draw_spines(drawing, channels, spines, block_top, set(ports))
+    missing = set(ports) - {text for text, _, _ in drawing.labels}
+    if missing:
+        raise SystemExit(f"ports with no label: {sorted(missing)}")
+    return devices, drawing, spines, channels
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{CELL}.gds"))
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    args = parser.parse_args()
+
+    devices, drawing, spines, channels = build(Path(args.schematic))
+    fingers = sum(device.fingers for device in devices.values())
+    print(f"{CELL}: {len(devices)} devices drawn as {fingers} fingers, {len(spines)} spines", flush=True)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(CELL)
+    for layer, x0, y0, x1, y1 in drawing.shapes:
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for text, x, y in drawing.labels:
+        number, datatype = LAYERS["met4_label"]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{CELL}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(drawing.shapes)} shapes, written to {out}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
