@@ -41,6 +41,10 @@ FINGER = {"bias": 80.0, "ring": 27.0}
 BIAS_FINGER = 40.0
 BIAS_GATES = re.compile(r"^(vbn|vbp|pref|ic)_[ab]$")
 
+# Ring stages whose drain is a ring node are drawn as two fingers about one
+# shared drain, which halves the drain's junction.
+SHARED_DRAIN = {f"x{stage}_a_{side}" for stage in ("s1a", "s1b", "s2a", "s2b", "end") for side in ("p", "n")}
+
 
 def stage(prefix, parts):
     return [f"x{prefix}_{part}" for part in parts]
@@ -91,6 +95,7 @@ TRACK_WIDTH = 0.34
 TRACK_PITCH = 0.7
 SPINE_WIDTH = 0.34
 SPINE_PITCH = 0.7
+SHORT_COLUMN = 9.0            # tallest finger contacted in li alone
 CHANNEL_FLOOR = 0.9           # first track beyond the diffusion edge
 ROW_GAP = 1.5                 # between a channel and the next pair of rows
 AXIS_GAP = 2.0                # between the shared logic and each half
@@ -224,11 +229,22 @@ class Pin:
     y: float          # where the met2 stub leaves the device
 
 
-def contact_column(drawing, x, bottom, top):
-    """Licons on diffusion or tap, li, mcons and met1 up to one via1; returns the stub start."""
+def contact_column(drawing, x, bottom, top, short=False):
+    """Licons on diffusion or tap, li, mcons and met1 up to one via1; returns the stub start.
+
+    A short column keeps to li with one mcon at its end, as a logic cell
+    does, because a met1 strap beside the gate adds more capacitance than
+    its resistance saves there.
+    """
     licon_low, licon_high = drawing.cut_column("licon", x, bottom, top, LICON, 0.17, 0.06)
     li_low, li_high = licon_low - 0.08, licon_high + 0.08
     drawing.box("li", x - 0.085, li_low, x + 0.085, li_high)
+    if short:
+        mcon_low, mcon_high = li_high - 0.17, li_high
+        drawing.box("mcon", x - 0.085, mcon_low, x + 0.085, mcon_high)
+        drawing.box("met1", x - 0.13, mcon_low - 0.075, x + 0.13, mcon_high + 0.075)
+        drawing.box("via1", x - 0.075, mcon_low + 0.01, x + 0.075, mcon_low + 0.16)
+        return mcon_low + 0.01 - 0.085
     mcon_low, mcon_high = drawing.cut_column("mcon", x, li_low, li_high, 0.17, 0.19, 0.0)
     metal_low = mcon_low - 0.06
     metal_high = max(mcon_high + 0.06, metal_low + 0.32)
@@ -266,7 +282,7 @@ def draw_island(drawing, device, fingers, gate_x, bridge):
         drawing.box("lvtn", min(bridge, diff_left - 0.18), bottom - 0.18, diff_right + 0.18, top + 0.18)
     for index, x in enumerate(columns):
         net = device.source if index % 2 == 0 else device.drain
-        pins.append(Pin(net, x, contact_column(drawing, x, bottom, top)))
+        pins.append(Pin(net, x, contact_column(drawing, x, bottom, top, width <= SHORT_COLUMN)))
 
     # gate strap, poly contacts and the gate stub's landing
     centres = []
@@ -290,9 +306,104 @@ def draw_island(drawing, device, fingers, gate_x, bridge):
     return pins, diff_right
 
 
-def fold(device, tallest):
+def draw_stack(drawing, first, second, middle, gate_x, bridge):
+    """Two devices in series on one diffusion with no contact between their gates.
+
+    The first gate is reached from the stub at gate_x on the left, the second
+    from a stub beyond the diffusion on the right.
+    """
+    n_type = first.kind in ("n", "nlvt")
+    implant = "nsdm" if n_type else "psdm"
+    width, length = first.finger_width, first.length
+    bottom, top = -width, 0.0
+    outer = [first.drain if first.source == middle else first.source,
+             second.drain if second.source == middle else second.source]
+    pins = []
+
+    # diffusion, the two gates and the outer contacts
+    left = gate_x + STUB_PITCH
+    gate_one = left + COLUMN_HALF - 0.06 + LICON_GATE
+    gate_two = gate_one + length + 0.21
+    right = gate_two + length + LICON_GATE + LICON / 2
+    diff_left, diff_right = left - COLUMN_HALF, right + COLUMN_HALF
+    far_x = right + STUB_PITCH
+    drawing.box("diff", diff_left, bottom, diff_right, top)
+    drawing.box(implant, min(bridge, diff_left - 0.125), bottom - 0.125, far_x + COLUMN_HALF, top + 0.125)
+    if first.kind == "nlvt":
+        drawing.box("lvtn", min(bridge, diff_left - 0.18), bottom - 0.18, far_x + COLUMN_HALF, top + 0.18)
+    for net, x in zip(outer, (left, right)):
+        pins.append(Pin(net, x, contact_column(drawing, x, bottom, top, width <= SHORT_COLUMN)))
+
+    # each gate up to its own strap, contact above its outer column
+    licon_low, licon_high = top + STRAP_LOW + 0.08, top + STRAP_LOW + 0.25
+    middle_y = (licon_low + licon_high) / 2
+    for poly_left, column, stub in ((gate_one, left, gate_x), (gate_two, right, far_x)):
+        drawing.box("poly", poly_left, bottom - 0.13, poly_left + length, top + STRAP_HIGH)
+        strap = (column - 0.165, poly_left + length) if column < poly_left else (poly_left, column + 0.165)
+        drawing.box("poly", strap[0], top + STRAP_LOW, strap[1], top + STRAP_HIGH)
+        drawing.box("licon", column - 0.085, licon_low, column + 0.085, licon_high)
+        li = (stub - 0.085, column + 0.165) if stub < column else (column - 0.165, stub + 0.085)
+        drawing.box("li", li[0], licon_low, li[1], licon_high)
+        drawing.box("mcon", stub - 0.085, licon_low, stub + 0.085, licon_high)
+        drawing.box("met1", stub - 0.13, middle_y - 0.16, stub + 0.13, middle_y + 0.16)
+        drawing.box("via1", stub - 0.075, middle_y - 0.075, stub + 0.075, middle_y + 0.075)
+    drawing.box("npc", left - 0.185, licon_low - 0.1, right + 0.185, licon_high + 0.1)
+    pins.append(Pin(first.gate, gate_x, middle_y - 0.075 - 0.085))
+    pins.append(Pin(second.gate, far_x, middle_y - 0.075 - 0.085))
+    return pins, far_x + COLUMN_HALF
+
+
+@dataclass
+class Stack:
+    first: Device
+    second: Device
+    middle: str
+
+    @property
+    def kind(self):
+        return self.first.kind
+
+    @property
+    def finger_width(self):
+        return self.first.finger_width
+
+    @property
+    def body(self):
+        return self.first.body
+
+    @property
+    def length(self):
+        return self.first.length
+
+    @property
+    def fingers(self):
+        return 1
+
+
+def find_stacks(devices, names, ports):
+    """Pairs of single-finger devices of one kind and size in series on a net that nothing else touches."""
+    names = set(names)
+    touches = {}
+    for device in devices.values():
+        for pin in ("drain", "source", "gate", "body"):
+            touches.setdefault(getattr(device, pin), []).append((device.name, pin))
+    stacks = {}
+    for net, ends in touches.items():
+        if net in ports or len(ends) != 2 or any(pin not in ("drain", "source") for _, pin in ends):
+            continue
+        first, second = (devices[name] for name, _ in ends)
+        if (first.name in names and second.name in names and first.name != second.name
+                and first.kind == second.kind and first.width == second.width and first.length == second.length
+                and first.fingers == second.fingers == 1
+                and first.name not in stacks and second.name not in stacks):
+            stacks[first.name] = Stack(first, second, net)
+            stacks[second.name] = None
+    return stacks
+
+
+def fold(device, tallest, least=1):
     """Fewest fingers under tallest, with the total width on grid within 0.5 %."""
-    fingers = max(1, math.ceil(device.width / tallest - 1e-9))
+    fingers = max(least, math.ceil(device.width / tallest - 1e-9))
     while abs(snap(device.width / fingers) * fingers - device.width) > 0.005 * device.width:
         fingers += 1
     device.fingers = fingers
@@ -324,9 +435,9 @@ class Row:
         tap_layer = "tap"
         tap_implant = "psdm" if self.n_type else "nsdm"
         body = device.body
-        for fingers in islands(device):
+        for fingers in ([1] if isinstance(device, Stack) else islands(device)):
             pitch = LICON + 2 * LICON_GATE + device.length
-            span = 2 * STUB_PITCH + fingers * pitch + COLUMN_HALF
+            span = 2 * STUB_PITCH + fingers * pitch + COLUMN_HALF + (STUB_PITCH + pitch if isinstance(device, Stack) else 0)
             if self.right is None:
                 gate_x = max(start, 0.0) + TAP_HALF + STUB_PITCH
                 needs_tap = True
@@ -342,7 +453,11 @@ class Row:
                 self.tap = tap_x
             elif self.right is not None:
                 bridge = self.right - 0.01
-            pins, self.right = draw_island(self.drawing, device, fingers, gate_x, bridge)
+            if isinstance(device, Stack):
+                pins, self.right = draw_stack(self.drawing, device.first, device.second, device.middle,
+                                              gate_x, bridge)
+            else:
+                pins, self.right = draw_island(self.drawing, device, fingers, gate_x, bridge)
             self.pins += pins
 
     def well(self):
@@ -351,7 +466,7 @@ class Row:
             self.drawing.box("nwell", min(xs) - 0.2, -self.height - 0.18, self.right + 0.18, 0.53)
 
 
-def place_pair(devices, groups, start=0.0):
+def place_pair(devices, groups, stacks, start=0.0):
     """Groups side by side, NMOS in the lower row and PMOS in the upper, each group starting level."""
     members = [name for group in groups for name in group]
     height = {kind: max([devices[name].finger_width for name in members if (devices[name].kind != "p") == kind]
@@ -363,8 +478,9 @@ def place_pair(devices, groups, start=0.0):
             if row.right is not None:
                 cursor = max(cursor, row.right + 1.0)
         for name in group:
-            device = devices[name]
-            rows[device.kind != "p"].add(device, cursor)
+            device = stacks.get(name, devices[name])
+            if device is not None:
+                rows[device.kind != "p"].add(device, cursor)
     for row in rows.values():
         row.well()
     return rows[True], rows[False]
@@ -387,9 +503,14 @@ class Channel:
         return (1 + max((index for index, _, _ in self.tracks.values()), default=0)) * TRACK_PITCH
 
 
-def assign_tracks(channel, spans):
-    """Lowest free track for each net, B's copy on A's track where the two do not overlap."""
+def assign_tracks(channel, spans, outer=()):
+    """Lowest free track for each net, B's copy on A's track where the two do not overlap.
+
+    Nets in outer take tracks beyond all the others, next to the channel
+    that their spines lead to, so the spines stay short.
+    """
     used = []
+    floor = {"inner": 0, "outer": 0}
 
     def free(index, x0, x1):
         return index >= len(used) or all(x1 + 0.4 < a or x0 - 0.4 > b for a, b in used[index])
@@ -402,25 +523,27 @@ def assign_tracks(channel, spans):
 
     def key(net):
         x0, x1 = spans[net]
-        return (net not in ("vdd", "vss"), -(x1 - x0), net)
+        return (net in outer, net not in ("vdd", "vss"), -(x1 - x0), net)
 
     done = set()
     for net in sorted(spans, key=key):
         if net in done:
             continue
+        if net in outer and not floor["outer"]:
+            floor["outer"] = len(used)
         twin = mirror_name(net)
         pair = [net] + ([twin] if twin in spans and twin != net else [])
         apart = len(pair) == 2 and (spans[pair[0]][1] + 0.4 < spans[pair[1]][0]
                                     or spans[pair[1]][1] + 0.4 < spans[pair[0]][0])
         if apart:
-            index = 0
+            index = floor["outer"] if net in outer else 0
             while not (free(index, *spans[pair[0]]) and free(index, *spans[pair[1]])):
                 index += 1
             for item in pair:
                 take(item, index)
         else:
             for item in pair:
-                index = 0
+                index = floor["outer"] if net in outer else 0
                 while not free(index, *spans[item]):
                     index += 1
                 take(item, index)
@@ -482,7 +605,8 @@ def plan_tracks(channels, spines):
                 spans[net] = (min(x0, x), max(x1, x))
         spans = {net: (snap(min(x0 - 0.2, (x0 + x1) / 2 - 0.5)), snap(max(x1 + 0.2, (x0 + x1) / 2 + 0.5)))
                  for net, (x0, x1) in spans.items()}
-        assign_tracks(channel, spans)
+        outer = {net for net, _, low, high in spines if low <= index <= high and net not in ("vdd", "vss")}
+        assign_tracks(channel, spans, outer)
 
 
 def draw_channel(drawing, channel):
@@ -512,7 +636,8 @@ def draw_spines(drawing, channels, spines, block_top, ports):
 
 # ---------------------------------------------------------------- block
 
-def build(schematic):
+def folded(schematic):
+    """Ports and devices of the schematic, each with the fingers it is drawn with."""
     ports, devices = read_schematic(schematic)
     a_names = [name for groups in HALF.values() for group in groups for name in group]
     check_mirror(devices, a_names)
@@ -526,18 +651,30 @@ def build(schematic):
             tallest = FINGER[pair]
             if pair == "ring" and BIAS_GATES.match(devices[name].gate):
                 tallest = BIAS_FINGER
-            fold(devices[name], tallest)
+            fold(devices[name], tallest, 2 if name in SHARED_DRAIN else 1)
             devices[mirror_name(name)].fingers = devices[name].fingers
     for name in CENTER:
         fold(devices[name], FINGER["ring"])
 
+    return ports, devices
+
+
+def build(schematic):
+    ports, devices = folded(schematic)
+
+    # series pairs drawn on one diffusion
+    stacks = {}
+    for groups in list(HALF.values()) + [[CENTER]]:
+        for group in groups:
+            stacks.update(find_stacks(devices, group, set(ports)))
+
     # shared logic on the axis, A to its left, B the mirror image of A
-    center_n, center_p = place_pair(devices, [CENTER])
+    center_n, center_p = place_pair(devices, [CENTER], stacks)
     center_width = max(center_n.right, center_p.right)
     half_start = center_width / 2 + AXIS_GAP
     rows = []
     for pair in ("bias", "ring"):
-        a_n, a_p = place_pair(devices, list(reversed(HALF[pair])))
+        a_n, a_p = place_pair(devices, list(reversed(HALF[pair])), stacks)
         dx = -half_start - max(a_n.right, a_p.right)
         for a_row, center in ((a_n, center_n), (a_p, center_p)):
             drawing = a_row.drawing.moved(dx)
