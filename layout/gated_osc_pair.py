@@ -62,16 +62,16 @@ HALF = {
                  f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(6)]
              + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
     "ring": [["xdin_n", "xdin_p"],
-             stage("trb", ("ps", "pa", "pe", "na", "ne", "ns")),
              ["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
              stage("sna", ("p1", "p2", "p3", "n1", "n2", "n3")) + stage("sra", ("p1", "p2", "p3", "n1", "n2", "n3")),
+             stage("trb", ("ps", "pa", "pe", "na", "ne", "ns")) + ["xr2_a_p", "xr2_a_n"],
              stage("g1_a", GATE_STAGE),
              stage("s1a_a", ("ps", "p", "n", "ns")),
              ["xend_a_p", "xend_a_n", "xs2ld_a_p", "xs2ld_a_n"],
              stage("s1b_a", ("ps", "p", "n", "ns")),
              stage("tap_a", GATE_STAGE) + ["xcb_a_p", "xcb_a_n"],
              stage("s2b_a", ("ps", "p", "n", "ns")),
-             stage("g2_a", GATE_STAGE) + ["xg2ld_a_p", "xg2ld_a_n", "xr2_a_p", "xr2_a_n"],
+             stage("g2_a", GATE_STAGE) + ["xg2ld_a_p", "xg2ld_a_n"],
              stage("s2a_a", ("ps", "p", "n", "ns")),
              ["xnbd_a", "xpbd_a"]],
 }
