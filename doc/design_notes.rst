@@ -129,6 +129,39 @@ Input copies late against the pair
 Centring inverter pair overshot
    With the input copy in data_delay the data came about 66 ps later at tt, and the 52 ps centring pair then put the clock early (setup 0.427 UI, hold 0.480 UI at tt). The pair was replaced by a gate load on the bypass driver copy, worth about 40 ps at tt. In lane runs on the 32-bit decks setup and hold are now 0.460 and 0.447 UI at tt, 0.453 and 0.454 UI at slow and 0.440 and 0.413 UI at fast.
 
+Layout
+------
+
+Extraction slowed the pair by a quarter
+   The first drawn pair, with every device on its own diffusion and every net through the routing channel, ran at 439 MHz against 628 MHz on the schematic at 37.5 uA and trim 21 at tt (one ngspice deck holding both netlists). The wiring added 12 to 38 fF to each ring node, about half of it beside the devices (gate poly against the contact columns of the tall fingers) and half in the channel. Series pairs drawn on one diffusion with no contact between their gates, shared drains in the starved stages, li-contacted fingers up to 9 um and the tracking path placed beside gate stage one cut the shift to -20.4, -17.6 and -23.8 % at tt, slow and fast (make pair_shift, A at trim 21 against the schematic). That is still about four times the 5 % that the trim span allows, so the bias pays for the wiring instead of the trim (next two notes).
+
+Input diodes traded headroom for the wiring
+   Shrinking the input diodes of the pair and the replica from 62 to 33 units brought the drawn rings back to 625 MHz, but every mirror then ran at 1.9 times its current density. At slow the nmos main source had -61 mV of headroom at code 127 and trim 63, the coarse range reached only 700 MHz and the span up fell to 7.1 % (bench range at slow). The input diodes are back at 62 units and the bias diodes have 20 starving units in place of 32, so only the diodes and the rings carry the extra 1.6 times the current. The least headroom at slow is now 151 mV (bench range at slow).
+
+Replica slower than the drawn pair at slow
+   A replica carrying the extracted pair's node loads as capacitors to vss ran 0.5 % below A at tt but 3.3 % below it at slow at equal current, and the drift bench found A and B 3.6 to 5.9 % above the replica at slow with drift_a at 2.7, 3.8 and 0.7 % at tt, slow and fast. The kit's models are binned by width, and the schematic's four-unit devices run 3.4 % slower at slow than the drawn pair's wide fingers of the same total width, while the drawn shared drains and series pairs also carry less junction. layout/replica_match.py now gives the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads, with the couplings inside the ring kept as couplings. A and the replica then agree within 0.3 % at tt, slow and fast at 37.5 uA.
+
+Span up short at slow on the drawn pair
+   With the pair drawn, a larger part of the ring period sits in the unstarved gate stages, whose wiring the bias does not pay for. The slope of frequency against current fell from 0.49 to 0.43 at slow and the span up from 11.4 to 10.0 % (bench range at slow). The trim now weighs 10 units a code on a main of 120 codes (it was 8 units on 148), which gives a span up of 11.73 % at slow. The largest step grew from 0.41 to 0.50 % at fast, and trim_step stays on signoff/pending.
+
+Licon columns 5 nm too close
+   Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
+
+Tap contacts without enclosure
+   Magic wants 0.12 um of tap around a tap contact in one direction (licon.7), and the taps were 0.29 um wide. Taps are 0.41 um wide.
+
+Implants of one type 0.05 um apart
+   A tap at the right of one device and the left tap of the next put two implants of the same type 0.05 um apart, and later a series pair's implant ended 0.3 um short of the next device's (nsdm.1 and psdm.1). Devices have no right-hand taps, neighbouring devices of one type share one implant, and a series pair's implant runs to the edge of its second gate stub.
+
+Diffusion too far from a tap
+   Fingers of the long mirrors reached 20 um and more from the nearest tap (Magic's LU.2 and LU.3, 15 um). Devices are split into diffusion islands of at most 12 um, and each row has a full-height tap within 13 um of every island.
+
+Short metal3 tracks
+   A track that lands one stub was 0.4 um long, under metal3's minimum area (met3.6). Every track is at least 1 um long.
+
+Extraction allowance counted twice
+   The drift bench loaded A's ring nodes with capacitors sized to slow A by 5 %, standing in for the layout's wiring. With the pair extracted that load would add to the wiring it stood for, so the allowance stage is gone and A and B differ by their drawn wiring alone. The bench prints A and B against the replica at equal codes at each condition.
+
 Bias and count divider
 ----------------------
 

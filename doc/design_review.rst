@@ -228,3 +228,28 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
      - Minor
      - Open. Matched rise and fall in the ring's tap and clock_mux, or a duty-cycle correction on ck_rec.
      - Benches lane and lane_full print the spread of the sampling phase on ck and on ckb and the ck to ckb phase error (sampling_phase_spread_ck_ps, sampling_phase_spread_ckb_ps, ck_ckb_phase_error_ps).
+
+Review of the drawn pair
+------------------------
+
+R35 and R36 come from the first extractions of the drawn pair, read against the architecture's budget for extraction and against the replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R35
+     - The drawn pair runs 17.6 to 23.8 % slower than its schematic at trim 21 (at slow and fast), where the fine trim was sized for 5 % of extraction slowing. The ring nodes carry 12 to 26 fF of wiring each, about half of it beside the devices (gate poly against the contact columns of the tall fingers). Paying for it with smaller input diodes ran every mirror at 1.9 times its current density and left -61 mV of headroom, a coarse range of 700 MHz and a span up of 7.1 % at slow. The wiring on the unstarved gate stages also lowers the slope of frequency against current, which cut the span up at slow from 11.4 to 10.0 %.
+     - Serious
+     - Done. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers, the bias diodes have 20 starving units in place of 32 so that only the diodes and the rings carry the extra current, and the trim weighs 10 units a code on a main of 120. The largest trim step rose to 0.50 % at fast (trim_step stays on signoff/pending).
+     - make pair_shift prints the shift at each corner. Bench range holds the coarse range, the span and the headroom on the extracted pair (rows range_low, range_high, trim_down, trim_up, bias_headroom).
+   * - R36
+     - A schematic replica does not follow the drawn pair across corners. With the pair's extracted node loads as capacitors to vss it ran 0.5 % below A at tt and 3.3 % below it at slow, because the kit's models are binned by width (the schematic's four-unit devices run 3.4 % slower at slow than one drawn finger of the same width) and the drawn shared drains and series pairs carry less junction. The drift bench saw A and B 3.6 to 5.9 % above the replica at slow and drift_a at 3.8 %.
+     - Serious
+     - Done. layout/replica_match.py gives the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads, with the couplings inside the ring kept as couplings, from the extraction of the configuration's run. A and the replica agree within 0.3 % at every corner at 37.5 uA.
+     - Benches range (A and B against the replica at the coarse code nearest 625 MHz), trim and drift at every corner on the extracted pair. After any change to the layout or the pair's schematic, layout/replica_match.py must be run again on the new extraction.

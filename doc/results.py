@@ -22,7 +22,11 @@ SOURCES = {
 
 
 def read_config(config):
-    """Every [[spec]] row of the configuration and its included files, in order, and its benches."""
+    """Every [[spec]] row of the configuration and its included files, in order, and its benches.
+
+    A bench that simulates a cell with a layout key carries that cell's name
+    under "extracted".
+    """
     data = tomllib.loads(config.read_text())
     rows, benches = [], {}
     include = data.get("include")
@@ -30,7 +34,12 @@ def read_config(config):
         included_rows, included_benches = read_config(ROOT / name)
         rows += included_rows
         benches.update(included_benches)
-    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        extracted = sorted(drawn.intersection(cells))
+        benches[bench["name"]] = dict(bench, extracted=extracted) if extracted else bench
     return rows + data.get("spec", []), benches
 
 
@@ -113,6 +122,9 @@ def table(rows, values, benches=None):
         source = SOURCES.get(bench, "transistors")
         if row["figure"].endswith("agreement_pct"):
             source = "model against transistors"
+        extracted = benches.get(bench, {}).get("extracted")
+        if extracted:
+            source += ", " + " and ".join(extracted) + " extracted"
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
     return "\n".join(lines)
 

@@ -63,3 +63,18 @@ def test_no_corner_bench_and_agreement():
     lines = rows_of(results.table(rows, values, {"logic": {"no_corners": "no transistor"}}))
     assert lines["logic_bench"] == "| logic_bench | at most 0 failures | 0 | no corner | no corner | RTL (Icarus) | logic |"
     assert "| 3 | **25 missed** | 1 | model against transistors |" in lines["model_agreement"]
+
+
+def test_benches_on_a_drawn_cell_say_so(tmp_path):
+    config = tmp_path / "lane.toml"
+    config.write_text('[[cell]]\nname = "pair"\nlayout = "build/pair.gds"\n'
+                      '[[cell]]\nname = "other"\nlayout = ""\n'
+                      '[[bench]]\nname = "lane"\ncommand = "x"\ncell = ["amp", "pair"]\n'
+                      '[[bench]]\nname = "amp"\ncommand = "y"\ncell = ["amp", "other"]\n'
+                      '[[spec]]\nname = "margin"\nfigure = "lane.margin_ui"\nmin = 0.2\nunit = "UI"\n'
+                      '[[spec]]\nname = "gain"\nfigure = "amp.gain_db"\nmin = 10\nunit = "dB"\n')
+    rows, benches = results.read_config(config)
+    values = {"margin": {"tt": [0.4], "slow": [0.3], "fast": [0.5]}, "gain": {"tt": [12.0], "slow": [11.0], "fast": [13.0]}}
+    lines = rows_of(results.table(rows, values, benches))
+    assert lines["margin"].endswith("| transistors, pair extracted | lane |")
+    assert lines["gain"].endswith("| transistors | amp |")
