@@ -113,10 +113,20 @@ crossed: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration but the last runs in the background, since the drawn
+# pair's checks would otherwise wait for the lane; the last one prints as it
+# goes, and ngspice runs share one queue of run slots.
 signoff: venv test layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; last=$(lastword $(CONFIGS)); \
+	for config in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; \
+	echo "== signoff run $$last"; signoff run $$last || status=1; wait; \
+	for config in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -85,8 +85,6 @@ xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.1455 as=1.14
 xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=12.01 l=0.15 ad=3.4829 as=3.4829 pd=24.6 ps=24.6 $ a unit of the pair's pmos gates less a tenth, less the select input
 xdj_n vss vss d_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the freeze latch's pass gate, off
 xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit of the freeze latch's pass gate, off
-cw_d_in d_in vss 12.2f $ a quarter of the drawn pair's extracted d_in wiring (48.9 fF)
-cw_db_in db_in vss 11.5f $ a quarter of the drawn pair's extracted db_in wiring (45.9 fF)
 
 * delayed select
 * d_in and db_in take equal paths so that the pass gates switch together. One

@@ -19,10 +19,6 @@ xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=3.53 l=0.15 ad=1.0237 as=1.02
 xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=10.33 l=0.15 ad=2.9957 as=2.9957 pd=21.24 ps=21.24 $ a unit of the pair's pmos gates less a tenth, less the multiplexer leg
 xdj_n vss vss d_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the freeze latch's pass gate, off
 xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit of the freeze latch's pass gate, off
-* A quarter of the drawn pair's wiring on d_in and db_in, from its extraction
-* (48.9 and 45.9 fF, signoff/gated_osc_pair.toml).
-cw_d_in d_in vss 12.2f $ a quarter of the pair's extracted d_in wiring
-cw_db_in db_in vss 11.5f $ a quarter of the pair's extracted db_in wiring
 
 * gate multiplexer copy, ring leg on db_in, restart leg on d_in
 xgm_ap gm_pa db_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input, as the oscillator tap stage
@@ -34,7 +30,6 @@ xgm_offp gate_out vdd gm_pr vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 
 xgm_offn gate_out vss gm_nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch, held off, standard threshold outside the ring
 xgm_rn gm_nr d_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, standard threshold outside the ring
 
-cw_gate_out gate_out vss 10.8f $ the pair's extracted tap_a wiring
 * oscillator clock buffer copy
 xcb1_n osc1 gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the first clock buffer
 xcb1_p osc1 gate_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the first clock buffer
@@ -42,7 +37,6 @@ xcb2_n osc_clock osc1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as
 xcb2_p osc_clock osc1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ copy of the clk_a driver
 * The gate below stands in for the 100 um clk_a wire and the count_divider input.
 xcl_osc vss osc_clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MOS load of about 20 fF
-cw_osc_clock osc_clock vss 8.5f $ the pair's extracted clk_a wiring inside the block
 
 * clock_mux pass gate copy
 xmon_n mux_out vdd osc_clock vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the clock_mux pass gate
@@ -57,11 +51,10 @@ xfl_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308
 xfl_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load of the full-rate delay input
 
 * centring load
-* The gate load below delays the data by the part of the drawn pair's wiring
-* that no copy here carries (its selects, gate stage and first half period),
-* which centres the clock between the setup and hold margins of the lane.
-xcl_centre_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ twelve times the bypass driver's input, sets the centring
-xcl_centre_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ twelve times the bypass driver's input, sets the centring
+* The gate load below moves the data about 40 ps later at tt, which centres
+* the clock between the setup and hold margins of the lane at typical.
+xcl_centre_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three times the bypass driver's input, sets the centring
+xcl_centre_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ three times the bypass driver's input, sets the centring
 
 * full-rate bypass copy
 xbon_n bypass_out vdd mux2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate

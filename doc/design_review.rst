@@ -177,7 +177,7 @@ R17 to R24 come from a reading of the first transistor lane and of the changed c
 Review of the calibrated lane
 -----------------------------
 
-R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, the pending list and the recorded attempts) and from a second reader's check of the burst-gap change that answers R25. R32 and R33 are open and name the test that will cover them.
+R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, the pending list and the recorded attempts) and from a second reader's check of the burst-gap change that answers R25. R32 is open and names the test that will cover it. R33 was closed with the layout.
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +221,8 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
    * - R33
      - The replica stays schematic while A and B are extracted. The calibration absorbs the static difference, but a ring with more fixed wire capacitance moves differently with supply and temperature, which is the mechanism of drift_a (0.68 and 1.17 % at slow and fast with the 5 % allowance load).
      - Serious
-     - Open, with the layout: the drift bench runs on the extracted pair in place of the allowance load, and the replica's ring carries the extracted pair's own node loads.
-     - Planned: bench drift at every corner on the extracted pair. drift_a stands on signoff/pending.
+     - Done. The drift bench runs on the extracted pair with no allowance load, and the replica copies A's drawn fingers, junctions and extracted loads (R36). drift_a is 0.181, 0.165 and 0.246 % and drift_b 0.191, 0.148 and 0.253 % at tt, slow and fast (bench drift at commit d855d2d).
+     - Bench drift at every corner on the extracted pair (rows drift_a and drift_b).
    * - R34
      - The recovered clock's two phases are unequal at fast: the first bit after a data edge is sampled 486 to 511 ps into the bit on ck but 428 to 470 ps on ckb, and the sampling phase spreads 63, 98 and 126 ps peak to peak over a burst at tt, slow and fast. It is inside the 48 ps duty-cycle budget on each side, so no row misses.
      - Minor

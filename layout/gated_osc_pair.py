@@ -37,7 +37,7 @@ MODELS = {
 # and the bias rows fold their long mirrors into few wide fingers, because
 # every drawn finger is one device in every bench that simulates the
 # extraction. Devices on a bias line may be taller than the ring's own.
-FINGER = {"bias": 80.0, "ring": 27.0}
+FINGER = {"bias": 80.0, "ring": 27.0, "logic": 27.0}
 BIAS_FINGER = 40.0
 BIAS_GATES = re.compile(r"^(vbn|vbp|pref|ic)_[ab]$")
 
@@ -52,8 +52,9 @@ def stage(prefix, parts):
 
 # Floorplan of oscillator A's half in groups, from the axis outward. Each
 # group's NMOS go in the lower row and its PMOS in the upper row of the pair,
-# both starting at the same x. B is the mirror image of A about the axis, and
-# the shared logic sits on the axis in the ring rows.
+# both starting at the same x. B is the mirror image of A about the axis. Each
+# tracking path sits on the axis beside the other ring's gate stage one, which
+# its output restarts, and the shared logic has a pair of rows of its own.
 GATE_STAGE = ("ap", "onp0", "rp", "offp0", "onn0", "an", "offn0", "rn")
 HALF = {
     "bias": ([["xind_a", "xpsrc_a", "xpref_a"],
@@ -61,17 +62,17 @@ HALF = {
              + [[f"xtp{bit}_a", f"xtp{bit}on_a", f"xtp{bit}off_a", f"xtn{bit}_a", f"xtn{bit}on_a", f"xtn{bit}off_a",
                  f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(6)]
              + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
-    "ring": [["xdin_n", "xdin_p"],
-             ["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
+    "ring": [stage("trb", ("ps", "pa", "pe", "na", "ne", "ns")),
+             stage("g1_a", GATE_STAGE) + ["xr2_a_p", "xr2_a_n"],
+             ["xdin_n", "xdin_p"],
              stage("sna", ("p1", "p2", "p3", "n1", "n2", "n3")) + stage("sra", ("p1", "p2", "p3", "n1", "n2", "n3")),
-             stage("trb", ("ps", "pa", "pe", "na", "ne", "ns")) + ["xr2_a_p", "xr2_a_n"],
-             stage("g1_a", GATE_STAGE),
+             stage("g2_a", GATE_STAGE) + ["xg2ld_a_p", "xg2ld_a_n"],
+             ["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
              stage("s1a_a", ("ps", "p", "n", "ns")),
              ["xend_a_p", "xend_a_n", "xs2ld_a_p", "xs2ld_a_n"],
              stage("s1b_a", ("ps", "p", "n", "ns")),
              stage("tap_a", GATE_STAGE) + ["xcb_a_p", "xcb_a_n"],
              stage("s2b_a", ("ps", "p", "n", "ns")),
-             stage("g2_a", GATE_STAGE) + ["xg2ld_a_p", "xg2ld_a_n"],
              stage("s2a_a", ("ps", "p", "n", "ns")),
              ["xnbd_a", "xpbd_a"]],
 }
@@ -668,25 +669,22 @@ def build(schematic):
         for group in groups:
             stacks.update(find_stacks(devices, group, set(ports)))
 
-    # shared logic on the axis, A to its left, B the mirror image of A
-    center_n, center_p = place_pair(devices, [CENTER], stacks)
-    center_width = max(center_n.right, center_p.right)
-    half_start = center_width / 2 + AXIS_GAP
+    # A to the left of the axis, B the mirror image of A, shared logic above
     rows = []
     for pair in ("bias", "ring"):
         a_n, a_p = place_pair(devices, list(reversed(HALF[pair])), stacks)
-        dx = -half_start - max(a_n.right, a_p.right)
-        for a_row, center in ((a_n, center_n), (a_p, center_p)):
+        dx = -AXIS_GAP / 2 - max(a_n.right, a_p.right)
+        for a_row in (a_n, a_p):
             drawing = a_row.drawing.moved(dx)
             drawing.shapes += drawing.moved(flip_x=True).shapes
             pins = [Pin(pin.net, snap(pin.x + dx), pin.y) for pin in a_row.pins]
             pins += [Pin(mirror_name(pin.net), -pin.x, pin.y) for pin in pins]
-            height = a_row.height
-            if pair == "ring":
-                drawing.shapes += center.drawing.moved(-center_width / 2).shapes
-                pins += [Pin(pin.net, snap(pin.x - center_width / 2), pin.y) for pin in center.pins]
-                height = max(height, center.height)
-            rows.append((drawing, pins, height, a_row.n_type))
+            rows.append((drawing, pins, a_row.height, a_row.n_type))
+    center_n, center_p = place_pair(devices, [CENTER], stacks)
+    center_width = max(center_n.right, center_p.right)
+    for row in (center_n, center_p):
+        pins = [Pin(pin.net, snap(pin.x - center_width / 2), pin.y) for pin in row.pins]
+        rows.append((row.drawing.moved(-center_width / 2), pins, row.height, row.n_type))
 
     # plan the routing in x
     channels = [Channel(+1 if n_type else -1, pins) for _, pins, _, n_type in rows]

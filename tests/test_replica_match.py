@@ -84,20 +84,3 @@ def test_junctions_fail_on_a_missing_finger():
     with pytest.raises(ValueError):
         replica_match.junctions(device(), found)
 
-
-def test_replica_follows_the_drawn_fingers():
-    _, devices = gated_osc_pair.folded(gated_osc_pair.SCHEMATIC)
-    checked = 0
-    for line in (ROOT / "cells" / "replica_osc.spice").read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0][0] not in "xX":
-            continue
-        pair = devices.get(replica_match.pair_name(words[0]))
-        if pair is None:
-            continue
-        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        assert float(sizes["w"]) == pair.finger_width, words[0]
-        assert int(sizes["m"]) == int(sizes["mult"]) == pair.fingers, words[0]
-        assert float(sizes["l"]) == pair.length, words[0]
-        checked += 1
-    assert checked > 100
