@@ -133,16 +133,19 @@ Layout
 ------
 
 Extraction slowed the pair by a quarter
-   The first drawn pair, with every device on its own diffusion and every net through the routing channel, ran at 439 MHz against 628 MHz on the schematic at 37.5 uA and trim 21 at tt (one ngspice deck holding both netlists). The wiring added 12 to 38 fF to each ring node, about half of it beside the devices (gate poly against the contact columns of the tall fingers) and half in the channel. Series pairs drawn on one diffusion with no contact between their gates, shared drains in the starved stages, li-contacted fingers up to 9 um and the tracking path placed beside gate stage one cut the shift to -20.4, -17.6 and -23.8 % at tt, slow and fast (make pair_shift, A at trim 21 against the schematic). That is still about four times the 5 % that the trim span allows, so the bias pays for the wiring instead of the trim (next two notes).
+   The first drawn pair, with every device on its own diffusion and every net through the routing channel, ran at 439 MHz against 628 MHz on the schematic at 37.5 uA and trim 21 at tt (one ngspice deck holding both netlists). The wiring added 12 to 38 fF to each ring node, about half of it beside the devices (gate poly against the contact columns of the tall fingers) and half in the channel. Series pairs drawn on one diffusion with no contact between their gates, shared drains in the starved stages, li-contacted fingers up to 9 um and a floorplan with the tracking paths on the axis cut the slowing to about 20 % (make pair_shift, A at trim 21 against the schematic), which is still about four times the 5 % that the trim span allows. Folding every ring device into fingers of 9 um did not help, because the coupling of a drain column to its gate grows with the total width and not with the finger count.
 
 Input diodes traded headroom for the wiring
-   Shrinking the input diodes of the pair and the replica from 62 to 33 units brought the drawn rings back to 625 MHz, but every mirror then ran at 1.9 times its current density. At slow the nmos main source had -61 mV of headroom at code 127 and trim 63, the coarse range reached only 700 MHz and the span up fell to 7.1 % (bench range at slow). The input diodes are back at 62 units and the bias diodes have 20 starving units in place of 32, so only the diodes and the rings carry the extra 1.6 times the current. The least headroom at slow is now 151 mV (bench range at slow).
+   Shrinking the input diodes of the pair and the replica from 62 to 33 units brought the drawn rings back to 625 MHz, but every mirror then ran at 1.9 times its current density. At slow the nmos main source had -61 mV of headroom at code 127 and trim 63, the coarse range reached only 700 MHz and the span up fell to 7.1 % (bench range at slow). Bias diodes of 20 starving units in place of 32, with the input diodes at 62, kept the least headroom at 151 mV and the range at 807 MHz at slow (bench range at slow on the drawn pair).
 
 Replica slower than the drawn pair at slow
-   A replica carrying the extracted pair's node loads as capacitors to vss ran 0.5 % below A at tt but 3.3 % below it at slow at equal current, and the drift bench found A and B 3.6 to 5.9 % above the replica at slow with drift_a at 2.7, 3.8 and 0.7 % at tt, slow and fast. The kit's models are binned by width, and the schematic's four-unit devices run 3.4 % slower at slow than the drawn pair's wide fingers of the same total width, while the drawn shared drains and series pairs also carry less junction. layout/replica_match.py now gives the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads, with the couplings inside the ring kept as couplings. A and the replica then agree within 0.3 % at tt, slow and fast at 37.5 uA.
+   A replica carrying the extracted pair's node loads as capacitors to vss ran 0.5 % below A at tt but 3.3 % below it at slow at equal current, and the drift bench found A and B 3.6 to 5.9 % above the replica at slow. The kit's models are binned by width, and the schematic's four-unit devices run 3.4 % slower at slow than the drawn pair's wide fingers of the same total width, while the drawn shared drains and series pairs also carry less junction. With the replica given A's drawn finger widths and counts, A's extracted junctions and A's extracted loads (layout/replica_match.py, couplings inside the ring kept as couplings), A and the replica agreed within 0.3 % at every corner, and drift_a came to 0.18, 0.17 and 0.25 % at tt, slow and fast (bench drift on the drawn pair).
 
 Span up short at slow on the drawn pair
-   With the pair drawn, a larger part of the ring period sits in the unstarved gate stages, whose wiring the bias does not pay for. The slope of frequency against current fell from 0.49 to 0.43 at slow and the span up from 11.4 to 10.0 % (bench range at slow). The trim now weighs 10 units a code on a main of 120 codes (it was 8 units on 148), which gives a span up of 11.73 % at slow. The largest step grew from 0.41 to 0.50 % at fast, and trim_step stays on signoff/pending.
+   With the pair drawn, a larger part of the ring period sits in the unstarved gate stages, whose wiring the bias does not pay for. The slope of frequency against current fell from 0.49 to 0.43 at slow and the span up from 11.4 to 10.0 % (bench range at slow). A trim of 10 units a code on a main of 120 codes (8 on 148 before) gave 11.73 % at slow, with a largest step of 0.50 % at fast (doc/attempts/trim_step_4.rst).
+
+Restart out of phase on the drawn pair at slow
+   With all of the above, the lane's clock path at slow still failed: the first clock edge after a data edge came 0.3 to 0.45 UI late, the stopped ring restarted out of phase while the preamble toggled every bit, and the model bench found 6 sampling edges in a run of 7 (clock path stage of bench model at slow). The tracking outputs r_a and r_b carried 50 to 57 fF of wiring (18 fF of it between the two), against the 6 fF that the schematic estimated. With those capacitors cut to an eighth in the same deck, every first edge came 0.54 to 0.63 UI after the data, as on the schematic. Twice the current in the tracking nands, or no coupling between r_a and r_b, fixed the runs but not the preamble. A floorplan with the tracking paths on the axis and the shared logic in rows of its own brought r_a and r_b to 25 fF, and the preamble then restarted on time, but the first clock edge after each later data edge still came 0.27 UI behind the running ring's grid at slow (clock path stage of bench model at slow), and the span up at slow fell to 10.5 % with the longer gate-stage nets (bench range at slow). The selects, the data inputs and the gate stages also gained 40 to 50 fF each, which added 280 ps to the clock path at slow, and the data path's copies carried none of it. The lane therefore still simulates the schematic pair (signoff/pending, layout_in_lane), and the cells are those of the landing before. The restart path (input inverters, selects and gate switches) must get back the 200 ps that its wiring costs at slow, by stronger drivers or by a layout that keeps those nets short, and the data path's copies must carry the drawn wiring, before the lane can take the extraction.
 
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
@@ -159,8 +162,8 @@ Diffusion too far from a tap
 Short metal3 tracks
    A track that lands one stub was 0.4 um long, under metal3's minimum area (met3.6). Every track is at least 1 um long.
 
-Extraction allowance counted twice
-   The drift bench loaded A's ring nodes with capacitors sized to slow A by 5 %, standing in for the layout's wiring. With the pair extracted that load would add to the wiring it stood for, so the allowance stage is gone and A and B differ by their drawn wiring alone. The bench prints A and B against the replica at equal codes at each condition.
+Wire loads of the drawn block
+   LVS refuses ideal elements, so the pair's schematic lost its nine estimated wire loads (pref, vbn and vbp of each oscillator, r_a, r_b and track). The lane simulates that schematic until it takes the extraction.
 
 Bias and count divider
 ----------------------

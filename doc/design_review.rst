@@ -177,7 +177,7 @@ R17 to R24 come from a reading of the first transistor lane and of the changed c
 Review of the calibrated lane
 -----------------------------
 
-R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, the pending list and the recorded attempts) and from a second reader's check of the burst-gap change that answers R25. R32 is open and names the test that will cover it. R33 was closed with the layout.
+R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, the pending list and the recorded attempts) and from a second reader's check of the burst-gap change that answers R25. R32 and R33 are open and name the test that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +221,8 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
    * - R33
      - The replica stays schematic while A and B are extracted. The calibration absorbs the static difference, but a ring with more fixed wire capacitance moves differently with supply and temperature, which is the mechanism of drift_a (0.68 and 1.17 % at slow and fast with the 5 % allowance load).
      - Serious
-     - Done. The drift bench runs on the extracted pair with no allowance load, and the replica copies A's drawn fingers, junctions and extracted loads (R36). drift_a is 0.181, 0.165 and 0.246 % and drift_b 0.191, 0.148 and 0.253 % at tt, slow and fast (bench drift at commit d855d2d).
-     - Bench drift at every corner on the extracted pair (rows drift_a and drift_b).
+     - Open. On a drawn pair with the replica matched to it (R36), drift_a was 0.18, 0.17 and 0.25 % at tt, slow and fast with no allowance load, but the lane does not take the extraction yet (R37), so the drift bench still runs the schematic pair with the allowance load.
+     - Planned: bench drift at every corner on the extracted pair. drift_a stands on signoff/pending.
    * - R34
      - The recovered clock's two phases are unequal at fast: the first bit after a data edge is sampled 486 to 511 ps into the bit on ck but 428 to 470 ps on ckb, and the sampling phase spreads 63, 98 and 126 ps peak to peak over a burst at tt, slow and fast. It is inside the 48 ps duty-cycle budget on each side, so no row misses.
      - Minor
@@ -232,7 +232,7 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
 Review of the drawn pair
 ------------------------
 
-R35 and R36 come from the first extractions of the drawn pair, read against the architecture's budget for extraction and against the replica.
+R35 to R37 come from the first extractions of the drawn pair, read against the architecture's budget for extraction, against the replica and in the lane's clock path.
 
 .. list-table::
    :header-rows: 1
@@ -246,10 +246,15 @@ R35 and R36 come from the first extractions of the drawn pair, read against the 
    * - R35
      - The drawn pair runs 17.6 to 23.8 % slower than its schematic at trim 21 (at slow and fast), where the fine trim was sized for 5 % of extraction slowing. The ring nodes carry 12 to 26 fF of wiring each, about half of it beside the devices (gate poly against the contact columns of the tall fingers). Paying for it with smaller input diodes ran every mirror at 1.9 times its current density and left -61 mV of headroom, a coarse range of 700 MHz and a span up of 7.1 % at slow. The wiring on the unstarved gate stages also lowers the slope of frequency against current, which cut the span up at slow from 11.4 to 10.0 %.
      - Serious
-     - Done. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers, the bias diodes have 20 starving units in place of 32 so that only the diodes and the rings carry the extra current, and the trim weighs 10 units a code on a main of 120. The largest trim step rose to 0.50 % at fast (trim_step stays on signoff/pending).
-     - make pair_shift prints the shift at each corner. Bench range holds the coarse range, the span and the headroom on the extracted pair (rows range_low, range_high, trim_down, trim_up, bias_headroom).
+     - Open. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers. Bias diodes of 20 starving units in place of 32 and a trim of 10 units a code on a main of 120 met range_low, range_high, trim_down, trim_up and bias_headroom on the drawn pair at every corner, with a largest trim step of 0.50 % at fast. They are not in the cells yet, because the lane does not take the extraction (R37).
+     - make pair_shift prints the shift at each corner. Bench range on the extracted pair, once the lane takes it (rows range_low, range_high, trim_down, trim_up, bias_headroom).
    * - R36
      - A schematic replica does not follow the drawn pair across corners. With the pair's extracted node loads as capacitors to vss it ran 0.5 % below A at tt and 3.3 % below it at slow, because the kit's models are binned by width (the schematic's four-unit devices run 3.4 % slower at slow than one drawn finger of the same width) and the drawn shared drains and series pairs carry less junction. The drift bench saw A and B 3.6 to 5.9 % above the replica at slow and drift_a at 3.8 %.
      - Serious
-     - Done. layout/replica_match.py gives the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads, with the couplings inside the ring kept as couplings, from the extraction of the configuration's run. A and the replica agree within 0.3 % at every corner at 37.5 uA.
+     - Open. layout/replica_match.py writes into the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads, with the couplings inside the ring kept as couplings. On the drawn pair A and such a replica agreed within 0.3 % at every corner at 37.5 uA. It is to be run on the extraction that the lane takes.
      - Benches range (A and B against the replica at the coarse code nearest 625 MHz), trim and drift at every corner on the extracted pair. After any change to the layout or the pair's schematic, layout/replica_match.py must be run again on the new extraction.
+   * - R37
+     - The drawn pair's restart path is slow at slow. The tracking outputs r_a and r_b carry 50 to 57 fF of wiring against the schematic's 6 fF, 18 fF of it between the two, and the selects, the data inputs and the gate stages 40 to 50 fF each. At slow the clock edge after a data edge comes 280 ps later than on the schematic, the stopped ring restarts out of phase while the preamble toggles every bit, and the clock path stage finds 6 sampling edges in a run of 7. With the capacitance on r_a and r_b cut to an eighth, the same deck restarts on time. With the tracking paths on the axis r_a and r_b fell to 25 fF and the preamble restarted on time, but the clock edge after each later data edge still came 0.27 UI behind the running ring at slow.
+     - Serious
+     - Open. Keep the tracking paths on the axis beside the gate stage one that they restart, win back about 200 ps at slow on the restart path (input inverters, selects and gate switches) with stronger drivers or shorter nets, and give the data path's copies the drawn wiring on d_in, the tap and the clock output. Until then the lane simulates the schematic pair.
+     - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair. Listed on signoff/pending as layout_in_lane.
