@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
+The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built, R35 to R37 from the first extractions of the drawn pair, and R38 to R42 from a reading of the revised layout plan. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
 
 First review
 ------------
@@ -258,3 +258,49 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
      - Serious
      - Open. Keep the tracking paths on the axis beside the gate stage one that they restart, win back about 200 ps at slow on the restart path (input inverters, selects and gate switches) with stronger drivers or shorter nets, and give the data path's copies the drawn wiring on d_in, the tap and the clock output. Until then the lane simulates the schematic pair.
      - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair. Listed on signoff/pending as layout_in_lane.
+
+Layout plan, R38 to R42
+-----------------------
+
+R38 to R42 come from one reader of the specification and the revised layout plan, who had the first extraction's capacitance of each net and worked the cases by hand. The minor points of that reading follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R38
+     - A wiring budget in femtofarads cannot be met by routing alone. On the first drawn pair the lightest ring nets (s1a 12 fF, s2a 10 fF) carry about 0.3 fF per um of attached device width, most of it gate poly against the contact columns beside the devices, so g1 (76 um attached) cannot fall below about 25 fF and stop (123 um) is at its floor already.
+     - Serious
+     - Open. The pair bench is to print each fast net's capacitance and its share per um of attached width, and the gates are behavioural, held on the extracted lane.
+     - Benches lane and lane_full at every corner on the extraction, with project rows on the clock's centring (within 30 ps) and on the hand-over and restart windows (at least 100 ps). The lane does not take the extraction yet, so these rows are not built (signoff/pending, layout_in_lane).
+   * - R39
+     - The 11 % span up and the 0.35 % step cannot both hold with six trim bits. On the drawn pair d ln f / d ln I is 0.43 at slow and about 0.6 at fast, so a main that reaches 11 % up at slow gives a lowest step of 0.45 to 0.50 % at fast.
+     - Serious
+     - Open. A seventh trim bit, which halves the step at the same span, once the specification is built. trim_down and trim_up stay as they are.
+     - Benches range, trim and drift at every corner on the extraction. trim_step stands on signoff/pending.
+   * - R40
+     - A coarse code raised for the extraction speeds up clock_mux. bias_dac's four outputs are equal, so a code that restores the drawn ring's 18 to 24 % raises ic_mux alike, the full-rate T/4 delay falls to 304 to 328 ps and the select switches 34 to 84 ps early.
+     - Serious
+     - Open. The pair and the replica are to take the slowing in their own bias ratio (bias diodes against the input diode), so the coarse code and ic_mux stay where the schematic had them.
+     - The lane's hand-over and restart windows at every corner, held by project rows, and full_rate_margin. Bench range on the extraction at each corner, with the coarse code against the schematic's.
+   * - R41
+     - Nothing in the data path copies the select gates. The oai21 and aoi21 that drive run and stop carried 39 and 43 fF on the first pair, and about 60 to 100 ps of the 280 ps that wiring added at slow sits on run and stop, against the 30 ps data-to-clock budget.
+     - Serious
+     - Open. Copies of the select gates with their scaled loads in data_delay and in clock_mux's delayed select.
+     - The lane's centring row and margins at every corner on the extraction (rows of the lane on the drawn pair, not built yet).
+   * - R42
+     - Loads that stand for another block's wires would be ideal capacitors the chip never has, and a later layout pass could leave them stale with no row to say so.
+     - Serious
+     - Open. The copies' loads are to be kit devices (MOS gate loads or MIM capacitors), written by the replica's generator from the extraction.
+     - A CI check that the committed replica and copy loads equal what the generator writes from the extraction that CI has just made, and the centring row (not built yet).
+
+Minor points of the same reading:
+
+- pair_match holds A and B open together, and rings that share the axis nets can pull towards one frequency. The pair bench is to run each with the other stopped as well, and pair_match takes the larger difference.
+- Gate poly resistance is not in a capacitance-only extraction. A 12 um finger contacted at one end has about 3.8 kohm and 20 fF, about 38 ps to its far end. Fast devices are to keep each finger's distributed gate delay at most 5 ps, and the layout script prints the worst.
+- r2 joins g2 at the far end of the folded ring from the tracking output, so it belongs with the nets that the pair bench prints.

@@ -30,24 +30,49 @@ def test_model_loss_and_trace_length(description):
     assert rlgc.solve_trace_length(description) == pytest.approx(description.trace.length, abs=1e-4)
 
 
-def assert_same_netlist(written, expected, stale):
-    written = written.splitlines()
-    expected = expected.splitlines()
-    assert len(written) == len(expected), stale
-    for line, reference in zip(written, expected):
-        if line and line[0] in "rlcgft":
-            assert line.split()[:-1] == reference.split()[:-1], stale
-            assert float(line.split()[-1].split("=")[-1]) == pytest.approx(
-                float(reference.split()[-1].split("=")[-1]), rel=1e-4, abs=1e-12), stale
-        elif not line.startswith("* Lines:"):
-            assert line == reference, stale
+# written against committed netlist, over the band the lane uses
+BAND = "dec 20 10meg 5g"
+SAME_DB = 0.01
+SAME_DELAY = 1e-12
+
+
+def phase_delay(f, transfer):
+    return -np.unwrap(np.angle(transfer)) / (2 * np.pi * f)
+
+
+def response_difference(written, committed, name):
+    """Largest |S21| difference (dB) and phase-delay difference (s) of two channel netlists."""
+    folder = simulate.BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "written.spice"
+    netlist.write_text(written)
+    f, new = simulate.ac(BAND, folder=folder / "written", netlist=netlist)
+    f_old, old = simulate.ac(BAND, folder=folder / "committed", netlist=committed)
+    assert np.array_equal(f, f_old)
+    loss = np.max(np.abs(20 * np.log10(np.abs(new) / np.abs(old))))
+    delay = np.max(np.abs(phase_delay(f, new) - phase_delay(f, old)))
+    print(f"{name}: S21 within {loss:.2e} dB and {delay * 1e12:.3f} ps from 10 MHz to 5 GHz")
+    return loss, delay
+
+
+def assert_same_response(written, committed, name, stale):
+    # Compare what the netlists do, since fitted digits move with the processor's floating point
+    loss, delay = response_difference(written, committed, name)
+    assert loss < SAME_DB, stale
+    assert delay < SAME_DELAY, stale
 
 
 def test_netlist_matches_description(description):
-    # Compare values to 1e-4 rather than text, as fits may differ in the last digit between library versions
-    print("checking that channel.spice is the generator's output")
-    assert_same_netlist(make_ladder.NETLIST.read_text(), make_ladder.netlist_text(description),
-                        "channel/channel.spice is stale: rerun python -m channel.make_ladder")
+    print("checking that channel.spice behaves as the generator's output")
+    assert_same_response(make_ladder.netlist_text(description), make_ladder.NETLIST, "same_ladder",
+                         "channel/channel.spice is stale: rerun python -m channel.make_ladder")
+
+
+def test_response_check_catches_a_longer_trace(description):
+    print("a trace 1 % longer must differ from the committed ladder")
+    longer = replace(description, trace=replace(description.trace, length=1.01 * description.trace.length))
+    loss, delay = response_difference(make_ladder.netlist_text(longer), make_ladder.NETLIST, "longer_ladder")
+    assert loss > SAME_DB or delay > SAME_DELAY
 
 
 @pytest.fixture(scope="module")
@@ -57,9 +82,9 @@ def fitted(description):
 
 
 def test_fit_netlist_matches_description(description, fitted):
-    print("checking that channel_fit.spice is the generator's output")
-    assert_same_netlist(make_fit.NETLIST.read_text(), make_fit.netlist_text(fitted, description),
-                        "channel/channel_fit.spice is stale: rerun python -m channel.make_fit")
+    print("checking that channel_fit.spice behaves as the generator's output")
+    assert_same_response(make_fit.netlist_text(fitted, description), make_fit.NETLIST, "same_fit",
+                         "channel/channel_fit.spice is stale: rerun python -m channel.make_fit")
 
 
 def test_fit_model_matches_s21(description, fitted):
