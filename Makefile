@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png pair pair_shift clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png pair pair_shift pair_delay clean
 
 all: lane
 
@@ -83,6 +83,12 @@ pair_shift: venv layout
 	signoff sim signoff/gated_osc_pair.toml pair --corner tt,slow,fast -j 2 --out build/sim/pair_shift/extracted
 	signoff sim signoff/gated_osc_pair.toml pair --corner tt,slow,fast -j 2 --schematic --out build/sim/pair_shift/schematic
 	$(PYTHON) benches/pair.py shift build/sim/pair_shift/extracted build/sim/pair_shift/schematic
+
+# restart and tracking delays that extraction adds, at every corner
+pair_delay: venv layout
+	signoff sim signoff/gated_osc_pair.toml pair_delay --corner tt,slow,fast -j 2 --out build/sim/pair_delay/extracted
+	signoff sim signoff/gated_osc_pair.toml pair_delay --corner tt,slow,fast -j 2 --schematic --out build/sim/pair_delay/schematic
+	$(PYTHON) benches/pair_delay.py compare build/sim/pair_delay/extracted build/sim/pair_delay/schematic
 
 # recorded sweeps, outside CI
 eye: venv
