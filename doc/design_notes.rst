@@ -147,6 +147,28 @@ Span up short at slow on the drawn pair
 Restart out of phase on the drawn pair at slow
    With all of the above, the lane's clock path at slow still failed: the first clock edge after a data edge came 0.3 to 0.45 UI late, the stopped ring restarted out of phase while the preamble toggled every bit, and the model bench found 6 sampling edges in a run of 7 (clock path stage of bench model at slow). The tracking outputs r_a and r_b carried 50 to 57 fF of wiring (18 fF of it between the two), against the 6 fF that the schematic estimated. With those capacitors cut to an eighth in the same deck, every first edge came 0.54 to 0.63 UI after the data, as on the schematic. Twice the current in the tracking nands, or no coupling between r_a and r_b, fixed the runs but not the preamble. A floorplan with the tracking paths on the axis and the shared logic in rows of its own brought r_a and r_b to 25 fF, and the preamble then restarted on time, but the first clock edge after each later data edge still came 0.27 UI behind the running ring's grid at slow (clock path stage of bench model at slow), and the span up at slow fell to 10.5 % with the longer gate-stage nets (bench range at slow). The selects, the data inputs and the gate stages also gained 40 to 50 fF each, which added 280 ps to the clock path at slow, and the data path's copies carried none of it. The lane therefore still simulates the schematic pair (signoff/pending, layout_in_lane), and the cells are those of the landing before. The restart path (input inverters, selects and gate switches) must get back the 200 ps that its wiring costs at slow, by stronger drivers or by a layout that keeps those nets short, and the data path's copies must carry the drawn wiring, before the lane can take the extraction.
 
+Restart and tracking delays of the first drawn pair
+   make pair_delay runs bench pair_delay on the extraction and on the schematic at tt, slow and fast and prints what the wiring adds. The restart delay runs from d_in (db_in for B) rising to the first edge of clk_a (clk_b) in full-rate mode, with each ring stopped for two bits, and the gate delay to the first edge of g1_a (g1_b). The tracking delay runs from the running ring's g1 to the stopped ring's g1 in half-rate mode, and the nand delay to its restart level r_a (r_b). Both rings are held at trim 21 on 37.5 uA. The figures below are A's, from the first drawn pair at commit c61bb0f. B's restart and gate delays are within 4 ps of A's and its tracking delays within 11 ps, but its nand alone differs by up to 19 ps.
+
+   ====== ================ ========= ========= =====
+   Corner Delay (ps)       Schematic Extracted Added
+   ====== ================ ========= ========= =====
+   tt     restart          618.5     917.7     299.2
+   tt     gate             118.5     176.1     57.6
+   tt     tracking         162.6     246.2     83.6
+   tt     tracking nand    49.7      82.2      32.5
+   slow   restart          694.3     1010.2    315.9
+   slow   gate             157.4     227.1     69.7
+   slow   tracking         209.4     285.3     75.9
+   slow   tracking nand    61.5      94.9      33.4
+   fast   restart          601.4     901.0     299.6
+   fast   gate             88.2      122.0     33.8
+   fast   tracking         139.0     212.0     73.0
+   fast   tracking nand    31.9      75.0      43.1
+   ====== ================ ========= ========= =====
+
+   The restart delay gains about 300 ps at every corner, because the extraction slows the whole first segment behind the gate stage as well as the restart path. Of that, 34 to 70 ps sits between d_in and g1 (input inverters, selects and gate switches), the part that a copy in the data path must carry, and the tracking path gains 73 to 84 ps against its T/8.
+
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
 
