@@ -169,6 +169,9 @@ Restart and tracking delays of the first drawn pair
 
    The restart delay gains about 300 ps at every corner, because the extraction slows the whole first segment behind the gate stage as well as the restart path. Of that, 34 to 70 ps sits between d_in and g1 (input inverters, selects and gate switches), the part that a copy in the data path must carry, and the tracking path gains 73 to 84 ps against its T/8.
 
+Range bench short of rises on the drawn pair
+   make range_extracted CORNER=tt runs bench range with the drawn pair's extraction in place of its schematic. On the first drawn pair at commit c61bb0f, A and B ran from 379 to 700 MHz over the coarse codes at trim 21, against the replica's 496 to 905 MHz, and the bench stopped in its coarse search with 4 rises where it needs 5, because its runs are sized for oscillators near the replica (540 MHz at least). The pair's bias ratio must first take the extraction's slowing, so that A and B sit near the replica again at the same code (design review R40), before the range, trim and drift figures on the extraction can be read.
+
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
 
