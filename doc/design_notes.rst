@@ -147,8 +147,54 @@ Span up short at slow on the drawn pair
 Restart out of phase on the drawn pair at slow
    With all of the above, the lane's clock path at slow still failed: the first clock edge after a data edge came 0.3 to 0.45 UI late, the stopped ring restarted out of phase while the preamble toggled every bit, and the model bench found 6 sampling edges in a run of 7 (clock path stage of bench model at slow). The tracking outputs r_a and r_b carried 50 to 57 fF of wiring (18 fF of it between the two), against the 6 fF that the schematic estimated. With those capacitors cut to an eighth in the same deck, every first edge came 0.54 to 0.63 UI after the data, as on the schematic. Twice the current in the tracking nands, or no coupling between r_a and r_b, fixed the runs but not the preamble. A floorplan with the tracking paths on the axis and the shared logic in rows of its own brought r_a and r_b to 25 fF, and the preamble then restarted on time, but the first clock edge after each later data edge still came 0.27 UI behind the running ring's grid at slow (clock path stage of bench model at slow), and the span up at slow fell to 10.5 % with the longer gate-stage nets (bench range at slow). The selects, the data inputs and the gate stages also gained 40 to 50 fF each, which added 280 ps to the clock path at slow, and the data path's copies carried none of it. The lane therefore still simulates the schematic pair (signoff/pending, layout_in_lane), and the cells are those of the landing before. The restart path (input inverters, selects and gate switches) must get back the 200 ps that its wiring costs at slow, by stronger drivers or by a layout that keeps those nets short, and the data path's copies must carry the drawn wiring, before the lane can take the extraction.
 
+Capacitance of the fast nets on the first drawn pair
+   Bench pair prints, from the extraction, each fast net's capacitance to the supplies and the substrate (ground) and to every other net (coupling), against the width of the devices attached to it in the schematic (W times m of every gate and of every drain or source on the net). The table is from signoff sim signoff/gated_osc_pair.toml pair --corner tt with the bench of commit e956f43, on the first drawn pair (the layout script as it stands there). The ring nets and gate logic carry 0.3 to 0.55 fF per um of attached width, as the architecture expects, while r2, held, heldb, frozen, tap and clk carry 0.9 to 3.4 fF per um, so most of theirs is routing.
+
+   ======== ========= =========== ======== ======= =================== =========
+   Net      Ground fF Coupling fF Total fF Gate um Drain and source um fF per um
+   ======== ========= =========== ======== ======= =================== =========
+   r_a      5.56      19.53       25.08    18.48   30.24               0.515
+   r_b      6.72      18.10       24.82    18.48   30.24               0.510
+   r2_a     3.78      15.50       19.28    13.44   5.04                1.043
+   r2_b     3.65      15.76       19.41    13.44   5.04                1.051
+   g1_a     11.34     28.95       40.29    30.24   45.36               0.533
+   s1a_a    3.79      7.97        11.76    23.52   10.08               0.350
+   s1_a     4.72      19.57       24.29    34.86   23.52               0.416
+   g2_a     13.46     25.82       39.27    30.24   45.36               0.519
+   s2a_a    2.23      7.69        9.91     23.52   10.08               0.295
+   s2_a     6.19      11.99       18.18    33.18   23.52               0.321
+   end_a    8.48      19.20       27.67    31.92   30.24               0.445
+   tap_a    5.55      4.44        10.00    5.04    5.88                0.915
+   g1_b     11.50     28.04       39.54    30.24   45.36               0.523
+   s1a_b    3.79      7.97        11.76    23.52   10.08               0.350
+   s1_b     4.73      19.56       24.29    34.86   23.52               0.416
+   g2_b     13.45     25.82       39.27    30.24   45.36               0.520
+   s2a_b    2.23      7.69        9.91     23.52   10.08               0.295
+   s2_b     6.19      11.99       18.18    33.18   23.52               0.321
+   end_b    8.49      19.15       27.63    31.92   30.24               0.445
+   tap_b    5.55      4.44        10.00    5.04    5.88                0.915
+   d_in     12.60     36.65       49.25    76.48   23.94               0.490
+   db_in    10.03     42.21       52.24    76.48   18.90               0.548
+   run_a    13.24     25.74       38.98    33.60   56.32               0.434
+   run_b    13.16     25.93       39.09    33.60   56.32               0.435
+   stop_a   8.26      35.09       43.35    57.12   65.76               0.353
+   stop_b   8.16      35.45       43.61    57.12   65.76               0.355
+   held     6.57      30.82       37.40    18.48   8.40                1.391
+   heldb    6.69      31.59       38.27    16.80   5.04                1.752
+   same     3.99      15.14       19.13    31.92   13.44               0.422
+   frozen   14.62     42.41       57.03    45.36   10.08               1.029
+   frozenb  3.07      8.20        11.27    10.08   16.80               0.419
+   active_a 5.75      17.41       23.16    39.92   10.08               0.463
+   active_b 5.75      17.41       23.16    39.92   10.08               0.463
+   idle_a   3.76      11.13       14.89    34.88   5.04                0.373
+   idle_b   3.76      11.13       14.89    34.88   5.04                0.373
+   track    9.05      28.32       37.37    40.32   47.04               0.428
+   clk_a    3.59      13.45       17.04    0.00    5.04                3.381
+   clk_b    3.59      13.45       17.04    0.00    5.04                3.381
+   ======== ========= =========== ======== ======= =================== =========
+
 Restart and tracking delays of the first drawn pair
-   make pair_delay runs bench pair_delay on the extraction and on the schematic at tt, slow and fast and prints what the wiring adds. The restart delay runs from d_in (db_in for B) rising to the first edge of clk_a (clk_b) in full-rate mode, with each ring stopped for two bits, and the gate delay to the first edge of g1_a (g1_b). The tracking delay runs from the running ring's g1 to the stopped ring's g1 in half-rate mode, and the nand delay to its restart level r_a (r_b). Both rings are held at trim 21 on 37.5 uA. The figures below are A's, from the first drawn pair at commit c61bb0f. B's restart and gate delays are within 4 ps of A's and its tracking delays within 11 ps, but its nand alone differs by up to 19 ps.
+   make pair_delay runs bench pair_delay on the extraction and on the schematic at tt, slow and fast and prints what the wiring adds. The restart delay runs from d_in (db_in for B) rising to the first edge of clk_a (clk_b) in full-rate mode, with each ring stopped for two bits, and the gate delay to the first edge of g1_a (g1_b). The tracking delay runs from the running ring's g1 to the stopped ring's g1 in half-rate mode, and the nand delay to its restart level r_a (r_b). Both rings are held at trim 21 on 37.5 uA. The figures below are A's, from the first drawn pair (the layout script as it stands at commit c61bb0f). B's restart and gate delays are within 4 ps of A's and its tracking delays within 11 ps, but its nand alone differs by up to 19 ps.
 
    ====== ================ ========= ========= =====
    Corner Delay (ps)       Schematic Extracted Added

@@ -276,7 +276,7 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R38
      - A wiring budget in femtofarads cannot be met by routing alone. On the first drawn pair the lightest ring nets (s1a 12 fF, s2a 10 fF) carry about 0.3 fF per um of attached device width, most of it gate poly against the contact columns beside the devices, so g1 (76 um attached) cannot fall below about 25 fF and stop (123 um) is at its floor already.
      - Serious
-     - Open. The pair bench is to print each fast net's capacitance and its share per um of attached width, and the gates are behavioural, held on the extracted lane.
+     - Open. Bench pair prints each fast net's capacitance and its share per um of attached width (design notes, first drawn pair), and the gates are to be behavioural, held on the extracted lane.
      - Benches lane and lane_full at every corner on the extraction, with project rows on the clock's centring (within 30 ps) and on the hand-over and restart windows (at least 100 ps). The lane does not take the extraction yet, so these rows are not built (signoff/pending, layout_in_lane).
    * - R39
      - The 11 % span up and the 0.35 % step cannot both hold with six trim bits. On the drawn pair d ln f / d ln I is 0.43 at slow and about 0.6 at fast, so a main that reaches 11 % up at slow gives a lowest step of 0.45 to 0.50 % at fast.
@@ -301,6 +301,6 @@ R38 to R42 come from one reader of the specification and the revised layout plan
 
 Minor points of the same reading:
 
-- pair_match holds A and B open together, and rings that share the axis nets can pull towards one frequency. The pair bench is to run each with the other stopped as well, and pair_match takes the larger difference.
+- pair_match holds A and B open together, and rings that share the axis nets can pull towards one frequency. Done: bench pair runs each with the other stopped as well, and pair_match takes the larger difference (tests/test_pair.py). On the first drawn pair the larger was the alone run's at fast (0.038 against 0.032 %), and on the schematic at tt the rings ran 0.12 % apart together and matched alone.
 - Gate poly resistance is not in a capacitance-only extraction. A 12 um finger contacted at one end has about 3.8 kohm and 20 fF, about 38 ps to its far end. Fast devices are to keep each finger's distributed gate delay at most 5 ps, and the layout script prints the worst.
-- r2 joins g2 at the far end of the folded ring from the tracking output, so it belongs with the nets that the pair bench prints.
+- r2 joins g2 at the far end of the folded ring from the tracking output, so it belongs with the nets that the pair bench prints. Done: r2_a and r2_b are in bench pair's capacitance table (19.3 and 19.4 fF on the first drawn pair at tt).

@@ -84,7 +84,7 @@ The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make ey
 
 gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. Each half has a pair of bias rows and a pair of ring rows, NMOS below and PMOS above, with the tracking paths on the axis, and the shared logic (the freeze latch, the data-level comparison and the tracking enable) has a pair of rows of its own on the axis. Every contact rises on metal2 to one metal3 track a net in the channel beside its row, and metal4 spines join a net's tracks in different channels. Each port is labelled on metal4 at the top edge. Devices are folded into few wide fingers, because each drawn finger is one device in every bench that simulates the extraction, so the 336 devices of the schematic are 468 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the starved stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. The picture is `doc/layout.png` (`make layout_png`).
 
-`signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run held open at trim 21 on equal Norton sources of 37.5 uA. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out one via2 on A's ring end and is caught by LVS. A run of that configuration at commit 15e68db ended in SIGNOFF PASS with pair_match at 0.0509, 0.0922 and 0.0320 % at tt, slow and fast (at most 1 %) and an area of 97315 um2.
+`signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out one via2 on A's ring end and is caught by LVS. A run of that configuration at commit 15e68db ended in SIGNOFF PASS with pair_match at 0.0509, 0.0922 and 0.0320 % at tt, slow and fast (at most 1 %) and an area of 97315 um2.
 
 The lane does not simulate the extraction yet, so `signoff/lane.toml` has no layout key for the pair and every figure of the results table comes from the schematic. The extraction slows the rings by about a fifth against the 5 % that the fine trim was sized to take, and, worse, it puts 50 fF or more on the tracking outputs r_a and r_b, so at slow the stopped ring restarts out of phase while data toggles every bit. Bias diodes of 20 units, a trim of 10 units on a main of 120 and a replica matched to the drawn fingers and loads (`layout/replica_match.py`) brought every oscillator row back on the drawn pair, but not the restart, so those changes are not in the cells. The findings are design review R35 to R37 and the layout part of `doc/design_notes.rst`, and the open part stands on `signoff/pending` as layout_in_lane. `make pair_shift` prints the shift that extraction adds to A and B at trim 21 against the schematic at each corner.
 
