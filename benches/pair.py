@@ -418,15 +418,17 @@ def bench_log(out_dir, corner):
     return path
 
 
-def read_figures(path):
-    """Every figure of FIGURES printed in a bench log; a missing, repeated or garbled one fails."""
+def read_figures(path, figures=FIGURES):
+    """Every figure of figures printed in a bench log; a missing, repeated or garbled one fails."""
+    if not Path(path).is_file():
+        raise PairError(f"missing bench log {path}")
     found = {}
     for line in Path(path).read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line)
         if not match:
             continue
         name = match.group(1).split(".")[-1]
-        if name not in FIGURES:
+        if name not in figures:
             continue
         try:
             value = float(match.group(2))
@@ -435,7 +437,7 @@ def read_figures(path):
         if not math.isfinite(value) or name in found:
             raise PairError(f"{path}: {'repeated' if name in found else 'non-finite'} figure: {line.strip()}")
         found[name] = value
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
         raise PairError(f"{path}: missing figures " + ", ".join(missing))
     return found

@@ -2,8 +2,6 @@
 """Restart and tracking delays of the gated oscillator pair"""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,13 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import osc_freq  # noqa: E402
+from benches import osc_freq, pair  # noqa: E402
 from benches.osc_restart import data_pwl, inverter, pwl_text  # noqa: E402
 from model import measure  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 TRIM = 21
-BIAS_UA = osc_freq.TRIM_CURRENT_UA
 STEP_S = 10e-12
 IDLE_S = 6e-9
 FREEZE_RELEASE_S = 2e-9
@@ -32,7 +29,6 @@ SKIP_EDGES = 2
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("restart_a_ps", "restart_b_ps", "gate_a_ps", "gate_b_ps", "track_a_ps", "track_b_ps", "track_nand_a_ps", "track_nand_b_ps")
 LOG_NAME = "command.log"
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PROBES = ("d", "xpair.d_in", "xpair.db_in", "xpair.g1_a", "xpair.g1_b", "xpair.r_a", "xpair.r_b",
           "clk_a", "clk_b")
 
@@ -99,17 +95,17 @@ def deck_body(vdd, half, points, stop):
     # drive data through CMOS, bias from Norton sources
     lines += inverter("da1", "src", "d1", 0.84, 1.68) + inverter("da2", "d1", "d", 2.52, 5.04)
     lines += inverter("db1", "srcb", "db1", 0.84, 1.68) + inverter("db2", "db1", "db", 2.52, 5.04)
-    lines += ["cw_d d 0 30f", "cw_db db 0 30f"]
+    lines += [f"cw_d d 0 {pair.DATA_WIRE}", f"cw_db db 0 {pair.DATA_WIRE}"]
     for pin in ("ic_a", "ic_b"):
-        lines += [f"i_{pin} vdd {pin} {BIAS_UA:g}u", f"r_{pin} vdd {pin} 10meg", f"cw_{pin} {pin} 0 40f"]
+        lines += [f"i_{pin} vdd {pin} {pair.BIAS_UA:g}u", f"r_{pin} vdd {pin} {pair.SOURCE_OHMS:g}",
+                  f"cw_{pin} {pin} 0 {pair.IC_WIRE}"]
 
     # pair with the lane's clock loads
     pins = " ".join(["d", "db", "half", "freeze", "hold_a", "hold_b", "ic_a", "ic_b"]
                     + [f"trim_{side}{bit}" for side in "ab" for bit in range(6)])
     lines.append(f"xpair {pins} clk_a clk_b vdd 0 gated_osc_pair")
     for clock in ("clk_a", "clk_b"):
-        lines.append(f"cw_{clock} {clock} 0 {osc_freq.CLOCK_LOAD}")
-        lines += inverter(f"load_{clock}", clock, f"load_{clock}", 0.84, 1.68)
+        lines += pair.clock_load(clock)
     return "\n".join(lines + [".option method=gear", f".tran {STEP_S:g} {stop:.4e} 0 {STEP_S:g}",
                               ngspice.control_block("waves.txt", [f"v({probe})" for probe in PROBES])])
 
@@ -167,7 +163,7 @@ def tracking_delays(table, vdd):
 def run_bench():
     vdd = ngspice.corner_vdd()
     _, _, folder = ngspice.corner_files()
-    print(f"pair_delay: corner vdd {vdd} V, trim {TRIM}, ic_a and ic_b {BIAS_UA:g} uA, holds low", flush=True)
+    print(f"pair_delay: corner vdd {vdd} V, trim {TRIM}, ic_a and ic_b {pair.BIAS_UA:g} uA, holds low", flush=True)
 
     print("pair_delay: full-rate restarts, each ring stopped for two bits", flush=True)
     ngspice.run("restart", restart_deck(vdd), folder=folder / "restart")
@@ -187,35 +183,11 @@ def run_bench():
 
 # extracted against schematic
 
-def read_figures(path):
-    """Every figure of FIGURES in a bench log; a missing, repeated or garbled one fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise DelayError(f"missing bench log {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1).split(".")[-1] not in FIGURES:
-            continue
-        name = match.group(1).split(".")[-1]
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise DelayError(f"{path}: unparsed figure line: {line.strip()}") from error
-        if not math.isfinite(value) or name in found:
-            raise DelayError(f"{path}: {'repeated' if name in found else 'non-finite'} figure: {line.strip()}")
-        found[name] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise DelayError(f"{path}: missing figures " + ", ".join(missing))
-    return found
-
-
 def differences(extracted_dir, schematic_dir, corners=CORNERS):
     """Both runs' figures and extracted less schematic (ps), by corner."""
     table = {}
     for corner in corners:
-        extracted, schematic = (read_figures(Path(folder) / "spec" / "pair_delay" / corner / LOG_NAME)
+        extracted, schematic = (pair.read_figures(Path(folder) / "spec" / "pair_delay" / corner / LOG_NAME, FIGURES)
                                 for folder in (extracted_dir, schematic_dir))
         table[corner] = {name: (schematic[name], extracted[name], extracted[name] - schematic[name])
                          for name in FIGURES}
@@ -245,6 +217,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasureError, DelayError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, DelayError, pair.PairError) as error:
         print(f"pair_delay bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

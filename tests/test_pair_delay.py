@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from benches import pair_delay
+from benches import pair, pair_delay
+from benches.pair import PairError
 from benches.pair_delay import DelayError
 from waveforms import VDD, toggles
 
@@ -133,10 +134,10 @@ def test_garbled_log_fails(tmp_path, change, message):
     print(f"a log with a change must fail with {message!r}")
     path = write_log(tmp_path, "tt", {name: 1.0 for name in pair_delay.FIGURES})
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
-    with pytest.raises(DelayError, match=message):
-        pair_delay.read_figures(path)
+    with pytest.raises(PairError, match=message):
+        pair.read_figures(path, pair_delay.FIGURES)
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(DelayError, match="missing bench log"):
-        pair_delay.read_figures(tmp_path / "none.log")
+    with pytest.raises(PairError, match="missing bench log"):
+        pair.read_figures(tmp_path / "none.log", pair_delay.FIGURES)
