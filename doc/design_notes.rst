@@ -194,20 +194,20 @@ Capacitance of the fast nets on the first drawn pair
    ======== ========= =========== ======== ======= =================== =========
 
 Restart and tracking delays of the first drawn pair
-   make pair_delay runs bench pair_delay on the extraction and on the schematic at tt, slow and fast and prints what the wiring adds. The restart delay runs from d_in (db_in for B) rising to the first edge of clk_a (clk_b) in full-rate mode, with each ring stopped for two bits, and the gate delay to the first edge of g1_a (g1_b). The tracking delay runs from the running ring's g1 to the stopped ring's g1 in half-rate mode, and the nand delay to its restart level r_a (r_b). Both rings are held at trim 21 on 37.5 uA. The figures below are A's, from the first drawn pair (the layout script as it stands at commit c61bb0f). B's restart and gate delays are within 4 ps of A's and its tracking delays within 11 ps, but its nand alone differs by up to 19 ps.
+   make pair_delay runs bench pair_delay on the extraction and on the schematic at tt, slow and fast and prints what the wiring adds. The restart delay runs from d_in (db_in for B) rising to the first edge of clk_a (clk_b) in full-rate mode, with each ring stopped for two bits, and the gate delay to the first edge of g1_a (g1_b). The tracking delay runs from the running ring's g1 to the stopped ring's g1 in half-rate mode, and the nand delay to its restart level r_a (r_b). Both rings are held at trim 21 on 37.5 uA. The figures below are A's, from make pair_delay at commit 51325cf on the first drawn pair. B's restart and gate delays are within 4 ps of A's and its tracking delays within 11 ps, but its nand alone differs by up to 19 ps.
 
    ====== ================ ========= ========= =====
    Corner Delay (ps)       Schematic Extracted Added
    ====== ================ ========= ========= =====
-   tt     restart          618.5     917.7     299.2
+   tt     restart          620.6     919.8     299.2
    tt     gate             118.5     176.1     57.6
    tt     tracking         162.6     246.2     83.6
    tt     tracking nand    49.7      82.2      32.5
-   slow   restart          694.3     1010.2    315.9
+   slow   restart          697.4     1013.3    315.9
    slow   gate             157.4     227.1     69.7
    slow   tracking         209.4     285.3     75.9
    slow   tracking nand    61.5      94.9      33.4
-   fast   restart          601.4     901.0     299.6
+   fast   restart          602.9     902.4     299.5
    fast   gate             88.2      122.0     33.8
    fast   tracking         139.0     212.0     73.0
    fast   tracking nand    31.9      75.0      43.1
