@@ -40,6 +40,9 @@ CURVATURE = -0.08
 END_LOWEST_HZ = {0: 340e6, COARSE_TOP: 600e6}
 SEARCH_LOWEST_HZ = 540e6
 TRIM_LOWEST_HZ = 550e6
+# rises that each clock must make, and longer runs allowed when the slowest makes fewer
+NEEDED_RISES = SKIP + PERIODS + 1
+RETRIES = 2
 SESSION_GB = 0.8
 
 
@@ -238,6 +241,37 @@ def stop_time(lowest_hz):
     return STEP_S * math.ceil((GATE_OPEN_S + (SKIP + PERIODS + 0.5) / lowest_hz) / STEP_S)
 
 
+def rerun_lowest(lowest_hz, rises, retries_left):
+    """Lowest frequency of the next run, after a run sized for lowest_hz in which the slowest clock made rises rises.
+
+    The rerun is (NEEDED_RISES + 1) / rises times as long after the gate
+    opens, so a clock that made 4 rises makes at least 5 in it.
+    """
+    if rises < 1:
+        raise RangeError(f"a clock made no rise in a run sized for {lowest_hz / 1e6:.0f} MHz")
+    if retries_left < 1:
+        raise RangeError(f"{rises} rises, need {NEEDED_RISES}, after {RETRIES} longer runs")
+    return lowest_hz * rises / (NEEDED_RISES + 1)
+
+
+def sized_run(run, lowest_hz, level):
+    """Frequency of every clock from run(lowest_hz), run again longer while the slowest has too few rises.
+
+    run returns the time and a dict of waves by oscillator.
+    """
+    for retries_left in range(RETRIES, -1, -1):
+        # count the rises of every clock
+        time, waves = run(lowest_hz)
+        rises = {x: measure.crossings(time, wave, level, "rise", required=0).size for x, wave in waves.items()}
+        slowest = min(rises, key=rises.get)
+
+        # measure, or size a longer run on the slowest clock
+        if rises[slowest] >= NEEDED_RISES:
+            return {x: clock_frequency(time, wave, level, SKIP, PERIODS) for x, wave in waves.items()}
+        lowest_hz = rerun_lowest(lowest_hz, rises[slowest], retries_left)
+        log(f"{slowest} made {rises[slowest]} rises of {NEEDED_RISES}, run again for {lowest_hz / 1e6:.0f} MHz")
+
+
 def rotations(codes):
     """Trim codes of the replica, A and B in each run, so that every oscillator meets every code once."""
     count = len(codes)
@@ -338,14 +372,18 @@ class Session:
 def frequencies(session, coarse, trims, lowest_hz, vdd):
     """Frequencies of the replica, A and B at one coarse code, each oscillator at its own trim code."""
     session.set_codes(code_levels(coarse, trims), vdd)
-    session.command(f"tran {STEP_S:.3g} {stop_time(lowest_hz):.4e} 0 {STEP_S:.3g}")
     name = "clocks_c{}_{}.txt".format(coarse, "_".join(f"{x}{trims[x]}" for x in OSCILLATORS))
     probes = [CLOCKS[x] for x in OSCILLATORS]
-    session.command(ngspice.save_command(name, [f"v({probe})" for probe in probes]).strip())
-    session.command("destroy all")
-    table = ngspice.read_table(session.folder / name, probes)
-    return {x: clock_frequency(table["time"], table[CLOCKS[x]], vdd / 2, SKIP, PERIODS)
-            for x in OSCILLATORS}
+
+    # run one transient and read back the clocks
+    def run(lowest_hz):
+        session.command(f"tran {STEP_S:.3g} {stop_time(lowest_hz):.4e} 0 {STEP_S:.3g}")
+        session.command(ngspice.save_command(name, [f"v({probe})" for probe in probes]).strip())
+        session.command("destroy all")
+        table = ngspice.read_table(session.folder / name, probes)
+        return table["time"], {x: table[CLOCKS[x]] for x in OSCILLATORS}
+
+    return sized_run(run, lowest_hz, vdd / 2)
 
 
 # bias devices checked for headroom: (name, drain, gate, source, kind, width, length)

@@ -224,6 +224,95 @@ def test_stop_time_holds_the_measured_rises():
     assert stop / range_bench.STEP_S == pytest.approx(round(stop / range_bench.STEP_S), abs=1e-6)
 
 
+def test_rerun_lowest_known_answer():
+    print("4 rises of 5 in a run sized for 540 MHz size the rerun for 360 MHz, half as long again")
+    lowest = range_bench.rerun_lowest(540e6, 4, 2)
+    assert lowest == pytest.approx(360e6)
+    first = range_bench.stop_time(540e6) - range_bench.GATE_OPEN_S
+    second = range_bench.stop_time(lowest) - range_bench.GATE_OPEN_S
+    assert second / first == pytest.approx(1.5, abs=0.01)
+
+
+def test_rerun_lowest_refuses_no_rises_or_no_retries():
+    print("no rise at all, or no retry left, fails")
+    with pytest.raises(RangeError):
+        range_bench.rerun_lowest(540e6, 0, 2)
+    with pytest.raises(RangeError, match="4 rises, need 5"):
+        range_bench.rerun_lowest(540e6, 4, 0)
+
+
+def clock_runs(waves):
+    """Stand in for one transient: each run gives the named clocks up to the run's stop time, and is counted."""
+    stops = []
+
+    def run(lowest_hz):
+        stop = range_bench.stop_time(lowest_hz)
+        stops.append(stop)
+        time = None
+        named = {}
+        for name, wave in waves.items():
+            time, named[name] = wave(stop)
+        return time, named
+
+    return run, stops
+
+
+def steady(frequency_hz):
+    return lambda stop: clock(frequency_hz, stop_s=stop)
+
+
+def test_sized_run_needs_no_retry_near_the_replica():
+    print("clocks of 625 and 560 MHz are measured in one run sized for 540 MHz")
+    run, stops = clock_runs({"rep": steady(625e6), "a": steady(560e6)})
+    found = range_bench.sized_run(run, 540e6, MID)
+    assert found["rep"] == pytest.approx(625e6, rel=1e-4)
+    assert found["a"] == pytest.approx(560e6, rel=1e-4)
+    assert len(stops) == 1
+
+
+def test_sized_run_retries_once_for_a_slow_clock():
+    print("a clock of 400 MHz makes 4 rises in a run sized for 540 MHz, and 5 in the one rerun")
+    run, stops = clock_runs({"rep": steady(625e6), "b": steady(400e6)})
+    found = range_bench.sized_run(run, 540e6, MID)
+    assert found["b"] == pytest.approx(400e6, rel=1e-4)
+    assert found["rep"] == pytest.approx(625e6, rel=1e-4)
+    assert len(stops) == 2 and stops[1] > 1.4 * stops[0]
+
+
+def test_sized_run_fails_when_the_retries_run_out():
+    print("a clock that stops after 3 rises fails after two longer runs")
+
+    def stopping(stop):
+        time, wave = clock(625e6, stop_s=stop)
+        return time, np.where(time < 4e-9, wave, 0.0)
+
+    run, stops = clock_runs({"rep": steady(625e6), "a": stopping})
+    with pytest.raises(RangeError, match="3 rises, need 5"):
+        range_bench.sized_run(run, 540e6, MID)
+    assert len(stops) == 1 + range_bench.RETRIES
+
+
+def test_sized_run_refuses_garbled_clocks():
+    print("a clock with no rise fails at once, a clock with NaN fails")
+
+    def flat(stop):
+        time, wave = clock(625e6, stop_s=stop)
+        return time, np.zeros_like(wave)
+
+    run, stops = clock_runs({"rep": steady(625e6), "a": flat})
+    with pytest.raises(RangeError, match="no rise"):
+        range_bench.sized_run(run, 540e6, MID)
+    assert len(stops) == 1
+
+    def broken(stop):
+        time, wave = clock(625e6, stop_s=stop)
+        return time, np.where(time > 3e-9, np.nan, wave)
+
+    run, _ = clock_runs({"rep": steady(625e6), "a": broken})
+    with pytest.raises(range_bench.measure.MeasureError):
+        range_bench.sized_run(run, 540e6, MID)
+
+
 def session(tmp_path, monkeypatch, body):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
