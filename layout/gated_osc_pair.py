@@ -29,16 +29,24 @@ MODELS = {
     "sky130_fd_pr__pfet_01v8": "p",
 }
 
-# Tallest finger in each row. The ring row keeps its nodes short, and the bias
-# rows fold their long mirrors into few wide fingers, because every drawn
-# finger is one device in every bench that simulates the extraction.
-# Tallest finger in each pair of rows. The ring rows keep their nodes short,
-# and the bias rows fold their long mirrors into few wide fingers, because
-# every drawn finger is one device in every bench that simulates the
-# extraction. Devices on a bias line may be taller than the ring's own.
-FINGER = {"bias": 80.0, "ring": 27.0, "logic": 27.0}
-BIAS_FINGER = 40.0
-BIAS_GATES = re.compile(r"^(vbn|vbp|pref|ic)_[ab]$")
+# Tallest finger in each pair of rows, for devices on a static gate. Every
+# drawn finger is one device in every bench that simulates the extraction, so
+# the bias frame folds its long mirrors into few wide fingers.
+FINGER = {"bias": 100.0, "ring": 60.0}
+STATIC_GATES = re.compile(r"^(vdd|vss|(vbn|vbp|pref|ic)_[ab]|holdb?_[ab]|halfb?|freezeb?|track"
+                          r"|trim_[ab]\d|tb?\d_[ab])$")
+
+# Gate delay of a fast finger, from the distributed line: R C / 2 contacted
+# at one end, R C / 8 at both ends. Poly is 48.2 ohm/sq (the kit's Magic
+# extraction rules). The gate has 8.33 fF/um2 (toxe 4.148 nm) and cgso and
+# cgdo of 0.245 fF/um each (the kit's nfet_01v8 model), 1.74 fF/um at
+# l = 0.15. Fast fingers over 4.2 um get a second strap.
+POLY_SHEET = 48.2
+OXIDE_CAP = 8.33e-15
+OVERLAP_CAP = 2 * 0.245e-15
+GATE_DELAY_LIMIT = 5e-12
+ONE_END_FINGER = 4.2
+FAST_FINGER = 8.4
 
 # Ring stages whose drain is a ring node are drawn as two fingers about one
 # shared drain, which halves the drain's junction.
@@ -51,35 +59,42 @@ def stage(prefix, parts):
 
 # Floorplan of oscillator A's half in groups, from the axis outward. Each
 # group's NMOS go in the lower row and its PMOS in the upper row of the pair,
-# both starting at the same x. B is the mirror image of A about the axis. Each
-# tracking path sits on the axis beside the other ring's gate stage one, which
-# its output restarts, and the shared logic has a pair of rows of its own.
+# both starting at the same x. B is the mirror image of A about the axis.
+# The ring rows hold the fast core: the idle logic, the input inverter, the
+# selects and the tracking path next to the shared logic on the axis, then
+# the ring folded back on itself from gate stage one (g1, s1a, end, s1b,
+# s2b, g2, s2a), so that each ring node spans at most two groups and run and
+# stop reach g2 one group sooner than in the other such fold. The tracking
+# path beside A's gate stage one is the one that restarts A, so r_a stays
+# short and g1_b crosses the axis instead, because g1_b has a strong driver
+# and r_a a starved one. The bias rows hold the frame.
 GATE_STAGE = ("ap", "onp0", "rp", "offp0", "onn0", "an", "offn0", "rn")
 HALF = {
     "bias": ([["xind_a", "xpsrc_a", "xpref_a"],
-              ["xpmain_a", "xpmains_a", "xnmain_a", "xnmains_a"]]
+              ["xpmain_a", "xpmains_a", "xnmain_a", "xnmains_a"],
+              ["xnbd_a", "xpbd_a"]]
              + [[f"xtp{bit}_a", f"xtp{bit}on_a", f"xtp{bit}off_a", f"xtn{bit}_a", f"xtn{bit}on_a", f"xtn{bit}off_a",
                  f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(6)]
              + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
-    "ring": [stage("trb", ("ps", "pa", "pe", "na", "ne", "ns")),
-             stage("g1_a", GATE_STAGE) + ["xr2_a_p", "xr2_a_n"],
+    "ring": [["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
              ["xdin_n", "xdin_p"],
              stage("sna", ("p1", "p2", "p3", "n1", "n2", "n3")) + stage("sra", ("p1", "p2", "p3", "n1", "n2", "n3")),
-             stage("g2_a", GATE_STAGE) + ["xg2ld_a_p", "xg2ld_a_n"],
-             ["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
+             stage("tra", ("ps", "pa", "pe", "na", "ne", "ns")),
+             stage("g1_a", GATE_STAGE) + ["xr2_a_p", "xr2_a_n"],
              stage("s1a_a", ("ps", "p", "n", "ns")),
              ["xend_a_p", "xend_a_n", "xs2ld_a_p", "xs2ld_a_n"],
              stage("s1b_a", ("ps", "p", "n", "ns")),
-             stage("tap_a", GATE_STAGE) + ["xcb_a_p", "xcb_a_n"],
              stage("s2b_a", ("ps", "p", "n", "ns")),
+             ["xg2ld_a_p", "xg2ld_a_n"] + stage("g2_a", GATE_STAGE),
              stage("s2a_a", ("ps", "p", "n", "ns")),
-             ["xnbd_a", "xpbd_a"]],
+             stage("tap_a", GATE_STAGE) + ["xcb_a_p", "xcb_a_n"]],
 }
-CENTER = (["xhfb_n", "xhfb_p", "xfrb_n", "xfrb_p"]
+CENTER = (["xhfb_n", "xhfb_p"]
+          + stage("tk", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"))
           + stage("fl", ("tn", "tp", "i_n", "i_p", "kp", "kpe", "kne", "kn"))
           + stage("sx", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"))
           + stage("fz", ("p1", "p2", "p3", "n1", "n2", "n3", "i_n", "i_p"))
-          + stage("tk", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")))
+          + ["xfrb_n", "xfrb_p"])
 
 # Drawing rules in um, from the kit's rules.
 LICON = 0.17
@@ -99,6 +114,9 @@ SHORT_COLUMN = 9.0            # tallest finger contacted in li alone
 CHANNEL_FLOOR = 0.9           # first track beyond the diffusion edge
 ROW_GAP = 1.5                 # between a channel and the next pair of rows
 AXIS_GAP = 2.0                # between the shared logic and each half
+PIECE_GAP = 5.0               # pins further apart get pieces of their own
+PIECE_GROWTH = 1.0            # more room for a piece whose bridge found none
+PIECE_MARGIN = 0.5            # room for a piece's bridge beyond its pins
 
 
 def snap(value):
@@ -122,6 +140,14 @@ class Device:
     @property
     def finger_width(self):
         return snap(self.width / self.fingers)
+
+    @property
+    def fast(self):
+        return not STATIC_GATES.match(self.gate)
+
+    @property
+    def both_ends(self):
+        return self.fast and self.finger_width > ONE_END_FINGER
 
 
 def read_schematic(path):
@@ -157,6 +183,9 @@ MIRROR_NET = {"d_in": "db_in", "held": "heldb", "d": "db"}
 
 def mirror_name(name):
     """The name of B's copy of an A object, and the other way round."""
+    if "@" in name:
+        net, centre = name.split("@")
+        return f"{mirror_name(net)}@{-float(centre) + 0.0:.3f}"
     for table in (MIRROR_NET,):
         for a, b in table.items():
             if name == a:
@@ -227,6 +256,11 @@ class Pin:
     net: str
     x: float
     y: float          # where the met2 stub leaves the device
+    piece: str = ""   # the track it lands on, when not the net's own
+
+    @property
+    def track(self):
+        return self.piece or self.net
 
 
 def contact_column(drawing, x, bottom, top, short=False):
@@ -303,6 +337,18 @@ def draw_island(drawing, device, fingers, gate_x, bridge):
     drawing.box("met1", gate_x - 0.13, middle - 0.16, gate_x + 0.13, middle + 0.16)
     drawing.box("via1", gate_x - 0.075, middle - 0.075, gate_x + 0.075, middle + 0.075)
     pins.append(Pin(device.gate, gate_x, middle - 0.075 - 0.085))
+
+    # second strap below a fast finger, joined to the first in met1
+    if device.both_ends:
+        low, high = bottom - STRAP_LOW - 0.25, bottom - STRAP_LOW - 0.08
+        for x in centres:
+            drawing.box("poly", x - length / 2, bottom - STRAP_HIGH, x + length / 2, bottom)
+            drawing.box("licon", x - 0.085, low, x + 0.085, high)
+        drawing.box("poly", strap_left, bottom - STRAP_HIGH, strap_right, bottom - STRAP_LOW)
+        drawing.box("npc", centres[0] - 0.185, low - 0.1, centres[-1] + 0.185, high + 0.1)
+        drawing.box("li", gate_x - 0.085, low, centres[-1] + 0.165, high)
+        drawing.box("mcon", gate_x - 0.085, low, gate_x + 0.085, high)
+        drawing.box("met1", gate_x - 0.13, low - 0.06, gate_x + 0.13, middle + 0.16)
     return pins, diff_right
 
 
@@ -394,7 +440,7 @@ def find_stacks(devices, names, ports):
         first, second = (devices[name] for name, _ in ends)
         if (first.name in names and second.name in names and first.name != second.name
                 and first.kind == second.kind and first.width == second.width and first.length == second.length
-                and first.fingers == second.fingers == 1
+                and first.fingers == second.fingers == 1 and not first.both_ends
                 and first.name not in stacks and second.name not in stacks):
             stacks[first.name] = Stack(first, second, net)
             stacks[second.name] = None
@@ -466,7 +512,7 @@ class Row:
             self.drawing.box("nwell", min(xs) - 0.2, -self.height - 0.18, self.right + 0.18, 0.53)
 
 
-def place_pair(devices, groups, stacks, start=0.0):
+def place_pair(devices, groups, stacks, start=0.0, wells=True):
     """Groups side by side, NMOS in the lower row and PMOS in the upper, each group starting level."""
     members = [name for group in groups for name in group]
     height = {kind: max([devices[name].finger_width for name in members if (devices[name].kind != "p") == kind]
@@ -481,8 +527,9 @@ def place_pair(devices, groups, stacks, start=0.0):
             device = stacks.get(name, devices[name])
             if device is not None:
                 rows[device.kind != "p"].add(device, cursor)
-    for row in rows.values():
-        row.well()
+    if wells:
+        for row in rows.values():
+            row.well()
     return rows[True], rows[False]
 
 
@@ -493,14 +540,19 @@ class Channel:
     direction: int                                 # +1 above its row, -1 below
     pins: list
     start: float = 0.0
-    tracks: dict = field(default_factory=dict)     # net -> (index, x0, x1)
+    tracks: dict = field(default_factory=dict)     # net -> (index, x0, x1), met3
+    fast: dict = field(default_factory=dict)       # the same in met1, for fast nets
 
     def track_y(self, index):
         return self.start + self.direction * (TRACK_WIDTH / 2 + index * TRACK_PITCH)
 
+    def pin_track(self, pin):
+        return self.fast[pin.track] if pin.track in self.fast else self.tracks[pin.track]
+
     @property
     def depth(self):
-        return (1 + max((index for index, _, _ in self.tracks.values()), default=0)) * TRACK_PITCH
+        tracks = list(self.tracks.values()) + list(self.fast.values())
+        return (1 + max((index for index, _, _ in tracks), default=0)) * TRACK_PITCH
 
 
 def assign_tracks(channel, spans, outer=()):
@@ -542,7 +594,9 @@ def assign_tracks(channel, spans, outer=()):
             for item in pair:
                 take(item, index)
         else:
-            for item in pair:
+            # A and B take the inner track in turn, one channel each, so that
+            # the pair stays matched
+            for item in (pair if channel.direction > 0 else pair[::-1]):
                 index = floor["outer"] if net in outer else 0
                 while not free(index, *spans[item]):
                     index += 1
@@ -550,8 +604,11 @@ def assign_tracks(channel, spans, outer=()):
         done.update(pair)
 
 
-def plan_spines(channels, ports):
-    """Met4 spines for nets in more than one channel and for ports, B's at the mirror of A's."""
+def plan_spines(channels, ports, fast):
+    """Met4 spines for nets in more than one channel and for ports, B's at the mirror of A's.
+
+    Fast nets get none, because the two channels of the core are joined in met2.
+    """
     where = {}
     for index, channel in enumerate(channels):
         for pin in channel.pins:
@@ -572,7 +629,7 @@ def plan_spines(channels, ports):
 
     for net in sorted(where):
         levels = sorted(where[net])
-        if net in ("vdd", "vss") or (len(levels) < 2 and net not in ports):
+        if net in ("vdd", "vss") or net in fast or (len(levels) < 2 and net not in ports):
             continue
         twin = mirror_name(net)
         paired = twin != net and twin in where
@@ -593,30 +650,156 @@ def plan_spines(channels, ports):
     return spines
 
 
-def plan_tracks(channels, spines):
+def split_pieces(xs):
+    """Pin positions in groups with no gap over PIECE_GAP."""
+    groups = []
+    for x in sorted(xs):
+        if groups and x - groups[-1][-1] <= PIECE_GAP:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    return groups
+
+
+class NoBridge(Exception):
+    def __init__(self, net, piece):
+        super().__init__(f"no room for a bridge of {piece}")
+        self.net = net
+        self.piece = piece
+
+
+def plan_pieces(lower, upper, fast, whole):
+    """Long runs of the core's fast nets, and the pieces bridged to them.
+
+    A fast net with pins in both channels of the core runs its full length
+    in the channel where its pins spread furthest. The other channel holds
+    only short pieces about its own pins, each bridged to the long run,
+    because a second full-length track would double the wire's capacitance.
+    Nets in whole run their full length in both channels, with one bridge.
+    Returns the span of each long run.
+    """
+    where = ({}, {})
+    for side, channel in enumerate((lower, upper)):
+        for pin in channel.pins:
+            if pin.net in fast:
+                where[side].setdefault(pin.net, []).append(pin.x)
+    runs = {}
+    for net in set(where[0]) & set(where[1]):
+        every = where[0][net] + where[1][net]
+        if net in whole:
+            runs[(0, net)] = runs[(1, net)] = (min(every), max(every))
+            continue
+        spread = [max(xs) - min(xs) for xs in (where[0][net], where[1][net])]
+        other = 0 if spread[1] >= spread[0] else 1
+        runs[(1 - other, net)] = (min(every), max(every))
+        for group in split_pieces(where[other][net]):
+            piece = f"{net}@{(group[0] + group[-1]) / 2 + 0.0:.3f}"
+            for pin in (lower, upper)[other].pins:
+                if pin.net == net and group[0] <= pin.x <= group[-1]:
+                    pin.piece = piece
+    return runs
+
+
+def plan_tracks(channels, spines, fast, whole, grown):
+    """Tracks in each channel, with the core's fast nets as long runs and pieces."""
+    runs = plan_pieces(*channels[-2:], fast, whole)
     for index, channel in enumerate(channels):
+        side = index - (len(channels) - 2)
         spans = {}
         for pin in channel.pins:
-            x0, x1 = spans.get(pin.net, (pin.x, pin.x))
-            spans[pin.net] = (min(x0, pin.x), max(x1, pin.x))
+            x0, x1 = spans.get(pin.track, runs.get((side, pin.track), (pin.x, pin.x)))
+            spans[pin.track] = (min(x0, pin.x), max(x1, pin.x))
         for net, x, low, high in spines:
             if net in spans and low <= index <= high:
                 x0, x1 = spans[net]
                 spans[net] = (min(x0, x), max(x1, x))
         spans = {net: (snap(min(x0 - 0.2, (x0 + x1) / 2 - 0.5)), snap(max(x1 + 0.2, (x0 + x1) / 2 + 0.5)))
                  for net, (x0, x1) in spans.items()}
+        spans.update({net: (x0 - PIECE_MARGIN - grown.get(net, 0), x1 + PIECE_MARGIN + grown.get(net, 0))
+                      for net, (x0, x1) in spans.items() if "@" in net})
+        is_fast = {net for net in spans if net.split("@")[0] in fast}
         outer = {net for net, _, low, high in spines if low <= index <= high and net not in ("vdd", "vss")}
-        assign_tracks(channel, spans, outer)
+        assign_tracks(channel, {net: span for net, span in spans.items() if net not in is_fast}, outer)
+        local = Channel(channel.direction, [])
+        assign_tracks(local, {net: span for net, span in spans.items() if net in is_fast})
+        channel.fast = local.tracks
 
 
 def draw_channel(drawing, channel):
     for net, (track, x0, x1) in channel.tracks.items():
         y = channel.track_y(track)
         drawing.box("met3", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+    for net, (track, x0, x1) in channel.fast.items():
+        y = channel.track_y(track)
+        drawing.box("met1", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
     for pin in channel.pins:
-        y = channel.track_y(channel.tracks[pin.net][0])
+        y = channel.track_y(channel.pin_track(pin)[0])
         drawing.box("met2", pin.x - 0.14, pin.y, pin.x + 0.14, y + channel.direction * 0.185)
-        drawing.box("via2", pin.x - 0.1, y - 0.1, pin.x + 0.1, y + 0.1)
+        if pin.track in channel.fast:
+            drawing.box("via1", pin.x - 0.075, y - 0.075, pin.x + 0.075, y + 0.075)
+        else:
+            drawing.box("via2", pin.x - 0.1, y - 0.1, pin.x + 0.1, y + 0.1)
+
+
+def stub_range(channel, pin):
+    y = channel.track_y(channel.pin_track(pin)[0]) + channel.direction * 0.185
+    return min(pin.y, y), max(pin.y, y)
+
+
+def draw_bridges(drawing, lower, upper):
+    """Met2 joins from each piece of a fast net in one channel of the core to its long run in the other.
+
+    A bridge prolongs one of the net's own stubs across the other channel
+    where no stub of another net is in its way, or else stands alone. B's
+    bridge is the mirror image of A's, because a bridge couples to the
+    stubs beside it and the rings must stay matched.
+    """
+    stubs = [(pin.x, *stub_range(channel, pin), pin.net) for channel in (lower, upper) for pin in channel.pins]
+
+    def extent(link):
+        low, high = link
+        x0 = max(lower.fast[low][1], upper.fast[high][1]) + 0.2
+        x1 = min(lower.fast[low][2], upper.fast[high][2]) - 0.2
+        return x0, x1, lower.track_y(lower.fast[low][0]), upper.track_y(upper.fast[high][0])
+
+    def clear(link, x):
+        net = link[0].split("@")[0]
+        x0, x1, low, high = extent(link)
+        return x0 - 1e-6 <= x <= x1 + 1e-6 and all((other == net and abs(stub_x - x) < 1e-6) or abs(x - stub_x) >= 0.42
+                                     or stub_y1 + 0.14 <= low - 0.185 or stub_y0 - 0.14 >= high + 0.185
+                                     for stub_x, stub_y0, stub_y1, other in stubs)
+
+    def draw(link, x):
+        _, _, low, high = extent(link)
+        drawing.box("met2", x - 0.14, low - 0.185, x + 0.14, high + 0.185)
+        for y in (low, high):
+            drawing.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        stubs.append((x, low - 0.185, high + 0.185, link[0].split("@")[0]))
+
+    whole = set(lower.fast) & set(upper.fast)
+    links = sorted([(piece, piece.split("@")[0]) for piece in lower.fast if "@" in piece]
+                   + [(piece.split("@")[0], piece) for piece in upper.fast if "@" in piece]
+                   + [(net, net) for net in whole])
+    done = set()
+    for link in links:
+        if link in done:
+            continue
+        net = link[0].split("@")[0]
+        twin = tuple(mirror_name(name) for name in link)
+        paired = twin != link and twin in links
+        x0, x1, _, _ = extent(link)
+        candidates = sorted({pin.x for channel in (lower, upper) for pin in channel.pins
+                             if pin.net == net and x0 - 1e-6 <= pin.x <= x1 + 1e-6}, key=lambda x: abs(x - (x0 + x1) / 2))
+        candidates += [snap(x0 + step * GRID * 10) for step in range(int((x1 - x0) / (GRID * 10)) + 1)]
+        for x in candidates:
+            if clear(link, x) and (not paired or (abs(2 * x) >= 0.42 and clear(twin, -x))):
+                break
+        else:
+            raise NoBridge(net, link[0] if "@" in link[0] else link[1])
+        draw(link, x)
+        if paired:
+            draw(twin, -x)
+        done.update({link, twin})
 
 
 def draw_spines(drawing, channels, spines, block_top, ports):
@@ -645,21 +828,50 @@ def folded(schematic):
     if missing:
         raise SystemExit(f"devices with no place: {sorted(missing)}")
 
-    # fold every device into the fingers of its rows
+    # fold every device into the fingers of its rows, fast ones short
     for pair, groups in HALF.items():
         for name in (name for group in groups for name in group):
-            tallest = FINGER[pair]
-            if pair == "ring" and BIAS_GATES.match(devices[name].gate):
-                tallest = BIAS_FINGER
+            tallest = FAST_FINGER if devices[name].fast else FINGER[pair]
             fold(devices[name], tallest, 2 if name in SHARED_DRAIN else 1)
             devices[mirror_name(name)].fingers = devices[name].fingers
     for name in CENTER:
-        fold(devices[name], FINGER["ring"])
+        fold(devices[name], FAST_FINGER if devices[name].fast else FINGER["ring"])
 
     return ports, devices
 
 
+def gate_delay(device):
+    """Distributed RC delay of one finger's gate."""
+    resistance = POLY_SHEET * device.finger_width / device.length
+    capacitance = (OXIDE_CAP * device.length + OVERLAP_CAP) * device.finger_width
+    return resistance * capacitance / (8 if device.both_ends else 2)
+
+
+def worst_fast_finger(devices):
+    fast = [device for device in devices.values() if device.fast]
+    worst = max(fast, key=gate_delay)
+    return worst, gate_delay(worst), len(fast)
+
+
 def build(schematic):
+    """The block, with pieces that find no room for a bridge grown, and a net whose pieces never do run whole."""
+    whole, grown = set(), {}
+    for _ in range(60):
+        try:
+            return draw_block(schematic, whole, grown)
+        except NoBridge as error:
+            if error.net in whole:
+                raise SystemExit(str(error))
+            if grown.get(error.piece, 0) < PIECE_GROWTH * 3:
+                for piece in (error.piece, mirror_name(error.piece)):
+                    grown[piece] = grown.get(piece, 0) + PIECE_GROWTH
+                continue
+            print(f"{CELL}: {error}, so {error.net} runs whole in both channels", flush=True)
+            whole |= {error.net, mirror_name(error.net)}
+    raise SystemExit(f"no room for bridges after 60 tries: {sorted(whole)}")
+
+
+def draw_block(schematic, whole, grown):
     ports, devices = folded(schematic)
 
     # series pairs drawn on one diffusion
@@ -668,27 +880,41 @@ def build(schematic):
         for group in groups:
             stacks.update(find_stacks(devices, group, set(ports)))
 
-    # A to the left of the axis, B the mirror image of A, shared logic above
+    # A to the left of the axis and B its mirror image, with the shared
+    # logic on the axis in the ring rows
+    center_n, center_p = place_pair(devices, [CENTER], stacks, wells=False)
+    center_width = max(center_n.right, center_p.right)
+    center = {True: center_n, False: center_p}
     rows = []
     for pair in ("bias", "ring"):
-        a_n, a_p = place_pair(devices, list(reversed(HALF[pair])), stacks)
-        dx = -AXIS_GAP / 2 - max(a_n.right, a_p.right)
+        in_core = pair == "ring"
+        a_n, a_p = place_pair(devices, list(reversed(HALF[pair])), stacks, wells=not in_core)
+        gap = center_width / 2 + AXIS_GAP if in_core else AXIS_GAP / 2
+        dx = -gap - max(a_n.right, a_p.right)
         for a_row in (a_n, a_p):
             drawing = a_row.drawing.moved(dx)
             drawing.shapes += drawing.moved(flip_x=True).shapes
             pins = [Pin(pin.net, snap(pin.x + dx), pin.y) for pin in a_row.pins]
             pins += [Pin(mirror_name(pin.net), -pin.x, pin.y) for pin in pins]
-            rows.append((drawing, pins, a_row.height, a_row.n_type))
-    center_n, center_p = place_pair(devices, [CENTER], stacks)
-    center_width = max(center_n.right, center_p.right)
-    for row in (center_n, center_p):
-        pins = [Pin(pin.net, snap(pin.x - center_width / 2), pin.y) for pin in row.pins]
-        rows.append((row.drawing.moved(-center_width / 2), pins, row.height, row.n_type))
+            height = a_row.height
+            if in_core:
+                middle = center[a_row.n_type]
+                drawing.shapes += middle.drawing.moved(-center_width / 2).shapes
+                pins += [Pin(pin.net, snap(pin.x - center_width / 2), pin.y) for pin in middle.pins]
+                height = max(height, middle.height)
+                if not a_row.n_type:
+                    edge = max(shape[3] for shape in drawing.shapes)
+                    drawing.box("nwell", -edge - 0.2, -height - 0.18, edge + 0.2, 0.53)
+            rows.append((drawing, pins, height, a_row.n_type))
 
     # plan the routing in x
     channels = [Channel(+1 if n_type else -1, pins) for _, pins, _, n_type in rows]
-    spines = plan_spines(channels, set(ports))
-    plan_tracks(channels, spines)
+    core = channels[-2:]
+    elsewhere = {pin.net for channel in channels[:-2] for pin in channel.pins}
+    fast = {pin.net for channel in core for pin in channel.pins} - elsewhere - set(ports)
+    fast = {net for net in fast if not STATIC_GATES.match(net)}
+    spines = plan_spines(channels, set(ports), fast)
+    plan_tracks(channels, spines, fast, whole, grown)
 
     # stack each NMOS row, its channel, the PMOS row's channel and the PMOS row
     drawing = Drawing()
@@ -709,6 +935,7 @@ def build(schematic):
                 pin.y = snap(bottom - pin.y)
             cursor = bottom + height + 0.2
         draw_channel(drawing, channel)
+    draw_bridges(drawing, *core)
     block_top = snap(cursor + 2.0)
     draw_spines(drawing, channels, spines, block_top, set(ports))
     missing = set(ports) - {text for text, _, _ in drawing.labels}
@@ -719,13 +946,25 @@ def build(schematic):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{CELL}.gds"))
+    parser.add_argument("--output", "--out", dest="out", default=str(ROOT / "build" / "gds" / f"{CELL}.gds"))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
     args = parser.parse_args()
 
     devices, drawing, spines, channels = build(Path(args.schematic))
     fingers = sum(device.fingers for device in devices.values())
-    print(f"{CELL}: {len(devices)} devices drawn as {fingers} fingers, {len(spines)} spines", flush=True)
+    fast_fingers = sum(device.fingers for device in devices.values() if device.fast)
+    print(f"{CELL}: {len(devices)} devices drawn as {fingers} fingers ({fast_fingers} fast, "
+          f"{fingers - fast_fingers} static), {len(spines)} spines", flush=True)
+
+    # check the gate delay of every fast finger
+    worst, delay, count = worst_fast_finger(devices)
+    print(f"{CELL}: worst gate delay {delay * 1e12:.2f} ps in {worst.name} "
+          f"({worst.fingers} fingers of {worst.finger_width} um, contacted at "
+          f"{'both ends, R C / 8' if worst.both_ends else 'one end, R C / 2'}) with poly {POLY_SHEET} ohm/sq "
+          f"and gate {(OXIDE_CAP * worst.length + OVERLAP_CAP) * 1e15:.2f} fF/um, over {count} fast devices",
+          flush=True)
+    if delay > GATE_DELAY_LIMIT:
+        raise SystemExit(f"{worst.name}: gate delay {delay * 1e12:.2f} ps over {GATE_DELAY_LIMIT * 1e12:.0f} ps")
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(CELL)

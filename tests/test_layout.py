@@ -55,3 +55,35 @@ def test_every_device_of_the_schematic_is_placed_and_mirrored():
     ports, devices = layout.folded(layout.SCHEMATIC)
     assert "vdd" in ports and len(devices) == 336
     assert sum(device.fingers for device in devices.values()) < 500
+
+
+def test_fast_fingers_keep_the_gate_delay_limit():
+    ports, devices = layout.folded(layout.SCHEMATIC)
+    worst, delay, count = layout.worst_fast_finger(devices)
+    assert count > 100 and delay <= layout.GATE_DELAY_LIMIT
+    for device in devices.values():
+        if device.fast:
+            assert device.finger_width <= layout.FAST_FINGER
+            assert device.both_ends == (device.finger_width > layout.ONE_END_FINGER)
+    assert not devices["xnmain_a"].fast and devices["xg1_a_ap"].fast
+
+
+def test_pieces_split_at_gaps_and_mirror_about_the_axis():
+    assert layout.split_pieces([3.0, -1.0, 0.0, 9.5, 20.0]) == [[-1.0, 0.0, 3.0], [9.5], [20.0]]
+    assert layout.split_pieces([0.0, layout.PIECE_GAP]) == [[0.0, layout.PIECE_GAP]]
+    assert layout.split_pieces([]) == []
+    assert layout.mirror_name("g1_a@-41.850") == "g1_b@41.850"
+    assert layout.mirror_name("d_in@37.490") == "db_in@-37.490"
+    assert layout.mirror_name("track@0.000") == "track@0.000"
+
+
+def test_fast_nets_of_the_core_run_long_in_one_channel_only():
+    devices, drawing, spines, channels = layout.build(layout.SCHEMATIC)
+    lower, upper = channels[-2:]
+    for net in ("g1_a", "g1_b", "d_in", "db_in", "run_a", "stop_b"):
+        lengths = sorted(channel.fast[key][2] - channel.fast[key][1] for channel in (lower, upper)
+                         for key in channel.fast if key.split("@")[0] == net)
+        print(f"{net}: tracks of {', '.join(f'{length:.1f}' for length in lengths)} um")
+        assert lengths[-1] > 40 and sum(lengths[:-1]) < lengths[-1] / 2
+    pieces = [pin for channel in (lower, upper) for pin in channel.pins if pin.piece]
+    assert pieces and all(pin.piece.split("@")[0] == pin.net for pin in pieces)
