@@ -595,12 +595,15 @@ def assign_tracks(channel, spans, outer=()):
                 take(item, index)
         else:
             # A and B take the inner track in turn, one channel each, so that
-            # the pair stays matched
+            # the pair stays matched, with a track between them, so that the
+            # two rings do not pull each other
+            first = None
             for item in (pair if channel.direction > 0 else pair[::-1]):
                 index = floor["outer"] if net in outer else 0
-                while not free(index, *spans[item]):
+                while not free(index, *spans[item]) or (first is not None and abs(index - first) < 2):
                     index += 1
                 take(item, index)
+                first = index
         done.update(pair)
 
 

@@ -87,3 +87,19 @@ def test_fast_nets_of_the_core_run_long_in_one_channel_only():
         assert lengths[-1] > 40 and sum(lengths[:-1]) < lengths[-1] / 2
     pieces = [pin for channel in (lower, upper) for pin in channel.pins if pin.piece]
     assert pieces and all(pin.piece.split("@")[0] == pin.net for pin in pieces)
+
+
+def test_twin_tracks_that_overlap_keep_a_track_apart():
+    devices, drawing, spines, channels = layout.build(layout.SCHEMATIC)
+    checked = 0
+    for channel in channels:
+        for tracks in (channel.tracks, channel.fast):
+            for net, (index, x0, x1) in tracks.items():
+                twin = layout.mirror_name(net)
+                if twin != net and twin in tracks:
+                    other, y0, y1 = tracks[twin]
+                    if x0 < y1 and y0 < x1:
+                        assert abs(index - other) >= 2, (net, twin)
+                        checked += 1
+    print(f"{checked} overlapping twin tracks checked")
+    assert checked >= 4
