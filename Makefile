@@ -90,11 +90,11 @@ pair_delay: venv layout
 	signoff sim signoff/gated_osc_pair.toml pair_delay --corner tt,slow,fast -j 2 --schematic --out build/sim/pair_delay/schematic
 	$(PYTHON) benches/pair_delay.py compare build/sim/pair_delay/extracted build/sim/pair_delay/schematic
 
-# range bench with the drawn pair's extraction, at one corner
+# range bench with the drawn pair's extraction, at every corner
 range_extracted: venv layout
 	mkdir -p build/sim/range_extracted
 	{ cat signoff/lane.toml; printf '\n[[cell]]\nname = "gated_osc_pair"\nlayout = "build/gds/gated_osc_pair.gds"\n'; } > build/sim/range_extracted/lane.toml
-	signoff sim build/sim/range_extracted/lane.toml range --corner $(CORNER) --out build/sim/range_extracted/$(CORNER)
+	signoff sim build/sim/range_extracted/lane.toml range --corner tt,slow,fast -j 3 --out build/sim/range_extracted/run
 
 # recorded sweeps, outside CI
 eye: venv
