@@ -216,8 +216,113 @@ Restart and tracking delays of the first drawn pair
    The restart delay gains about 300 ps at every corner, because the extraction slows the whole first segment behind the gate stage as well as the restart path. Of that, 34 to 70 ps sits between d_in and g1 (input inverters, selects and gate switches), the part that a copy in the data path must carry, and the tracking path gains 73 to 84 ps against its T/8.
 
 Range bench short of rises on the drawn pair
-   make range_extracted CORNER=tt runs bench range with the drawn pair's extraction in place of its schematic. On the first drawn pair at commit c61bb0f, A and B ran from 379 to 700 MHz over the coarse codes at trim 21, against the replica's 496 to 905 MHz, and the bench stopped in its coarse search with 4 rises where it needs 5, because its runs are sized for oscillators near the replica (540 MHz at least). The pair's bias ratio must first take the extraction's slowing, so that A and B sit near the replica again at the same code (design review R40), before the range, trim and drift figures on the extraction can be read.
+   make range_extracted runs bench range with the drawn pair's extraction in place of its schematic. On the first drawn pair at commit c61bb0f, A and B ran from 379 to 700 MHz over the coarse codes at trim 21, against the replica's 496 to 905 MHz, and the bench stopped in its coarse search with 4 rises where it needs 5, because its runs were sized for oscillators near the replica (540 MHz at least). A run whose slowest clock makes too few rises is now run again, longer by the share of rises it lacked, at most twice, and the first run keeps its length, so the schematic's runs are unchanged (tests/test_range.py).
 
+Every fast net twice over in the fast core
+   The second drawing put the fast core in a pair of rows of its own above the bias frame's: the shared logic on the axis, then each oscillator's idle logic, input inverter, selects and tracking path, and its ring folded back on itself from gate stage one (g1, s1a, end, s1b, s2b, g2, s2a, then the tap). Every fast net ran on a metal1 track in both channels of the core over the full span of its pins, so that one metal2 bridge could join the two. g1 crossed the axis twice over, about 100 um in each channel, and carried 61 fF against 40 fF on the first drawing, and run, stop and d_in gained 5 to 9 fF. d_in to g1 came 193, 245 and 135 ps at tt, slow and fast, against 176, 227 and 122 ps on the first drawing (make pair_delay on that drawing). Each fast net of the core now runs its full length in one channel only, the one where its pins spread furthest, and the other channel holds short pieces about its own pins (pins more than 5 um apart get pieces of their own), each bridged to the long run. g1 fell to 45 fF and d_in, db_in, run and stop to 37 to 46 fF, and every restart and tracking delay came below the first drawing's (tables below).
+
+Bridges beside their own stubs
+   A bridge placed on the 0.05 um grid 0.07 um from a stub of its own net made a via1 and a via2 too close (via.1a_b and via.2). Stubs of the bridge's own net are obstacles like any other, except at exactly the stub's own x, where the bridge prolongs the stub.
+
+No room for a bridge
+   In the second drawing a net whose tracks in the two channels overlapped over only a few stubs found no clear x for its bridge (frozenb), and so both tracks spanned every pin in both channels. With pieces, a piece's track ended exactly at its pin, and the rounding of that end in float put the pin 1e-14 um outside the piece, so the pin's own x was never tried (d_in's piece at 37.49 um). Ends are now compared within 1e-6 um. A piece gets 0.5 um of track beyond its pins, and one that still finds no room grows by 1 um a side, at most three times, before its net runs whole in both channels. In the drawing at commit 831f5bc every piece found a bridge.
+
+Pair mismatch from unmirrored bridges
+   The second drawing first placed each bridge where it found room, so A's and B's bridges coupled to different neighbours, and pair_match came to 1.0 to 1.24 %. B's bridge is drawn at the mirror of A's, and twin nets that overlap in one channel take the inner track in turn, A in one channel and B in the other.
+
+Gate stage one nearer the axis
+   A floorplan with the tracking path and gate stage one between the input inverter and the selects cut g1 from 45 to 44 fF but lengthened d_in, db_in and run to 50, 51 and 43 fF, and the restart delay at tt rose from 870 to 881 ps (bench pair_delay at tt on that drawing). It was not taken.
+
+A and B pulled each other on the redrawn pair
+   With the long runs of g1_a and g1_b on neighbouring tracks of one channel for about 85 um, the two rings pulled towards one frequency whenever they ran close together. In bench range on the extraction at tt, A at trim 0 ran faster than A at trim 1, because B ran 0.2 % above it in that run, and the largest step came to 0.75 % (make range_extracted at commit 831f5bc). Putting the long runs of A's and B's twin nets in different channels lengthened g1 to 61 fF and d_in to 55 fF (bench pair at tt on that drawing). Twin tracks that overlap now keep a track apart (tests/test_layout.py). The largest step fell to 0.46 % at tt, A's steps are monotonic, and pair_match came to 0.12 to 0.18 %, with the together runs 0.08 to 0.20 % apart on the schematic as well.
+
+Capacitance of the fast nets on the redrawn pair
+   The table is from make pair_shift at commit 6b5c4a4 (bench pair at tt on the extraction of the layout script of commit da32487), with the total of the first drawn pair's table above beside it. Every net of the restart path is lighter than on the first drawing except g1, which crosses the axis to the other oscillator's tracking path, and track, a mode input that does not switch within a burst. The ring nets other than g1 and the tap keep 0.25 to 0.43 fF per um of attached width, close to the floor that design review R38 names, so the rings still run 23.4, 21.2 and 26.5 % below the schematic at trim 21 at tt, slow and fast (A, make pair_shift at 6b5c4a4). At tt A runs at 483.9 MHz on this drawing and 484.4 MHz on the first.
+
+   ======== ======== ========= =========== ======== =========
+   Net      First fF Ground fF Coupling fF Total fF fF per um
+   ======== ======== ========= =========== ======== =========
+   r_a      25.08    6.67      12.29       18.96    0.389
+   r_b      24.82    6.81      12.08       18.89    0.388
+   r2_a     19.28    5.06      11.39       16.45    0.890
+   r2_b     19.41    5.06      11.44       16.51    0.893
+   g1_a     40.29    13.04     32.27       45.31    0.599
+   s1a_a    11.76    4.58      9.87        14.45    0.430
+   s1_a     24.29    8.03      14.07       22.10    0.379
+   g2_a     39.27    8.50      13.66       22.16    0.293
+   s2a_a    9.91     4.48      8.99        13.48    0.401
+   s2_a     18.18    6.51      9.27        15.78    0.278
+   end_a    27.67    8.18      7.38        15.56    0.250
+   tap_a    10.00    5.04      1.20        6.24     0.572
+   g1_b     39.54    8.44      38.46       46.90    0.620
+   s1a_b    11.76    4.57      9.78        14.34    0.427
+   s1_b     24.29    7.96      14.09       22.05    0.378
+   g2_b     39.27    8.46      13.60       22.06    0.292
+   s2a_b    9.91     4.43      8.89        13.32    0.396
+   s2_b     18.18    6.47      9.34        15.81    0.279
+   end_b    27.63    8.12      7.68        15.80    0.254
+   tap_b    10.00    5.04      1.20        6.24     0.571
+   d_in     49.25    14.63     30.93       45.56    0.454
+   db_in    52.24    12.47     29.69       42.16    0.442
+   run_a    38.98    12.39     24.84       37.23    0.414
+   run_b    39.09    12.38     24.97       37.35    0.415
+   stop_a   43.35    9.46      28.89       38.35    0.312
+   stop_b   43.61    9.45      28.90       38.35    0.312
+   held     37.40    6.21      16.90       23.11    0.860
+   heldb    38.27    5.95      13.42       19.37    0.887
+   same     19.13    5.41      17.56       22.97    0.506
+   frozen   57.03    9.34      23.53       32.87    0.593
+   frozenb  11.27    3.81      9.07        12.87    0.479
+   active_a 23.16    7.80      11.21       19.01    0.380
+   active_b 23.16    7.78      11.23       19.01    0.380
+   idle_a   14.89    4.85      11.46       16.31    0.409
+   idle_b   14.89    4.77      11.36       16.13    0.404
+   track    37.37    4.83      54.23       59.07    0.676
+   clk_a    17.04    4.93      3.74        8.67     1.720
+   clk_b    17.04    4.93      3.74        8.67     1.720
+   ======== ======== ========= =========== ======== =========
+
+Restart and tracking delays of the redrawn pair
+   From make pair_delay at commit 6b5c4a4, A's figures as in the first drawing's table, with the first drawing's extracted figure beside them. B's restart and gate delays are within 3 ps of A's and its tracking delays within 13 ps. Its nand alone differs from A's by up to 19 ps, as on the schematic, where the two nands differ by up to 11 ps.
+
+   ====== ============= ========= ============= ======== =====
+   Corner Delay (ps)    Schematic First drawing Redrawn  Added
+   ====== ============= ========= ============= ======== =====
+   tt     restart       620.6     919.8         871.3    250.7
+   tt     gate          118.5     176.1         164.0    45.5
+   tt     tracking      162.6     246.2         236.3    73.7
+   tt     tracking nand 49.7      82.2          56.2     6.5
+   slow   restart       697.4     1013.3        948.5    251.1
+   slow   gate          157.4     227.1         209.3    51.9
+   slow   tracking      209.4     285.3         272.7    63.3
+   slow   tracking nand 61.5      94.9          84.8     23.3
+   fast   restart       602.9     902.4         863.9    261.0
+   fast   gate          88.2      122.0         113.8    25.6
+   fast   tracking      139.0     212.0         195.2    56.2
+   fast   tracking nand 31.9      75.0          61.6     29.7
+   ====== ============= ========= ============= ======== =====
+
+   The redrawn pair is faster than the first on every delay, by 39 to 65 ps on the restart. The restart still gains about 250 ps, most of it in the ring behind gate stage one, which runs about a fifth slower than on the schematic, and the bias ratio is to win that back (design review R40). The 26 to 52 ps between d_in and g1 and the 56 to 74 ps on the tracking path are what the data path's copies must carry when the lane takes the extraction.
+
+Range and trim on the redrawn pair's extraction
+   make range_extracted at commit 6b5c4a4 runs bench range at tt, slow and fast with the pair's extraction and the schematic replica and bias_dac. The bench picks the coarse code on the replica, so it picks the schematic's code at every corner. The pair's bias ratio is still the schematic's, so A and B run about a fifth below the replica at that code, and the code at which A itself would reach 625 MHz is read off A's coarse ends with the bench's own estimate. Each run on the extraction needed one longer rerun, because A or B made 4 rises where 5 are needed.
+
+   ============================= ====== ====== ======
+   Figure                        tt     slow   fast
+   ============================= ====== ====== ======
+   coarse_low_mhz (replica)      495.64 484.40 508.43
+   coarse_high_mhz (B)           701.01 653.20 690.13
+   coarse_code (replica)         31     39     28
+   A at that code, trim 21 (MHz) 480.03 493.89 460.84
+   A at that code, trim 63 (MHz) 545.99 551.47 523.34
+   A's code for 625 MHz          87     107    92
+   trim_down_pct                 7.53   6.64   7.34
+   trim_up_pct                   13.51  11.41  13.30
+   trim_step_pct (B, 0 to 1)     0.460  0.436  0.461
+   headroom_mv                   182.1  177.8  159.7
+   ============================= ====== ====== ======
+
+   Even at trim 63 A stays 12 to 16 % short of 625 MHz at the replica's code, and range_high misses 722 MHz at every corner. trim_down, trim_up and headroom are the replica's and are met. The pair's own spans are 6.8 to 7.7 % down and 11.7 to 13.7 % up. trim_step is B's step from code 0 to 1, which ran beside A at another code, so it carries what pulling is left (A's own largest step is 0.37 %). Raising the coarse code to A's code would put ic_mux 1.6 to 1.7 times as high and speed clock_mux up (design review R40), so the pair and the replica must take the slowing in their own bias ratio. That ratio moves the schematic pair and the replica of the lane as well, so it goes in with the replica generated from the extraction, when the lane takes the drawn pair (signoff/pending, bias_ratio).
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
 

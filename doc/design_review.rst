@@ -246,7 +246,7 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R35
      - The drawn pair runs 17.6 to 23.8 % slower than its schematic at trim 21 (at slow and fast), where the fine trim was sized for 5 % of extraction slowing. The ring nodes carry 12 to 26 fF of wiring each, about half of it beside the devices (gate poly against the contact columns of the tall fingers). Paying for it with smaller input diodes ran every mirror at 1.9 times its current density and left -61 mV of headroom, a coarse range of 700 MHz and a span up of 7.1 % at slow. The wiring on the unstarved gate stages also lowers the slope of frequency against current, which cut the span up at slow from 11.4 to 10.0 %.
      - Serious
-     - Open. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers. Bias diodes of 20 starving units in place of 32 and a trim of 10 units a code on a main of 120 met range_low, range_high, trim_down, trim_up and bias_headroom on the drawn pair at every corner, with a largest trim step of 0.50 % at fast. They are not in the cells yet, because the lane does not take the extraction (R37).
+     - Open. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers. Bias diodes of 20 starving units in place of 32 and a trim of 10 units a code on a main of 120 met range_low, range_high, trim_down, trim_up and bias_headroom on the first drawn pair at every corner, with a largest trim step of 0.50 % at fast. They are not in the cells yet, because the lane does not take the extraction (R37). The redrawn pair (fast core in a bias frame, commit da32487) still runs 23.4, 21.2 and 26.5 % below its schematic at tt, slow and fast (make pair_shift at 6b5c4a4), because the ring nets keep about 0.3 to 0.4 fF per um of attached width beside the devices.
      - make pair_shift prints the shift at each corner. Bench range on the extracted pair, once the lane takes it (rows range_low, range_high, trim_down, trim_up, bias_headroom).
    * - R36
      - A schematic replica does not follow the drawn pair across corners. With the pair's extracted node loads as capacitors to vss it ran 0.5 % below A at tt and 3.3 % below it at slow, because the kit's models are binned by width (the schematic's four-unit devices run 3.4 % slower at slow than one drawn finger of the same width) and the drawn shared drains and series pairs carry less junction. The drift bench saw A and B 3.6 to 5.9 % above the replica at slow and drift_a at 3.8 %.
@@ -256,7 +256,7 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R37
      - The drawn pair's restart path is slow at slow. The tracking outputs r_a and r_b carry 50 to 57 fF of wiring against the schematic's 6 fF, 18 fF of it between the two, and the selects, the data inputs and the gate stages 40 to 50 fF each. At slow the clock edge after a data edge comes 280 ps later than on the schematic, the stopped ring restarts out of phase while the preamble toggles every bit, and the clock path stage finds 6 sampling edges in a run of 7. With the capacitance on r_a and r_b cut to an eighth, the same deck restarts on time. With the tracking paths on the axis r_a and r_b fell to 25 fF and the preamble restarted on time, but the clock edge after each later data edge still came 0.27 UI behind the running ring at slow.
      - Serious
-     - Open. Keep the tracking paths on the axis beside the gate stage one that they restart, win back about 200 ps at slow on the restart path (input inverters, selects and gate switches) with stronger drivers or shorter nets, and give the data path's copies the drawn wiring on d_in, the tap and the clock output. Until then the lane simulates the schematic pair.
+     - Open. The redrawn pair keeps each tracking path beside the gate stage one that it restarts, and each fast net of the core runs once in metal1 with bridged pieces, so r_a and r_b carry 19 fF, run and stop 37 and 38 fF and d_in 46 fF. Its restart delay is 39 to 65 ps shorter than the first drawing's, but still 251 to 261 ps longer than the schematic's, of which 26 to 52 ps sits between d_in and g1, and its tracking delay 56 to 74 ps longer (make pair_delay at 6b5c4a4, design notes). The rest is the slowed ring behind gate stage one, for the bias ratio of R40, and the data path's copies must carry the part before g1 (R41). Until then the lane simulates the schematic pair.
      - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair. Listed on signoff/pending as layout_in_lane.
 
 Layout plan, R38 to R42
@@ -286,7 +286,7 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R40
      - A coarse code raised for the extraction speeds up clock_mux. bias_dac's four outputs are equal, so a code that restores the drawn ring's 18 to 24 % raises ic_mux alike, the full-rate T/4 delay falls to 304 to 328 ps and the select switches 34 to 84 ps early.
      - Serious
-     - Open. The pair and the replica are to take the slowing in their own bias ratio (bias diodes against the input diode), so the coarse code and ic_mux stay where the schematic had them.
+     - Open. The pair and the replica are to take the slowing in their own bias ratio (bias diodes against the input diode), so the coarse code and ic_mux stay where the schematic had them. On the redrawn pair's extraction with the schematic's ratio, bench range picks the schematic's codes 31, 39 and 28 on the replica, where A runs at 480, 494 and 461 MHz, and A would need codes 87, 107 and 92, or 1.6 to 1.7 times the current (make range_extracted at 6b5c4a4). The ratio moves the lane's schematic pair and replica too, so it goes in with the replica generated from the extraction (signoff/pending, bias_ratio).
      - The lane's hand-over and restart windows at every corner, held by project rows, and full_rate_margin. Bench range on the extraction at each corner, with the coarse code against the schematic's.
    * - R41
      - Nothing in the data path copies the select gates. The oai21 and aoi21 that drive run and stop carried 39 and 43 fF on the first pair, and about 60 to 100 ps of the 280 ps that wiring added at slow sits on run and stop, against the 30 ps data-to-clock budget.
@@ -302,5 +302,5 @@ R38 to R42 come from one reader of the specification and the revised layout plan
 Minor points of the same reading:
 
 - pair_match holds A and B open together, and rings that share the axis nets can pull towards one frequency. Done: bench pair runs each with the other stopped as well, and pair_match takes the larger difference (tests/test_pair.py). On the first drawn pair the larger was the alone run's at fast (0.038 against 0.032 %), and on the schematic at tt the rings ran 0.12 % apart together and matched alone.
-- Gate poly resistance is not in a capacitance-only extraction. A 12 um finger contacted at one end has about 3.8 kohm and 20 fF, about 38 ps to its far end. Fast devices are to keep each finger's distributed gate delay at most 5 ps, and the layout script prints the worst.
+- Gate poly resistance is not in a capacitance-only extraction. A 12 um finger contacted at one end has about 3.8 kohm and 20 fF, about 38 ps to its far end. Done: fast fingers are at most 8.4 um and contacted at both ends above 4.2 um, the layout script prints the worst finger's distributed gate delay and stops above 5 ps, and the redrawn pair's worst is 4.93 ps in gate stage one's ring input (tests/test_layout.py).
 - r2 joins g2 at the far end of the folded ring from the tracking output, so it belongs with the nets that the pair bench prints. Done: r2_a and r2_b are in bench pair's capacitance table (19.3 and 19.4 fF on the first drawn pair at tt).

@@ -82,11 +82,11 @@ The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make ey
 
 ## Layout
 
-gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. Each half has a pair of bias rows and a pair of ring rows, NMOS below and PMOS above, with the tracking paths on the axis, and the shared logic (the freeze latch, the data-level comparison and the tracking enable) has a pair of rows of its own on the axis. Every contact rises on metal2 to one metal3 track a net in the channel beside its row, and metal4 spines join a net's tracks in different channels. Each port is labelled on metal4 at the top edge. Devices are folded into few wide fingers, because each drawn finger is one device in every bench that simulates the extraction, so the 336 devices of the schematic are 468 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the starved stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. The picture is `doc/layout.png` (`make layout_png`).
+gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. The block is a fast core inside a bias frame. The frame's pair of rows holds the mirrors, trims and decoupling of both oscillators in few long fingers. The core's pair of rows holds the shared logic (the freeze latch, the data-level comparison and the tracking enable) on the axis, then on each side the oscillator's idle logic, input inverter, selects and tracking path, and then its ring folded back on itself from gate stage one, so that each ring node joins neighbouring groups. Static nets rise on metal2 to metal3 tracks in the channel beside their row, and metal4 spines join a net's tracks in different channels. The core's fast nets stay in metal1 and metal2: each runs its full length on a metal1 track in one of the two channels between the core's rows, and short pieces in the other channel are bridged to it in metal2. Twin tracks of A and B that overlap keep a track apart, so that the rings do not pull each other. Fast fingers are at most 8.4 um tall and contacted at both ends above 4.2 um, and the script prints the worst finger's distributed gate delay, 4.93 ps against a limit of 5 ps (R C / 8 with poly at 48.2 ohm/sq and 1.74 fF/um of gate). Each drawn finger is one device in every bench that simulates the extraction, so static devices are folded into few wide fingers, and the 336 devices of the schematic are 494 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the ring stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. Each port is labelled on metal4 at the top edge. The picture is `doc/layout.png`, from `make layout_png` at commit 6b5c4a4.
 
-`signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out one via2 on A's ring end and is caught by LVS. The clean-clone run at commit 906334e ended in SIGNOFF PASS with pair_match at 0.0509, 0.0922 and 0.0380 % at tt, slow and fast (at most 1 %), the together run's difference at tt and slow and the alone runs' at fast, and an area of 97315 um2.
+`signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via1 that lands the first stub of A's ring end on its metal1 track and is caught by LVS. The clean-clone run at commit 906334e ended in SIGNOFF PASS with pair_match at 0.0509, 0.0922 and 0.0380 % at tt, slow and fast (at most 1 %), the together run's difference at tt and slow and the alone runs' at fast, and an area of 97315 um2.
 
-The lane does not simulate the extraction yet, so `signoff/lane.toml` has no layout key for the pair and every figure of the results table comes from the schematic. The extraction slows the rings by about a fifth against the 5 % that the fine trim was sized to take, and, worse, it puts 50 fF or more on the tracking outputs r_a and r_b, so at slow the stopped ring restarts out of phase while data toggles every bit. Bias diodes of 20 units, a trim of 10 units on a main of 120 and a replica matched to the drawn fingers and loads (`layout/replica_match.py`) brought every oscillator row back on the drawn pair, but not the restart, so those changes are not in the cells. The findings are design review R35 to R37 and the layout part of `doc/design_notes.rst`, and the open part stands on `signoff/pending` as layout_in_lane. `make pair_shift` prints the shift that extraction adds to A and B at trim 21 against the schematic at each corner.
+The lane does not simulate the extraction yet, so `signoff/lane.toml` has no layout key for the pair and every figure of the results table comes from the schematic. On the redrawn pair the extraction slows the rings by 21 to 27 % against the 5 % that the fine trim was sized to take (`make pair_shift`), and adds about 250 ps to the restart delay and 56 to 74 ps to the tracking delay at every corner (`make pair_delay`), so that bench range on the extraction finds A and B about a fifth below the replica at its code (`make range_extracted`). On the first drawing the stopped ring restarted out of phase at slow while data toggled every bit. The pair and the replica must take the slowing in their own bias ratio, and the data path's copies must carry the restart path's wiring, before the lane can take the extraction. Bias diodes of 20 units, a trim of 10 units on a main of 120 and a replica matched to the drawn fingers and loads (`layout/replica_match.py`) brought every oscillator row back on the first drawing, but the ratio also moves the schematic lane, so those changes are not in the cells. The findings are design review R35 to R42 and the layout part of `doc/design_notes.rst`, and the open parts stand on `signoff/pending` as layout_in_lane and bias_ratio.
 
 ## Using the project
 
@@ -99,7 +99,7 @@ You need the machine's `ngspice`, `iverilog`, `vvp`, `yosys`, `magic`, `netgen` 
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`, which runs `signoff/gated_osc_pair.toml` in the background beside `signoff/lane.toml`. A clean-clone run of `bash .ci/run` took 27 minutes (1621 s at commit 906334e) on 8 cores of an AMD EPYC processor on 22 December 2026, 31 minutes (1832 s at fe2d716) on the same machine with a layout job on up to two cores beside it, and 49 minutes on the 8 cores of the landing before's machine, whose processor was not recorded (2923 s at commit 45c6437: the lane's rows 2291 s and its four faults 519 s, the drawn pair's configuration beside them in about 6 minutes, and the Python install and tests the rest), against an aim of 30 and a bound of 75. The landing before took 60 minutes (3616 s at e20250d) with the same lane benches, whose rows took 2857 s then and 2291 s now, so the difference is the machine's speed on the day. Running the drawn pair's configuration beside the lane keeps its 6 minutes out of the total. The model stage (oscillator sweep and fit, the logic's codes, clock paths, sampler, supply sensitivity and noise) is computed by each bench that needs it (model, lane, lane_full and ripple) at its own corner in its own run folder, and no result is kept between benches, so a fault that reruns the model bench computes every stage again. The rows' benches took about 270 CPU minutes over three corners at 0d958e1, of which the six lane decks took about 95. On the 48-bit decks the six decks took 15 to 21 minutes each on one core at the 10 ps step in the run at e20250d (about 105 minutes in all, the fast decks longest), timed from each deck's files. Why the aim of 30 minutes is out of reach is in design review R26 and `doc/attempts/ci_time_1.rst` to `ci_time_3.rst`.
 
-Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make clockbuf` (the clock buffer's ck to ckb skew), `make sampler`, `make demux` and `make input_copy` (the delay from d through the pair's input inverters against their copies in data_delay and clock_mux). `make osc_supply` steps the supply by 1 % under the three oscillators at the coarse code nearest 625 MHz, which it finds itself, and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make layout` draws the pair, `make layout_png` draws its picture, `make pair` runs the pair's block bench, `make pair_shift` prints the shift that extraction adds, `make pair_delay` prints the restart and tracking delays that it adds at each corner, and `make range_extracted` runs the range bench with the pair's extraction at one corner. `make channel` writes the channel netlists again from their description. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler, demux and input_copy benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side. Bench pair_delay is not run by `signoff run` either, so run `make pair_delay` after a change to the pair or its layout.
+Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make clockbuf` (the clock buffer's ck to ckb skew), `make sampler`, `make demux` and `make input_copy` (the delay from d through the pair's input inverters against their copies in data_delay and clock_mux). `make osc_supply` steps the supply by 1 % under the three oscillators at the coarse code nearest 625 MHz, which it finds itself, and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make layout` draws the pair, `make layout_png` draws its picture, `make pair` runs the pair's block bench, `make pair_shift` prints the shift that extraction adds, `make pair_delay` prints the restart and tracking delays that it adds at each corner, and `make range_extracted` runs the range bench with the pair's extraction at tt, slow and fast. `make channel` writes the channel netlists again from their description. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler, demux and input_copy benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side. Bench pair_delay is not run by `signoff run` either, so run `make pair_delay` after a change to the pair or its layout.
 
 The lane's channel is `channel/channel_fit.spice`, a vector fit of the lines' S21 behind a matched lossless T line, written by `channel/make_fit.py`. The 48-section ladder of `channel/channel.spice` passes the same pulse test and is kept as a cross-check, because it costs more time in every lane run.
 
