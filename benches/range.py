@@ -387,23 +387,66 @@ def frequencies(session, coarse, trims, lowest_hz, vdd):
 
 
 # bias devices checked for headroom: (name, drain, gate, source, kind, width, length)
-def bias_devices():
+# cells of the instances in the range chain
+INSTANCE_CELLS = {"xrep": "replica_osc", "xosc": "gated_osc_pair", "xdac": "bias_dac"}
+
+
+def unit_sizes(cells, wanted):
+    """Kind ("n" or "p"), width and length of one unit of each named device, read from the cells' netlists.
+
+    wanted maps an instance prefix to device names; a device that is missing
+    or of another model fails, so a copy never takes a size the cell does not have.
+    """
+    sizes = {}
+    for prefix, names in wanted.items():
+        path = Path(cells) / f"{INSTANCE_CELLS[prefix]}.spice"
+        found = {}
+        for line in path.read_text().replace("\n+", " ").splitlines():
+            words = line.split("$")[0].split()
+            if len(words) > 5 and words[0] in names:
+                values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+                if words[5] not in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8") or "w" not in values \
+                        or "l" not in values:
+                    raise RangeError(f"{path.name}: {words[0]} is not a plain kit mos with w and l")
+                found[words[0]] = ("n" if "nfet" in words[5] else "p", float(values["w"]), float(values["l"]))
+        missing = sorted(set(names) - set(found))
+        if missing:
+            raise RangeError(f"{path.name}: no device {', '.join(missing)}")
+        sizes.update({f"{prefix}.{name}": size for name, size in found.items()})
+    return sizes
+
+
+def bias_devices(cells=ROOT / "cells"):
+    """(name, drain, gate, source, kind, width, length) of every bias device checked for headroom."""
     rows = []
     for x, prefix in (("r", "xrep"), ("a", "xosc"), ("b", "xosc")):
         ic = "ic_rep" if x == "r" else f"ic_{x}"
-        rows += [(f"{prefix}.xpsrc_{x}", f"{prefix}.pref_{x}", ic, "0", "n", 1, 2),
-                 (f"{prefix}.xpmain_{x}", f"{prefix}.pmain_{x}", ic, "0", "n", 1, 2),
-                 (f"{prefix}.xnmain_{x}", f"{prefix}.nmain_{x}", f"{prefix}.pref_{x}", "vdd", "p", 1, 2)]
+        rows += [(f"{prefix}.xpsrc_{x}", f"{prefix}.pref_{x}", ic, "0", "n"),
+                 (f"{prefix}.xpmain_{x}", f"{prefix}.pmain_{x}", ic, "0", "n"),
+                 (f"{prefix}.xnmain_{x}", f"{prefix}.nmain_{x}", f"{prefix}.pref_{x}", "vdd", "p")]
         for bit in range(6):
-            rows += [(f"{prefix}.xtp{bit}_{x}", f"{prefix}.tp{bit}_{x}", ic, "0", "n", 1, 2),
-                     (f"{prefix}.xtn{bit}_{x}", f"{prefix}.tn{bit}_{x}", f"{prefix}.pref_{x}", "vdd", "p", 1, 2)]
+            rows += [(f"{prefix}.xtp{bit}_{x}", f"{prefix}.tp{bit}_{x}", ic, "0", "n"),
+                     (f"{prefix}.xtn{bit}_{x}", f"{prefix}.tn{bit}_{x}", f"{prefix}.pref_{x}", "vdd", "p")]
     for output in ("rep", "a", "b"):
-        rows += [(f"xdac.xbit6_{output}", f"xdac.top6_{output}", "xdac.vbp", "vdd", "p", 1.5, 7),
-                 (f"xdac.xbit6_cascode_{output}", f"xdac.drain6_{output}", "xdac.vbpc", f"xdac.top6_{output}", "p", 0.84, 0.5),
-                 (f"xdac.xoffset_{output}", f"xdac.top_offset_{output}", "xdac.vbp", "vdd", "p", 1.5, 7),
+        rows += [(f"xdac.xbit6_{output}", f"xdac.top6_{output}", "xdac.vbp", "vdd", "p"),
+                 (f"xdac.xbit6_cascode_{output}", f"xdac.drain6_{output}", "xdac.vbpc", f"xdac.top6_{output}", "p"),
+                 (f"xdac.xoffset_{output}", f"xdac.top_offset_{output}", "xdac.vbp", "vdd", "p"),
                  (f"xdac.xoffset_cascode_{output}", f"xdac.drain_offset_{output}", "xdac.vbpc",
-                  f"xdac.top_offset_{output}", "p", 0.84, 0.5)]
-    return rows
+                  f"xdac.top_offset_{output}", "p")]
+
+    # unit sizes from the cells, whose kinds must agree with the chain's
+    wanted = {}
+    for name, *_ in rows:
+        prefix, device = name.split(".")
+        wanted.setdefault(prefix, set()).add(device)
+    sizes = unit_sizes(cells, wanted)
+    checked = []
+    for name, drain, gate, source, kind in rows:
+        cell_kind, width, length = sizes[name]
+        if cell_kind != kind:
+            raise RangeError(f"{name}: the chain takes it for {kind}mos, its cell has {cell_kind}mos")
+        checked.append((name, drain, gate, source, kind, width, length))
+    return checked
 
 
 def headroom_deck(vdd):

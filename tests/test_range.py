@@ -481,3 +481,59 @@ def test_supply_deck_steps_only_the_supply():
     supply = [line for line in text.splitlines() if line.startswith("v_vdd ")]
     assert len(supply) == 1 and "pwl(" in supply[0] and "1.818" in supply[0]
     assert "xrep ic_rep" in text and "xosc d db" in text and ".tran 10p" in text
+
+
+# headroom copies take their sizes from the cells
+
+def write_cells(folder, pair_line):
+    (folder / "gated_osc_pair.spice").write_text(
+        ".subckt gated_osc_pair ic_a vdd vss\n" + pair_line + "\n.ends\n")
+    (folder / "replica_osc.spice").write_text(
+        ".subckt replica_osc ic vdd vss\n"
+        "xpsrc_r pref_r ic vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 $ units\n.ends\n")
+    (folder / "bias_dac.spice").write_text(
+        ".subckt bias_dac vdd vss\n"
+        "xbit6_rep top6_rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5\n+ l=7 m=64 mult=64\n.ends\n")
+
+
+def test_unit_sizes_read_from_the_cells(tmp_path):
+    print("unit sizes come from the cells, a scaled variant scales the copy")
+    write_cells(tmp_path, "xpsrc_a pref_a ic_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=64 mult=64")
+    sizes = range_bench.unit_sizes(tmp_path, {"xosc": {"xpsrc_a"}, "xrep": {"xpsrc_r"}, "xdac": {"xbit6_rep"}})
+    assert sizes == {"xosc.xpsrc_a": ("n", 2.0, 2.0), "xrep.xpsrc_r": ("n", 1.0, 2.0),
+                     "xdac.xbit6_rep": ("p", 1.5, 7.0)}
+
+
+def test_unit_sizes_fail_on_a_missing_or_garbled_device(tmp_path):
+    print("a missing device, a missing width or another model fails")
+    write_cells(tmp_path, "xpsrc_a pref_a ic_a vss vss sky130_fd_pr__nfet_01v8 l=2 m=64")
+    with pytest.raises(range_bench.RangeError, match="w and l"):
+        range_bench.unit_sizes(tmp_path, {"xosc": {"xpsrc_a"}})
+    with pytest.raises(range_bench.RangeError, match="no device xpmain_a"):
+        range_bench.unit_sizes(tmp_path, {"xrep": {"xpsrc_r"}, "xosc": {"xpmain_a"}})
+    write_cells(tmp_path, "xpsrc_a pref_a ic_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2")
+    with pytest.raises(range_bench.RangeError, match="plain kit mos"):
+        range_bench.unit_sizes(tmp_path, {"xosc": {"xpsrc_a"}})
+
+
+def test_bias_devices_of_the_present_cells():
+    print("every headroom copy has its cell's unit size and kind")
+    rows = range_bench.bias_devices()
+    sizes = {name: (kind, width, length) for name, _, _, _, kind, width, length in rows}
+    assert len(rows) == 57
+    assert sizes["xosc.xpmain_a"] == ("n", 1.0, 2.0) and sizes["xrep.xnmain_r"] == ("p", 1.0, 2.0)
+    assert sizes["xdac.xbit6_cascode_b"] == ("p", 0.84, 0.5) and sizes["xdac.xoffset_rep"] == ("p", 1.5, 7.0)
+
+
+def test_bias_devices_fail_when_a_cell_swaps_the_kind(monkeypatch):
+    print("a cell whose device is of the other kind fails")
+    real = range_bench.unit_sizes
+
+    def swapped(cells, wanted):
+        sizes = real(cells, wanted)
+        sizes["xosc.xnmain_b"] = ("n", 1.0, 2.0)
+        return sizes
+
+    monkeypatch.setattr(range_bench, "unit_sizes", swapped)
+    with pytest.raises(range_bench.RangeError, match="xnmain_b"):
+        range_bench.bias_devices()
