@@ -3,10 +3,18 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import gated_osc_pair as layout  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def block():
+    print("drawing the pair once for the tests that read the drawing")
+    return layout.build(layout.SCHEMATIC)
 
 
 def test_mirror_names_swap_a_and_b():
@@ -77,8 +85,8 @@ def test_pieces_split_at_gaps_and_mirror_about_the_axis():
     assert layout.mirror_name("track@0.000") == "track@0.000"
 
 
-def test_fast_nets_of_the_core_run_long_in_one_channel_only():
-    devices, drawing, spines, channels = layout.build(layout.SCHEMATIC)
+def test_fast_nets_of_the_core_run_long_in_one_channel_only(block):
+    devices, drawing, spines, channels = block
     lower, upper = channels[-2:]
     for net in ("g1_a", "g1_b", "d_in", "db_in", "run_a", "stop_b"):
         lengths = sorted(channel.fast[key][2] - channel.fast[key][1] for channel in (lower, upper)
@@ -89,8 +97,8 @@ def test_fast_nets_of_the_core_run_long_in_one_channel_only():
     assert pieces and all(pin.piece.split("@")[0] == pin.net for pin in pieces)
 
 
-def test_twin_tracks_that_overlap_keep_a_track_apart():
-    devices, drawing, spines, channels = layout.build(layout.SCHEMATIC)
+def test_twin_tracks_that_overlap_keep_a_track_apart(block):
+    devices, drawing, spines, channels = block
     checked = 0
     for channel in channels:
         for tracks in (channel.tracks, channel.fast):
