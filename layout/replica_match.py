@@ -86,7 +86,7 @@ def replica_nets(text):
 
 
 def load_lines(loads, source):
-    lines = [BEGIN, f"* Written by layout/replica_loads.py from {source}."]
+    lines = [BEGIN, f"* Written by layout/replica_match.py from {source}."]
     for index, ((first, second), value) in enumerate(sorted(loads.items())):
         lines.append(f"cx{index} {first} {second} {value * 1e15:.3f}f")
     lines.append(END)
