@@ -500,6 +500,9 @@ Larger time step for the coarse-step runs
 trim_step_burst longer than a lane deck
    With the coarse step added, the bench ran its calibration, three step runs, three trim bursts and three 333 ns coarse bursts one after another in one ngspice process, 2010 CPU s and 34 minutes at tt (bench trim_step_burst), longer than any lane deck, so it could set the wall time of CI. The first process now ends once the coarse code and the move-back equivalent are known, and the trim bursts and each coarse burst run as their own ngspice runs side by side through the run-slot queue, each reading the models again (about 10 CPU s). The count_divider, which only loads clk_a and clk_b with its select gates, is replaced by those gates as in the lane decks. At tt the bench takes 1821 CPU s and 10.6 minutes, and every printed figure is within 0.01 ps.
 
+Coarse step burst placed A 2 % fast at slow and cold
+   make crossed, started at commit 3ec4265, ran the coarse step of bench trim_step_burst at the crossed corners for the first time, and at slow process cold it failed with "208 edges against 234": the run stepped one coarse code up had 13 more edges of clk_a than the run held at its code. The bench places the coarse code from one calibration run at code 40 with a fixed slope d ln f / d ln (64 + code) of 0.55. At slow and cold A ran 531.7 MHz at code 40, the estimate gave code 76, and there A ran about 637 MHz, 2 % fast (clock periods of 1.56 to 1.57 ns against 1.6 ns bits). Both runs then carried an edge within a few ps of the point where the data stops the ring, so the held run stopped just before it and the stepped run just after it (clk_a edges at 60.305 and 61.845 ns after an edge at 60.285 ns). The lane trains A to the replica at 625 MHz, so it never runs there 2 % fast, but the bench's edge-for-edge comparison cannot be read at that corner until it places A closer, for example by a second calibration run at the estimated code, as crossed/osc_restart_625.py does for the restart bench. The locked corners and the other three crossed corners passed. It stands on signoff/pending as crossed_coarse_step.
+
 Benches and model imported each other
    benches/lane.py read benches/model_blocks.py inside functions because model_blocks imported lane, and channel/simulate.py imported the ngspice runner from benches. The runner and the deck lines that both sides share now sit in spice/, below benches, model and channel, and tests/test_import_layers.py scans the lower packages for imports from above. The lane, clock-path, replica, ripple and code-search decks came out byte-identical, and the range and trim_step_burst benches at tt printed the same figures.
 
