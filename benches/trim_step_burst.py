@@ -39,6 +39,10 @@ CALIBRATION_STOP_S = 14e-9
 TARGET_HZ = 625e6
 # frequency against the code near 625 MHz, d ln f / d ln (64 + code), only to place the coarse code
 CODE_SLOPE = 0.55
+# Coarse codes between A at the placed code and 625 MHz beyond which the stage runs once more at the code
+# they point to, because at a corner whose slope is far from CODE_SLOPE the bursts would run A so far off
+# that an edge races the stop of the ring (2 % fast, 5 codes, at slow process and -40 C).
+REPLACE_CODES = 2
 CALIBRATION_TABLE = "calibration.txt"
 STEP_SCRIPT = "steps.cmd"
 STATE = "burst_state.json"
@@ -306,8 +310,8 @@ def points_text(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def place_command(folder, vdd):
-    return f"shell {sys.executable} {Path(__file__).resolve()} place {folder} {vdd}"
+def place_command(folder, vdd, forced=None):
+    return f"shell {sys.executable} {Path(__file__).resolve()} place {folder} {vdd}" + (f" {forced}" if forced is not None else "")
 
 
 def run_lines(name, stop_s, vectors):
@@ -315,7 +319,7 @@ def run_lines(name, stop_s, vectors):
     return [f"tran 10p {stop_s:.4e} 0 10p", ngspice.save_command(f"{name}.txt", vectors).strip(), "destroy all"]
 
 
-def stage_deck(vdd, folder):
+def stage_deck(vdd, folder, forced=None):
     """A held open at CALIBRATION_CODE, then the place stage and the runs that measure the coarse and trim steps.
 
     The step runs follow the calibration in the same ngspice process, which
@@ -326,7 +330,7 @@ def stage_deck(vdd, folder):
     lines += [".control", "save v(clk_a)",
               f"tran 10p {CALIBRATION_STOP_S:.3e} 0 10p",
               ngspice.save_command(CALIBRATION_TABLE, ["v(clk_a)"]).strip(), "destroy all",
-              place_command(folder, vdd), f"source {Path(folder) / STEP_SCRIPT}", "quit", ".endc"]
+              place_command(folder, vdd, forced), f"source {Path(folder) / STEP_SCRIPT}", "quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -389,7 +393,7 @@ def write_script(path, lines):
     path.write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
 
 
-def place(folder, vdd):
+def place(folder, vdd, forced=None):
     """Called by ngspice through shell: place the coarse code and write the step runs that the deck sources next.
 
     On any failure the script written only quits, so that ngspice stops, and
@@ -401,8 +405,9 @@ def place(folder, vdd):
     try:
         table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
         found = calibration_frequency(table, vdd)
-        coarse = coarse_of(found)
-        print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, so the burst runs at coarse code {coarse}",
+        coarse = coarse_of(found) if forced is None else int(forced)
+        reason = "so" if forced is None else "and from the stage before"
+        print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, {reason} the burst runs at coarse code {coarse}",
               flush=True)
         ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
         lines = step_commands(coarse, vdd)
@@ -459,10 +464,18 @@ def side_by_side(runs):
     return usages
 
 
-def stage(vdd, folder):
+def codes_off(step_hz):
+    """Coarse codes from the placed code to 625 MHz, read off A at the placed code and one code up."""
+    base, up = step_hz["step_base"], step_hz["step_coarse"]
+    if not (math.isfinite(base) and math.isfinite(up) and 0 < base < up):
+        raise BurstError(f"A must run faster one coarse code up: {base!r} Hz, then {up!r} Hz")
+    return math.log(TARGET_HZ / base) / math.log(up / base)
+
+
+def stage(vdd, folder, forced=None):
     """Coarse code, step frequencies and move-back equivalent from the calibration and step runs."""
     outputs = [STATE, CALIBRATION_TABLE, STEP_SCRIPT] + [f"{name}.txt" for name in STEP_CASES]
-    output, usage = simulate("burst", stage_deck(vdd, folder), folder, outputs)
+    output, usage = simulate("burst", stage_deck(vdd, folder, forced), folder, outputs)
 
     # repeat what the place stage said inside ngspice
     errors = []
@@ -485,13 +498,21 @@ def bursts(vdd):
     """State of the stage, the waves and clock edges of every case, and the ngspice usage of each run."""
     _, _, root = ngspice.corner_files()
     state, usage = stage(vdd, root / "burst")
+    usages = {"burst": usage}
+
+    # place once more when A sits too far from 625 MHz
+    off = codes_off(state["step_hz"])
+    if abs(off) >= REPLACE_CODES:
+        code = int(min(126, max(0, int(state["coarse"]) + round(off))))
+        log(f"A at coarse code {int(state['coarse'])} is {off:+.1f} codes from 625 MHz, so the stage runs again at code {code}")
+        state, usages["burst_again"] = stage(vdd, root / "burst", forced=code)
     coarse, equivalent = int(state["coarse"]), int(state["equivalent"])
 
     # every burst at once, the longest first, each from its own reading of the models
     runs = {name: (coarse_deck(coarse, equivalent, name, vdd), root / f"burst_{name}", [f"{name}.txt"])
             for name in COARSE_CASES}
     runs["trim"] = (trim_deck(coarse, vdd), root / "burst_trim", [f"{name}.txt" for name in CASES])
-    usages = {"burst": usage, **side_by_side(runs)}
+    usages.update(side_by_side(runs))
 
     results = {}
     for run, names in [("trim", list(CASES))] + [(name, [name]) for name in COARSE_CASES]:
@@ -560,9 +581,9 @@ def coarse_figures(state, results):
 
 def main():
     if sys.argv[1:2] == ["place"]:
-        if len(sys.argv) != 4:
-            raise BurstError(f"usage: trim_step_burst.py place FOLDER VDD, not {sys.argv[1:]}")
-        return place(sys.argv[2], float(sys.argv[3]))
+        if len(sys.argv) not in (4, 5):
+            raise BurstError(f"usage: trim_step_burst.py place FOLDER VDD [CODE], not {sys.argv[1:]}")
+        return place(sys.argv[2], float(sys.argv[3]), *(int(code) for code in sys.argv[4:]))
 
     started = time.monotonic()
     vdd = ngspice.corner_vdd()

@@ -354,3 +354,35 @@ def test_edges_before_drop_the_run_on_after_the_data():
         edge_shift(*trim_step_burst.edges_before(reference, lost, 20.1e-9), 0.0)
     with pytest.raises(BurstError):
         trim_step_burst.edges_before(reference, faster, 0.5e-9)
+
+
+def test_place_stage_takes_a_forced_code(tmp_path):
+    print("a code handed to the place stage is the one it places")
+    time = np.arange(0.0, trim_step_burst.CALIBRATION_STOP_S, 10e-12)
+    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * 531.7e6 * time)))
+    np.savetxt(tmp_path / trim_step_burst.CALIBRATION_TABLE, np.column_stack([time, wave]),
+               header="time v(clk_a)", comments="")
+    assert trim_step_burst.place(tmp_path, 1.8, 71) == 0
+    assert trim_step_burst.ngspice.load_state(tmp_path / trim_step_burst.STATE)["coarse"] == 71
+    assert trim_step_burst.place_command(tmp_path, 1.8, 71).endswith(" place " + f"{tmp_path} 1.8 71")
+    assert trim_step_burst.place_command(tmp_path, 1.8).endswith(f" place {tmp_path} 1.8")
+
+
+def test_codes_off_625_mhz_known_answers_and_signs():
+    print("codes to 625 MHz from A at the placed code and one code up")
+    fast = {"step_base": 638.71e6, "step_coarse": 638.71e6 * 1.00423}
+    assert trim_step_burst.codes_off(fast) == pytest.approx(-5.14, abs=0.02)
+    slow = {"step_base": 612.5e6, "step_coarse": 612.5e6 * 1.005}
+    assert trim_step_burst.codes_off(slow) == pytest.approx(4.06, abs=0.02)
+    locked = {"step_base": 628.13e6, "step_coarse": 628.13e6 * 1.00503}
+    assert abs(trim_step_burst.codes_off(locked)) < trim_step_burst.REPLACE_CODES
+
+
+def test_codes_off_refuses_a_step_that_does_not_speed_a_up():
+    print("a coarse step that slows A, a zero or a missing frequency fails")
+    for step_hz in ({"step_base": 625e6, "step_coarse": 620e6}, {"step_base": 0.0, "step_coarse": 1e6},
+                    {"step_base": float("nan"), "step_coarse": 625e6}):
+        with pytest.raises(trim_step_burst.BurstError):
+            trim_step_burst.codes_off(step_hz)
+    with pytest.raises(KeyError):
+        trim_step_burst.codes_off({"step_base": 625e6})
