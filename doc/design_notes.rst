@@ -323,6 +323,9 @@ Range and trim on the redrawn pair's extraction
    ============================= ====== ====== ======
 
    Even at trim 63 A stays 12 to 16 % short of 625 MHz at the replica's code, and range_high misses 722 MHz at every corner. trim_down, trim_up and headroom are the replica's and are met. The pair's own spans are 6.8 to 7.7 % down and 11.7 to 13.7 % up. trim_step is B's step from code 0 to 1, which ran beside A at another code, so it carries what pulling is left (A's own largest step is 0.37 %). Raising the coarse code to A's code would put ic_mux 1.6 to 1.7 times as high and speed clock_mux up (design review R40), so the pair and the replica must take the slowing in their own bias ratio. That ratio moves the schematic pair and the replica of the lane as well, so it goes in with the replica generated from the extraction, when the lane takes the drawn pair (signoff/pending, bias_ratio).
+Lane clock on the redrawn pair at slow
+   The redrawn pair of commit 6b5c4a4 was run in the lane at slow with the variant that brought the oscillator rows back on the first drawing: bias diodes of 20 units, a trim of 10 units on a main of 120 in the pair and the replica, and the replica matched to the extraction by layout/replica_match.py. Bench range at slow put A and B within 0.11 % of the replica at code 38, with trim_up at 10.61 % (at least 11). Bench model at slow then failed in its clock path stage with "found 6 sampling edges in a run of 7 bits", but no longer because a ring restarts out of phase. Every first edge after a data edge sits on its run's grid within 0.017 UI, and each run of seven bits gets seven edges about 804 ps apart. The whole grid comes about 150 ps later against the data than on the schematic (first edges 0.604 to 0.691 ns after the delayed data in half rate, against 0.442 to 0.497 ns), so the seventh edge of the first run lands at 6.86 UI, past the stage's window that ends at 6.75 UI. One lane deck (idle28, half rate, benches/lane.py at the codes that the model stage found, coarse 37 and trims 21, 21 and 22) ran without an error at slow on the extraction, with setup and hold margins of 0.646 and 0.257 UI against 0.455 and 0.434 UI on the schematic, a hand-over window of 30 ps before the select against 226 ps, and a restart window of 168 ps against 298 ps. The deck took 342 CPU s on the extraction and 372 CPU s on the schematic in the same conditions, so the extraction does not lengthen CI. The lateness is the part of the restart and ring delays that the data path's copies do not carry yet (design review R37 and R41). None of these cell changes is in the cells.
+
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
 
@@ -501,7 +504,7 @@ trim_step_burst longer than a lane deck
    With the coarse step added, the bench ran its calibration, three step runs, three trim bursts and three 333 ns coarse bursts one after another in one ngspice process, 2010 CPU s and 34 minutes at tt (bench trim_step_burst), longer than any lane deck, so it could set the wall time of CI. The first process now ends once the coarse code and the move-back equivalent are known, and the trim bursts and each coarse burst run as their own ngspice runs side by side through the run-slot queue, each reading the models again (about 10 CPU s). The count_divider, which only loads clk_a and clk_b with its select gates, is replaced by those gates as in the lane decks. At tt the bench takes 1821 CPU s and 10.6 minutes, and every printed figure is within 0.01 ps.
 
 Coarse step burst placed A 2 % fast at slow and cold
-   make crossed, started at commit 3ec4265, ran the coarse step of bench trim_step_burst at the crossed corners for the first time, and at slow process cold it failed with "208 edges against 234": the run stepped one coarse code up had 13 more edges of clk_a than the run held at its code. The bench places the coarse code from one calibration run at code 40 with a fixed slope d ln f / d ln (64 + code) of 0.55. At slow and cold A ran 531.7 MHz at code 40, the estimate gave code 76, and there A ran about 637 MHz, 2 % fast (clock periods of 1.56 to 1.57 ns against 1.6 ns bits). Both runs then carried an edge within a few ps of the point where the data stops the ring, so the held run stopped just before it and the stepped run just after it (clk_a edges at 60.305 and 61.845 ns after an edge at 60.285 ns). The lane trains A to the replica at 625 MHz, so it never runs there 2 % fast, but the bench's edge-for-edge comparison cannot be read at that corner until it places A closer, for example by a second calibration run at the estimated code, as crossed/osc_restart_625.py does for the restart bench. The locked corners and the other three crossed corners passed. It stands on signoff/pending as crossed_coarse_step.
+   make crossed, started at commit 3ec4265, ran the coarse step of bench trim_step_burst at the crossed corners for the first time, and at slow process cold it failed with "208 edges against 234": the run stepped one coarse code up had 13 more edges of clk_a than the run held at its code. The bench places the coarse code from one calibration run at code 40 with a fixed slope d ln f / d ln (64 + code) of 0.55. At slow and cold A ran 531.7 MHz at code 40, the estimate gave code 76, and there A ran about 637 MHz, 2 % fast (clock periods of 1.56 to 1.57 ns against 1.6 ns bits). Both runs then carried an edge within a few ps of the point where the data stops the ring, so the held run stopped just before it and the stepped run just after it (clk_a edges at 60.305 and 61.845 ns after an edge at 60.285 ns). The lane trains A to the replica at 625 MHz, so it never runs there 2 % fast. The bench now reads how many coarse codes A sits from 625 MHz at the placed code, from its own runs at that code and one code up, and when that is two codes or more it runs its stage once more at the code they point to (tests/test_trim_step_burst.py). At slow process cold it moved from code 76 to 71, A ran at 625.01 MHz and trim_step_shift came to 0.0208 UI (signoff sim crossed/crossed.toml trim_step_burst --corner slow_cold). At the locked corners A sits within one code, so their runs are unchanged.
 
 Benches and model imported each other
    benches/lane.py read benches/model_blocks.py inside functions because model_blocks imported lane, and channel/simulate.py imported the ngspice runner from benches. The runner and the deck lines that both sides share now sit in spice/, below benches, model and channel, and tests/test_import_layers.py scans the lower packages for imports from above. The lane, clock-path, replica, ripple and code-search decks came out byte-identical, and the range and trim_step_burst benches at tt printed the same figures.

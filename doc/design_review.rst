@@ -256,7 +256,7 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R37
      - The drawn pair's restart path is slow at slow. The tracking outputs r_a and r_b carry 50 to 57 fF of wiring against the schematic's 6 fF, 18 fF of it between the two, and the selects, the data inputs and the gate stages 40 to 50 fF each. At slow the clock edge after a data edge comes 280 ps later than on the schematic, the stopped ring restarts out of phase while the preamble toggles every bit, and the clock path stage finds 6 sampling edges in a run of 7. With the capacitance on r_a and r_b cut to an eighth, the same deck restarts on time. With the tracking paths on the axis r_a and r_b fell to 25 fF and the preamble restarted on time, but the clock edge after each later data edge still came 0.27 UI behind the running ring at slow.
      - Serious
-     - Open. The redrawn pair keeps each tracking path beside the gate stage one that it restarts, and each fast net of the core runs once in metal1 with bridged pieces, so r_a and r_b carry 19 fF, run and stop 37 and 38 fF and d_in 46 fF. Its restart delay is 39 to 65 ps shorter than the first drawing's, but still 251 to 261 ps longer than the schematic's, of which 26 to 52 ps sits between d_in and g1, and its tracking delay 56 to 74 ps longer (make pair_delay at 6b5c4a4, design notes). The rest is the slowed ring behind gate stage one, for the bias ratio of R40, and the data path's copies must carry the part before g1 (R41). Until then the lane simulates the schematic pair.
+     - Open. The redrawn pair keeps each tracking path beside the gate stage one that it restarts, and each fast net of the core runs once in metal1 with bridged pieces, so r_a and r_b carry 19 fF, run and stop 37 and 38 fF and d_in 46 fF. Its restart delay is 39 to 65 ps shorter than the first drawing's, but still 251 to 261 ps longer than the schematic's, of which 26 to 52 ps sits between d_in and g1, and its tracking delay 56 to 74 ps longer (make pair_delay at 6b5c4a4, design notes). The rest is the slowed ring behind gate stage one, for the bias ratio of R40, and the data path's copies must carry the part before g1 (R41). With bias diodes of 20 units, a trim of 10 on 120 and a matched replica, the redrawn pair restarts in phase at slow, every first edge on its run's grid, but the clock comes about 150 ps later against the data than on the schematic, so bench model's clock path stage still finds 6 sampling edges in a run of 7 and one lane deck at slow has a hold margin of 0.257 UI and a hand-over window of 30 ps (design notes, lane clock on the redrawn pair at slow). Until then the lane simulates the schematic pair.
      - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair. Listed on signoff/pending as layout_in_lane.
 
 Layout plan, R38 to R42

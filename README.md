@@ -78,7 +78,7 @@ The figures are from `signoff run signoff/lane.toml`, run whole by `bash .ci/run
 
 The half-rate lane deck sends two bursts through the channel at the shortest gap of 48 bits: a 1010 preamble and 135 bits of PRBS7, then the inverse behind a preamble one bit longer, so that runs of seven ones and seven zeros are each sampled on both clock edges. idle rises 28 bits after the end of the first burst's last bit (the early edge of its window, which leaves the burst's tail the least time to leave the word path) and falls 4 bits before the second, so the second burst starts after the oscillators ran and were frozen. The full-rate deck sends 127 bits of PRBS7 and a short inverse burst, with idle at the late edge of its window (34 bits, which leaves freeze the least time before the next burst). Every bit of both bursts is compared. The counts of bits are simulated bits, so they prove no low error rate. The model's margins at 1e-12 stand for that. Each lane bench also measures when ck stops after freeze rises, against the logic bench's lane model, which takes no ck edge after freeze (rows clock_stop_margin and clock_stop_margin_full), and prints the spread of the sampling phase and the ck to ckb phase error (design review R34). `make lane_sweep` runs the decks with idle at the other edge of its window (34 bits at half rate, 28 bits at full rate) and records them in `doc/lane_sweep.rst`, last made at commit fe53e4e, where every deck was error-free at tt, slow and fast.
 
-The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make eye`, which runs the lane bench at tt into `build/sim/eye` and plots deck idle28 with `benches/plot_eye.py`, at commit fe53e4e), the channel's loss in `doc/channel_loss.png`, the model's bathtub at tt in `doc/model_bathtub.png` (made by `make bathtub`, from the model bench's run at tt in `build/sim/bathtub`, also at commit fe53e4e), and the calibration's training trace on the oscillator model in `doc/training_trace.png` (made by `make training`, from the logic bench's case calibration_from_reset in `build/sim/training`). The crossed corners (slow process cold, fast process hot at 1.71 V, passives against transistors) are run outside CI by `make crossed` and recorded in `doc/crossed_corners.rst`. The record was made again on the present cells by `make crossed`, started at commit 3ec4265. Every bench ran at every crossed corner except trim_step_burst at slow process cold, whose coarse step failed with an edge race because the bench placed A 2 % fast there (design notes, signoff/pending as crossed_coarse_step), and trim_step missed its limit at every crossed corner as at the locked ones.
+The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make eye`, which runs the lane bench at tt into `build/sim/eye` and plots deck idle28 with `benches/plot_eye.py`, at commit fe53e4e), the channel's loss in `doc/channel_loss.png`, the model's bathtub at tt in `doc/model_bathtub.png` (made by `make bathtub`, from the model bench's run at tt in `build/sim/bathtub`, also at commit fe53e4e), and the calibration's training trace on the oscillator model in `doc/training_trace.png` (made by `make training`, from the logic bench's case calibration_from_reset in `build/sim/training`). The crossed corners (slow process cold, fast process hot at 1.71 V, passives against transistors) are run outside CI by `make crossed` and recorded in `doc/crossed_corners.rst`. The record was made again on the present cells by `make crossed`, started at commit 3ec4265. At slow process cold the coarse step of trim_step_burst first failed with an edge race, because the bench placed A 2 % fast there, and the bench now places the code once more in that case (design notes), so trim_step_burst was run again at the four crossed corners at commit 6d58e12. Every bench ran at every crossed corner, and trim_step missed its limit at every crossed corner as at the locked ones.
 
 ## Layout
 
@@ -86,7 +86,7 @@ gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/g
 
 `signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via1 that lands the first stub of A's ring end on its metal1 track and is caught by LVS. The clean-clone run at commit d3d5d94 ended in SIGNOFF PASS on the redrawn pair with pair_match at 0.1198, 0.1846 and 0.1316 % at tt, slow and fast (at most 1 %), each the together run's difference, and an area of 99989 um2. The first drawing gave 0.0509, 0.0922 and 0.0380 % and 97315 um2 in the run at 906334e.
 
-The lane does not simulate the extraction yet, so `signoff/lane.toml` has no layout key for the pair and every figure of the results table comes from the schematic. On the redrawn pair the extraction slows the rings by 21 to 27 % against the 5 % that the fine trim was sized to take (`make pair_shift`), and adds about 250 ps to the restart delay and 56 to 74 ps to the tracking delay at every corner (`make pair_delay`), so that bench range on the extraction finds A and B about a fifth below the replica at its code (`make range_extracted`). On the first drawing the stopped ring restarted out of phase at slow while data toggled every bit. The pair and the replica must take the slowing in their own bias ratio, and the data path's copies must carry the restart path's wiring, before the lane can take the extraction. Bias diodes of 20 units, a trim of 10 units on a main of 120 and a replica matched to the drawn fingers and loads (`layout/replica_match.py`) brought every oscillator row back on the first drawing, but the ratio also moves the schematic lane, so those changes are not in the cells. The findings are design review R35 to R42 and the layout part of `doc/design_notes.rst`, and the open parts stand on `signoff/pending` as layout_in_lane and bias_ratio.
+The lane does not simulate the extraction yet, so `signoff/lane.toml` has no layout key for the pair and every figure of the results table comes from the schematic. On the redrawn pair the extraction slows the rings by 21 to 27 % against the 5 % that the fine trim was sized to take (`make pair_shift`), and adds about 250 ps to the restart delay and 56 to 74 ps to the tracking delay at every corner (`make pair_delay`), so that bench range on the extraction finds A and B about a fifth below the replica at its code (`make range_extracted`). On the first drawing the stopped ring restarted out of phase at slow while data toggled every bit. On the redrawn pair, with the bias variant below and a matched replica, it restarts in phase, but the clock comes about 150 ps late against the data at slow, and a lane deck there keeps only 0.257 UI of hold margin (design notes). The pair and the replica must take the slowing in their own bias ratio, and the data path's copies must carry the restart path's wiring, before the lane can take the extraction. Bias diodes of 20 units, a trim of 10 units on a main of 120 and a replica matched to the drawn fingers and loads (`layout/replica_match.py`) brought every oscillator row back on the first drawing, but the ratio also moves the schematic lane, so those changes are not in the cells. The findings are design review R35 to R42 and the layout part of `doc/design_notes.rst`, and the open parts stand on `signoff/pending` as layout_in_lane and bias_ratio.
 
 ## Using the project
 
