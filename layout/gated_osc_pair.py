@@ -858,10 +858,11 @@ def worst_fast_finger(devices):
 
 def build(schematic):
     """The block, with pieces that find no room for a bridge grown, and a net whose pieces never do run whole."""
+    ports, devices, rows = place_rows(schematic)
     whole, grown = set(), {}
     for _ in range(60):
         try:
-            return draw_block(schematic, whole, grown)
+            return (devices, *route_block(rows, set(ports), whole, grown))
         except NoBridge as error:
             if error.net in whole:
                 raise SystemExit(str(error))
@@ -874,7 +875,8 @@ def build(schematic):
     raise SystemExit(f"no room for bridges after 60 tries: {sorted(whole)}")
 
 
-def draw_block(schematic, whole, grown):
+def place_rows(schematic):
+    """Ports, devices and the rows of the block, each as (drawing, pins, height, n_type), bottom row first."""
     ports, devices = folded(schematic)
 
     # series pairs drawn on one diffusion
@@ -909,42 +911,59 @@ def draw_block(schematic, whole, grown):
                     edge = max(shape[3] for shape in drawing.shapes)
                     drawing.box("nwell", -edge - 0.2, -height - 0.18, edge + 0.2, 0.53)
             rows.append((drawing, pins, height, a_row.n_type))
+    return ports, devices, rows
 
-    # plan the routing in x
-    channels = [Channel(+1 if n_type else -1, pins) for _, pins, _, n_type in rows]
+
+def route_block(rows, ports, whole, grown):
+    """Drawing, spines and channels of the placed rows, routed with the given whole nets and grown pieces.
+
+    The rows are only read, so that a routing sent back for a bridge can
+    start again from the same placement.
+    """
+    # plan the routing in x, on pins of its own
+    channels = [Channel(+1 if n_type else -1, [Pin(pin.net, pin.x, pin.y) for pin in pins])
+                for _, pins, _, n_type in rows]
     core = channels[-2:]
     elsewhere = {pin.net for channel in channels[:-2] for pin in channel.pins}
-    fast = {pin.net for channel in core for pin in channel.pins} - elsewhere - set(ports)
+    fast = {pin.net for channel in core for pin in channel.pins} - elsewhere - ports
     fast = {net for net in fast if not STATIC_GATES.match(net)}
-    spines = plan_spines(channels, set(ports), fast)
+    spines = plan_spines(channels, ports, fast)
     plan_tracks(channels, spines, fast, whole, grown)
 
     # stack each NMOS row, its channel, the PMOS row's channel and the PMOS row
-    drawing = Drawing()
+    places = []
     cursor = 0.0
-    for (row_drawing, pins, height, n_type), channel in zip(rows, channels):
+    for (_, _, height, n_type), channel in zip(rows, channels):
         if n_type:
             top = snap(cursor + ROW_GAP + height + 0.2)
-            drawing.shapes += row_drawing.moved(dy=top).shapes
-            for pin in pins:
+            for pin in channel.pins:
                 pin.y = snap(pin.y + top)
             channel.start = snap(top + CHANNEL_FLOOR)
             cursor = channel.start + channel.depth
+            places.append((top, False))
         else:
             channel.start = snap(cursor + TRACK_PITCH + channel.depth)
             bottom = snap(channel.start + CHANNEL_FLOOR)
-            drawing.shapes += row_drawing.moved(dy=bottom, flip_y=True).shapes
-            for pin in pins:
+            for pin in channel.pins:
                 pin.y = snap(bottom - pin.y)
             cursor = bottom + height + 0.2
+            places.append((bottom, True))
+
+    # bridges before the rows are moved, since a piece with no room sends the routing back
+    bridges = Drawing()
+    draw_bridges(bridges, *core)
+
+    drawing = Drawing()
+    for (row_drawing, _, _, _), channel, (dy, flip) in zip(rows, channels, places):
+        drawing.shapes += row_drawing.moved(dy=dy, flip_y=flip).shapes
         draw_channel(drawing, channel)
-    draw_bridges(drawing, *core)
+    drawing.shapes += bridges.shapes
     block_top = snap(cursor + 2.0)
-    draw_spines(drawing, channels, spines, block_top, set(ports))
-    missing = set(ports) - {text for text, _, _ in drawing.labels}
+    draw_spines(drawing, channels, spines, block_top, ports)
+    missing = ports - {text for text, _, _ in drawing.labels}
     if missing:
         raise SystemExit(f"ports with no label: {sorted(missing)}")
-    return devices, drawing, spines, channels
+    return drawing, spines, channels
 
 
 def main():

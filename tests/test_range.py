@@ -261,22 +261,14 @@ def steady(frequency_hz):
     return lambda stop: clock(frequency_hz, stop_s=stop)
 
 
-def test_sized_run_needs_no_retry_near_the_replica():
-    print("clocks of 625 and 560 MHz are measured in one run sized for 540 MHz")
-    run, stops = clock_runs({"rep": steady(625e6), "a": steady(560e6)})
+@pytest.mark.parametrize("slow_hz, runs", [(560e6, 1), (400e6, 2)])
+def test_sized_run_retries_only_for_a_slow_clock(slow_hz, runs):
+    print(f"clocks of 625 and {slow_hz / 1e6:.0f} MHz in a run sized for 540 MHz take {runs} run(s)")
+    run, stops = clock_runs({"rep": steady(625e6), "a": steady(slow_hz)})
     found = range_bench.sized_run(run, 540e6, MID)
     assert found["rep"] == pytest.approx(625e6, rel=1e-4)
-    assert found["a"] == pytest.approx(560e6, rel=1e-4)
-    assert len(stops) == 1
-
-
-def test_sized_run_retries_once_for_a_slow_clock():
-    print("a clock of 400 MHz makes 4 rises in a run sized for 540 MHz, and 5 in the one rerun")
-    run, stops = clock_runs({"rep": steady(625e6), "b": steady(400e6)})
-    found = range_bench.sized_run(run, 540e6, MID)
-    assert found["b"] == pytest.approx(400e6, rel=1e-4)
-    assert found["rep"] == pytest.approx(625e6, rel=1e-4)
-    assert len(stops) == 2 and stops[1] > 1.4 * stops[0]
+    assert found["a"] == pytest.approx(slow_hz, rel=1e-4)
+    assert len(stops) == runs and all(later > 1.4 * earlier for earlier, later in zip(stops, stops[1:]))
 
 
 def test_sized_run_fails_when_the_retries_run_out():

@@ -215,6 +215,14 @@ def test_step_record_holds_enough_periods_at_590_mhz():
     assert found == pytest.approx(590e6, rel=1e-4)
 
 
+def write_calibration(folder, frequency_hz):
+    """A calibration table of clk_a running at frequency_hz."""
+    time = np.arange(0.0, trim_step_burst.CALIBRATION_STOP_S, 10e-12)
+    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * frequency_hz * time)))
+    np.savetxt(folder / trim_step_burst.CALIBRATION_TABLE, np.column_stack([time, wave]),
+               header="time v(clk_a)", comments="")
+
+
 def test_place_stage_quits_without_its_table(tmp_path, capsys):
     print("the place stage in an empty folder writes a script that only quits")
     assert trim_step_burst.place(tmp_path, 1.8) == 1
@@ -224,10 +232,7 @@ def test_place_stage_quits_without_its_table(tmp_path, capsys):
 
 def test_place_stage_writes_the_step_runs(tmp_path):
     print("A at 681.5 MHz at code 40 places code 25 and writes its three step runs")
-    time = np.arange(0.0, trim_step_burst.CALIBRATION_STOP_S, 10e-12)
-    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * 681.5e6 * time)))
-    np.savetxt(tmp_path / trim_step_burst.CALIBRATION_TABLE, np.column_stack([time, wave]),
-               header="time v(clk_a)", comments="")
+    write_calibration(tmp_path, 681.5e6)
     assert trim_step_burst.place(tmp_path, 1.8) == 0
     assert trim_step_burst.ngspice.load_state(tmp_path / trim_step_burst.STATE)["coarse"] == 25
     script = (tmp_path / trim_step_burst.STEP_SCRIPT).read_text()
@@ -358,10 +363,7 @@ def test_edges_before_drop_the_run_on_after_the_data():
 
 def test_place_stage_takes_a_forced_code(tmp_path):
     print("a code handed to the place stage is the one it places")
-    time = np.arange(0.0, trim_step_burst.CALIBRATION_STOP_S, 10e-12)
-    wave = 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * 531.7e6 * time)))
-    np.savetxt(tmp_path / trim_step_burst.CALIBRATION_TABLE, np.column_stack([time, wave]),
-               header="time v(clk_a)", comments="")
+    write_calibration(tmp_path, 531.7e6)
     assert trim_step_burst.place(tmp_path, 1.8, 71) == 0
     assert trim_step_burst.ngspice.load_state(tmp_path / trim_step_burst.STATE)["coarse"] == 71
     assert trim_step_burst.place_command(tmp_path, 1.8, 71).endswith(" place " + f"{tmp_path} 1.8 71")
