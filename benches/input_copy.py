@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input inverter copies against the pair's"""
+"""Input inverter and select copies against the pair's"""
 
 import os
 import sys
@@ -19,9 +19,14 @@ STEP_S = 1e-12
 # The oscillators only load the inverters, so any code that runs them will do.
 CODES = {"coarse": 32, "trim_r": 21, "trim_a": 21, "trim_b": 21}
 
-# inverter outputs by block, with their polarity against d
-OUTPUTS = {"d_in": 1, "db_in": -1}
+# probed nodes by block, each with the pair's node that it copies and its polarity against d
 BLOCKS = {"pair": "xosc", "data_delay": "xdelay", "clock_mux": "xmux"}
+NODES = {
+    "pair": {"d_in": ("d_in", 1), "db_in": ("db_in", -1), "stop_a": ("stop_a", -1), "run_a": ("run_a", 1),
+             "stop_b": ("stop_b", 1)},
+    "data_delay": {"d_in": ("d_in", 1), "db_in": ("db_in", -1), "stop_c": ("stop_a", -1), "run_c": ("run_a", 1)},
+    "clock_mux": {"d_in": ("d_in", 1), "db_in": ("db_in", -1), "sa0": ("stop_a", -1), "sb0": ("stop_b", 1)},
+}
 EDGES = {"one": "rise", "zero": "fall"}
 
 
@@ -30,18 +35,19 @@ class InputCopyError(ValueError):
 
 
 def probes():
-    return ["d"] + [f"{instance}.{node}" for instance in BLOCKS.values() for node in OUTPUTS]
+    return ["d"] + [f"{BLOCKS[block]}.{node}" for block, nodes in NODES.items() for node in nodes]
 
 
 def input_delays(time, table, level):
-    """Delay (s) from d to each inverter output, keyed (block, node, edge of d)."""
+    """Delay (s) from d to each probed node, keyed (block, node, edge of d)."""
     missing = [name for name in probes() if name not in table]
     if missing:
         raise InputCopyError("no probe " + ", ".join(missing))
     source = measure.signed_crossings(time, table["d"], level, required=2)
     delays = {}
-    for block, instance in BLOCKS.items():
-        for node, polarity in OUTPUTS.items():
+    for block, nodes in NODES.items():
+        for node, (_, polarity) in nodes.items():
+            instance = BLOCKS[block]
             times, signs = measure.signed_crossings(time, table[f"{instance}.{node}"], level, required=2)
             try:
                 found = block_measure.matched_delays(*source, times, signs * polarity)
@@ -54,8 +60,9 @@ def input_delays(time, table, level):
 
 def copy_errors(delays):
     """Copy less pair (s) for each copy, node and edge of d; positive when the copy is late."""
-    return {(block, node, edge): delays[(block, node, edge)] - delays[("pair", node, edge)]
-            for block in BLOCKS if block != "pair" for node in OUTPUTS for edge in EDGES.values()}
+    return {(block, node, edge): delays[(block, node, edge)] - delays[("pair", original, edge)]
+            for block, nodes in NODES.items() if block != "pair"
+            for node, (original, _) in nodes.items() for edge in EDGES.values()}
 
 
 def main():

@@ -10,15 +10,15 @@ cw_pref_m pref_m vss 12f $ 60 um
 
 * nmos bias diode and its main source
 xnbd_m vbn_m vbn_m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=4 mult=4 $ nmos bias diode, 4 starving units at the density of the ring
-xnmain_m nmain_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=148 mult=148 $ 148 units, so trim code t gives 148 + t
-xnmains_m vbn_m vss nmain_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=18 mult=18 $ always on, same drop as a trim switch
+xnmain_m nmain_m pref_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=261 mult=261 $ 261 units, the pair's bias ratio, so trim code t gives 261 + t
+xnmains_m vbn_m vss nmain_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ always on, same drop as a trim switch
 
 * pmos bias diode and its main sink
 * The pmos diode takes its current from a low-overdrive nmos sink on ic, not from a
 * copy of vbn, so the stack keeps its headroom at code 127 and trim 63 at 1.71 V.
 xpbd_m vbp_m vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 m=4 mult=4 $ pmos bias diode, 4 starving units at the density of the ring
-xpmain_m pmain_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=148 mult=148 $ 148 units, so trim code t gives 148 + t
-xpmains_m vbp_m vdd pmain_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=18 mult=18 $ always on, same drop as a trim switch
+xpmain_m pmain_m ic_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=261 mult=261 $ 261 units, the pair's bias ratio, so trim code t gives 261 + t
+xpmains_m vbp_m vdd pmain_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 $ always on, same drop as a trim switch
 
 * trim branches
 * Each branch runs at all codes and is steered to its diode or to a dump, so a
@@ -79,19 +79,26 @@ xdin_n d_in db vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988
 xdin_p d_in db vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
 xdbin_n db_in d vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ quarter of the pair's, one bin wider
 xdbin_p db_in d vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
-xdl_n vss d_in vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.1455 as=1.1455 pd=8.48 ps=8.48 $ a unit of the pair's nmos gates less a tenth, less the select input
-xdl_p vdd d_in vdd vdd sky130_fd_pr__pfet_01v8 w=12.01 l=0.15 ad=3.4829 as=3.4829 pd=24.6 ps=24.6 $ a unit of the pair's pmos gates less a tenth, less the select input
-xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=3.95 l=0.15 ad=1.1455 as=1.1455 pd=8.48 ps=8.48 $ a unit of the pair's nmos gates less a tenth, less the select input
-xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=12.01 l=0.15 ad=3.4829 as=3.4829 pd=24.6 ps=24.6 $ a unit of the pair's pmos gates less a tenth, less the select input
+xdl_n vss d_in vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ a unit of the pair's other nmos gates on d_in less a tenth
+xdl_p vdd d_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ a unit of the pair's other pmos gates on d_in less a tenth
+xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ a unit of the pair's other nmos gates on db_in less a tenth
+xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ a unit of the pair's other pmos gates on db_in less a tenth
 xdj_n vss vss d_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the freeze latch's pass gate, off
 xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit of the freeze latch's pass gate, off
 
 * delayed select
+* Each select starts in a unit of the stop gate that its data edge drives in the pair.
 * d_in and db_in take equal paths so that the pass gates switch together. One
 * stage of the three has half the current, which puts the switch in the middle
 * of the hand-over window.
-xsa0_n sa0 d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the input copy
-xsa0_p sa0 d_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the input copy
+xsa_p1 sa_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, hold input tied low
+xsa_p2 sa0 d_in sa_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, stacked
+xsa_p3 sa0 vdd sa_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, active input tied high
+xsa_n1 sa0 d_in sa_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, the restart edge
+xsa_n2 sa_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, active input tied high
+xsa_n3 sa0 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi21 unit, hold input tied low
+xsal_p vdd sa0 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ the gate stages' switch units on stop
+xsal_n vss sa0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate stages' switch units on stop
 xsad0_ps sad0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starving source, 1 starving unit
 xsad0_p sad0 sa0 sad0_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsad0_n sad0 sa0 sad0_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
@@ -108,8 +115,14 @@ xsa1_n sa1 sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsa1_p sa1 sad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the select edge
 xsa2_n sa2 sa1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gates
 xsa2_p sa2 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gates
-xsb0_n sb0 db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the input copy
-xsb0_p sb0 db_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the input copy
+xsb_p1 sb_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, hold input tied low
+xsb_p2 sb0 db_in sb_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, stacked
+xsb_p3 sb0 vdd sb_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, active input tied high
+xsb_n1 sb0 db_in sb_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, the restart edge
+xsb_n2 sb_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, active input tied high
+xsb_n3 sb0 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi21 unit, hold input tied low
+xsbl_p vdd sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ the gate stages' switch units on stop
+xsbl_n vss sb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate stages' switch units on stop
 xsbd0_ps sbd0_tp vbp_m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ starving source, 1 starving unit
 xsbd0_p sbd0 sb0 sbd0_tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ select delay
 xsbd0_n sbd0 sb0 sbd0_tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ select delay
@@ -159,6 +172,16 @@ xfd_e_n fd_c fd_s vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7
 xfd_e_p fd_c fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ ring end inverter copy
 xfd_ld_n vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load as a ring segment end
 xfd_ld_p vdd fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ same load as a ring segment end
+
+* extracted copy loads
+xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 $ 11.4 fF
+xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ 10.55 fF
+xcopy_sa0 sa0 vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.6 fF
+xcopy_sb0 sb0 vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.6 fF
+xcopy_fd_m fd_m vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11.32 fF
+xcopy_fd_a fd_a vss sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17 $ 3.62 fF
+xcopy_fd_s fd_s vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48 $ 5.53 fF
+* end of extracted copy loads
 
 * bypass multiplexer, bypass while half is high
 xhb_n halfb half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input

@@ -13,26 +13,56 @@ xdin_n d_in db vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988
 xdin_p d_in db vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
 xdbin_n db_in d vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ quarter of the pair's, one bin wider
 xdbin_p db_in d vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ quarter of the pair's input inverter
-xdl_n vss d_in vss vss sky130_fd_pr__nfet_01v8 w=3.53 l=0.15 ad=1.0237 as=1.0237 pd=7.64 ps=7.64 $ a unit of the pair's nmos gates less a tenth, less the multiplexer leg
-xdl_p vdd d_in vdd vdd sky130_fd_pr__pfet_01v8 w=10.33 l=0.15 ad=2.9957 as=2.9957 pd=21.24 ps=21.24 $ a unit of the pair's pmos gates less a tenth, less the multiplexer leg
-xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=3.53 l=0.15 ad=1.0237 as=1.0237 pd=7.64 ps=7.64 $ a unit of the pair's nmos gates less a tenth, less the multiplexer leg
-xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=10.33 l=0.15 ad=2.9957 as=2.9957 pd=21.24 ps=21.24 $ a unit of the pair's pmos gates less a tenth, less the multiplexer leg
+xdl_n vss d_in vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ a unit of the pair's other nmos gates on d_in less a tenth
+xdl_p vdd d_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ a unit of the pair's other pmos gates on d_in less a tenth
+xdbl_n vss db_in vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ a unit of the pair's other nmos gates on db_in less a tenth
+xdbl_p vdd db_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ a unit of the pair's other pmos gates on db_in less a tenth
 xdj_n vss vss d_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the freeze latch's pass gate, off
 xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit of the freeze latch's pass gate, off
 
-* gate multiplexer copy, ring leg on db_in, restart leg on d_in
-xgm_ap gm_pa db_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ring input, as the oscillator tap stage
-xgm_onp gate_out vss gm_pa vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ gate switch, held on
-xgm_onn gate_out vdd gm_na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate switch, held on, standard threshold outside the ring
-xgm_an gm_na db_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ring input, standard threshold outside the ring
-xgm_rp gm_pr d_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart input, loads d_in as db_in is loaded
-xgm_offp gate_out vdd gm_pr vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart switch, held off
-xgm_offn gate_out vss gm_nr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch, held off, standard threshold outside the ring
-xgm_rn gm_nr d_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input, standard threshold outside the ring
+* select copies, a unit of A's, idle low and hold low
+* The restart edge of the data starts in these gates, as in the pair.
+xsr_p1 sr_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, hold input tied low
+xsr_p2 stop_c d_in sr_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, stacked
+xsr_p3 stop_c vdd sr_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, active input tied high
+xsr_n1 stop_c d_in sr_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, the restart edge
+xsr_n2 sr_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, active input tied high
+xsr_n3 stop_c vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi21 unit, hold input tied low
+xsn_p1 sn_pm db_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ oai21 unit, the restart edge
+xsn_p2 run_c vss sn_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ oai21 unit, idle input tied low
+xsn_p3 run_c vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ oai21 unit, hold input tied off
+xsn_n1 run_c db_in sn_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit
+xsn_n2 run_c vss sn_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit, idle input tied low
+xsn_n3 sn_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit, hold input tied off
+xsl_stop_p vdd stop_c vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ the second gate stage's switch unit on stop
+xsl_stop_n vss stop_c vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the second gate stage's switch unit on stop
+xsl_run_p vdd run_c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the second gate stage's switch unit on run
+xsl_run_n vss run_c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the second gate stage's switch unit on run
+
+* gate stage copy, a unit of g1, ring input low and restart input high
+* The selects switch it as they restart the oscillator.
+xgm_ap gm_pa vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ ring input unit, held at the ring end's stopped level
+xgm_onp gate_out stop_c gm_pa vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ gate switch unit
+xgm_onn gate_out run_c gm_na vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ gate switch unit
+xgm_an gm_na vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ring input unit, held off
+xgm_rp gm_pr vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart input unit, held off
+xgm_offp gate_out run_c gm_pr vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ restart switch unit
+xgm_offn gate_out stop_c gm_nr vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart switch unit, pulls down as the oscillator stops
+xgm_rn gm_nr vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restart input unit, held on
+xgl_p vdd gate_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the tracking input unit on g1
+xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the tracking input unit on g1
+
+* extracted copy loads
+xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 $ 11.4 fF
+xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ 10.55 fF
+xcopy_stop_c stop_c vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.6 fF
+xcopy_run_c run_c vss sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.3 fF
+xcopy_gate_out gate_out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11.32 fF
+* end of extracted copy loads
 
 * oscillator clock buffer copy
-xcb1_n osc1 gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the first clock buffer
-xcb1_p osc1 gate_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the first clock buffer
+xcb1_n osc1 gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the first clock buffer, and a unit of the ring stage on g1
+xcb1_p osc1 gate_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the first clock buffer, and a unit of the ring stage on g1
 xcb2_n osc_clock osc1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ copy of the clk_a driver
 xcb2_p osc_clock osc1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ copy of the clk_a driver
 * The gate below stands in for the 100 um clk_a wire and the count_divider input.

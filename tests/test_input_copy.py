@@ -27,16 +27,19 @@ def wave(time, edges, delays, polarity=1):
 
 
 def table(offsets=None):
-    """Pair delays of 20/30 ps on d_in and 25/22 ps on db_in (rise/fall of d), copies moved by offsets."""
+    """Pair delays of 20/30 ps on d_in, 25/22 ps on db_in and more on the selects (rise/fall of d),
+    copies moved by offsets."""
     offsets = offsets or {}
     time = np.arange(0, 9e-9, STEP)
-    base = {"d_in": {True: 20e-12, False: 30e-12}, "db_in": {True: 25e-12, False: 22e-12}}
+    base = {"d_in": {True: 20e-12, False: 30e-12}, "db_in": {True: 25e-12, False: 22e-12},
+            "stop_a": {True: 60e-12, False: 75e-12}, "run_a": {True: 70e-12, False: 55e-12},
+            "stop_b": {True: 80e-12, False: 58e-12}}
     result = {"time": time, "d": wave(time, D_EDGES, {True: 0.0, False: 0.0})}
-    for block, instance in input_copy.BLOCKS.items():
-        for node, polarity in input_copy.OUTPUTS.items():
+    for block, nodes in input_copy.NODES.items():
+        for node, (original, polarity) in nodes.items():
             shift = offsets.get((block, node), (0.0, 0.0))
-            delays = {True: base[node][True] + shift[0], False: base[node][False] + shift[1]}
-            result[f"{instance}.{node}"] = wave(time, D_EDGES, delays, polarity)
+            delays = {True: base[original][True] + shift[0], False: base[original][False] + shift[1]}
+            result[f"{input_copy.BLOCKS[block]}.{node}"] = wave(time, D_EDGES, delays, polarity)
     return result
 
 
@@ -58,6 +61,20 @@ def test_copy_errors_carry_their_sign_and_edge():
     assert errors[("clock_mux", "db_in", "fall")] == pytest.approx(8e-12, abs=0.05e-12)
     assert errors[("data_delay", "db_in", "rise")] == pytest.approx(0.0, abs=0.05e-12)
     assert errors[("clock_mux", "d_in", "fall")] == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_select_copies_compare_with_the_gates_they_copy():
+    data = table({("data_delay", "stop_c"): (5e-12, -2e-12), ("clock_mux", "sb0"): (-7e-12, 3e-12)})
+    delays = input_copy.input_delays(data["time"], data, VDD / 2)
+    assert delays[("pair", "stop_a", "rise")] == pytest.approx(60e-12, abs=0.05e-12)
+    assert delays[("pair", "stop_b", "fall")] == pytest.approx(58e-12, abs=0.05e-12)
+    errors = input_copy.copy_errors(delays)
+    assert errors[("data_delay", "stop_c", "rise")] == pytest.approx(5e-12, abs=0.05e-12)
+    assert errors[("data_delay", "stop_c", "fall")] == pytest.approx(-2e-12, abs=0.05e-12)
+    assert errors[("clock_mux", "sb0", "rise")] == pytest.approx(-7e-12, abs=0.05e-12)
+    assert errors[("clock_mux", "sb0", "fall")] == pytest.approx(3e-12, abs=0.05e-12)
+    assert errors[("clock_mux", "sa0", "rise")] == pytest.approx(0.0, abs=0.05e-12)
+    assert errors[("data_delay", "run_c", "fall")] == pytest.approx(0.0, abs=0.05e-12)
 
 
 def test_copy_twice_as_slow_reads_as_late():
