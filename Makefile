@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png pair pair_shift pair_delay range_extracted clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png loads loads_check pair pair_shift pair_delay range_extracted clean
 
 all: lane
 
@@ -75,6 +75,15 @@ layout: venv
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/gated_osc_pair.gds doc/layout.png
 
+# replica and copy loads from the pair's extraction, written or checked
+loads: venv layout
+	signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads
+	$(PYTHON) layout/replica_match.py build/extracted_loads/gated_osc_pair.spice --write
+
+loads_check: venv layout
+	signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads
+	$(PYTHON) layout/replica_match.py build/extracted_loads/gated_osc_pair.spice --check
+
 pair: venv layout
 	signoff sim signoff/gated_osc_pair.toml pair --corner $(CORNER)
 
@@ -128,7 +137,7 @@ test: venv
 # Every configuration but the last runs in the background, since the drawn
 # pair's checks would otherwise wait for the lane; the last one prints as it
 # goes, and ngspice runs share one queue of run slots.
-signoff: venv test layout
+signoff: venv test layout loads_check
 	@mkdir -p build/logs; status=0; last=$(lastword $(CONFIGS)); \
 	for config in $(filter-out $(lastword $(CONFIGS)),$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \

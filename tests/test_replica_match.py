@@ -1,9 +1,13 @@
-"""Replica matching to the drawn pair"""
+"""Replica and copy loads from the drawn pair"""
 
+import os
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
+
+from spice import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
@@ -12,6 +16,16 @@ import gated_osc_pair  # noqa: E402
 import replica_match  # noqa: E402
 
 FF = 1e-15
+CASE = ROOT / "tests" / "cases" / "extracted_loads"
+EXTRACTION = CASE / "gated_osc_pair.spice"
+COPIES = [("copy_cell.spice", "d_in", "d_in", 0.25), ("copy_cell.spice", "db_in", "db_in", 0.25),
+          ("copy_cell.spice", "g1_c", "g1_a", 0.5)]
+
+# The models and parameters that signoff gives a bench at tt
+TT_MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_capacitors.spice", "corners/tt.spice"]
+TT_PARAMETERS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
 
 
 def test_numbers_take_their_suffix():
@@ -45,6 +59,16 @@ def test_loads_keep_couplings_inside_the_ring():
                      ("g1_r", "vss"): pytest.approx(3.5 * FF)}
     swapped = [(second, first, value) for first, second, value in found]
     assert replica_match.replica_loads(swapped, nets) == loads
+
+
+def test_copy_loads_take_either_order():
+    found = replica_match.capacitors(EXTRACTION)
+    swapped = [(second, first, value) for first, second, value in found]
+    plans = replica_match.copy_plans(found, COPIES, {})
+    assert plans == replica_match.copy_plans(swapped, COPIES, {})
+    loads = {net: farads for _, net, _, farads in plans["copy_cell.spice"]}
+    assert loads == {"d_in": pytest.approx(2.5 * FF), "db_in": pytest.approx(0.75 * FF),
+                     "g1_c": pytest.approx(13.5 * FF)}
 
 
 def test_capacitor_lines_must_read(tmp_path):
@@ -84,3 +108,166 @@ def test_junctions_fail_on_a_missing_finger():
     with pytest.raises(ValueError):
         replica_match.junctions(device(), found)
 
+
+# kit devices
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """Capacitance of a MIM sized for 10 fF and a gate sized for 2 fF, in ngspice at tt."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    lines = ["* kit loads at tt", TT_PARAMETERS] + [f".include {kit / name}" for name in TT_MODELS]
+    lines += [".temp 27", "vvss vss 0 0",
+              replica_match.kit_device("xmim", "top", "vss", 10 * FF), "vmim top 0 dc 0.9 ac 1",
+              replica_match.kit_device("xgate", "gate", "vss", 2 * FF), "vgate gate 0 dc 0.9 ac 1",
+              ".control", "ac lin 1 1meg 1meg",
+              "let cmim = -imag(i(vmim)) / (2 * pi * 1e6)", "let cgate = -imag(i(vgate)) / (2 * pi * 1e6)",
+              "print cmim", "print cgate", "quit", ".endc", ".end"]
+    print("running ngspice on a MIM and a gate load at tt")
+    log = ngspice.run_text(tmp_path_factory.mktemp("kit"), "kit_loads", "\n".join(lines) + "\n")
+    values = ngspice.parse_measures(log, ["cmim", "cgate"])
+    print(f"MIM {values['cmim'] / FF:.3f} fF for 10 fF, gate {values['cgate'] / FF:.3f} fF for 2 fF")
+    return values
+
+
+def test_mim_gives_its_load_in_ngspice(measured):
+    assert "cap_mim_m3_1" in replica_match.kit_device("xmim", "top", "vss", 10 * FF)
+    assert measured["cmim"] == pytest.approx(10 * FF, rel=0.02)
+
+
+def test_gate_gives_its_load_in_ngspice(measured):
+    assert "nfet_01v8" in replica_match.kit_device("xgate", "gate", "vss", 2 * FF)
+    assert measured["cgate"] == pytest.approx(2 * FF, rel=0.2)
+
+
+def test_device_switches_to_a_mim_at_the_smallest_mim():
+    smallest = replica_match.SMALLEST_MIM
+    assert smallest == pytest.approx(replica_match.mim_farads(1.0, 1.0))
+    assert replica_match.MIM_MODEL in replica_match.kit_device("xload", "a", "vss", smallest)
+    assert "w=1.00 l=1.00" in replica_match.kit_device("xload", "a", "vss", smallest)
+    below = replica_match.kit_device("xload", "a", "vss", 0.999 * smallest)
+    assert replica_match.GATE_MODEL in below and replica_match.MIM_MODEL not in below
+    with pytest.raises(replica_match.LoadError):
+        replica_match.kit_device("xcouple", "a", "b", 0.999 * smallest)
+
+
+def test_device_lines_read_back_as_their_load():
+    for farads in (0.6 * FF, 1.7 * FF, 2.6 * FF, 3 * FF, 45 * FF, 340 * FF):
+        line = replica_match.kit_device("xload_a", "a", "vss", farads)
+        name, key, value = replica_match.device_load(line)
+        assert (name, key) == ("xload_a", ("a", "vss"))
+        assert value == pytest.approx(farads, rel=0.05, abs=0.2 * FF)
+    _, _, smallest = replica_match.device_load(replica_match.kit_device("xload_a", "a", "vss", 0.1 * FF))
+    assert smallest == pytest.approx(replica_match.gate_farads(0.42, 0.15))
+
+
+def test_small_couplings_go_to_vss_at_both_nets():
+    smallest = replica_match.SMALLEST_MIM
+    loads = {("a", "b"): 0.9 * smallest, ("a", "c"): 1.1 * smallest, ("a", "vdd"): 1 * FF,
+             ("b", "vss"): 0.5 * FF, ("c", "vss"): 0.01 * FF}
+    dropped = {}
+    plan = replica_match.replica_plan(loads, dropped)
+    assert {name: (first, second, value) for name, first, second, value in plan} == {
+        "xcouple_a_c": ("a", "c", pytest.approx(1.1 * smallest)),
+        "xload_a": ("a", "vss", pytest.approx(0.9 * smallest + 1 * FF)),
+        "xload_b": ("b", "vss", pytest.approx(0.9 * smallest + 0.5 * FF))}
+    assert dropped == {"c": pytest.approx(0.01 * FF)}
+
+
+# write and check
+
+@pytest.fixture
+def cells(tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in ("replica_osc.spice", "copy_cell.spice"):
+        shutil.copy(CASE / name, folder / name)
+    return folder
+
+
+def plan(cells):
+    return replica_match.Plan(EXTRACTION, cells, {"xs1a_a_p": device()}, COPIES)
+
+
+@pytest.fixture
+def written(cells):
+    plan(cells).write()
+    return cells
+
+
+def test_write_fills_only_the_blocks(written):
+    replica = (written / "replica_osc.spice").read_text()
+    assert "xs1a_r_p s1a_r g1_r s1a_r_tp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.5 as=1.1 pd=4 ps=8 m=2 mult=2" in replica
+    head, block, tail = replica_match.split_block(replica, replica_match.BEGIN, replica_match.END, "replica")
+    names = [line.split()[0] for line in block if line.startswith("x")]
+    assert names == ["xcouple_g1_r_s1a_r", "xload_g1_r", "xload_s1a_r", "xload_s1a_r_tp"]
+    assert "layout/replica_match.py" in block[0]
+    for path in written.iterdir():
+        assert not [line for line in path.read_text().splitlines() if line.startswith(("c", "C"))]
+    copy = (written / "copy_cell.spice").read_text()
+    assert copy.splitlines()[:6] == (CASE / "copy_cell.spice").read_text().splitlines()[:6]
+
+
+def test_check_passes_on_what_was_written(written):
+    print("checking the written case cells")
+    assert plan(written).check() == []
+
+
+def change_line(path, start, change):
+    lines = path.read_text().splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith(start))
+    lines[index:index + 1] = change(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def scaled(factor):
+    def change(line):
+        words = line.split()
+        for index, word in enumerate(words):
+            if word.startswith(("w=", "l=")):
+                words[index] = f"{word[:2]}{float(word[2:]) * factor ** 0.5:.4f}"
+        return [" ".join(words)]
+    return change
+
+
+CHANGES = {
+    "halved": ("replica_osc.spice", "xload_g1_r ", scaled(0.5), "g1_r to vss"),
+    "doubled": ("copy_cell.spice", "xcopy_g1_c", scaled(2.0), "g1_c to vss"),
+    "removed": ("replica_osc.spice", "xcouple_g1_r_s1a_r", lambda line: [], "missing device xcouple_g1_r_s1a_r"),
+    "extra": ("copy_cell.spice", "xcopy_d_in", lambda line: [line, line.replace("xcopy_d_in", "xcopy_spare")],
+              "extra device xcopy_spare"),
+    "gate halved": ("replica_osc.spice", "xload_s1a_r ", scaled(0.5), "s1a_r to vss"),
+    "garbled": ("copy_cell.spice", "xcopy_db_in", lambda line: [line[:20]], "xcopy_db_in"),
+    "markers": ("copy_cell.spice", replica_match.COPY_END, lambda line: [], "needs exactly one block"),
+    "ideal": ("replica_osc.spice", replica_match.END, lambda line: ["cx0 g1_r vss 1f", line], "unreadable line"),
+    "resized": ("replica_osc.spice", "xs1a_r_p", lambda line: [line.replace("w=3.36", "w=3.4")], "xs1a_r_p has w="),
+}
+
+
+@pytest.mark.parametrize("case", CHANGES)
+def test_check_fails_on_a_changed_cell(written, case):
+    cell, start, change, message = CHANGES[case]
+    change_line(written / cell, start, change)
+    failures = plan(written).check()
+    print(f"{case}: {failures}")
+    assert any(message in failure for failure in failures)
+
+
+def test_write_fails_without_a_block_and_writes_nothing(cells):
+    change_line(cells / "replica_osc.spice", replica_match.BEGIN, lambda line: [])
+    before = {path.name: path.read_text() for path in cells.iterdir()}
+    with pytest.raises(replica_match.LoadError, match="replica_osc.spice: needs exactly one block"):
+        plan(cells).write()
+    assert before == {path.name: path.read_text() for path in cells.iterdir()}
+
+
+def test_check_exits_with_failure(written, monkeypatch, capsys):
+    monkeypatch.setattr(replica_match, "COPIES", COPIES)
+    monkeypatch.setattr(gated_osc_pair, "folded", lambda schematic: ([], {"xs1a_a_p": device()}))
+    monkeypatch.setattr(sys, "argv", ["replica_match.py", str(EXTRACTION), "--cells", str(written), "--check"])
+    replica_match.main()
+    assert "committed loads match" in capsys.readouterr().out
+    change_line(written / "copy_cell.spice", "xcopy_g1_c", lambda line: [])
+    with pytest.raises(SystemExit) as ended:
+        replica_match.main()
+    assert ended.value.code not in (0, None)
+    assert "missing device xcopy_g1_c" in capsys.readouterr().out
