@@ -832,6 +832,7 @@ def summarise(mode, results, aperture, replica, stop_delay_s):
         "extra_clock_edges": max(abs(burst["extra_edges"]) for burst in bursts),
         "margin_setup_ui": setup["setup_ui"],
         "margin_hold_ui": hold["hold_ui"],
+        "centring_ps": 1e12 * (setup["setup_ui"] - hold["hold_ui"]) / 2 / MODES[mode].bit_rate,
         "margin_setup_run": {"burst": setup["name"], **setup["setup_run"]},
         "margin_hold_run": {"burst": hold["name"], **hold["hold_run"]},
         "runs_covered": covered,
@@ -860,7 +861,7 @@ def figures(result):
     """Figures of a lane result as (name, value) pairs, in print order."""
     rows = [(name, result[name]) for name in (
         "prbs_errors", "prbs_bits", "bits_compared", "bits_to_lock", "extra_clock_edges",
-        "margin_setup_ui", "margin_hold_ui", "handover_before_ps", "handover_after_ps",
+        "margin_setup_ui", "margin_hold_ui", "centring_ps", "handover_before_ps", "handover_after_ps",
         "restart_window_ps", "clock_stop_after_freeze_ns", "logic_model_clock_stop_ns",
         "clock_stop_margin_ns", "last_word_margin_ns")]
     rows += [(f"sampling_phase_spread_{name}_ps", value)

@@ -91,11 +91,11 @@ xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * d_in and db_in take equal paths so that the pass gates switch together. One
 * stage of the three has half the current, which puts the switch in the middle
 * of the hand-over window.
-xsa_p1 sa_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, hold input tied low
-xsa_p2 sa0 d_in sa_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, stacked
+xsa_p1 sa_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aoi21 unit, hold input tied low
+xsa_p2 sa0 d_in sa_pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aoi21 unit, stacked
 xsa_p3 sa0 vdd sa_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, active input tied high
-xsa_n1 sa0 d_in sa_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, the restart edge
-xsa_n2 sa_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, active input tied high
+xsa_n1 sa0 d_in sa_nm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aoi21 unit, the restart edge
+xsa_n2 sa_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aoi21 unit, active input tied high
 xsa_n3 sa0 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi21 unit, hold input tied low
 xsal_p vdd sa0 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ the gate stages' switch units on stop
 xsal_n vss sa0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate stages' switch units on stop
@@ -115,11 +115,11 @@ xsa1_n sa1 sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsa1_p sa1 sad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the select edge
 xsa2_n sa2 sa1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the pass gates
 xsa2_p sa2 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the pass gates
-xsb_p1 sb_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, hold input tied low
-xsb_p2 sb0 db_in sb_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, stacked
+xsb_p1 sb_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aoi21 unit, hold input tied low
+xsb_p2 sb0 db_in sb_pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aoi21 unit, stacked
 xsb_p3 sb0 vdd sb_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, active input tied high
-xsb_n1 sb0 db_in sb_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, the restart edge
-xsb_n2 sb_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, active input tied high
+xsb_n1 sb0 db_in sb_nm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aoi21 unit, the restart edge
+xsb_n2 sb_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aoi21 unit, active input tied high
 xsb_n3 sb0 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi21 unit, hold input tied low
 xsbl_p vdd sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ the gate stages' switch units on stop
 xsbl_n vss sb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate stages' switch units on stop
@@ -174,13 +174,20 @@ xfd_ld_n vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xfd_ld_p vdd fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ same load as a ring segment end
 
 * extracted copy loads
-xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 $ 11.4 fF
-xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ 10.55 fF
-xcopy_sa0 sa0 vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.6 fF
-xcopy_sb0 sb0 vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.6 fF
-xcopy_fd_m fd_m vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11.32 fF
-xcopy_fd_a fd_a vss sky130_fd_pr__cap_mim_m3_1 w=1.17 l=1.17 $ 3.62 fF
-xcopy_fd_s fd_s vss sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48 $ 5.53 fF
+* Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
+xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.23 l=2.23 $ 11.39 fF of the pair's wiring
+xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14 $ 10.54 fF of the pair's wiring
+xcopy_fd_a fd_a vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 3.61 fF of the pair's wiring
+xcopy_fd_m fd_m vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ 11.33 fF of the pair's wiring
+xcopy_fd_s fd_s vss sky130_fd_pr__cap_mim_m3_1 w=1.51 l=1.51 $ 5.53 fF of the pair's wiring
+xcopy_sa0 sa0 vss sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03 $ 9.60 fF of the pair's wiring
+xcopy_sad0 vss sad0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sad1 vss sad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sad2 vss sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sb0 sb0 vss sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03 $ 9.60 fF of the pair's wiring
+xcopy_sbd0 vss sbd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sbd1 vss sbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sbd2 vss sbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
 * end of extracted copy loads
 
 * bypass multiplexer, bypass while half is high

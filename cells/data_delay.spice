@@ -22,18 +22,18 @@ xdj_p vdd vdd d_in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * select copies, a unit of A's, idle low and hold low
 * The restart edge of the data starts in these gates, as in the pair.
-xsr_p1 sr_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, hold input tied low
-xsr_p2 stop_c d_in sr_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, stacked
+xsr_p1 sr_pm vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aoi21 unit, hold input tied low
+xsr_p2 stop_c d_in sr_pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aoi21 unit, stacked
 xsr_p3 stop_c vdd sr_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ aoi21 unit, active input tied high
-xsr_n1 stop_c d_in sr_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, the restart edge
-xsr_n2 sr_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ aoi21 unit, active input tied high
+xsr_n1 stop_c d_in sr_nm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aoi21 unit, the restart edge
+xsr_n2 sr_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aoi21 unit, active input tied high
 xsr_n3 stop_c vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aoi21 unit, hold input tied low
-xsn_p1 sn_pm db_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ oai21 unit, the restart edge
-xsn_p2 run_c vss sn_pm vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ oai21 unit, idle input tied low
+xsn_p1 sn_pm db_in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ oai21 unit, the restart edge
+xsn_p2 run_c vss sn_pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ oai21 unit, idle input tied low
 xsn_p3 run_c vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ oai21 unit, hold input tied off
-xsn_n1 run_c db_in sn_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit
+xsn_n1 run_c db_in sn_nm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ oai21 unit
 xsn_n2 run_c vss sn_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit, idle input tied low
-xsn_n3 sn_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit, hold input tied off
+xsn_n3 sn_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ oai21 unit, hold input tied off
 xsl_stop_p vdd stop_c vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ the second gate stage's switch unit on stop
 xsl_stop_n vss stop_c vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the second gate stage's switch unit on stop
 xsl_run_p vdd run_c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the second gate stage's switch unit on run
@@ -53,11 +53,12 @@ xgl_p vdd gate_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the tracking input unit on g1
 
 * extracted copy loads
-xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 $ 11.4 fF
-xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.11 l=2.11 $ 10.55 fF
-xcopy_stop_c stop_c vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.6 fF
-xcopy_run_c run_c vss sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.3 fF
-xcopy_gate_out gate_out vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11.32 fF
+* Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
+xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.23 l=2.23 $ 11.39 fF of the pair's wiring
+xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14 $ 10.54 fF of the pair's wiring
+xcopy_gate_out gate_out vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ 11.33 fF of the pair's wiring
+xcopy_run_c run_c vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9.30 fF of the pair's wiring
+xcopy_stop_c stop_c vss sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03 $ 9.60 fF of the pair's wiring
 * end of extracted copy loads
 
 * oscillator clock buffer copy
@@ -79,12 +80,6 @@ xmb2_n mux2 mux1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmb2_p mux2 mux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the bypass driver
 xfl_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ load of the full-rate delay input
 xfl_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load of the full-rate delay input
-
-* centring load
-* The gate load below moves the data about 40 ps later at tt, which centres
-* the clock between the setup and hold margins of the lane at typical.
-xcl_centre_n vss mux2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three times the bypass driver's input, sets the centring
-xcl_centre_p vdd mux2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ three times the bypass driver's input, sets the centring
 
 * full-rate bypass copy
 xbon_n bypass_out vdd mux2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the bypass pass gate

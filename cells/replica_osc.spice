@@ -171,374 +171,75 @@ xcb_r_n clk_rep tap_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as
 xcb_r_p clk_rep tap_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ drives 100 um, clock_mux and count_divider
 
 * extracted loads
-* Written by layout/replica_loads.py from signoff extract signoff/gated_osc_pair.toml --to build/exp/extract (exp_lane worktree at 3ec4265 with bias diodes of 20 and trim 10 on 120).
-cx0 clk_rep g2_r 0.033f
-cx1 clk_rep s1_r 0.129f
-cx2 clk_rep s2a_r 0.029f
-cx3 clk_rep s2a_r_tn 0.053f
-cx4 clk_rep s2a_r_tp 0.006f
-cx5 clk_rep tap_r 0.293f
-cx6 clk_rep tap_r_pa 0.001f
-cx7 clk_rep tap_r_pr0 0.002f
-cx8 clk_rep vbn_r 0.008f
-cx9 clk_rep vbp_r 0.075f
-cx10 clk_rep vdd 2.300f
-cx11 clk_rep vss 5.737f
-cx12 end_r g1_r 1.233f
-cx13 end_r g1_r_na 0.440f
-cx14 end_r g1_r_nr0 0.004f
-cx15 end_r g1_r_pa 0.537f
-cx16 end_r s1a_r 0.621f
-cx17 end_r s1a_r_tn 0.180f
-cx18 end_r s1a_r_tp 0.213f
-cx19 end_r s1b_r_tn 0.005f
-cx20 end_r s2_r 1.281f
-cx21 end_r vbn_r 0.220f
-cx22 end_r vbp_r 0.183f
-cx23 end_r vdd 4.291f
-cx24 end_r vss 6.352f
-cx25 g1_r g1_r_na 0.902f
-cx26 g1_r g1_r_nr0 0.025f
-cx27 g1_r g1_r_pa 3.169f
-cx28 g1_r g1_r_pr0 2.035f
-cx29 g1_r s1a_r 0.856f
-cx30 g1_r s1a_r_tn 0.762f
-cx31 g1_r s1a_r_tp 1.240f
-cx32 g1_r s2_r 0.017f
-cx33 g1_r vbn_r 0.332f
-cx34 g1_r vbp_r 0.487f
-cx35 g1_r vdd 2.669f
-cx36 g1_r vss 31.583f
-cx37 g1_r_na g1_r_pa 0.004f
-cx38 g1_r_na s1a_r_tn 0.101f
-cx39 g1_r_na vbn_r 0.087f
-cx40 g1_r_na vbp_r 0.001f
-cx41 g1_r_na vdd 0.081f
-cx42 g1_r_na vss 2.974f
-cx43 g1_r_nr0 vdd 0.004f
-cx44 g1_r_nr0 vss 0.031f
-cx45 g1_r_pa g1_r_pr0 0.006f
-cx46 g1_r_pa s1a_r 0.033f
-cx47 g1_r_pa s1a_r_tp 0.007f
-cx48 g1_r_pa vbp_r 0.179f
-cx49 g1_r_pa vdd 2.826f
-cx50 g1_r_pa vss 2.682f
-cx51 g1_r_pr0 vbp_r 0.117f
-cx52 g1_r_pr0 vdd 1.776f
-cx53 g1_r_pr0 vss 2.733f
-cx54 g2_r g2_r_na 1.063f
-cx55 g2_r g2_r_nr0 0.025f
-cx56 g2_r g2_r_pa 3.641f
-cx57 g2_r g2_r_pr0 1.943f
-cx58 g2_r s1_r 1.069f
-cx59 g2_r s2_r 0.002f
-cx60 g2_r s2a_r 1.834f
-cx61 g2_r s2a_r_tn 0.549f
-cx62 g2_r s2a_r_tp 0.450f
-cx63 g2_r s2b_r_tp 0.005f
-cx64 g2_r tap_r 0.022f
-cx65 g2_r vbn_r 0.202f
-cx66 g2_r vbp_r 0.448f
-cx67 g2_r vdd 3.033f
-cx68 g2_r vss 7.859f
-cx69 g2_r_na s1_r 0.390f
-cx70 g2_r_na s2a_r_tn 0.004f
-cx71 g2_r_na vbn_r 0.006f
-cx72 g2_r_na vdd 0.081f
-cx73 g2_r_na vss 2.123f
-cx74 g2_r_nr0 s1_r 0.004f
-cx75 g2_r_nr0 vdd 0.004f
-cx76 g2_r_nr0 vss 0.026f
-cx77 g2_r_pa g2_r_pr0 0.010f
-cx78 g2_r_pa s1_r 1.206f
-cx79 g2_r_pa s2a_r 0.163f
-cx80 g2_r_pa vbp_r 0.179f
-cx81 g2_r_pa vdd 2.786f
-cx82 g2_r_pa vss 2.640f
-cx83 g2_r_pr0 s1_r 0.134f
-cx84 g2_r_pr0 s2_r 0.004f
-cx85 g2_r_pr0 s2a_r 0.239f
-cx86 g2_r_pr0 vbp_r 0.192f
-cx87 g2_r_pr0 vdd 1.815f
-cx88 g2_r_pr0 vss 2.427f
-cx89 nmain_r pref_r 89.323f
-cx90 nmain_r vbn_r 11.091f
-cx91 nmain_r vdd 68.388f
-cx92 nmain_r vss 0.189f
-cx93 pmain_r pref_r 0.002f
-cx94 pmain_r vbp_r 11.091f
-cx95 pmain_r vdd 1.335f
-cx96 pmain_r vss 135.741f
-cx97 pref_r t0_r 0.691f
-cx98 pref_r t1_r 0.396f
-cx99 pref_r t2_r 0.142f
-cx100 pref_r t3_r 0.172f
-cx101 pref_r t4_r 0.179f
-cx102 pref_r t5_r 0.179f
-cx103 pref_r tb0_r 0.285f
-cx104 pref_r tb1_r 0.198f
-cx105 pref_r tb2_r 0.173f
-cx106 pref_r tb3_r 0.188f
-cx107 pref_r tb4_r 0.170f
-cx108 pref_r tb5_r 0.162f
-cx109 pref_r tn0_r 1.007f
-cx110 pref_r tn1_r 1.718f
-cx111 pref_r tn2_r 3.152f
-cx112 pref_r tn3_r 6.014f
-cx113 pref_r tn4_r 12.073f
-cx114 pref_r tn5_r 24.018f
-cx115 pref_r vbn_r 2.919f
-cx116 pref_r vbp_r 14.448f
-cx117 pref_r vdd 167.300f
-cx118 pref_r vss 37.169f
-cx119 s1_r s1a_r 0.960f
-cx120 s1_r s1b_r_tn 1.525f
-cx121 s1_r s1b_r_tp 1.937f
-cx122 s1_r s2_r 0.643f
-cx123 s1_r s2a_r 1.359f
-cx124 s1_r s2a_r_tn 0.003f
-cx125 s1_r s2a_r_tp 0.075f
-cx126 s1_r s2b_r_tn 0.003f
-cx127 s1_r s2b_r_tp 0.295f
-cx128 s1_r tap_r 0.671f
-cx129 s1_r vbn_r 0.240f
-cx130 s1_r vbp_r 0.518f
-cx131 s1_r vdd 2.739f
-cx132 s1_r vss 8.216f
-cx133 s1a_r s1a_r_tn 1.031f
-cx134 s1a_r s1a_r_tp 1.312f
-cx135 s1a_r s1b_r_tn 0.525f
-cx136 s1a_r s1b_r_tp 1.378f
-cx137 s1a_r s2_r 1.294f
-cx138 s1a_r s2a_r 0.010f
-cx139 s1a_r s2b_r_tn 0.027f
-cx140 s1a_r vbn_r 0.277f
-cx141 s1a_r vbp_r 0.446f
-cx142 s1a_r vdd 2.038f
-cx143 s1a_r vss 3.644f
-cx144 s1a_r_tn s1a_r_tp 0.018f
-cx145 s1a_r_tn s2_r 0.001f
-cx146 s1a_r_tn vbn_r 0.638f
-cx147 s1a_r_tn vbp_r 0.002f
-cx148 s1a_r_tn vdd 0.115f
-cx149 s1a_r_tn vss 4.622f
-cx150 s1a_r_tp s1b_r_tp 0.002f
-cx151 s1a_r_tp vbn_r 0.002f
-cx152 s1a_r_tp vbp_r 0.825f
-cx153 s1a_r_tp vdd 10.689f
-cx154 s1a_r_tp vss 0.632f
-cx155 s1b_r_tn s2_r 0.327f
-cx156 s1b_r_tn s2b_r_tn 0.053f
-cx157 s1b_r_tn vbn_r 1.036f
-cx158 s1b_r_tn vbp_r 0.006f
-cx159 s1b_r_tn vdd 0.128f
-cx160 s1b_r_tn vss 9.427f
-cx161 s1b_r_tp s2_r 0.120f
-cx162 s1b_r_tp s2b_r_tp 0.006f
-cx163 s1b_r_tp vbp_r 1.628f
-cx164 s1b_r_tp vdd 19.335f
-cx165 s1b_r_tp vss 0.719f
-cx166 s2_r s2a_r 0.461f
-cx167 s2_r s2b_r_tn 1.246f
-cx168 s2_r s2b_r_tp 2.330f
-cx169 s2_r vbn_r 0.323f
-cx170 s2_r vbp_r 0.223f
-cx171 s2_r vdd 2.484f
-cx172 s2_r vss 5.019f
-cx173 s2a_r s2a_r_tn 0.947f
-cx174 s2a_r s2a_r_tp 0.929f
-cx175 s2a_r s2b_r_tn 0.374f
-cx176 s2a_r s2b_r_tp 1.074f
-cx177 s2a_r tap_r 0.110f
-cx178 s2a_r vbn_r 0.268f
-cx179 s2a_r vbp_r 0.455f
-cx180 s2a_r vdd 2.132f
-cx181 s2a_r vss 3.086f
-cx182 s2a_r_tn vbn_r 0.428f
-cx183 s2a_r_tn vdd 0.122f
-cx184 s2a_r_tn vss 4.351f
-cx185 s2a_r_tp tap_r 0.005f
-cx186 s2a_r_tp vbp_r 0.530f
-cx187 s2a_r_tp vdd 10.834f
-cx188 s2a_r_tp vss 0.110f
-cx189 s2b_r_tn vbn_r 0.694f
-cx190 s2b_r_tn vbp_r 0.123f
-cx191 s2b_r_tn vdd 0.119f
-cx192 s2b_r_tn vss 9.423f
-cx193 s2b_r_tp vbp_r 1.677f
-cx194 s2b_r_tp vdd 19.363f
-cx195 s2b_r_tp vss 0.611f
-cx196 t0_r t1_r 0.031f
-cx197 t0_r tb0_r 1.770f
-cx198 t0_r tb1_r 0.010f
-cx199 t0_r tn0_r 0.374f
-cx200 t0_r tp0_r 0.658f
-cx201 t0_r vbn_r 0.835f
-cx202 t0_r vbp_r 0.445f
-cx203 t0_r vdd 0.659f
-cx204 t0_r vss 2.413f
-cx205 t1_r t2_r 0.036f
-cx206 t1_r tb0_r 0.022f
-cx207 t1_r tb1_r 1.735f
-cx208 t1_r tn1_r 0.374f
-cx209 t1_r tp1_r 0.658f
-cx210 t1_r vbn_r 0.737f
-cx211 t1_r vbp_r 0.844f
-cx212 t1_r vdd 0.704f
-cx213 t1_r vss 2.321f
-cx214 t2_r t3_r 0.037f
-cx215 t2_r tb1_r 0.022f
-cx216 t2_r tb2_r 1.735f
-cx217 t2_r tn2_r 0.374f
-cx218 t2_r tp2_r 0.658f
-cx219 t2_r vbn_r 1.258f
-cx220 t2_r vbp_r 1.002f
-cx221 t2_r vdd 0.704f
-cx222 t2_r vss 2.266f
-cx223 t3_r t4_r 0.037f
-cx224 t3_r tb2_r 0.022f
-cx225 t3_r tb3_r 1.832f
-cx226 t3_r tn3_r 0.374f
-cx227 t3_r tp2_r 0.001f
-cx228 t3_r tp3_r 0.658f
-cx229 t3_r vbn_r 0.730f
-cx230 t3_r vbp_r 0.986f
-cx231 t3_r vdd 0.664f
-cx232 t3_r vss 2.407f
-cx233 t4_r t5_r 0.018f
-cx234 t4_r tb3_r 0.022f
-cx235 t4_r tb4_r 1.694f
-cx236 t4_r tn4_r 0.412f
-cx237 t4_r tp4_r 0.428f
-cx238 t4_r vbn_r 0.372f
-cx239 t4_r vbp_r 0.962f
-cx240 t4_r vdd 0.813f
-cx241 t4_r vss 2.826f
-cx242 t5_r tb4_r 0.015f
-cx243 t5_r tb5_r 1.694f
-cx244 t5_r tn5_r 0.552f
-cx245 t5_r tp5_r 0.568f
-cx246 t5_r vbn_r 0.423f
-cx247 t5_r vbp_r 0.978f
-cx248 t5_r vdd 0.793f
-cx249 t5_r vss 3.016f
-cx250 tap_r tap_r_na 0.008f
-cx251 tap_r tap_r_nr0 0.008f
-cx252 tap_r tap_r_pa 0.017f
-cx253 tap_r tap_r_pr0 0.017f
-cx254 tap_r vbp_r 0.040f
-cx255 tap_r vdd 2.032f
-cx256 tap_r vss 3.020f
-cx257 tap_r_na vdd 0.001f
-cx258 tap_r_na vss 0.008f
-cx259 tap_r_nr0 vdd 0.001f
-cx260 tap_r_nr0 vss 0.007f
-cx261 tap_r_pa vdd 0.021f
-cx262 tap_r_pr0 vdd 0.019f
-cx263 tb0_r tb1_r 0.005f
-cx264 tb0_r tn0_r 0.660f
-cx265 tb0_r tp0_r 0.376f
-cx266 tb0_r vbn_r 0.814f
-cx267 tb0_r vbp_r 0.734f
-cx268 tb0_r vdd 1.097f
-cx269 tb0_r vss 3.666f
-cx270 tb1_r tb2_r 0.013f
-cx271 tb1_r tn1_r 0.659f
-cx272 tb1_r tp1_r 0.376f
-cx273 tb1_r vbn_r 0.819f
-cx274 tb1_r vbp_r 0.722f
-cx275 tb1_r vdd 1.100f
-cx276 tb1_r vss 3.608f
-cx277 tb2_r tb3_r 0.013f
-cx278 tb2_r tn2_r 0.659f
-cx279 tb2_r tp2_r 0.375f
-cx280 tb2_r vbn_r 0.859f
-cx281 tb2_r vbp_r 0.883f
-cx282 tb2_r vdd 1.100f
-cx283 tb2_r vss 3.577f
-cx284 tb3_r tb4_r 0.013f
-cx285 tb3_r tn3_r 0.659f
-cx286 tb3_r tp3_r 0.375f
-cx287 tb3_r vbn_r 0.905f
-cx288 tb3_r vbp_r 0.753f
-cx289 tb3_r vdd 1.318f
-cx290 tb3_r vss 4.108f
-cx291 tb4_r tb5_r 0.003f
-cx292 tb4_r tn4_r 0.442f
-cx293 tb4_r tp4_r 0.413f
-cx294 tb4_r vbn_r 0.920f
-cx295 tb4_r vbp_r 0.335f
-cx296 tb4_r vdd 1.311f
-cx297 tb4_r vss 3.980f
-cx298 tb5_r tn5_r 0.582f
-cx299 tb5_r tp5_r 0.553f
-cx300 tb5_r vbn_r 0.935f
-cx301 tb5_r vbp_r 0.385f
-cx302 tb5_r vdd 1.413f
-cx303 tb5_r vss 4.024f
-cx304 tn0_r tn1_r 0.003f
-cx305 tn0_r vbn_r 0.861f
-cx306 tn0_r vbp_r 0.003f
-cx307 tn0_r vdd 1.467f
-cx308 tn0_r vss 1.092f
-cx309 tn1_r tn2_r 0.003f
-cx310 tn1_r vbn_r 0.892f
-cx311 tn1_r vbp_r 0.003f
-cx312 tn1_r vdd 2.736f
-cx313 tn1_r vss 1.047f
-cx314 tn2_r tn3_r 0.003f
-cx315 tn2_r vbn_r 0.877f
-cx316 tn2_r vbp_r 0.191f
-cx317 tn2_r vdd 5.316f
-cx318 tn2_r vss 0.916f
-cx319 tn3_r tn4_r 0.003f
-cx320 tn3_r vbn_r 0.860f
-cx321 tn3_r vbp_r 0.003f
-cx322 tn3_r vdd 10.437f
-cx323 tn3_r vss 0.876f
-cx324 tn4_r tn5_r 0.003f
-cx325 tn4_r vbn_r 0.954f
-cx326 tn4_r vbp_r 0.003f
-cx327 tn4_r vdd 9.368f
-cx328 tn4_r vss 1.173f
-cx329 tn5_r vbn_r 3.294f
-cx330 tn5_r vbp_r 0.004f
-cx331 tn5_r vdd 20.352f
-cx332 tn5_r vss 3.366f
-cx333 tp0_r tp1_r 0.003f
-cx334 tp0_r vbn_r 0.003f
-cx335 tp0_r vbp_r 0.861f
-cx336 tp0_r vdd 0.616f
-cx337 tp0_r vss 2.630f
-cx338 tp1_r tp2_r 0.003f
-cx339 tp1_r vbn_r 0.003f
-cx340 tp1_r vbp_r 0.861f
-cx341 tp1_r vdd 0.615f
-cx342 tp1_r vss 4.392f
-cx343 tp2_r tp3_r 0.003f
-cx344 tp2_r vbn_r 0.003f
-cx345 tp2_r vbp_r 0.864f
-cx346 tp2_r vdd 0.615f
-cx347 tp2_r vss 7.948f
-cx348 tp3_r tp4_r 0.003f
-cx349 tp3_r vbn_r 0.003f
-cx350 tp3_r vbp_r 0.860f
-cx351 tp3_r vdd 0.615f
-cx352 tp3_r vss 14.972f
-cx353 tp4_r tp5_r 0.003f
-cx354 tp4_r vbn_r 0.003f
-cx355 tp4_r vbp_r 0.954f
-cx356 tp4_r vdd 0.904f
-cx357 tp4_r vss 18.790f
-cx358 tp5_r vbn_r 0.004f
-cx359 tp5_r vbp_r 3.294f
-cx360 tp5_r vdd 3.302f
-cx361 tp5_r vss 38.720f
-cx362 vbn_r vbp_r 13.357f
-cx363 vbn_r vdd 13.867f
-cx364 vbn_r vss 101.189f
-cx365 vbp_r vdd 64.604f
-cx366 vbp_r vss 66.687f
+* Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
+xcouple_g1_r_g1_r_pa g1_r g1_r_pa sky130_fd_pr__cap_mim_m3_1 w=1.11 l=1.11 $ 3.17 fF of the pair's wiring
+xcouple_g2_r_g2_r_pa g2_r g2_r_pa sky130_fd_pr__cap_mim_m3_1 w=1.20 l=1.20 $ 3.64 fF of the pair's wiring
+xcouple_nmain_r_pref_r nmain_r pref_r sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52 $ 89.32 fF of the pair's wiring
+xcouple_nmain_r_vbn_r nmain_r vbn_r sky130_fd_pr__cap_mim_m3_1 w=2.20 l=2.20 $ 11.09 fF of the pair's wiring
+xcouple_pmain_r_vbp_r pmain_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=2.20 l=2.20 $ 11.09 fF of the pair's wiring
+xcouple_pref_r_tn2_r pref_r tn2_r sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 3.15 fF of the pair's wiring
+xcouple_pref_r_tn3_r pref_r tn3_r sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6.01 fF of the pair's wiring
+xcouple_pref_r_tn4_r pref_r tn4_r sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 12.07 fF of the pair's wiring
+xcouple_pref_r_tn5_r pref_r tn5_r sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 24.02 fF of the pair's wiring
+xcouple_pref_r_vbn_r pref_r vbn_r sky130_fd_pr__cap_mim_m3_1 w=1.06 l=1.06 $ 2.92 fF of the pair's wiring
+xcouple_pref_r_vbp_r pref_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ 14.45 fF of the pair's wiring
+xcouple_tn5_r_vbn_r tn5_r vbn_r sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ 3.29 fF of the pair's wiring
+xcouple_tp5_r_vbp_r tp5_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ 3.29 fF of the pair's wiring
+xcouple_vbn_r_vbp_r vbn_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43 $ 13.36 fF of the pair's wiring
+xload_clk_rep clk_rep vss sky130_fd_pr__cap_mim_m3_1 w=1.93 l=1.93 $ 8.67 fF of the pair's wiring
+xload_end_r end_r vss sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63 $ 15.56 fF of the pair's wiring
+xload_g1_r g1_r vss sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43 $ 42.14 fF of the pair's wiring
+xload_g1_r_na g1_r_na vss sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36 $ 4.59 fF of the pair's wiring
+xload_g1_r_nr0 vss g1_r_nr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.06 fF of the pair's wiring
+xload_g1_r_pa g1_r_pa vss sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62 $ 6.28 fF of the pair's wiring
+xload_g1_r_pr0 g1_r_pr0 vss sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67 $ 6.67 fF of the pair's wiring
+xload_g2_r g2_r vss sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89 $ 18.54 fF of the pair's wiring
+xload_g2_r_na g2_r_na vss sky130_fd_pr__cap_mim_m3_1 w=1.20 l=1.20 $ 3.67 fF of the pair's wiring
+xload_g2_r_nr0 vss g2_r_nr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.06 fF of the pair's wiring
+xload_g2_r_pa g2_r_pa vss sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71 $ 6.98 fF of the pair's wiring
+xload_g2_r_pr0 g2_r_pr0 vss sky130_fd_pr__cap_mim_m3_1 w=1.68 l=1.68 $ 6.76 fF of the pair's wiring
+xload_nmain_r nmain_r vss sky130_fd_pr__cap_mim_m3_1 w=5.69 l=5.69 $ 68.58 fF of the pair's wiring
+xload_pmain_r pmain_r vss sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12 $ 137.08 fF of the pair's wiring
+xload_pref_r pref_r vss sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09 $ 210.13 fF of the pair's wiring
+xload_s1_r s1_r vss sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 $ 22.11 fF of the pair's wiring
+xload_s1a_r s1a_r vss sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ 14.45 fF of the pair's wiring
+xload_s1a_r_tn s1a_r_tn vss sky130_fd_pr__cap_mim_m3_1 w=1.78 l=1.78 $ 7.47 fF of the pair's wiring
+xload_s1a_r_tp s1a_r_tp vss sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 14.94 fF of the pair's wiring
+xload_s1b_r_tn s1b_r_tn vss sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ 13.03 fF of the pair's wiring
+xload_s1b_r_tp s1b_r_tp vss sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 $ 25.13 fF of the pair's wiring
+xload_s2_r s2_r vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65 $ 15.78 fF of the pair's wiring
+xload_s2a_r s2a_r vss sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44 $ 13.47 fF of the pair's wiring
+xload_s2a_r_tn s2a_r_tn vss sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64 $ 6.46 fF of the pair's wiring
+xload_s2a_r_tp s2a_r_tp vss sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ 12.94 fF of the pair's wiring
+xload_s2b_r_tn s2b_r_tn vss sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 12.06 fF of the pair's wiring
+xload_s2b_r_tp s2b_r_tp vss sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40 $ 25.36 fF of the pair's wiring
+xload_t0_r t0_r vss sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83 $ 7.89 fF of the pair's wiring
+xload_t1_r t1_r vss sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83 $ 7.86 fF of the pair's wiring
+xload_t2_r t2_r vss sky130_fd_pr__cap_mim_m3_1 w=1.87 l=1.87 $ 8.23 fF of the pair's wiring
+xload_t3_r t3_r vss sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83 $ 7.92 fF of the pair's wiring
+xload_t4_r t4_r vss sky130_fd_pr__cap_mim_m3_1 w=1.81 l=1.81 $ 7.76 fF of the pair's wiring
+xload_t5_r t5_r vss sky130_fd_pr__cap_mim_m3_1 w=1.87 l=1.87 $ 8.24 fF of the pair's wiring
+xload_tap_r tap_r vss sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61 $ 6.24 fF of the pair's wiring
+xload_tb0_r tb0_r vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.43 fF of the pair's wiring
+xload_tb1_r tb1_r vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9.27 fF of the pair's wiring
+xload_tb2_r tb2_r vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.41 fF of the pair's wiring
+xload_tb3_r tb3_r vss sky130_fd_pr__cap_mim_m3_1 w=2.10 l=2.10 $ 10.19 fF of the pair's wiring
+xload_tb4_r tb4_r vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9.30 fF of the pair's wiring
+xload_tb5_r tb5_r vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05 $ 9.75 fF of the pair's wiring
+xload_tn0_r tn0_r vss sky130_fd_pr__cap_mim_m3_1 w=1.50 l=1.50 $ 5.47 fF of the pair's wiring
+xload_tn1_r tn1_r vss sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ 7.44 fF of the pair's wiring
+xload_tn2_r tn2_r vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ 8.34 fF of the pair's wiring
+xload_tn3_r tn3_r vss sky130_fd_pr__cap_mim_m3_1 w=2.41 l=2.41 $ 13.22 fF of the pair's wiring
+xload_tn4_r tn4_r vss sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33 $ 12.36 fF of the pair's wiring
+xload_tn5_r tn5_r vss sky130_fd_pr__cap_mim_m3_1 w=3.37 l=3.37 $ 24.86 fF of the pair's wiring
+xload_tp0_r tp0_r vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5.15 fF of the pair's wiring
+xload_tp1_r tp1_r vss sky130_fd_pr__cap_mim_m3_1 w=1.70 l=1.70 $ 6.91 fF of the pair's wiring
+xload_tp2_r tp2_r vss sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13 $ 10.47 fF of the pair's wiring
+xload_tp3_r tp3_r vss sky130_fd_pr__cap_mim_m3_1 w=2.80 l=2.80 $ 17.49 fF of the pair's wiring
+xload_tp4_r tp4_r vss sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12 $ 21.50 fF of the pair's wiring
+xload_tp5_r tp5_r vss sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48 $ 43.15 fF of the pair's wiring
+xload_vbn_r vbn_r vss sky130_fd_pr__cap_mim_m3_1 w=8.02 l=8.02 $ 133.89 fF of the pair's wiring
+xload_vbp_r vbp_r vss sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59 $ 153.26 fF of the pair's wiring
 * end of extracted loads
 
 .ends replica_osc

@@ -28,7 +28,7 @@ COPIES = [
     ("data_delay.spice", "db_in", "db_in", 0.25),
     ("data_delay.spice", "stop_c", "stop_a", 0.25),
     ("data_delay.spice", "run_c", "run_a", 0.25),
-    ("data_delay.spice", "gate_out", "g1_a", 0.1),
+    ("data_delay.spice", "gate_out", "g1_a", 0.25),
     ("clock_mux.spice", "d_in", "d_in", 0.25),
     ("clock_mux.spice", "db_in", "db_in", 0.25),
     ("clock_mux.spice", "sa0", "stop_a", 0.25),
@@ -36,6 +36,12 @@ COPIES = [
     ("clock_mux.spice", "fd_m", "g1_a", 0.25),
     ("clock_mux.spice", "fd_a", "s1a_a", 0.25),
     ("clock_mux.spice", "fd_s", "s1_a", 0.25),
+    ("clock_mux.spice", "sad0", "s1a_a", 0.125),
+    ("clock_mux.spice", "sad1", "s1a_a", 0.125),
+    ("clock_mux.spice", "sad2", "s1a_a", 0.125),
+    ("clock_mux.spice", "sbd0", "s1a_a", 0.125),
+    ("clock_mux.spice", "sbd1", "s1a_a", 0.125),
+    ("clock_mux.spice", "sbd2", "s1a_a", 0.125),
 ]
 
 # MIM at tt from libs.tech/ngspice: camimc and cpmimc (r+c/res_typical__cap_typical__lin.spice),

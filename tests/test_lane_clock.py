@@ -240,12 +240,12 @@ def test_gap_clock_stop_refuses_a_foreign_edge():
 
 # summary of the clock figures
 
-def burst(name, ck=(480e-12, 520e-12), ckb=(440e-12, 470e-12), error=-20e-12):
+def burst(name, ck=(480e-12, 520e-12), ckb=(440e-12, 470e-12), error=-20e-12, setup=0.4, hold=0.4):
     run = {"bit": 10, "polarity": "one", "edge": "ck", "clock_s": 1e-9, "window_end_s": 1e-9,
-           "setup_ui": 0.4, "hold_ui": 0.4}
+           "setup_ui": setup, "hold_ui": hold}
     ranges = {"ck": ck} if ckb is None else {"ck": ck, "ckb": ckb}
     return {"name": name, "errors": 0, "bits": 100, "prbs_bits": 90, "bits_to_lock": 0,
-            "extra_edges": 0, "setup_ui": 0.4, "hold_ui": 0.4, "setup_run": run, "hold_run": run,
+            "extra_edges": 0, "setup_ui": setup, "hold_ui": hold, "setup_run": run, "hold_run": run,
             "runs": [run], "handover_before_s": 300e-12, "handover_after_s": 300e-12,
             "restart_s": 2e-9, "energy_j_per_bit": 30e-12, "deck_energy_j_per_bit": 28e-12,
             "replica_energy_j_per_bit": 2e-12, "phase_range_s": ranges, "ckb_phase_error_s": error,
@@ -297,6 +297,21 @@ def test_summary_phase_spread_and_error_are_the_worst_bursts(order):
     positive = [burst("idle28.1", error=-20e-12), burst("idle28.2", error=35e-12)][::order]
     summary = lane.summarise("half", [deck("idle28", positive, [(1.9e-9, 6e-9)])], {}, REPLICA, 1.5e-9)
     assert summary["ck_ckb_phase_error_ps"] == pytest.approx(35.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_centring_is_half_the_worst_setup_less_the_worst_hold(order):
+    print("centring: worst setup and worst hold from different bursts, in both orders, in ps of the mode's UI")
+    bursts = [burst("idle28.1", setup=0.30, hold=0.45), burst("idle28.2", setup=0.50, hold=0.20)][::order]
+    summary = lane.summarise("half", [deck("idle28", bursts, [(1.9e-9, 6e-9)])], {}, REPLICA, 1.5e-9)
+    assert summary["centring_ps"] == pytest.approx((0.30 - 0.20) / 2 * 800.0)
+    late = [burst("idle28.1", setup=0.45, hold=0.15), burst("idle28.2", setup=0.35, hold=0.25)][::order]
+    summary = lane.summarise("half", [deck("idle28", late, [(1.9e-9, 6e-9)])], {}, REPLICA, 1.5e-9)
+    assert summary["centring_ps"] == pytest.approx(80.0)
+    assert dict(lane.figures(summary))["centring_ps"] == pytest.approx(80.0)
+    early = [burst("idle34.1", setup=0.10, hold=0.50), burst("idle34.2", setup=0.40, hold=0.40)][::order]
+    summary = lane.summarise("full", [deck("idle34", early, [(1.9e-9, 6e-9)])], {}, REPLICA, 1.5e-9)
+    assert summary["centring_ps"] == pytest.approx(-0.3 / 2 * 1600.0)
 
 
 def test_summary_full_rate_has_no_ckb_spread():
