@@ -52,11 +52,15 @@ MIM_PERIMETER = 0.19e-15
 MIM_GROWTH = -0.025 + 0.0
 MIM_SIDE = 1.0
 
-# measured on w=0.42 l=0.5 at tt in ngspice, AC gate current at 1 MHz with 0.9 V on the gate
-GATE_AREA = 7.96e-15
+# Gate charge per area over a full swing, 0 to 1.8 V on w=0.42 l=5 at tt in ngspice.
+# It moves by 1 % between the slow and fast corners, where a MIM moves by 16 %
+# with the kit's capacitor corner while the extraction keeps one set, so every
+# load to vss is a gate and only couplings are MIMs.
+GATE_AREA = 6.30e-15
 GATE_MODEL = "sky130_fd_pr__nfet_01v8"
 GATE_WIDTH = 0.42
 GATE_LENGTH = 0.15
+GATE_LONGEST = 5.0
 DIFFUSION = 0.29
 
 SMALLEST_LOAD = 0.05e-15
@@ -111,27 +115,30 @@ def mim_side(farads):
     return max(MIM_SIDE, round(inner - MIM_GROWTH, 2))
 
 
-def gate_length(farads):
-    return max(GATE_LENGTH, round(farads / (GATE_AREA * GATE_WIDTH), 2))
+def gate_size(farads):
+    """Width and length (um) of the nfet gate load for farads: narrow up to GATE_LONGEST, then wider."""
+    if farads <= GATE_AREA * GATE_WIDTH * GATE_LONGEST:
+        return GATE_WIDTH, max(GATE_LENGTH, round(farads / (GATE_AREA * GATE_WIDTH), 2))
+    return round(farads / (GATE_AREA * GATE_LONGEST), 2), GATE_LONGEST
 
 
 def kit_device(name, first, second, farads):
     """One kit device line standing for farads between two nets.
 
-    A load of the smallest MIM or more is a square MIM, top plate on the
-    first net. A smaller one is an nfet gate on the first net, so its other
-    net must be vss.
+    A load to vss is an nfet gate on the first net. A coupling between two
+    other nets is a square MIM, top plate on the first net, and must be at
+    least the smallest MIM.
     """
     comment = f"$ {farads / FF:.2f} fF of the pair's wiring"
-    if farads >= SMALLEST_MIM:
+    if second != "vss":
+        if farads < SMALLEST_MIM:
+            raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
         side = mim_side(farads)
         return f"{name} {first} {second} {MIM_MODEL} w={side:.2f} l={side:.2f} {comment}"
-    if second != "vss":
-        raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
-    length = gate_length(farads)
-    junction = f"ad={DIFFUSION * GATE_WIDTH:.4g} as={DIFFUSION * GATE_WIDTH:.4g} " \
-               f"pd={2 * (GATE_WIDTH + DIFFUSION):.4g} ps={2 * (GATE_WIDTH + DIFFUSION):.4g}"
-    return f"{name} vss {first} vss vss {GATE_MODEL} w={GATE_WIDTH:.2f} l={length:.2f} {junction} {comment}"
+    width, length = gate_size(farads)
+    junction = f"ad={DIFFUSION * width:.4g} as={DIFFUSION * width:.4g} " \
+               f"pd={2 * (width + DIFFUSION):.4g} ps={2 * (width + DIFFUSION):.4g}"
+    return f"{name} vss {first} vss vss {GATE_MODEL} w={width:.2f} l={length:.2f} {junction} {comment}"
 
 
 def device_load(line):

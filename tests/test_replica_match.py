@@ -111,41 +111,53 @@ def test_junctions_fail_on_a_missing_finger():
 
 # kit devices
 
+GATE_SIZES = (2, 20, 200)
+
+
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    """Capacitance of a MIM sized for 10 fF and a gate sized for 2 fF, in ngspice at tt."""
+    """Capacitance of a MIM coupling sized for 10 fF (AC at 0.9 V), and the charge over a 0 to 1.8 V
+    swing of gate loads sized for 2, 20 and 200 fF, in ngspice at tt."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = ["* kit loads at tt", TT_PARAMETERS] + [f".include {kit / name}" for name in TT_MODELS]
-    lines += [".temp 27", "vvss vss 0 0",
-              replica_match.kit_device("xmim", "top", "vss", 10 * FF), "vmim top 0 dc 0.9 ac 1",
-              replica_match.kit_device("xgate", "gate", "vss", 2 * FF), "vgate gate 0 dc 0.9 ac 1",
-              ".control", "ac lin 1 1meg 1meg",
-              "let cmim = -imag(i(vmim)) / (2 * pi * 1e6)", "let cgate = -imag(i(vgate)) / (2 * pi * 1e6)",
-              "print cmim", "print cgate", "quit", ".endc", ".end"]
-    print("running ngspice on a MIM and a gate load at tt")
+    lines += [".temp 27", "vvss vss 0 0", "vlow low 0 0",
+              replica_match.kit_device("xmim", "top", "low", 10 * FF), "vmim top 0 dc 0.9 ac 1"]
+    for size in GATE_SIZES:
+        lines += [replica_match.kit_device(f"xgate{size}", f"gate{size}", "vss", size * FF),
+                  f"vgate{size} gate{size} 0 pwl(0 0 1n 1.8)"]
+    lines += [".control", "ac lin 1 1meg 1meg", "let cmim = -imag(i(vmim)) / (2 * pi * 1e6)", "print cmim",
+              "tran 1p 1n"]
+    for size in GATE_SIZES:
+        lines += [f"let charge{size} = integ(-i(vgate{size}))",
+                  f"let cgate{size} = charge{size}[length(charge{size}) - 1] / 1.8", f"print cgate{size}"]
+    lines += ["quit", ".endc", ".end"]
+    print("running ngspice on a MIM and three gate loads at tt")
     log = ngspice.run_text(tmp_path_factory.mktemp("kit"), "kit_loads", "\n".join(lines) + "\n")
-    values = ngspice.parse_measures(log, ["cmim", "cgate"])
-    print(f"MIM {values['cmim'] / FF:.3f} fF for 10 fF, gate {values['cgate'] / FF:.3f} fF for 2 fF")
+    names = ["cmim"] + [f"cgate{size}" for size in GATE_SIZES]
+    values = ngspice.parse_measures(log, names)
+    print("measured " + ", ".join(f"{name} {values[name] / FF:.3f} fF" for name in names))
     return values
 
 
 def test_mim_gives_its_load_in_ngspice(measured):
-    assert "cap_mim_m3_1" in replica_match.kit_device("xmim", "top", "vss", 10 * FF)
+    assert "cap_mim_m3_1" in replica_match.kit_device("xmim", "top", "low", 10 * FF)
     assert measured["cmim"] == pytest.approx(10 * FF, rel=0.02)
 
 
-def test_gate_gives_its_load_in_ngspice(measured):
-    assert "nfet_01v8" in replica_match.kit_device("xgate", "gate", "vss", 2 * FF)
-    assert measured["cgate"] == pytest.approx(2 * FF, rel=0.2)
+@pytest.mark.parametrize("size", GATE_SIZES)
+def test_gate_gives_its_load_over_a_swing_in_ngspice(measured, size):
+    assert "nfet_01v8" in replica_match.kit_device("xgate", "gate", "vss", size * FF)
+    assert measured[f"cgate{size}"] == pytest.approx(size * FF, rel=0.1)
 
 
-def test_device_switches_to_a_mim_at_the_smallest_mim():
+def test_loads_to_vss_are_gates_and_couplings_are_mims():
     smallest = replica_match.SMALLEST_MIM
     assert smallest == pytest.approx(replica_match.mim_farads(1.0, 1.0))
-    assert replica_match.MIM_MODEL in replica_match.kit_device("xload", "a", "vss", smallest)
-    assert "w=1.00 l=1.00" in replica_match.kit_device("xload", "a", "vss", smallest)
-    below = replica_match.kit_device("xload", "a", "vss", 0.999 * smallest)
-    assert replica_match.GATE_MODEL in below and replica_match.MIM_MODEL not in below
+    coupling = replica_match.kit_device("xcouple", "a", "b", smallest)
+    assert replica_match.MIM_MODEL in coupling and "w=1.00 l=1.00" in coupling
+    for farads in (0.5 * smallest, 2 * smallest, 100 * smallest):
+        load = replica_match.kit_device("xload", "a", "vss", farads)
+        assert replica_match.GATE_MODEL in load and replica_match.MIM_MODEL not in load
     with pytest.raises(replica_match.LoadError):
         replica_match.kit_device("xcouple", "a", "b", 0.999 * smallest)
 
