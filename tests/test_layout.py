@@ -1,5 +1,6 @@
 """Layout script of the gated oscillator pair"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -62,7 +63,15 @@ def test_series_pairs_only_on_a_net_nothing_else_touches():
 def test_every_device_of_the_schematic_is_placed_and_mirrored():
     ports, devices = layout.folded(layout.SCHEMATIC)
     assert "vdd" in ports and len(devices) == 336
-    assert sum(device.fingers for device in devices.values()) < 500
+
+    # check that each device has the fewest fingers its rows allow
+    rows = {name: pair for pair, groups in layout.HALF.items() for group in groups for name in group}
+    rows.update({layout.mirror_name(name): pair for name, pair in list(rows.items())})
+    for name, device in devices.items():
+        tallest = layout.FAST_FINGER if device.fast else layout.FINGER[rows.get(name, "ring")]
+        shared = name in layout.SHARED_DRAIN or layout.mirror_name(name) in layout.SHARED_DRAIN
+        fewest = max(2 if shared else 1, math.ceil(device.width / tallest - 1e-9))
+        assert device.fingers == fewest, name
 
 
 def test_fast_fingers_keep_the_gate_delay_limit():

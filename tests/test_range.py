@@ -1,12 +1,18 @@
 """Tests of the range bench measurements"""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import range as range_bench
 from benches.range import RangeError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+import gated_osc_pair as pair_layout  # noqa: E402
 
 VDD = 1.8
 MID = VDD / 2
@@ -513,7 +519,12 @@ def test_bias_devices_of_the_present_cells():
     rows = range_bench.bias_devices()
     sizes = {name: (kind, width, length) for name, _, _, _, kind, width, length in rows}
     assert len(rows) == 57
-    assert sizes["xosc.xpmain_a"] == ("n", 1.0, 2.0) and sizes["xrep.xnmain_r"] == ("p", 1.0, 2.0)
+    assert sizes["xosc.xpmain_a"] == ("n", 1.0, 2.0)
+
+    # check that the replica's copies take A's drawn fingers, as the replica does
+    _, drawn = pair_layout.folded(pair_layout.SCHEMATIC)
+    kind, width, length = sizes["xrep.xnmain_r"]
+    assert (kind, length) == ("p", 2.0) and width == pytest.approx(drawn["xnmain_a"].finger_width, abs=1e-3)
     assert sizes["xdac.xbit6_cascode_b"] == ("p", 0.84, 0.5) and sizes["xdac.xoffset_rep"] == ("p", 1.5, 7.0)
 
 
