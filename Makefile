@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png loads loads_check pair pair_shift pair_delay range_extracted clean
+.PHONY: all lane lane_full signoff test venv channel sampler demux logic model range trim drift ripple trim_step_burst osc_supply clockbuf input_copy eye bathtub training lane_sweep crossed layout layout_png loads loads_check pair pair_shift pair_delay clean
 
 all: lane
 
@@ -98,12 +98,6 @@ pair_delay: venv layout
 	signoff sim signoff/gated_osc_pair.toml pair_delay --corner tt,slow,fast -j 2 --out build/sim/pair_delay/extracted
 	signoff sim signoff/gated_osc_pair.toml pair_delay --corner tt,slow,fast -j 2 --schematic --out build/sim/pair_delay/schematic
 	$(PYTHON) benches/pair_delay.py compare build/sim/pair_delay/extracted build/sim/pair_delay/schematic
-
-# range bench with the drawn pair's extraction, at every corner
-range_extracted: venv layout
-	mkdir -p build/sim/range_extracted
-	{ cat signoff/lane.toml; printf '\n[[cell]]\nname = "gated_osc_pair"\nlayout = "build/gds/gated_osc_pair.gds"\n'; } > build/sim/range_extracted/lane.toml
-	signoff sim build/sim/range_extracted/lane.toml range --corner tt,slow,fast -j 3 --out build/sim/range_extracted/run
 
 # recorded sweeps, outside CI
 eye: venv

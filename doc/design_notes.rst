@@ -323,8 +323,27 @@ Range and trim on the redrawn pair's extraction
    ============================= ====== ====== ======
 
    Even at trim 63 A stays 12 to 16 % short of 625 MHz at the replica's code, and range_high misses 722 MHz at every corner. trim_down, trim_up and headroom are the replica's and are met. The pair's own spans are 6.8 to 7.7 % down and 11.7 to 13.7 % up. trim_step is B's step from code 0 to 1, which ran beside A at another code, so it carries what pulling is left (A's own largest step is 0.37 %). Raising the coarse code to A's code would put ic_mux 1.6 to 1.7 times as high and speed clock_mux up (design review R40), so the pair and the replica must take the slowing in their own bias ratio. That ratio moves the schematic pair and the replica of the lane as well, so it goes in with the replica generated from the extraction, when the lane takes the drawn pair (signoff/pending, bias_ratio).
+
 Lane clock on the redrawn pair at slow
    The redrawn pair of commit 6b5c4a4 was run in the lane at slow with the variant that brought the oscillator rows back on the first drawing: bias diodes of 20 units, a trim of 10 units on a main of 120 in the pair and the replica, and the replica matched to the extraction by layout/replica_match.py. Bench range at slow put A and B within 0.11 % of the replica at code 38, with trim_up at 10.61 % (at least 11). Bench model at slow then failed in its clock path stage with "found 6 sampling edges in a run of 7 bits", but no longer because a ring restarts out of phase. Every first edge after a data edge sits on its run's grid within 0.017 UI, and each run of seven bits gets seven edges about 804 ps apart. The whole grid comes about 150 ps later against the data than on the schematic (first edges 0.604 to 0.691 ns after the delayed data in half rate, against 0.442 to 0.497 ns), so the seventh edge of the first run lands at 6.86 UI, past the stage's window that ends at 6.75 UI. One lane deck (idle28, half rate, benches/lane.py at the codes that the model stage found, coarse 37 and trims 21, 21 and 22) ran without an error at slow on the extraction, with setup and hold margins of 0.646 and 0.257 UI against 0.455 and 0.434 UI on the schematic, a hand-over window of 30 ps before the select against 226 ps, and a restart window of 168 ps against 298 ps. The deck took 342 CPU s on the extraction and 372 CPU s on the schematic in the same conditions, so the extraction does not lengthen CI. The lateness is the part of the restart and ring delays that the data path's copies do not carry yet (design review R37 and R41). None of these cell changes is in the cells.
+
+Bias ratio of the drawn pair
+   Bias diodes of 20 units with a trim of 10 units on a main of 120 left trim_up at 10.61 % at slow on the redrawn pair (bench range at slow). A main of 105 codes, so that trim code t gives 10 (105 + t) units, and bias diodes of 18 units in the pair and the replica gave 11.70 % there, with A, B and a replica matched by layout/replica_match.py within 0.3 % at every corner (bench range at tt, slow and fast on the extraction at commit 3fc4ffb). The extraction slows the rings by a different share at each corner, so no one ratio keeps the coarse code within one of the schematic's everywhere: 18 units put it at 27, 38 and 32 against 31, 39 and 28, and one unit more or less moves one corner five codes off. Each trim code is now a 105th of the main instead of a 148th, so the lowest step grew to 0.53 to 0.61 % (signoff/pending, trim_step).
+
+Tracking nands for the drawn load on r
+   With the new bias the tracking delay on the extraction was 211, 262 and 181 ps at tt, slow and fast against the schematic's 163, 209 and 139 ps (make pair_delay). Starving units beyond about 96 stopped helping (211 ps at 32 units, 194 at 64, 188 at 96 and 128, at tt). A low-threshold clock input and a mode input twice as wide, so that the series stack does not limit the pull-down, brought it to 183, 235 and 144 ps (make pair_delay at commit 3fc4ffb). Most of what is left sits in gate stage one, where r falling pulls g1 up through the restart pmos pair into the 45 fF of wiring on g1.
+
+Select copies in the data path
+   data_delay and clock_mux's delayed select now start from a unit of A's aoi21 and oai21, hold and idle tied inactive, each carrying a quarter of the extracted wiring on stop and run and the gate units of the second gate stage. data_delay's gate stage copy is a unit of g1 switched by those copies, ring input at the ring end's stopped level and restart input high, so a rising data edge takes the same path as A's restart. At slow the copies of stop and run came 22 to 31 ps after the pair's own nets, and 17 to 26 ps with their stacks a quarter wider (bench input_copy at slow on the cells of commit b872b06 and that variant), because the pair's aoi21 is drawn as fingers of 8 um and 6.72 um on shared diffusion. The wider stacks are in the cells.
+
+Data late after the select copies
+   With the copies in, the data came too late: setup and hold margins of 0.310 and 0.506 UI, 79 ps off centre, and a hand-over window of 96 ps before the select at slow (one lane deck, idle28, codes 37, 21, 21, 22, on the cells of commit b872b06). Taking out the centring load of data_delay and giving each starved stage of clock_mux's select an eighth of the extracted wiring of s1a, as the ring stage it copies, put the clock within 23 ps of the centre and the select at least 183 ps from any clock edge at every corner (bench lane at tt, slow and fast on the cells of commit a01077d).
+
+MIM stand-ins followed the capacitor corner
+   The first generated replica carried its loads as MIM capacitors. The kit's MIM moves with its capacitor corner, 34.2, 39.9 and 29.1 fF for a 4 um square at tt, slow and fast, while the extraction holds one set of capacitances at every corner. The replica therefore ran slow at slow and fast at fast against A: the lane's calibration put the coarse code at 22, 45 and 18 and A's trim at 28, 11 and 42, and trim_up fell to 10.04 % at slow (benches lane and range at tt, slow and fast on the cells of commit a01077d). An nfet gate load moves by 1 % over the same corners (charge over a 0 to 1.8 V swing, 6.30, 6.36 and 6.24 fF/um2), so every load to vss is now a gate sized for that charge, and only couplings between two ring nets of the smallest MIM or more stay MIMs.
+
+Replica faster than A by its small couplings
+   The extraction holds 46 fF of couplings between A's ring nets below the smallest MIM (2.64 fF), which the generator moves to vss at both nets. Adjacent ring nets switch in opposite directions, so the pair sees up to twice those couplings and the replica only once. The replica runs 3 to 6 % above A at equal codes, the lane's calibration puts the coarse code at 22, 34 and 22 against the schematic's 31, 39 and 28, and A's trim at 28, 26 and 34 (bench lane at tt, slow and fast on the cells of commit 8607ee1). The trims take the difference, and every range row but trim_step is met (bench range on the same cells).
 
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.

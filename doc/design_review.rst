@@ -246,18 +246,18 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R35
      - The drawn pair runs 17.6 to 23.8 % slower than its schematic at trim 21 (at slow and fast), where the fine trim was sized for 5 % of extraction slowing. The ring nodes carry 12 to 26 fF of wiring each, about half of it beside the devices (gate poly against the contact columns of the tall fingers). Paying for it with smaller input diodes ran every mirror at 1.9 times its current density and left -61 mV of headroom, a coarse range of 700 MHz and a span up of 7.1 % at slow. The wiring on the unstarved gate stages also lowers the slope of frequency against current, which cut the span up at slow from 11.4 to 10.0 %.
      - Serious
-     - Open. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers. Bias diodes of 20 starving units in place of 32 and a trim of 10 units a code on a main of 120 met range_low, range_high, trim_down, trim_up and bias_headroom on the first drawn pair at every corner, with a largest trim step of 0.50 % at fast. They are not in the cells yet, because the lane does not take the extraction (R37). The redrawn pair (fast core in a bias frame, commit da32487) still runs 23.4, 21.2 and 26.5 % below its schematic at tt, slow and fast (make pair_shift at 6b5c4a4), because the ring nets keep about 0.3 to 0.4 fF per um of attached width beside the devices.
+     - Done, but for trim_step. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers, and the redrawn pair still runs 21 to 27 % below its schematic at equal current (make pair_shift at 6b5c4a4). The pair and the replica take that in their bias ratio: bias diodes of 18 units and a trim of 10 units a code on a main of 105 codes (commit 3fc4ffb). On the extraction bench range meets range_low, range_high, trim_down, trim_up and bias_headroom at every corner, with trim_up at 11.95 % at slow, and the lowest trim step grew to 0.53 to 0.61 % (bench range at tt, slow and fast on the cells of commit 8607ee1, signoff/pending, trim_step).
      - make pair_shift prints the shift at each corner. Bench range on the extracted pair, once the lane takes it (rows range_low, range_high, trim_down, trim_up, bias_headroom).
    * - R36
      - A schematic replica does not follow the drawn pair across corners. With the pair's extracted node loads as capacitors to vss it ran 0.5 % below A at tt and 3.3 % below it at slow, because the kit's models are binned by width (the schematic's four-unit devices run 3.4 % slower at slow than one drawn finger of the same width) and the drawn shared drains and series pairs carry less junction. The drift bench saw A and B 3.6 to 5.9 % above the replica at slow and drift_a at 3.8 %.
      - Serious
-     - Open. layout/replica_match.py writes into the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads, with the couplings inside the ring kept as couplings. On the drawn pair A and such a replica agreed within 0.3 % at every corner at 37.5 uA. It is to be run on the extraction that the lane takes.
+     - Done. layout/replica_match.py writes into the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads as kit devices (R42), and CI checks the committed replica against the extraction that it has just made. Couplings between ring nets below the smallest MIM go to vss at both nets, so the replica runs 3 to 6 % above A at equal codes, and the lane's calibration puts A's trim at 28, 26 and 34 at tt, slow and fast (bench lane on the cells of commit 8607ee1, design notes).
      - Benches range (A and B against the replica at the coarse code nearest 625 MHz), trim and drift at every corner on the extracted pair. After any change to the layout or the pair's schematic, layout/replica_match.py must be run again on the new extraction.
    * - R37
      - The drawn pair's restart path is slow at slow. The tracking outputs r_a and r_b carry 50 to 57 fF of wiring against the schematic's 6 fF, 18 fF of it between the two, and the selects, the data inputs and the gate stages 40 to 50 fF each. At slow the clock edge after a data edge comes 280 ps later than on the schematic, the stopped ring restarts out of phase while the preamble toggles every bit, and the clock path stage finds 6 sampling edges in a run of 7. With the capacitance on r_a and r_b cut to an eighth, the same deck restarts on time. With the tracking paths on the axis r_a and r_b fell to 25 fF and the preamble restarted on time, but the clock edge after each later data edge still came 0.27 UI behind the running ring at slow.
      - Serious
-     - Open. The redrawn pair keeps each tracking path beside the gate stage one that it restarts, and each fast net of the core runs once in metal1 with bridged pieces, so r_a and r_b carry 19 fF, run and stop 37 and 38 fF and d_in 46 fF. Its restart delay is 39 to 65 ps shorter than the first drawing's, but still 251 to 261 ps longer than the schematic's, of which 26 to 52 ps sits between d_in and g1, and its tracking delay 56 to 74 ps longer (make pair_delay at 6b5c4a4, design notes). The rest is the slowed ring behind gate stage one, for the bias ratio of R40, and the data path's copies must carry the part before g1 (R41). With bias diodes of 20 units, a trim of 10 on 120 and a matched replica, the redrawn pair restarts in phase at slow, every first edge on its run's grid, but the clock comes about 150 ps later against the data than on the schematic, so bench model's clock path stage still finds 6 sampling edges in a run of 7 and one lane deck at slow has a hold margin of 0.257 UI and a hand-over window of 30 ps (design notes, lane clock on the redrawn pair at slow). Until then the lane simulates the schematic pair.
-     - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair. Listed on signoff/pending as layout_in_lane.
+     - Done. With the bias ratio of R35, tracking nands sized for the drawn load on r (restart 703, 807 and 664 ps and tracking 183, 235 and 144 ps at tt, slow and fast, make pair_delay at commit 3fc4ffb) and the select copies of R41, the lane runs on the extraction at every corner. Half rate keeps setup and hold margins of 0.430 and 0.411 UI at tt, 0.381 and 0.385 UI at slow and 0.468 and 0.440 UI at fast, full rate at least 0.437 UI, with no error (benches lane and lane_full on the cells of commit 8607ee1). CI runs signoff/lane.toml on the extraction.
+     - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair (rows margin_setup, margin_hold, full_rate_margin and the project rows of R38).
 
 Layout plan, R38 to R42
 -----------------------
@@ -276,8 +276,8 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R38
      - A wiring budget in femtofarads cannot be met by routing alone. On the first drawn pair the lightest ring nets (s1a 12 fF, s2a 10 fF) carry about 0.3 fF per um of attached device width, most of it gate poly against the contact columns beside the devices, so g1 (76 um attached) cannot fall below about 25 fF and stop (123 um) is at its floor already.
      - Serious
-     - Open. Bench pair prints each fast net's capacitance and its share per um of attached width (design notes, first drawn pair), and the gates are to be behavioural, held on the extracted lane.
-     - Benches lane and lane_full at every corner on the extraction, with project rows on the clock's centring (within 30 ps) and on the hand-over and restart windows (at least 100 ps). The lane does not take the extraction yet, so these rows are not built (signoff/pending, layout_in_lane).
+     - Done. Bench pair prints each fast net's capacitance and its share per um of attached width (design notes), and the gates are behavioural, held on the extracted lane by project rows. The clock sits 7.3, -1.6 and 11.0 ps from the centre at tt, slow and fast, the hand-over windows are at least 159 ps and the restart windows at least 187 ps in both modes (benches lane and lane_full on the cells of commit 8607ee1).
+     - Benches lane and lane_full at every corner on the extraction, with project rows clock_centring (within 30 ps), handover_before, handover_after and restart_window in both modes (at least 100 ps).
    * - R39
      - The 11 % span up and the 0.35 % step cannot both hold with six trim bits. On the drawn pair d ln f / d ln I is 0.43 at slow and about 0.6 at fast, so a main that reaches 11 % up at slow gives a lowest step of 0.45 to 0.50 % at fast.
      - Serious
@@ -286,18 +286,18 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R40
      - A coarse code raised for the extraction speeds up clock_mux. bias_dac's four outputs are equal, so a code that restores the drawn ring's 18 to 24 % raises ic_mux alike, the full-rate T/4 delay falls to 304 to 328 ps and the select switches 34 to 84 ps early.
      - Serious
-     - Open. The pair and the replica are to take the slowing in their own bias ratio (bias diodes against the input diode), so the coarse code and ic_mux stay where the schematic had them. On the redrawn pair's extraction with the schematic's ratio, bench range picks the schematic's codes 31, 39 and 28 on the replica, where A runs at 480, 494 and 461 MHz, and A would need codes 87, 107 and 92, or 1.6 to 1.7 times the current (make range_extracted at 6b5c4a4). The ratio moves the lane's schematic pair and replica too, so it goes in with the replica generated from the extraction (signoff/pending, bias_ratio).
+     - Done. The pair and the replica take the slowing in their own bias ratio (bias diodes of 18 units against the input diode's 62), and clock_mux's bias takes the same ratio, so its starved stages keep the ring's current density, while its ring segment copy and its select stages carry the drawn ring's wiring as kit loads. With the generated replica the calibration puts the coarse code at 22, 34 and 22 against the schematic's 31, 39 and 28 (design notes), so ic_mux sits lower, not higher, and the hand-over and restart windows keep at least 159 ps in both modes (benches lane and lane_full on the cells of commit 8607ee1).
      - The lane's hand-over and restart windows at every corner, held by project rows, and full_rate_margin. Bench range on the extraction at each corner, with the coarse code against the schematic's.
    * - R41
      - Nothing in the data path copies the select gates. The oai21 and aoi21 that drive run and stop carried 39 and 43 fF on the first pair, and about 60 to 100 ps of the 280 ps that wiring added at slow sits on run and stop, against the 30 ps data-to-clock budget.
      - Serious
-     - Open. Copies of the select gates with their scaled loads in data_delay and in clock_mux's delayed select.
-     - The lane's centring row and margins at every corner on the extraction (rows of the lane on the drawn pair, not built yet).
+     - Done. A unit of A's aoi21 and oai21 with a quarter of the extracted wiring on stop and run starts data_delay's path and each of clock_mux's select paths, and data_delay's gate stage copy is switched by them as A's gate stage is (design notes). The centring load of data_delay is gone, and the clock sits within 11 ps of the centre at every corner (bench lane on the cells of commit 8607ee1).
+     - The lane's clock_centring row and margins at every corner on the extraction. Bench input_copy prints each select copy against the pair's net.
    * - R42
      - Loads that stand for another block's wires would be ideal capacitors the chip never has, and a later layout pass could leave them stale with no row to say so.
      - Serious
-     - Open. The copies' loads are to be kit devices (MOS gate loads or MIM capacitors), written by the replica's generator from the extraction.
-     - A CI check that the committed replica and copy loads equal what the generator writes from the extraction that CI has just made, and the centring row (not built yet).
+     - Done. layout/replica_match.py writes the copies' loads and the replica's as nfet gate loads, and couplings inside the replica's ring as MIMs, from the extraction (design notes on the MIM's capacitor corner). make signoff runs make loads_check first, which extracts the pair again and fails when a committed load differs by more than 1 % or 0.05 fF from what the generator writes, or a device, net or block is missing or extra (tests/test_replica_match.py).
+     - make loads_check in CI, and the clock_centring row.
 
 Minor points of the same reading:
 
