@@ -172,73 +172,285 @@ xcb_r_p clk_rep tap_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as
 
 * extracted loads
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
-xcouple_g1_r_g1_r_pa g1_r g1_r_pa sky130_fd_pr__cap_mim_m3_1 w=1.11 l=1.11 $ 3.17 fF of the pair's wiring
-xcouple_g2_r_g2_r_pa g2_r g2_r_pa sky130_fd_pr__cap_mim_m3_1 w=1.20 l=1.20 $ 3.64 fF of the pair's wiring
-xcouple_nmain_r_pref_r nmain_r pref_r sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09 $ 78.10 fF of the pair's wiring
-xcouple_nmain_r_vbn_r nmain_r vbn_r sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05 $ 9.77 fF of the pair's wiring
-xcouple_pmain_r_vbp_r pmain_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05 $ 9.77 fF of the pair's wiring
-xcouple_pref_r_tn2_r pref_r tn2_r sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 3.15 fF of the pair's wiring
-xcouple_pref_r_tn3_r pref_r tn3_r sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 6.01 fF of the pair's wiring
-xcouple_pref_r_tn4_r pref_r tn4_r sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 12.07 fF of the pair's wiring
-xcouple_pref_r_tn5_r pref_r tn5_r sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 24.02 fF of the pair's wiring
-xcouple_pref_r_vbp_r pref_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=2.51 l=2.51 $ 14.27 fF of the pair's wiring
-xcouple_tn5_r_vbn_r tn5_r vbn_r sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ 3.29 fF of the pair's wiring
-xcouple_tp5_r_vbp_r tp5_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ 3.29 fF of the pair's wiring
-xcouple_vbn_r_vbp_r vbn_r vbp_r sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 $ 30.00 fF of the pair's wiring
-xload_clk_rep vss clk_rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.88 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.62 fF of the pair's wiring
-xload_end_r vss end_r vss vss sky130_fd_pr__nfet_01v8 w=0.50 l=5.00 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 15.70 fF of the pair's wiring
-xload_g1_r vss g1_r vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=5.00 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ 41.99 fF of the pair's wiring
-xload_g1_r_na vss g1_r_na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4.62 fF of the pair's wiring
-xload_g1_r_nr0 vss g1_r_nr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.06 fF of the pair's wiring
-xload_g1_r_pa vss g1_r_pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.33 fF of the pair's wiring
-xload_g1_r_pr0 vss g1_r_pr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.53 fF of the pair's wiring
-xload_g2_r vss g2_r vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=5.00 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 $ 18.53 fF of the pair's wiring
-xload_g2_r_na vss g2_r_na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.67 fF of the pair's wiring
-xload_g2_r_nr0 vss g2_r_nr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.06 fF of the pair's wiring
-xload_g2_r_pa vss g2_r_pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.00 fF of the pair's wiring
-xload_g2_r_pr0 vss g2_r_pr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.76 fF of the pair's wiring
-xload_nmain_r vss nmain_r vss vss sky130_fd_pr__nfet_01v8 w=1.90 l=5.00 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 59.93 fF of the pair's wiring
-xload_pmain_r vss pmain_r vss vss sky130_fd_pr__nfet_01v8 w=3.79 l=5.00 ad=1.099 as=1.099 pd=8.16 ps=8.16 $ 119.50 fF of the pair's wiring
-xload_pref_r vss pref_r vss vss sky130_fd_pr__nfet_01v8 w=6.38 l=5.00 ad=1.85 as=1.85 pd=13.34 ps=13.34 $ 200.96 fF of the pair's wiring
-xload_s1_r vss s1_r vss vss sky130_fd_pr__nfet_01v8 w=0.70 l=5.00 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 22.19 fF of the pair's wiring
-xload_s1a_r vss s1a_r vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=5.00 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ 14.38 fF of the pair's wiring
-xload_s1a_r_tn vss s1a_r_tn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.82 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.46 fF of the pair's wiring
-xload_s1a_r_tp vss s1a_r_tp vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=5.00 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ 14.93 fF of the pair's wiring
-xload_s1b_r_tn vss s1b_r_tn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.90 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12.96 fF of the pair's wiring
-xload_s1b_r_tp vss s1b_r_tp vss vss sky130_fd_pr__nfet_01v8 w=0.80 l=5.00 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 25.07 fF of the pair's wiring
-xload_s2_r vss s2_r vss vss sky130_fd_pr__nfet_01v8 w=0.50 l=5.00 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 15.88 fF of the pair's wiring
-xload_s2a_r vss s2a_r vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=5.00 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ 13.47 fF of the pair's wiring
-xload_s2a_r_tn vss s2a_r_tn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.43 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.43 fF of the pair's wiring
-xload_s2a_r_tp vss s2a_r_tp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.89 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12.93 fF of the pair's wiring
-xload_s2b_r_tn vss s2b_r_tn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12.01 fF of the pair's wiring
-xload_s2b_r_tp vss s2b_r_tp vss vss sky130_fd_pr__nfet_01v8 w=0.81 l=5.00 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ 25.42 fF of the pair's wiring
-xload_t0_r vss t0_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.98 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.90 fF of the pair's wiring
-xload_t1_r vss t1_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.97 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.85 fF of the pair's wiring
-xload_t2_r vss t2_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.98 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.90 fF of the pair's wiring
-xload_t3_r vss t3_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.93 fF of the pair's wiring
-xload_t4_r vss t4_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.93 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.76 fF of the pair's wiring
-xload_t5_r vss t5_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.11 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8.24 fF of the pair's wiring
-xload_tap_r vss tap_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.28 fF of the pair's wiring
-xload_tb0_r vss tb0_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.43 fF of the pair's wiring
-xload_tb1_r vss tb1_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.26 fF of the pair's wiring
-xload_tb2_r vss tb2_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.41 fF of the pair's wiring
-xload_tb3_r vss tb3_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.18 fF of the pair's wiring
-xload_tb4_r vss tb4_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.51 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.30 fF of the pair's wiring
-xload_tb5_r vss tb5_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.75 fF of the pair's wiring
-xload_tn0_r vss tn0_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.47 fF of the pair's wiring
-xload_tn1_r vss tn1_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.80 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 7.42 fF of the pair's wiring
-xload_tn2_r vss tn2_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8.49 fF of the pair's wiring
-xload_tn3_r vss tn3_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.99 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 13.22 fF of the pair's wiring
-xload_tn4_r vss tn4_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.67 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12.36 fF of the pair's wiring
-xload_tn5_r vss tn5_r vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=5.00 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 $ 24.86 fF of the pair's wiring
-xload_tp0_r vss tp0_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.95 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.15 fF of the pair's wiring
-xload_tp1_r vss tp1_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.61 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.91 fF of the pair's wiring
-xload_tp2_r vss tp2_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.96 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.47 fF of the pair's wiring
-xload_tp3_r vss tp3_r vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=5.00 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ 17.49 fF of the pair's wiring
-xload_tp4_r vss tp4_r vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=5.00 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ 21.50 fF of the pair's wiring
-xload_tp5_r vss tp5_r vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=5.00 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 $ 43.15 fF of the pair's wiring
-xload_vbn_r vss vbn_r vss vss sky130_fd_pr__nfet_01v8 w=4.34 l=5.00 ad=1.259 as=1.259 pd=9.26 ps=9.26 $ 136.60 fF of the pair's wiring
-xload_vbp_r vss vbp_r vss vss sky130_fd_pr__nfet_01v8 w=4.76 l=5.00 ad=1.38 as=1.38 pd=10.1 ps=10.1 $ 150.08 fF of the pair's wiring
+cw_clk_rep_g2_r clk_rep g2_r 0.0528f
+cw_clk_rep_s1_r clk_rep s1_r 0.1342f
+cw_clk_rep_s2a_r clk_rep s2a_r 0.0561f
+cw_clk_rep_s2a_r_tn clk_rep s2a_r_tn 0.0535f
+cw_clk_rep_s2a_r_tp clk_rep s2a_r_tp 0.0741f
+cw_clk_rep_tap_r clk_rep tap_r 0.2919f
+cw_clk_rep_vbp_r clk_rep vbp_r 0.1109f
+cw_clk_rep_vdd clk_rep vdd 2.8432f
+cw_clk_rep_vss clk_rep vss 3.9898f
+cw_end_r_g1_r end_r g1_r 1.2334f
+cw_end_r_g1_r_na end_r g1_r_na 0.4398f
+cw_end_r_g1_r_pa end_r g1_r_pa 0.5374f
+cw_end_r_s1a_r end_r s1a_r 0.6208f
+cw_end_r_s1a_r_tn end_r s1a_r_tn 0.1805f
+cw_end_r_s1a_r_tp end_r s1a_r_tp 0.2125f
+cw_end_r_s2_r end_r s2_r 1.2811f
+cw_end_r_vbn_r end_r vbn_r 0.2268f
+cw_end_r_vbp_r end_r vbp_r 0.2040f
+cw_end_r_vdd end_r vdd 4.2912f
+cw_end_r_vss end_r vss 6.4615f
+cw_g1_r_g1_r_na g1_r g1_r_na 0.9018f
+cw_g1_r_g1_r_pa g1_r g1_r_pa 3.1695f
+cw_g1_r_g1_r_pr0 g1_r g1_r_pr0 2.0478f
+cw_g1_r_s1a_r g1_r s1a_r 0.8558f
+cw_g1_r_s1a_r_tn g1_r s1a_r_tn 0.7623f
+cw_g1_r_s1a_r_tp g1_r s1a_r_tp 1.2399f
+cw_g1_r_vbn_r g1_r vbn_r 0.3724f
+cw_g1_r_vbp_r g1_r vbp_r 0.3826f
+cw_g1_r_vdd g1_r vdd 3.5349f
+cw_g1_r_vss g1_r vss 30.6186f
+cw_g1_r_na_s1a_r_tn g1_r_na s1a_r_tn 0.1013f
+cw_g1_r_na_vbn_r g1_r_na vbn_r 0.0875f
+cw_g1_r_na_vdd g1_r_na vdd 0.0814f
+cw_g1_r_na_vss g1_r_na vss 3.0047f
+cw_g1_r_pa_vbp_r g1_r_pa vbp_r 0.1746f
+cw_g1_r_pa_vdd g1_r_pa vdd 2.8262f
+cw_g1_r_pa_vss g1_r_pa vss 2.7368f
+cw_g1_r_pr0_vbp_r g1_r_pr0 vbp_r 0.1261f
+cw_g1_r_pr0_vdd g1_r_pr0 vdd 1.7765f
+cw_g1_r_pr0_vss g1_r_pr0 vss 2.5755f
+cw_g2_r_g2_r_na g2_r g2_r_na 1.0626f
+cw_g2_r_g2_r_pa g2_r g2_r_pa 3.6412f
+cw_g2_r_g2_r_pr0 g2_r g2_r_pr0 1.9430f
+cw_g2_r_s1_r g2_r s1_r 1.0690f
+cw_g2_r_s2a_r g2_r s2a_r 1.8338f
+cw_g2_r_s2a_r_tn g2_r s2a_r_tn 0.5491f
+cw_g2_r_s2a_r_tp g2_r s2a_r_tp 0.4496f
+cw_g2_r_vbn_r g2_r vbn_r 0.2021f
+cw_g2_r_vbp_r g2_r vbp_r 0.4478f
+cw_g2_r_vdd g2_r vdd 3.0326f
+cw_g2_r_vss g2_r vss 7.8288f
+cw_g2_r_na_s1_r g2_r_na s1_r 0.3898f
+cw_g2_r_na_vdd g2_r_na vdd 0.0814f
+cw_g2_r_na_vss g2_r_na vss 2.1261f
+cw_g2_r_pa_s1_r g2_r_pa s1_r 1.2058f
+cw_g2_r_pa_s2a_r g2_r_pa s2a_r 0.1630f
+cw_g2_r_pa_vbp_r g2_r_pa vbp_r 0.1787f
+cw_g2_r_pa_vdd g2_r_pa vdd 2.7860f
+cw_g2_r_pa_vss g2_r_pa vss 2.6568f
+cw_g2_r_pr0_s1_r g2_r_pr0 s1_r 0.1337f
+cw_g2_r_pr0_s2a_r g2_r_pr0 s2a_r 0.2393f
+cw_g2_r_pr0_vbp_r g2_r_pr0 vbp_r 0.1901f
+cw_g2_r_pr0_vdd g2_r_pr0 vdd 1.8151f
+cw_g2_r_pr0_vss g2_r_pr0 vss 2.4237f
+cw_nmain_r_pref_r nmain_r pref_r 78.1013f
+cw_nmain_r_vbn_r nmain_r vbn_r 9.7696f
+cw_nmain_r_vdd nmain_r vdd 59.5432f
+cw_nmain_r_vss nmain_r vss 0.3884f
+cw_pmain_r_vbp_r pmain_r vbp_r 9.7696f
+cw_pmain_r_vdd pmain_r vdd 1.3532f
+cw_pmain_r_vss pmain_r vss 118.1472f
+cw_pref_r_t0_r pref_r t0_r 0.6917f
+cw_pref_r_t1_r pref_r t1_r 0.3971f
+cw_pref_r_t2_r pref_r t2_r 0.1432f
+cw_pref_r_t3_r pref_r t3_r 0.1718f
+cw_pref_r_t4_r pref_r t4_r 0.1790f
+cw_pref_r_t5_r pref_r t5_r 0.1792f
+cw_pref_r_tb0_r pref_r tb0_r 0.2853f
+cw_pref_r_tb1_r pref_r tb1_r 0.1982f
+cw_pref_r_tb2_r pref_r tb2_r 0.1730f
+cw_pref_r_tb3_r pref_r tb3_r 0.1875f
+cw_pref_r_tb4_r pref_r tb4_r 0.1696f
+cw_pref_r_tb5_r pref_r tb5_r 0.1620f
+cw_pref_r_tn0_r pref_r tn0_r 1.0070f
+cw_pref_r_tn1_r pref_r tn1_r 1.7180f
+cw_pref_r_tn2_r pref_r tn2_r 3.1517f
+cw_pref_r_tn3_r pref_r tn3_r 6.0143f
+cw_pref_r_tn4_r pref_r tn4_r 12.0733f
+cw_pref_r_tn5_r pref_r tn5_r 24.0176f
+cw_pref_r_vbn_r pref_r vbn_r 2.5540f
+cw_pref_r_vbp_r pref_r vbp_r 14.2741f
+cw_pref_r_vdd pref_r vdd 156.0400f
+cw_pref_r_vss pref_r vss 36.6994f
+cw_s1_r_s1a_r s1_r s1a_r 0.9598f
+cw_s1_r_s1b_r_tn s1_r s1b_r_tn 1.5250f
+cw_s1_r_s1b_r_tp s1_r s1b_r_tp 1.9370f
+cw_s1_r_s2_r s1_r s2_r 0.6428f
+cw_s1_r_s2a_r s1_r s2a_r 1.3588f
+cw_s1_r_s2a_r_tp s1_r s2a_r_tp 0.0746f
+cw_s1_r_s2b_r_tp s1_r s2b_r_tp 0.2947f
+cw_s1_r_tap_r s1_r tap_r 0.6707f
+cw_s1_r_vbn_r s1_r vbn_r 0.2325f
+cw_s1_r_vbp_r s1_r vbp_r 0.4812f
+cw_s1_r_vdd s1_r vdd 2.7387f
+cw_s1_r_vss s1_r vss 8.3329f
+cw_s1a_r_s1a_r_tn s1a_r s1a_r_tn 1.0313f
+cw_s1a_r_s1a_r_tp s1a_r s1a_r_tp 1.3119f
+cw_s1a_r_s1b_r_tn s1a_r s1b_r_tn 0.5246f
+cw_s1a_r_s1b_r_tp s1a_r s1b_r_tp 1.3781f
+cw_s1a_r_s2_r s1a_r s2_r 1.2936f
+cw_s1a_r_vbn_r s1a_r vbn_r 0.2697f
+cw_s1a_r_vbp_r s1a_r vbp_r 0.4781f
+cw_s1a_r_vdd s1a_r vdd 2.0384f
+cw_s1a_r_vss s1a_r vss 3.5497f
+cw_s1a_r_tn_vbn_r s1a_r_tn vbn_r 0.6382f
+cw_s1a_r_tn_vdd s1a_r_tn vdd 0.1148f
+cw_s1a_r_tn_vss s1a_r_tn vss 4.6062f
+cw_s1a_r_tp_vbp_r s1a_r_tp vbp_r 0.8248f
+cw_s1a_r_tp_vdd s1a_r_tp vdd 10.6891f
+cw_s1a_r_tp_vss s1a_r_tp vss 0.6213f
+cw_s1b_r_tn_s2_r s1b_r_tn s2_r 0.3272f
+cw_s1b_r_tn_s2b_r_tn s1b_r_tn s2b_r_tn 0.0530f
+cw_s1b_r_tn_vbn_r s1b_r_tn vbn_r 0.9148f
+cw_s1b_r_tn_vbp_r s1b_r_tn vbp_r 0.1214f
+cw_s1b_r_tn_vdd s1b_r_tn vdd 0.1279f
+cw_s1b_r_tn_vss s1b_r_tn vss 9.3630f
+cw_s1b_r_tp_s2_r s1b_r_tp s2_r 0.1201f
+cw_s1b_r_tp_vbp_r s1b_r_tp vbp_r 1.6281f
+cw_s1b_r_tp_vdd s1b_r_tp vdd 19.3346f
+cw_s1b_r_tp_vss s1b_r_tp vss 0.6652f
+cw_s2_r_s2a_r s2_r s2a_r 0.4606f
+cw_s2_r_s2b_r_tn s2_r s2b_r_tn 1.2458f
+cw_s2_r_s2b_r_tp s2_r s2b_r_tp 2.3298f
+cw_s2_r_vbn_r s2_r vbn_r 0.3274f
+cw_s2_r_vbp_r s2_r vbp_r 0.2729f
+cw_s2_r_vdd s2_r vdd 2.4842f
+cw_s2_r_vss s2_r vss 5.0739f
+cw_s2a_r_s2a_r_tn s2a_r s2a_r_tn 0.9472f
+cw_s2a_r_s2a_r_tp s2a_r s2a_r_tp 0.9289f
+cw_s2a_r_s2b_r_tn s2a_r s2b_r_tn 0.3736f
+cw_s2a_r_s2b_r_tp s2a_r s2b_r_tp 1.0741f
+cw_s2a_r_tap_r s2a_r tap_r 0.1095f
+cw_s2a_r_vbn_r s2a_r vbn_r 0.2679f
+cw_s2a_r_vbp_r s2a_r vbp_r 0.4442f
+cw_s2a_r_vdd s2a_r vdd 2.1324f
+cw_s2a_r_vss s2a_r vss 3.0691f
+cw_s2a_r_tn_vbn_r s2a_r_tn vbn_r 0.4280f
+cw_s2a_r_tn_vdd s2a_r_tn vdd 0.1221f
+cw_s2a_r_tn_vss s2a_r_tn vss 4.3245f
+cw_s2a_r_tp_vbp_r s2a_r_tp vbp_r 0.5302f
+cw_s2a_r_tp_vdd s2a_r_tp vdd 10.8335f
+cw_s2b_r_tn_vbn_r s2b_r_tn vbn_r 0.6943f
+cw_s2b_r_tn_vdd s2b_r_tn vdd 0.1189f
+cw_s2b_r_tn_vss s2b_r_tn vss 9.4831f
+cw_s2b_r_tp_vbp_r s2b_r_tp vbp_r 1.6766f
+cw_s2b_r_tp_vdd s2b_r_tp vdd 19.3629f
+cw_s2b_r_tp_vss s2b_r_tp vss 0.6663f
+cw_t0_r_tb0_r t0_r tb0_r 1.7699f
+cw_t0_r_tn0_r t0_r tn0_r 0.3744f
+cw_t0_r_tp0_r t0_r tp0_r 0.6577f
+cw_t0_r_vbn_r t0_r vbn_r 0.8351f
+cw_t0_r_vbp_r t0_r vbp_r 0.4456f
+cw_t0_r_vdd t0_r vdd 0.6595f
+cw_t0_r_vss t0_r vss 2.4194f
+cw_t1_r_tb1_r t1_r tb1_r 1.7350f
+cw_t1_r_tn1_r t1_r tn1_r 0.3743f
+cw_t1_r_tp1_r t1_r tp1_r 0.6578f
+cw_t1_r_vbn_r t1_r vbn_r 0.7300f
+cw_t1_r_vbp_r t1_r vbp_r 0.8439f
+cw_t1_r_vdd t1_r vdd 0.7037f
+cw_t1_r_vss t1_r vss 2.3175f
+cw_t2_r_tb2_r t2_r tb2_r 1.7350f
+cw_t2_r_tn2_r t2_r tn2_r 0.3742f
+cw_t2_r_tp2_r t2_r tp2_r 0.6576f
+cw_t2_r_vbn_r t2_r vbn_r 0.8457f
+cw_t2_r_vbp_r t2_r vbp_r 0.8967f
+cw_t2_r_vdd t2_r vdd 0.7038f
+cw_t2_r_vss t2_r vss 2.4408f
+cw_t3_r_tb3_r t3_r tb3_r 1.8319f
+cw_t3_r_tn3_r t3_r tn3_r 0.3739f
+cw_t3_r_tp3_r t3_r tp3_r 0.6575f
+cw_t3_r_vbn_r t3_r vbn_r 0.7305f
+cw_t3_r_vbp_r t3_r vbp_r 1.0090f
+cw_t3_r_vdd t3_r vdd 0.6649f
+cw_t3_r_vss t3_r vss 2.3921f
+cw_t4_r_tb4_r t4_r tb4_r 1.6943f
+cw_t4_r_tn4_r t4_r tn4_r 0.4118f
+cw_t4_r_tp4_r t4_r tp4_r 0.4282f
+cw_t4_r_vbn_r t4_r vbn_r 0.3722f
+cw_t4_r_vbp_r t4_r vbp_r 0.9617f
+cw_t4_r_vdd t4_r vdd 0.8132f
+cw_t4_r_vss t4_r vss 2.8263f
+cw_t5_r_tb5_r t5_r tb5_r 1.6943f
+cw_t5_r_tn5_r t5_r tn5_r 0.5518f
+cw_t5_r_tp5_r t5_r tp5_r 0.5682f
+cw_t5_r_vbn_r t5_r vbn_r 0.4231f
+cw_t5_r_vbp_r t5_r vbp_r 0.9779f
+cw_t5_r_vdd t5_r vdd 0.7931f
+cw_t5_r_vss t5_r vss 3.0157f
+cw_tap_r_vdd tap_r vdd 2.0317f
+cw_tap_r_vss tap_r vss 3.0628f
+cw_tb0_r_tn0_r tb0_r tn0_r 0.6596f
+cw_tb0_r_tp0_r tb0_r tp0_r 0.3756f
+cw_tb0_r_vbn_r tb0_r vbn_r 0.8145f
+cw_tb0_r_vbp_r tb0_r vbp_r 0.7338f
+cw_tb0_r_vdd tb0_r vdd 1.0977f
+cw_tb0_r_vss tb0_r vss 3.6677f
+cw_tb1_r_tn1_r tb1_r tn1_r 0.6595f
+cw_tb1_r_tp1_r tb1_r tp1_r 0.3756f
+cw_tb1_r_vbn_r tb1_r vbn_r 0.8020f
+cw_tb1_r_vbp_r tb1_r vbp_r 0.7219f
+cw_tb1_r_vdd tb1_r vdd 1.1002f
+cw_tb1_r_vss tb1_r vss 3.6212f
+cw_tb2_r_tn2_r tb2_r tn2_r 0.6592f
+cw_tb2_r_tp2_r tb2_r tp2_r 0.3754f
+cw_tb2_r_vbn_r tb2_r vbn_r 0.9193f
+cw_tb2_r_vbp_r tb2_r vbp_r 0.7968f
+cw_tb2_r_vdd tb2_r vdd 1.1001f
+cw_tb2_r_vss tb2_r vss 3.6079f
+cw_tb3_r_tn3_r tb3_r tn3_r 0.6589f
+cw_tb3_r_tp3_r tb3_r tp3_r 0.3751f
+cw_tb3_r_vbn_r tb3_r vbn_r 0.9059f
+cw_tb3_r_vbp_r tb3_r vbp_r 0.7645f
+cw_tb3_r_vdd tb3_r vdd 1.3171f
+cw_tb3_r_vss tb3_r vss 4.0914f
+cw_tb4_r_tn4_r tb4_r tn4_r 0.4423f
+cw_tb4_r_tp4_r tb4_r tp4_r 0.4131f
+cw_tb4_r_vbn_r tb4_r vbn_r 0.9198f
+cw_tb4_r_vbp_r tb4_r vbp_r 0.3352f
+cw_tb4_r_vdd tb4_r vdd 1.3116f
+cw_tb4_r_vss tb4_r vss 3.9804f
+cw_tb5_r_tn5_r tb5_r tn5_r 0.5823f
+cw_tb5_r_tp5_r tb5_r tp5_r 0.5530f
+cw_tb5_r_vbn_r tb5_r vbn_r 0.9352f
+cw_tb5_r_vbp_r tb5_r vbp_r 0.3853f
+cw_tb5_r_vdd tb5_r vdd 1.4129f
+cw_tb5_r_vss tb5_r vss 4.0234f
+cw_tn0_r_vbn_r tn0_r vbn_r 0.8608f
+cw_tn0_r_vdd tn0_r vdd 1.4661f
+cw_tn0_r_vss tn0_r vss 1.0914f
+cw_tn1_r_vbn_r tn1_r vbn_r 0.8606f
+cw_tn1_r_vdd tn1_r vdd 2.7349f
+cw_tn1_r_vss tn1_r vss 1.0605f
+cw_tn2_r_vbn_r tn2_r vbn_r 0.9820f
+cw_tn2_r_vbp_r tn2_r vbp_r 0.2201f
+cw_tn2_r_vdd tn2_r vdd 5.3157f
+cw_tn2_r_vss tn2_r vss 0.9349f
+cw_tn3_r_vbn_r tn3_r vbn_r 0.8603f
+cw_tn3_r_vdd tn3_r vdd 10.4375f
+cw_tn3_r_vss tn3_r vss 0.8761f
+cw_tn4_r_vbn_r tn4_r vbn_r 0.9581f
+cw_tn4_r_vdd tn4_r vdd 9.3645f
+cw_tn4_r_vss tn4_r vss 1.1721f
+cw_tn5_r_vbn_r tn5_r vbn_r 3.2929f
+cw_tn5_r_vdd tn5_r vdd 20.3535f
+cw_tn5_r_vss tn5_r vss 3.3654f
+cw_tp0_r_vbp_r tp0_r vbp_r 0.8608f
+cw_tp0_r_vdd tp0_r vdd 0.6156f
+cw_tp0_r_vss tp0_r vss 2.6286f
+cw_tp1_r_vbp_r tp1_r vbp_r 0.8606f
+cw_tp1_r_vdd tp1_r vdd 0.6155f
+cw_tp1_r_vss tp1_r vss 4.3904f
+cw_tp2_r_vbp_r tp2_r vbp_r 0.8619f
+cw_tp2_r_vdd tp2_r vdd 0.6155f
+cw_tp2_r_vss tp2_r vss 7.9484f
+cw_tp3_r_vbp_r tp3_r vbp_r 0.8603f
+cw_tp3_r_vdd tp3_r vdd 0.6154f
+cw_tp3_r_vss tp3_r vss 14.9723f
+cw_tp4_r_vbp_r tp4_r vbp_r 0.9581f
+cw_tp4_r_vdd tp4_r vdd 0.9037f
+cw_tp4_r_vss tp4_r vss 18.7846f
+cw_tp5_r_vbp_r tp5_r vbp_r 3.2929f
+cw_tp5_r_vdd tp5_r vdd 3.3024f
+cw_tp5_r_vss tp5_r vss 38.7207f
+cw_vbn_r_vbp_r vbn_r vbp_r 30.0019f
+cw_vbn_r_vdd vbn_r vdd 10.8395f
+cw_vbn_r_vss vbn_r vss 104.7504f
+cw_vbp_r_vdd vbp_r vdd 74.5576f
+cw_vbp_r_vss vbp_r vss 53.6838f
 * end of extracted loads
 
 .ends replica_osc

@@ -52,11 +52,14 @@ MIM_PERIMETER = 0.19e-15
 MIM_GROWTH = -0.025 + 0.0
 MIM_SIDE = 1.0
 
-# Gate charge per area over a full swing, 0 to 1.8 V on w=0.42 l=5 at tt in ngspice.
-# It moves by 1 % between the slow and fast corners, where a MIM moves by 16 %
-# with the kit's capacitor corner while the extraction keeps one set, so every
-# load to vss is a gate and only couplings are MIMs.
-GATE_AREA = 6.30e-15
+# Gate charge over a full swing, 0 to 1.8 V, fitted on w=0.42 gates from l=0.23 to
+# 5 um at tt in ngspice as an area term and an edge term per um of width.
+# A load of the smallest MIM or more is a MIM, because a gate's charge moves with
+# supply and temperature while the extraction's capacitances do not, which made A
+# drift against the replica by 2 to 4 % in the drift bench. Gates take the loads
+# below the smallest MIM.
+GATE_AREA = 6.25e-15
+GATE_EDGE = 0.27e-15
 GATE_MODEL = "sky130_fd_pr__nfet_01v8"
 GATE_WIDTH = 0.42
 GATE_LENGTH = 0.15
@@ -103,7 +106,7 @@ def mim_farads(width, length):
 
 
 def gate_farads(width, length):
-    return GATE_AREA * width * length
+    return GATE_AREA * width * length + GATE_EDGE * width
 
 
 SMALLEST_MIM = mim_farads(MIM_SIDE, MIM_SIDE)
@@ -117,28 +120,50 @@ def mim_side(farads):
 
 def gate_size(farads):
     """Width and length (um) of the nfet gate load for farads: narrow up to GATE_LONGEST, then wider."""
-    if farads <= GATE_AREA * GATE_WIDTH * GATE_LONGEST:
-        return GATE_WIDTH, max(GATE_LENGTH, round(farads / (GATE_AREA * GATE_WIDTH), 2))
-    return round(farads / (GATE_AREA * GATE_LONGEST), 2), GATE_LONGEST
+    if farads <= gate_farads(GATE_WIDTH, GATE_LONGEST):
+        length = (farads - GATE_EDGE * GATE_WIDTH) / (GATE_AREA * GATE_WIDTH)
+        return GATE_WIDTH, max(GATE_LENGTH, round(length, 2))
+    return round(farads / (GATE_AREA * GATE_LONGEST + GATE_EDGE), 2), GATE_LONGEST
 
 
 def kit_device(name, first, second, farads):
     """One kit device line standing for farads between two nets.
 
-    A load to vss is an nfet gate on the first net. A coupling between two
-    other nets is a square MIM, top plate on the first net, and must be at
-    least the smallest MIM.
+    A load of the smallest MIM or more is a square MIM, top plate on the
+    first net. A smaller one is an nfet gate on the first net, so its other
+    net must be vss.
     """
     comment = f"$ {farads / FF:.2f} fF of the pair's wiring"
-    if second != "vss":
-        if farads < SMALLEST_MIM:
-            raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
+    if farads >= SMALLEST_MIM:
         side = mim_side(farads)
         return f"{name} {first} {second} {MIM_MODEL} w={side:.2f} l={side:.2f} {comment}"
+    if second != "vss":
+        raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
     width, length = gate_size(farads)
     junction = f"ad={DIFFUSION * width:.4g} as={DIFFUSION * width:.4g} " \
                f"pd={2 * (width + DIFFUSION):.4g} ps={2 * (width + DIFFUSION):.4g}"
     return f"{name} vss {first} vss vss {GATE_MODEL} w={width:.2f} l={length:.2f} {junction} {comment}"
+
+
+def wire_load(name, first, second, farads):
+    """A wire load line of the replica, in fF."""
+    return f"{name} {first} {second} {farads / FF:.4f}f"
+
+
+def block_line_load(line, wires):
+    """(name, net pair, farads) of a block line; wire loads only where wires is true."""
+    words = line.split("$")[0].split()
+    if words and words[0][0] in "cC":
+        if not wires:
+            raise LoadError(f"{words[0]}: an ideal capacitor where only kit devices may stand: {line.strip()}")
+        if len(words) != 4 or words[1] == words[2]:
+            raise LoadError(f"unreadable line: {line.strip()}")
+        try:
+            farads = number(words[3])
+        except ValueError as error:
+            raise LoadError(f"unreadable line: {line.strip()}") from error
+        return words[0], tuple(sorted(words[1:3])), farads
+    return device_load(line)
 
 
 def device_load(line):
@@ -182,7 +207,7 @@ def device_lines(plan):
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise LoadError(f"device names used twice: {', '.join(repeated)}")
-    return [kit_device(*row) for row in plan]
+    return [wire_load(*row) if row[0].startswith("c") else kit_device(*row) for row in plan]
 
 
 def grounded_plan(prefix, grounded, dropped):
@@ -222,23 +247,22 @@ def replica_loads(found, nets):
 
 
 def replica_plan(loads, dropped):
-    """Kit devices for the replica's loads.
+    """The replica's own wire loads, one capacitor for each net pair.
 
-    A coupling of the smallest MIM or more stays a MIM between its nets. A
-    smaller one goes to vss at both of its nets, and so do the loads to vdd,
-    so each net gets one device to vss.
+    The replica stands for A drawn again, so A's extracted wiring is its own
+    wiring, written as wire loads like any cell's, couplings kept. Kit
+    devices in their place moved the replica against A with supply and
+    temperature (design notes), so only the copies' loads are kit devices.
     """
-    grounded, couplings = {}, []
+    plan = []
     for (first, second), value in sorted(loads.items()):
-        if first in SUPPLIES or second in SUPPLIES:
-            net = second if first in SUPPLIES else first
-            grounded[net] = grounded.get(net, 0.0) + value
-        elif value >= SMALLEST_MIM:
-            couplings.append((f"xcouple_{first}_{second}", first, second, value))
-        else:
+        if value < SMALLEST_LOAD:
             for net in (first, second):
-                grounded[net] = grounded.get(net, 0.0) + value
-    return couplings + grounded_plan("xload_", grounded, dropped)
+                if net not in SUPPLIES:
+                    dropped[net] = dropped.get(net, 0.0) + value
+            continue
+        plan.append((f"cw_{first}_{second}", first, second, value))
+    return plan
 
 
 def replica_net(net):
@@ -379,13 +403,16 @@ def block_text(text, begin, end, path, devices, source):
 
 
 def block_loads(lines, path):
-    """Devices of a block and the farads on each net pair, every line read."""
+    """Devices of a block and the farads on each net pair, every line read.
+
+    Only the replica's block may hold wire loads.
+    """
     names, loads = [], {}
     for line in lines:
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         try:
-            name, key, farads = device_load(line)
+            name, key, farads = block_line_load(line, Path(path).name == REPLICA)
         except LoadError as error:
             raise LoadError(f"{path}: {error}") from error
         names.append(name)

@@ -30,8 +30,8 @@ TT_PARAMETERS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc
 
 def test_numbers_take_their_suffix():
     assert replica_match.number("1.31126k") == pytest.approx(1311.26)
-    assert replica_match.number("3.36711f") == pytest.approx(3.36711e-15)
-    assert replica_match.number("4.1426e-16") == pytest.approx(4.1426e-16)
+    assert replica_match.number("3.36711f") == pytest.approx(3.36711e-15, rel=1e-6, abs=0)
+    assert replica_match.number("4.1426e-16") == pytest.approx(4.1426e-16, rel=1e-6, abs=0)
     assert replica_match.number("2meg") == pytest.approx(2e6)
     with pytest.raises(ValueError):
         replica_match.number("12 fF")
@@ -55,8 +55,8 @@ def test_loads_keep_couplings_inside_the_ring():
     found = [("g1_a", "g1_a_pa", 2 * FF), ("g1_a", "vdd", 1 * FF), ("run_a", "g1_a", 0.5 * FF),
              ("g1_b", "vss", 5 * FF), ("g1_a", "g1_b", 3 * FF)]
     loads = replica_match.replica_loads(found, nets)
-    assert loads == {("g1_r", "g1_r_pa"): pytest.approx(2 * FF), ("g1_r", "vdd"): pytest.approx(1 * FF),
-                     ("g1_r", "vss"): pytest.approx(3.5 * FF)}
+    assert loads == {("g1_r", "g1_r_pa"): pytest.approx(2 * FF, rel=1e-6, abs=0), ("g1_r", "vdd"): pytest.approx(1 * FF, rel=1e-6, abs=0),
+                     ("g1_r", "vss"): pytest.approx(3.5 * FF, rel=1e-6, abs=0)}
     swapped = [(second, first, value) for first, second, value in found]
     assert replica_match.replica_loads(swapped, nets) == loads
 
@@ -67,15 +67,15 @@ def test_copy_loads_take_either_order():
     plans = replica_match.copy_plans(found, COPIES, {})
     assert plans == replica_match.copy_plans(swapped, COPIES, {})
     loads = {net: farads for _, net, _, farads in plans["copy_cell.spice"]}
-    assert loads == {"d_in": pytest.approx(2.5 * FF), "db_in": pytest.approx(0.75 * FF),
-                     "g1_c": pytest.approx(13.5 * FF)}
+    assert loads == {"d_in": pytest.approx(2.5 * FF, rel=1e-6, abs=0), "db_in": pytest.approx(0.75 * FF, rel=1e-6, abs=0),
+                     "g1_c": pytest.approx(13.5 * FF, rel=1e-6, abs=0)}
 
 
 def test_capacitor_lines_must_read(tmp_path):
     good = tmp_path / "good.spice"
     good.write_text("* title\nC1 g1_a vss 2.5f\nC2 g1_a g1_a_pa 1e-15\n")
-    assert replica_match.capacitors(good) == [("g1_a", "vss", pytest.approx(2.5e-15)),
-                                              ("g1_a", "g1_a_pa", pytest.approx(1e-15))]
+    assert replica_match.capacitors(good) == [("g1_a", "vss", pytest.approx(2.5e-15, rel=1e-6, abs=0)),
+                                              ("g1_a", "g1_a_pa", pytest.approx(1e-15, rel=1e-6, abs=0))]
     short = tmp_path / "short.spice"
     short.write_text("C1 g1_a vss\n")
     with pytest.raises(ValueError):
@@ -111,29 +111,30 @@ def test_junctions_fail_on_a_missing_finger():
 
 # kit devices
 
-GATE_SIZES = (2, 20, 200)
+# gate loads below the smallest MIM, in tenths of a fF
+GATE_TENTHS = (6, 12, 24)
 
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     """Capacitance of a MIM coupling sized for 10 fF (AC at 0.9 V), and the charge over a 0 to 1.8 V
-    swing of gate loads sized for 2, 20 and 200 fF, in ngspice at tt."""
+    swing of gate loads sized for 0.6, 1.2 and 2.4 fF, in ngspice at tt."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = ["* kit loads at tt", TT_PARAMETERS] + [f".include {kit / name}" for name in TT_MODELS]
     lines += [".temp 27", "vvss vss 0 0", "vlow low 0 0",
               replica_match.kit_device("xmim", "top", "low", 10 * FF), "vmim top 0 dc 0.9 ac 1"]
-    for size in GATE_SIZES:
-        lines += [replica_match.kit_device(f"xgate{size}", f"gate{size}", "vss", size * FF),
+    for size in GATE_TENTHS:
+        lines += [replica_match.kit_device(f"xgate{size}", f"gate{size}", "vss", size * FF / 10),
                   f"vgate{size} gate{size} 0 pwl(0 0 1n 1.8)"]
     lines += [".control", "ac lin 1 1meg 1meg", "let cmim = -imag(i(vmim)) / (2 * pi * 1e6)", "print cmim",
               "tran 1p 1n"]
-    for size in GATE_SIZES:
+    for size in GATE_TENTHS:
         lines += [f"let charge{size} = integ(-i(vgate{size}))",
                   f"let cgate{size} = charge{size}[length(charge{size}) - 1] / 1.8", f"print cgate{size}"]
     lines += ["quit", ".endc", ".end"]
     print("running ngspice on a MIM and three gate loads at tt")
     log = ngspice.run_text(tmp_path_factory.mktemp("kit"), "kit_loads", "\n".join(lines) + "\n")
-    names = ["cmim"] + [f"cgate{size}" for size in GATE_SIZES]
+    names = ["cmim"] + [f"cgate{size}" for size in GATE_TENTHS]
     values = ngspice.parse_measures(log, names)
     print("measured " + ", ".join(f"{name} {values[name] / FF:.3f} fF" for name in names))
     return values
@@ -141,23 +142,23 @@ def measured(tmp_path_factory):
 
 def test_mim_gives_its_load_in_ngspice(measured):
     assert "cap_mim_m3_1" in replica_match.kit_device("xmim", "top", "low", 10 * FF)
-    assert measured["cmim"] == pytest.approx(10 * FF, rel=0.02)
+    assert measured["cmim"] == pytest.approx(10 * FF, rel=0.02, abs=0)
 
 
-@pytest.mark.parametrize("size", GATE_SIZES)
+@pytest.mark.parametrize("size", GATE_TENTHS)
 def test_gate_gives_its_load_over_a_swing_in_ngspice(measured, size):
-    assert "nfet_01v8" in replica_match.kit_device("xgate", "gate", "vss", size * FF)
-    assert measured[f"cgate{size}"] == pytest.approx(size * FF, rel=0.1)
+    assert "nfet_01v8" in replica_match.kit_device("xgate", "gate", "vss", size * FF / 10)
+    assert measured[f"cgate{size}"] == pytest.approx(size * FF / 10, rel=0.1, abs=0)
 
 
-def test_loads_to_vss_are_gates_and_couplings_are_mims():
+def test_device_switches_to_a_mim_at_the_smallest_mim():
     smallest = replica_match.SMALLEST_MIM
-    assert smallest == pytest.approx(replica_match.mim_farads(1.0, 1.0))
-    coupling = replica_match.kit_device("xcouple", "a", "b", smallest)
-    assert replica_match.MIM_MODEL in coupling and "w=1.00 l=1.00" in coupling
-    for farads in (0.5 * smallest, 2 * smallest, 100 * smallest):
-        load = replica_match.kit_device("xload", "a", "vss", farads)
-        assert replica_match.GATE_MODEL in load and replica_match.MIM_MODEL not in load
+    assert smallest == pytest.approx(replica_match.mim_farads(1.0, 1.0), rel=1e-6, abs=0)
+    for second in ("vss", "b"):
+        at = replica_match.kit_device("xload", "a", second, smallest)
+        assert replica_match.MIM_MODEL in at and "w=1.00 l=1.00" in at
+    below = replica_match.kit_device("xload", "a", "vss", 0.999 * smallest)
+    assert replica_match.GATE_MODEL in below and replica_match.MIM_MODEL not in below
     with pytest.raises(replica_match.LoadError):
         replica_match.kit_device("xcouple", "a", "b", 0.999 * smallest)
 
@@ -169,20 +170,32 @@ def test_device_lines_read_back_as_their_load():
         assert (name, key) == ("xload_a", ("a", "vss"))
         assert value == pytest.approx(farads, rel=0.05, abs=0.2 * FF)
     _, _, smallest = replica_match.device_load(replica_match.kit_device("xload_a", "a", "vss", 0.1 * FF))
-    assert smallest == pytest.approx(replica_match.gate_farads(0.42, 0.15))
+    assert smallest == pytest.approx(replica_match.gate_farads(0.42, 0.15), rel=1e-6, abs=0)
 
 
-def test_small_couplings_go_to_vss_at_both_nets():
-    smallest = replica_match.SMALLEST_MIM
-    loads = {("a", "b"): 0.9 * smallest, ("a", "c"): 1.1 * smallest, ("a", "vdd"): 1 * FF,
+def test_replica_keeps_every_coupling_as_its_own_wire_load():
+    loads = {("a", "b"): 0.3 * FF, ("a", "c"): 4 * FF, ("a", "vdd"): 1 * FF,
              ("b", "vss"): 0.5 * FF, ("c", "vss"): 0.01 * FF}
     dropped = {}
     plan = replica_match.replica_plan(loads, dropped)
     assert {name: (first, second, value) for name, first, second, value in plan} == {
-        "xcouple_a_c": ("a", "c", pytest.approx(1.1 * smallest)),
-        "xload_a": ("a", "vss", pytest.approx(0.9 * smallest + 1 * FF)),
-        "xload_b": ("b", "vss", pytest.approx(0.9 * smallest + 0.5 * FF))}
-    assert dropped == {"c": pytest.approx(0.01 * FF)}
+        "cw_a_b": ("a", "b", pytest.approx(0.3 * FF, rel=1e-6, abs=0)),
+        "cw_a_c": ("a", "c", pytest.approx(4 * FF, rel=1e-6, abs=0)),
+        "cw_a_vdd": ("a", "vdd", pytest.approx(1 * FF, rel=1e-6, abs=0)),
+        "cw_b_vss": ("b", "vss", pytest.approx(0.5 * FF, rel=1e-6, abs=0))}
+    assert dropped == {"c": pytest.approx(0.01 * FF, rel=1e-6, abs=0)}
+    lines = replica_match.device_lines(plan)
+    assert lines[0] == "cw_a_b a b 0.3000f"
+    for line, (name, first, second, value) in zip(lines, plan):
+        assert replica_match.block_line_load(line, True) == (name, tuple(sorted((first, second))),
+                                                             pytest.approx(value, rel=1e-3, abs=0))
+
+
+def test_wire_loads_stand_only_in_the_replica():
+    with pytest.raises(replica_match.LoadError, match="ideal capacitor"):
+        replica_match.block_line_load("cw_d_in d_in vss 2.5f", False)
+    with pytest.raises(replica_match.LoadError, match="unreadable"):
+        replica_match.block_line_load("cw_d_in d_in vss", True)
 
 
 # write and check
@@ -210,11 +223,12 @@ def test_write_fills_only_the_blocks(written):
     replica = (written / "replica_osc.spice").read_text()
     assert "xs1a_r_p s1a_r g1_r s1a_r_tp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.5 as=1.1 pd=4 ps=8 m=2 mult=2" in replica
     head, block, tail = replica_match.split_block(replica, replica_match.BEGIN, replica_match.END, "replica")
-    names = [line.split()[0] for line in block if line.startswith("x")]
-    assert names == ["xcouple_g1_r_s1a_r", "xload_g1_r", "xload_s1a_r", "xload_s1a_r_tp"]
+    names = [line.split()[0] for line in block if not line.startswith("*")]
+    assert names and all(name.startswith("cw_") for name in names)
+    assert "cw_g1_r_s1a_r" in names
     assert "layout/replica_match.py" in block[0]
-    for path in written.iterdir():
-        assert not [line for line in path.read_text().splitlines() if line.startswith(("c", "C"))]
+    copy = (written / "copy_cell.spice").read_text()
+    assert not [line for line in copy.splitlines() if line.startswith(("c", "C"))]
     copy = (written / "copy_cell.spice").read_text()
     assert copy.splitlines()[:6] == (CASE / "copy_cell.spice").read_text().splitlines()[:6]
 
@@ -242,15 +256,17 @@ def scaled(factor):
 
 
 CHANGES = {
-    "halved": ("replica_osc.spice", "xload_g1_r ", scaled(0.5), "g1_r to vss"),
+    "halved": ("replica_osc.spice", "cw_g1_r_vss ", lambda line: [line.replace("f", "e-15").split()[0] + " g1_r vss "
+                                                                  + str(float(line.split()[3][:-1]) / 2) + "f"],
+               "g1_r to vss"),
     "doubled": ("copy_cell.spice", "xcopy_g1_c", scaled(2.0), "g1_c to vss"),
-    "removed": ("replica_osc.spice", "xcouple_g1_r_s1a_r", lambda line: [], "missing device xcouple_g1_r_s1a_r"),
+    "removed": ("replica_osc.spice", "cw_g1_r_s1a_r", lambda line: [], "missing device cw_g1_r_s1a_r"),
     "extra": ("copy_cell.spice", "xcopy_d_in", lambda line: [line, line.replace("xcopy_d_in", "xcopy_spare")],
               "extra device xcopy_spare"),
-    "gate halved": ("replica_osc.spice", "xload_s1a_r ", scaled(0.5), "s1a_r to vss"),
+    "gate halved": ("copy_cell.spice", "xcopy_db_in", scaled(0.5), "db_in to vss"),
     "garbled": ("copy_cell.spice", "xcopy_db_in", lambda line: [line[:20]], "xcopy_db_in"),
     "markers": ("copy_cell.spice", replica_match.COPY_END, lambda line: [], "needs exactly one block"),
-    "ideal": ("replica_osc.spice", replica_match.END, lambda line: ["cx0 g1_r vss 1f", line], "unreadable line"),
+    "ideal": ("copy_cell.spice", replica_match.COPY_END, lambda line: ["cx0 d_in vss 1f", line], "ideal capacitor"),
     "resized": ("replica_osc.spice", "xs1a_r_p", lambda line: [line.replace("w=3.36", "w=3.4")], "xs1a_r_p has w="),
 }
 
