@@ -339,11 +339,10 @@ Select copies in the data path
 Data late after the select copies
    With the copies in, the data came too late: setup and hold margins of 0.310 and 0.506 UI, 79 ps off centre, and a hand-over window of 96 ps before the select at slow (one lane deck, idle28, codes 37, 21, 21, 22, on the cells of commit b872b06). Taking out the centring load of data_delay and giving each starved stage of clock_mux's select an eighth of the extracted wiring of s1a, as the ring stage it copies, put the clock within 23 ps of the centre and the select at least 183 ps from any clock edge at every corner (bench lane at tt, slow and fast on the cells of commit a01077d).
 
-MIM stand-ins followed the capacitor corner
-   The first generated replica carried its loads as MIM capacitors. The kit's MIM moves with its capacitor corner, 34.2, 39.9 and 29.1 fF for a 4 um square at tt, slow and fast, while the extraction holds one set of capacitances at every corner. The replica therefore ran slow at slow and fast at fast against A: the lane's calibration put the coarse code at 22, 45 and 18 and A's trim at 28, 11 and 42, and trim_up fell to 10.04 % at slow (benches lane and range at tt, slow and fast on the cells of commit a01077d). An nfet gate load moves by 1 % over the same corners (charge over a 0 to 1.8 V swing, 6.30, 6.36 and 6.24 fF/um2), so every load to vss is now a gate sized for that charge, and only couplings between two ring nets of the smallest MIM or more stay MIMs.
+Kit devices in the replica moved it against A
+   The first generated replica carried A's extracted loads as kit devices. The kit's MIM moves with its capacitor corner, 34.2, 39.9 and 29.1 fF for a 4 um square at tt, slow and fast, while the extraction holds one set of capacitances at every corner, so with MIMs the replica ran slow at slow and fast at fast against A. The lane's calibration put the coarse code at 22, 45 and 18 and A's trim at 28, 11 and 42, and trim_up fell to 10.04 % at slow (benches lane and range at tt, slow and fast on the cells of commit a01077d). An nfet gate load moves by 1 % over the same corners, but its charge moves with supply and temperature, and with every load to vss a gate A drifted against the replica by 2.24, 0.40 and 4.49 % and B by 2.68, 1.33 and 4.09 % at tt, slow and fast (bench drift on the cells of commit 8607ee1). MIMs of the smallest size or more with gates below it left B at 1.25 % and trim_up at 10.99 % at slow (benches drift and range on the same cells with the replica so written). Couplings below the smallest MIM (46 fF in all between A's ring nets) must also go to vss at both nets, where the pair sees up to twice them between nets that switch in opposite directions.
 
-Replica faster than A by its small couplings
-   The extraction holds 46 fF of couplings between A's ring nets below the smallest MIM (2.64 fF), which the generator moves to vss at both nets. Adjacent ring nets switch in opposite directions, so the pair sees up to twice those couplings and the replica only once. The replica runs 3 to 6 % above A at equal codes, the lane's calibration puts the coarse code at 22, 34 and 22 against the schematic's 31, 39 and 28, and A's trim at 28, 26 and 34 (bench lane at tt, slow and fast on the cells of commit 8607ee1). The trims take the difference, and every range row but trim_step is met (bench range on the same cells).
+   The replica stands for A drawn again, so A's extracted wiring is its own wiring, and layout/replica_match.py now writes it as the replica's wire loads, couplings kept, as every cell carries its estimated wire loads. Only the copies' loads, which stand for the pair's wiring in other blocks, are kit devices. With that, bench range picks codes 27, 38 and 32 with trim_up at 11.70 % at slow, and drift_b is 0.36, 0.32 and 0.17 % (benches range and drift at tt, slow and fast on the cells of commit 069382e).
 
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.

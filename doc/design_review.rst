@@ -251,7 +251,7 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R36
      - A schematic replica does not follow the drawn pair across corners. With the pair's extracted node loads as capacitors to vss it ran 0.5 % below A at tt and 3.3 % below it at slow, because the kit's models are binned by width (the schematic's four-unit devices run 3.4 % slower at slow than one drawn finger of the same width) and the drawn shared drains and series pairs carry less junction. The drift bench saw A and B 3.6 to 5.9 % above the replica at slow and drift_a at 3.8 %.
      - Serious
-     - Done. layout/replica_match.py writes into the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted loads as kit devices (R42), and CI checks the committed replica against the extraction that it has just made. Couplings between ring nets below the smallest MIM go to vss at both nets, so the replica runs 3 to 6 % above A at equal codes, and the lane's calibration puts A's trim at 28, 26 and 34 at tt, slow and fast (bench lane on the cells of commit 8607ee1, design notes).
+     - Done. layout/replica_match.py writes into the replica A's drawn finger widths and counts, A's extracted junctions and A's extracted wiring as the replica's own wire loads, couplings kept, and CI checks the committed replica against the extraction that it has just made. Kit devices in their place moved the replica against A with the capacitor corner or with supply and temperature (design notes). Bench range picks coarse codes 27, 38 and 32 at tt, slow and fast, and drift_b is 0.36, 0.32 and 0.17 % (benches range and drift on the cells of commit 069382e).
      - Benches range (A and B against the replica at the coarse code nearest 625 MHz), trim and drift at every corner on the extracted pair. After any change to the layout or the pair's schematic, layout/replica_match.py must be run again on the new extraction.
    * - R37
      - The drawn pair's restart path is slow at slow. The tracking outputs r_a and r_b carry 50 to 57 fF of wiring against the schematic's 6 fF, 18 fF of it between the two, and the selects, the data inputs and the gate stages 40 to 50 fF each. At slow the clock edge after a data edge comes 280 ps later than on the schematic, the stopped ring restarts out of phase while the preamble toggles every bit, and the clock path stage finds 6 sampling edges in a run of 7. With the capacitance on r_a and r_b cut to an eighth, the same deck restarts on time. With the tracking paths on the axis r_a and r_b fell to 25 fF and the preamble restarted on time, but the clock edge after each later data edge still came 0.27 UI behind the running ring at slow.
@@ -296,7 +296,7 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R42
      - Loads that stand for another block's wires would be ideal capacitors the chip never has, and a later layout pass could leave them stale with no row to say so.
      - Serious
-     - Done. layout/replica_match.py writes the copies' loads and the replica's as nfet gate loads, and couplings inside the replica's ring as MIMs, from the extraction (design notes on the MIM's capacitor corner). make signoff runs make loads_check first, which extracts the pair again and fails when a committed load differs by more than 1 % or 0.05 fF from what the generator writes, or a device, net or block is missing or extra (tests/test_replica_match.py).
+     - Done. layout/replica_match.py writes the copies' loads as MIM capacitors, or nfet gate loads below the smallest MIM, from the extraction. make signoff runs make loads_check first, which extracts the pair again and fails when a committed load differs by more than 1 % or 0.05 fF from what the generator writes, when a device, net or block is missing or extra, or when an ideal capacitor stands in a copy's block (tests/test_replica_match.py).
      - make loads_check in CI, and the clock_centring row.
 
 Minor points of the same reading:
