@@ -33,7 +33,7 @@ MODELS = {
 # drawn finger is one device in every bench that simulates the extraction, so
 # the bias frame folds its long mirrors into few wide fingers.
 FINGER = {"bias": 100.0, "ring": 60.0}
-STATIC_GATES = re.compile(r"^(vdd|vss|(vbn|vbp|pref|ic)_[ab]|holdb?_[ab]|halfb?|freezeb?|track"
+STATIC_GATES = re.compile(r"^(vdd|vss|(vbn|vbp|pref|ic|dn|dp)_[ab]|holdb?_[ab]|halfb?|freezeb?|track"
                           r"|trim_[ab]\d|tb?\d_[ab])$")
 
 # Gate delay of a fast finger, from the distributed line: R C / 2 contacted
@@ -72,7 +72,7 @@ GATE_STAGE = ("ap", "onp0", "rp", "offp0", "onn0", "an", "offn0", "rn")
 HALF = {
     "bias": ([["xind_a", "xpsrc_a", "xpref_a"],
               ["xpmain_a", "xpmains_a", "xnmain_a", "xnmains_a"],
-              ["xnbd_a", "xpbd_a"]]
+              ["xnbd_a", "xpbd_a", "xndd_a", "xpdd_a"]]
              + [[f"xtp{bit}_a", f"xtp{bit}on_a", f"xtp{bit}off_a", f"xtn{bit}_a", f"xtn{bit}on_a", f"xtn{bit}off_a",
                  f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(6)]
              + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
