@@ -57,7 +57,7 @@ xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 $ 11.19 fF of the pair's wiring
 xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ 10.37 fF of the pair's wiring
 xcopy_gate_out gate_out vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ 11.29 fF of the pair's wiring
-xcopy_run_c run_c vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.42 fF of the pair's wiring
+xcopy_run_c run_c vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.43 fF of the pair's wiring
 xcopy_stop_c stop_c vss sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ 9.81 fF of the pair's wiring
 * end of extracted copy loads
 

@@ -106,8 +106,8 @@ xtp5on_r vbp_r t5_r tp5_r vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 ad=4.788 as=
 xtp5off_r dp_r tb5_r tp5_r vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 ad=4.788 as=4.788 pd=34.17 ps=34.17 m=1 mult=1 $ steers to the dump diode
 
 * decoupling
-xdcn_r vss vbn_r vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=22.8 as=615.12 pd=160.57 ps=4372.54 m=2 mult=2 $ about 13.6 pF on vbn, eight times the single ring's
-xdcp_r vdd vbp_r vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=22.8 as=0 pd=160.57 ps=0 m=2 mult=2 $ about 13.6 pF on vbp, eight times the single ring's
+xdcn_r vss vbn_r vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=22.8 as=353.16 pd=160.57 ps=2507.41 m=4 mult=4 $ about 27.2 pF on vbn, sixteen times the single ring's, slows the bias after a trim step
+xdcp_r vdd vbp_r vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=22.8 as=0 pd=160.57 ps=0 m=4 mult=4 $ about 27.2 pF on vbp, sixteen times the single ring's, slows the bias after a trim step
 xdcr_r vdd pref_r vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=5 ad=11.4 as=0 pd=80.57 ps=0 m=1 mult=1 $ quiet pmos reference, 8 units
 cw_vbn_r vbn_r vss 12f $ 60 um
 cw_vbp_r vbp_r vss 12f $ 60 um
@@ -190,7 +190,7 @@ cw_clk_rep_vdd clk_rep vdd 2.9449f
 cw_clk_rep_vss clk_rep vss 3.4952f
 cw_dn_r_dp_r dn_r dp_r 1.9894f
 cw_dn_r_pref_r dn_r pref_r 1.6765f
-cw_dn_r_t0_r dn_r t0_r 0.8896f
+cw_dn_r_t0_r dn_r t0_r 0.9009f
 cw_dn_r_t1_r dn_r t1_r 0.7179f
 cw_dn_r_t2_r dn_r t2_r 0.3640f
 cw_dn_r_t3_r dn_r t3_r 0.3458f
@@ -208,10 +208,10 @@ cw_dn_r_tn2_r dn_r tn2_r 0.6496f
 cw_dn_r_tn3_r dn_r tn3_r 0.6496f
 cw_dn_r_tn4_r dn_r tn4_r 0.9252f
 cw_dn_r_tn5_r dn_r tn5_r 3.2621f
-cw_dn_r_vbn_r dn_r vbn_r 5.8862f
-cw_dn_r_vbp_r dn_r vbp_r 0.3700f
+cw_dn_r_vbn_r dn_r vbn_r 5.8332f
+cw_dn_r_vbp_r dn_r vbp_r 0.3634f
 cw_dn_r_vdd dn_r vdd 3.1357f
-cw_dn_r_vss dn_r vss 9.0533f
+cw_dn_r_vss dn_r vss 9.0774f
 cw_dp_r_pref_r dp_r pref_r 0.8253f
 cw_dp_r_t0_r dp_r t0_r 0.2248f
 cw_dp_r_t1_r dp_r t1_r 0.8607f
@@ -231,10 +231,10 @@ cw_dp_r_tp2_r dp_r tp2_r 0.6496f
 cw_dp_r_tp3_r dp_r tp3_r 0.6496f
 cw_dp_r_tp4_r dp_r tp4_r 0.9252f
 cw_dp_r_tp5_r dp_r tp5_r 3.2621f
-cw_dp_r_vbn_r dp_r vbn_r 0.6912f
-cw_dp_r_vbp_r dp_r vbp_r 5.8539f
+cw_dp_r_vbn_r dp_r vbn_r 0.7476f
+cw_dp_r_vbp_r dp_r vbp_r 5.8700f
 cw_dp_r_vdd dp_r vdd 6.4874f
-cw_dp_r_vss dp_r vss 9.1650f
+cw_dp_r_vss dp_r vss 9.1298f
 cw_end_r_g1_r end_r g1_r 1.2334f
 cw_end_r_g1_r_na end_r g1_r_na 0.4398f
 cw_end_r_g1_r_pa end_r g1_r_pa 0.5374f
@@ -242,8 +242,8 @@ cw_end_r_s1a_r end_r s1a_r 0.6208f
 cw_end_r_s1a_r_tn end_r s1a_r_tn 0.1805f
 cw_end_r_s1a_r_tp end_r s1a_r_tp 0.2125f
 cw_end_r_s2_r end_r s2_r 1.2811f
-cw_end_r_vbn_r end_r vbn_r 0.2108f
-cw_end_r_vbp_r end_r vbp_r 0.1845f
+cw_end_r_vbn_r end_r vbn_r 0.2111f
+cw_end_r_vbp_r end_r vbp_r 0.1835f
 cw_end_r_vdd end_r vdd 4.2912f
 cw_end_r_vss end_r vss 6.5290f
 cw_g1_r_g1_r_na g1_r g1_r_na 0.9018f
@@ -296,7 +296,7 @@ cw_nmain_r_vdd nmain_r vdd 59.5432f
 cw_nmain_r_vss nmain_r vss 0.3883f
 cw_pmain_r_vbp_r pmain_r vbp_r 9.7696f
 cw_pmain_r_vdd pmain_r vdd 1.3532f
-cw_pmain_r_vss pmain_r vss 118.1471f
+cw_pmain_r_vss pmain_r vss 116.9882f
 cw_pref_r_t0_r pref_r t0_r 0.1922f
 cw_pref_r_t1_r pref_r t1_r 0.4296f
 cw_pref_r_t2_r pref_r t2_r 0.1404f
@@ -315,10 +315,10 @@ cw_pref_r_tn2_r pref_r tn2_r 3.1517f
 cw_pref_r_tn3_r pref_r tn3_r 6.0143f
 cw_pref_r_tn4_r pref_r tn4_r 12.0733f
 cw_pref_r_tn5_r pref_r tn5_r 24.0176f
-cw_pref_r_vbn_r pref_r vbn_r 2.7713f
-cw_pref_r_vbp_r pref_r vbp_r 11.5981f
+cw_pref_r_vbn_r pref_r vbn_r 2.9247f
+cw_pref_r_vbp_r pref_r vbp_r 14.2857f
 cw_pref_r_vdd pref_r vdd 156.0400f
-cw_pref_r_vss pref_r vss 37.0759f
+cw_pref_r_vss pref_r vss 38.5566f
 cw_s1_r_s1a_r s1_r s1a_r 0.9598f
 cw_s1_r_s1b_r_tn s1_r s1b_r_tn 1.5250f
 cw_s1_r_s1b_r_tp s1_r s1b_r_tp 1.9370f
@@ -327,19 +327,19 @@ cw_s1_r_s2a_r s1_r s2a_r 1.3588f
 cw_s1_r_s2a_r_tp s1_r s2a_r_tp 0.0746f
 cw_s1_r_s2b_r_tp s1_r s2b_r_tp 0.2947f
 cw_s1_r_tap_r s1_r tap_r 0.6707f
-cw_s1_r_vbn_r s1_r vbn_r 0.2384f
-cw_s1_r_vbp_r s1_r vbp_r 0.4761f
+cw_s1_r_vbn_r s1_r vbn_r 0.2430f
+cw_s1_r_vbp_r s1_r vbp_r 0.5211f
 cw_s1_r_vdd s1_r vdd 2.7387f
-cw_s1_r_vss s1_r vss 8.2681f
+cw_s1_r_vss s1_r vss 8.2651f
 cw_s1a_r_s1a_r_tn s1a_r s1a_r_tn 1.0313f
 cw_s1a_r_s1a_r_tp s1a_r s1a_r_tp 1.3119f
 cw_s1a_r_s1b_r_tn s1a_r s1b_r_tn 0.5246f
 cw_s1a_r_s1b_r_tp s1a_r s1b_r_tp 1.3781f
 cw_s1a_r_s2_r s1a_r s2_r 1.2936f
-cw_s1a_r_vbn_r s1a_r vbn_r 0.2775f
-cw_s1a_r_vbp_r s1a_r vbp_r 0.4663f
+cw_s1a_r_vbn_r s1a_r vbn_r 0.2763f
+cw_s1a_r_vbp_r s1a_r vbp_r 0.4846f
 cw_s1a_r_vdd s1a_r vdd 2.0384f
-cw_s1a_r_vss s1a_r vss 3.5476f
+cw_s1a_r_vss s1a_r vss 3.5587f
 cw_s1a_r_tn_vbn_r s1a_r_tn vbn_r 0.6382f
 cw_s1a_r_tn_vdd s1a_r_tn vdd 0.1148f
 cw_s1a_r_tn_vss s1a_r_tn vss 4.6453f
@@ -348,27 +348,27 @@ cw_s1a_r_tp_vdd s1a_r_tp vdd 10.6891f
 cw_s1a_r_tp_vss s1a_r_tp vss 0.6767f
 cw_s1b_r_tn_s2_r s1b_r_tn s2_r 0.3272f
 cw_s1b_r_tn_s2b_r_tn s1b_r_tn s2b_r_tn 0.0530f
-cw_s1b_r_tn_vbn_r s1b_r_tn vbn_r 1.0175f
+cw_s1b_r_tn_vbn_r s1b_r_tn vbn_r 0.9871f
 cw_s1b_r_tn_vdd s1b_r_tn vdd 0.1279f
-cw_s1b_r_tn_vss s1b_r_tn vss 9.3804f
+cw_s1b_r_tn_vss s1b_r_tn vss 9.4064f
 cw_s1b_r_tp_s2_r s1b_r_tp s2_r 0.1201f
 cw_s1b_r_tp_vbp_r s1b_r_tp vbp_r 1.6281f
 cw_s1b_r_tp_vdd s1b_r_tp vdd 19.3346f
-cw_s1b_r_tp_vss s1b_r_tp vss 0.6673f
+cw_s1b_r_tp_vss s1b_r_tp vss 0.6674f
 cw_s2_r_s2a_r s2_r s2a_r 0.4606f
 cw_s2_r_s2b_r_tn s2_r s2b_r_tn 1.2458f
 cw_s2_r_s2b_r_tp s2_r s2b_r_tp 2.3298f
-cw_s2_r_vbn_r s2_r vbn_r 0.3046f
-cw_s2_r_vbp_r s2_r vbp_r 0.2895f
+cw_s2_r_vbn_r s2_r vbn_r 0.3025f
+cw_s2_r_vbp_r s2_r vbp_r 0.2193f
 cw_s2_r_vdd s2_r vdd 2.4842f
-cw_s2_r_vss s2_r vss 5.1067f
+cw_s2_r_vss s2_r vss 5.1343f
 cw_s2a_r_s2a_r_tn s2a_r s2a_r_tn 0.9472f
 cw_s2a_r_s2a_r_tp s2a_r s2a_r_tp 0.9289f
 cw_s2a_r_s2b_r_tn s2a_r s2b_r_tn 0.3736f
 cw_s2a_r_s2b_r_tp s2a_r s2b_r_tp 1.0741f
 cw_s2a_r_tap_r s2a_r tap_r 0.1095f
-cw_s2a_r_vbn_r s2a_r vbn_r 0.2695f
-cw_s2a_r_vbp_r s2a_r vbp_r 0.4442f
+cw_s2a_r_vbn_r s2a_r vbn_r 0.2679f
+cw_s2a_r_vbp_r s2a_r vbp_r 0.4480f
 cw_s2a_r_vdd s2a_r vdd 2.1324f
 cw_s2a_r_vss s2a_r vss 3.1010f
 cw_s2a_r_tn_vbn_r s2a_r_tn vbn_r 0.4280f
@@ -376,102 +376,102 @@ cw_s2a_r_tn_vdd s2a_r_tn vdd 0.1221f
 cw_s2a_r_tn_vss s2a_r_tn vss 4.3304f
 cw_s2a_r_tp_vbp_r s2a_r_tp vbp_r 0.5302f
 cw_s2a_r_tp_vdd s2a_r_tp vdd 10.8335f
-cw_s2b_r_tn_vbn_r s2b_r_tn vbn_r 0.7151f
+cw_s2b_r_tn_vbn_r s2b_r_tn vbn_r 0.7184f
+cw_s2b_r_tn_vbp_r s2b_r_tn vbp_r 0.1068f
 cw_s2b_r_tn_vdd s2b_r_tn vdd 0.1189f
 cw_s2b_r_tn_vss s2b_r_tn vss 9.4433f
-cw_s2b_r_tp_vbp_r s2b_r_tp vbp_r 1.6766f
+cw_s2b_r_tp_vbp_r s2b_r_tp vbp_r 1.6767f
 cw_s2b_r_tp_vdd s2b_r_tp vdd 19.3629f
 cw_s2b_r_tp_vss s2b_r_tp vss 0.6467f
 cw_t0_r_tb0_r t0_r tb0_r 2.0354f
 cw_t0_r_tn0_r t0_r tn0_r 0.3742f
 cw_t0_r_tp0_r t0_r tp0_r 0.6575f
-cw_t0_r_vbn_r t0_r vbn_r 0.7859f
+cw_t0_r_vbn_r t0_r vbn_r 0.7722f
 cw_t0_r_vbp_r t0_r vbp_r 0.4458f
 cw_t0_r_vdd t0_r vdd 0.6589f
-cw_t0_r_vss t0_r vss 2.4224f
+cw_t0_r_vss t0_r vss 2.4293f
 cw_t1_r_tb1_r t1_r tb1_r 1.7107f
 cw_t1_r_tn1_r t1_r tn1_r 0.3742f
 cw_t1_r_tp1_r t1_r tp1_r 0.6576f
-cw_t1_r_vbn_r t1_r vbn_r 0.6753f
-cw_t1_r_vbp_r t1_r vbp_r 0.3362f
+cw_t1_r_vbn_r t1_r vbn_r 0.6784f
+cw_t1_r_vbp_r t1_r vbp_r 0.3361f
 cw_t1_r_vdd t1_r vdd 0.7025f
-cw_t1_r_vss t1_r vss 2.3718f
-cw_t2_r_tb2_r t2_r tb2_r 1.9390f
+cw_t1_r_vss t1_r vss 2.3831f
+cw_t2_r_tb2_r t2_r tb2_r 1.9394f
 cw_t2_r_tn2_r t2_r tn2_r 0.3741f
 cw_t2_r_tp2_r t2_r tp2_r 0.6574f
-cw_t2_r_vbn_r t2_r vbn_r 0.7587f
-cw_t2_r_vbp_r t2_r vbp_r 0.4810f
+cw_t2_r_vbn_r t2_r vbn_r 0.7149f
+cw_t2_r_vbp_r t2_r vbp_r 0.3377f
 cw_t2_r_vdd t2_r vdd 0.7030f
-cw_t2_r_vss t2_r vss 2.4192f
+cw_t2_r_vss t2_r vss 2.4482f
 cw_t3_r_tb3_r t3_r tb3_r 2.0036f
 cw_t3_r_tn3_r t3_r tn3_r 0.3738f
 cw_t3_r_tp3_r t3_r tp3_r 0.6573f
-cw_t3_r_vbn_r t3_r vbn_r 0.7778f
-cw_t3_r_vbp_r t3_r vbp_r 0.3362f
+cw_t3_r_vbn_r t3_r vbn_r 0.6826f
+cw_t3_r_vbp_r t3_r vbp_r 0.6483f
 cw_t3_r_vdd t3_r vdd 0.6641f
-cw_t3_r_vss t3_r vss 2.4119f
+cw_t3_r_vss t3_r vss 2.3506f
 cw_t4_r_tb4_r t4_r tb4_r 1.8768f
 cw_t4_r_tn4_r t4_r tn4_r 0.4117f
 cw_t4_r_tp4_r t4_r tp4_r 0.4280f
-cw_t4_r_vbn_r t4_r vbn_r 0.3178f
+cw_t4_r_vbn_r t4_r vbn_r 0.3214f
 cw_t4_r_vbp_r t4_r vbp_r 0.3795f
 cw_t4_r_vdd t4_r vdd 0.8122f
-cw_t4_r_vss t4_r vss 2.8299f
+cw_t4_r_vss t4_r vss 2.8386f
 cw_t5_r_tb5_r t5_r tb5_r 1.8896f
 cw_t5_r_tn5_r t5_r tn5_r 0.5517f
 cw_t5_r_tp5_r t5_r tp5_r 0.5680f
-cw_t5_r_vbn_r t5_r vbn_r 0.3632f
+cw_t5_r_vbn_r t5_r vbn_r 0.3286f
 cw_t5_r_vbp_r t5_r vbp_r 0.5837f
 cw_t5_r_vdd t5_r vdd 0.7919f
-cw_t5_r_vss t5_r vss 2.9074f
+cw_t5_r_vss t5_r vss 2.9471f
 cw_tap_r_vdd tap_r vdd 2.0317f
 cw_tap_r_vss tap_r vss 3.0339f
 cw_tb0_r_tn0_r tb0_r tn0_r 0.6593f
 cw_tb0_r_tp0_r tb0_r tp0_r 0.3754f
-cw_tb0_r_vbn_r tb0_r vbn_r 0.4021f
+cw_tb0_r_vbn_r tb0_r vbn_r 0.4151f
 cw_tb0_r_vbp_r tb0_r vbp_r 0.7423f
 cw_tb0_r_vdd tb0_r vdd 1.0471f
-cw_tb0_r_vss tb0_r vss 3.9083f
+cw_tb0_r_vss tb0_r vss 3.8949f
 cw_tb1_r_tn1_r tb1_r tn1_r 0.6592f
 cw_tb1_r_tp1_r tb1_r tp1_r 0.3754f
-cw_tb1_r_vbn_r tb1_r vbn_r 0.3765f
+cw_tb1_r_vbn_r tb1_r vbn_r 0.3895f
 cw_tb1_r_vbp_r tb1_r vbp_r 0.7168f
 cw_tb1_r_vdd tb1_r vdd 1.0498f
-cw_tb1_r_vss tb1_r vss 3.5648f
+cw_tb1_r_vss tb1_r vss 3.5518f
 cw_tb2_r_tn2_r tb2_r tn2_r 0.6590f
 cw_tb2_r_tp2_r tb2_r tp2_r 0.3753f
-cw_tb2_r_vbn_r tb2_r vbn_r 0.4676f
-cw_tb2_r_vbp_r tb2_r vbp_r 0.8562f
+cw_tb2_r_vbn_r tb2_r vbn_r 0.4345f
+cw_tb2_r_vbp_r tb2_r vbp_r 0.7196f
 cw_tb2_r_vdd tb2_r vdd 1.0499f
-cw_tb2_r_vss tb2_r vss 3.8205f
+cw_tb2_r_vss tb2_r vss 3.8283f
 cw_tb3_r_tn3_r tb3_r tn3_r 0.6587f
 cw_tb3_r_tp3_r tb3_r tp3_r 0.3750f
-cw_tb3_r_vbn_r tb3_r vbn_r 0.4199f
-cw_tb3_r_vbp_r tb3_r vbp_r 0.7464f
+cw_tb3_r_vbn_r tb3_r vbn_r 0.4218f
+cw_tb3_r_vbp_r tb3_r vbp_r 0.7792f
 cw_tb3_r_vdd tb3_r vdd 1.2670f
-cw_tb3_r_vss tb3_r vss 4.3269f
+cw_tb3_r_vss tb3_r vss 4.3085f
 cw_tb4_r_tn4_r tb4_r tn4_r 0.4421f
 cw_tb4_r_tp4_r tb4_r tp4_r 0.4130f
-cw_tb4_r_vbn_r tb4_r vbn_r 0.4214f
+cw_tb4_r_vbn_r tb4_r vbn_r 0.4343f
 cw_tb4_r_vbp_r tb4_r vbp_r 0.3308f
 cw_tb4_r_vdd tb4_r vdd 1.2250f
-cw_tb4_r_vss tb4_r vss 4.2029f
+cw_tb4_r_vss tb4_r vss 4.1900f
 cw_tb5_r_tn5_r tb5_r tn5_r 0.5821f
 cw_tb5_r_tp5_r tb5_r tp5_r 0.5529f
-cw_tb5_r_vbn_r tb5_r vbn_r 0.6248f
+cw_tb5_r_vbn_r tb5_r vbn_r 0.6377f
 cw_tb5_r_vbp_r tb5_r vbp_r 0.3755f
 cw_tb5_r_vdd tb5_r vdd 1.1861f
-cw_tb5_r_vss tb5_r vss 4.2603f
+cw_tb5_r_vss tb5_r vss 4.2474f
 cw_tn0_r_vbn_r tn0_r vbn_r 0.8608f
 cw_tn0_r_vdd tn0_r vdd 1.4661f
 cw_tn0_r_vss tn0_r vss 0.4797f
 cw_tn1_r_vbn_r tn1_r vbn_r 0.8606f
 cw_tn1_r_vdd tn1_r vdd 2.7349f
 cw_tn1_r_vss tn1_r vss 0.5133f
-cw_tn2_r_vbn_r tn2_r vbn_r 1.0596f
-cw_tn2_r_vbp_r tn2_r vbp_r 0.1126f
+cw_tn2_r_vbn_r tn2_r vbn_r 1.0415f
 cw_tn2_r_vdd tn2_r vdd 5.3157f
-cw_tn2_r_vss tn2_r vss 0.3171f
+cw_tn2_r_vss tn2_r vss 0.3778f
 cw_tn3_r_vbn_r tn3_r vbn_r 0.8603f
 cw_tn3_r_vdd tn3_r vdd 10.4375f
 cw_tn3_r_vss tn3_r vss 0.2690f
@@ -481,29 +481,35 @@ cw_tn4_r_vss tn4_r vss 0.2894f
 cw_tn5_r_vbn_r tn5_r vbn_r 3.2929f
 cw_tn5_r_vdd tn5_r vdd 20.3535f
 cw_tn5_r_vss tn5_r vss 0.1450f
+cw_tp0_r_vbn_r tp0_r vbn_r 0.2577f
 cw_tp0_r_vbp_r tp0_r vbp_r 0.8608f
 cw_tp0_r_vdd tp0_r vdd 0.1294f
-cw_tp0_r_vss tp0_r vss 2.5376f
+cw_tp0_r_vss tp0_r vss 2.2832f
+cw_tp1_r_vbn_r tp1_r vbn_r 0.2575f
 cw_tp1_r_vbp_r tp1_r vbp_r 0.8606f
 cw_tp1_r_vdd tp1_r vdd 0.1294f
-cw_tp1_r_vss tp1_r vss 4.3000f
-cw_tp2_r_vbp_r tp2_r vbp_r 0.8642f
+cw_tp1_r_vss tp1_r vss 4.0455f
+cw_tp2_r_vbn_r tp2_r vbn_r 0.2575f
+cw_tp2_r_vbp_r tp2_r vbp_r 0.8602f
 cw_tp2_r_vdd tp2_r vdd 0.1296f
-cw_tp2_r_vss tp2_r vss 7.8577f
+cw_tp2_r_vss tp2_r vss 7.6033f
+cw_tp3_r_vbn_r tp3_r vbn_r 0.2575f
 cw_tp3_r_vbp_r tp3_r vbp_r 0.8603f
 cw_tp3_r_vdd tp3_r vdd 0.1294f
-cw_tp3_r_vss tp3_r vss 14.8816f
+cw_tp3_r_vss tp3_r vss 14.6272f
+cw_tp4_r_vbn_r tp4_r vbn_r 0.5539f
 cw_tp4_r_vbp_r tp4_r vbp_r 0.9581f
 cw_tp4_r_vdd tp4_r vdd 0.1421f
-cw_tp4_r_vss tp4_r vss 18.6939f
+cw_tp4_r_vss tp4_r vss 18.1430f
+cw_tp5_r_vbn_r tp5_r vbn_r 1.0009f
 cw_tp5_r_vbp_r tp5_r vbp_r 3.2929f
 cw_tp5_r_vdd tp5_r vdd 0.2030f
-cw_tp5_r_vss tp5_r vss 38.6302f
-cw_vbn_r_vbp_r vbn_r vbp_r 29.6669f
-cw_vbn_r_vdd vbn_r vdd 12.1159f
-cw_vbn_r_vss vbn_r vss 99.6619f
-cw_vbp_r_vdd vbp_r vdd 72.7971f
-cw_vbp_r_vss vbp_r vss 63.3959f
+cw_tp5_r_vss tp5_r vss 37.6333f
+cw_vbn_r_vbp_r vbn_r vbp_r 15.0257f
+cw_vbn_r_vdd vbn_r vdd 12.7915f
+cw_vbn_r_vss vbn_r vss 139.9108f
+cw_vbp_r_vdd vbp_r vdd 107.3300f
+cw_vbp_r_vss vbp_r vss 65.3012f
 * end of extracted loads
 
 .ends replica_osc
