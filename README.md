@@ -82,7 +82,7 @@ The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make ey
 
 ## Layout
 
-gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. The block is a fast core inside a bias frame. The frame's pair of rows holds the mirrors, trims and decoupling of both oscillators in few long fingers. The core's pair of rows holds the shared logic (the freeze latch, the data-level comparison and the tracking enable) on the axis, then on each side the oscillator's idle logic, input inverter, selects and tracking path, and then its ring folded back on itself from gate stage one, so that each ring node joins neighbouring groups. Static nets rise on metal2 to metal3 tracks in the channel beside their row, and metal4 spines join a net's tracks in different channels. The core's fast nets stay in metal1 and metal2: each runs its full length on a metal1 track in one of the two channels between the core's rows, and short pieces in the other channel are bridged to it in metal2. Twin tracks of A and B that overlap keep a track apart, so that the rings do not pull each other. Fast fingers are at most 8.4 um tall and contacted at both ends above 4.2 um, and the script prints the worst finger's distributed gate delay, 4.93 ps against a limit of 5 ps (R C / 8 with poly at 48.2 ohm/sq and 1.74 fF/um of gate). Each drawn finger is one device in every bench that simulates the extraction, so static devices are folded into few wide fingers, and the 340 devices of the schematic are 512 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the ring stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. Each port is labelled on metal4 at the top edge. The picture is `doc/layout.png`, from `make layout_png` at commit 6b5c4a4.
+gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. The block is a fast core inside a bias frame. The frame's pair of rows holds the mirrors, trims and decoupling of both oscillators in few long fingers. The core's pair of rows holds the shared logic (the freeze latch, the data-level comparison and the tracking enable) on the axis, then on each side the oscillator's idle logic, input inverter, selects and tracking path, and then its ring folded back on itself from gate stage one, so that each ring node joins neighbouring groups. Static nets rise on metal2 to metal3 tracks in the channel beside their row, and metal4 spines join a net's tracks in different channels. The core's fast nets stay in metal1 and metal2: each runs its full length on a metal1 track in one of the two channels between the core's rows, and short pieces in the other channel are bridged to it in metal2. Twin tracks of A and B that overlap keep a track apart, so that the rings do not pull each other. Fast fingers are at most 8.4 um tall and contacted at both ends above 4.2 um, and the script prints the worst finger's distributed gate delay, 4.93 ps against a limit of 5 ps (R C / 8 with poly at 48.2 ohm/sq and 1.74 fF/um of gate). Each drawn finger is one device in every bench that simulates the extraction, so static devices are folded into few wide fingers, and the 340 devices of the schematic are 520 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the ring stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. Each port is labelled on metal4 at the top edge. The picture is `doc/layout.png`, from `make layout_png` at commit 6b5c4a4.
 
 `signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via1 that lands the first stub of A's ring end on its metal1 track and is caught by LVS. The clean-clone runs at commits d3d5d94, 1c53b2d and d0922d5 ended in SIGNOFF PASS on the redrawn pair with pair_match at 0.1198, 0.1846 and 0.1316 % at tt, slow and fast (at most 1 %), each the together run's difference, and an area of 99989 um2. The first drawing gave 0.0509, 0.0922 and 0.0380 % and 97315 um2 in the run at 906334e.
 
