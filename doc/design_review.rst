@@ -281,8 +281,8 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R39
      - The 11 % span up and the 0.35 % step cannot both hold with six trim bits. On the drawn pair d ln f / d ln I is 0.43 at slow and about 0.6 at fast, so a main that reaches 11 % up at slow gives a lowest step of 0.45 to 0.50 % at fast.
      - Serious
-     - Open. A seventh trim bit, which halves the step at the same span, once the specification is built. trim_down and trim_up stay as they are.
-     - Benches range, trim and drift at every corner on the extraction. trim_step stands on signoff/pending.
+     - Open. A seventh trim bit, which halves the step at the same span, once the specification is built. trim_down and trim_up stay as they are. On the drawn pair the span up at slow needs a main of 105 codes, and the larger step also moves the clock by 0.0233, 0.0241 and 0.0273 UI at tt, slow and fast when trim_a steps from 31 to 32 inside a burst, after dump diodes and more decoupling took the kick of the step off the bias lines (bench trim_step_burst on the cells of commit 9ade150, doc/attempts/trim_step_shift_1.rst to trim_step_shift_3.rst).
+     - Benches range, trim, drift and trim_step_burst at every corner on the extraction. trim_step and trim_step_shift stand on signoff/pending.
    * - R40
      - A coarse code raised for the extraction speeds up clock_mux. bias_dac's four outputs are equal, so a code that restores the drawn ring's 18 to 24 % raises ic_mux alike, the full-rate T/4 delay falls to 304 to 328 ps and the select switches 34 to 84 ps early.
      - Serious

@@ -52,29 +52,28 @@ def test_pair_delays_by_edge():
     assert delays[("pair", "db_in", "fall")] == pytest.approx(22e-12, abs=0.05e-12)
 
 
-def test_copy_errors_carry_their_sign_and_edge():
-    data = table({("data_delay", "d_in"): (4e-12, -3e-12), ("clock_mux", "db_in"): (-6e-12, 8e-12)})
-    errors = input_copy.copy_errors(input_copy.input_delays(data["time"], data, VDD / 2))
-    assert errors[("data_delay", "d_in", "rise")] == pytest.approx(4e-12, abs=0.05e-12)
-    assert errors[("data_delay", "d_in", "fall")] == pytest.approx(-3e-12, abs=0.05e-12)
-    assert errors[("clock_mux", "db_in", "rise")] == pytest.approx(-6e-12, abs=0.05e-12)
-    assert errors[("clock_mux", "db_in", "fall")] == pytest.approx(8e-12, abs=0.05e-12)
-    assert errors[("data_delay", "db_in", "rise")] == pytest.approx(0.0, abs=0.05e-12)
-    assert errors[("clock_mux", "d_in", "fall")] == pytest.approx(0.0, abs=0.05e-12)
+# offsets of two copies (rise, fall of d), and a copy of each kind that keeps the pair's delay
+SHIFTED = {
+    "inverters": ({("data_delay", "d_in"): (4e-12, -3e-12), ("clock_mux", "db_in"): (-6e-12, 8e-12)},
+                  [("data_delay", "db_in", "rise"), ("clock_mux", "d_in", "fall")]),
+    "selects": ({("data_delay", "stop_c"): (5e-12, -2e-12), ("clock_mux", "sb0"): (-7e-12, 3e-12)},
+                [("clock_mux", "sa0", "rise"), ("data_delay", "run_c", "fall")]),
+}
 
 
-def test_select_copies_compare_with_the_gates_they_copy():
-    data = table({("data_delay", "stop_c"): (5e-12, -2e-12), ("clock_mux", "sb0"): (-7e-12, 3e-12)})
+@pytest.mark.parametrize("case", SHIFTED)
+def test_copy_errors_carry_their_sign_and_edge(case):
+    offsets, unshifted = SHIFTED[case]
+    data = table(offsets)
     delays = input_copy.input_delays(data["time"], data, VDD / 2)
     assert delays[("pair", "stop_a", "rise")] == pytest.approx(60e-12, abs=0.05e-12)
     assert delays[("pair", "stop_b", "fall")] == pytest.approx(58e-12, abs=0.05e-12)
     errors = input_copy.copy_errors(delays)
-    assert errors[("data_delay", "stop_c", "rise")] == pytest.approx(5e-12, abs=0.05e-12)
-    assert errors[("data_delay", "stop_c", "fall")] == pytest.approx(-2e-12, abs=0.05e-12)
-    assert errors[("clock_mux", "sb0", "rise")] == pytest.approx(-7e-12, abs=0.05e-12)
-    assert errors[("clock_mux", "sb0", "fall")] == pytest.approx(3e-12, abs=0.05e-12)
-    assert errors[("clock_mux", "sa0", "rise")] == pytest.approx(0.0, abs=0.05e-12)
-    assert errors[("data_delay", "run_c", "fall")] == pytest.approx(0.0, abs=0.05e-12)
+    for (block, node), (rise, fall) in offsets.items():
+        assert errors[(block, node, "rise")] == pytest.approx(rise, abs=0.05e-12)
+        assert errors[(block, node, "fall")] == pytest.approx(fall, abs=0.05e-12)
+    for key in unshifted:
+        assert errors[key] == pytest.approx(0.0, abs=0.05e-12)
 
 
 def test_copy_twice_as_slow_reads_as_late():
