@@ -54,11 +54,11 @@ xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 
 * extracted copy loads
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
-xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21 $ 11.19 fF of the pair's wiring
-xcopy_db_in db_in vss sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ 10.37 fF of the pair's wiring
-xcopy_gate_out gate_out vss sky130_fd_pr__cap_mim_m3_1 w=2.22 l=2.22 $ 11.29 fF of the pair's wiring
-xcopy_run_c run_c vss sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.43 fF of the pair's wiring
-xcopy_stop_c stop_c vss sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ 9.81 fF of the pair's wiring
+xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.19 fF of the pair's wiring
+xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.91 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.37 fF of the pair's wiring
+xcopy_gate_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.29 fF of the pair's wiring
+xcopy_run_c vss run_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.43 fF of the pair's wiring
+xcopy_stop_c vss stop_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.81 fF of the pair's wiring
 * end of extracted copy loads
 
 * oscillator clock buffer copy

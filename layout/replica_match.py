@@ -53,11 +53,11 @@ MIM_GROWTH = -0.025 + 0.0
 MIM_SIDE = 1.0
 
 # Gate charge over a full swing, 0 to 1.8 V, fitted on w=0.42 gates from l=0.23 to
-# 5 um at tt in ngspice as an area term and an edge term per um of width.
-# A load of the smallest MIM or more is a MIM, because a gate's charge moves with
-# supply and temperature while the extraction's capacitances do not, which made A
-# drift against the replica by 2 to 4 % in the drift bench. Gates take the loads
-# below the smallest MIM.
+# 5 um at tt in ngspice as an area term and an edge term per um of width. A copy's
+# load to vss is such a gate, because it moves by 1 % between the slow and fast
+# corners, where a MIM moves by 16 % with the kit's capacitor corner while the
+# extraction keeps one set, and the copies must keep the pair's delay at every
+# corner. Only couplings are MIMs.
 GATE_AREA = 6.25e-15
 GATE_EDGE = 0.27e-15
 GATE_MODEL = "sky130_fd_pr__nfet_01v8"
@@ -129,16 +129,16 @@ def gate_size(farads):
 def kit_device(name, first, second, farads):
     """One kit device line standing for farads between two nets.
 
-    A load of the smallest MIM or more is a square MIM, top plate on the
-    first net. A smaller one is an nfet gate on the first net, so its other
-    net must be vss.
+    A load to vss is an nfet gate on the first net. A coupling between two
+    other nets is a square MIM, top plate on the first net, and must be at
+    least the smallest MIM.
     """
     comment = f"$ {farads / FF:.2f} fF of the pair's wiring"
-    if farads >= SMALLEST_MIM:
+    if second != "vss":
+        if farads < SMALLEST_MIM:
+            raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
         side = mim_side(farads)
         return f"{name} {first} {second} {MIM_MODEL} w={side:.2f} l={side:.2f} {comment}"
-    if second != "vss":
-        raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
     width, length = gate_size(farads)
     junction = f"ad={DIFFUSION * width:.4g} as={DIFFUSION * width:.4g} " \
                f"pd={2 * (width + DIFFUSION):.4g} ps={2 * (width + DIFFUSION):.4g}"

@@ -111,14 +111,14 @@ def test_junctions_fail_on_a_missing_finger():
 
 # kit devices
 
-# gate loads below the smallest MIM, in tenths of a fF
-GATE_TENTHS = (6, 12, 24)
+# gate loads from the smallest to a wide one, in tenths of a fF
+GATE_TENTHS = (6, 24, 200)
 
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     """Capacitance of a MIM coupling sized for 10 fF (AC at 0.9 V), and the charge over a 0 to 1.8 V
-    swing of gate loads sized for 0.6, 1.2 and 2.4 fF, in ngspice at tt."""
+    swing of gate loads sized for 0.6, 2.4 and 20 fF, in ngspice at tt."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = ["* kit loads at tt", TT_PARAMETERS] + [f".include {kit / name}" for name in TT_MODELS]
     lines += [".temp 27", "vvss vss 0 0", "vlow low 0 0",
@@ -151,14 +151,14 @@ def test_gate_gives_its_load_over_a_swing_in_ngspice(measured, size):
     assert measured[f"cgate{size}"] == pytest.approx(size * FF / 10, rel=0.1, abs=0)
 
 
-def test_device_switches_to_a_mim_at_the_smallest_mim():
+def test_loads_to_vss_are_gates_and_couplings_are_mims():
     smallest = replica_match.SMALLEST_MIM
     assert smallest == pytest.approx(replica_match.mim_farads(1.0, 1.0), rel=1e-6, abs=0)
-    for second in ("vss", "b"):
-        at = replica_match.kit_device("xload", "a", second, smallest)
-        assert replica_match.MIM_MODEL in at and "w=1.00 l=1.00" in at
-    below = replica_match.kit_device("xload", "a", "vss", 0.999 * smallest)
-    assert replica_match.GATE_MODEL in below and replica_match.MIM_MODEL not in below
+    coupling = replica_match.kit_device("xcouple", "a", "b", smallest)
+    assert replica_match.MIM_MODEL in coupling and "w=1.00 l=1.00" in coupling
+    for farads in (0.5 * smallest, 2 * smallest, 100 * smallest):
+        load = replica_match.kit_device("xload", "a", "vss", farads)
+        assert replica_match.GATE_MODEL in load and replica_match.MIM_MODEL not in load
     with pytest.raises(replica_match.LoadError):
         replica_match.kit_device("xcouple", "a", "b", 0.999 * smallest)
 
