@@ -344,6 +344,9 @@ Kit devices in the replica moved it against A
 
    The replica stands for A drawn again, so A's extracted wiring is its own wiring, and layout/replica_match.py now writes it as the replica's wire loads, couplings kept, as every cell carries its estimated wire loads. Only the copies' loads, which stand for the pair's wiring in other blocks, are kit devices. With that, bench range picks codes 27, 38 and 32 with trim_up at 11.70 % at slow, and drift_b is 0.36, 0.32 and 0.17 % (benches range and drift at tt, slow and fast on the cells of commit 069382e).
 
+Copies' loads followed the capacitor corner
+   With the copies' loads as MIM capacitors, the clock sat 8.9, -20.1 and 29.2 ps from the eye's centre at tt, slow and fast (bench lane on the cells of commit 1ecd6d2), 0.8 ps inside the 30 ps of the centring row at fast, because the MIMs in data_delay and clock_mux moved by 16 % with the capacitor corner while the pair's extracted wiring stayed. As nfet gate loads, which move by 1 %, they put it at 4.3, -2.1 and 13.5 ps (bench lane on the cells of commit 146fba2).
+
 Trim step shift on the drawn pair
    With the bias ratio above, a step of trim_a from 31 to 32 inside a burst moved the clock by 0.0434, 0.0377 and 0.0515 UI at tt, slow and fast (at most 0.025), against 0.012 to 0.015 UI on the schematic (bench trim_step_burst on the cells of commit 8607ee1). Each trim branch was steered to its bias diode or to a supply, so the node between a branch's source and its switches swung by several hundred millivolts when its bit changed, and at 31 to 32 every bit changes. On the drawn pair those nodes also carry their wiring (52 fF on tn5_a), and their charge went onto the bias lines (vbp_a moved 14.5 mV around the step at slow). Dump diodes of four starving units, at the bias diodes' density when half the trim current is dumped, hold each node within a few millivolts of where the other switch takes it, and brought the shift to 0.0257 and 0.0223 UI at slow and fast (bench trim_step_burst on the cells of commit 77beb4f). Decoupling of 32 units on each bias line in place of 16 slows the bias after the step and gave 0.0241 UI at slow, while 24 units gave 0.0271 UI (bench trim_step_burst at slow on the cells of commit 9ade150 and with 24 units), so most of what is left is the frequency step of the code itself. The seventh trim bit of design review R39 would halve it.
 

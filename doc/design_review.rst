@@ -296,7 +296,7 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R42
      - Loads that stand for another block's wires would be ideal capacitors the chip never has, and a later layout pass could leave them stale with no row to say so.
      - Serious
-     - Done. layout/replica_match.py writes the copies' loads as MIM capacitors, or nfet gate loads below the smallest MIM, from the extraction. make signoff runs make loads_check first, which extracts the pair again and fails when a committed load differs by more than 1 % or 0.05 fF from what the generator writes, when a device, net or block is missing or extra, or when an ideal capacitor stands in a copy's block (tests/test_replica_match.py).
+     - Done. layout/replica_match.py writes the copies' loads as nfet gate loads from the extraction (design notes on the MIM's capacitor corner). make signoff runs make loads_check first, which extracts the pair again and fails when a committed load differs by more than 1 % or 0.05 fF from what the generator writes, when a device, net or block is missing or extra, or when an ideal capacitor stands in a copy's block (tests/test_replica_match.py).
      - make loads_check in CI, and the clock_centring row.
 
 Minor points of the same reading:

@@ -86,7 +86,7 @@ gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/g
 
 `signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via1 that lands the first stub of A's ring end on its metal1 track and is caught by LVS. The clean-clone runs at commits d3d5d94, 1c53b2d and d0922d5 ended in SIGNOFF PASS on the redrawn pair with pair_match at 0.1198, 0.1846 and 0.1316 % at tt, slow and fast (at most 1 %), each the together run's difference, and an area of 99989 um2. The first drawing gave 0.0509, 0.0922 and 0.0380 % and 97315 um2 in the run at 906334e.
 
-Every bench of `signoff/lane.toml` that instantiates the pair simulates its extraction (the layout key in `signoff/lane.toml`), so the From column says extracted for those figures. The extraction slows the rings by 21 to 27 % at equal current (`make pair_shift`), and the pair and the replica take that in their own bias ratio: bias diodes of 18 units against the input diode's 62, and a fine trim of 10 units a code on a main of 105 codes. The replica stands for A drawn again and is generated from the extraction by `layout/replica_match.py` (`make loads`): A's drawn finger widths and counts, A's extracted junctions, and A's extracted wiring as the replica's own wire loads, couplings kept. The same script writes the loads of the copies of the pair's gates in data_delay and clock_mux as kit devices (MIM capacitors, or nfet gate loads below the smallest MIM), because they stand for the pair's wiring in other blocks: a unit of A's input inverter, select gates (the aoi21 and oai21 that drive stop and run) and gate stage one start the data path, and clock_mux's delayed select and its ring segment copy carry the drawn wiring of the nets that they copy, scaled to their size. `make signoff` runs `make loads_check` first, which extracts the pair again and fails when a committed load or replica size differs from what the script writes. Project rows in `signoff/lane.toml` hold the clock within 30 ps of the eye's centre at 1.25 Gb/s (half the worst setup margin less the worst hold margin) and the hand-over and restart windows at 100 ps or more in both modes. The findings on the way are design review R35 to R42 and the layout part of `doc/design_notes.rst`.
+Every bench of `signoff/lane.toml` that instantiates the pair simulates its extraction (the layout key in `signoff/lane.toml`), so the From column says extracted for those figures. The extraction slows the rings by 21 to 27 % at equal current (`make pair_shift`), and the pair and the replica take that in their own bias ratio: bias diodes of 18 units against the input diode's 62, and a fine trim of 10 units a code on a main of 105 codes. The replica stands for A drawn again and is generated from the extraction by `layout/replica_match.py` (`make loads`): A's drawn finger widths and counts, A's extracted junctions, and A's extracted wiring as the replica's own wire loads, couplings kept. The same script writes the loads of the copies of the pair's gates in data_delay and clock_mux as kit devices (nfet gate loads, whose charge moves by 1 % over the corners where a MIM's moves by 16 %), because they stand for the pair's wiring in other blocks: a unit of A's input inverter, select gates (the aoi21 and oai21 that drive stop and run) and gate stage one start the data path, and clock_mux's delayed select and its ring segment copy carry the drawn wiring of the nets that they copy, scaled to their size. `make signoff` runs `make loads_check` first, which extracts the pair again and fails when a committed load or replica size differs from what the script writes. Project rows in `signoff/lane.toml` hold the clock within 30 ps of the eye's centre at 1.25 Gb/s (half the worst setup margin less the worst hold margin) and the hand-over and restart windows at 100 ps or more in both modes. The findings on the way are design review R35 to R42 and the layout part of `doc/design_notes.rst`.
 
 ## Using the project
 
