@@ -366,7 +366,7 @@ Short metal3 tracks
    A track that lands one stub was 0.4 um long, under metal3's minimum area (met3.6). Every track is at least 1 um long.
 
 Wire loads of the drawn block
-   LVS refuses ideal elements, so the pair's schematic lost its nine estimated wire loads (pref, vbn and vbp of each oscillator, r_a, r_b and track). The lane simulates that schematic until it takes the extraction.
+   LVS refuses ideal elements, so the pair's schematic lost its nine estimated wire loads (pref, vbn and vbp of each oscillator, r_a, r_b and track). The lane simulates the extraction, which carries the drawn wiring itself.
 
 Bias and count divider
 ----------------------

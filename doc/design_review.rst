@@ -246,7 +246,7 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R35
      - The drawn pair runs 17.6 to 23.8 % slower than its schematic at trim 21 (at slow and fast), where the fine trim was sized for 5 % of extraction slowing. The ring nodes carry 12 to 26 fF of wiring each, about half of it beside the devices (gate poly against the contact columns of the tall fingers). Paying for it with smaller input diodes ran every mirror at 1.9 times its current density and left -61 mV of headroom, a coarse range of 700 MHz and a span up of 7.1 % at slow. The wiring on the unstarved gate stages also lowers the slope of frequency against current, which cut the span up at slow from 11.4 to 10.0 %.
      - Serious
-     - Done, but for trim_step. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers, and the redrawn pair still runs 21 to 27 % below its schematic at equal current (make pair_shift at 6b5c4a4). The pair and the replica take that in their bias ratio: bias diodes of 18 units and a trim of 10 units a code on a main of 105 codes (commit 3fc4ffb). On the extraction bench range meets range_low, range_high, trim_down, trim_up and bias_headroom at every corner, with trim_up at 11.95 % at slow, and the lowest trim step grew to 0.53 to 0.61 % (bench range at tt, slow and fast on the cells of commit 8607ee1, signoff/pending, trim_step).
+     - Done, but for trim_step. The layout draws series pairs on one diffusion, shared drains in the starved stages and li-contacted short fingers, and the redrawn pair still runs 21 to 27 % below its schematic at equal current (make pair_shift at 6b5c4a4). The pair and the replica take that in their bias ratio: bias diodes of 18 units and a trim of 10 units a code on a main of 105 codes (commit 3fc4ffb). On the extraction bench range meets range_low, range_high, trim_down, trim_up and bias_headroom at every corner, with trim_up at 11.70 % at slow, and the lowest trim step grew to 0.53 to 0.60 % (bench range at tt, slow and fast on the cells of commit 1ecd6d2, signoff/pending, trim_step).
      - make pair_shift prints the shift at each corner. Bench range on the extracted pair, once the lane takes it (rows range_low, range_high, trim_down, trim_up, bias_headroom).
    * - R36
      - A schematic replica does not follow the drawn pair across corners. With the pair's extracted node loads as capacitors to vss it ran 0.5 % below A at tt and 3.3 % below it at slow, because the kit's models are binned by width (the schematic's four-unit devices run 3.4 % slower at slow than one drawn finger of the same width) and the drawn shared drains and series pairs carry less junction. The drift bench saw A and B 3.6 to 5.9 % above the replica at slow and drift_a at 3.8 %.
@@ -256,7 +256,7 @@ R35 to R37 come from the first extractions of the drawn pair, read against the a
    * - R37
      - The drawn pair's restart path is slow at slow. The tracking outputs r_a and r_b carry 50 to 57 fF of wiring against the schematic's 6 fF, 18 fF of it between the two, and the selects, the data inputs and the gate stages 40 to 50 fF each. At slow the clock edge after a data edge comes 280 ps later than on the schematic, the stopped ring restarts out of phase while the preamble toggles every bit, and the clock path stage finds 6 sampling edges in a run of 7. With the capacitance on r_a and r_b cut to an eighth, the same deck restarts on time. With the tracking paths on the axis r_a and r_b fell to 25 fF and the preamble restarted on time, but the clock edge after each later data edge still came 0.27 UI behind the running ring at slow.
      - Serious
-     - Done. With the bias ratio of R35, tracking nands sized for the drawn load on r (restart 703, 807 and 664 ps and tracking 183, 235 and 144 ps at tt, slow and fast, make pair_delay at commit 3fc4ffb) and the select copies of R41, the lane runs on the extraction at every corner. Half rate keeps setup and hold margins of 0.430 and 0.411 UI at tt, 0.381 and 0.385 UI at slow and 0.468 and 0.440 UI at fast, full rate at least 0.437 UI, with no error (benches lane and lane_full on the cells of commit 8607ee1). CI runs signoff/lane.toml on the extraction.
+     - Done. With the bias ratio of R35, tracking nands sized for the drawn load on r (restart 703, 807 and 664 ps and tracking 183, 235 and 144 ps at tt, slow and fast, make pair_delay at commit 3fc4ffb) and the select copies of R41, the lane runs on the extraction at every corner. Half rate keeps setup and hold margins of 0.426 and 0.415 UI at tt, 0.380 and 0.385 UI at slow and 0.471 and 0.437 UI at fast with no error (bench lane on the cells of commit 146fba2). CI runs signoff/lane.toml on the extraction.
      - Clock path stage of bench model and benches lane and lane_full at every corner on the extracted pair (rows margin_setup, margin_hold, full_rate_margin and the project rows of R38).
 
 Layout plan, R38 to R42
@@ -276,7 +276,7 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R38
      - A wiring budget in femtofarads cannot be met by routing alone. On the first drawn pair the lightest ring nets (s1a 12 fF, s2a 10 fF) carry about 0.3 fF per um of attached device width, most of it gate poly against the contact columns beside the devices, so g1 (76 um attached) cannot fall below about 25 fF and stop (123 um) is at its floor already.
      - Serious
-     - Done. Bench pair prints each fast net's capacitance and its share per um of attached width (design notes), and the gates are behavioural, held on the extracted lane by project rows. The clock sits 7.3, -1.6 and 11.0 ps from the centre at tt, slow and fast, the hand-over windows are at least 159 ps and the restart windows at least 187 ps in both modes (benches lane and lane_full on the cells of commit 8607ee1).
+     - Done. Bench pair prints each fast net's capacitance and its share per um of attached width (design notes), and the gates are behavioural, held on the extracted lane by project rows. The clock sits 4.3, -2.1 and 13.5 ps from the centre at tt, slow and fast, and the hand-over windows are at least 187 ps and the restart windows at least 187 ps at half rate (bench lane on the cells of commit 146fba2).
      - Benches lane and lane_full at every corner on the extraction, with project rows clock_centring (within 30 ps), handover_before, handover_after and restart_window in both modes (at least 100 ps).
    * - R39
      - The 11 % span up and the 0.35 % step cannot both hold with six trim bits. On the drawn pair d ln f / d ln I is 0.43 at slow and about 0.6 at fast, so a main that reaches 11 % up at slow gives a lowest step of 0.45 to 0.50 % at fast.
@@ -286,12 +286,12 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R40
      - A coarse code raised for the extraction speeds up clock_mux. bias_dac's four outputs are equal, so a code that restores the drawn ring's 18 to 24 % raises ic_mux alike, the full-rate T/4 delay falls to 304 to 328 ps and the select switches 34 to 84 ps early.
      - Serious
-     - Done. The pair and the replica take the slowing in their own bias ratio (bias diodes of 18 units against the input diode's 62), and clock_mux's bias takes the same ratio, so its starved stages keep the ring's current density, while its ring segment copy and its select stages carry the drawn ring's wiring as kit loads. With the generated replica the calibration puts the coarse code at 22, 34 and 22 against the schematic's 31, 39 and 28 (design notes), so ic_mux sits lower, not higher, and the hand-over and restart windows keep at least 159 ps in both modes (benches lane and lane_full on the cells of commit 8607ee1).
+     - Done. The pair and the replica take the slowing in their own bias ratio (bias diodes of 18 units against the input diode's 62), and clock_mux's bias takes the same ratio, so its starved stages keep the ring's current density, while its ring segment copy and its select stages carry the drawn ring's wiring as kit loads. The lane's calibration puts the coarse code at 27, 38 and 31 at tt, slow and fast against the schematic's 31, 39 and 28, and the hand-over and restart windows keep at least 187 ps at half rate (bench lane on the cells of commit 146fba2).
      - The lane's hand-over and restart windows at every corner, held by project rows, and full_rate_margin. Bench range on the extraction at each corner, with the coarse code against the schematic's.
    * - R41
      - Nothing in the data path copies the select gates. The oai21 and aoi21 that drive run and stop carried 39 and 43 fF on the first pair, and about 60 to 100 ps of the 280 ps that wiring added at slow sits on run and stop, against the 30 ps data-to-clock budget.
      - Serious
-     - Done. A unit of A's aoi21 and oai21 with a quarter of the extracted wiring on stop and run starts data_delay's path and each of clock_mux's select paths, and data_delay's gate stage copy is switched by them as A's gate stage is (design notes). The centring load of data_delay is gone, and the clock sits within 11 ps of the centre at every corner (bench lane on the cells of commit 8607ee1).
+     - Done. A unit of A's aoi21 and oai21 with a quarter of the extracted wiring on stop and run starts data_delay's path and each of clock_mux's select paths, and data_delay's gate stage copy is switched by them as A's gate stage is (design notes). The centring load of data_delay is gone, and the clock sits within 14 ps of the centre at every corner (bench lane on the cells of commit 146fba2).
      - The lane's clock_centring row and margins at every corner on the extraction. Bench input_copy prints each select copy against the pair's net.
    * - R42
      - Loads that stand for another block's wires would be ideal capacitors the chip never has, and a later layout pass could leave them stale with no row to say so.
