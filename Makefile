@@ -122,7 +122,7 @@ lane_sweep: venv
 	done
 	$(PYTHON) benches/lane_sweep.py record build/sim/lane_sweep doc/lane_sweep.rst
 
-crossed: venv
+crossed: venv layout
 	$(PYTHON) crossed/run.py
 
 test: venv
