@@ -350,6 +350,9 @@ Copies' loads followed the capacitor corner
 Trim step shift on the drawn pair
    With the bias ratio above, a step of trim_a from 31 to 32 inside a burst moved the clock by 0.0434, 0.0377 and 0.0515 UI at tt, slow and fast (at most 0.025), against 0.012 to 0.015 UI on the schematic (bench trim_step_burst on the cells of commit 8607ee1). Each trim branch was steered to its bias diode or to a supply, so the node between a branch's source and its switches swung by several hundred millivolts when its bit changed, and at 31 to 32 every bit changes. On the drawn pair those nodes also carry their wiring (52 fF on tn5_a), and their charge went onto the bias lines (vbp_a moved 14.5 mV around the step at slow). Dump diodes of four starving units, at the bias diodes' density when half the trim current is dumped, hold each node within a few millivolts of where the other switch takes it, and brought the shift to 0.0257 and 0.0223 UI at slow and fast (bench trim_step_burst on the cells of commit 77beb4f). Decoupling of 32 units on each bias line in place of 16 slows the bias after the step and gave 0.0241 UI at slow, while 24 units gave 0.0271 UI (bench trim_step_burst at slow on the cells of commit 9ade150 and with 24 units), so most of what is left is the frequency step of the code itself. The seventh trim bit of design review R39 would halve it.
 
+Crossed corners on the extracted lane
+   make crossed at commit 036767f, with the drawn pair's extraction in every crossed bench that holds it, found two open points. osc_restart, which biases the pair and clock_mux from bench sources at the current for 625 MHz, counts one run without its clock edge at slow_cold and slow_passives_low: the first clock edge after a frozen idle comes 899 ps after the data edge, where the later ones come 340 to 400 ps after it, and the hand-over of that bench ends 310 to 340 ps late. At fast_hot_low its current search took two points 0.3 % apart and stopped with "frequency does not rise with current". trim_step_burst misses trim_step_shift at slow_cold and fast_passives_high, as at fast (doc/crossed_corners.rst). The lane decks at the locked corners lose no bit and keep their windows, so these stay as findings for the crossed corners.
+
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
 

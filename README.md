@@ -85,7 +85,7 @@ The figures are from `signoff run signoff/lane.toml`, run whole by `bash .ci/run
 
 The half-rate lane deck sends two bursts through the channel at the shortest gap of 48 bits: a 1010 preamble and 135 bits of PRBS7, then the inverse behind a preamble one bit longer, so that runs of seven ones and seven zeros are each sampled on both clock edges. idle rises 28 bits after the end of the first burst's last bit (the early edge of its window, which leaves the burst's tail the least time to leave the word path) and falls 4 bits before the second, so the second burst starts after the oscillators ran and were frozen. The full-rate deck sends 127 bits of PRBS7 and a short inverse burst, with idle at the late edge of its window (34 bits, which leaves freeze the least time before the next burst). Every bit of both bursts is compared. The counts of bits are simulated bits, so they prove no low error rate. The model's margins at 1e-12 stand for that. Each lane bench also measures when ck stops after freeze rises, against the logic bench's lane model, which takes no ck edge after freeze (rows clock_stop_margin and clock_stop_margin_full), and prints the spread of the sampling phase and the ck to ckb phase error (design review R34). `make lane_sweep` runs the decks with idle at the other edge of its window (34 bits at half rate, 28 bits at full rate) and records them in `doc/lane_sweep.rst`, last made at commit fe53e4e, where every deck was error-free at tt, slow and fast.
 
-The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make eye`, which runs the lane bench at tt into `build/sim/eye` and plots deck idle28 with `benches/plot_eye.py`, at commit 7104f84 on the drawn pair's extraction), the channel's loss in `doc/channel_loss.png`, the model's bathtub at tt in `doc/model_bathtub.png` (made by `make bathtub`, from the model bench's run at tt in `build/sim/bathtub`, also at commit 7104f84), and the calibration's training trace on the oscillator model in `doc/training_trace.png` (made by `make training`, from the logic bench's case calibration_from_reset in `build/sim/training`). The crossed corners (slow process cold, fast process hot at 1.71 V, passives against transistors) are run outside CI by `make crossed` and recorded in `doc/crossed_corners.rst`. The record was made again on the present cells by `make crossed`, started at commit 3ec4265. At slow process cold the coarse step of trim_step_burst first failed with an edge race, because the bench placed A 2 % fast there, and the bench now places the code once more in that case (design notes), so trim_step_burst was run again at the four crossed corners at commit 6d58e12. Every bench ran at every crossed corner, and trim_step missed its limit at every crossed corner as at the locked ones.
+The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make eye`, which runs the lane bench at tt into `build/sim/eye` and plots deck idle28 with `benches/plot_eye.py`, at commit 7104f84 on the drawn pair's extraction), the channel's loss in `doc/channel_loss.png`, the model's bathtub at tt in `doc/model_bathtub.png` (made by `make bathtub`, from the model bench's run at tt in `build/sim/bathtub`, also at commit 7104f84), and the calibration's training trace on the oscillator model in `doc/training_trace.png` (made by `make training`, from the logic bench's case calibration_from_reset in `build/sim/training`). The crossed corners (slow process cold, fast process hot at 1.71 V, passives against transistors) are run outside CI by `make crossed` and recorded in `doc/crossed_corners.rst`. The record was made again by `make crossed` at commit 036767f, with the drawn pair's extraction in every crossed bench that holds it. range misses trim_step at every crossed corner, as at the locked ones, and trim_step_burst misses trim_step_shift at slow_cold and fast_passives_high. osc_restart, which biases the pair and clock_mux from bench sources at the current for 625 MHz, finds one run after idle without its clock edge at slow_cold and slow_passives_low (the first edge after a frozen idle comes about 900 ps after the data), and at fast_hot_low its current search failed on two currents 0.3 % apart. These are open findings of the crossed corners, outside CI (design notes).
 
 ## Layout
 
