@@ -104,7 +104,7 @@ You need the machine's `ngspice`, `iverilog`, `vvp`, `yosys`, `magic`, `netgen` 
 | `make lane` | Runs the lane bench at `CORNER=tt` (or `slow`, `fast`): the model stage finds the codes, then the transistor lane runs on them |
 | `make signoff` | Installs the Python packages, runs the tests, draws the layout, checks the replica and the copies' loads against a fresh extraction (`make loads_check`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`, which runs `signoff/gated_osc_pair.toml` in the background beside `signoff/lane.toml`. A clean-clone run of `bash .ci/run` took 31 minutes (1868 s at commit db15da7) on 8 cores of an AMD EPYC processor on 23 December 2026, with the lane on the drawn pair's extraction, and before that 27 minutes (1629 s at commit d0922d5) on the same machine on 22 December 2026, 27 minutes (1600 s at 1c53b2d), 24 minutes (1444 s at d3d5d94) and 27 minutes (1621 s at 906334e) on the same machine, 31 minutes (1832 s at fe2d716) on the same machine with a layout job on up to two cores beside it, and 49 minutes on the 8 cores of the landing before's machine, whose processor was not recorded (2923 s at commit 45c6437: the lane's rows 2291 s and its four faults 519 s, the drawn pair's configuration beside them in about 6 minutes, and the Python install and tests the rest), against an aim of 30 and a bound of 75. The landing before took 60 minutes (3616 s at e20250d) with the same lane benches, whose rows took 2857 s then and 2291 s now, so the difference is the machine's speed on the day. Running the drawn pair's configuration beside the lane keeps its 6 minutes out of the total. The model stage (oscillator sweep and fit, the logic's codes, clock paths, sampler, supply sensitivity and noise) is computed by each bench that needs it (model, lane, lane_full and ripple) at its own corner in its own run folder, and no result is kept between benches, so a fault that reruns the model bench computes every stage again. The rows' benches took about 270 CPU minutes over three corners at 0d958e1, of which the six lane decks took about 95. On the 48-bit decks the six decks took 15 to 21 minutes each on one core at the 10 ps step in the run at e20250d (about 105 minutes in all, the fast decks longest), timed from each deck's files. Why the aim of 30 minutes is out of reach is in design review R26 and `doc/attempts/ci_time_1.rst` to `ci_time_3.rst`.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. `bash .ci/run` is what CI runs on every landing, and it calls `make signoff`, which runs `signoff/gated_osc_pair.toml` in the background beside `signoff/lane.toml`. A clean-clone run of `bash .ci/run` took 32 minutes (1927 s at commit 036767f) and 31 minutes (1868 s at commit db15da7) on 8 cores of an AMD EPYC processor on 23 December 2026, with the lane on the drawn pair's extraction, and before that 27 minutes (1629 s at commit d0922d5) on the same machine on 22 December 2026, 27 minutes (1600 s at 1c53b2d), 24 minutes (1444 s at d3d5d94) and 27 minutes (1621 s at 906334e) on the same machine, 31 minutes (1832 s at fe2d716) on the same machine with a layout job on up to two cores beside it, and 49 minutes on the 8 cores of the landing before's machine, whose processor was not recorded (2923 s at commit 45c6437: the lane's rows 2291 s and its four faults 519 s, the drawn pair's configuration beside them in about 6 minutes, and the Python install and tests the rest), against an aim of 30 and a bound of 75. The landing before took 60 minutes (3616 s at e20250d) with the same lane benches, whose rows took 2857 s then and 2291 s now, so the difference is the machine's speed on the day. Running the drawn pair's configuration beside the lane keeps its 6 minutes out of the total. The model stage (oscillator sweep and fit, the logic's codes, clock paths, sampler, supply sensitivity and noise) is computed by each bench that needs it (model, lane, lane_full and ripple) at its own corner in its own run folder, and no result is kept between benches, so a fault that reruns the model bench computes every stage again. The rows' benches took about 270 CPU minutes over three corners at 0d958e1, of which the six lane decks took about 95. On the 48-bit decks the six decks took 15 to 21 minutes each on one core at the 10 ps step in the run at e20250d (about 105 minutes in all, the fast decks longest), timed from each deck's files. Why the aim of 30 minutes is out of reach is in design review R26 and `doc/attempts/ci_time_1.rst` to `ci_time_3.rst`.
 
 Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make clockbuf` (the clock buffer's ck to ckb skew), `make sampler`, `make demux` and `make input_copy` (the delay from d through the pair's input inverters against their copies in data_delay and clock_mux). `make osc_supply` steps the supply by 1 % under the three oscillators at the coarse code nearest 625 MHz, which it finds itself, and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make layout` draws the pair, `make layout_png` draws its picture, `make pair` runs the pair's block bench, `make pair_shift` prints the shift that extraction adds, `make pair_delay` prints the restart and tracking delays that it adds at each corner, `make loads` writes the replica and the copies' loads again from a fresh extraction, and `make loads_check` compares them. `make channel` writes the channel netlists again from their description. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler, demux and input_copy benches are not run by `signoff run`, because no row of the specification reads them, so run them by hand at each corner after a change to the sampling side. Bench pair_delay is not run by `signoff run` either, so run `make pair_delay` after a change to the pair or its layout.
 
