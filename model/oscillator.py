@@ -7,9 +7,12 @@ import numpy as np
 from scipy.optimize import least_squares
 
 NOMINAL_HZ = 625e6
-REPLICA_TRIM = 21
-COARSE_TOP = 127
-TRIM_TOP = 63
+COARSE_BITS = 7
+TRIM_BITS = 7
+COARSE_TOP = (1 << COARSE_BITS) - 1
+TRIM_TOP = (1 << TRIM_BITS) - 1
+# trim code from which calibration starts, and the replica's during the coarse search
+REPLICA_TRIM = 42
 OSCILLATORS = ("rep", "a", "b")
 PARAMETERS = ("t0_ns", "k_ns", "beta", "m")
 
@@ -38,7 +41,7 @@ def _code(value, top, name):
 
 
 def current_share(coarse, trim, m):
-    """Bias current against code 64, trim 21: (64 + c)/128 (m + t)/(m + 21)."""
+    """Bias current against code 64 and the reference trim: (64 + c)/128 (m + t)/(m + 42)."""
     coarse = _code(coarse, COARSE_TOP, "coarse")
     trim = _code(trim, TRIM_TOP, "trim")
     return (64 + coarse) / 128 * (m + trim) / (m + REPLICA_TRIM)
