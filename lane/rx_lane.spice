@@ -1,9 +1,9 @@
 * Receiver lane
 .subckt rx_lane inp inn iref_amp iref_dac half freeze hold_a hold_b
 + code0 code1 code2 code3 code4 code5 code6
-+ trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5
-+ trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
-+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
++ trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_r6
++ trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6
 + sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd vss
 
 * front end
@@ -14,10 +14,10 @@ xdelay d db dd vdd vss data_delay
 
 * oscillators and bias
 xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd vss bias_dac
-xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 clk_rep vdd vss replica_osc
+xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_r6 clk_rep vdd vss replica_osc
 xosc d db half freeze hold_a hold_b ic_a ic_b
-+ trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5
-+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5
++ trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6
 + clk_a clk_b vdd vss gated_osc_pair
 xcount clk_rep clk_a clk_b sel0 sel1 fdiv vdd vss count_divider
 

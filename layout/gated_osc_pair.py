@@ -4,12 +4,17 @@
 import argparse
 import math
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.oscillator import TRIM_BITS  # noqa: E402
+
 SCHEMATIC = ROOT / "cells" / "gated_osc_pair.spice"
 CELL = "gated_osc_pair"
 GRID = 0.005
@@ -74,7 +79,7 @@ HALF = {
               ["xpmain_a", "xpmains_a", "xnmain_a", "xnmains_a"],
               ["xnbd_a", "xpbd_a", "xndd_a", "xpdd_a"]]
              + [[f"xtp{bit}_a", f"xtp{bit}on_a", f"xtp{bit}off_a", f"xtn{bit}_a", f"xtn{bit}on_a", f"xtn{bit}off_a",
-                 f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(6)]
+                 f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(TRIM_BITS)]
              + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
     "ring": [["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
              ["xdin_n", "xdin_p"],
