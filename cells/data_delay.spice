@@ -32,7 +32,7 @@ xsn_p1 sn_pm db_in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 xsn_p2 run_c vss sn_pm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ oai21 unit, idle input tied low
 xsn_p3 run_c vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ oai21 unit, hold input tied off
 xsn_n1 run_c db_in sn_nm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ oai21 unit
-xsn_n2 run_c vss sn_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit, idle input tied low
+xsn_n2 run_c vss sn_nm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oai21 unit, idle input tied low, held off, so the pair's 2 um for its junction on run
 xsn_n3 sn_nm vdd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ oai21 unit, hold input tied off
 xsl_stop_p vdd stop_c vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ the second gate stage's switch unit on stop
 xsl_stop_n vss stop_c vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the second gate stage's switch unit on stop
@@ -54,11 +54,11 @@ xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 
 * extracted copy loads
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
-xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.19 fF of the pair's wiring
-xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.91 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.37 fF of the pair's wiring
+xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.17 fF of the pair's wiring
+xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.90 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.35 fF of the pair's wiring
 xcopy_gate_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.29 fF of the pair's wiring
 xcopy_run_c vss run_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.43 fF of the pair's wiring
-xcopy_stop_c vss stop_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.81 fF of the pair's wiring
+xcopy_stop_c vss stop_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.70 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.83 fF of the pair's wiring
 * end of extracted copy loads
 
 * oscillator clock buffer copy

@@ -2,7 +2,6 @@
 """Replica and copy loads from the drawn pair"""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -44,20 +43,12 @@ COPIES = [
     ("clock_mux.spice", "sbd2", "s1a_a", 0.125),
 ]
 
-# MIM at tt from libs.tech/ngspice: camimc and cpmimc (r+c/res_typical__cap_typical__lin.spice),
-# and the side's growth m3_dw (sky130_fd_pr__model__r+c.model.spice) plus tol_m3 (r+c/res_typical__cap_typical.spice)
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-MIM_AREA = 2.00e-15
-MIM_PERIMETER = 0.19e-15
-MIM_GROWTH = -0.025 + 0.0
-MIM_SIDE = 1.0
-
 # Gate charge over a full swing, 0 to 1.8 V, fitted on w=0.42 gates from l=0.23 to
-# 5 um at tt in ngspice as an area term and an edge term per um of width. A copy's
-# load to vss is such a gate, because it moves by 1 % between the slow and fast
-# corners, where a MIM moves by 16 % with the kit's capacitor corner while the
-# extraction keeps one set, and the copies must keep the pair's delay at every
-# corner. Only couplings are MIMs.
+# 5 um at tt in ngspice as an area term and an edge term per um of width. Every
+# copy load is such a gate to vss, because it moves by 1 % between the slow and
+# fast corners, where a MIM moves by 16 % with the kit's capacitor corner while
+# the extraction keeps one set, and the copies must keep the pair's delay at
+# every corner.
 GATE_AREA = 6.25e-15
 GATE_EDGE = 0.27e-15
 GATE_MODEL = "sky130_fd_pr__nfet_01v8"
@@ -99,23 +90,8 @@ def capacitors(netlist):
 
 # kit devices
 
-def mim_farads(width, length):
-    """Capacitance of one MIM at tt, sides in um."""
-    drawn_width, drawn_length = width + MIM_GROWTH, length + MIM_GROWTH
-    return MIM_AREA * drawn_width * drawn_length + MIM_PERIMETER * 2 * (drawn_width + drawn_length)
-
-
 def gate_farads(width, length):
     return GATE_AREA * width * length + GATE_EDGE * width
-
-
-SMALLEST_MIM = mim_farads(MIM_SIDE, MIM_SIDE)
-
-
-def mim_side(farads):
-    """Side of the square MIM that comes closest to farads, on a 0.01 um grid."""
-    inner = (-4 * MIM_PERIMETER + math.sqrt(16 * MIM_PERIMETER**2 + 4 * MIM_AREA * farads)) / (2 * MIM_AREA)
-    return max(MIM_SIDE, round(inner - MIM_GROWTH, 2))
 
 
 def gate_size(farads):
@@ -127,18 +103,10 @@ def gate_size(farads):
 
 
 def kit_device(name, first, second, farads):
-    """One kit device line standing for farads between two nets.
-
-    A load to vss is an nfet gate on the first net. A coupling between two
-    other nets is a square MIM, top plate on the first net, and must be at
-    least the smallest MIM.
-    """
-    comment = f"$ {farads / FF:.2f} fF of the pair's wiring"
+    """One nfet gate load line standing for farads from the first net to vss."""
     if second != "vss":
-        if farads < SMALLEST_MIM:
-            raise LoadError(f"{name}: {farads / FF:.3f} fF between {first} and {second} is below the smallest MIM")
-        side = mim_side(farads)
-        return f"{name} {first} {second} {MIM_MODEL} w={side:.2f} l={side:.2f} {comment}"
+        raise LoadError(f"{name}: a copy load goes to vss, not between {first} and {second}")
+    comment = f"$ {farads / FF:.2f} fF of the pair's wiring"
     width, length = gate_size(farads)
     junction = f"ad={DIFFUSION * width:.4g} as={DIFFUSION * width:.4g} " \
                f"pd={2 * (width + DIFFUSION):.4g} ps={2 * (width + DIFFUSION):.4g}"
@@ -167,15 +135,15 @@ def block_line_load(line, wires):
 
 
 def device_load(line):
-    """(name, net pair, farads) that one kit device line stands for."""
+    """(name, net pair, farads) that one nfet gate load line stands for."""
     words = line.split("$")[0].split()
     if len(words) < 4 or words[0][0] not in "xX":
         raise LoadError(f"unreadable line: {line.strip()}")
     name = words[0]
-    models = [index for index, word in enumerate(words) if word in (MIM_MODEL, GATE_MODEL)]
+    models = [index for index, word in enumerate(words) if word == GATE_MODEL]
     if len(models) != 1:
-        raise LoadError(f"{name}: not a MIM or an nfet_01v8 load: {line.strip()}")
-    nodes, model, fields = words[1:models[0]], words[models[0]], words[models[0] + 1:]
+        raise LoadError(f"{name}: not an nfet_01v8 gate load: {line.strip()}")
+    nodes, fields = words[1:models[0]], words[models[0] + 1:]
     sizes = {}
     for field in fields:
         key, equals, value = field.partition("=")
@@ -185,17 +153,12 @@ def device_load(line):
             sizes[key.lower()] = float(value)
         except ValueError as error:
             raise LoadError(f"{name}: unreadable field '{field}'") from error
-    allowed = {"w", "l", "m", "mult"} | ({"ad", "as", "pd", "ps"} if model == GATE_MODEL else set())
+    allowed = {"w", "l", "m", "mult", "ad", "as", "pd", "ps"}
     if set(sizes) - allowed or not {"w", "l"} <= set(sizes):
         raise LoadError(f"{name}: needs w and l, and only {sorted(allowed)}: {line.strip()}")
     count = sizes.get("m", sizes.get("mult", 1.0))
     if sizes.get("mult", count) != count:
         raise LoadError(f"{name}: m and mult differ")
-
-    if model == MIM_MODEL:
-        if len(nodes) != 2 or nodes[0] == nodes[1]:
-            raise LoadError(f"{name}: a MIM needs two nets: {line.strip()}")
-        return name, tuple(sorted(nodes)), count * mim_farads(sizes["w"], sizes["l"])
     if len(nodes) != 4 or nodes[1] == "vss" or {nodes[0], nodes[2], nodes[3]} != {"vss"}:
         raise LoadError(f"{name}: a gate load needs drain, source and body on vss: {line.strip()}")
     return name, tuple(sorted((nodes[1], "vss"))), count * gate_farads(sizes["w"], sizes["l"])
@@ -334,6 +297,17 @@ def junctions(device, found):
     return {key: round(value / count, 4) for key, value in totals.items()}
 
 
+# A's devices that the replica leaves out: its gate is tied open, so nothing restarts it
+NOT_COPIED = {"xr2_a_p", "xr2_a_n"}
+
+
+def uncopied(text, devices):
+    """A's devices with no replica line of their own, so a trim bit or a stage the replica lacks fails."""
+    copied = {pair_name(line.split()[0]) for line in text.splitlines() if line.split() and line.split()[0][0] in "xX"}
+    own = {name for name in devices if re.search(r"_a(_|$)", name)}
+    return sorted(own - NOT_COPIED - copied)
+
+
 def drawn_sizes(text, devices, found):
     """Replica device lines sized as A's drawn fingers, with their count as m.
 
@@ -437,7 +411,11 @@ class Plan:
         # size the replica as A's fingers and load it
         path = self.cells / REPLICA
         try:
-            text = drawn_sizes(read_cell(path), devices, extracted_devices(netlist))
+            text = read_cell(path)
+            missing = uncopied(text, devices)
+            if missing:
+                raise LoadError(f"{path}: no replica copy of A's {', '.join(missing)}")
+            text = drawn_sizes(text, devices, extracted_devices(netlist))
             head, _, tail = split_block(text, BEGIN, END, path)
             self.loads = replica_loads(found, cell_nets("\n".join(head + tail)))
             plan = replica_plan(self.loads, self.dropped.setdefault(REPLICA, {}))
@@ -471,16 +449,16 @@ class Plan:
             print(f"written {path}")
 
     def report(self):
-        """Replica nets, extracted against kit devices, and what was dropped."""
+        """Replica nets, extracted against the wire loads written, and what was dropped."""
         path = self.cells / REPLICA
         if path in self.blocks:
-            _, kit = block_loads(self.blocks[path][2], path)
+            _, wires = block_loads(self.blocks[path][2], path)
             nets = sorted({net for key in self.loads for net in key if net not in SUPPLIES})
-            print(f"{'replica net':<14}{'extracted fF':>14}{'kit fF':>10}")
+            print(f"{'replica net':<14}{'extracted fF':>14}{'wire fF':>10}")
             for net in nets:
                 extracted = sum(value for key, value in self.loads.items() if net in key)
-                devices = sum(value for key, value in kit.items() if net in key)
-                print(f"{net:<14}{extracted / FF:>14.2f}{devices / FF:>10.2f}")
+                written = sum(value for key, value in wires.items() if net in key)
+                print(f"{net:<14}{extracted / FF:>14.2f}{written / FF:>10.2f}")
         for path, (_, _, devices) in self.blocks.items():
             print(f"{path.name}: {len(devices)} devices")
         for cell, dropped in self.dropped.items():

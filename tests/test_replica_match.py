@@ -117,32 +117,24 @@ GATE_TENTHS = (6, 24, 200)
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    """Capacitance of a MIM coupling sized for 10 fF (AC at 0.9 V), and the charge over a 0 to 1.8 V
-    swing of gate loads sized for 0.6, 2.4 and 20 fF, in ngspice at tt."""
+    """Charge over a 0 to 1.8 V swing of gate loads sized for 0.6, 2.4 and 20 fF, in ngspice at tt."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = ["* kit loads at tt", TT_PARAMETERS] + [f".include {kit / name}" for name in TT_MODELS]
-    lines += [".temp 27", "vvss vss 0 0", "vlow low 0 0",
-              replica_match.kit_device("xmim", "top", "low", 10 * FF), "vmim top 0 dc 0.9 ac 1"]
+    lines += [".temp 27", "vvss vss 0 0"]
     for size in GATE_TENTHS:
         lines += [replica_match.kit_device(f"xgate{size}", f"gate{size}", "vss", size * FF / 10),
                   f"vgate{size} gate{size} 0 pwl(0 0 1n 1.8)"]
-    lines += [".control", "ac lin 1 1meg 1meg", "let cmim = -imag(i(vmim)) / (2 * pi * 1e6)", "print cmim",
-              "tran 1p 1n"]
+    lines += [".control", "tran 1p 1n"]
     for size in GATE_TENTHS:
         lines += [f"let charge{size} = integ(-i(vgate{size}))",
                   f"let cgate{size} = charge{size}[length(charge{size}) - 1] / 1.8", f"print cgate{size}"]
     lines += ["quit", ".endc", ".end"]
-    print("running ngspice on a MIM and three gate loads at tt")
+    print("running ngspice on three gate loads at tt")
     log = ngspice.run_text(tmp_path_factory.mktemp("kit"), "kit_loads", "\n".join(lines) + "\n")
-    names = ["cmim"] + [f"cgate{size}" for size in GATE_TENTHS]
+    names = [f"cgate{size}" for size in GATE_TENTHS]
     values = ngspice.parse_measures(log, names)
     print("measured " + ", ".join(f"{name} {values[name] / FF:.3f} fF" for name in names))
     return values
-
-
-def test_mim_gives_its_load_in_ngspice(measured):
-    assert "cap_mim_m3_1" in replica_match.kit_device("xmim", "top", "low", 10 * FF)
-    assert measured["cmim"] == pytest.approx(10 * FF, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("size", GATE_TENTHS)
@@ -151,16 +143,23 @@ def test_gate_gives_its_load_over_a_swing_in_ngspice(measured, size):
     assert measured[f"cgate{size}"] == pytest.approx(size * FF / 10, rel=0.1, abs=0)
 
 
-def test_loads_to_vss_are_gates_and_couplings_are_mims():
-    smallest = replica_match.SMALLEST_MIM
-    assert smallest == pytest.approx(replica_match.mim_farads(1.0, 1.0), rel=1e-6, abs=0)
-    coupling = replica_match.kit_device("xcouple", "a", "b", smallest)
-    assert replica_match.MIM_MODEL in coupling and "w=1.00 l=1.00" in coupling
-    for farads in (0.5 * smallest, 2 * smallest, 100 * smallest):
+def test_copy_loads_are_gates_to_vss_and_nothing_else():
+    for farads in (0.5 * FF, 2 * FF, 100 * FF):
         load = replica_match.kit_device("xload", "a", "vss", farads)
-        assert replica_match.GATE_MODEL in load and replica_match.MIM_MODEL not in load
-    with pytest.raises(replica_match.LoadError):
-        replica_match.kit_device("xcouple", "a", "b", 0.999 * smallest)
+        assert load.startswith(f"xload vss a vss vss {replica_match.GATE_MODEL} ")
+        assert "cap_mim" not in load
+    with pytest.raises(replica_match.LoadError, match="goes to vss"):
+        replica_match.kit_device("xcouple", "a", "b", 10 * FF)
+    with pytest.raises(replica_match.LoadError, match="goes to vss"):
+        replica_match.kit_device("xcouple", "a", "vdd", 10 * FF)
+
+
+def test_a_mim_line_reads_as_an_error():
+    line = "xcopy_d_in d_in vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 8.00 fF of the pair's wiring"
+    with pytest.raises(replica_match.LoadError, match="not an nfet_01v8 gate load"):
+        replica_match.device_load(line)
+    with pytest.raises(replica_match.LoadError, match="not an nfet_01v8 gate load"):
+        replica_match.block_line_load(line, False)
 
 
 def test_device_lines_read_back_as_their_load():
@@ -267,6 +266,8 @@ CHANGES = {
     "garbled": ("copy_cell.spice", "xcopy_db_in", lambda line: [line[:20]], "xcopy_db_in"),
     "markers": ("copy_cell.spice", replica_match.COPY_END, lambda line: [], "needs exactly one block"),
     "ideal": ("copy_cell.spice", replica_match.COPY_END, lambda line: ["cx0 d_in vss 1f", line], "ideal capacitor"),
+    "mim": ("copy_cell.spice", "xcopy_d_in", lambda line: [line.split()[0] + " d_in vss sky130_fd_pr__cap_mim_m3_1 "
+                                                          "w=1.30 l=1.30"], "not an nfet_01v8 gate load"),
     "resized": ("replica_osc.spice", "xs1a_r_p", lambda line: [line.replace("w=3.36", "w=3.4")], "xs1a_r_p has w="),
 }
 
@@ -299,3 +300,24 @@ def test_check_exits_with_failure(written, monkeypatch, capsys):
         replica_match.main()
     assert ended.value.code not in (0, None)
     assert "missing device xcopy_g1_c" in capsys.readouterr().out
+
+
+def test_a_device_of_a_with_no_replica_copy_fails(cells):
+    print("a trim bit of A that the replica lacks stops the write and fails the check")
+    devices = {"xs1a_a_p": device(), "xtn6_a": gated_osc_pair.Device("xtn6_a", "p", "tn6_a", "pref_a", "vdd", "vdd", 320.0, 2.0),
+               "xr2_a_n": gated_osc_pair.Device("xr2_a_n", "n", "r2_a", "r_a", "vss", "vss", 0.84, 0.15),
+               "xsna_p1": gated_osc_pair.Device("xsna_p1", "p", "sna_pm", "db_in", "vdd", "vdd", 6.72, 0.15)}
+    assert replica_match.uncopied((cells / "replica_osc.spice").read_text(), devices) == ["xtn6_a"]
+    before = {path.name: path.read_text() for path in cells.iterdir()}
+    with pytest.raises(replica_match.LoadError, match="no replica copy of A's xtn6_a"):
+        replica_match.Plan(EXTRACTION, cells, devices, COPIES).write()
+    assert before == {path.name: path.read_text() for path in cells.iterdir()}
+    failures = replica_match.Plan(EXTRACTION, cells, devices, COPIES).check()
+    assert any("no replica copy of A's xtn6_a" in failure for failure in failures)
+
+
+def test_the_replica_copies_every_device_of_a():
+    print("the committed replica has a line for every device of A but the restart input")
+    _, devices = gated_osc_pair.folded(gated_osc_pair.SCHEMATIC)
+    assert replica_match.uncopied((ROOT / "cells" / "replica_osc.spice").read_text(), devices) == []
+    assert {f"xt{side}{bit}_a" for side in "np" for bit in range(7)} <= set(devices)
