@@ -12,14 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.oscillator import COARSE_BITS, REPLICA_TRIM, TRIM_BITS, TRIM_TOP  # noqa: E402
 from spice import deck, ngspice  # noqa: E402
 
-COARSE_BITS = 7
-TRIM_BITS = 6
 SETTLE_S = 5e-9
 WINDOW_S = 16e-9
-REPLICA_TRIM = 21
-TRIM_TOP = 63
 
 
 def diode_loads(pins):
@@ -29,6 +26,10 @@ def diode_loads(pins):
 
 def bus(prefix, width, value):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def trim_pins(side):
+    return " ".join(f"trim_{side}{bit}" for bit in range(TRIM_BITS))
 
 
 def measure_clock(name, body, vdd, node):
@@ -52,7 +53,7 @@ def replica_deck(coarse, vdd):
         deck.reference_sources(("iref_dac", "iref_amp")),
         deck.level_sources(levels, vdd),
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
-        "xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 clk_rep vdd 0 replica_osc",
+        f"xrep ic_rep {trim_pins('r')} clk_rep vdd 0 replica_osc",
         "xcount clk_rep 0 0 sel0 sel1 fdiv vdd 0 count_divider",
         diode_loads(("ic_a", "ic_b", "ic_mux")),
         "cw_clk_rep clk_rep 0 20f",
@@ -68,8 +69,6 @@ def gated_deck(coarse, side, trim, vdd):
               "sel0": 1 if side == "a" else 0, "sel1": 0 if side == "a" else 1}
     # open the measured gate by data too, so that the other oscillator stays stopped
     data = f"v_d d 0 {vdd}\nv_db db 0 0" if side == "a" else f"v_d d 0 0\nv_db db 0 {vdd}"
-    trims_a = " ".join(f"trim_a{bit}" for bit in range(TRIM_BITS))
-    trims_b = " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS))
     return "\n".join([
         f"v_vdd vdd 0 {vdd}",
         deck.reference_sources(("iref_dac", "iref_amp")),
@@ -77,7 +76,7 @@ def gated_deck(coarse, side, trim, vdd):
         data,
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         diode_loads(("ic_rep", "ic_mux")),
-        f"xosc d db half freeze hold_a hold_b ic_a ic_b {trims_a} {trims_b} clk_a clk_b vdd 0 gated_osc_pair",
+        f"xosc d db half freeze hold_a hold_b ic_a ic_b {trim_pins('a')} {trim_pins('b')} clk_a clk_b vdd 0 gated_osc_pair",
         "xcount 0 clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
         "cw_clk_a clk_a 0 20f",
         "cw_clk_b clk_b 0 20f",

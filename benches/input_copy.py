@@ -12,12 +12,13 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model_blocks  # noqa: E402
 from model import block_measure, measure  # noqa: E402
+from model.oscillator import REPLICA_TRIM  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 STEP_S = 1e-12
 
 # The oscillators only load the inverters, so any code that runs them will do.
-CODES = {"coarse": 32, "trim_r": 21, "trim_a": 21, "trim_b": 21}
+CODES = {"coarse": 32, "trim_r": REPLICA_TRIM, "trim_a": REPLICA_TRIM, "trim_b": REPLICA_TRIM}
 
 # probed nodes by block, each with the pair's node that it copies and its polarity against d
 BLOCKS = {"pair": "xosc", "data_delay": "xdelay", "clock_mux": "xmux"}

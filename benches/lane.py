@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import far_end, sampler_setup_hold  # noqa: E402
 from model import measure  # noqa: E402
+from model.oscillator import COARSE_BITS, REPLICA_TRIM, TRIM_BITS  # noqa: E402
 from spice import ngspice  # noqa: E402
 from spice.deck import (COUNT_DIVIDER_GATES, SOLVER, bias_load, level_sources,  # noqa: E402
                         reference_sources)
@@ -26,8 +27,6 @@ CHANNEL_NETLIST = ROOT / "channel" / "channel_fit.spice"
 LANE_NETLIST = ROOT / "lane" / "rx_lane.spice"
 LOGIC_LANE_MODEL = ROOT / "tb" / "lane_data_model.sv"
 
-COARSE_BITS = 7
-TRIM_BITS = 6
 OSC_HZ = 625e6
 
 # burst gap and idle window of the MAC, in bits at the receiver's pins
@@ -231,12 +230,10 @@ def decks(mode, names=None):
 
 # deck text
 
-LANE_PORTS = ("inp inn iref_amp iref_dac half freeze hold_a hold_b "
-              "code0 code1 code2 code3 code4 code5 code6 "
-              "trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 "
-              "trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 "
-              "trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 "
-              "sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd vss")
+LANE_PORTS = " ".join(["inp inn iref_amp iref_dac half freeze hold_a hold_b"]
+                      + [f"code{bit}" for bit in range(COARSE_BITS)]
+                      + [f"trim_{side}{bit}" for side in "rab" for bit in range(TRIM_BITS)]
+                      + ["sel0 sel1 q0 q1 q2 q3 q4 q5 q6 q7 wck fdiv vdd vss"])
 
 PROBES = {"q0": "v(q0)", "q1": "v(q1)", "q2": "v(q2)", "q3": "v(q3)", "q4": "v(q4)",
           "q5": "v(q5)", "q6": "v(q6)", "q7": "v(q7)", "wck": "v(wck)",
@@ -933,7 +930,7 @@ def main():
         from benches import codes as search
         log("oscillator codes by the transistor search")
         found = search.find_codes(OSC_HZ, log)
-        codes = {"coarse": found["coarse"], "trim_r": search.REPLICA_TRIM,
+        codes = {"coarse": found["coarse"], "trim_r": REPLICA_TRIM,
                  "trim_a": found["trim_a"], "trim_b": found["trim_b"]}
 
     channel = ROOT / "channel" / "channel.spice" if args.ladder else CHANNEL_NETLIST

@@ -20,8 +20,8 @@ from spice.deck import (COUNT_DIVIDER_GATES, SOLVER, bias_load, level_sources,  
                         reference_sources)
 
 STEP_S = 10e-12
-COARSE_BITS = 7
-TRIM_BITS = 6
+COARSE_BITS = oscillator.COARSE_BITS
+TRIM_BITS = oscillator.TRIM_BITS
 PARALLEL = 2
 
 # replica record for the supply sensitivity: the ring's last four periods
@@ -120,13 +120,13 @@ class Sweep:
 def oscillator_sweep(vdd, log=log):
     """Fit of each oscillator to the trim bench's sweep, in one ngspice process.
 
-    Two locating coarse codes at trim 21 place the code nearest 625 MHz,
-    where three runs give every oscillator trims 0, 21 and 63, with the
-    same circuit, loads and record lengths as each trim sample.
+    Two locating coarse codes at the reference trim place the code nearest
+    625 MHz, where three runs give every oscillator the trim bench's span
+    trims, with the same circuit, loads and record lengths as each trim sample.
     """
     header, netlist, root = ngspice.corner_files()
     folder = root / "oscillators"
-    log("oscillator sweep: coarse codes " + ", ".join(map(str, trim.LOCATE)) + " at trim 21, "
+    log("oscillator sweep: coarse codes " + ", ".join(map(str, trim.LOCATE)) + f" at trim {trim.MIDDLE}, "
         "then trims " + ", ".join(map(str, trim.SPAN_TRIMS)) + " near 625 MHz")
     state, usage = trim.staged_run(folder, "oscillators", header, netlist, vdd, ["plan"])
     with CPU_LOCK:
@@ -380,7 +380,7 @@ def sampler_aperture(log=log):
 # supply sensitivity
 
 def replica_deck(coarse, vdd):
-    """Replica on the bias DAC at trim 21, into the count divider."""
+    """Replica on the bias DAC at the reference trim, into the count divider."""
     trims = {name: oscillator.REPLICA_TRIM for name in oscillator.OSCILLATORS}
     levels = {**code_levels(coarse, trims), "sel0": 0, "sel1": 0}
     return "\n".join([

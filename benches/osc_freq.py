@@ -11,11 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import measure  # noqa: E402
+from model.oscillator import REPLICA_TRIM, TRIM_BITS, TRIM_TOP  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 CURRENTS_UA = (25, 50, 75)
-REPLICA_CODE = 21
-TRIM_PAIRS = ((0, 63), (1, 62), (20, 22), (63, 0), (62, 1), (22, 20))
+# A and B at opposite codes, so each deck gives both ends and both neighbours of the reference
+TRIM_PAIRS = ((0, TRIM_TOP), (1, TRIM_TOP - 1), (REPLICA_TRIM - 1, REPLICA_TRIM + 1),
+              (TRIM_TOP, 0), (TRIM_TOP - 1, 1), (REPLICA_TRIM + 1, REPLICA_TRIM - 1))
 STOP_S = 16e-9
 SKIP_S = 6e-9
 CLOCK_LOAD = "20f"
@@ -24,7 +26,7 @@ TRIM_CURRENT_UA = 37.5
 
 
 def trim_ports(code, vdd_node="hi"):
-    return " ".join(vdd_node if (code >> bit) & 1 else "0" for bit in range(6))
+    return " ".join(vdd_node if (code >> bit) & 1 else "0" for bit in range(TRIM_BITS))
 
 
 def pair_line(name, ic_a, ic_b, code_a, code_b):
@@ -64,8 +66,8 @@ def current_deck(vdd):
         tag = f"i{microamps}"
         for pin in ("a", "b", "r"):
             lines.append(current_source(f"ic{pin}_{tag}", microamps))
-        lines.append(pair_line(tag, f"ica_{tag}", f"icb_{tag}", REPLICA_CODE, REPLICA_CODE))
-        lines.append(f"xrep_{tag} icr_{tag} {trim_ports(REPLICA_CODE)} clkr_{tag} vdd 0 replica_osc\nclr_{tag} clkr_{tag} 0 {CLOCK_LOAD}")
+        lines.append(pair_line(tag, f"ica_{tag}", f"icb_{tag}", REPLICA_TRIM, REPLICA_TRIM))
+        lines.append(f"xrep_{tag} icr_{tag} {trim_ports(REPLICA_TRIM)} clkr_{tag} vdd 0 replica_osc\nclr_{tag} clkr_{tag} 0 {CLOCK_LOAD}")
         probes += [f"clka_{tag}", f"clkb_{tag}", f"clkr_{tag}"]
     return run_deck("osc_freq_current", lines, probes, vdd)
 
@@ -95,29 +97,29 @@ def main():
         by_current = current_job.result()
         by_trim = trim_job.result()
 
-    print("\nfree-running frequency at trim 21 (MHz)")
+    print(f"\nfree-running frequency at trim {REPLICA_TRIM} (MHz)")
     print(f"{'ic (uA)':>8} {'A':>8} {'B':>8} {'replica':>8} {'A/rep':>7} {'B/rep':>7}")
     for microamps in CURRENTS_UA + (TRIM_CURRENT_UA,):
         tag = f"i{microamps}"
         fa, fb, fr = (by_current[f"clk{x}_{tag}"] / 1e6 for x in "abr")
         print(f"{microamps:>8} {fa:8.1f} {fb:8.1f} {fr:8.1f} {100 * (fa / fr - 1):+6.2f}% {100 * (fb / fr - 1):+6.2f}%")
 
-    # trim codes at the trim current, code 21 taken from the current deck
-    code21 = {"a": by_current[f"clka_i{TRIM_CURRENT_UA}"], "b": by_current[f"clkb_i{TRIM_CURRENT_UA}"]}
-    codes = {"a": {21: code21["a"]}, "b": {21: code21["b"]}}
+    # trim codes at the trim current, the reference code taken from the current deck
+    reference = {"a": by_current[f"clka_i{TRIM_CURRENT_UA}"], "b": by_current[f"clkb_i{TRIM_CURRENT_UA}"]}
+    codes = {"a": {REPLICA_TRIM: reference["a"]}, "b": {REPLICA_TRIM: reference["b"]}}
     for code_a, code_b in TRIM_PAIRS:
         tag = f"t{code_a}_{code_b}"
         codes["a"][code_a] = by_trim[f"clka_{tag}"]
         codes["b"][code_b] = by_trim[f"clkb_{tag}"]
-    print(f"\ntrim at {TRIM_CURRENT_UA} uA (MHz, change from code 21)")
+    print(f"\ntrim at {TRIM_CURRENT_UA} uA (MHz, change from code {REPLICA_TRIM})")
     for x in "ab":
-        row = "  ".join(f"{code}: {codes[x][code] / 1e6:.1f} ({100 * (codes[x][code] / code21[x] - 1):+.2f}%)"
+        row = "  ".join(f"{code}: {codes[x][code] / 1e6:.1f} ({100 * (codes[x][code] / reference[x] - 1):+.2f}%)"
                         for code in sorted(codes[x]))
         print(f"{x.upper()}  {row}")
     for x in "ab":
         known = codes[x]
-        down = 100 * (1 - known[0] / known[21]) if 0 in known else float("nan")
-        up = 100 * (known[63] / known[21] - 1) if 63 in known else float("nan")
+        down = 100 * (1 - known[0] / known[REPLICA_TRIM]) if 0 in known else float("nan")
+        up = 100 * (known[TRIM_TOP] / known[REPLICA_TRIM] - 1) if TRIM_TOP in known else float("nan")
         steps = [100 * (known[c + 1] / known[c] - 1) for c in known if c + 1 in known]
         print(f"osc_{x}_trim_down_pct = {down:.2f}")
         print(f"osc_{x}_trim_up_pct = {up:.2f}")

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import range as range_bench  # noqa: E402
 from model import measure  # noqa: E402
+from model.oscillator import REPLICA_TRIM  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 STEP_FRACTION = 0.01
@@ -24,7 +25,6 @@ BEFORE_S = (5e-9, STEP_AT_S)
 FAST_S = (STEP_AT_S + 0.2e-9, STEP_AT_S + 6.2e-9)
 SETTLED_S = (STEP_AT_S + 30e-9, STEP_AT_S + 46e-9)
 STOP_S = STEP_AT_S + 46.5e-9
-TRIM = 21
 
 
 class SupplyError(ValueError):
@@ -63,7 +63,7 @@ def worst(values):
 
 def deck(coarse, vdd):
     """The range bench's chain with a supply that steps up by STEP_FRACTION."""
-    trims = {x: TRIM for x in range_bench.OSCILLATORS}
+    trims = {x: REPLICA_TRIM for x in range_bench.OSCILLATORS}
     high = vdd * (1 + STEP_FRACTION)
     supply = f"v_vdd vdd 0 pwl(0 {vdd} {STEP_AT_S:.4e} {vdd} {STEP_AT_S + STEP_EDGE_S:.4e} {high:.5g})"
     lines = [supply if line.startswith("v_vdd ") else line
@@ -80,8 +80,8 @@ def log(text):
 
 
 def nearest_coarse(vdd, root):
-    """Coarse code whose replica lies nearest 625 MHz at trim 21, found as the range bench finds it, and its CPU seconds."""
-    middle = {x: TRIM for x in range_bench.OSCILLATORS}
+    """Coarse code whose replica lies nearest 625 MHz at the reference trim, found as the range bench finds it, and its CPU seconds."""
+    middle = {x: REPLICA_TRIM for x in range_bench.OSCILLATORS}
     session = range_bench.Session("coarse", "\n".join(range_bench.chain(0, middle, vdd)), root / "coarse")
     with session:
         ends = {}
@@ -106,7 +106,7 @@ def main():
     if coarse is None:
         log("supply step: searching the coarse code nearest 625 MHz")
         coarse, search_cpu_s = nearest_coarse(vdd, root)
-    log(f"supply step: {100 * STEP_FRACTION:g} % on {vdd} V at {STEP_AT_S * 1e9:g} ns, coarse {coarse}, trim {TRIM}")
+    log(f"supply step: {100 * STEP_FRACTION:g} % on {vdd} V at {STEP_AT_S * 1e9:g} ns, coarse {coarse}, trim {REPLICA_TRIM}")
 
     usage = {}
     folder = root / "supply_step"

@@ -18,10 +18,10 @@ sys.path.insert(0, str(ROOT))
 from benches import osc_freq  # noqa: E402
 from benches import range as range_bench  # noqa: E402
 from model import measure  # noqa: E402
+from model.oscillator import REPLICA_TRIM, TRIM_BITS  # noqa: E402
 from spice import ngspice  # noqa: E402
 
-TRIM = 21
-# osc_freq's trim current, near 625 MHz at tt and trim 21, kept at every corner
+# osc_freq's trim current, near 625 MHz at tt and the reference trim, kept at every corner
 BIAS_UA = osc_freq.TRIM_CURRENT_UA
 # The bias DAC's outputs are cascoded l = 7 sources of tens of megohms, so
 # 10 Mohm is their low end; its share of the current stays near 0.3 %.
@@ -118,12 +118,12 @@ def stop_time():
 
 
 def level_pins(run="together"):
-    """Level (0 or 1) of every static input in one run: data, holds, controls and trim 21 on both sides."""
+    """Level (0 or 1) of every static input in one run: data, holds, controls and the reference trim on both sides."""
     if run not in RUNS:
         raise PairError(f"unknown run {run!r}")
     levels = {**RUNS[run], **LEVELS}
     for side in "ab":
-        for bit, node in enumerate(osc_freq.trim_ports(TRIM).split()):
+        for bit, node in enumerate(osc_freq.trim_ports(REPLICA_TRIM).split()):
             levels[f"trim_{side}{bit}"] = int(node != "0")
     return levels
 
@@ -145,7 +145,7 @@ def deck_lines(vdd, run="together"):
     """The pair alone with the holds and data of one run, each bias pin on its own Norton source."""
     levels = level_pins(run)
     pins = " ".join(["d", "db", "half", "freeze", "hold_a", "hold_b", "ic_a", "ic_b"]
-                    + [f"trim_{side}{bit}" for side in "ab" for bit in range(6)])
+                    + [f"trim_{side}{bit}" for side in "ab" for bit in range(TRIM_BITS)])
     lines = [f"v_vdd vdd 0 {vdd}", f"v_high high 0 {vdd}"]
 
     # drive the static inputs through a logic output's resistance
@@ -383,7 +383,7 @@ def simulate(run, vdd, folder):
 def run_bench():
     vdd = ngspice.corner_vdd()
     _, netlist, folder = ngspice.corner_files()
-    print(f"pair: corner vdd {vdd} V, trim {TRIM} on A and B, "
+    print(f"pair: corner vdd {vdd} V, trim {REPLICA_TRIM} on A and B, "
           f"ic_a and ic_b {BIAS_UA:g} uA each from their own source with {SOURCE_OHMS / 1e6:g} Mohm", flush=True)
     print_capacitance(netlist)
 

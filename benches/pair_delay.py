@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 from benches import osc_freq, pair  # noqa: E402
 from benches.osc_restart import data_pwl, inverter, pwl_text  # noqa: E402
 from model import measure  # noqa: E402
+from model.oscillator import REPLICA_TRIM, TRIM_BITS  # noqa: E402
 from spice import ngspice  # noqa: E402
 
-TRIM = 21
 STEP_S = 10e-12
 IDLE_S = 6e-9
 FREEZE_RELEASE_S = 2e-9
@@ -80,7 +80,7 @@ def after_skip(times, start, skip=SKIP_EDGES):
 def trim_sources(vdd):
     lines = []
     for side in "ab":
-        for bit, node in enumerate(osc_freq.trim_ports(TRIM).split()):
+        for bit, node in enumerate(osc_freq.trim_ports(REPLICA_TRIM).split()):
             lines.append(f"v_trim_{side}{bit} trim_{side}{bit} 0 {vdd if node != '0' else 0}")
     return lines
 
@@ -102,7 +102,7 @@ def deck_body(vdd, half, points, stop):
 
     # pair with the lane's clock loads
     pins = " ".join(["d", "db", "half", "freeze", "hold_a", "hold_b", "ic_a", "ic_b"]
-                    + [f"trim_{side}{bit}" for side in "ab" for bit in range(6)])
+                    + [f"trim_{side}{bit}" for side in "ab" for bit in range(TRIM_BITS)])
     lines.append(f"xpair {pins} clk_a clk_b vdd 0 gated_osc_pair")
     for clock in ("clk_a", "clk_b"):
         lines += pair.clock_load(clock)
@@ -163,7 +163,7 @@ def tracking_delays(table, vdd):
 def run_bench():
     vdd = ngspice.corner_vdd()
     _, _, folder = ngspice.corner_files()
-    print(f"pair_delay: corner vdd {vdd} V, trim {TRIM}, ic_a and ic_b {pair.BIAS_UA:g} uA, holds low", flush=True)
+    print(f"pair_delay: corner vdd {vdd} V, trim {REPLICA_TRIM}, ic_a and ic_b {pair.BIAS_UA:g} uA, holds low", flush=True)
 
     print("pair_delay: full-rate restarts, each ring stopped for two bits", flush=True)
     ngspice.run("restart", restart_deck(vdd), folder=folder / "restart")

@@ -16,17 +16,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.oscillator import COARSE_BITS, COARSE_TOP, REPLICA_TRIM, TRIM_BITS, TRIM_TOP  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 OSCILLATORS = ("rep", "a", "b")
 CLOCKS = {"rep": "clk_rep", "a": "clk_a", "b": "clk_b"}
-COARSE_TOP = 127
-TRIM_MID = 21
-TRIM_TOP = 63
-# code 0 to 1 is the largest share of a linear trim, 31 to 32 the carry that switches every branch
-STEP_PAIRS = ((0, 1), (31, 32))
-# trim codes run at the coarse code nearest 625 MHz, besides code 21 of the search
-TRIM_CODES = (0, 1, 31, 32, 63)
+# trim code at which the top bit turns on and every other bit turns off
+CARRY = 1 << (TRIM_BITS - 1)
+# code 0 to 1 is the largest share of a linear trim, 63 to 64 the carry that switches every branch
+STEP_PAIRS = ((0, 1), (CARRY - 1, CARRY))
+# trim codes run at the coarse code nearest 625 MHz, besides the reference code of the search
+TRIM_CODES = (0, 1, CARRY - 1, CARRY, TRIM_TOP)
 TARGET_HZ = 625e6
 GATE_OPEN_S = 0.25e-9
 STEP_S = 10e-12
@@ -77,14 +77,14 @@ def coarse_high(by_oscillator):
 
 
 def trim_spans(by_code):
-    """Down and up span (%) of each oscillator against its own code 21, by oscillator."""
+    """Down and up span (%) of each oscillator against its own reference code, by oscillator."""
     spans = {}
     for name, codes in by_code.items():
-        for code in (0, TRIM_MID, TRIM_TOP):
+        for code in (0, REPLICA_TRIM, TRIM_TOP):
             if code not in codes:
                 raise RangeError(f"oscillator {name} has no frequency at trim code {code}")
         values = _frequencies(codes)
-        middle = values[TRIM_MID]
+        middle = values[REPLICA_TRIM]
         spans[name] = (100 * (1 - values[0] / middle), 100 * (values[TRIM_TOP] / middle - 1))
     return spans
 
@@ -199,7 +199,8 @@ def mos(name, drain, gate, source, body, kind, width, length, count=1):
 def chain(coarse, trims, vdd):
     """The lane's oscillator chain with the holds set, so the replica, A and B all run at their own trim codes."""
     levels = {**code_levels(coarse, trims), "sel0": 1, "sel1": 0, "half": 0, "freeze": 1, "d": 1, "db": 0}
-    trim_pins = " ".join(f"trim_{x}{bit}" for x in "ab" for bit in range(6))
+    trim_pins = " ".join(f"trim_{x}{bit}" for x in "ab" for bit in range(TRIM_BITS))
+    replica_pins = " ".join(f"trim_r{bit}" for bit in range(TRIM_BITS))
     lines = [
         f"v_vdd vdd 0 {vdd}",
         "i_iref_dac vdd iref_dac 20u",
@@ -210,7 +211,7 @@ def chain(coarse, trims, vdd):
         f"v_hold_a hold_a 0 pwl(0 0 0.2n 0 {GATE_OPEN_S:.3g} {vdd})",
         f"v_hold_b hold_b 0 pwl(0 0 0.2n 0 {GATE_OPEN_S:.3g} {vdd})",
         "xdac iref_dac code0 code1 code2 code3 code4 code5 code6 ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
-        "xrep ic_rep trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 clk_rep vdd 0 replica_osc",
+        f"xrep ic_rep {replica_pins} clk_rep vdd 0 replica_osc",
         f"xosc d db half freeze hold_a hold_b ic_a ic_b {trim_pins} clk_a clk_b vdd 0 gated_osc_pair",
         "xcount clk_rep clk_a clk_b sel0 sel1 fdiv vdd 0 count_divider",
         "* clock_mux input diode on ic_mux, and its pass gates on clk_a and clk_b",
@@ -232,8 +233,8 @@ def chain(coarse, trims, vdd):
 
 def code_levels(coarse, trims):
     """Level (0 or 1) of every code and trim pin."""
-    return {**bus("code", 7, coarse), **bus("trim_r", 6, trims["rep"]),
-            **bus("trim_a", 6, trims["a"]), **bus("trim_b", 6, trims["b"])}
+    return {**bus("code", COARSE_BITS, coarse), **bus("trim_r", TRIM_BITS, trims["rep"]),
+            **bus("trim_a", TRIM_BITS, trims["a"]), **bus("trim_b", TRIM_BITS, trims["b"])}
 
 
 def stop_time(lowest_hz):
@@ -424,7 +425,7 @@ def bias_devices(cells=ROOT / "cells"):
         rows += [(f"{prefix}.xpsrc_{x}", f"{prefix}.pref_{x}", ic, "0", "n"),
                  (f"{prefix}.xpmain_{x}", f"{prefix}.pmain_{x}", ic, "0", "n"),
                  (f"{prefix}.xnmain_{x}", f"{prefix}.nmain_{x}", f"{prefix}.pref_{x}", "vdd", "p")]
-        for bit in range(6):
+        for bit in range(TRIM_BITS):
             rows += [(f"{prefix}.xtp{bit}_{x}", f"{prefix}.tp{bit}_{x}", ic, "0", "n"),
                      (f"{prefix}.xtn{bit}_{x}", f"{prefix}.tn{bit}_{x}", f"{prefix}.pref_{x}", "vdd", "p")]
     for output in ("rep", "a", "b"):
@@ -450,7 +451,7 @@ def bias_devices(cells=ROOT / "cells"):
 
 
 def headroom_deck(vdd):
-    """Operating point at code 127 and trim 63, with a copy of every bias device on the measured voltages.
+    """Operating point at code 127 and trim 127, with a copy of every bias device on the measured voltages.
 
     Each copy sits in the bench on voltage-controlled sources that repeat
     the original's terminal voltages, so its vdsat is the original's
@@ -517,13 +518,13 @@ def show(coarse, trims, values):
 
 
 def search(session, ends, vdd):
-    """Coarse code whose replica lies nearest 625 MHz at trim 21, with every run made on the way."""
+    """Coarse code whose replica lies nearest 625 MHz at the reference trim, with every run made on the way."""
     replica = {code: ends[code]["rep"] for code in ends}
     runs = dict(ends)
     if not min(replica.values()) < TARGET_HZ < max(replica.values()):
         raise RangeError(f"625 MHz lies outside the coarse range of the replica "
                          f"({min(replica.values()) / 1e6:.1f} to {max(replica.values()) / 1e6:.1f} MHz)")
-    middle = {x: TRIM_MID for x in OSCILLATORS}
+    middle = {x: REPLICA_TRIM for x in OSCILLATORS}
     for _ in range(SEARCH_ROUNDS):
         below = max(code for code in replica if replica[code] < TARGET_HZ)
         above = min(code for code in replica if replica[code] >= TARGET_HZ)
@@ -543,7 +544,7 @@ def main():
     vdd = ngspice.corner_vdd()
     _, _, root = ngspice.corner_files()
     log(f"range: corner at {vdd} V, replica, A and B in one ngspice process")
-    middle = {x: TRIM_MID for x in OSCILLATORS}
+    middle = {x: REPLICA_TRIM for x in OSCILLATORS}
     session = Session("range", "\n".join(chain(0, middle, vdd)), root / "range")
     with session:
         # coarse ends
@@ -559,7 +560,7 @@ def main():
         log(f"coarse code nearest 625 MHz: {coarse} ({runs[coarse]['rep'] / 1e6:.2f} MHz)")
 
         # trim codes at that coarse code, three oscillators at three codes a run
-        by_code = {x: {TRIM_MID: runs[coarse][x]} for x in OSCILLATORS}
+        by_code = {x: {REPLICA_TRIM: runs[coarse][x]} for x in OSCILLATORS}
         for trims in rotations(TRIM_CODES):
             values = frequencies(session, coarse, trims, TRIM_LOWEST_HZ, vdd)
             show(coarse, trims, values)

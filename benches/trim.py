@@ -21,8 +21,9 @@ from model import measure, oscillator  # noqa: E402
 from spice import deck, ngspice  # noqa: E402
 
 STEP_S = 10e-12
-COARSE_BITS = 7
-TRIM_BITS = 6
+COARSE_BITS = oscillator.COARSE_BITS
+TRIM_BITS = oscillator.TRIM_BITS
+TRIM_TOP = oscillator.TRIM_TOP
 NAMES = oscillator.OSCILLATORS
 PROBES = {"rep": "clk_rep", "a": "clk_a", "b": "clk_b"}
 LABELS = {"rep": "replica", "a": "osc_a", "b": "osc_b"}
@@ -43,7 +44,7 @@ SPREAD = 1e-3
 # hours, so the plan fails instead.
 MAX_STOP_S = 20e-9
 
-# Locating codes at trim 21, each with a floor under its slowest clock at
+# Locating codes at the reference trim, each with a floor under its slowest clock at
 # every corner and sample, which sets the length of its run.
 LOCATE = {48: 480e6, 112: 580e6}
 
@@ -51,14 +52,14 @@ LOCATE = {48: 480e6, 112: 580e6}
 # oscillators, so three runs give each of them every trim. With the two
 # locating codes each fit has five points, and a fourth trim (code 1) moved
 # the fit's gap at the codes found by at most 0.015 % in 15 samples.
-SPAN_TRIMS = (0, MIDDLE, 63)
+SPAN_TRIMS = (0, MIDDLE, TRIM_TOP)
 
 # Every code of a fit handed to the logic must give a clock in this range
 # (Hz). The logic's oscillator model toggles once a half period, so a fit
 # whose period nears zero at some code would stall Icarus for hours.
 FIT_RANGE_HZ = (100e6, 5e9)
 
-# lowest frequency of a run against its prediction at trim 21 or by the fit
+# lowest frequency of a run against its prediction at the reference trim or by the fit
 SPAN_FLOOR = 0.88
 CHECK_FLOOR = 0.95
 
@@ -261,12 +262,12 @@ def error_pct(hz):
 
 
 def span_pct(by_trim):
-    """Span down and up (%) of trims 0 and 63 against trim 21 at one coarse code."""
-    missing = [code for code in (0, MIDDLE, 63) if code not in by_trim]
+    """Span down and up (%) of trims 0 and the top against the reference trim at one coarse code."""
+    missing = [code for code in (0, MIDDLE, TRIM_TOP) if code not in by_trim]
     if missing:
-        raise TrimError(f"span needs trims 0, {MIDDLE} and 63, missing {missing}")
+        raise TrimError(f"span needs trims 0, {MIDDLE} and {TRIM_TOP}, missing {missing}")
     middle = by_trim[MIDDLE]
-    return 100 * (by_trim[0] / middle - 1), 100 * (by_trim[63] / middle - 1)
+    return 100 * (by_trim[0] / middle - 1), 100 * (by_trim[TRIM_TOP] / middle - 1)
 
 
 def power_law(points, target_hz=TARGET_HZ):
@@ -328,7 +329,7 @@ def locate_runs(vdd, temp=None):
 
 
 def plan_span(state, folder):
-    """Trim rotation at the coarse code nearest 625 MHz on the replica at trim 21."""
+    """Trim rotation at the coarse code nearest 625 MHz on the replica at the reference trim."""
     found = {run.name: read_run(folder, run) for run in runs_of(state, "locate")}
     points = [(run.coarse, found[run.name]["rep"]) for run in runs_of(state, "locate")]
     center = locate_coarse(points)

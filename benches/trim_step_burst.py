@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.oscillator import COARSE_BITS, COARSE_TOP, TRIM_BITS, TRIM_TOP  # noqa: E402
 from spice import ngspice  # noqa: E402
 from spice.deck import COUNT_DIVIDER_GATES  # noqa: E402
 
@@ -26,8 +27,8 @@ FREEZE_RELEASE_S = 2e-9
 RUNS = (1, 1, 1, 1, 2, 1, 3, 2, 7, 1, 5, 3, 7, 2, 1, 4, 1)
 STEP_RUN = 12
 STEP_INTO_RUN_UI = 1.4
-TRIM_BEFORE = 31
-TRIM_AFTER = 32
+TRIM_BEFORE = 63
+TRIM_AFTER = 64
 CALIBRATION_CODE = 40
 # Rises before 3 ns, while A starts, are left out. Four periods place the
 # code to far better than its 0.4 to 0.6 % step, and 14 ns holds them down to
@@ -67,7 +68,7 @@ LEAD_RUNS = (1, 1, 1, 1, 1, 1, 2, 2, 1, 1)
 # the shift grows by 0.2 ps or less over the last 50 ns at every corner, so
 # the runs of seven after the step cover the whole transient and its end value.
 SETTLE_S = 300e-9
-COARSE_TRIM = 31
+COARSE_TRIM = 63
 # Both directions run, because which of them shifts the clock more changes with the corner.
 COARSE_CASES = {"coarse_held": 0, "coarse_up": 1, "coarse_down": -1}
 # A held open at the placed code, one code up and one trim code up, each from
@@ -149,7 +150,7 @@ def coarse_codes(coarse, equivalent, direction):
         raise BurstError(f"direction must be -1, 0 or 1, not {direction!r}")
     code = coarse + direction
     trim = COARSE_TRIM + direction * (1 - equivalent)
-    if not (0 <= code <= 127 and 0 <= trim <= 63):
+    if not (0 <= code <= COARSE_TOP and 0 <= trim <= TRIM_TOP):
         raise BurstError(f"a step {direction:+d} from code {coarse} gives code {code} and trim {trim}, outside the DAC")
     return code, trim
 
@@ -209,12 +210,12 @@ def inverter(name, a, y, wn, wp):
     return lines
 
 
-def bits(code, width=6):
+def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
 # register outputs of the logic, each through its own inverter
-PORTS = {"code": ("code_src", 7), "trim_a": ("trim_src", 6), "trim_b": ("trim_b_src", 6)}
+PORTS = {"code": ("code_src", COARSE_BITS), "trim_a": ("trim_src", TRIM_BITS), "trim_b": ("trim_b_src", TRIM_BITS)}
 
 
 def step_waves(before, after, width, at_s, vdd):
@@ -260,8 +261,8 @@ def circuit(vdd, code, trim_a, trim_b, waves, half):
               "* replica input diode on ic_rep",
               "x_rep_in ic_rep ic_rep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=62 mult=62",
               "xosc d db half freeze hold_a hold_b ic_a ic_b "
-              + " ".join(f"trim_a{bit}" for bit in range(6)) + " "
-              + " ".join(f"trim_b{bit}" for bit in range(6)) + " clk_a clk_b vdd 0 gated_osc_pair",
+              + " ".join(f"trim_a{bit}" for bit in range(TRIM_BITS)) + " "
+              + " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS)) + " clk_a clk_b vdd 0 gated_osc_pair",
               "xmux clk_a clk_b d db half ic_mux ck_rec vdd 0 clock_mux",
               *COUNT_DIVIDER_GATES,
               "cw_clk_a clk_a 0 20f", "cw_clk_b clk_b 0 20f",
@@ -530,8 +531,8 @@ def trim_figures(results):
         held, stepped, settled = (results[case][1][clock] for case in ("held", "stepped", "settled"))
         before = edge_shift(held, stepped, 0.0, at)
         figures[clock] = (edge_shift(held, stepped, at), edge_shift(settled, stepped, at), before)
-        log(f"{clock}: {held.size} edges, shift after the step {figures[clock][0] * 1e12:.1f} ps against trim 31, "
-            f"{figures[clock][1] * 1e12:.1f} ps against trim 32 throughout, {before * 1e12:.2f} ps before it")
+        log(f"{clock}: {held.size} edges, shift after the step {figures[clock][0] * 1e12:.1f} ps against trim {TRIM_BEFORE}, "
+            f"{figures[clock][1] * 1e12:.1f} ps against trim {TRIM_AFTER} throughout, {before * 1e12:.2f} ps before it")
 
     # bias disturbance at the step
     table = results["stepped"][0]
@@ -595,7 +596,7 @@ def main():
     coarse_shift = coarse_figures(state, results)
     print(f"trim_step_shift_ps = {shift * 1e12:.2f}")
     print(f"trim_step_shift_ui = {shift / UI_S:.4f}")
-    # how far the stepped burst still is from one run at trim 32 throughout, as the bias settles
+    # how far the stepped burst still is from one run at the new trim throughout, as the bias settles
     print(f"trim_step_lag_ps = {lag * 1e12:.2f}")
     print(f"trim_step_coarse_code = {int(state['coarse'])}")
     print(f"coarse_step_shift_ps = {coarse_shift * 1e12:.2f}")

@@ -50,6 +50,9 @@ def test_freeze_follows_every_idle_edge():
 def test_codes_out_of_range_fail():
     print("checking that a code wider than its bus fails")
     with pytest.raises(ValueError, match="trim_a"):
-        lane.code_levels(lane.MODES["half"], {**CODES, "trim_a": 64})
+        lane.code_levels(lane.MODES["half"], {**CODES, "trim_a": 128})
+    print("checking that the top trim code sets all seven bits")
+    levels = lane.code_levels(lane.MODES["half"], {**CODES, "trim_a": 127})
+    assert [levels[f"trim_a{bit}"] for bit in range(7)] == [1] * 7 and "trim_a7" not in levels
     with pytest.raises(ValueError, match="codes missing"):
         lane.code_levels(lane.MODES["half"], {"coarse": 31})

@@ -9,7 +9,7 @@ from spice import ngspice
 from spice.deck import bias_load
 
 VDD = 1.8
-CODES = {"coarse": 31, "trim_r": 20, "trim_a": 20, "trim_b": 20}
+CODES = {"coarse": 31, "trim_r": 84, "trim_a": 42, "trim_b": 42}
 
 SMALL_LANE = """* small lane
 .subckt rx_lane a b sel vdd vss
@@ -105,8 +105,9 @@ def test_deck_keeps_sources_solver_and_step():
     lines = deck_lines()
     assert lines[0] == ".option klu"
     assert "v_supply vdd_source vdd 0" in lines
-    for pin in ("code0", "trim_r0", "trim_a5", "trim_b5", "sel0", "sel1", "half", "hold_a"):
+    for pin in ("code0", "trim_r0", "trim_r6", "trim_a6", "trim_b6", "sel0", "sel1", "half", "hold_a"):
         assert any(line.startswith(f"v_{pin} {pin} 0 ") for line in lines), pin
+    assert not any(line.startswith(("v_trim_a7 ", "v_trim_r7 ")) for line in lines)
     assert lines[-1].startswith(".tran 1e-11 ") and lines[-1].endswith(" 0 1e-11")
 
 
@@ -140,9 +141,10 @@ def test_replica_deck_supplies():
         assert name in by_name
     assert "x_load_ic_rep" not in by_name
     assert by_name["v_sel0"][3] == "0" and by_name["v_sel1"][3] == "0"
-    # coarse 31 and trim_r 20
+    # coarse 31 and trim_r 84
     assert [by_name[f"v_code{bit}"][3] for bit in range(7)] == ["1.8"] * 5 + ["0"] * 2
-    assert [by_name[f"v_trim_r{bit}"][3] for bit in range(6)] == ["0", "0", "1.8", "0", "1.8", "0"]
+    assert [by_name[f"v_trim_r{bit}"][3] for bit in range(7)] == ["0", "0", "1.8", "0", "1.8", "0", "1.8"]
+    assert by_name["xrep"][1:9] == ["ic_rep"] + [f"trim_r{bit}" for bit in range(7)]
 
 
 def test_replica_run_covers_its_periods():

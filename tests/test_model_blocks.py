@@ -209,3 +209,17 @@ def test_full_rate_alters_give_the_full_rate_sources():
 def test_clock_paths_refuse_bad_modes(modes):
     with pytest.raises(model_blocks.BlockError):
         model_blocks.clock_paths(modes, CODES, 1.8)
+
+
+def test_clock_path_deck_drives_seven_bit_trims():
+    print("clock paths: every trim bus is seven bits wide, each bit at its code's level")
+    codes = {"coarse": 31, "trim_r": 84, "trim_a": 64, "trim_b": 42}
+    body, _, _ = model_blocks.clock_path_deck("half", codes, model_blocks.pattern_bits("half"), 1.8)
+    lines = body.replace("\n+", " ").splitlines()
+    pair = next(line.split() for line in lines if line.startswith("xosc "))
+    assert pair[9:23] == [f"trim_{side}{bit}" for side in "ab" for bit in range(7)]
+    levels = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("v_trim_")}
+    assert sorted(levels) == sorted(f"trim_{side}{bit}" for side in "rab" for bit in range(7))
+    for side in "rab":
+        code = sum(int(levels[f"trim_{side}{bit}"] > 0.9) << bit for bit in range(7))
+        assert code == codes[f"trim_{side}"]

@@ -289,7 +289,7 @@ def subcircuit_ports():
     raise AssertionError("no .subckt gated_osc_pair line")
 
 
-def test_deck_holds_one_pair_at_trim_21_held_open():
+def test_deck_holds_one_pair_at_trim_42_held_open():
     print("deck of the pair bench at 1.8 V")
     lines = pair.deck_lines(VDD)
     parts = elements(lines)
@@ -306,8 +306,9 @@ def test_deck_holds_one_pair_at_trim_21_held_open():
         if part[0].lower().startswith("r_") and part[1] in high | {"0"}:
             driven[part[2]] = int(part[1] != "0")
     for side in "ab":
-        code = sum(driven[nodes[f"trim_{side}{bit}"]] << bit for bit in range(6))
-        assert code == 21, f"trim_{side} is {code}"
+        assert sorted(port for port in ports if port.startswith(f"trim_{side}")) == [f"trim_{side}{bit}" for bit in range(7)]
+        code = sum(driven[nodes[f"trim_{side}{bit}"]] << bit for bit in range(7))
+        assert code == 42, f"trim_{side} is {code}"
     assert driven[nodes["hold_a"]] == 1 and driven[nodes["hold_b"]] == 1
     assert driven[nodes["half"]] == 0 and driven[nodes["freeze"]] == 0
 

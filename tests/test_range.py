@@ -106,15 +106,15 @@ def test_coarse_ends_refuse_missing_values():
 # trim spans
 
 def codes(middle, down, up):
-    return {0: middle * (1 - down / 100), 21: middle, 63: middle * (1 + up / 100)}
+    return {0: middle * (1 - down / 100), 42: middle, 127: middle * (1 + up / 100)}
 
 
 def test_spans_known_answer_and_sign():
-    print("spans of -7 % and +12 % against code 21")
+    print("spans of -7 % and +12 % against code 42")
     spans = range_bench.trim_spans({"a": codes(625e6, 7.0, 12.0)})
     assert spans["a"] == pytest.approx((7.0, 12.0))
     print("a trim that falls with the code shows negative spans")
-    flipped = range_bench.trim_spans({"a": {0: 660e6, 21: 625e6, 63: 580e6}})
+    flipped = range_bench.trim_spans({"a": {0: 660e6, 42: 625e6, 127: 580e6}})
     assert flipped["a"][0] < 0 and flipped["a"][1] < 0
 
 
@@ -129,13 +129,32 @@ def test_worst_spans_in_both_orders():
 def test_spans_need_all_three_codes():
     print("a missing code fails")
     with pytest.raises(RangeError):
-        range_bench.trim_spans({"a": {0: 580e6, 21: 625e6}})
+        range_bench.trim_spans({"a": {0: 580e6, 42: 625e6}})
+    print("six-bit codes alone are not a span")
+    with pytest.raises(RangeError):
+        range_bench.trim_spans({"a": {0: 580e6, 21: 625e6, 63: 700e6}})
 
 
 # trim steps
 
-def linear_trim(middle, step_pct, codes_wanted=(0, 1, 21, 31, 32, 63)):
-    return {code: middle * (1 + step_pct / 100) ** (code - 21) for code in codes_wanted}
+def linear_trim(middle, step_pct, codes_wanted=(0, 1, 42, 63, 64, 127)):
+    return {code: middle * (1 + step_pct / 100) ** (code - 42) for code in codes_wanted}
+
+
+def test_seven_bit_codes():
+    print("the reference code, the step pairs and the trim codes are seven-bit codes")
+    assert (range_bench.REPLICA_TRIM, range_bench.TRIM_TOP, range_bench.TRIM_BITS) == (42, 127, 7)
+    assert range_bench.STEP_PAIRS == ((0, 1), (63, 64))
+    assert range_bench.TRIM_CODES == (0, 1, 63, 64, 127)
+    levels = range_bench.code_levels(5, {"rep": 42, "a": 64, "b": 127})
+    assert sorted(name for name in levels if name.startswith("trim_a")) == [f"trim_a{bit}" for bit in range(7)]
+    for name, code in (("trim_r", 42), ("trim_a", 64), ("trim_b", 127)):
+        assert sum(levels[f"{name}{bit}"] << bit for bit in range(7)) == code
+    lines = range_bench.chain(5, {"rep": 42, "a": 64, "b": 127}, 1.8)
+    replica = next(line.split() for line in lines if line.startswith("xrep "))
+    assert replica[2:9] == [f"trim_r{bit}" for bit in range(7)] and replica[9] == "clk_rep"
+    pair = next(line.split() for line in lines if line.startswith("xosc "))
+    assert pair[9:23] == [f"trim_{side}{bit}" for side in "ab" for bit in range(7)] and pair[23] == "clk_a"
 
 
 def test_step_known_answer():
@@ -145,29 +164,29 @@ def test_step_known_answer():
 
 
 def test_step_picks_the_largest_pair_in_both_orders():
-    print("a large step at 31 to 32 on one oscillator wins, in either order")
+    print("a large step at 63 to 64 on one oscillator wins, in either order")
     slipped = linear_trim(625e6, 0.3)
-    slipped[32] = slipped[31] * 1.008
+    slipped[64] = slipped[63] * 1.008
     for order in (("rep", "a"), ("a", "rep")):
         values = {order[0]: linear_trim(625e6, 0.3), order[1]: dict(slipped)}
         step, name, low, high = range_bench.largest_step(values)
         assert step == pytest.approx(0.8)
-        assert (name, low, high) == (order[1], 31, 32)
+        assert (name, low, high) == (order[1], 63, 64)
 
 
 def test_falling_step_counts_by_size():
     print("a step that falls by 4 % beats one that rises by 0.4 %")
     values = linear_trim(625e6, 0.4)
-    values[32] = values[31] * 0.96
+    values[64] = values[63] * 0.96
     step, _, low, high = range_bench.largest_step({"a": values})
     assert step == pytest.approx(4.0)
-    assert (low, high) == (31, 32)
+    assert (low, high) == (63, 64)
 
 
 def test_step_needs_every_pair():
     print("a missing code of a pair fails")
     values = linear_trim(625e6, 0.3)
-    del values[32]
+    del values[64]
     with pytest.raises(RangeError):
         range_bench.largest_step({"a": values})
 
@@ -212,7 +231,7 @@ def test_code_estimate_refuses_a_falling_curve():
 
 def test_rotations_meet_every_code_once():
     print("five runs give each oscillator each trim code once, three codes a run")
-    codes = (0, 1, 31, 32, 63)
+    codes = (0, 1, 63, 64, 127)
     runs = range_bench.rotations(codes)
     assert len(runs) == len(codes)
     for x in range_bench.OSCILLATORS:
@@ -518,13 +537,19 @@ def test_bias_devices_of_the_present_cells():
     print("every headroom copy has its cell's unit size and kind")
     rows = range_bench.bias_devices()
     sizes = {name: (kind, width, length) for name, _, _, _, kind, width, length in rows}
-    assert len(rows) == 57
+    assert len(rows) == 63
     assert sizes["xosc.xpmain_a"] == ("n", 1.0, 2.0)
+    for bit in range(7):
+        assert sizes[f"xosc.xtp{bit}_b"] == ("n", 1.0, 2.0) and sizes[f"xosc.xtn{bit}_a"] == ("p", 1.0, 2.0)
+    assert not any(".xtp7_" in name or ".xtn7_" in name for name in sizes)
 
     # check that the replica's copies take A's drawn fingers, as the replica does
     _, drawn = pair_layout.folded(pair_layout.SCHEMATIC)
     kind, width, length = sizes["xrep.xnmain_r"]
     assert (kind, length) == ("p", 2.0) and width == pytest.approx(drawn["xnmain_a"].finger_width, abs=1e-3)
+    print("the 5-unit branch is one finger of 5 um, in the pair and in the replica")
+    assert (drawn["xtn0_a"].fingers, drawn["xtn0_a"].finger_width) == (1, 5.0)
+    assert sizes["xrep.xtn0_r"] == ("p", 5.0, 2.0) and sizes["xrep.xtp0_r"] == ("n", 5.0, 2.0)
     assert sizes["xdac.xbit6_cascode_b"] == ("p", 0.84, 0.5) and sizes["xdac.xoffset_rep"] == ("p", 1.5, 7.0)
 
 

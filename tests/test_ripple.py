@@ -337,15 +337,16 @@ def test_largest_step_on_a_clean_run_fails():
 
 def test_deck_ties_codes_bit_by_bit():
     print("deck: coarse 31 ties code0 to code4 high and code5, code6 low, with no tie sources")
-    found = {"coarse": 31, "trim_r": 20, "trim_a": 1, "trim_b": 32}
+    found = {"coarse": 31, "trim_r": 20, "trim_a": 1, "trim_b": 64}
     deck = ripple.lane_deck(found, VDD, ripple.ripple_supply(VDD), ripple.pattern(1))
     lines = deck.splitlines()
     dac = next(line.split() for line in lines if line.startswith("xdac "))
     assert dac[2:9] == ["vdd"] * 5 + ["0"] * 2
     osc = next(line.split() for line in lines if line.startswith("xosc "))
     assert osc[3] == "vdd" and osc[5:7] == ["0", "0"]
-    assert osc[9:15] == ["vdd"] + ["0"] * 5
-    assert osc[15:21] == ["0"] * 5 + ["vdd"]
+    assert osc[9:16] == ["vdd"] + ["0"] * 6
+    assert osc[16:23] == ["0"] * 6 + ["vdd"]
+    assert osc[23:25] == ["clk_a", "clk_b"]
     assert not any(line.startswith(("v_code", "v_trim", "v_half", "xlane", "xrep", "xcount"))
                    for line in lines)
     for stand_in in ripple.STAND_INS:

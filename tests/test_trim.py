@@ -71,15 +71,21 @@ def test_error_of_a_two_percent_offset():
     assert trim.error_pct(NOMINAL * 0.98) == pytest.approx(-2.0, abs=1e-9)
 
 
-def test_span_against_trim_21():
-    down, up = trim.span_pct({0: 0.95 * NOMINAL, 21: NOMINAL, 63: 1.11 * NOMINAL})
+def test_span_against_trim_42():
+    down, up = trim.span_pct({0: 0.95 * NOMINAL, 42: NOMINAL, 127: 1.11 * NOMINAL})
     assert down == pytest.approx(-5.0, abs=1e-9)
     assert up == pytest.approx(11.0, abs=1e-9)
 
 
 def test_span_refuses_a_missing_trim():
     with pytest.raises(trim.TrimError, match="missing"):
-        trim.span_pct({0: NOMINAL, 63: NOMINAL})
+        trim.span_pct({0: NOMINAL, 127: NOMINAL})
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.span_pct({0: 0.95 * NOMINAL, 21: NOMINAL, 63: 1.11 * NOMINAL})
+
+
+def test_span_trims_are_seven_bit_codes():
+    assert trim.SPAN_TRIMS == (0, 42, 127)
 
 
 # planning
@@ -128,21 +134,26 @@ def test_run_length_refuses_a_clock_far_below_the_range():
 
 
 def test_run_commands_set_every_pin_and_the_step():
-    run = trim.Run("check_trimmed", 5, {"rep": 21, "a": 32, "b": 1}, 7e-9, 1.71, 85.0)
+    run = trim.Run("check_trimmed", 5, {"rep": 42, "a": 64, "b": 1}, 7e-9, 1.71, 85.0)
     lines = trim.run_commands(run)
     assert "option temp=85" in lines
     assert "alter @v_vdd[dc] = 1.71" in lines
     assert "alter @v_code0[dc] = 1.71" in lines and "alter @v_code1[dc] = 0" in lines
-    assert "alter @v_trim_a5[dc] = 1.71" in lines and "alter @v_trim_a4[dc] = 0" in lines
-    assert "alter @v_trim_b0[dc] = 1.71" in lines
+    assert "alter @v_trim_a6[dc] = 1.71" in lines and "alter @v_trim_a5[dc] = 0" in lines
+    assert "alter @v_trim_b0[dc] = 1.71" in lines and "alter @v_trim_b6[dc] = 0" in lines
+    assert "alter @v_trim_r1[dc] = 1.71" in lines and "alter @v_trim_r3[dc] = 1.71" in lines
+    assert "alter @v_trim_r5[dc] = 1.71" in lines and "alter @v_trim_r0[dc] = 0" in lines
+    assert not any("trim_a7" in line for line in lines)
     assert any(line.startswith("tran 1e-11 7.0000e-09 0 1e-11") for line in lines)
 
 
 def test_codes_must_fit_their_bits():
     with pytest.raises(trim.TrimError):
-        trim.control_levels(128, {"rep": 21, "a": 21, "b": 21})
+        trim.control_levels(128, {"rep": 42, "a": 42, "b": 42})
     with pytest.raises(trim.TrimError):
-        trim.control_levels(10, {"rep": 64, "a": 21, "b": 21})
+        trim.control_levels(10, {"rep": 128, "a": 42, "b": 42})
+    levels = trim.control_levels(10, {"rep": 127, "a": 64, "b": 42})
+    assert all(levels[f"trim_r{bit}"] == 1 for bit in range(7))
 
 
 def test_circuit_includes_no_cell_file():

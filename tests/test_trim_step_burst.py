@@ -109,12 +109,12 @@ def test_move_back_equivalent_refuses_bad_steps():
 
 
 def test_coarse_codes_move_the_trim_back():
-    print("a step up with a 2-code equivalent leaves trim 30, a step down trim 32")
-    assert coarse_codes(25, 2, 1) == (26, 30)
-    assert coarse_codes(25, 2, -1) == (24, 32)
-    assert coarse_codes(25, 2, 0) == (25, 31)
-    assert coarse_codes(25, 3, 1) == (26, 29)
-    assert coarse_codes(25, 1, -1) == (24, 31)
+    print("a step up with a 2-code equivalent leaves trim 62, a step down trim 64")
+    assert coarse_codes(25, 2, 1) == (26, 62)
+    assert coarse_codes(25, 2, -1) == (24, 64)
+    assert coarse_codes(25, 2, 0) == (25, 63)
+    assert coarse_codes(25, 3, 1) == (26, 61)
+    assert coarse_codes(25, 1, -1) == (24, 63)
 
 
 def test_coarse_codes_refuse_the_ends():
@@ -260,8 +260,8 @@ def test_step_equivalent_of_known_steps_and_a_garbled_table(tmp_path):
 def test_step_commands_run_a_at_three_settings():
     print("the step runs hold A at the placed code, one code up and one trim code up")
     settings = trim_step_burst.step_settings(25)
-    assert settings == {"step_base": (25, 31), "step_coarse": (26, 31), "step_trim": (25, 32)}
-    assert trim_step_burst.step_settings(127)["step_coarse"] == (127, 31)
+    assert settings == {"step_base": (25, 63), "step_coarse": (26, 63), "step_trim": (25, 64)}
+    assert trim_step_burst.step_settings(127)["step_coarse"] == (127, 63)
     lines = trim_step_burst.step_commands(25, 1.8)
     assert sum(line.startswith("tran ") for line in lines) == len(trim_step_burst.STEP_CASES)
     assert "alter @v_code_src1[pwl] = [ 0 1.8 1.00000e-09 1.8 1.05000e-09 1.8 ]" in lines
@@ -274,23 +274,25 @@ def test_trim_deck_runs_every_case_at_the_placed_code():
     assert "v_code_src1 code_src1 0 pwl(0 1.8 1.00000e-09 1.8 1.05000e-09 1.8)" in lines
     assert "v_half half 0 1.8" in lines
     assert sum(line.startswith("tran ") for line in lines) == len(trim_step_burst.CASES)
-    assert sum(line.startswith("alter @v_trim_src") for line in lines) == 6 * len(trim_step_burst.CASES)
+    assert sum(line.startswith("alter @v_trim_src") for line in lines) == 7 * len(trim_step_burst.CASES)
     assert not any(line.startswith(("alter @v_code_src", "alter @v_trim_b_src")) for line in lines)
     step = f"{trim_step_burst.step_time():.5e}"
     stepped = lines[lines.index(next(line for line in lines if "wrdata held.txt" in line)):]
     assert f"alter @v_trim_src0[pwl] = [ 0 0.0 {step} 0.0 {float(step) + 50e-12:.5e} 1.8 ]" in stepped
+    assert f"alter @v_trim_src6[pwl] = [ 0 1.8 {step} 1.8 {float(step) + 50e-12:.5e} 0.0 ]" in stepped
     written = [line.split()[1] for line in lines if line.startswith("wrdata")]
     assert written == [f"{name}.txt" for name in trim_step_burst.CASES]
 
 
-@pytest.mark.parametrize("name, code, trim", [("coarse_held", 25, 31), ("coarse_up", 26, 30), ("coarse_down", 24, 32)])
+@pytest.mark.parametrize("name, code, trim", [("coarse_held", 25, 63), ("coarse_up", 26, 62), ("coarse_down", 24, 64)])
 def test_coarse_deck_steps_code_and_both_trims_on_one_edge(name, code, trim):
-    print(f"{name}: code 25 to {code} and both trims 31 to {trim} on the step's edge, at full rate, one run")
+    print(f"{name}: code 25 to {code} and both trims 63 to {trim} on the step's edge, at full rate, one run")
     lines = trim_step_burst.coarse_deck(25, 2, name, 1.8).splitlines()
     step = f"{trim_step_burst.coarse_step_time():.5e}"
     after = f"{float(step) + 50e-12:.5e}"
-    for source, before_code, after_code in (("code_src", 25, code), ("trim_src", 31, trim), ("trim_b_src", 31, trim)):
-        for bit in range(2):
+    for source, before_code, after_code in (("code_src", 25, code), ("trim_src", 63, trim), ("trim_b_src", 63, trim)):
+        assert not any(line.startswith(f"v_{source}7 ") for line in lines)
+        for bit in range(7):
             old, new = ("0.0" if (value >> bit) & 1 else "1.8" for value in (before_code, after_code))
             assert f"v_{source}{bit} {source}{bit} 0 pwl(0 {old} {step} {old} {after} {new})" in lines
     assert "v_half half 0 0" in lines
