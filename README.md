@@ -89,9 +89,9 @@ The eye at the samplers' data pin at tt is in `doc/eye_tt.png` (made by `make ey
 
 ## Layout
 
-gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. The block is a fast core inside a bias frame. The frame's pair of rows holds the mirrors, trims and decoupling of both oscillators in few long fingers. The core's pair of rows holds the shared logic (the freeze latch, the data-level comparison and the tracking enable) on the axis, then on each side the oscillator's idle logic, input inverter, selects and tracking path, and then its ring folded back on itself from gate stage one, so that each ring node joins neighbouring groups. Static nets rise on metal2 to metal3 tracks in the channel beside their row, and metal4 spines join a net's tracks in different channels. The core's fast nets stay in metal1 and metal2: each runs its full length on a metal1 track in one of the two channels between the core's rows, and short pieces in the other channel are bridged to it in metal2. Twin tracks of A and B that overlap keep a track apart, so that the rings do not pull each other. Fast fingers are at most 8.4 um tall and contacted at both ends above 4.2 um, and the script prints the worst finger's distributed gate delay, 4.93 ps against a limit of 5 ps (R C / 8 with poly at 48.2 ohm/sq and 1.74 fF/um of gate). Each drawn finger is one device in every bench that simulates the extraction, so static devices are folded into few wide fingers, and the 340 devices of the schematic are 520 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the ring stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. Each port is labelled on metal4 at the top edge. The picture is `doc/layout.png`, from `make layout_png` at commit db15da7.
+gated_osc_pair is the one drawn block. `layout/gated_osc_pair.py` reads `cells/gated_osc_pair.spice` and draws it with gdstk into `build/gds/gated_osc_pair.gds` (`make layout`). The GDS is built by CI and never committed. Oscillator B is the mirror image of A about the vertical axis. The block is a fast core inside a bias frame. The frame's pair of rows holds the mirrors, trims and decoupling of both oscillators in few long fingers. The core's pair of rows holds the shared logic (the freeze latch, the data-level comparison and the tracking enable) on the axis, then on each side the oscillator's idle logic, input inverter, selects and tracking path, and then its ring folded back on itself from gate stage one, so that each ring node joins neighbouring groups. Static nets rise on metal2 to metal3 tracks in the channel beside their row, and metal4 spines join a net's tracks in different channels. The core's fast nets stay in metal1 and metal2: each runs its full length on a metal1 track in one of the two channels between the core's rows, and short pieces in the other channel are bridged to it in metal2. Twin tracks of A and B that overlap keep a track apart, so that the rings do not pull each other. Fast fingers are at most 8.4 um tall and contacted at both ends above 4.2 um, and the script prints the worst finger's distributed gate delay, 4.93 ps against a limit of 5 ps (R C / 8 with poly at 48.2 ohm/sq and 1.74 fF/um of gate). Each drawn finger is one device in every bench that simulates the extraction, so static devices are folded into few wide fingers, and the 360 devices of the schematic are 540 fingers. Series pairs of equal size share one diffusion with no contact between their gates, the ring stages share their drain between two fingers, and fingers up to 9 um are contacted in li alone. Each port is labelled on metal4 at the top edge. The picture is `doc/layout.png`, from `make layout_png` at commit db15da7.
 
-`signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 21 on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via1 that lands the first stub of A's ring end on its metal1 track and is caught by LVS. The clean-clone run at commit db15da7 ended in SIGNOFF PASS with pair_match at 0.2197, 0.3251 and 0.1734 % at tt, slow and fast (at most 1 %) and an area of about 116000 um2 (345.6 by 335.7 um), with the bias ratio, tracking nands, dump diodes and decoupling of the drawn pair. Before them the runs at d3d5d94, 1c53b2d and d0922d5 gave 0.1198, 0.1846 and 0.1316 % and 99989 um2, and the first drawing 0.0509, 0.0922 and 0.0380 % and 97315 um2 in the run at 906334e.
+`signoff/gated_osc_pair.toml` checks the drawn block: no error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen against the schematic, a capacitance-only extraction by Magic, and row pair_match from the block bench `benches/pair.py`, in which A and B run at trim 42, the code from which calibration starts, on equal Norton sources of 37.5 uA, held open together and each with the other stopped, and pair_match takes the larger of the two differences. The same bench prints the extracted capacitance of each fast net against the device width attached to it, and bench pair_delay prints the restart and tracking delays. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via1 that lands the first stub of A's ring end on its metal1 track and is caught by LVS. The clean-clone run at commit db15da7 ended in SIGNOFF PASS with pair_match at 0.2197, 0.3251 and 0.1734 % at tt, slow and fast (at most 1 %) and an area of about 116000 um2 (345.6 by 335.7 um), with the bias ratio, tracking nands, dump diodes and decoupling of the drawn pair. Before them the runs at d3d5d94, 1c53b2d and d0922d5 gave 0.1198, 0.1846 and 0.1316 % and 99989 um2, and the first drawing 0.0509, 0.0922 and 0.0380 % and 97315 um2 in the run at 906334e.
 
 Every bench of `signoff/lane.toml` that instantiates the pair simulates its extraction (the layout key in `signoff/lane.toml`), so the From column says extracted for those figures. The extraction slows the rings by 21 to 27 % at equal current (`make pair_shift`), and the pair and the replica take that in their own bias ratio: bias diodes of 18 units against the input diode's 62, and a fine trim of 10 units a code on a main of 105 codes. The replica stands for A drawn again and is generated from the extraction by `layout/replica_match.py` (`make loads`): A's drawn finger widths and counts, A's extracted junctions, and A's extracted wiring as the replica's own wire loads, couplings kept. The same script writes the loads of the copies of the pair's gates in data_delay and clock_mux as kit devices (nfet gate loads, whose charge moves by 1 % over the corners where a MIM's moves by 16 %), because they stand for the pair's wiring in other blocks: a unit of A's input inverter, select gates (the aoi21 and oai21 that drive stop and run) and gate stage one start the data path, and clock_mux's delayed select and its ring segment copy carry the drawn wiring of the nets that they copy, scaled to their size. `make signoff` runs `make loads_check` first, which extracts the pair again and fails when a committed load or replica size differs from what the script writes. Project rows in `signoff/lane.toml` hold the clock within 30 ps of the eye's centre at 1.25 Gb/s (half the worst setup margin less the worst hold margin) and the hand-over and restart windows at 100 ps or more in both modes. The findings on the way are design review R35 to R42 and the layout part of `doc/design_notes.rst`.
 
