@@ -25,9 +25,9 @@ module calibration (
   output logic        hold_a,
   output logic        hold_b,
   output logic [6:0]  coarse,
-  output logic [5:0]  trim_r,
-  output logic [5:0]  trim_a,
-  output logic [5:0]  trim_b,
+  output logic [6:0]  trim_r,
+  output logic [6:0]  trim_a,
+  output logic [6:0]  trim_b,
 
   output logic        busy,
   output logic        tracking,
@@ -39,9 +39,9 @@ module calibration (
   output logic        sequence_timeout,
   output logic        count_timeout,
   output logic [15:0] target,
-  output logic [6:0]  offset_a,
-  output logic [6:0]  offset_b,
-  output logic [5:0]  band_centre,
+  output logic [7:0]  offset_a,
+  output logic [7:0]  offset_b,
+  output logic [6:0]  band_centre,
   output logic [3:0]  coarse_equivalent,
   output logic [7:0]  step_coarse,
   output logic [7:0]  step_trim_r,
@@ -54,11 +54,15 @@ module calibration (
   localparam logic [15:0] COARSE_TOLERANCE = 16'd40;
   localparam logic [15:0] TRIM_TOLERANCE = 16'd20;
   localparam logic [4:0]  DECISION_LIMIT = 5'd16;
-  localparam logic [6:0]  REPLICA_START = 7'd21;
+  localparam logic [6:0]  REPLICA_START = 7'd42;
   localparam logic [6:0]  COARSE_RESET = 7'd64;
-  localparam logic [5:0]  BAND = 6'd3;
+  localparam logic [6:0]  BAND = 7'd6;
+  localparam logic [6:0]  CODE_TOP = 7'd127;
   localparam logic [3:0]  WAIT_LIMIT = 4'd8;
   localparam logic [3:0]  EQUIVALENT_LIMIT = 4'd15;
+  // The longest legal calibration (four loops of 16 decisions, 28 single windows and
+  // 37 sums with their settling) takes about 185,000 reference cycles, and the
+  // sequence gives up at 2^18 = 262,144 (3.36 ms).
   localparam int          WATCHDOG_BITS = 18;
 
   typedef enum logic [1:0] {LOOP_COARSE, LOOP_TRIM_R, LOOP_TRIM_A, LOOP_TRIM_B} loop_t;
@@ -85,9 +89,9 @@ module calibration (
   logic [3:0]  waited_sums;
 
   assign coarse = codes[LOOP_COARSE];
-  assign trim_r = codes[LOOP_TRIM_R][5:0];
-  assign trim_a = codes[LOOP_TRIM_A][5:0];
-  assign trim_b = codes[LOOP_TRIM_B][5:0];
+  assign trim_r = codes[LOOP_TRIM_R];
+  assign trim_a = codes[LOOP_TRIM_A];
+  assign trim_b = codes[LOOP_TRIM_B];
 
   assign busy = state != IDLE && state != TRACK_REQUEST && state != TRACK_WAIT;
   assign tracking = state == TRACK_REQUEST || state == TRACK_WAIT;
@@ -95,9 +99,8 @@ module calibration (
   assign measure_request = measure_ready && (state == SEARCH_REQUEST || state == CHECK_REQUEST ||
       state == NEIGHBOUR_REQUEST || state == FINAL_REQUEST || state == TRACK_REQUEST);
 
-  // code under calibration and its range
+  // code under calibration
   wire [6:0] active_code = codes[loop];
-  wire [6:0] code_top = loop == LOOP_COARSE ? 7'd127 : 7'd63;
   wire [6:0] bit_mask = 7'd1 << bit_index;
   wire loop_t next_loop = loop_t'(loop + 2'd1);
 
@@ -108,7 +111,7 @@ module calibration (
   always_comb begin
     neighbour_fallback = 1'b0;
     if (first_slow) begin
-      neighbour_fallback = first_code == code_top;
+      neighbour_fallback = first_code == CODE_TOP;
       neighbour = neighbour_fallback ? first_code - 7'd1 : first_code + 7'd1;
     end else begin
       neighbour_fallback = first_code == 7'd0;
@@ -137,55 +140,59 @@ module calibration (
   wire        [16:0] track_magnitude = track_error < 0 ? -track_error : track_error;
   wire               track_move = {track_magnitude, 1'b0} > {10'd0, step_trim_r};
   wire               track_up = track_error < 0;
-  wire signed [7:0]  band_offset_up = $signed({2'b00, trim_r}) + 8'sd1 - $signed({2'b00, band_centre});
-  wire signed [7:0]  band_offset_down = $signed({2'b00, trim_r}) - 8'sd1 - $signed({2'b00, band_centre});
-  wire               room_up = trim_r != 6'd63 && band_offset_up <= $signed({2'b00, BAND});
-  wire               room_down = trim_r != 6'd0 && band_offset_down >= -$signed({2'b00, BAND});
+  wire signed [8:0]  band_offset_up = $signed({2'b00, trim_r}) + 9'sd1 - $signed({2'b00, band_centre});
+  wire signed [8:0]  band_offset_down = $signed({2'b00, trim_r}) - 9'sd1 - $signed({2'b00, band_centre});
+  wire               room_up = trim_r != CODE_TOP && band_offset_up <= $signed({2'b00, BAND});
+  wire               room_down = trim_r != 7'd0 && band_offset_down >= -$signed({2'b00, BAND});
 
   // trim code after a coarse step, moved back by the equivalent and kept in the band
-  function automatic logic [5:0] into_band(input logic signed [8:0] value, input logic [5:0] centre);
-    logic signed [8:0] low;
-    logic signed [8:0] high;
+  function automatic logic [6:0] into_band(input logic signed [9:0] value, input logic [6:0] centre);
+    logic signed [9:0] low;
+    logic signed [9:0] high;
     low = $signed({3'b000, centre}) - $signed({3'b000, BAND});
     high = $signed({3'b000, centre}) + $signed({3'b000, BAND});
     if (low < 0)
       low = 0;
-    if (high > 63)
-      high = 63;
+    if (high > $signed({3'b000, CODE_TOP}))
+      high = {3'b000, CODE_TOP};
     if (value < low)
-      return low[5:0];
+      return low[6:0];
     if (value > high)
-      return high[5:0];
-    return value[5:0];
+      return high[6:0];
+    return value[6:0];
   endfunction
 
-  wire signed [8:0] stepped_up = $signed({3'b000, trim_r}) + 9'sd1 - $signed({5'b00000, coarse_equivalent});
-  wire signed [8:0] stepped_down = $signed({3'b000, trim_r}) - 9'sd1 + $signed({5'b00000, coarse_equivalent});
-  wire        [5:0] after_coarse_step = into_band(pending_up ? stepped_up : stepped_down, band_centre);
+  wire signed [9:0] stepped_up = $signed({3'b000, trim_r}) + 10'sd1 - $signed({6'b000000, coarse_equivalent});
+  wire signed [9:0] stepped_down = $signed({3'b000, trim_r}) - 10'sd1 + $signed({6'b000000, coarse_equivalent});
+  wire        [6:0] after_coarse_step = into_band(pending_up ? stepped_up : stepped_down, band_centre);
 
   // follower trim at its stored offset
-  function automatic logic [5:0] follow(input logic [5:0] replica, input logic [6:0] offset);
-    logic signed [8:0] value;
-    value = $signed({3'b000, replica}) + $signed({{2{offset[6]}}, offset});
+  function automatic logic [6:0] follow(input logic [6:0] replica, input logic [7:0] offset);
+    logic signed [9:0] value;
+    value = $signed({3'b000, replica}) + $signed({{2{offset[7]}}, offset});
     if (value < 0)
-      return 6'd0;
-    if (value > 63)
-      return 6'd63;
-    return value[5:0];
+      return 7'd0;
+    if (value > $signed({3'b000, CODE_TOP}))
+      return CODE_TOP;
+    return value[6:0];
   endfunction
 
-  // offset of a follower from the replica
-  function automatic logic [6:0] offset_of(input logic [5:0] follower, input logic [5:0] replica);
+  // offset of a follower from the replica, 8 bits so that -127 to +127 cannot wrap
+  function automatic logic [7:0] offset_of(input logic [6:0] follower, input logic [6:0] replica);
     return {1'b0, follower} - {1'b0, replica};
   endfunction
 
-  // margin of three codes and one coarse step from either end
-  wire [5:0] limit_margin = BAND + {2'b00, coarse_equivalent};
-  function automatic logic near_end(input logic [5:0] value, input logic [5:0] margin);
-    return value <= margin || value >= 6'd63 - margin;
+  // margin of the band and one coarse step from either end
+  wire [6:0] limit_margin = BAND + {3'b000, coarse_equivalent};
+  function automatic logic near_end(input logic [6:0] value, input logic [6:0] margin);
+    return value <= margin || value >= CODE_TOP - margin;
   endfunction
 
-  wire coarse_step_due = tracking && pending && idle_seen && !(state == TRACK_WAIT && measure_done);
+  // a code written through the register port wins over a loop move in the same cycle
+  wire code_written = write_coarse || write_trim_r || write_trim_a || write_trim_b;
+
+  wire coarse_step_due = tracking && pending && idle_seen && !code_written &&
+                         !(state == TRACK_WAIT && measure_done);
   wire coarse_at_end = pending_up ? coarse == 7'd127 : coarse == 7'd0;
 
   always_ff @(posedge refclk or negedge reset_n) begin
@@ -215,9 +222,9 @@ module calibration (
       sequence_timeout <= 1'b0;
       count_timeout <= 1'b0;
       target <= 16'd0;
-      offset_a <= 7'd0;
-      offset_b <= 7'd0;
-      band_centre <= REPLICA_START[5:0];
+      offset_a <= 8'd0;
+      offset_b <= 8'd0;
+      band_centre <= REPLICA_START;
       coarse_equivalent <= 4'd2;
       step_coarse <= 8'd0;
       step_trim_r <= 8'd0;
@@ -324,7 +331,7 @@ module calibration (
           end else begin
             loop <= next_loop;
             codes[next_loop] <= 7'd0;
-            bit_index <= 3'd5;
+            bit_index <= 3'd6;
             sel <= loop == LOOP_TRIM_R ? 2'd1 : loop == LOOP_TRIM_A ? 2'd2 : 2'd0;
             hold_a <= loop == LOOP_TRIM_R;
             hold_b <= loop == LOOP_TRIM_A;
@@ -388,14 +395,14 @@ module calibration (
             state <= IDLE;
           end else if (measure_done) begin
             state <= TRACK_REQUEST;
-            if (!measure_timed_out) begin
+            if (!measure_timed_out && !code_written) begin
               if (!track_move) begin
                 pending <= 1'b0;
                 waited_sums <= 4'd0;
               end else if (track_up ? room_up : room_down) begin
-                codes[LOOP_TRIM_R] <= {1'b0, track_up ? trim_r + 6'd1 : trim_r - 6'd1};
-                codes[LOOP_TRIM_A] <= {1'b0, follow(track_up ? trim_r + 6'd1 : trim_r - 6'd1, offset_a)};
-                codes[LOOP_TRIM_B] <= {1'b0, follow(track_up ? trim_r + 6'd1 : trim_r - 6'd1, offset_b)};
+                codes[LOOP_TRIM_R] <= track_up ? trim_r + 7'd1 : trim_r - 7'd1;
+                codes[LOOP_TRIM_A] <= follow(track_up ? trim_r + 7'd1 : trim_r - 7'd1, offset_a);
+                codes[LOOP_TRIM_B] <= follow(track_up ? trim_r + 7'd1 : trim_r - 7'd1, offset_b);
                 pending <= 1'b0;
                 waited_sums <= 4'd0;
               end else begin
@@ -426,9 +433,9 @@ module calibration (
           trim_limit <= 1'b1;
         end else begin
           codes[LOOP_COARSE] <= pending_up ? coarse + 7'd1 : coarse - 7'd1;
-          codes[LOOP_TRIM_R] <= {1'b0, after_coarse_step};
-          codes[LOOP_TRIM_A] <= {1'b0, follow(after_coarse_step, offset_a)};
-          codes[LOOP_TRIM_B] <= {1'b0, follow(after_coarse_step, offset_b)};
+          codes[LOOP_TRIM_R] <= after_coarse_step;
+          codes[LOOP_TRIM_A] <= follow(after_coarse_step, offset_a);
+          codes[LOOP_TRIM_B] <= follow(after_coarse_step, offset_b);
           if (pending_up ? coarse == 7'd126 : coarse == 7'd1)
             trim_limit <= 1'b1;
         end
@@ -439,18 +446,18 @@ module calibration (
         if (write_coarse)
           codes[LOOP_COARSE] <= write_value;
         if (write_trim_r) begin
-          codes[LOOP_TRIM_R] <= {1'b0, write_value[5:0]};
-          band_centre <= write_value[5:0];
-          offset_a <= offset_of(trim_a, write_value[5:0]);
-          offset_b <= offset_of(trim_b, write_value[5:0]);
+          codes[LOOP_TRIM_R] <= write_value;
+          band_centre <= write_value;
+          offset_a <= offset_of(trim_a, write_value);
+          offset_b <= offset_of(trim_b, write_value);
         end
         if (write_trim_a) begin
-          codes[LOOP_TRIM_A] <= {1'b0, write_value[5:0]};
-          offset_a <= offset_of(write_value[5:0], trim_r);
+          codes[LOOP_TRIM_A] <= write_value;
+          offset_a <= offset_of(write_value, trim_r);
         end
         if (write_trim_b) begin
-          codes[LOOP_TRIM_B] <= {1'b0, write_value[5:0]};
-          offset_b <= offset_of(write_value[5:0], trim_r);
+          codes[LOOP_TRIM_B] <= write_value;
+          offset_b <= offset_of(write_value, trim_r);
         end
       end
 

@@ -28,16 +28,16 @@ module registers (
   input  logic        sequence_timeout,
   input  logic        count_timeout,
   input  logic [6:0]  coarse,
-  input  logic [5:0]  trim_r,
-  input  logic [5:0]  trim_a,
-  input  logic [5:0]  trim_b,
+  input  logic [6:0]  trim_r,
+  input  logic [6:0]  trim_a,
+  input  logic [6:0]  trim_b,
   input  logic        measure_done,
   input  logic        measure_long,
   input  logic [15:0] measure_count,
   input  logic [15:0] target,
-  input  logic [6:0]  offset_a,
-  input  logic [6:0]  offset_b,
-  input  logic [5:0]  band_centre,
+  input  logic [7:0]  offset_a,
+  input  logic [7:0]  offset_b,
+  input  logic [6:0]  band_centre,
   input  logic [3:0]  coarse_equivalent,
   input  logic [7:0]  step_coarse,
   input  logic [7:0]  step_trim_r,
@@ -107,16 +107,16 @@ module registers (
         STATUS:        reg_rdata <= {3'd0, prbs_locked, count_timeout, sequence_timeout, loop_timeout, tracking, busy,
                                      track_wait, trim_limit, cal_timeout, cal_done};
         COARSE:        reg_rdata <= {9'd0, coarse};
-        TRIM_R:        reg_rdata <= {10'd0, trim_r};
-        TRIM_A:        reg_rdata <= {10'd0, trim_a};
-        TRIM_B:        reg_rdata <= {10'd0, trim_b};
+        TRIM_R:        reg_rdata <= {9'd0, trim_r};
+        TRIM_A:        reg_rdata <= {9'd0, trim_a};
+        TRIM_B:        reg_rdata <= {9'd0, trim_b};
         COUNT:         reg_rdata <= last_count;
         SUM:           reg_rdata <= last_sum;
         TARGET:        reg_rdata <= target;
-        OFFSETS:       reg_rdata <= {1'b0, offset_b, 1'b0, offset_a};
+        OFFSETS:       reg_rdata <= {offset_b, offset_a};
         STEPS_REPLICA: reg_rdata <= {step_coarse, step_trim_r};
         STEPS_PAIR:    reg_rdata <= {step_trim_b, step_trim_a};
-        BAND:          reg_rdata <= {2'd0, band_centre, 4'd0, coarse_equivalent};
+        BAND:          reg_rdata <= {1'b0, band_centre, 4'd0, coarse_equivalent};
         PRBS_ERRORS:   reg_rdata <= prbs_errors;
         default:       reg_rdata <= 16'd0;
       endcase

@@ -17,9 +17,9 @@ module rx_logic (
   output logic        hold_b,
   output logic [1:0]  sel,
   output logic [6:0]  code,
-  output logic [5:0]  trim_r,
-  output logic [5:0]  trim_a,
-  output logic [5:0]  trim_b,
+  output logic [6:0]  trim_r,
+  output logic [6:0]  trim_a,
+  output logic [6:0]  trim_b,
   output logic [15:0] word,
   output logic        word_valid,
   output logic        word_clk,
@@ -56,9 +56,9 @@ module rx_logic (
   logic        sequence_timeout;
   logic        count_timeout;
   logic [15:0] target;
-  logic [6:0]  offset_a;
-  logic [6:0]  offset_b;
-  logic [5:0]  band_centre;
+  logic [7:0]  offset_a;
+  logic [7:0]  offset_b;
+  logic [6:0]  band_centre;
   logic [3:0]  coarse_equivalent;
   logic [7:0]  step_coarse;
   logic [7:0]  step_trim_r;
@@ -66,7 +66,7 @@ module rx_logic (
   logic [7:0]  step_trim_b;
 
   logic [2:0]  idle_sync;
-  logic [28:0] codes_last;
+  logic [31:0] codes_last;
   logic [2:0]  half_sync;
   logic        word_strobe;
   logic [15:0] word_errors;
@@ -97,10 +97,10 @@ module rx_logic (
   wire idle_seen = idle_sync[2] && idle_sync[1];
 
   // any change of the lane controls restarts the settling time
-  wire [28:0] codes_now = {sel, hold_a, hold_b, code, trim_r, trim_a, trim_b};
+  wire [31:0] codes_now = {sel, hold_a, hold_b, code, trim_r, trim_a, trim_b};
   always_ff @(posedge refclk or negedge ref_reset_n) begin
     if (!ref_reset_n)
-      codes_last <= 29'd0;
+      codes_last <= 32'd0;
     else
       codes_last <= codes_now;
   end
