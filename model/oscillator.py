@@ -13,6 +13,7 @@ COARSE_TOP = (1 << COARSE_BITS) - 1
 TRIM_TOP = (1 << TRIM_BITS) - 1
 # trim code from which calibration starts, and the replica's during the coarse search
 REPLICA_TRIM = 42
+M_GRID = (10.0, 40.0, 150.0, 600.0)
 OSCILLATORS = ("rep", "a", "b")
 PARAMETERS = ("t0_ns", "k_ns", "beta", "m")
 
@@ -41,7 +42,10 @@ def _code(value, top, name):
 
 
 def current_share(coarse, trim, m):
-    """Bias current against code 64 and the reference trim: (64 + c)/128 (m + t)/(m + 42)."""
+    """Bias current against code 64 and the reference trim: (64 + c)/128 (m + t)/(m + 42).
+
+    m is the trim's main in seven-bit trim codes (210 on the drawn pair).
+    """
     coarse = _code(coarse, COARSE_TOP, "coarse")
     trim = _code(trim, TRIM_TOP, "trim")
     return (64 + coarse) / 128 * (m + trim) / (m + REPLICA_TRIM)
@@ -99,10 +103,10 @@ def fit(points):
         t0, k = _linear_part(shares, periods, beta)
         return (t0 + k * shares ** (-beta)) / periods - 1.0
 
-    # start from a grid of beta and m
+    # start from a grid of beta and m, whose middle points bracket the drawn pair's main of 210
     best = None
     for beta in (0.5, 1.0, 1.5, 2.0):
-        for m in (10.0, 40.0, 150.0, 600.0):
+        for m in M_GRID:
             trial = least_squares(residual, [beta, math.log(m)],
                                   bounds=([0.05, math.log(0.5)], [4.0, math.log(1e5)]),
                                   x_scale=[0.1, 0.5], xtol=1e-14, ftol=1e-14, gtol=1e-14)
