@@ -26,11 +26,11 @@ from spice import ngspice  # noqa: E402
 CONDITIONS = {"cold": (1.89, -40.0), "middle": (1.80, 22.5), "hot": (1.71, 85.0)}
 DIRECTIONS = {"down": ("cold", "middle", "hot"), "up": ("hot", "middle", "cold")}
 
-# Calibration ends near 830 us, so the first stop and the drift come after it.
-# A ramp from one extreme to the other takes FULL_RAMP_US, and to the middle
-# half of that, at the same pace.
-CALIBRATED_US = 900.0
-DRIFT_START_US = 1000.0
+# Stops and the drift count from the rise of cal_done, so the first stop
+# follows one four-window sum of tracking. A ramp from one extreme to the other
+# takes FULL_RAMP_US, and to the middle half of that, at the same pace.
+CALIBRATED_US = 70.0
+DRIFT_START_US = 170.0
 FULL_RAMP_US = 20000.0
 SETTLE_US = 1000.0
 

@@ -23,7 +23,10 @@ PARAMETERS = frozenset(REQUIRED + tuple(
 KNOWN_LINES = ("bench", "trace", "result", "status", "frequency", "check", "case", "stop", "note",
                "offset", "alignment", "sum", "reset", "step")
 
+# A calibration takes about 870 us and the logic gives up at 3355 us, so this
+# bound is reached only when the logic hangs.
 CALIBRATION_LIMIT_US = 4000.0
+CODE_TOP = 127
 
 
 class LogicError(RuntimeError):
@@ -207,8 +210,7 @@ def parse_result(lines):
         if flag not in (0, 1):
             raise LogicError(f"{name} must be 0 or 1 in {line!r}")
         result[name] = bool(flag)
-    if not 0 <= result["coarse"] <= 127 or not all(
-            0 <= result[name] <= 63 for name in ("trim_r", "trim_a", "trim_b")):
+    if not all(0 <= result[name] <= CODE_TOP for name in ("coarse", "trim_r", "trim_a", "trim_b")):
         raise LogicError(f"code out of range in {line!r}")
     result["time_us"] = number(values, "time_us", line)
     return result
@@ -230,21 +232,23 @@ def parse_case(lines):
 
 
 def parse_stops(lines, stops_us):
-    """One dict of codes and flags for each stop asked for."""
+    """One dict of codes and flags for each stop asked for.
+
+    time_us counts from the rise of cal_done and sim_us from reset.
+    """
     found = lines_of(lines, "stop")
     if len(found) != len(stops_us):
         raise LogicError(f"asked for {len(stops_us)} stops, the run printed {len(found)}")
     stops = []
     for line, wanted in zip(found, stops_us):
         values = fields(line)
-        stop = {"time_us": number(values, "time_us", line)}
+        stop = {"time_us": number(values, "time_us", line), "sim_us": number(values, "sim_us", line)}
         for name in ("coarse", "trim_r", "trim_a", "trim_b"):
             stop[name] = integer(values, name, line)
         for name in ("track_wait", "trim_limit"):
             stop[name] = bool(integer(values, name, line))
         if abs(stop["time_us"] - wanted) > 0.01:
-            raise LogicError(f"stop asked for at {wanted} us came at {stop['time_us']} us, "
-                             "before the calibration had ended")
+            raise LogicError(f"stop asked for {wanted} us after cal_done came at {stop['time_us']} us")
         stops.append(stop)
     return stops
 
@@ -278,7 +282,11 @@ def calibrate(params, folder):
 
 
 def track(params, folder, stops_us):
-    """Calibrate on the start set, track while the model drifts, and return the codes at each stop."""
+    """Calibrate on the start set, track while the model drifts, and return the codes at each stop.
+
+    The stops, drift_start_us and drift_stop_us count from the rise of
+    cal_done, and the model holds its start set until then.
+    """
     folder = Path(folder).resolve()
     stops_us = [float(stop) for stop in stops_us]
     if not stops_us or any(not math.isfinite(stop) or stop <= 0 for stop in stops_us):
@@ -294,7 +302,7 @@ def track(params, folder, stops_us):
     lines = run_case(arguments, folder, log_name="track.log")
     result = parse_result(lines)
     if not result["cal_done"]:
-        raise LogicError(f"calibration did not succeed, so nothing was tracked: {one_line(lines, 'result')}")
+        raise LogicError(f"cal_done never rose, so nothing was tracked: {one_line(lines, 'result')}")
     stops = parse_stops(lines, stops_us)
     case = parse_case(lines)
     if not case["passed"]:

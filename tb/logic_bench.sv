@@ -20,6 +20,9 @@ module logic_bench;
   // after idle was last sampled high. The tolerance covers rounding only.
   localparam real STEP_TOLERANCE_NS = 0.1;
 
+  // trim_r's band around its centre, in codes
+  localparam int BAND_CODES = 6;
+
   localparam logic [3:0] CONTROL = 4'h0;
   localparam logic [3:0] STATUS = 4'h1;
   localparam logic [3:0] COARSE = 4'h2;
@@ -55,9 +58,9 @@ module logic_bench;
   wire         hold_b;
   wire  [1:0]  sel;
   wire  [6:0]  code;
-  wire  [5:0]  trim_r;
-  wire  [5:0]  trim_a;
-  wire  [5:0]  trim_b;
+  wire  [6:0]  trim_r;
+  wire  [6:0]  trim_a;
+  wire  [6:0]  trim_b;
   wire  [15:0] word;
   wire         word_valid;
   wire         word_clk;
@@ -173,7 +176,7 @@ module logic_bench;
   end
 
   // a change that is undone in the same time step is no change
-  logic [28:0] codes_seen;
+  logic [31:0] codes_seen;
 
   always @(sel or hold_a or hold_b or code or trim_r or trim_a or trim_b) begin
     if ({sel, hold_a, hold_b, code, trim_r, trim_a, trim_b} !== codes_seen)
@@ -200,6 +203,18 @@ module logic_bench;
 
   // calibration from reset
 
+  // time at which cal_done last rose
+  real cal_done_ns;
+
+  initial
+    cal_done_ns = -1.0;
+
+  always @(posedge cal_done)
+    cal_done_ns = $realtime;
+
+  // OFFSETS as read after the last calibration
+  logic [15:0] offsets_read;
+
   logic [15:0] mode_bit;
 
   initial
@@ -221,9 +236,26 @@ module logic_bench;
              value, dut.sequencer.loop_timeout, dut.sequencer.sequence_timeout, dut.sequencer.count_timeout,
              dut.sequencer.coarse_equivalent, dut.sequencer.step_coarse, dut.sequencer.step_trim_r,
              dut.sequencer.step_trim_a, dut.sequencer.step_trim_b);
+    reg_read_word(OFFSETS, value);
+    offsets_read = value;
+    reg_read_word(BAND, value);
+    $display("status offsets=0x%04x offset_a=%0d offset_b=%0d band=0x%04x band_centre=%0d",
+             offsets_read, $signed(offsets_read[7:0]), $signed(offsets_read[15:8]), value, value[14:8]);
     $display("frequency rep_mhz=%.4f a_mhz=%.4f b_mhz=%.4f rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
              oscillators.present_mhz(0), oscillators.present_mhz(1), oscillators.present_mhz(2),
              error_pct(0), error_pct(1), error_pct(2));
+  endtask
+
+  // check a signed value that the case names, when it names one
+  task automatic expect_value(input string name, input int actual);
+    int wanted;
+    if ($value$plusargs({"expect_", name, "=%d"}, wanted))
+      check(actual == wanted, $sformatf("%s is %0d, expected %0d", name, actual, wanted));
+  endtask
+
+  task automatic expect_offsets();
+    expect_value("offset_a", $signed(offsets_read[7:0]));
+    expect_value("offset_b", $signed(offsets_read[15:8]));
   endtask
 
   task automatic expect_flag(input string name, input int actual);
@@ -250,6 +282,7 @@ module logic_bench;
     expect_flag("cal_timeout", cal_timeout);
     expect_flag("count_timeout", dut.sequencer.count_timeout);
     expect_flag("trim_limit", trim_limit);
+    expect_offsets();
     limit = plusarg_real("limit_rep_pct", -1.0);
     if (limit >= 0.0)
       check(magnitude(error_pct(0)) <= limit,
@@ -324,7 +357,7 @@ module logic_bench;
     if (watch_loop && dut.sequencer.tracking) begin
       if (sel == 2'd3)
         stopped_while_tracking = stopped_while_tracking + 1;
-      if (magnitude($signed({1'b0, trim_r}) - $signed({1'b0, dut.sequencer.band_centre})) > 3)
+      if (magnitude($signed({1'b0, trim_r}) - $signed({1'b0, dut.sequencer.band_centre})) > BAND_CODES)
         band_violations = band_violations + 1;
       if (dut.counter.done && dut.counter.long_held) begin
         sums_checked = sums_checked + 1;
@@ -432,10 +465,75 @@ module logic_bench;
     idle = 1'b1;
   endtask
 
+  // time from the rise of cal_done
+  function automatic real since_cal_done_us();
+    return ($realtime - cal_done_ns) / 1000.0;
+  endfunction
+
+  task automatic wait_after_cal_done(input real delay_us);
+    if (cal_done_ns + delay_us * 1000.0 > $realtime)
+      #(cal_done_ns + delay_us * 1000.0 - $realtime);
+  endtask
+
   task automatic report_stop();
-    $display("stop time_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d track_wait=%0d trim_limit=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
-             now_us(), code, trim_r, trim_a, trim_b, track_wait, trim_limit,
+    $display("stop time_us=%.3f sim_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d track_wait=%0d trim_limit=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
+             since_cal_done_us(), now_us(), code, trim_r, trim_a, trim_b, track_wait, trim_limit,
              error_pct(0), error_pct(1), error_pct(2));
+  endtask
+
+  // write one code through the register port and return the codes just before it lands
+  task automatic write_code(input logic [3:0] address, input int value, output int replica,
+                            output int follower_a, output int follower_b);
+    @(negedge refclk);
+    replica = trim_r;
+    follower_a = trim_a;
+    follower_b = trim_b;
+    reg_addr = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge refclk);
+    reg_write = 1'b0;
+  endtask
+
+  // trim_r written while the loop tracks, later trim_a put back at its calibrated code
+  task automatic override_while_tracking(input real at_us, input int shift, input real restore_us,
+                                         input int calibrated_a);
+    logic [15:0] value;
+    int replica;
+    int follower_a;
+    int follower_b;
+    int written;
+
+    // trim_r: the band centre moves with it, A and B keep their codes
+    wait_after_cal_done(at_us);
+    @(negedge refclk);
+    replica = trim_r;
+    follower_a = trim_a;
+    follower_b = trim_b;
+    written = replica + shift;
+    reg_addr = TRIM_R;
+    reg_wdata = written;
+    reg_write = 1'b1;
+    @(negedge refclk);
+    reg_write = 1'b0;
+    check(trim_r == written && trim_a == follower_a && trim_b == follower_b,
+          $sformatf("trim_r written from %0d to %0d at %.1f us, trim_a %0d and trim_b %0d kept (now %0d, %0d)",
+                    replica, written, since_cal_done_us(), follower_a, follower_b, trim_a, trim_b));
+    reg_read_word(BAND, value);
+    check(value[14:8] == written, $sformatf("band centre moves to %0d, reads %0d", written, value[14:8]));
+    reg_read_word(OFFSETS, value);
+    check($signed(value[7:0]) == follower_a - written && $signed(value[15:8]) == follower_b - written,
+          $sformatf("offsets become %0d and %0d, read %0d and %0d", follower_a - written,
+                    follower_b - written, $signed(value[7:0]), $signed(value[15:8])));
+
+    // trim_a: its offset moves with it
+    wait_after_cal_done(restore_us);
+    write_code(TRIM_A, calibrated_a, replica, follower_a, follower_b);
+    reg_read_word(OFFSETS, value);
+    check(trim_a == calibrated_a && $signed(value[7:0]) == calibrated_a - replica &&
+          $signed(value[15:8]) == follower_b - replica,
+          $sformatf("trim_a written back to %0d with trim_r at %0d, offsets read %0d and %0d", calibrated_a,
+                    replica, $signed(value[7:0]), $signed(value[15:8])));
   endtask
 
   task automatic run_track();
@@ -446,6 +544,10 @@ module logic_bench;
     real calibrated_a_pct;
     real minimum;
     int  start_coarse;
+    int  calibrated_r;
+    int  calibrated_a;
+    int  calibrated_b;
+    int  shift;
     string traffic_kind;
     string latest;
     oscillators.require();
@@ -467,28 +569,51 @@ module logic_bench;
     mode_bit = plusarg_real("half", 1.0) != 0.0 ? HALF : 16'd0;
     trace_on = plusarg_real("trace", 0.0) != 0.0;
 
+    // hold the start set until cal_done, then count every time of the case from its rise
+    oscillators.drift_from(1.0e18);
     calibrate(1'b1, plusarg_real("limit_us", 4000.0));
     calibrated_rep_pct = error_pct(0);
     calibrated_a_pct = error_pct(1);
+    calibrated_r = trim_r;
+    calibrated_a = trim_a;
+    calibrated_b = trim_b;
     start_coarse = code;
     expect_flag("cal_done", cal_done);
+    expect_flag("trim_limit", trim_limit);
+    expect_offsets();
+    if (!cal_done) begin
+      $display("note cal_done never rose, so nothing was tracked");
+      check(1'b0, "cal_done rises before tracking");
+      check_monitors();
+      finish_case("tracked=0");
+      return;
+    end
+    oscillators.drift_from(cal_done_ns);
     watch_loop = 1'b1;
 
+    shift = int'(plusarg_real("override_trim_r_shift", 0.0));
     fork
       if (traffic_kind == "min_gap")
-        traffic(until_us, mode_bit == HALF);
+        traffic(cal_done_ns / 1000.0 + until_us, mode_bit == HALF);
       else if (traffic_kind != "none")
         $fatal(1, "unknown traffic %s", traffic_kind);
+      if (shift != 0)
+        override_while_tracking(plusarg_real("override_at_us", 100.0), shift,
+                                plusarg_real("restore_trim_a_at_us", 1000.0), calibrated_a);
     join_none
 
     foreach (stops_us[index]) begin
-      if (stops_us[index] * 1000.0 > $realtime)
-        #(stops_us[index] * 1000.0 - $realtime);
+      wait_after_cal_done(stops_us[index]);
       report_stop();
     end
-    if (until_us * 1000.0 > $realtime)
-      #(until_us * 1000.0 - $realtime);
+    wait_after_cal_done(until_us);
     watch_loop = 1'b0;
+
+    // without drift the loop brings trim_r back to its calibrated code, with B at its new offset
+    if (shift != 0)
+      check(trim_r == calibrated_r && trim_a == calibrated_a && trim_b == calibrated_b - shift,
+            $sformatf("after the writes trim_r %0d, trim_a %0d, trim_b %0d, expected %0d, %0d, %0d",
+                      trim_r, trim_a, trim_b, calibrated_r, calibrated_a, calibrated_b - shift));
 
     // tracking off stops the count divider, and back on restarts the loop
     if (plusarg_real("toggle_tracking", 0.0) != 0.0) begin
@@ -512,7 +637,7 @@ module logic_bench;
     check(stopped_while_tracking == 0,
           $sformatf("count divider stopped in %0d cycles of tracking", stopped_while_tracking));
     check(band_violations == 0,
-          $sformatf("trim_r left its 3-code band in %0d cycles", band_violations));
+          $sformatf("trim_r left its %0d-code band in %0d cycles", BAND_CODES, band_violations));
     check(coarse_steps_not_allowed == 0,
           $sformatf("%0d of %0d coarse steps landed more than %.1f ns after idle was last sampled high",
                     coarse_steps_not_allowed, coarse_steps, 2.0 * REFERENCE_NS + STEP_TOLERANCE_NS));
@@ -532,7 +657,7 @@ module logic_bench;
     if (minimum >= 0.0)
       check(coarse_steps <= int'(minimum), $sformatf("%0d coarse steps, at most %0d", coarse_steps, int'(minimum)));
     expect_flag("track_wait", track_wait);
-    expect_flag("trim_limit", trim_limit);
+    expect_flag("end_trim_limit", trim_limit);
     check_monitors();
     latest = "none";
     if (traffic_on && coarse_steps > 0)
@@ -1145,32 +1270,51 @@ module logic_bench;
 
   // registers: reset values and overrides
 
-  task automatic run_registers();
+  task automatic expect_register(input logic [3:0] address, input logic [15:0] wanted, input string name);
     logic [15:0] value;
+    reg_read_word(address, value);
+    check(value == wanted, $sformatf("%s reads 0x%04x, expected 0x%04x", name, value, wanted));
+  endtask
+
+  task automatic run_registers();
     reset_dut();
-    reg_read_word(CONTROL, value);
-    check(value == 16'h0005, $sformatf("CONTROL resets to 0x%04x", value));
-    reg_read_word(STATUS, value);
-    check(value == 16'h0000, $sformatf("STATUS resets to 0x%04x", value));
-    reg_read_word(COARSE, value);
-    check(value == 16'd64 && code == 7'd64, $sformatf("coarse code resets to %0d", value));
-    reg_read_word(TRIM_A, value);
-    check(value == 16'd21 && trim_a == 6'd21, $sformatf("trim_a resets to %0d", value));
+    expect_register(CONTROL, 16'h0005, "CONTROL after reset");
+    expect_register(STATUS, 16'h0000, "STATUS after reset");
+    expect_register(COARSE, 16'd64, "COARSE after reset");
+    expect_register(TRIM_R, 16'd42, "TRIM_R after reset");
+    expect_register(TRIM_A, 16'd42, "TRIM_A after reset");
+    expect_register(TRIM_B, 16'd42, "TRIM_B after reset");
+    expect_register(OFFSETS, 16'h0000, "OFFSETS after reset");
+    expect_register(BAND, 16'h2a02, "BAND after reset");
+    check(code == 7'd64 && trim_r == 7'd42 && trim_a == 7'd42 && trim_b == 7'd42,
+          $sformatf("codes after reset %0d %0d %0d %0d", code, trim_r, trim_a, trim_b));
     check(sel == 2'd3, $sformatf("count divider stopped after reset, sel %0d", sel));
 
+    // trim_r moves the band centre and the offsets, and leaves trim_a and trim_b
     reg_write_word(COARSE, 16'd100);
-    reg_write_word(TRIM_R, 16'd30);
-    reg_write_word(TRIM_A, 16'd40);
-    reg_write_word(TRIM_B, 16'd9);
-    reg_read_word(COARSE, value);
-    check(value == 16'd100 && code == 7'd100, $sformatf("coarse override reads %0d", value));
-    reg_read_word(TRIM_R, value);
-    check(value == 16'd30 && trim_r == 6'd30, $sformatf("trim_r override reads %0d", value));
-    reg_read_word(OFFSETS, value);
-    check(value[6:0] == 7'd10 && value[14:8] == 7'h6b,
-          $sformatf("offsets follow the overrides: 0x%04x", value));
-    reg_read_word(BAND, value);
-    check(value[13:8] == 6'd30, $sformatf("band centre follows trim_r: %0d", value[13:8]));
+    reg_write_word(TRIM_R, 16'd10);
+    check(code == 7'd100 && trim_r == 7'd10 && trim_a == 7'd42 && trim_b == 7'd42,
+          $sformatf("codes after writing COARSE and TRIM_R %0d %0d %0d %0d", code, trim_r, trim_a, trim_b));
+    expect_register(COARSE, 16'd100, "COARSE override");
+    expect_register(TRIM_R, 16'd10, "TRIM_R override");
+    expect_register(OFFSETS, 16'h2020, "OFFSETS after TRIM_R 10");
+    expect_register(BAND, 16'h0a02, "BAND after TRIM_R 10");
+
+    // trim_a and trim_b move their own offsets, +117 beyond seven bits
+    reg_write_word(TRIM_A, 16'd127);
+    reg_write_word(TRIM_B, 16'd0);
+    check(trim_a == 7'd127 && trim_b == 7'd0, $sformatf("trim_a %0d and trim_b %0d written", trim_a, trim_b));
+    expect_register(TRIM_A, 16'd127, "TRIM_A override");
+    expect_register(TRIM_B, 16'd0, "TRIM_B override");
+    expect_register(OFFSETS, 16'hf675, "OFFSETS with A +117 and B -10");
+
+    // both ends of the offsets' range
+    reg_write_word(TRIM_R, 16'd127);
+    expect_register(OFFSETS, 16'h8100, "OFFSETS with trim_r at 127, B -127");
+    expect_register(BAND, 16'h7f02, "BAND after TRIM_R 127");
+    reg_write_word(TRIM_R, 16'd0);
+    expect_register(OFFSETS, 16'h007f, "OFFSETS with trim_r at 0, A +127");
+    check(trim_a == 7'd127 && trim_b == 7'd0, $sformatf("trim_a %0d and trim_b %0d kept", trim_a, trim_b));
 
     reg_write_word(CONTROL, 16'd0);
     check(half === 1'b0, "mode bit drives half low");

@@ -7,15 +7,18 @@ module oscillator_model (
   input  logic       hold_a,
   input  logic       hold_b,
   input  logic [6:0] coarse,
-  input  logic [5:0] trim_r,
-  input  logic [5:0] trim_a,
-  input  logic [5:0] trim_b,
+  input  logic [6:0] trim_r,
+  input  logic [6:0] trim_a,
+  input  logic [6:0] trim_b,
   output logic       fdiv
 );
 
   localparam int REPLICA = 0;
   localparam int OSC_A = 1;
   localparam int OSC_B = 2;
+
+  // trim code of the coarse search, against which the trim share is taken
+  localparam real REFERENCE_TRIM = 42.0;
 
   string prefix [3] = '{"rep", "a", "b"};
 
@@ -31,6 +34,7 @@ module oscillator_model (
   int  stuck [3];
   real drift_start_us;
   real drift_stop_us;
+  real drift_origin_ns;
   int  missing;
   string missing_names;
 
@@ -51,11 +55,11 @@ module oscillator_model (
     return fallback;
   endfunction
 
-  // bias of one oscillator relative to code 64 and trim 21
+  // bias of one oscillator relative to code 64 and the reference trim
   function automatic real bias(int index, int code, int trim, bit end_set);
     real mx;
     mx = end_set ? m_end[index] : m[index];
-    return (64.0 + code) / 128.0 * (mx + trim) / (mx + 21.0);
+    return (64.0 + code) / 128.0 * (mx + trim) / (mx + REFERENCE_TRIM);
   endfunction
 
   function automatic real period_set_ns(int index, int code, int trim, bit end_set);
@@ -64,10 +68,15 @@ module oscillator_model (
     return t0_ns[index] + k_ns[index] * $pow(bias(index, code, trim, 1'b0), -beta[index]);
   endfunction
 
+  // time on the drift window's clock, which starts at drift_origin_ns
+  function automatic real drift_clock_us();
+    return ($realtime - drift_origin_ns) / 1000.0;
+  endfunction
+
   // share of the drift window passed at the present time
   function automatic real drift_fraction();
     real now_us;
-    now_us = $realtime / 1000.0;
+    now_us = drift_clock_us();
     if (drift_stop_us <= drift_start_us || now_us <= drift_start_us)
       return 0.0;
     if (now_us >= drift_stop_us)
@@ -124,7 +133,17 @@ module oscillator_model (
     end
     drift_start_us = optional("drift_start_us", 0.0);
     drift_stop_us = optional("drift_stop_us", 0.0);
+    drift_origin_ns = 0.0;
   end
+
+  // Move the drift window's time origin, so that its start and stop count from then.
+  // An origin far ahead holds the start set.
+  task automatic drift_from(input real origin_ns);
+    drift_origin_ns = origin_ns;
+    if (missing == 0)
+      refresh();
+    update();
+  endtask
 
   // stop a case that needs the oscillators but lacks their parameters
   task automatic require();
@@ -177,8 +196,8 @@ module oscillator_model (
     update();
     forever begin
       #500.0;
-      if (drift_stop_us > drift_start_us && $realtime / 1000.0 >= drift_start_us &&
-          $realtime / 1000.0 <= drift_stop_us + 1.0)
+      if (drift_stop_us > drift_start_us && drift_clock_us() >= drift_start_us &&
+          drift_clock_us() <= drift_stop_us + 1.0)
         update();
     end
   end

@@ -20,9 +20,9 @@ module reset_test;
   wire         hold_b;
   wire  [1:0]  sel;
   wire  [6:0]  code;
-  wire  [5:0]  trim_r;
-  wire  [5:0]  trim_a;
-  wire  [5:0]  trim_b;
+  wire  [6:0]  trim_r;
+  wire  [6:0]  trim_a;
+  wire  [6:0]  trim_b;
   wire  [15:0] word;
   wire         word_valid;
   wire         word_clk;
@@ -40,8 +40,8 @@ module reset_test;
     .cal_done, .cal_timeout, .trim_limit, .track_wait, .prbs_out
   );
 
-  // every output of the top, 70 bits
-  wire [69:0] outputs = {reg_rdata, half, freeze, hold_a, hold_b, sel, code, trim_r, trim_a, trim_b,
+  // every output of the top, 73 bits
+  wire [72:0] outputs = {reg_rdata, half, freeze, hold_a, hold_b, sel, code, trim_r, trim_a, trim_b,
                          word, word_valid, word_clk, cal_done, cal_timeout, trim_limit, track_wait,
                          prbs_out};
 
@@ -64,7 +64,7 @@ module reset_test;
 
   // reset values that the lane sees at once
   task automatic check_reset_values(input string stage);
-    if (code !== 7'd64 || trim_r !== 6'd21 || trim_a !== 6'd21 || trim_b !== 6'd21 || sel !== 2'd3 ||
+    if (code !== 7'd64 || trim_r !== 7'd42 || trim_a !== 7'd42 || trim_b !== 7'd42 || sel !== 2'd3 ||
         hold_a !== 1'b0 || hold_b !== 1'b0 || half !== 1'b1) begin
       release_errors = release_errors + 1;
       $display("reset stage=%s wrong_values=1", stage);
