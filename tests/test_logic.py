@@ -11,9 +11,9 @@ from tb import logic
 
 CASES = logic.ROOT / "tests" / "cases" / "logic"
 
-NOMINAL = {"rep_t0_ns": 0.61, "rep_k_ns": 0.93, "rep_beta": 0.78, "rep_m": 144,
-           "a_t0_ns": 0.62, "a_k_ns": 0.95, "a_beta": 0.78, "a_m": 144,
-           "b_t0_ns": 0.60, "b_k_ns": 0.94, "b_beta": 0.78, "b_m": 144}
+NOMINAL = {"rep_t0_ns": 0.61, "rep_k_ns": 0.93, "rep_beta": 0.78, "rep_m": 210,
+           "a_t0_ns": 0.62, "a_k_ns": 0.95, "a_beta": 0.78, "a_m": 210,
+           "b_t0_ns": 0.60, "b_k_ns": 0.94, "b_beta": 0.78, "b_m": 210}
 
 
 def fixed_clock(offset_pct):
@@ -22,7 +22,7 @@ def fixed_clock(offset_pct):
     params = {}
     for oscillator in logic.OSCILLATORS:
         params.update({f"{oscillator}_t0_ns": period, f"{oscillator}_k_ns": 0.0,
-                       f"{oscillator}_beta": 0.78, f"{oscillator}_m": 144})
+                       f"{oscillator}_beta": 0.78, f"{oscillator}_m": 210})
     return params
 
 
@@ -56,10 +56,10 @@ def test_plusargs_refuse_missing_parameter():
 
 def test_read_case_skips_comments_and_refuses_garbage(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("# a comment\n+case=good\n\n+rep_m=144\n")
-    assert logic.read_case(good) == ["+case=good", "+rep_m=144"]
+    good.write_text("# a comment\n+case=good\n\n+rep_m=210\n")
+    assert logic.read_case(good) == ["+case=good", "+rep_m=210"]
     bad = tmp_path / "bad.txt"
-    bad.write_text("+case=bad\nrep_m 144\n")
+    bad.write_text("+case=bad\nrep_m 210\n")
     with pytest.raises(logic.LogicError):
         logic.read_case(bad)
     with pytest.raises(logic.LogicError):
@@ -76,10 +76,10 @@ def test_every_case_file_reads():
 
 # bench output
 
-RESULT = ("result time_us=829.408 cal_done=1 cal_timeout=0 trim_limit=0 coarse=54 trim_r=21 "
-          "trim_a=28 trim_b=21 target_count=4093")
-TRACE = ["trace time_us=14.138 coarse=64 trim_r=21 trim_a=21 trim_b=21 count=1064 windows=1 sel=0",
-         "trace time_us=151.661 coarse=54 trim_r=21 trim_a=21 trim_b=21 count=4094 windows=4 sel=0"]
+RESULT = ("result time_us=873.120 cal_done=1 cal_timeout=0 trim_limit=0 coarse=54 trim_r=42 "
+          "trim_a=112 trim_b=12 target_count=4093")
+TRACE = ["trace time_us=14.138 coarse=64 trim_r=42 trim_a=42 trim_b=42 count=1064 windows=1 sel=0",
+         "trace time_us=151.661 coarse=54 trim_r=42 trim_a=42 trim_b=42 count=4094 windows=4 sel=0"]
 CASE = "case try PASS checks=6 failed=0 timeout_flagged=0 a_pct=0.0030"
 
 
@@ -104,7 +104,7 @@ def test_check_lines_refuses_unknown_or_cut_output(lines):
 
 def test_parse_result_known_answer():
     result = logic.parse_result([RESULT])
-    assert (result["coarse"], result["trim_r"], result["trim_a"], result["trim_b"]) == (54, 21, 28, 21)
+    assert (result["coarse"], result["trim_r"], result["trim_a"], result["trim_b"]) == (54, 42, 112, 12)
     assert result["cal_done"] is True and result["cal_timeout"] is False
     assert result["target_count"] == 4093
 
@@ -112,9 +112,10 @@ def test_parse_result_known_answer():
 @pytest.mark.parametrize("line", [
     RESULT.replace("coarse=54", "coarse=128"),
     RESULT.replace("cal_done=1", "cal_done=2"),
-    RESULT.replace("trim_a=28", "trim_a=2x"),
+    RESULT.replace("trim_a=112", "trim_a=128"),
+    RESULT.replace("trim_a=112", "trim_a=11x"),
     RESULT.replace(" target_count=4093", ""),
-    RESULT.replace("trim_b=21", "trim_b"),
+    RESULT.replace("trim_b=12", "trim_b"),
 ])
 def test_parse_result_refuses_garbled_line(line):
     with pytest.raises(logic.LogicError):
@@ -130,7 +131,7 @@ def test_parse_result_needs_exactly_one_line():
 
 def test_parse_trace_scales_four_window_sums():
     rows = logic.parse_trace(TRACE)
-    assert rows[0] == (14.138, 64, 21, 21, 21, 1064.0)
+    assert rows[0] == (14.138, 64, 42, 42, 42, 1064.0)
     assert rows[1][5] == pytest.approx(1023.5)
 
 
@@ -151,15 +152,17 @@ def test_parse_case_known_answer_and_consistency():
 
 
 def test_parse_stops_checks_count_and_times():
-    line = ("stop time_us=900.000 coarse=54 trim_r=21 trim_a=28 trim_b=21 track_wait=0 trim_limit=1 "
-            "rep_pct=-0.05 a_pct=0.00 b_pct=-0.09")
-    stops = logic.parse_stops([line], [900.0])
-    assert stops == [{"time_us": 900.0, "coarse": 54, "trim_r": 21, "trim_a": 28, "trim_b": 21,
-                      "track_wait": False, "trim_limit": True}]
+    line = ("stop time_us=70.000 sim_us=943.120 coarse=54 trim_r=42 trim_a=112 trim_b=12 track_wait=0 "
+            "trim_limit=1 rep_pct=-0.05 a_pct=0.00 b_pct=-0.09")
+    stops = logic.parse_stops([line], [70.0])
+    assert stops == [{"time_us": 70.0, "sim_us": 943.12, "coarse": 54, "trim_r": 42, "trim_a": 112,
+                      "trim_b": 12, "track_wait": False, "trim_limit": True}]
     with pytest.raises(logic.LogicError):
-        logic.parse_stops([line], [900.0, 1000.0])
+        logic.parse_stops([line], [70.0, 100.0])
     with pytest.raises(logic.LogicError):
-        logic.parse_stops([line], [500.0])
+        logic.parse_stops([line], [943.12])
+    with pytest.raises(logic.LogicError):
+        logic.parse_stops([line.replace(" sim_us=943.120", "")], [70.0])
 
 
 def test_parse_reset_adds_up():
@@ -261,7 +264,7 @@ def test_worst_tracking_error_in_both_orders(program):
     worst = []
     for params in (NOMINAL, swapped):
         lines, case = run_scenario(program, params, "+scenario=track", "+case=track",
-                                   "+track_until_us=1100")
+                                   "+track_until_us=250")
         values = logic.fields(logic.one_line(lines, "frequency"))
         larger = max(abs(float(values["a_pct"])), abs(float(values["b_pct"])))
         assert case["passed"]
@@ -270,17 +273,29 @@ def test_worst_tracking_error_in_both_orders(program):
     assert worst[0] == pytest.approx(worst[1], abs=0.002)
 
 
-def test_track_returns_each_stop(tmp_path):
+def test_track_counts_stops_and_drift_from_cal_done(tmp_path):
+    # calibration ends near 873 us, so on the simulator's clock the drift starts near 893 us
     stops = logic.track(dict(NOMINAL, rep_drift_pct=-1, a_drift_pct=-1, b_drift_pct=-1,
-                             drift_start_us=900, drift_stop_us=1100), tmp_path, [950, 1200])
-    assert [stop["time_us"] for stop in stops] == [950.0, 1200.0]
-    assert all(set(stop) == {"time_us", "coarse", "trim_r", "trim_a", "trim_b", "track_wait",
+                             drift_start_us=20, drift_stop_us=220), tmp_path, [10, 400])
+    assert [stop["time_us"] for stop in stops] == [10.0, 400.0]
+    assert all(set(stop) == {"time_us", "sim_us", "coarse", "trim_r", "trim_a", "trim_b", "track_wait",
                              "trim_limit"} for stop in stops)
+    cal_done = [stop["sim_us"] - stop["time_us"] for stop in stops]
+    print(f"cal_done rose at {cal_done[0]:.3f} us")
+    assert 850 < cal_done[0] < 900 and cal_done[1] == pytest.approx(cal_done[0], abs=0.002)
+    # 1 % slower moves trim_r up by about five codes from where the first stop found it
+    assert 3 <= stops[1]["trim_r"] - stops[0]["trim_r"] <= 7
 
 
-def test_track_refuses_a_stop_inside_calibration(tmp_path):
-    with pytest.raises(logic.LogicError, match="before the calibration had ended"):
-        logic.track(NOMINAL, tmp_path, [100.0])
+def test_track_raises_when_cal_done_never_rises(tmp_path):
+    with pytest.raises(logic.LogicError, match="cal_done never rose"):
+        logic.track(dict(NOMINAL, a_stuck=1), tmp_path, [100.0])
+
+
+@pytest.mark.parametrize("stops", [[], [-5.0], [0.0], [300.0, 100.0], [float("nan")]])
+def test_track_refuses_bad_stops(tmp_path, stops):
+    with pytest.raises(logic.LogicError):
+        logic.track(NOMINAL, tmp_path, stops)
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
@@ -291,6 +306,65 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 def test_a_missing_program_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.run_vvp(tmp_path, tmp_path / "missing.vvp", [], "missing.log")
+
+
+# eight-bit offsets
+
+def follower_70_params():
+    """Parameters of the case with A 70 codes above the replica, as its file holds them."""
+    params = {}
+    for argument in logic.read_case(CASES / "follower_offset_70.txt"):
+        name, value = argument[1:].split("=", 1)
+        if name in logic.REQUIRED:
+            params[name] = float(value)
+    return params
+
+
+@pytest.mark.parametrize("wanted, passes", [(70, True), (-58, False), (69, False)])
+def test_offset_of_70_is_stored_without_wrap(program, wanted, passes):
+    # -58 is +70 wrapped in seven bits
+    lines, case = run_scenario(program, follower_70_params(), "+scenario=calibrate", "+case=offset",
+                               f"+expect_offset_a={wanted}", "+expect_offset_b=-30")
+    result = logic.parse_result(lines)
+    assert (result["trim_r"], result["trim_a"], result["trim_b"]) == (42, 112, 12)
+    assert case["passed"] is passes
+
+
+# case files from their generator
+
+def derive_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("derive", CASES / "derive.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_case_files_are_as_derived():
+    derive = derive_module()
+    written = derive.written()
+    assert len(written) == 11
+    for name, text in written.items():
+        print(f"comparing {name}")
+        assert (CASES / name).read_text() == text
+
+
+def test_derive_rules_known_answers():
+    derive = derive_module()
+    osc = derive.at(0.61, 112)
+    assert derive.error_pct(osc, 54, 112) == pytest.approx(0.0, abs=1e-9)
+    assert derive.trim_needed(osc, 54) == pytest.approx(112.0, abs=1e-6)
+    # the nearer of the bracketing pair, and how clearly, in both orders
+    assert derive.nearest([4080.0, 4094.0, 4103.0])[:2] == (1, pytest.approx(5.0))
+    assert derive.nearest([4103.0, 4094.0, 4080.0])[:2] == (1, pytest.approx(5.0))
+    assert derive.nearest([4090.0, 4101.0])[0] == 1
+
+
+@pytest.mark.parametrize("trim_a, expected", [(118, False), (119, True), (9, False), (8, True)])
+def test_derive_trim_limit_rule(trim_a, expected):
+    derive = derive_module()
+    calibration = derive.Calibration(54, {"rep": 42, "a": trim_a, "b": 42}, {}, {}, 2, 2.1, 8.0, ())
+    assert derive.trim_limit(calibration) is expected
 
 
 # idle window around the shortest gap
@@ -332,9 +406,9 @@ def test_idle_window_catches_missing_alignments(program):
 
 FAULTS = logic.ROOT / "tests" / "cases" / "logic_faults"
 TRAFFIC_FULL = ["+scenario=track", "+case=traffic", "+half=0", "+traffic=min_gap", "+burst_bits=2001",
-                "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4", "+track_until_us=1300"]
-SLOWING = dict(NOMINAL, rep_drift_pct=-3, a_drift_pct=-3, b_drift_pct=-3, drift_start_us=900,
-               drift_stop_us=1100)
+                "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4", "+track_until_us=700"]
+SLOWING = dict(NOMINAL, rep_drift_pct=-3, a_drift_pct=-3, b_drift_pct=-3, drift_start_us=30,
+               drift_stop_us=230)
 
 
 def steps_of(lines):
