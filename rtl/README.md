@@ -16,28 +16,32 @@ The logic calibrates the replica and the two gated oscillators by counting, hold
 | freeze | out | idle passed through, with no register in its path. It also sets the PRBS7 checker's gap flag |
 | hold_a, hold_b | out | Gate of oscillator A or B held open for its trim |
 | sel[1:0] | out | count_divider input: 0 replica, 1 A, 2 B, 3 stopped |
-| code[6:0], trim_r[5:0], trim_a[5:0], trim_b[5:0] | out | Coarse code of the bias DAC and the fine trims |
+| code[6:0], trim_r[6:0], trim_a[6:0], trim_b[6:0] | out | Coarse code of the bias DAC and the fine trims |
 | word[15:0], word_valid, word_clk | out | Received word, word[0] the earliest bit |
 | cal_done, cal_timeout, trim_limit, track_wait | out | Status flags, also in the STATUS register |
 | prbs_out | out | PRBS7 test pattern, one bit a reference cycle |
 
 ## Calibration
 
-Writing 1 to CONTROL bit 1 starts a calibration. The sequencer runs four loops in this order: the coarse code on the replica with trim_r at 21, then trim_r, then trim_a with A held open, then trim_b with B held open. Each loop is a successive approximation on single windows of 1024 reference cycles, in which a trial bit is kept while the count is at most 1024. The loop then compares the code it found and its neighbour towards 625 MHz on four-window counts (one 4096-cycle window), steps on while both lie on the same side of 4096, and keeps the code with the smaller error. The difference of the last pair is stored as the counts per step of that loop.
+Writing 1 to CONTROL bit 1 starts a calibration. The sequencer runs four loops in this order: the coarse code on the replica with trim_r at 42, then trim_r, then trim_a with A held open, then trim_b with B held open. Every code is seven bits wide. Each loop is a successive approximation on single windows of 1024 reference cycles, in which a trial bit is kept while the count is at most 1024. The loop then compares the code it found and its neighbour towards 625 MHz on four-window counts (one 4096-cycle window), steps on while both lie on the same side of 4096, and keeps the code with the smaller error. The difference of the last pair is stored as the counts per step of that loop.
 
 A count of 1024 in 1024 reference cycles is exactly 625 MHz, so one count is 0.098 % in a single window and 0.024 % in four. Every measurement starts 64 reference cycles after the last change of sel, hold_a, hold_b or any code, and a window in which one of them changes is thrown away and measured again. The counter runs on fdiv and is started, cleared and read through a handshake. A count whose done toggle has not come back within 8 reference cycles of the window's end reads as zero and sets the count time-out.
 
-When the four loops are done, the replica is counted once more over 4096 cycles. That count becomes the lock target of the loop below, and the offsets trim_a - trim_r and trim_b - trim_r are stored. The coarse step's equivalent in trim codes is the coarse loop's counts per step over trim_r's, rounded, and at least 1. trim_limit is set when trim_a or trim_b lies within 3 codes plus that equivalent of either end. A calibration takes 61 windows, about 0.83 ms.
+When the four loops are done, the replica is counted once more over 4096 cycles. That count becomes the lock target of the loop below, and the offsets trim_a - trim_r and trim_b - trim_r are stored as 8-bit two's complement. A follower can sit up to 127 codes from trim_r, so seven bits would wrap an offset above +63. The coarse step's equivalent in trim codes is the coarse loop's counts per step over trim_r's, rounded, and at least 1. trim_limit is set when trim_a or trim_b lies within 6 codes plus that equivalent of either end, so at most 8 or at least 119 with the usual equivalent of 2.
 
-Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The sequence is abandoned with cal_timeout after 2^18 reference cycles (3.4 ms), which is above the longest legal sequence of 181 windows.
+An ordinary calibration takes 28 single windows and 9 sums, 64 windows of 1024 cycles with 37 settling waits, and ends 873 us after the start on the logic bench's model. Anything that tracks after calibration must wait for cal_done, never for a fixed time.
+
+Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The longest legal sequence, each loop using its 16 decisions (7 single windows and 9 sums) and the final sum, holds 28 single windows and 37 sums, 176 windows of 1024 cycles with 65 settling waits, about 185,000 reference cycles (2.37 ms). The sequence is abandoned with cal_timeout and the sequence time-out after 2^18 reference cycles (3.36 ms), 1.42 times that. 2^17 cycles would cut it short.
 
 ## Frequency-locked loop
 
-After a successful calibration, while CONTROL bit 2 is set, count_divider stays on the replica and every four-window count is compared with the lock target. When the error exceeds half of trim_r's counts per step, trim_r moves by one code, and trim_a and trim_b follow at their stored offsets. trim_r stays within 3 codes of its calibrated value. When it would leave that band, the coarse code steps by one and trim_r moves back by the equivalent, and the following counts settle it.
+After a successful calibration, while CONTROL bit 2 is set, count_divider stays on the replica and every four-window count is compared with the lock target. When the error exceeds half of trim_r's counts per step, trim_r moves by one code, and trim_a and trim_b follow at their stored offsets, limited to 0 and 127. trim_r stays within 6 codes of its band centre, which is its calibrated value until trim_r is written. When it would leave that band, the coarse code steps by one and trim_r moves back by the equivalent, and the following counts settle it.
 
 Trim steps may land at any time. A coarse step waits until idle has been sampled high on two reference edges in a row, and lands on the next edge, so up to 25.6 ns after idle was last sampled high. At 1.25 Gb/s a shortest gap holds idle high for at most 16 bits (12.8 ns, one reference period) and never allows a step. At 625 Mb/s it holds idle high for at least 25.6 ns and does allow one, which then lands inside the next burst. track_wait is set when a coarse step has waited more than 8 counts, and trim_limit when the coarse code reaches 0 or 127. Both stay set until the next start. Clearing CONTROL bit 2 stops the loop and the count divider (sel 3).
 
-Code writes through the register port are taken only while no calibration runs. While the loop runs, a written trim_r also moves the band centre, and a written trim_a or trim_b also moves its stored offset.
+The loop trails a drift. It moves once a sum is off by more than half a step, a sum trails the present by half a sum, and a move takes effect a sum later, so the replica runs up to about 0.12 % plus 1.5 sums of drift off its target. A follower adds the ratio error of the band, which grows with its offset because a trim step is a smaller share of a larger code's current (0.26 % at +70). At 7.6 % of drift in 5 ms, the pace of the drift cases, the two use up the 0.5 % of a follower 70 codes from the replica. On the logic bench's model such a follower reached 0.474 % on the falling ramp and 0.501 % on the rising one at that pace, and 0.576 % at 3 % in 1 ms, against 0.383 % at a quarter of the pace.
+
+Code writes through the register port are taken only while no calibration runs. While the loop runs, a written trim_r moves the band centre to the written code and keeps trim_a and trim_b where they are, so both offsets change by the difference. A written trim_a or trim_b moves its own stored offset to the written code less trim_r. The loop then pulls the replica back to its lock target, and the followers move with it at their new offsets. A write wins over a loop move or a coarse step in the same cycle, which is dropped, so a stored offset always matches the codes that were written.
 
 ## Word path
 
@@ -60,16 +64,16 @@ Every register is 16 bits wide. Unlisted bits and addresses read as zero.
 | 0x0 | CONTROL | read, write | bit 0 half, bit 1 start (write 1, reads as busy), bit 2 tracking enable, bit 3 PRBS clear (write 1) | 0x0005 |
 | 0x1 | STATUS | read | bit 0 cal_done, 1 cal_timeout, 2 trim_limit, 3 track_wait, 4 busy, 5 tracking, 6 coarse loop time-out, 7 trim_r time-out, 8 trim_a time-out, 9 trim_b time-out, 10 sequence time-out, 11 count time-out, 12 PRBS lock | 0x0000 |
 | 0x2 | COARSE | read, write | coarse code [6:0] | 64 |
-| 0x3 | TRIM_R | read, write | trim_r [5:0] | 21 |
-| 0x4 | TRIM_A | read, write | trim_a [5:0] | 21 |
-| 0x5 | TRIM_B | read, write | trim_b [5:0] | 21 |
+| 0x3 | TRIM_R | read, write | trim_r [6:0] | 42 |
+| 0x4 | TRIM_A | read, write | trim_a [6:0] | 42 |
+| 0x5 | TRIM_B | read, write | trim_b [6:0] | 42 |
 | 0x6 | COUNT | read | last 1024-cycle count | 0 |
 | 0x7 | SUM | read | last 4096-cycle count | 0 |
 | 0x8 | TARGET | read | lock target, the replica's 4096-cycle count | 0 |
-| 0x9 | OFFSETS | read | [6:0] trim_a - trim_r, [14:8] trim_b - trim_r, two's complement | 0 |
+| 0x9 | OFFSETS | read | [7:0] trim_a - trim_r, [15:8] trim_b - trim_r, two's complement | 0 |
 | 0xa | STEPS_REPLICA | read | [7:0] counts per trim_r step, [15:8] counts per coarse step | 0 |
 | 0xb | STEPS_PAIR | read | [7:0] counts per trim_a step, [15:8] counts per trim_b step | 0 |
-| 0xc | BAND | read | [3:0] coarse step in trim codes, [13:8] band centre of trim_r | 0x1502 |
+| 0xc | BAND | read | [3:0] coarse step in trim codes, [14:8] band centre of trim_r | 0x2a02 |
 | 0xd | PRBS_ERRORS | read | PRBS7 error count | 0 |
 
 A frequency offset in % is (COUNT / 1024 - 1) x 100, or (SUM / 4096 - 1) x 100.
@@ -78,21 +82,25 @@ A frequency offset in % is (COUNT / 1024 - 1) x 100, or (SUM / 4096 - 1) x 100.
 
 The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys, runs every case in tests/cases/logic/ on the Icarus bench tb/logic_bench.sv, and runs the reset test tb/reset_test.sv. The bench closes the loops around tb/oscillator_model.sv, which gives fdiv from the oscillator equation of the model with the parameters of the case file, and feeds the word path from tb/lane_data_model.sv, a model of the samplers, demultiplexers and word divider whose clock stops at the first bit slot after freeze rises (STOP_DELAY_NS, which the lane bench reads and compares with the transistor lane). It writes the calibration trace of the case calibration_from_reset to logic_calibration_trace.csv in the run folder.
 
+The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-beta, with the current share s = (64 + code)/128 x (m + trim)/(m + 42) and the trim's main m in seven-bit codes (210 on the drawn pair). The cases with oscillators are written by tests/cases/logic/derive.py, which holds the rules from which each case's parameters and expected values follow (the code nearest 625 MHz in each loop, each kept code at least 2.5 counts clear of its neighbour where a case checks codes, the trim_limit rule, and a follower budget of the replica's lag plus the band's ratio error) and writes them into each file's comments. Run it again after a change of the rules, and `derive.py --check` compares the committed files. In a track case, drift_start_us, drift_stop_us, track_until_us and the stops count from the rise of cal_done, and the model holds its start set until then.
+
 | Case | What it checks |
 |---|---|
-| calibration_from_reset | cal_done, replica within 1 % and A and B within 0.5 % of 625 MHz, no window counted early or across a change |
+| calibration_from_reset | cal_done, replica within 1 % and A and B within 0.5 % of 625 MHz, no trim_limit, no window counted early or across a change |
 | offset_2pct | A clock 2 % fast reads 2 % in COUNT and SUM (offset_reading_pct) |
-| beyond_trim_range | A 20 % slow ends in cal_timeout (timeout_flagged) |
+| beyond_trim_range | A about 17 % slow needs trim code 151, so its loop ends at 127 in cal_timeout (timeout_flagged) with trim_limit set |
 | fdiv_stuck | fdiv held still while B is selected ends in cal_timeout and the count time-out |
-| residuals_ramp | Replica and A left on opposite sides by calibration, then 0.5 % faster: A and B within 0.5 % at every count, and the loop stops and restarts with its enable |
-| drift_down, drift_up | A 30 codes above the replica, about -7.6 % and +7.6 % of frequency over 5 ms: A and B within 0.5 % at every count, coarse steps only while idle is seen high, trim_r in its band |
+| residuals_ramp | Replica left 0.045 % slow and A and B 0.045 % fast by calibration, then 0.5 % faster: A and B within 0.5 % at every count, and the loop stops and restarts with its enable |
+| drift_down, drift_up | A 60 codes above the replica, about -7.6 % and +7.6 % of frequency over 5 ms: A and B within 0.5 % at every count, the coarse steps the drift needs, coarse steps only while idle is seen high, trim_r in its band |
+| follower_offset_70 | A 70 codes above the replica and B 30 below: OFFSETS read +70 and -30, no trim_limit (trim_a 112 against 119), then -7.6 % over 20 ms with A and B within 0.5 % at every count |
+| trim_r_override | trim_r written 2 codes up while the loop tracks: the band centre moves to it, trim_a and trim_b stay and OFFSETS fall by 2, the loop brings trim_r back, A and B within 0.5 % at every count, and a written trim_a moves its offset back to +20 |
 | min_gap_traffic_half, min_gap_traffic_full | 2001-bit bursts at the 48-bit gap, idle from 28 bits after a burst to 4 bits before the next, so that its phase walks against refclk, during a 3 % drift. At 1.25 Gb/s no coarse step and track_wait set, at 625 Mb/s coarse steps, track_wait clear and A and B within 0.5 % at every count. In both, every coarse step lands within 25.6 ns of idle last sampled high, and the latest landing is printed in bits after the next burst's first bit (latest_step_bits) |
 | prbs_snapshot | 40 flipped bits counted exactly, and no read of the count above the errors sent or below the previous read |
 | full_rate_words | Words in order at 625 Mb/s, word_valid on every other cycle, no PRBS error |
 | idle_window_28_half, idle_window_34_half, idle_window_28_full, idle_window_34_full | idle 28 or 34 bits after a burst and 4 bits before the next at the 48-bit gap, 16 alignments that put the last bit at every position of a word and of a wck cycle: in every alignment the word with the last bit leaves word_clk before the clock stops and the next payload follows in order (worst_word_margin_ns, worst_word_latency_bits), and freeze follows idle at once |
 | prbs_bursts_half, prbs_bursts_full | two PRBS7 bursts at the 48-bit gap, idle 28 and 34 bits after each burst and 4 bits before the next, 16 word alignments: PRBS_ERRORS reads 0 after both bursts, and STATUS shows the lock in the first burst, its loss at the end and the lock again in the second |
-| registers | Reset values, code overrides and the mode bit |
+| registers | Reset values, code overrides, offsets of +117, +127 and -127 in OFFSETS, the band centre in BAND, and the mode bit |
 
 The reset test asserts rst_n before any clock edge and again between edges, releases it between edges, and counts the output bits that are unknown at 23 points (unknown_outputs).
 
-tb/logic.py runs the same bench for the other benches: `calibrate(params, folder)` returns the codes, flags, lock target and trace of a calibration from reset, and `track(params, folder, stops_us)` returns the codes at each stop while the model drifts. Place the stops after the calibration, which ends near 0.83 ms. Both raise LogicError when a tool is missing, the run fails or it prints anything unexpected.
+tb/logic.py runs the same bench for the other benches. `calibrate(params, folder)` returns the codes, flags, lock target and trace of a calibration from reset. `track(params, folder, stops_us)` calibrates, waits for cal_done and returns the codes at each stop while the model drifts. Its stops and the drift window in params count from the rise of cal_done, and each stop also gives its time from reset (sim_us). Both raise LogicError when a tool is missing, the run fails or it prints anything unexpected, and track() raises it when cal_done never rises.
