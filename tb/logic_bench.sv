@@ -495,14 +495,14 @@ module logic_bench;
     reg_write = 1'b0;
   endtask
 
-  // trim_r written while the loop tracks, later trim_a put back at its calibrated code
-  task automatic override_while_tracking(input real at_us, input int shift, input real restore_us,
-                                         input int calibrated_a);
+  // trim_r written while the loop tracks, then trim_a put back at its calibrated code
+  task automatic override_while_tracking(input real at_us, input int shift, input int calibrated_a);
     logic [15:0] value;
     int replica;
     int follower_a;
     int follower_b;
     int written;
+    bit move_due;
 
     // trim_r: the band centre moves with it, A and B keep their codes
     wait_after_cal_done(at_us);
@@ -526,14 +526,22 @@ module logic_bench;
           $sformatf("offsets become %0d and %0d, read %0d and %0d", follower_a - written,
                     follower_b - written, $signed(value[7:0]), $signed(value[15:8])));
 
-    // trim_a: its offset moves with it
-    wait_after_cal_done(restore_us);
+    // trim_a written on the edge that takes the next sum, which calls for a move of trim_r
+    do begin
+      @(posedge refclk);
+      #1;
+    end while (!(dut.counter.done && dut.counter.long_held));
+    move_due = dut.sequencer.track_move;
     write_code(TRIM_A, calibrated_a, replica, follower_a, follower_b);
+    check(move_due && trim_r == replica && trim_a == calibrated_a,
+          $sformatf("trim_a written to %0d on a sum that called for a move, trim_r kept at %0d (now %0d)",
+                    calibrated_a, replica, trim_r));
+    check($signed(dut.sequencer.offset_a) == trim_a - trim_r && $signed(dut.sequencer.offset_b) == trim_b - trim_r,
+          $sformatf("offsets %0d and %0d match trim_a %0d and trim_b %0d against trim_r %0d",
+                    $signed(dut.sequencer.offset_a), $signed(dut.sequencer.offset_b), trim_a, trim_b, trim_r));
     reg_read_word(OFFSETS, value);
-    check(trim_a == calibrated_a && $signed(value[7:0]) == calibrated_a - replica &&
-          $signed(value[15:8]) == follower_b - replica,
-          $sformatf("trim_a written back to %0d with trim_r at %0d, offsets read %0d and %0d", calibrated_a,
-                    replica, $signed(value[7:0]), $signed(value[15:8])));
+    check($signed(value[7:0]) == calibrated_a - replica && $signed(value[15:8]) == follower_b - replica,
+          $sformatf("OFFSETS read %0d and %0d", $signed(value[7:0]), $signed(value[15:8])));
   endtask
 
   task automatic run_track();
@@ -598,8 +606,7 @@ module logic_bench;
       else if (traffic_kind != "none")
         $fatal(1, "unknown traffic %s", traffic_kind);
       if (shift != 0)
-        override_while_tracking(plusarg_real("override_at_us", 100.0), shift,
-                                plusarg_real("restore_trim_a_at_us", 1000.0), calibrated_a);
+        override_while_tracking(plusarg_real("override_at_us", 100.0), shift, calibrated_a);
     join_none
 
     foreach (stops_us[index]) begin
@@ -609,11 +616,11 @@ module logic_bench;
     wait_after_cal_done(until_us);
     watch_loop = 1'b0;
 
-    // without drift the loop brings trim_r back to its calibrated code, with B at its new offset
+    // without drift the loop brings trim_r back to its calibrated code, with A and B at their new offsets
     if (shift != 0)
-      check(trim_r == calibrated_r && trim_a == calibrated_a && trim_b == calibrated_b - shift,
+      check(trim_r == calibrated_r && trim_a == calibrated_a - shift && trim_b == calibrated_b - shift,
             $sformatf("after the writes trim_r %0d, trim_a %0d, trim_b %0d, expected %0d, %0d, %0d",
-                      trim_r, trim_a, trim_b, calibrated_r, calibrated_a, calibrated_b - shift));
+                      trim_r, trim_a, trim_b, calibrated_r, calibrated_a - shift, calibrated_b - shift));
 
     // tracking off stops the count divider, and back on restarts the loop
     if (plusarg_real("toggle_tracking", 0.0) != 0.0) begin

@@ -469,6 +469,31 @@ def test_prbs_bursts_count_one_flipped_bit_exactly(program, half):
     assert case["figures"]["worst_prbs_errors"] == "1"
 
 
+# code writes while the loop tracks
+
+def override_case(program):
+    lines = logic.run_vvp(program.parent, program, logic.read_case(CASES / "trim_r_override.txt"),
+                          "override.log")
+    return lines, logic.parse_case(lines)
+
+
+def test_trim_r_override_moves_band_and_offsets(program):
+    lines, case = override_case(program)
+    assert case["passed"], [line for line in lines if "FAIL" in line]
+    assert any("band centre moves to 44, reads 44" in line for line in lines)
+    assert any("OFFSETS read 18 and 6" in line for line in lines)
+
+
+def test_a_write_that_loses_to_a_move_fails(tmp_path, monkeypatch):
+    racing = patched_program(tmp_path, monkeypatch, "write_loses_to_move.patch")
+    lines, case = override_case(racing)
+    failed = [line for line in logic.lines_of(lines, "check") if "FAIL" in line]
+    print("\n".join(failed))
+    assert not case["passed"]
+    assert any("trim_r kept at 44 (now 43)" in line for line in failed)
+    assert any("offsets 18 and 6 match trim_a 62 and trim_b 49 against trim_r 43" in line for line in failed)
+
+
 def test_prbs_bursts_catch_a_checker_blind_to_freeze(tmp_path, monkeypatch):
     blind = patched_program(tmp_path, monkeypatch, "prbs_gap_ignored.patch")
     _, case, reads = prbs_bursts(blind, 1)

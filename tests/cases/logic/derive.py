@@ -458,10 +458,12 @@ def trim_r_override():
              "The replica then runs fast against the lock target, so the loop steps trim_r back to its",
              f"calibrated code, which lies inside the moved band, and A and B come to rest {shift} codes",
              f"below their calibrated codes, at {moved['a']:+.3f} % and {moved['b']:+.3f} %, within 0.5 %.",
-             "At 800 us trim_a is written back to its calibrated code and its offset returns to +20."] \
+             "trim_a is written back to its calibrated code on the edge that takes the first sum after the",
+             "trim_r write, which calls for a move. The write wins, the move waits a sum, and offset_a",
+             f"becomes {cal.offset('a') - shift:+d} against trim_r's written code, so A ends {shift} codes low like B."] \
         + describe(cal, oscillators)
     body = ["+scenario=track"] + lines_of(oscillators) + [
-        f"+override_trim_r_shift={shift}", "+override_at_us=200", "+restore_trim_a_at_us=800",
+        f"+override_trim_r_shift={shift}", "+override_at_us=200",
         "+track_until_us=1400", "+expect_cal_done=1", "+expect_offset_a=20", "+expect_offset_b=8",
         "+expect_trim_limit=0", "+expect_end_trim_limit=0", "+expect_track_wait=0", "+max_coarse_steps=0",
         "+limit_ab_pct=0.5"]

@@ -31,7 +31,7 @@ When the four loops are done, the replica is counted once more over 4096 cycles.
 
 An ordinary calibration takes 28 single windows and 9 sums, 64 windows of 1024 cycles with 37 settling waits, and ends 873 us after the start on the logic bench's model. Anything that tracks after calibration must wait for cal_done, never for a fixed time.
 
-Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The longest legal sequence, each loop using its 16 decisions (7 single windows and 9 sums) and the final sum, holds 28 single windows and 37 sums, 176 windows of 1024 cycles with 65 settling waits, about 185,000 reference cycles (2.37 ms). The sequence is abandoned with cal_timeout and the sequence time-out after 2^18 reference cycles (3.36 ms), 1.42 times that. 2^17 cycles would cut it short.
+Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The longest legal sequence, each loop using its 16 decisions (7 single windows and 9 sums) and the final sum, holds 28 single windows and 37 sums, 176 windows of 1024 cycles with 65 settling waits, about 185,000 reference cycles (2.37 ms). A calibration in which every loop spent its 16 decisions took 2.36 ms on the logic bench. The sequence is abandoned with cal_timeout and the sequence time-out after 2^18 reference cycles (3.36 ms), 1.42 times the longest legal sequence. 2^17 cycles would cut it short.
 
 ## Frequency-locked loop
 
@@ -93,7 +93,7 @@ The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-
 | residuals_ramp | Replica left 0.045 % slow and A and B 0.045 % fast by calibration, then 0.5 % faster: A and B within 0.5 % at every count, and the loop stops and restarts with its enable |
 | drift_down, drift_up | A 60 codes above the replica, about -7.6 % and +7.6 % of frequency over 5 ms: A and B within 0.5 % at every count, the coarse steps the drift needs, coarse steps only while idle is seen high, trim_r in its band |
 | follower_offset_70 | A 70 codes above the replica and B 30 below: OFFSETS read +70 and -30, no trim_limit (trim_a 112 against 119), then -7.6 % over 20 ms with A and B within 0.5 % at every count |
-| trim_r_override | trim_r written 2 codes up while the loop tracks: the band centre moves to it, trim_a and trim_b stay and OFFSETS fall by 2, the loop brings trim_r back, A and B within 0.5 % at every count, and a written trim_a moves its offset back to +20 |
+| trim_r_override | trim_r written 2 codes up while the loop tracks: the band centre moves to it, trim_a and trim_b stay and OFFSETS fall by 2. trim_a is then written on the edge of a sum that calls for a move: the move waits and offset_a matches the codes. The loop brings trim_r back and A and B stay within 0.5 % at every count |
 | min_gap_traffic_half, min_gap_traffic_full | 2001-bit bursts at the 48-bit gap, idle from 28 bits after a burst to 4 bits before the next, so that its phase walks against refclk, during a 3 % drift. At 1.25 Gb/s no coarse step and track_wait set, at 625 Mb/s coarse steps, track_wait clear and A and B within 0.5 % at every count. In both, every coarse step lands within 25.6 ns of idle last sampled high, and the latest landing is printed in bits after the next burst's first bit (latest_step_bits) |
 | prbs_snapshot | 40 flipped bits counted exactly, and no read of the count above the errors sent or below the previous read |
 | full_rate_words | Words in order at 625 Mb/s, word_valid on every other cycle, no PRBS error |
