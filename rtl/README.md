@@ -31,7 +31,7 @@ When the four loops are done, the replica is counted once more over 4096 cycles.
 
 An ordinary calibration takes 28 single windows and 9 sums, 64 windows of 1024 cycles with 37 settling waits, and ends 873 us after the start on the logic bench's model. Anything that tracks after calibration must wait for cal_done, never for a fixed time.
 
-Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The longest legal sequence, each loop using its 16 decisions (7 single windows and 9 sums) and the final sum, holds 28 single windows and 37 sums, 176 windows of 1024 cycles with 65 settling waits, about 185,000 reference cycles (2.37 ms). A calibration in which every loop spent its 16 decisions took 2.36 ms on the logic bench. The sequence is abandoned with cal_timeout and the sequence time-out after 2^18 reference cycles (3.36 ms), 1.42 times the longest legal sequence. 2^17 cycles would cut it short.
+Each loop sets its own time-out flag (STATUS bits 6 to 9) when the error it kept exceeds 40 counts of 4096 for the coarse code (1 %) or 20 counts for a trim (0.5 %), or when it has made 16 measurements without bracketing the target. cal_timeout is raised when any loop timed out, and cal_done only when none did. The longest legal sequence, each loop using its 16 decisions (7 single windows and 9 sums) and the final sum, holds 28 single windows and 37 sums, 176 windows of 1024 cycles with 65 settling waits, about 185,000 reference cycles (2.37 ms). With the successive approximation's comparison inverted, as in the logic bench's fault check, every loop spends its 16 decisions and calibration from reset ended in cal_timeout after 2.36 ms. The sequence is abandoned with cal_timeout and the sequence time-out after 2^18 reference cycles (3.36 ms), 1.42 times the longest legal sequence. 2^17 cycles would cut it short.
 
 ## Frequency-locked loop
 
