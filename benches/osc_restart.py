@@ -14,8 +14,6 @@ from model import measure  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 EDGE_S = 50e-12
-# tracking copies land up to about T/8 after a data edge, the restart edge near T/4 + 190 ps
-SKIP_S = 320e-12
 TRIM_CODE = 21
 # runs of identical bits, starting with ones after an idle low
 HALF_RUNS = (1, 1, 1, 1, 2, 1, 3, 1, 4, 2, 5, 3, 6, 1, 7, 2, 7, 1, 1, 3, 2, 6, 1, 5, 4, 7)
@@ -99,82 +97,155 @@ def crossings(time, wave, level):
     return measure.signed_crossings(time, wave, level, required=0)
 
 
+# edge counting
+# clock_mux passes the ring that its select sa2 names (high for A), so each
+# run owns the ck_rec edges that its ring makes between the select switch
+# that its data edge causes and the next one. The stopped ring's tracking
+# copies come before that switch and never reach ck_rec, and at slow corners
+# a bit's own edge comes more than a UI after its data edge, so windows that
+# start at the data edge would hand edges to the wrong run.
+
+def select_switches(data_t, data_p, select_t, select_p):
+    """Time of the select switch towards the ring that each data edge opens, before the next data edge (nan if none)."""
+    switches = np.full(len(data_t), np.nan)
+    for index, (edge, polarity) in enumerate(zip(data_t, data_p)):
+        end = data_t[index + 1] if index + 1 < len(data_t) else np.inf
+        found = select_t[(select_t > edge) & (select_t < end) & (select_p == polarity)]
+        if found.size:
+            switches[index] = found[0]
+    return switches
+
+
+def mux_delay(ck_t, ck_p, clocks, selected):
+    """Median delay (s) from an edge of the passed clock to the ck_rec edge that it makes.
+
+    clock_mux keeps the polarity in both modes, so a ck_rec edge comes from
+    the last edge of its sign on the ring that was selected at that edge.
+    clocks maps +1 (A) and -1 (B) to signed crossings, and selected gives
+    the ring passed at each time.
+    """
+    delays = []
+    for edge, sign in zip(ck_t, ck_p):
+        sources = []
+        for ring, (clock_t, clock_p) in clocks.items():
+            earlier = clock_t[(clock_t < edge) & (clock_p == sign)]
+            if earlier.size and selected(earlier[-1]) == ring:
+                sources.append(earlier[-1])
+        if sources:
+            delays.append(edge - max(sources))
+    if not delays:
+        raise measure.MeasureError("no ck_rec edge follows an edge of the selected clock")
+    return float(np.median(delays))
+
+
+def count_runs(switches, runs, unit, ck_t, delay):
+    """ck_rec edges of each run, and the first of them (nan if none).
+
+    A run's window runs from its select switch to the next, both moved on by
+    the mux delay; the last run's window is its length. A missing switch
+    counts -1 edges for the runs on either side of it.
+    """
+    counts, firsts = [], []
+    for index, run in enumerate(runs):
+        start = switches[index] + delay
+        end = switches[index + 1] + delay if index + 1 < len(runs) else start + run * unit
+        if not (np.isfinite(start) and np.isfinite(end)):
+            counts.append(-1)
+            firsts.append(np.nan)
+            continue
+        inside = ck_t[(ck_t > start) & (ck_t <= end)]
+        counts.append(int(inside.size))
+        firsts.append(inside[0] if inside.size else np.nan)
+    return np.array(counts), np.array(firsts)
+
+
+def restart_edges(data_t, data_p, switches, clocks):
+    """First edge of the ring that each data edge opens, after its select switch (nan if none)."""
+    firsts = np.full(len(data_t), np.nan)
+    for index, polarity in enumerate(data_p):
+        clock_t, _ = clocks[polarity]
+        later = clock_t[clock_t > switches[index]] if np.isfinite(switches[index]) else clock_t[:0]
+        if later.size:
+            firsts[index] = later[0]
+    return firsts
+
+
+def edge_runs(time, table, runs, unit, half, idle, level):
+    """Edge count of each run, with the times that explain it.
+
+    table holds d, ck_rec, clk_a, clk_b and xmux.sa2; a missing or empty
+    wave fails.
+    """
+    for name in ("d", "ck_rec", "clk_a", "clk_b", "xmux.sa2"):
+        if name not in table or len(table[name]) != len(time):
+            raise measure.MeasureError(f"no wave {name} over the run's time")
+    data_t, data_p = crossings(time, table["d"], level)
+    keep = data_t > idle - 1e-10
+    data_t, data_p = data_t[keep], data_p[keep]
+    if data_t.size != len(runs):
+        raise measure.MeasureError(f"{data_t.size} data edges after the idle for {len(runs)} runs")
+    ck_t, ck_p = crossings(time, table["ck_rec"], level)
+    select_t, select_p = crossings(time, table["xmux.sa2"], level)
+    clocks = {1: crossings(time, table["clk_a"], level), -1: crossings(time, table["clk_b"], level)}
+
+    def selected(when):
+        return 1 if np.interp(when, time, table["xmux.sa2"]) > level else -1
+
+    switches = select_switches(data_t, data_p, select_t, select_p)
+    delay = mux_delay(ck_t, ck_p, clocks, selected)
+    counts, ck_firsts = count_runs(switches, runs, unit, ck_t, delay)
+    expected = np.array([run if half else 2 * run for run in runs])
+    return {"data_t": data_t, "data_p": data_p, "switches": switches, "mux_delay": delay,
+            "counts": counts, "expected": expected, "ck_firsts": ck_firsts,
+            "restart": restart_edges(data_t, data_p, switches, clocks),
+            "ck_t": ck_t, "clocks": clocks, "select_t": select_t}
+
+
 def analyse(case, table, vdd, log, current_ua):
     half, unit, runs, idle, release = CASES[case]
     level = vdd / 2
     time = table["time"]
-    data_t, data_p = crossings(time, table["d"], level)
-    data_t, data_p = data_t[data_t > idle - 1e-10], data_p[data_t > idle - 1e-10]
-    ck_t, ck_p = crossings(time, table["ck_rec"], level)
-    sel_t, _ = crossings(time, table["xmux.sa2"], level)
-    clocks = {1: crossings(time, table["clk_a"], level), -1: crossings(time, table["clk_b"], level)}
-    print(f"\n{case}: half={half}, UI={unit * 1e12:.0f} ps, {len(data_t)} data edges, {len(runs)} runs")
-    print(f"{'edge':>4} {'pol':>3} {'run':>3} {'clk_x':>8} {'pol':>3} {'ck_rec':>8} {'edges':>5} {'select':>7}")
-    # ck_rec latency beyond UI/2, from the median over the pattern
-    firsts = [ck_t[ck_t > edge + SKIP_S][0] - edge for edge in data_t if np.any(ck_t > edge + SKIP_S)]
-    if not half:
-        firsts = [ck_t[(ck_t > edge + unit / 2) & (ck_p > 0)][0] - edge for edge in data_t[:-1]]
-    ck_lag = float(np.median(firsts)) - unit / 2
-    nominal = unit if half else unit / 2
-    delays, ck_delays, failures = [], [], 0
-    handover, restart = [], []
-    rings = {1: crossings(time, table["xosc.g1_a"], level)[0], -1: crossings(time, table["xosc.g1_b"], level)[0]}
-    rise_delays = []
-    for k, (edge, polarity) in enumerate(zip(data_t, data_p)):
-        run = runs[k] if k < len(runs) else 0
-        clock_t, clock_p = clocks[polarity]
-        # the restart edge, skipping tracking copies that land just after the data edge
-        after = np.where(clock_t > edge + SKIP_S)[0]
-        first = (clock_t[after[0]] - edge, clock_p[after[0]]) if len(after) else (np.nan, 0)
-        window_end = data_t[k + 1] if k + 1 < len(data_t) else edge + run * unit
-        # ck_rec edges that belong to this run, shifted by the clock latency
-        start = ck_lag + 0.25 * nominal
-        inside = (ck_t > edge + start) & (ck_t <= window_end + start)
-        expected = run if half else run * 2
-        count = int(np.sum(inside))
-        ck_after = ck_t[ck_t > edge + SKIP_S]
-        ck_first = ck_after[0] - edge if len(ck_after) else np.nan
-        rises = ck_t[(ck_p > 0) & (ck_t > edge + unit / 2)]
-        if not half and len(rises):
-            rise_delays.append(rises[0] - edge)
-        select = sel_t[sel_t > edge]
-        select_delay = select[0] - edge if len(select) else np.nan
-        # hand-over window around the select switch, restart window of the new ring
-        if half and len(after) and len(select) and k > 0:
-            new_first = clock_t[after[0]]
-            earlier = clock_t[clock_t < new_first - 1e-12]
-            old_t, _ = clocks[-polarity]
-            old_next = old_t[old_t > edge + SKIP_S]
-            late_end = min(new_first, old_next[0]) if len(old_next) else new_first
-            if len(earlier):
-                handover.append((select[0] - earlier[-1], late_end - select[0]))
-            ring_t = rings[polarity]
-            settled = ring_t[ring_t < edge - 1e-12]
-            if len(settled):
-                restart.append(edge - settled[-1])
-        flag = "" if count == expected or k + 1 == len(data_t) else f"  expected {expected}"
-        if flag:
+    found = edge_runs(time, table, runs, unit, half, idle, level)
+    data_t, data_p, switches = found["data_t"], found["data_p"], found["switches"]
+    print(f"\n{case}: half={half}, UI={unit * 1e12:.0f} ps, {len(data_t)} data edges, {len(runs)} runs, "
+          f"mux delay {found['mux_delay'] * 1e12:.1f} ps")
+    print(f"{'edge':>4} {'pol':>3} {'run':>3} {'select':>7} {'restart':>8} {'ck_rec':>8} {'edges':>5}")
+
+    # each run against its bits; the last run has no closing switch
+    failures = 0
+    for index, (edge, polarity) in enumerate(zip(data_t, data_p)):
+        count, expected = found["counts"][index], found["expected"][index]
+        flag = ""
+        if count != expected and index + 1 < len(data_t):
             failures += 1
-        delays.append(first[0])
-        ck_delays.append(ck_first)
-        print(f"{k:4d} {'r' if polarity > 0 else 'f':>3} {run:3d} {first[0] * 1e12:8.1f} {'r' if first[1] > 0 else 'f':>3} "
-              f"{ck_first * 1e12:8.1f} {count:5d} {select_delay * 1e12:7.1f}{flag}")
-    kept = ck_t[ck_t > data_t[0]]
+            flag = "  no select switch" if count < 0 else f"  expected {expected}"
+        times = [(found[name][index] - edge) * 1e12 for name in ("switches", "restart", "ck_firsts")]
+        print(f"{index:4d} {'r' if polarity > 0 else 'f':>3} {runs[index]:3d} {times[0]:7.1f} {times[1]:8.1f} "
+              f"{times[2]:8.1f} {count:5d}{flag}")
+
+    # delays from the data edge, and the spacing of ck_rec in the burst
+    restart = found["restart"] - data_t
+    ck_delays = found["ck_firsts"] - data_t
+    nominal = unit if half else unit / 2
+    kept = found["ck_t"][found["ck_t"] > data_t[0]]
     spacing = np.diff(kept)
     for index in np.where(np.abs(spacing - nominal) > 0.2 * nominal)[0]:
         print(f"  ck_rec edge at {kept[index] * 1e9:.3f} ns is followed after {spacing[index] * 1e12:.0f} ps")
-    delays, ck_delays = np.array(delays), np.array(ck_delays)
-    print(f"{case}_clk_delay_ps = {np.nanmean(delays) * 1e12:.1f} (min {np.nanmin(delays) * 1e12:.1f}, max {np.nanmax(delays) * 1e12:.1f})")
+    print(f"{case}_clk_delay_ps = {np.nanmean(restart) * 1e12:.1f} (min {np.nanmin(restart) * 1e12:.1f}, max {np.nanmax(restart) * 1e12:.1f})")
     print(f"{case}_ck_rec_delay_ps = {np.nanmean(ck_delays) * 1e12:.1f} (min {np.nanmin(ck_delays) * 1e12:.1f}, max {np.nanmax(ck_delays) * 1e12:.1f})")
-    if rise_delays:
-        print(f"{case}_ck_rec_rise_delay_ps = {np.mean(rise_delays) * 1e12:.1f} (min {np.min(rise_delays) * 1e12:.1f}, max {np.max(rise_delays) * 1e12:.1f})")
+    print(f"{case}_mux_delay_ps = {found['mux_delay'] * 1e12:.1f}")
     print(f"{case}_ck_rec_spacing_ps = min {spacing.min() * 1e12:.1f}, max {spacing.max() * 1e12:.1f} (nominal {nominal * 1e12:.0f})")
-    if handover:
-        # skip the burst start, where the first hand-over meets a free-running ring
-        steady = np.array(handover[3:])
-        print(f"{case}_handover_early_ps = {steady[:, 0].min() * 1e12:.1f}")
-        print(f"{case}_handover_late_ps = {steady[:, 1].min() * 1e12:.1f}")
-        print(f"{case}_restart_window_ps = {np.min(restart[3:]) * 1e12:.1f}")
+
+    # hand-over and restart windows as the lane bench takes them, past the burst start
+    if half:
+        steady = switches[3:][np.isfinite(switches[3:])]
+        handover = measure.edge_gaps(steady, *(times for times, _ in found["clocks"].values()))
+        print(f"{case}_handover_before_ps = {handover.before_s * 1e12:.1f}")
+        print(f"{case}_handover_after_ps = {handover.after_s * 1e12:.1f}")
+        rings = {1: crossings(time, table["xosc.g1_a"], level)[0], -1: crossings(time, table["xosc.g1_b"], level)[0]}
+        windows = [measure.edge_gaps(data_t[3:][data_p[3:] == polarity], rings[polarity]).before_s
+                   for polarity in (1, -1)]
+        print(f"{case}_restart_window_ps = {min(windows) * 1e12:.1f}")
     print(f"{case}_bad_runs = {failures}")
     supply = ngspice.parse_measures(log, ["idd_osc", "idd_mux"])
     # the ic currents come from the bench sources, so add them

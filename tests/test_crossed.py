@@ -5,10 +5,14 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+import waveforms
+from benches import osc_restart
 from crossed import osc_restart_625 as restart
 from crossed import run as crossed
+from model import measure
 
 CASE = Path(__file__).resolve().parent / "cases" / "crossed"
 CORNERS = ("cold", "hot")
@@ -319,19 +323,64 @@ def test_next_current_known_answer():
         assert restart.next_current(points, target) == pytest.approx(exact, rel=1e-9)
 
 
-def test_next_current_uses_the_last_two_points():
-    print("an early point far off the law does not move the estimate")
-    points = [(10.0, 1e6), (30.0, power_law(30.0)), (60.0, power_law(60.0))]
-    assert restart.next_current(points, 625e6) == pytest.approx((625e6 / 40e6) ** 1.25, rel=1e-9)
+def test_next_current_fits_the_widest_pair():
+    print("two close points whose noise makes the law fall, beside the starts, as at fast_hot_low")
+    exact = (625e6 / 40e6) ** 1.25
+    points = [(35.0, power_law(35.0)), (50.0, power_law(50.0)),
+              (31.869, power_law(31.869) * 1.003), (32.129, power_law(32.129) * 0.997)]
+    for order in (points, points[::-1]):
+        assert restart.next_current(order, 625e6) == pytest.approx(exact, rel=0.005)
 
 
-def test_next_current_refuses_a_falling_or_flat_law():
-    print("frequency falling or flat with current, and garbled points")
-    for points in ([(30.0, 700e6), (60.0, 600e6)], [(30.0, 600e6), (60.0, 600e6)],
-                   [(30.0, 600e6), (30.0, 700e6)], [(30.0, math.nan), (60.0, 700e6)],
-                   [(30.0, -1.0), (60.0, 700e6)]):
+def test_next_current_steps_from_the_nearest_point():
+    print("a law whose exponent differs between the ends lands near the target from the nearest point")
+    points = [(20.0, 400e6), (32.0, 625e6 * 1.01), (40.0, 760e6)]
+    slope = math.log(760 / 400) / math.log(2)
+    for order in (points, points[::-1]):
+        assert restart.exponent(order) == pytest.approx(slope, rel=1e-12)
+        assert restart.next_current(order, 625e6) == pytest.approx(32.0 * (1 / 1.01) ** (1 / slope), rel=1e-9)
+
+
+def test_next_current_refuses_points_too_close():
+    print("two points 0.8 % apart in current cannot set the exponent")
+    with pytest.raises(restart.BiasError, match="less than a ratio"):
+        restart.next_current([(31.869, 620e6), (32.129, 621e6)], 625e6)
+
+
+def test_next_current_refuses_missing_or_garbled_points():
+    print("no points, one point, words, a wrong pair and no target")
+    for points, target in (([], 625e6), ([(30.0, 600e6)], 625e6), (None, 625e6),
+                           ([("thirty", 600e6), (60.0, 700e6)], 625e6), ([(30.0,), (60.0, 700e6)], 625e6),
+                           ([(30.0, 600e6), (60.0, 700e6)], None), ([(30.0, 600e6), (60.0, 700e6)], math.inf)):
         with pytest.raises(restart.BiasError):
-            restart.next_current(points, 625e6)
+            restart.next_current(points, target)
+
+
+def test_find_current_lands_through_edge_noise():
+    print("a law with 0.2 % of alternating noise still lands within the tolerance")
+    runs = []
+
+    def frequency_at(current_ua):
+        runs.append(current_ua)
+        return power_law(current_ua) * (1 + 0.002 * (-1) ** len(runs))
+
+    current, found = restart.find_current(frequency_at, say=lambda text: None)
+    assert abs(found / 625e6 - 1) <= restart.TOLERANCE
+    assert current == pytest.approx((625e6 / 40e6) ** 1.25, rel=0.01)
+
+
+def test_bias_deck_runs_a_alone():
+    print("the bias deck holds A running and B stopped, full rate, on the pair's own ports")
+    cell = Path(__file__).resolve().parents[1] / "cells" / "gated_osc_pair.spice"
+    head = next(line for line in cell.read_text().splitlines() if line.startswith(".subckt gated_osc_pair"))
+    ports = head.split()[2:]
+    instance = restart.pair_line("s0", 21).splitlines()[0].split()
+    pins = dict(zip(ports, instance[1:-1]))
+    assert instance[-1] == "gated_osc_pair" and len(instance) == len(ports) + 2
+    assert {name: pins[name] for name in ("d", "db", "half", "freeze", "hold_a", "hold_b")} == {
+        "d": "hi", "db": "0", "half": "0", "freeze": "0", "hold_a": "hi", "hold_b": "0"}
+    assert [pins[f"trim_a{bit}"] for bit in range(6)] == ["hi", "0", "hi", "0", "hi", "0"]
+    assert (pins["ic_a"], pins["ic_b"], pins["clk_a"]) == ("ica_s0", "icb_s0", "clka_s0")
 
 
 def test_find_current_converges_on_a_curved_law():
@@ -365,3 +414,134 @@ def test_find_current_refuses_a_current_out_of_range():
     print("625 MHz out of reach of any sensible current")
     with pytest.raises(restart.BiasError):
         restart.find_current(lambda current_ua: power_law(current_ua, scale=1e6), say=lambda text: None)
+
+
+# edge counting of the restart bench
+
+UI = 800e-12
+STEP = 5e-12
+FIRST_EDGE = 2e-9
+
+
+def burst_waves(runs, unit=UI, spacing=UI, per_bit=1, restart_s=900e-12, select_s=650e-12, copy_s=400e-12,
+                mux_s=330e-12, drop=(), glitch=None, stuck_select=None):
+    """Waves of d, clk_a, clk_b, xmux.sa2 and ck_rec for a burst of runs, as the pair and clock_mux make them.
+
+    Each run's ring makes per_bit edges a bit from restart_s after its data
+    edge, clock_mux switches select_s after each data edge and passes the
+    selected ring's edges mux_s later, and a stopped ring whose level would
+    give the wrong edge first makes a tracking copy copy_s after the data
+    edge. drop holds (run, edge) pairs left out, glitch a ck_rec pulse time,
+    stuck_select a run whose select switch never comes.
+    """
+    edges = FIRST_EDGE + unit * np.concatenate([[0], np.cumsum(runs)])
+    data, stop = edges[:-1], edges[-1] + 3e-9
+    time = np.arange(0, stop, STEP)
+    switches = [edge + select_s for index, edge in enumerate(data) if index != stuck_select]
+
+    # passed edges alternate on ck_rec, starting with a rise
+    passed = [(run_index, data[run_index] + restart_s + count * spacing)
+              for run_index, run in enumerate(runs) for count in range(run * per_bit)
+              if (run_index, count) not in drop]
+    rings = {0: [], 1: []}
+    levels = {0: 0, 1: 0}
+    for number, (run_index, when) in enumerate(passed):
+        ring, rising = run_index % 2, number % 2 == 0
+        if levels[ring] == int(rising):
+            rings[ring].append(data[run_index] + copy_s)
+            levels[ring] ^= 1
+        rings[ring].append(when)
+        levels[ring] ^= 1
+    ck_edges = sorted([when + mux_s for _, when in passed] + ([glitch, glitch + 100e-12] if glitch else []))
+    table = {"time": time, "d": waveforms.toggles(time, data, 0), "clk_a": waveforms.toggles(time, rings[0], 0),
+             "clk_b": waveforms.toggles(time, rings[1], 0), "xmux.sa2": waveforms.toggles(time, switches, 0),
+             "ck_rec": waveforms.toggles(time, ck_edges, 0)}
+    return table, data
+
+
+def count_edges(table, runs, half=1):
+    unit = UI if half else 2 * UI
+    return osc_restart.edge_runs(table["time"], table, runs, unit, half, FIRST_EDGE - 1e-9, waveforms.VDD / 2)
+
+
+def test_edge_count_known_answer():
+    print("restart edges a UI after their data edges, tracking copies before the select: every run whole")
+    runs = (1, 1, 2, 1, 3, 1, 1, 4, 2, 1)
+    table, data = burst_waves(runs)
+    found = count_edges(table, runs)
+    assert found["counts"].tolist() == list(runs)
+    assert found["mux_delay"] == pytest.approx(330e-12, abs=3e-12)
+    assert found["switches"] - data == pytest.approx(np.full(len(runs), 650e-12), abs=3e-12)
+    assert found["restart"] - data == pytest.approx(np.full(len(runs), 900e-12), abs=3e-12)
+    assert found["ck_firsts"] - data == pytest.approx(np.full(len(runs), 1230e-12), abs=3e-12)
+
+
+def test_mux_delay_skips_tracking_copies():
+    print("single bits, where a tracking copy of the other ring comes 30 ps before each ck_rec edge")
+    runs = (1,) * 12
+    table, _ = burst_waves(runs)
+    found = count_edges(table, runs)
+    assert found["mux_delay"] == pytest.approx(330e-12, abs=3e-12)
+    assert found["counts"].tolist() == list(runs)
+
+
+def test_edge_count_full_rate():
+    print("full rate: two ck_rec edges a bit, 1.6 ns apart in pairs")
+    runs = (1, 2, 1, 3, 1)
+    table, _ = burst_waves(runs, unit=2 * UI, per_bit=2, mux_s=720e-12)
+    found = count_edges(table, runs, half=0)
+    assert found["counts"].tolist() == [2 * run for run in runs]
+    assert found["mux_delay"] == pytest.approx(720e-12, abs=3e-12)
+
+
+def test_edge_count_catches_a_missing_first_edge():
+    print("the burst's first restart edge left out")
+    runs = (1, 1, 2, 1, 3, 1)
+    table, _ = burst_waves(runs, drop={(0, 0)})
+    counts = count_edges(table, runs)["counts"]
+    assert counts[0] == 0
+    assert counts[1:].tolist() == list(runs[1:])
+
+
+def test_edge_count_catches_a_lost_last_edge():
+    print("the last edge of a run of three left out, as a late hand-over would lose it")
+    runs = (1, 1, 2, 1, 3, 1, 1)
+    table, _ = burst_waves(runs, drop={(4, 2)})
+    assert count_edges(table, runs)["counts"].tolist() == [1, 1, 2, 1, 2, 1, 1]
+
+
+def test_edge_count_catches_a_glitch():
+    print("a ck_rec pulse inside a run of two")
+    runs = (1, 1, 2, 1, 1)
+    table, data = burst_waves(runs)
+    found = count_edges(table, runs)
+    table, _ = burst_waves(runs, glitch=data[2] + 1300e-12)
+    assert count_edges(table, runs)["counts"].tolist() == [1, 1, 4, 1, 1]
+    assert found["counts"].tolist() == list(runs)
+
+
+def test_edge_count_catches_a_missing_select_switch():
+    print("the select never switches for the third run")
+    runs = (1, 1, 2, 1, 1, 1)
+    table, _ = burst_waves(runs, stuck_select=2)
+    counts = count_edges(table, runs)["counts"]
+    assert counts[2] == -1
+    assert counts[0] == 1
+
+
+def test_edge_count_with_a_short_latency():
+    print("restart edges inside their own bit, as at fast corners, count the same")
+    runs = (1, 1, 2, 1, 3, 1)
+    table, _ = burst_waves(runs, restart_s=600e-12, select_s=450e-12, copy_s=200e-12, mux_s=150e-12)
+    assert count_edges(table, runs)["counts"].tolist() == list(runs)
+
+
+def test_edge_count_refuses_missing_or_garbled_waves():
+    print("no select wave, a short ck_rec wave, and fewer data edges than runs")
+    runs = (1, 1, 2, 1)
+    table, _ = burst_waves(runs)
+    without = {name: wave for name, wave in table.items() if name != "xmux.sa2"}
+    short = dict(table, ck_rec=table["ck_rec"][:-10])
+    for broken, expected_runs in ((without, runs), (short, runs), (table, runs + (1,))):
+        with pytest.raises(measure.MeasureError):
+            count_edges(broken, expected_runs)
