@@ -3,6 +3,7 @@
 import json
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ from crossed import osc_restart_625 as restart
 from crossed import run as crossed
 from model import measure
 
+ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "crossed"
 CORNERS = ("cold", "hot")
 
@@ -59,7 +61,7 @@ def test_known_runs_give_known_table(runs, config):
     print("case runs: range met and missed, bias_dac failed and not run, a deck at both corners")
     text = crossed.render(config, collect_all(config, runs), Path("build/sim/crossed"), None)
     expected = """\
-A run that failed, gave no figures or left no record reads FAILED with its cause. A row that missed its limit reads MISSED. CPU time is that of the signoff run and everything it started.
+A run that failed, gave no figures or left no record reads FAILED with its cause. A row that missed its limit reads MISSED, and a bench that does not run at a corner reads not run here. CPU time is that of the signoff run and everything it started.
 
 +---------------+-------------------+-------------------------------------+
 | Bench         | cold              | hot                                 |
@@ -306,6 +308,69 @@ def test_project_configuration_has_only_crossed_corners():
     names = {corner["name"] for corner in config.corners}
     assert names.isdisjoint({"tt", "slow", "fast"})
     assert len(names) == 4
+
+
+def test_project_configuration_runs_the_lane_at_slow_cold_alone():
+    print("the lane bench runs at slow_cold only, every block bench at the four corners")
+    config = crossed.read_config(ROOT / "crossed" / "crossed.toml")
+    corners = [corner["name"] for corner in config.corners]
+    assert config.bench_corners["lane"] == ["slow_cold"]
+    assert all(found == corners for name, found in config.bench_corners.items() if name != "lane")
+    lane_rows = {row["name"] for row in config.rows if row["figure"].startswith("lane.")}
+    assert lane_rows == {"prbs_corners", "prbs_bits", "margin_setup", "margin_hold", "clock_centring",
+                         "handover_before", "handover_after", "restart_window"}
+    assert [job for job in crossed.planned(config) if job[0] == "lane"] == [("lane", "slow_cold")]
+
+
+def test_project_rows_repeat_the_project_limits():
+    print("every crossed row that the lane configuration holds has its figure, limits and unit")
+    project = {}
+    for name in ("lane.limits.toml", "lane.toml"):
+        project.update({row["name"]: row for row in tomllib.loads((ROOT / "signoff" / name).read_text())["spec"]})
+    config = crossed.read_config(ROOT / "crossed" / "crossed.toml")
+    shared = [row for row in config.rows if row["name"] in project]
+    assert len(shared) == len(config.rows) - 1
+    for row in shared:
+        assert {key: row.get(key) for key in ("figure", "min", "max", "unit")} == \
+            {key: project[row["name"]].get(key) for key in ("figure", "min", "max", "unit")}, row["name"]
+
+
+def test_rows_with_unknown_corners_are_refused(tmp_path):
+    print("a row that names a corner the configuration lacks, or no corner at all")
+    for corners in ('["warm"]', "[]"):
+        path = tmp_path / "crossed.toml"
+        path.write_text((CASE / "crossed.toml").read_text().replace(
+            'about = "Largest trim step"', f'corners = {corners}\nreason = "case"\nabout = "Largest trim step"'))
+        with pytest.raises(crossed.CollectError):
+            crossed.read_config(path)
+
+
+def test_bench_at_one_corner(runs):
+    print("a bench whose rows hold at cold alone runs there, and reads not run here at hot")
+    config = crossed.read_config(CASE / "one_corner.toml")
+    assert config.bench_corners == {"range": ["cold", "hot"], "lane": ["cold"]}
+    results = {}
+    for name, corner in crossed.planned(config):
+        rows = [row["name"] for row in config.rows if row["figure"].split(".")[0] == name]
+        results[(name, corner)] = crossed.collect(runs, name, corner, "command", rows)
+    assert ("lane", "hot") not in results
+    assert results[("lane", "cold")].failure == ""
+    assert results[("lane", "cold")].rows == {"prbs_corners": ("met", "0"), "clock_centring": ("MISSED", "-34.6")}
+    text = crossed.render(config, results, Path("build/sim/crossed"), None)
+    assert "| lane  | ran, MISSED clock_centring (41.0 CPU min) | not run here                        |" \
+        in section(text, "Results")
+    assert "| clock_centring | at least -30 and at most 30 ps | -34.6 MISSED | not run here |" in section(text, "Rows")
+    assert "| prbs_corners   | at most 0 errors               | 0 met        | not run here |" in section(text, "Rows")
+    assert "The lane bench runs only at cold, where its rows are judged." in text
+    assert "| centring_ps     | -34.6  | not run here |" in text
+    assert "| coarse_low_mhz  | 370.46 | 401.2 |" in text
+
+
+def test_bench_at_one_corner_without_its_run_is_a_failure(runs):
+    print("the lane's one run never made")
+    shutil.rmtree(runs / "lane_cold")
+    result = crossed.collect(runs, "lane", "cold", "command", ["prbs_corners", "clock_centring"])
+    assert result.failure.startswith("not run")
 
 
 # bias search of the restart bench
