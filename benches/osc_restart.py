@@ -10,11 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import measure  # noqa: E402
+from model import measure, oscillator  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 EDGE_S = 50e-12
-TRIM_CODE = 21
+TRIM_CODE = oscillator.REPLICA_TRIM
 # runs of identical bits, starting with ones after an idle low
 HALF_RUNS = (1, 1, 1, 1, 2, 1, 3, 1, 4, 2, 5, 3, 6, 1, 7, 2, 7, 1, 1, 3, 2, 6, 1, 5, 4, 7)
 FULL_RUNS = (1, 1, 2, 1, 3, 2, 4, 1, 5, 3, 1, 2)
@@ -59,7 +59,7 @@ def deck(case, current_ua, vdd):
     points, end = data_pwl(runs, unit, idle, vdd, False)
     points_b, _ = data_pwl(runs, unit, idle, vdd, True)
     stop = end + 2e-9
-    trim = " ".join("hi" if (TRIM_CODE >> bit) & 1 else "0" for bit in range(6))
+    trim = " ".join("hi" if (TRIM_CODE >> bit) & 1 else "0" for bit in range(oscillator.TRIM_BITS))
     # freeze from the start sets the latch, then releases it before the burst
     release = release or 2e-9
     freeze = f"pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE_S:.4e} 0)"

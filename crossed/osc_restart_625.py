@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import osc_freq  # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, oscillator  # noqa: E402
 from spice import ngspice  # noqa: E402
 
 TARGET_HZ = 625e6
@@ -21,7 +21,7 @@ LOWEST_UA = 10.0
 HIGHEST_UA = 150.0
 STEPS = 4
 TOLERANCE = 0.003
-TRIM_CODE = 21
+TRIM_CODE = oscillator.REPLICA_TRIM
 # A point a few tenths of a percent off its law would swamp the exponent
 # between close currents, so the exponent comes from the two currents
 # farthest apart, never closer than this ratio.
@@ -103,7 +103,7 @@ def pair_line(tag, trim):
 
 
 def pair_frequency(current_ua, vdd, index):
-    """Free-running frequency (Hz) of oscillator A of the pair at ic current_ua and trim 21."""
+    """Free-running frequency (Hz) of oscillator A of the pair at ic current_ua and the reference trim."""
     tag = f"s{index}"
     lines = [osc_freq.current_source(f"ica_{tag}", current_ua),
              osc_freq.current_source(f"icb_{tag}", current_ua),

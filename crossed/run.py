@@ -36,7 +36,7 @@ BENCH_NOTES = {
     "lane": "The whole transistor lane, as the lane configuration runs it: the calibration logic finds the codes "
             "on the model at the corner, and the 1.25 Gb/s deck with idle 28 bits after the burst runs on the "
             "extracted pair at them. It runs at slow_cold alone.",
-    "osc_restart": "The bench first finds the ic current that runs oscillator A alone at 625 MHz at trim 21 at "
+    "osc_restart": "The bench first finds the ic current that runs oscillator A alone at 625 MHz at trim 42 at "
                    "the corner (restart_ic_ua), then runs the restart and hand-over cases with ic_a, ic_b and "
                    "ic_mux at it. Each run owns the ck_rec edges that its ring makes between the select switch that "
                    "its data edge causes and the next one, both moved on by the mux delay (mux_delay_ps). "

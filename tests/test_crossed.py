@@ -439,12 +439,12 @@ def test_bias_deck_runs_a_alone():
     cell = Path(__file__).resolve().parents[1] / "cells" / "gated_osc_pair.spice"
     head = next(line for line in cell.read_text().splitlines() if line.startswith(".subckt gated_osc_pair"))
     ports = head.split()[2:]
-    instance = restart.pair_line("s0", 21).splitlines()[0].split()
+    instance = restart.pair_line("s0", 42).splitlines()[0].split()
     pins = dict(zip(ports, instance[1:-1]))
     assert instance[-1] == "gated_osc_pair" and len(instance) == len(ports) + 2
     assert {name: pins[name] for name in ("d", "db", "half", "freeze", "hold_a", "hold_b")} == {
         "d": "hi", "db": "0", "half": "0", "freeze": "0", "hold_a": "hi", "hold_b": "0"}
-    assert [pins[f"trim_a{bit}"] for bit in range(6)] == ["hi", "0", "hi", "0", "hi", "0"]
+    assert [pins[f"trim_a{bit}"] for bit in range(7)] == ["0", "hi", "0", "hi", "0", "hi", "0"]
     assert (pins["ic_a"], pins["ic_b"], pins["clk_a"]) == ("ica_s0", "icb_s0", "clka_s0")
 
 
