@@ -14,10 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 # would otherwise hide the model package.
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
-from model.oscillator import COARSE_BITS, COARSE_TOP, TRIM_BITS, TRIM_TOP  # noqa: E402
+from benches import trim  # noqa: E402
+from model import measure, oscillator  # noqa: E402
+from model.oscillator import COARSE_BITS, COARSE_TOP, REPLICA_TRIM, TRIM_BITS, TRIM_TOP  # noqa: E402
 from spice import ngspice  # noqa: E402
 from spice.deck import COUNT_DIVIDER_GATES  # noqa: E402
+from tb import logic  # noqa: E402
 
 UI_S = 800e-12
 EDGE_S = 50e-12
@@ -27,26 +29,10 @@ FREEZE_RELEASE_S = 2e-9
 RUNS = (1, 1, 1, 1, 2, 1, 3, 2, 7, 1, 5, 3, 7, 2, 1, 4, 1)
 STEP_RUN = 12
 STEP_INTO_RUN_UI = 1.4
-TRIM_BEFORE = 63
-TRIM_AFTER = 64
-CALIBRATION_CODE = 40
-# Rises before 3 ns, while A starts, are left out. Four periods place the
-# code to far better than its 0.4 to 0.6 % step, and 14 ns holds them down to
-# about 460 MHz, below the 531.7 MHz that A runs at code 40 at the slow process
-# and -40 C.
-CALIBRATION_SETTLE_S = 3e-9
-CALIBRATION_PERIODS = 4
-CALIBRATION_STOP_S = 14e-9
-TARGET_HZ = 625e6
-# frequency against the code near 625 MHz, d ln f / d ln (64 + code), only to place the coarse code
-CODE_SLOPE = 0.55
-# Coarse codes between A at the placed code and 625 MHz beyond which the stage runs once more at the code
-# they point to, because at a corner whose slope is far from CODE_SLOPE the bursts would run A so far off
-# that an edge races the stop of the ring (2 % fast, 5 codes, at slow process and -40 C).
-REPLACE_CODES = 2
-CALIBRATION_TABLE = "calibration.txt"
-STEP_SCRIPT = "steps.cmd"
-STATE = "burst_state.json"
+# the step at which every bit changes
+TRIM_BEFORE = TRIM_TOP // 2
+TRIM_AFTER = TRIM_BEFORE + 1
+TARGET_HZ = oscillator.NOMINAL_HZ
 # declared size of each ngspice run
 RUN_GB = 1.0
 CASES = {"held": (TRIM_BEFORE, TRIM_BEFORE), "stepped": (TRIM_BEFORE, TRIM_AFTER), "settled": (TRIM_AFTER, TRIM_AFTER)}
@@ -68,16 +54,33 @@ LEAD_RUNS = (1, 1, 1, 1, 1, 1, 2, 2, 1, 1)
 # the shift grows by 0.2 ps or less over the last 50 ns at every corner, so
 # the runs of seven after the step cover the whole transient and its end value.
 SETTLE_S = 300e-9
-COARSE_TRIM = 63
 # Both directions run, because which of them shifts the clock more changes with the corner.
 COARSE_CASES = {"coarse_held": 0, "coarse_up": 1, "coarse_down": -1}
-# A held open at the placed code, one code up and one trim code up, each from
-# its own operating point, for the move-back equivalent. Eight periods read a
-# step of 0.3 % to far better than the rounding needs.
+# largest coarse step in trim codes that the logic stores
+EQUIVALENT_LIMIT = 15
+
+# sweep, fit, the logic's calibration and the step runs, in one ngspice process
+SWEEP = "sweep"
+PLACE_STAGE = "place"
+STAGES = ["plan", PLACE_STAGE]
+# The oscillators held open at the logic's codes, one coarse code up and one
+# trim code up, each from its own operating point, give the transistors' own
+# equivalent. Rises before 3 ns, while the rings start, are left out, and
+# eight periods read a step of 0.3 % to far better than the rounding needs.
 STEP_CASES = ("step_base", "step_coarse", "step_trim")
 STEP_STOP_S = 18.5e-9
 STEP_PERIODS = 8
-EQUIVALENT_LIMIT = 15
+SETTLE_START_S = 3e-9
+# A at the trim burst's code and trim 63, four periods
+CHECK_RUN = "check_burst"
+CHECK_STOP_S = 14e-9
+CHECK_PERIODS = 4
+# A on transistors against 625 MHz, within the loop's 0.5 % at the logic's
+# codes and within 1 % (about two coarse codes) at the trim burst's code. A
+# burst 2 % fast put an edge of clk_a within a few ps of the ring's stop at
+# the slow process and -40 C, where the held and stepped runs then split.
+TRIMMED_LIMIT_PCT = 0.5
+PLACED_LIMIT_PCT = 1.0
 
 NAMES = ["d", "clk_a", "ck_rec", "ic_a", "vbn_a", "vbp_a", "pref_a"]
 VECTORS = ["v(d)", "v(clk_a)", "v(ck_rec)", "v(ic_a)", "v(xosc.vbn_a)", "v(xosc.vbp_a)", "v(xosc.pref_a)"]
@@ -144,15 +147,16 @@ def move_back_equivalent(coarse_step_hz, trim_step_hz):
     return int(min(EQUIVALENT_LIMIT, max(1, math.floor(coarse_step_hz / trim_step_hz + 0.5))))
 
 
-def coarse_codes(coarse, equivalent, direction):
+def coarse_codes(coarse, trim, equivalent, direction):
     """Coarse code and trim code after a step in direction (+1, -1 or 0 for none), the trim moved back as the logic does."""
     if direction not in (-1, 0, 1):
         raise BurstError(f"direction must be -1, 0 or 1, not {direction!r}")
     code = coarse + direction
-    trim = COARSE_TRIM + direction * (1 - equivalent)
-    if not (0 <= code <= COARSE_TOP and 0 <= trim <= TRIM_TOP):
-        raise BurstError(f"a step {direction:+d} from code {coarse} gives code {code} and trim {trim}, outside the DAC")
-    return code, trim
+    moved = trim + direction * (1 - equivalent)
+    if not (0 <= code <= COARSE_TOP and 0 <= moved <= TRIM_TOP):
+        raise BurstError(f"a step {direction:+d} from code {coarse} and trim {trim} gives code {code} and trim {moved}, "
+                         "outside the DAC")
+    return code, moved
 
 
 def bias_excursion(time, value, at_s, span_s):
@@ -301,53 +305,13 @@ def coarse_source_waves(vdd):
             "freeze_src": freeze_wave(IDLE_FALL_S + FREEZE_DELAY_S, vdd)}
 
 
-def calibration_waves(vdd):
-    """PWL points of the same sources while A runs held open with the data high."""
-    return {"src": [(0.0, vdd), (1e-9, vdd)], "srcb": [(0.0, 0.0), (1e-9, 0.0)],
-            "hold_a": [(0.0, 0.0), (0.2e-9, 0.0), (0.25e-9, vdd)], "freeze_src": [(0.0, 0.0), (1e-9, 0.0)]}
-
-
 def points_text(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-
-
-def place_command(folder, vdd, forced=None):
-    return f"shell {sys.executable} {Path(__file__).resolve()} place {folder} {vdd}" + (f" {forced}" if forced is not None else "")
 
 
 def run_lines(name, stop_s, vectors):
     """Control lines of one transient to stop_s that writes vectors to name.txt."""
     return [f"tran 10p {stop_s:.4e} 0 10p", ngspice.save_command(f"{name}.txt", vectors).strip(), "destroy all"]
-
-
-def stage_deck(vdd, folder, forced=None):
-    """A held open at CALIBRATION_CODE, then the place stage and the runs that measure the coarse and trim steps.
-
-    The step runs follow the calibration in the same ngspice process, which
-    saves one reading of the models on the way to the coarse bursts.
-    """
-    lines = circuit(vdd, (CALIBRATION_CODE, CALIBRATION_CODE, 1e-9), (TRIM_BEFORE, TRIM_BEFORE, step_time()),
-                    (TRIM_BEFORE, TRIM_BEFORE, 1e-9), calibration_waves(vdd), half=True)
-    lines += [".control", "save v(clk_a)",
-              f"tran 10p {CALIBRATION_STOP_S:.3e} 0 10p",
-              ngspice.save_command(CALIBRATION_TABLE, ["v(clk_a)"]).strip(), "destroy all",
-              place_command(folder, vdd, forced), f"source {Path(folder) / STEP_SCRIPT}", "quit", ".endc"]
-    return "\n".join(lines)
-
-
-def step_settings(coarse):
-    """Codes (coarse, trim) of A for each STEP_CASES run: the coarse pair ends at code 127 at the latest."""
-    low = min(coarse, 126)
-    return {"step_base": (low, COARSE_TRIM), "step_coarse": (low + 1, COARSE_TRIM), "step_trim": (low, COARSE_TRIM + 1)}
-
-
-def step_commands(coarse, vdd):
-    """Control lines that run A held open at each STEP_CASES setting, from its own operating point."""
-    lines = []
-    for name, (code, trim) in step_settings(coarse).items():
-        lines += register_alters("code", code, code, 1e-9, vdd) + register_alters("trim_a", trim, trim, 1e-9, vdd)
-        lines += run_lines(name, STEP_STOP_S, ["v(clk_a)"])
-    return lines
 
 
 def trim_deck(coarse, vdd):
@@ -365,70 +329,163 @@ def trim_deck(coarse, vdd):
     return "\n".join(lines + ["quit", ".endc"])
 
 
-def coarse_deck(coarse, equivalent, name, vdd):
-    """The coarse burst at full rate for one of COARSE_CASES, the code and both trims stepping on one edge."""
-    code, trim = coarse_codes(coarse, equivalent, COARSE_CASES[name])
+def coarse_deck(codes, equivalent, name, vdd):
+    """The coarse burst at full rate for one of COARSE_CASES from the logic's codes, the code and both trims stepping on one edge."""
+    direction = COARSE_CASES[name]
+    code, trim_a = coarse_codes(codes["coarse"], codes["trim_a"], equivalent, direction)
+    _, trim_b = coarse_codes(codes["coarse"], codes["trim_b"], equivalent, direction)
     at = coarse_step_time()
     # Keep the 10 ps step: at 25 ps the shift read 7.6 ps larger at tt, and noisy.
-    lines = circuit(vdd, (coarse, code, at), (COARSE_TRIM, trim, at), (COARSE_TRIM, trim, at),
+    lines = circuit(vdd, (codes["coarse"], code, at), (codes["trim_a"], trim_a, at), (codes["trim_b"], trim_b, at),
                     coarse_source_waves(vdd), half=False)
     _, end = runs_pwl(coarse_runs(), vdd, start_s=burst_start(), ui_s=FULL_UI_S)
     lines += [".control", "save " + " ".join(VECTORS)] + run_lines(name, end + 1.5e-9, VECTORS)
     return "\n".join(lines + ["quit", ".endc"])
 
 
-def coarse_of(frequency_hz):
-    """Coarse code expected to run A nearest 625 MHz, from its frequency at CALIBRATION_CODE."""
-    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
-        raise BurstError(f"frequency at code {CALIBRATION_CODE} must be positive, not {frequency_hz!r}")
-    guess = (64 + CALIBRATION_CODE) * (TARGET_HZ / frequency_hz) ** (1 / CODE_SLOPE) - 64
-    return int(min(127, max(0, round(guess))))
+# sweep and the logic
+
+def burst_code(fit, trim_code=TRIM_BEFORE, target_hz=TARGET_HZ):
+    """Coarse code at which a fitted oscillator runs nearest target_hz at trim_code."""
+    hz = oscillator.frequency_hz(fit, np.arange(COARSE_TOP + 1), trim_code)
+    if not np.all(np.isfinite(hz) & (hz > 0)):
+        raise BurstError(f"the fit {fit} gives no frequency at some coarse code")
+    return int(np.argmin(np.abs(np.log(hz / target_hz))))
 
 
-def calibration_frequency(table, vdd, periods=CALIBRATION_PERIODS):
-    keep = table["time"] > CALIBRATION_SETTLE_S
-    return measure.frequency(table["time"][keep], table["clk_a"][keep], vdd / 2, min_periods=periods)
+def stored_equivalent(lines):
+    """Coarse step in trim codes that the logic stored in BAND [3:0], which must match the sequencer's own."""
+    status = [logic.fields(line) for line in logic.lines_of(logic.check_lines(lines, "the calibration"), "status")]
+    bands = [values for values in status if "band" in values]
+    sequencers = [values for values in status if "equivalent" in values]
+    if len(bands) != 1 or len(sequencers) != 1:
+        raise BurstError(f"the calibration printed {len(bands)} BAND readings and {len(sequencers)} sequencer lines, "
+                         "not one of each")
+    band = logic.integer(bands[0], "band")
+    equivalent = band & 0xF
+    own = logic.integer(sequencers[0], "equivalent")
+    if equivalent != own or not 1 <= equivalent <= EQUIVALENT_LIMIT:
+        raise BurstError(f"BAND 0x{band:04x} holds a coarse step of {equivalent} trim codes, the sequencer {own}")
+    return equivalent
 
 
-def write_script(path, lines):
-    path.write_text("*ng_script\n.control\n" + "\n".join(lines) + "\n.endc\n")
+def step_runs(codes, trim_code, vdd, temp=None):
+    """Runs of the oscillators at the logic's codes, one coarse code up and one trim code up, and of A at trim_code."""
+    trims = {"rep": codes["trim_r"], "a": codes["trim_a"], "b": codes["trim_b"]}
+    if codes["coarse"] >= COARSE_TOP or max(trims.values()) >= TRIM_TOP:
+        raise BurstError(f"the logic's codes {codes} leave no step up to measure")
+    raised = {name: value + 1 for name, value in trims.items()}
+    settings = {"step_base": (codes["coarse"], trims), "step_coarse": (codes["coarse"] + 1, trims),
+                "step_trim": (codes["coarse"], raised)}
+    runs = [trim.Run(name, code, dict(values), STEP_STOP_S, vdd, temp) for name, (code, values) in settings.items()]
+    held = {"rep": REPLICA_TRIM, "a": TRIM_BEFORE, "b": TRIM_BEFORE}
+    return runs + [trim.Run(CHECK_RUN, trim_code, held, CHECK_STOP_S, vdd, temp)]
 
 
-def place(folder, vdd, forced=None):
-    """Called by ngspice through shell: place the coarse code and write the step runs that the deck sources next.
+def place_stage(state, folder):
+    """Called by ngspice through shell: fit, the logic's calibration on it, the trim burst's code and the step runs.
 
-    On any failure the script written only quits, so that ngspice stops, and
-    the error line fails the bench.
+    The coarse step starts from the codes that the logic calibrated, where A
+    and B run at 625 MHz. In the lane a step comes with trim_r at the edge of
+    its band, where drift has brought the oscillators back to 625 MHz; at the
+    corner those codes would run them 6 trim codes fast.
     """
     folder = Path(folder)
-    script = folder / STEP_SCRIPT
-    script.unlink(missing_ok=True)
-    try:
-        table = ngspice.read_table(folder / CALIBRATION_TABLE, ["clk_a"])
-        found = calibration_frequency(table, vdd)
-        coarse = coarse_of(found) if forced is None else int(forced)
-        reason = "so" if forced is None else "and from the stage before"
-        print(f"A at coarse code {CALIBRATION_CODE}: {found / 1e6:.1f} MHz, {reason} the burst runs at coarse code {coarse}",
-              flush=True)
-        ngspice.save_state(folder / STATE, {"coarse": coarse, "calibration_hz": found})
-        lines = step_commands(coarse, vdd)
-    except Exception as error:  # ngspice cannot see an exit code, so the script must stop it
-        lines = ["quit"]
-        print(f"error: trim_step_burst stage place: {type(error).__name__}: {error}", flush=True)
-    write_script(script, lines)
-    return 1 if lines == ["quit"] else 0
+    fits, _, _ = trim.fit_all(state, folder)
+    trim.check_fit_range(fits)
+    params = oscillator.logic_parameters(fits)
+    (folder / "model_params.txt").write_text(oscillator.plusarg_text(params))
+    result = logic.calibrate(params, folder / "logic")
+    equivalent = stored_equivalent((folder / "logic" / "calibrate.log").read_text().splitlines())
+    codes = {name: int(result[name]) for name in ("coarse", "trim_r", "trim_a", "trim_b")}
+    flags = {name: bool(result[name]) for name in ("cal_done", "cal_timeout", "trim_limit")}
+    log(f"burst stage place: the logic on the fit stored coarse {codes['coarse']}, trim_r {codes['trim_r']}, "
+        f"trim_a {codes['trim_a']}, trim_b {codes['trim_b']} and a coarse step of {equivalent} trim codes; "
+        + ", ".join(f"{name} {int(value)}" for name, value in flags.items()))
+    if not flags["cal_done"]:
+        raise BurstError("the logic did not calibrate on the fit")
+
+    # code of the trim burst
+    trim_code = burst_code(fits["a"])
+    predicted = float(oscillator.frequency_hz(fits["a"], trim_code, TRIM_BEFORE))
+    log(f"burst stage place: A at trim {TRIM_BEFORE} runs nearest 625 MHz at coarse code {trim_code} by its fit "
+        f"({predicted / 1e6:.2f} MHz), so the trim step runs there"
+        + ("" if trim_code == codes["coarse"] else
+           f", and the coarse step from the logic's code {codes['coarse']} and trims"))
+
+    first = trim.runs_of(state, "locate")[0]
+    runs = step_runs(codes, trim_code, first.vdd, first.temp)
+    state["runs"] += runs
+    state["burst"] = {"codes": codes, "equivalent": equivalent, "flags": flags, "trim_code": trim_code,
+                      "predicted_hz": predicted}
+    return [line for run in runs for line in trim.run_commands(run)]
 
 
-def step_equivalent(folder, vdd):
-    """Frequency of A at each STEP_CASES setting, and the move-back equivalent that they give."""
-    found = {name: calibration_frequency(ngspice.read_table(Path(folder) / f"{name}.txt", ["clk_a"]), vdd,
-                                         STEP_PERIODS) for name in STEP_CASES}
-    coarse_step = found["step_coarse"] - found["step_base"]
-    trim_step = found["step_trim"] - found["step_base"]
-    equivalent = move_back_equivalent(coarse_step, trim_step)
-    log(f"A at coarse step {coarse_step / 1e6:.3f} MHz and trim step {trim_step / 1e6:.3f} MHz, "
-        f"so the move-back is {equivalent} codes")
-    return found, equivalent
+def sweep(vdd, header, netlist, folder):
+    """Locating and span runs, the place stage and the step runs in one ngspice process; the state they leave."""
+    folder.mkdir(parents=True, exist_ok=True)
+    state = {"runs": trim.locate_runs(vdd), "done": []}
+    trim.save_state(folder, trim.stored(state))
+    commands = trim.control_start()
+    for run in state["runs"]:
+        commands += trim.run_commands(run)
+    commands += trim.stage_call("plan", folder) + trim.stage_call(PLACE_STAGE, folder, Path(__file__))
+    usage = trim.run_deck(folder, SWEEP, header, netlist, trim.circuit(vdd), commands + ["quit"])
+
+    # repeat what the stages said inside ngspice
+    # Progress lines of ngspice may run into them, so each is cut at its start.
+    for line in (folder / f"{SWEEP}.log").read_text(errors="replace").splitlines():
+        starts = [line.find(mark) for mark in ("trim stage", "  fit ", "burst stage") if mark in line]
+        if starts:
+            log(line[min(starts):])
+
+    state = trim.load_state(folder)
+    if state["done"] != STAGES or "burst" not in state:
+        raise BurstError(f"stages done: {state['done']}, expected {STAGES}")
+    return state, usage
+
+
+def oscillator_frequency(table, probe, vdd, periods):
+    """Mean frequency of one clock of a held-open run after SETTLE_START_S, over at least periods periods."""
+    keep = table["time"] > SETTLE_START_S
+    return measure.frequency(table["time"][keep], table[probe][keep], vdd / 2, min_periods=periods)
+
+
+def step_frequencies(folder, vdd):
+    """Frequency of each oscillator in each step run, and of A in the check run."""
+    probes = list(trim.PROBES.values())
+    found = {}
+    for name in STEP_CASES:
+        table = ngspice.read_table(Path(folder) / f"{name}.txt", probes)
+        found[name] = {oscillator_name: oscillator_frequency(table, probe, vdd, STEP_PERIODS)
+                       for oscillator_name, probe in trim.PROBES.items()}
+    table = ngspice.read_table(Path(folder) / f"{CHECK_RUN}.txt", probes)
+    found[CHECK_RUN] = {"a": oscillator_frequency(table, trim.PROBES["a"], vdd, CHECK_PERIODS)}
+    return found
+
+
+def transistor_steps(found):
+    """Coarse step and trim step (Hz) of each oscillator at the logic's codes, their ratio and its equivalent."""
+    steps = {}
+    for name in trim.NAMES:
+        base = found["step_base"][name]
+        coarse_step = found["step_coarse"][name] - base
+        trim_step = found["step_trim"][name] - base
+        equivalent = move_back_equivalent(coarse_step, trim_step)
+        steps[name] = {"base_hz": base, "coarse_hz": coarse_step, "trim_hz": trim_step,
+                       "ratio": coarse_step / trim_step, "equivalent": equivalent}
+    return steps
+
+
+def placement_errors(found):
+    """Error (%) of A at the logic's codes and at the trim burst's code, each refused beyond its limit."""
+    trimmed = 100 * (found["step_base"]["a"] / TARGET_HZ - 1)
+    placed = 100 * (found[CHECK_RUN]["a"] / TARGET_HZ - 1)
+    for what, error, limit in (("the logic's codes", trimmed, TRIMMED_LIMIT_PCT),
+                               ("the trim burst's code", placed, PLACED_LIMIT_PCT)):
+        if not (math.isfinite(error) and abs(error) <= limit):
+            raise BurstError(f"A runs {error:+.3f} % from 625 MHz at {what} on transistors, beyond {limit} %")
+    return trimmed, placed
 
 
 # bench
@@ -465,54 +522,20 @@ def side_by_side(runs):
     return usages
 
 
-def codes_off(step_hz):
-    """Coarse codes from the placed code to 625 MHz, read off A at the placed code and one code up."""
-    base, up = step_hz["step_base"], step_hz["step_coarse"]
-    if not (math.isfinite(base) and math.isfinite(up) and 0 < base < up):
-        raise BurstError(f"A must run faster one coarse code up: {base!r} Hz, then {up!r} Hz")
-    return math.log(TARGET_HZ / base) / math.log(up / base)
-
-
-def stage(vdd, folder, forced=None):
-    """Coarse code, step frequencies and move-back equivalent from the calibration and step runs."""
-    outputs = [STATE, CALIBRATION_TABLE, STEP_SCRIPT] + [f"{name}.txt" for name in STEP_CASES]
-    output, usage = simulate("burst", stage_deck(vdd, folder, forced), folder, outputs)
-
-    # repeat what the place stage said inside ngspice
-    errors = []
-    for line in output.splitlines():
-        for mark in ("A at coarse", "error: "):
-            if mark in line:
-                log(line[line.find(mark):])
-                if mark == "error: ":
-                    errors.append(line[line.find(mark):])
-    if errors:
-        raise BurstError("; ".join(errors))
-    state = ngspice.load_state(folder / STATE)
-    found, equivalent = step_equivalent(folder, vdd)
-    state.update(equivalent=equivalent, step_hz=found)
-    ngspice.save_state(folder / STATE, state)
-    return state, usage
-
-
 def bursts(vdd):
-    """State of the stage, the waves and clock edges of every case, and the ngspice usage of each run."""
-    _, _, root = ngspice.corner_files()
-    state, usage = stage(vdd, root / "burst")
-    usages = {"burst": usage}
-
-    # place once more when A sits too far from 625 MHz
-    off = codes_off(state["step_hz"])
-    if abs(off) >= REPLACE_CODES:
-        code = int(min(126, max(0, int(state["coarse"]) + round(off))))
-        log(f"A at coarse code {int(state['coarse'])} is {off:+.1f} codes from 625 MHz, so the stage runs again at code {code}")
-        state, usages["burst_again"] = stage(vdd, root / "burst", forced=code)
-    coarse, equivalent = int(state["coarse"]), int(state["equivalent"])
+    """State of the place stage, the step runs' frequencies, the waves and clock edges of every case, and each run's usage."""
+    header, netlist, root = ngspice.corner_files()
+    folder = root / "burst"
+    state, usage = sweep(vdd, header, netlist, folder)
+    usages = {SWEEP: usage}
+    placed = state["burst"]
+    found = step_frequencies(folder, vdd)
+    placement_errors(found)
 
     # every burst at once, the longest first, each from its own reading of the models
-    runs = {name: (coarse_deck(coarse, equivalent, name, vdd), root / f"burst_{name}", [f"{name}.txt"])
-            for name in COARSE_CASES}
-    runs["trim"] = (trim_deck(coarse, vdd), root / "burst_trim", [f"{name}.txt" for name in CASES])
+    runs = {name: (coarse_deck(placed["codes"], placed["equivalent"], name, vdd), root / f"burst_{name}",
+                   [f"{name}.txt"]) for name in COARSE_CASES}
+    runs["trim"] = (trim_deck(placed["trim_code"], vdd), root / "burst_trim", [f"{name}.txt" for name in CASES])
     usages.update(side_by_side(runs))
 
     results = {}
@@ -521,7 +544,7 @@ def bursts(vdd):
             table = ngspice.read_table(root / f"burst_{run}" / f"{name}.txt", NAMES)
             edges = {clock: measure.signed_crossings(table["time"], table[clock], vdd / 2)[0] for clock in CLOCKS}
             results[name] = (table, edges)
-    return state, results, usages
+    return placed, found, results, usages
 
 
 def trim_figures(results):
@@ -544,13 +567,16 @@ def trim_figures(results):
     return max(figures[clock][0] for clock in figures), max(figures[clock][1] for clock in figures)
 
 
-def coarse_figures(state, results):
+def coarse_figures(placed, found, results):
     at = coarse_step_time()
-    coarse, equivalent = int(state["coarse"]), int(state["equivalent"])
-    step_hz = state["step_hz"]
-    base = step_hz["step_base"]
-    log(f"coarse step: A at {base / 1e6:.2f} MHz, one coarse code {100 * (step_hz['step_coarse'] / base - 1):+.3f} %, "
-        f"one trim code {100 * (step_hz['step_trim'] / base - 1):+.3f} %, move-back {equivalent} trim codes")
+    codes, equivalent = placed["codes"], int(placed["equivalent"])
+    steps = transistor_steps(found)
+    for name, label in (("a", "A"), ("b", "B"), ("rep", "the replica")):
+        step = steps[name]
+        log(f"coarse step on transistors: {label} at {step['base_hz'] / 1e6:.2f} MHz, one coarse code "
+            f"{100 * step['coarse_hz'] / step['base_hz']:+.3f} %, one trim code {100 * step['trim_hz'] / step['base_hz']:+.3f} %, "
+            f"{step['ratio']:.2f} trim codes a coarse step, so {step['equivalent']} rounded")
+    log(f"coarse step: the logic moves the trims back {equivalent} codes, A's transistor ratio gives {steps['a']['equivalent']}")
     log(f"coarse step at {at * 1e9:.2f} ns, bit {(at - burst_start()) / FULL_UI_S:.1f} of the burst at 625 Mb/s, "
         f"{sum(coarse_runs())} bits")
 
@@ -561,13 +587,15 @@ def coarse_figures(state, results):
     for name, direction in COARSE_CASES.items():
         if not direction:
             continue
-        code, trim = coarse_codes(coarse, equivalent, direction)
+        code, trim_a = coarse_codes(codes["coarse"], codes["trim_a"], equivalent, direction)
+        _, trim_b = coarse_codes(codes["coarse"], codes["trim_b"], equivalent, direction)
         for clock in CLOCKS:
             reference, stepped = edges_before(held[1][clock], results[name][1][clock], end)
             before = edge_shift(reference, stepped, 0.0, at)
             shifts[name, clock] = edge_shift(reference, stepped, at)
             profile = shift_profile(reference, stepped, at, PROFILE_BIN_S, bins)
-            log(f"{name} (code {coarse} to {code}, trims {COARSE_TRIM} to {trim}) {clock}: {reference.size} edges, "
+            log(f"{name} (code {codes['coarse']} to {code}, trim_a {codes['trim_a']} to {trim_a}, trim_b {codes['trim_b']} "
+                f"to {trim_b}) {clock}: {reference.size} edges, "
                 f"shift after the step {shifts[name, clock] * 1e12:.1f} ps, {before * 1e12:.2f} ps before it; "
                 f"by {PROFILE_BIN_S * 1e9:.0f} ns windows " + " ".join(f"{value * 1e12:.1f}" for value in profile) + " ps")
 
@@ -577,32 +605,43 @@ def coarse_figures(state, results):
             after, before, change = bias_excursion(table["time"], table[line], at, 20e-9)
             log(f"{name} {line}: {1000 * after:.2f} mV peak to peak after the step, {1000 * before:.2f} mV before it, "
                 f"settled {1000 * change:+.3f} mV")
-    return max(shifts.values())
+    return max(shifts.values()), steps
 
 
 def main():
-    if sys.argv[1:2] == ["place"]:
-        if len(sys.argv) not in (4, 5):
-            raise BurstError(f"usage: trim_step_burst.py place FOLDER VDD [CODE], not {sys.argv[1:]}")
-        return place(sys.argv[2], float(sys.argv[3]), *(int(code) for code in sys.argv[4:]))
+    if sys.argv[1:2] == ["stage"]:
+        if len(sys.argv) != 4 or sys.argv[2] != PLACE_STAGE:
+            raise BurstError(f"usage: trim_step_burst.py stage {PLACE_STAGE} FOLDER, not {sys.argv[1:]}")
+        return trim.run_stage(PLACE_STAGE, sys.argv[3], place_stage)
 
     started = time.monotonic()
     vdd = ngspice.corner_vdd()
     log(f"trim_step_burst: trim_a {TRIM_BEFORE} to {TRIM_AFTER} at {step_time() * 1e9:.2f} ns, {sum(RUNS)} bits at 1.25 Gb/s; "
         f"coarse step {COARSE_STEP_DELAY_S * 1e9:.1f} ns after idle fell, {sum(coarse_runs())} bits at 625 Mb/s")
-    state, results, usages = bursts(vdd)
+    placed, found, results, usages = bursts(vdd)
+    trimmed, placed_error = placement_errors(found)
 
     shift, lag = trim_figures(results)
-    coarse_shift = coarse_figures(state, results)
+    coarse_shift, steps = coarse_figures(placed, found, results)
+    codes = placed["codes"]
     print(f"trim_step_shift_ps = {shift * 1e12:.2f}")
     print(f"trim_step_shift_ui = {shift / UI_S:.4f}")
     # how far the stepped burst still is from one run at the new trim throughout, as the bias settles
     print(f"trim_step_lag_ps = {lag * 1e12:.2f}")
-    print(f"trim_step_coarse_code = {int(state['coarse'])}")
+    print(f"trim_step_coarse_code = {int(placed['trim_code'])}")
+    print(f"trim_step_a_error_pct = {placed_error:.3f}")
     print(f"coarse_step_shift_ps = {coarse_shift * 1e12:.2f}")
     print(f"coarse_step_shift_ui = {coarse_shift / FULL_UI_S:.4f}")
-    print(f"coarse_step_equivalent = {int(state['equivalent'])}")
+    print(f"coarse_step_code = {codes['coarse']}")
+    print(f"coarse_step_trim_a = {codes['trim_a']}")
+    print(f"coarse_step_trim_b = {codes['trim_b']}")
+    print(f"coarse_step_a_error_pct = {trimmed:.3f}")
+    # the logic's move-back, applied, beside the one that A's own steps give on transistors
+    print(f"coarse_step_equivalent = {int(placed['equivalent'])}")
+    print(f"coarse_step_equivalent_transistor = {steps['a']['equivalent']}")
+    print(f"coarse_step_ratio_transistor = {steps['a']['ratio']:.3f}")
     print(f"ngspice_cpu_s = {sum(usage['cpu_s'] for usage in usages.values()):.0f}")
+    print(f"bench_cpu_s = {trim.cpu_seconds():.0f}")
     print(f"bench_seconds = {time.monotonic() - started:.0f}")
     if not (math.isfinite(shift) and math.isfinite(coarse_shift)):
         raise BurstError("no shift measured")
@@ -612,6 +651,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, BurstError, measure.MeasureError) as error:
-        print(f"trim_step_burst failed: {error}", file=sys.stderr)
+    except (ngspice.SimulationError, BurstError, measure.MeasureError, trim.TrimError, logic.LogicError,
+            oscillator.FitError) as error:
+        print(f"trim_step_burst failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
