@@ -274,7 +274,6 @@ def test_decks_simulate_exactly_the_cells_that_the_lane_lists():
     assert set().union(*(instances(deck) for deck in decks.values())) == listed_cells("signoff/lane.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="crossed/crossed.toml still lists the three cells of the bursts alone")
 def test_decks_simulate_exactly_the_cells_that_the_crossed_corners_list():
     print("the crossed corners list the same cells as the lane")
     decks = bench_decks()
