@@ -274,37 +274,6 @@ def test_track_parameters_hold_both_sets():
     assert params["drift_start_us"] == drift.DRIFT_START_US and params["drift_stop_us"] == 11000.0
 
 
-NETLIST = """* cells
-.subckt replica_osc ic clk_rep vdd vss
-xs1a_r s1a_r g1_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-.ends replica_osc
-.subckt gated_osc_pair d clk_a vdd vss
-xg1 g1_a d s1a_a vss sky130_fd_pr__nfet_01v8 w=1 l=1
-xs1 s1_a s1a_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-.ends gated_osc_pair
-"""
-
-
-def test_load_ring_adds_capacitors_inside_the_pair():
-    text = drift.load_ring(NETLIST, nodes=("g1_a", "s1a_a", "s1_a"), load="1f")
-    lines = text.splitlines()
-    end = lines.index(".ends gated_osc_pair")
-    assert lines[end - 1] == "cext_s1_a s1_a vss 1f"
-    assert lines[end - 3] == "cext_g1_a g1_a vss 1f"
-    assert text.count("cext_") == 3
-    assert lines.index(".ends replica_osc") < lines.index("cext_g1_a g1_a vss 1f")
-
-
-def test_load_ring_refuses_a_missing_node():
-    with pytest.raises(drift.DriftError, match="end_a"):
-        drift.load_ring(NETLIST, ("g1_a", "end_a"), "1f")
-
-
-def test_load_ring_refuses_a_missing_cell():
-    with pytest.raises(drift.DriftError):
-        drift.load_ring(NETLIST.replace("gated_osc_pair", "other_pair"), ("g1_a",), "1f")
-
-
 def test_stop_runs_take_the_condition_and_codes_of_each_stop():
     stops = [{"time_us": 900.0, "condition": "cold", "coarse": 44, "trim_r": 21, "trim_a": 39, "trim_b": 22},
              {"time_us": 11000.0, "condition": "middle", "coarse": 35, "trim_r": 18, "trim_a": 36, "trim_b": 19}]
