@@ -573,6 +573,11 @@ def main():
         mark = ", picked" if each == seed else ""
         log(f"  seed {each}: A {value:+.3f} %, B {ratio_pct(searched[each], 'b', 'rep'):+.3f} % "
             f"against the replica{mark}")
+    close = [each for each in offsets if each != seed
+             and abs(offsets[seed]) - abs(offsets[each]) <= SAME_SAMPLE_PCT]
+    if close:
+        log(f"  seed {seed} leads seed {', '.join(map(str, close))} by less than the repeat of "
+            f"{SAME_SAMPLE_PCT:g} %, so the pick holds only at this deck's own rounding")
     sample = folder / "sample_header.spice"
     sample.write_text(sample_header(Path(header).read_text(), seed))
 
