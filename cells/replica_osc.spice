@@ -2,34 +2,34 @@
 .subckt replica_osc ic trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_r5 trim_r6 clk_rep vdd vss
 
 * buffer the trim bits
-xtb0_r_n tb0_r trim_r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb0_r_p tb0_r trim_r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt0_r_n t0_r tb0_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt0_r_p t0_r tb0_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
-xtb1_r_n tb1_r trim_r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb1_r_p tb1_r trim_r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt1_r_n t1_r tb1_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt1_r_p t1_r tb1_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
-xtb2_r_n tb2_r trim_r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb2_r_p tb2_r trim_r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt2_r_n t2_r tb2_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt2_r_p t2_r tb2_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
-xtb3_r_n tb3_r trim_r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb3_r_p tb3_r trim_r3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt3_r_n t3_r tb3_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt3_r_p t3_r tb3_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
-xtb4_r_n tb4_r trim_r4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb4_r_p tb4_r trim_r4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt4_r_n t4_r tb4_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt4_r_p t4_r tb4_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
-xtb5_r_n tb5_r trim_r5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb5_r_p tb5_r trim_r5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt5_r_n t5_r tb5_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt5_r_p t5_r tb5_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
-xtb6_r_n tb6_r trim_r6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ static input, drives two switch gates
-xtb6_r_p tb6_r trim_r6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ static input, drives two switch gates
-xt6_r_n t6_r tb6_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ restores the bit for the other switch
-xt6_r_p t6_r tb6_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ restores the bit for the other switch
+xtb0_r_n tb0_r trim_r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb0_r_p tb0_r trim_r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt0_r_n t0_r tb0_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt0_r_p t0_r tb0_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xtb1_r_n tb1_r trim_r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb1_r_p tb1_r trim_r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt1_r_n t1_r tb1_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt1_r_p t1_r tb1_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xtb2_r_n tb2_r trim_r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb2_r_p tb2_r trim_r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt2_r_n t2_r tb2_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt2_r_p t2_r tb2_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xtb3_r_n tb3_r trim_r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb3_r_p tb3_r trim_r3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt3_r_n t3_r tb3_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt3_r_p t3_r tb3_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xtb4_r_n tb4_r trim_r4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb4_r_p tb4_r trim_r4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt4_r_n t4_r tb4_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt4_r_p t4_r tb4_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xtb5_r_n tb5_r trim_r5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb5_r_p tb5_r trim_r5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt5_r_n t5_r tb5_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt5_r_p t5_r tb5_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xtb6_r_n tb6_r trim_r6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xtb6_r_p tb6_r trim_r6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25 m=1 mult=1 $ weak, so tb's edges are slow and its switches lead t's
+xt6_r_n t6_r tb6_r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
+xt6_r_p t6_r tb6_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9576 as=0.9576 pd=7.29 ps=7.29 m=1 mult=1 $ strong, switches t near the middle of the slow tb edge
 
 * Every device of the ring, its bias and the pair's gate logic is four units
 * in parallel, so one oscillator's random mismatch is half that of a single
@@ -199,47 +199,47 @@ cw_clk_rep_vbp_r clk_rep vbp_r 0.1107f
 cw_clk_rep_vdd clk_rep vdd 2.4622f
 cw_clk_rep_vss clk_rep vss 4.7879f
 cw_dn_r_dp_r dn_r dp_r 3.3985f
-cw_dn_r_pref_r dn_r pref_r 1.6098f
-cw_dn_r_t0_r dn_r t0_r 0.8830f
-cw_dn_r_t1_r dn_r t1_r 0.8827f
-cw_dn_r_t2_r dn_r t2_r 0.7516f
-cw_dn_r_t3_r dn_r t3_r 0.3460f
+cw_dn_r_pref_r dn_r pref_r 1.6095f
+cw_dn_r_t0_r dn_r t0_r 0.8828f
+cw_dn_r_t1_r dn_r t1_r 0.8826f
+cw_dn_r_t2_r dn_r t2_r 0.7515f
+cw_dn_r_t3_r dn_r t3_r 0.3459f
 cw_dn_r_t4_r dn_r t4_r 0.3458f
 cw_dn_r_t5_r dn_r t5_r 0.3836f
-cw_dn_r_t6_r dn_r t6_r 0.4863f
-cw_dn_r_tb0_r dn_r tb0_r 0.1591f
+cw_dn_r_t6_r dn_r t6_r 0.4887f
+cw_dn_r_tb0_r dn_r tb0_r 0.1589f
 cw_dn_r_tb1_r dn_r tb1_r 0.5446f
 cw_dn_r_tb2_r dn_r tb2_r 0.8789f
-cw_dn_r_tb3_r dn_r tb3_r 0.5381f
+cw_dn_r_tb3_r dn_r tb3_r 0.5380f
 cw_dn_r_tb4_r dn_r tb4_r 0.6237f
 cw_dn_r_tb5_r dn_r tb5_r 0.6118f
-cw_dn_r_tb6_r dn_r tb6_r 0.2823f
-cw_dn_r_tn0_r dn_r tn0_r 0.5059f
-cw_dn_r_tn1_r dn_r tn1_r 0.6500f
-cw_dn_r_tn2_r dn_r tn2_r 0.6500f
+cw_dn_r_tb6_r dn_r tb6_r 0.2843f
+cw_dn_r_tn0_r dn_r tn0_r 0.5057f
+cw_dn_r_tn1_r dn_r tn1_r 0.6499f
+cw_dn_r_tn2_r dn_r tn2_r 0.6498f
 cw_dn_r_tn3_r dn_r tn3_r 0.6496f
 cw_dn_r_tn4_r dn_r tn4_r 0.6496f
 cw_dn_r_tn5_r dn_r tn5_r 0.9252f
 cw_dn_r_tn6_r dn_r tn6_r 3.2621f
 cw_dn_r_vbn_r dn_r vbn_r 6.7961f
 cw_dn_r_vbp_r dn_r vbp_r 0.3790f
-cw_dn_r_vdd dn_r vdd 3.3324f
-cw_dn_r_vss dn_r vss 9.8119f
+cw_dn_r_vdd dn_r vdd 3.3151f
+cw_dn_r_vss dn_r vss 9.8088f
 cw_dp_r_pref_r dp_r pref_r 0.7280f
 cw_dp_r_t0_r dp_r t0_r 0.2246f
 cw_dp_r_t1_r dp_r t1_r 0.7350f
-cw_dp_r_t2_r dp_r t2_r 0.8459f
-cw_dp_r_t3_r dp_r t3_r 0.6275f
+cw_dp_r_t2_r dp_r t2_r 0.8458f
+cw_dp_r_t3_r dp_r t3_r 0.6274f
 cw_dp_r_t4_r dp_r t4_r 0.6717f
-cw_dp_r_t5_r dp_r t5_r 0.6744f
-cw_dp_r_t6_r dp_r t6_r 0.3427f
+cw_dp_r_t5_r dp_r t5_r 0.6743f
+cw_dp_r_t6_r dp_r t6_r 0.3441f
 cw_dp_r_tb0_r dp_r tb0_r 0.7788f
 cw_dp_r_tb1_r dp_r tb1_r 0.8468f
 cw_dp_r_tb2_r dp_r tb2_r 0.7511f
 cw_dp_r_tb3_r dp_r tb3_r 0.3208f
-cw_dp_r_tb4_r dp_r tb4_r 0.3313f
+cw_dp_r_tb4_r dp_r tb4_r 0.3314f
 cw_dp_r_tb5_r dp_r tb5_r 0.3552f
-cw_dp_r_tb6_r dp_r tb6_r 0.4573f
+cw_dp_r_tb6_r dp_r tb6_r 0.4583f
 cw_dp_r_tp0_r dp_r tp0_r 0.5057f
 cw_dp_r_tp1_r dp_r tp1_r 0.6499f
 cw_dp_r_tp2_r dp_r tp2_r 0.6509f
@@ -249,8 +249,8 @@ cw_dp_r_tp5_r dp_r tp5_r 0.9252f
 cw_dp_r_tp6_r dp_r tp6_r 3.2621f
 cw_dp_r_vbn_r dp_r vbn_r 0.7751f
 cw_dp_r_vbp_r dp_r vbp_r 6.8266f
-cw_dp_r_vdd dp_r vdd 6.5245f
-cw_dp_r_vss dp_r vss 11.0188f
+cw_dp_r_vdd dp_r vdd 6.5246f
+cw_dp_r_vss dp_r vss 11.0076f
 cw_end_r_g1_r end_r g1_r 1.2334f
 cw_end_r_g1_r_na end_r g1_r_na 0.4398f
 cw_end_r_g1_r_pa end_r g1_r_pa 0.5374f
@@ -313,13 +313,13 @@ cw_nmain_r_vss nmain_r vss 0.2078f
 cw_pmain_r_vbp_r pmain_r vbp_r 9.7696f
 cw_pmain_r_vdd pmain_r vdd 1.3532f
 cw_pmain_r_vss pmain_r vss 116.9882f
-cw_pref_r_t0_r pref_r t0_r 0.1951f
-cw_pref_r_t1_r pref_r t1_r 0.1548f
-cw_pref_r_t2_r pref_r t2_r 0.1404f
-cw_pref_r_t3_r pref_r t3_r 0.1404f
-cw_pref_r_t4_r pref_r t4_r 0.1690f
-cw_pref_r_t5_r pref_r t5_r 0.1763f
-cw_pref_r_t6_r pref_r t6_r 0.1764f
+cw_pref_r_t0_r pref_r t0_r 0.1953f
+cw_pref_r_t1_r pref_r t1_r 0.1558f
+cw_pref_r_t2_r pref_r t2_r 0.1413f
+cw_pref_r_t3_r pref_r t3_r 0.1414f
+cw_pref_r_t4_r pref_r t4_r 0.1700f
+cw_pref_r_t5_r pref_r t5_r 0.1771f
+cw_pref_r_t6_r pref_r t6_r 0.1776f
 cw_pref_r_tb0_r pref_r tb0_r 0.3030f
 cw_pref_r_tb1_r pref_r tb1_r 0.1737f
 cw_pref_r_tb2_r pref_r tb2_r 0.1725f
@@ -401,120 +401,120 @@ cw_s2b_r_tn_vss s2b_r_tn vss 9.4772f
 cw_s2b_r_tp_vbp_r s2b_r_tp vbp_r 1.6766f
 cw_s2b_r_tp_vdd s2b_r_tp vdd 19.3629f
 cw_s2b_r_tp_vss s2b_r_tp vss 0.8096f
-cw_t0_r_tb0_r t0_r tb0_r 2.0354f
+cw_t0_r_tb0_r t0_r tb0_r 2.0752f
 cw_t0_r_tn0_r t0_r tn0_r 0.3529f
 cw_t0_r_tp0_r t0_r tp0_r 0.6302f
-cw_t0_r_vbn_r t0_r vbn_r 0.7722f
-cw_t0_r_vbp_r t0_r vbp_r 0.4277f
-cw_t0_r_vdd t0_r vdd 0.6557f
-cw_t0_r_vss t0_r vss 2.4463f
-cw_t1_r_tb1_r t1_r tb1_r 1.6256f
-cw_t1_r_tn1_r t1_r tn1_r 0.3742f
-cw_t1_r_tp1_r t1_r tp1_r 0.6576f
-cw_t1_r_vbn_r t1_r vbn_r 0.6784f
+cw_t0_r_vbn_r t0_r vbn_r 0.7723f
+cw_t0_r_vbp_r t0_r vbp_r 0.4281f
+cw_t0_r_vdd t0_r vdd 0.9307f
+cw_t0_r_vss t0_r vss 2.5700f
+cw_t1_r_tb1_r t1_r tb1_r 1.6654f
+cw_t1_r_tn1_r t1_r tn1_r 0.3749f
+cw_t1_r_tp1_r t1_r tp1_r 0.6580f
+cw_t1_r_vbn_r t1_r vbn_r 0.6785f
 cw_t1_r_vbp_r t1_r vbp_r 0.3361f
-cw_t1_r_vdd t1_r vdd 0.7032f
-cw_t1_r_vss t1_r vss 2.6095f
-cw_t2_r_tb2_r t2_r tb2_r 1.6774f
-cw_t2_r_tn2_r t2_r tn2_r 0.3742f
-cw_t2_r_tp2_r t2_r tp2_r 0.6576f
+cw_t1_r_vdd t1_r vdd 0.9861f
+cw_t1_r_vss t1_r vss 2.7393f
+cw_t2_r_tb2_r t2_r tb2_r 1.7172f
+cw_t2_r_tn2_r t2_r tn2_r 0.3749f
+cw_t2_r_tp2_r t2_r tp2_r 0.6579f
 cw_t2_r_vbn_r t2_r vbn_r 0.6789f
 cw_t2_r_vbp_r t2_r vbp_r 0.3361f
-cw_t2_r_vdd t2_r vdd 0.7025f
-cw_t2_r_vss t2_r vss 2.5217f
-cw_t3_r_tb3_r t3_r tb3_r 1.9390f
-cw_t3_r_tn3_r t3_r tn3_r 0.3741f
-cw_t3_r_tp3_r t3_r tp3_r 0.6574f
+cw_t2_r_vdd t2_r vdd 0.9856f
+cw_t2_r_vss t2_r vss 2.6490f
+cw_t3_r_tb3_r t3_r tb3_r 1.9789f
+cw_t3_r_tn3_r t3_r tn3_r 0.3748f
+cw_t3_r_tp3_r t3_r tp3_r 0.6578f
 cw_t3_r_vbn_r t3_r vbn_r 0.8199f
 cw_t3_r_vbp_r t3_r vbp_r 0.4467f
-cw_t3_r_vdd t3_r vdd 0.7030f
-cw_t3_r_vss t3_r vss 2.4227f
-cw_t4_r_tb4_r t4_r tb4_r 2.0036f
+cw_t3_r_vdd t3_r vdd 0.9858f
+cw_t3_r_vss t3_r vss 2.5513f
+cw_t4_r_tb4_r t4_r tb4_r 2.0423f
 cw_t4_r_tn4_r t4_r tn4_r 0.3738f
 cw_t4_r_tp4_r t4_r tp4_r 0.6573f
 cw_t4_r_vbn_r t4_r vbn_r 0.6791f
-cw_t4_r_vbp_r t4_r vbp_r 0.4334f
-cw_t4_r_vdd t4_r vdd 0.6641f
-cw_t4_r_vss t4_r vss 2.4268f
-cw_t5_r_tb5_r t5_r tb5_r 1.8768f
+cw_t4_r_vbp_r t4_r vbp_r 0.4349f
+cw_t4_r_vdd t4_r vdd 0.9469f
+cw_t4_r_vss t4_r vss 2.5542f
+cw_t5_r_tb5_r t5_r tb5_r 1.9167f
 cw_t5_r_tn5_r t5_r tn5_r 0.4117f
 cw_t5_r_tp5_r t5_r tp5_r 0.4280f
 cw_t5_r_vbn_r t5_r vbn_r 0.3214f
-cw_t5_r_vbp_r t5_r vbp_r 0.3795f
-cw_t5_r_vdd t5_r vdd 0.8122f
-cw_t5_r_vss t5_r vss 2.8386f
-cw_t6_r_tb6_r t6_r tb6_r 1.8896f
+cw_t5_r_vbp_r t5_r vbp_r 0.3796f
+cw_t5_r_vdd t5_r vdd 1.0877f
+cw_t5_r_vss t5_r vss 2.9631f
+cw_t6_r_tb6_r t6_r tb6_r 1.9295f
 cw_t6_r_tn6_r t6_r tn6_r 0.5517f
 cw_t6_r_tp6_r t6_r tp6_r 0.5680f
 cw_t6_r_vbn_r t6_r vbn_r 0.3286f
-cw_t6_r_vbp_r t6_r vbp_r 0.5837f
-cw_t6_r_vdd t6_r vdd 0.7919f
-cw_t6_r_vss t6_r vss 2.9471f
+cw_t6_r_vbp_r t6_r vbp_r 0.5838f
+cw_t6_r_vdd t6_r vdd 1.0663f
+cw_t6_r_vss t6_r vss 3.0703f
 cw_tap_r_vdd tap_r vdd 2.0317f
 cw_tap_r_vss tap_r vss 3.0996f
 cw_tb0_r_tn0_r tb0_r tn0_r 0.6315f
-cw_tb0_r_tp0_r tb0_r tp0_r 0.3542f
+cw_tb0_r_tp0_r tb0_r tp0_r 0.3543f
 cw_tb0_r_vbn_r tb0_r vbn_r 0.3971f
 cw_tb0_r_vbp_r tb0_r vbp_r 0.7423f
-cw_tb0_r_vdd tb0_r vdd 1.0443f
-cw_tb0_r_vss tb0_r vss 3.8987f
-cw_tb1_r_tn1_r tb1_r tn1_r 0.6593f
-cw_tb1_r_tp1_r tb1_r tp1_r 0.3755f
+cw_tb0_r_vdd tb0_r vdd 1.0766f
+cw_tb0_r_vss tb0_r vss 3.9088f
+cw_tb1_r_tn1_r tb1_r tn1_r 0.6598f
+cw_tb1_r_tp1_r tb1_r tp1_r 0.3758f
 cw_tb1_r_vbn_r tb1_r vbn_r 0.3895f
 cw_tb1_r_vbp_r tb1_r vbp_r 0.7168f
-cw_tb1_r_vdd tb1_r vdd 1.0494f
-cw_tb1_r_vss tb1_r vss 3.9161f
-cw_tb2_r_tn2_r tb2_r tn2_r 0.6592f
-cw_tb2_r_tp2_r tb2_r tp2_r 0.3754f
+cw_tb1_r_vdd tb1_r vdd 1.0836f
+cw_tb1_r_vss tb1_r vss 3.9288f
+cw_tb2_r_tn2_r tb2_r tn2_r 0.6597f
+cw_tb2_r_tp2_r tb2_r tp2_r 0.3757f
 cw_tb2_r_vbn_r tb2_r vbn_r 0.3895f
 cw_tb2_r_vbp_r tb2_r vbp_r 0.7168f
-cw_tb2_r_vdd tb2_r vdd 1.0495f
-cw_tb2_r_vss tb2_r vss 3.6136f
-cw_tb3_r_tn3_r tb3_r tn3_r 0.6590f
-cw_tb3_r_tp3_r tb3_r tp3_r 0.3753f
+cw_tb2_r_vdd tb2_r vdd 1.0837f
+cw_tb2_r_vss tb2_r vss 3.6243f
+cw_tb3_r_tn3_r tb3_r tn3_r 0.6596f
+cw_tb3_r_tp3_r tb3_r tp3_r 0.3756f
 cw_tb3_r_vbn_r tb3_r vbn_r 0.5377f
 cw_tb3_r_vbp_r tb3_r vbp_r 0.8215f
-cw_tb3_r_vdd tb3_r vdd 1.0499f
-cw_tb3_r_vss tb3_r vss 3.7989f
+cw_tb3_r_vdd tb3_r vdd 1.0841f
+cw_tb3_r_vss tb3_r vss 3.8108f
 cw_tb4_r_tn4_r tb4_r tn4_r 0.6587f
-cw_tb4_r_tp4_r tb4_r tp4_r 0.3750f
+cw_tb4_r_tp4_r tb4_r tp4_r 0.3751f
 cw_tb4_r_vbn_r tb4_r vbn_r 0.4202f
-cw_tb4_r_vbp_r tb4_r vbp_r 0.7579f
-cw_tb4_r_vdd tb4_r vdd 1.2670f
-cw_tb4_r_vss tb4_r vss 4.3141f
+cw_tb4_r_vbp_r tb4_r vbp_r 0.7586f
+cw_tb4_r_vdd tb4_r vdd 1.3078f
+cw_tb4_r_vss tb4_r vss 4.3302f
 cw_tb5_r_tn5_r tb5_r tn5_r 0.4421f
 cw_tb5_r_tp5_r tb5_r tp5_r 0.4130f
 cw_tb5_r_vbn_r tb5_r vbn_r 0.4343f
 cw_tb5_r_vbp_r tb5_r vbp_r 0.3308f
-cw_tb5_r_vdd tb5_r vdd 1.2250f
-cw_tb5_r_vss tb5_r vss 4.1900f
+cw_tb5_r_vdd tb5_r vdd 1.2581f
+cw_tb5_r_vss tb5_r vss 4.2005f
 cw_tb6_r_tn6_r tb6_r tn6_r 0.5821f
-cw_tb6_r_tp6_r tb6_r tp6_r 0.5529f
+cw_tb6_r_tp6_r tb6_r tp6_r 0.5530f
 cw_tb6_r_vbn_r tb6_r vbn_r 0.6377f
 cw_tb6_r_vbp_r tb6_r vbp_r 0.3755f
-cw_tb6_r_vdd tb6_r vdd 1.1861f
-cw_tb6_r_vss tb6_r vss 4.2474f
+cw_tb6_r_vdd tb6_r vdd 1.2183f
+cw_tb6_r_vss tb6_r vss 4.2575f
 cw_tn0_r_vbn_r tn0_r vbn_r 0.6389f
-cw_tn0_r_vdd tn0_r vdd 0.5623f
-cw_tn0_r_vss tn0_r vss 0.5487f
+cw_tn0_r_vdd tn0_r vdd 0.5614f
+cw_tn0_r_vss tn0_r vss 0.5482f
 cw_tn1_r_vbn_r tn1_r vbn_r 0.8608f
-cw_tn1_r_vdd tn1_r vdd 1.4651f
+cw_tn1_r_vdd tn1_r vdd 1.4628f
 cw_tn1_r_vss tn1_r vss 0.4707f
 cw_tn2_r_vbn_r tn2_r vbn_r 0.8606f
-cw_tn2_r_vdd tn2_r vdd 2.7349f
-cw_tn2_r_vss tn2_r vss 0.5267f
+cw_tn2_r_vdd tn2_r vdd 2.7325f
+cw_tn2_r_vss tn2_r vss 0.5266f
 cw_tn3_r_vbn_r tn3_r vbn_r 0.9582f
 cw_tn3_r_vbp_r tn3_r vbp_r 0.2029f
-cw_tn3_r_vdd tn3_r vdd 5.3157f
-cw_tn3_r_vss tn3_r vss 0.3091f
+cw_tn3_r_vdd tn3_r vdd 5.3134f
+cw_tn3_r_vss tn3_r vss 0.3089f
 cw_tn4_r_vbn_r tn4_r vbn_r 0.8603f
-cw_tn4_r_vdd tn4_r vdd 10.4375f
-cw_tn4_r_vss tn4_r vss 0.2690f
+cw_tn4_r_vdd tn4_r vdd 10.4377f
+cw_tn4_r_vss tn4_r vss 0.2688f
 cw_tn5_r_vbn_r tn5_r vbn_r 0.9581f
-cw_tn5_r_vdd tn5_r vdd 9.3645f
+cw_tn5_r_vdd tn5_r vdd 9.3648f
 cw_tn5_r_vss tn5_r vss 0.2894f
 cw_tn6_r_vbn_r tn6_r vbn_r 3.2929f
-cw_tn6_r_vdd tn6_r vdd 20.3535f
+cw_tn6_r_vdd tn6_r vdd 20.3537f
 cw_tn6_r_vss tn6_r vss 0.1450f
 cw_tp0_r_vbn_r tp0_r vbn_r 0.2577f
 cw_tp0_r_vbp_r tp0_r vbp_r 0.6389f
@@ -523,32 +523,32 @@ cw_tp0_r_vss tp0_r vss 1.0924f
 cw_tp1_r_vbn_r tp1_r vbn_r 0.2575f
 cw_tp1_r_vbp_r tp1_r vbp_r 0.8608f
 cw_tp1_r_vdd tp1_r vdd 0.1294f
-cw_tp1_r_vss tp1_r vss 2.2776f
+cw_tp1_r_vss tp1_r vss 2.2765f
 cw_tp2_r_vbn_r tp2_r vbn_r 0.2575f
 cw_tp2_r_vbp_r tp2_r vbp_r 0.8606f
 cw_tp2_r_vdd tp2_r vdd 0.1294f
-cw_tp2_r_vss tp2_r vss 4.0455f
+cw_tp2_r_vss tp2_r vss 4.0444f
 cw_tp3_r_vbn_r tp3_r vbn_r 0.2664f
 cw_tp3_r_vbp_r tp3_r vbp_r 0.8609f
 cw_tp3_r_vdd tp3_r vdd 0.1296f
-cw_tp3_r_vss tp3_r vss 7.6033f
+cw_tp3_r_vss tp3_r vss 7.6022f
 cw_tp4_r_vbn_r tp4_r vbn_r 0.2575f
 cw_tp4_r_vbp_r tp4_r vbp_r 0.8603f
 cw_tp4_r_vdd tp4_r vdd 0.1294f
-cw_tp4_r_vss tp4_r vss 14.6272f
+cw_tp4_r_vss tp4_r vss 14.6273f
 cw_tp5_r_vbn_r tp5_r vbn_r 0.5539f
 cw_tp5_r_vbp_r tp5_r vbp_r 0.9581f
 cw_tp5_r_vdd tp5_r vdd 0.1421f
-cw_tp5_r_vss tp5_r vss 18.1430f
+cw_tp5_r_vss tp5_r vss 18.1432f
 cw_tp6_r_vbn_r tp6_r vbn_r 1.0009f
 cw_tp6_r_vbp_r tp6_r vbp_r 3.2929f
 cw_tp6_r_vdd tp6_r vdd 0.2030f
-cw_tp6_r_vss tp6_r vss 37.6333f
+cw_tp6_r_vss tp6_r vss 37.6334f
 cw_vbn_r_vbp_r vbn_r vbp_r 24.5058f
-cw_vbn_r_vdd vbn_r vdd 11.7334f
+cw_vbn_r_vdd vbn_r vdd 11.7342f
 cw_vbn_r_vss vbn_r vss 153.3314f
-cw_vbp_r_vdd vbp_r vdd 107.3200f
-cw_vbp_r_vss vbp_r vss 66.2255f
+cw_vbp_r_vdd vbp_r vdd 107.3100f
+cw_vbp_r_vss vbp_r vss 66.2259f
 * end of extracted loads
 
 .ends replica_osc
