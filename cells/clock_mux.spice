@@ -177,17 +177,17 @@ xfd_ld_p vdd fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
 xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.17 fF of the pair's wiring
 xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.90 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.35 fF of the pair's wiring
-xcopy_fd_a vss fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.60 fF of the pair's wiring
-xcopy_fd_m vss fd_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.29 fF of the pair's wiring
-xcopy_fd_s vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.53 fF of the pair's wiring
-xcopy_sa0 vss sa0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.70 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.83 fF of the pair's wiring
-xcopy_sad0 vss sad0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
-xcopy_sad1 vss sad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
-xcopy_sad2 vss sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
-xcopy_sb0 vss sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.71 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.84 fF of the pair's wiring
-xcopy_sbd0 vss sbd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
-xcopy_sbd1 vss sbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
-xcopy_sbd2 vss sbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
+xcopy_fd_a vss fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.61 fF of the pair's wiring
+xcopy_fd_m vss fd_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.27 fF of the pair's wiring
+xcopy_fd_s vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.06 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.51 fF of the pair's wiring
+xcopy_sa0 vss sa0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.79 fF of the pair's wiring
+xcopy_sad0 vss sad0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sad1 vss sad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sad2 vss sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sb0 vss sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.81 fF of the pair's wiring
+xcopy_sbd0 vss sbd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sbd1 vss sbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sbd2 vss sbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
 * end of extracted copy loads
 
 * bypass multiplexer, bypass while half is high

@@ -56,9 +56,9 @@ xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
 xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.17 fF of the pair's wiring
 xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.90 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.35 fF of the pair's wiring
-xcopy_gate_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.29 fF of the pair's wiring
-xcopy_run_c vss run_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.43 fF of the pair's wiring
-xcopy_stop_c vss stop_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.70 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.83 fF of the pair's wiring
+xcopy_gate_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.27 fF of the pair's wiring
+xcopy_run_c vss run_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.42 fF of the pair's wiring
+xcopy_stop_c vss stop_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.79 fF of the pair's wiring
 * end of extracted copy loads
 
 * oscillator clock buffer copy

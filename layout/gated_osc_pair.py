@@ -38,8 +38,12 @@ MODELS = {
 # drawn finger is one device in every bench that simulates the extraction, so
 # the bias frame folds its long mirrors into few wide fingers.
 FINGER = {"bias": 100.0, "ring": 60.0}
+# A spine beside a bias line's spine couples every step of its net onto the
+# line (12 fF from a trim bit onto vbn_a kicked it 0.8 mV), so the bias
+# lines keep QUIET_GAP from the spines of every other net.
+BIAS_LINES = re.compile(r"^(vbn|vbp|pref|ic)_[ab]$")
 STATIC_GATES = re.compile(r"^(vdd|vss|(vbn|vbp|pref|ic|dn|dp)_[ab]|holdb?_[ab]|halfb?|freezeb?|track"
-                          r"|trim_[ab]\d|tb?\d_[ab])$")
+                          r"|trim_[ab]\d|tb\d_[ab]|g[np]\d(on|off)_[ab])$")
 
 # Gate delay of a fast finger, from the distributed line: R C / 2 contacted
 # at one end, R C / 8 at both ends. Poly is 48.2 ohm/sq (the kit's Magic
@@ -62,6 +66,12 @@ def stage(prefix, parts):
     return [f"x{prefix}_{part}" for part in parts]
 
 
+def switch_drive(bit):
+    """The cross-coupled gates that drive one trim bit's switches, each gate's nmos and pmos side by side."""
+    return [f"x{gate}{bit}{which}_a_{part}" for gate in ("gp", "gn") for which in ("on", "off")
+            for part in ("n1", "n2", "p1", "p2")]
+
+
 # Floorplan of oscillator A's half in groups, from the axis outward. Each
 # group's NMOS go in the lower row and its PMOS in the upper row of the pair,
 # both starting at the same x. B is the mirror image of A about the axis.
@@ -79,7 +89,7 @@ HALF = {
               ["xpmain_a", "xpmains_a", "xnmain_a", "xnmains_a"],
               ["xnbd_a", "xpbd_a", "xndd_a", "xpdd_a"]]
              + [[f"xtp{bit}_a", f"xtp{bit}on_a", f"xtp{bit}off_a", f"xtn{bit}_a", f"xtn{bit}on_a", f"xtn{bit}off_a",
-                 f"xtb{bit}_a_n", f"xtb{bit}_a_p", f"xt{bit}_a_n", f"xt{bit}_a_p"] for bit in range(TRIM_BITS)]
+                 *switch_drive(bit), f"xtb{bit}_a_n", f"xtb{bit}_a_p"] for bit in range(TRIM_BITS)]
              + [["xdcn_a", "xdcr_a", "xdcp_a"]]),
     "ring": [["xhba_n", "xhba_p"] + stage("ida", ("p1", "p2", "n1", "n2", "i_n", "i_p")),
              ["xdin_n", "xdin_p"],
@@ -115,6 +125,7 @@ TRACK_WIDTH = 0.34
 TRACK_PITCH = 0.7
 SPINE_WIDTH = 0.34
 SPINE_PITCH = 0.7
+QUIET_GAP = 5.0               # between a bias line's spine and any other net's
 SHORT_COLUMN = 9.0            # tallest finger contacted in li alone
 CHANNEL_FLOOR = 0.9           # first track beyond the diffusion edge
 ROW_GAP = 1.5                 # between a channel and the next pair of rows
@@ -623,11 +634,15 @@ def plan_spines(channels, ports, fast):
             where.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
     spines, taken = [], []
 
-    def clear(x, low, high):
-        return all(abs(x - other) >= SPINE_PITCH or high < a or low > b for other, a, b in taken)
+    def apart(net, other):
+        quiet = {name for name in (net, other) if BIAS_LINES.match(name)}
+        return QUIET_GAP if len(quiet) == 1 and not {net, other} & {"vdd", "vss"} else SPINE_PITCH
+
+    def clear(net, x, low, high):
+        return all(abs(x - spine) >= apart(net, other) or high < a or low > b for other, spine, a, b in taken)
 
     def claim(net, x, low, high):
-        taken.append((x, low, high))
+        taken.append((net, x, low, high))
         spines.append((net, x, low, high))
 
     # supplies beyond both ends of every row
@@ -648,7 +663,7 @@ def plan_spines(channels, ports, fast):
         wanted = xs[len(xs) // 2]
         for step in range(40000):
             x = snap(wanted + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-            if clear(x, low, high) and (not paired or (clear(-x, low, high) and abs(2 * x) >= SPINE_PITCH)):
+            if clear(net, x, low, high) and (not paired or (clear(twin, -x, low, high) and abs(2 * x) >= SPINE_PITCH)):
                 break
         else:
             raise SystemExit(f"no room for a spine of {net}")

@@ -1,6 +1,7 @@
 """Layout script of the gated oscillator pair"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -62,7 +63,7 @@ def test_series_pairs_only_on_a_net_nothing_else_touches():
 
 def test_every_device_of_the_schematic_is_placed_and_mirrored():
     ports, devices = layout.folded(layout.SCHEMATIC)
-    assert "vdd" in ports and len(devices) == 360
+    assert "vdd" in ports and len(devices) == 556
 
     # check that each device has the fewest fingers its rows allow
     rows = {name: pair for pair, groups in layout.HALF.items() for group in groups for name in group}
@@ -83,6 +84,19 @@ def test_fast_fingers_keep_the_gate_delay_limit():
             assert device.finger_width <= layout.FAST_FINGER
             assert device.both_ends == (device.finger_width > layout.ONE_END_FINGER)
     assert not devices["xnmain_a"].fast and devices["xg1_a_ap"].fast
+
+
+def test_trim_switch_drives_are_single_static_fingers():
+    ports, devices = layout.folded(layout.SCHEMATIC)
+    drives = [device for name, device in devices.items() if re.match(r"^xg[np]\d(on|off)_[ab]_[np][12]$", name)]
+    print(f"{len(drives)} drive devices, {sum(device.fingers for device in drives)} fingers")
+    assert len(drives) == 2 * 7 * 16
+    assert all(device.fingers == 1 and not device.fast for device in drives)
+    for side in "ab":
+        for bit in range(7):
+            for pair in "np":
+                gates = {devices[f"xt{pair}{bit}{which}_{side}"].gate for which in ("on", "off")}
+                assert gates == {f"g{pair}{bit}on_{side}", f"g{pair}{bit}off_{side}"}
 
 
 def test_pieces_split_at_gaps_and_mirror_about_the_axis():
@@ -120,3 +134,22 @@ def test_twin_tracks_that_overlap_keep_a_track_apart(block):
                         checked += 1
     print(f"{checked} overlapping twin tracks checked")
     assert checked >= 4
+
+
+def test_bias_line_spines_keep_their_distance(block):
+    devices, drawing, spines, channels = block
+    quiet = [spine for spine in spines if layout.BIAS_LINES.match(spine[0])]
+    assert {spine[0] for spine in quiet} >= {"vbn_a", "vbp_a", "ic_a", "vbn_b", "vbp_b", "ic_b"}
+    closest = math.inf
+    for net, x, low, high in quiet:
+        for other, other_x, other_low, other_high in spines:
+            if other == net or other in ("vdd", "vss") or high < other_low or low > other_high:
+                continue
+            gap = abs(x - other_x)
+            if not layout.BIAS_LINES.match(other):
+                closest = min(closest, gap)
+                assert gap >= layout.QUIET_GAP - 1e-6, (net, other, gap)
+            else:
+                assert gap >= layout.SPINE_PITCH - 1e-6, (net, other, gap)
+    print(f"closest spine of another net to a bias line's spine: {closest:.2f} um")
+    assert closest < 2 * layout.QUIET_GAP

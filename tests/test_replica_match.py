@@ -321,3 +321,5 @@ def test_the_replica_copies_every_device_of_a():
     _, devices = gated_osc_pair.folded(gated_osc_pair.SCHEMATIC)
     assert replica_match.uncopied((ROOT / "cells" / "replica_osc.spice").read_text(), devices) == []
     assert {f"xt{side}{bit}_a" for side in "np" for bit in range(7)} <= set(devices)
+    assert {f"xg{side}{bit}{which}_a_{part}" for side in "np" for bit in range(7) for which in ("on", "off")
+            for part in ("n1", "n2", "p1", "p2")} <= set(devices)
