@@ -359,6 +359,14 @@ Six trim bits could not give both span and step
 Trim weight slip no longer misses trim_up at tt
    The planted fault that draws the 320-unit pmos-side branch with 160 units (now bit 6) leaves trim_up at 13.38 % at tt, above its 11 %, and 9.9 % at slow, where the row misses (bench range on a patched copy of the cells of commit 1bab6a3). The seven-bit span is as wide as the six-bit one, so the same 160 units were short before, and the fault is caught at slow.
 
+A gap between a branch's two switches kicked the bias lines
+   With seven bits a step of trim_a from 63 to 64 inside a burst moved the clock by 0.0451, 0.0377 and 0.0570 UI at tt, slow and fast (bench trim_step_burst on the cells of commit 2c77b1e), against 0.008 to 0.010 UI on the schematic pair. After the step A ran slow, with ic_a 3.4 mV and vbn_a 4.2 mV down and vbp_a 6.2 mV up, where the code's own change moves them by less than 0.5 mV. Each bit had two inverters in a chain, trim to tb and tb to t, so on a falling bit the pmos pair and on a rising bit the nmos pair had both switches off for about an inverter delay. The branch's current source then pulled its node away (475 mV on tp6_a on the extraction), and the partner switch put that charge on the bias line. The drawn wiring of t and tb (9 to 10 fF each) lengthened the gap. On the six-bit pair the same kick was half hidden, because the code's own step was twice as large and of the opposite sign (+43.9 ps of kick against -8.1 ps of step at tt).
+
+   A weak first inverter and a second one four times wider shortened the gap but left 0.0373 UI at tt (cells of commit ec750a0), because a branch node follows its switch gates as a source follower does, so a switch on tb starts to let go as soon as tb leaves the rail. Each bit now drives its pmos switches from a cross-coupled nor2 pair and its nmos switches from a cross-coupled nand2 pair, whose outputs are never both off, so no branch node floats at a code step. Minimum gates held bits 0 to 5 on vbn about 1.2 ns after bit 6 arrived (0.0237 UI at slow on a scratch deck), so tb is a strong balanced inverter and the gates' series pull-ups are 0.84 um (1.26 um on bit 5 and 1.68 um on bit 6). A trim port's metal4 spine also ran 1.15 um beside vbn_a's spine and kicked vbn by about 1 mV at every step, so bias-line spines now keep 5 um from every other spine. The shift is 0.0035, 0.0081 and 0.0109 UI at tt, slow and fast, and coarse_step_shift 0.0283, 0.0213 and 0.0257 UI (bench trim_step_burst on the cells of commit 4a0855c). The drives add 196 static fingers to the pair (736 in all) and one lane deck at slow took 360 CPU s against 342 s before.
+
+Logic's coarse equivalent differs from A's own ratio
+   trim_step_burst moved the trims back after a coarse step by A's transistor ratio of the two steps, rounded. The logic rounds counts of the replica instead, and at fast it stores 3 codes (24 counts per coarse step over 8 per trim step) where A's ratio gives 2, because the trim step at A's code 42 is 0.242 % and at the replica's code 43 0.192 %. The bench now fits the oscillators at its corner, calibrates on the logic and applies the equivalent that the logic stores, and prints A's own ratio beside it (design review R46).
+
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
 
@@ -553,6 +561,14 @@ Restart bench counted tracking copies as clock edges
 
 Current search between rings that pull each other
    At fast_hot_low the search for the current that runs A at 625 MHz failed on two currents 0.3 % apart. With both rings running, A and B pull each other by about 0.2 % with the phase they start at, so two decks 1e-15 uA apart gave 622.62 and 624.16 MHz. With B stopped both gave 627.079 MHz. The search now measures A alone in full-rate mode and fits the exponent through the two currents farthest apart, never closer than a ratio of 1.1.
+
+Added devices moved every later mismatch draw
+   ngspice draws a sample's threshold offsets device by device in the order of the netlist, so a residual gate load placed inside the pair would have shifted the draw of every device after it and run another sample than the one the drift bench picked. The residual's gate loads are top-level devices at the end of the deck, and each case checks that the two oscillators it leaves alone keep their ratio from the sample search within 0.05 % (at most 0.0154 % seen).
+
+Drift on a mismatch sample moves with supply and temperature
+   Without the allowance load, on the fixed-seed mismatch sample with the largest offset of A from the replica and a residual of 1 % of ring load on A or on the replica, drift_a read 0.375, 0.605 and 0.475 % and drift_b 0.834, 0.821 and 1.829 % at tt, slow and fast (bench drift at commit e1503b2, sample 3 at every corner). In sample 3 B runs 4.29 % above the replica at equal codes when cold (1.89 V, -40 C) and 2.34 % when hot (1.71 V, 85 C) at the fast process, and the loop holds B at the code offset that calibration stored at one extreme. Taking one group's mismatch out at a time on a copy of the extraction (mult set very large on that group, which keeps the order of the draws) put 0.96 % of B's 1.66 % movement at fast on the ring's starving devices, 0.46 % on the bias diodes, 0.21 % on the ring's switching devices and 0.16 % on the input diode. The bias lines of B stay 2.7 mV and -1.0 mV from the replica's at both extremes, while the ring's frequency per mV of vbn falls from 0.494 to 0.281 %/mV from cold to hot at fast, because the starving devices sit near threshold when cold. Over 40 fixed seeds the offset of an oscillator from the replica has a sigma of 1.70 % at fast and 1.44 % at slow when cold, against the plan's 3 % at 3 sigma, and its movement from cold to hot a sigma of 0.66 % at fast.
+
+   No sizing brought the movement down. With the bias diodes' mismatch taken out, sample 3's B still moved 1.19 % at fast. Starving devices and bias diodes three times longer at the same width left trim_up at 9.8 % at slow and put coarse code 0 at 743 MHz at fast, because their channel charge on the virtual rails feeds each edge instead of the starved current, and at the same W/L the ring was no longer starved (768 to 877 MHz over every code at slow). Half the nmos starving width raised the overdrive but also the threshold mismatch, and left the movement's sigma at 0.62 to 0.63 %. A movement of 0.3 % at 3 sigma would need about 40 times the matching area, the ring's switching devices included. The diagnostics are copies of the extraction at commit e1503b2, outside the project. The loop, not the devices, must follow this movement, for example by counting A and B against the replica again during long idle periods. That changes the calibration plan and is not built.
 
 Logic
 -----
