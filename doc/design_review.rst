@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built, R35 to R37 from the first extractions of the drawn pair, and R38 to R42 from a reading of the revised layout plan. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
+The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built, R35 to R37 from the first extractions of the drawn pair, R38 to R42 from a reading of the revised layout plan, and R43 to R49 from a reading of the seven-bit trim and the drift bench and from runs on a clean clone. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
 
 First review
 ------------
@@ -281,8 +281,8 @@ R38 to R42 come from one reader of the specification and the revised layout plan
    * - R39
      - The 11 % span up and the 0.35 % step cannot both hold with six trim bits. On the drawn pair d ln f / d ln I is 0.43 at slow and about 0.6 at fast, so a main that reaches 11 % up at slow gives a lowest step of 0.45 to 0.50 % at fast.
      - Serious
-     - Open. A seventh trim bit, which halves the step at the same span, once the specification is built. trim_down and trim_up stay as they are. On the drawn pair the span up at slow needs a main of 105 codes, and the larger step also moves the clock by 0.0233, 0.0241 and 0.0273 UI at tt, slow and fast when trim_a steps from 31 to 32 inside a burst, after dump diodes and more decoupling took the kick of the step off the bias lines (bench trim_step_burst on the cells of commit 9ade150, doc/attempts/trim_step_shift_1.rst to trim_step_shift_3.rst).
-     - Benches range, trim, drift and trim_step_burst at every corner on the extraction. trim_step and trim_step_shift stand on signoff/pending.
+     - Done. A seventh trim bit, a branch of 5 units below the old least significant 10 units on the same main of 1050 units, so trim code t gives 5 (210 + t) units and the reference trim is 42. trim_step is 0.320, 0.316 and 0.341 % at tt, slow and fast, and trim_down and trim_up keep 9.56, 7.75 and 9.69 % and 15.98, 11.82 and 17.28 % (bench range on the cells of commit 4a0855c). A step of every bit first kicked the bias lines through a gap between each branch's two switches, and the switches are now driven by cross-coupled gates (design notes), which put trim_step_shift at 0.0035, 0.0081 and 0.0109 UI.
+     - Benches range, trim, drift and trim_step_burst at every corner on the extraction.
    * - R40
      - A coarse code raised for the extraction speeds up clock_mux. bias_dac's four outputs are equal, so a code that restores the drawn ring's 18 to 24 % raises ic_mux alike, the full-rate T/4 delay falls to 304 to 328 ps and the select switches 34 to 84 ps early.
      - Serious
@@ -304,3 +304,53 @@ Minor points of the same reading:
 - pair_match holds A and B open together, and rings that share the axis nets can pull towards one frequency. Done: bench pair runs each with the other stopped as well, and pair_match takes the larger difference (tests/test_pair.py). On the first drawn pair the larger was the alone run's at fast (0.038 against 0.032 %), and on the schematic at tt the rings ran 0.12 % apart together and matched alone.
 - Gate poly resistance is not in a capacitance-only extraction. A 12 um finger contacted at one end has about 3.8 kohm and 20 fF, about 38 ps to its far end. Done: fast fingers are at most 8.4 um and contacted at both ends above 4.2 um, the layout script prints the worst finger's distributed gate delay and stops above 5 ps, and the redrawn pair's worst is 4.93 ps in gate stage one's ring input (tests/test_layout.py).
 - r2 joins g2 at the far end of the folded ring from the tracking output, so it belongs with the nets that the pair bench prints. Done: r2_a and r2_b are in bench pair's capacitance table (19.3 and 19.4 fF on the first drawn pair at tt).
+
+Seven-bit trim and drift bench, R43 to R49
+------------------------------------------
+
+R43 to R47 come from one reader of the specification, the revised plan, the bias frame, the calibration logic and its model, who worked the cases by hand. R48 and R49 come from runs on a clean clone of the extracted lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R43
+     - Without the allowance load the drift bench tests no offset: A and the replica come from one extraction at nominal process, a few codes apart, so drift_a only repeats drift_b, while the trim bench's samples sit 12 to 17 six-bit codes from the replica and the plan budgets up to 1 % between the drawn pair and the replica.
+     - Serious
+     - Done in the bench, rows missed. The drift bench draws the trim rows' fixed-seed mismatch samples itself, runs on the one with the largest offset of A from the replica, and adds a residual of 1 % of ring load as nfet gate loads once on A and once on the replica. drift_a is 0.375, 0.605 and 0.475 % and drift_b 0.834, 0.821 and 1.829 % at tt, slow and fast (bench drift at commit e1503b2). The mismatch of the starving mirror moves each oscillator's offset from the replica by up to 2 % at 3 sigma between the extremes, which a stored code offset cannot follow and no sizing of the ring removed (design notes, doc/attempts/drift_b_1.rst to drift_b_3.rst). The loop must count A and B against the replica again after calibration, which the calibration plan does not hold yet.
+     - Bench drift at every corner, both residual cases and both directions. drift_a and drift_b stand on signoff/pending.
+   * - R44
+     - Seven-bit trims overflow seven-bit offsets. An A 9 to 11 % slow at slow calibrates at trim_a 106 to 117, an offset of +64 to +75 that is stored as -64 to -53, so the first loop move clamps trim_a to 0 with no flag.
+     - Serious
+     - Done. offset_a and offset_b are 8 bits (OFFSETS is then full), the band centre has its own field (BAND bits 14 to 8), and the follow, band and end checks take 127 as their limit. trim_limit is set within 6 codes plus the coarse equivalent of either end. A register write in the same cycle as a loop move now wins, because the move used to store an offset one code off (design notes).
+     - Logic bench cases follower_offset_70 (OFFSETS reads +70, A and B within 0.5 % while tracking), trim_r_override and registers (offsets of +117, +127 and -127).
+   * - R45
+     - The logic bench's oscillator model was in six-bit codes, so the case beyond the trim range would land A at code 122, inside the seven-bit span, and calibrate.
+     - Minor
+     - Done. One constant for the reference trim (42) in model/oscillator.py and tb/oscillator_model.sv, the main in seven-bit codes (210), and every oscillator case derived again by tests/cases/logic/derive.py. The case beyond the range now needs code 151, ends at 127 and times out.
+     - Logic bench (calibration_timeout reads 1), and the test that compares the case files with their generator.
+   * - R46
+     - The bench's coarse move-back was not the logic's: the bench rounded A's transistor ratio of the two steps, the logic rounds the replica's counts, and they can differ by a code.
+     - Minor
+     - Done. trim_step_burst fits the oscillators at its corner, calibrates on the logic and applies the equivalent that the logic stores, from the logic's coarse code and trims. At fast the logic stores 3 codes where A's ratio gives 2. coarse_step_shift is 0.0283, 0.0213 and 0.0257 UI at tt, slow and fast (bench trim_step_burst on the cells of commit 4a0855c).
+     - Bench trim_step_burst at every corner (coarse_step_shift, with both equivalents printed).
+   * - R47
+     - trim_step_shift was met on the schematic and missed on the extraction while the run ended SIGNOFF OPEN, and calibration takes 64 windows (0.87 ms) with seven bits, so the drift bench's first stop at a fixed 900 us left less than one sum after it.
+     - Minor
+     - Done. trim_step_shift is met at every corner (0.0035, 0.0081 and 0.0109 UI at tt, slow and fast on the cells of commit 4a0855c) and has left signoff/pending. The logic bench's tracking counts its stops and the drift window from the rise of cal_done and fails when cal_done never rises, and the drift bench's stops follow from it.
+     - Bench trim_step_burst and bench drift at every corner, tests/test_logic.py.
+   * - R48
+     - On a clean clone `make lane` stopped at once, because nothing drew the layout before the lane configuration simulated the pair's extraction.
+     - Serious
+     - Done. Every make target that simulates the pair takes the GDS file as a prerequisite, so a fresh clone draws the layout first.
+     - tests/test_makefile.py runs make's dry run with every file out of date on each such target, in CI.
+   * - R49
+     - At slow_cold the clock of the lane bench sat 34.6 ps from the eye's centre against the 30 ps that clock_centring holds at the locked corners, and osc_restart counted a run without its clock edge that the lane deck did not show.
+     - Minor
+     - Done in part. osc_restart took the stopped ring's tracking copies for clock edges, because at slow_cold a bit's own ck_rec edge comes more than a UI after its data edge. It now counts the edges between the select switches, and finds no bad run at any crossed corner. Its current search measures A alone and fits through points at least a ratio of 1.1 apart. The lane bench joins make crossed at slow_cold (doc/crossed_corners.rst).
+     - make crossed, recorded in doc/crossed_corners.rst.
