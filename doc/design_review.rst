@@ -221,8 +221,8 @@ R27 to R34 come from a reading of the calibrated lane (netlists, the lane deck, 
    * - R33
      - The replica stays schematic while A and B are extracted. The calibration absorbs the static difference, but a ring with more fixed wire capacitance moves differently with supply and temperature, which is the mechanism of drift_a (0.68 and 1.17 % at slow and fast with the 5 % allowance load).
      - Serious
-     - Open. The lane takes the extraction with the replica generated from it (R36), and the drift bench still adds its allowance load to A. drift_a is 0.435, 1.331 and 0.285 % at tt, slow and fast, and drift_b, which carries no allowance, 0.327, 0.351 and 0.204 % (bench drift on the cells of commit 1ecd6d2).
-     - Bench drift at every corner on the extracted pair. drift_a stands on signoff/pending.
+     - Open. The lane takes the extraction with the replica generated from it (R36), and the drift bench has dropped its allowance load for a mismatch sample and a residual of 1 % of ring load on either side (R43). The residual on A adds 0.21 % to drift_a at slow, and the sample's own mismatch moves A and B against the replica by more than the residual does (R43).
+     - Bench drift at every corner on the extracted pair. drift_a and drift_b stand on signoff/pending.
    * - R34
      - The recovered clock's two phases are unequal at fast: the first bit after a data edge is sampled 486 to 511 ps into the bit on ck but 428 to 470 ps on ckb, and the sampling phase spreads 63, 98 and 126 ps peak to peak over a burst at tt, slow and fast. It is inside the 48 ps duty-cycle budget on each side, so no row misses.
      - Minor
