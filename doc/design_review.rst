@@ -352,5 +352,5 @@ R43 to R47 come from one reader of the specification, the revised plan, the bias
    * - R49
      - At slow_cold the clock of the lane bench sat 34.6 ps from the eye's centre against the 30 ps that clock_centring holds at the locked corners, and osc_restart counted a run without its clock edge that the lane deck did not show.
      - Minor
-     - Done in part. osc_restart took the stopped ring's tracking copies for clock edges, because at slow_cold a bit's own ck_rec edge comes more than a UI after its data edge. It now counts the edges between the select switches, and finds no bad run at any crossed corner. Its current search measures A alone and fits through points at least a ratio of 1.1 apart. The lane bench joins make crossed at slow_cold (doc/crossed_corners.rst).
+     - Done in part. osc_restart took the stopped ring's tracking copies for clock edges, because at slow_cold a bit's own ck_rec edge comes more than a UI after its data edge. It now counts the edges between the select switches, and finds no bad run at any crossed corner. Its current search measures A alone and fits through points at least a ratio of 1.1 apart. The lane bench joins make crossed at slow_cold, where it is error-free with setup and hold margins of 0.4563 and 0.3775 UI and windows of at least 195.6 ps, but the clock sits 31.5 ps from the eye's centre, 1.5 ps beyond the 30 ps that clock_centring holds at the locked corners (make crossed on the cells of commit 4a0855c). That stays an open finding of the crossed corners.
      - make crossed, recorded in doc/crossed_corners.rst.
