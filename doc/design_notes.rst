@@ -368,7 +368,7 @@ Logic's coarse equivalent differs from A's own ratio
    trim_step_burst moved the trims back after a coarse step by A's transistor ratio of the two steps, rounded. The logic rounds counts of the replica instead, and at fast it stores 3 codes (24 counts per coarse step over 8 per trim step) where A's ratio gives 2, because the trim step at A's code 42 is 0.242 % and at the replica's code 43 0.192 %. The bench now fits the oscillators at its corner, calibrates on the logic and applies the equivalent that the logic stores, and prints A's own ratio beside it (design review R46).
 
 Clock late at the slow process and cold
-   The lane bench at slow_cold (ss, 1.71 V, -40 C, passives high) is error-free with setup and hold margins of 0.4563 and 0.3775 UI, but the clock sits 31.5 ps late against the eye's centre (make crossed on the cells of commit 4a0855c, 34.6 ps on the six-bit pair). The data path's copies of the pair's gates are nfet gate loads whose charge moves with temperature, while the pair's own wiring does not, and the front end's delay of 1319 ps at that corner moves the data further than the clock. It is a crossed corner outside the locked ones, and it stays an open finding.
+   The lane bench at slow_cold (ss, 1.71 V, -40 C, passives high) is error-free with setup and hold margins of 0.4563 and 0.3775 UI, but the clock sits 31.5 ps late against the eye's centre (make crossed on the cells of commit 4a0855c, 34.6 ps on the six-bit pair). The front end's delay is 1319 ps and data_delay's 978 ps at that corner. The cause of the offset has not been traced. It is a crossed corner outside the locked ones, and it stays an open finding.
 
 Licon columns 5 nm too close
    Contacts in a column were rounded to the grid one at a time, which left some 0.165 um apart (licon.2). The column start is rounded once and the cuts step by exact multiples of their pitch.
