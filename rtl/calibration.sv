@@ -7,6 +7,9 @@ module calibration (
   input  logic        start,
   input  logic        track_enable,
   input  logic        idle_seen,
+  input  logic        idle,
+  input  logic        idle_sampled,
+  input  logic        retrim_request,
 
   input  logic        write_coarse,
   input  logic        write_trim_r,
@@ -38,6 +41,10 @@ module calibration (
   output logic [3:0]  loop_timeout,
   output logic        sequence_timeout,
   output logic        count_timeout,
+  output logic        retrim_due,
+  output logic        retrim_active,
+  output logic        retrim_timeout,
+  output logic        settle_hold,
   output logic [15:0] target,
   output logic [7:0]  offset_a,
   output logic [7:0]  offset_b,
@@ -67,10 +74,11 @@ module calibration (
 
   typedef enum logic [1:0] {LOOP_COARSE, LOOP_TRIM_R, LOOP_TRIM_A, LOOP_TRIM_B} loop_t;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     IDLE, SEARCH, SEARCH_REQUEST, SEARCH_WAIT, CHECK_REQUEST, CHECK_WAIT,
     NEIGHBOUR, NEIGHBOUR_REQUEST, NEIGHBOUR_WAIT, LOOP_END,
-    FINAL_REQUEST, FINAL_WAIT, DIVIDE, FINISH, TRACK_REQUEST, TRACK_WAIT
+    FINAL_REQUEST, FINAL_WAIT, DIVIDE, FINISH, TRACK_REQUEST, TRACK_WAIT,
+    RETRIM_PAUSE, RETRIM_FINISH
   } state_t;
 
   state_t      state;
@@ -87,14 +95,35 @@ module calibration (
   logic        pending;
   logic        pending_up;
   logic [3:0]  waited_sums;
+  logic        calibration_hold_a;
+  logic        calibration_hold_b;
+  logic        retrim;
+  logic        retrim_waiting;
+  logic        retrim_hold_a;
+  logic        retrim_hold_b;
+  logic [6:0]  data_code;
+  logic [10:0] position_reference;
+
+  // A retrim applies its code under test only while idle is high. The first sample
+  // of idle low puts the data code back on the next reference edge, so this path has
+  // one synchroniser flop only. The follower is already released by its hold, so a
+  // late resolution costs no more than a discarded window.
+  wire retrim_apply = idle_seen && idle_sampled;
+  assign settle_hold = (retrim_hold_a || retrim_hold_b) && !retrim_apply;
 
   assign coarse = codes[LOOP_COARSE];
   assign trim_r = codes[LOOP_TRIM_R];
-  assign trim_a = codes[LOOP_TRIM_A];
-  assign trim_b = codes[LOOP_TRIM_B];
+  assign trim_a = retrim_hold_a && !retrim_apply ? data_code : codes[LOOP_TRIM_A];
+  assign trim_b = retrim_hold_b && !retrim_apply ? data_code : codes[LOOP_TRIM_B];
 
-  assign busy = state != IDLE && state != TRACK_REQUEST && state != TRACK_WAIT;
-  assign tracking = state == TRACK_REQUEST || state == TRACK_WAIT;
+  // a retrim's hold follows idle through gates, so a burst releases the follower at once
+  assign hold_a = calibration_hold_a || retrim_hold_a && idle;
+  assign hold_b = calibration_hold_b || retrim_hold_b && idle;
+
+  wire loop_running = state == TRACK_REQUEST || state == TRACK_WAIT;
+  assign busy = state != IDLE && !loop_running && !retrim;
+  assign tracking = loop_running || retrim;
+  assign retrim_active = retrim || retrim_waiting;
   assign measure_long = state != SEARCH_REQUEST;
   assign measure_request = measure_ready && (state == SEARCH_REQUEST || state == CHECK_REQUEST ||
       state == NEIGHBOUR_REQUEST || state == FINAL_REQUEST || state == TRACK_REQUEST);
@@ -188,10 +217,18 @@ module calibration (
     return value <= margin || value >= CODE_TOP - margin;
   endfunction
 
-  // a code written through the register port wins over a loop move in the same cycle
-  wire code_written = write_coarse || write_trim_r || write_trim_a || write_trim_b;
+  // A code written through the register port wins over a loop move in the same cycle.
+  // Writes are refused during calibration and while a retrim waits or runs.
+  wire code_taken = !busy && !retrim_active;
+  wire code_written = code_taken && (write_coarse || write_trim_r || write_trim_a || write_trim_b);
 
-  wire coarse_step_due = tracking && pending && idle_seen && !code_written &&
+  // replica position in trim codes, where a coarse step with its move-back changes nothing
+  wire [10:0] position = {4'd0, trim_r} + {7'd0, coarse_equivalent} * {4'd0, coarse};
+  wire [10:0] position_moved = position > position_reference ? position - position_reference
+                                                             : position_reference - position;
+
+  // a pending coarse step waits while a retrim runs
+  wire coarse_step_due = loop_running && pending && idle_seen && !code_written &&
                          !(state == TRACK_WAIT && measure_done);
   wire coarse_at_end = pending_up ? coarse == 7'd127 : coarse == 7'd0;
 
@@ -201,8 +238,16 @@ module calibration (
       loop <= LOOP_COARSE;
       codes <= {REPLICA_START, REPLICA_START, REPLICA_START, COARSE_RESET};
       sel <= 2'd3;
-      hold_a <= 1'b0;
-      hold_b <= 1'b0;
+      calibration_hold_a <= 1'b0;
+      calibration_hold_b <= 1'b0;
+      retrim <= 1'b0;
+      retrim_waiting <= 1'b0;
+      retrim_hold_a <= 1'b0;
+      retrim_hold_b <= 1'b0;
+      data_code <= 7'd0;
+      position_reference <= 11'd0;
+      retrim_due <= 1'b0;
+      retrim_timeout <= 1'b0;
       bit_index <= 3'd0;
       decisions <= 5'd0;
       first_code <= 7'd0;
@@ -313,8 +358,12 @@ module calibration (
                 LOOP_TRIM_A: step_trim_a <= pair_step_byte;
                 default:     step_trim_b <= pair_step_byte;
               endcase
-              if (kept_error > tolerance || !straddle && !fallback)
-                loop_timeout[loop] <= 1'b1;
+              if (kept_error > tolerance || !straddle && !fallback) begin
+                if (retrim)
+                  retrim_timeout <= 1'b1;
+                else
+                  loop_timeout[loop] <= 1'b1;
+              end
               state <= LOOP_END;
             end
           end
@@ -324,17 +373,30 @@ module calibration (
         LOOP_END: begin
           codes[loop] <= best_code;
           decisions <= 5'd0;
-          if (loop == LOOP_TRIM_B) begin
+          if (retrim) begin
+            if (loop == LOOP_TRIM_A) begin
+              loop <= LOOP_TRIM_B;
+              sel <= 2'd2;
+              retrim_hold_a <= 1'b0;
+              retrim_hold_b <= 1'b1;
+              data_code <= codes[LOOP_TRIM_B];
+              state <= CHECK_REQUEST;
+            end else begin
+              sel <= 2'd0;
+              retrim_hold_b <= 1'b0;
+              state <= RETRIM_FINISH;
+            end
+          end else if (loop == LOOP_TRIM_B) begin
             sel <= 2'd0;
-            hold_b <= 1'b0;
+            calibration_hold_b <= 1'b0;
             state <= FINAL_REQUEST;
           end else begin
             loop <= next_loop;
             codes[next_loop] <= 7'd0;
             bit_index <= 3'd6;
             sel <= loop == LOOP_TRIM_R ? 2'd1 : loop == LOOP_TRIM_A ? 2'd2 : 2'd0;
-            hold_a <= loop == LOOP_TRIM_R;
-            hold_b <= loop == LOOP_TRIM_A;
+            calibration_hold_a <= loop == LOOP_TRIM_R;
+            calibration_hold_b <= loop == LOOP_TRIM_A;
             state <= SEARCH;
           end
         end
@@ -374,6 +436,7 @@ module calibration (
           offset_b <= offset_of(trim_b, trim_r);
           band_centre <= trim_r;
           trim_limit <= near_end(trim_a, limit_margin) || near_end(trim_b, limit_margin);
+          position_reference <= position;
           cal_done <= loop_timeout == 4'd0;
           cal_timeout <= loop_timeout != 4'd0;
           state <= IDLE;
@@ -422,8 +485,60 @@ module calibration (
           end
         end
 
+        // retrim of A and B: wait for a quiet line, then the four-window stage of each
+        RETRIM_PAUSE: begin
+          if (idle_seen) begin
+            loop <= LOOP_TRIM_A;
+            decisions <= 5'd0;
+            sel <= 2'd1;
+            retrim_hold_a <= 1'b1;
+            data_code <= codes[LOOP_TRIM_A];
+            state <= CHECK_REQUEST;
+          end
+        end
+
+        // A coarse code at an end keeps trim_limit set.
+        RETRIM_FINISH: begin
+          offset_a <= offset_of(trim_a, trim_r);
+          offset_b <= offset_of(trim_b, trim_r);
+          trim_limit <= near_end(trim_a, limit_margin) || near_end(trim_b, limit_margin) ||
+                        coarse == 7'd0 || coarse == CODE_TOP;
+          position_reference <= position;
+          retrim_due <= 1'b0;
+          retrim <= 1'b0;
+          state <= TRACK_REQUEST;
+        end
+
         default: state <= IDLE;
       endcase
+
+      // retrim due once the replica has moved a band's width from the last trim of A and B
+      if (cal_done && !retrim && position_moved >= {4'd0, BAND})
+        retrim_due <= 1'b1;
+
+      // take a retrim request while the loop tracks, after the sum in progress
+      if (retrim_request && loop_running && track_enable && !retrim_active)
+        retrim_waiting <= 1'b1;
+      if (retrim_waiting && state == TRACK_WAIT && measure_done) begin
+        retrim_waiting <= 1'b0;
+        retrim <= 1'b1;
+        state <= RETRIM_PAUSE;
+      end
+
+      // tracking switched off: abandon the retrim and put the data codes back
+      if (retrim_active && !track_enable) begin
+        retrim <= 1'b0;
+        retrim_waiting <= 1'b0;
+        retrim_hold_a <= 1'b0;
+        retrim_hold_b <= 1'b0;
+        if (retrim_hold_a)
+          codes[LOOP_TRIM_A] <= data_code;
+        if (retrim_hold_b)
+          codes[LOOP_TRIM_B] <= data_code;
+        sel <= 2'd3;
+        pending <= 1'b0;
+        state <= IDLE;
+      end
 
       // coarse step once idle has been seen
       if (coarse_step_due) begin
@@ -441,8 +556,8 @@ module calibration (
         end
       end
 
-      // code overrides from the register port, outside calibration
-      if (!busy) begin
+      // code overrides from the register port, outside calibration and retrim
+      if (code_taken) begin
         if (write_coarse)
           codes[LOOP_COARSE] <= write_value;
         if (write_trim_r) begin
@@ -469,8 +584,14 @@ module calibration (
         bit_index <= 3'd6;
         decisions <= 5'd0;
         sel <= 2'd0;
-        hold_a <= 1'b0;
-        hold_b <= 1'b0;
+        calibration_hold_a <= 1'b0;
+        calibration_hold_b <= 1'b0;
+        retrim <= 1'b0;
+        retrim_waiting <= 1'b0;
+        retrim_hold_a <= 1'b0;
+        retrim_hold_b <= 1'b0;
+        retrim_due <= 1'b0;
+        retrim_timeout <= 1'b0;
         pending <= 1'b0;
         waited_sums <= 4'd0;
         cal_done <= 1'b0;
@@ -483,8 +604,8 @@ module calibration (
       end else if (busy && &watchdog) begin
         state <= IDLE;
         sel <= 2'd3;
-        hold_a <= 1'b0;
-        hold_b <= 1'b0;
+        calibration_hold_a <= 1'b0;
+        calibration_hold_b <= 1'b0;
         cal_timeout <= 1'b1;
         sequence_timeout <= 1'b1;
       end

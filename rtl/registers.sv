@@ -17,6 +17,7 @@ module registers (
   output logic        write_trim_r,
   output logic        write_trim_a,
   output logic        write_trim_b,
+  output logic        retrim_request,
 
   input  logic        busy,
   input  logic        tracking,
@@ -27,6 +28,9 @@ module registers (
   input  logic [3:0]  loop_timeout,
   input  logic        sequence_timeout,
   input  logic        count_timeout,
+  input  logic        retrim_due,
+  input  logic        retrim_active,
+  input  logic        retrim_timeout,
   input  logic [6:0]  coarse,
   input  logic [6:0]  trim_r,
   input  logic [6:0]  trim_a,
@@ -68,6 +72,7 @@ module registers (
   wire control_write = reg_write && reg_addr == CONTROL;
 
   assign start = control_write && reg_wdata[1];
+  assign retrim_request = control_write && reg_wdata[4];
   assign write_coarse = reg_write && reg_addr == COARSE;
   assign write_trim_r = reg_write && reg_addr == TRIM_R;
   assign write_trim_a = reg_write && reg_addr == TRIM_A;
@@ -103,8 +108,9 @@ module registers (
       reg_rdata <= 16'd0;
     end else begin
       case (reg_addr)
-        CONTROL:       reg_rdata <= {12'd0, 1'b0, track_enable, busy, half};
-        STATUS:        reg_rdata <= {3'd0, prbs_locked, count_timeout, sequence_timeout, loop_timeout, tracking, busy,
+        CONTROL:       reg_rdata <= {11'd0, retrim_active, 1'b0, track_enable, busy, half};
+        STATUS:        reg_rdata <= {retrim_timeout, retrim_active, retrim_due, prbs_locked, count_timeout,
+                                     sequence_timeout, loop_timeout, tracking, busy,
                                      track_wait, trim_limit, cal_timeout, cal_done};
         COARSE:        reg_rdata <= {9'd0, coarse};
         TRIM_R:        reg_rdata <= {9'd0, trim_r};

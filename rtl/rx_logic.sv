@@ -41,6 +41,7 @@ module rx_logic (
   logic        write_trim_r;
   logic        write_trim_a;
   logic        write_trim_b;
+  logic        retrim_request;
 
   logic        measure_ready;
   logic        measure_request;
@@ -52,6 +53,10 @@ module rx_logic (
 
   logic        busy;
   logic        tracking;
+  logic        retrim_due;
+  logic        retrim_active;
+  logic        retrim_timeout;
+  logic        settle_hold;
   logic [3:0]  loop_timeout;
   logic        sequence_timeout;
   logic        count_timeout;
@@ -105,15 +110,18 @@ module rx_logic (
       codes_last <= codes_now;
   end
 
-  wire code_changed = codes_now != codes_last;
+  // A retrim's hold follows idle without a register, so it can change between edges.
+  // settle_hold keeps the counter from settling until idle is seen again, and so throws
+  // away a window that such a change split.
+  wire code_changed = codes_now != codes_last || settle_hold;
 
   registers register_port (
     .refclk, .reset_n(ref_reset_n),
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .half, .track_enable, .start, .prbs_clear_toggle,
-    .write_coarse, .write_trim_r, .write_trim_a, .write_trim_b,
+    .write_coarse, .write_trim_r, .write_trim_a, .write_trim_b, .retrim_request,
     .busy, .tracking, .cal_done, .cal_timeout, .trim_limit, .track_wait,
-    .loop_timeout, .sequence_timeout, .count_timeout,
+    .loop_timeout, .sequence_timeout, .count_timeout, .retrim_due, .retrim_active, .retrim_timeout,
     .coarse(code), .trim_r, .trim_a, .trim_b,
     .measure_done, .measure_long(measure_long_result), .measure_count,
     .target, .offset_a, .offset_b, .band_centre, .coarse_equivalent,
@@ -131,7 +139,7 @@ module rx_logic (
 
   calibration sequencer (
     .refclk, .reset_n(ref_reset_n),
-    .start, .track_enable, .idle_seen,
+    .start, .track_enable, .idle_seen, .idle, .idle_sampled(idle_sync[0]), .retrim_request,
     .write_coarse, .write_trim_r, .write_trim_a, .write_trim_b,
     .write_value(reg_wdata[6:0]),
     .measure_ready, .measure_request, .measure_long, .measure_done, .measure_count,
@@ -139,6 +147,7 @@ module rx_logic (
     .sel, .hold_a, .hold_b, .coarse(code), .trim_r, .trim_a, .trim_b,
     .busy, .tracking, .cal_done, .cal_timeout, .trim_limit, .track_wait,
     .loop_timeout, .sequence_timeout, .count_timeout,
+    .retrim_due, .retrim_active, .retrim_timeout, .settle_hold,
     .target, .offset_a, .offset_b, .band_centre, .coarse_equivalent,
     .step_coarse, .step_trim_r, .step_trim_a, .step_trim_b
   );

@@ -17,11 +17,11 @@ END_SET = ("t0_end_ns", "k_end_ns", "beta_end", "m_end")
 REQUIRED = tuple(f"{oscillator}_{name}" for oscillator in OSCILLATORS for name in START_SET)
 PARAMETERS = frozenset(REQUIRED + tuple(
     f"{oscillator}_{name}" for oscillator in OSCILLATORS
-    for name in END_SET + ("drift_pct", "stuck")) + ("drift_start_us", "drift_stop_us"))
+    for name in END_SET + ("drift_pct", "stuck")) + ("drift_start_us", "drift_stop_us", "retrim_delay_us"))
 
 # every line that a bench run may print, by its first word
 KNOWN_LINES = ("bench", "trace", "result", "status", "frequency", "check", "case", "stop", "note",
-               "offset", "alignment", "sum", "reset", "step")
+               "offset", "alignment", "sum", "reset", "step", "retrim")
 
 # A calibration takes about 870 us and the logic gives up at 3355 us, so this
 # bound is reached only when the logic hangs.
@@ -234,7 +234,8 @@ def parse_case(lines):
 def parse_stops(lines, stops_us):
     """One dict of codes and flags for each stop asked for.
 
-    time_us counts from the rise of cal_done and sim_us from reset.
+    time_us counts from the rise of cal_done and sim_us from reset. A stop that
+    falls inside a retrim is taken when the retrim ends, retrim_wait_us later.
     """
     found = lines_of(lines, "stop")
     if len(found) != len(stops_us):
@@ -247,7 +248,11 @@ def parse_stops(lines, stops_us):
             stop[name] = integer(values, name, line)
         for name in ("track_wait", "trim_limit"):
             stop[name] = bool(integer(values, name, line))
-        if abs(stop["time_us"] - wanted) > 0.01:
+        stop["retrims"] = integer(values, "retrims", line)
+        stop["retrim_wait_us"] = number(values, "retrim_wait_us", line)
+        if stop["retrims"] < 0 or stop["retrim_wait_us"] < 0:
+            raise LogicError(f"negative retrim count or wait in {line!r}")
+        if abs(stop["time_us"] - stop["retrim_wait_us"] - wanted) > 0.01:
             raise LogicError(f"stop asked for {wanted} us after cal_done came at {stop['time_us']} us")
         stops.append(stop)
     return stops
@@ -285,7 +290,9 @@ def track(params, folder, stops_us):
     """Calibrate on the start set, track while the model drifts, and return the codes at each stop.
 
     The stops, drift_start_us and drift_stop_us count from the rise of
-    cal_done, and the model holds its start set until then.
+    cal_done, and the model holds its start set until then. With
+    retrim_delay_us above 0 the bench answers each retrim_due as the MAC would,
+    and each stop gives the retrims so far and how long it waited for one.
     """
     folder = Path(folder).resolve()
     stops_us = [float(stop) for stop in stops_us]

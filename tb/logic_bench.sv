@@ -41,6 +41,11 @@ module logic_bench;
   localparam logic [15:0] START = 16'h0002;
   localparam logic [15:0] TRACK = 16'h0004;
   localparam logic [15:0] PRBS_CLEAR = 16'h0008;
+  localparam logic [15:0] RETRIM = 16'h0010;
+
+  localparam int RETRIM_DUE_BIT = 13;
+  localparam int RETRIM_ACTIVE_BIT = 14;
+  localparam int RETRIM_TIMEOUT_BIT = 15;
 
   logic        refclk;
   logic        rst_n;
@@ -334,6 +339,8 @@ module logic_bench;
 
   real stops_us [$];
   real worst_ab_pct;
+  real worst_a_pct;
+  real worst_b_pct;
   real worst_rep_pct;
   int  sums_checked;
   int  band_violations;
@@ -365,10 +372,11 @@ module logic_bench;
           $display("sum time_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d count=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
                    now_us(), code, trim_r, trim_a, trim_b, dut.counter.count,
                    error_pct(0), error_pct(1), error_pct(2));
-        if (magnitude(error_pct(1)) > worst_ab_pct)
-          worst_ab_pct = magnitude(error_pct(1));
-        if (magnitude(error_pct(2)) > worst_ab_pct)
-          worst_ab_pct = magnitude(error_pct(2));
+        if (magnitude(error_pct(1)) > worst_a_pct)
+          worst_a_pct = magnitude(error_pct(1));
+        if (magnitude(error_pct(2)) > worst_b_pct)
+          worst_b_pct = magnitude(error_pct(2));
+        worst_ab_pct = worst_a_pct > worst_b_pct ? worst_a_pct : worst_b_pct;
         if (magnitude(error_pct(0)) > worst_rep_pct)
           worst_rep_pct = magnitude(error_pct(0));
       end
@@ -475,10 +483,174 @@ module logic_bench;
       #(cal_done_ns + delay_us * 1000.0 - $realtime);
   endtask
 
+  // MAC emulation: each retrim_due is answered with a quiet window and a retrim request
+
+  int  retrims;
+  int  retrims_due;
+  int  retrim_offset_errors;
+  real retrim_longest_us;
+  bit  mac_on;
+
+  initial begin
+    retrims = 0;
+    retrims_due = 0;
+    retrim_offset_errors = 0;
+    retrim_longest_us = 0.0;
+    mac_on = 1'b0;
+  end
+
+  // A stop that falls inside a retrim is taken when the retrim ends.
   task automatic report_stop();
-    $display("stop time_us=%.3f sim_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d track_wait=%0d trim_limit=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f",
+    real asked_ns;
+    int  counted;
+    asked_ns = $realtime;
+    counted = retrims;
+    if (dut.sequencer.retrim_active) begin
+      while (dut.sequencer.retrim_active)
+        @(posedge refclk);
+
+      // the MAC counts the retrim once it reads STATUS
+      while (mac_on && retrims == counted)
+        @(posedge refclk);
+    end
+    $display("stop time_us=%.3f sim_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d track_wait=%0d trim_limit=%0d rep_pct=%.4f a_pct=%.4f b_pct=%.4f retrims=%0d retrim_wait_us=%.3f",
              since_cal_done_us(), now_us(), code, trim_r, trim_a, trim_b, track_wait, trim_limit,
-             error_pct(0), error_pct(1), error_pct(2));
+             error_pct(0), error_pct(1), error_pct(2), retrims, ($realtime - asked_ns) / 1000.0);
+  endtask
+
+  task automatic print_retrim(input string kind, input real duration_us);
+    logic [15:0] value;
+    reg_read_word(OFFSETS, value);
+    $display("retrim event=%s time_us=%.3f duration_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d offset_a=%0d offset_b=%0d a_pct=%.4f b_pct=%.4f",
+             kind, since_cal_done_us(), duration_us, code, trim_r, trim_a, trim_b,
+             $signed(value[7:0]), $signed(value[15:8]), error_pct(1), error_pct(2));
+    if ($signed(value[7:0]) != trim_a - trim_r || $signed(value[15:8]) != trim_b - trim_r)
+      retrim_offset_errors = retrim_offset_errors + 1;
+  endtask
+
+  task automatic mac_retrims(input real delay_us, input bit burst);
+    logic [15:0] value;
+    logic case_idle;
+    real  started_ns;
+    forever begin
+      // poll STATUS for retrim_due
+      do begin
+        #(1000.0);
+        reg_read_word(STATUS, value);
+      end while (!value[RETRIM_DUE_BIT]);
+      retrims_due = retrims_due + 1;
+
+      // quiet window after the MAC's delay, then the request
+      #(delay_us * 1000.0);
+      @(posedge refclk);
+      #(REFERENCE_NS / 4.0);
+      case_idle = idle;
+      idle = 1'b1;
+      print_retrim("start", 0.0);
+      reg_write_word(CONTROL, mode_bit | TRACK | RETRIM);
+      started_ns = $realtime;
+      if (burst && retrims == 0)
+        burst_in_retrim();
+
+      // idle stays high until STATUS shows the retrim over
+      do begin
+        #(100.0);
+        reg_read_word(STATUS, value);
+      end while (value[RETRIM_ACTIVE_BIT]);
+      retrims = retrims + 1;
+      if (($realtime - started_ns) / 1000.0 > retrim_longest_us)
+        retrim_longest_us = ($realtime - started_ns) / 1000.0;
+      print_retrim("end", ($realtime - started_ns) / 1000.0);
+      idle = case_idle;
+    end
+  endtask
+
+  // a burst while A is held open in a retrim
+
+  real hold_a_fall_ns;
+  real trim_a_change_ns;
+
+  initial begin
+    hold_a_fall_ns = -1.0;
+    trim_a_change_ns = -1.0;
+  end
+
+  always @(negedge hold_a)
+    hold_a_fall_ns = $realtime;
+
+  always @(trim_a)
+    trim_a_change_ns = $realtime;
+
+  task automatic burst_in_retrim();
+    int   data;
+    int   trial;
+    int   used;
+    int   written;
+    int   offset_before;
+    real  burst_us;
+    real  fall_ns;
+    real  edge_ns;
+    real  rise_ns;
+    real  interrupted_ns;
+    logic [15:0] value;
+    burst_us = plusarg_real("retrim_burst_us", 1.6);
+
+    // a neighbour window of A, a thousand cycles in
+    while (!(dut.sequencer.retrim_hold_a && dut.sequencer.state == dut.sequencer.NEIGHBOUR_WAIT &&
+             dut.counter.gate))
+      @(posedge refclk);
+    repeat (1000) @(posedge refclk);
+    data = dut.sequencer.data_code;
+    trial = trim_a;
+    interrupted_ns = gate_rise_ns;
+    check(hold_a === 1'b1 && sel == 2'd1 && trial != data,
+          $sformatf("A held open at trial code %0d against data code %0d before the burst", trial, data));
+
+    // idle falls between reference edges
+    #(REFERENCE_NS / 4.0);
+    idle = 1'b0;
+    fall_ns = $realtime;
+    #(0.005);
+    check(hold_a === 1'b0 && hold_a_fall_ns >= fall_ns && hold_a_fall_ns - fall_ns <= 0.005,
+          $sformatf("hold_a falls %.3f ps after idle, before any reference edge", (hold_a_fall_ns - fall_ns) * 1000.0));
+    @(posedge refclk);
+    edge_ns = $realtime;
+    #(1.0);
+    check(trim_a == data && trim_a_change_ns >= edge_ns && trim_a_change_ns - edge_ns <= 0.005,
+          $sformatf("trim_a back to data code %0d on the next reference edge, %0d at %.3f ns after it",
+                    data, trim_a, trim_a_change_ns - edge_ns));
+
+    // the burst, then idle high again
+    #(burst_us * 1000.0);
+    @(posedge refclk);
+    #(REFERENCE_NS / 4.0);
+    check(trim_a == data && hold_a === 1'b0, $sformatf("A released at data code %0d through the burst", trim_a));
+    idle = 1'b1;
+    rise_ns = $realtime;
+
+    // the stage resumes on a fresh window at the code under test
+    while (!(dut.counter.done && dut.counter.long_held))
+      @(posedge refclk);
+    used = gate_rise_ns == interrupted_ns;
+    check(used == 0 && gate_rise_ns - rise_ns >= 64.0 * REFERENCE_NS,
+          $sformatf("next count from a window opened %.1f reference cycles after idle rose, interrupted window %s",
+                    (gate_rise_ns - rise_ns) / REFERENCE_NS, used ? "used" : "thrown away"));
+    check(dut.sequencer.retrim_hold_a && trim_a == trial,
+          $sformatf("A counted again at trial code %0d (trim_a %0d)", trial, trim_a));
+
+    // a code write is refused while the retrim runs
+    while (!dut.sequencer.retrim_hold_b)
+      @(posedge refclk);
+    offset_before = $signed(dut.sequencer.offset_a);
+    data = trim_a;
+    written = data < 64 ? data + 5 : data - 5;
+    reg_write_word(TRIM_A, written);
+    repeat (2) @(posedge refclk);
+    check(trim_a == data && $signed(dut.sequencer.offset_a) == offset_before,
+          $sformatf("TRIM_A write of %0d refused during the retrim, trim_a %0d, offset_a %0d", written, trim_a,
+                    $signed(dut.sequencer.offset_a)));
+    reg_read_word(CONTROL, value);
+    check(value[4] === 1'b1, $sformatf("CONTROL bit 4 reads %0d while the retrim runs", value[4]));
   endtask
 
   // write one code through the register port and return the codes just before it lands
@@ -564,6 +736,8 @@ module logic_bench;
     if (!$value$plusargs("traffic=%s", traffic_kind))
       traffic_kind = "none";
     worst_ab_pct = 0.0;
+    worst_a_pct = 0.0;
+    worst_b_pct = 0.0;
     worst_rep_pct = 0.0;
     sums_checked = 0;
     band_violations = 0;
@@ -600,7 +774,12 @@ module logic_bench;
     watch_loop = 1'b1;
 
     shift = int'(plusarg_real("override_trim_r_shift", 0.0));
+    mac_on = plusarg_real("retrim_delay_us", 0.0) > 0.0;
+    if (mac_on && (traffic_kind != "none" || shift != 0 || plusarg_real("toggle_tracking", 0.0) != 0.0))
+      $fatal(1, "the MAC emulation shares idle and the register port, so it runs without traffic or writes");
     fork
+      if (mac_on)
+        mac_retrims(plusarg_real("retrim_delay_us", 0.0), plusarg_real("retrim_burst", 0.0) != 0.0);
       if (traffic_kind == "min_gap")
         traffic(cal_done_ns / 1000.0 + until_us, mode_bit == HALF);
       else if (traffic_kind != "none")
@@ -665,13 +844,22 @@ module logic_bench;
       check(coarse_steps <= int'(minimum), $sformatf("%0d coarse steps, at most %0d", coarse_steps, int'(minimum)));
     expect_flag("track_wait", track_wait);
     expect_flag("end_trim_limit", trim_limit);
+    expect_flag("retrim_timeout", dut.sequencer.retrim_timeout);
+    minimum = plusarg_real("min_retrims", -1.0);
+    if (minimum >= 0.0) begin
+      check(retrims_due >= 1 && retrims >= int'(minimum),
+            $sformatf("retrim_due seen %0d times, %0d retrims, at least %0d", retrims_due, retrims, int'(minimum)));
+      check(retrim_offset_errors == 0,
+            $sformatf("OFFSETS differ from the codes at %0d retrim starts and ends", retrim_offset_errors));
+    end
     check_monitors();
     latest = "none";
     if (traffic_on && coarse_steps > 0)
       latest = $sformatf("%.1f", latest_step_bits);
-    finish_case($sformatf("worst_ab_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d coarse_steps_idle_low=%0d latest_step_bits=%s trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d",
-                          worst_ab_pct, worst_rep_pct, coarse_steps, coarse_steps_idle_low, latest,
-                          trim_steps, sums_checked, track_wait, start_coarse, code));
+    finish_case($sformatf("worst_ab_pct=%.4f worst_a_pct=%.4f worst_b_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d coarse_steps_idle_low=%0d latest_step_bits=%s trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d retrims=%0d retrim_longest_us=%.1f",
+                          worst_ab_pct, worst_a_pct, worst_b_pct, worst_rep_pct, coarse_steps, coarse_steps_idle_low,
+                          latest, trim_steps, sums_checked, track_wait, start_coarse, code, retrims,
+                          retrim_longest_us));
   endtask
 
   // received words, earliest bit first
@@ -1284,6 +1472,7 @@ module logic_bench;
   endtask
 
   task automatic run_registers();
+    logic [15:0] value;
     reset_dut();
     expect_register(CONTROL, 16'h0005, "CONTROL after reset");
     expect_register(STATUS, 16'h0000, "STATUS after reset");
@@ -1296,6 +1485,16 @@ module logic_bench;
     check(code == 7'd64 && trim_r == 7'd42 && trim_a == 7'd42 && trim_b == 7'd42,
           $sformatf("codes after reset %0d %0d %0d %0d", code, trim_r, trim_a, trim_b));
     check(sel == 2'd3, $sformatf("count divider stopped after reset, sel %0d", sel));
+    reg_read_word(STATUS, value);
+    check(value[15:13] == 3'b000, $sformatf("retrim bits of STATUS after reset %b", value[15:13]));
+
+    // a retrim request with no calibration behind it is ignored
+    reg_write_word(CONTROL, HALF | TRACK | RETRIM);
+    repeat (4) @(posedge refclk);
+    expect_register(CONTROL, 16'h0005, "CONTROL after a retrim request while not tracking");
+    expect_register(STATUS, 16'h0000, "STATUS after a retrim request while not tracking");
+    check(hold_a === 1'b0 && hold_b === 1'b0 && sel == 2'd3,
+          $sformatf("no follower held and the divider stopped, sel %0d", sel));
 
     // trim_r moves the band centre and the offsets, and leaves trim_a and trim_b
     reg_write_word(COARSE, 16'd100);

@@ -29,11 +29,12 @@ def fixed_clock(offset_pct):
 # parameters and case files
 
 def test_plusargs_known_answer():
-    arguments = logic.plusargs(dict(NOMINAL, a_stuck=1, drift_start_us=600))
+    arguments = logic.plusargs(dict(NOMINAL, a_stuck=1, drift_start_us=600, retrim_delay_us=50))
     assert "+rep_t0_ns=0.61" in arguments
     assert "+a_stuck=1" in arguments
     assert "+drift_start_us=600" in arguments
-    assert len(arguments) == len(NOMINAL) + 2
+    assert "+retrim_delay_us=50" in arguments
+    assert len(arguments) == len(NOMINAL) + 3
 
 
 @pytest.mark.parametrize("change", [
@@ -84,12 +85,14 @@ CASE = "case try PASS checks=6 failed=0 timeout_flagged=0 a_pct=0.0030"
 
 
 STEP = "step time_us=1409.7344 coarse=55 idle=0 after_idle_ns=25.60 into_burst_bits=9.88"
+RETRIM = ("retrim event=end time_us=3070.542 duration_us=285.140 coarse=54 trim_r=48 trim_a=109 trim_b=38 "
+          "offset_a=61 offset_b=-10 a_pct=-0.1468 b_pct=-0.0544")
 
 
 def test_check_lines_keeps_bench_lines():
-    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", STEP,
+    lines = ["bench case x", RESULT, "", "tb/logic_bench.sv:1: $finish called at 1 (1fs)", STEP, RETRIM,
              "bench end"]
-    assert logic.check_lines(lines) == ["bench case x", RESULT, STEP, "bench end"]
+    assert logic.check_lines(lines) == ["bench case x", RESULT, STEP, RETRIM, "bench end"]
 
 
 @pytest.mark.parametrize("lines", [
@@ -151,18 +154,46 @@ def test_parse_case_known_answer_and_consistency():
         logic.parse_case([CASE.replace("PASS", "MAYBE")])
 
 
+STOP = ("stop time_us=70.000 sim_us=943.120 coarse=54 trim_r=42 trim_a=112 trim_b=12 track_wait=0 "
+        "trim_limit=1 rep_pct=-0.05 a_pct=0.00 b_pct=-0.09 retrims=0 retrim_wait_us=0.000")
+
+
 def test_parse_stops_checks_count_and_times():
-    line = ("stop time_us=70.000 sim_us=943.120 coarse=54 trim_r=42 trim_a=112 trim_b=12 track_wait=0 "
-            "trim_limit=1 rep_pct=-0.05 a_pct=0.00 b_pct=-0.09")
+    line = STOP
     stops = logic.parse_stops([line], [70.0])
     assert stops == [{"time_us": 70.0, "sim_us": 943.12, "coarse": 54, "trim_r": 42, "trim_a": 112,
-                      "trim_b": 12, "track_wait": False, "trim_limit": True}]
+                      "trim_b": 12, "track_wait": False, "trim_limit": True, "retrims": 0,
+                      "retrim_wait_us": 0.0}]
     with pytest.raises(logic.LogicError):
         logic.parse_stops([line], [70.0, 100.0])
     with pytest.raises(logic.LogicError):
         logic.parse_stops([line], [943.12])
     with pytest.raises(logic.LogicError):
         logic.parse_stops([line.replace(" sim_us=943.120", "")], [70.0])
+
+
+def test_parse_stops_takes_a_stop_late_by_its_retrim_wait():
+    line = STOP.replace("time_us=70.000", "time_us=92.500").replace("retrims=0 retrim_wait_us=0.000",
+                                                                    "retrims=3 retrim_wait_us=22.500")
+    stop = logic.parse_stops([line], [70.0])[0]
+    assert (stop["time_us"], stop["retrims"], stop["retrim_wait_us"]) == (92.5, 3, 22.5)
+    # a wait that does not account for the late stop, or a wait the wrong way
+    with pytest.raises(logic.LogicError):
+        logic.parse_stops([line.replace("retrim_wait_us=22.500", "retrim_wait_us=11.250")], [70.0])
+    with pytest.raises(logic.LogicError):
+        logic.parse_stops([line.replace("time_us=92.500", "time_us=47.500")], [70.0])
+
+
+@pytest.mark.parametrize("change", [
+    (" retrims=0", ""),
+    (" retrim_wait_us=0.000", ""),
+    ("retrims=0", "retrims=x"),
+    ("retrim_wait_us=0.000", "retrim_wait_us=nan"),
+    ("retrims=0", "retrims=-1"),
+])
+def test_parse_stops_refuses_missing_or_garbled_retrim_fields(change):
+    with pytest.raises(logic.LogicError):
+        logic.parse_stops([STOP.replace(*change)], [70.0])
 
 
 def test_parse_reset_adds_up():
@@ -279,7 +310,8 @@ def test_track_counts_stops_and_drift_from_cal_done(tmp_path):
                              drift_start_us=20, drift_stop_us=220), tmp_path, [10, 400])
     assert [stop["time_us"] for stop in stops] == [10.0, 400.0]
     assert all(set(stop) == {"time_us", "sim_us", "coarse", "trim_r", "trim_a", "trim_b", "track_wait",
-                             "trim_limit"} for stop in stops)
+                             "trim_limit", "retrims", "retrim_wait_us"} for stop in stops)
+    assert all(stop["retrims"] == 0 and stop["retrim_wait_us"] == 0 for stop in stops)
     cal_done = [stop["sim_us"] - stop["time_us"] for stop in stops]
     print(f"cal_done rose at {cal_done[0]:.3f} us")
     assert 850 < cal_done[0] < 900 and cal_done[1] == pytest.approx(cal_done[0], abs=0.002)
@@ -343,7 +375,7 @@ def derive_module():
 def test_case_files_are_as_derived():
     derive = derive_module()
     written = derive.written()
-    assert len(written) == 11
+    assert len(written) == 13
     for name, text in written.items():
         print(f"comparing {name}")
         assert (CASES / name).read_text() == text
@@ -499,3 +531,49 @@ def test_prbs_bursts_catch_a_checker_blind_to_freeze(tmp_path, monkeypatch):
     _, case, reads = prbs_bursts(blind, 1)
     assert not case["passed"]
     assert len(reads) == 32 and min(reads) > 0
+
+
+# retrim of A and B while the loop tracks
+
+def case_params(name):
+    """Oscillator parameters of a case file, as the runner takes them."""
+    params = {}
+    for argument in logic.read_case(CASES / f"{name}.txt"):
+        key, value = argument[1:].split("=", 1)
+        if key in logic.PARAMETERS:
+            params[key] = float(value)
+    return params
+
+
+def burst_case(program):
+    lines = logic.run_vvp(program.parent, program, logic.read_case(CASES / "retrim_burst_arrives.txt"),
+                          "burst.log")
+    return lines, logic.parse_case(lines)
+
+
+def test_retrim_survives_a_burst(program):
+    lines, case = burst_case(program)
+    assert case["passed"], [line for line in lines if "FAIL" in line]
+    retrims = [logic.fields(line) for line in logic.lines_of(lines, "retrim")]
+    assert [values["event"] for values in retrims] == ["start", "end"]
+    assert all(int(values["offset_a"]) == int(values["trim_a"]) - int(values["trim_r"]) for values in retrims)
+    assert case["figures"]["retrims"] == "1"
+
+
+def test_a_retrim_hold_that_ignores_idle_fails(tmp_path, monkeypatch):
+    ungated = patched_program(tmp_path, monkeypatch, "retrim_hold_ungated.patch")
+    lines, case = burst_case(ungated)
+    failed = [line for line in logic.lines_of(lines, "check") if "FAIL" in line]
+    print("\n".join(failed))
+    assert not case["passed"]
+    assert any("hold_a falls" in line for line in failed)
+
+
+def test_track_waits_for_a_retrim_at_a_stop(tmp_path):
+    # the first retrim of this case starts near 2785 us after cal_done and lasts about 285 us
+    params = dict(case_params("retrim_burst_arrives"), retrim_delay_us=50)
+    stops = logic.track(params, tmp_path, [2000.0, 2900.0])
+    print(stops)
+    assert stops[0]["retrims"] == 0 and stops[0]["retrim_wait_us"] == 0
+    assert stops[1]["retrims"] == 1 and 0 < stops[1]["retrim_wait_us"] < 400
+    assert stops[1]["time_us"] == pytest.approx(2900.0 + stops[1]["retrim_wait_us"], abs=0.01)

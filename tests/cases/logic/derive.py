@@ -470,9 +470,160 @@ def trim_r_override():
     return text("trim_r_override", "trim_r written through the register port while the loop tracks", notes, body)
 
 
+# retrim of A and B
+
+# ratio of A and B to the replica at the end set against the start set, mismatch of the
+# starving current mirror between 1.89 V, -40 C and 1.71 V, 85 C
+RATIO_END = {"a": 1.015, "b": 0.985}
+RETRIM_DELAY_US = 50.0
+
+# A retrim finishes the replica's sum in progress and spends a sum at each follower's
+# code and at least one at its neighbour. The count rule below gives the neighbours.
+SETTLE_US = 64 * 12.8e-3
+
+
+def position_moved(calibration, end_rep):
+    """Smallest move of trim_r + equivalent x coarse that puts the replica on 625 MHz at the end set.
+
+    Every coarse code at which the end set needs a trim inside trim_r's band is a place
+    where the loop can come to rest, and the smallest move is taken.
+    """
+    centre = calibration.trims["rep"]
+    start = centre + calibration.equivalent * calibration.coarse
+    moves = [abs(trim_needed(end_rep, coarse) + calibration.equivalent * coarse - start)
+             for coarse in range(128) if abs(trim_needed(end_rep, coarse) - centre) <= BAND]
+    require(moves, "the end set must have a coarse code with trim_r inside its band")
+    return min(moves)
+
+
+def band_move_pct(oscillators, calibration, coarse_codes, codes_moved):
+    """Largest change of a follower's ratio error over codes_moved of the replica's position."""
+    worst = 0.0
+    centre = calibration.trims["rep"]
+    for key in ("a", "b"):
+        offset = calibration.offset(key)
+        for coarse in coarse_codes:
+            for trim in range(centre - BAND, centre + BAND + 1):
+                here = follow_error_pct(oscillators["rep"], oscillators[key], coarse, trim, offset)
+                for shift in range(-codes_moved, codes_moved + 1):
+                    if abs(trim + shift - centre) <= BAND:
+                        there = follow_error_pct(oscillators["rep"], oscillators[key], coarse, trim + shift, offset)
+                        worst = max(worst, abs(there - here))
+    return worst
+
+
+def retrim_rule(start, end, ramp_us, delay_us, ratio_pct):
+    """Retrims that the position calls for and the budget of A and B between them."""
+    cal = calibrate(*start.values())
+    moved = position_moved(cal, end["rep"])
+    drift_pct = abs(100 * (oscillator.frequency_hz(end["rep"], cal.coarse, cal.trims["rep"])
+                           / oscillator.frequency_hz(start["rep"], cal.coarse, cal.trims["rep"]) - 1))
+    code_us = ramp_us / moved
+    # retrim_due comes at 6 codes, and the position moves on through the MAC's delay and a sum
+    beyond = math.ceil((delay_us + SUM_US) / code_us)
+    interval = BAND + beyond
+    # the last retrim leaves fewer than 6 codes to the end
+    least = math.ceil((moved - 1 - (BAND - 1)) / interval)
+    # a sum in progress, and for each follower its code, the neighbours its ratio walked and one beyond
+    step_pct = min(half_step_pct(start[key], cal.coarse, cal.trims[key]) * 2 for key in ("a", "b"))
+    walked = math.ceil(ratio_pct * interval * code_us / ramp_us / step_pct)
+    sums = 1 + 2 * (2 + walked)
+    retrim_us = sums * (SUM_US + SETTLE_US)
+    lag = replica_lag_pct(cal, drift_per_sum_pct(drift_pct, ramp_us))
+    at_trim = lag + drift_pct * retrim_us / ramp_us
+    kept = max(half_step_pct(start[key], cal.coarse, cal.trims[key]) for key in ("a", "b"))
+    ratio = ratio_pct * (interval * code_us + retrim_us) / ramp_us
+    end_coarse = coarse_code_for(end["rep"], cal.trims["rep"])
+    codes = range(min(end_coarse, cal.coarse), max(end_coarse, cal.coarse) + 1)
+    band = band_move_pct(start, cal, codes, interval)
+    return {"cal": cal, "moved": moved, "drift_pct": drift_pct, "code_us": code_us, "beyond": beyond,
+            "interval": interval, "least": least, "sums": sums, "retrim_us": retrim_us, "lag": lag,
+            "at_trim": at_trim, "kept": kept, "ratio": ratio, "band": band, "codes": codes,
+            "budget": lag + at_trim + kept + ratio + band}
+
+
+def retrim_oscillators(ratio_moves):
+    start = {"rep": REPLICA, "a": at(0.61, START + 60), "b": PAIR["b"]}
+    ratios = RATIO_END if ratio_moves else {"a": 1.0, "b": 1.0}
+    end = {"rep": scaled(start["rep"], SLOWER)}
+    end.update({key: scaled(start[key], SLOWER / ratios[key]) for key in ("a", "b")})
+    return start, end
+
+
+def retrim_notes(rule):
+    cal = rule["cal"]
+    return [f"Position trim_r + {cal.equivalent} x coarse: the end set needs it {rule['moved']:.1f} codes from the "
+            f"start, one code each {rule['code_us']:.0f} us.",
+            f"retrim_due rises at {BAND} codes, and through the MAC's {RETRIM_DELAY_US:g} us and the sum in progress "
+            f"the position moves on by at most {rule['beyond']},",
+            f"so retrims lie at most {rule['interval']} codes apart. A retrim takes at most {rule['sums']} sums "
+            f"({rule['retrim_us']:.0f} us): the replica's sum in",
+            "progress, and for each follower its code, the neighbours that its ratio walked and one beyond.",
+            f"Budget of A and B, each term at its worst: the replica's lag {rule['lag']:.2f} %, the replica's error "
+            f"when the follower was trimmed {rule['at_trim']:.2f} %",
+            f"(lag and drift through the retrim), half a follower step {rule['kept']:.2f} %, the ratio's move "
+            f"between trims {rule['ratio']:.2f} %, and the",
+            f"ratio error of {rule['interval']} codes of position {rule['band']:.2f} %, so {rule['budget']:.2f} %."]
+
+
+def retrim_ratio_moves():
+    start, end = retrim_oscillators(True)
+    rule = retrim_rule(start, end, RAMP_70_US, RETRIM_DELAY_US, 100 * (RATIO_END["a"] - 1))
+    cal = rule["cal"]
+    require(cal.offset("a") == 60 and not cal.timeouts and not trim_limit(cal),
+            "A must calibrate 60 codes above the replica, clear of trim_limit")
+    require(rule["least"] >= 3, f"the drift must call for several retrims, {rule['least']}")
+    end_coarse = coarse_code_for(end["rep"], cal.trims["rep"])
+    unretrimmed = max(abs(follow_error_pct(end["rep"], end["a"], coarse, cal.trims["rep"] + shift, cal.offset("a")))
+                      for coarse in (end_coarse - 1, end_coarse, end_coarse + 1) for shift in range(-BAND, BAND + 1))
+    require(unretrimmed > 1.0, f"A with no retrim must leave 0.5 % far behind, {unretrimmed:.2f} %")
+    notes = ["drift_down's oscillators and end set over 20 ms, and the ratio of A to the replica moves by",
+             f"{100 * (RATIO_END['a'] - 1):+.1f} % and that of B by {100 * (RATIO_END['b'] - 1):+.1f} % over "
+             "the drift. The MAC answers each retrim_due after",
+             f"{RETRIM_DELAY_US:g} us with a quiet window. With no retrim A would reach {unretrimmed:.2f} % at the "
+             "end set with the replica on",
+             "625 MHz anywhere in trim_r's band, by the same follower rule."] + retrim_notes(rule) + [
+             f"So at least ceil(({rule['moved']:.1f} - 1 - {BAND - 1}) / {rule['interval']}) = {rule['least']} "
+             "retrims. The budget adds every term at its worst and",
+             "does not promise 0.5 %, and A and B are checked within 0.5 % at every count, a follower's",
+             "requirement."] \
+        + describe(cal, start)
+    body = ["+scenario=track"] + lines_of(start) + end_lines(end) + [
+        "+drift_start_us=100", f"+drift_stop_us={100 + RAMP_70_US:g}", f"+track_until_us={600 + RAMP_70_US:g}",
+        f"+retrim_delay_us={RETRIM_DELAY_US:g}", "+expect_cal_done=1", "+limit_ab_pct=0.5",
+        f"+min_retrims={rule['least']}", "+expect_retrim_timeout=0", "+expect_track_wait=0",
+        "+expect_trim_limit=0", "+expect_end_trim_limit=0"]
+    return text("retrim_ratio_moves", "A 60 codes above the replica, its ratio to the replica +1.5 % and B's -1.5 % "
+                "over a 20 ms drift, retrimmed in quiet windows", notes, body)
+
+
+def retrim_burst_arrives():
+    start, end = retrim_oscillators(False)
+    rule = retrim_rule(start, end, RAMP_70_US, RETRIM_DELAY_US, 0.0)
+    cal = rule["cal"]
+    first_due_us = 100 + (BAND + 1) * rule["code_us"]
+    until_us = 100 * math.ceil((first_due_us + RETRIM_DELAY_US + rule["retrim_us"] + 600) / 100)
+    require(until_us < 100 + RAMP_70_US, "the case must end inside the drift")
+    notes = ["drift_down's oscillators and end set over 20 ms, with no move of the ratios. retrim_due rises",
+             f"after about {first_due_us:.0f} us, and the MAC answers after {RETRIM_DELAY_US:g} us. A thousand "
+             "cycles into the first",
+             "neighbour window of A, idle falls for 1.6 us, a 2001-bit burst at 1.25 Gb/s. hold_a must fall",
+             "with idle, trim_a must return to its data code on the next reference edge, the window must",
+             "be thrown away, and A must be counted again at the code under test on a window opened at",
+             "least 64 cycles after idle rose. A TRIM_A write during B's stage must be refused, and the",
+             "retrim must end with OFFSETS matching the codes."] + retrim_notes(rule) + describe(cal, start)
+    body = ["+scenario=track"] + lines_of(start) + end_lines(end) + [
+        "+drift_start_us=100", f"+drift_stop_us={100 + RAMP_70_US:g}", f"+track_until_us={until_us:g}",
+        f"+retrim_delay_us={RETRIM_DELAY_US:g}", "+retrim_burst=1", "+retrim_burst_us=1.6",
+        "+expect_cal_done=1", "+limit_ab_pct=0.5", "+min_retrims=1", "+expect_retrim_timeout=0",
+        "+expect_trim_limit=0", "+expect_end_trim_limit=0"]
+    return text("retrim_burst_arrives", "A burst arrives while A is held open in a retrim", notes, body)
+
+
 CASES = (calibration_from_reset, fdiv_stuck, beyond_trim_range, offset_2pct, residuals_ramp,
          lambda: drift("down"), lambda: drift("up"), lambda: min_gap_traffic(True),
-         lambda: min_gap_traffic(False), follower_offset_70, trim_r_override)
+         lambda: min_gap_traffic(False), follower_offset_70, trim_r_override, retrim_ratio_moves,
+         retrim_burst_arrives)
 
 
 def written():
