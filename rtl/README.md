@@ -41,7 +41,19 @@ Trim steps may land at any time. A coarse step waits until idle has been sampled
 
 The loop trails a drift. It moves once a sum is off by more than half a step, a sum trails the present by half a sum, and a move takes effect a sum later, so the replica runs up to about 0.12 % plus 1.5 sums of drift off its target. A follower adds the ratio error of the band, which grows with its offset because a trim step is a smaller share of a larger code's current (0.26 % at +70). At 7.6 % of drift in 5 ms, the pace of the drift cases, the two use up the 0.5 % of a follower 70 codes from the replica. On the logic bench's model such a follower reached 0.474 % on the falling ramp and 0.501 % on the rising one at that pace, and 0.576 % at 3 % in 1 ms, against 0.383 % at a quarter of the pace.
 
-Code writes through the register port are taken only while no calibration runs. While the loop runs, a written trim_r moves the band centre to the written code and keeps trim_a and trim_b where they are, so both offsets change by the difference. A written trim_a or trim_b moves its own stored offset to the written code less trim_r. The loop then pulls the replica back to its lock target, and the followers move with it at their new offsets. A write wins over a loop move or a coarse step in the same cycle, which is dropped, so a stored offset always matches the codes that were written.
+Code writes through the register port are taken only while no calibration or retrim runs. While the loop runs, a written trim_r moves the band centre to the written code and keeps trim_a and trim_b where they are, so both offsets change by the difference. A written trim_a or trim_b moves its own stored offset to the written code less trim_r. The loop then pulls the replica back to its lock target, and the followers move with it at their new offsets. A write wins over a loop move or a coarse step in the same cycle, which is dropped, so a stored offset always matches the codes that were written.
+
+## Retrim of A and B
+
+The loop holds only the replica, and A and B follow at the offsets stored when they were last trimmed. On transistors the mismatch of the starving current mirror moves a follower's ratio to the replica by up to about 1.7 % between 1.89 V, -40 C and 1.71 V, 85 C, so A and B must be counted again against the reference from time to time, in quiet windows that the MAC schedules.
+
+The replica's position is trim_r plus the coarse step's equivalent (BAND[3:0]) times the coarse code, so a coarse step with its move-back leaves it unchanged. retrim_due (STATUS bit 13) is set when the position has moved 6 codes, the loop's band, from where A and B were last trimmed, at calibration's end or the last retrim. It is cleared when a retrim completes and when a calibration starts.
+
+You answer retrim_due by opening a quiet window, idle high with no burst, and writing 1 to CONTROL bit 4 with bit 2 still set. The request is taken only while the loop tracks, and CONTROL bit 4 and STATUS bit 14 then read 1 until the retrim ends. The logic finishes the replica's sum in progress and acts on it, then pauses the loop. It waits until idle has been sampled high on two reference edges in a row, holds A open (sel 1) and runs the four-window stage of its calibration loop from the present trim_a, then does the same for B. The offsets trim_a - trim_r and trim_b - trim_r are then stored again, trim_limit is judged again by the calibration's rule (or set when the coarse code is at 0 or 127), the position is taken as the new reference, and the loop resumes on the replica. The lock target and the band centre stay. A coarse step that is pending waits until the retrim ends.
+
+A retrim took 270 to 323 us from the request to the fall of STATUS bit 14 (logic bench at commit 2cd5db3, case retrim_ratio_moves, seven retrims, four to six sums each), so the quiet window must last at least that long. The loop does not move while the retrim runs, so the replica drifts freely for that time. In the same run A stayed within 0.344 % and B within 0.374 % at every count, where A would reach 1.72 % with no retrim by the follower rule of the case generator.
+
+A retrim holds a follower open only while idle is high. Its hold is ANDed with idle through gates alone, so a burst releases the follower at once. On the next reference edge the follower's trim returns to the code it had when its stage began, the window is thrown away, and the stage resumes with the code under test, 64 cycles of settling and a new count once idle has been sampled high twice again. A stage that spends its 16 decisions or keeps an error above 20 counts of 4096 sets the retrim time-out (STATUS bit 15), which stays set until the next calibration start. Clearing CONTROL bit 2 abandons a retrim and puts the follower's code back. Code writes through the register port are refused while STATUS bit 14 is set, so the stored offsets always match the codes.
 
 ## Word path
 
@@ -61,8 +73,8 @@ Every register is 16 bits wide. Unlisted bits and addresses read as zero.
 
 | Address | Name | Access | Content | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | read, write | bit 0 half, bit 1 start (write 1, reads as busy), bit 2 tracking enable, bit 3 PRBS clear (write 1) | 0x0005 |
-| 0x1 | STATUS | read | bit 0 cal_done, 1 cal_timeout, 2 trim_limit, 3 track_wait, 4 busy, 5 tracking, 6 coarse loop time-out, 7 trim_r time-out, 8 trim_a time-out, 9 trim_b time-out, 10 sequence time-out, 11 count time-out, 12 PRBS lock | 0x0000 |
+| 0x0 | CONTROL | read, write | bit 0 half, bit 1 start (write 1, reads as busy), bit 2 tracking enable, bit 3 PRBS clear (write 1), bit 4 retrim (write 1 while tracking, reads 1 while the retrim waits or runs) | 0x0005 |
+| 0x1 | STATUS | read | bit 0 cal_done, 1 cal_timeout, 2 trim_limit, 3 track_wait, 4 busy, 5 tracking (also during a retrim), 6 coarse loop time-out, 7 trim_r time-out, 8 trim_a time-out, 9 trim_b time-out, 10 sequence time-out, 11 count time-out, 12 PRBS lock, 13 retrim_due, 14 retrim waiting or running, 15 retrim time-out | 0x0000 |
 | 0x2 | COARSE | read, write | coarse code [6:0] | 64 |
 | 0x3 | TRIM_R | read, write | trim_r [6:0] | 42 |
 | 0x4 | TRIM_A | read, write | trim_a [6:0] | 42 |
@@ -72,7 +84,7 @@ Every register is 16 bits wide. Unlisted bits and addresses read as zero.
 | 0x8 | TARGET | read | lock target, the replica's 4096-cycle count | 0 |
 | 0x9 | OFFSETS | read | [7:0] trim_a - trim_r, [15:8] trim_b - trim_r, two's complement | 0 |
 | 0xa | STEPS_REPLICA | read | [7:0] counts per trim_r step, [15:8] counts per coarse step | 0 |
-| 0xb | STEPS_PAIR | read | [7:0] counts per trim_a step, [15:8] counts per trim_b step | 0 |
+| 0xb | STEPS_PAIR | read | [7:0] counts per trim_a step, [15:8] counts per trim_b step, from the last calibration or retrim | 0 |
 | 0xc | BAND | read | [3:0] coarse step in trim codes, [14:8] band centre of trim_r | 0x2a02 |
 | 0xd | PRBS_ERRORS | read | PRBS7 error count | 0 |
 
@@ -82,7 +94,7 @@ A frequency offset in % is (COUNT / 1024 - 1) x 100, or (SUM / 4096 - 1) x 100.
 
 The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys, runs every case in tests/cases/logic/ on the Icarus bench tb/logic_bench.sv, and runs the reset test tb/reset_test.sv. The bench closes the loops around tb/oscillator_model.sv, which gives fdiv from the oscillator equation of the model with the parameters of the case file, and feeds the word path from tb/lane_data_model.sv, a model of the samplers, demultiplexers and word divider whose clock stops at the first bit slot after freeze rises (STOP_DELAY_NS, which the lane bench reads and compares with the transistor lane). It writes the calibration trace of the case calibration_from_reset to logic_calibration_trace.csv in the run folder.
 
-The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-beta, with the current share s = (64 + code)/128 x (m + trim)/(m + 42) and the trim's main m in seven-bit codes (210 on the drawn pair). The cases with oscillators are written by tests/cases/logic/derive.py, which holds the rules from which each case's parameters and expected values follow (the code nearest 625 MHz in each loop, each kept code at least 2.5 counts clear of its neighbour where a case checks codes, the trim_limit rule, and a follower budget of the replica's lag plus the band's ratio error) and writes them into each file's comments. Run it again after a change of the rules, and `derive.py --check` compares the committed files. In a track case, drift_start_us, drift_stop_us, track_until_us and the stops count from the rise of cal_done, and the model holds its start set until then.
+The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-beta, with the current share s = (64 + code)/128 x (m + trim)/(m + 42) and the trim's main m in seven-bit codes (210 on the drawn pair). The cases with oscillators are written by tests/cases/logic/derive.py, which holds the rules from which each case's parameters and expected values follow (the code nearest 625 MHz in each loop, each kept code at least 2.5 counts clear of its neighbour where a case checks codes, the trim_limit rule, and a follower budget of the replica's lag plus the band's ratio error) and writes them into each file's comments. Run it again after a change of the rules, and `derive.py --check` compares the committed files. In a track case, drift_start_us, drift_stop_us, track_until_us and the stops count from the rise of cal_done, and the model holds its start set until then. With retrim_delay_us above 0 the bench acts as the MAC: it polls STATUS, waits retrim_delay_us after retrim_due rises, raises idle, writes CONTROL bit 4, keeps idle high until STATUS bit 14 falls, and prints each retrim's start and end (lines that begin with retrim).
 
 | Case | What it checks |
 |---|---|
@@ -99,8 +111,10 @@ The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-
 | full_rate_words | Words in order at 625 Mb/s, word_valid on every other cycle, no PRBS error |
 | idle_window_28_half, idle_window_34_half, idle_window_28_full, idle_window_34_full | idle 28 or 34 bits after a burst and 4 bits before the next at the 48-bit gap, 16 alignments that put the last bit at every position of a word and of a wck cycle: in every alignment the word with the last bit leaves word_clk before the clock stops and the next payload follows in order (worst_word_margin_ns, worst_word_latency_bits), and freeze follows idle at once |
 | prbs_bursts_half, prbs_bursts_full | two PRBS7 bursts at the 48-bit gap, idle 28 and 34 bits after each burst and 4 bits before the next, 16 word alignments: PRBS_ERRORS reads 0 after both bursts, and STATUS shows the lock in the first burst, its loss at the end and the lock again in the second |
-| registers | Reset values, code overrides, offsets of +117, +127 and -127 in OFFSETS, the band centre in BAND, and the mode bit |
+| registers | Reset values (the retrim bits of STATUS included), a retrim request ignored while the loop does not track, code overrides, offsets of +117, +127 and -127 in OFFSETS, the band centre in BAND, and the mode bit |
+| retrim_ratio_moves | drift_down's oscillators over 20 ms, with the ratio of A to the replica moving +1.5 % and that of B -1.5 %, and the bench answering each retrim_due after 50 us as the MAC would: A and B within 0.5 % at every count, retrim_due seen, at least the 6 retrims that the position's move calls for, OFFSETS matching the codes at each retrim's start and end, and no retrim time-out |
+| retrim_burst_arrives | A 1.6 us burst a thousand cycles into A's first neighbour window of a retrim: hold_a falls with idle before any reference edge, trim_a returns to its data code on the next edge, the window is thrown away, A is counted again at the code under test on a window opened at least 64 cycles after idle rose, a TRIM_A write during B's stage is refused, and the retrim completes with OFFSETS matching the codes |
 
 The reset test asserts rst_n before any clock edge and again between edges, releases it between edges, and counts the output bits that are unknown at 23 points (unknown_outputs).
 
-tb/logic.py runs the same bench for the other benches. `calibrate(params, folder)` returns the codes, flags, lock target and trace of a calibration from reset. `track(params, folder, stops_us)` calibrates, waits for cal_done and returns the codes at each stop while the model drifts. Its stops and the drift window in params count from the rise of cal_done, and each stop also gives its time from reset (sim_us). Both raise LogicError when a tool is missing, the run fails or it prints anything unexpected, and track() raises it when cal_done never rises.
+tb/logic.py runs the same bench for the other benches. `calibrate(params, folder)` returns the codes, flags, lock target and trace of a calibration from reset. `track(params, folder, stops_us)` calibrates, waits for cal_done and returns the codes at each stop while the model drifts. Its stops and the drift window in params count from the rise of cal_done, and each stop also gives its time from reset (sim_us). With retrim_delay_us in params, the bench answers retrim_due as above, and each stop also gives the retrims so far (retrims) and how long it waited for a retrim in progress to end (retrim_wait_us, 0 when none), because a stop is never taken inside a retrim. Both raise LogicError when a tool is missing, the run fails or it prints anything unexpected, and track() raises it when cal_done never rises.
