@@ -41,6 +41,10 @@ DRIFT_START_US = 170.0
 FULL_RAMP_US = 20000.0
 SETTLE_US = 1000.0
 
+# The bench answers retrim_due as the MAC would, with a quiet window after
+# RETRIM_DELAY_US that stays open until the retrim ends.
+RETRIM_DELAY_US = 50.0
+
 # mismatch samples of the trim rows, signoff's fixed seeds
 SEEDS = (1, 2, 3, 4, 5)
 SWITCH = re.compile(r"\bMC_MM_SWITCH\s*=\s*(\S+)", re.IGNORECASE)
@@ -364,6 +368,16 @@ def coarse_steps(stops):
     return int(sum(abs(later - earlier) for earlier, later in zip(values, values[1:])))
 
 
+def retrims(stops):
+    """Retrims of A and B over every track of a direction, counted at each track's last stop."""
+    if not stops:
+        raise DriftError("no stops")
+    last = {}
+    for stop in stops:
+        last[stop["leg"]] = stop["retrims"]
+    return int(sum(last.values()))
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = [float(value) for value in values]
@@ -396,7 +410,7 @@ def track_parameters(start_fits, end_fits, drift_stop_us):
         fit = end_fits[name]
         params.update({f"{name}_t0_end_ns": fit.t0_ns, f"{name}_k_end_ns": fit.k_ns,
                        f"{name}_beta_end": fit.beta, f"{name}_m_end": fit.m})
-    params.update(drift_start_us=DRIFT_START_US, drift_stop_us=drift_stop_us)
+    params.update(drift_start_us=DRIFT_START_US, drift_stop_us=drift_stop_us, retrim_delay_us=RETRIM_DELAY_US)
     return params
 
 
@@ -450,6 +464,7 @@ def track(case, direction, fits, root):
                             root / case / f"track_{direction}_{end}", times)
         for stop in found:
             stop["condition"] = start if stop["time_us"] <= DRIFT_START_US else end
+            stop["leg"] = end
         stops += found
     return stops
 
@@ -540,6 +555,8 @@ def report_stops(case, result):
             for name in trim.NAMES:
                 errors[name].append(values[name])
             flags = "".join(f", {flag}" for flag in ("track_wait", "trim_limit") if stop[flag])
+            flags += f", {stop['retrims']} retrims" if stop["retrims"] else ""
+            flags += f", taken {stop['retrim_wait_us']:.0f} us late for a retrim" if stop["retrim_wait_us"] else ""
             log(f"  {case} {direction} {stop['time_us']:6.0f} us at {stop['condition']:6s}: coarse {stop['coarse']:3d}, "
                 f"trims {stop['trim_r']}/{stop['trim_a']}/{stop['trim_b']}: replica {values['rep']:+.3f} %, "
                 f"A {values['a']:+.3f} %, B {values['b']:+.3f} % (model {model['rep']:+.3f}, {model['a']:+.3f}, "
@@ -617,6 +634,7 @@ def main():
             say(f"stored_offset_a_{case}_{direction}", offset_a)
             say(f"stored_offset_b_{case}_{direction}", offset_b)
             say(f"coarse_steps_{case}_{direction}", coarse_steps(stops))
+            say(f"retrims_{case}_{direction}", retrims(stops))
             say(f"track_wait_{case}_{direction}", any(stop["track_wait"] for stop in stops))
             say(f"trim_limit_{case}_{direction}", any(stop["trim_limit"] for stop in stops))
         for name, (_, residual, _) in results[case]["sweeps"].items():

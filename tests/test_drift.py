@@ -411,8 +411,9 @@ def test_stops_count_from_cal_done():
         assert half - drift.DRIFT_START_US == drift.FULL_RAMP_US / 2
 
 
-def stop(time_us, trim_r, trim_a, trim_b, coarse=40):
-    return {"time_us": time_us, "coarse": coarse, "trim_r": trim_r, "trim_a": trim_a, "trim_b": trim_b}
+def stop(time_us, trim_r, trim_a, trim_b, coarse=40, retrims=0, retrim_wait_us=0.0):
+    return {"time_us": time_us, "coarse": coarse, "trim_r": trim_r, "trim_a": trim_a, "trim_b": trim_b,
+            "retrims": retrims, "retrim_wait_us": retrim_wait_us}
 
 
 def test_stored_offsets_come_from_the_calibrated_stop():
@@ -421,6 +422,17 @@ def test_stored_offsets_come_from_the_calibrated_stop():
     assert drift.stored_offsets(stops[::-1]) == (27, -2)
     with pytest.raises(DriftError):
         drift.stored_offsets(stops[1:])
+
+
+def test_retrims_add_each_tracks_last_count():
+    print("each track counts its retrims from its own calibration, so the direction adds the last count of each")
+    stops = [dict(leg="middle", retrims=count) for count in (0, 1, 2)] + [dict(leg="hot", retrims=count) for count in (0, 3)]
+    assert drift.retrims(stops) == 5
+    assert drift.retrims(stops[3:] + stops[:3]) == 5
+    with pytest.raises(DriftError):
+        drift.retrims([])
+    with pytest.raises(KeyError):
+        drift.retrims([{"leg": "hot"}])
 
 
 ERRORS = {"on_a": {"rep": [0.1, -0.2], "a": [0.3, -0.55], "b": [0.2, 0.1]},
@@ -448,7 +460,8 @@ def test_stop_errors_in_order_with_the_model_beside(capsys):
     fits = {name: fit for name in trim.NAMES}
     sweeps = {name: (fits, 0.01, {}) for name in drift.CONDITIONS}
     tracks = {"down": [{**stop(70.0, 42, 42, 42), "condition": "cold", "track_wait": False, "trim_limit": False}],
-              "up": [{**stop(21170.0, 42, 42, 42), "condition": "cold", "track_wait": True, "trim_limit": False}]}
+              "up": [{**stop(21170.0, 42, 42, 42, retrims=4, retrim_wait_us=120.0), "condition": "cold",
+                     "track_wait": True, "trim_limit": False}]}
     found = {"down": [runs(625e6 * 1.002, 625e6 * 0.997, 625e6 * 1.001)],
              "up": [runs(625e6 * 0.994, 625e6, 625e6)]}
     errors = drift.report_stops("on_a", {"sweeps": sweeps, "tracks": tracks, "found": found})
@@ -458,4 +471,5 @@ def test_stop_errors_in_order_with_the_model_beside(capsys):
     model = float(trim.error_pct(oscillator.frequency_hz(fit, 40, 42)))
     printed = capsys.readouterr().out.splitlines()
     assert len(printed) == 2 and f"(model {model:+.3f}, " in printed[0]
-    assert printed[1].endswith(", track_wait") and "A -0.600 %" in printed[1]
+    assert printed[1].endswith(", track_wait, 4 retrims, taken 120 us late for a retrim") and "A -0.600 %" in printed[1]
+    assert "retrim" not in printed[0]
