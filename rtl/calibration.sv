@@ -67,6 +67,8 @@ module calibration (
   localparam logic [6:0]  CODE_TOP = 7'd127;
   localparam logic [3:0]  WAIT_LIMIT = 4'd8;
   localparam logic [3:0]  EQUIVALENT_LIMIT = 4'd15;
+  // A move of 3 codes of the replica's position or of trim_r calls for a retrim.
+  localparam logic [6:0]  RETRIM_THRESHOLD = 7'd3;
   // The longest legal calibration (four loops of 16 decisions, 28 single windows and
   // 37 sums with their settling) takes about 185,000 reference cycles, and the
   // sequence gives up at 2^18 = 262,144 (3.36 ms).
@@ -78,7 +80,7 @@ module calibration (
     IDLE, SEARCH, SEARCH_REQUEST, SEARCH_WAIT, CHECK_REQUEST, CHECK_WAIT,
     NEIGHBOUR, NEIGHBOUR_REQUEST, NEIGHBOUR_WAIT, LOOP_END,
     FINAL_REQUEST, FINAL_WAIT, DIVIDE, FINISH, TRACK_REQUEST, TRACK_WAIT,
-    RETRIM_PAUSE, RETRIM_FINISH
+    RETRIM_START, RETRIM_REPLICA_REQUEST, RETRIM_REPLICA_WAIT, JUMP, RETRIM_FINISH
   } state_t;
 
   state_t      state;
@@ -103,6 +105,14 @@ module calibration (
   logic        retrim_hold_b;
   logic [6:0]  data_code;
   logic [10:0] position_reference;
+  logic [6:0]  trim_r_reference;
+  logic        retrim_next_b;
+  logic [15:0] goal;
+  logic        jumped;
+  logic        stage_timed_out;
+  logic        jump_up;
+  logic [17:0] jump_left;
+  logic [6:0]  jump;
 
   // A retrim applies its code under test only while idle is high. The first sample
   // of idle low puts the data code back on the next reference edge, so this path has
@@ -126,15 +136,16 @@ module calibration (
   assign retrim_active = retrim || retrim_waiting;
   assign measure_long = state != SEARCH_REQUEST;
   assign measure_request = measure_ready && (state == SEARCH_REQUEST || state == CHECK_REQUEST ||
-      state == NEIGHBOUR_REQUEST || state == FINAL_REQUEST || state == TRACK_REQUEST);
+      state == NEIGHBOUR_REQUEST || state == FINAL_REQUEST || state == TRACK_REQUEST ||
+      state == RETRIM_REPLICA_REQUEST);
 
   // code under calibration
   wire [6:0] active_code = codes[loop];
   wire [6:0] bit_mask = 7'd1 << bit_index;
   wire loop_t next_loop = loop_t'(loop + 2'd1);
 
-  // neighbour towards the target, or the far side at a range end
-  wire first_slow = first_sum < SUM_TARGET;
+  // neighbour towards the goal, or the far side at a range end
+  wire first_slow = first_sum < goal;
   logic [6:0] neighbour;
   logic       neighbour_fallback;
   always_comb begin
@@ -153,10 +164,10 @@ module calibration (
     return a > b ? a - b : b - a;
   endfunction
 
-  wire        next_slow = measure_count < SUM_TARGET;
+  wire        next_slow = measure_count < goal;
   wire        straddle = first_slow != next_slow;
-  wire [15:0] first_error = distance(first_sum, SUM_TARGET);
-  wire [15:0] next_error = distance(measure_count, SUM_TARGET);
+  wire [15:0] first_error = distance(first_sum, goal);
+  wire [15:0] next_error = distance(measure_count, goal);
   wire [15:0] pair_step = distance(first_sum, measure_count);
   wire [7:0]  pair_step_byte = pair_step > 16'd255 ? 8'd255 : pair_step[7:0];
   wire        keep_next = next_error < first_error;
@@ -226,10 +237,44 @@ module calibration (
   wire [10:0] position = {4'd0, trim_r} + {7'd0, coarse_equivalent} * {4'd0, coarse};
   wire [10:0] position_moved = position > position_reference ? position - position_reference
                                                              : position_reference - position;
+  wire [6:0]  trim_r_moved = trim_r > trim_r_reference ? trim_r - trim_r_reference
+                                                       : trim_r_reference - trim_r;
 
-  // a pending coarse step waits while a retrim runs
-  wire coarse_step_due = loop_running && pending && idle_seen && !code_written &&
+  // A pending coarse step lands in the loop or as a retrim starts, never between the
+  // replica's sum of a retrim and the follower stage that uses it.
+  wire coarse_step_due = (loop_running || state == RETRIM_START) && pending && idle_seen && !code_written &&
                          !(state == TRACK_WAIT && measure_done);
+
+  // goal of a follower in a retrim: 4096 moved by the replica's error against its lock target
+  wire signed [17:0] replica_goal = $signed({2'b00, measure_count}) - $signed({2'b00, target}) +
+                                    $signed({2'b00, SUM_TARGET});
+  wire        [15:0] goal_limited = replica_goal < 0 ? 16'd0 : replica_goal > 18'sd65535 ? 16'hffff
+                                                                                    : replica_goal[15:0];
+
+  // first correction of a retrim stage, the first sum's error in trim steps, rounded
+  wire [7:0]  follower_step = loop == LOOP_TRIM_B ? step_trim_b : step_trim_a;
+  wire [17:0] jump_start = {1'b0, first_error, 1'b0} + {10'd0, follower_step};
+  wire [17:0] jump_stride = {9'd0, follower_step, 1'b0};
+  wire signed [8:0] jump_code = jump_up ? $signed({2'b00, first_code}) + $signed({2'b00, jump})
+                                        : $signed({2'b00, first_code}) - $signed({2'b00, jump});
+  wire        [6:0] jump_target = jump_code < 0 ? 7'd0 : jump_code > $signed({2'b00, CODE_TOP}) ? CODE_TOP
+                                                                                          : jump_code[6:0];
+
+  // trim_limit at a retrim: a follower that would pass a code end with trim_r anywhere in
+  // its band and one coarse step beyond
+  function automatic logic band_clamps(input logic [7:0] offset, input logic [6:0] centre,
+                                       input logic [3:0] equivalent);
+    logic signed [10:0] low;
+    logic signed [10:0] high;
+    low = $signed({4'b0000, centre}) - $signed({4'b0000, BAND}) - $signed({7'd0, equivalent}) +
+          $signed({{3{offset[7]}}, offset});
+    high = $signed({4'b0000, centre}) + $signed({4'b0000, BAND}) + $signed({7'd0, equivalent}) +
+           $signed({{3{offset[7]}}, offset});
+    return low < 0 || high > $signed({4'b0000, CODE_TOP});
+  endfunction
+
+  // A burst cuts a retrim that holds the counter: the window is thrown away and the loop resumes.
+  wire retrim_cut = retrim && !retrim_apply && state != LOOP_END && state != RETRIM_FINISH;
   wire coarse_at_end = pending_up ? coarse == 7'd127 : coarse == 7'd0;
 
   always_ff @(posedge refclk or negedge reset_n) begin
@@ -246,6 +291,14 @@ module calibration (
       retrim_hold_b <= 1'b0;
       data_code <= 7'd0;
       position_reference <= 11'd0;
+      trim_r_reference <= 7'd0;
+      retrim_next_b <= 1'b0;
+      goal <= SUM_TARGET;
+      jumped <= 1'b0;
+      stage_timed_out <= 1'b0;
+      jump_up <= 1'b0;
+      jump_left <= 18'd0;
+      jump <= 7'd0;
       retrim_due <= 1'b0;
       retrim_timeout <= 1'b0;
       bit_index <= 3'd0;
@@ -328,7 +381,29 @@ module calibration (
           if (measure_done) begin
             decisions <= decisions + 5'd1;
             first_sum <= measure_count;
+            if (retrim && !jumped)
+              state <= JUMP;
+            else
+              state <= NEIGHBOUR;
+            jump_left <= 18'd0;
+            jump <= 7'd0;
+          end
+        end
+
+        // correct a retrim's first code by its error in trim steps, by repeated subtraction
+        JUMP: begin
+          if (!jumped) begin
+            jumped <= 1'b1;
+            jump_up <= first_slow;
+            jump_left <= jump_start;
+          end else if (follower_step != 8'd0 && jump_left >= jump_stride && jump != CODE_TOP) begin
+            jump_left <= jump_left - jump_stride;
+            jump <= jump + 7'd1;
+          end else if (jump == 7'd0 || jump_target == first_code) begin
             state <= NEIGHBOUR;
+          end else begin
+            codes[loop] <= jump_target;
+            state <= CHECK_REQUEST;
           end
         end
 
@@ -359,10 +434,13 @@ module calibration (
                 default:     step_trim_b <= pair_step_byte;
               endcase
               if (kept_error > tolerance || !straddle && !fallback) begin
-                if (retrim)
+                if (retrim) begin
                   retrim_timeout <= 1'b1;
-                else
+                  stage_timed_out <= 1'b1;
+                  best_code <= data_code;
+                end else begin
                   loop_timeout[loop] <= 1'b1;
+                end
               end
               state <= LOOP_END;
             end
@@ -370,20 +448,22 @@ module calibration (
         end
 
         // keep the better code and set up the next loop
+        // A retrim stage that timed out keeps the follower's old code and offset.
         LOOP_END: begin
           codes[loop] <= best_code;
           decisions <= 5'd0;
           if (retrim) begin
+            sel <= 2'd0;
+            retrim_hold_a <= 1'b0;
+            retrim_hold_b <= 1'b0;
             if (loop == LOOP_TRIM_A) begin
-              loop <= LOOP_TRIM_B;
-              sel <= 2'd2;
-              retrim_hold_a <= 1'b0;
-              retrim_hold_b <= 1'b1;
-              data_code <= codes[LOOP_TRIM_B];
-              state <= CHECK_REQUEST;
+              if (!stage_timed_out)
+                offset_a <= offset_of(best_code, trim_r);
+              retrim_next_b <= 1'b1;
+              state <= RETRIM_START;
             end else begin
-              sel <= 2'd0;
-              retrim_hold_b <= 1'b0;
+              if (!stage_timed_out)
+                offset_b <= offset_of(best_code, trim_r);
               state <= RETRIM_FINISH;
             end
           end else if (loop == LOOP_TRIM_B) begin
@@ -437,6 +517,7 @@ module calibration (
           band_centre <= trim_r;
           trim_limit <= near_end(trim_a, limit_margin) || near_end(trim_b, limit_margin);
           position_reference <= position;
+          trim_r_reference <= trim_r;
           cal_done <= loop_timeout == 4'd0;
           cal_timeout <= loop_timeout != 4'd0;
           state <= IDLE;
@@ -485,50 +566,85 @@ module calibration (
           end
         end
 
-        // retrim of A and B: wait for a quiet line, then the four-window stage of each
-        RETRIM_PAUSE: begin
-          if (idle_seen) begin
-            loop <= LOOP_TRIM_A;
+        // retrim of A and B: land a pending coarse step, count the replica, then the follower's stage
+        RETRIM_START: begin
+          state <= RETRIM_REPLICA_REQUEST;
+        end
+
+        RETRIM_REPLICA_REQUEST: begin
+          if (measure_ready)
+            state <= RETRIM_REPLICA_WAIT;
+        end
+
+        RETRIM_REPLICA_WAIT: begin
+          if (measure_done) begin
+            goal <= goal_limited;
+            if (retrim_next_b)
+              loop <= LOOP_TRIM_B;
+            else
+              loop <= LOOP_TRIM_A;
             decisions <= 5'd0;
-            sel <= 2'd1;
-            retrim_hold_a <= 1'b1;
-            data_code <= codes[LOOP_TRIM_A];
+            jumped <= 1'b0;
+            stage_timed_out <= 1'b0;
+            sel <= retrim_next_b ? 2'd2 : 2'd1;
+            retrim_hold_a <= !retrim_next_b;
+            retrim_hold_b <= retrim_next_b;
+            data_code <= retrim_next_b ? codes[LOOP_TRIM_B] : codes[LOOP_TRIM_A];
             state <= CHECK_REQUEST;
           end
         end
 
-        // A coarse code at an end keeps trim_limit set.
+        // A retrim only sets trim_limit, so a flag from a coarse code at its end stays.
         RETRIM_FINISH: begin
-          offset_a <= offset_of(trim_a, trim_r);
-          offset_b <= offset_of(trim_b, trim_r);
-          trim_limit <= near_end(trim_a, limit_margin) || near_end(trim_b, limit_margin) ||
-                        coarse == 7'd0 || coarse == CODE_TOP;
+          if (band_clamps(offset_a, band_centre, coarse_equivalent) ||
+              band_clamps(offset_b, band_centre, coarse_equivalent))
+            trim_limit <= 1'b1;
           position_reference <= position;
+          trim_r_reference <= trim_r;
           retrim_due <= 1'b0;
           retrim <= 1'b0;
+          retrim_next_b <= 1'b0;
           state <= TRACK_REQUEST;
         end
 
         default: state <= IDLE;
       endcase
 
-      // retrim due once the replica has moved a band's width from the last trim of A and B
-      if (cal_done && !retrim && position_moved >= {4'd0, BAND})
+      // retrim due once the position or trim_r has moved from the last trim of A and B
+      if (cal_done && !retrim && (position_moved >= {4'd0, RETRIM_THRESHOLD} || trim_r_moved >= RETRIM_THRESHOLD))
         retrim_due <= 1'b1;
 
-      // take a retrim request while the loop tracks, after the sum in progress
+      // take a retrim request while the loop tracks, and start at the end of a sum with idle seen high
       if (retrim_request && loop_running && track_enable && !retrim_active)
         retrim_waiting <= 1'b1;
-      if (retrim_waiting && state == TRACK_WAIT && measure_done) begin
+      if (retrim_waiting && state == TRACK_WAIT && measure_done && idle_seen) begin
         retrim_waiting <= 1'b0;
         retrim <= 1'b1;
-        state <= RETRIM_PAUSE;
+        state <= RETRIM_START;
+      end
+
+      // a cut window: put the data code back, resume the loop and keep the request open
+      if (retrim_cut) begin
+        retrim <= 1'b0;
+        retrim_waiting <= 1'b1;
+        retrim_hold_a <= 1'b0;
+        retrim_hold_b <= 1'b0;
+        if (retrim_hold_a)
+          codes[LOOP_TRIM_A] <= data_code;
+        if (retrim_hold_b)
+          codes[LOOP_TRIM_B] <= data_code;
+        sel <= 2'd0;
+        if (measure_ready || measure_done)
+          state <= TRACK_REQUEST;
+        else
+          state <= TRACK_WAIT;
       end
 
       // tracking switched off: abandon the retrim and put the data codes back
       if (retrim_active && !track_enable) begin
         retrim <= 1'b0;
         retrim_waiting <= 1'b0;
+        retrim_next_b <= 1'b0;
         retrim_hold_a <= 1'b0;
         retrim_hold_b <= 1'b0;
         if (retrim_hold_a)
@@ -588,6 +704,8 @@ module calibration (
         calibration_hold_b <= 1'b0;
         retrim <= 1'b0;
         retrim_waiting <= 1'b0;
+        retrim_next_b <= 1'b0;
+        goal <= SUM_TARGET;
         retrim_hold_a <= 1'b0;
         retrim_hold_b <= 1'b0;
         retrim_due <= 1'b0;

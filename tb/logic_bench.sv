@@ -383,13 +383,16 @@ module logic_bench;
     end
   end
 
-  // traffic state, set by the traffic task
+  // traffic state, set by the traffic task, and the MAC's quiet window
   bit  traffic_on;
+  bit  quiet;
   real traffic_bit_ns;
   real next_burst_ns;
 
-  initial
+  initial begin
     traffic_on = 1'b0;
+    quiet = 1'b0;
+  end
 
   // last reference edge that saw idle high, as the logic samples it
   initial
@@ -462,13 +465,23 @@ module logic_bench;
     first_ns = $realtime + BIT_OFFSET_NS + (lead_bits + 1) * traffic_bit_ns;
     next_burst_ns = first_ns;
     traffic_on = 1'b1;
-    for (int burst = 0; first_ns + burst * (burst_bits + gap_bits) * traffic_bit_ns < until_us * 1000.0; burst++) begin
-      start_ns = first_ns + burst * (burst_bits + gap_bits) * traffic_bit_ns;
+    start_ns = first_ns;
+    while (start_ns < until_us * 1000.0) begin
       #(start_ns - lead_bits * traffic_bit_ns - IDLE_EARLY_NS - $realtime);
+
+      // no burst while the MAC holds a quiet window, and the next one after the shortest lead
+      if (quiet) begin
+        wait (!quiet);
+        @(posedge refclk);
+        start_ns = $realtime + BIT_OFFSET_NS + (lead_bits + 1) * traffic_bit_ns;
+        next_burst_ns = start_ns;
+        continue;
+      end
       idle = 1'b0;
       #(start_ns + (burst_bits + rise_bits) * traffic_bit_ns - IDLE_EARLY_NS - $realtime);
       idle = 1'b1;
       next_burst_ns = start_ns + (burst_bits + gap_bits) * traffic_bit_ns;
+      start_ns = next_burst_ns;
     end
     idle = 1'b1;
   endtask
@@ -499,6 +512,28 @@ module logic_bench;
     mac_on = 1'b0;
   end
 
+  int  windows_cut;
+  int  limit_rises_at_retrim;
+  int  limit_rises_elsewhere;
+  int  retrims_after_limit;
+  bit  finishing_seen;
+  int  cut_errors;
+  int  sums_after_cut;
+  real window_open_ns;
+  real first_window_ns;
+  real last_window_us;
+  real longest_window_us;
+
+  initial begin
+    windows_cut = 0;
+    cut_errors = 0;
+    sums_after_cut = 0;
+    window_open_ns = -1.0;
+    first_window_ns = -1.0;
+    last_window_us = 0.0;
+    longest_window_us = 0.0;
+  end
+
   // A stop that falls inside a retrim is taken when the retrim ends.
   task automatic report_stop();
     real asked_ns;
@@ -521,49 +556,197 @@ module logic_bench;
   task automatic print_retrim(input string kind, input real duration_us);
     logic [15:0] value;
     reg_read_word(OFFSETS, value);
-    $display("retrim event=%s time_us=%.3f duration_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d offset_a=%0d offset_b=%0d a_pct=%.4f b_pct=%.4f",
-             kind, since_cal_done_us(), duration_us, code, trim_r, trim_a, trim_b,
-             $signed(value[7:0]), $signed(value[15:8]), error_pct(1), error_pct(2));
+    $display("retrim event=%s time_us=%.3f duration_us=%.3f window_us=%.3f coarse=%0d trim_r=%0d trim_a=%0d trim_b=%0d offset_a=%0d offset_b=%0d trim_limit=%0d a_pct=%.4f b_pct=%.4f",
+             kind, since_cal_done_us(), duration_us, kind == "end" ? last_window_us : 0.0, code, trim_r, trim_a,
+             trim_b, $signed(value[7:0]), $signed(value[15:8]), trim_limit, error_pct(1), error_pct(2));
     if ($signed(value[7:0]) != trim_a - trim_r || $signed(value[15:8]) != trim_b - trim_r)
       retrim_offset_errors = retrim_offset_errors + 1;
   endtask
 
+  // The MAC opens a quiet window between bursts. Without traffic it raises idle itself.
+  task automatic open_window();
+    quiet = 1'b1;
+    if (traffic_on) begin
+      wait (idle === 1'b1);
+    end else begin
+      @(posedge refclk);
+      #(REFERENCE_NS / 4.0);
+      idle = 1'b1;
+    end
+    window_open_ns = $realtime;
+    if (first_window_ns < 0.0)
+      first_window_ns = $realtime;
+  endtask
+
+  task automatic close_window(input bit cut);
+    if (!traffic_on) begin
+      @(posedge refclk);
+      #(REFERENCE_NS / 4.0);
+      idle = cut ? 1'b0 : 1'b1;
+    end
+    quiet = 1'b0;
+  endtask
+
+  // Each retrim_due is answered after the MAC's delay. The first short_windows windows
+  // last window_us and are then cut by traffic for gap_us, later ones last until STATUS
+  // bit 14 falls.
   task automatic mac_retrims(input real delay_us, input bit burst);
     logic [15:0] value;
-    logic case_idle;
     real  started_ns;
+    real  first_us;
+    real  window_us;
+    real  gap_us;
+    int   short_windows;
+    bit   done;
+    bit   limit_before;
+    first_us = plusarg_real("retrim_first_us", 0.0);
+    window_us = plusarg_real("retrim_window_us", 0.0);
+    gap_us = plusarg_real("retrim_gap_us", 200.0);
+    short_windows = int'(plusarg_real("retrim_short_windows", 0.0));
+    if (short_windows > 0 && window_us <= 0.0)
+      $fatal(1, "short quiet windows need retrim_window_us");
     forever begin
       // poll STATUS for retrim_due
       do begin
         #(1000.0);
         reg_read_word(STATUS, value);
-      end while (!value[RETRIM_DUE_BIT]);
+      end while (!value[RETRIM_DUE_BIT] || since_cal_done_us() < first_us);
       retrims_due = retrims_due + 1;
 
       // quiet window after the MAC's delay, then the request
       #(delay_us * 1000.0);
-      @(posedge refclk);
-      #(REFERENCE_NS / 4.0);
-      case_idle = idle;
-      idle = 1'b1;
+      open_window();
       print_retrim("start", 0.0);
+      limit_before = trim_limit && limit_rises_at_retrim > 0;
       reg_write_word(CONTROL, mode_bit | TRACK | RETRIM);
       started_ns = $realtime;
       if (burst && retrims == 0)
         burst_in_retrim();
 
-      // idle stays high until STATUS shows the retrim over
-      do begin
-        #(100.0);
-        reg_read_word(STATUS, value);
-      end while (value[RETRIM_ACTIVE_BIT]);
+      done = 1'b0;
+      while (!done) begin
+        // a window cut short leaves the request open and the loop on the replica
+        if (windows_cut < short_windows) begin
+          while ($realtime - window_open_ns < window_us * 1000.0 && !done) begin
+            #(100.0);
+            reg_read_word(STATUS, value);
+            done = !value[RETRIM_ACTIVE_BIT];
+          end
+          if (!done) begin
+            close_window(1'b1);
+            windows_cut = windows_cut + 1;
+            repeat (8) @(posedge refclk);
+            reg_read_word(STATUS, value);
+            check(value[RETRIM_ACTIVE_BIT] === 1'b1 && !dut.sequencer.retrim && sel == 2'd0 &&
+                  !hold_a && !hold_b,
+                  $sformatf("cut window %0d at %.1f us: request open (STATUS bit 14 %0d), loop on the replica (sel %0d)",
+                            windows_cut, since_cal_done_us(), value[RETRIM_ACTIVE_BIT], sel));
+            sums_after_cut = 0;
+            #(gap_us * 1000.0);
+            check(sums_after_cut > 0,
+                  $sformatf("%0d replica sums acted on by the loop between cut window %0d and the next",
+                            sums_after_cut, windows_cut));
+            open_window();
+          end
+        end else begin
+          do begin
+            #(100.0);
+            reg_read_word(STATUS, value);
+          end while (value[RETRIM_ACTIVE_BIT]);
+          done = 1'b1;
+        end
+      end
       retrims = retrims + 1;
+      if (limit_before && trim_limit)
+        retrims_after_limit = retrims_after_limit + 1;
+      last_window_us = ($realtime - window_open_ns) / 1000.0;
+      if (last_window_us > longest_window_us)
+        longest_window_us = last_window_us;
       if (($realtime - started_ns) / 1000.0 > retrim_longest_us)
         retrim_longest_us = ($realtime - started_ns) / 1000.0;
       print_retrim("end", ($realtime - started_ns) / 1000.0);
-      idle = case_idle;
+      close_window(1'b0);
     end
   endtask
+
+  // why retrim_due rose, from the moves seen on the edge before
+  int  dues_from_position;
+  int  dues_from_trim_r;
+  int  position_moved_seen;
+  int  trim_r_moved_seen;
+  real window_step_ns;
+  real window_replica_ns;
+  real worst_a_after_window_pct;
+  real worst_b_after_window_pct;
+
+  initial begin
+    dues_from_position = 0;
+    dues_from_trim_r = 0;
+    limit_rises_at_retrim = 0;
+    limit_rises_elsewhere = 0;
+    retrims_after_limit = 0;
+    window_step_ns = -1.0;
+    window_replica_ns = -1.0;
+    worst_a_after_window_pct = 0.0;
+    worst_b_after_window_pct = 0.0;
+  end
+
+  always @(negedge refclk) begin
+    position_moved_seen = dut.sequencer.position_moved;
+    trim_r_moved_seen = dut.sequencer.trim_r_moved;
+    finishing_seen = dut.sequencer.state == dut.sequencer.RETRIM_FINISH;
+  end
+
+  always @(posedge dut.sequencer.retrim_due) begin
+    if (watch_loop) begin
+      if (position_moved_seen >= 3)
+        dues_from_position = dues_from_position + 1;
+      else if (trim_r_moved_seen >= 3)
+        dues_from_trim_r = dues_from_trim_r + 1;
+    end
+  end
+
+  always @(posedge trim_limit) begin
+    if (watch_loop) begin
+      if (finishing_seen)
+        limit_rises_at_retrim = limit_rises_at_retrim + 1;
+      else
+        limit_rises_elsewhere = limit_rises_elsewhere + 1;
+    end
+  end
+
+  // the first coarse step and the first replica sum of a retrim after the first quiet window opened
+  always @(code)
+    if (watch_loop && first_window_ns >= 0.0 && window_step_ns < 0.0)
+      window_step_ns = $realtime;
+
+  always @(posedge refclk) begin
+    if (first_window_ns >= 0.0 && window_replica_ns < 0.0 && dut.counter.done &&
+        dut.sequencer.state == dut.sequencer.RETRIM_REPLICA_WAIT)
+      window_replica_ns = $realtime;
+    if (watch_loop && first_window_ns >= 0.0 && dut.counter.done && dut.counter.long_held) begin
+      if (magnitude(error_pct(1)) > worst_a_after_window_pct)
+        worst_a_after_window_pct = magnitude(error_pct(1));
+      if (magnitude(error_pct(2)) > worst_b_after_window_pct)
+        worst_b_after_window_pct = magnitude(error_pct(2));
+    end
+  end
+
+  // replica sums that the loop acts on
+  always @(posedge refclk)
+    if (dut.sequencer.state == dut.sequencer.TRACK_WAIT && dut.counter.done)
+      sums_after_cut = sums_after_cut + 1;
+
+  // a pending coarse step lands in the first quiet window, before the retrim counts the replica
+  bit pending_at_window;
+  bit track_wait_at_window;
+
+  always @(posedge quiet) begin
+    if (first_window_ns < 0.0) begin
+      pending_at_window = dut.sequencer.pending;
+      track_wait_at_window = track_wait;
+    end
+  end
 
   // a burst while A is held open in a retrim
 
@@ -595,9 +778,8 @@ module logic_bench;
     logic [15:0] value;
     burst_us = plusarg_real("retrim_burst_us", 1.6);
 
-    // a neighbour window of A, a thousand cycles in
-    while (!(dut.sequencer.retrim_hold_a && dut.sequencer.state == dut.sequencer.NEIGHBOUR_WAIT &&
-             dut.counter.gate))
+    // a window of A at a code other than its data code, a thousand cycles in
+    while (!(dut.sequencer.retrim_hold_a && trim_a != dut.sequencer.data_code && dut.counter.gate))
       @(posedge refclk);
     repeat (1000) @(posedge refclk);
     data = dut.sequencer.data_code;
@@ -620,6 +802,16 @@ module logic_bench;
           $sformatf("trim_a back to data code %0d on the next reference edge, %0d at %.3f ns after it",
                     data, trim_a, trim_a_change_ns - edge_ns));
 
+    // the loop takes the counter back on the next edge and the request stays open
+    @(posedge refclk);
+    #(1.0);
+    check(sel == 2'd0 && !dut.sequencer.retrim && dut.sequencer.retrim_waiting &&
+          (dut.sequencer.state == dut.sequencer.TRACK_REQUEST || dut.sequencer.state == dut.sequencer.TRACK_WAIT),
+          $sformatf("loop resumes on the replica one edge later, sel %0d, request open %0d", sel,
+                    dut.sequencer.retrim_waiting));
+    reg_read_word(STATUS, value);
+    check(value[RETRIM_ACTIVE_BIT] === 1'b1, $sformatf("STATUS bit 14 reads %0d after the cut", value[RETRIM_ACTIVE_BIT]));
+
     // the burst, then idle high again
     #(burst_us * 1000.0);
     @(posedge refclk);
@@ -628,15 +820,20 @@ module logic_bench;
     idle = 1'b1;
     rise_ns = $realtime;
 
-    // the stage resumes on a fresh window at the code under test
-    while (!(dut.counter.done && dut.counter.long_held))
+    // the retrim starts again with a replica sum, then A from its data code on a fresh window
+    while (!(dut.sequencer.state == dut.sequencer.RETRIM_REPLICA_WAIT && dut.counter.done))
+      @(posedge refclk);
+    check(sel == 2'd0 && gate_rise_ns - rise_ns >= 64.0 * REFERENCE_NS,
+          $sformatf("replica counted again from a window opened %.1f reference cycles after idle rose",
+                    (gate_rise_ns - rise_ns) / REFERENCE_NS));
+    while (!(dut.counter.done && dut.counter.long_held && sel == 2'd1))
       @(posedge refclk);
     used = gate_rise_ns == interrupted_ns;
     check(used == 0 && gate_rise_ns - rise_ns >= 64.0 * REFERENCE_NS,
-          $sformatf("next count from a window opened %.1f reference cycles after idle rose, interrupted window %s",
+          $sformatf("next count of A from a window opened %.1f reference cycles after idle rose, interrupted window %s",
                     (gate_rise_ns - rise_ns) / REFERENCE_NS, used ? "used" : "thrown away"));
-    check(dut.sequencer.retrim_hold_a && trim_a == trial,
-          $sformatf("A counted again at trial code %0d (trim_a %0d)", trial, trim_a));
+    check(dut.sequencer.retrim_hold_a && trim_a == dut.sequencer.data_code,
+          $sformatf("A's stage starts again from its data code %0d (trim_a %0d)", dut.sequencer.data_code, trim_a));
 
     // a code write is refused while the retrim runs
     while (!dut.sequencer.retrim_hold_b)
@@ -775,8 +972,8 @@ module logic_bench;
 
     shift = int'(plusarg_real("override_trim_r_shift", 0.0));
     mac_on = plusarg_real("retrim_delay_us", 0.0) > 0.0;
-    if (mac_on && (traffic_kind != "none" || shift != 0 || plusarg_real("toggle_tracking", 0.0) != 0.0))
-      $fatal(1, "the MAC emulation shares idle and the register port, so it runs without traffic or writes");
+    if (mac_on && (shift != 0 || plusarg_real("toggle_tracking", 0.0) != 0.0))
+      $fatal(1, "the MAC emulation shares the register port, so it runs without code writes");
     fork
       if (mac_on)
         mac_retrims(plusarg_real("retrim_delay_us", 0.0), plusarg_real("retrim_burst", 0.0) != 0.0);
@@ -852,14 +1049,42 @@ module logic_bench;
       check(retrim_offset_errors == 0,
             $sformatf("OFFSETS differ from the codes at %0d retrim starts and ends", retrim_offset_errors));
     end
+    if (plusarg_real("expect_pending_at_window", 0.0) != 0.0) begin
+      check(pending_at_window && track_wait_at_window,
+            $sformatf("coarse step pending (%0d) and track_wait set (%0d) when the first quiet window opens",
+                      pending_at_window, track_wait_at_window));
+      check(window_step_ns >= first_window_ns && window_replica_ns > window_step_ns && first_window_ns >= 0.0,
+            $sformatf("coarse step lands %.3f us after the quiet window opened, %.3f us before the retrim's replica sum",
+                      (window_step_ns - first_window_ns) / 1000.0, (window_replica_ns - window_step_ns) / 1000.0));
+    end
+    limit = plusarg_real("limit_ab_after_window_pct", -1.0);
+    if (limit >= 0.0)
+      check(first_window_ns >= 0.0 && worst_a_after_window_pct <= limit && worst_b_after_window_pct <= limit,
+            $sformatf("A within %.3f %% and B within %.3f %% at every sum after the first quiet window opened, limit %.2f %%",
+                      worst_a_after_window_pct, worst_b_after_window_pct, limit));
+    minimum = plusarg_real("min_cut_windows", -1.0);
+    if (minimum >= 0.0)
+      check(windows_cut >= int'(minimum), $sformatf("%0d quiet windows cut short, at least %0d", windows_cut, int'(minimum)));
+    minimum = plusarg_real("min_dues_from_trim_r", -1.0);
+    if (minimum >= 0.0)
+      check(dues_from_trim_r >= int'(minimum),
+            $sformatf("retrim_due rose %0d times from trim_r's move alone and %0d from the position, at least %0d from trim_r",
+                      dues_from_trim_r, dues_from_position, int'(minimum)));
+    if (plusarg_real("expect_limit_at_retrim", 0.0) != 0.0) begin
+      check(limit_rises_at_retrim == 1 && limit_rises_elsewhere == 0,
+            $sformatf("trim_limit rose %0d times at the end of a retrim and %0d times elsewhere",
+                      limit_rises_at_retrim, limit_rises_elsewhere));
+      check(retrims_after_limit >= 1 && trim_limit,
+            $sformatf("trim_limit still set after %0d later retrims", retrims_after_limit));
+    end
     check_monitors();
     latest = "none";
     if (traffic_on && coarse_steps > 0)
       latest = $sformatf("%.1f", latest_step_bits);
-    finish_case($sformatf("worst_ab_pct=%.4f worst_a_pct=%.4f worst_b_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d coarse_steps_idle_low=%0d latest_step_bits=%s trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d retrims=%0d retrim_longest_us=%.1f",
+    finish_case($sformatf("worst_ab_pct=%.4f worst_a_pct=%.4f worst_b_pct=%.4f worst_rep_pct=%.4f coarse_steps=%0d coarse_steps_idle_low=%0d latest_step_bits=%s trim_steps=%0d sums=%0d track_wait=%0d start_coarse=%0d end_coarse=%0d retrims=%0d retrim_longest_us=%.1f longest_window_us=%.1f windows_cut=%0d dues_from_trim_r=%0d",
                           worst_ab_pct, worst_a_pct, worst_b_pct, worst_rep_pct, coarse_steps, coarse_steps_idle_low,
                           latest, trim_steps, sums_checked, track_wait, start_coarse, code, retrims,
-                          retrim_longest_us));
+                          retrim_longest_us, longest_window_us, windows_cut, dues_from_trim_r));
   endtask
 
   // received words, earliest bit first

@@ -34,6 +34,8 @@ module oscillator_model (
   int  stuck [3];
   real drift_start_us;
   real drift_stop_us;
+  real back_start_us;
+  real back_stop_us;
   real drift_origin_ns;
   int  missing;
   string missing_names;
@@ -73,12 +75,16 @@ module oscillator_model (
     return ($realtime - drift_origin_ns) / 1000.0;
   endfunction
 
-  // share of the drift window passed at the present time
+  // share of the drift window passed at the present time, returning to 0 over the back window
   function automatic real drift_fraction();
     real now_us;
     now_us = drift_clock_us();
     if (drift_stop_us <= drift_start_us || now_us <= drift_start_us)
       return 0.0;
+    if (back_stop_us > back_start_us && now_us >= back_stop_us)
+      return 0.0;
+    if (back_stop_us > back_start_us && now_us > back_start_us)
+      return 1.0 - (now_us - back_start_us) / (back_stop_us - back_start_us);
     if (now_us >= drift_stop_us)
       return 1.0;
     return (now_us - drift_start_us) / (drift_stop_us - drift_start_us);
@@ -133,6 +139,10 @@ module oscillator_model (
     end
     drift_start_us = optional("drift_start_us", 0.0);
     drift_stop_us = optional("drift_stop_us", 0.0);
+    back_start_us = optional("drift_back_start_us", 0.0);
+    back_stop_us = optional("drift_back_stop_us", 0.0);
+    if (back_stop_us > back_start_us && back_start_us < drift_stop_us)
+      $fatal(1, "the drift turns back at %.1f us, before it stops at %.1f us", back_start_us, drift_stop_us);
     drift_origin_ns = 0.0;
   end
 
@@ -197,7 +207,8 @@ module oscillator_model (
     forever begin
       #500.0;
       if (drift_stop_us > drift_start_us && drift_clock_us() >= drift_start_us &&
-          drift_clock_us() <= drift_stop_us + 1.0)
+          (drift_clock_us() <= drift_stop_us + 1.0 ||
+           back_stop_us > back_start_us && drift_clock_us() >= back_start_us && drift_clock_us() <= back_stop_us + 1.0))
         update();
     end
   end

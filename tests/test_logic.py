@@ -375,7 +375,7 @@ def derive_module():
 def test_case_files_are_as_derived():
     derive = derive_module()
     written = derive.written()
-    assert len(written) == 13
+    assert len(written) == 17
     for name, text in written.items():
         print(f"comparing {name}")
         assert (CASES / name).read_text() == text
@@ -555,9 +555,10 @@ def test_retrim_survives_a_burst(program):
     lines, case = burst_case(program)
     assert case["passed"], [line for line in lines if "FAIL" in line]
     retrims = [logic.fields(line) for line in logic.lines_of(lines, "retrim")]
-    assert [values["event"] for values in retrims] == ["start", "end"]
+    events = [values["event"] for values in retrims]
+    assert events[:2] == ["start", "end"] and events == ["start", "end"] * (len(events) // 2) + ["start"] * (len(events) % 2)
     assert all(int(values["offset_a"]) == int(values["trim_a"]) - int(values["trim_r"]) for values in retrims)
-    assert case["figures"]["retrims"] == "1"
+    assert int(case["figures"]["retrims"]) == len(events) // 2
 
 
 def test_a_retrim_hold_that_ignores_idle_fails(tmp_path, monkeypatch):
@@ -570,10 +571,10 @@ def test_a_retrim_hold_that_ignores_idle_fails(tmp_path, monkeypatch):
 
 
 def test_track_waits_for_a_retrim_at_a_stop(tmp_path):
-    # the first retrim of this case starts near 2785 us after cal_done and lasts about 285 us
+    # the first retrim of this case starts near 1417 us after cal_done and lasts about 430 us
     params = dict(case_params("retrim_burst_arrives"), retrim_delay_us=50)
-    stops = logic.track(params, tmp_path, [2000.0, 2900.0])
+    stops = logic.track(params, tmp_path, [1000.0, 1600.0])
     print(stops)
     assert stops[0]["retrims"] == 0 and stops[0]["retrim_wait_us"] == 0
-    assert stops[1]["retrims"] == 1 and 0 < stops[1]["retrim_wait_us"] < 400
-    assert stops[1]["time_us"] == pytest.approx(2900.0 + stops[1]["retrim_wait_us"], abs=0.01)
+    assert stops[1]["retrims"] == 1 and 0 < stops[1]["retrim_wait_us"] < 600
+    assert stops[1]["time_us"] == pytest.approx(1600.0 + stops[1]["retrim_wait_us"], abs=0.01)

@@ -472,14 +472,20 @@ def trim_r_override():
 
 # retrim of A and B
 
-# ratio of A and B to the replica at the end set against the start set, mismatch of the
-# starving current mirror between 1.89 V, -40 C and 1.71 V, 85 C
-RATIO_END = {"a": 1.015, "b": 0.985}
+# ratio of A and B to the replica at the end set against the start set, the 3-sigma of
+# the mirror mismatch over 40 fixed seeds at the fast corner
+RATIO_END = {"a": 1.02, "b": 0.98}
 RETRIM_DELAY_US = 50.0
+RETRIM_THRESHOLD = 3
 
-# A retrim finishes the replica's sum in progress and spends a sum at each follower's
-# code and at least one at its neighbour. The count rule below gives the neighbours.
+# pace of the drift bench, a full swing of about 20 % of frequency in 20 ms
+PACE_PCT_PER_US = 20.0 / 20000.0
+
+# A retrim finishes the replica's sum in progress, then for each follower counts the
+# replica once, the follower at its stored offset, at the corrected code and at least
+# one neighbour, and a spare neighbour.
 SETTLE_US = 64 * 12.8e-3
+RETRIM_SUMS = 1 + 2 * 5
 
 
 def position_moved(calibration, end_rep):
@@ -512,34 +518,38 @@ def band_move_pct(oscillators, calibration, coarse_codes, codes_moved):
     return worst
 
 
+def ramp_for(drift_pct):
+    """Ramp time of a drift at the drift bench's pace."""
+    return 100 * math.ceil(abs(drift_pct) / PACE_PCT_PER_US / 100)
+
+
+def drift_of(start_rep, end_rep, cal):
+    return 100 * (oscillator.frequency_hz(end_rep, cal.coarse, cal.trims["rep"])
+                  / oscillator.frequency_hz(start_rep, cal.coarse, cal.trims["rep"]) - 1)
+
+
 def retrim_rule(start, end, ramp_us, delay_us, ratio_pct):
     """Retrims that the position calls for and the budget of A and B between them."""
     cal = calibrate(*start.values())
     moved = position_moved(cal, end["rep"])
-    drift_pct = abs(100 * (oscillator.frequency_hz(end["rep"], cal.coarse, cal.trims["rep"])
-                           / oscillator.frequency_hz(start["rep"], cal.coarse, cal.trims["rep"]) - 1))
+    drift_pct = abs(drift_of(start["rep"], end["rep"], cal))
     code_us = ramp_us / moved
-    # retrim_due comes at 6 codes, and the position moves on through the MAC's delay and a sum
+    # retrim_due comes at the threshold, and the position moves on through the MAC's delay and a sum
     beyond = math.ceil((delay_us + SUM_US) / code_us)
-    interval = BAND + beyond
-    # the last retrim leaves fewer than 6 codes to the end
-    least = math.ceil((moved - 1 - (BAND - 1)) / interval)
-    # a sum in progress, and for each follower its code, the neighbours its ratio walked and one beyond
-    step_pct = min(half_step_pct(start[key], cal.coarse, cal.trims[key]) * 2 for key in ("a", "b"))
-    walked = math.ceil(ratio_pct * interval * code_us / ramp_us / step_pct)
-    sums = 1 + 2 * (2 + walked)
-    retrim_us = sums * (SUM_US + SETTLE_US)
+    interval = RETRIM_THRESHOLD + beyond
+    # the last retrim leaves fewer than the threshold to the end
+    least = math.ceil((moved - 1 - (RETRIM_THRESHOLD - 1)) / interval)
+    retrim_us = RETRIM_SUMS * (SUM_US + SETTLE_US)
     lag = replica_lag_pct(cal, drift_per_sum_pct(drift_pct, ramp_us))
-    at_trim = lag + drift_pct * retrim_us / ramp_us
     kept = max(half_step_pct(start[key], cal.coarse, cal.trims[key]) for key in ("a", "b"))
     ratio = ratio_pct * (interval * code_us + retrim_us) / ramp_us
     end_coarse = coarse_code_for(end["rep"], cal.trims["rep"])
     codes = range(min(end_coarse, cal.coarse), max(end_coarse, cal.coarse) + 1)
     band = band_move_pct(start, cal, codes, interval)
     return {"cal": cal, "moved": moved, "drift_pct": drift_pct, "code_us": code_us, "beyond": beyond,
-            "interval": interval, "least": least, "sums": sums, "retrim_us": retrim_us, "lag": lag,
-            "at_trim": at_trim, "kept": kept, "ratio": ratio, "band": band, "codes": codes,
-            "budget": lag + at_trim + kept + ratio + band}
+            "interval": interval, "least": least, "retrim_us": retrim_us, "lag": lag,
+            "kept": kept, "ratio": ratio, "band": band, "codes": codes,
+            "budget": lag + kept + ratio + band}
 
 
 def retrim_oscillators(ratio_moves):
@@ -554,22 +564,23 @@ def retrim_notes(rule):
     cal = rule["cal"]
     return [f"Position trim_r + {cal.equivalent} x coarse: the end set needs it {rule['moved']:.1f} codes from the "
             f"start, one code each {rule['code_us']:.0f} us.",
-            f"retrim_due rises at {BAND} codes, and through the MAC's {RETRIM_DELAY_US:g} us and the sum in progress "
-            f"the position moves on by at most {rule['beyond']},",
-            f"so retrims lie at most {rule['interval']} codes apart. A retrim takes at most {rule['sums']} sums "
+            f"retrim_due rises at {RETRIM_THRESHOLD} codes, and through the MAC's {RETRIM_DELAY_US:g} us and the sum "
+            f"in progress the position moves on by at most {rule['beyond']},",
+            f"so retrims lie at most {rule['interval']} codes apart. A retrim takes at most {RETRIM_SUMS} sums "
             f"({rule['retrim_us']:.0f} us): the replica's sum in",
-            "progress, and for each follower its code, the neighbours that its ratio walked and one beyond.",
-            f"Budget of A and B, each term at its worst: the replica's lag {rule['lag']:.2f} %, the replica's error "
-            f"when the follower was trimmed {rule['at_trim']:.2f} %",
-            f"(lag and drift through the retrim), half a follower step {rule['kept']:.2f} %, the ratio's move "
-            f"between trims {rule['ratio']:.2f} %, and the",
-            f"ratio error of {rule['interval']} codes of position {rule['band']:.2f} %, so {rule['budget']:.2f} %."]
+            "progress, and for each follower a replica sum, its code, the corrected code and two neighbours.",
+            "Each follower is trimmed against the replica's own error, so the loop's return leaves it on 625 MHz.",
+            f"Budget of A and B, each term at its worst: the replica's lag {rule['lag']:.2f} %, half a follower "
+            f"step {rule['kept']:.2f} %, the ratio's move",
+            f"between trims {rule['ratio']:.2f} %, and the ratio error of {rule['interval']} codes of position "
+            f"{rule['band']:.2f} %, so {rule['budget']:.2f} %."]
 
 
 def retrim_ratio_moves():
     start, end = retrim_oscillators(True)
-    rule = retrim_rule(start, end, RAMP_70_US, RETRIM_DELAY_US, 100 * (RATIO_END["a"] - 1))
-    cal = rule["cal"]
+    cal = calibrate(*start.values())
+    ramp_us = ramp_for(drift_of(start["rep"], end["rep"], cal))
+    rule = retrim_rule(start, end, ramp_us, RETRIM_DELAY_US, 100 * (RATIO_END["a"] - 1))
     require(cal.offset("a") == 60 and not cal.timeouts and not trim_limit(cal),
             "A must calibrate 60 codes above the replica, clear of trim_limit")
     require(rule["least"] >= 3, f"the drift must call for several retrims, {rule['least']}")
@@ -577,41 +588,46 @@ def retrim_ratio_moves():
     unretrimmed = max(abs(follow_error_pct(end["rep"], end["a"], coarse, cal.trims["rep"] + shift, cal.offset("a")))
                       for coarse in (end_coarse - 1, end_coarse, end_coarse + 1) for shift in range(-BAND, BAND + 1))
     require(unretrimmed > 1.0, f"A with no retrim must leave 0.5 % far behind, {unretrimmed:.2f} %")
-    notes = ["drift_down's oscillators and end set over 20 ms, and the ratio of A to the replica moves by",
-             f"{100 * (RATIO_END['a'] - 1):+.1f} % and that of B by {100 * (RATIO_END['b'] - 1):+.1f} % over "
-             "the drift. The MAC answers each retrim_due after",
-             f"{RETRIM_DELAY_US:g} us with a quiet window. With no retrim A would reach {unretrimmed:.2f} % at the "
-             "end set with the replica on",
-             "625 MHz anywhere in trim_r's band, by the same follower rule."] + retrim_notes(rule) + [
-             f"So at least ceil(({rule['moved']:.1f} - 1 - {BAND - 1}) / {rule['interval']}) = {rule['least']} "
-             "retrims. The budget adds every term at its worst and",
+    notes = [f"drift_down's oscillators and end set over {ramp_us / 1000:g} ms, the drift bench's pace of a 20 % "
+             "swing in 20 ms, and the",
+             f"ratio of A to the replica moves by {100 * (RATIO_END['a'] - 1):+.1f} % and that of B by "
+             f"{100 * (RATIO_END['b'] - 1):+.1f} % over the drift, the 3-sigma of 40 seeds.",
+             f"The MAC answers each retrim_due after {RETRIM_DELAY_US:g} us with a quiet window. With no retrim A "
+             f"would reach {unretrimmed:.2f} % at the end",
+             "set with the replica on 625 MHz anywhere in trim_r's band, by the same follower rule."] \
+        + retrim_notes(rule) + [
+             f"So at least ceil(({rule['moved']:.1f} - 1 - {RETRIM_THRESHOLD - 1}) / {rule['interval']}) = "
+             f"{rule['least']} retrims. The budget adds every term at its worst and",
              "does not promise 0.5 %, and A and B are checked within 0.5 % at every count, a follower's",
              "requirement."] \
         + describe(cal, start)
     body = ["+scenario=track"] + lines_of(start) + end_lines(end) + [
-        "+drift_start_us=100", f"+drift_stop_us={100 + RAMP_70_US:g}", f"+track_until_us={600 + RAMP_70_US:g}",
+        "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+track_until_us={600 + ramp_us:g}",
         f"+retrim_delay_us={RETRIM_DELAY_US:g}", "+expect_cal_done=1", "+limit_ab_pct=0.5",
         f"+min_retrims={rule['least']}", "+expect_retrim_timeout=0", "+expect_track_wait=0",
         "+expect_trim_limit=0", "+expect_end_trim_limit=0"]
-    return text("retrim_ratio_moves", "A 60 codes above the replica, its ratio to the replica +1.5 % and B's -1.5 % "
-                "over a 20 ms drift, retrimmed in quiet windows", notes, body)
+    return text("retrim_ratio_moves", f"A 60 codes above the replica, its ratio to the replica "
+                f"{100 * (RATIO_END['a'] - 1):+.1f} % and B's {100 * (RATIO_END['b'] - 1):+.1f} % over a "
+                f"{ramp_us / 1000:g} ms drift, retrimmed in quiet windows", notes, body)
 
 
 def retrim_burst_arrives():
     start, end = retrim_oscillators(False)
     rule = retrim_rule(start, end, RAMP_70_US, RETRIM_DELAY_US, 0.0)
     cal = rule["cal"]
-    first_due_us = 100 + (BAND + 1) * rule["code_us"]
-    until_us = 100 * math.ceil((first_due_us + RETRIM_DELAY_US + rule["retrim_us"] + 600) / 100)
+    first_due_us = 100 + (RETRIM_THRESHOLD + 1) * rule["code_us"]
+    until_us = 100 * math.ceil((first_due_us + RETRIM_DELAY_US + 2 * rule["retrim_us"] + 600) / 100)
     require(until_us < 100 + RAMP_70_US, "the case must end inside the drift")
     notes = ["drift_down's oscillators and end set over 20 ms, with no move of the ratios. retrim_due rises",
              f"after about {first_due_us:.0f} us, and the MAC answers after {RETRIM_DELAY_US:g} us. A thousand "
              "cycles into the first",
-             "neighbour window of A, idle falls for 1.6 us, a 2001-bit burst at 1.25 Gb/s. hold_a must fall",
-             "with idle, trim_a must return to its data code on the next reference edge, the window must",
-             "be thrown away, and A must be counted again at the code under test on a window opened at",
-             "least 64 cycles after idle rose. A TRIM_A write during B's stage must be refused, and the",
-             "retrim must end with OFFSETS matching the codes."] + retrim_notes(rule) + describe(cal, start)
+             "window of A at a code other than its data code, idle falls for 1.6 us, a 2001-bit burst at",
+             "1.25 Gb/s. hold_a must fall with idle, trim_a must return to its data code on the next reference",
+             "edge, the window must be thrown away, the loop must take the replica back on the edge after",
+             "with the request still open, and once idle is high again the retrim must count the replica",
+             "again and count A from a window opened at least 64 cycles after idle rose. A TRIM_A write",
+             "during B's stage must be refused, and the retrim must end with OFFSETS matching the codes."] \
+        + retrim_notes(rule) + describe(cal, start)
     body = ["+scenario=track"] + lines_of(start) + end_lines(end) + [
         "+drift_start_us=100", f"+drift_stop_us={100 + RAMP_70_US:g}", f"+track_until_us={until_us:g}",
         f"+retrim_delay_us={RETRIM_DELAY_US:g}", "+retrim_burst=1", "+retrim_burst_us=1.6",
@@ -620,10 +636,173 @@ def retrim_burst_arrives():
     return text("retrim_burst_arrives", "A burst arrives while A is held open in a retrim", notes, body)
 
 
+def scaled_for_position(cal, codes, direction):
+    """Scale of every t0 and k that moves the replica's position by codes, by bisection."""
+    low, high = 1.0, 1.0 + direction * 0.1
+    for _ in range(60):
+        middle = (low + high) / 2
+        if position_moved(cal, scaled(REPLICA, middle)) < codes:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def due_walk(cal, up, down):
+    """retrim_due causes along a walk of the position up and back down, one code at a time.
+
+    trim_r follows the position inside its band and a coarse step moves it back by the
+    equivalent. Each retrim is taken at once, so it resets both references where it rose.
+    """
+    centre = cal.trims["rep"]
+    trim, coarse, position = centre, 0, 0
+    reference = (position, trim)
+    causes = []
+    for step in [1] * up + [-1] * down:
+        position += step
+        trim += step
+        if abs(trim - centre) > BAND:
+            coarse += step
+            trim -= step * cal.equivalent
+        moved_position = abs(position - reference[0]) >= RETRIM_THRESHOLD
+        moved_trim = abs(trim - reference[1]) >= RETRIM_THRESHOLD
+        if moved_position or moved_trim:
+            causes.append("position" if moved_position else "trim_r")
+            reference = (position, trim)
+    return causes
+
+
+def retrim_drift_reversal():
+    start = {"rep": REPLICA, "a": at(0.61, START + 70), "b": at(0.60, START - 18)}
+    cal = calibrate(*start.values())
+    require(cal.offset("a") == 70 and cal.offset("b") == -18 and not cal.timeouts and not trim_limit(cal),
+            "the followers must calibrate at +70 and -18, clear of trim_limit")
+    up = BAND + 5
+    factor = scaled_for_position(cal, up + 0.5, 1)
+    end = {key: scaled(osc, factor) for key, osc in start.items()}
+    drift_pct = drift_of(start["rep"], end["rep"], cal)
+    ramp_us = ramp_for(drift_pct)
+    causes = due_walk(cal, up, up)
+    require("trim_r" in causes, f"the walk must raise retrim_due from trim_r alone, {causes}")
+    back_us = 100 + ramp_us + 500
+    notes = [f"A sits 70 codes above the replica and B 18 below. Every t0 and k is scaled by {factor:.5f}",
+             f"({drift_pct:+.2f} % of frequency) over {ramp_us / 1000:g} ms at the drift bench's pace, so the "
+             f"position climbs {up} codes: {BAND} to the top",
+             f"of trim_r's band and {up - BAND} more through coarse steps. 500 us later the drift returns to the "
+             "start set at the same pace,",
+             f"so trim_r falls {up} codes with no coarse step. Walking the position one code at a time with the",
+             f"loop's band rule and a retrim at each rise gives the causes {', '.join(causes)},",
+             "so retrim_due must rise at least once from trim_r's move while the position moved less than",
+             f"{RETRIM_THRESHOLD}. A and B must stay within 0.5 % at every count."] + describe(cal, start)
+    body = ["+scenario=track"] + lines_of(start) + end_lines(end) + [
+        "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+drift_back_start_us={back_us:g}",
+        f"+drift_back_stop_us={back_us + ramp_us:g}", f"+track_until_us={back_us + ramp_us + 1000:g}",
+        f"+retrim_delay_us={RETRIM_DELAY_US:g}", "+expect_cal_done=1", "+limit_ab_pct=0.5",
+        "+min_retrims=3", "+min_dues_from_trim_r=1", "+expect_retrim_timeout=0", "+expect_track_wait=0",
+        "+expect_trim_limit=0", "+expect_end_trim_limit=0"]
+    return text("retrim_drift_reversal", "Drift up through coarse steps and back, with followers at +70 and -18",
+                notes, body)
+
+
+def retrim_pending_step():
+    cal = calibrate(*PAIR.values())
+    band_pct = BAND * 2 * half_step_pct(REPLICA, cal.coarse, cal.trims["rep"])
+    drift_pct = band_pct + 0.25
+    ramp_us = ramp_for(drift_pct)
+    edge_us = 100 + band_pct / PACE_PCT_PER_US
+    first_us = 100 * math.ceil((edge_us + 11 * (SUM_US + SETTLE_US)) / 100)
+    notes = ["The oscillators of calibration_from_reset, with 2001-bit bursts at 1.25 Gb/s and the 48-bit gap,",
+             f"idle from 28 bits after a burst to 4 bits before the next. Every oscillator slows by {drift_pct:.2f} %",
+             f"over {ramp_us / 1000:g} ms, so trim_r reaches its band's edge near {edge_us:.0f} us and a coarse step "
+             "waits, since",
+             f"idle is never seen high twice at that gap. The MAC answers retrim_due only from {first_us:g} us,",
+             "11 sums past the edge, so track_wait is set. It then holds the line quiet and requests a retrim:",
+             "the step must land inside the window before the retrim counts the replica, and A and B must",
+             "be within 0.5 % at every count from the window's opening."] + describe(cal, PAIR)
+    body = ["+scenario=track", "+half=1"] + lines_of(PAIR) + [
+        f"+rep_drift_pct={-drift_pct:.3f}", f"+a_drift_pct={-drift_pct:.3f}", f"+b_drift_pct={-drift_pct:.3f}",
+        "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+track_until_us={first_us + 2000:g}",
+        "+traffic=min_gap", "+burst_bits=2001", "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4",
+        f"+retrim_delay_us={RETRIM_DELAY_US:g}", f"+retrim_first_us={first_us:g}",
+        "+expect_cal_done=1", "+expect_track_wait=1", "+expect_pending_at_window=1",
+        "+limit_ab_after_window_pct=0.5", "+min_retrims=1", "+expect_retrim_timeout=0"]
+    return text("retrim_pending_step", "A coarse step pending through 1.25 Gb/s traffic lands in the retrim's "
+                "quiet window", notes, body)
+
+
+def retrim_window_cut():
+    cal = calibrate(*PAIR.values())
+    step_pct = 2 * half_step_pct(REPLICA, cal.coarse, cal.trims["rep"])
+    drift_pct = (BAND - 1) * step_pct
+    ramp_us = ramp_for(drift_pct)
+    window_us = 150.0
+    gap_us = 300.0
+    notes = ["The oscillators of calibration_from_reset, with 2001-bit bursts at 1.25 Gb/s and the 48-bit gap.",
+             f"Every oscillator slows by {drift_pct:.2f} % over {ramp_us / 1000:g} ms, {BAND - 1} replica steps, "
+             "inside trim_r's band, so no",
+             f"coarse step is needed. The MAC answers the first retrim_due with a quiet window of {window_us:g} us,",
+             f"shorter than a retrim, then sends traffic for {gap_us:g} us and opens a window that lasts until the",
+             "retrim ends. The loop must take the replica back at the cut with the request open and act on",
+             "a sum before the next window, A and B must stay within 0.5 % at every count, and the retrim",
+             "must finish in the later window."] + describe(cal, PAIR)
+    body = ["+scenario=track", "+half=1"] + lines_of(PAIR) + [
+        f"+rep_drift_pct={-drift_pct:.3f}", f"+a_drift_pct={-drift_pct:.3f}", f"+b_drift_pct={-drift_pct:.3f}",
+        "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+track_until_us={100 + ramp_us + 2000:g}",
+        "+traffic=min_gap", "+burst_bits=2001", "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4",
+        f"+retrim_delay_us={RETRIM_DELAY_US:g}", f"+retrim_window_us={window_us:g}", "+retrim_short_windows=1",
+        f"+retrim_gap_us={gap_us:g}", "+expect_cal_done=1", "+limit_ab_pct=0.5", "+min_retrims=1",
+        "+min_cut_windows=1", "+expect_retrim_timeout=0", "+expect_track_wait=0"]
+    return text("retrim_window_cut", "A quiet window shorter than a retrim, then 1.25 Gb/s traffic during a drift",
+                notes, body)
+
+
+def retrim_trim_limit():
+    top = 118
+    start = {"rep": REPLICA, "a": at(0.61, top), "b": PAIR["b"]}
+    cal = calibrate(*start.values())
+    require(cal.trims["a"] == top and not cal.timeouts and not trim_limit(cal),
+            f"A must calibrate at {top}, clear of trim_limit")
+    factor = scaled_for_position(cal, BAND + 0.5, -1)
+    ratio = {"rep": 1.0, "a": 1.0, "b": 1.0}
+    # A slows against the replica until it needs trim_a at 118 with trim_r at the band's bottom
+    bottom = cal.trims["rep"] - BAND
+    end = {"rep": scaled(start["rep"], factor), "b": scaled(start["b"], factor)}
+    low, high = 1.0, 1.05
+    for _ in range(60):
+        ratio["a"] = (low + high) / 2
+        end["a"] = scaled(start["a"], factor * ratio["a"])
+        coarse = coarse_code_for(end["rep"], bottom)
+        if trim_needed(end["a"], coarse) - trim_needed(end["rep"], coarse) < top - bottom:
+            low = ratio["a"]
+        else:
+            high = ratio["a"]
+    drift_pct = drift_of(start["rep"], end["rep"], cal)
+    ramp_us = ramp_for(drift_pct)
+    offset = top - bottom
+    edge = cal.trims["rep"] + BAND + cal.equivalent + offset
+    require(edge > TOP, f"an offset of {offset} must pass {TOP} at the band's top, {edge}")
+    back_us = 100 + ramp_us + 500
+    notes = [f"A calibrates at trim_a {top}, clear of trim_limit's margin. Every t0 and k is scaled by {factor:.5f}",
+             f"({drift_pct:+.2f} % of frequency) over {ramp_us / 1000:g} ms, which takes trim_r {BAND} codes down to "
+             f"the band's bottom ({bottom}),",
+             f"and A's by {ratio['a']:.5f} more, so that A then needs trim_a {top}, an offset of {offset}. At the top "
+             f"of the band and one",
+             f"coarse step beyond, {cal.trims['rep']} + {BAND} + {cal.equivalent} + {offset} = {edge} passes {TOP}, "
+             "so a retrim must set trim_limit. The drift",
+             "then returns to the start set, and later retrims must leave trim_limit set."] + describe(cal, start)
+    body = ["+scenario=track"] + lines_of(start) + end_lines(end) + [
+        "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+drift_back_start_us={back_us:g}",
+        f"+drift_back_stop_us={back_us + ramp_us:g}", f"+track_until_us={back_us + ramp_us + 1000:g}",
+        f"+retrim_delay_us={RETRIM_DELAY_US:g}", "+expect_cal_done=1", "+expect_trim_limit=0",
+        "+expect_limit_at_retrim=1", "+expect_end_trim_limit=1", "+min_retrims=2", "+expect_retrim_timeout=0"]
+    return text("retrim_trim_limit", f"trim_limit set by a retrim with trim_a at {top} and trim_r at the band's "
+                "bottom", notes, body)
+
+
 CASES = (calibration_from_reset, fdiv_stuck, beyond_trim_range, offset_2pct, residuals_ramp,
          lambda: drift("down"), lambda: drift("up"), lambda: min_gap_traffic(True),
          lambda: min_gap_traffic(False), follower_offset_70, trim_r_override, retrim_ratio_moves,
-         retrim_burst_arrives)
+         retrim_burst_arrives, retrim_drift_reversal, retrim_pending_step, retrim_window_cut, retrim_trim_limit)
 
 
 def written():
