@@ -47,13 +47,15 @@ Code writes through the register port are taken only while no calibration or ret
 
 The loop holds only the replica, and A and B follow at the offsets stored when they were last trimmed. On transistors the mismatch of the starving current mirror moves a follower's ratio to the replica by up to about 1.7 % between 1.89 V, -40 C and 1.71 V, 85 C, so A and B must be counted again against the reference from time to time, in quiet windows that the MAC schedules.
 
-The replica's position is trim_r plus the coarse step's equivalent (BAND[3:0]) times the coarse code, so a coarse step with its move-back leaves it unchanged. retrim_due (STATUS bit 13) is set when the position has moved 6 codes, the loop's band, from where A and B were last trimmed, at calibration's end or the last retrim. It is cleared when a retrim completes and when a calibration starts.
+The replica's position is trim_r plus the coarse step's equivalent (BAND[3:0]) times the coarse code, so a coarse step with its move-back leaves it unchanged. retrim_due (STATUS bit 13) is set when the position or trim_r itself has moved 3 codes from where A and B were last trimmed, at calibration's end or the last retrim. trim_r can move without the position at a coarse step, so after a reversal of the drift trim_r can stand far from the code at which the followers were trimmed while the position has hardly moved. retrim_due is cleared when a retrim completes and when a calibration starts. At the drift bench's pace (a full supply and temperature swing, about 20 % of frequency, in 20 ms) retrim_due rises about every millisecond. Supply and temperature on a chip move far slower, so retrims are rare in use.
 
-You answer retrim_due by opening a quiet window, idle high with no burst, and writing 1 to CONTROL bit 4 with bit 2 still set. The request is taken only while the loop tracks, and CONTROL bit 4 and STATUS bit 14 then read 1 until the retrim ends. The logic finishes the replica's sum in progress and acts on it, then pauses the loop. It waits until idle has been sampled high on two reference edges in a row, holds A open (sel 1) and runs the four-window stage of its calibration loop from the present trim_a, then does the same for B. The offsets trim_a - trim_r and trim_b - trim_r are then stored again, trim_limit is judged again by the calibration's rule (or set when the coarse code is at 0 or 127), the position is taken as the new reference, and the loop resumes on the replica. The lock target and the band centre stay. A coarse step that is pending waits until the retrim ends.
+You answer retrim_due by opening a quiet window, idle high with no burst, and writing 1 to CONTROL bit 4 with bit 2 still set. The request is taken only while the loop tracks, and CONTROL bit 4 and STATUS bit 14 then read 1 until the retrim completes. The loop finishes its sum in progress and acts on it. The retrim starts at the end of the first sum that finds idle sampled high on two reference edges in a row. A coarse step that is pending lands then, as the loop would land it, and is never landed between the replica's sum of a retrim and the follower stage that uses it.
 
-A retrim took 270 to 323 us from the request to the fall of STATUS bit 14 (logic bench at commit 2cd5db3, case retrim_ratio_moves, seven retrims, four to six sums each), so the quiet window must last at least that long. The loop does not move while the retrim runs, so the replica drifts freely for that time. In the same run A stayed within 0.344 % and B within 0.374 % at every count, where A would reach 1.72 % with no retrim by the follower rule of the case generator.
+For each follower in turn, A then B, the logic counts the replica once over 4096 cycles after the 64-cycle settling, at the present codes, and does not act on that count. The follower's goal is G = 4096 + (replica sum - lock target), so that the follower lands on 625 MHz once the loop brings the replica back to its target. The follower is then held open and counted at the code that its stored offset gives. The error of that sum against G, divided by the counts per step from STEPS_PAIR and rounded, corrects the code, and the four-window stage of its calibration loop runs from the corrected code against G. A stage normally takes two or three sums. The new offset is stored as soon as the follower's stage ends. A stage that spends its 16 decisions or ends more than 20 counts from G sets the retrim time-out (STATUS bit 15), and that follower keeps its old code and offset. When B is done, trim_limit is set if a follower at its stored offset would pass 0 or 127 with trim_r at either edge of its band (band centre plus or minus 6) and one coarse step beyond. A retrim never clears trim_limit, so a flag set by the coarse code at an end stays. The position and trim_r are then taken as the new references, and the loop resumes. The lock target and the band centre stay.
 
-A retrim holds a follower open only while idle is high. Its hold is ANDed with idle through gates alone, so a burst releases the follower at once. On the next reference edge the follower's trim returns to the code it had when its stage began, the window is thrown away, and the stage resumes with the code under test, 64 cycles of settling and a new count once idle has been sampled high twice again. A stage that spends its 16 decisions or keeps an error above 20 counts of 4096 sets the retrim time-out (STATUS bit 15), which stays set until the next calibration start. Clearing CONTROL bit 2 abandons a retrim and puts the follower's code back. Code writes through the register port are refused while STATUS bit 14 is set, so the stored offsets always match the codes.
+A retrim held the line quiet for 322 to 536 us (logic bench, case retrim_ratio_moves, at commit 2f49bf7, eleven retrims), so the quiet window must last about 550 us, plus up to one sum (54 us) of the loop's sum in progress. The loop does not move during a retrim, so the replica drifts freely for that time. At the drift bench's pace that is about 0.5 % of frequency, which the followers share until the loop catches up (see the misses in the verification table).
+
+A retrim holds a follower open only while idle is high. Its hold is ANDed with idle through gates alone, so a burst releases the follower at once, and the follower's trim returns to its data code on the next reference edge. On the edge after that the retrim gives the counter back: the window is thrown away, and the loop resumes on the replica at once, with trim_r moves and coarse steps as usual. A window cut during the replica's sum of a retrim is handed to the loop as its own sum. The request stays open, STATUS bit 14 stays set, and the retrim starts again with a replica sum for the follower that had not finished once idle is seen high twice at the end of a loop sum. A follower that had finished keeps its new offset. Clearing CONTROL bit 2 abandons a retrim and puts the follower's code back. Code writes through the register port are refused while STATUS bit 14 is set, so the stored offsets always match the codes.
 
 ## Word path
 
@@ -73,8 +75,8 @@ Every register is 16 bits wide. Unlisted bits and addresses read as zero.
 
 | Address | Name | Access | Content | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | read, write | bit 0 half, bit 1 start (write 1, reads as busy), bit 2 tracking enable, bit 3 PRBS clear (write 1), bit 4 retrim (write 1 while tracking, reads 1 while the retrim waits or runs) | 0x0005 |
-| 0x1 | STATUS | read | bit 0 cal_done, 1 cal_timeout, 2 trim_limit, 3 track_wait, 4 busy, 5 tracking (also during a retrim), 6 coarse loop time-out, 7 trim_r time-out, 8 trim_a time-out, 9 trim_b time-out, 10 sequence time-out, 11 count time-out, 12 PRBS lock, 13 retrim_due, 14 retrim waiting or running, 15 retrim time-out | 0x0000 |
+| 0x0 | CONTROL | read, write | bit 0 half, bit 1 start (write 1, reads as busy), bit 2 tracking enable, bit 3 PRBS clear (write 1), bit 4 retrim (write 1 while tracking, reads 1 while the request is open, cut windows included) | 0x0005 |
+| 0x1 | STATUS | read | bit 0 cal_done, 1 cal_timeout, 2 trim_limit, 3 track_wait, 4 busy, 5 tracking (also during a retrim), 6 coarse loop time-out, 7 trim_r time-out, 8 trim_a time-out, 9 trim_b time-out, 10 sequence time-out, 11 count time-out, 12 PRBS lock, 13 retrim_due (3 codes of position or trim_r), 14 retrim request open, 15 retrim time-out (the follower kept its old offset) | 0x0000 |
 | 0x2 | COARSE | read, write | coarse code [6:0] | 64 |
 | 0x3 | TRIM_R | read, write | trim_r [6:0] | 42 |
 | 0x4 | TRIM_A | read, write | trim_a [6:0] | 42 |
@@ -94,7 +96,7 @@ A frequency offset in % is (COUNT / 1024 - 1) x 100, or (SUM / 4096 - 1) x 100.
 
 The logic bench (benches/logic.py, bench logic) synthesises the logic with Yosys, runs every case in tests/cases/logic/ on the Icarus bench tb/logic_bench.sv, and runs the reset test tb/reset_test.sv. The bench closes the loops around tb/oscillator_model.sv, which gives fdiv from the oscillator equation of the model with the parameters of the case file, and feeds the word path from tb/lane_data_model.sv, a model of the samplers, demultiplexers and word divider whose clock stops at the first bit slot after freeze rises (STOP_DELAY_NS, which the lane bench reads and compares with the transistor lane). It writes the calibration trace of the case calibration_from_reset to logic_calibration_trace.csv in the run folder.
 
-The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-beta, with the current share s = (64 + code)/128 x (m + trim)/(m + 42) and the trim's main m in seven-bit codes (210 on the drawn pair). The cases with oscillators are written by tests/cases/logic/derive.py, which holds the rules from which each case's parameters and expected values follow (the code nearest 625 MHz in each loop, each kept code at least 2.5 counts clear of its neighbour where a case checks codes, the trim_limit rule, and a follower budget of the replica's lag plus the band's ratio error) and writes them into each file's comments. Run it again after a change of the rules, and `derive.py --check` compares the committed files. In a track case, drift_start_us, drift_stop_us, track_until_us and the stops count from the rise of cal_done, and the model holds its start set until then. With retrim_delay_us above 0 the bench acts as the MAC: it polls STATUS, waits retrim_delay_us after retrim_due rises, raises idle, writes CONTROL bit 4, keeps idle high until STATUS bit 14 falls, and prints each retrim's start and end (lines that begin with retrim).
+The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-beta, with the current share s = (64 + code)/128 x (m + trim)/(m + 42) and the trim's main m in seven-bit codes (210 on the drawn pair). The cases with oscillators are written by tests/cases/logic/derive.py, which holds the rules from which each case's parameters and expected values follow (the code nearest 625 MHz in each loop, each kept code at least 2.5 counts clear of its neighbour where a case checks codes, the trim_limit rule, and a follower budget of the replica's lag plus the band's ratio error) and writes them into each file's comments. Run it again after a change of the rules, and `derive.py --check` compares the committed files. In a track case, drift_start_us, drift_stop_us, track_until_us and the stops count from the rise of cal_done, and the model holds its start set until then. With retrim_delay_us above 0 the bench acts as the MAC: it polls STATUS, waits retrim_delay_us after retrim_due rises (and answers none before retrim_first_us), opens a quiet window between bursts, writes CONTROL bit 4, keeps the line quiet until STATUS bit 14 falls, and prints each retrim's start and end (lines that begin with retrim). With retrim_short_windows above 0, that many windows end after retrim_window_us and are followed by retrim_gap_us of traffic (or of idle low without traffic) before the next window opens. The traffic of the case pauses while a window is open. The defaults give an unlimited window.
 
 | Case | What it checks |
 |---|---|
@@ -112,8 +114,14 @@ The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-
 | idle_window_28_half, idle_window_34_half, idle_window_28_full, idle_window_34_full | idle 28 or 34 bits after a burst and 4 bits before the next at the 48-bit gap, 16 alignments that put the last bit at every position of a word and of a wck cycle: in every alignment the word with the last bit leaves word_clk before the clock stops and the next payload follows in order (worst_word_margin_ns, worst_word_latency_bits), and freeze follows idle at once |
 | prbs_bursts_half, prbs_bursts_full | two PRBS7 bursts at the 48-bit gap, idle 28 and 34 bits after each burst and 4 bits before the next, 16 word alignments: PRBS_ERRORS reads 0 after both bursts, and STATUS shows the lock in the first burst, its loss at the end and the lock again in the second |
 | registers | Reset values (the retrim bits of STATUS included), a retrim request ignored while the loop does not track, code overrides, offsets of +117, +127 and -127 in OFFSETS, the band centre in BAND, and the mode bit |
-| retrim_ratio_moves | drift_down's oscillators over 20 ms, with the ratio of A to the replica moving +1.5 % and that of B -1.5 %, and the bench answering each retrim_due after 50 us as the MAC would: A and B within 0.5 % at every count, retrim_due seen, at least the 6 retrims that the position's move calls for, OFFSETS matching the codes at each retrim's start and end, and no retrim time-out |
-| retrim_burst_arrives | A 1.6 us burst a thousand cycles into A's first neighbour window of a retrim: hold_a falls with idle before any reference edge, trim_a returns to its data code on the next edge, the window is thrown away, A is counted again at the code under test on a window opened at least 64 cycles after idle rose, a TRIM_A write during B's stage is refused, and the retrim completes with OFFSETS matching the codes |
+| retrim_ratio_moves | drift_down's oscillators at the drift bench's pace (7.6 % in 7.6 ms), with the ratio of A to the replica moving +2.0 % and that of B -2.0 %, and the bench answering each retrim_due after 50 us: A and B within 0.5 % at every count, retrim_due seen, at least the retrims that the position's move calls for, OFFSETS matching the codes at each retrim's start and end, and no retrim time-out. A miss at commit 2f49bf7 (see below) |
+| retrim_burst_arrives | A 1.6 us burst a thousand cycles into a window of A at a code other than its data code: hold_a falls with idle before any reference edge, trim_a returns to its data code on the next edge, the loop takes the replica back on the edge after with the request open, and after idle rises the replica is counted again and A is counted from a window opened at least 64 cycles after idle rose. A TRIM_A write during B's stage is refused, and the retrim completes with OFFSETS matching the codes |
+| retrim_drift_reversal | Followers at +70 and -18, the position 11 codes up through coarse steps and back at the drift bench's pace: retrim_due rises at least once from trim_r's move alone, A and B within 0.5 % at every count. A miss at commit 2f49bf7 (see below) |
+| retrim_pending_step | A coarse step pending through 1.25 Gb/s traffic at the 48-bit gap with track_wait set when the MAC opens a quiet window: the step lands in the window before the retrim's replica sum, and A and B within 0.5 % at every count from the window's opening |
+| retrim_window_cut | A 150 us quiet window, then 300 us of 1.25 Gb/s traffic at the 48-bit gap during a drift: the request stays open and the loop acts on a sum between the windows, A and B within 0.5 % at every count, and the retrim completes in the later window |
+| retrim_trim_limit | trim_a calibrated at 118, clear of trim_limit, then the drift takes trim_r to the band's bottom with A needing 118 there: trim_limit rises at the end of a retrim and nowhere else, and stays set through later retrims as the drift returns |
+
+Two cases missed at commit 2f49bf7 and stay in. In retrim_ratio_moves B reached 0.628 % (A 0.421 %) and the replica 0.659 %. In retrim_drift_reversal B reached 0.542 % (A 0.487 %), and retrim_due rose 7 times from the position and never from trim_r alone. At 1 % of frequency a millisecond the replica drifts about 0.5 % while the loop is paused for a retrim, and A and B share that error until the loop has caught up.
 
 The reset test asserts rst_n before any clock edge and again between edges, releases it between edges, and counts the output bits that are unknown at 23 points (unknown_outputs).
 
