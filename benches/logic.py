@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from tb import logic  # noqa: E402
 
 CASE_FOLDER = ROOT / "tests" / "cases" / "logic"
+MISS_LIST = CASE_FOLDER / "listed_misses"
 TOP = "rx_logic"
 TRACE_CASE = "calibration_from_reset"
 OFFSET_CASE = "offset_2pct"
@@ -39,6 +40,34 @@ def work_folder():
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def read_misses(path, case_names):
+    """Listed misses as {case: reason}, refusing a garbled line or a case that does not exist."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing list of misses {path}")
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        name, _, reason = text.partition(" ")
+        if not reason.strip():
+            raise BenchError(f"{path}:{number}: a listed miss needs its reason")
+        if name not in case_names:
+            raise BenchError(f"{path}:{number}: no case {name}")
+        if name in misses:
+            raise BenchError(f"{path}:{number}: {name} is listed twice")
+        misses[name] = reason.strip()
+    return misses
+
+
+def count_failures(passed, misses):
+    """Cases that fail and are not listed, and listed cases that pass, from {case: passed}."""
+    unlisted = [name for name, ok in passed.items() if not ok and name not in misses]
+    mended = [name for name in misses if passed.get(name)]
+    return unlisted, mended
 
 
 def synthesise(folder):
@@ -130,6 +159,7 @@ def main():
     case_files = sorted(CASE_FOLDER.glob("*.txt"))
     if not case_files:
         raise BenchError(f"no cases in {CASE_FOLDER}")
+    misses = read_misses(MISS_LIST, {path.stem for path in case_files})
     program = logic.compile_bench(folder / "bench")
     results = {}
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
@@ -139,6 +169,8 @@ def main():
             case, lines, seconds = future.result()
             results[path.stem] = (case, lines)
             verdict = "PASS" if case["passed"] else "FAIL"
+            if path.stem in misses:
+                verdict += ", listed miss"
             figures = case_figures(case)
             log(f"case {path.stem}: {verdict}, {case['checks'] - case['failed']} of {case['checks']} "
                 f"checks, {seconds:.1f} s" + (f", {figures}" if figures else ""))
@@ -162,10 +194,16 @@ def main():
     write_trace(trace_path, trace_rows(results[TRACE_CASE][1]))
     log(f"calibration trace written to {trace_path}")
 
-    failures = sum(not case["passed"] for case, _ in results.values())
+    # listed misses
+    unlisted, mended = count_failures({name: case["passed"] for name, (case, _) in results.items()}, misses)
+    for name, reason in misses.items():
+        state = "passes now, so it must leave the list" if name in mended else "missed"
+        log(f"listed miss {name}: {state}: {reason}")
+    failures = len(unlisted) + len(mended)
     failures += reset["release_errors"] > 0
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"offset_reading_pct = {offset:.4f}")
     print(f"timeout_flagged = {timeout_flagged:.0f}")

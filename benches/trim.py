@@ -34,9 +34,12 @@ TARGET_HZ = oscillator.NOMINAL_HZ
 HOLD_OPEN_S = 0.2e-9
 HOLD_RAMP_S = 50e-12 / 0.6
 
-# Frequency from the last PERIODS periods, after the first rise is dropped,
-# which must agree within SPREAD.
-PERIODS = 2
+# Frequency from the last PERIODS periods, after the first rise is dropped.
+# The mean period of their first half and of their second half must agree
+# within SPREAD. A and B running at different codes pull each other, and
+# single periods of A wander by up to 0.13 % with the beat (slow, cold, drift
+# sample 5), so a check of single periods fails a settled clock.
+PERIODS = 4
 SPREAD = 1e-3
 
 # Longest run, 2000 steps. A fit that predicts a clock far below the range
@@ -242,9 +245,11 @@ def clock_frequency(time, wave, level):
                         "or the oscillator is stopped")
     last = rises[1:][-(PERIODS + 1):]
     lengths = np.diff(last)
-    spread = (lengths.max() - lengths.min()) / lengths.mean()
+    half = PERIODS // 2
+    early, late = lengths[:half].mean(), lengths[half:].mean()
+    spread = abs(late - early) / lengths.mean()
     if spread > SPREAD:
-        raise TrimError(f"the last {PERIODS} periods spread by {100 * spread:.3f} %, "
+        raise TrimError(f"the two halves of the last {PERIODS} periods differ by {100 * spread:.3f} %, "
                         f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
     return PERIODS / (last[-1] - last[0])
 

@@ -578,3 +578,37 @@ def test_track_waits_for_a_retrim_at_a_stop(tmp_path):
     assert stops[0]["retrims"] == 0 and stops[0]["retrim_wait_us"] == 0
     assert stops[1]["retrims"] == 1 and 0 < stops[1]["retrim_wait_us"] < 600
     assert stops[1]["time_us"] == pytest.approx(1600.0 + stops[1]["retrim_wait_us"], abs=0.01)
+
+
+# listed misses
+
+def test_listed_misses_read_with_their_reasons(tmp_path):
+    print("a listed miss names a case and its reason, and comments are skipped")
+    path = tmp_path / "listed_misses"
+    path.write_text("# comment\n\ncase_b   B reached 0.6 %\ncase_a reason two\n")
+    assert logic_bench.read_misses(path, {"case_a", "case_b", "case_c"}) == {
+        "case_b": "B reached 0.6 %", "case_a": "reason two"}
+
+
+@pytest.mark.parametrize("text", ["case_a\n", "case_x some reason\n", "case_a one\ncase_a two\n"])
+def test_listed_misses_refuse_a_bare_unknown_or_repeated_case(tmp_path, text):
+    print(f"refused: {text!r}")
+    path = tmp_path / "listed_misses"
+    path.write_text(text)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(path, {"case_a"})
+
+
+def test_listed_misses_refuse_a_missing_list(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(tmp_path / "none", {"case_a"})
+
+
+@pytest.mark.parametrize("order", [["good", "bad", "listed", "mended"], ["mended", "listed", "bad", "good"]])
+def test_failures_count_unlisted_misses_and_mended_cases(order):
+    print("an unlisted failure and a listed case that passes both fail the bench, in any order")
+    verdicts = {"good": True, "bad": False, "listed": False, "mended": True}
+    passed = {name: verdicts[name] for name in order}
+    unlisted, mended = logic_bench.count_failures(passed, {"listed": "why", "mended": "why"})
+    assert unlisted == ["bad"] and mended == ["mended"]
+    assert logic_bench.count_failures(passed, {}) == (["bad", "listed"] if order[0] == "good" else ["listed", "bad"], [])

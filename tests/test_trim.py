@@ -27,23 +27,23 @@ def square(frequency, stop, first_period=None, step=10e-12, vdd=1.8, duty=0.5):
 
 def test_frequency_of_a_known_clock():
     print("clock frequency: 625 MHz square wave")
-    time, wave = square(NOMINAL, 8e-9)
+    time, wave = square(NOMINAL, 12e-9)
     assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(NOMINAL, rel=2e-4)
 
 
 def test_frequency_drops_a_long_restart_period():
-    time, wave = square(NOMINAL, 8e-9, first_period=2.4e-9)
+    time, wave = square(NOMINAL, 12e-9, first_period=2.4e-9)
     assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(NOMINAL, rel=2e-4)
 
 
 def test_frequency_does_not_depend_on_duty_cycle():
-    time, wave = square(NOMINAL, 8e-9, duty=0.3)
+    time, wave = square(NOMINAL, 12e-9, duty=0.3)
     assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(NOMINAL, rel=2e-4)
 
 
 def test_frequency_refuses_an_unsettled_clock():
-    time = np.arange(0.0, 10e-9, 10e-12)
-    rises = np.cumsum([1.0e-9, 1.5e-9, 1.6e-9, 1.7e-9, 1.8e-9])
+    time = np.arange(0.0, 14e-9, 10e-12)
+    rises = np.cumsum([1.0e-9, 1.5e-9, 1.6e-9, 1.7e-9, 1.8e-9, 1.9e-9, 2.0e-9])
     wave = np.zeros_like(time)
     for start in rises:
         wave[(time >= start) & (time < start + 0.5e-9)] = 1.8
@@ -51,8 +51,18 @@ def test_frequency_refuses_an_unsettled_clock():
         trim.clock_frequency(time, wave, 0.9)
 
 
+def test_frequency_takes_a_clock_that_wanders_about_its_mean():
+    print("periods of 1.602 and 1.598 ns in turn, 0.25 % apart, read as their mean")
+    time = np.arange(0.0, 14e-9, 1e-12)
+    rises = np.cumsum([1.0e-9] + [1.602e-9, 1.598e-9] * 4)
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave[(time >= start) & (time < start + 0.8e-9)] = 1.8
+    assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(1 / 1.6e-9, rel=2e-4)
+
+
 def test_frequency_refuses_a_short_run():
-    time, wave = square(NOMINAL, 4e-9)
+    time, wave = square(NOMINAL, 6e-9)
     with pytest.raises(trim.TrimError, match="rising edges"):
         trim.clock_frequency(time, wave, 0.9)
 
@@ -169,11 +179,11 @@ def write_table(path, rows, names=("v(clk_rep)", "v(clk_a)", "v(clk_b)")):
 
 
 def test_read_run_measures_each_clock(tmp_path):
-    time, fast = square(1.01 * NOMINAL, 8e-9)
-    _, slow = square(0.98 * NOMINAL, 8e-9)
-    _, middle = square(NOMINAL, 8e-9)
+    time, fast = square(1.01 * NOMINAL, 12e-9)
+    _, slow = square(0.98 * NOMINAL, 12e-9)
+    _, middle = square(NOMINAL, 12e-9)
     write_table(tmp_path / "check.txt", np.column_stack([time, middle, fast, slow]))
-    run = trim.Run("check", 10, {"rep": 21, "a": 21, "b": 21}, 8e-9, 1.8)
+    run = trim.Run("check", 10, {"rep": 21, "a": 21, "b": 21}, 12e-9, 1.8)
     found = trim.read_run(tmp_path, run)
     assert trim.error_pct(found["rep"]) == pytest.approx(0.0, abs=0.03)
     assert trim.error_pct(found["a"]) == pytest.approx(1.0, abs=0.03)
