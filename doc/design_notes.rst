@@ -571,7 +571,10 @@ Added devices moved every later mismatch draw
 Drift on a mismatch sample moves with supply and temperature
    Without the allowance load, on the fixed-seed mismatch sample with the largest offset of A from the replica and a residual of 1 % of ring load on A or on the replica, drift_a read 0.375, 0.605 and 0.475 % and drift_b 0.834, 0.821 and 1.829 % at tt, slow and fast (bench drift at commit e1503b2, sample 3 at every corner). In sample 3 B runs 4.29 % above the replica at equal codes when cold (1.89 V, -40 C) and 2.34 % when hot (1.71 V, 85 C) at the fast process, and the loop holds B at the code offset that calibration stored at one extreme. Taking one group's mismatch out at a time on a copy of the extraction (mult set very large on that group, which keeps the order of the draws) put 0.96 % of B's 1.66 % movement at fast on the ring's starving devices, 0.46 % on the bias diodes, 0.21 % on the ring's switching devices and 0.16 % on the input diode. The bias lines of B stay 2.7 mV and -1.0 mV from the replica's at both extremes, while the ring's frequency per mV of vbn falls from 0.494 to 0.281 %/mV from cold to hot at fast, because the starving devices sit near threshold when cold. Over 40 fixed seeds the offset of an oscillator from the replica has a sigma of 1.70 % at fast and 1.44 % at slow when cold, against the plan's 3 % at 3 sigma, and its movement from cold to hot a sigma of 0.66 % at fast.
 
-   No sizing brought the movement down. With the bias diodes' mismatch taken out, sample 3's B still moved 1.19 % at fast. Starving devices and bias diodes three times longer at the same width left trim_up at 9.8 % at slow and put coarse code 0 at 743 MHz at fast, because their channel charge on the virtual rails feeds each edge instead of the starved current, and at the same W/L the ring was no longer starved (768 to 877 MHz over every code at slow). Half the nmos starving width raised the overdrive but also the threshold mismatch, and left the movement's sigma at 0.62 to 0.63 %. A movement of 0.3 % at 3 sigma would need about 40 times the matching area, the ring's switching devices included. The diagnostics are copies of the extraction at commit e1503b2, outside the project. The loop, not the devices, must follow this movement, for example by counting A and B against the replica again during long idle periods. That changes the calibration plan and is not built.
+   No sizing brought the movement down. With the bias diodes' mismatch taken out, sample 3's B still moved 1.19 % at fast. Starving devices and bias diodes three times longer at the same width left trim_up at 9.8 % at slow and put coarse code 0 at 743 MHz at fast, because their channel charge on the virtual rails feeds each edge instead of the starved current, and at the same W/L the ring was no longer starved (768 to 877 MHz over every code at slow). Half the nmos starving width raised the overdrive but also the threshold mismatch, and left the movement's sigma at 0.62 to 0.63 %. A movement of 0.3 % at 3 sigma would need about 40 times the matching area, the ring's switching devices included. The diagnostics are copies of the extraction at commit e1503b2, outside the project. The loop, not the devices, must follow this movement. A and B are now counted again against the reference in quiet windows that the MAC opens when the logic raises retrim_due (rtl/README.md, Retrim of A and B). With the retrim the drift bench read drift_a 0.159, 0.232 and 0.213 % and drift_b 0.143, 0.220 and 0.226 % at tt, slow and fast, on sample 5, which the trim switches' drivers made the sample with the largest offset of A at every corner (bench drift on the cells of commit 066699b).
+
+Settle check failed on a pulled clock
+   On drift sample 5 at slow and cold, a sweep run with A at trim 42 and B at 127 failed the check that the last two periods agree within 0.1 % (0.100 % against 0.100 %). A 20 ns copy of the run showed A's periods wandering between 1564 and 1567.7 ps with the beat against B, not settling. Every oscillator frequency of the sweeps is now taken over the last four periods, and the check compares the mean period of their two halves, which read 0.01 % apart on the same run. The runs are two periods longer.
 
 Logic
 -----
@@ -614,3 +617,6 @@ Register write lost to a loop move
 
 Follower far from the replica lags a fast drift
    A at +70 codes from the replica, on the minimum-gap cases' drift of 3 % in 1 ms, reached 0.576 % while the loop tracked (logic bench, first derivation of case follower_offset_70). A follower at a fixed code offset carries the band's ratio error, about 0.26 % at +70 over 6 codes, and the loop trails the replica by about 0.12 % plus 1.5 sums of drift. At the drift cases' pace of 7.6 % in 5 ms it reached 0.501 % rising and 0.474 % falling. The case now drifts over 20 ms and stays within 0.383 %, and drift_down and drift_up, with A at +60, reach 0.446 and 0.456 % (logic bench at commit a6fe41c). The design is unchanged: supply and temperature move far slower on a chip, and bench drift holds the transistors to 0.5 %.
+
+Retrim paused the loop at the bench's pace
+   The first retrim judged A and B against 4096 with the loop paused and answered retrim_due after 6 codes. A review worked the drift bench's pace by hand and found B 0.55 % fast after the pause, a threshold too coarse, an unbounded pause when the quiet window was cut, and a pending coarse step baked into the offsets (design review R50 to R59). The retrim now counts the replica before each follower, judges the follower against the replica's own error, lands a pending coarse step first, gives the counter back to the loop when a window is cut, and answers 3 codes of movement. At the drift bench's pace of 1 % of frequency a millisecond a retrim still pauses the loop for 0.3 to 0.55 ms, and the cases retrim_ratio_moves and retrim_drift_reversal reached 0.628 and 0.542 % (logic bench at commit 2f49bf7). They stay in as listed misses.

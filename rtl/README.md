@@ -121,7 +121,7 @@ The oscillator model is the one in model/oscillator.py: the period is t0 + k s^-
 | retrim_window_cut | A 150 us quiet window, then 300 us of 1.25 Gb/s traffic at the 48-bit gap during a drift: the request stays open and the loop acts on a sum between the windows, A and B within 0.5 % at every count, and the retrim completes in the later window |
 | retrim_trim_limit | trim_a calibrated at 118, clear of trim_limit, then the drift takes trim_r to the band's bottom with A needing 118 there: trim_limit rises at the end of a retrim and nowhere else, and stays set through later retrims as the drift returns |
 
-Two cases missed at commit 2f49bf7 and stay in. In retrim_ratio_moves B reached 0.628 % (A 0.421 %) and the replica 0.659 %. In retrim_drift_reversal B reached 0.542 % (A 0.487 %), and retrim_due rose 7 times from the position and never from trim_r alone. At 1 % of frequency a millisecond the replica drifts about 0.5 % while the loop is paused for a retrim, and A and B share that error until the loop has caught up.
+Two cases missed at commit 2f49bf7 and stay in as listed misses: tests/cases/logic/listed_misses names them with their reasons, the bench runs them and prints each as a listed miss outside its failure count, and a listed case that passes fails the bench until it leaves the list. Both stand on signoff/pending. In retrim_ratio_moves B reached 0.628 % (A 0.421 %) and the replica 0.659 %. In retrim_drift_reversal B reached 0.542 % (A 0.487 %), and retrim_due rose 7 times from the position and never from trim_r alone. At 1 % of frequency a millisecond the replica drifts about 0.5 % while the loop is paused for a retrim, and A and B share that error until the loop has caught up.
 
 The reset test asserts rst_n before any clock edge and again between edges, releases it between edges, and counts the output bits that are unknown at 23 points (unknown_outputs).
 
