@@ -12,6 +12,11 @@ Every landing is checked by `bash .ci/run` on a clean clone with the locked limi
      - Cores
      - Processor
      - What it held
+   * - ef3df5d
+     - 2904 s (48 min)
+     - 8
+     - AMD EPYC
+     - Seven-bit pair, retrim of A and B in the logic and the drift bench, oscillator frequency over four periods. Lane rows 2306 s, of which the drift bench took 756 to 1006 s a corner, lane faults 480 s
    * - 036767f
      - 1927 s (32 min)
      - 8
