@@ -66,6 +66,17 @@ class Calibration:
 
 # frequency rule
 
+
+# 2001-bit bursts at the 48-bit gap, idle from 28 bits after a burst to 4 bits before the next
+MIN_GAP_TRAFFIC = ["+traffic=min_gap", "+burst_bits=2001", "+gap_bits=48", "+idle_rise_bits=28",
+                   "+idle_lead_bits=4"]
+
+
+def common_drift(drift_pct):
+    """The same slowing of every oscillator."""
+    return [f"+rep_drift_pct={-drift_pct:.3f}", f"+a_drift_pct={-drift_pct:.3f}", f"+b_drift_pct={-drift_pct:.3f}"]
+
+
 def count(osc, coarse, trim):
     """Four-window count of an oscillator at its codes, before rounding."""
     return SUM_TARGET * oscillator.frequency_hz(osc, coarse, trim) / oscillator.NOMINAL_HZ
@@ -397,7 +408,7 @@ def min_gap_traffic(half):
     body = ["+scenario=track", f"+half={int(half)}"] + lines_of(PAIR) + [
         "+rep_drift_pct=-3", "+a_drift_pct=-3", "+b_drift_pct=-3",
         "+drift_start_us=100", "+drift_stop_us=1100", "+track_until_us=1600",
-        "+traffic=min_gap", "+burst_bits=2001", "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4",
+        *MIN_GAP_TRAFFIC,
         "+expect_cal_done=1"] + expect
     title = (f"Bursts of 2001 bits at the 48-bit minimum gap, {rate}, idle from 28 bits after a burst "
              "to 4 bits before the next, while every oscillator slows by 3 %")
@@ -720,9 +731,9 @@ def retrim_pending_step():
              "the step must land inside the window before the retrim counts the replica, and A and B must",
              "be within 0.5 % at every count from the window's opening."] + describe(cal, PAIR)
     body = ["+scenario=track", "+half=1"] + lines_of(PAIR) + [
-        f"+rep_drift_pct={-drift_pct:.3f}", f"+a_drift_pct={-drift_pct:.3f}", f"+b_drift_pct={-drift_pct:.3f}",
+        *common_drift(drift_pct),
         "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+track_until_us={first_us + 2000:g}",
-        "+traffic=min_gap", "+burst_bits=2001", "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4",
+        *MIN_GAP_TRAFFIC,
         f"+retrim_delay_us={RETRIM_DELAY_US:g}", f"+retrim_first_us={first_us:g}",
         "+expect_cal_done=1", "+expect_track_wait=1", "+expect_pending_at_window=1",
         "+limit_ab_after_window_pct=0.5", "+min_retrims=1", "+expect_retrim_timeout=0"]
@@ -746,9 +757,9 @@ def retrim_window_cut():
              "a sum before the next window, A and B must stay within 0.5 % at every count, and the retrim",
              "must finish in the later window."] + describe(cal, PAIR)
     body = ["+scenario=track", "+half=1"] + lines_of(PAIR) + [
-        f"+rep_drift_pct={-drift_pct:.3f}", f"+a_drift_pct={-drift_pct:.3f}", f"+b_drift_pct={-drift_pct:.3f}",
+        *common_drift(drift_pct),
         "+drift_start_us=100", f"+drift_stop_us={100 + ramp_us:g}", f"+track_until_us={100 + ramp_us + 2000:g}",
-        "+traffic=min_gap", "+burst_bits=2001", "+gap_bits=48", "+idle_rise_bits=28", "+idle_lead_bits=4",
+        *MIN_GAP_TRAFFIC,
         f"+retrim_delay_us={RETRIM_DELAY_US:g}", f"+retrim_window_us={window_us:g}", "+retrim_short_windows=1",
         f"+retrim_gap_us={gap_us:g}", "+expect_cal_done=1", "+limit_ab_pct=0.5", "+min_retrims=1",
         "+min_cut_windows=1", "+expect_retrim_timeout=0", "+expect_track_wait=0"]
