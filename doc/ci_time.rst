@@ -12,6 +12,11 @@ Every landing is checked by `bash .ci/run` on a clean clone with the locked limi
      - Cores
      - Processor
      - What it held
+   * - 00182f2
+     - 2868 s (48 min)
+     - 8
+     - AMD EPYC
+     - As ef3df5d with the case generator tidied, every lane figure the same. Lane rows 2255 s, lane faults 499 s
    * - ef3df5d
      - 2904 s (48 min)
      - 8

@@ -86,7 +86,7 @@ You need the machine's `ngspice`, `iverilog`, `vvp`, `yosys`, `magic`, `netgen` 
 | `make lane` | Draws the pair, then runs the lane bench at `CORNER=tt` (or `slow`, `fast`): the model stage finds the codes with the calibration logic, and the transistor lane runs on them |
 | `make signoff` | Installs the Python packages, runs the tests, draws the layout, checks the replica and the copies' loads against a fresh extraction (`make loads_check`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. CI runs `bash .ci/run` on every landing, which calls `make signoff`. A clean-clone run of `bash .ci/run` took 48 minutes (2904 s at commit ef3df5d) on 8 cores of an AMD EPYC processor with nothing else running, against an aim of 30 minutes and a bound of 75. Earlier times are in `doc/ci_time.rst`.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on `signoff/pending` with its reason. CI runs `bash .ci/run` on every landing, which calls `make signoff`. A clean-clone run of `bash .ci/run` took 48 minutes (2868 s at commit 00182f2, and 2904 s at ef3df5d, whose figures were the same) on 8 cores of an AMD EPYC processor with nothing else running, against an aim of 30 minutes and a bound of 75. Earlier times are in `doc/ci_time.rst`.
 
 Other targets run one bench at one corner while you work, all with `CORNER=...`: `make lane_full`, `make model`, `make range`, `make trim` (five mismatch samples), `make drift`, `make ripple`, `make trim_step_burst`, `make clockbuf`, `make sampler`, `make demux` and `make input_copy`. `make osc_supply` steps the supply by 1 % under the three oscillators and prints the change of period. `make logic` runs the logic bench, which no corner bears on. `make layout` draws the pair, `make layout_png` draws its picture, `make pair` runs the pair's block bench, `make pair_shift` prints the slowing that extraction adds, `make pair_delay` prints the restart and tracking delays that it adds, `make loads` writes the replica and the copies' loads again from a fresh extraction, and `make loads_check` compares them. Every target that simulates the pair draws it first. The longer sweeps and the plots record their results in `doc/`: `make lane_sweep`, `make crossed`, `make eye`, `make bathtub` and `make training`. The sampler, demux, input_copy and pair_delay benches are not run by `signoff run`, because no row reads them, so run them by hand at each corner after a change to the sampling side or the pair.
 
