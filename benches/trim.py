@@ -34,6 +34,19 @@ TARGET_HZ = oscillator.NOMINAL_HZ
 HOLD_OPEN_S = 0.2e-9
 HOLD_RAMP_S = 50e-12 / 0.6
 
+# A burst at the codes found: freeze falls, a rising data edge restarts A
+# with B stopped and tracking it, and USE_RUN_S later a falling edge
+# restarts B with A tracking. Each oscillator's frequency is taken over the
+# whole periods from USE_SETTLE_S after its edge to the next edge, at least
+# USE_PERIODS of them, which a clock down to 500 MHz always gives.
+FREEZE_FALL_S = 1e-9
+FIRST_EDGE_S = 3e-9
+DATA_RAMP_S = 100e-12 / 0.6
+USE_RUN_S = 20e-9
+USE_SETTLE_S = 6e-9
+USE_PERIODS = 6
+USE_STOP_S = FIRST_EDGE_S + 2 * USE_RUN_S
+
 # Frequency from the last PERIODS periods, after the first rise is dropped.
 # The mean period of their first half and of their second half must agree
 # within SPREAD. A and B running at different codes pull each other, and
@@ -92,13 +105,19 @@ def say(name, value, digits=4):
 
 @dataclass
 class Run:
-    """One transient: a coarse code, a trim for each oscillator, and its conditions."""
+    """One transient: a coarse code, a trim for each oscillator, and its conditions.
+
+    A held run opens both gates by hold_a and hold_b, a use run restarts the
+    oscillators by data edges as a burst does.
+    """
     name: str
     coarse: int
     trims: dict
     stop_s: float
     vdd: float
     temp: float = None
+    kind: str = "held"
+    half: int = 1
 
 
 def run_length(lowest_hz):
@@ -129,15 +148,49 @@ def bus(prefix, width, value):
     return codes.bus(prefix, width, int(value))
 
 
-def control_levels(coarse, trims):
+def control_levels(coarse, trims, half=1):
     """Logic levels of every static control pin for a coarse code and three trims."""
+    if half not in (0, 1):
+        raise TrimError(f"half must be 0 or 1, not {half!r}")
     return {**bus("code", COARSE_BITS, coarse), **bus("trim_r", TRIM_BITS, trims["rep"]),
             **bus("trim_a", TRIM_BITS, trims["a"]), **bus("trim_b", TRIM_BITS, trims["b"]),
-            "half": 1, "freeze": 1, "d": 1, "db": 0, "sel0": 0, "sel1": 0}
+            "half": half, "sel0": 0, "sel1": 0}
 
 
-def hold_wave(vdd):
-    return f"0 0 {HOLD_OPEN_S:.4e} 0 {HOLD_OPEN_S + HOLD_RAMP_S:.4e} {vdd:.6g}"
+# Every wave has WAVE_POINTS points, padded after its last one, so that each
+# run can alter it in place.
+WAVE_POINTS = 5
+PAD_S = 1e-6
+
+
+def pwl_text(points):
+    if not 0 < len(points) <= WAVE_POINTS:
+        raise TrimError(f"a wave has {len(points)} points, at most {WAVE_POINTS}")
+    last_time, last_level = points[-1]
+    padded = list(points) + [(last_time + PAD_S * index, last_level)
+                             for index in range(1, WAVE_POINTS - len(points) + 1)]
+    return " ".join(f"{time:.4e} {level:.6g}" for time, level in padded)
+
+
+def control_waves(run):
+    """PWL points of the hold, freeze and data sources of a run.
+
+    data_p drives db and data_n drives d through an inverter each, so d is
+    high while data_p is high.
+    """
+    vdd = run.vdd
+    if run.kind == "held":
+        return {"hold_a": [(0, 0), (HOLD_OPEN_S, 0), (HOLD_OPEN_S + HOLD_RAMP_S, vdd)],
+                "hold_b": [(0, 0), (HOLD_OPEN_S, 0), (HOLD_OPEN_S + HOLD_RAMP_S, vdd)],
+                "freeze": [(0, vdd)], "data_p": [(0, vdd)], "data_n": [(0, 0)]}
+    if run.kind == "use":
+        fall = FIRST_EDGE_S + USE_RUN_S
+        rising = [(0, 0), (FIRST_EDGE_S, 0), (FIRST_EDGE_S + DATA_RAMP_S, vdd), (fall, vdd),
+                  (fall + DATA_RAMP_S, 0)]
+        return {"hold_a": [(0, 0)], "hold_b": [(0, 0)],
+                "freeze": [(0, vdd), (FREEZE_FALL_S, vdd), (FREEZE_FALL_S + DATA_RAMP_S, 0)],
+                "data_p": rising, "data_n": [(time, vdd - level) for time, level in rising]}
+    raise TrimError(f"run {run.name} has an unknown kind {run.kind!r}")
 
 
 TRIMS_R = " ".join(f"trim_r{bit}" for bit in range(TRIM_BITS))
@@ -146,25 +199,41 @@ TRIMS_B = " ".join(f"trim_b{bit}" for bit in range(TRIM_BITS))
 CODES = " ".join(f"code{bit}" for bit in range(COARSE_BITS))
 
 
+def data_driver(source, output, points):
+    """An inverter that drives one data pin from a PWL source through 1 kohm."""
+    return [f"v_{source} {source}_source 0 pwl({pwl_text(points)})",
+            f"r_{source} {source}_source {source} 1k",
+            f"x_{source}_n {output} {source} 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 "
+            "ad=0.87 as=0.87 pd=6.58 ps=6.58",
+            f"x_{source}_p {output} {source} vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 "
+            "ad=1.74 as=1.74 pd=12.58 ps=12.58",
+            f"cw_{output} {output} 0 30f $ 150 um"]
+
+
 def circuit(vdd):
     """bias_dac, replica_osc, gated_osc_pair and count_divider as the lane connects them.
 
-    A and B are held open from HOLD_OPEN_S, so each restarts cleanly. Every
-    control pin is a source named v_PIN, which the runs alter.
+    As drawn, A and B are held open from HOLD_OPEN_S, so each restarts
+    cleanly. Every control pin is a source named v_PIN, which the runs alter.
     """
     levels = control_levels(0, {name: MIDDLE for name in NAMES})
-    holds = []
-    for pin in ("hold_a", "hold_b"):
-        holds += [f"v_{pin} {pin}_source 0 pwl({hold_wave(vdd)})",
-                  f"r_{pin} {pin}_source {pin} 1k",
-                  f"cw_{pin} {pin} 0 20f $ 100 um"]
+    waves = control_waves(Run("circuit", 0, {}, 0.0, vdd))
+    driven = []
+    for pin in ("hold_a", "hold_b", "freeze"):
+        driven += [f"v_{pin} {pin}_source 0 pwl({pwl_text(waves[pin])})",
+                   f"r_{pin} {pin}_source {pin} 1k",
+                   f"cw_{pin} {pin} 0 20f $ 100 um"]
     return "\n".join([
         f"v_vdd vdd 0 {vdd:.6g}",
         "i_iref_dac vdd iref_dac 20u",
         "r_iref_dac vdd iref_dac 1meg",
         "c_iref_dac vdd iref_dac 0.5p",
         deck.level_sources(levels, vdd),
-        *holds,
+        *driven,
+        "",
+        "* d and db from drivers of diff_to_cmos's output size",
+        *data_driver("data_p", "db", waves["data_p"]),
+        *data_driver("data_n", "d", waves["data_n"]),
         f"xdac iref_dac {CODES} ic_rep ic_a ic_b ic_mux vdd 0 bias_dac",
         f"xrep ic_rep {TRIMS_R} clk_rep vdd 0 replica_osc",
         f"xosc d db half freeze hold_a hold_b ic_a ic_b {TRIMS_A} {TRIMS_B} clk_a clk_b vdd 0 gated_osc_pair",
@@ -207,10 +276,10 @@ def run_commands(run):
     if run.temp is not None:
         lines.append(f"option temp={run.temp:g}")
     lines.append(f"alter @v_vdd[dc] = {run.vdd:.6g}")
-    for pin, level in control_levels(run.coarse, run.trims).items():
+    for pin, level in control_levels(run.coarse, run.trims, run.half).items():
         lines.append(f"alter @v_{pin}[dc] = {run.vdd if level else 0:.6g}")
-    for pin in ("hold_a", "hold_b"):
-        lines.append(f"alter @v_{pin}[pwl] = [ {hold_wave(run.vdd)} ]")
+    for pin, points in control_waves(run).items():
+        lines.append(f"alter @v_{pin}[pwl] = [ {pwl_text(points)} ]")
     vectors = " ".join(f"v({probe})" for probe in PROBES.values())
     lines += [f"tran {STEP_S:.3g} {run.stop_s:.4e} 0 {STEP_S:.3g}",
               f"wrdata {run.name}.txt {vectors}",
@@ -254,11 +323,42 @@ def clock_frequency(time, wave, level):
     return PERIODS / (last[-1] - last[0])
 
 
+def window_frequency(time, wave, level, start, stop, periods=USE_PERIODS):
+    """Frequency (Hz) over the whole periods whose rising edges lie from start to stop (s).
+
+    At least periods whole periods must lie inside, and the mean period of
+    their first half and of their second half must agree within SPREAD.
+    """
+    if not stop > start:
+        raise TrimError(f"a window from {start:.4e} s to {stop:.4e} s is empty")
+    rises = measure.crossings(time, wave, level, "rise", required=0)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < periods + 1:
+        raise TrimError(f"{inside.size} rising edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                        f"need {periods + 1}: the oscillator is stopped or far off frequency")
+    lengths = np.diff(inside)
+    half = lengths.size // 2
+    spread = abs(lengths[-half:].mean() - lengths[:half].mean()) / lengths.mean()
+    if spread > SPREAD:
+        raise TrimError(f"the two halves of the window differ by {100 * spread:.3f} %, "
+                        f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def use_windows():
+    """Window (s) of A and of B in a use run, each from USE_SETTLE_S after its data edge to the next edge."""
+    edges = (FIRST_EDGE_S, FIRST_EDGE_S + USE_RUN_S, FIRST_EDGE_S + 2 * USE_RUN_S)
+    return {"a": (edges[0] + USE_SETTLE_S, edges[1]), "b": (edges[1] + USE_SETTLE_S, edges[2])}
+
+
 def read_run(folder, run):
-    """Frequency (Hz) of rep, a and b in one run's table."""
+    """Frequency (Hz) of rep, a and b in a held run's table, or of a and b in a use run's."""
     probes = list(PROBES.values())
     table = ngspice.read_table(Path(folder) / f"{run.name}.txt", probes)
     level = run.vdd / 2
+    if run.kind == "use":
+        return {name: window_frequency(table["time"], table[PROBES[name]], level, start, stop)
+                for name, (start, stop) in use_windows().items()}
     return {name: clock_frequency(table["time"], table[probe], level) for name, probe in PROBES.items()}
 
 
@@ -328,8 +428,8 @@ def runs_of(state, stage):
     return [run for run in state["runs"] if run.name.startswith(stage + "_")]
 
 
-def locate_runs(vdd, temp=None):
-    return [Run(f"locate_{code}", code, {name: MIDDLE for name in NAMES}, run_length(floor), vdd, temp)
+def locate_runs(vdd, temp=None, half=1):
+    return [Run(f"locate_{code}", code, {name: MIDDLE for name in NAMES}, run_length(floor), vdd, temp, half=half)
             for code, floor in LOCATE.items()]
 
 
@@ -349,7 +449,7 @@ def plan_span(state, folder):
     lowest = min(power_law([(run.coarse, found[run.name][name]) for run in runs_of(state, "locate")])[0](center)
                  for name in NAMES)
     stop = run_length(SPAN_FLOOR * lowest)
-    spans = [Run(f"span_{index}", center, latin(SPAN_TRIMS, index), stop, first.vdd, first.temp)
+    spans = [Run(f"span_{index}", center, latin(SPAN_TRIMS, index), stop, first.vdd, first.temp, half=first.half)
              for index in range(len(SPAN_TRIMS))]
     state["runs"] += spans
     state["center"] = center
@@ -404,8 +504,9 @@ def plan_check(state, folder):
                  for trims in (trimmed, untrimmed) for name in NAMES]
     stop = run_length(CHECK_FLOOR * min(predicted))
     first = runs_of(state, "locate")[0]
-    checks = [Run("check_trimmed", coarse, trimmed, stop, first.vdd, first.temp),
-              Run("check_untrimmed", coarse, untrimmed, stop, first.vdd, first.temp)]
+    checks = [Run("check_trimmed", coarse, trimmed, stop, first.vdd, first.temp, half=first.half),
+              Run("check_untrimmed", coarse, untrimmed, stop, first.vdd, first.temp, half=first.half),
+              Run("use_trimmed", coarse, trimmed, USE_STOP_S, first.vdd, first.temp, "use", first.half)]
     state["runs"] += checks
     state["codes"] = found
     state["flags"] = {name: bool(result[name]) for name in ("cal_done", "cal_timeout", "trim_limit")}
@@ -469,10 +570,10 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def staged_run(folder, name, header, netlist, vdd, stages, temp=None):
+def staged_run(folder, name, header, netlist, vdd, stages, temp=None, half=1):
     """Locating runs and then each named stage in one ngspice process; the state they leave."""
     folder.mkdir(parents=True, exist_ok=True)
-    state = {"runs": locate_runs(vdd, temp), "done": []}
+    state = {"runs": locate_runs(vdd, temp, half), "done": []}
     save_state(folder, stored(state))
     commands = control_start()
     for run in state["runs"]:
@@ -516,6 +617,14 @@ def report(state, folder):
     for name in ("a", "b"):
         say(f"{LABELS[name]}_untrimmed_pct", error_pct(untrimmed[name]), 3)
     say("replica_repeat_pct", 100 * (untrimmed["rep"] / trimmed["rep"] - 1), 4)
+
+    # report A and B in a burst at the codes found
+    use = read_run(folder, runs["use_trimmed"])
+    for name in ("a", "b"):
+        signed = error_pct(use[name])
+        say(f"{LABELS[name]}_in_use_pct", abs(signed), 3)
+        say(f"{LABELS[name]}_in_use_signed_pct", signed, 3)
+        say(f"{LABELS[name]}_burst_shift_pct", 100 * (use[name] / trimmed[name] - 1), 3)
 
     # report codes and flags
     for name, value in found_codes.items():

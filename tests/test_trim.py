@@ -73,6 +73,112 @@ def test_frequency_refuses_a_stopped_clock():
         trim.clock_frequency(time, np.zeros_like(time), 0.9)
 
 
+# frequency in a window of a burst
+
+def burst(segments, stop=None, step=5e-12, vdd=1.8):
+    """A clock that runs at each (start, end, frequency) and is held low between them."""
+    stop = stop or max(end for _, end, _ in segments)
+    time = np.arange(0.0, stop, step)
+    wave = np.zeros_like(time)
+    for start, end, frequency in segments:
+        inside = (time >= start) & (time < end)
+        phase = (time[inside] - start) * frequency
+        wave[inside] = vdd / 2 * (1 + np.tanh(4.0 * np.cos(2 * np.pi * phase - np.pi)))
+    return time, wave
+
+
+def test_window_frequency_of_a_two_percent_offset():
+    print("window frequency: a clock 2 % fast reads +2 %, one 2 % slow reads -2 %")
+    for offset in (1.02, 0.98):
+        time, wave = burst([(3e-9, 23e-9, offset * NOMINAL)])
+        found = trim.window_frequency(time, wave, 0.9, 9e-9, 23e-9)
+        assert trim.error_pct(found) == pytest.approx(100 * (offset - 1), abs=0.02)
+
+
+def test_window_frequency_takes_only_the_edges_inside():
+    print("window frequency: a slow restart before the window and another clock after it are left out")
+    time, wave = burst([(1e-9, 4e-9, 0.5 * NOMINAL), (4e-9, 23e-9, NOMINAL), (23e-9, 43e-9, 1.5 * NOMINAL)])
+    assert trim.window_frequency(time, wave, 0.9, 9e-9, 23e-9) == pytest.approx(NOMINAL, rel=2e-4)
+    assert trim.window_frequency(time, wave, 0.9, 29e-9, 43e-9) == pytest.approx(1.5 * NOMINAL, rel=2e-4)
+
+
+def test_window_frequency_refuses_a_stopped_or_short_clock():
+    time, wave = burst([(3e-9, 12e-9, NOMINAL)])
+    with pytest.raises(trim.TrimError, match="rising edges"):
+        trim.window_frequency(time, wave, 0.9, 9e-9, 23e-9)
+    with pytest.raises(trim.TrimError, match="rising edges"):
+        trim.window_frequency(time, np.zeros_like(time), 0.9, 1e-9, 11e-9)
+    with pytest.raises(trim.TrimError, match="empty"):
+        trim.window_frequency(time, wave, 0.9, 9e-9, 9e-9)
+
+
+def test_window_frequency_refuses_a_clock_that_still_slows():
+    time = np.arange(0.0, 24e-9, 2e-12)
+    rises = 6e-9 + np.cumsum(1.6e-9 * (1 + 0.002 * np.arange(10)))
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave[(time >= start) & (time < start + 0.8e-9)] = 1.8
+    with pytest.raises(trim.TrimError, match="not settled"):
+        trim.window_frequency(time, wave, 0.9, 6e-9, 24e-9)
+
+
+def test_use_run_restarts_a_then_b_by_data():
+    run = trim.Run("use_trimmed", 40, {"rep": 42, "a": 41, "b": 44}, trim.USE_STOP_S, 1.71, kind="use")
+    waves = trim.control_waves(run)
+    assert waves["hold_a"] == [(0, 0)] and waves["hold_b"] == [(0, 0)]
+    assert waves["freeze"][0] == (0, 1.71) and waves["freeze"][-1][1] == 0
+    assert waves["freeze"][-1][0] < trim.FIRST_EDGE_S
+
+    # d rises at the first edge and falls USE_RUN_S later, db the other way
+    level = dict(waves["data_p"])
+    assert level[0] == 0 and level[trim.FIRST_EDGE_S] == 0
+    assert level[trim.FIRST_EDGE_S + trim.USE_RUN_S] == 1.71
+    assert [(time, 1.71 - value) for time, value in waves["data_n"]] == waves["data_p"]
+    windows = trim.use_windows()
+    assert windows["a"][0] == pytest.approx(trim.FIRST_EDGE_S + trim.USE_SETTLE_S)
+    assert windows["a"][1] == pytest.approx(windows["b"][0] - trim.USE_SETTLE_S)
+    assert windows["b"][1] == pytest.approx(trim.USE_STOP_S)
+
+    lines = trim.run_commands(run)
+    assert "alter @v_half[dc] = 1.71" in lines
+    assert any(line.startswith("alter @v_freeze[pwl]") for line in lines)
+    assert any(line.startswith(f"tran 1e-11 {trim.USE_STOP_S:.4e}") for line in lines)
+
+
+def test_held_run_opens_both_gates_with_freeze_high():
+    waves = trim.control_waves(trim.Run("check_trimmed", 40, {"rep": 42, "a": 41, "b": 44}, 8e-9, 1.8))
+    assert waves["hold_a"][-1] == (trim.HOLD_OPEN_S + trim.HOLD_RAMP_S, 1.8) and waves["hold_a"] == waves["hold_b"]
+    assert waves["freeze"] == [(0, 1.8)] and waves["data_p"] == [(0, 1.8)] and waves["data_n"] == [(0, 0)]
+
+
+def test_every_wave_alters_in_place():
+    print("waves: every PWL has the same number of points, so alter can replace it")
+    for kind in ("held", "use"):
+        run = trim.Run("run", 40, {"rep": 42, "a": 41, "b": 44}, 8e-9, 1.8, kind=kind)
+        for points in trim.control_waves(run).values():
+            numbers = trim.pwl_text(points).split()
+            assert len(numbers) == 2 * trim.WAVE_POINTS
+            times = [float(value) for value in numbers[::2]]
+            assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    with pytest.raises(trim.TrimError):
+        trim.control_waves(trim.Run("run", 40, {}, 8e-9, 1.8, kind="open"))
+
+
+def test_read_use_run_takes_a_then_b(tmp_path):
+    print("use run: A 1 % fast in the first window, B 2 % slow in the second, never swapped")
+    windows = trim.use_windows()
+    start = trim.FIRST_EDGE_S
+    stop = windows["b"][1]
+    time, osc_a = burst([(start, windows["a"][1], 1.01 * NOMINAL)], stop)
+    _, osc_b = burst([(windows["a"][1], stop, 0.98 * NOMINAL)], stop)
+    write_table(tmp_path / "use_trimmed.txt", np.column_stack([time, np.zeros_like(time), osc_a, osc_b]))
+    run = trim.Run("use_trimmed", 40, {"rep": 42, "a": 41, "b": 44}, trim.USE_STOP_S, 1.8, kind="use")
+    found = trim.read_run(tmp_path, run)
+    assert set(found) == {"a", "b"}
+    assert trim.error_pct(found["a"]) == pytest.approx(1.0, abs=0.03)
+    assert trim.error_pct(found["b"]) == pytest.approx(-2.0, abs=0.03)
+
+
 # errors and spans
 
 def test_error_of_a_two_percent_offset():
