@@ -56,10 +56,11 @@ def say(name, value, digits=4):
 
 @dataclass
 class Blocks:
-    sweep: model_blocks.Sweep
+    """Block results of the model; sweeps, codes, calibrations, frequencies and clock paths by mode."""
+    sweeps: dict
     aperture: dict
     codes: dict
-    calibration: dict
+    calibrations: dict
     frequencies: dict
     clock_paths: dict
     sensitivity: float = None
@@ -82,8 +83,15 @@ def calibrate(sweep, folder):
     return codes, result
 
 
-def oscillator_sweep(vdd, log=log):
-    return model_blocks.oscillator_sweep(vdd, log)
+def oscillator_sweep(vdd, mode, log=log):
+    return model_blocks.oscillator_sweep(vdd, mode, log)
+
+
+def calibrated(mode, vdd):
+    """The sweep in the mode and the codes that the logic finds on it."""
+    sweep = oscillator_sweep(vdd, mode, log)
+    codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / f"logic_{mode}")
+    return sweep, codes, calibration
 
 
 def predicted_frequencies(fits, codes):
@@ -94,13 +102,15 @@ def predicted_frequencies(fits, codes):
 
 
 def run_blocks(vdd, log=log):
-    """Block benches, the fit and the calibration of both modes, with the supply and noise benches."""
+    """Block benches, the fit and the calibration of each mode, with the supply and noise benches."""
     with futures.ThreadPoolExecutor(max_workers=model_blocks.PARALLEL) as pool:
         aperture_job = pool.submit(model_blocks.sampler_aperture, log)
-        sweep = oscillator_sweep(vdd, log)
+        full_job = pool.submit(calibrated, "full", vdd)
+        sweep, codes, calibration = calibrated("half", vdd)
+        sweeps, codes, calibrations = {"half": sweep}, {"half": codes}, {"half": calibration}
+        sweeps["full"], codes["full"], calibrations["full"] = full_job.result()
 
-        # find the codes by the logic, then time both clock paths at them
-        codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
+        # time both clock paths at their own codes
         paths_job = pool.submit(model_blocks.clock_paths, tuple(UI), codes, vdd, log)
 
         # measure supply and noise at the coarse code near 625 MHz
@@ -109,8 +119,8 @@ def run_blocks(vdd, log=log):
         noise_job = pool.submit(model_blocks.period_jitter, sweep.trim_coarse, oscillator.REPLICA_TRIM,
                                 vdd, period, log)
 
-        blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
-                        predicted_frequencies(sweep.fits, codes), paths_job.result())
+        frequencies = {mode: predicted_frequencies(sweeps[mode].fits, codes[mode]) for mode in UI}
+        blocks = Blocks(sweeps, aperture_job.result(), codes, calibrations, frequencies, paths_job.result())
         blocks.sensitivity = supply_job.result()
         blocks.sigma_period = noise_job.result()
     return blocks
@@ -177,16 +187,19 @@ def report_estimate(mode, result, ui):
 
 
 def report_blocks(blocks):
-    for name in oscillator.OSCILLATORS:
-        say(f"fit_residual_{name}_pct", blocks.sweep.residual_pct[name], 3)
-    say("fit_residual_pct", max(blocks.sweep.residual_pct.values()), 3)
-    for name, value in blocks.codes.items():
-        say(f"{name}_code", value)
-    for flag in ("cal_done", "cal_timeout", "trim_limit"):
-        say(flag, bool(blocks.calibration[flag]))
+    # a bench of one mode names its figures plainly, the model bench by mode
     labels = {"rep": "replica", "a": "osc_a", "b": "osc_b"}
-    for name, hz in blocks.frequencies.items():
-        say(f"{labels[name]}_error_pct", float(oscillator.error_pct(hz)), 3)
+    for mode, sweep in blocks.sweeps.items():
+        prefix = "" if len(blocks.sweeps) == 1 else f"{mode}_"
+        for name in oscillator.OSCILLATORS:
+            say(f"{prefix}fit_residual_{name}_pct", sweep.residual_pct[name], 3)
+        say(f"{prefix}fit_residual_pct", max(sweep.residual_pct.values()), 3)
+        for name, value in blocks.codes[mode].items():
+            say(f"{prefix}{name}_code", value)
+        for flag in ("cal_done", "cal_timeout", "trim_limit"):
+            say(f"{prefix}{flag}", bool(blocks.calibrations[mode][flag]))
+        for name, hz in blocks.frequencies[mode].items():
+            say(f"{prefix}{labels[name]}_error_pct", float(oscillator.error_pct(hz)), 3)
     for side in ("setup", "hold"):
         for polarity in clocking.POLARITIES:
             say(f"sampler_{side}_{polarity}_ps", 1e12 * blocks.aperture[side][polarity], 1)
@@ -208,7 +221,7 @@ def model_margins(mode, blocks, received, bursts):
     """Smallest setup and hold margins (UI) of the model over the lane's bursts, at the codes found."""
     ui = UI[mode]
     clock = blocks.clock_paths[mode].clock
-    periods = eye.periods_at(blocks.frequencies)
+    periods = eye.periods_at(blocks.frequencies[mode])
     t_pulse, wave = received
     setups, holds = [], []
     for burst in bursts:
@@ -236,8 +249,7 @@ def lane_bench(mode, vdd, only=None):
     so it asks for its run slot before the clock path and sampler benches,
     which only the comparison needs and which run beside it.
     """
-    sweep = oscillator_sweep(vdd, log)
-    codes, calibration = calibrate(sweep, ngspice.corner_files()[2] / "logic")
+    sweep, codes, calibration = calibrated(mode, vdd)
     runs = len(lane.decks(mode, only))
     with futures.ThreadPoolExecutor(max_workers=3) as pool:
         # the lane reads the aperture only after its decks have run
@@ -250,8 +262,8 @@ def lane_bench(mode, vdd, only=None):
             lane_job.result()
         path_job = pool.submit(model_blocks.clock_path, mode, codes, vdd, log)
         aperture_job = pool.submit(model_blocks.sampler_aperture, log)
-        blocks = Blocks(sweep, aperture_job.result(), codes, calibration,
-                        predicted_frequencies(sweep.fits, codes), {mode: path_job.result()})
+        blocks = Blocks({mode: sweep}, aperture_job.result(), {mode: codes}, {mode: calibration},
+                        {mode: predicted_frequencies(sweep.fits, codes)}, {mode: path_job.result()})
         report_blocks(blocks)
 
         # model margins on the lane's decks at the codes found

@@ -117,18 +117,26 @@ class Sweep:
     trim_coarse: int
 
 
-def oscillator_sweep(vdd, log=log):
-    """Fit of each oscillator to the trim bench's sweep, in one ngspice process.
+# The calibration counts in the lane's mode, because in half-rate mode a held
+# oscillator drives the other's tracking path as it does in a burst.
+SWEEP_FOLDERS = {"half": "oscillators", "full": "oscillators_full"}
+
+
+def oscillator_sweep(vdd, mode, log=log):
+    """Fit of each oscillator to the trim bench's sweep in the mode's half level, in one ngspice process.
 
     Two locating coarse codes at the reference trim place the code nearest
     625 MHz, where three runs give every oscillator the trim bench's span
     trims, with the same circuit, loads and record lengths as each trim sample.
     """
+    if mode not in SWEEP_FOLDERS:
+        raise BlockError(f"mode must be one of {sorted(SWEEP_FOLDERS)}, not {mode!r}")
     header, netlist, root = ngspice.corner_files()
-    folder = root / "oscillators"
-    log("oscillator sweep: coarse codes " + ", ".join(map(str, trim.LOCATE)) + f" at trim {trim.MIDDLE}, "
+    name = SWEEP_FOLDERS[mode]
+    folder = root / name
+    log(f"oscillator sweep, {mode} rate: coarse codes " + ", ".join(map(str, trim.LOCATE)) + f" at trim {trim.MIDDLE}, "
         "then trims " + ", ".join(map(str, trim.SPAN_TRIMS)) + " near 625 MHz")
-    state, usage = trim.staged_run(folder, "oscillators", header, netlist, vdd, ["plan"])
+    state, usage = trim.staged_run(folder, name, header, netlist, vdd, ["plan"], half=int(mode == "half"))
     with CPU_LOCK:
         CPU_S["oscillators"] += usage["cpu_s"]
 
@@ -191,10 +199,13 @@ def pwl_points(text):
     return points
 
 
-def mode_alters(mode, bits, vdd):
-    """Control lines that turn a clock path deck of another mode into this mode's."""
+def mode_alters(mode, bits, codes, vdd):
+    """Control lines that turn a clock path deck of another mode into this mode's, at this mode's codes."""
     pwl, _, _ = far_end_line(mode, bits)
+    trims = {"rep": codes["trim_r"], "a": codes["trim_a"], "b": codes["trim_b"]}
     lines = [f"alter @v_half[dc] = {vdd if mode == 'half' else 0}"]
+    lines += [f"alter @v_{pin}[dc] = {vdd if level else 0}"
+              for pin, level in code_levels(codes["coarse"], trims).items()]
     for source, text in (("v_far_p", pwl.positive), ("v_far_n", pwl.negative)):
         values = " ".join(f"{time:.6e} {level:.6g}" for time, level in pwl_points(text))
         lines.append(f"alter @{source}[pwl] = [ {values} ]")
@@ -270,17 +281,20 @@ CLOCK_PROBES = ("inp", "inn", "d", "dd", "ck", "ckb")
 
 
 def clock_paths(modes, codes, vdd, log=log):
-    """Clock path of each mode, one transient after another in one ngspice process.
+    """Clock path of each mode at its codes (codes[mode]), one transient after another in one ngspice process.
 
-    The decks of the two modes differ only in the half pin and the far-end
-    sources, so the first mode's deck is read once and each later mode
-    alters them, which saves reading the kit's models again (about 15 CPU
-    seconds). The altered PWL times are rounded to six digits, which moved
+    The decks of the two modes differ only in the half pin, the codes and the
+    far-end sources, so the first mode's deck is read once and each later
+    mode alters them, which saves reading the kit's models again (about 15
+    CPU seconds). The altered PWL times are rounded to six digits, which moved
     the full-rate clock edges by at most 0.005 ps against a run of its own.
     """
     modes = tuple(modes)
     if not modes or len(set(modes)) != len(modes) or any(mode not in BIT_RATES for mode in modes):
         raise BlockError(f"modes must be distinct ones of {sorted(BIT_RATES)}, not {modes!r}")
+    missing = [mode for mode in modes if mode not in codes]
+    if missing:
+        raise BlockError(f"no codes for the {', '.join(missing)} rate")
     name = f"clock_path_{modes[0]}" if len(modes) == 1 else "clock_paths"
     _, _, root = ngspice.corner_files()
     folder = root / name
@@ -291,11 +305,11 @@ def clock_paths(modes, codes, vdd, log=log):
     lines = [".control", "save " + " ".join(vectors)]
     for index, mode in enumerate(modes):
         bits = pattern_bits(mode)
-        text, bit_times, stop = clock_path_deck(mode, codes, bits, vdd)
+        text, bit_times, stop = clock_path_deck(mode, codes[mode], bits, vdd)
         if body is None:
             body = text
         else:
-            lines += mode_alters(mode, bits, vdd)
+            lines += mode_alters(mode, bits, codes[mode], vdd)
         log(f"clock path, {mode} rate: {bits.size} bits, {stop * 1e9:.1f} ns")
         lines.append(f"tran {STEP_S:.3g} {stop:.4e} 0 {STEP_S:.3g}")
         lines.append(ngspice.save_command(f"table{index}.txt", vectors).rstrip())
@@ -313,7 +327,7 @@ def clock_paths(modes, codes, vdd, log=log):
 
 def clock_path(mode, codes, vdd, log=log):
     """Front-end delays and the sampling clock against the data at the sampler pins."""
-    return clock_paths((mode,), codes, vdd, log)[mode]
+    return clock_paths((mode,), {mode: codes}, vdd, log)[mode]
 
 
 def clock_path_result(mode, table, bits, bit_times, vdd, log=log):

@@ -328,7 +328,7 @@ def get_codes(vdd, folder, log=log):
     """Oscillator codes that the logic finds on the oscillators fitted at the corner, as the lane gets them."""
     from benches import model
 
-    sweep = model.oscillator_sweep(vdd, log)
+    sweep = model.oscillator_sweep(vdd, "half", log)
     found, _ = model.calibrate(sweep, folder)
     return found
 

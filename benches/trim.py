@@ -107,8 +107,9 @@ def say(name, value, digits=4):
 class Run:
     """One transient: a coarse code, a trim for each oscillator, and its conditions.
 
-    A held run opens both gates by hold_a and hold_b, a use run restarts the
-    oscillators by data edges as a burst does.
+    A held run holds A open until stop_s and then B until twice stop_s, each
+    with the other stopped, as the calibration counts them. A use run
+    restarts the oscillators by data edges as a burst does.
     """
     name: str
     coarse: int
@@ -180,8 +181,10 @@ def control_waves(run):
     """
     vdd = run.vdd
     if run.kind == "held":
-        return {"hold_a": [(0, 0), (HOLD_OPEN_S, 0), (HOLD_OPEN_S + HOLD_RAMP_S, vdd)],
-                "hold_b": [(0, 0), (HOLD_OPEN_S, 0), (HOLD_OPEN_S + HOLD_RAMP_S, vdd)],
+        switch = run.stop_s
+        return {"hold_a": [(0, 0), (HOLD_OPEN_S, 0), (HOLD_OPEN_S + HOLD_RAMP_S, vdd), (switch, vdd),
+                           (switch + HOLD_RAMP_S, 0)],
+                "hold_b": [(0, 0), (switch, 0), (switch + HOLD_RAMP_S, vdd)],
                 "freeze": [(0, vdd)], "data_p": [(0, vdd)], "data_n": [(0, 0)]}
     if run.kind == "use":
         fall = FIRST_EDGE_S + USE_RUN_S
@@ -213,11 +216,10 @@ def data_driver(source, output, points):
 def circuit(vdd):
     """bias_dac, replica_osc, gated_osc_pair and count_divider as the lane connects them.
 
-    As drawn, A and B are held open from HOLD_OPEN_S, so each restarts
-    cleanly. Every control pin is a source named v_PIN, which the runs alter.
+    Every control pin is a source named v_PIN, which the runs alter.
     """
     levels = control_levels(0, {name: MIDDLE for name in NAMES})
-    waves = control_waves(Run("circuit", 0, {}, 0.0, vdd))
+    waves = control_waves(Run("circuit", 0, {}, MAX_STOP_S, vdd))
     driven = []
     for pin in ("hold_a", "hold_b", "freeze"):
         driven += [f"v_{pin} {pin}_source 0 pwl({pwl_text(waves[pin])})",
@@ -270,6 +272,11 @@ def circuit(vdd):
     ])
 
 
+def run_stop(run):
+    """End (s) of a run's transient."""
+    return 2 * run.stop_s if run.kind == "held" else run.stop_s
+
+
 def run_commands(run):
     """Control lines that set one run's conditions and codes, simulate it and write its clocks."""
     lines = []
@@ -281,7 +288,7 @@ def run_commands(run):
     for pin, points in control_waves(run).items():
         lines.append(f"alter @v_{pin}[pwl] = [ {pwl_text(points)} ]")
     vectors = " ".join(f"v({probe})" for probe in PROBES.values())
-    lines += [f"tran {STEP_S:.3g} {run.stop_s:.4e} 0 {STEP_S:.3g}",
+    lines += [f"tran {STEP_S:.3g} {run_stop(run):.4e} 0 {STEP_S:.3g}",
               f"wrdata {run.name}.txt {vectors}",
               "destroy all"]
     return lines
@@ -351,15 +358,27 @@ def use_windows():
     return {"a": (edges[0] + USE_SETTLE_S, edges[1]), "b": (edges[1] + USE_SETTLE_S, edges[2])}
 
 
+def held_windows(run):
+    """Window (s) of each oscillator in a held run: A while held, B while held, the replica throughout."""
+    return {"rep": (0.0, run_stop(run)), "a": (0.0, run.stop_s), "b": (run.stop_s, run_stop(run))}
+
+
 def read_run(folder, run):
     """Frequency (Hz) of rep, a and b in a held run's table, or of a and b in a use run's."""
     probes = list(PROBES.values())
     table = ngspice.read_table(Path(folder) / f"{run.name}.txt", probes)
-    level = run.vdd / 2
+    time, level = table["time"], run.vdd / 2
     if run.kind == "use":
-        return {name: window_frequency(table["time"], table[PROBES[name]], level, start, stop)
+        return {name: window_frequency(time, table[PROBES[name]], level, start, stop)
                 for name, (start, stop) in use_windows().items()}
-    return {name: clock_frequency(table["time"], table[probe], level) for name, probe in PROBES.items()}
+
+    # Each gated oscillator tracks the other while it is stopped, so its
+    # clock runs outside its own window too.
+    found = {}
+    for name, (start, stop) in held_windows(run).items():
+        inside = (time >= start) & (time <= stop)
+        found[name] = clock_frequency(time[inside], table[PROBES[name]][inside], level)
+    return found
 
 
 def error_pct(hz):

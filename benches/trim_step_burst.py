@@ -65,8 +65,9 @@ PLACE_STAGE = "place"
 STAGES = ["plan", PLACE_STAGE]
 # The oscillators held open at the logic's codes, one coarse code up and one
 # trim code up, each from its own operating point, give the transistors' own
-# equivalent. Rises before 3 ns, while the rings start, are left out, and
-# eight periods read a step of 0.3 % to far better than the rounding needs.
+# equivalent. Rises in the first 3 ns of each oscillator's hold, while it
+# starts, are left out, and eight periods read a step of 0.3 % to far better
+# than the rounding needs.
 STEP_CASES = ("step_base", "step_coarse", "step_trim")
 STEP_STOP_S = 18.5e-9
 STEP_PERIODS = 8
@@ -445,9 +446,10 @@ def sweep(vdd, header, netlist, folder):
     return state, usage
 
 
-def oscillator_frequency(table, probe, vdd, periods):
-    """Mean frequency of one clock of a held-open run after SETTLE_START_S, over at least periods periods."""
-    keep = table["time"] > SETTLE_START_S
+def oscillator_frequency(table, probe, vdd, periods, window):
+    """Mean frequency of one clock while it is held open, from SETTLE_START_S into its window, over at least periods periods."""
+    start, stop = window
+    keep = (table["time"] > start + SETTLE_START_S) & (table["time"] <= stop)
     return measure.frequency(table["time"][keep], table[probe][keep], vdd / 2, min_periods=periods)
 
 
@@ -455,12 +457,14 @@ def step_frequencies(folder, vdd):
     """Frequency of each oscillator in each step run, and of A in the check run."""
     probes = list(trim.PROBES.values())
     found = {}
+    windows = trim.held_windows(trim.Run("step", 0, {}, STEP_STOP_S, vdd))
     for name in STEP_CASES:
         table = ngspice.read_table(Path(folder) / f"{name}.txt", probes)
-        found[name] = {oscillator_name: oscillator_frequency(table, probe, vdd, STEP_PERIODS)
+        found[name] = {oscillator_name: oscillator_frequency(table, probe, vdd, STEP_PERIODS, windows[oscillator_name])
                        for oscillator_name, probe in trim.PROBES.items()}
     table = ngspice.read_table(Path(folder) / f"{CHECK_RUN}.txt", probes)
-    found[CHECK_RUN] = {"a": oscillator_frequency(table, trim.PROBES["a"], vdd, CHECK_PERIODS)}
+    window = trim.held_windows(trim.Run(CHECK_RUN, 0, {}, CHECK_STOP_S, vdd))["a"]
+    found[CHECK_RUN] = {"a": oscillator_frequency(table, trim.PROBES["a"], vdd, CHECK_PERIODS, window)}
     return found
 
 

@@ -175,19 +175,19 @@ xfd_ld_p vdd fd_s vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609
 
 * extracted copy loads
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
-xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.17 fF of the pair's wiring
-xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.90 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.35 fF of the pair's wiring
-xcopy_fd_a vss fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.61 fF of the pair's wiring
-xcopy_fd_m vss fd_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.27 fF of the pair's wiring
-xcopy_fd_s vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.06 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.51 fF of the pair's wiring
+xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.44 fF of the pair's wiring
+xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.97 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.55 fF of the pair's wiring
+xcopy_fd_a vss fd_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.60 fF of the pair's wiring
+xcopy_fd_m vss fd_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.42 fF of the pair's wiring
+xcopy_fd_s vss fd_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.06 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5.52 fF of the pair's wiring
 xcopy_sa0 vss sa0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.79 fF of the pair's wiring
-xcopy_sad0 vss sad0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
-xcopy_sad1 vss sad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
-xcopy_sad2 vss sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
-xcopy_sb0 vss sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.81 fF of the pair's wiring
-xcopy_sbd0 vss sbd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
-xcopy_sbd1 vss sbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
-xcopy_sbd2 vss sbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.81 fF of the pair's wiring
+xcopy_sad0 vss sad0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
+xcopy_sad1 vss sad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
+xcopy_sad2 vss sad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
+xcopy_sb0 vss sb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.80 fF of the pair's wiring
+xcopy_sbd0 vss sbd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
+xcopy_sbd1 vss sbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
+xcopy_sbd2 vss sbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.80 fF of the pair's wiring
 * end of extracted copy loads
 
 * bypass multiplexer, bypass while half is high
@@ -201,6 +201,8 @@ xbyd_p byp half fd_c vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * aperture centring delay, sampler input size
 xap1_n ap1 byp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sampler input gate size, balanced edges
 xap1_p ap1 byp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sampler input gate size, balanced edges
+xapl_n vss ap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ centring load, a sampler input gate, 15 ps at tt
+xapl_p vdd ap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ centring load, a sampler input gate, 15 ps at tt
 xap2_n ck_rec ap1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sampler input gate size, drives clock_buffer
 xap2_p ck_rec ap1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ sampler input gate size, drives clock_buffer
 

@@ -54,10 +54,10 @@ xgl_n vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 
 * extracted copy loads
 * Written by layout/replica_match.py from the pair's extraction (signoff extract signoff/gated_osc_pair.toml gated_osc_pair --to build/extracted_loads).
-xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.17 fF of the pair's wiring
-xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.90 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.35 fF of the pair's wiring
-xcopy_gate_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.27 fF of the pair's wiring
-xcopy_run_c vss run_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.42 fF of the pair's wiring
+xcopy_d_in vss d_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.44 fF of the pair's wiring
+xcopy_db_in vss db_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.97 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10.55 fF of the pair's wiring
+xcopy_gate_out vss gate_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 11.42 fF of the pair's wiring
+xcopy_run_c vss run_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.54 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.39 fF of the pair's wiring
 xcopy_stop_c vss stop_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.69 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 9.79 fF of the pair's wiring
 * end of extracted copy loads
 

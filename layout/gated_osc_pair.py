@@ -105,7 +105,7 @@ HALF = {
              stage("tap_a", GATE_STAGE) + ["xcb_a_p", "xcb_a_n"]],
 }
 CENTER = (["xhfb_n", "xhfb_p"]
-          + stage("tk", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"))
+          + stage("tk", ("p1", "p2", "p3", "p4", "p5", "p6", "n1", "n2", "n3", "n4", "n5", "n6"))
           + stage("fl", ("tn", "tp", "i_n", "i_p", "kp", "kpe", "kne", "kn"))
           + stage("sx", ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"))
           + stage("fz", ("p1", "p2", "p3", "n1", "n2", "n3", "i_n", "i_p"))

@@ -129,15 +129,13 @@ def test_pick_refuses_no_or_garbled_offsets():
 
 def write_sample_tables(folder, offsets, b_offsets=None):
     """Search tables whose A runs offsets[seed] % above the replica, B b_offsets[seed] %."""
-    from tests.test_trim import square, write_table
+    from tests.test_trim import held_clocks, write_table
 
     b_offsets = b_offsets or {seed: 0.0 for seed in offsets}
     for seed, offset in offsets.items():
         run = drift.search_run(seed, "hot")
-        time, rep = square(600e6, run.stop_s)
-        _, osc_a = square(600e6 * (1 + offset / 100), run.stop_s)
-        _, osc_b = square(600e6 * (1 + b_offsets[seed] / 100), run.stop_s)
-        write_table(Path(folder) / f"{run.name}.txt", np.column_stack([time, rep, osc_a, osc_b]))
+        rows = held_clocks(run, 600e6, 600e6 * (1 + offset / 100), 600e6 * (1 + b_offsets[seed] / 100))
+        write_table(Path(folder) / f"{run.name}.txt", rows)
 
 
 def test_search_tables_give_the_pick(tmp_path):

@@ -63,7 +63,7 @@ def test_series_pairs_only_on_a_net_nothing_else_touches():
 
 def test_every_device_of_the_schematic_is_placed_and_mirrored():
     ports, devices = layout.folded(layout.SCHEMATIC)
-    assert "vdd" in ports and len(devices) == 556
+    assert "vdd" in ports and len(devices) == 560
 
     # check that each device has the fewest fingers its rows allow
     rows = {name: pair for pair, groups in layout.HALF.items() for group in groups for name in group}

@@ -194,21 +194,44 @@ def test_full_rate_alters_give_the_full_rate_sources():
     changed = {line.split()[0] for line in set(lines(half)) ^ set(lines(full))}
     assert changed == {"v_half", "v_far_p", "v_far_n"}
 
-    alters = model_blocks.mode_alters("full", model_blocks.pattern_bits("full"), 1.8)
+    alters = model_blocks.mode_alters("full", model_blocks.pattern_bits("full"), CODES, 1.8)
     assert alters[0] == "alter @v_half[dc] = 0"
-    for source, line in zip(("v_far_p", "v_far_n"), alters[1:]):
+    codes = [line for line in alters if line.startswith("alter @v_code") or line.startswith("alter @v_trim")]
+    assert len(codes) == 7 + 3 * 7
+    pwls = [line for line in alters if "[pwl]" in line]
+    for source, line in zip(("v_far_p", "v_far_n"), pwls):
         deck_line = next(line for line in lines(full) if line.startswith(source + " "))
         expected = model_blocks.pwl_points(deck_line.split(" ", 3)[3])
         numbers = [float(word) for word in line.split("= [")[1].rstrip("] ").split()]
         assert line.startswith(f"alter @{source}[pwl] = [")
         assert numbers == pytest.approx([value for point in expected for value in point], rel=1e-6)
-    assert "1.8" in model_blocks.mode_alters("half", model_blocks.pattern_bits("half"), 1.8)[0]
+    assert "1.8" in model_blocks.mode_alters("half", model_blocks.pattern_bits("half"), CODES, 1.8)[0]
+
+
+def test_mode_alters_set_the_modes_own_codes():
+    print("clock paths: the later mode runs at its own codes, coarse 31 to 40 and trim_a 20 to 64")
+    codes = {**CODES, "coarse": 40, "trim_a": 64}
+    alters = model_blocks.mode_alters("full", model_blocks.pattern_bits("full"), codes, 1.8)
+    for bit in range(7):
+        assert f"alter @v_code{bit}[dc] = {1.8 if (40 >> bit) & 1 else 0}" in alters
+        assert f"alter @v_trim_a{bit}[dc] = {1.8 if (64 >> bit) & 1 else 0}" in alters
+        assert f"alter @v_trim_b{bit}[dc] = {1.8 if (20 >> bit) & 1 else 0}" in alters
 
 
 @pytest.mark.parametrize("modes", [(), ("half", "half"), ("quarter",)])
 def test_clock_paths_refuse_bad_modes(modes):
     with pytest.raises(model_blocks.BlockError):
-        model_blocks.clock_paths(modes, CODES, 1.8)
+        model_blocks.clock_paths(modes, {"half": CODES, "full": CODES}, 1.8)
+
+
+def test_clock_paths_refuse_a_mode_without_codes():
+    with pytest.raises(model_blocks.BlockError, match="no codes"):
+        model_blocks.clock_paths(("half", "full"), {"half": CODES}, 1.8)
+
+
+def test_sweep_refuses_an_unknown_mode():
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.oscillator_sweep(1.8, "quarter")
 
 
 def test_clock_path_deck_drives_seven_bit_trims():

@@ -145,10 +145,16 @@ def test_use_run_restarts_a_then_b_by_data():
     assert any(line.startswith(f"tran 1e-11 {trim.USE_STOP_S:.4e}") for line in lines)
 
 
-def test_held_run_opens_both_gates_with_freeze_high():
+def test_held_run_holds_a_then_b_with_freeze_high():
+    print("held run: A held from HOLD_OPEN_S to stop_s, then B, never both")
     waves = trim.control_waves(trim.Run("check_trimmed", 40, {"rep": 42, "a": 41, "b": 44}, 8e-9, 1.8))
-    assert waves["hold_a"][-1] == (trim.HOLD_OPEN_S + trim.HOLD_RAMP_S, 1.8) and waves["hold_a"] == waves["hold_b"]
+    for time in (0.1e-9, 4e-9, 12e-9):
+        levels = [np.interp(time, *zip(*waves[pin])) for pin in ("hold_a", "hold_b")]
+        expected = [0, 0] if time < trim.HOLD_OPEN_S else [1.8, 0] if time < 8e-9 else [0, 1.8]
+        assert levels == pytest.approx(expected)
     assert waves["freeze"] == [(0, 1.8)] and waves["data_p"] == [(0, 1.8)] and waves["data_n"] == [(0, 0)]
+    windows = trim.held_windows(trim.Run("check_trimmed", 40, {}, 8e-9, 1.8))
+    assert windows == {"rep": (0.0, 16e-9), "a": (0.0, 8e-9), "b": (8e-9, 16e-9)}
 
 
 def test_every_wave_alters_in_place():
@@ -260,7 +266,8 @@ def test_run_commands_set_every_pin_and_the_step():
     assert "alter @v_trim_r1[dc] = 1.71" in lines and "alter @v_trim_r3[dc] = 1.71" in lines
     assert "alter @v_trim_r5[dc] = 1.71" in lines and "alter @v_trim_r0[dc] = 0" in lines
     assert not any("trim_a7" in line for line in lines)
-    assert any(line.startswith("tran 1e-11 7.0000e-09 0 1e-11") for line in lines)
+    print("a held run holds A for 7 ns and then B for 7 ns")
+    assert any(line.startswith("tran 1e-11 1.4000e-08 0 1e-11") for line in lines)
 
 
 def test_codes_must_fit_their_bits():
@@ -279,17 +286,29 @@ def test_circuit_includes_no_cell_file():
 
 # tables and stages
 
+def held_clocks(run, rep_hz, a_hz, b_hz, step=10e-12, vdd=1.8):
+    """Time and clocks of a held run: B tracks A while A is held, then A tracks B while B is held."""
+    time = np.arange(0.0, trim.run_stop(run), step)
+    first = time < run.stop_s
+
+    def clock(frequency):
+        phase = np.cumsum(frequency) * step
+        return vdd / 2 * (1 + np.tanh(4.0 * np.cos(2 * np.pi * phase - np.pi)))
+
+    rep = clock(np.full(time.size, rep_hz))
+    osc = clock(np.where(first, a_hz, b_hz))
+    return np.column_stack([time, rep, osc, osc])
+
+
 def write_table(path, rows, names=("v(clk_rep)", "v(clk_a)", "v(clk_b)")):
     path.write_text(" ".join(["time"] + list(names)) + "\n"
                     + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
 def test_read_run_measures_each_clock(tmp_path):
-    time, fast = square(1.01 * NOMINAL, 12e-9)
-    _, slow = square(0.98 * NOMINAL, 12e-9)
-    _, middle = square(NOMINAL, 12e-9)
-    write_table(tmp_path / "check.txt", np.column_stack([time, middle, fast, slow]))
+    print("held run: A 1 % fast while held, B 2 % slow while held, each tracking the other outside its window")
     run = trim.Run("check", 10, {"rep": 21, "a": 21, "b": 21}, 12e-9, 1.8)
+    write_table(tmp_path / "check.txt", held_clocks(run, NOMINAL, 1.01 * NOMINAL, 0.98 * NOMINAL))
     found = trim.read_run(tmp_path, run)
     assert trim.error_pct(found["rep"]) == pytest.approx(0.0, abs=0.03)
     assert trim.error_pct(found["a"]) == pytest.approx(1.0, abs=0.03)
@@ -323,10 +342,8 @@ def test_plan_stage_places_the_rotation(tmp_path):
     # locate runs whose replica follows the power law, A 3 % slow and B 2 % fast
     state = {"runs": trim.locate_runs(1.8), "done": []}
     for run in state["runs"]:
-        time, rep = square(power(run.coarse), 10e-9)
-        _, osc_a = square(0.97 * power(run.coarse), 10e-9)
-        _, osc_b = square(1.02 * power(run.coarse), 10e-9)
-        write_table(tmp_path / f"{run.name}.txt", np.column_stack([time, rep, osc_a, osc_b]))
+        rows = held_clocks(run, power(run.coarse), 0.97 * power(run.coarse), 1.02 * power(run.coarse))
+        write_table(tmp_path / f"{run.name}.txt", rows)
     trim.save_state(tmp_path, trim.stored(state))
     assert trim.stage("plan", tmp_path) == 0
     saved = trim.load_state(tmp_path)

@@ -410,9 +410,10 @@ def square(frequency, stop, step=10e-12, vdd=1.8):
 
 
 def write_clocks(path, stop, rep, osc_a, osc_b):
-    time, wave_rep = square(rep, stop)
-    columns = [time, wave_rep] + [square(frequency, stop)[1] for frequency in (osc_a, osc_b)]
-    np.savetxt(path, np.column_stack(columns), header="time v(clk_rep) v(clk_a) v(clk_b)", comments="")
+    from tests.test_trim import held_clocks
+
+    rows = held_clocks(trim.Run("clocks", 0, {}, stop, 1.8), rep, osc_a, osc_b)
+    np.savetxt(path, rows, header="time v(clk_rep) v(clk_a) v(clk_b)", comments="")
 
 
 STEP_HZ = {"step_base": (625e6, 624e6, 626e6), "step_coarse": (628.75e6, 627e6, 629.5e6),
