@@ -1,7 +1,7 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built, R35 to R37 from the first extractions of the drawn pair, R38 to R42 from a reading of the revised layout plan, R43 to R49 from a reading of the seven-bit trim and the drift bench and from runs on a clean clone, and R50 to R59 from a reading of the retrim of A and B. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
+The lane plan was reviewed before design work by readers who had no part in it. Each finding below gives the case that broke the plan, how serious it is, what was changed and which test or run covers it. R1 to R12 come from the first review of the architecture. R13 to R16 come from a second reading of the plan and the specification, in which nothing was simulated. R17 to R26 and R27 to R34 come from later readings of the lane as it was built, R35 to R37 from the first extractions of the drawn pair, R38 to R42 from a reading of the revised layout plan, R43 to R49 from a reading of the seven-bit trim and the drift bench and from runs on a clean clone, R50 to R59 from a reading of the retrim of A and B, and R60 from a transistor run of A and B in a burst. A finding whose covering test still misses its limit is marked so, and its row stands on signoff/pending.
 
 First review
 ------------
@@ -419,3 +419,21 @@ The drift bench showed that the mismatch of the starving mirror moves A and B ag
      - Minor
      - Done, two cases missed. The cases move the ratio 2.0 %, take the answer's delay, the window's length, cut windows and a reversal from the case file, and run at the drift bench's pace of 1 % of frequency a millisecond. At that pace a retrim pauses the loop for 0.3 to 0.55 ms, the replica drifts about 0.5 %, and A and B share that until the loop catches up, so retrim_ratio_moves (B 0.628 %) and retrim_drift_reversal (B 0.542 %) miss. Keeping the loop running inside the window would double a retrim's length. Supply and temperature on a chip move far slower than the bench's pace, and the transistor drift bench, whose stops fall at the ends of its ramps, holds 0.5 %.
      - Logic bench cases retrim_ratio_moves and retrim_drift_reversal, listed misses of the logic bench on signoff/pending.
+
+A and B in a burst, R60
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R60
+     - A and B ran 0.73 % slow in bursts at slow, loaded by a tracking nand idle during the held-open count.
+     - Serious
+     - Done. A held gate turns tracking on at half rate.
+     - Bench trim, rows osc_a_in_use, osc_b_in_use.

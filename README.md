@@ -92,9 +92,9 @@ Other targets run one bench at one corner while you work, all with `CORNER=...`:
 
 ## How it is calibrated
 
-The calibration logic in `rtl/` (synthesisable SystemVerilog, described in `rtl/README.md`) counts the replica, A and B through count_divider against the 78.125 MHz reference. It sets the coarse code on the replica with trim_r at 42, then trim_r, trim_a and trim_b, each by successive approximation on single windows and a final choice on four-window sums. After calibration a frequency-locked loop holds the replica at the count it had at the end of calibration. trim_r moves within 6 codes of its calibrated value, A and B follow it at their stored offsets, and the coarse code carries the drift beyond that. The mismatch of the starving mirror moves A and B against the replica with supply and temperature, by up to about 2 % between the extremes, so the logic raises retrim_due once the replica has moved 3 codes since A and B were last trimmed. You answer it with a quiet window of about 0.6 ms (idle high, no burst) and a write of CONTROL bit 4, and the logic counts A and B again against the replica's own state. `rtl/README.md` gives the sequence, the registers and what a burst inside the window does. The training trace in `doc/training_trace.png` shows the codes and counts of a calibration against time on the oscillator model (`make training`, logic bench case calibration_from_reset).
+The calibration logic in `rtl/` (synthesisable SystemVerilog, described in `rtl/README.md`) counts the replica, A and B through count_divider against the 78.125 MHz reference. It sets the coarse code on the replica with trim_r at 42, then trim_r, trim_a and trim_b, each by successive approximation on single windows and a final choice on four-window sums. A and B are each counted with the other stopped, and in half-rate mode the stopped one tracks the held one as it does in a burst, so you must calibrate in the mode that you run. After calibration a frequency-locked loop holds the replica at the count it had at the end of calibration. trim_r moves within 6 codes of its calibrated value, A and B follow it at their stored offsets, and the coarse code carries the drift beyond that. The mismatch of the starving mirror moves A and B against the replica with supply and temperature, by up to about 2 % between the extremes, so the logic raises retrim_due once the replica has moved 3 codes since A and B were last trimmed. You answer it with a quiet window of about 0.6 ms (idle high, no burst) and a write of CONTROL bit 4, and the logic counts A and B again against the replica's own state. `rtl/README.md` gives the sequence, the registers and what a burst inside the window does. The training trace in `doc/training_trace.png` shows the codes and counts of a calibration against time on the oscillator model (`make training`, logic bench case calibration_from_reset).
 
-The lane benches run on the codes that this logic finds on the oscillators fitted at the same corner, never on a transistor search. The statistical model in `model/` measures the blocks on transistors at the corner (oscillator frequency at a few codes fitted by the oscillator equation, front-end delay and duty-cycle error, the clock path's delay, the sampler's setup and hold, the ring's supply sensitivity and the random jitter of one delay stage) and builds the eye at 1e-12 from the channel's pulse response, its ISI density and a dual-Dirac jitter budget.
+The lane benches run on the codes that this logic finds on the oscillators fitted at the same corner in the lane's mode, never on a transistor search. The statistical model in `model/` measures the blocks on transistors at the corner (oscillator frequency at a few codes fitted by the oscillator equation, front-end delay and duty-cycle error, the clock path's delay, the sampler's setup and hold, the ring's supply sensitivity and the random jitter of one delay stage) and builds the eye at 1e-12 from the channel's pulse response, its ISI density and a dual-Dirac jitter budget.
 
 ## Lane benches
 

@@ -23,6 +23,8 @@ The logic calibrates the replica and the two gated oscillators by counting, hold
 
 ## Calibration
 
+Set the mode in CONTROL bit 0 before you start a calibration, and calibrate again after you change it. In half-rate mode a held oscillator drives the other's tracking path as a running one does in a burst, and in full-rate mode nothing tracks, so trims found in one mode are up to 0.7 % off in the other.
+
 Writing 1 to CONTROL bit 1 starts a calibration. The sequencer runs four loops in this order: the coarse code on the replica with trim_r at 42, then trim_r, then trim_a with A held open, then trim_b with B held open. Every code is seven bits wide. Each loop is a successive approximation on single windows of 1024 reference cycles, in which a trial bit is kept while the count is at most 1024. The loop then compares the code it found and its neighbour towards 625 MHz on four-window counts (one 4096-cycle window), steps on while both lie on the same side of 4096, and keeps the code with the smaller error. The difference of the last pair is stored as the counts per step of that loop.
 
 A count of 1024 in 1024 reference cycles is exactly 625 MHz, so one count is 0.098 % in a single window and 0.024 % in four. Every measurement starts 64 reference cycles after the last change of sel, hold_a, hold_b or any code, and a window in which one of them changes is thrown away and measured again. The counter runs on fdiv and is started, cleared and read through a handshake. A count whose done toggle has not come back within 8 reference cycles of the window's end reads as zero and sets the count time-out.
