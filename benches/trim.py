@@ -34,25 +34,31 @@ TARGET_HZ = oscillator.NOMINAL_HZ
 HOLD_OPEN_S = 0.2e-9
 HOLD_RAMP_S = 50e-12 / 0.6
 
+# B tracks A while A is held, so after A's hold B is left HOLD_GAP_S to stop
+# before its own hold window starts, and its first rise there is its restart.
+HOLD_GAP_S = 1e-9
+
 # A burst at the codes found: freeze falls, a rising data edge restarts A
 # with B stopped and tracking it, and USE_RUN_S later a falling edge
 # restarts B with A tracking. Each oscillator's frequency is taken over the
 # whole periods from USE_SETTLE_S after its edge to the next edge, at least
-# USE_PERIODS of them, which a clock down to 500 MHz always gives.
+# USE_PERIODS of them, which a clock down to 600 MHz always gives.
 FREEZE_FALL_S = 1e-9
 FIRST_EDGE_S = 3e-9
 DATA_RAMP_S = 100e-12 / 0.6
-USE_RUN_S = 20e-9
-USE_SETTLE_S = 6e-9
-USE_PERIODS = 6
+USE_RUN_S = 15e-9
+USE_SETTLE_S = 5e-9
+USE_PERIODS = 5
 USE_STOP_S = FIRST_EDGE_S + 2 * USE_RUN_S
 
 # Frequency from the last PERIODS periods, after the first rise is dropped.
 # The mean period of their first half and of their second half must agree
-# within SPREAD. A and B running at different codes pull each other, and
-# single periods of A wander by up to 0.13 % with the beat (slow, cold, drift
-# sample 5), so a check of single periods fails a settled clock.
+# within SPREAD. The replica runs through the whole run and is read over
+# PERIODS. A and B are each held with the other stopped, so no beat moves
+# their single periods, and each is read over HELD_PERIODS of its own hold,
+# which keeps a held run at about a third shorter.
 PERIODS = 4
+HELD_PERIODS = 2
 SPREAD = 1e-3
 
 # Longest run, 2000 steps. A fit that predicts a clock far below the range
@@ -107,9 +113,9 @@ def say(name, value, digits=4):
 class Run:
     """One transient: a coarse code, a trim for each oscillator, and its conditions.
 
-    A held run holds A open until stop_s and then B until twice stop_s, each
-    with the other stopped, as the calibration counts them. A use run
-    restarts the oscillators by data edges as a burst does.
+    A held run holds A open until stop_s and then, after HOLD_GAP_S, B for
+    as long, each with the other stopped, as the calibration counts them. A
+    use run restarts the oscillators by data edges as a burst does.
     """
     name: str
     coarse: int
@@ -122,11 +128,11 @@ class Run:
 
 
 def run_length(lowest_hz):
-    """Stop time (s) that leaves PERIODS + 1 whole periods after the first rise of the slowest clock."""
+    """Hold (s) of each gated oscillator that leaves HELD_PERIODS + 1 whole periods after the first rise of the slowest clock."""
     if not lowest_hz > 0:
         raise TrimError(f"lowest frequency must be positive, not {lowest_hz!r}")
     period = 1.0 / lowest_hz
-    stop = HOLD_OPEN_S + (PERIODS + 1.8) * period
+    stop = HOLD_OPEN_S + (HELD_PERIODS + 1.8) * period
     if stop > MAX_STOP_S:
         raise TrimError(f"a clock of {lowest_hz / 1e6:.1f} MHz needs a run of {stop * 1e9:.1f} ns, "
                         f"longer than the limit of {MAX_STOP_S * 1e9:.0f} ns")
@@ -182,9 +188,10 @@ def control_waves(run):
     vdd = run.vdd
     if run.kind == "held":
         switch = run.stop_s
+        opens = switch + HOLD_GAP_S + HOLD_OPEN_S
         return {"hold_a": [(0, 0), (HOLD_OPEN_S, 0), (HOLD_OPEN_S + HOLD_RAMP_S, vdd), (switch, vdd),
                            (switch + HOLD_RAMP_S, 0)],
-                "hold_b": [(0, 0), (switch, 0), (switch + HOLD_RAMP_S, vdd)],
+                "hold_b": [(0, 0), (opens, 0), (opens + HOLD_RAMP_S, vdd)],
                 "freeze": [(0, vdd)], "data_p": [(0, vdd)], "data_n": [(0, 0)]}
     if run.kind == "use":
         fall = FIRST_EDGE_S + USE_RUN_S
@@ -274,7 +281,7 @@ def circuit(vdd):
 
 def run_stop(run):
     """End (s) of a run's transient."""
-    return 2 * run.stop_s if run.kind == "held" else run.stop_s
+    return 2 * run.stop_s + HOLD_GAP_S if run.kind == "held" else run.stop_s
 
 
 def run_commands(run):
@@ -313,21 +320,21 @@ def stage_call(stage, folder, script=None):
 
 # measurement
 
-def clock_frequency(time, wave, level):
-    """Frequency (Hz) over the last PERIODS periods, the first rise dropped as the restart."""
+def clock_frequency(time, wave, level, periods=PERIODS):
+    """Frequency (Hz) over the last periods periods, the first rise dropped as the restart."""
     rises = measure.crossings(time, wave, level, "rise", required=0)
-    if rises.size < PERIODS + 2:
-        raise TrimError(f"{rises.size} rising edges, need {PERIODS + 2}: the run is too short "
+    if rises.size < periods + 2:
+        raise TrimError(f"{rises.size} rising edges, need {periods + 2}: the run is too short "
                         "or the oscillator is stopped")
-    last = rises[1:][-(PERIODS + 1):]
+    last = rises[1:][-(periods + 1):]
     lengths = np.diff(last)
-    half = PERIODS // 2
+    half = periods // 2
     early, late = lengths[:half].mean(), lengths[half:].mean()
     spread = abs(late - early) / lengths.mean()
     if spread > SPREAD:
-        raise TrimError(f"the two halves of the last {PERIODS} periods differ by {100 * spread:.3f} %, "
+        raise TrimError(f"the two halves of the last {periods} periods differ by {100 * spread:.3f} %, "
                         f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
-    return PERIODS / (last[-1] - last[0])
+    return periods / (last[-1] - last[0])
 
 
 def window_frequency(time, wave, level, start, stop, periods=USE_PERIODS):
@@ -360,7 +367,7 @@ def use_windows():
 
 def held_windows(run):
     """Window (s) of each oscillator in a held run: A while held, B while held, the replica throughout."""
-    return {"rep": (0.0, run_stop(run)), "a": (0.0, run.stop_s), "b": (run.stop_s, run_stop(run))}
+    return {"rep": (0.0, run_stop(run)), "a": (0.0, run.stop_s), "b": (run.stop_s + HOLD_GAP_S, run_stop(run))}
 
 
 def read_run(folder, run):
@@ -377,7 +384,8 @@ def read_run(folder, run):
     found = {}
     for name, (start, stop) in held_windows(run).items():
         inside = (time >= start) & (time <= stop)
-        found[name] = clock_frequency(time[inside], table[PROBES[name]][inside], level)
+        periods = PERIODS if name == "rep" else HELD_PERIODS
+        found[name] = clock_frequency(time[inside], table[PROBES[name]][inside], level, periods)
     return found
 
 

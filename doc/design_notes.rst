@@ -371,7 +371,7 @@ Clock late at the slow process and cold
    The lane bench at slow_cold (ss, 1.71 V, -40 C, passives high) is error-free with setup and hold margins of 0.4563 and 0.3775 UI, but the clock sits 31.5 ps late against the eye's centre (make crossed on the cells of commit 4a0855c, 34.6 ps on the six-bit pair). The front end's delay is 1319 ps and data_delay's 978 ps at that corner. The cause of the offset has not been traced. It is a crossed corner outside the locked ones, and it stays an open finding.
 
 A and B slower in a burst than at their count
-   The stopped oscillator's tracking nand takes its clock input from the running ring's g1 and its 96 starving units from the running oscillator's bias. It switches only while track is high, in a burst, and then loads the running ring. The calibration counted each oscillator held open with freeze high, where track is low, so the trims never saw that load, and in a burst A and B ran 0.66 to 0.69 % slower than at their count. At slow the trim bench read A at 0.731 % and B at 0.679 % from 625 MHz in a burst, against at most 0.068 % held open (make trim CORNER=slow at commit 375b7e7). A second nand on each ring that switched while track was low matched the two states within 0.05 %, but its gates on g1 slowed every ring by 1.6 % (a scratch copy of the extraction at slow, outside the project). A held gate now turns tracking on in half-rate mode, so the held ring drives the other's nand as it does in a burst, and on the same scratch copy a held count and a burst agreed within 0.001 %. In full-rate mode nothing tracks, held or in a burst, so each mode is calibrated in its own mode, and the model sweeps the oscillators in the lane's mode. With both gates held and track high, each nand's output drives the other running ring's restart inputs and the two rings pulled each other, so that four periods spread by 0.23 %. The benches therefore hold A and then B in each run, each with the other stopped and tracking, as the calibration counts them. The trim bench then read A at 0.145 % and B at 0.131 % in a burst at slow, within 0.03 % of their held counts (make trim CORNER=slow on the cells of commit 56e835a).
+   The stopped oscillator's tracking nand takes its clock input from the running ring's g1 and its 96 starving units from the running oscillator's bias. It switches only while track is high, in a burst, and then loads the running ring. The calibration counted each oscillator held open with freeze high, where track is low, so the trims never saw that load, and in a burst at slow A and B ran 0.66 to 0.69 % slower than at their count. At slow the trim bench read A at 0.731 % and B at 0.679 % from 625 MHz in a burst, against at most 0.068 % held open (make trim CORNER=slow at commit 375b7e7). A second nand on each ring that switched while track was low matched the two states within 0.05 %, but its gates on g1 slowed every ring by 1.6 % (a scratch copy of the extraction at slow, outside the project). A held gate now turns tracking on in half-rate mode, so the held ring drives the other's nand as it does in a burst, and on the same scratch copy a held count and a burst agreed within 0.001 %. In full-rate mode nothing tracks, held or in a burst, so each mode is calibrated in its own mode, and the model sweeps the oscillators in the lane's mode. With both gates held and track high, each nand's output drives the other running ring's restart inputs and the two rings pulled each other, so that four periods spread by 0.23 %. The benches therefore hold A and then B in each run, each with the other stopped and tracking, as the calibration counts them. The trim bench then read A at 0.145 % and B at 0.131 % in a burst at slow, within 0.03 % of their held counts (make trim CORNER=slow on the cells of commit 56e835a).
 
 Clock early in the eye once A and B ran on frequency
    The clock's centring had been set while A and B ran 0.24 to 0.74 % slow in bursts, which brought the seventh edge of a run 12 to 35 ps late. With the held count equal to the burst, the clock sat -34.2, -14.7 and -6.2 ps from the eye's centre at slow, tt and fast, beyond the 30 ps of clock_centring at slow (bench lane at each corner on the pair of commit 56e835a without the load below). A sampler input gate as a load on clock_mux's centring stage moves the clock 14.7 ps later at tt and 18.8 ps at slow (scratch clock path decks), and the lane bench then read -15.5, -0.03 and +5.6 ps at slow, tt and fast (cells of commit 56e835a).

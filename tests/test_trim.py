@@ -61,6 +61,24 @@ def test_frequency_takes_a_clock_that_wanders_about_its_mean():
     assert trim.clock_frequency(time, wave, 0.9) == pytest.approx(1 / 1.6e-9, rel=2e-4)
 
 
+def test_held_frequency_over_two_periods():
+    print("held oscillator: two periods of a clock 2 % fast read +2 %, after a long restart period")
+    time, wave = square(1.02 * NOMINAL, 7e-9, first_period=2.4e-9)
+    found = trim.clock_frequency(time, wave, 0.9, trim.HELD_PERIODS)
+    assert trim.error_pct(found) == pytest.approx(2.0, abs=0.02)
+
+
+def test_held_frequency_refuses_a_clock_still_slowing():
+    print("held oscillator: periods of 1.60 and 1.61 ns, 0.6 % apart, are refused as unsettled")
+    time = np.arange(0.0, 8e-9, 1e-12)
+    rises = np.cumsum([0.5e-9, 1.6e-9, 1.6e-9, 1.61e-9])
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave[(time >= start) & (time < start + 0.8e-9)] = 1.8
+    with pytest.raises(trim.TrimError, match="not settled"):
+        trim.clock_frequency(time, wave, 0.9, trim.HELD_PERIODS)
+
+
 def test_frequency_refuses_a_short_run():
     time, wave = square(NOMINAL, 6e-9)
     with pytest.raises(trim.TrimError, match="rising edges"):
@@ -146,15 +164,17 @@ def test_use_run_restarts_a_then_b_by_data():
 
 
 def test_held_run_holds_a_then_b_with_freeze_high():
-    print("held run: A held from HOLD_OPEN_S to stop_s, then B, never both")
+    print("held run: A held from HOLD_OPEN_S to stop_s, then after a gap B for as long, never both")
     waves = trim.control_waves(trim.Run("check_trimmed", 40, {"rep": 42, "a": 41, "b": 44}, 8e-9, 1.8))
-    for time in (0.1e-9, 4e-9, 12e-9):
+    gap = trim.HOLD_GAP_S
+    for time in (0.1e-9, 4e-9, 8.2e-9 + gap / 2, 9e-9 + gap, 16e-9 + gap):
         levels = [np.interp(time, *zip(*waves[pin])) for pin in ("hold_a", "hold_b")]
-        expected = [0, 0] if time < trim.HOLD_OPEN_S else [1.8, 0] if time < 8e-9 else [0, 1.8]
+        expected = ([0, 0] if time < trim.HOLD_OPEN_S else [1.8, 0] if time < 8e-9
+                    else [0, 0] if time < 8e-9 + gap + trim.HOLD_OPEN_S else [0, 1.8])
         assert levels == pytest.approx(expected)
     assert waves["freeze"] == [(0, 1.8)] and waves["data_p"] == [(0, 1.8)] and waves["data_n"] == [(0, 0)]
     windows = trim.held_windows(trim.Run("check_trimmed", 40, {}, 8e-9, 1.8))
-    assert windows == {"rep": (0.0, 16e-9), "a": (0.0, 8e-9), "b": (8e-9, 16e-9)}
+    assert windows == {"rep": (0.0, 16e-9 + gap), "a": (0.0, 8e-9), "b": (8e-9 + gap, 16e-9 + gap)}
 
 
 def test_every_wave_alters_in_place():
@@ -243,7 +263,7 @@ def test_rotation_gives_every_oscillator_every_trim():
 
 def test_run_length_leaves_the_periods():
     stop = trim.run_length(NOMINAL)
-    assert stop == pytest.approx(trim.HOLD_OPEN_S + (trim.PERIODS + 1.8) / NOMINAL)
+    assert stop == pytest.approx(trim.HOLD_OPEN_S + (trim.HELD_PERIODS + 1.8) / NOMINAL)
     with pytest.raises(trim.TrimError):
         trim.run_length(0.0)
 
@@ -266,8 +286,8 @@ def test_run_commands_set_every_pin_and_the_step():
     assert "alter @v_trim_r1[dc] = 1.71" in lines and "alter @v_trim_r3[dc] = 1.71" in lines
     assert "alter @v_trim_r5[dc] = 1.71" in lines and "alter @v_trim_r0[dc] = 0" in lines
     assert not any("trim_a7" in line for line in lines)
-    print("a held run holds A for 7 ns and then B for 7 ns")
-    assert any(line.startswith("tran 1e-11 1.4000e-08 0 1e-11") for line in lines)
+    print("a held run holds A for 7 ns and then, 1 ns later, B for 7 ns")
+    assert any(line.startswith("tran 1e-11 1.5000e-08 0 1e-11") for line in lines)
 
 
 def test_codes_must_fit_their_bits():
@@ -289,7 +309,7 @@ def test_circuit_includes_no_cell_file():
 def held_clocks(run, rep_hz, a_hz, b_hz, step=10e-12, vdd=1.8):
     """Time and clocks of a held run: B tracks A while A is held, then A tracks B while B is held."""
     time = np.arange(0.0, trim.run_stop(run), step)
-    first = time < run.stop_s
+    first = time < run.stop_s + trim.HOLD_GAP_S / 2
 
     def clock(frequency):
         phase = np.cumsum(frequency) * step
