@@ -12,6 +12,16 @@ Every landing is checked by `bash .ci/run` on a clean clone with the locked limi
      - Cores
      - Processor
      - What it held
+   * - 41a24c4
+     - 3967 s (66 min)
+     - 8
+     - AMD EPYC
+     - A held gate turns tracking on at half rate, so each held run holds A and then B, each read over two periods, with a burst run in the trim bench and a sweep for each mode in the model bench. Lane rows 3196 s, lane faults 643 s, the drawn pair's configuration beside them
+   * - 69e46be
+     - 5190 s (87 min), failed
+     - 8
+     - AMD EPYC
+     - Held runs of A and then B, each read over four periods. Lane rows 4241 s, lane faults 779 s. The pair's bench timed out after 10 minutes while its runs queued behind the lane's
    * - 00182f2
      - 2868 s (48 min)
      - 8
