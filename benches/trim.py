@@ -320,21 +320,24 @@ def stage_call(stage, folder, script=None):
 
 # measurement
 
+def settled_frequency(rises, what):
+    """Frequency (Hz) over consecutive rises whose first and last halves of periods agree within SPREAD."""
+    lengths = np.diff(rises)
+    half = lengths.size // 2
+    spread = abs(lengths[-half:].mean() - lengths[:half].mean()) / lengths.mean()
+    if spread > SPREAD:
+        raise TrimError(f"the two halves of {what} differ by {100 * spread:.3f} %, "
+                        f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
+    return lengths.size / (rises[-1] - rises[0])
+
+
 def clock_frequency(time, wave, level, periods=PERIODS):
     """Frequency (Hz) over the last periods periods, the first rise dropped as the restart."""
     rises = measure.crossings(time, wave, level, "rise", required=0)
     if rises.size < periods + 2:
         raise TrimError(f"{rises.size} rising edges, need {periods + 2}: the run is too short "
                         "or the oscillator is stopped")
-    last = rises[1:][-(periods + 1):]
-    lengths = np.diff(last)
-    half = periods // 2
-    early, late = lengths[:half].mean(), lengths[half:].mean()
-    spread = abs(late - early) / lengths.mean()
-    if spread > SPREAD:
-        raise TrimError(f"the two halves of the last {periods} periods differ by {100 * spread:.3f} %, "
-                        f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
-    return periods / (last[-1] - last[0])
+    return settled_frequency(rises[1:][-(periods + 1):], f"the last {periods} periods")
 
 
 def window_frequency(time, wave, level, start, stop, periods=USE_PERIODS):
@@ -350,13 +353,7 @@ def window_frequency(time, wave, level, start, stop, periods=USE_PERIODS):
     if inside.size < periods + 1:
         raise TrimError(f"{inside.size} rising edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
                         f"need {periods + 1}: the oscillator is stopped or far off frequency")
-    lengths = np.diff(inside)
-    half = lengths.size // 2
-    spread = abs(lengths[-half:].mean() - lengths[:half].mean()) / lengths.mean()
-    if spread > SPREAD:
-        raise TrimError(f"the two halves of the window differ by {100 * spread:.3f} %, "
-                        f"more than {100 * SPREAD:.3f} %: the oscillator has not settled")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    return settled_frequency(inside, "the window")
 
 
 def use_windows():
